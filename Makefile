@@ -1,0 +1,35 @@
+# guardcell: top Makefile. `make library` builds every view (set-up included); `make test` runs the tests.
+# Each area has its own fragment in flow/*.mk; this file only holds the shared names.
+
+SHELL      := /bin/bash
+.ONESHELL:
+.DELETE_ON_ERROR:
+
+TOP        := $(abspath .)
+BUILD      := $(TOP)/build
+SPEC       ?= $(abspath $(TOP)/../shared/spec/signoff.toml)
+export GUARDCELL_SPEC := $(SPEC)
+PYTHON     ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+CELLS      := tap_2 fill_1 inv_1 nand2_1
+LOGIC      := inv_1 nand2_1
+PREFIX     := guardcell__
+CARGO_BIN  := $(TOP)/target/release
+NPROC      := $(shell nproc)
+
+.PHONY: all library setup test clean
+all: library
+
+setup: $(BUILD)/.setup
+$(BUILD)/.setup: flow/setup.sh
+	bash flow/setup.sh
+	mkdir -p $(BUILD) && touch $@
+
+include $(wildcard flow/*.mk)
+
+library: setup
+
+test: library
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf $(BUILD) target

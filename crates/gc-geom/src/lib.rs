@@ -1,0 +1,1 @@
+//! Rule table, geometry core, GDS and Magic writers.
