@@ -15,6 +15,14 @@ LOGIC      := inv_1 nand2_1
 PREFIX     := guardcell__
 CARGO_BIN  := $(TOP)/target/release
 NPROC      := $(shell nproc)
+PDK        ?= sky130A
+export PDK
+
+ifeq ($(wildcard $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc),)
+  ifneq ($(MAKECMDGOALS),clean)
+    $(error nokit: no $(PDK) kit under PDK_ROOT='$(PDK_ROOT)' (need $$PDK_ROOT/$(PDK)/libs.tech/magic/$(PDK).magicrc))
+  endif
+endif
 
 .PHONY: all library setup test clean
 all: library
