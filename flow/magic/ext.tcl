@@ -1,0 +1,56 @@
+# Magic extraction of one cell, in its own Magic process (never after DRC in the same process).
+# Run from the run folder:  magic -dnull -noconsole -rcfile ./sky130A.magicrc <this file>
+# Environment:
+#   GC_SRC   layout to read: a .mag (loaded) or a .gds (read with `gds read`)
+#   GC_TOP   top cell name
+#   GC_MODE  lvs  -> `extract all`, `ext2spice lvs` (no parasitics: the netlist Netgen compares)
+#            rc   -> `extract do local`, `extract all`, `ext2spice cthresh 0` (capacitance to substrate and coupling)
+#   GC_OUT   netlist to write
+proc gc_fail {msg} { puts stderr "ext.tcl: $msg"; quit -noprompt; exit 1 }
+foreach v {GC_SRC GC_TOP GC_MODE GC_OUT} {
+    if {![info exists ::env($v)]} { gc_fail "environment variable $v not set" }
+}
+set src  [file normalize $::env(GC_SRC)]
+set top  $::env(GC_TOP)
+set mode $::env(GC_MODE)
+set out  [file normalize $::env(GC_OUT)]
+if {![file exists $src]} { gc_fail "no layout $src" }
+
+# .ext files are written in the run folder, never beside the source layout
+set run [pwd]
+if {[file extension $src] eq ".gds"} {
+    gds readonly false
+    gds read $src
+    load $top -dereference
+} else {
+    addpath [file dirname $src]
+    load $top -dereference
+}
+if {[cellname list exists $top] == 0} { gc_fail "top cell $top not found in $src" }
+select top cell
+expand
+
+extract path $run
+if {$mode eq "rc"} {
+    extract do local
+    extract do capacitance
+    extract do coupling
+    extract do resistance
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice format ngspice
+    ext2spice scale off
+    ext2spice subcircuit top on
+    ext2spice -p $run -o $out
+} elseif {$mode eq "lvs"} {
+    extract do local
+    extract all
+    ext2spice lvs
+    ext2spice -p $run -o $out
+} else {
+    gc_fail "GC_MODE must be lvs or rc, got '$mode'"
+}
+if {![file exists $out]} { gc_fail "ext2spice wrote no netlist $out" }
+puts "ext.tcl: $mode netlist of $top written to $out"
+quit -noprompt

@@ -1,0 +1,74 @@
+# Per-cell sign-off: LVS, extraction with parasitics, extracted-function check, LEF, LEF check, view equivalence.
+# Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
+# build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
+# `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
+
+SIGNOFF    := $(PYTHON) flow/signoff.py
+CELL_DIR    = $(BUILD)/cells/$(1)/$(PREFIX)$(1)
+SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
+SO_STEPS   := lvs ext extsim lef lefcheck views
+LVS_CELLS  := $(CELLS)
+EXT_CELLS  := $(LOGIC)
+LEF_CELLS  := $(CELLS)
+VIEW_CELLS := $(CELLS)
+
+# run a step; exit 0 (pass) and 1 (gate failed, report written) both mark the step done; 2 = could not run
+define so_run
+	@mkdir -p $(dir $@)
+	@$(SIGNOFF) $(1) $(2); rc=$$?; if [ $$rc -ge 2 ]; then exit $$rc; fi; touch $@
+endef
+
+# per-cell rules (explicit: the cell name appears twice in the layout path)
+define so_cell_rules
+$(BUILD)/run/lvs/$(1).done: $(call CELL_DIR,$(1)).mag $(call CELL_DIR,$(1)).gds cells/$(1)/cell.toml \
+                            cells/$(1)/$(PREFIX)$(1).spice flow/magic/ext.tcl $(SO_COMMON)
+	$$(call so_run,lvs,$(1))
+$(BUILD)/run/ext/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/ext.tcl $(SO_COMMON)
+	$$(call so_run,ext,$(1))
+$(BUILD)/run/extsim/$(1).done: $(BUILD)/run/ext/$(1).done cells/$(1)/cell.toml $(SO_COMMON)
+	$$(call so_run,extsim,$(1))
+$(BUILD)/run/lef/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/lef.tcl $(SO_COMMON)
+	$$(call so_run,lef,$(1))
+$(BUILD)/run/lefcheck/$(1).done: $(BUILD)/run/lef/$(1).done $(call CELL_DIR,$(1)).gds flow/klayout/lef_check.py \
+                                 $(SO_COMMON)
+	$$(call so_run,lefcheck,$(1))
+$(BUILD)/run/views/$(1).done: $(call CELL_DIR,$(1)).mag $(call CELL_DIR,$(1)).gds cells/$(1)/cell.toml \
+                              flow/magic/gds_write.tcl flow/magic/ext.tcl flow/klayout/xor_views.py $(SO_COMMON)
+	$$(call so_run,views,$(1))
+endef
+$(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
+
+# The library LEF: Magic's cell LEFs concatenated in the order of CELLS, and the SITE LEF from the row template.
+$(BUILD)/lef/guardcell.lef: $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) tech/rules.toml $(SO_COMMON)
+	$(SIGNOFF) lefcat $(LEF_CELLS) --out-dir $(BUILD)/lef
+
+LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done)
+EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
+EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
+LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
+LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
+VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done)
+SIGNOFF_DONE := $(LVS_DONE) $(EXT_DONE) $(EXTSIM_DONE) $(LEF_DONE) $(LEFCHECK_DONE) $(VIEWS_DONE)
+
+.PHONY: lvs ext extsim lef lefcheck views signoff lef-update
+# each target fails when a cell's gate failed (the report says why)
+lvs: $(LVS_DONE)
+	$(PYTHON) flow/signoff.py gate lvs $(LVS_CELLS)
+ext: $(EXT_DONE)
+	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
+extsim: $(EXTSIM_DONE)
+	$(PYTHON) flow/signoff.py gate extsim $(EXT_CELLS)
+lef: $(LEF_DONE)
+	$(PYTHON) flow/signoff.py gate lef $(LEF_CELLS)
+lefcheck: $(LEFCHECK_DONE)
+	$(PYTHON) flow/signoff.py gate lefcheck $(LEF_CELLS)
+views: $(VIEWS_DONE)
+	$(PYTHON) flow/signoff.py gate views $(VIEW_CELLS)
+signoff: lvs ext extsim lef lefcheck views
+
+# lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones
+lef-update: $(BUILD)/lef/guardcell.lef
+	cp $(BUILD)/lef/guardcell.lef $(BUILD)/lef/guardcell_site.lef lib/
+
+# `make library` runs every step (the tests judge the reports)
+library: $(SIGNOFF_DONE)

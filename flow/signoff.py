@@ -1,0 +1,610 @@
+#!/usr/bin/env python3
+"""guardcell per-cell sign-off steps: LVS, extraction, extracted-function check, LEF, LEF check, view equivalence.
+
+Each step runs one cell in its own run folder build/run/<step>/<cell>/ (kit files a tool needs are copied there at
+run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","figure","detail"}.
+
+    signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
+    signoff.py ext     <cell>                                     Magic extraction with parasitic capacitance
+    signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input vector, every output, full rail
+    signoff.py lef     <cell>                                     Magic `lef write` -> build/lef/<name>.lef
+    signoff.py lefcat                                              lib/guardcell.lef + lib/guardcell_site.lef (build/lef/)
+    signoff.py lefcheck <cell> [--lef X.lef] [--tag T]            every PIN RECT on metal of its net, on the pin layer
+    signoff.py views   <cell>                                     .mag and .gds -> Magic GDS: XOR empty, netlists match
+    signoff.py gate    <step> <cell>...                          summary of the reports; exit 1 if any failed
+
+--tag T writes the report as build/reports/<step>/<T>.json and runs in build/run/<step>/<T>/ (the damaged copies).
+Exit status 0 = the gate passed, 1 = it failed (report written), 2 = the step could not run (message on stderr).
+"""
+import argparse
+import json
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+PREFIX = "guardcell__"
+sys.path.insert(0, str(ROOT / "flow"))
+import fullrail  # noqa: E402  (the full-rail checker, shared with the tests)
+
+
+class StepError(Exception):
+    """The step could not run (missing tool, kit, input): not a gate result."""
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# inputs: spec, kit, rule table, cell intent
+def spec_path():
+    p = os.environ.get("GUARDCELL_SPEC")
+    return pathlib.Path(p) if p else ROOT.parent / "shared" / "spec" / "signoff.toml"
+
+
+def load_spec():
+    p = spec_path()
+    if not p.exists():
+        raise StepError(f"no sign-off spec {p} (set GUARDCELL_SPEC)")
+    with open(p, "rb") as f:
+        return tomllib.load(f)
+
+
+def kit():
+    pdk = os.environ.get("PDK", "sky130A")
+    root = os.environ.get("PDK_ROOT", "")
+    k = pathlib.Path(root) / pdk
+    if not root or not (k / "libs.tech" / "magic" / f"{pdk}.magicrc").is_file():
+        raise StepError(f"nokit: no {pdk} kit under PDK_ROOT='{root}' (need $PDK_ROOT/{pdk}/libs.tech/magic/{pdk}.magicrc)")
+    return k, pdk
+
+
+def load_rules():
+    p = ROOT / "tech" / "rules.toml"
+    if not p.exists():
+        return {}
+    with open(p, "rb") as f:
+        return tomllib.load(f)
+
+
+def load_cell(cell):
+    p = ROOT / "cells" / cell / "cell.toml"
+    if not p.exists():
+        raise StepError(f"no cell intent {p.relative_to(ROOT)}")
+    with open(p, "rb") as f:
+        c = tomllib.load(f)
+    for key in ("name", "kind", "inputs", "outputs", "power_pins"):
+        if key not in c:
+            raise StepError(f"{p.relative_to(ROOT)}: missing key '{key}'")
+    if c["kind"] == "logic" and "function" not in c:
+        raise StepError(f"{p.relative_to(ROOT)}: logic cell without 'function'")
+    return c
+
+
+def schematic(cell):
+    c = load_cell(cell)
+    p = ROOT / "cells" / cell / f"{c['name']}.spice"
+    if not p.exists():
+        raise StepError(f"no schematic {p.relative_to(ROOT)}")
+    return p
+
+
+def layout(cell, ext):
+    p = BUILD / "cells" / cell / f"{PREFIX}{cell}.{ext}"
+    if not p.exists():
+        raise StepError(f"no layout {p.relative_to(ROOT)} (run `make cells`)")
+    return p
+
+
+def need_tool(name):
+    if shutil.which(name) is None:
+        raise StepError(f"tool '{name}' not on PATH")
+
+
+def run_dir(step, name):
+    d = BUILD / "run" / step / name
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def write_report(step, name, cell, ok, figure, detail):
+    d = BUILD / "reports" / step
+    d.mkdir(parents=True, exist_ok=True)
+    rep = {"cell": cell, "step": step, "pass": bool(ok), "figure": figure, "detail": detail}
+    (d / f"{name}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
+    print(f"{step} {name}: {'PASS' if ok else 'FAIL'} figure={figure} ({detail if isinstance(detail, str) else ''})")
+    return 0 if ok else 1
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# tools
+def magic(run, script, env_extra, log):
+    """One Magic process in batch mode, in the run folder, with a run-time copy of the kit's magicrc."""
+    need_tool("magic")
+    k, pdk = kit()
+    rc = run / f"{pdk}.magicrc"
+    if not rc.exists():
+        shutil.copy(k / "libs.tech" / "magic" / f"{pdk}.magicrc", rc)
+    env = dict(os.environ, **{k_: str(v) for k_, v in env_extra.items()})
+    with open(run / log, "w") as f:
+        p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "flow" / "magic" / script)],
+                           cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+    text = (run / log).read_text(errors="replace")
+    return p.returncode, text
+
+
+def extract(run, src, top, mode, out, log):
+    code, text = magic(run, "ext.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_MODE": mode, "GC_OUT": out}, log)
+    if code != 0 or not pathlib.Path(out).exists():
+        tail = "\n".join(text.splitlines()[-15:])
+        raise StepError(f"Magic extraction ({mode}) of {top} from {src} failed (exit {code}); log {run / log}:\n{tail}")
+    return pathlib.Path(out)
+
+
+def netgen(run, a, a_cell, b, b_cell, out_name="lvs.out"):
+    """Netgen LVS with a run-time copy of the kit's setup. Returns (pass, figure, detail)."""
+    need_tool("netgen")
+    k, pdk = kit()
+    setup = run / f"{pdk}_setup.tcl"
+    shutil.copy(k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl", setup)
+    out = run / out_name
+    with open(run / (out_name + ".log"), "w") as f:
+        p = subprocess.run(["netgen", "-batch", "lvs", f"{a} {a_cell}", f"{b} {b_cell}", str(setup), str(out)],
+                           cwd=run, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+    if not out.exists():
+        raise StepError(f"netgen wrote no report {out} (exit {p.returncode})")
+    return judge_netgen(out.read_text(errors="replace") + (run / (out_name + ".log")).read_text(errors="replace"))
+
+
+def judge_netgen(text):
+    """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere."""
+    finals = []
+    lines = text.splitlines()
+    for i, line in enumerate(lines):
+        if line.startswith("Final result"):
+            rest = line.split(":", 1)[1].strip()
+            if not rest and i + 1 < len(lines):
+                rest = lines[i + 1].strip()
+            finals.append(rest)
+    prop = re.search(r"property errors", text, re.IGNORECASE) is not None
+    if not finals:
+        return False, "no Final result", "netgen printed no Final result line"
+    final = finals[-1]
+    ok = all(f.startswith("Circuits match uniquely") for f in finals) and not prop
+    detail = f"Final result: {final}" + ("; Property errors were found" if prop else "")
+    return ok, final + (" + property errors" if prop else ""), detail
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: lvs
+def step_lvs(cell, layout_path=None, tag=None):
+    c = load_cell(cell)
+    name = tag or cell
+    run = run_dir("lvs", name)
+    src = pathlib.Path(layout_path) if layout_path else layout(cell, "mag")
+    if not src.exists():
+        raise StepError(f"no layout {src}")
+    top = c["name"]
+    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    ok, fig, detail = netgen(run, net, top, schematic(cell), top)
+    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {src.name} vs cells/{cell}/{top}.spice)")
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: ext (parasitic extraction for characterisation)
+def rc_corners(spec):
+    """The extraction corners the characterised process corners name. One Magic extraction serves them all:
+    Magic's sky130A tech has a single (nominal) capacitance table, so every rc name gets the same netlist."""
+    return sorted({v["rc"] for v in spec["corners"].values() if "rc" in v})
+
+
+def step_ext(cell):
+    spec = load_spec()
+    c = load_cell(cell)
+    top = c["name"]
+    run = run_dir("ext", cell)
+    src = layout(cell, "mag")
+    net = extract(run, src, top, "rc", run / f"{top}.rc.spice", "magic_ext.log")
+    text = net.read_text()
+    problems = check_ext_netlist(text, c)
+    ncap = len(re.findall(r"^C\d+\s", text, re.M))
+    ndev = len(re.findall(r"^X\S*\s.*sky130_fd_pr__", text, re.M))
+    written = []
+    for rc in rc_corners(spec):
+        d = BUILD / "ext" / rc
+        d.mkdir(parents=True, exist_ok=True)
+        header = (f"* {top}: Magic-extracted netlist with parasitic capacitance (cthresh 0), extraction corner '{rc}'.\n"
+                  f"* Magic's sky130A tech holds one capacitance table: the same extraction serves every rc corner.\n")
+        (d / f"{top}.spice").write_text(header + text)
+        written.append(str((d / f"{top}.spice").relative_to(ROOT)))
+    fig = {"devices": ndev, "caps": ncap}
+    detail = ("; ".join(problems) if problems else "ok") + "; wrote " + ", ".join(written)
+    return write_report("ext", cell, cell, not problems, fig, detail)
+
+
+def subckt_ports(text, top):
+    m = re.search(rf"^\.subckt\s+{re.escape(top)}\s+(.*(?:\n\+.*)*)", text, re.M | re.I)
+    if not m:
+        return None
+    return m.group(1).replace("\n+", " ").split()
+
+
+def check_ext_netlist(text, c):
+    problems = []
+    ports = subckt_ports(text, c["name"])
+    if ports is None:
+        return [f"no .subckt {c['name']} in the extracted netlist"]
+    for p in c["power_pins"] + c["inputs"] + c["outputs"]:
+        if p not in ports:
+            problems.append(f"port {p} missing from .subckt line ({' '.join(ports)})")
+    for line in text.splitlines():
+        if line[:1] in ("X", "x") and "sky130_fd_pr__" in line:
+            dev = next(t for t in line.split() if t.startswith("sky130_fd_pr__"))
+            if dev not in ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"):
+                problems.append(f"unexpected device {dev}")
+            if not re.search(r"\bw=[\d.]+\b", line) or not re.search(r"\bl=[\d.]+\b", line):
+                problems.append(f"device without w/l in um: {line.strip()}")
+        elif line[:1] in ("M", "m"):
+            problems.append(f"device as M card, expected X subcircuit: {line.strip()}")
+    return problems
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: extsim (post-extraction function check)
+def extsim_deck(top, netlist, ports, c, corner, cv, lib, vectors, settle_ns, load_pf):
+    """One ngspice deck: DC operating point of every input vector, then a transient that steps through every
+    vector and samples each output at the end of its settle window."""
+    vdd = cv["vdd_v"]
+    ins, outs = c["inputs"], c["outputs"]
+    conn = " ".join(("vdd" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else
+                     ("in_" + p if p in ins else "out_" + p if p in outs else "nc_" + p)) for p in ports)
+    t = settle_ns
+    lines = [f"* extracted function check: {top} at {corner}",
+             "* generated by flow/signoff.py (one deck per cell and corner)",
+             f".lib {lib} {cv['process']}",
+             f".include {netlist}",
+             f".temp {cv['temperature_c']}",
+             f".option temp={cv['temperature_c']} tnom=27",
+             f"Vdd vdd 0 {vdd}",
+             f"Xdut {conn} {top}"]
+    for o in outs:
+        lines.append(f"Cl_{o} out_{o} 0 {load_pf}p")
+    # PWL for the transient: vector k applied during [k*t, (k+1)*t), 50 ps edges
+    for i, p in enumerate(ins):
+        pts = []
+        for k, vec in enumerate(vectors):
+            v = vdd if vec[i] else 0.0
+            t0 = k * t
+            pts.append(f"{t0 + (0.05 if k else 0)}n {v}")
+            pts.append(f"{t0 + t}n {v}")
+        lines.append(f"Vin_{p} in_{p} 0 DC 0 PWL({' '.join(pts)})")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("set noaskquit")
+    # DC: each vector by `alter` of the sources' DC value, one operating point each
+    for k, vec in enumerate(vectors):
+        for i, p in enumerate(ins):
+            lines.append(f"alter Vin_{p} dc = {vdd if vec[i] else 0.0}")
+        lines.append("op")
+        for o in outs:
+            lines.append(f"print v(out_{o}) > dc_{k}_{o}.txt")
+        lines.append("destroy all")
+    lines.append(f"tran 0.01n {len(vectors) * t}n")
+    for k in range(len(vectors)):
+        for o in outs:
+            lines.append(f"meas tran tr_{k}_{o} find v(out_{o}) at={(k + 1) * t - 0.01}n")
+    lines.append("quit")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def parse_print(path):
+    txt = pathlib.Path(path).read_text()
+    m = re.search(r"=\s*([-+0-9.eE]+)", txt)
+    if not m:
+        raise StepError(f"no value in {path}: {txt.strip()}")
+    return float(m.group(1))
+
+
+def step_extsim(cell, netlist=None, tag=None):
+    spec = load_spec()
+    k, pdk = kit()
+    need_tool("ngspice")
+    c = load_cell(cell)
+    top = c["name"]
+    name = tag or cell
+    if c["kind"] != "logic":
+        raise StepError(f"{cell} is a {c['kind']} cell: no function to check")
+    net = pathlib.Path(netlist) if netlist else BUILD / "ext" / spec["corners"]["tt_025C_3v30"]["rc"] / f"{top}.spice"
+    if not net.exists():
+        raise StepError(f"no extracted netlist {net} (run `make ext`)")
+    ports = subckt_ports(net.read_text(), top)
+    if ports is None:
+        raise StepError(f"no .subckt {top} in {net}")
+    lib = k / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.exists():
+        raise StepError(f"nokit: no {lib}")
+    frac = spec["characterisation"]["full_rail_fraction"]
+    ins = c["inputs"]
+    vectors = [tuple((n >> (len(ins) - 1 - i)) & 1 for i in range(len(ins))) for n in range(2 ** len(ins))]
+    fn = fullrail.compile_function(c["function"], ins)
+    load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
+    settle_ns = 50.0
+    run = run_dir("extsim", name)
+    results, worst, fails = [], 0.0, []
+    corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
+    for corner in corners:
+        cv = spec["corners"][corner]
+        d = run / corner
+        d.mkdir()
+        deck = extsim_deck(top, net, ports, c, corner, cv, lib, vectors, settle_ns, load_pf)
+        (d / "func.spice").write_text(deck)
+        with open(d / "ngspice.log", "w") as f:
+            p = subprocess.run(["ngspice", "-b", "func.spice"], cwd=d, stdin=subprocess.DEVNULL,
+                               stdout=f, stderr=subprocess.STDOUT)
+        log = (d / "ngspice.log").read_text(errors="replace")
+        errs = [l for l in log.splitlines() if re.search(r"error|no convergence|singular matrix|failed", l, re.I)
+                and "warning" not in l.lower()]
+        if p.returncode != 0 or errs:
+            raise StepError(f"ngspice failed: cell {cell}, corner {corner}, deck {d / 'func.spice'}: "
+                            + "; ".join(errs[:5] or [f"exit {p.returncode}"]))
+        vdd = cv["vdd_v"]
+        for kv, vec in enumerate(vectors):
+            want = fn(dict(zip(ins, vec)))
+            for o in c["outputs"]:
+                dc_file = d / f"dc_{kv}_{o}.txt"
+                if not dc_file.exists():
+                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}, vector {vec}: no DC value of {o}")
+                vdc = parse_print(dc_file)
+                m = re.search(rf"^tr_{kv}_{o.lower()}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+                if not m:
+                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}, vector {vec}: "
+                                    f"measure tr_{kv}_{o} did not trigger")
+                vtr = float(m.group(1))
+                for kind, v in (("dc", vdc), ("settle", vtr)):
+                    ok, dev = fullrail.check(v, vdd, want, frac)
+                    worst = max(worst, dev)
+                    vs = "".join(map(str, vec))
+                    results.append({"corner": corner, "vector": dict(zip(ins, vec)), "output": o, "kind": kind,
+                                    "expect": int(want), "v": v, "deviation": dev, "pass": ok})
+                    if not ok:
+                        fails.append(f"{corner} {'/'.join(ins)}={vs} {o} {kind}: {v:.4f} V, expected "
+                                     f"{'VDD' if want else 'GND'} within {frac} x {vdd} V")
+    (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    detail = (f"{len(results)} checks ({len(vectors)} vectors x {len(c['outputs'])} outputs x dc+settle x "
+              f"{len(corners)} corners: {', '.join(corners)}), limit {frac} of VDD; netlist {net.name}")
+    if fails:
+        detail += "; FAIL: " + "; ".join(fails[:6])
+    return write_report("extsim", name, cell, not fails, {"worst_deviation_frac": round(worst, 6)}, detail)
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: lef, lefcat
+LEF_HEADER_RE = re.compile(r"^(VERSION|NAMESCASESENSITIVE|NOWIREEXTENSIONATPIN|DIVIDERCHAR|BUSBITCHARS|UNITS)\b")
+
+
+def step_lef(cell):
+    c = load_cell(cell)
+    top = c["name"]
+    run = run_dir("lef", cell)
+    src = layout(cell, "mag")
+    out = BUILD / "lef" / f"{top}.lef"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    if out.exists():
+        out.unlink()
+    code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, "magic_lef.log")
+    if code != 0 or not out.exists():
+        raise StepError(f"Magic lef write of {top} failed (exit {code}); log {run / 'magic_lef.log'}")
+    problems = check_lef_macro(out.read_text(), c)
+    return write_report("lef", cell, cell, not problems, {"pins": len(lef_pins(out.read_text()))},
+                        "; ".join(problems) if problems else f"wrote {out.relative_to(ROOT)}")
+
+
+def lef_pins(text):
+    return re.findall(r"^\s*PIN\s+(\S+)", text, re.M)
+
+
+def check_lef_macro(text, c):
+    problems = []
+    want_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE"}[c["kind"]]
+    m = re.search(r"^\s*CLASS\s+([^;]+);", text, re.M)
+    if not m or m.group(1).strip() != want_class:
+        problems.append(f"CLASS {m.group(1).strip() if m else None}, expected {want_class}")
+    if not re.search(r"^\s*SITE\s+guardcell_site\s*;", text, re.M):
+        problems.append("no SITE guardcell_site")
+    m = re.search(r"^\s*SYMMETRY\s+([^;]+);", text, re.M)
+    if not m or m.group(1).split() != ["X", "Y"]:
+        problems.append(f"SYMMETRY {m.group(1).strip() if m else None}, expected X Y")
+    pins = set(lef_pins(text))
+    for p in c["inputs"] + c["outputs"] + c["power_pins"]:
+        if p not in pins:
+            problems.append(f"pin {p} missing")
+    for blk in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
+        pin, body = blk.group(1), blk.group(2)
+        if "DIRECTION" not in body:
+            problems.append(f"pin {pin} without DIRECTION")
+        if "USE" not in body:
+            problems.append(f"pin {pin} without USE")
+        want_dir = "INPUT" if pin in c["inputs"] else "OUTPUT" if pin in c["outputs"] else "INOUT"
+        m = re.search(r"DIRECTION\s+(\S+)", body)
+        if m and m.group(1) != want_dir:
+            problems.append(f"pin {pin} DIRECTION {m.group(1)}, expected {want_dir}")
+        want_use = {"VPWR": "POWER", "VPB": "POWER", "VGND": "GROUND", "VNB": "GROUND"}.get(pin, "SIGNAL")
+        m = re.search(r"USE\s+(\S+)", body)
+        if m and m.group(1) != want_use:
+            problems.append(f"pin {pin} USE {m.group(1)}, expected {want_use}")
+    return problems
+
+
+def lef_macro_block(text):
+    """The MACRO ... END <name> block of one Magic-written LEF, without the per-file header and END LIBRARY."""
+    m = re.search(r"^MACRO\s+(\S+).*?^END\s+\1\s*$", text, re.M | re.S)
+    if not m:
+        raise StepError("no MACRO block in a Magic-written LEF")
+    return m.group(0)
+
+
+def lef_header(text):
+    return "".join(l + "\n" for l in text.splitlines() if LEF_HEADER_RE.match(l.strip()) and not l.startswith("MACRO"))
+
+
+def site_lef():
+    """SITE guardcell_site from tech/rules.toml (the row template), cross-checked with the spec."""
+    spec = load_spec()
+    rules = load_rules()
+    lib = spec["library"]
+    w, h = lib["site_width_um"], lib["row_height_um"]
+    row = rules.get("row", {}) if rules else {}
+    rw = row.get("site_width_um", row.get("site_width"))
+    rh = row.get("height_um", row.get("row_height_um", row.get("height")))
+    name = row.get("site", row.get("site_name", lib["site"]))
+    if isinstance(name, dict):
+        name = name.get("name", lib["site"])
+    for a, b, what in ((rw, w, "site width"), (rh, h, "row height")):
+        if a is not None and abs(float(a) - b) > 1e-9:
+            raise StepError(f"tech/rules.toml {what} {a} differs from the spec's {b}")
+    if name != lib["site"]:
+        raise StepError(f"tech/rules.toml site name {name} differs from the spec's {lib['site']}")
+    w = float(rw) if rw is not None else w
+    h = float(rh) if rh is not None else h
+    return (f"VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
+            f"SITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {name}\n\nEND LIBRARY\n")
+
+
+def lefcat(cells, out_dir):
+    """lib/guardcell.lef: one header, the cells' MACRO blocks in the order of `cells`, END LIBRARY."""
+    blocks, header = [], None
+    for cell in cells:
+        top = load_cell(cell)["name"]
+        p = BUILD / "lef" / f"{top}.lef"
+        if not p.exists():
+            raise StepError(f"no {p.relative_to(ROOT)} (run `make lef`)")
+        text = p.read_text()
+        header = header or lef_header(text)
+        blocks.append(lef_macro_block(text))
+    body = header + "\n" + "\n\n".join(blocks) + "\n\nEND LIBRARY\n"
+    out_dir = pathlib.Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    (out_dir / "guardcell.lef").write_text(body)
+    (out_dir / "guardcell_site.lef").write_text(site_lef())
+    print(f"lefcat: wrote {out_dir / 'guardcell.lef'} ({len(cells)} macros) and {out_dir / 'guardcell_site.lef'}")
+    return 0
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: lefcheck
+def step_lefcheck(cell, lef=None, gds=None, tag=None):
+    c = load_cell(cell)
+    top = c["name"]
+    name = tag or cell
+    lef = pathlib.Path(lef) if lef else BUILD / "lef" / f"{top}.lef"
+    gds = pathlib.Path(gds) if gds else layout(cell, "gds")
+    if not lef.exists():
+        raise StepError(f"no LEF {lef}")
+    run = run_dir("lefcheck", name)
+    py = os.environ.get("PYTHON_EXE", sys.executable)
+    out = run / "lefcheck.json"
+    p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "lef_check.py"), "--lef", str(lef), "--gds", str(gds),
+                        "--cell", top, "--rules", str(ROOT / "tech" / "rules.toml"), "--out", str(out)],
+                       cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if not out.exists():
+        raise StepError(f"lef_check.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
+    r = json.loads(out.read_text())
+    return write_report("lefcheck", name, cell, r["pass"], {"pin_rects": r["rects"], "bad": len(r["problems"])},
+                        "; ".join(r["problems"][:8]) or f"{r['rects']} pin rects on metal of their net")
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: views
+def step_views(cell):
+    c = load_cell(cell)
+    top = c["name"]
+    run = run_dir("views", cell)
+    mag, gds = layout(cell, "mag"), layout(cell, "gds")
+    out_m, out_g = run / "from_mag.gds", run / "from_gds.gds"
+    for src, out, log in ((mag, out_m, "magic_gds_mag.log"), (gds, out_g, "magic_gds_gds.log")):
+        sub = run / log.replace(".log", "")
+        sub.mkdir()
+        code, text = magic(sub, "gds_write.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, log)
+        if code != 0 or not out.exists():
+            raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}); log {sub / log}")
+    py = os.environ.get("PYTHON_EXE", sys.executable)
+    xo = run / "xor.json"
+    p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "xor_views.py"), str(out_m), str(out_g), top, str(xo)],
+                       cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    if not xo.exists():
+        raise StepError(f"xor_views.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
+    xr = json.loads(xo.read_text())
+    # both views extract to netlists Netgen matches
+    nets = []
+    for src, tagname in ((mag, "mag"), (gds, "gds")):
+        sub = run / f"ext_{tagname}"
+        sub.mkdir()
+        nets.append(extract(sub, src, top, "lvs", sub / f"{top}.{tagname}.spice", "magic_ext.log"))
+    ok_n, fig_n, det_n = netgen(run, nets[0], top, nets[1], top)
+    ok = xr["pass"] and ok_n
+    fig = {"xor_shapes": xr["xor_shapes"], "layers": xr["layers"], "netgen": fig_n}
+    detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
+    return write_report("views", cell, cell, ok, fig, detail)
+
+
+# ----------------------------------------------------------------------------------------------------------------
+def gate(step, names):
+    """Summarise the reports of one step; exit 1 when any cell failed or has no report."""
+    bad = 0
+    for n in names:
+        p = BUILD / "reports" / step / f"{n}.json"
+        if not p.exists():
+            print(f"{step} {n}: NO REPORT")
+            bad += 1
+            continue
+        r = json.loads(p.read_text())
+        print(f"{step} {n}: {'PASS' if r['pass'] else 'FAIL'} figure={r['figure']}")
+        bad += not r["pass"]
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
+    ap.add_argument("step", choices=["lvs", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "gate"])
+    ap.add_argument("cells", nargs="*")
+    ap.add_argument("--layout")
+    ap.add_argument("--netlist")
+    ap.add_argument("--lef")
+    ap.add_argument("--gds")
+    ap.add_argument("--tag")
+    ap.add_argument("--out-dir", default=str(ROOT / "lib"))
+    a = ap.parse_args(argv)
+    try:
+        if a.step == "lefcat":
+            return lefcat(a.cells, a.out_dir)
+        if a.step == "gate":
+            return gate(a.cells[0], a.cells[1:])
+        if len(a.cells) != 1:
+            ap.error(f"{a.step} takes one cell")
+        cell = a.cells[0]
+        if a.step == "lvs":
+            return step_lvs(cell, a.layout, a.tag)
+        if a.step == "ext":
+            return step_ext(cell)
+        if a.step == "extsim":
+            return step_extsim(cell, a.netlist, a.tag)
+        if a.step == "lef":
+            return step_lef(cell)
+        if a.step == "lefcheck":
+            return step_lefcheck(cell, a.lef, a.gds, a.tag)
+        if a.step == "views":
+            return step_views(cell)
+    except StepError as e:
+        print(f"signoff {a.step} {' '.join(a.cells)}: {e}", file=sys.stderr)
+        return 2
+    return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
