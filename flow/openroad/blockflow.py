@@ -1,0 +1,525 @@
+#!/usr/bin/env python3
+"""Glue of the block flow (Yosys -> OpenROAD -> OpenRCX -> OpenSTA -> DRC/LVS) for blocks/<block>.
+
+Reads three sources and never retypes their numbers:
+  - the spec (../shared/spec/signoff.toml, env GUARDCELL_SPEC): corners, corner-RC pairs, rc rule files,
+    [block.sdc], [block.derate];
+  - the rule table (tech/rules.toml, env GUARDCELL_RULES): site, row height, tracks per layer, tap policy;
+  - the block config (blocks/<block>/config.toml): floorplan choices, pin/route layers, seeds.
+
+Subcommands (all write files; see flow/block.mk):
+  tcl        OpenROAD variables (cfg.tcl) for flow/openroad/*.tcl
+  sdc        the block SDC from [block.sdc] and [block.derate]
+  corners    the timing corners and their rc corner, one "corner rc" a line (for make)
+  route      check the routed DEF (rows filled, taps, violations) -> JSON report
+  sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
+  lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
+             against the routed netlist and lib/guardcell.cdl -> JSON report
+  gate       summary of the block's reports; exit 1 if any failed or is missing
+  layers     the metal layers the block's own shapes use (routing range, pins, straps), bottom to top
+
+Exit status 0 = pass, 1 = the gate failed (report written), 2 = the step could not run.
+
+The gate functions (check_slack, check_sta, check_route) are the ones the tests call on tests/cases.
+"""
+import argparse
+import json
+import math
+import os
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+INF_SLACK = 1e20          # OpenSTA reports +-1e30 when nothing is constrained
+
+
+# ----------------------------------------------------------------------------------------------- inputs
+def die(msg):
+    """The step could not run (bad or missing input): message on stderr, exit status 2."""
+    print(msg, file=sys.stderr)
+    sys.exit(2)
+
+
+def _load(path, what):
+    p = Path(path)
+    if not p.is_file():
+        die(f"blockflow: {what} not found: {p}")
+    try:
+        with open(p, "rb") as f:
+            return tomllib.load(f)
+    except tomllib.TOMLDecodeError as e:
+        die(f"blockflow: {what} {p} is not valid TOML: {e}")
+
+
+def spec_path():
+    return Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
+
+
+def rules_path():
+    return Path(os.environ.get("GUARDCELL_RULES", ROOT / "tech" / "rules.toml"))
+
+
+def load_spec(path=None):
+    return _load(path or spec_path(), "spec")
+
+
+def load_rules(path=None):
+    return _load(path or rules_path(), "rule table")
+
+
+def load_block(block):
+    cfg = _load(ROOT / "blocks" / block / "config.toml", f"block config of {block}")
+    return cfg
+
+
+def get(d, dotted, src, typ=None):
+    """d[a][b][c] for dotted 'a.b.c'; a missing key or a wrong type stops with file and key named."""
+    cur = d
+    for k in dotted.split("."):
+        if not isinstance(cur, dict) or k not in cur:
+            die(f"blockflow: {src}: missing key '{dotted}'")
+        cur = cur[k]
+    if typ is not None and not isinstance(cur, typ):
+        die(f"blockflow: {src}: key '{dotted}' has type {type(cur).__name__}, want {typ}")
+    return cur
+
+
+NUM = (int, float)
+
+
+def row_template(rules, src="tech/rules.toml"):
+    """Site, row height, tracks, rails and tap policy from the rule table, in one normalised dict."""
+    row = get(rules, "row", src, dict)
+    tracks = {}
+    for layer, t in get(rules, "row.tracks", src, dict).items():
+        tracks[layer] = {
+            "direction": get(t, "direction", f"{src} [row.tracks.{layer}]", str),
+            "pitch": float(get(t, "pitch_um", f"{src} [row.tracks.{layer}]", NUM)),
+            "offset": float(get(t, "offset_um", f"{src} [row.tracks.{layer}]", NUM)),
+        }
+    tap = get(rules, "tap", src, dict)
+    return {
+        "site": get(row, "site", src, str),
+        "site_width": float(get(row, "site_width_um", src, NUM)),
+        "row_height": float(get(row, "row_height_um", src, NUM)),
+        "tracks": tracks,
+        "rail_layer": get(row, "rails.layer", src, str),
+        "rail_width": float(get(row, "rails.width_um", src, NUM)),
+        "tap_cell": get(tap, "cell", f"{src} [tap]", str),
+        "tap_max_distance": float(get(tap, "max_distance_um", f"{src} [tap]", NUM)),
+        "tap_at_row_ends": bool(get(tap, "at_row_ends", f"{src} [tap]", bool)),
+    }
+
+
+def timing_corners(spec):
+    """{corner: rc} for every spec corner whose use lists "timing" (setup)."""
+    out = {}
+    for name, c in get(spec, "corners", "spec", dict).items():
+        if "timing" in c.get("use", []):
+            out[name] = get(c, "rc", f"spec [corners.{name}]", str)
+    if not out:
+        die("blockflow: spec: no corner with use 'timing'")
+    return out
+
+
+def rc_rule_file(spec, rc, pdk_root=None):
+    pdk_root = pdk_root or os.environ.get("PDK_ROOT", "")
+    pdk = os.environ.get("PDK", "sky130A")
+    name = get(spec, f"rc.{rc}", "spec", str)
+    p = Path(pdk_root) / pdk / "libs.tech" / "openlane" / name
+    if not p.is_file():
+        die(f"nokit: OpenRCX rule file {p} (spec [rc].{rc}) not found")
+    return p
+
+
+# ----------------------------------------------------------------------------------------------- SDC
+def sdc_text(spec, block_cfg):
+    s = get(spec, "block.sdc", "spec", dict)
+    d = get(spec, "block.derate", "spec", dict)
+    f = lambda k: repr(float(get(s, k, "spec [block.sdc]", NUM)))
+    comb = block_cfg.get("block", {}).get("combinational", True)
+    clk = "vclk"
+    lines = [
+        "# Generated by flow/openroad/blockflow.py from the spec's [block.sdc] and [block.derate]. Do not edit.",
+        "set_units -time ns -capacitance pF",
+    ]
+    if comb:
+        lines.append(f"create_clock -name {clk} -period {f('clock_period_ns')}")
+    else:
+        die("blockflow: sequential blocks need a clock port in the block config (not in this issue)")
+    lines += [
+        f"set_clock_uncertainty -setup {f('clock_uncertainty_setup_ns')} [get_clocks {clk}]",
+        f"set_clock_uncertainty -hold {f('clock_uncertainty_hold_ns')} [get_clocks {clk}]",
+        f"set_input_delay {f('input_delay_ns')} -clock {clk} [all_inputs]",
+        f"set_output_delay {f('output_delay_ns')} -clock {clk} [all_outputs]",
+        f"set_driving_cell -lib_cell {get(s, 'driving_cell', 'spec [block.sdc]', str)}"
+        f" -pin {get(s, 'driving_pin', 'spec [block.sdc]', str)} [all_inputs]",
+        f"set_load {f('output_load_pf')} [all_outputs]",
+        f"set_max_transition {f('max_transition_ns')} [current_design]",
+        f"set_max_capacitance {f('max_capacitance_pf')} [current_design]",
+        f"set_max_fanout {int(get(s, 'max_fanout', 'spec [block.sdc]', int))} [current_design]",
+    ]
+    for kind in ("late", "early"):
+        v = repr(float(get(d, kind, "spec [block.derate]", NUM)))
+        for obj in ("-cell_delay", "-net_delay"):
+            lines.append(f"set_timing_derate -{kind} {obj} {v}")
+    return "\n".join(lines) + "\n"
+
+
+def parse_sdc(text):
+    """Values of a block SDC, parsed back from the file (the test compares them with the spec)."""
+    out = {"derate": {}}
+    pat = {
+        "clock_period_ns": r"create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)",
+        "clock_uncertainty_setup_ns": r"set_clock_uncertainty\s+-setup\s+(\S+)",
+        "clock_uncertainty_hold_ns": r"set_clock_uncertainty\s+-hold\s+(\S+)",
+        "input_delay_ns": r"set_input_delay\s+(\S+)\s+-clock",
+        "output_delay_ns": r"set_output_delay\s+(\S+)\s+-clock",
+        "output_load_pf": r"set_load\s+(\S+)",
+        "max_transition_ns": r"set_max_transition\s+(\S+)",
+        "max_capacitance_pf": r"set_max_capacitance\s+(\S+)",
+        "max_fanout": r"set_max_fanout\s+(\S+)",
+    }
+    for line in text.splitlines():
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        for key, rx in pat.items():
+            m = re.match(rx, line)
+            if m:
+                if key == "clock_period_ns":
+                    out["clock_name"] = m.group(1)
+                    out[key] = float(m.group(2))
+                elif key == "max_fanout":
+                    out[key] = int(float(m.group(1)))
+                else:
+                    out[key] = float(m.group(1))
+        m = re.match(r"set_driving_cell\s+-lib_cell\s+(\S+)\s+-pin\s+(\S+)", line)
+        if m:
+            out["driving_cell"], out["driving_pin"] = m.group(1), m.group(2)
+        m = re.match(r"set_timing_derate\s+-(late|early)\s+-(cell_delay|net_delay)\s+(\S+)\s*$", line)
+        if m:
+            out["derate"].setdefault(m.group(1), {})[m.group(2)] = float(m.group(3))
+    return out
+
+
+# ----------------------------------------------------------------------------------------------- gates
+def check_slack(slack_ns, corner="?"):
+    """The setup-slack gate: pass iff the worst slack is a finite number >= 0.
+
+    Returns (pass, detail). A missing figure, NaN, or the +-1e30 OpenSTA gives for an unconstrained design
+    fails: no silent pass.
+    """
+    if slack_ns is None:
+        return False, f"{corner}: no worst slack reported"
+    try:
+        s = float(slack_ns)
+    except (TypeError, ValueError):
+        return False, f"{corner}: worst slack '{slack_ns}' is not a number"
+    if math.isnan(s) or abs(s) >= INF_SLACK:
+        return False, f"{corner}: worst slack {s} (nothing constrained or no path)"
+    if s < 0:
+        return False, f"{corner}: setup slack {s:.6f} ns < 0"
+    return True, f"{corner}: setup slack {s:.6f} ns >= 0"
+
+
+def check_sta(fig):
+    """Judge one corner's STA figures (dict from flow/openroad/sta.tcl): slack gate plus limit counts."""
+    corner = fig.get("corner", "?")
+    ok, detail = check_slack(fig.get("worst_slack_max_ns"), corner)
+    fails = [] if ok else [detail]
+    for k in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
+              "setup_endpoint_violations"):
+        v = fig.get(k)
+        if not isinstance(v, int) or v != 0:
+            fails.append(f"{corner}: {k} = {v}")
+    n = fig.get("constrained_endpoints")
+    if not isinstance(n, int) or n <= 0:
+        fails.append(f"{corner}: constrained endpoints = {n}")
+    return (not fails), ("; ".join(fails) if fails else detail)
+
+
+# ----------------------------------------------------------------------------------------------- DEF
+def parse_lef_sizes(lef_paths):
+    sizes, name = {}, None
+    for p in lef_paths:
+        for line in Path(p).read_text().splitlines():
+            t = line.split()
+            if len(t) >= 2 and t[0] == "MACRO":
+                name = t[1]
+            elif name and len(t) >= 4 and t[0] == "SIZE" and t[2] == "BY":
+                sizes[name] = (float(t[1]), float(t[3].rstrip(";")))
+            elif name and len(t) >= 2 and t[0] == "END" and t[1] == name:
+                name = None
+    return sizes
+
+
+def parse_def(path):
+    txt = Path(path).read_text()
+    dbu = int(re.search(r"UNITS\s+DISTANCE\s+MICRONS\s+(\d+)", txt).group(1))
+    rows = []
+    for m in re.finditer(r"^ROW\s+(\S+)\s+(\S+)\s+(-?\d+)\s+(-?\d+)\s+(\S+)\s+DO\s+(\d+)\s+BY\s+(\d+)\s+STEP\s+(\d+)\s+(\d+)",
+                         txt, re.M):
+        rows.append({"name": m.group(1), "site": m.group(2), "x": int(m.group(3)), "y": int(m.group(4)),
+                     "orient": m.group(5), "nx": int(m.group(6)), "ny": int(m.group(7)), "step": int(m.group(8))})
+    comps = []
+    sec = re.search(r"^COMPONENTS\s+\d+\s*;(.*?)^END COMPONENTS", txt, re.M | re.S)
+    if sec:
+        for m in re.finditer(r"-\s+(\S+)\s+(\S+)(.*?);", sec.group(1), re.S):
+            pm = re.search(r"\+\s+(PLACED|FIXED|COVER)\s+\(\s*(-?\d+)\s+(-?\d+)\s*\)\s+(\S+)", m.group(3))
+            comps.append({"name": m.group(1), "master": m.group(2), "placed": bool(pm),
+                          "x": int(pm.group(2)) if pm else None, "y": int(pm.group(3)) if pm else None,
+                          "orient": pm.group(4) if pm else None})
+    return {"dbu": dbu, "rows": rows, "comps": comps}
+
+
+def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
+    """Rows completely filled (no gap, no overlap), taps at both row ends and no further apart than the
+    policy distance, every instance placed, zero detailed-route violations. Returns (pass, figure, fails)."""
+    d = parse_def(def_path)
+    sizes = parse_lef_sizes(lef_paths)
+    dbu = d["dbu"]
+    fails = []
+    tap = rt["tap_cell"]
+    if not d["rows"]:
+        fails.append("no ROW in the DEF")
+    for c in d["comps"]:
+        if not c["placed"]:
+            fails.append(f"instance {c['name']} not placed")
+        if c["master"] not in sizes:
+            fails.append(f"instance {c['name']}: master {c['master']} not in the LEF")
+    max_gap_um, n_tap, n_fill, gaps = 0.0, 0, 0, 0
+    for r in d["rows"]:
+        if r["site"] != rt["site"]:
+            fails.append(f"row {r['name']} on site {r['site']}, want {rt['site']}")
+        x0, x1 = r["x"], r["x"] + r["nx"] * r["step"]
+        inrow = sorted((c for c in d["comps"] if c["placed"] and c["y"] == r["y"] and x0 <= c["x"] < x1),
+                       key=lambda c: c["x"])
+        pos = x0
+        for c in inrow:
+            w = round(sizes.get(c["master"], (0, 0))[0] * dbu)
+            if c["x"] != pos:
+                gaps += 1
+                fails.append(f"row {r['name']}: {'gap' if c['x'] > pos else 'overlap'} at x={pos / dbu:.3f} um "
+                             f"before {c['name']}")
+            pos = c["x"] + w
+        if pos != x1:
+            gaps += 1
+            fails.append(f"row {r['name']}: row not filled to its end ({pos / dbu:.3f} of {x1 / dbu:.3f} um)")
+        n_fill += sum(c["master"] == fill_cell for c in inrow)
+        taps = [c for c in inrow if c["master"] == tap]
+        n_tap += len(taps)
+        if rt["tap_at_row_ends"] and (not inrow or inrow[0]["master"] != tap or inrow[-1]["master"] != tap):
+            fails.append(f"row {r['name']}: no tap cell at a row end")
+        centres = [(c["x"] + sizes[tap][0] * dbu / 2) / dbu for c in taps]
+        for a, b in zip(centres, centres[1:]):
+            max_gap_um = max(max_gap_um, b - a)
+        if len(centres) < 2 or max(b - a for a, b in zip(centres, centres[1:])) > rt["tap_max_distance"] + 1e-9:
+            fails.append(f"row {r['name']}: tap cells further apart than {rt['tap_max_distance']} um "
+                         f"(centres {[round(c, 3) for c in centres]})")
+    if not isinstance(drt_violations, int) or drt_violations != 0:
+        fails.append(f"detailed route violations = {drt_violations}")
+    fig = {"drt_violations": drt_violations, "rows": len(d["rows"]), "instances": len(d["comps"]),
+           "taps": n_tap, "fills": n_fill, "row_gaps": gaps, "max_tap_distance_um": round(max_gap_um, 4),
+           "tap_max_distance_um": rt["tap_max_distance"]}
+    return (not fails), fig, fails
+
+
+# ----------------------------------------------------------------------------------------------- commands
+def tcl_quote(v):
+    if isinstance(v, (list, tuple)):
+        return "[list " + " ".join(tcl_quote(x) for x in v) + "]"
+    if isinstance(v, bool):
+        return "1" if v else "0"
+    if isinstance(v, float):
+        return repr(v)
+    s = str(v)
+    return "{" + s + "}" if re.search(r"[\s$\[\]\"]", s) or not s else s
+
+
+def cmd_tcl(a):
+    spec, rules, blk = load_spec(), load_rules(), load_block(a.block)
+    rt = row_template(rules, str(rules_path()))
+    src = f"blocks/{a.block}/config.toml"
+    v = {
+        "top": get(blk, "block.top", src, str),
+        "site": rt["site"], "site_width": rt["site_width"], "row_height": rt["row_height"],
+        "rail_layer": rt["rail_layer"], "rail_width": rt["rail_width"],
+        "tap_cell": rt["tap_cell"], "tap_max_distance": rt["tap_max_distance"],
+        "tap_at_row_ends": rt["tap_at_row_ends"],
+        "fill_cell": f"{get(spec, 'library.cell_prefix', 'spec', str)}fill_1",
+        "utilisation": float(get(blk, "floorplan.core_utilisation_pct", src, NUM)),
+        "aspect_ratio": float(get(blk, "floorplan.aspect_ratio", src, NUM)),
+        "core_margin": float(get(blk, "floorplan.core_margin_um", src, NUM)),
+        "pin_hor_layer": get(blk, "pins.hor_layer", src, str),
+        "pin_ver_layer": get(blk, "pins.ver_layer", src, str),
+        "pin_seed": int(get(blk, "pins.seed", src, int)),
+        "route_bottom": get(blk, "route.bottom_layer", src, str),
+        "route_top": get(blk, "route.top_layer", src, str),
+        "route_seed": int(get(blk, "route.seed", src, int)),
+        "strap_layer": get(blk, "pdn.strap_layer", src, str),
+        "strap_width": float(get(blk, "pdn.strap_width_um", src, NUM)),
+        "strap_pitch": float(get(blk, "pdn.strap_pitch_um", src, NUM)),
+        "strap_offset": float(get(blk, "pdn.strap_offset_um", src, NUM)),
+        "density": float(get(blk, "placement.density", src, NUM)),
+    }
+    lines = ["# Generated by flow/openroad/blockflow.py (rule table, spec, block config). Do not edit."]
+    lines += [f"set cfg({k}) {tcl_quote(x)}" for k, x in v.items()]
+    lines.append("set cfg(track_layers) " + tcl_quote(list(rt["tracks"])))
+    for layer, t in rt["tracks"].items():
+        lines.append(f"set cfg(track,{layer}) [list {t['direction']} {t['pitch']!r} {t['offset']!r}]")
+    Path(a.out).write_text("\n".join(lines) + "\n")
+
+
+def cmd_sdc(a):
+    Path(a.out).write_text(sdc_text(load_spec(), load_block(a.block)))
+
+
+def cmd_corners(a):
+    spec = load_spec()
+    for c, rc in timing_corners(spec).items():
+        print(f"{c} {rc} {rc_rule_file(spec, rc)}")
+
+
+def write_report(path, rep):
+    Path(path).parent.mkdir(parents=True, exist_ok=True)
+    Path(path).write_text(json.dumps(rep, indent=1) + "\n")
+
+
+def cmd_route(a):
+    rt = row_template(load_rules(), str(rules_path()))
+    spec = load_spec()
+    fill = f"{get(spec, 'library.cell_prefix', 'spec', str)}fill_1"
+    drv = json.loads(Path(a.drt).read_text()).get("drt_violations")
+    ok, fig, fails = check_route(a.def_, a.lef, rt, fill, drv)
+    write_report(a.report, {"cell": a.block, "step": "block_route", "pass": ok, "figure": fig,
+                            "detail": "; ".join(fails) if fails else "rows filled, taps at ends and within policy, 0 DRT violations"})
+    print(f"route check: {'pass' if ok else 'FAIL'} {fig}")
+    for f in fails:
+        print("  " + f)
+    return 0 if ok else 1
+
+
+def cmd_sta(a):
+    fig = json.loads(Path(a.figures).read_text())
+    ok, detail = check_sta(fig)
+    write_report(a.report, {"cell": a.block, "step": f"block_sta_{fig.get('corner')}", "pass": ok,
+                            "figure": fig.get("worst_slack_max_ns"), "corner": fig.get("corner"),
+                            "rc": fig.get("rc"), "figures": fig, "detail": detail})
+    print(f"sta {fig.get('corner')}: {'pass' if ok else 'FAIL'} {detail}")
+    return 0 if ok else 1
+
+
+def routing_layers(tech_lef):
+    """Names of the ROUTING layers of a tech LEF, bottom to top."""
+    out, name = [], None
+    for line in Path(tech_lef).read_text().splitlines():
+        t = line.split()
+        if len(t) >= 2 and t[0] == "LAYER" and t[-1] != ";":
+            name = t[1]
+        elif name and len(t) >= 2 and t[0] == "TYPE" and t[1].rstrip(";") == "ROUTING":
+            out.append(name)
+        elif name and len(t) >= 2 and t[0] == "END" and t[1] == name:
+            name = None
+    return out
+
+
+def block_metal_layers(blk, tech_lef, src):
+    """Every metal layer the block's own shapes use: routing range, pin layers, rails and straps."""
+    order = routing_layers(tech_lef)
+    lo, hi = get(blk, "route.bottom_layer", src, str), get(blk, "route.top_layer", src, str)
+    for x in (lo, hi):
+        if x not in order:
+            die(f"blockflow: {src}: routing layer {x} not a ROUTING layer of {tech_lef}")
+    want = set(order[order.index(lo):order.index(hi) + 1])
+    want |= {get(blk, "pins.hor_layer", src, str), get(blk, "pins.ver_layer", src, str),
+             get(blk, "pdn.strap_layer", src, str)}
+    return [l for l in order if l in want]
+
+
+def cmd_layers(a):
+    print(" ".join(block_metal_layers(load_block(a.block), a.tech_lef, f"blocks/{a.block}/config.toml")))
+
+
+def cmd_lvs(a):
+    import shutil
+    import subprocess
+    sys.path.insert(0, str(ROOT / "flow"))
+    import signoff  # flow/signoff.py: Magic extraction and the Netgen verdict, shared with the cells' LVS
+    run = Path(a.run)
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    try:
+        k, pdk = signoff.kit()
+        net = signoff.extract(run, Path(a.gds).resolve(), a.top, "lvs", run / f"{a.top}.ext.spice", "magic_ext.log")
+    except signoff.StepError as e:
+        print(f"blockflow lvs: {e}", file=sys.stderr)
+        return 2
+    if shutil.which("netgen") is None:
+        print("blockflow lvs: tool 'netgen' not on PATH", file=sys.stderr)
+        return 2
+    setup = run / f"{pdk}_setup.tcl"
+    shutil.copy(k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl", setup)
+    out = run / "lvs.out"
+    env = dict(os.environ, LVS_LAYOUT=str(net), LVS_VERILOG=str(Path(a.verilog).resolve()),
+               LVS_CDL=str(Path(a.cdl).resolve()), LVS_TOP=a.top, LVS_SETUP=str(setup), LVS_OUT=str(out))
+    with open(run / "netgen.log", "w") as f:
+        p = subprocess.run(["netgen", "-batch", "source", str(ROOT / "flow" / "netgen" / "lvs_block.tcl")],
+                           cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+    if not out.exists():
+        print(f"blockflow lvs: netgen wrote no report {out} (exit {p.returncode}); log {run / 'netgen.log'}",
+              file=sys.stderr)
+        return 2
+    ok, fig, detail = signoff.judge_netgen(out.read_text(errors="replace") +
+                                           (run / "netgen.log").read_text(errors="replace"))
+    write_report(a.report, {"cell": a.block, "step": "block_lvs", "pass": ok, "figure": fig,
+                            "detail": detail + f" (extracted {Path(a.gds).name} vs {Path(a.verilog).name} + "
+                                               f"{Path(a.cdl).name})"})
+    print(f"block lvs: {'pass' if ok else 'FAIL'} {detail}")
+    return 0 if ok else 1
+
+
+def cmd_gate(a):
+    bad = 0
+    for p in a.reports:
+        p = Path(p)
+        if not p.exists():
+            print(f"block gate: NO REPORT {p}")
+            bad += 1
+            continue
+        r = json.loads(p.read_text())
+        print(f"block gate {p.stem}: {'PASS' if r.get('pass') else 'FAIL'} figure={r.get('figure')}")
+        bad += not r.get("pass")
+    return 1 if bad else 0
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    p = sub.add_parser("tcl"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
+    p = sub.add_parser("sdc"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
+    sub.add_parser("corners")
+    p = sub.add_parser("route")
+    p.add_argument("--block", required=True); p.add_argument("--def", dest="def_", required=True)
+    p.add_argument("--lef", nargs="+", required=True); p.add_argument("--drt", required=True)
+    p.add_argument("--report", required=True)
+    p = sub.add_parser("sta")
+    p.add_argument("--block", required=True); p.add_argument("--figures", required=True)
+    p.add_argument("--report", required=True)
+    p = sub.add_parser("lvs")
+    p.add_argument("--block", required=True); p.add_argument("--top", required=True)
+    p.add_argument("--gds", required=True); p.add_argument("--verilog", required=True)
+    p.add_argument("--cdl", required=True); p.add_argument("--run", required=True)
+    p.add_argument("--report", required=True)
+    p = sub.add_parser("gate"); p.add_argument("reports", nargs="+")
+    p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
+    a = ap.parse_args(argv)
+    return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "route": cmd_route, "sta": cmd_sta,
+            "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers}[a.cmd](a) or 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

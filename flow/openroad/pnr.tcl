@@ -1,0 +1,86 @@
+# OpenROAD place and route of a guardcell block on guardcell_site rows.
+# Run: openroad -exit -threads 2 -no_init flow/openroad/pnr.tcl   (OMP_WAIT_POLICY=PASSIVE)
+# Environment:
+#   BLOCK_CFG   cfg.tcl written by flow/openroad/blockflow.py tcl (rule table + block config)
+#   TECH_LEF    run-time copy of the kit's sky130_fd_sc_hd__nom.tlef
+#   SITE_LEF    lib/guardcell_site.lef     CELL_LEF  lib/guardcell.lef
+#   NETLIST     the Yosys netlist          OUT_DIR   where the results go (build/blocks/<block>)
+source $::env(BLOCK_CFG)
+set out $::env(OUT_DIR)
+set top $cfg(top)
+
+proc step {name} { puts "== pnr: $name ([clock format [clock seconds] -format %T])" }
+
+# The SITE LEF before the cell LEF (the cells name the site).
+read_lef $::env(TECH_LEF)
+read_lef $::env(SITE_LEF)
+read_lef $::env(CELL_LEF)
+read_verilog $::env(NETLIST)
+link_design $top
+
+# ---------------------------------------------------------------- floorplan on our site, our tracks
+step floorplan
+set m $cfg(core_margin)
+initialize_floorplan -site $cfg(site) -utilization $cfg(utilisation) -aspect_ratio $cfg(aspect_ratio) \
+  -core_space [list $m $m $m $m]
+# Tracks from the rule table (tech/rules.toml [row.tracks.*]), not from any platform.
+foreach layer $cfg(track_layers) {
+  lassign $cfg(track,$layer) dir pitch offset
+  make_tracks $layer -x_pitch $pitch -x_offset $offset -y_pitch $pitch -y_offset $offset
+}
+
+# ---------------------------------------------------------------- taps at row ends and at the policy distance
+step tapcell
+# OpenROAD's -distance is half the pitch of the taps in one row (rows alternate by -distance, a
+# checkerboard): the policy's largest distance between tap cells of a row is the pitch, so half of it.
+tapcell -tapcell_master $cfg(tap_cell) -endcap_master $cfg(tap_cell) \
+  -distance [expr {$cfg(tap_max_distance) / 2.0}] -tap_prefix TAP_ -endcap_prefix ENDCAP_
+
+# ---------------------------------------------------------------- power: met1 rails (followpins) + straps
+step pdn
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
+add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VGND$} -ground
+add_global_connection -net VGND -inst_pattern {.*} -pin_pattern {^VNB$}
+global_connect
+set_voltage_domain -name CORE -power VPWR -ground VGND
+define_pdn_grid -name grid -voltage_domains CORE -pins [list $cfg(strap_layer)]
+add_pdn_stripe -grid grid -layer $cfg(rail_layer) -width $cfg(rail_width) -followpins
+add_pdn_stripe -grid grid -layer $cfg(strap_layer) -width $cfg(strap_width) -pitch $cfg(strap_pitch) \
+  -offset $cfg(strap_offset) -extend_to_boundary
+add_pdn_connect -grid grid -layers [list $cfg(rail_layer) $cfg(strap_layer)]
+pdngen
+
+# ---------------------------------------------------------------- I/O pins, placement, fill
+step place
+place_pins -hor_layers $cfg(pin_hor_layer) -ver_layers $cfg(pin_ver_layer)
+global_placement -density $cfg(density) -skip_io
+detailed_placement
+check_placement -verbose
+filler_placement $cfg(fill_cell) -prefix FILL_
+check_placement -verbose
+
+# ---------------------------------------------------------------- routing
+step global_route
+set_routing_layers -signal $cfg(route_bottom)-$cfg(route_top)
+global_route -verbose
+step detailed_route
+detailed_route -output_drc $out/drt.rpt -or_seed $cfg(route_seed) -verbose 1
+set drv [detailed_route_num_drvs]
+set f [open $out/drt.json w]
+puts $f "{\"drt_violations\": $drv}"
+close $f
+puts "pnr: detailed route violations $drv"
+
+# ---------------------------------------------------------------- outputs
+step write
+# Power pins of every instance (tap and fill included) on the rails' nets before the netlist is written.
+global_connect
+write_def $out/$top.def
+write_db $out/$top.odb
+write_verilog $out/$top.routed.v
+write_verilog -include_pwr_gnd $out/$top.routed_pg.v
+# Logic only (no tap or fill instances, no power): the netlist that the 256-vector simulation checks.
+write_verilog -remove_cells [list $cfg(tap_cell) $cfg(fill_cell)] $out/$top.routed_sim.v
+report_design_area
+puts "pnr: done"
