@@ -5,7 +5,7 @@ Each step runs one cell in its own run folder build/run/<step>/<cell>/ (kit file
 run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","figure","detail"}.
 
     signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
-    signoff.py ext     <cell>                                     Magic extraction with parasitic capacitance
+    signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
     signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input vector, every output, full rail
     signoff.py lef     <cell>                                     Magic `lef write` -> build/lef/<name>.lef
     signoff.py lefcat                                              lib/guardcell.lef + lib/guardcell_site.lef (build/lef/)
@@ -111,8 +111,11 @@ def run_dir(step, name):
     return d
 
 
+REPORTS = BUILD / "reports"
+
+
 def write_report(step, name, cell, ok, figure, detail):
-    d = BUILD / "reports" / step
+    d = REPORTS / step
     d.mkdir(parents=True, exist_ok=True)
     rep = {"cell": cell, "step": step, "pass": bool(ok), "figure": figure, "detail": detail}
     (d / f"{name}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
@@ -185,7 +188,7 @@ def step_lvs(cell, layout_path=None, tag=None):
     c = load_cell(cell)
     name = tag or cell
     run = run_dir("lvs", name)
-    src = pathlib.Path(layout_path) if layout_path else layout(cell, "mag")
+    src = pathlib.Path(layout_path).resolve() if layout_path else layout(cell, "mag")
     if not src.exists():
         raise StepError(f"no layout {src}")
     top = c["name"]
@@ -202,28 +205,37 @@ def rc_corners(spec):
     return sorted({v["rc"] for v in spec["corners"].values() if "rc" in v})
 
 
-def step_ext(cell):
+def step_ext(cell, layout_path=None, tag=None):
+    """Parasitic extraction of the Rust .mag into build/ext/<rc>/<name>.spice; with --layout (a damaged copy) the
+    netlist stays in the run folder build/run/ext/<tag>/ and build/ext is not touched."""
     spec = load_spec()
     c = load_cell(cell)
     top = c["name"]
-    run = run_dir("ext", cell)
-    src = layout(cell, "mag")
+    name = tag or cell
+    run = run_dir("ext", name)
+    src = pathlib.Path(layout_path).resolve() if layout_path else layout(cell, "mag")
+    if not src.exists():
+        raise StepError(f"no layout {src}")
     net = extract(run, src, top, "rc", run / f"{top}.rc.spice", "magic_ext.log")
     text = net.read_text()
     problems = check_ext_netlist(text, c)
     ncap = len(re.findall(r"^C\d+\s", text, re.M))
     ndev = len(re.findall(r"^X\S*\s.*sky130_fd_pr__", text, re.M))
     written = []
-    for rc in rc_corners(spec):
-        d = BUILD / "ext" / rc
-        d.mkdir(parents=True, exist_ok=True)
-        header = (f"* {top}: Magic-extracted netlist with parasitic capacitance (cthresh 0), extraction corner '{rc}'.\n"
-                  f"* Magic's sky130A tech holds one capacitance table: the same extraction serves every rc corner.\n")
-        (d / f"{top}.spice").write_text(header + text)
-        written.append(str((d / f"{top}.spice").relative_to(ROOT)))
+    if not layout_path:
+        for rc in rc_corners(spec):
+            d = BUILD / "ext" / rc
+            d.mkdir(parents=True, exist_ok=True)
+            header = (f"* {top}: Magic-extracted netlist with parasitic capacitance (cthresh 0), extraction corner "
+                      f"'{rc}'.\n* Magic's sky130A tech holds one capacitance table: the same extraction serves "
+                      f"every rc corner.\n")
+            (d / f"{top}.spice").write_text(header + text)
+            written.append(str((d / f"{top}.spice").relative_to(ROOT)))
+    else:
+        written.append(str(net))
     fig = {"devices": ndev, "caps": ncap}
     detail = ("; ".join(problems) if problems else "ok") + "; wrote " + ", ".join(written)
-    return write_report("ext", cell, cell, not problems, fig, detail)
+    return write_report("ext", name, cell, not problems, fig, detail)
 
 
 def subckt_ports(text, top):
@@ -320,12 +332,16 @@ def step_extsim(cell, netlist=None, tag=None):
     name = tag or cell
     if c["kind"] != "logic":
         raise StepError(f"{cell} is a {c['kind']} cell: no function to check")
-    net = pathlib.Path(netlist) if netlist else BUILD / "ext" / spec["corners"]["tt_025C_3v30"]["rc"] / f"{top}.spice"
-    if not net.exists():
-        raise StepError(f"no extracted netlist {net} (run `make ext`)")
-    ports = subckt_ports(net.read_text(), top)
-    if ports is None:
-        raise StepError(f"no .subckt {top} in {net}")
+    def netlist_of(cv):
+        """The extracted netlist of the corner's extraction corner (rc), or the one given on the command line."""
+        net = pathlib.Path(netlist).resolve() if netlist else BUILD / "ext" / cv["rc"] / f"{top}.spice"
+        if not net.exists():
+            raise StepError(f"no extracted netlist {net} (run `make ext`)")
+        ports = subckt_ports(net.read_text(), top)
+        if ports is None:
+            raise StepError(f"no .subckt {top} in {net}")
+        return net, ports
+
     lib = k / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.exists():
         raise StepError(f"nokit: no {lib}")
@@ -336,12 +352,14 @@ def step_extsim(cell, netlist=None, tag=None):
     load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
     settle_ns = 50.0
     run = run_dir("extsim", name)
-    results, worst, fails = [], 0.0, []
+    results, worst, fails, nets_used = [], 0.0, [], set()
     corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
     for corner in corners:
         cv = spec["corners"][corner]
         d = run / corner
         d.mkdir()
+        net, ports = netlist_of(cv)
+        nets_used.add(str(net.relative_to(ROOT)) if net.is_relative_to(ROOT) else str(net))
         deck = extsim_deck(top, net, ports, c, corner, cv, lib, vectors, settle_ns, load_pf)
         (d / "func.spice").write_text(deck)
         with open(d / "ngspice.log", "w") as f:
@@ -377,10 +395,10 @@ def step_extsim(cell, netlist=None, tag=None):
                                      f"{'VDD' if want else 'GND'} within {frac} x {vdd} V")
     (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     detail = (f"{len(results)} checks ({len(vectors)} vectors x {len(c['outputs'])} outputs x dc+settle x "
-              f"{len(corners)} corners: {', '.join(corners)}), limit {frac} of VDD; netlist {net.name}")
+              f"{len(corners)} corners: {', '.join(corners)}), limit {frac} of VDD; netlists {', '.join(sorted(nets_used))}")
     if fails:
         detail += "; FAIL: " + "; ".join(fails[:6])
-    return write_report("extsim", name, cell, not fails, {"worst_deviation_frac": round(worst, 6)}, detail)
+    return write_report("extsim", name, cell, not fails, {"worst_deviation_frac": float(f"{worst:.3g}")}, detail)
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -502,8 +520,8 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
     c = load_cell(cell)
     top = c["name"]
     name = tag or cell
-    lef = pathlib.Path(lef) if lef else BUILD / "lef" / f"{top}.lef"
-    gds = pathlib.Path(gds) if gds else layout(cell, "gds")
+    lef = pathlib.Path(lef).resolve() if lef else BUILD / "lef" / f"{top}.lef"
+    gds = pathlib.Path(gds).resolve() if gds else layout(cell, "gds")
     if not lef.exists():
         raise StepError(f"no LEF {lef}")
     run = run_dir("lefcheck", name)
@@ -521,11 +539,13 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: views
-def step_views(cell):
+def step_views(cell, mag=None, gds=None, tag=None):
     c = load_cell(cell)
     top = c["name"]
-    run = run_dir("views", cell)
-    mag, gds = layout(cell, "mag"), layout(cell, "gds")
+    name = tag or cell
+    run = run_dir("views", name)
+    mag = pathlib.Path(mag).resolve() if mag else layout(cell, "mag")
+    gds = pathlib.Path(gds).resolve() if gds else layout(cell, "gds")
     out_m, out_g = run / "from_mag.gds", run / "from_gds.gds"
     for src, out, log in ((mag, out_m, "magic_gds_mag.log"), (gds, out_g, "magic_gds_gds.log")):
         sub = run / log.replace(".log", "")
@@ -550,7 +570,7 @@ def step_views(cell):
     ok = xr["pass"] and ok_n
     fig = {"xor_shapes": xr["xor_shapes"], "layers": xr["layers"], "netgen": fig_n}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
-    return write_report("views", cell, cell, ok, fig, detail)
+    return write_report("views", name, cell, ok, fig, detail)
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -558,7 +578,7 @@ def gate(step, names):
     """Summarise the reports of one step; exit 1 when any cell failed or has no report."""
     bad = 0
     for n in names:
-        p = BUILD / "reports" / step / f"{n}.json"
+        p = REPORTS / step / f"{n}.json"
         if not p.exists():
             print(f"{step} {n}: NO REPORT")
             bad += 1
@@ -577,9 +597,14 @@ def main(argv=None):
     ap.add_argument("--netlist")
     ap.add_argument("--lef")
     ap.add_argument("--gds")
+    ap.add_argument("--mag")
     ap.add_argument("--tag")
     ap.add_argument("--out-dir", default=str(ROOT / "lib"))
+    ap.add_argument("--reports", help="report folder (default build/reports; the damaged copies write elsewhere)")
     a = ap.parse_args(argv)
+    global REPORTS
+    if a.reports:
+        REPORTS = pathlib.Path(a.reports).resolve()
     try:
         if a.step == "lefcat":
             return lefcat(a.cells, a.out_dir)
@@ -591,7 +616,7 @@ def main(argv=None):
         if a.step == "lvs":
             return step_lvs(cell, a.layout, a.tag)
         if a.step == "ext":
-            return step_ext(cell)
+            return step_ext(cell, a.layout, a.tag)
         if a.step == "extsim":
             return step_extsim(cell, a.netlist, a.tag)
         if a.step == "lef":
@@ -599,7 +624,7 @@ def main(argv=None):
         if a.step == "lefcheck":
             return step_lefcheck(cell, a.lef, a.gds, a.tag)
         if a.step == "views":
-            return step_views(cell)
+            return step_views(cell, a.mag, a.gds, a.tag)
     except StepError as e:
         print(f"signoff {a.step} {' '.join(a.cells)}: {e}", file=sys.stderr)
         return 2

@@ -111,6 +111,9 @@ def check(lef, gds, cell, rules):
                     return list(kdb.Texts(top.begin_shapes_rec(i)).each()) if i is not None else []
 
                 metal = (reg(ent.get("drawing")) + reg(ent.get("pin"))).merged()
+                if layer == "pwell" and reg(ent.get("drawing")).is_empty():
+                    # Magic does not write the p-well to GDS: it is the cell's area outside the N-well
+                    metal = (kdb.Region(top.bbox()) - reg(lmap["nwell"]["drawing"])).merged()
                 labels = txt(ent.get("drawing")) + txt(ent.get("pin")) + txt(ent.get("label"))
                 cache[layer] = (metal, labels)
         return cache[layer]

@@ -1,0 +1,159 @@
+"""Damaged copies of a cell's GDS for the must-fail LVS / extracted-simulation gates (KLayout Python).
+
+    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml]
+
+CASE
+  nocontact  remove the contact(s) (licon) of the output's n-diffusion: the li1 of net Y (found from the Y label
+             through met1 -> mcon -> li1) loses its licon(s) on diff outside the N-well.
+  cutstack   cut the inner node of the series n-stack: the piece of n-diffusion between two gates that carries no
+             contact gets a gap across its full width (diff removed in its middle third).
+  swapab     swap the input labels A and B (texts on every layer): the pins now name each other's gate.
+Prints one line with what it changed; exits 1 when the geometry it looks for is not there.
+"""
+import argparse
+import pathlib
+import sys
+import tomllib
+
+import klayout.db as kdb
+
+KIT = {  # SKY130 GDS layer/datatype (kit numbers), used when tech/rules.toml does not give them
+    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5),
+    "li1_pin": (67, 16), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
+}
+
+
+def layers(rules_path):
+    m = dict(KIT)
+    p = pathlib.Path(rules_path) if rules_path else None
+    if p and p.exists():
+        with open(p, "rb") as f:
+            r = tomllib.load(f)
+        for name, spec in (r.get("layers") or {}).items():
+            if not isinstance(spec, dict):
+                continue
+            for k, suffix in (("drawing", ""), ("gds", ""), ("label", "_label"), ("pin", "_pin")):
+                v = spec.get(k)
+                if isinstance(v, list) and len(v) == 2 and (name + suffix) in m:
+                    m[name + suffix] = tuple(v)
+    return m
+
+
+class Cell:
+    def __init__(self, path, top, lm):
+        self.ly = kdb.Layout()
+        self.ly.read(path)
+        self.top = self.ly.cell(top)
+        if self.top is None:
+            raise SystemExit(f"damage_lvs: no cell {top} in {path}")
+        self.top.flatten(True)
+        self.lm = lm
+
+    def idx(self, name):
+        return self.ly.layer(*self.lm[name])
+
+    def region(self, name):
+        return kdb.Region(self.top.shapes(self.idx(name)))
+
+    def texts(self, names):
+        out = []
+        for n in names:
+            for sh in self.top.shapes(self.idx(n)).each():
+                if sh.is_text():
+                    out.append((n, sh))
+        return out
+
+    def replace(self, name, region):
+        sh = self.top.shapes(self.idx(name))
+        sh.clear()
+        sh.insert(region)
+
+    def net_li1(self, label):
+        """li1 polygons of the net that carries `label` (label on met1 or li1)."""
+        li1, met1, mcon = self.region("li1"), self.region("met1"), self.region("mcon")
+        pts = [(n, sh.text) for n, sh in self.texts(["met1_label", "met1_pin", "met1", "li1_label", "li1_pin", "li1"])
+               if sh.text.string == label]
+        if not pts:
+            raise SystemExit(f"damage_lvs: no label {label}")
+        found = kdb.Region()
+        for n, t in pts:
+            probe = kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))
+            if n.startswith("met1"):
+                m = met1.merged().interacting(probe)
+                found += li1.merged().interacting(mcon.interacting(m))
+            else:
+                found += li1.merged().interacting(probe)
+        return found.merged()
+
+
+def nocontact(c):
+    li1_y = c.net_li1("Y")
+    licon, diff, nwell = c.region("licon"), c.region("diff"), c.region("nwell")
+    ndiff = diff - nwell
+    hit = licon.interacting(li1_y) & ndiff
+    victims = licon.interacting(li1_y).interacting(ndiff)
+    if victims.is_empty():
+        raise SystemExit("damage_lvs nocontact: no licon on n-diffusion under net Y")
+    c.replace("licon", licon - victims)
+    return f"removed {victims.count()} licon(s) of Y's n-diffusion ({hit.area() * c.ly.dbu ** 2:.4f} um2)"
+
+
+def cutstack(c):
+    diff, poly, licon, nwell = c.region("diff"), c.region("poly"), c.region("licon"), c.region("nwell")
+    ndiff = (diff - nwell).merged()
+    gates = (ndiff & poly).merged()
+    sd = (ndiff - poly).merged()
+    inner = [p for p in sd.each()
+             if kdb.Region(p).interacting(licon).is_empty() and gates.interacting(kdb.Region(p)).count() >= 2]
+    if not inner:
+        raise SystemExit("damage_lvs cutstack: no contact-free n-diffusion between two gates")
+    cut = kdb.Region()
+    for p in inner:
+        b = p.bbox()
+        # the gates sit left and right (vertical poly) or below and above (horizontal poly) of the inner node
+        g = gates.interacting(kdb.Region(p))
+        gb = g.bbox()
+        if gb.width() - b.width() >= gb.height() - b.height():   # gates to the left and right: cut across y
+            w = b.width() // 3
+            cut += kdb.Region(kdb.Box(b.left + w, b.bottom - 10, b.right - w, b.top + 10))
+        else:
+            h = b.height() // 3
+            cut += kdb.Region(kdb.Box(b.left - 10, b.bottom + h, b.right + 10, b.top - h))
+    c.replace("diff", diff - cut)
+    return f"cut {len(inner)} inner stack node(s): diff removed over {cut.area() * c.ly.dbu ** 2:.4f} um2"
+
+
+def swapab(c):
+    n = 0
+    for lname in ("met1_label", "met1_pin", "met1", "li1_label", "li1_pin", "li1"):
+        for sh in c.top.shapes(c.idx(lname)).each():
+            if sh.is_text() and sh.text.string in ("A", "B"):
+                t = sh.text
+                t.string = "B" if t.string == "A" else "A"
+                sh.text = t
+                n += 1
+    if n < 2:
+        raise SystemExit("damage_lvs swapab: labels A and B not found")
+    return f"swapped {n} A/B labels"
+
+
+def main():
+    ap = argparse.ArgumentParser()
+    ap.add_argument("case", choices=["nocontact", "cutstack", "swapab"])
+    ap.add_argument("good")
+    ap.add_argument("cell")
+    ap.add_argument("out")
+    ap.add_argument("--rules")
+    a = ap.parse_args()
+    c = Cell(a.good, a.cell, layers(a.rules))
+    msg = {"nocontact": nocontact, "cutstack": cutstack, "swapab": swapab}[a.case](c)
+    pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    opt = kdb.SaveLayoutOptions()
+    opt.select_cell(c.top.cell_index())
+    c.ly.write(a.out, opt)
+    print(f"damage_lvs {a.case} {a.cell}: {msg} -> {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
