@@ -136,4 +136,7 @@ BLK_REPORTS := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNER
 block-gate: block
 	$(BLOCKFLOW) gate $(BLK_REPORTS)
 
+# `make library` runs the block once lib/ holds the cells' views (the tests judge the block's reports).
+ifneq ($(wildcard $(BLOCK_LIB)/guardcell.lef),)
 library: block
+endif

@@ -1,0 +1,112 @@
+"""The block's gates must fail: the slack >= 0 gate on tests/cases/block_slack.toml, and the route and
+equivalence checks on damaged copies of the real block run (build/blocks/eq4)."""
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path.insert(0, str(ROOT / "flow" / "openroad"))
+import blockflow  # noqa: E402
+
+BLK = BUILD / "blocks" / "eq4"
+LIB = pathlib.Path(os.environ.get("BLOCK_LIB", ROOT / "lib"))   # the views the block was built from
+CASES = tomllib.loads((ROOT / "tests" / "cases" / "block_slack.toml").read_text())
+
+
+@pytest.mark.parametrize("case", CASES["case"], ids=lambda c: c["what"])
+def test_slack_gate(case):
+    ok, detail = blockflow.check_slack(case["slack_ns"], "case")
+    assert ok is case["pass"], f"{case['what']}: slack {case['slack_ns']} -> {ok} ({detail})"
+
+
+@pytest.mark.parametrize("case", CASES["figures_case"], ids=lambda c: c["what"])
+def test_sta_figures_gate(case):
+    fig = dict(CASES["base_figures"])
+    assert blockflow.check_sta(fig)[0], "the base figures must pass"
+    fig.update(case["set"])
+    ok, detail = blockflow.check_sta(fig)
+    assert ok is case["pass"], f"{case['what']}: {fig} -> {ok} ({detail})"
+
+
+def _route_inputs():
+    d = BLK / "eq4.def"
+    assert d.exists(), "no routed DEF: run `make block`"
+    rt = blockflow.row_template(blockflow.load_rules())
+    spec = blockflow.load_spec()
+    fill = spec["library"]["cell_prefix"] + "fill_1"
+    return d, [LIB / "guardcell.lef"], rt, fill
+
+
+def _damaged_def(tmp_path, pattern):
+    d, lef, rt, fill = _route_inputs()
+    text = d.read_text()
+    lines = text.splitlines(keepends=True)
+    idx = next(i for i, l in enumerate(lines) if re.search(pattern, l))
+    # a component entry ends with ';' (may span lines)
+    j = idx
+    while not lines[j].rstrip().endswith(";"):
+        j += 1
+    del lines[idx:j + 1]
+    out = "".join(lines)
+    out = re.sub(r"^COMPONENTS (\d+) ;", lambda m: f"COMPONENTS {int(m.group(1)) - 1} ;", out, flags=re.M)
+    p = tmp_path / "damaged.def"
+    p.write_text(out)
+    return p, lef, rt, fill
+
+
+def test_route_check_passes_real_def():
+    d, lef, rt, fill = _route_inputs()
+    ok, fig, fails = blockflow.check_route(d, lef, rt, fill, 0)
+    assert ok, fails
+
+
+def test_route_check_catches_missing_fill(tmp_path):
+    fill = _route_inputs()[3]
+    p, lef, rt, fill = _damaged_def(tmp_path, rf"^\s*-\s+\S+\s+{fill}\b")
+    ok, fig, fails = blockflow.check_route(p, lef, rt, fill, 0)
+    assert not ok and any("gap" in f or "not filled" in f for f in fails), fails
+
+
+def test_route_check_catches_missing_row_end_tap(tmp_path):
+    d, lef, rt, fill = _route_inputs()
+    # the tap cell at the start of the first row
+    rows = blockflow.parse_def(d)["rows"]
+    r = rows[0]
+    tap = rt["tap_cell"]
+    name = next(c["name"] for c in blockflow.parse_def(d)["comps"]
+                if c["master"] == tap and c["x"] == r["x"] and c["y"] == r["y"])
+    p, lef, rt, fill = _damaged_def(tmp_path, rf"^\s*-\s+{re.escape(name)}\s")
+    ok, fig, fails = blockflow.check_route(p, lef, rt, fill, 0)
+    assert not ok and any("row end" in f for f in fails), fails
+
+
+def test_route_check_catches_violations():
+    d, lef, rt, fill = _route_inputs()
+    ok, fig, fails = blockflow.check_route(d, lef, rt, fill, 1)
+    assert not ok and any("violations" in f for f in fails)
+    ok, fig, fails = blockflow.check_route(d, lef, rt, fill, None)
+    assert not ok
+
+
+def test_equiv_catches_damaged_netlist(tmp_path):
+    net = BLK / "eq4.routed_sim.v"
+    assert net.exists(), "no routed netlist: run `make block`"
+    text = net.read_text()
+    # move one cell input onto another net: the block no longer computes a == b
+    m = re.search(r"\.A\((_\d+_)\)", text)
+    other = next(n for n in re.findall(r"\.Y\((_\d+_)\)", text) if n != m.group(1))
+    bad = text[:m.start()] + f".A({other})" + text[m.end():]
+    p = tmp_path / "damaged.v"
+    p.write_text(bad)
+    r = subprocess.run([sys.executable, str(ROOT / "flow" / "yosys" / "equiv_sim.py"), "--top", "eq4",
+                        "--rtl", str(ROOT / "blocks" / "eq4" / "eq4.v"), "--netlist", str(p),
+                        "--models", str(LIB / "guardcell.v"), "--run", str(tmp_path / "run"),
+                        "--report", str(tmp_path / "rep.json")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert re.search(r"[1-9]\d* mismatches", r.stdout), r.stdout
