@@ -1,0 +1,54 @@
+"""LVS gate: Magic extraction of each Rust cell vs the hand-written schematic in cells/<cell>/, judged by Netgen's
+Final result (match uniquely) and the absence of property errors; and the judge itself on Netgen outputs."""
+import pathlib
+import sys
+
+import pytest
+
+from conftest import CELLS, ROOT, report
+
+sys.path.insert(0, str(ROOT / "flow"))
+import signoff  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_lvs_matches(cell):
+    r = report("lvs", cell)
+    assert r["pass"], r["detail"]
+    assert r["figure"] == "Circuits match uniquely.", r["figure"]
+    assert "Property errors" not in r["detail"]
+
+
+@pytest.mark.parametrize("case,ok", [("netgen_match.out", True),
+                                     ("netgen_property_errors.out", False),
+                                     ("netgen_swapped_pins.out", False),
+                                     ("netgen_nomatch.out", False)])
+def test_netgen_judge(case, ok):
+    """The judge reads the Final result, not the earlier 'Netlists match uniquely', and fails on property errors."""
+    got, fig, _ = signoff.judge_netgen((CASES / case).read_text())
+    assert got == ok, fig
+
+
+def test_schematic_pin_order():
+    """Schematic pins: inputs in alphabetical order, then VGND VNB VPB VPWR (those the cell has), then outputs."""
+    for cell in CELLS:
+        c = signoff.load_cell(cell)
+        text = signoff.schematic(cell).read_text()
+        ports = signoff.subckt_ports(text, c["name"])
+        power = [p for p in ("VGND", "VNB", "VPB", "VPWR") if p in c["power_pins"]]
+        assert ports == sorted(c["inputs"]) + power + c["outputs"], (cell, ports)
+
+
+def test_schematic_devices(spec):
+    """Devices are the spec's thick-oxide subcircuits at L >= the spec's minimum."""
+    import re
+    lib = spec["library"]
+    for cell in CELLS:
+        for line in signoff.schematic(cell).read_text().splitlines():
+            if line[:1].upper() == "X":
+                dev = [t for t in line.split() if t.startswith("sky130_fd_pr__")]
+                assert dev and dev[0] in (lib["nfet"], lib["pfet"]), line
+                l_um = float(re.search(r"\bl=([\d.]+)", line).group(1))
+                assert l_um >= lib["min_gate_length_um"], line

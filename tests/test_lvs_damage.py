@@ -1,0 +1,93 @@
+"""Gates that must fail, on damaged copies of nand2_1's GDS (flow/klayout/damage_lvs.py edits a copy; Magic reads the
+GDS for extraction):
+- the only contact of the output's n-diffusion removed -> LVS fails;
+- the inner node of the series n-stack cut -> LVS fails AND the extracted function check fails;
+- A and B swapped in the layout -> LVS fails on its Final result (Netgen may print "Netlists match uniquely" first).
+The undamaged GDS, through the same path, passes LVS and the function check."""
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+CELL = "nand2_1"
+TOP = "guardcell__nand2_1"
+GOOD = BUILD / "cells" / CELL / f"{TOP}.gds"
+DMG = BUILD / "damage"
+
+
+def sh(*args):
+    return subprocess.run([str(a) for a in args], cwd=ROOT, capture_output=True, text=True)
+
+
+def damaged(case):
+    """The damaged copy build/damage/lvs_<case>/<TOP>.gds (rebuilt each run from the good GDS)."""
+    assert GOOD.exists(), f"no {GOOD.relative_to(ROOT)}: run `make cells`"
+    out = DMG / f"lvs_{case}" / f"{TOP}.gds"
+    p = sh(PY, "flow/klayout/damage_lvs.py", case, GOOD, TOP, out, "--rules", "tech/rules.toml")
+    assert p.returncode == 0, p.stdout + p.stderr
+    return out
+
+
+def gate(step, case, *extra):
+    """Run one sign-off step on a damaged copy; its report goes to build/damage/lvs_<case>/reports/."""
+    rep = DMG / f"lvs_{case}" / "reports"
+    p = sh(PY, "flow/signoff.py", step, CELL, "--tag", f"damage_{case}", "--reports", rep, *extra)
+    assert p.returncode in (0, 1), f"{step} could not run: {p.stdout}{p.stderr}"
+    r = json.loads((rep / step / f"damage_{case}.json").read_text())
+    assert r["pass"] == (p.returncode == 0)
+    return r
+
+
+def extsim_of(case, gds):
+    r = gate("ext", case, "--layout", gds)
+    net = BUILD / "run" / "ext" / f"damage_{case}" / f"{TOP}.rc.spice"
+    assert net.exists(), r
+    return gate("extsim", case, "--netlist", net)
+
+
+@pytest.fixture(scope="module")
+def good_copy():
+    """The undamaged GDS through the damage path (copy, Magic reads GDS): the baseline that must pass."""
+    assert GOOD.exists(), f"no {GOOD.relative_to(ROOT)}: run `make cells`"
+    return GOOD
+
+
+def test_good_gds_passes_lvs(good_copy):
+    r = gate("lvs", "none", "--layout", good_copy)
+    assert r["pass"], r["detail"]
+
+
+def test_good_gds_passes_extsim(good_copy):
+    r = extsim_of("none", good_copy)
+    assert r["pass"], r["detail"]
+
+
+def test_output_contact_removed_fails_lvs():
+    r = gate("lvs", "nocontact", "--layout", damaged("nocontact"))
+    assert not r["pass"], r["detail"]
+
+
+def test_inner_stack_node_cut_fails_lvs():
+    r = gate("lvs", "cutstack", "--layout", damaged("cutstack"))
+    assert not r["pass"], r["detail"]
+
+
+def test_inner_stack_node_cut_fails_extsim():
+    r = extsim_of("cutstack", damaged("cutstack"))
+    assert not r["pass"], r["detail"]
+
+
+def test_inputs_swapped_fails_lvs_final_result():
+    r = gate("lvs", "swapab", "--layout", damaged("swapab"))
+    assert not r["pass"], r["detail"]
+    assert r["figure"] != "Circuits match uniquely.", r["figure"]
+    # the run's Netgen report: whatever it printed earlier, its Final result is not a unique match
+    out = (BUILD / "run" / "lvs" / "damage_swapab" / "lvs.out").read_text()
+    final = [l for l in out.splitlines() if l.startswith("Final result")]
+    assert final and "Circuits match uniquely" not in final[-1], final

@@ -1,0 +1,13 @@
+"""The two Rust views are one layout: Magic's GDS from the Rust .mag and from the Rust GDS XOR to nothing on every
+layer (labels included), and the two extract to netlists Netgen matches."""
+import pytest
+
+from conftest import CELLS, report
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_views_equal(cell):
+    r = report("views", cell)
+    assert r["pass"], r["detail"]
+    assert r["figure"]["xor_shapes"] == 0
+    assert r["figure"]["netgen"] == "Circuits match uniquely."
