@@ -193,8 +193,41 @@ def step_lvs(cell, layout_path=None, tag=None):
         raise StepError(f"no layout {src}")
     top = c["name"]
     net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
-    ok, fig, detail = netgen(run, net, top, schematic(cell), top)
+    sch = schematic(cell)
+    ok, fig, detail = netgen(run, net, top, sch, top)
+    if not devices(sch.read_text()):
+        ok, fig, detail = deviceless_lvs(run, src, top, net, sch, detail)
     return write_report("lvs", name, cell, ok, fig, detail + f" (layout {src.name} vs cells/{cell}/{top}.spice)")
+
+
+def devices(text):
+    return [l for l in text.splitlines() if l[:1].upper() in ("X", "M", "R", "C", "D", "Q")]
+
+
+def deviceless_lvs(run, src, top, net, sch, netgen_detail):
+    """Cells without devices (tap, fill): Netgen prints "has no elements and/or nodes. Not checked." for them (and
+    calls the pin lists equivalent even with a pin missing), so the gate checks what such a cell is: no devices in
+    the layout, exactly the schematic's ports each on its own net (a short merges two ports into one), and no
+    conductor on a net that is not a port (an untied well or substrate region shows up as an internal net in the
+    parasitic extraction)."""
+    problems = []
+    lay = net.read_text()
+    if devices(lay):
+        problems.append(f"layout has devices: {devices(lay)[:3]}")
+    lp, sp = subckt_ports(lay, top) or [], subckt_ports(sch.read_text(), top) or []
+    if sorted(lp) != sorted(sp):
+        problems.append(f"layout ports {sorted(lp)} != schematic ports {sorted(sp)}")
+    rc = extract(run, src, top, "rc", run / f"{top}.rc.spice", "magic_ext_rc.log").read_text()
+    internal = set()
+    for line in rc.splitlines():
+        if line[:1] == "C":
+            internal |= {t for t in line.split()[1:3] if t not in lp}
+    if internal:
+        problems.append(f"conductors on nets that are no port: {sorted(internal)}")
+    ok = not problems
+    fig = "Ports match (no devices)" if ok else "Ports differ"
+    detail = ("no devices; ports " + " ".join(sp) + " each on its own net, no other net" if ok else "; ".join(problems))
+    return ok, fig, detail + f"; Netgen: {netgen_detail}"
 
 
 # ----------------------------------------------------------------------------------------------------------------

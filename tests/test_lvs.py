@@ -17,7 +17,12 @@ CASES = ROOT / "tests" / "cases"
 def test_lvs_matches(cell):
     r = report("lvs", cell)
     assert r["pass"], r["detail"]
-    assert r["figure"] == "Circuits match uniquely.", r["figure"]
+    if signoff.devices(signoff.schematic(cell).read_text()):
+        assert r["figure"] == "Circuits match uniquely.", r["figure"]
+    else:
+        # Netgen does not compare a cell without devices ("no elements ... Not checked"): the gate compares the
+        # ports (each its own net, none missing) and finds no device and no conductor off the port nets
+        assert r["figure"] == "Ports match (no devices)", r["figure"]
     assert "Property errors" not in r["detail"]
 
 

@@ -35,7 +35,6 @@ if {$mode eq "rc"} {
     extract do local
     extract do capacitance
     extract do coupling
-    extract do resistance
     extract all
     ext2spice lvs
     ext2spice cthresh 0
