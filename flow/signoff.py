@@ -505,26 +505,23 @@ def lef_header(text):
 
 
 def site_lef():
-    """SITE guardcell_site from tech/rules.toml (the row template), cross-checked with the spec."""
+    """SITE from tech/rules.toml [row.site] (name, width, height, class, symmetry), cross-checked with the spec."""
     spec = load_spec()
     rules = load_rules()
     lib = spec["library"]
-    w, h = lib["site_width_um"], lib["row_height_um"]
-    row = rules.get("row", {}) if rules else {}
-    rw = row.get("site_width_um", row.get("site_width"))
-    rh = row.get("height_um", row.get("row_height_um", row.get("height")))
-    name = row.get("site", row.get("site_name", lib["site"]))
-    if isinstance(name, dict):
-        name = name.get("name", lib["site"])
-    for a, b, what in ((rw, w, "site width"), (rh, h, "row height")):
-        if a is not None and abs(float(a) - b) > 1e-9:
-            raise StepError(f"tech/rules.toml {what} {a} differs from the spec's {b}")
-    if name != lib["site"]:
-        raise StepError(f"tech/rules.toml site name {name} differs from the spec's {lib['site']}")
-    w = float(rw) if rw is not None else w
-    h = float(rh) if rh is not None else h
+    site = ((rules.get("row") or {}).get("site") or {}) if rules else {}
+    for key in ("name", "width", "height", "class", "symmetry"):
+        if key not in site:
+            raise StepError(f"tech/rules.toml: [row.site] has no '{key}'")
+    for a, b, what in ((site["width"], lib["site_width_um"], "width"), (site["height"], lib["row_height_um"], "height")):
+        if abs(float(a) - b) > 1e-9:
+            raise StepError(f"tech/rules.toml [row.site] {what} {a} differs from the spec's {b}")
+    if site["name"] != lib["site"]:
+        raise StepError(f"tech/rules.toml [row.site] name {site['name']} differs from the spec's {lib['site']}")
+    name = site["name"]
     return (f"VERSION 5.7 ;\nBUSBITCHARS \"[]\" ;\nDIVIDERCHAR \"/\" ;\n\n"
-            f"SITE {name}\n  CLASS CORE ;\n  SYMMETRY Y ;\n  SIZE {w:.3f} BY {h:.3f} ;\nEND {name}\n\nEND LIBRARY\n")
+            f"SITE {name}\n  CLASS {site['class']} ;\n  SYMMETRY {site['symmetry']} ;\n"
+            f"  SIZE {float(site['width']):.3f} BY {float(site['height']):.3f} ;\nEND {name}\n\nEND LIBRARY\n")
 
 
 def lefcat(cells, out_dir):

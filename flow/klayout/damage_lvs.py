@@ -18,7 +18,7 @@ import tomllib
 import klayout.db as kdb
 
 KIT = {  # SKY130 GDS layer/datatype (kit numbers), used when tech/rules.toml does not give them
-    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon": (66, 44), "li1": (67, 20), "li1_label": (67, 5),
+    "nwell": (64, 20), "diff": (65, 20), "poly": (66, 20), "licon1": (66, 44), "li1": (67, 20), "li1_label": (67, 5),
     "li1_pin": (67, 16), "mcon": (67, 44), "met1": (68, 20), "met1_label": (68, 5), "met1_pin": (68, 16),
 }
 
@@ -88,18 +88,18 @@ class Cell:
 
 def nocontact(c):
     li1_y = c.net_li1("Y")
-    licon, diff, nwell = c.region("licon"), c.region("diff"), c.region("nwell")
+    licon, diff, nwell = c.region("licon1"), c.region("diff"), c.region("nwell")
     ndiff = diff - nwell
     hit = licon.interacting(li1_y) & ndiff
     victims = licon.interacting(li1_y).interacting(ndiff)
     if victims.is_empty():
         raise SystemExit("damage_lvs nocontact: no licon on n-diffusion under net Y")
-    c.replace("licon", licon - victims)
+    c.replace("licon1", licon - victims)
     return f"removed {victims.count()} licon(s) of Y's n-diffusion ({hit.area() * c.ly.dbu ** 2:.4f} um2)"
 
 
 def cutstack(c):
-    diff, poly, licon, nwell = c.region("diff"), c.region("poly"), c.region("licon"), c.region("nwell")
+    diff, poly, licon, nwell = c.region("diff"), c.region("poly"), c.region("licon1"), c.region("nwell")
     ndiff = (diff - nwell).merged()
     gates = (ndiff & poly).merged()
     sd = (ndiff - poly).merged()
