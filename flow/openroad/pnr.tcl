@@ -36,7 +36,7 @@ step tapcell
 tapcell -tapcell_master $cfg(tap_cell) -endcap_master $cfg(tap_cell) \
   -distance [expr {$cfg(tap_max_distance) / 2.0}] -tap_prefix TAP_ -endcap_prefix ENDCAP_
 
-# ---------------------------------------------------------------- power: met1 rails (followpins) + straps
+# ---------------------------------------------------------------- power: met1 rails (followpins) + 2 straps
 step pdn
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPWR$} -power
 add_global_connection -net VPWR -inst_pattern {.*} -pin_pattern {^VPB$}
@@ -46,8 +46,18 @@ global_connect
 set_voltage_domain -name CORE -power VPWR -ground VGND
 define_pdn_grid -name grid -voltage_domains CORE -pins [list $cfg(strap_layer)]
 add_pdn_stripe -grid grid -layer $cfg(rail_layer) -width $cfg(rail_width) -followpins
-add_pdn_stripe -grid grid -layer $cfg(strap_layer) -width $cfg(strap_width) -pitch $cfg(strap_pitch) \
-  -offset $cfg(strap_offset) -extend_to_boundary
+# One strap per net, centred on the row-end tap cells (no signal pin under a strap): VGND over the left
+# column, VPWR over the right one. Offsets (to the strap centre) are from the core's left edge; the pitch exceeds the core width so
+# that each command draws one strap.
+set core [[ord::get_db_block] getCoreArea]
+set dbu [[ord::get_db_tech] getDbUnitsPerMicron]
+set core_w [expr {([$core xMax] - [$core xMin]) / double($dbu)}]
+set tap_w [expr {[[[ord::get_db] findMaster $cfg(tap_cell)] getWidth] / double($dbu)}]
+set sw $cfg(strap_width)
+add_pdn_stripe -grid grid -layer $cfg(strap_layer) -width $sw -pitch [expr {2 * $core_w}] \
+  -offset [expr {$tap_w / 2.0}] -nets VGND -extend_to_boundary
+add_pdn_stripe -grid grid -layer $cfg(strap_layer) -width $sw -pitch [expr {2 * $core_w}] \
+  -offset [expr {$core_w - $tap_w / 2.0}] -nets VPWR -extend_to_boundary
 add_pdn_connect -grid grid -layers [list $cfg(rail_layer) $cfg(strap_layer)]
 pdngen
 
