@@ -99,7 +99,10 @@ $(BLK)/sta_$(1).done: $(BLK)/$(BLOCK).$(call blk_rc_of,$(1)).spef $(BLK)/$(BLOCK
 endef
 $(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(c))))
 
-block-sta: $(foreach c,$(BLK_CORNERS),$(BLK)/sta_$(c).done)
+$(BLK)/sta.done: $(foreach c,$(BLK_CORNERS),$(BLK)/sta_$(c).done)
+	$(call blk_run,$(BLOCKFLOW) stasum --block $(BLOCK) --reports-dir $(BLK_REP))
+
+block-sta: $(BLK)/sta.done
 
 # ------------------------------------------------------------------------------------------------ merged GDS
 $(BLK)/stream.lyt: $(BLK_LEFS) flow/openroad/stream.py $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
@@ -126,12 +129,12 @@ block-lvs: $(BLK)/lvs.done
 
 # ------------------------------------------------------------------------------------------------ all
 BLK_DONE := $(BLK)/equiv_syn.done $(BLK)/route.done $(BLK)/equiv_routed.done \
-            $(foreach c,$(BLK_CORNERS),$(BLK)/sta_$(c).done) $(BLK)/lvs.done $(BLK_DRC_DONE)
+            $(BLK)/sta.done $(BLK)/lvs.done $(BLK_DRC_DONE)
 
 block: $(BLK_DONE)
 	@echo "block $(BLOCK): done (reports in $(BLK_REP))"
 
-BLK_REPORTS := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNERS),sta_$(c)) lvs $(BLK_DRC_CHECKS),\
+BLK_REPORTS := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs $(BLK_DRC_CHECKS),\
                  $(BLK_REP)/$(BLOCK)_$(r).json)
 block-gate: block
 	$(BLOCKFLOW) gate $(BLK_REPORTS)

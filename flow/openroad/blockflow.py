@@ -15,6 +15,7 @@ Subcommands (all write files; see flow/block.mk):
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
              against the routed netlist and lib/guardcell.cdl -> JSON report
+  stasum     one report with the worst setup slack per timing corner
   gate       summary of the block's reports; exit 1 if any failed or is missing
   layers     the metal layers the block's own shapes use (routing range, pins, straps), bottom to top
 
@@ -488,6 +489,29 @@ def cmd_lvs(a):
     return 0 if ok else 1
 
 
+def cmd_stasum(a):
+    """One report with the worst setup slack of every timing corner (the per-corner reports hold the rest)."""
+    spec = load_spec()
+    corners = timing_corners(spec)
+    fig, fails = {}, []
+    for c in corners:
+        p = Path(a.reports_dir) / f"{a.block}_sta_{c}.json"
+        if not p.exists():
+            fails.append(f"{c}: no report")
+            continue
+        r = json.loads(p.read_text())
+        fig[c] = r.get("figure")
+        if not r.get("pass"):
+            fails.append(r.get("detail", c))
+    ok = not fails
+    write_report(Path(a.reports_dir) / f"{a.block}_sta.json",
+                 {"cell": a.block, "step": "block_sta", "pass": ok, "figure": fig,
+                  "detail": "; ".join(fails) if fails else "worst setup slack >= 0 and no limit violated at "
+                                                             + ", ".join(corners)})
+    print(f"block sta: {'pass' if ok else 'FAIL'} worst setup slack per corner (ns) {fig}")
+    return 0 if ok else 1
+
+
 def cmd_gate(a):
     bad = 0
     for p in a.reports:
@@ -521,10 +545,11 @@ def main(argv=None):
     p.add_argument("--cdl", required=True); p.add_argument("--run", required=True)
     p.add_argument("--report", required=True)
     p = sub.add_parser("gate"); p.add_argument("reports", nargs="+")
+    p = sub.add_parser("stasum"); p.add_argument("--block", required=True); p.add_argument("--reports-dir", required=True)
     p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
     a = ap.parse_args(argv)
     return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "route": cmd_route, "sta": cmd_sta,
-            "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers}[a.cmd](a) or 0
+            "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers, "stasum": cmd_stasum}[a.cmd](a) or 0
 
 
 if __name__ == "__main__":
