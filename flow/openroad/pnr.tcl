@@ -31,8 +31,10 @@ foreach layer $cfg(track_layers) {
 
 # ---------------------------------------------------------------- taps at row ends and at the policy distance
 step tapcell
-# OpenROAD's -distance is half the pitch of the taps in one row (rows alternate by -distance, a
-# checkerboard): the policy's largest distance between tap cells of a row is the pitch, so half of it.
+# OpenROAD's tapcell -distance d: inner rows get taps at a pitch of 2d, shifted by d from row to row (a
+# checkerboard); the first and last rows get a pitch of d. The policy ([tap] max_pitch_um) is the largest
+# centre distance between neighbouring taps of a row, so d = max_pitch / 2. The tap cell is also the endcap:
+# every row starts and ends with a tap. blockflow.py route checks the result on the DEF.
 tapcell -tapcell_master $cfg(tap_cell) -endcap_master $cfg(tap_cell) \
   -distance [expr {$cfg(tap_max_distance) / 2.0}] -tap_prefix TAP_ -endcap_prefix ENDCAP_
 
