@@ -1,1 +1,134 @@
-fn main() {}
+//! gc-char: characterise guardcell cells with libngspice and write Liberty, Verilog and CDL.
+//!
+//!   gc-char cell <cell> [--netlist extracted|schematic] [--out DIR]   one cell, every Liberty corner
+//!   gc-char merge [--in DIR] [--out DIR] <cell>...                      Liberty per corner, .v, .cdl
+//!
+//! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
+
+mod charz;
+mod liberty;
+mod logic;
+mod ngspice;
+mod spec;
+mod views;
+
+use std::path::PathBuf;
+use std::process::ExitCode;
+
+use spec::{CellInfo, Res, Spec};
+
+fn usage() -> ExitCode {
+    eprintln!("usage: gc-char cell <cell> [--netlist extracted|schematic] [--out DIR]\n       gc-char merge [--in DIR] [--out DIR] <cell>...");
+    ExitCode::from(2)
+}
+
+fn run_cell(args: &[String]) -> Res<()> {
+    let repo = spec::repo_root()?;
+    let mut cell = None;
+    let mut netlist = "extracted".to_string();
+    let mut out = repo.join("build/char");
+    let mut k = 0;
+    while k < args.len() {
+        match args[k].as_str() {
+            "--netlist" => {
+                k += 1;
+                netlist = args.get(k).cloned().ok_or("--netlist needs a value")?;
+            }
+            "--out" => {
+                k += 1;
+                out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
+            }
+            s if cell.is_none() && !s.starts_with('-') => cell = Some(s.to_string()),
+            s => return Err(format!("unexpected argument {s}")),
+        }
+        k += 1;
+    }
+    let short = cell.ok_or("no cell given")?;
+    let short = short.strip_prefix("guardcell__").unwrap_or(&short).to_string();
+    let spec = Spec::load(&repo)?;
+    let info = CellInfo::load(&repo, &short)?;
+    let corners = spec.lib_corners()?;
+    if info.kind == "logic" {
+        charz::models_lib()?;
+    }
+    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist)?;
+    std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
+    let path = out.join(format!("{}.json", info.name));
+    let json = serde_json::to_string_pretty(&res).map_err(|e| e.to_string())?;
+    std::fs::write(&path, json).map_err(|e| format!("{}: {e}", path.display()))?;
+    println!("gc-char: {} characterised in {:.1} s -> {}", info.name, res.seconds, path.display());
+    Ok(())
+}
+
+fn run_merge(args: &[String]) -> Res<()> {
+    let repo = spec::repo_root()?;
+    let mut indir = repo.join("build/char");
+    let mut outdir = repo.join("build/lib");
+    let mut cells = Vec::new();
+    let mut k = 0;
+    while k < args.len() {
+        match args[k].as_str() {
+            "--in" => {
+                k += 1;
+                indir = PathBuf::from(args.get(k).ok_or("--in needs a value")?);
+            }
+            "--out" => {
+                k += 1;
+                outdir = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
+            }
+            s if !s.starts_with('-') => cells.push(s.strip_prefix("guardcell__").unwrap_or(s).to_string()),
+            s => return Err(format!("unexpected argument {s}")),
+        }
+        k += 1;
+    }
+    if cells.is_empty() {
+        return Err("no cells given".into());
+    }
+    let spec = Spec::load(&repo)?;
+    let mut infos = Vec::new();
+    let mut results = Vec::new();
+    for c in &cells {
+        let info = CellInfo::load(&repo, c)?;
+        let p = indir.join(format!("{}.json", info.name));
+        let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e} (run gc-char cell {c} first)", p.display()))?;
+        let r: charz::CellResult = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
+        results.push(r);
+        infos.push(info);
+    }
+    std::fs::create_dir_all(&outdir).map_err(|e| format!("{}: {e}", outdir.display()))?;
+    let write = |name: String, text: String| -> Res<()> {
+        let p = outdir.join(&name);
+        std::fs::write(&p, text).map_err(|e| format!("{}: {e}", p.display()))?;
+        println!("gc-char: wrote {}", p.display());
+        Ok(())
+    };
+    let lib = spec.str("library.name")?;
+    for corner in spec.lib_corners()? {
+        write(format!("{lib}__{}.lib", corner.name), liberty::write_liberty(&spec, &corner, &results)?)?;
+    }
+    write(format!("{lib}.v"), views::write_verilog(&spec, &results)?)?;
+    write(format!("{lib}.cdl"), views::write_cdl(&infos)?)?;
+    for r in &results {
+        if r.kind == "logic" {
+            let per: Vec<String> = r.corners.iter().map(|(c, x)| format!("{c} {:.1} s", x.seconds)).collect();
+            println!("gc-char: time {} {:.1} s ({})", r.name, r.seconds, per.join(", "));
+        }
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    let args: Vec<String> = std::env::args().collect();
+    let r = match args.get(1).map(|s| s.as_str()) {
+        Some("cell") => run_cell(&args[2..]),
+        Some("merge") => run_merge(&args[2..]),
+        _ => return usage(),
+    };
+    match r {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("{}", if e.starts_with("gc-char") { e } else { format!("gc-char: {e}") });
+            ExitCode::from(1)
+        }
+    }
+}

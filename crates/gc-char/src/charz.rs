@@ -1,0 +1,562 @@
+//! Characterisation of one cell in one ngspice session: every corner of the Liberty set, every arc,
+//! slew and load point, pin capacitance and every leakage state.
+//!
+//! Definitions (the Liberty header repeats them):
+//! - input ramp: linear, its lower-to-upper slew threshold time equals the index_1 value;
+//! - delay: input threshold crossing to output threshold crossing (spec thresholds, % of VDD);
+//! - transition: time between the slew thresholds of the output edge;
+//! - internal energy of an output edge: energy drawn from VPWR (VPB tied to it) from the input
+//!   edge until the next input edge, minus C_load * VDD^2 / 2 (what a power tool books for the
+//!   load on every output edge). Input source energy is not included (it is the driver's).
+//! - pin capacitance: charge drawn from the input source over the rising (falling) input edge,
+//!   divided by VDD, with the arc sensitised (output switching: Miller charge included), at the
+//!   point CAP_POINT of the tables;
+//! - leakage: operating point with the spec's gmin, power = -sum(V * I) over VPWR and the inputs.
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
+
+use serde::{Deserialize, Serialize};
+
+use crate::logic::{self, Arc, Sense};
+use crate::ngspice::Session;
+use crate::spec::{CellInfo, Corner, Res, Spec};
+
+/// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
+pub const CAP_POINT: (usize, usize) = (3, 3);
+/// Most re-runs of one point with a doubled window before "did not settle" is reported.
+const MAX_WINDOW_DOUBLINGS: usize = 4;
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct ArcResult {
+    pub pin: String,
+    pub output: String,
+    pub sense: String,
+    /// side inputs' state that sensitises the arc, as a Liberty expression ("" for one input)
+    pub side_when: String,
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+    pub rise_power: Vec<Vec<f64>>,
+    pub fall_power: Vec<Vec<f64>>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Leak {
+    pub when: String,
+    pub value_nw: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct CornerResult {
+    pub netlist: String,
+    pub pins: Vec<PinCap>,
+    pub arcs: Vec<ArcResult>,
+    pub leakage: Vec<Leak>,
+    pub seconds: f64,
+    pub transient_runs: usize,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct CellResult {
+    pub name: String,
+    pub short: String,
+    pub kind: String,
+    pub width_sites: u32,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub function: Option<String>,
+    pub power_pins: Vec<String>,
+    pub netlist_kind: String,
+    pub corners: BTreeMap<String, CornerResult>,
+    pub seconds: f64,
+}
+
+/// The `.subckt NAME ports...` line of a netlist file (continuation lines joined).
+pub fn subckt_ports(path: &Path, name: &str) -> Res<Vec<String>> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
+    let mut lines: Vec<String> = Vec::new();
+    for l in text.lines() {
+        let t = l.trim_end();
+        if let Some(rest) = t.trim_start().strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+                continue;
+            }
+        }
+        lines.push(t.to_string());
+    }
+    for l in &lines {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1].eq_ignore_ascii_case(name) {
+            return Ok(w[2..].iter().filter(|p| !p.contains('=')).map(|s| s.to_string()).collect());
+        }
+    }
+    Err(format!("{}: no .subckt {name}", path.display()))
+}
+
+/// The netlist characterised at a corner: the extracted one for the corner's RC (nom as fallback,
+/// said on stdout), or the hand schematic with `schematic`.
+pub fn netlist_for(repo: &Path, cell: &CellInfo, corner: &Corner, kind: &str) -> Res<PathBuf> {
+    match kind {
+        "schematic" => Ok(cell.schematic.clone()),
+        "extracted" => {
+            let p = repo.join("build/ext").join(&corner.rc).join(format!("{}.spice", cell.name));
+            if p.is_file() {
+                return Ok(p);
+            }
+            let nom = repo.join("build/ext/nom").join(format!("{}.spice", cell.name));
+            if nom.is_file() {
+                println!(
+                    "gc-char: {} {}: no build/ext/{} netlist, using build/ext/nom",
+                    cell.name, corner.name, corner.rc
+                );
+                return Ok(nom);
+            }
+            Err(format!(
+                "{} {}: no extracted netlist {} (run the extraction step first, or use --netlist schematic)",
+                cell.name,
+                corner.name,
+                p.display()
+            ))
+        }
+        other => Err(format!("--netlist {other}: expected extracted or schematic")),
+    }
+}
+
+pub fn models_lib() -> Res<PathBuf> {
+    let root = std::env::var("PDK_ROOT").unwrap_or_default();
+    let pdk = std::env::var("PDK").unwrap_or_else(|_| "sky130A".into());
+    let p = PathBuf::from(&root).join(&pdk).join("libs.tech/combined/sky130.lib.spice");
+    if root.is_empty() || !p.is_file() {
+        return Err(format!(
+            "nokit: no SPICE models at {} (PDK_ROOT='{}')",
+            p.display(),
+            root
+        ));
+    }
+    Ok(p)
+}
+
+fn node_in(p: &str) -> String {
+    format!("in_{}", p.to_ascii_lowercase())
+}
+fn node_out(p: &str) -> String {
+    format!("out_{}", p.to_ascii_lowercase())
+}
+fn src_in(p: &str) -> String {
+    format!("v_{}", p.to_ascii_lowercase())
+}
+
+/// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output.
+fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner) -> Res<Vec<String>> {
+    let ports = subckt_ports(netlist, &cell.name)?;
+    let mut conn = Vec::new();
+    for p in &ports {
+        let n = if let Some(i) = cell.inputs.iter().find(|i| i.eq_ignore_ascii_case(p)) {
+            node_in(i)
+        } else if let Some(o) = cell.outputs.iter().find(|o| o.eq_ignore_ascii_case(p)) {
+            node_out(o)
+        } else if p.eq_ignore_ascii_case("VPWR") || p.eq_ignore_ascii_case("VPB") {
+            "vpwr".to_string()
+        } else if p.eq_ignore_ascii_case("VGND") || p.eq_ignore_ascii_case("VNB") {
+            "0".to_string()
+        } else {
+            return Err(format!("{}: port {p} of {} is not a pin of cells/{}/cell.toml", netlist.display(), cell.name, cell.short));
+        };
+        conn.push(n);
+    }
+    for pin in cell.inputs.iter().chain(cell.outputs.iter()) {
+        if !ports.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
+            return Err(format!("{}: .subckt {} has no port {pin}", netlist.display(), cell.name));
+        }
+    }
+    let gmin = spec.f64("characterisation.leakage_gmin")?;
+    let mut d = vec![
+        format!("* gc-char {} process {}", cell.name, corner.process),
+        format!(".option gmin={gmin:e}"),
+        format!(".lib \"{}\" {}", models_lib()?.display(), corner.process),
+        format!(".include \"{}\"", netlist.display()),
+        format!(".temp {}", corner.temperature_c),
+        format!("vpwr vpwr 0 dc {}", corner.vdd_v),
+    ];
+    for i in &cell.inputs {
+        d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", src_in(i), node_in(i)));
+    }
+    d.push(format!("xdut {} {}", conn.join(" "), cell.name));
+    for o in &cell.outputs {
+        d.push(format!("cl_{} {} 0 1e-15", o.to_ascii_lowercase(), node_out(o)));
+    }
+    d.push(".end".into());
+    Ok(d)
+}
+
+fn pwl_static(v: f64, tend: f64) -> String {
+    format!("[ 0 {v:e} {tend:e} {v:e} ]")
+}
+
+/// First crossing of `level` in the given direction at or after t0, linearly interpolated.
+fn crossing(t: &[f64], y: &[f64], level: f64, rising: bool, t0: f64) -> Option<f64> {
+    for k in 1..t.len() {
+        if t[k] < t0 {
+            continue;
+        }
+        let (a, b) = (y[k - 1], y[k]);
+        let hit = if rising { a < level && b >= level } else { a > level && b <= level };
+        if hit {
+            let f = (level - a) / (b - a);
+            return Some((t[k - 1] + f * (t[k] - t[k - 1])).max(t0.min(t[k])));
+        }
+    }
+    None
+}
+
+/// Value at time tq (linear interpolation).
+fn at(t: &[f64], y: &[f64], tq: f64) -> f64 {
+    if tq <= t[0] {
+        return y[0];
+    }
+    for k in 1..t.len() {
+        if t[k] >= tq {
+            let f = (tq - t[k - 1]) / (t[k] - t[k - 1]);
+            return y[k - 1] + f * (y[k] - y[k - 1]);
+        }
+    }
+    *y.last().unwrap()
+}
+
+/// Integral of y over [ta, tb] (trapezoid, with interpolated ends).
+fn integ(t: &[f64], y: &[f64], ta: f64, tb: f64) -> f64 {
+    let mut s = 0.0;
+    let mut tp = ta;
+    let mut yp = at(t, y, ta);
+    for k in 0..t.len() {
+        if t[k] <= ta {
+            continue;
+        }
+        if t[k] >= tb {
+            break;
+        }
+        s += 0.5 * (yp + y[k]) * (t[k] - tp);
+        tp = t[k];
+        yp = y[k];
+    }
+    let yb = at(t, y, tb);
+    s + 0.5 * (yp + yb) * (tb - tp)
+}
+
+struct Th {
+    in_rise: f64,
+    in_fall: f64,
+    out_rise: f64,
+    out_fall: f64,
+    lo_rise: f64,
+    hi_rise: f64,
+    lo_fall: f64,
+    hi_fall: f64,
+}
+
+impl Th {
+    fn load(spec: &Spec) -> Res<Th> {
+        let g = |k: &str| -> Res<f64> { Ok(spec.f64(&format!("liberty.thresholds.{k}"))? / 100.0) };
+        Ok(Th {
+            in_rise: g("input_threshold_pct_rise")?,
+            in_fall: g("input_threshold_pct_fall")?,
+            out_rise: g("output_threshold_pct_rise")?,
+            out_fall: g("output_threshold_pct_fall")?,
+            lo_rise: g("slew_lower_threshold_pct_rise")?,
+            hi_rise: g("slew_upper_threshold_pct_rise")?,
+            lo_fall: g("slew_lower_threshold_pct_fall")?,
+            hi_fall: g("slew_upper_threshold_pct_fall")?,
+        })
+    }
+}
+
+/// What one transient at one (slew, load) point gives, per output edge.
+struct EdgeMeas {
+    delay: f64,
+    transition: f64,
+    energy: f64,
+    input_charge: f64,
+}
+
+struct Ctx<'a> {
+    ng: &'a mut Session,
+    th: Th,
+    full_rail: f64,
+    runs: usize,
+}
+
+impl<'a> Ctx<'a> {
+    /// One transient: input `arc.pin` rises at t1 and falls at t2; returns (rising-input edge, falling-input edge).
+    fn point(&mut self, cell: &CellInfo, arc: &Arc, vdd: f64, slew: f64, load_pf: f64) -> Res<(EdgeMeas, EdgeMeas)> {
+        let th = &self.th;
+        let full_r = slew / (th.hi_rise - th.lo_rise);
+        let full_f = slew / (th.hi_fall - th.lo_fall);
+        let full = full_r.max(full_f);
+        let out = &cell.outputs[0];
+        let f = logic::parse(cell.function.as_deref().unwrap())?;
+        // output levels for input low / high (side inputs at the sensitising state)
+        let mut v = arc.side.clone();
+        v[arc.pin_index] = false;
+        let y_lo_in = f.eval(&cell.inputs, &v)?;
+        v[arc.pin_index] = true;
+        let y_hi_in = f.eval(&cell.inputs, &v)?;
+        let mut window = full + 2e-9 + load_pf * 150e-9;
+        let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
+        self.ng.cmd(&format!("alter cl_{} = {:e}", out.to_ascii_lowercase(), load_pf * 1e-12))?;
+        for attempt in 0..=MAX_WINDOW_DOUBLINGS {
+            let t1 = 0.1e-9;
+            let t2 = t1 + window;
+            let tend = t2 + window;
+            for (k, i) in cell.inputs.iter().enumerate() {
+                let pwl = if k == arc.pin_index {
+                    format!(
+                        "[ 0 0 {t1:e} 0 {:e} {vdd:e} {t2:e} {vdd:e} {:e} 0 {tend:e} 0 ]",
+                        t1 + full_r,
+                        t2 + full_f
+                    )
+                } else {
+                    pwl_static(if arc.side[k] { vdd } else { 0.0 }, tend)
+                };
+                self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
+            }
+            self.ng.cmd("destroy all")?;
+            self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+            self.runs += 1;
+            let t = self.ng.vec("time")?;
+            if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
+                return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
+            }
+            let vin = self.ng.vec(&node_in(&arc.pin))?;
+            let vout = self.ng.vec(&node_out(out))?;
+            let ivdd = self.ng.vec("vpwr#branch")?;
+            let iin = self.ng.vec(&format!("{}#branch", src_in(&arc.pin)))?;
+            // settled before each input edge and at the end?
+            let tol = self.full_rail * vdd;
+            let rail = |b: bool| if b { vdd } else { 0.0 };
+            let settled = (at(&t, &vout, t2) - rail(y_hi_in)).abs() <= tol
+                && (at(&t, &vout, tend) - rail(y_lo_in)).abs() <= tol
+                && (at(&t, &vout, t1) - rail(y_lo_in)).abs() <= tol;
+            if !settled {
+                if attempt == MAX_WINDOW_DOUBLINGS {
+                    return Err(format!(
+                        "output did not settle within {} % of the rail in a {window:e} s window",
+                        self.full_rail * 100.0
+                    ));
+                }
+                window *= 2.0;
+                continue;
+            }
+            let pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
+            let iq: Vec<f64> = iin.iter().map(|i| -i).collect();
+            let mut edge = |in_rising: bool, ta: f64, tb: f64| -> Res<EdgeMeas> {
+                let out_rising = if in_rising { y_hi_in } else { !y_hi_in };
+                let tin = crossing(&t, &vin, vdd * if in_rising { th.in_rise } else { th.in_fall }, in_rising, ta)
+                    .ok_or_else(|| format!("measure did not trigger: input {} {} crossing", arc.pin, if in_rising { "rise" } else { "fall" }))?;
+                let lvl = vdd * if out_rising { th.out_rise } else { th.out_fall };
+                let tout = crossing(&t, &vout, lvl, out_rising, ta)
+                    .ok_or_else(|| format!("measure did not trigger: output {out} {} crossing", if out_rising { "rise" } else { "fall" }))?;
+                let (lo, hi) = if out_rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
+                let (first, second) = if out_rising { (lo, hi) } else { (hi, lo) };
+                let ta_s = crossing(&t, &vout, vdd * first, out_rising, ta)
+                    .ok_or_else(|| format!("measure did not trigger: output slew start"))?;
+                let tb_s = crossing(&t, &vout, vdd * second, out_rising, ta_s)
+                    .ok_or_else(|| format!("measure did not trigger: output slew end"))?;
+                if tout > tb || tb_s > tb {
+                    return Err("output edge outside its window".into());
+                }
+                let e = integ(&t, &pw, ta, tb) - 0.5 * load_pf * 1e-12 * vdd * vdd;
+                let q = integ(&t, &iq, ta, tb);
+                Ok(EdgeMeas { delay: tout - tin, transition: tb_s - ta_s, energy: e, input_charge: q })
+            };
+            let r = edge(true, t1, t2)?;
+            let fl = edge(false, t2, tend)?;
+            return Ok((r, fl));
+        }
+        unreachable!()
+    }
+}
+
+fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
+    vec![vec![0.0; n2]; n1]
+}
+
+/// Characterise one logic cell at the given corners in one ngspice session.
+pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner], netlist_kind: &str) -> Res<CellResult> {
+    let t_all = Instant::now();
+    let mut res = CellResult {
+        name: cell.name.clone(),
+        short: cell.short.clone(),
+        kind: cell.kind.clone(),
+        width_sites: cell.width_sites,
+        inputs: cell.inputs.clone(),
+        outputs: cell.outputs.clone(),
+        function: cell.function.clone(),
+        power_pins: cell.power_pins.clone(),
+        netlist_kind: netlist_kind.to_string(),
+        corners: BTreeMap::new(),
+        seconds: 0.0,
+    };
+    if cell.kind != "logic" {
+        for c in corners {
+            res.corners.insert(c.name.clone(), CornerResult::default());
+        }
+        return Ok(res);
+    }
+    let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
+    let loads = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
+    let drive = drive_of(&cell.name);
+    let loads: Vec<f64> = loads.iter().map(|l| l * drive).collect();
+    let full_rail = spec.f64("characterisation.full_rail_fraction")?;
+    let threads = spec.f64("characterisation.ngspice_threads")?;
+    let f = logic::parse(cell.function.as_deref().unwrap())?;
+    let arcs = logic::arcs(&f, &cell.inputs)?;
+    for i in &cell.inputs {
+        if !arcs.iter().any(|a| &a.pin == i) {
+            return Err(format!("{}: input {i} has no timing arc in {:?}", cell.name, cell.function));
+        }
+    }
+    let mut ng = Session::new()?;
+    ng.cmd(&format!("set num_threads={}", threads as i64))?;
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0 };
+    // group corners by process and netlist: models are loaded once per process
+    let mut order: Vec<Corner> = corners.to_vec();
+    order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
+    let mut loaded: Option<(String, PathBuf)> = None;
+    for corner in &order {
+        let tc = Instant::now();
+        let runs0 = ctx.runs;
+        let netlist = netlist_for(repo, cell, corner, netlist_kind)?;
+        let ctxerr = |what: &str, e: String| format!("gc-char: cell {} corner {} {what}: {e}", cell.name, corner.name);
+        let key = (corner.process.clone(), netlist.clone());
+        if loaded.as_ref() != Some(&key) {
+            let d = deck(spec, cell, &netlist, corner).map_err(|e| ctxerr("deck", e))?;
+            if loaded.is_some() {
+                ctx.ng.cmd("destroy all").map_err(|e| ctxerr("reset", e))?;
+            }
+            let tl = Instant::now();
+            ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
+            println!("gc-char: {} models {} and netlist loaded in {:.1} s", cell.name, corner.process, tl.elapsed().as_secs_f64());
+            loaded = Some(key);
+        }
+        ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
+        ctx.ng.cmd(&format!("alter vpwr dc = {}", corner.vdd_v)).map_err(|e| ctxerr("supply", e))?;
+        let vdd = corner.vdd_v;
+        let mut cr = CornerResult {
+            netlist: rel(repo, &netlist),
+            ..Default::default()
+        };
+        for arc in &arcs {
+            let mut ar = ArcResult {
+                pin: arc.pin.clone(),
+                output: cell.outputs[0].clone(),
+                sense: arc.sense.liberty().to_string(),
+                side_when: side_when(&cell.inputs, arc),
+                cell_rise: table(slews.len(), loads.len()),
+                cell_fall: table(slews.len(), loads.len()),
+                rise_transition: table(slews.len(), loads.len()),
+                fall_transition: table(slews.len(), loads.len()),
+                rise_power: table(slews.len(), loads.len()),
+                fall_power: table(slews.len(), loads.len()),
+            };
+            let mut cap: Option<PinCap> = None;
+            for (i, &s) in slews.iter().enumerate() {
+                for (j, &c) in loads.iter().enumerate() {
+                    let (er, ef) = ctx.point(cell, arc, vdd, s * 1e-9, c).map_err(|e| {
+                        format!(
+                            "gc-char: cell {} corner {} arc {}->{} point slew {} ns load {} pF: {e}",
+                            cell.name, corner.name, arc.pin, cell.outputs[0], s, c
+                        )
+                    })?;
+                    // rising input gives the output edge of the arc's sense
+                    let (o_rise, o_fall) = match arc.sense {
+                        Sense::Negative => (&ef, &er),
+                        _ => (&er, &ef),
+                    };
+                    ar.cell_rise[i][j] = o_rise.delay * 1e9;
+                    ar.rise_transition[i][j] = o_rise.transition * 1e9;
+                    ar.rise_power[i][j] = o_rise.energy * 1e12;
+                    ar.cell_fall[i][j] = o_fall.delay * 1e9;
+                    ar.fall_transition[i][j] = o_fall.transition * 1e9;
+                    ar.fall_power[i][j] = o_fall.energy * 1e12;
+                    if (i, j) == CAP_POINT {
+                        cap = Some(PinCap {
+                            pin: arc.pin.clone(),
+                            rise_capacitance: er.input_charge / vdd * 1e12,
+                            fall_capacitance: -ef.input_charge / vdd * 1e12,
+                        });
+                    }
+                }
+            }
+            cr.pins.push(cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?);
+            cr.arcs.push(ar);
+        }
+        // leakage: every input state
+        let n = cell.inputs.len();
+        for s in 0..(1usize << n) {
+            let vals = logic::state_vals(n, s);
+            let when = logic::when_string(&cell.inputs, &vals);
+            let p = leakage(ctx.ng, cell, vdd, &vals).map_err(|e| ctxerr(&format!("leakage state {when}"), e))?;
+            cr.leakage.push(Leak { when, value_nw: p * 1e9 });
+        }
+        cr.seconds = tc.elapsed().as_secs_f64();
+        cr.transient_runs = ctx.runs - runs0;
+        println!(
+            "gc-char: {} {} {:.1} s ({} transients, netlist {})",
+            cell.name, corner.name, cr.seconds, cr.transient_runs, cr.netlist
+        );
+        res.corners.insert(corner.name.clone(), cr);
+    }
+    for w in &ctx.ng.warnings {
+        eprintln!("gc-char: {}: ngspice warning: {w}", cell.name);
+    }
+    res.seconds = t_all.elapsed().as_secs_f64();
+    Ok(res)
+}
+
+fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f64> {
+    for (k, i) in cell.inputs.iter().enumerate() {
+        ng.cmd(&format!("alter @{}[pwl] = {}", src_in(i), pwl_static(if vals[k] { vdd } else { 0.0 }, 1e-9)))?;
+    }
+    ng.cmd("destroy all")?;
+    ng.cmd("op")?;
+    let mut p = -vdd * ng.vec("vpwr#branch")?[0];
+    for (k, i) in cell.inputs.iter().enumerate() {
+        let v = if vals[k] { vdd } else { 0.0 };
+        p += -v * ng.vec(&format!("{}#branch", src_in(i)))?[0];
+    }
+    if !p.is_finite() {
+        return Err("leakage is not a number".into());
+    }
+    Ok(p)
+}
+
+fn side_when(inputs: &[String], arc: &Arc) -> String {
+    let mut parts = Vec::new();
+    for (k, n) in inputs.iter().enumerate() {
+        if k != arc.pin_index {
+            parts.push(if arc.side[k] { n.clone() } else { format!("!{n}") });
+        }
+    }
+    parts.join("&")
+}
+
+/// Drive number from the cell name's suffix (_1, _2, _4).
+pub fn drive_of(name: &str) -> f64 {
+    name.rsplit('_').next().and_then(|s| s.parse::<f64>().ok()).unwrap_or(1.0)
+}
+
+pub fn rel(repo: &Path, p: &Path) -> String {
+    p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
+}

@@ -1,0 +1,279 @@
+//! Liberty writer: one library per corner from the per-cell results.
+
+use std::fmt::Write;
+
+use crate::charz::{drive_of, CellResult, CAP_POINT};
+use crate::spec::{Corner, Res, Spec};
+
+/// A number with 6 significant digits, plain decimal (no exponent) when 1e-6 <= |x| < 1e6.
+pub fn num(x: f64) -> String {
+    if x == 0.0 {
+        return "0".into();
+    }
+    let a = x.abs();
+    if !(1e-6..1e6).contains(&a) {
+        return format!("{x:.5e}");
+    }
+    let mag = a.log10().floor() as i32;
+    let dec = (5 - mag).max(0) as usize;
+    let s = format!("{x:.dec$}");
+    if s.contains('.') {
+        let s = s.trim_end_matches('0').trim_end_matches('.').to_string();
+        if s == "-0" { "0".into() } else { s }
+    } else {
+        s
+    }
+}
+
+fn list(v: &[f64]) -> String {
+    v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(", ")
+}
+
+fn values(t: &[Vec<f64>], ind: &str) -> String {
+    let rows: Vec<String> = t.iter().map(|r| format!("\"{}\"", list(r))).collect();
+    format!("values ({});", rows.join(&format!(", \\\n{ind}        ")))
+}
+
+pub fn area_um2(spec: &Spec, width_sites: u32) -> Res<f64> {
+    Ok(width_sites as f64 * spec.f64("library.site_width_um")? * spec.f64("library.row_height_um")?)
+}
+
+pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<String> {
+    let mut o = String::new();
+    let libname = format!("{}__{}", spec.str("library.name")?, corner.name);
+    let u = |k: &str| spec.str(&format!("liberty.units.{k}"));
+    let th = |k: &str| spec.f64(&format!("liberty.thresholds.{k}"));
+    let cap_unit = spec.get("liberty.units.capacitive_load_unit")?.as_array().cloned().unwrap_or_default();
+    let cap_v = cap_unit.first().and_then(|v| v.as_float()).ok_or("spec liberty.units.capacitive_load_unit[0] is not a number")?;
+    let cap_u = cap_unit.get(1).and_then(|v| v.as_str()).ok_or("spec liberty.units.capacitive_load_unit[1] is not a string")?;
+    let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
+    let loads1 = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
+    let vdd = corner.vdd_v;
+    writeln!(o, "/* {libname}: guardcell standard cells (SKY130, 3.3 V thick-oxide devices) at {}.", corner.name).unwrap();
+    writeln!(o, "   Written by gc-char from ngspice runs on the {} netlists; do not edit.", cells.iter().find(|c| c.kind == "logic").map(|c| c.netlist_kind.as_str()).unwrap_or("-")).unwrap();
+    writeln!(o, "   Process corner {} (SPICE models section \"{}\"), {} C, {} V.", corner.name, corner.process, num(corner.temperature_c), num(vdd)).unwrap();
+    writeln!(o, "   Delays at the input/output thresholds below; transitions between the slew thresholds;").unwrap();
+    writeln!(o, "   index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.").unwrap();
+    writeln!(o, "   internal_power: energy drawn from VPWR per output edge minus C_load*VDD^2/2, in pJ.").unwrap();
+    writeln!(o, "   pin capacitance: input charge per input edge / VDD with the arc sensitised, at index point ({}, {}).", slews[CAP_POINT.0], loads1[CAP_POINT.1]).unwrap();
+    writeln!(o, "   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs. */").unwrap();
+    writeln!(o, "library (\"{libname}\") {{").unwrap();
+    let i = "    ";
+    writeln!(o, "{i}technology (\"cmos\");").unwrap();
+    writeln!(o, "{i}delay_model : \"table_lookup\";").unwrap();
+    writeln!(o, "{i}time_unit : \"{}\";", u("time_unit")?).unwrap();
+    writeln!(o, "{i}voltage_unit : \"{}\";", u("voltage_unit")?).unwrap();
+    writeln!(o, "{i}current_unit : \"{}\";", u("current_unit")?).unwrap();
+    writeln!(o, "{i}pulling_resistance_unit : \"{}\";", u("pulling_resistance_unit")?).unwrap();
+    writeln!(o, "{i}leakage_power_unit : \"{}\";", u("leakage_power_unit")?).unwrap();
+    writeln!(o, "{i}capacitive_load_unit ({}, \"{}\");", num(cap_v), cap_u).unwrap();
+    for k in [
+        "input_threshold_pct_rise",
+        "input_threshold_pct_fall",
+        "output_threshold_pct_rise",
+        "output_threshold_pct_fall",
+        "slew_lower_threshold_pct_rise",
+        "slew_upper_threshold_pct_rise",
+        "slew_lower_threshold_pct_fall",
+        "slew_upper_threshold_pct_fall",
+    ] {
+        writeln!(o, "{i}{k} : {};", num(th(k)?)).unwrap();
+    }
+    writeln!(o, "{i}slew_derate_from_library : {};", num(th("slew_derate_from_library")?)).unwrap();
+    writeln!(o, "{i}nom_process : 1;").unwrap();
+    writeln!(o, "{i}nom_temperature : {};", num(corner.temperature_c)).unwrap();
+    writeln!(o, "{i}nom_voltage : {};", num(vdd)).unwrap();
+    writeln!(o, "{i}operating_conditions (\"{}\") {{", corner.name).unwrap();
+    writeln!(o, "{i}{i}process : 1; /* {} models */", corner.process).unwrap();
+    writeln!(o, "{i}{i}temperature : {};", num(corner.temperature_c)).unwrap();
+    writeln!(o, "{i}{i}voltage : {};", num(vdd)).unwrap();
+    writeln!(o, "{i}}}").unwrap();
+    writeln!(o, "{i}default_operating_conditions : \"{}\";", corner.name).unwrap();
+    writeln!(o, "{i}voltage_map (\"VPWR\", {});", num(vdd)).unwrap();
+    writeln!(o, "{i}voltage_map (\"VGND\", 0);").unwrap();
+    writeln!(o, "{i}voltage_map (\"VPB\", {});", num(vdd)).unwrap();
+    writeln!(o, "{i}voltage_map (\"VNB\", 0);").unwrap();
+    writeln!(o, "{i}default_max_transition : {};", num(spec.f64("liberty.limits.default_max_transition_ns")?)).unwrap();
+    writeln!(o, "{i}default_fanout_load : {};", num(spec.f64("liberty.limits.default_fanout_load")?)).unwrap();
+    writeln!(o, "{i}default_cell_leakage_power : 0;").unwrap();
+    writeln!(o, "{i}default_inout_pin_cap : 0;").unwrap();
+    writeln!(o, "{i}default_input_pin_cap : 0;").unwrap();
+    writeln!(o, "{i}default_output_pin_cap : 0;").unwrap();
+    writeln!(o, "{i}default_leakage_power_density : 0;").unwrap();
+    // one template per drive (index_2 scales with drive)
+    let mut drives: Vec<f64> = cells.iter().filter(|c| c.kind == "logic").map(|c| drive_of(&c.name)).collect();
+    drives.sort_by(|a, b| a.partial_cmp(b).unwrap());
+    drives.dedup();
+    for d in &drives {
+        let loads: Vec<f64> = loads1.iter().map(|l| l * d).collect();
+        writeln!(o, "{i}lu_table_template (\"delay_template_{}\") {{", num(*d)).unwrap();
+        writeln!(o, "{i}{i}variable_1 : \"input_net_transition\";").unwrap();
+        writeln!(o, "{i}{i}variable_2 : \"total_output_net_capacitance\";").unwrap();
+        writeln!(o, "{i}{i}index_1 (\"{}\");", list(&slews)).unwrap();
+        writeln!(o, "{i}{i}index_2 (\"{}\");", list(&loads)).unwrap();
+        writeln!(o, "{i}}}").unwrap();
+        writeln!(o, "{i}power_lut_template (\"power_template_{}\") {{", num(*d)).unwrap();
+        writeln!(o, "{i}{i}variable_1 : \"input_transition_time\";").unwrap();
+        writeln!(o, "{i}{i}variable_2 : \"total_output_net_capacitance\";").unwrap();
+        writeln!(o, "{i}{i}index_1 (\"{}\");", list(&slews)).unwrap();
+        writeln!(o, "{i}{i}index_2 (\"{}\");", list(&loads)).unwrap();
+        writeln!(o, "{i}}}").unwrap();
+    }
+    for c in cells {
+        write_cell(&mut o, spec, corner, c, &slews, &loads1)?;
+    }
+    writeln!(o, "}}").unwrap();
+    Ok(o)
+}
+
+fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slews: &[f64], loads1: &[f64]) -> Res<()> {
+    let i = "    ";
+    let ii = "        ";
+    let iii = "            ";
+    writeln!(o, "{i}cell (\"{}\") {{", c.name).unwrap();
+    writeln!(o, "{ii}area : {};", num(area_um2(spec, c.width_sites)?)).unwrap();
+    match c.kind.as_str() {
+        "tap" => {
+            writeln!(o, "{ii}/* tap cell: well and substrate ties only, no devices, so no leakage and no arcs */").unwrap();
+            writeln!(o, "{ii}dont_touch : true;").unwrap();
+            writeln!(o, "{ii}dont_use : true;").unwrap();
+            writeln!(o, "{ii}is_physical_only : true;").unwrap();
+        }
+        "fill" => {
+            writeln!(o, "{ii}/* filler: no devices, so no leakage and no arcs */").unwrap();
+            writeln!(o, "{ii}dont_touch : true;").unwrap();
+            writeln!(o, "{ii}dont_use : true;").unwrap();
+            writeln!(o, "{ii}is_physical_only : true;").unwrap();
+        }
+        _ => {}
+    }
+    // pg pins
+    let has = |p: &str| c.power_pins.iter().any(|x| x == p);
+    if has("VPWR") {
+        writeln!(o, "{ii}pg_pin (\"VPWR\") {{").unwrap();
+        writeln!(o, "{iii}pg_type : \"primary_power\";").unwrap();
+        writeln!(o, "{iii}voltage_name : \"VPWR\";").unwrap();
+        if has("VPB") {
+            writeln!(o, "{iii}related_bias_pin : \"VPB\";").unwrap();
+        }
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    if has("VGND") {
+        writeln!(o, "{ii}pg_pin (\"VGND\") {{").unwrap();
+        writeln!(o, "{iii}pg_type : \"primary_ground\";").unwrap();
+        writeln!(o, "{iii}voltage_name : \"VGND\";").unwrap();
+        if has("VNB") {
+            writeln!(o, "{iii}related_bias_pin : \"VNB\";").unwrap();
+        }
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    if has("VPB") {
+        writeln!(o, "{ii}pg_pin (\"VPB\") {{").unwrap();
+        writeln!(o, "{iii}pg_type : \"nwell\";").unwrap();
+        writeln!(o, "{iii}physical_connection : \"device_layer\";").unwrap();
+        writeln!(o, "{iii}voltage_name : \"VPB\";").unwrap();
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    if has("VNB") {
+        writeln!(o, "{ii}pg_pin (\"VNB\") {{").unwrap();
+        writeln!(o, "{iii}pg_type : \"pwell\";").unwrap();
+        writeln!(o, "{iii}physical_connection : \"device_layer\";").unwrap();
+        writeln!(o, "{iii}voltage_name : \"VNB\";").unwrap();
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    if c.kind != "logic" {
+        writeln!(o, "{ii}cell_leakage_power : 0;").unwrap();
+        writeln!(o, "{i}}}").unwrap();
+        return Ok(());
+    }
+    let r = c
+        .corners
+        .get(&corner.name)
+        .ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
+    if r.leakage.is_empty() || r.arcs.is_empty() {
+        return Err(format!("{}: corner {} has no arcs or no leakage results", c.name, corner.name));
+    }
+    let mean = r.leakage.iter().map(|l| l.value_nw).sum::<f64>() / r.leakage.len() as f64;
+    writeln!(o, "{ii}cell_leakage_power : {};", num(mean)).unwrap();
+    for l in &r.leakage {
+        writeln!(o, "{ii}leakage_power () {{").unwrap();
+        writeln!(o, "{iii}when : \"{}\";", l.when).unwrap();
+        writeln!(o, "{iii}value : {};", num(l.value_nw)).unwrap();
+        writeln!(o, "{iii}related_pg_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    let d = drive_of(&c.name);
+    let maxcap = spec.f64("liberty.limits.max_capacitance_pf_drive1")? * d;
+    let maxtr = spec.f64("liberty.limits.default_max_transition_ns")?;
+    for p in &c.inputs {
+        let pc = r.pins.iter().find(|x| &x.pin == p).ok_or_else(|| format!("{}: no capacitance for pin {p}", c.name))?;
+        writeln!(o, "{ii}pin (\"{p}\") {{").unwrap();
+        writeln!(o, "{iii}direction : \"input\";").unwrap();
+        writeln!(o, "{iii}capacitance : {};", num(0.5 * (pc.rise_capacitance + pc.fall_capacitance))).unwrap();
+        writeln!(o, "{iii}rise_capacitance : {};", num(pc.rise_capacitance)).unwrap();
+        writeln!(o, "{iii}fall_capacitance : {};", num(pc.fall_capacitance)).unwrap();
+        writeln!(o, "{iii}max_transition : {};", num(maxtr)).unwrap();
+        writeln!(o, "{iii}related_power_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{iii}related_ground_pin : \"VGND\";").unwrap();
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    let tmpl = num(d);
+    let _ = (slews, loads1);
+    for out in &c.outputs {
+        writeln!(o, "{ii}pin (\"{out}\") {{").unwrap();
+        writeln!(o, "{iii}direction : \"output\";").unwrap();
+        writeln!(o, "{iii}function : \"{}\";", c.function.as_deref().unwrap_or("")).unwrap();
+        writeln!(o, "{iii}max_capacitance : {};", num(maxcap)).unwrap();
+        writeln!(o, "{iii}max_transition : {};", num(maxtr)).unwrap();
+        writeln!(o, "{iii}related_power_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{iii}related_ground_pin : \"VGND\";").unwrap();
+        let i4 = "                ";
+        let i5 = "                    ";
+        for a in r.arcs.iter().filter(|a| &a.output == out) {
+            writeln!(o, "{iii}internal_power () {{").unwrap();
+            writeln!(o, "{i4}related_pin : \"{}\";", a.pin).unwrap();
+            writeln!(o, "{i4}related_pg_pin : \"VPWR\";").unwrap();
+            for (nm, t) in [("rise_power", &a.rise_power), ("fall_power", &a.fall_power)] {
+                writeln!(o, "{i4}{nm} (\"power_template_{tmpl}\") {{").unwrap();
+                writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+                writeln!(o, "{i4}}}").unwrap();
+            }
+            writeln!(o, "{iii}}}").unwrap();
+        }
+        for a in r.arcs.iter().filter(|a| &a.output == out) {
+            writeln!(o, "{iii}timing () {{").unwrap();
+            writeln!(o, "{i4}related_pin : \"{}\";", a.pin).unwrap();
+            writeln!(o, "{i4}timing_sense : \"{}\";", a.sense).unwrap();
+            writeln!(o, "{i4}timing_type : \"combinational\";").unwrap();
+            for (nm, t) in [
+                ("cell_rise", &a.cell_rise),
+                ("rise_transition", &a.rise_transition),
+                ("cell_fall", &a.cell_fall),
+                ("fall_transition", &a.fall_transition),
+            ] {
+                writeln!(o, "{i4}{nm} (\"delay_template_{tmpl}\") {{").unwrap();
+                writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+                writeln!(o, "{i4}}}").unwrap();
+            }
+            writeln!(o, "{iii}}}").unwrap();
+        }
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    writeln!(o, "{i}}}").unwrap();
+    Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::num;
+    #[test]
+    fn numbers() {
+        assert_eq!(num(0.15225481), "0.152255");
+        assert_eq!(num(3.3), "3.3");
+        assert_eq!(num(25.0), "25");
+        assert_eq!(num(0.0044), "0.0044");
+        assert_eq!(num(-0.0631234567), "-0.0631235");
+        assert_eq!(num(1.2e-9), "1.20000e-9");
+        assert_eq!(num(0.0), "0");
+    }
+}

@@ -1,0 +1,267 @@
+//! Liberty boolean functions ("!(A&B)", "A' + B", "A B"): parse, evaluate, arcs and unateness.
+
+use crate::spec::Res;
+
+#[derive(Debug, Clone)]
+pub enum Expr {
+    Const(bool),
+    Var(String),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+    Xor(Box<Expr>, Box<Expr>),
+}
+
+#[derive(Debug, Clone, PartialEq)]
+enum Tok {
+    Id(String),
+    Not,
+    Post,
+    And,
+    Or,
+    Xor,
+    L,
+    R,
+}
+
+fn lex(s: &str) -> Res<Vec<Tok>> {
+    let mut out = Vec::new();
+    let cs: Vec<char> = s.chars().collect();
+    let mut i = 0;
+    while i < cs.len() {
+        let c = cs[i];
+        match c {
+            ' ' | '\t' => {}
+            '!' => out.push(Tok::Not),
+            '\'' => out.push(Tok::Post),
+            '&' | '*' => out.push(Tok::And),
+            '|' | '+' => out.push(Tok::Or),
+            '^' => out.push(Tok::Xor),
+            '(' => out.push(Tok::L),
+            ')' => out.push(Tok::R),
+            c if c.is_ascii_alphanumeric() || c == '_' => {
+                let st = i;
+                while i + 1 < cs.len() && (cs[i + 1].is_ascii_alphanumeric() || cs[i + 1] == '_') {
+                    i += 1;
+                }
+                out.push(Tok::Id(cs[st..=i].iter().collect()));
+            }
+            _ => return Err(format!("function {s:?}: unexpected character {c:?}")),
+        }
+        i += 1;
+    }
+    Ok(out)
+}
+
+struct P<'a> {
+    t: Vec<Tok>,
+    i: usize,
+    src: &'a str,
+}
+
+impl<'a> P<'a> {
+    fn peek(&self) -> Option<&Tok> {
+        self.t.get(self.i)
+    }
+    fn or(&mut self) -> Res<Expr> {
+        let mut a = self.xor()?;
+        while self.peek() == Some(&Tok::Or) {
+            self.i += 1;
+            a = Expr::Or(Box::new(a), Box::new(self.xor()?));
+        }
+        Ok(a)
+    }
+    fn xor(&mut self) -> Res<Expr> {
+        let mut a = self.and()?;
+        while self.peek() == Some(&Tok::Xor) {
+            self.i += 1;
+            a = Expr::Xor(Box::new(a), Box::new(self.and()?));
+        }
+        Ok(a)
+    }
+    fn and(&mut self) -> Res<Expr> {
+        let mut a = self.unary()?;
+        loop {
+            match self.peek() {
+                Some(Tok::And) => {
+                    self.i += 1;
+                    a = Expr::And(Box::new(a), Box::new(self.unary()?));
+                }
+                // juxtaposition is AND in Liberty
+                Some(Tok::Id(_)) | Some(Tok::L) | Some(Tok::Not) => {
+                    a = Expr::And(Box::new(a), Box::new(self.unary()?));
+                }
+                _ => return Ok(a),
+            }
+        }
+    }
+    fn unary(&mut self) -> Res<Expr> {
+        let mut e = match self.peek().cloned() {
+            Some(Tok::Not) => {
+                self.i += 1;
+                Expr::Not(Box::new(self.unary()?))
+            }
+            Some(Tok::L) => {
+                self.i += 1;
+                let e = self.or()?;
+                if self.peek() != Some(&Tok::R) {
+                    return Err(format!("function {:?}: missing ')'", self.src));
+                }
+                self.i += 1;
+                e
+            }
+            Some(Tok::Id(s)) => {
+                self.i += 1;
+                match s.as_str() {
+                    "0" => Expr::Const(false),
+                    "1" => Expr::Const(true),
+                    _ => Expr::Var(s),
+                }
+            }
+            other => return Err(format!("function {:?}: unexpected {other:?}", self.src)),
+        };
+        while self.peek() == Some(&Tok::Post) {
+            self.i += 1;
+            e = Expr::Not(Box::new(e));
+        }
+        Ok(e)
+    }
+}
+
+pub fn parse(s: &str) -> Res<Expr> {
+    let mut p = P { t: lex(s)?, i: 0, src: s };
+    let e = p.or()?;
+    if p.i != p.t.len() {
+        return Err(format!("function {s:?}: trailing input"));
+    }
+    Ok(e)
+}
+
+impl Expr {
+    pub fn eval(&self, names: &[String], vals: &[bool]) -> Res<bool> {
+        Ok(match self {
+            Expr::Const(b) => *b,
+            Expr::Var(v) => {
+                let k = names
+                    .iter()
+                    .position(|n| n == v)
+                    .ok_or_else(|| format!("function uses {v}, which is not an input"))?;
+                vals[k]
+            }
+            Expr::Not(a) => !a.eval(names, vals)?,
+            Expr::And(a, b) => a.eval(names, vals)? && b.eval(names, vals)?,
+            Expr::Or(a, b) => a.eval(names, vals)? || b.eval(names, vals)?,
+            Expr::Xor(a, b) => a.eval(names, vals)? ^ b.eval(names, vals)?,
+        })
+    }
+}
+
+/// Input state number `s` (bit k = input k, first input is the most significant bit).
+pub fn state_vals(n: usize, s: usize) -> Vec<bool> {
+    (0..n).map(|k| (s >> (n - 1 - k)) & 1 == 1).collect()
+}
+
+/// Liberty `when` string for an input state: "A&!B".
+pub fn when_string(names: &[String], vals: &[bool]) -> String {
+    names
+        .iter()
+        .zip(vals)
+        .map(|(n, v)| if *v { n.clone() } else { format!("!{n}") })
+        .collect::<Vec<_>>()
+        .join("&")
+}
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Sense {
+    Positive,
+    Negative,
+    Non,
+}
+
+impl Sense {
+    pub fn liberty(&self) -> &'static str {
+        match self {
+            Sense::Positive => "positive_unate",
+            Sense::Negative => "negative_unate",
+            Sense::Non => "non_unate",
+        }
+    }
+}
+
+/// One timing arc: the related input, its sense, and the side inputs' values that sensitise it
+/// (the first sensitising state in state order; the others' values are given in `side`).
+#[derive(Debug, Clone)]
+pub struct Arc {
+    pub pin: String,
+    pub pin_index: usize,
+    pub sense: Sense,
+    pub side: Vec<bool>,
+}
+
+pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
+    let n = inputs.len();
+    let mut out = Vec::new();
+    for (k, pin) in inputs.iter().enumerate() {
+        let mut pos = false;
+        let mut neg = false;
+        let mut first: Option<Vec<bool>> = None;
+        for s in 0..(1usize << n) {
+            let mut v = state_vals(n, s);
+            if v[k] {
+                continue;
+            }
+            let f0 = f.eval(inputs, &v)?;
+            v[k] = true;
+            let f1 = f.eval(inputs, &v)?;
+            if f0 != f1 {
+                if f1 {
+                    pos = true
+                } else {
+                    neg = true
+                }
+                if first.is_none() {
+                    first = Some(v.clone());
+                }
+            }
+        }
+        let Some(side) = first else { continue };
+        let sense = match (pos, neg) {
+            (true, false) => Sense::Positive,
+            (false, true) => Sense::Negative,
+            _ => Sense::Non,
+        };
+        out.push(Arc { pin: pin.clone(), pin_index: k, sense, side });
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    fn names(v: &[&str]) -> Vec<String> {
+        v.iter().map(|s| s.to_string()).collect()
+    }
+    #[test]
+    fn nand_and_inv() {
+        let n = names(&["A", "B"]);
+        let f = parse("!(A&B)").unwrap();
+        assert!(f.eval(&n, &[false, true]).unwrap());
+        assert!(!f.eval(&n, &[true, true]).unwrap());
+        let a = arcs(&f, &n).unwrap();
+        assert_eq!(a.len(), 2);
+        assert_eq!(a[0].sense, Sense::Negative);
+        assert_eq!(a[0].side, vec![true, true]);
+        let i = parse("A'").unwrap();
+        assert_eq!(arcs(&i, &names(&["A"])).unwrap()[0].sense, Sense::Negative);
+        let x = parse("A^B").unwrap();
+        assert_eq!(arcs(&x, &n).unwrap()[1].sense, Sense::Non);
+        let j = parse("A B + !A").unwrap();
+        assert!(j.eval(&n, &[false, false]).unwrap());
+        assert!(parse("A&(B").is_err());
+    }
+    #[test]
+    fn when_strings() {
+        let n = names(&["A", "B"]);
+        assert_eq!(when_string(&n, &state_vals(2, 1)), "!A&B");
+    }
+}

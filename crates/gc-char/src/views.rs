@@ -1,0 +1,214 @@
+//! Verilog (functional models with specify delays from the tt Liberty) and CDL (hand schematics).
+
+use std::fmt::Write;
+use std::path::Path;
+
+use crate::charz::{ArcResult, CellResult};
+use crate::liberty::num;
+use crate::logic::{self, Expr};
+use crate::spec::{CellInfo, Corner, Res, Spec};
+
+/// The corner whose Liberty gives the Verilog delays: the Liberty corner of the "tt" process at the
+/// lowest temperature (tt_025C_3v30 in the current spec).
+pub fn verilog_corner(spec: &Spec) -> Res<Corner> {
+    let mut c: Vec<Corner> = spec.lib_corners()?.into_iter().filter(|c| c.process == "tt").collect();
+    c.sort_by(|a, b| a.temperature_c.partial_cmp(&b.temperature_c).unwrap());
+    c.into_iter().next().ok_or_else(|| "spec: no tt corner for the Verilog delays".into())
+}
+
+fn nearest(idx: &[f64], x: f64) -> usize {
+    let mut best = 0;
+    for (k, v) in idx.iter().enumerate() {
+        if (v - x).abs() < (idx[best] - x).abs() {
+            best = k;
+        }
+    }
+    best
+}
+
+/// Bilinear interpolation in a table (clamped to the index range).
+pub fn bilinear(i1: &[f64], i2: &[f64], t: &[Vec<f64>], x: f64, y: f64) -> f64 {
+    let seg = |idx: &[f64], v: f64| -> (usize, f64) {
+        let mut k = 0;
+        while k + 2 < idx.len() && v > idx[k + 1] {
+            k += 1;
+        }
+        let f = ((v - idx[k]) / (idx[k + 1] - idx[k])).clamp(0.0, 1.0);
+        (k, f)
+    };
+    let (a, fa) = seg(i1, x);
+    let (b, fb) = seg(i2, y);
+    let v00 = t[a][b];
+    let v01 = t[a][b + 1];
+    let v10 = t[a + 1][b];
+    let v11 = t[a + 1][b + 1];
+    v00 * (1.0 - fa) * (1.0 - fb) + v01 * (1.0 - fa) * fb + v10 * fa * (1.0 - fb) + v11 * fa * fb
+}
+
+/// The ONE place where the Verilog specify point is chosen: index_2 nearest the spec's block output
+/// load ([block.sdc] output_load_pf); index_1 nearest the transition that the spec's driving cell
+/// ([block.sdc] driving_cell/driving_pin) settles to when a chain of them drives that load (the
+/// fixed point of its mean rise/fall transition table, from the Verilog corner's results).
+pub fn specify_point(spec: &Spec, cells: &[CellResult], corner: &Corner) -> Res<(usize, usize, f64)> {
+    let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
+    let loads = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
+    let load = spec.f64("block.sdc.output_load_pf")?;
+    let drv = spec.str("block.sdc.driving_cell")?;
+    let pin = spec.str("block.sdc.driving_pin")?;
+    let j = nearest(&loads, load);
+    let c = cells
+        .iter()
+        .find(|c| c.name == drv)
+        .ok_or_else(|| format!("spec block.sdc.driving_cell {drv} is not among the characterised cells"))?;
+    let r = c.corners.get(&corner.name).ok_or_else(|| format!("{drv}: no results at {}", corner.name))?;
+    let a: &ArcResult = r
+        .arcs
+        .iter()
+        .find(|a| a.output == pin)
+        .ok_or_else(|| format!("{drv}: no arc to pin {pin}"))?;
+    let mut s = slews[0];
+    for _ in 0..50 {
+        s = 0.5
+            * (bilinear(&slews, &loads, &a.rise_transition, s, load)
+                + bilinear(&slews, &loads, &a.fall_transition, s, load));
+    }
+    Ok((nearest(&slews, s), j, s))
+}
+
+fn vexpr(e: &Expr) -> String {
+    match e {
+        Expr::Const(b) => if *b { "1'b1".into() } else { "1'b0".into() },
+        Expr::Var(v) => v.clone(),
+        Expr::Not(a) => format!("~({})", vexpr(a)),
+        Expr::And(a, b) => format!("({} & {})", vexpr(a), vexpr(b)),
+        Expr::Or(a, b) => format!("({} | {})", vexpr(a), vexpr(b)),
+        Expr::Xor(a, b) => format!("({} ^ {})", vexpr(a), vexpr(b)),
+    }
+}
+
+pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
+    let corner = verilog_corner(spec)?;
+    let (i, j, s) = specify_point(spec, cells, &corner)?;
+    let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
+    let loads = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
+    let mut o = String::new();
+    writeln!(o, "// guardcell: functional models of the cells, written by gc-char; do not edit.").unwrap();
+    writeln!(o, "// specify delays: (rise, fall) = cell_rise, cell_fall of the {} Liberty", corner.name).unwrap();
+    writeln!(o, "// (lib/{}__{}.lib) at index_1[{i}] = {} ns, index_2[{j}] = {} pF x drive.", spec.str("library.name")?, corner.name, num(slews[i]), num(loads[j])).unwrap();
+    writeln!(o, "// Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition").unwrap();
+    writeln!(o, "// nearest the one a chain of [block.sdc] driving_cell settles to at that load ({} ns).", num(s)).unwrap();
+    writeln!(o, "`timescale 1ns / 1ps").unwrap();
+    let pw = ["VPWR", "VGND", "VPB", "VNB"];
+    for c in cells {
+        let pins: Vec<String> = c.outputs.iter().chain(c.inputs.iter()).cloned().collect();
+        let pgs: Vec<&str> = pw.iter().copied().filter(|p| c.power_pins.iter().any(|x| x == p)).collect();
+        writeln!(o).unwrap();
+        writeln!(o, "`celldefine").unwrap();
+        if pins.is_empty() {
+            writeln!(o, "module {} (", c.name).unwrap();
+            writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+            writeln!(o, "    {}", pgs.join(", ")).unwrap();
+            writeln!(o, "`endif").unwrap();
+            writeln!(o, ");").unwrap();
+        } else {
+            writeln!(o, "module {} (", c.name).unwrap();
+            writeln!(o, "    {}", pins.join(", ")).unwrap();
+            writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+            writeln!(o, "    , {}", pgs.join(", ")).unwrap();
+            writeln!(o, "`endif").unwrap();
+            writeln!(o, ");").unwrap();
+        }
+        for p in &c.outputs {
+            writeln!(o, "    output {p};").unwrap();
+        }
+        for p in &c.inputs {
+            writeln!(o, "    input {p};").unwrap();
+        }
+        writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+        for p in &pgs {
+            writeln!(o, "    inout {p};").unwrap();
+        }
+        writeln!(o, "`endif").unwrap();
+        if c.kind == "logic" {
+            let f = logic::parse(c.function.as_deref().unwrap())?;
+            let out = &c.outputs[0];
+            writeln!(o, "    assign {out} = {};", vexpr(&f)).unwrap();
+            let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results at {}", c.name, corner.name))?;
+            writeln!(o, "    specify").unwrap();
+            for a in &r.arcs {
+                // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty
+                writeln!(
+                    o,
+                    "        ({} => {}) = ({}, {}); // {}",
+                    a.pin,
+                    a.output,
+                    num(a.cell_rise[i][j]),
+                    num(a.cell_fall[i][j]),
+                    a.sense
+                )
+                .unwrap();
+            }
+            writeln!(o, "    endspecify").unwrap();
+        }
+        writeln!(o, "endmodule").unwrap();
+        writeln!(o, "`endcelldefine").unwrap();
+    }
+    Ok(o)
+}
+
+/// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power).
+pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
+    let mut o = String::new();
+    writeln!(o, "* guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.").unwrap();
+    writeln!(o, "* Devices are the kit's subcircuits (sky130_fd_pr__*_g5v0d10v5), W and L in um.").unwrap();
+    for c in infos {
+        let ports = crate::charz::subckt_ports(&c.schematic, &c.name)?;
+        writeln!(o).unwrap();
+        writeln!(o, ".SUBCKT {} {}", c.name, ports.join(" ")).unwrap();
+        let info: Vec<String> = ports
+            .iter()
+            .map(|p| {
+                let d = if c.inputs.contains(p) {
+                    "I"
+                } else if c.outputs.contains(p) {
+                    "O"
+                } else {
+                    "B"
+                };
+                format!("{p}:{d}")
+            })
+            .collect();
+        writeln!(o, "*.PININFO {}", info.join(" ")).unwrap();
+        for l in body_lines(&c.schematic, &c.name)? {
+            writeln!(o, "{l}").unwrap();
+        }
+        writeln!(o, ".ENDS").unwrap();
+    }
+    Ok(o)
+}
+
+fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
+    let mut inside = false;
+    let mut out = Vec::new();
+    for l in text.lines() {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        if w.is_empty() || w[0].starts_with('*') {
+            continue;
+        }
+        if w[0].eq_ignore_ascii_case(".subckt") {
+            inside = w.get(1).map(|n| n.eq_ignore_ascii_case(name)).unwrap_or(false);
+            continue;
+        }
+        if w[0].eq_ignore_ascii_case(".ends") {
+            if inside {
+                return Ok(out);
+            }
+            continue;
+        }
+        if inside {
+            out.push(w.join(" "));
+        }
+    }
+    Err(format!("{}: .subckt {name} has no .ends", path.display()))
+}

@@ -1,0 +1,37 @@
+# Characterisation (crates/gc-char, libngspice): one worker process per cell (`make -j2 char` runs two cells at
+# once), each one ngspice session for every Liberty corner of the spec; then the merge writes
+# build/lib/guardcell__<corner>.lib, guardcell.v and guardcell.cdl. `make lib-update` copies them into lib/.
+# CHAR_NETLIST=extracted (default: build/ext/<rc>/, Magic-extracted with parasitics) or schematic (cells/<cell>/).
+
+CHAR_NETLIST ?= extracted
+GC_CHAR      := $(CARGO_BIN)/gc-char
+CHAR_DIR     := $(BUILD)/char
+CHAR_SRC     := $(wildcard crates/gc-char/src/*.rs) crates/gc-char/Cargo.toml crates/gc-char/build.rs
+CHAR_STAMPS  := $(foreach c,$(CELLS),$(CHAR_DIR)/$(PREFIX)$(c).json)
+CHAR_LIB     := $(BUILD)/lib/.done
+
+$(GC_CHAR): $(CHAR_SRC) Cargo.lock
+	source flow/env.sh && cargo build --release --locked -q -p gc-char
+	touch $@
+
+# the extracted netlists come from the `ext` step (flow/signoff.mk) for logic cells
+char_netlist = $(if $(filter $(1),$(LOGIC)),$(if $(filter extracted,$(CHAR_NETLIST)),$(BUILD)/run/ext/$(1).done,cells/$(1)/$(PREFIX)$(1).spice))
+
+define char_cell_rule
+$(CHAR_DIR)/$(PREFIX)$(1).json: $(GC_CHAR) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice $(call char_netlist,$(1)) $(SPEC)
+	source flow/env.sh && $(GC_CHAR) cell $(1) --netlist $(CHAR_NETLIST) --out $(CHAR_DIR)
+endef
+$(foreach c,$(CELLS),$(eval $(call char_cell_rule,$(c))))
+
+$(CHAR_LIB): $(CHAR_STAMPS)
+	$(GC_CHAR) merge --in $(CHAR_DIR) --out $(BUILD)/lib $(CELLS)
+	touch $@
+
+.PHONY: char lib-update
+char: $(CHAR_LIB)
+
+# the committed views lib/guardcell__<corner>.lib, lib/guardcell.v, lib/guardcell.cdl from build/lib
+lib-update: $(CHAR_LIB)
+	cp $(BUILD)/lib/*.lib $(BUILD)/lib/guardcell.v $(BUILD)/lib/guardcell.cdl lib/
+
+library: char

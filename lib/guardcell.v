@@ -1,0 +1,80 @@
+// guardcell: functional models of the cells, written by gc-char; do not edit.
+// specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
+// (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
+// Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.109733 ns).
+`timescale 1ns / 1ps
+
+`celldefine
+module guardcell__tap_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module guardcell__fill_1 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND, VPB, VNB
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+endmodule
+`endcelldefine
+
+`celldefine
+module guardcell__inv_1 (
+    Y, A
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = ~(A);
+    specify
+        (A => Y) = (0.120461, 0.105311); // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module guardcell__nand2_1 (
+    Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = ~((A & B));
+    specify
+        (A => Y) = (0.12613, 0.15639); // negative_unate
+        (B => Y) = (0.133925, 0.159321); // negative_unate
+    endspecify
+endmodule
+`endcelldefine
