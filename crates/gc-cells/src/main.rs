@@ -1,1 +1,88 @@
-fn main() {}
+//! gc-cells: write the GDS and .mag views of the guardcell cells and their test arrangements.
+//!
+//! gc-cells --tech tech/rules.toml --out build [--cells inv_1,nand2_1]
+//!   build/cells/<cell>/guardcell__<cell>.{gds,mag}
+//!   build/arrays/<cell>/{taps,array}.{gds,mag}   (top cells guardcell__<cell>_taps / _array)
+
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::ExitCode;
+
+use gc_cells::{arrangements, subcell_paths, Gen, CELLS};
+use gc_geom::{gds, mag, Library, Tech};
+
+fn usage() -> String {
+    "usage: gc-cells --tech <rules.toml> --out <build dir> [--cells a,b,...]".to_string()
+}
+
+fn write(path: &Path, data: &[u8]) -> Result<(), String> {
+    if let Some(d) = path.parent() {
+        std::fs::create_dir_all(d).map_err(|e| format!("{}: {}", d.display(), e))?;
+    }
+    std::fs::write(path, data).map_err(|e| format!("{}: {}", path.display(), e))
+}
+
+fn write_views(lib: &Library, top: &str, tech: &Tech, dir: &Path, stem: &str, paths: &BTreeMap<String, String>) -> Result<(), String> {
+    let b = gds::gds_bytes(lib, tech)?;
+    write(&dir.join(format!("{}.gds", stem)), &b)?;
+    let cell = lib.get(top).ok_or_else(|| format!("no top cell {}", top))?;
+    let m = mag::mag_text(lib, cell, tech, paths)?;
+    write(&dir.join(format!("{}.mag", stem)), m.as_bytes())
+}
+
+fn run() -> Result<(), String> {
+    let args: Vec<String> = std::env::args().skip(1).collect();
+    let mut tech_path: Option<PathBuf> = None;
+    let mut out: Option<PathBuf> = None;
+    let mut cells: Vec<String> = CELLS.iter().map(|s| s.to_string()).collect();
+    let mut i = 0;
+    while i < args.len() {
+        match args[i].as_str() {
+            "--tech" => {
+                tech_path = Some(PathBuf::from(args.get(i + 1).ok_or_else(usage)?));
+                i += 2;
+            }
+            "--out" => {
+                out = Some(PathBuf::from(args.get(i + 1).ok_or_else(usage)?));
+                i += 2;
+            }
+            "--cells" => {
+                cells = args.get(i + 1).ok_or_else(usage)?.split(',').map(|s| s.to_string()).collect();
+                i += 2;
+            }
+            "-h" | "--help" => {
+                println!("{}", usage());
+                return Ok(());
+            }
+            a => return Err(format!("unknown argument `{}`\n{}", a, usage())),
+        }
+    }
+    let tech_path = tech_path.ok_or_else(usage)?;
+    let out = out.ok_or_else(usage)?;
+    let tech = Tech::load(&tech_path).map_err(|e| e.to_string())?;
+    let gen = Gen::new(&tech)?;
+    for short in &cells {
+        let cell = gen.cell(short)?;
+        let mut lib = Library::new(cell.name.clone());
+        let name = cell.name.clone();
+        lib.add(cell);
+        write_views(&lib, &name, &tech, &out.join("cells").join(short), &name, &BTreeMap::new())?;
+    }
+    for short in &cells {
+        let (taps, arr) = arrangements(&gen, short)?;
+        let dir = out.join("arrays").join(short);
+        write_views(&taps, &taps.name.clone(), &tech, &dir, "taps", &subcell_paths(&taps))?;
+        write_views(&arr, &arr.name.clone(), &tech, &dir, "array", &subcell_paths(&arr))?;
+    }
+    Ok(())
+}
+
+fn main() -> ExitCode {
+    match run() {
+        Ok(()) => ExitCode::SUCCESS,
+        Err(e) => {
+            eprintln!("gc-cells: error: {}", e);
+            ExitCode::from(2)
+        }
+    }
+}

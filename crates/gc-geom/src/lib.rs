@@ -1,1 +1,14 @@
 //! Rule table, geometry core, GDS and Magic writers.
+//!
+//! - [`rules`]: the loader of tech/rules.toml (errors name the file and the key).
+//! - [`geom`]: rectangles and polygons on named layers, labels and ports, cells, instances.
+//! - [`gds`]: GDS writer (gds21), byte-reproducible.
+//! - [`mag`]: Magic .mag writer for the sky130A tech.
+
+pub mod gds;
+pub mod geom;
+pub mod mag;
+pub mod rules;
+
+pub use geom::{Cell, Geometry, Instance, Label, Library, PinDir, PinUse, Port, Rect, Shape, Transform};
+pub use rules::{Tech, TechError};
