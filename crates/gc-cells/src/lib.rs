@@ -473,7 +473,9 @@ pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String
     place_row(&mut top, &[(&tap, false), (&cell, false), (&tap, false)], "r0", false, 0);
     taps_lib.add(top);
     taps_lib.add(tap.clone());
-    taps_lib.add(cell.clone());
+    if !is_tap {
+        taps_lib.add(cell.clone());
+    }
 
     let mut arr_lib = Library::new(format!("{}_array", name));
     let mut top = Cell::new(format!("{}_array", name));
@@ -487,8 +489,12 @@ pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String
     place_row(&mut top, &slots, "rm1", true, 0);
     arr_lib.add(top);
     arr_lib.add(tap.clone());
-    arr_lib.add(fill.clone());
-    arr_lib.add(cell.clone());
+    if is_tap || short == "fill_1" {
+        arr_lib.add(fill.clone());
+    }
+    if !is_tap {
+        arr_lib.add(cell.clone());
+    }
     Ok((taps_lib, arr_lib))
 }
 

@@ -36,7 +36,7 @@ pub const REQUIRED_LAYERS: &[&str] = &[
 
 const RULE_KINDS: &[&str] = &[
     "width", "space", "separation", "enclosure", "enclosure2", "extension", "exact", "area",
-    "gate_length", "gate_width", "inside", "latchup",
+    "gate_length", "gate_width", "inside", "latchup", "space_across",
 ];
 const CHECKERS: &[&str] = &["magic", "mr", "lydrc", "table"];
 
@@ -401,7 +401,7 @@ impl Tech {
                     }
                 }
             }
-            let needs_b = ["separation", "enclosure", "enclosure2", "extension", "inside", "latchup"];
+            let needs_b = ["separation", "enclosure", "enclosure2", "extension", "inside", "latchup", "space_across"];
             if needs_b.contains(&kind.as_str()) && b.is_none() {
                 return Err(c.err(&format!("{}.b", p), format!("missing (kind `{}` needs a second layer)", kind)));
             }
