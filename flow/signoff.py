@@ -597,6 +597,13 @@ def step_views(cell, mag=None, gds=None, tag=None):
         sub.mkdir()
         nets.append(extract(sub, src, top, "lvs", sub / f"{top}.{tagname}.spice", "magic_ext.log"))
     ok_n, fig_n, det_n = netgen(run, nets[0], top, nets[1], top)
+    t0, t1 = nets[0].read_text(), nets[1].read_text()
+    if not devices(t0) and not devices(t1):
+        # Netgen does not compare cells without devices: compare their ports (each port its own net)
+        p0, p1 = sorted(subckt_ports(t0, top) or []), sorted(subckt_ports(t1, top) or [])
+        ok_n = p0 == p1 and bool(p0)
+        fig_n = "Ports match (no devices)" if ok_n else "Ports differ"
+        det_n = f"no devices; ports {' '.join(p0)} (.mag) vs {' '.join(p1)} (.gds)"
     ok = xr["pass"] and ok_n
     fig = {"xor_shapes": xr["xor_shapes"], "layers": xr["layers"], "netgen": fig_n}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"

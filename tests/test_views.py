@@ -10,4 +10,4 @@ def test_views_equal(cell):
     r = report("views", cell)
     assert r["pass"], r["detail"]
     assert r["figure"]["xor_shapes"] == 0
-    assert r["figure"]["netgen"] == "Circuits match uniquely."
+    assert r["figure"]["netgen"] in ("Circuits match uniquely.", "Ports match (no devices)")

@@ -1,11 +1,11 @@
 """LEF check: every PIN RECT of a cell's LEF lies on drawn metal of the same net in the layout (GDS), and every pin
-is on the row's pin layer (well pins VPB/VNB on their well, if the LEF gives them a port).
+is on the row's pin layer (a supply pin may also name the well it biases: VPB/VNB, a tap cell's VPWR/VGND).
 
     lef_check.py --lef X.lef --gds X.gds --cell NAME [--rules tech/rules.toml] --out result.json
     lef_check.py --move-pin PIN DX DY --lef good.lef --damaged out.lef     (the damaged copy for the must-fail gate)
 
-"On metal of the same net": the RECT is covered by the layer's drawn shapes, and the merged shape under it carries a
-label (text on the layer's drawing, label or pin datatype) whose string is the pin name, and no label of another pin.
+"On metal of the same net": the RECT is covered by the layer's drawn shapes, and the net of those shapes (KLayout
+connectivity through the kit's contact stack) carries a label whose string is the pin name, and no other pin's label.
 """
 import argparse
 import json
@@ -24,7 +24,6 @@ KIT_LAYERS = {
     "nwell": {"drawing": (64, 20), "pin": (64, 16), "label": (64, 5)},
     "pwell": {"drawing": (64, 44), "pin": (122, 16), "label": (64, 59)},
 }
-WELL_PIN = {"VPB": "nwell", "VNB": "pwell"}
 
 
 def pair(v):
@@ -84,75 +83,110 @@ def parse_lef(text, cell):
     return pins
 
 
+def connectivity(ly, top, lmap):
+    """KLayout netlist of the cell's conductors (no devices: source/drain diffusion is diff outside the gates), nets
+    named by the labels on met1, li1, nwell and the p-well (as Magic connects them: well - tap - licon - li1 - mcon
+    - met1, poly - licon - li1). The p-well is the cell's area outside the N-well (Magic writes no p-well layer)."""
+    # the p-well as a real layer of the layout (before the netlist extractor takes its shapes)
+    ent = lmap.get("nwell") or {}
+    i_nw = ly.find_layer(*ent["drawing"]) if ent.get("drawing") else None
+    nw_flat = kdb.Region(top.begin_shapes_rec(i_nw)) if i_nw is not None else kdb.Region()
+    i_pw = ly.layer()
+    top.shapes(i_pw).insert(kdb.Region(top.bbox()) - nw_flat)
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(ly, top, []))
+
+    def poly_layer(name):
+        ent = lmap.get(name) or {}
+        pv = ent.get("drawing")
+        i = ly.find_layer(*pv) if pv else None
+        return l2n.make_polygon_layer(i) if i is not None else l2n.make_polygon_layer(ly.layer())
+
+    def text_layer(name, kind):
+        ent = lmap.get(name) or {}
+        pv = ent.get(kind)
+        i = ly.find_layer(*pv) if pv else None
+        return l2n.make_text_layer(i) if i is not None else None
+
+    nwell, diff, tap, poly = (poly_layer(n) for n in ("nwell", "diff", "tap", "poly"))
+    licon, li1, mcon, met1 = (poly_layer(n) for n in ("licon1", "li1", "mcon", "met1"))
+    pwell = l2n.make_polygon_layer(i_pw)
+    sd = diff - poly
+    ntap, ptap = tap & nwell, tap - nwell
+    for a, b in ((nwell, ntap), (pwell, ptap), (ntap, licon), (ptap, licon), (sd, licon), (poly, licon),
+                 (licon, li1), (li1, mcon), (mcon, met1)):
+        l2n.connect(a, b)
+    for c in (nwell, pwell, sd, poly, li1, met1, licon, mcon, ntap, ptap):
+        l2n.connect(c)
+    for cond, name in ((met1, "met1"), (li1, "li1"), (nwell, "nwell"), (pwell, "pwell"), (poly, "poly")):
+        for kind in ("label", "pin", "drawing"):
+            t = text_layer(name, kind)
+            if t is not None:
+                l2n.connect(cond, t)
+    l2n.extract_netlist()
+    return l2n, {"met1": met1, "li1": li1, "nwell": nwell, "pwell": pwell, "poly": poly}
+
+
 def check(lef, gds, cell, rules):
     lmap, pin_layer = layer_map(rules)
+    lmap.setdefault("licon1", {"drawing": (66, 44)})
+    lmap.setdefault("mcon", {"drawing": (67, 44)})
+    lmap.setdefault("diff", {"drawing": (65, 20)})
+    lmap.setdefault("tap", {"drawing": (65, 44)})
+    lmap.setdefault("poly", {"drawing": (66, 20)})
     ly = kdb.Layout()
     ly.read(gds)
     top = ly.cell(cell)
     if top is None:
         raise SystemExit(f"lef_check: no cell {cell} in {gds}")
     dbu = ly.dbu
-    pins = parse_lef(pathlib.Path(lef).read_text(), cell)
+    text = pathlib.Path(lef).read_text()
+    pins = parse_lef(text, cell)
+    l2n, cond = connectivity(ly, top, lmap)
     problems, n = [], 0
-    cache = {}
-
-    def shapes(layer):
-        if layer not in cache:
-            ent = lmap.get(layer)
-            if not ent or "drawing" not in ent:
-                cache[layer] = None
-            else:
-                def reg(pairv):
-                    i = ly.find_layer(*pairv) if pairv else None
-                    return kdb.Region(top.begin_shapes_rec(i)) if i is not None else kdb.Region()
-
-                def txt(pairv):
-                    i = ly.find_layer(*pairv) if pairv else None
-                    return list(kdb.Texts(top.begin_shapes_rec(i)).each()) if i is not None else []
-
-                metal = (reg(ent.get("drawing")) + reg(ent.get("pin"))).merged()
-                if layer == "pwell" and reg(ent.get("drawing")).is_empty():
-                    # Magic does not write the p-well to GDS: it is the cell's area outside the N-well
-                    metal = (kdb.Region(top.bbox()) - reg(lmap["nwell"]["drawing"])).merged()
-                labels = txt(ent.get("drawing")) + txt(ent.get("pin")) + txt(ent.get("label"))
-                cache[layer] = (metal, labels)
-        return cache[layer]
-
     for pin, rects in sorted(pins.items()):
         if not rects:
             problems.append(f"pin {pin} has no PORT geometry")
+        use = re.search(rf"^\s*PIN\s+{re.escape(pin)}\b.*?USE\s+(\S+)", text, re.M | re.S)
+        use = use.group(1) if use else "SIGNAL"
         for layer, r in rects:
             n += 1
+            # signal and rail pins on the row's pin layer; a supply pin may also name the well it biases
+            # (the body pins VPB/VNB, and a tap cell's VPWR/VGND, as the kit's LEFs do)
             allowed = {pin_layer}
-            if pin in WELL_PIN:
-                allowed.add(WELL_PIN[pin])
+            if use == "POWER":
+                allowed.add("nwell")
+            if use == "GROUND":
+                allowed.add("pwell")
             if layer not in allowed:
                 problems.append(f"pin {pin} on layer {layer}, the row's pin layer is {pin_layer}")
                 continue
             if r == "polygon":
                 problems.append(f"pin {pin}: POLYGON ports are not checked")
                 continue
-            sh = shapes(layer)
-            if sh is None:
+            reg = cond.get(layer)
+            if reg is None:
                 problems.append(f"pin {pin}: no GDS layer for {layer}")
                 continue
-            metal, labels = sh
+            metal = reg.merged()
             box = kdb.Box(round(r[0] / dbu), round(r[1] / dbu), round(r[2] / dbu), round(r[3] / dbu))
             rr = kdb.Region(box)
+            where = f"pin {pin} RECT {' '.join(f'{v:.3f}' for v in r)} on {layer}"
             off = rr - metal
             if not off.is_empty():
-                problems.append(f"pin {pin} RECT {' '.join(f'{v:.3f}' for v in r)} on {layer}: "
-                                f"{off.area() * dbu * dbu:.4f} um2 not on drawn {layer}")
+                problems.append(f"{where}: {off.area() * dbu * dbu:.4f} um2 not on drawn {layer}")
                 continue
-            under = metal.interacting(rr)
-            names = {t.string for t in labels
-                     if not under.interacting(kdb.Region(kdb.Box(t.x - 1, t.y - 1, t.x + 1, t.y + 1))).is_empty()}
+            names = set()
+            for poly in metal.interacting(rr).each():
+                probe = poly.inside(box.center()) and box.center() or next(poly.each_point_hull())
+                net = l2n.probe_net(reg, kdb.DPoint(probe.x * dbu, probe.y * dbu))
+                if net is None:
+                    continue
+                names |= set(filter(None, (net.name or "").split(",")))
             other = sorted(x for x in names & set(pins) if x != pin)
             if pin not in names:
-                problems.append(f"pin {pin} RECT {' '.join(f'{v:.3f}' for v in r)} on {layer}: the {layer} under it "
-                                f"carries no label {pin} (labels: {sorted(names) or 'none'})")
+                problems.append(f"{where}: its net carries no label {pin} (labels: {sorted(names) or 'none'})")
             elif other:
-                problems.append(f"pin {pin} RECT on {layer} shorts to labels {other}")
+                problems.append(f"{where}: its net also carries the labels {other}")
     return {"pass": not problems, "rects": n, "problems": problems, "pin_layer": pin_layer}
 
 
