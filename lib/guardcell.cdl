@@ -17,8 +17,8 @@ XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 
 .SUBCKT guardcell__nand2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-XMN0 Y A n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN1 n0 B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN0 Y B n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN1 n0 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMP1 Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS

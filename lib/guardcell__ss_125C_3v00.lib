@@ -1,5 +1,5 @@
 /* guardcell__ss_125C_3v00: guardcell standard cells (SKY130, 3.3 V thick-oxide devices) at ss_125C_3v00.
-   Written by gc-char from ngspice runs on the schematic netlists; do not edit.
+   Written by gc-char from ngspice runs on the extracted netlists; do not edit.
    Process corner ss_125C_3v00 (SPICE models section "ss"), 125 C, 3 V.
    Delays at the input/output thresholds below; transitions between the slew thresholds;
    index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.
@@ -122,22 +122,23 @@ library ("guardcell__ss_125C_3v00") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.211929;
+        /* characterised from build/ext/max/guardcell__inv_1.spice */
+        cell_leakage_power : 0.219862;
         leakage_power () {
             when : "!A";
-            value : 0.413799;
+            value : 0.428514;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.010058;
+            value : 0.0112094;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00367913;
-            rise_capacitance : 0.00367893;
-            fall_capacitance : 0.00367933;
+            capacitance : 0.00437047;
+            rise_capacitance : 0.00437024;
+            fall_capacitance : 0.00437071;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -153,22 +154,22 @@ library ("guardcell__ss_125C_3v00") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0259447, 0.0339629, 0.0486572, 0.0718671, 0.117314, 0.252615, 0.477723", \
-                            "0.0264071, 0.0335406, 0.0478066, 0.0710858, 0.116773, 0.252352, 0.477583", \
-                            "0.0291018, 0.0353602, 0.048581, 0.0711613, 0.116531, 0.252114, 0.47743", \
-                            "0.0346151, 0.0401033, 0.05226, 0.0737174, 0.117981, 0.25265, 0.477667", \
-                            "0.045031, 0.0497433, 0.060678, 0.0806956, 0.123133, 0.255463, 0.479262", \
-                            "0.0588512, 0.0629792, 0.0728575, 0.0914989, 0.132012, 0.261261, 0.482941", \
-                            "0.0713025, 0.0750547, 0.0842629, 0.101933, 0.141006, 0.267708, 0.487349");
+                    values ("0.0346619, 0.0423828, 0.0568526, 0.0799975, 0.125441, 0.26076, 0.485879", \
+                            "0.0342821, 0.0415291, 0.0558212, 0.0791107, 0.124827, 0.260457, 0.485716", \
+                            "0.0362413, 0.0427716, 0.0562169, 0.0789426, 0.124429, 0.260133, 0.485512", \
+                            "0.0411463, 0.0470363, 0.0595262, 0.0812168, 0.125676, 0.260547, 0.485673", \
+                            "0.0509699, 0.0561616, 0.0675469, 0.0878806, 0.130586, 0.263196, 0.487157", \
+                            "0.064349, 0.0689825, 0.07937, 0.0984046, 0.139252, 0.268842, 0.490721", \
+                            "0.0765277, 0.0808035, 0.0905382, 0.108642, 0.148094, 0.275181, 0.495046");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0145847, -0.0199036, -0.0321168, -0.0538821, -0.0984382, -0.23315, -0.458051", \
-                            "-0.014658, -0.0207085, -0.0331415, -0.054717, -0.0989792, -0.233402, -0.458183", \
-                            "-0.0123634, -0.0194244, -0.0328709, -0.0549644, -0.0993598, -0.233665, -0.458339", \
-                            "-0.0070389, -0.0150004, -0.0296813, -0.0529277, -0.0982849, -0.233273, -0.458159", \
-                            "0.00329996, -0.00552423, -0.0216205, -0.0465028, -0.0937456, -0.230856, -0.456779", \
-                            "0.0170977, 0.00764751, -0.00959374, -0.0360604, -0.0854412, -0.225629, -0.453485", \
-                            "0.0295411, 0.0197177, 0.00176549, -0.0257812, -0.0768009, -0.219663, -0.44947");
+                    values ("-0.0103672, -0.0161924, -0.0287717, -0.0506631, -0.0952498, -0.229959, -0.454856", \
+                            "-0.011276, -0.0173416, -0.0298978, -0.0515524, -0.095835, -0.230239, -0.455002", \
+                            "-0.0099736, -0.0167363, -0.0299847, -0.0519921, -0.0963289, -0.230562, -0.455195", \
+                            "-0.00543177, -0.0129502, -0.0272481, -0.0502506, -0.095434, -0.230266, -0.455072", \
+                            "0.00420578, -0.00410806, -0.0196981, -0.0442068, -0.0911529, -0.227993, -0.453782", \
+                            "0.0175149, 0.00859122, -0.0081078, -0.0341177, -0.0831054, -0.222922, -0.450588", \
+                            "0.0296699, 0.020378, 0.00297243, -0.0240801, -0.0746473, -0.217073, -0.446652");
                 }
             }
             timing () {
@@ -176,40 +177,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.036614, 0.0546443, 0.0879141, 0.140603, 0.243826, 0.551157, 1.06247", \
-                            "0.0506549, 0.0711546, 0.103265, 0.155982, 0.25965, 0.567531, 1.0791", \
-                            "0.0672793, 0.0978329, 0.142474, 0.196993, 0.299874, 0.607679, 1.1194", \
-                            "0.0882397, 0.127616, 0.18561, 0.259742, 0.370733, 0.676575, 1.18762", \
-                            "0.116798, 0.167729, 0.241281, 0.335087, 0.481194, 0.801009, 1.30954", \
-                            "0.147031, 0.208991, 0.298222, 0.410384, 0.585126, 0.963625, 1.46961", \
-                            "0.170966, 0.240735, 0.341389, 0.467365, 0.661742, 1.08955, 1.61407");
+                    values ("0.0516097, 0.0690619, 0.101865, 0.154428, 0.257658, 0.56504, 1.07638", \
+                            "0.0683323, 0.084573, 0.116842, 0.169585, 0.273329, 0.581331, 1.09296", \
+                            "0.0919408, 0.117562, 0.157705, 0.210102, 0.313229, 0.621298, 1.13315", \
+                            "0.11946, 0.15219, 0.205241, 0.275523, 0.383721, 0.689947, 1.20122", \
+                            "0.156701, 0.198552, 0.26526, 0.354777, 0.496868, 0.814075, 1.32292", \
+                            "0.195274, 0.24613, 0.326728, 0.43329, 0.603663, 0.97695, 1.48276", \
+                            "0.22507, 0.282427, 0.37326, 0.492718, 0.68208, 1.10447, 1.62707");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0215451, 0.043933, 0.088707, 0.163315, 0.312517, 0.760113, 1.50611", \
-                            "0.0344982, 0.0491348, 0.0887088, 0.163316, 0.312518, 0.760118, 1.50611", \
-                            "0.0509721, 0.0773286, 0.112399, 0.17257, 0.312538, 0.760125, 1.50611", \
-                            "0.0745087, 0.106366, 0.155441, 0.216403, 0.335578, 0.760129, 1.50611", \
-                            "0.111641, 0.15135, 0.210052, 0.288777, 0.411045, 0.784659, 1.50611", \
-                            "0.154001, 0.203065, 0.272345, 0.362472, 0.509373, 0.862418, 1.52438", \
-                            "0.189058, 0.24499, 0.323485, 0.421973, 0.582743, 0.948862, 1.5725");
+                    values ("0.0380258, 0.0604029, 0.105165, 0.17977, 0.32897, 0.776566, 1.52256", \
+                            "0.0441532, 0.0623254, 0.10518, 0.179774, 0.328974, 0.776571, 1.52256", \
+                            "0.071497, 0.093052, 0.124427, 0.186723, 0.328983, 0.776572, 1.52257", \
+                            "0.0989627, 0.12607, 0.17115, 0.228389, 0.349529, 0.776575, 1.52257", \
+                            "0.1423, 0.174827, 0.228966, 0.304538, 0.42339, 0.79942, 1.52257", \
+                            "0.191842, 0.231361, 0.294012, 0.38057, 0.523994, 0.875783, 1.53976", \
+                            "0.232298, 0.277311, 0.347424, 0.441543, 0.598933, 0.961597, 1.587");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0351078, 0.0518592, 0.0822672, 0.130109, 0.223685, 0.502232, 0.965669", \
-                            "0.044699, 0.0652335, 0.0951894, 0.143317, 0.237429, 0.516521, 0.980188", \
-                            "0.0525265, 0.0821406, 0.125567, 0.178647, 0.272316, 0.551531, 1.01537", \
-                            "0.0572307, 0.0963199, 0.153068, 0.225294, 0.334047, 0.611646, 1.07496", \
-                            "0.0575112, 0.108138, 0.181162, 0.27309, 0.415608, 0.720541, 1.18152", \
-                            "0.0518914, 0.113204, 0.201805, 0.312923, 0.483684, 0.854952, 1.32176", \
-                            "0.0441259, 0.112981, 0.212765, 0.337833, 0.529113, 0.947027, 1.44873");
+                    values ("0.0502266, 0.0660137, 0.095708, 0.143305, 0.236827, 0.515386, 0.978836", \
+                            "0.063073, 0.0787928, 0.10841, 0.156402, 0.250485, 0.529622, 0.993326", \
+                            "0.077481, 0.102119, 0.141196, 0.191338, 0.285147, 0.564514, 1.02844", \
+                            "0.0893519, 0.121458, 0.172948, 0.241473, 0.346535, 0.624443, 1.08792", \
+                            "0.0984193, 0.139882, 0.205717, 0.293033, 0.431658, 0.733061, 1.19431", \
+                            "0.100917, 0.151214, 0.231115, 0.336339, 0.502474, 0.868675, 1.33435", \
+                            "0.0988968, 0.155485, 0.245468, 0.363896, 0.549766, 0.962335, 1.46117");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0171215, 0.0359786, 0.0737197, 0.136632, 0.262453, 0.639922, 1.26904", \
-                            "0.0280493, 0.0417438, 0.0743821, 0.136641, 0.262456, 0.639927, 1.26904", \
-                            "0.0461272, 0.068352, 0.100434, 0.148767, 0.26346, 0.639935, 1.26905", \
-                            "0.0724446, 0.100646, 0.142886, 0.197504, 0.292954, 0.640293, 1.26906", \
-                            "0.111771, 0.149521, 0.202285, 0.270423, 0.378615, 0.677933, 1.26935", \
-                            "0.156583, 0.204588, 0.269675, 0.349557, 0.477358, 0.771297, 1.30499", \
-                            "0.193719, 0.249013, 0.32409, 0.414015, 0.554025, 0.871982, 1.36798");
+                    values ("0.0309921, 0.0498461, 0.0875786, 0.150485, 0.276303, 0.65377, 1.28289", \
+                            "0.0372393, 0.0524024, 0.0875974, 0.150496, 0.27631, 0.653774, 1.28289", \
+                            "0.0625017, 0.0811469, 0.109564, 0.160096, 0.276727, 0.653786, 1.2829", \
+                            "0.0932651, 0.11684, 0.155706, 0.20732, 0.303943, 0.653897, 1.28291", \
+                            "0.139903, 0.170073, 0.217806, 0.283304, 0.388714, 0.689665, 1.28305", \
+                            "0.192302, 0.230178, 0.288328, 0.364433, 0.489506, 0.781535, 1.31734", \
+                            "0.234877, 0.278844, 0.345323, 0.430395, 0.567374, 0.881502, 1.37944");
                 }
             }
         }
@@ -236,41 +237,42 @@ library ("guardcell__ss_125C_3v00") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.213804;
+        /* characterised from build/ext/max/guardcell__nand2_1.spice */
+        cell_leakage_power : 0.229767;
         leakage_power () {
             when : "!A&!B";
-            value : 0.0817949;
+            value : 0.104724;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.413794;
+            value : 0.364982;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.33951;
+            value : 0.428509;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0201159;
+            value : 0.0208534;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00367907;
-            rise_capacitance : 0.0036787;
-            fall_capacitance : 0.00367944;
+            capacitance : 0.00431081;
+            rise_capacitance : 0.0043199;
+            fall_capacitance : 0.00430173;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00362633;
-            rise_capacitance : 0.00363492;
-            fall_capacitance : 0.00361773;
+            capacitance : 0.00445401;
+            rise_capacitance : 0.00445363;
+            fall_capacitance : 0.00445439;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -286,44 +288,44 @@ library ("guardcell__ss_125C_3v00") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0301646, 0.0382418, 0.0528872, 0.0760288, 0.121422, 0.256681, 0.481773", \
-                            "0.0299896, 0.0374772, 0.051993, 0.0753386, 0.121004, 0.256525, 0.481724", \
-                            "0.0317095, 0.0383518, 0.0520662, 0.0750392, 0.120646, 0.256304, 0.481606", \
-                            "0.0360471, 0.0419268, 0.0545874, 0.0766098, 0.121459, 0.256601, 0.481748", \
-                            "0.0446745, 0.0498231, 0.0612709, 0.0818829, 0.125147, 0.258569, 0.482884", \
-                            "0.0563357, 0.0609423, 0.0713857, 0.0906322, 0.132049, 0.262885, 0.485617", \
-                            "0.066902, 0.0711864, 0.0810049, 0.09931, 0.139309, 0.267851, 0.488959");
+                    values ("0.0497121, 0.0567671, 0.0705855, 0.0933222, 0.138524, 0.273739, 0.498879", \
+                            "0.0487871, 0.0558857, 0.0698363, 0.0927442, 0.138116, 0.273489, 0.498692", \
+                            "0.0494741, 0.0562344, 0.0698671, 0.0926078, 0.137936, 0.273352, 0.498595", \
+                            "0.0531144, 0.0593431, 0.0722259, 0.0942518, 0.138937, 0.273811, 0.498835", \
+                            "0.0615009, 0.0671154, 0.0789584, 0.0997248, 0.14292, 0.276037, 0.500146", \
+                            "0.0734611, 0.0786034, 0.0895383, 0.109004, 0.150347, 0.28075, 0.503136", \
+                            "0.084518, 0.0893708, 0.0997402, 0.11832, 0.158214, 0.286157, 0.506759");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0126882, -0.0181842, -0.0305047, -0.0523003, -0.0968632, -0.231576, -0.456477", \
-                            "-0.0133854, -0.0193392, -0.0317109, -0.0532401, -0.0974622, -0.231852, -0.456621", \
-                            "-0.0119239, -0.0187123, -0.0319254, -0.0538448, -0.0980825, -0.232235, -0.456842", \
-                            "-0.00784471, -0.0153652, -0.0296161, -0.0525283, -0.0975615, -0.232177, -0.456862", \
-                            "0.000573014, -0.00774224, -0.0231852, -0.0474893, -0.0941677, -0.230563, -0.456023", \
-                            "0.0121134, 0.00317088, -0.0133438, -0.0389867, -0.0874989, -0.226584, -0.453654", \
-                            "0.0226189, 0.0132991, -0.00391683, -0.030522, -0.0804173, -0.221843, -0.450599");
+                    values ("-0.00859206, -0.0146071, -0.0273943, -0.0494217, -0.0940931, -0.22886, -0.453774", \
+                            "-0.0103502, -0.0163036, -0.0287864, -0.0504231, -0.0947158, -0.229143, -0.453922", \
+                            "-0.0106698, -0.0170419, -0.029865, -0.0515447, -0.0956247, -0.229655, -0.454211", \
+                            "-0.00795796, -0.0149504, -0.0285913, -0.0509818, -0.095576, -0.22982, -0.454351", \
+                            "-0.000203656, -0.00802916, -0.0228996, -0.0466326, -0.0926988, -0.228464, -0.453645", \
+                            "0.0115085, 0.00299291, -0.0130686, -0.0382825, -0.0862485, -0.224611, -0.451318", \
+                            "0.022461, 0.0135467, -0.00328038, -0.0295752, -0.0790741, -0.219836, -0.448208");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0390928, 0.0463193, 0.0602374, 0.0830058, 0.128209, 0.263404, 0.488523", \
-                            "0.0385146, 0.0456469, 0.0596326, 0.0825425, 0.127893, 0.263222, 0.488394", \
-                            "0.0398928, 0.0464921, 0.0599805, 0.0826214, 0.127857, 0.263168, 0.48835", \
-                            "0.0441825, 0.0501527, 0.0627501, 0.0845537, 0.129049, 0.263729, 0.488652", \
-                            "0.053186, 0.0585086, 0.0699811, 0.0904112, 0.1333, 0.26611, 0.490057", \
-                            "0.0655843, 0.0704341, 0.0809803, 0.100053, 0.140996, 0.270986, 0.493152", \
-                            "0.0768946, 0.0814584, 0.0914404, 0.109615, 0.149066, 0.276513, 0.496857");
+                    values ("0.0400104, 0.0478592, 0.0622942, 0.0853853, 0.130784, 0.266065, 0.491168", \
+                            "0.0394153, 0.0468783, 0.0613264, 0.084658, 0.130349, 0.265919, 0.491144", \
+                            "0.0403488, 0.0472144, 0.0610953, 0.0841684, 0.12987, 0.265639, 0.491", \
+                            "0.0440215, 0.0502363, 0.0632138, 0.0854595, 0.130493, 0.26583, 0.49108", \
+                            "0.0520454, 0.0575743, 0.0694397, 0.0903763, 0.133922, 0.267636, 0.492113", \
+                            "0.0632759, 0.0682736, 0.0791664, 0.0988056, 0.140576, 0.271785, 0.49473", \
+                            "0.0735897, 0.0782656, 0.0885373, 0.107264, 0.147664, 0.27663, 0.497983");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0122512, -0.0177699, -0.0302119, -0.0521256, -0.0967706, -0.231539, -0.456458", \
-                            "-0.0135754, -0.0193306, -0.0315888, -0.0531047, -0.0973611, -0.231801, -0.456593", \
-                            "-0.0129574, -0.0194315, -0.0323216, -0.054026, -0.0981428, -0.232241, -0.45684", \
-                            "-0.00927833, -0.0165819, -0.0305056, -0.0530961, -0.0978561, -0.232275, -0.456902", \
-                            "-0.000552901, -0.00881933, -0.0241565, -0.0482508, -0.0946281, -0.230712, -0.456067", \
-                            "0.011781, 0.00282518, -0.0137686, -0.0394468, -0.0878332, -0.226636, -0.453591", \
-                            "0.0230632, 0.0137174, -0.00364016, -0.030437, -0.0804181, -0.221696, -0.450364");
+                    values ("-0.00911205, -0.0150504, -0.0277001, -0.0496104, -0.0941955, -0.2289, -0.453793", \
+                            "-0.0104718, -0.016496, -0.0290076, -0.0506171, -0.0948517, -0.229209, -0.453955", \
+                            "-0.00995755, -0.0165443, -0.0295993, -0.0514368, -0.0956077, -0.229669, -0.454222", \
+                            "-0.0065782, -0.0137916, -0.0277463, -0.0504385, -0.0952929, -0.229727, -0.454313", \
+                            "0.00115289, -0.00675098, -0.021789, -0.0457805, -0.0921783, -0.228282, -0.453583", \
+                            "0.012177, 0.00368144, -0.0123477, -0.0376043, -0.0857687, -0.224478, -0.451333", \
+                            "0.0223773, 0.0135119, -0.00319312, -0.0293595, -0.078864, -0.219864, -0.44837");
                 }
             }
             timing () {
@@ -331,40 +333,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0441937, 0.0624133, 0.0956318, 0.148212, 0.251347, 0.558605, 1.06989", \
-                            "0.0599415, 0.0781503, 0.110876, 0.163783, 0.267428, 0.575205, 1.08671", \
-                            "0.0776844, 0.106668, 0.15002, 0.203996, 0.307395, 0.615378, 1.12708", \
-                            "0.0960271, 0.13416, 0.192126, 0.266142, 0.37691, 0.683774, 1.1951", \
-                            "0.116371, 0.16635, 0.241364, 0.337329, 0.485149, 0.806415, 1.31603", \
-                            "0.13334, 0.194729, 0.286685, 0.403365, 0.583122, 0.965966, 1.47409", \
-                            "0.144079, 0.21365, 0.317974, 0.45012, 0.652382, 1.08837, 1.61627");
+                    values ("0.0737594, 0.0903419, 0.122282, 0.174321, 0.277256, 0.584489, 1.0958", \
+                            "0.0889933, 0.1056, 0.137756, 0.190097, 0.293352, 0.600889, 1.11233", \
+                            "0.123336, 0.144342, 0.178713, 0.230614, 0.333692, 0.641245, 1.15274", \
+                            "0.158518, 0.186206, 0.233731, 0.298669, 0.40363, 0.709979, 1.22098", \
+                            "0.203737, 0.238703, 0.298668, 0.382836, 0.519271, 0.833199, 1.34228", \
+                            "0.248989, 0.291099, 0.362986, 0.463155, 0.628058, 0.994588, 1.5009", \
+                            "0.283049, 0.330321, 0.410969, 0.522914, 0.706403, 1.12262, 1.64372");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0286758, 0.0510478, 0.0958146, 0.170422, 0.319623, 0.767218, 1.51321", \
-                            "0.0369538, 0.0538202, 0.0958284, 0.170433, 0.319627, 0.767223, 1.51321", \
-                            "0.0602915, 0.0836515, 0.116317, 0.177789, 0.319644, 0.767229, 1.51322", \
-                            "0.0882245, 0.117177, 0.163243, 0.221294, 0.340876, 0.767222, 1.51322", \
-                            "0.131321, 0.168659, 0.224895, 0.300185, 0.418122, 0.790827, 1.51321", \
-                            "0.180417, 0.227569, 0.295328, 0.38243, 0.523707, 0.870101, 1.53113", \
-                            "0.220246, 0.274825, 0.35262, 0.44922, 0.604239, 0.960037, 1.57991");
+                    values ("0.0623121, 0.0846651, 0.129432, 0.204071, 0.353376, 0.801236, 1.54751", \
+                            "0.0632682, 0.0846235, 0.129435, 0.204079, 0.353385, 0.801242, 1.54751", \
+                            "0.0925066, 0.107713, 0.142675, 0.208316, 0.353394, 0.801251, 1.54751", \
+                            "0.128139, 0.15142, 0.191063, 0.246163, 0.370533, 0.801264, 1.54752", \
+                            "0.180994, 0.20952, 0.258615, 0.32828, 0.442713, 0.822034, 1.54752", \
+                            "0.241413, 0.275867, 0.333123, 0.413955, 0.549401, 0.897612, 1.56366", \
+                            "0.290745, 0.330076, 0.394246, 0.482559, 0.63141, 0.98467, 1.61052");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0625835, 0.0908232, 0.142655, 0.224615, 0.385076, 0.862762, 1.65752", \
-                            "0.0729837, 0.0995391, 0.151077, 0.233879, 0.395464, 0.87423, 1.66943", \
-                            "0.0899468, 0.125526, 0.181056, 0.262353, 0.42377, 0.903272, 1.699", \
-                            "0.108519, 0.152133, 0.222395, 0.316849, 0.476521, 0.954267, 1.74966", \
-                            "0.132148, 0.1866, 0.271588, 0.387042, 0.574578, 1.04887, 1.84144", \
-                            "0.154451, 0.219802, 0.320425, 0.453625, 0.672224, 1.17712, 1.964", \
-                            "0.170265, 0.243569, 0.356002, 0.503085, 0.741393, 1.29396, 2.0763");
+                    values ("0.102246, 0.128685, 0.178903, 0.26006, 0.420144, 0.897651, 1.69236", \
+                            "0.107544, 0.134142, 0.185324, 0.267758, 0.429096, 0.907727, 1.70289", \
+                            "0.12076, 0.150704, 0.202625, 0.284869, 0.446897, 0.926848, 1.72276", \
+                            "0.133834, 0.168302, 0.229067, 0.318705, 0.480049, 0.959435, 1.75549", \
+                            "0.150809, 0.192466, 0.263066, 0.364351, 0.542483, 1.02117, 1.81535", \
+                            "0.164676, 0.21395, 0.29649, 0.411066, 0.606614, 1.10672, 1.89656", \
+                            "0.172354, 0.227292, 0.319033, 0.445108, 0.654814, 1.18238, 1.97184");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0456989, 0.0790263, 0.145595, 0.256483, 0.478234, 1.14346, 2.25216", \
-                            "0.0495236, 0.0790878, 0.145603, 0.256494, 0.478244, 1.14346, 2.25215", \
-                            "0.0729439, 0.104133, 0.157065, 0.258108, 0.478259, 1.14347, 2.25215", \
-                            "0.0977619, 0.135946, 0.200477, 0.289019, 0.486081, 1.14348, 2.25216", \
-                            "0.140568, 0.184368, 0.257057, 0.361959, 0.542711, 1.14837, 2.25216", \
-                            "0.189973, 0.242427, 0.323391, 0.438487, 0.637927, 1.19781, 2.25251", \
-                            "0.230088, 0.289617, 0.379244, 0.500955, 0.713659, 1.26534, 2.27207");
+                    values ("0.0715251, 0.104838, 0.171399, 0.282293, 0.504053, 1.16928, 2.27798", \
+                            "0.0717048, 0.104872, 0.17141, 0.282309, 0.504054, 1.16928, 2.27797", \
+                            "0.0919774, 0.118485, 0.177777, 0.28303, 0.504082, 1.16929, 2.27798", \
+                            "0.122329, 0.152185, 0.210085, 0.304388, 0.51081, 1.1693, 2.27797", \
+                            "0.17441, 0.204724, 0.263986, 0.360967, 0.550181, 1.17576, 2.27797", \
+                            "0.235013, 0.269386, 0.331547, 0.430213, 0.622564, 1.21175, 2.28097", \
+                            "0.283264, 0.321716, 0.389208, 0.490416, 0.685511, 1.25887, 2.29942");
                 }
             }
             timing () {
@@ -372,40 +374,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0566642, 0.073748, 0.105915, 0.15797, 0.260844, 0.567983, 1.07925", \
-                            "0.0727833, 0.0894976, 0.121707, 0.173993, 0.277135, 0.584528, 1.09589", \
-                            "0.10034, 0.124544, 0.162965, 0.214964, 0.317772, 0.625055, 1.13642", \
-                            "0.12958, 0.160791, 0.212206, 0.280903, 0.388069, 0.694005, 1.20478", \
-                            "0.16744, 0.207113, 0.271988, 0.360175, 0.500969, 0.81752, 1.32628", \
-                            "0.205597, 0.253504, 0.331524, 0.436636, 0.606135, 0.978771, 1.4851", \
-                            "0.234463, 0.288297, 0.375952, 0.493624, 0.68223, 1.10478, 1.62807");
+                    values ("0.0602308, 0.0779687, 0.110736, 0.163216, 0.266376, 0.573697, 1.08502", \
+                            "0.0764083, 0.0931812, 0.125831, 0.178702, 0.282422, 0.590319, 1.10189", \
+                            "0.102855, 0.127424, 0.166316, 0.218557, 0.322143, 0.630373, 1.1422", \
+                            "0.128068, 0.160414, 0.213388, 0.283348, 0.391331, 0.698549, 1.2101", \
+                            "0.157599, 0.199631, 0.26772, 0.358972, 0.502399, 0.820892, 1.33082", \
+                            "0.183438, 0.234977, 0.318249, 0.428787, 0.603605, 0.980721, 1.48866", \
+                            "0.200567, 0.258975, 0.353437, 0.478448, 0.674949, 1.10488, 1.63069");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0430253, 0.0654187, 0.110225, 0.184899, 0.334229, 0.782087, 1.52833", \
-                            "0.0473357, 0.066692, 0.11024, 0.184907, 0.334235, 0.782092, 1.52833", \
-                            "0.0750442, 0.0951694, 0.127866, 0.191273, 0.334248, 0.7821, 1.52834", \
-                            "0.105601, 0.132284, 0.175417, 0.232303, 0.354205, 0.782117, 1.52835", \
-                            "0.152997, 0.185954, 0.239017, 0.311806, 0.428856, 0.804922, 1.52835", \
-                            "0.206953, 0.247866, 0.310463, 0.394729, 0.533791, 0.882409, 1.54579", \
-                            "0.250911, 0.298359, 0.369252, 0.461702, 0.614062, 0.970411, 1.59378");
+                    values ("0.0458687, 0.0682432, 0.113001, 0.187604, 0.336802, 0.784398, 1.53039", \
+                            "0.0488393, 0.0684441, 0.113015, 0.187605, 0.336805, 0.784404, 1.53039", \
+                            "0.0788503, 0.0966932, 0.128988, 0.192731, 0.336813, 0.784404, 1.5304", \
+                            "0.110915, 0.136313, 0.178353, 0.233501, 0.355322, 0.784421, 1.5304", \
+                            "0.160801, 0.191836, 0.243571, 0.315564, 0.430489, 0.806132, 1.5304", \
+                            "0.217361, 0.255819, 0.316813, 0.400301, 0.538135, 0.883695, 1.54709", \
+                            "0.263291, 0.307553, 0.376861, 0.468567, 0.620235, 0.97283, 1.59486");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0739585, 0.102103, 0.153509, 0.235056, 0.395226, 0.872715, 1.66741", \
-                            "0.0801514, 0.107446, 0.159384, 0.242217, 0.403669, 0.882248, 1.67736", \
-                            "0.0890261, 0.121913, 0.177465, 0.259641, 0.42155, 0.901272, 1.69703", \
-                            "0.0985615, 0.137312, 0.201287, 0.293023, 0.455359, 0.934192, 1.72993", \
-                            "0.109021, 0.156909, 0.232896, 0.337211, 0.517431, 0.996549, 1.79017", \
-                            "0.116012, 0.172944, 0.262571, 0.381972, 0.580483, 1.08275, 1.87185", \
-                            "0.118426, 0.182044, 0.28197, 0.413929, 0.627781, 1.15804, 1.94748");
+                    values ("0.0896196, 0.116335, 0.167041, 0.248616, 0.409012, 0.886747, 1.68154", \
+                            "0.0976583, 0.124003, 0.175099, 0.257642, 0.419198, 0.898089, 1.69337", \
+                            "0.121765, 0.152927, 0.203768, 0.285383, 0.447044, 0.926867, 1.72279", \
+                            "0.145881, 0.18426, 0.24977, 0.3399, 0.499097, 0.977469, 1.77321", \
+                            "0.177869, 0.224549, 0.303319, 0.41455, 0.597709, 1.07151, 1.86462", \
+                            "0.208661, 0.264344, 0.356564, 0.484356, 0.69848, 1.19919, 1.98678", \
+                            "0.230711, 0.293004, 0.395707, 0.536191, 0.769602, 1.31622, 2.09876");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0457113, 0.0790277, 0.145595, 0.256483, 0.478234, 1.14346, 2.25216", \
-                            "0.0478964, 0.0792292, 0.145602, 0.256495, 0.478244, 1.14346, 2.25215", \
-                            "0.0698322, 0.0984812, 0.154812, 0.258607, 0.478264, 1.14347, 2.25215", \
-                            "0.0997126, 0.12957, 0.188081, 0.281785, 0.486328, 1.14348, 2.25216", \
-                            "0.14952, 0.181701, 0.241369, 0.338646, 0.527511, 1.15071, 2.25215", \
-                            "0.20432, 0.242604, 0.308082, 0.407579, 0.600346, 1.1877, 2.25553", \
-                            "0.248093, 0.291388, 0.363863, 0.467458, 0.663089, 1.23564, 2.27445");
+                    values ("0.0715187, 0.104837, 0.171399, 0.282293, 0.504053, 1.16928, 2.27798", \
+                            "0.0715052, 0.104837, 0.171413, 0.282309, 0.504052, 1.16928, 2.27797", \
+                            "0.0983313, 0.122874, 0.178901, 0.282551, 0.504082, 1.16929, 2.27798", \
+                            "0.127443, 0.162348, 0.220842, 0.310231, 0.510072, 1.1693, 2.27798", \
+                            "0.174121, 0.213006, 0.282776, 0.3847, 0.564056, 1.1732, 2.27798", \
+                            "0.230161, 0.274754, 0.350757, 0.463277, 0.659033, 1.22072, 2.2781", \
+                            "0.275988, 0.325873, 0.408177, 0.526822, 0.736668, 1.28714, 2.29654");
                 }
             }
         }

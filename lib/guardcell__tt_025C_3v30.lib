@@ -1,5 +1,5 @@
 /* guardcell__tt_025C_3v30: guardcell standard cells (SKY130, 3.3 V thick-oxide devices) at tt_025C_3v30.
-   Written by gc-char from ngspice runs on the schematic netlists; do not edit.
+   Written by gc-char from ngspice runs on the extracted netlists; do not edit.
    Process corner tt_025C_3v30 (SPICE models section "tt"), 25 C, 3.3 V.
    Delays at the input/output thresholds below; transitions between the slew thresholds;
    index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.
@@ -122,22 +122,23 @@ library ("guardcell__tt_025C_3v30") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.00595665;
+        /* characterised from build/ext/nom/guardcell__inv_1.spice */
+        cell_leakage_power : 0.00592383;
         leakage_power () {
             when : "!A";
-            value : 0.0118598;
+            value : 0.011827;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.0000535134;
+            value : 0.0000206314;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00374869;
-            rise_capacitance : 0.00374853;
-            fall_capacitance : 0.00374886;
+            capacitance : 0.00444006;
+            rise_capacitance : 0.00443985;
+            fall_capacitance : 0.00444026;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -153,22 +154,22 @@ library ("guardcell__tt_025C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.03161, 0.0409023, 0.0586436, 0.0869241, 0.142142, 0.30606, 0.57852", \
-                            "0.0331814, 0.0413281, 0.0580717, 0.0860246, 0.14135, 0.30561, 0.578267", \
-                            "0.0388391, 0.0459176, 0.0611957, 0.0877485, 0.14196, 0.305601, 0.578179", \
-                            "0.0494974, 0.0556139, 0.0694858, 0.0944015, 0.14658, 0.307846, 0.579339", \
-                            "0.068998, 0.0742142, 0.0865063, 0.109445, 0.158868, 0.315686, 0.584191", \
-                            "0.0945261, 0.0990917, 0.110112, 0.131209, 0.177921, 0.329733, 0.593968", \
-                            "0.117386, 0.121547, 0.131798, 0.151666, 0.196395, 0.344354, 0.604885");
+                    values ("0.0411813, 0.0503967, 0.0680101, 0.0962494, 0.151482, 0.315441, 0.587923", \
+                            "0.0417907, 0.050162, 0.0670769, 0.0951277, 0.150543, 0.31491, 0.587624", \
+                            "0.046648, 0.0541047, 0.0696918, 0.0964714, 0.150883, 0.314739, 0.587435", \
+                            "0.0566161, 0.0632365, 0.0775451, 0.102767, 0.155216, 0.316784, 0.588458", \
+                            "0.075488, 0.0812415, 0.0940849, 0.117429, 0.167198, 0.324389, 0.593129", \
+                            "0.100562, 0.105677, 0.117263, 0.138848, 0.185983, 0.338234, 0.60274", \
+                            "0.123147, 0.127862, 0.138685, 0.159064, 0.204272, 0.352721, 0.613545");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0181785, -0.0248992, -0.0396956, -0.0659047, -0.11968, -0.282564, -0.554649", \
-                            "-0.017321, -0.0251338, -0.0405957, -0.0668439, -0.120376, -0.282919, -0.554841", \
-                            "-0.0121839, -0.0213601, -0.0384331, -0.0658598, -0.120106, -0.282947, -0.554891", \
-                            "-0.00177002, -0.0121321, -0.0309971, -0.0602997, -0.116462, -0.28116, -0.553914", \
-                            "0.0175908, 0.00618018, -0.0145962, -0.0463906, -0.105694, -0.274588, -0.549831", \
-                            "0.043045, 0.0308787, 0.00866826, -0.02534, -0.0880287, -0.262304, -0.541465", \
-                            "0.0658775, 0.0532507, 0.0301685, -0.00524049, -0.0703906, -0.24914, -0.531945");
+                    values ("-0.0139092, -0.020975, -0.0360916, -0.0624302, -0.116238, -0.279111, -0.551188", \
+                            "-0.0141545, -0.0218, -0.0372309, -0.0634939, -0.117015, -0.279514, -0.551406", \
+                            "-0.0101877, -0.0188991, -0.0356119, -0.0628373, -0.116942, -0.279646, -0.551517", \
+                            "-0.000683562, -0.0104613, -0.0287713, -0.0576942, -0.113571, -0.278012, -0.550633", \
+                            "0.017907, 0.00711023, -0.0130306, -0.0442972, -0.103164, -0.271655, -0.546691", \
+                            "0.0428145, 0.0312721, 0.00971582, -0.0237199, -0.0858433, -0.25959, -0.538474", \
+                            "0.0653191, 0.0533302, 0.0308942, -0.00392004, -0.0684588, -0.246587, -0.529068");
                 }
             }
             timing () {
@@ -176,40 +177,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0294236, 0.0419818, 0.0661279, 0.104741, 0.18021, 0.404305, 0.776809", \
-                            "0.0407653, 0.0581274, 0.0823992, 0.120461, 0.195991, 0.420485, 0.793229", \
-                            "0.0587095, 0.0823045, 0.11791, 0.162928, 0.237158, 0.460733, 0.833329", \
-                            "0.0829551, 0.11389, 0.158876, 0.217553, 0.308796, 0.530807, 0.901914", \
-                            "0.118399, 0.158802, 0.216706, 0.289684, 0.405205, 0.658369, 1.02567", \
-                            "0.158669, 0.207961, 0.278703, 0.366885, 0.502804, 0.808548, 1.18929", \
-                            "0.192111, 0.247641, 0.327649, 0.427208, 0.579025, 0.918219, 1.33719");
+                    values ("0.0390798, 0.0516045, 0.0756132, 0.114184, 0.189682, 0.413841, 0.786378", \
+                            "0.0543432, 0.0684703, 0.0914112, 0.12962, 0.205279, 0.429917, 0.802738", \
+                            "0.0763921, 0.096561, 0.129355, 0.17188, 0.246112, 0.469955, 0.842709", \
+                            "0.105807, 0.131629, 0.172951, 0.229284, 0.318123, 0.539782, 0.911121", \
+                            "0.147992, 0.18143, 0.234043, 0.303734, 0.41682, 0.667088, 1.03465", \
+                            "0.194598, 0.235453, 0.299554, 0.383392, 0.51613, 0.818608, 1.19808", \
+                            "0.232445, 0.278548, 0.351123, 0.445646, 0.593568, 0.929325, 1.34588");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0159812, 0.0314156, 0.063492, 0.116954, 0.223865, 0.544582, 1.07911", \
-                            "0.0283818, 0.0407926, 0.0663211, 0.116958, 0.223869, 0.544586, 1.07911", \
-                            "0.0417204, 0.0620809, 0.0932697, 0.133663, 0.227426, 0.544598, 1.07911", \
-                            "0.0636882, 0.0877784, 0.125706, 0.176962, 0.260434, 0.547558, 1.07912", \
-                            "0.0960894, 0.128104, 0.173225, 0.234156, 0.3349, 0.592617, 1.08312", \
-                            "0.133656, 0.1733, 0.228413, 0.297581, 0.412894, 0.681588, 1.12985", \
-                            "0.165148, 0.210112, 0.27309, 0.350321, 0.473799, 0.768399, 1.19548");
+                    values ("0.0263521, 0.0423915, 0.0744636, 0.127923, 0.234834, 0.55555, 1.09008", \
+                            "0.0373584, 0.0486195, 0.0758843, 0.127924, 0.234835, 0.555553, 1.09008", \
+                            "0.0563473, 0.0742475, 0.101331, 0.14251, 0.23755, 0.555562, 1.09009", \
+                            "0.0809289, 0.101962, 0.137526, 0.186503, 0.269319, 0.558001, 1.09009", \
+                            "0.119233, 0.14529, 0.186745, 0.245803, 0.344304, 0.601952, 1.0937", \
+                            "0.162623, 0.194606, 0.244293, 0.310563, 0.423914, 0.690285, 1.13956", \
+                            "0.198025, 0.234492, 0.290904, 0.364256, 0.485653, 0.777374, 1.20467");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0266636, 0.0380564, 0.059327, 0.092975, 0.158664, 0.353866, 0.678466", \
-                            "0.0310873, 0.0478796, 0.0718068, 0.105311, 0.171236, 0.366807, 0.691589", \
-                            "0.0324988, 0.0563052, 0.0912125, 0.135657, 0.203809, 0.398887, 0.723593", \
-                            "0.0283878, 0.0598319, 0.105338, 0.163247, 0.253367, 0.454681, 0.778275", \
-                            "0.0150422, 0.0555282, 0.114179, 0.188054, 0.302265, 0.55285, 0.877004", \
-                            "-0.00680867, 0.0420492, 0.113053, 0.202368, 0.33939, 0.640874, 1.00795", \
-                            "-0.0284487, 0.0262866, 0.106132, 0.206554, 0.360402, 0.696194, 1.11184");
+                    values ("0.0362437, 0.0472824, 0.0681992, 0.101703, 0.167361, 0.36258, 0.687193", \
+                            "0.0448425, 0.0588468, 0.0803765, 0.113892, 0.179837, 0.375466, 0.700284", \
+                            "0.05107, 0.0709328, 0.102984, 0.145187, 0.212181, 0.407426, 0.732219", \
+                            "0.0524601, 0.0784624, 0.119947, 0.17525, 0.263058, 0.463041, 0.786794", \
+                            "0.0455422, 0.0791951, 0.132453, 0.20272, 0.314159, 0.56168, 0.88536", \
+                            "0.0296667, 0.0703376, 0.13487, 0.219733, 0.353193, 0.651286, 1.01613", \
+                            "0.0122587, 0.0579169, 0.130469, 0.225922, 0.375654, 0.707605, 1.12091");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0128238, 0.0243116, 0.0497808, 0.0922354, 0.177143, 0.431867, 0.856411", \
-                            "0.0229558, 0.035306, 0.0543693, 0.0926697, 0.177153, 0.43187, 0.856413", \
-                            "0.0394867, 0.0568784, 0.0827359, 0.115671, 0.185322, 0.431885, 0.85642", \
-                            "0.0633159, 0.0864785, 0.119016, 0.161858, 0.229379, 0.442569, 0.856429", \
-                            "0.0986724, 0.129762, 0.172521, 0.225091, 0.309873, 0.508179, 0.874206", \
-                            "0.138892, 0.178267, 0.232058, 0.2963, 0.394524, 0.62114, 0.948301", \
-                            "0.172397, 0.217676, 0.279981, 0.353623, 0.462901, 0.712404, 1.03764");
+                    values ("0.0203141, 0.0330373, 0.0585016, 0.10095, 0.185855, 0.440578, 0.865121", \
+                            "0.0315462, 0.040919, 0.0614854, 0.100965, 0.185864, 0.440581, 0.865123", \
+                            "0.0516426, 0.0662882, 0.0900759, 0.121894, 0.192864, 0.440594, 0.865131", \
+                            "0.0796328, 0.0980617, 0.128243, 0.169339, 0.235508, 0.4504, 0.86515", \
+                            "0.120522, 0.145594, 0.183974, 0.234302, 0.317517, 0.514797, 0.882097", \
+                            "0.166431, 0.198423, 0.246386, 0.307157, 0.403264, 0.627602, 0.955299", \
+                            "0.204083, 0.240871, 0.296417, 0.365946, 0.472369, 0.719659, 1.04408");
                 }
             }
         }
@@ -236,41 +237,42 @@ library ("guardcell__tt_025C_3v30") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.00582209;
+        /* characterised from build/ext/nom/guardcell__nand2_1.spice */
+        cell_leakage_power : 0.00575132;
         leakage_power () {
             when : "!A&!B";
-            value : 0.00165697;
+            value : 0.00157035;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.0118602;
+            value : 0.00956654;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&!B";
-            value : 0.00966425;
+            value : 0.0118274;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&B";
-            value : 0.000106981;
+            value : 0.0000409651;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00374866;
-            rise_capacitance : 0.00374834;
-            fall_capacitance : 0.00374897;
+            capacitance : 0.00437981;
+            rise_capacitance : 0.00439097;
+            fall_capacitance : 0.00436865;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00369497;
-            rise_capacitance : 0.00370577;
-            fall_capacitance : 0.00368417;
+            capacitance : 0.00452365;
+            rise_capacitance : 0.00452337;
+            fall_capacitance : 0.00452394;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -286,44 +288,44 @@ library ("guardcell__tt_025C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0366016, 0.0461884, 0.0640459, 0.0923006, 0.147451, 0.311292, 0.583717", \
-                            "0.0371517, 0.0457804, 0.0630473, 0.0912964, 0.146723, 0.310949, 0.583558", \
-                            "0.0413792, 0.048879, 0.0647436, 0.0919416, 0.146754, 0.310791, 0.583442", \
-                            "0.0501853, 0.0567403, 0.0711394, 0.0967131, 0.149814, 0.312218, 0.584195", \
-                            "0.0667559, 0.0724637, 0.0853045, 0.108844, 0.159235, 0.3179, 0.587681", \
-                            "0.0886648, 0.0937727, 0.105423, 0.127144, 0.174764, 0.328722, 0.595007", \
-                            "0.108355, 0.113103, 0.124045, 0.144596, 0.190214, 0.340374, 0.603416");
+                    values ("0.0593769, 0.0680224, 0.0848912, 0.112536, 0.167331, 0.331003, 0.603428", \
+                            "0.0587379, 0.0672165, 0.08405, 0.1118, 0.166787, 0.330685, 0.603213", \
+                            "0.0618193, 0.069609, 0.0855816, 0.112646, 0.16714, 0.330761, 0.603224", \
+                            "0.0701723, 0.0772078, 0.0919585, 0.117617, 0.170555, 0.332521, 0.604206", \
+                            "0.087122, 0.0934162, 0.106772, 0.130488, 0.180721, 0.338796, 0.6081", \
+                            "0.110151, 0.115925, 0.128231, 0.150234, 0.197608, 0.350607, 0.61608", \
+                            "0.131055, 0.136523, 0.1482, 0.169157, 0.21454, 0.36337, 0.625223");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0164005, -0.023143, -0.037964, -0.0641752, -0.117944, -0.280821, -0.552903", \
-                            "-0.0162667, -0.0238819, -0.0391887, -0.0653277, -0.118768, -0.281233, -0.553124", \
-                            "-0.012499, -0.0212211, -0.0378987, -0.06503, -0.118996, -0.281536, -0.55333", \
-                            "-0.00410899, -0.0138654, -0.0320273, -0.06077, -0.116403, -0.280451, -0.552807", \
-                            "0.0121495, 0.00133946, -0.0185656, -0.049398, -0.107744, -0.275458, -0.549875", \
-                            "0.0338633, 0.0222853, 0.000928372, -0.0319218, -0.0931129, -0.265535, -0.543366", \
-                            "0.0534471, 0.0414083, 0.0191661, -0.0150688, -0.078405, -0.254665, -0.535715");
+                    values ("-0.0122025, -0.0193287, -0.0345592, -0.0610074, -0.114902, -0.277844, -0.549944", \
+                            "-0.0138533, -0.0212049, -0.0363676, -0.0624617, -0.11588, -0.27832, -0.550196", \
+                            "-0.0122112, -0.020341, -0.0363846, -0.0630322, -0.116628, -0.278864, -0.550533", \
+                            "-0.00496307, -0.0140962, -0.0315433, -0.0596227, -0.114614, -0.27806, -0.550157", \
+                            "0.0113394, 0.00106603, -0.0182638, -0.0485712, -0.106284, -0.273218, -0.547265", \
+                            "0.034042, 0.0229684, 0.00208254, -0.0304519, -0.091302, -0.263086, -0.540535", \
+                            "0.0547557, 0.0432246, 0.0214192, -0.0125898, -0.0758328, -0.251768, -0.532513");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.047394, 0.0561865, 0.0731542, 0.100831, 0.155622, 0.31927, 0.591675", \
-                            "0.0474104, 0.055805, 0.0725824, 0.100287, 0.155215, 0.319036, 0.591521", \
-                            "0.0513819, 0.0589203, 0.0746276, 0.101489, 0.15581, 0.319244, 0.591612", \
-                            "0.0604707, 0.0671916, 0.0815603, 0.106888, 0.159526, 0.32118, 0.592701", \
-                            "0.0780489, 0.0840365, 0.096977, 0.12027, 0.170079, 0.327701, 0.596755", \
-                            "0.101504, 0.106984, 0.118884, 0.140459, 0.187334, 0.339758, 0.604905", \
-                            "0.122655, 0.127832, 0.139118, 0.159653, 0.204519, 0.352696, 0.614176");
+                    values ("0.0479326, 0.0572843, 0.0749515, 0.10316, 0.158329, 0.322214, 0.594661", \
+                            "0.0476064, 0.056374, 0.0737106, 0.102009, 0.157509, 0.321834, 0.594494", \
+                            "0.0508826, 0.0587154, 0.0748837, 0.102297, 0.157296, 0.321541, 0.594302", \
+                            "0.0589455, 0.0659207, 0.0807479, 0.106652, 0.160047, 0.322771, 0.594931", \
+                            "0.0748778, 0.0810135, 0.0943588, 0.118324, 0.169102, 0.328195, 0.598234", \
+                            "0.096344, 0.101876, 0.114029, 0.136225, 0.184309, 0.338777, 0.605376", \
+                            "0.115772, 0.120946, 0.13238, 0.153414, 0.19954, 0.350264, 0.613652");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0162014, -0.0228252, -0.0376615, -0.0639607, -0.117819, -0.280766, -0.552875", \
-                            "-0.0169563, -0.0242523, -0.039303, -0.0653218, -0.118723, -0.281198, -0.553103", \
-                            "-0.014063, -0.0224609, -0.0387186, -0.0655173, -0.119232, -0.281612, -0.553362", \
-                            "-0.00562158, -0.0152385, -0.0331618, -0.0615791, -0.116859, -0.280599, -0.552858", \
-                            "0.0116765, 0.0008887, -0.0190611, -0.0498931, -0.108061, -0.275462, -0.54977", \
-                            "0.0349969, 0.0234264, 0.00192395, -0.0312086, -0.092643, -0.265035, -0.542831", \
-                            "0.0560617, 0.0440361, 0.0216259, -0.0129849, -0.0768732, -0.253507, -0.534652");
+                    values ("-0.0126732, -0.0197833, -0.034925, -0.0612595, -0.11505, -0.277906, -0.549974", \
+                            "-0.0135772, -0.0210959, -0.0364024, -0.0625589, -0.115977, -0.278378, -0.550227", \
+                            "-0.0108866, -0.0192954, -0.0356856, -0.0626254, -0.116437, -0.278809, -0.550511", \
+                            "-0.00336214, -0.0126576, -0.0303825, -0.0588009, -0.114151, -0.277908, -0.550103", \
+                            "0.0120761, 0.0017979, -0.0175291, -0.0479125, -0.105866, -0.273163, -0.54734", \
+                            "0.0332087, 0.0221731, 0.00143434, -0.0308709, -0.0915702, -0.263478, -0.541007", \
+                            "0.0524463, 0.0409562, 0.0193324, -0.0143169, -0.0770934, -0.252776, -0.533484");
                 }
             }
             timing () {
@@ -331,40 +333,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0345801, 0.0475905, 0.0719367, 0.110551, 0.185955, 0.409969, 0.782433", \
-                            "0.0477205, 0.0638305, 0.0876478, 0.12613, 0.201818, 0.426283, 0.798973", \
-                            "0.064904, 0.0876033, 0.122866, 0.167453, 0.242231, 0.466334, 0.839032", \
-                            "0.0852579, 0.115377, 0.160923, 0.220387, 0.312175, 0.53535, 0.907087", \
-                            "0.11147, 0.151093, 0.210415, 0.285911, 0.404271, 0.660135, 1.02908", \
-                            "0.137782, 0.186484, 0.259354, 0.351617, 0.493251, 0.8056, 1.18954", \
-                            "0.15777, 0.212967, 0.295674, 0.400328, 0.559937, 0.909428, 1.3342");
+                    values ("0.0553117, 0.0674721, 0.0908648, 0.128888, 0.203955, 0.427785, 0.800202", \
+                            "0.0715993, 0.0834273, 0.106692, 0.144786, 0.220046, 0.444133, 0.816672", \
+                            "0.101015, 0.118073, 0.147054, 0.186357, 0.260877, 0.484486, 0.856897", \
+                            "0.135907, 0.157331, 0.194604, 0.247392, 0.332431, 0.553936, 0.925253", \
+                            "0.184676, 0.211936, 0.258473, 0.323805, 0.433157, 0.67953, 1.04778", \
+                            "0.237026, 0.269988, 0.32616, 0.403978, 0.532152, 0.830481, 1.2091", \
+                            "0.278576, 0.315712, 0.378889, 0.466204, 0.608486, 0.939986, 1.35479");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0204521, 0.0364907, 0.0685644, 0.122023, 0.228934, 0.549651, 1.08418", \
-                            "0.0331833, 0.0434846, 0.0702, 0.122037, 0.22894, 0.549655, 1.08418", \
-                            "0.0497715, 0.068435, 0.09697, 0.137203, 0.231773, 0.549663, 1.08419", \
-                            "0.0754876, 0.0981223, 0.134132, 0.183102, 0.264785, 0.552263, 1.08418", \
-                            "0.113523, 0.14404, 0.18833, 0.247107, 0.344102, 0.597926, 1.08802", \
-                            "0.15651, 0.195277, 0.250496, 0.319026, 0.430465, 0.691205, 1.13574", \
-                            "0.191833, 0.236427, 0.300429, 0.378135, 0.498974, 0.78407, 1.20392");
+                    values ("0.044035, 0.0600708, 0.0921472, 0.145619, 0.25257, 0.57341, 1.10808", \
+                            "0.049009, 0.0625719, 0.0922133, 0.145625, 0.252577, 0.573415, 1.10808", \
+                            "0.07525, 0.0899894, 0.113746, 0.15695, 0.254256, 0.573424, 1.10808", \
+                            "0.10549, 0.123864, 0.156068, 0.200797, 0.283932, 0.575331, 1.10809", \
+                            "0.151693, 0.174413, 0.2129, 0.268245, 0.361472, 0.618135, 1.11129", \
+                            "0.20426, 0.232423, 0.278246, 0.341134, 0.448981, 0.708091, 1.15693", \
+                            "0.246717, 0.279454, 0.331823, 0.401423, 0.517641, 0.798769, 1.22311");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0420445, 0.0600801, 0.0936522, 0.146782, 0.250502, 0.558683, 1.07113", \
-                            "0.0509427, 0.070612, 0.103192, 0.15639, 0.260679, 0.569593, 1.08238", \
-                            "0.0604235, 0.0868302, 0.129324, 0.185451, 0.288637, 0.597317, 1.11025", \
-                            "0.0693547, 0.102738, 0.155047, 0.226365, 0.340902, 0.64662, 1.15842", \
-                            "0.076792, 0.119281, 0.184569, 0.270916, 0.412502, 0.738836, 1.2466", \
-                            "0.0797424, 0.130898, 0.209255, 0.311346, 0.474654, 0.855412, 1.36525", \
-                            "0.0792024, 0.136586, 0.224468, 0.338403, 0.518343, 0.936188, 1.47421");
+                    values ("0.0664454, 0.083768, 0.116578, 0.169264, 0.272747, 0.580805, 1.09322", \
+                            "0.0717292, 0.0886879, 0.121572, 0.174867, 0.279195, 0.588149, 1.10096", \
+                            "0.0776224, 0.0987629, 0.136045, 0.190945, 0.294994, 0.604353, 1.11756", \
+                            "0.0829219, 0.108636, 0.152253, 0.215024, 0.326059, 0.633817, 1.14636", \
+                            "0.0841138, 0.116269, 0.170015, 0.24412, 0.369441, 0.690855, 1.20039", \
+                            "0.0780263, 0.116454, 0.18045, 0.267908, 0.41067, 0.76064, 1.27469", \
+                            "0.0684858, 0.111517, 0.183104, 0.280613, 0.438272, 0.811536, 1.34385");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0287643, 0.0498083, 0.0918701, 0.161942, 0.302061, 0.722408, 1.42298", \
-                            "0.0387968, 0.0546899, 0.0923268, 0.161952, 0.302069, 0.72241, 1.42298", \
-                            "0.0552337, 0.0785042, 0.115473, 0.172918, 0.302903, 0.722428, 1.42299", \
-                            "0.0806545, 0.107041, 0.151859, 0.215923, 0.329724, 0.722649, 1.423", \
-                            "0.11963, 0.152991, 0.204522, 0.277363, 0.403865, 0.756848, 1.42317", \
-                            "0.16335, 0.204968, 0.2666, 0.347372, 0.487105, 0.840018, 1.45532", \
-                            "0.199418, 0.246915, 0.316888, 0.405904, 0.55356, 0.925753, 1.51244");
+                    values ("0.0440639, 0.0651067, 0.107168, 0.177237, 0.317361, 0.73771, 1.43829", \
+                            "0.0476967, 0.0666154, 0.107231, 0.177251, 0.317369, 0.737712, 1.43828", \
+                            "0.0685362, 0.0869076, 0.121856, 0.184322, 0.318325, 0.737726, 1.43829", \
+                            "0.0992357, 0.118026, 0.154577, 0.214831, 0.336103, 0.738814, 1.4383", \
+                            "0.14782, 0.169435, 0.208229, 0.26956, 0.389913, 0.762455, 1.44004", \
+                            "0.200613, 0.226967, 0.272459, 0.338087, 0.46072, 0.818625, 1.46393", \
+                            "0.242777, 0.272787, 0.324149, 0.396094, 0.522119, 0.882925, 1.501");
                 }
             }
             timing () {
@@ -372,40 +374,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.043777, 0.0562109, 0.0797422, 0.117777, 0.192803, 0.416571, 0.788956", \
-                            "0.059975, 0.0727601, 0.0959278, 0.133925, 0.20907, 0.433027, 0.805504", \
-                            "0.08441, 0.103353, 0.134671, 0.175929, 0.250198, 0.473551, 0.845834", \
-                            "0.115191, 0.139206, 0.178961, 0.234032, 0.321648, 0.543222, 0.914326", \
-                            "0.158486, 0.189256, 0.239458, 0.307566, 0.419524, 0.669101, 1.03705", \
-                            "0.20549, 0.242764, 0.303524, 0.385084, 0.516395, 0.818498, 1.19858", \
-                            "0.243178, 0.285177, 0.35361, 0.445218, 0.591312, 0.926679, 1.34438");
+                    values ("0.0455563, 0.0582975, 0.0824112, 0.120974, 0.196413, 0.420496, 0.792995", \
+                            "0.0614913, 0.0742767, 0.0978005, 0.136359, 0.212153, 0.436766, 0.809523", \
+                            "0.0832005, 0.102969, 0.135341, 0.177275, 0.25227, 0.476638, 0.849486", \
+                            "0.108966, 0.13457, 0.176412, 0.233363, 0.322555, 0.545418, 0.917385", \
+                            "0.142161, 0.175674, 0.229734, 0.301654, 0.417218, 0.669918, 1.03915", \
+                            "0.175213, 0.216404, 0.282683, 0.370234, 0.50818, 0.816857, 1.1994", \
+                            "0.199977, 0.246709, 0.321959, 0.421197, 0.576355, 0.921863, 1.34394");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.031142, 0.0472111, 0.0793087, 0.1328, 0.239766, 0.56061, 1.09527", \
-                            "0.0396444, 0.0520513, 0.0803451, 0.132803, 0.239768, 0.560615, 1.09527", \
-                            "0.0615139, 0.0785231, 0.104476, 0.146457, 0.242291, 0.560629, 1.09527", \
-                            "0.089202, 0.109646, 0.143851, 0.191151, 0.27373, 0.563056, 1.09527", \
-                            "0.130937, 0.157144, 0.198426, 0.255728, 0.351346, 0.607413, 1.09896", \
-                            "0.177455, 0.211279, 0.261535, 0.327202, 0.437057, 0.698318, 1.14573", \
-                            "0.215748, 0.254851, 0.312946, 0.386248, 0.504734, 0.788971, 1.21261");
+                    values ("0.0320511, 0.0480855, 0.0801515, 0.133608, 0.240518, 0.561234, 1.09576", \
+                            "0.0399429, 0.0520975, 0.0805727, 0.133613, 0.240516, 0.561237, 1.09576", \
+                            "0.0636847, 0.0799559, 0.104894, 0.146454, 0.242506, 0.561246, 1.09577", \
+                            "0.0923679, 0.111955, 0.145856, 0.192602, 0.273937, 0.563309, 1.09578", \
+                            "0.136273, 0.161583, 0.201947, 0.258724, 0.353561, 0.607558, 1.09917", \
+                            "0.185569, 0.217326, 0.266795, 0.332039, 0.441522, 0.700012, 1.14583", \
+                            "0.225251, 0.262035, 0.319199, 0.392538, 0.510831, 0.793099, 1.2134");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0491275, 0.0673757, 0.10091, 0.153868, 0.257417, 0.565459, 1.07785", \
-                            "0.0536133, 0.0727659, 0.105891, 0.159321, 0.263673, 0.572558, 1.08532", \
-                            "0.0571506, 0.0805815, 0.119634, 0.175937, 0.279789, 0.588895, 1.10195", \
-                            "0.0585125, 0.0878321, 0.134483, 0.198925, 0.31095, 0.618685, 1.13096", \
-                            "0.0544049, 0.0912113, 0.149298, 0.226457, 0.353671, 0.676213, 1.18532", \
-                            "0.0428996, 0.0869667, 0.156398, 0.247862, 0.393784, 0.745677, 1.25996", \
-                            "0.0293971, 0.0787103, 0.156473, 0.258627, 0.42016, 0.796203, 1.32933");
+                    values ("0.0583249, 0.0756868, 0.108674, 0.161582, 0.26527, 0.573496, 1.08597", \
+                            "0.0686065, 0.0851386, 0.117737, 0.170918, 0.275253, 0.584294, 1.09716", \
+                            "0.0822382, 0.105727, 0.145354, 0.199309, 0.302784, 0.611781, 1.12489", \
+                            "0.0960959, 0.125018, 0.17393, 0.242712, 0.354523, 0.660751, 1.17284", \
+                            "0.110305, 0.146678, 0.206833, 0.289843, 0.428739, 0.752523, 1.26072", \
+                            "0.11965, 0.163465, 0.23534, 0.332847, 0.492792, 0.869911, 1.37905", \
+                            "0.123739, 0.172877, 0.25334, 0.362048, 0.537792, 0.951867, 1.48779");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0287991, 0.0498114, 0.0918694, 0.161942, 0.302061, 0.722408, 1.42298", \
-                            "0.0359284, 0.0532656, 0.0922751, 0.161953, 0.302067, 0.72241, 1.42298", \
-                            "0.0554509, 0.0737911, 0.109486, 0.170358, 0.303532, 0.722426, 1.42299", \
-                            "0.0855964, 0.104794, 0.141373, 0.201569, 0.322209, 0.723783, 1.423", \
-                            "0.129674, 0.153551, 0.194528, 0.256291, 0.376763, 0.748066, 1.42492", \
-                            "0.177575, 0.20733, 0.256392, 0.324293, 0.447421, 0.805217, 1.44923", \
-                            "0.216309, 0.250203, 0.305883, 0.3811, 0.508742, 0.869773, 1.48672");
+                    values ("0.0440542, 0.0651046, 0.107169, 0.177237, 0.317361, 0.73771, 1.43829", \
+                            "0.049434, 0.0672759, 0.107186, 0.177247, 0.317372, 0.737711, 1.43828", \
+                            "0.0723811, 0.0937749, 0.127114, 0.186135, 0.31763, 0.737721, 1.43829", \
+                            "0.0998061, 0.123803, 0.166696, 0.227962, 0.342719, 0.737753, 1.4383", \
+                            "0.14391, 0.172537, 0.220811, 0.292149, 0.416751, 0.770419, 1.43833", \
+                            "0.19376, 0.228684, 0.284991, 0.363143, 0.50135, 0.852612, 1.46938", \
+                            "0.234091, 0.273926, 0.337453, 0.422694, 0.568495, 0.938102, 1.5258");
                 }
             }
         }

@@ -1,5 +1,5 @@
 /* guardcell__tt_125C_3v30: guardcell standard cells (SKY130, 3.3 V thick-oxide devices) at tt_125C_3v30.
-   Written by gc-char from ngspice runs on the schematic netlists; do not edit.
+   Written by gc-char from ngspice runs on the extracted netlists; do not edit.
    Process corner tt_125C_3v30 (SPICE models section "tt"), 125 C, 3.3 V.
    Delays at the input/output thresholds below; transitions between the slew thresholds;
    index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.
@@ -122,22 +122,23 @@ library ("guardcell__tt_125C_3v30") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.645369;
+        /* characterised from build/ext/nom/guardcell__inv_1.spice */
+        cell_leakage_power : 0.654095;
         leakage_power () {
             when : "!A";
-            value : 1.25177;
+            value : 1.26795;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A";
-            value : 0.0389712;
+            value : 0.0402376;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00380962;
-            rise_capacitance : 0.00380939;
-            fall_capacitance : 0.00380985;
+            capacitance : 0.00450103;
+            rise_capacitance : 0.00450079;
+            fall_capacitance : 0.00450126;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -153,22 +154,22 @@ library ("guardcell__tt_125C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.032497, 0.0419309, 0.0596861, 0.087882, 0.142998, 0.306825, 0.579254", \
-                            "0.0343001, 0.0424639, 0.0592657, 0.0872039, 0.142421, 0.306508, 0.579079", \
-                            "0.0408682, 0.047758, 0.0628637, 0.0893196, 0.14342, 0.30681, 0.579198", \
-                            "0.053213, 0.0590288, 0.0724617, 0.0969758, 0.148797, 0.309621, 0.580771", \
-                            "0.0757296, 0.0805851, 0.0922587, 0.114422, 0.162958, 0.318724, 0.586545", \
-                            "0.105155, 0.109331, 0.119652, 0.139751, 0.185046, 0.334892, 0.597849", \
-                            "0.131497, 0.135247, 0.144749, 0.163528, 0.206521, 0.351747, 0.610403");
+                    values ("0.0422985, 0.0515694, 0.0691457, 0.0972865, 0.152409, 0.316268, 0.588715", \
+                            "0.0430057, 0.0514275, 0.0683923, 0.0964131, 0.151708, 0.315885, 0.588502", \
+                            "0.0486077, 0.0559439, 0.0714247, 0.0981401, 0.152451, 0.316046, 0.588539", \
+                            "0.0601782, 0.0665441, 0.0804902, 0.105379, 0.157518, 0.318667, 0.58999", \
+                            "0.0820217, 0.0874466, 0.0997151, 0.122361, 0.171317, 0.327521, 0.59559", \
+                            "0.110965, 0.115721, 0.126645, 0.147279, 0.19308, 0.343457, 0.606722", \
+                            "0.137029, 0.141347, 0.151456, 0.170782, 0.214327, 0.36015, 0.61915");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0182468, -0.0248839, -0.0396676, -0.0659067, -0.119717, -0.28263, -0.554727", \
-                            "-0.0171465, -0.0249436, -0.0404028, -0.0666953, -0.1203, -0.282927, -0.554887", \
-                            "-0.0111152, -0.0204323, -0.0376617, -0.0652338, -0.119659, -0.282738, -0.554809", \
-                            "0.000988757, -0.00960362, -0.0288383, -0.0585275, -0.115118, -0.280384, -0.55348", \
-                            "0.0233966, 0.0117048, -0.00958072, -0.0420517, -0.10224, -0.272368, -0.548438", \
-                            "0.0527816, 0.0403222, 0.0175384, -0.0173146, -0.0812999, -0.257667, -0.53835", \
-                            "0.0791054, 0.0662006, 0.0425163, 0.00618333, -0.0604901, -0.242, -0.526962");
+                    values ("-0.0137814, -0.0208391, -0.0359804, -0.0623563, -0.1162, -0.279104, -0.551192", \
+                            "-0.0138857, -0.0215128, -0.0369551, -0.0632678, -0.116863, -0.279446, -0.551377", \
+                            "-0.00918067, -0.0179832, -0.0348075, -0.0621554, -0.116426, -0.27936, -0.551359", \
+                            "0.00193151, -0.00804649, -0.0266634, -0.0559208, -0.112185, -0.277164, -0.550123", \
+                            "0.0235132, 0.0124642, -0.00814611, -0.0400347, -0.0997187, -0.269384, -0.545226", \
+                            "0.0523506, 0.0405232, 0.0184073, -0.0158262, -0.0791804, -0.25493, -0.535301", \
+                            "0.0783536, 0.066072, 0.0430592, 0.00735247, -0.0586568, -0.239451, -0.524039");
                 }
             }
             timing () {
@@ -176,40 +177,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0315664, 0.0459204, 0.073132, 0.116481, 0.201294, 0.453446, 0.872764", \
-                            "0.0425321, 0.0613452, 0.0879449, 0.130787, 0.21567, 0.46815, 0.887657", \
-                            "0.0582451, 0.0836893, 0.121792, 0.170418, 0.253617, 0.504984, 0.924189", \
-                            "0.0780001, 0.111542, 0.160066, 0.222773, 0.321308, 0.569723, 0.987091", \
-                            "0.105455, 0.14887, 0.211477, 0.290274, 0.413706, 0.688764, 1.10154", \
-                            "0.135381, 0.187948, 0.264106, 0.35946, 0.505917, 0.833497, 1.25406", \
-                            "0.159497, 0.218469, 0.304285, 0.411828, 0.575977, 0.938752, 1.39263");
+                    values ("0.0427613, 0.0569477, 0.0839255, 0.127208, 0.212042, 0.464252, 0.883601", \
+                            "0.0574543, 0.072349, 0.0982552, 0.141237, 0.226243, 0.478863, 0.89844", \
+                            "0.0775725, 0.0991277, 0.134369, 0.180378, 0.263824, 0.515496, 0.934855", \
+                            "0.103089, 0.130924, 0.175344, 0.23556, 0.331665, 0.579975, 0.997586", \
+                            "0.13757, 0.17357, 0.23051, 0.305592, 0.42636, 0.698715, 1.1118", \
+                            "0.173987, 0.217754, 0.286927, 0.377577, 0.520379, 0.844592, 1.2641", \
+                            "0.20271, 0.251933, 0.329886, 0.432042, 0.591897, 0.950891, 1.40254");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0182518, 0.0367835, 0.0738504, 0.135623, 0.259156, 0.629745, 1.24739", \
-                            "0.0329295, 0.0456091, 0.0760104, 0.13563, 0.25916, 0.62975, 1.2474", \
-                            "0.0488438, 0.0705511, 0.103814, 0.151378, 0.261829, 0.629757, 1.2474", \
-                            "0.075131, 0.101906, 0.142212, 0.197977, 0.294225, 0.631603, 1.24741", \
-                            "0.115553, 0.150613, 0.200074, 0.26478, 0.374104, 0.67468, 1.24971", \
-                            "0.162892, 0.206213, 0.267067, 0.342026, 0.464492, 0.764372, 1.29316", \
-                            "0.203041, 0.251772, 0.321563, 0.40606, 0.537701, 0.85676, 1.3575");
+                    values ("0.0310597, 0.0495893, 0.086648, 0.148419, 0.27195, 0.642539, 1.26019", \
+                            "0.0414345, 0.0550374, 0.087394, 0.148424, 0.271952, 0.642545, 1.26019", \
+                            "0.0644708, 0.0837775, 0.112876, 0.161971, 0.273813, 0.642541, 1.2602", \
+                            "0.0945851, 0.116883, 0.154939, 0.208283, 0.30477, 0.643969, 1.2602", \
+                            "0.141332, 0.169802, 0.214576, 0.27738, 0.38461, 0.685764, 1.26217", \
+                            "0.194595, 0.22991, 0.284466, 0.355883, 0.476434, 0.774603, 1.30466", \
+                            "0.238637, 0.279151, 0.341276, 0.421251, 0.550338, 0.866537, 1.36846");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.030438, 0.0441537, 0.0695547, 0.10968, 0.188054, 0.421056, 0.808567", \
-                            "0.036904, 0.0552388, 0.0814358, 0.121386, 0.199987, 0.433351, 0.82104", \
-                            "0.0412844, 0.0670001, 0.104874, 0.153274, 0.231538, 0.464145, 0.851634", \
-                            "0.0418208, 0.0755766, 0.124872, 0.187514, 0.285458, 0.518412, 0.904362", \
-                            "0.036205, 0.0795913, 0.142768, 0.222695, 0.346221, 0.618903, 1.00057", \
-                            "0.0244446, 0.0763841, 0.15252, 0.248904, 0.397196, 0.723522, 1.12949", \
-                            "0.0117398, 0.0696948, 0.155016, 0.263101, 0.429427, 0.792526, 1.24475");
+                    values ("0.0421258, 0.0553062, 0.0802357, 0.12018, 0.198514, 0.431536, 0.819061", \
+                            "0.0522298, 0.0674024, 0.0917653, 0.131714, 0.210339, 0.44377, 0.8315", \
+                            "0.0616622, 0.0831866, 0.117926, 0.163941, 0.24161, 0.474425, 0.862014", \
+                            "0.0678904, 0.0960562, 0.140971, 0.200803, 0.29627, 0.528477, 0.91462", \
+                            "0.069235, 0.105273, 0.162805, 0.238858, 0.359355, 0.628753, 1.01063", \
+                            "0.0635681, 0.106996, 0.176316, 0.267979, 0.412385, 0.735092, 1.13933", \
+                            "0.0551443, 0.103767, 0.181503, 0.284307, 0.446211, 0.805118, 1.2549");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0146385, 0.0302081, 0.0617331, 0.114278, 0.219372, 0.534656, 1.06013", \
-                            "0.0262245, 0.0393022, 0.0645253, 0.114287, 0.219374, 0.534662, 1.06014", \
-                            "0.0455528, 0.0645417, 0.0937333, 0.133247, 0.224208, 0.534678, 1.06014", \
-                            "0.0741878, 0.0997498, 0.135387, 0.183219, 0.263159, 0.540016, 1.06015", \
-                            "0.117993, 0.152258, 0.199308, 0.256792, 0.351005, 0.595549, 1.06858", \
-                            "0.1691, 0.212358, 0.271482, 0.341728, 0.449026, 0.704129, 1.12883", \
-                            "0.212012, 0.261607, 0.330001, 0.410724, 0.529916, 0.806778, 1.20837");
+                    values ("0.0253452, 0.0410915, 0.0726091, 0.12515, 0.230241, 0.545524, 1.071", \
+                            "0.0355148, 0.0468157, 0.073964, 0.125157, 0.230245, 0.545529, 1.071", \
+                            "0.0587554, 0.0750456, 0.102175, 0.141645, 0.234061, 0.545544, 1.07101", \
+                            "0.0921364, 0.112512, 0.145596, 0.191964, 0.271325, 0.550179, 1.07103", \
+                            "0.142141, 0.169847, 0.211725, 0.266898, 0.359566, 0.604312, 1.07881", \
+                            "0.199478, 0.234391, 0.287088, 0.353514, 0.458635, 0.711811, 1.13809", \
+                            "0.246801, 0.287264, 0.348124, 0.424148, 0.540235, 0.815008, 1.21694");
                 }
             }
         }
@@ -236,41 +237,42 @@ library ("guardcell__tt_125C_3v30") {
             physical_connection : "device_layer";
             voltage_name : "VNB";
         }
-        cell_leakage_power : 0.643523;
+        /* characterised from build/ext/nom/guardcell__nand2_1.spice */
+        cell_leakage_power : 0.6612;
         leakage_power () {
             when : "!A&!B";
-            value : 0.217604;
+            value : 0.243292;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "!A&B";
-            value : 1.25173;
+            value : 1.05483;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&!B";
-            value : 1.02681;
+            value : 1.26792;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0779423;
+            value : 0.0787538;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00380958;
-            rise_capacitance : 0.00380917;
-            fall_capacitance : 0.00380999;
+            capacitance : 0.00444466;
+            rise_capacitance : 0.00445135;
+            fall_capacitance : 0.00443797;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00376002;
-            rise_capacitance : 0.00376631;
-            fall_capacitance : 0.00375374;
+            capacitance : 0.00458461;
+            rise_capacitance : 0.00458425;
+            fall_capacitance : 0.00458496;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -286,44 +288,44 @@ library ("guardcell__tt_125C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0377849, 0.0474006, 0.065159, 0.0932801, 0.148319, 0.312074, 0.584474", \
-                            "0.0384748, 0.0471773, 0.0644446, 0.0925818, 0.147835, 0.311871, 0.5844", \
-                            "0.0432227, 0.050661, 0.0664948, 0.0936364, 0.148283, 0.312007, 0.584468", \
-                            "0.0531849, 0.0595479, 0.0736958, 0.0990671, 0.151946, 0.313925, 0.585567", \
-                            "0.0719333, 0.0773643, 0.0897523, 0.112771, 0.16261, 0.320555, 0.589768", \
-                            "0.0967105, 0.10149, 0.112576, 0.133541, 0.180162, 0.332823, 0.598194", \
-                            "0.118968, 0.123365, 0.133682, 0.153362, 0.197687, 0.345971, 0.607733");
+                    values ("0.0610248, 0.0696177, 0.086413, 0.113994, 0.168741, 0.332388, 0.604814", \
+                            "0.0604943, 0.0689656, 0.08575, 0.11342, 0.168311, 0.332116, 0.604612", \
+                            "0.0639789, 0.0717193, 0.0876329, 0.114615, 0.168975, 0.332388, 0.604738", \
+                            "0.0735316, 0.0803787, 0.0948825, 0.120308, 0.172988, 0.33457, 0.605999", \
+                            "0.0930105, 0.0989821, 0.11184, 0.134987, 0.184569, 0.341817, 0.610569", \
+                            "0.119499, 0.124861, 0.136474, 0.157617, 0.203846, 0.355259, 0.619698", \
+                            "0.143548, 0.148544, 0.159423, 0.179331, 0.223234, 0.369774, 0.630091");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0163725, -0.0231007, -0.037942, -0.064184, -0.117983, -0.280885, -0.552977", \
-                            "-0.0162838, -0.0238332, -0.0390986, -0.0652465, -0.11873, -0.281254, -0.553174", \
-                            "-0.011975, -0.0207552, -0.0374917, -0.0646789, -0.118732, -0.281414, -0.553295", \
-                            "-0.00237793, -0.0122928, -0.0306891, -0.0596728, -0.115571, -0.279973, -0.552549", \
-                            "0.0161234, 0.00510358, -0.0151773, -0.0464979, -0.105463, -0.274031, -0.549003", \
-                            "0.0407613, 0.0289559, 0.00715526, -0.02634, -0.0884955, -0.262441, -0.541355", \
-                            "0.0629472, 0.0506815, 0.0279698, -0.00698254, -0.0714824, -0.249798, -0.532427");
+                    values ("-0.0120378, -0.0191933, -0.0344674, -0.0609495, -0.114872, -0.277837, -0.549947", \
+                            "-0.0137945, -0.0211043, -0.0362401, -0.0623436, -0.115794, -0.27828, -0.55018", \
+                            "-0.011724, -0.0198983, -0.0359765, -0.0626687, -0.116335, -0.278694, -0.550438", \
+                            "-0.00307495, -0.0123869, -0.0300851, -0.0584134, -0.113679, -0.277491, -0.549815", \
+                            "0.0159798, 0.0054529, -0.0143186, -0.0451847, -0.103601, -0.2715, -0.546179", \
+                            "0.0422963, 0.03094, 0.00952313, -0.023769, -0.0857456, -0.259307, -0.538025", \
+                            "0.0662474, 0.0544204, 0.032046, -0.00281574, -0.0674292, -0.245789, -0.5284");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0488307, 0.0575886, 0.074486, 0.102099, 0.156844, 0.320467, 0.59287", \
-                            "0.0489354, 0.0573409, 0.0740838, 0.101713, 0.156549, 0.320282, 0.592735", \
-                            "0.0534439, 0.0608864, 0.0765003, 0.103266, 0.157446, 0.320679, 0.592937", \
-                            "0.0638836, 0.0703539, 0.0843976, 0.109433, 0.161775, 0.32303, 0.594297", \
-                            "0.0841084, 0.0897128, 0.102077, 0.124719, 0.173796, 0.33053, 0.59902", \
-                            "0.111102, 0.116108, 0.127241, 0.147872, 0.193508, 0.344242, 0.608322", \
-                            "0.135433, 0.140088, 0.150502, 0.169905, 0.213201, 0.358961, 0.61885");
+                    values ("0.049173, 0.058563, 0.0761188, 0.104193, 0.159246, 0.323037, 0.595455", \
+                            "0.0491195, 0.0579216, 0.0752174, 0.103387, 0.158703, 0.322821, 0.595393", \
+                            "0.0527825, 0.0606027, 0.0767637, 0.104118, 0.158942, 0.322852, 0.595407", \
+                            "0.0618879, 0.0687158, 0.0833599, 0.10911, 0.162304, 0.324597, 0.596404", \
+                            "0.0799285, 0.0858207, 0.0987658, 0.122278, 0.172569, 0.330978, 0.600442", \
+                            "0.104221, 0.109454, 0.121085, 0.142581, 0.189746, 0.342993, 0.608692", \
+                            "0.126197, 0.131042, 0.141893, 0.162102, 0.207008, 0.355957, 0.618097");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0161381, -0.0227816, -0.0376501, -0.0639794, -0.117864, -0.280833, -0.552951", \
-                            "-0.0170491, -0.024276, -0.03927, -0.0652826, -0.118714, -0.281234, -0.55316", \
-                            "-0.0135326, -0.0220158, -0.0383517, -0.0652053, -0.119006, -0.281514, -0.553341", \
-                            "-0.00357117, -0.0134, -0.0316353, -0.0603604, -0.115954, -0.280092, -0.552587", \
-                            "0.0165359, 0.00547264, -0.0149588, -0.0464082, -0.105347, -0.273778, -0.548744", \
-                            "0.0434915, 0.0316254, 0.00956595, -0.0243692, -0.086997, -0.261255, -0.540363", \
-                            "0.0677996, 0.0554759, 0.0324781, -0.00302369, -0.0683434, -0.247498, -0.530565");
+                    values ("-0.0124943, -0.0196327, -0.0348163, -0.0611885, -0.115011, -0.277896, -0.549974", \
+                            "-0.0134447, -0.0209248, -0.0362138, -0.0623906, -0.115857, -0.278321, -0.550202", \
+                            "-0.0103646, -0.0188005, -0.0352201, -0.0621999, -0.116093, -0.278607, -0.550397", \
+                            "-0.00173003, -0.0111515, -0.0290657, -0.0576807, -0.113261, -0.27735, -0.549763", \
+                            "0.0158989, 0.00542857, -0.0142376, -0.0450599, -0.103577, -0.271674, -0.546389", \
+                            "0.0399358, 0.0286786, 0.00752157, -0.0253863, -0.0869947, -0.26035, -0.538926", \
+                            "0.0617734, 0.0500532, 0.0279807, -0.00635421, -0.0702458, -0.247898, -0.530139");
                 }
             }
             timing () {
@@ -331,40 +333,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0377671, 0.0524702, 0.0797464, 0.123027, 0.207753, 0.459821, 0.879104", \
-                            "0.0504116, 0.0677762, 0.0941175, 0.137296, 0.222261, 0.474686, 0.894141", \
-                            "0.0644893, 0.0892192, 0.127282, 0.175418, 0.25941, 0.511277, 0.930597", \
-                            "0.0782607, 0.111295, 0.161067, 0.225308, 0.324839, 0.574731, 0.992818", \
-                            "0.0921722, 0.135302, 0.200366, 0.28312, 0.411137, 0.690188, 1.10499", \
-                            "0.102321, 0.155057, 0.234607, 0.335846, 0.490801, 0.828421, 1.25334", \
-                            "0.107793, 0.167279, 0.257263, 0.371894, 0.547103, 0.925587, 1.3875");
+                    values ("0.0608324, 0.0744935, 0.100767, 0.143507, 0.227962, 0.479907, 0.899167", \
+                            "0.0755724, 0.0889522, 0.115127, 0.157931, 0.242537, 0.494674, 0.914023", \
+                            "0.103082, 0.121528, 0.153057, 0.196227, 0.279993, 0.531464, 0.950564", \
+                            "0.133485, 0.156896, 0.197236, 0.254166, 0.346399, 0.595305, 1.01302", \
+                            "0.17291, 0.202746, 0.253713, 0.324733, 0.442321, 0.711735, 1.12574", \
+                            "0.212799, 0.248689, 0.30999, 0.395125, 0.53414, 0.855543, 1.27514", \
+                            "0.243233, 0.283414, 0.352119, 0.447449, 0.602672, 0.959304, 1.41066");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0241304, 0.0426526, 0.0797086, 0.141481, 0.265013, 0.635601, 1.25325", \
-                            "0.0363148, 0.048787, 0.0806815, 0.141492, 0.265016, 0.635607, 1.25325", \
-                            "0.0570336, 0.0771046, 0.107642, 0.155543, 0.267038, 0.635611, 1.25326", \
-                            "0.088215, 0.112896, 0.15149, 0.204953, 0.299372, 0.637185, 1.25326", \
-                            "0.135126, 0.169082, 0.217612, 0.280132, 0.385241, 0.681038, 1.25547", \
-                            "0.189227, 0.232323, 0.293392, 0.367811, 0.486216, 0.776496, 1.30024", \
-                            "0.233602, 0.283598, 0.354639, 0.43997, 0.569067, 0.876973, 1.36795");
+                    values ("0.05219, 0.0707081, 0.10779, 0.169606, 0.293232, 0.664033, 1.2819", \
+                            "0.0565249, 0.0726119, 0.107805, 0.169613, 0.293238, 0.664037, 1.2819", \
+                            "0.0864105, 0.102007, 0.128824, 0.180106, 0.294299, 0.66404, 1.2819", \
+                            "0.124469, 0.143613, 0.177449, 0.225608, 0.32332, 0.665086, 1.28191", \
+                            "0.184289, 0.208349, 0.248198, 0.305789, 0.405946, 0.70609, 1.28365", \
+                            "0.253195, 0.283364, 0.331816, 0.397193, 0.509525, 0.797781, 1.3263", \
+                            "0.309728, 0.344909, 0.400696, 0.473877, 0.594034, 0.894807, 1.39183");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0519541, 0.0747353, 0.117027, 0.183963, 0.314708, 0.703326, 1.3496", \
-                            "0.0621058, 0.083836, 0.125047, 0.192126, 0.323549, 0.713008, 1.35967", \
-                            "0.0754572, 0.104961, 0.153304, 0.219307, 0.349294, 0.738304, 1.38503", \
-                            "0.0922173, 0.128889, 0.186897, 0.267075, 0.399664, 0.784563, 1.4296", \
-                            "0.112994, 0.159457, 0.231245, 0.326611, 0.485031, 0.873537, 1.5129", \
-                            "0.132924, 0.188561, 0.274315, 0.386533, 0.567069, 0.996592, 1.62725", \
-                            "0.14731, 0.209555, 0.305406, 0.43036, 0.628593, 1.09536, 1.73381");
+                    values ("0.0824969, 0.104273, 0.145555, 0.211931, 0.342391, 0.730867, 1.37711", \
+                            "0.0863144, 0.107684, 0.149212, 0.216399, 0.347894, 0.737434, 1.38414", \
+                            "0.094366, 0.119104, 0.163852, 0.230037, 0.361037, 0.750859, 1.39791", \
+                            "0.104945, 0.133652, 0.183274, 0.256971, 0.389809, 0.776538, 1.42236", \
+                            "0.116186, 0.151386, 0.210911, 0.294452, 0.439967, 0.829522, 1.47041", \
+                            "0.122659, 0.164338, 0.234459, 0.331446, 0.492751, 0.904599, 1.53949", \
+                            "0.12408, 0.17049, 0.248485, 0.355884, 0.532129, 0.963849, 1.6058");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0381065, 0.065466, 0.120139, 0.211227, 0.393379, 0.939831, 1.85058", \
-                            "0.0451834, 0.0678476, 0.120158, 0.211234, 0.393389, 0.939833, 1.85058", \
-                            "0.0660434, 0.0945338, 0.138101, 0.217489, 0.393412, 0.939849, 1.85058", \
-                            "0.0957436, 0.126143, 0.17934, 0.255105, 0.411315, 0.939852, 1.85059", \
-                            "0.143159, 0.181117, 0.239787, 0.325382, 0.477642, 0.958705, 1.85059", \
-                            "0.197806, 0.244421, 0.313937, 0.406229, 0.571111, 1.02617, 1.86349", \
-                            "0.242985, 0.296066, 0.374948, 0.47579, 0.64676, 1.10324, 1.90439");
+                    values ("0.0582193, 0.0855729, 0.140244, 0.231329, 0.413492, 0.959947, 1.8707", \
+                            "0.0599585, 0.0858352, 0.14026, 0.231345, 0.413498, 0.959945, 1.87069", \
+                            "0.0831545, 0.106104, 0.151959, 0.23593, 0.413524, 0.959953, 1.87069", \
+                            "0.118404, 0.141033, 0.187316, 0.2631, 0.427363, 0.959977, 1.8707", \
+                            "0.177144, 0.2027, 0.249031, 0.32486, 0.47698, 0.976619, 1.8707", \
+                            "0.243363, 0.273872, 0.327074, 0.405169, 0.556473, 1.024, 1.88535", \
+                            "0.297099, 0.331619, 0.391113, 0.475554, 0.627378, 1.08345, 1.9146");
                 }
             }
             timing () {
@@ -372,40 +374,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0476637, 0.0616723, 0.0881087, 0.130862, 0.215269, 0.467146, 0.88637", \
-                            "0.0628979, 0.0767658, 0.102854, 0.145555, 0.230038, 0.482038, 0.901322", \
-                            "0.0848211, 0.105352, 0.139345, 0.184353, 0.26782, 0.519006, 0.937972", \
-                            "0.110597, 0.13688, 0.180176, 0.23948, 0.334567, 0.583081, 1.00057", \
-                            "0.144065, 0.177723, 0.232722, 0.306967, 0.427376, 0.699818, 1.11349", \
-                            "0.178436, 0.218892, 0.285132, 0.374281, 0.516939, 0.842296, 1.26312", \
-                            "0.20493, 0.250225, 0.32441, 0.424344, 0.58379, 0.944707, 1.39877");
+                    values ("0.0502106, 0.0646067, 0.0915982, 0.134818, 0.219577, 0.471711, 0.891026", \
+                            "0.065703, 0.0792511, 0.105698, 0.148933, 0.233999, 0.486558, 0.906081", \
+                            "0.0847557, 0.106106, 0.141125, 0.186655, 0.270859, 0.523002, 0.942462", \
+                            "0.104587, 0.132657, 0.178199, 0.239638, 0.336337, 0.586221, 1.00454", \
+                            "0.125989, 0.16264, 0.221905, 0.300595, 0.425407, 0.701395, 1.11649", \
+                            "0.143258, 0.188029, 0.260512, 0.356631, 0.507328, 0.84094, 1.26462", \
+                            "0.153757, 0.204368, 0.286362, 0.395144, 0.565416, 0.939324, 1.39866");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0370581, 0.0556099, 0.092723, 0.154566, 0.278209, 0.64901, 1.26686", \
-                            "0.0452375, 0.059954, 0.0933163, 0.154574, 0.278214, 0.649014, 1.26686", \
-                            "0.0718731, 0.0898204, 0.117785, 0.167511, 0.280042, 0.649021, 1.26687", \
-                            "0.106931, 0.128403, 0.164342, 0.215022, 0.311099, 0.650499, 1.26687", \
-                            "0.161241, 0.189638, 0.233143, 0.292539, 0.394943, 0.693265, 1.26898", \
-                            "0.224054, 0.260324, 0.313961, 0.382522, 0.496696, 0.786176, 1.3129", \
-                            "0.275892, 0.318094, 0.380499, 0.457865, 0.580367, 0.88388, 1.37922");
+                    values ("0.0376361, 0.0561632, 0.0932167, 0.154985, 0.278514, 0.649103, 1.26675", \
+                            "0.0444799, 0.0592362, 0.0932276, 0.154988, 0.27852, 0.649108, 1.26675", \
+                            "0.0721708, 0.0899755, 0.116985, 0.166637, 0.279746, 0.649115, 1.26676", \
+                            "0.10663, 0.127762, 0.164144, 0.214711, 0.310268, 0.650228, 1.26676", \
+                            "0.160688, 0.188371, 0.232118, 0.29259, 0.395712, 0.692527, 1.2686", \
+                            "0.221496, 0.256767, 0.311354, 0.381776, 0.498002, 0.786863, 1.31222", \
+                            "0.271276, 0.312205, 0.375371, 0.455513, 0.581532, 0.886736, 1.37923");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0606134, 0.0835754, 0.125793, 0.19252, 0.323063, 0.711518, 1.35773", \
-                            "0.0653996, 0.0875507, 0.129379, 0.196766, 0.328297, 0.717753, 1.36439", \
-                            "0.0706381, 0.0974212, 0.143678, 0.211121, 0.341817, 0.731303, 1.37817", \
-                            "0.0776272, 0.109995, 0.162566, 0.237536, 0.371391, 0.757413, 1.40286", \
-                            "0.0833886, 0.123391, 0.187429, 0.274029, 0.421051, 0.811067, 1.45134", \
-                            "0.0842353, 0.131699, 0.207486, 0.308674, 0.473122, 0.886321, 1.5209", \
-                            "0.0815734, 0.134396, 0.218822, 0.331106, 0.51134, 0.945401, 1.58756");
+                    values ("0.0727475, 0.0945757, 0.136082, 0.202723, 0.333424, 0.722097, 1.36841", \
+                            "0.0813975, 0.102356, 0.143535, 0.210562, 0.342037, 0.731646, 1.3784", \
+                            "0.100242, 0.126797, 0.17182, 0.236871, 0.367253, 0.756654, 1.40358", \
+                            "0.122099, 0.153986, 0.208405, 0.286075, 0.416889, 0.802496, 1.44791", \
+                            "0.150084, 0.19001, 0.256174, 0.348027, 0.503809, 0.890874, 1.53082", \
+                            "0.176812, 0.224604, 0.30333, 0.410634, 0.587643, 1.01348, 1.64475", \
+                            "0.19609, 0.249532, 0.337471, 0.456752, 0.650485, 1.11352, 1.751");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0381284, 0.065468, 0.120139, 0.211227, 0.39338, 0.939831, 1.85058", \
-                            "0.0434686, 0.0673434, 0.120193, 0.21123, 0.393387, 0.939832, 1.85058", \
-                            "0.0662116, 0.0895925, 0.134587, 0.217197, 0.393473, 0.939849, 1.85058", \
-                            "0.101887, 0.124755, 0.170416, 0.246317, 0.408543, 0.939864, 1.85059", \
-                            "0.156071, 0.184174, 0.232674, 0.308189, 0.460156, 0.957287, 1.85059", \
-                            "0.217143, 0.25121, 0.308349, 0.388679, 0.539656, 1.00567, 1.86572", \
-                            "0.267256, 0.305747, 0.370024, 0.458025, 0.610953, 1.06612, 1.89533");
+                    values ("0.0582122, 0.0855711, 0.140243, 0.231329, 0.413492, 0.959947, 1.8707", \
+                            "0.0607144, 0.08558, 0.14025, 0.231345, 0.413498, 0.959945, 1.87069", \
+                            "0.0875637, 0.110731, 0.154521, 0.235686, 0.413509, 0.959953, 1.87069", \
+                            "0.118008, 0.146062, 0.197928, 0.271319, 0.429304, 0.959962, 1.8707", \
+                            "0.170859, 0.20335, 0.258815, 0.343407, 0.493996, 0.977377, 1.8707", \
+                            "0.232072, 0.271198, 0.334978, 0.42475, 0.588598, 1.04361, 1.88271", \
+                            "0.282001, 0.32666, 0.39831, 0.49505, 0.664634, 1.11996, 1.92283");
                 }
             }
         }

@@ -193,6 +193,7 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
     if r.leakage.is_empty() || r.arcs.is_empty() {
         return Err(format!("{}: corner {} has no arcs or no leakage results", c.name, corner.name));
     }
+    writeln!(o, "{ii}/* characterised from {} */", r.netlist).unwrap();
     let mean = r.leakage.iter().map(|l| l.value_nw).sum::<f64>() / r.leakage.len() as f64;
     writeln!(o, "{ii}cell_leakage_power : {};", num(mean)).unwrap();
     for l in &r.leakage {

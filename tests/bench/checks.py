@@ -1,0 +1,256 @@
+"""The Liberty gates: regeneration (committed vs regenerated), re-simulation (Liberty vs the independent
+bench) and Verilog specify vs Liberty. Each returns a list of failure strings (empty = pass); the tests and
+the damage / edge cases call these same functions."""
+import re
+import statistics
+
+import liberty as L
+
+TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+POWER_TABLES = ("rise_power", "fall_power")
+
+
+def tolerance(ref, rel, abs_=0.0):
+    """The allowed difference: rel of the reference or abs_, whichever is larger."""
+    return max(rel * abs(ref), abs_)
+
+
+def within(ref, val, rel, abs_=0.0):
+    return abs(val - ref) <= tolerance(ref, rel, abs_)
+
+
+def _num(s):
+    try:
+        return float(s)
+    except (TypeError, ValueError):
+        return None
+
+
+# ----------------------------------------------------------------------------------------- regeneration
+def regen_check(committed, regenerated, rel, abs_ns):
+    """Every figure of the committed Liberty within rel (or abs_ns for times, whichever is larger) of the
+    regenerated one; every non-numeric entry equal; the same groups in the same order."""
+    a = L.read(committed) if isinstance(committed, (str, bytes)) or hasattr(committed, "__fspath__") else committed
+    b = L.read(regenerated) if isinstance(regenerated, (str, bytes)) or hasattr(regenerated, "__fspath__") else regenerated
+    fails = []
+    _regen_group(a, b, f"library({a.name()})", rel, abs_ns, fails, time_ctx=False)
+    return fails
+
+
+def _regen_group(a, b, where, rel, abs_ns, fails, time_ctx):
+    if a.kind != b.kind or a.args != b.args:
+        fails.append(f"{where}: group {a.kind}{a.args} vs regenerated {b.kind}{b.args}")
+        return
+    if len(a.items) != len(b.items):
+        fails.append(f"{where}: {len(a.items)} entries vs regenerated {len(b.items)}")
+        return
+    for x, y in zip(a.items, b.items):
+        if x[0] != y[0] or (x[0] != "group" and x[1] != y[1]):
+            fails.append(f"{where}: entry {x[:2]} vs regenerated {y[:2]}")
+            continue
+        if x[0] == "group":
+            g, h = x[1], y[1]
+            sub = f"{where}/{g.kind}({','.join(g.args)})"
+            if g.kind in ("timing", "internal_power", "leakage_power", "pin"):
+                tag = g.attr("related_pin") or g.attr("when") or ""
+                sub = f"{where}/{g.kind}({','.join(g.args)}{tag})"
+            _regen_group(g, h, sub, rel, abs_ns, fails, time_ctx=g.kind in TIME_TABLES)
+        elif x[0] == "attr":
+            va, vb = _num(x[2]), _num(y[2])
+            if va is not None and vb is not None:
+                if not within(vb, va, rel, 0.0):
+                    fails.append(f"{where}.{x[1]}: committed {x[2]} vs regenerated {y[2]} (tol {rel:g} rel)")
+            elif x[2] != y[2]:
+                fails.append(f"{where}.{x[1]}: committed {x[2]!r} vs regenerated {y[2]!r}")
+        else:  # complex attribute: numeric lists compared element-wise
+            la = [_num(t) for s in x[2] for t in s.replace("\\", " ").split(",") if t.strip()]
+            lb = [_num(t) for s in y[2] for t in s.replace("\\", " ").split(",") if t.strip()]
+            if None in la or None in lb:
+                if x[2] != y[2]:
+                    fails.append(f"{where}.{x[1]}: {x[2]} vs regenerated {y[2]}")
+                continue
+            if len(la) != len(lb):
+                fails.append(f"{where}.{x[1]}: {len(la)} numbers vs regenerated {len(lb)}")
+                continue
+            abs_ = abs_ns if (time_ctx and x[1] == "values") else 0.0
+            for k, (p, q) in enumerate(zip(la, lb)):
+                if not within(q, p, rel, abs_):
+                    fails.append(f"{where}.{x[1]}[{k}]: committed {p:g} vs regenerated {q:g} "
+                                 f"(tol {tolerance(q, rel, abs_):g})")
+
+
+# ----------------------------------------------------------------------------------------- re-simulation
+def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
+    """Compare a Liberty with the bench's measurements `results[cell_name]` (bench.resim_cell output):
+    cell_rise, cell_fall, rise/fall_transition (rel or abs_ns), timing_sense, internal power, pin
+    capacitance (at cap_point, the table point of the Liberty's capacitance definition), leakage per
+    `when` and cell_leakage_power (rel)."""
+    lib = L.read(lib_path)
+    fails = []
+    for cname, r in results.items():
+        cg = L.cell(lib, cname)
+        out = cg.group("pin", r["output"])
+        for (pin, o), pts in r["arcs"].items():
+            tg = L.timing(out, pin)
+            ip = L.internal_power(out, pin)
+            if tg is None or ip is None:
+                fails.append(f"{cname} {pin}->{o}: no timing or internal_power group")
+                continue
+            senses = {m["sense"] for m in pts.values()}
+            if senses != {tg.attr("timing_sense")}:
+                fails.append(f"{cname} {pin}->{o}: timing_sense {tg.attr('timing_sense')} but simulated {sorted(senses)}")
+            for kind, grp, abs_ in [(k, tg, abs_ns) for k in TIME_TABLES] + [(k, ip, 0.0) for k in POWER_TABLES]:
+                t = grp.group(kind)
+                if t is None:
+                    fails.append(f"{cname} {pin}->{o}: no {kind}")
+                    continue
+                tab = t.table()
+                for (i, j), m in sorted(pts.items()):
+                    if not within(m[kind], tab[i][j], rel, abs_):
+                        fails.append(f"{cname} {pin}->{o} {kind}[{i}][{j}]: Liberty {tab[i][j]:g} vs bench "
+                                     f"{m[kind]:g} (tol {tolerance(m[kind], rel, abs_):g})")
+        for pin, caps in r["caps"].items():
+            if cap_point not in caps:
+                continue
+            cr, cf = caps[cap_point]
+            pg = cg.group("pin", pin)
+            for name, ref in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
+                v = _num(pg.attr(name))
+                if v is None or not within(ref, v, rel):
+                    fails.append(f"{cname} pin {pin} {name}: Liberty {pg.attr(name)} vs bench {ref:g}")
+        ins = r["inputs"]
+        seen = set()
+        for lg in cg.groups("leakage_power"):
+            when = lg.attr("when")
+            states = [st for st in r["leak"] if L.eval_bool(when, dict(zip(ins, st)))]
+            if len(states) != 1:
+                fails.append(f"{cname} leakage when {when!r}: matches {len(states)} input states, not one")
+                continue
+            seen.add(states[0])
+            v, ref = float(lg.attr("value")), r["leak"][states[0]]
+            if not within(ref, v, rel):
+                fails.append(f"{cname} leakage when {when!r}: Liberty {v:g} nW vs bench {ref:g} nW")
+        if seen != set(r["leak"]):
+            fails.append(f"{cname}: leakage states without a `when`: {sorted(set(r['leak']) - seen)}")
+        mean = statistics.fmean(r["leak"].values())
+        v = _num(cg.attr("cell_leakage_power"))
+        if v is None or not within(mean, v, rel):
+            fails.append(f"{cname} cell_leakage_power: Liberty {cg.attr('cell_leakage_power')} vs bench mean {mean:g}")
+    return fails
+
+
+# ----------------------------------------------------------------------------------------- Verilog
+_SPEC_HDR = re.compile(r"index_1\[(\d+)\] = ([0-9.]+) ns, index_2\[(\d+)\] = ([0-9.]+) pF")
+_ARC = re.compile(r"\(\s*(\w+)\s*[-+]?=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE]+)\s*,\s*([-0-9.eE]+)\s*\)")
+
+
+def verilog_check(v_path, lib_path):
+    """Every specify delay of the Verilog equals the Liberty's cell_rise/cell_fall at the table point
+    named in the Verilog header."""
+    text = open(v_path).read()
+    m = _SPEC_HDR.search(text)
+    if not m:
+        return [f"{v_path}: header does not name the specify table point"]
+    i, j = int(m.group(1)), int(m.group(3))
+    lib = L.read(lib_path)
+    fails = []
+    n = 0
+    for mod in re.finditer(r"module\s+(\w+)(.*?)endmodule", text, re.S):
+        name, body = mod.group(1), mod.group(2)
+        cg = lib.group("cell", name)
+        if cg is None:
+            fails.append(f"{name}: not in {lib_path}")
+            continue
+        arcs = _ARC.findall(body)
+        outs = [p for p in cg.groups("pin") if p.attr("direction") == "output"]
+        want = {(t.attr("related_pin"), o.name()) for o in outs for t in o.groups("timing")}
+        if {(a, y) for a, y, _, _ in arcs} != want:
+            fails.append(f"{name}: specify arcs {sorted((a, y) for a, y, _, _ in arcs)} vs Liberty {sorted(want)}")
+        for a, y, r, f in arcs:
+            t = L.timing(cg.group("pin", y), a)
+            if t is None:
+                continue
+            lr, lf = t.group("cell_rise").table()[i][j], t.group("cell_fall").table()[i][j]
+            n += 1
+            if float(r) != lr or float(f) != lf:
+                fails.append(f"{name} ({a} => {y}) = ({r}, {f}) but Liberty [{i}][{j}] = ({lr:g}, {lf:g})")
+    if n == 0:
+        fails.append(f"{v_path}: no specify delays")
+    return fails
+
+
+# ----------------------------------------------------------------------------------------- spec
+def spec_check(lib_path, spec, corner, cells):
+    """The Liberty's header, templates and limits equal the spec; `cells` = {name: cell.toml dict}."""
+    lib = L.read(lib_path)
+    fails = []
+    u, th, tb, lim = (spec["liberty"][k] for k in ("units", "thresholds", "tables", "limits"))
+    c = spec["corners"][corner]
+
+    def eq(what, got, want):
+        ok = (got is not None) and (abs(float(got) - float(want)) <= 1e-9 * max(1.0, abs(float(want)))
+                                    if _num(got) is not None and _num(want) is not None else str(got) == str(want))
+        if not ok:
+            fails.append(f"{lib_path}: {what} = {got!r}, spec {want!r}")
+
+    for k in ("time_unit", "voltage_unit", "current_unit", "pulling_resistance_unit", "leakage_power_unit"):
+        eq(k, lib.attr(k), u[k])
+    cu = lib.complex("capacitive_load_unit") or [None, None]
+    eq("capacitive_load_unit[0]", cu[0], u["capacitive_load_unit"][0])
+    eq("capacitive_load_unit[1]", cu[1], u["capacitive_load_unit"][1])
+    for k, v in th.items():
+        eq(k, lib.attr(k), v)
+    oc = lib.group("operating_conditions", corner)
+    if oc is None:
+        fails.append(f"{lib_path}: no operating_conditions {corner}")
+    else:
+        eq("operating_conditions.temperature", oc.attr("temperature"), c["temperature_c"])
+        eq("operating_conditions.voltage", oc.attr("voltage"), c["vdd_v"])
+    eq("nom_voltage", lib.attr("nom_voltage"), c["vdd_v"])
+    eq("nom_temperature", lib.attr("nom_temperature"), c["temperature_c"])
+    eq("default_max_transition", lib.attr("default_max_transition"), lim["default_max_transition_ns"])
+    eq("default_fanout_load", lib.attr("default_fanout_load"), lim["default_fanout_load"])
+    vm = {it[2][0]: it[2][1] for it in lib.items if it[0] == "complex" and it[1] == "voltage_map"}
+    for p, want in (("VPWR", c["vdd_v"]), ("VPB", c["vdd_v"]), ("VGND", 0), ("VNB", 0)):
+        eq(f"voltage_map {p}", vm.get(p), want)
+    site = spec["library"]["site_width_um"] * spec["library"]["row_height_um"]
+    for name, info in cells.items():
+        cg = lib.group("cell", name)
+        if cg is None:
+            fails.append(f"{lib_path}: no cell {name}")
+            continue
+        eq(f"{name} area", cg.attr("area"), info["width_sites"] * site)
+        pgs = {g.name(): g.attr("pg_type") for g in cg.groups("pg_pin")}
+        want_pg = {"VPWR": "primary_power", "VGND": "primary_ground", "VPB": "nwell", "VNB": "pwell"}
+        if pgs != {p: want_pg[p] for p in info["power_pins"]}:
+            fails.append(f"{name}: pg_pins {pgs}")
+        if info["kind"] != "logic":
+            continue
+        drive = float(name.rsplit("_", 1)[1])
+        for o in info["outputs"]:
+            pg = cg.group("pin", o)
+            eq(f"{name}.{o} function", pg.attr("function"), info["function"])
+            eq(f"{name}.{o} max_capacitance", pg.attr("max_capacitance"), lim["max_capacitance_pf_drive1"] * drive)
+            eq(f"{name}.{o} max_transition", pg.attr("max_transition"), lim["default_max_transition_ns"])
+            for t in pg.groups("timing") + pg.groups("internal_power"):
+                for tab in t.groups():
+                    i1, i2 = L.table_index(lib, tab)
+                    if i1 != tb["input_transition_ns"] or [round(x / drive, 12) for x in i2] != tb["output_load_pf_drive1"]:
+                        fails.append(f"{name}.{o} {tab.kind}: index {i1} / {i2} differs from the spec's")
+                    if len(tab.table()) != len(i1) or any(len(r) != len(i2) for r in tab.table()):
+                        fails.append(f"{name}.{o} {tab.kind}: values are not {len(i1)} x {len(i2)}")
+            if sorted(t.attr("related_pin") for t in pg.groups("timing")) != sorted(info["inputs"]):
+                fails.append(f"{name}.{o}: timing arcs {[t.attr('related_pin') for t in pg.groups('timing')]}")
+        n_states = 2 ** len(info["inputs"])
+        whens = [g.attr("when") for g in cg.groups("leakage_power")]
+        if len(set(whens)) != n_states:
+            fails.append(f"{name}: {len(set(whens))} leakage states, expected {n_states}")
+        for i in info["inputs"]:
+            pg = cg.group("pin", i)
+            if pg is None or pg.attr("direction") != "input":
+                fails.append(f"{name}: input pin {i} missing")
+                continue
+            for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
+                if (_num(pg.attr(k)) or 0) <= 0:
+                    fails.append(f"{name}.{i} {k} = {pg.attr(k)!r}")
+    return fails

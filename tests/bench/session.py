@@ -1,0 +1,61 @@
+"""Bench runs shared by the test files of one pytest process (each runs once, two ngspice at a time)."""
+import functools
+import os
+import pathlib
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+
+import bench
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
+LIB_DIR = ROOT / "lib"
+REGEN_DIR = ROOT / "build" / "lib"
+
+
+def spec():
+    with open(SPEC_PATH, "rb") as f:
+        return tomllib.load(f)
+
+
+def logic_cells():
+    """(short, name) of every logic cell (cells/<cell>/cell.toml kind = logic)."""
+    out = []
+    for d in sorted((ROOT / "cells").iterdir()):
+        t = d / "cell.toml"
+        if t.is_file():
+            with open(t, "rb") as f:
+                c = tomllib.load(f)
+            if c.get("kind") == "logic":
+                out.append((d.name, c["name"]))
+    return out
+
+
+def lib_name(corner):
+    return f"{spec()['library']['name']}__{corner}.lib"
+
+
+def timing_corner():
+    """The Liberty the bench re-simulates: the tt process corner at the lowest temperature."""
+    cs = [(v["temperature_c"], k) for k, v in spec()["corners"].items()
+          if v["process"] == "tt" and ({"timing", "leakage"} & set(v["use"]))]
+    return min(cs)[1]
+
+
+def leakage_corners():
+    return sorted(k for k, v in spec()["corners"].items() if "leakage" in v["use"])
+
+
+@functools.lru_cache(maxsize=None)
+def results(corner, arcs=True):
+    """Bench results for every logic cell at a corner, against the committed Liberty's conditions:
+    every table point of every arc when `arcs`, else the leakage states only."""
+    gmin = spec()["characterisation"]["leakage_gmin"]
+    lib = LIB_DIR / lib_name(corner)
+    pts = "all" if arcs else []
+    cells = logic_cells()
+    with ThreadPoolExecutor(max_workers=2) as ex:
+        futs = {name: ex.submit(bench.resim_cell, str(lib), name, short, pts,
+                                ROOT / "build" / "run" / "bench" / f"{short}_{corner}", gmin)
+                for short, name in cells}
+        return {name: f.result() for name, f in futs.items()}

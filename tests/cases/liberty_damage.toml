@@ -1,0 +1,129 @@
+# Damaged copies of the committed tt Liberty (tests/test_liberty_cases.py builds each in a temporary folder from
+# lib/<library>__<corner>.lib). Each must fail every gate in must_fail:
+#   regen = regeneration check against build/lib, resim = the independent bench, spec = header/limits vs the spec.
+# op: scale (a table entry, or `attr` of a pin, times factor), swap_tables, swap_when, set_attr, leak_min.
+
+[[case]]
+id = "delay_halved"
+what = "one cell_fall entry of inv_1 A->Y halved"
+cell = "guardcell__inv_1"
+pin = "Y"
+related = "A"
+group = "timing"
+table = "cell_fall"
+point = [2, 3]
+op = "scale"
+factor = 0.5
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "delay_halved_nand2"
+what = "one cell_rise entry of nand2_1 B->Y halved"
+cell = "guardcell__nand2_1"
+pin = "Y"
+related = "B"
+group = "timing"
+table = "cell_rise"
+point = [5, 1]
+op = "scale"
+factor = 0.5
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "when_swapped_inv"
+what = "inv_1's two leakage states' when swapped"
+cell = "guardcell__inv_1"
+op = "swap_when"
+whens = ["A", "!A"]
+must_fail = ["resim"]
+
+[[case]]
+id = "when_swapped_nand2"
+what = "nand2_1's !A&B and A&!B leakage states' when swapped"
+cell = "guardcell__nand2_1"
+op = "swap_when"
+whens = ["!A&B", "A&!B"]
+must_fail = ["resim"]
+
+[[case]]
+id = "edge_swapped"
+what = "cell_rise and cell_fall tables of inv_1 A->Y swapped"
+cell = "guardcell__inv_1"
+pin = "Y"
+related = "A"
+op = "swap_tables"
+tables = ["cell_rise", "cell_fall"]
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "transition_edge_swapped"
+what = "rise_transition and fall_transition of nand2_1 A->Y swapped"
+cell = "guardcell__nand2_1"
+pin = "Y"
+related = "A"
+op = "swap_tables"
+tables = ["rise_transition", "fall_transition"]
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "sense_swapped"
+what = "timing_sense of inv_1 A->Y written positive_unate"
+cell = "guardcell__inv_1"
+pin = "Y"
+related = "A"
+op = "set_attr"
+group = "timing"
+attr = "timing_sense"
+value = "positive_unate"
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "power_doubled"
+what = "nand2_1 A->Y rise_power entry doubled"
+cell = "guardcell__nand2_1"
+pin = "Y"
+related = "A"
+group = "internal_power"
+table = "rise_power"
+point = [1, 2]
+op = "scale"
+factor = 2.0
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "power_edge_swapped"
+what = "inv_1 rise_power and fall_power swapped"
+cell = "guardcell__inv_1"
+pin = "Y"
+related = "A"
+group = "internal_power"
+op = "swap_tables"
+tables = ["rise_power", "fall_power"]
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "cap_doubled"
+what = "nand2_1 pin B rise_capacitance doubled"
+cell = "guardcell__nand2_1"
+pin = "B"
+attr = "rise_capacitance"
+op = "scale"
+factor = 2.0
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "leakage_min_for_mean"
+what = "inv_1 cell_leakage_power written as the smallest state instead of the mean"
+cell = "guardcell__inv_1"
+op = "leak_min"
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "max_capacitance_min_for_max"
+what = "inv_1 Y max_capacitance written as the smallest load index instead of the spec limit"
+cell = "guardcell__inv_1"
+pin = "Y"
+op = "set_attr"
+attr = "max_capacitance"
+value = "0.0005"
+must_fail = ["regen", "spec"]

@@ -1,0 +1,147 @@
+"""Gates that must fail: damaged copies of the committed tt Liberty (tests/cases/liberty_damage.toml) against the
+regeneration check, the independent bench and the spec check; and the numeric-gate edges
+(tests/cases/liberty_edges.toml): just past the limit on either side fails, just inside passes. Every case calls
+the same comparison functions as the real gates (tests/bench/checks.py)."""
+import pathlib
+import statistics
+import sys
+import tomllib
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).parent / "bench"))
+import checks  # noqa: E402
+import liberty as L  # noqa: E402
+import session  # noqa: E402
+
+CASES = pathlib.Path(__file__).parent / "cases"
+SPEC = session.spec()
+TOL = SPEC["tolerances"]
+CORNER = session.timing_corner()
+LIBFILE = session.lib_name(CORNER)
+with open(CASES / "liberty_damage.toml", "rb") as f:
+    DAMAGE = tomllib.load(f)["case"]
+with open(CASES / "liberty_edges.toml", "rb") as f:
+    EDGES = tomllib.load(f)["edge"]
+
+
+def cell_infos():
+    out = {}
+    for d in sorted((session.ROOT / "cells").iterdir()):
+        if (d / "cell.toml").is_file():
+            with open(d / "cell.toml", "rb") as f:
+                c = tomllib.load(f)
+            out[c["name"]] = c
+    return out
+
+
+def arc_group(lib, case, kind):
+    cg = L.cell(lib, case["cell"])
+    pin = cg.group("pin", case["pin"])
+    return L.timing(pin, case["related"]) if kind == "timing" else L.internal_power(pin, case["related"])
+
+
+def damage(case):
+    lib = L.read(session.LIB_DIR / LIBFILE)
+    cg = L.cell(lib, case["cell"])
+    op = case["op"]
+    if op == "scale" and "table" in case:
+        t = arc_group(lib, case, case["group"]).group(case["table"])
+        rows = t.table()
+        i, j = case["point"]
+        rows[i][j] *= case["factor"]
+        t.set_table(rows)
+    elif op == "scale":
+        pg = cg.group("pin", case["pin"])
+        pg.set_attr(case["attr"], L.fmt(float(pg.attr(case["attr"])) * case["factor"]))
+    elif op == "swap_tables":
+        g = arc_group(lib, case, case.get("group", "timing"))
+        a, b = (g.group(k) for k in case["tables"])
+        ta, tb = a.table(), b.table()
+        a.set_table(tb)
+        b.set_table(ta)
+    elif op == "swap_when":
+        gs = {g.attr("when"): g for g in cg.groups("leakage_power")}
+        x, y = case["whens"]
+        gs[x].set_attr("when", y)
+        gs[y].set_attr("when", x)
+    elif op == "set_attr":
+        g = arc_group(lib, case, case["group"]) if "group" in case else cg.group("pin", case["pin"])
+        g.set_attr(case["attr"], case["value"])
+    elif op == "leak_min":
+        cg.set_attr("cell_leakage_power", L.fmt(min(float(g.attr("value")) for g in cg.groups("leakage_power"))))
+    else:
+        raise ValueError(op)
+    return lib
+
+
+def run_gate(gate, path):
+    if gate == "regen":
+        regen = session.REGEN_DIR / LIBFILE
+        assert regen.is_file(), f"no regenerated build/lib/{LIBFILE}: run `make char` first"
+        return checks.regen_check(path, regen, TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
+    if gate == "resim":
+        return checks.resim_check(path, session.results(CORNER, True), TOL["resim_rel"], TOL["resim_abs_ns"])
+    if gate == "spec":
+        return checks.spec_check(path, SPEC, CORNER, cell_infos())
+    raise ValueError(gate)
+
+
+def test_undamaged_copy_passes(tmp_path):
+    """The writer round-trip itself changes nothing the gates see."""
+    p = tmp_path / LIBFILE
+    p.write_text(L.write(L.read(session.LIB_DIR / LIBFILE)))
+    for gate in ("regen", "resim", "spec"):
+        assert run_gate(gate, p) == [], gate
+
+
+@pytest.mark.parametrize("case", DAMAGE, ids=[c["id"] for c in DAMAGE])
+def test_damaged_liberty_fails(case, tmp_path):
+    p = tmp_path / LIBFILE
+    p.write_text(L.write(damage(case)))
+    for gate in case["must_fail"]:
+        fails = run_gate(gate, p)
+        assert fails, f"{case['id']} ({case['what']}) passed the {gate} gate"
+
+
+def edge_ids():
+    return [f"{e['gate']}-{e['cell']}-{e['related']}-{e['table']}-{e['point']}" for e in EDGES]
+
+
+@pytest.mark.parametrize("edge", EDGES, ids=edge_ids())
+def test_numeric_gate_edges(edge, tmp_path):
+    lib0 = L.read(session.LIB_DIR / LIBFILE)
+    t0 = L.timing(L.cell(lib0, edge["cell"]).group("pin", "Y"), edge["related"]).group(edge["table"])
+    rows = t0.table()
+    pts = [(i, j) for i in range(len(rows)) for j in range(len(rows[0]))]
+    # reference at each point
+    if edge["gate"] == "regen":
+        rel, abs_ = TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"]
+        regen = L.read(session.REGEN_DIR / LIBFILE)
+        ref_rows = L.timing(L.cell(regen, edge["cell"]).group("pin", "Y"), edge["related"]).group(edge["table"]).table()
+        ref = {p: ref_rows[p[0]][p[1]] for p in pts}
+    else:
+        rel, abs_ = TOL["resim_rel"], TOL["resim_abs_ns"]
+        res = session.results(CORNER, True)[edge["cell"]]
+        ref = {p: m[edge["table"]] for p, m in res["arcs"][(edge["related"], "Y")].items()}
+    pick = max if edge["point"] == "largest" else min
+    pt = pick(pts, key=lambda p: abs(ref[p]))
+    r = ref[pt]
+    tol = checks.tolerance(r, rel, abs_)
+    dominant = "rel" if rel * abs(r) > abs_ else "abs"
+    assert dominant == edge["dominant"], f"point {pt} value {r}: the {dominant} bound dominates, not {edge['dominant']}"
+    for side in (+1, -1):
+        for k, must_pass in ((1.01, False), (0.99, True)):
+            lib = L.read(session.LIB_DIR / LIBFILE)
+            t = L.timing(L.cell(lib, edge["cell"]).group("pin", "Y"), edge["related"]).group(edge["table"])
+            rr = t.table()
+            rr[pt[0]][pt[1]] = r + side * tol * k
+            t.set_table(rr)
+            p = tmp_path / f"{side}_{k}.lib"
+            p.write_text(L.write(lib))
+            fails = run_gate(edge["gate"], p)
+            if must_pass:
+                assert not fails, f"{edge['gate']} {pt} ref {r} value {rr[pt[0]][pt[1]]} (k={k}, side={side}) failed: {fails}"
+            else:
+                assert any(f"[{pt[0]}][{pt[1]}]" in f or f"values[{pt[0] * len(rr[0]) + pt[1]}]" in f for f in fails), \
+                    f"{edge['gate']} {pt} ref {r} value {rr[pt[0]][pt[1]]} (k={k}, side={side}) passed: {fails}"
