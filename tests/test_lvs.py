@@ -57,3 +57,14 @@ def test_schematic_devices(spec):
                 assert dev and dev[0] in (lib["nfet"], lib["pfet"]), line
                 l_um = float(re.search(r"\bl=([\d.]+)", line).group(1))
                 assert l_um >= lib["min_gate_length_um"], line
+
+
+def test_nokit_stops_signoff(tmp_path):
+    """With PDK_ROOT at an empty folder, a sign-off step stops with a message containing 'nokit' (exit 2)."""
+    import os
+    import subprocess
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    for step in ("lvs", "ext", "lef", "views"):
+        p = subprocess.run([sys.executable, "flow/signoff.py", step, "inv_1", "--tag", "nokit_probe",
+                            "--reports", str(tmp_path / "reports")], cwd=ROOT, env=env, capture_output=True, text=True)
+        assert p.returncode == 2 and "nokit" in p.stderr, (step, p.returncode, p.stderr)
