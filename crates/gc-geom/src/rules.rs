@@ -276,12 +276,17 @@ pub fn expr_names(expr: &str) -> Vec<String> {
         .collect()
 }
 
-/// Extract the key named in a toml parse error message (the text between the first backticks).
+/// Extract the key named in a toml parse error message: "duplicate key `k` in table `t`" gives
+/// "t.k"; otherwise the text between the first backticks.
 fn key_from_toml_msg(msg: &str) -> String {
-    if let Some(a) = msg.find('`') {
-        if let Some(b) = msg[a + 1..].find('`') {
-            return msg[a + 1..a + 1 + b].to_string();
-        }
+    let ticks: Vec<&str> = msg.split('`').collect();
+    // ticks[1], ticks[3], ... are the quoted parts
+    if msg.contains("duplicate key") && msg.contains("in table") && ticks.len() >= 5 {
+        let (k, t) = (ticks[1], ticks[3]);
+        return if t.is_empty() { k.to_string() } else { format!("{}.{}", t, k) };
+    }
+    if ticks.len() >= 3 {
+        return ticks[1].to_string();
     }
     "(syntax)".to_string()
 }
