@@ -21,10 +21,14 @@ set run [pwd]
 if {[file extension $src] eq ".gds"} {
     gds readonly false
     gds read $src
+    if {[lsearch -exact [cellname list allcells] $top] < 0} { gc_fail "no cell $top in $src" }
     load $top -dereference
 } else {
+    # a .mag is one cell: its name is the file's name (GC_TOP names the netlist's subcircuit)
     addpath [file dirname $src]
-    load $top -dereference
+    set magname [file rootname [file tail $src]]
+    load $magname -dereference
+    if {$magname ne $top} { cellname rename $magname $top }
 }
 if {[cellname list exists $top] == 0} { gc_fail "top cell $top not found in $src" }
 select top cell

@@ -13,10 +13,15 @@ if {![file exists $src]} { gc_fail "no layout $src" }
 if {[file extension $src] eq ".gds"} {
     gds readonly false
     gds read $src
+    if {[lsearch -exact [cellname list allcells] $top] < 0} { gc_fail "no cell $top in $src" }
+    load $top -dereference
 } else {
+    # a .mag is one cell: its name is the file's name
     addpath [file dirname $src]
+    set magname [file rootname [file tail $src]]
+    load $magname -dereference
+    if {$magname ne $top} { cellname rename $magname $top }
 }
-load $top -dereference
 if {[cellname list exists $top] == 0} { gc_fail "top cell $top not found in $src" }
 select top cell
 expand
