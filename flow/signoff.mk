@@ -1,4 +1,4 @@
-# Per-cell sign-off: LVS, extraction with parasitics, extracted-function check, LEF, LEF check, view equivalence.
+# Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics, extracted-function check, LEF, LEF check, view equivalence.
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -23,6 +23,9 @@ define so_cell_rules
 $(BUILD)/run/lvs/$(1).done: $(call CELL_DIR,$(1)).mag $(call CELL_DIR,$(1)).gds cells/$(1)/cell.toml \
                             cells/$(1)/$(PREFIX)$(1).spice flow/magic/ext.tcl $(SO_COMMON)
 	$$(call so_run,lvs,$(1))
+$(BUILD)/run/lvstaps/$(1).done: $(BUILD)/arrays/$(1)/taps.mag $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml \
+                                cells/$(1)/$(PREFIX)$(1).spice flow/magic/ext.tcl $(SO_COMMON)
+	$$(call so_run,lvstaps,$(1))
 $(BUILD)/run/ext/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/ext.tcl $(SO_COMMON)
 	$$(call so_run,ext,$(1))
 $(BUILD)/run/extsim/$(1).done: $(BUILD)/run/ext/$(1).done cells/$(1)/cell.toml $(SO_COMMON)
@@ -42,7 +45,8 @@ $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 $(BUILD)/lef/guardcell.lef: $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) tech/rules.toml $(SO_COMMON)
 	$(SIGNOFF) lefcat $(LEF_CELLS) --out-dir $(BUILD)/lef
 
-LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done)
+LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done) \
+                $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done)
 EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
 EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
@@ -54,6 +58,7 @@ SIGNOFF_DONE := $(LVS_DONE) $(EXT_DONE) $(EXTSIM_DONE) $(LEF_DONE) $(LEFCHECK_DO
 # each target fails when a cell's gate failed (the report says why)
 lvs: $(LVS_DONE)
 	$(PYTHON) flow/signoff.py gate lvs $(LVS_CELLS)
+	$(PYTHON) flow/signoff.py gate lvstaps $(EXT_CELLS)
 ext: $(EXT_DONE)
 	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
 extsim: $(EXTSIM_DONE)

@@ -5,6 +5,7 @@ Each step runs one cell in its own run folder build/run/<step>/<cell>/ (kit file
 run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","figure","detail"}.
 
     signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
+    signoff.py lvstaps <cell> [--layout X]                       the cell between two taps vs the arrangement's schematic
     signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
     signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input vector, every output, full rail
     signoff.py lef     <cell>                                     Magic `lef write` -> build/lef/<name>.lef
@@ -228,6 +229,40 @@ def deviceless_lvs(run, src, top, net, sch, netgen_detail):
     fig = "Ports match (no devices)" if ok else "Ports differ"
     detail = ("no devices; ports " + " ".join(sp) + " each on its own net, no other net" if ok else "; ".join(problems))
     return ok, fig, detail + f"; Netgen: {netgen_detail}"
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: lvstaps (the cell between two tap cells: the taps tie the cell's N-well to VPWR and its p-well to VGND)
+def taps_schematic(cell, run):
+    """Schematic of the `taps` arrangement, written from its definition (tap_2, the cell, tap_2) and the cells'
+    hand schematics: the cell's VPB is VPWR and its VNB is VGND (the tap cells tie them); its signal pins are
+    unconnected nets. The tap cells have no devices, so they add nothing else."""
+    c = load_cell(cell)
+    top = c["name"]
+    ports = subckt_ports(schematic(cell).read_text(), top)
+    conn = {"VPB": "VPWR", "VNB": "VGND", "VPWR": "VPWR", "VGND": "VGND"}
+    args = " ".join(conn.get(p, f"n_{p}") for p in ports)
+    text = (f"* {top}_taps: tap_2 | {top} | tap_2 (from the arrangement's definition, not from the layout)\n"
+            f".include {schematic(cell)}\n"
+            f".subckt {top}_taps\nX1 {args} {top}\n.ends\n")
+    out = run / f"{top}_taps.schematic.spice"
+    out.write_text(text)
+    return out
+
+
+def step_lvstaps(cell, layout_path=None, tag=None):
+    c = load_cell(cell)
+    if c["kind"] != "logic":
+        raise StepError(f"lvstaps: {cell} is a {c['kind']} cell (the arrangement check is for logic cells)")
+    name = tag or cell
+    run = run_dir("lvstaps", name)
+    top = c["name"] + "_taps"
+    src = pathlib.Path(layout_path).resolve() if layout_path else BUILD / "arrays" / cell / "taps.mag"
+    if not src.exists():
+        raise StepError(f"no layout {src} (run `make cells`)")
+    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    ok, fig, detail = netgen(run, net, top, taps_schematic(cell, run), top)
+    return write_report("lvstaps", name, cell, ok, fig, detail + f" ({src.name}: tap_2 | {c['name']} | tap_2)")
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -628,7 +663,7 @@ def gate(step, names):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=["lvs", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "gate"])
+    ap.add_argument("step", choices=["lvs", "lvstaps", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "gate"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--layout")
     ap.add_argument("--netlist")
@@ -652,6 +687,8 @@ def main(argv=None):
         cell = a.cells[0]
         if a.step == "lvs":
             return step_lvs(cell, a.layout, a.tag)
+        if a.step == "lvstaps":
+            return step_lvstaps(cell, a.layout, a.tag)
         if a.step == "ext":
             return step_ext(cell, a.layout, a.tag)
         if a.step == "extsim":

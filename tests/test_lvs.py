@@ -68,3 +68,12 @@ def test_nokit_stops_signoff(tmp_path):
         p = subprocess.run([sys.executable, "flow/signoff.py", step, "inv_1", "--tag", "nokit_probe",
                             "--reports", str(tmp_path / "reports")], cwd=ROOT, env=env, capture_output=True, text=True)
         assert p.returncode == 2 and "nokit" in p.stderr, (step, p.returncode, p.stderr)
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "nand2_1"])
+def test_lvs_cell_between_taps(cell):
+    """The cell between two tap cells (build/arrays/<cell>/taps.mag) against the arrangement's schematic: the taps
+    tie the cell's VPB to VPWR and its VNB to VGND."""
+    r = report("lvstaps", cell)
+    assert r["pass"], r["detail"]
+    assert r["figure"] == "Circuits match uniquely.", r["figure"]
