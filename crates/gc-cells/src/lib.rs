@@ -340,6 +340,11 @@ impl<'a> Gen<'a> {
             c.rect("licon1", Rect::new(cx - g.cut / 2, a + shift, cx - g.cut / 2 + g.cut, b + shift));
         }
         c.rect("li1", Rect::new(cx - g.cut / 2, ncuts[0].0 + shift - g.li_encl2, cx - g.cut / 2 + g.cut, g.h));
+        // the tap policy's vertical latch-up offset bounds the real one
+        let lu_dy = t.nm(t.tap.lu_dy_um);
+        let dy_p = g.nd_top - pcuts.last().unwrap().1;
+        let dy_n = (ncuts[0].0 + shift) - g.pd_bot;
+        assert!(dy_p <= lu_dy && dy_n <= lu_dy, "tap.lu_dy_um {} < diffusion-to-contact offset {} / {}", lu_dy, dy_p, dy_n);
         self.power_pins(&mut c, 1, false);
         c
     }

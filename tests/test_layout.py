@@ -1,0 +1,141 @@
+"""Layout sign-off: the four DRC checkers report zero on every cell's test arrangements
+(build/reports/drc_*/<cell>.json, written by `make drc`); the row template agrees with the spec;
+the generator is byte-reproducible and stops on a bad rule table; docs/row.md lists every rule
+with the checkers that cover it."""
+import math
+import os
+import re
+import subprocess
+
+import pytest
+
+from conftest import BUILD, CELLS, ROOT, load_rules, load_spec, report
+
+DRC_STEPS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]
+GC_CELLS = ROOT / "target" / "release" / "gc-cells"
+RULES = load_rules()
+SPEC = load_spec()
+
+
+@pytest.mark.parametrize("step", DRC_STEPS)
+@pytest.mark.parametrize("cell", CELLS)
+def test_drc_zero(step, cell):
+    r = report(step, cell)
+    assert r["cell"] == cell and r["step"] == step
+    for lay in ("taps", "array"):
+        assert lay in r["detail"], f"{step} {cell}: {lay} arrangement not checked"
+        d = r["detail"][lay]
+        assert d["errors"] == 0, f"{step} {cell} {lay}: {d['errors']} errors: {d['rules']}"
+    assert r["figure"] == 0 and r["pass"] is True
+
+
+def test_site_equals_spec():
+    lib = SPEC["library"]
+    site = RULES["row"]["site"]
+    assert site["name"] == lib["site"]
+    assert math.isclose(site["width"], lib["site_width_um"])
+    assert math.isclose(site["height"], lib["row_height_um"])
+
+
+def test_met1_tracks_equal_spec():
+    lib = SPEC["library"]
+    t = RULES["row"]["tracks"]["met1"]
+    h = RULES["row"]["site"]["height"]
+    assert t["direction"] == "horizontal"
+    assert math.isclose(t["pitch"], lib["met1_pitch_um"])
+    n = math.floor((h - t["offset"]) / t["pitch"] + 1e-9) + 1
+    assert n == lib["met1_tracks"], f"{n} met1 tracks in a row, spec {lib['met1_tracks']}"
+    # symmetric tracks: a flipped row keeps them on the same grid
+    assert math.isclose(t["offset"] + (n - 1) * t["pitch"] + t["offset"], h)
+    # rails on the first and last track, pins on the tracks between
+    assert RULES["row"]["rails"]["met1_tracks"] == [0, n - 1]
+    assert RULES["row"]["pins"]["tracks"] == [1, n - 2]
+
+
+def test_vertical_tracks_on_site_centres():
+    w = RULES["row"]["site"]["width"]
+    for layer in ("li1", "met2"):
+        t = RULES["row"]["tracks"][layer]
+        assert t["direction"] == "vertical"
+        assert math.isclose(t["pitch"], w) and math.isclose(t["offset"], w / 2)
+
+
+def test_rails_and_gate_length_against_spec():
+    rails = RULES["row"]["rails"]
+    assert rails["vgnd_y"] == 0.0
+    assert math.isclose(rails["vpwr_y"], SPEC["library"]["row_height_um"])
+    assert math.isclose(RULES["rules"]["gate_length_hv"]["value"], SPEC["library"]["min_gate_length_um"])
+
+
+def test_tap_policy_from_latchup():
+    tap = RULES["tap"]
+    lu = RULES["rules"]["latchup_ptap"]["value"]
+    assert tap["lu_distance_um"] == lu
+    limit = 2 * math.sqrt(lu ** 2 - tap["lu_dy_um"] ** 2)
+    assert tap["max_pitch_um"] <= limit
+    sites = tap["max_pitch_um"] / RULES["row"]["site"]["width"]
+    assert abs(sites - round(sites)) < 1e-9
+    # the largest whole number of sites under the limit
+    assert round(sites) == math.floor(limit / RULES["row"]["site"]["width"])
+    assert tap["row_ends"] is True
+
+
+def test_every_rule_has_a_checker_and_the_table_check():
+    for rid, r in RULES["rules"].items():
+        assert "table" in r["checked_by"], f"{rid}: not in the rule-table check"
+
+
+def test_row_doc_lists_every_rule_with_its_checkers():
+    doc = (ROOT / "docs" / "row.md").read_text()
+    rows = {}
+    for line in doc.splitlines():
+        m = re.match(r"^\| (\w+) \| (.*) \| ([0-9.]+) \| (\w+) \| ([a-z, ]+) \|$", line)
+        if m:
+            rows[m.group(1)] = (m.group(2), float(m.group(3)), m.group(4), m.group(5).split(", "))
+    for rid, r in RULES["rules"].items():
+        assert rid in rows, f"docs/row.md has no row for rule {rid}"
+        kit, value, kind, checkers = rows[rid]
+        assert kit == r["kit"] and math.isclose(value, r["value"]) and kind == r["kind"], rid
+        assert checkers == r["checked_by"], f"{rid}: docs/row.md says {checkers}, table {r['checked_by']}"
+    assert set(rows) == set(RULES["rules"]), f"docs/row.md lists rules not in the table: {set(rows) - set(RULES['rules'])}"
+
+
+def _gc_cells(args, **kw):
+    assert GC_CELLS.exists(), f"{GC_CELLS} not built (run `make cells`)"
+    return subprocess.run([str(GC_CELLS)] + args, capture_output=True, text=True, **kw)
+
+
+def test_gds_byte_reproducible(tmp_path):
+    outs = []
+    for k in ("a", "b"):
+        p = _gc_cells(["--tech", str(ROOT / "tech" / "rules.toml"), "--out", str(tmp_path / k)])
+        assert p.returncode == 0, p.stderr
+        outs.append(tmp_path / k)
+    files = sorted(f.relative_to(outs[0]) for f in outs[0].rglob("*") if f.is_file())
+    assert len([f for f in files if f.suffix == ".gds"]) == 4 + 2 * 4
+    for f in files:
+        assert (outs[0] / f).read_bytes() == (outs[1] / f).read_bytes(), f"{f} differs between two builds"
+    # and equal to the views the sign-off checked
+    for f in files:
+        built = BUILD / f
+        assert built.exists(), f"{built} missing (run `make cells`)"
+        assert built.read_bytes() == (outs[0] / f).read_bytes(), f"build/{f} is stale (run `make cells`)"
+
+
+@pytest.mark.parametrize("case", sorted(p.name for p in (ROOT / "tests" / "cases").glob("rules_*.toml")))
+def test_generator_stops_on_malformed_table(case, tmp_path):
+    import tomllib
+    c = tomllib.loads((ROOT / "tests" / "cases" / case).read_text())
+    base = (ROOT / "tech" / "rules.toml").read_text()
+    assert base.count(c["find"]) == 1
+    bad = tmp_path / case
+    bad.write_text(base.replace(c["find"], c["replace"], 1))
+    p = _gc_cells(["--tech", str(bad), "--out", str(tmp_path / "out")])
+    assert p.returncode != 0
+    assert str(bad) in p.stderr and c["expect_key"] in p.stderr, p.stderr
+    assert not (tmp_path / "out").exists(), "views written from a malformed table"
+
+
+def test_generator_stops_on_unreadable_table(tmp_path):
+    p = _gc_cells(["--tech", str(tmp_path / "missing.toml"), "--out", str(tmp_path / "out")])
+    assert p.returncode != 0 and "missing.toml" in p.stderr

@@ -1,0 +1,182 @@
+# Row template and tap policy
+
+The numbers live in `tech/rules.toml` (sections `[row.*]` and `[tap]`); the generators
+(`crates/gc-cells`), the SITE LEF and OpenROAD set-up read them from there. This page says what
+they mean and why they are what they are. Coordinates are those of an unflipped row: y = 0 is the
+centre of the VGND rail, y = site height the centre of the VPWR rail.
+
+## Site and tracks
+
+- SITE `guardcell_site`, `row.site.width` x `row.site.height` = 0.48 x 4.07 um, CLASS CORE,
+  SYMMETRY Y (the cells themselves are SYMMETRY X Y). These equal `[library]` of the sign-off
+  spec (`site`, `site_width_um`, `row_height_um`); `tests/test_layout.py` compares them.
+- Tracks `[row.tracks.*]` (direction, pitch, offset), the same numbers as the kit's 3.3 V library
+  uses on a 0.48 x 4.07 site: li1 vertical 0.48 / 0.24; met1 horizontal 0.37 / 0.185, which gives
+  11 met1 tracks in a row (spec `met1_tracks`, `met1_pitch_um`); met2 vertical 0.48 / 0.24 (one
+  per site, on the site centre); met3 horizontal 0.74 / 0.37; met4 vertical 0.96 / 0.48; met5
+  horizontal 3.33 / 1.665.
+
+## Rails
+
+- `[row.rails]`: met1 rails 0.48 wide centred on y = 0 (VGND) and y = 4.07 (VPWR), the full cell
+  width, so abutted cells form one rail and rows flipped to share a rail share it. The rails cover
+  met1 tracks 0 and 10 (`met1_tracks`); signal routing uses tracks 1 to 9.
+- Under each met1 rail an li1 rail 0.17 wide on the same centre, joined to it by an mcon on every
+  site centre (the met2 track x). Source contacts and tap contacts reach the li1 rail.
+
+## Pins
+
+- `[row.pins]`: signal pins are met1 rectangles 0.32 x 0.26 um centred on a met1 track
+  (`tracks` = 1..9) and on a met2 track x (a site centre), so that a via1 (0.15 cut, met1 enclosure
+  0.085 on the long sides and 0.055 on the short ones: via.4a, via.5a) lands inside each pin. The
+  pin's mcon sits at its centre. inv_1 and nand2_1 put all signal pins on met1 track 4 (y = 1.665),
+  between the n and p devices: A at x = 0.72, Y at x = 1.20, and nand2_1's B at x = 1.68.
+- Power pins: VPWR and VGND on the met1 rails, VPB on the nwell, VNB on the substrate (Magic
+  `pwell`; GDS pin 122/16 and text 64/59 as the kit writes them). Tap cells have VPWR and VGND only.
+
+## Wells, thick-oxide marker, implants
+
+- N-well (`[row.nwell]`): from y = 1.43 to the top edge, the full cell width, with no extension past
+  the cell sides or the top (`side_ext` = `top_ext` = 0). Abutted cells and tap cells form one
+  well; rows flipped to share VPWR merge their wells; rows flipped to share VGND keep
+  2 x 1.43 = 2.86 um between their wells, more than hvnwell.8 (2.0 um between HV wells). The edge
+  keeps the n-diffusion 0.43 um away (hvdifftap.18/24) and encloses the p-diffusion by 0.33 um
+  (hvdifftap.17). A lone logic cell is not DRC-clean on its own (its p-diffusion is 0.205 um from
+  the side); it is clean between tap cells, and rows end in tap cells.
+- HVI (`[row.hvi]`): the whole cell, meeting the neighbours at every cell edge (no extension).
+  Magic does not draw HVI: it regenerates it (and HVNTM, NSDM, PSDM, NPC) from the mv* types.
+- Implants (`[row.implant]`): logic and fill cells carry nsdm from the bottom edge to y = 1.43 and
+  psdm from y = 1.43 to the top, both the full cell width, so abutted logic cells leave no notch.
+  Tap cells carry psdm from the bottom to `tap_psdm_top` = 1.05 and nsdm from `tap_nsdm_bottom` =
+  1.81 to the top: a tap beside a logic cell then never touches the same implant of its neighbour
+  at a corner, and the gaps (0.38 um) meet nsdm/psdm spacing.
+- HVNTM (`[row.hvntm]`): every non-tap cell carries HVNTM from the bottom edge to y = 1.43 and
+  0.11 um past both sides, so that fill_1 alone is 0.48 + 2 x 0.11 = 0.70 um wide (hvntm.1) and
+  abutted cells merge. Tap cells carry none; their p-tap keeps 0.185 um from the neighbours' HVNTM
+  (hvntm_space_ptap), so it starts 0.295 um from the tap cell's sides.
+
+## Tap policy (`[tap]`)
+
+- Taps live only in the tap cell `tap_2` (2 sites, 0.96 um): a p-tap tied to VGND at the bottom and
+  an n-tap tied to VPWR in the well at the top. Two sites are needed: the n-diffusions of the
+  logic cells on both sides are 0.205 um from their cell edges, and hvdifftap.25 wants 1.07 um
+  between n-diffusions across a p-tap (0.41 + 0.96 = 1.37 um).
+- Tap cells at both ends of every row (`row_ends = true`).
+- Largest distance between the centres of neighbouring tap cells: `max_pitch_um` = 11.52 um (24
+  sites). From the latch-up rule of the Magic deck: LU.2/LU.3 allow 15 um from a tap contact
+  inside the chip-level LOWTAPDENSITY marker (what `drc(full)` checks) and 6 um near the chip
+  edge; a small block is all "near the edge", so the policy uses `lu_distance_um` = 6 um. The
+  farthest diffusion point is half-way between two taps and offset vertically from the tap
+  contacts by at most 0.46 um (n-diffusion top at 0.985 against the p-tap contact top at 0.525;
+  for the p-diffusion 0.33 um); `lu_dy_um` = 1.35 um bounds that offset with margin (the generator
+  checks the bound), so pitch <= 2 x sqrt(6^2 - 1.35^2) = 11.69 um, rounded down to whole sites.
+  The loader checks this inequality; the rule-table DRC checks the 6 um latch-up distance on the
+  layouts.
+
+## Device zone (derived by the generators from the rules)
+
+- n-diffusion from y = 0.235 (max of hvdifftap.22 0.18, half of hvdifftap.15a, poly endcap +
+  half poly spacing across a VGND-shared row) to 0.985 (W = 0.75); p-diffusion from 1.76 (nwell
+  edge + 0.33) to 3.26 (W = 1.5); gates L = 0.5 (poly.13) with 0.13 endcaps.
+- Source/drain contact columns 0.265 wide (licon.11 0.055 + licon 0.17 + licon.5a 0.04, at least
+  poly.7 0.25); between two gates 0.28 (2 x 0.055 + 0.17), also where no contact is placed.
+- Poly contacts 0.19 above the n-diffusion (licon.14; also npc.4 with licon.15), li1 pad up to the
+  pin's mcon on track 4; p-contacts start 0.25 above that pad (li.3 + li.5).
+- Sizes (crates/gc-cells): inv_1 N 0.75 / P 1.5, 3 sites; nand2_1 two series N 0.75 (VGND - A -
+  n0 - B - Y: B nearest Y) and two parallel P 1.5, 5 sites; all L = 0.5.
+
+## Which checker covers which rule
+
+Checkers: `magic` = Magic drc(full) on the .mag; `mr` = the kit deck sky130A_mr.drc with feol, beol
+and offgrid; `lydrc` = a run-time copy of sky130A.lydrc with FEOL = true; `table` = the check
+generated from this table (`flow/klayout/rule_table_drc.py`), which covers every rule, so rules no
+kit checker covers (hvntm.3, hvntm.6a, the 6 um latch-up distances) are checked too. The list is
+the `checked_by` field of each rule; `tests/test_layout.py` keeps this table equal to it.
+
+| rule id | kit rule | value (um) | kind | checked by |
+|---|---|---|---|---|
+| nwell_width | nwell.1 | 0.84 | width | magic, mr, lydrc, table |
+| nwell_space | nwell.2a | 1.27 | space | magic, mr, lydrc, table |
+| hvnwell_space | hvnwell.8 (nwell.8) | 2 | separation | magic, lydrc, table |
+| hvi_encl_nwell | nwell.9 (mr) | 0 | inside | mr, table |
+| diff_width_hv | hvdifftap.14 (diff/tap.14) | 0.29 | width | magic, lydrc, table |
+| tap_width | difftap.1 | 0.15 | width | magic, mr, lydrc, table |
+| diff_space_hv | hvdifftap.15a (diff/tap.15a) | 0.3 | space | magic, lydrc, table |
+| difftap_space | difftap.3 | 0.27 | space | magic, mr, lydrc, table |
+| ndiff_ptap_space_hv | diff/tap.15b (magic: MV n-diffusion to MV p-tap) | 0.37 | separation | magic, table |
+| pdiff_ptap_space_hv | diff/tap.20 + diff/tap.17,19 (magic: MV diffusion in N-well to P-tap) | 0.76 | separation | magic, table |
+| nwell_encl_pdiff_hv | hvdifftap.17 (diff/tap.17) | 0.33 | enclosure | magic, lydrc, table |
+| nwell_space_ndiff_hv | hvdifftap.18 / hvdifftap.24 | 0.43 | separation | lydrc, table |
+| nwell_encl_ntap_hv | hvdifftap.19 (diff/tap.19) | 0.33 | enclosure | magic, lydrc, table |
+| nwell_space_ptap_hv | hvdifftap.20 | 0.43 | separation | lydrc, table |
+| hvi_encl_difftap | hvdifftap.22 | 0.18 | enclosure | lydrc, table |
+| ndiff_across_ptap_hv | hvdifftap.25 | 1.07 | space_across | lydrc, table |
+| hvi_width | hvi.1 | 0.6 | width | lydrc, table |
+| hvi_space | hvi.2 | 0.7 | space | lydrc, table |
+| hvntm_width | hvntm.1 | 0.7 | width | lydrc, table |
+| hvntm_space | hvntm.2 | 0.7 | space | lydrc, table |
+| hvntm_encl_ndiff | hvntm.3 | 0.185 | enclosure | table |
+| hvntm_space_ptap | hvntm.6a (magic hvntm_block: p-tap grown 0.185) | 0.185 | separation | table |
+| poly_width | poly.1a | 0.15 | width | magic, mr, lydrc, table |
+| poly_space | poly.2 | 0.21 | space | magic, mr, lydrc, table |
+| gate_length_hv | hvpoly.13 (poly.13: MV NMOS/PMOS minimum length) | 0.5 | gate_length | magic, table |
+| gate_width | difftap.2 | 0.42 | gate_width | magic, lydrc, table |
+| poly_endcap | poly.8 | 0.13 | extension | magic, lydrc, table |
+| diff_ext_gate | poly.7 | 0.25 | extension | magic, lydrc, table |
+| poly_space_diff | poly.4 | 0.075 | separation | magic, lydrc, table |
+| poly_space_tap | poly.5 | 0.055 | separation | magic, lydrc, table |
+| gate_space_tap | poly.6 | 0.3 | separation | magic, lydrc, table |
+| licon_size | licon.1 | 0.17 | exact | magic, mr, lydrc, table |
+| licon_space | licon.2 | 0.17 | space | magic, mr, lydrc, table |
+| diff_encl_licon | licon.5a | 0.04 | enclosure | magic, lydrc, table |
+| diff_encl_licon2 | licon.5c | 0.06 | enclosure2 | magic, table |
+| tap_encl_licon2 | licon.7 | 0.12 | enclosure2 | magic, lydrc, table |
+| poly_encl_licon | licon.8 | 0.05 | enclosure | magic, lydrc, table |
+| poly_encl_licon2 | licon.8a | 0.08 | enclosure2 | magic, lydrc, table |
+| licon_space_gate | licon.11 | 0.055 | separation | magic, lydrc, table |
+| polylicon_space_diff | licon.14 | 0.19 | separation | magic, lydrc, table |
+| polylicon_space_pdiff | licon.9 + psdm.5a (magic: poly contact to P-diffusion) | 0.235 | separation | magic, table |
+| npc_encl_polylicon | licon.15 | 0.1 | enclosure | lydrc, table |
+| npc_space_difflicon | licon.13 | 0.09 | separation | mr, lydrc, table |
+| npc_width | npc.1 | 0.27 | width | mr, lydrc, table |
+| npc_space | npc.2 | 0.27 | space | mr, lydrc, table |
+| npc_space_gate | npc.4 | 0.09 | separation | lydrc, table |
+| nsdm_width | nsdm.1 (mr nsdm.2) | 0.38 | width | mr, lydrc, table |
+| nsdm_space | nsdm.1 | 0.38 | space | mr, lydrc, table |
+| psdm_width | psdm.1 (mr psdm.2) | 0.38 | width | mr, lydrc, table |
+| psdm_space | psdm.1 | 0.38 | space | mr, lydrc, table |
+| nsdm_encl_difftap | n/psdm.5a, n/psdm.5b | 0.125 | enclosure | lydrc, table |
+| psdm_encl_difftap | n/psdm.5a, n/psdm.5b | 0.125 | enclosure | lydrc, table |
+| sdm_diff_space | n/psdm.7 | 0.13 | separation | lydrc, table |
+| sdm_area | n/psdm.10a, n/psdm.10b | 0.265 | area | lydrc, table |
+| li_width | li.1 | 0.17 | width | magic, mr, lydrc, table |
+| li_space | li.3 | 0.17 | space | magic, mr, lydrc, table |
+| li_encl_licon2 | li.5 | 0.08 | enclosure2 | magic, mr, lydrc, table |
+| li_area | li.6 | 0.0561 | area | magic, mr, lydrc, table |
+| mcon_size | ct.1 | 0.17 | exact | magic, mr, lydrc, table |
+| mcon_space | ct.2 | 0.19 | space | magic, mr, lydrc, table |
+| li_encl_mcon | ct.4 | 0 | inside | magic, mr, lydrc, table |
+| met1_width | m1.1 | 0.14 | width | magic, mr, lydrc, table |
+| met1_space | m1.2 | 0.14 | space | magic, mr, lydrc, table |
+| met1_encl_mcon | m1.4 | 0.03 | enclosure | magic, mr, lydrc, table |
+| met1_encl_mcon2 | m1.5 | 0.06 | enclosure2 | magic, mr, table |
+| met1_area | m1.6 | 0.083 | area | magic, mr, lydrc, table |
+| via1_size | via.1a | 0.15 | exact | magic, mr, lydrc, table |
+| via1_space | via.2 | 0.17 | space | magic, mr, lydrc, table |
+| met1_encl_via1 | via.4a | 0.055 | enclosure | magic, mr, lydrc, table |
+| met1_encl_via1_2 | via.5a | 0.085 | enclosure2 | magic, mr, lydrc, table |
+| met2_width | m2.1 | 0.14 | width | magic, mr, lydrc, table |
+| met2_space | m2.2 | 0.14 | space | magic, mr, lydrc, table |
+| met2_encl_via1 | m2.4 | 0.055 | enclosure | magic, mr, lydrc, table |
+| met2_encl_via1_2 | m2.5 | 0.085 | enclosure2 | magic, mr, lydrc, table |
+| latchup_ptap | LU.2 (magic: N-diff distance to P-tap; 6 um near the chip edge, 15 um inside LOWTAPDENSITY) | 6 | latchup | table |
+| latchup_ntap | LU.3 (magic: P-diff distance to N-tap; 6 um near the chip edge, 15 um inside LOWTAPDENSITY) | 6 | latchup | table |
+| latchup_core | LU.2/LU.3 inside LOWTAPDENSITY (the distance the Magic deck checks) | 15 | latchup | magic, table |
+
+## Test arrangements
+
+For every cell, `gc-cells` writes `build/arrays/<cell>/taps.{gds,mag}` (the cell between two tap
+cells, top `guardcell__<cell>_taps`) and `array.{gds,mag}` (top `guardcell__<cell>_array`): one row
+of tap, cell, cell, left-right mirrored cell, tap; a second row flipped on top of it sharing VPWR
+and a third flipped below it sharing VGND. For the tap cell the rows are tap, fill, tap, mirrored
+tap, mirrored fill, tap. All four DRC checks run on both arrangements of every cell.
