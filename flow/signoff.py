@@ -186,6 +186,7 @@ def judge_netgen(text):
 # ----------------------------------------------------------------------------------------------------------------
 # step: lvs
 def step_lvs(cell, layout_path=None, tag=None):
+    kit()
     c = load_cell(cell)
     name = tag or cell
     run = run_dir("lvs", name)
@@ -251,6 +252,7 @@ def taps_schematic(cell, run):
 
 
 def step_lvstaps(cell, layout_path=None, tag=None):
+    kit()
     c = load_cell(cell)
     if c["kind"] != "logic":
         raise StepError(f"lvstaps: {cell} is a {c['kind']} cell (the arrangement check is for logic cells)")
@@ -276,6 +278,7 @@ def rc_corners(spec):
 def step_ext(cell, layout_path=None, tag=None):
     """Parasitic extraction of the Rust .mag into build/ext/<rc>/<name>.spice; with --layout (a damaged copy) the
     netlist stays in the run folder build/run/ext/<tag>/ and build/ext is not touched."""
+    kit()
     spec = load_spec()
     c = load_cell(cell)
     top = c["name"]
@@ -477,15 +480,16 @@ LEF_HEADER_RE = re.compile(r"^(VERSION|NAMESCASESENSITIVE|NOWIREEXTENSIONATPIN|D
 def step_lef(cell):
     c = load_cell(cell)
     top = c["name"]
-    run = run_dir("lef", cell)
+    kit()
     src = layout(cell, "mag")
+    run = run_dir("lef", cell)
+    tmp = run / f"{top}.lef"
+    code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": tmp}, "magic_lef.log")
+    if code != 0 or not tmp.exists():
+        raise StepError(f"Magic lef write of {top} failed (exit {code}); log {run / 'magic_lef.log'}")
     out = BUILD / "lef" / f"{top}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
-    if out.exists():
-        out.unlink()
-    code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, "magic_lef.log")
-    if code != 0 or not out.exists():
-        raise StepError(f"Magic lef write of {top} failed (exit {code}); log {run / 'magic_lef.log'}")
+    shutil.copy(tmp, out)
     problems = check_lef_macro(out.read_text(), c)
     return write_report("lef", cell, cell, not problems, {"pins": len(lef_pins(out.read_text()))},
                         "; ".join(problems) if problems else f"wrote {out.relative_to(ROOT)}")
@@ -582,6 +586,7 @@ def lefcat(cells, out_dir):
 # ----------------------------------------------------------------------------------------------------------------
 # step: lefcheck
 def step_lefcheck(cell, lef=None, gds=None, tag=None):
+    kit()
     c = load_cell(cell)
     top = c["name"]
     name = tag or cell
@@ -605,6 +610,7 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
 # ----------------------------------------------------------------------------------------------------------------
 # step: views
 def step_views(cell, mag=None, gds=None, tag=None):
+    kit()
     c = load_cell(cell)
     top = c["name"]
     name = tag or cell

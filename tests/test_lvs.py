@@ -64,10 +64,14 @@ def test_nokit_stops_signoff(tmp_path):
     import os
     import subprocess
     env = dict(os.environ, PDK_ROOT=str(tmp_path))
-    for step in ("lvs", "ext", "lef", "views"):
+    lef = ROOT / "build" / "lef" / "guardcell__inv_1.lef"
+    before = lef.read_bytes() if lef.exists() else None
+    for step in ("lvs", "ext", "extsim", "lef", "lefcheck", "views"):
         p = subprocess.run([sys.executable, "flow/signoff.py", step, "inv_1", "--tag", "nokit_probe",
                             "--reports", str(tmp_path / "reports")], cwd=ROOT, env=env, capture_output=True, text=True)
         assert p.returncode == 2 and "nokit" in p.stderr, (step, p.returncode, p.stderr)
+    # a step stopped for want of the kit touches no output
+    assert (lef.read_bytes() if lef.exists() else None) == before
 
 
 @pytest.mark.parametrize("cell", ["inv_1", "nand2_1"])
