@@ -474,7 +474,9 @@ def step_extsim(cell, netlist=None, tag=None):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: lef, lefcat
-LEF_HEADER_RE = re.compile(r"^(VERSION|NAMESCASESENSITIVE|NOWIREEXTENSIONATPIN|DIVIDERCHAR|BUSBITCHARS|UNITS)\b")
+# the library header keeps Magic's VERSION, DIVIDERCHAR and BUSBITCHARS (NOWIREEXTENSIONATPIN is obsolete in LEF 5.6+
+# and readers warn about it)
+LEF_HEADER_RE = re.compile(r"^(VERSION|DIVIDERCHAR|BUSBITCHARS)\b")
 
 
 def step_lef(cell):
@@ -540,7 +542,7 @@ def lef_macro_block(text):
 
 
 def lef_header(text):
-    return "".join(l + "\n" for l in text.splitlines() if LEF_HEADER_RE.match(l.strip()) and not l.startswith("MACRO"))
+    return "".join(l.strip() + "\n" for l in text.splitlines() if LEF_HEADER_RE.match(l.strip()))
 
 
 def site_lef():
