@@ -64,3 +64,41 @@ def test_function_parser():
     assert [g({"A": a}) for a in (0, 1)] == [True, False]
     with pytest.raises(ValueError):
         fullrail.compile_function("!(A&C)", ["A", "B"])
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_checked_function_is_the_models(cell, spec):
+    """The function the extracted check uses (cell.toml) has the truth table of the Verilog model's assign
+    (lib/guardcell.v) and of every committed Liberty's function (lib/guardcell__<corner>.lib)."""
+    import itertools
+    import re
+    c = signoff.load_cell(cell)
+    ins, top = c["inputs"], c["name"]
+    ref = fullrail.compile_function(c["function"], ins)
+    table = lambda f: [f(dict(zip(ins, v))) for v in itertools.product((0, 1), repeat=len(ins))]  # noqa: E731
+    want = table(ref)
+    v = (ROOT / "lib" / "guardcell.v").read_text()
+    mod = re.search(rf"module\s+{top}\b(.*?)endmodule", v, re.S)
+    assert mod, f"no module {top} in lib/guardcell.v"
+    out = c["outputs"][0]
+    m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", mod.group(1))
+    assert m, f"no assign {out} in module {top}"
+    assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
+    libs = sorted((ROOT / "lib").glob("guardcell__*.lib"))
+    assert libs, "no committed Liberty"
+    for lib in libs:
+        text = lib.read_text()
+        cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
+        assert cellblk, f"no cell {top} in {lib.name}"
+        fm = re.search(r'function\s*:\s*"([^"]+)"', cellblk.group(1))
+        assert fm, f"no function in {top} of {lib.name}"
+        assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, fm.group(1))
+
+
+@pytest.mark.parametrize("case,needle", [("ext_missing_port.spice", "port VNB missing"),
+                                         ("ext_wrong_device.spice", "unexpected device"),
+                                         ("ext_wrong_device.spice", "M card")])
+def test_extracted_netlist_check_rejects(case, needle):
+    text = (ROOT / "tests" / "cases" / case).read_text()
+    problems = signoff.check_ext_netlist(text, signoff.load_cell("inv_1"))
+    assert any(needle in p for p in problems), problems
