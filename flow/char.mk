@@ -19,7 +19,7 @@ char_netlist = $(if $(filter $(1),$(LOGIC)),$(if $(filter extracted,$(CHAR_NETLI
 
 define char_cell_rule
 $(CHAR_DIR)/$(PREFIX)$(1).json: $(GC_CHAR) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice $(call char_netlist,$(1)) $(SPEC)
-	source flow/env.sh && $(GC_CHAR) cell $(1) --netlist $(CHAR_NETLIST) --out $(CHAR_DIR)
+	source flow/env.sh && $(GC_CHAR) cell $(1) --netlist $(CHAR_NETLIST) --out $(CHAR_DIR) --report
 endef
 $(foreach c,$(CELLS),$(eval $(call char_cell_rule,$(c))))
 
@@ -27,11 +27,18 @@ $(CHAR_LIB): $(CHAR_STAMPS)
 	$(GC_CHAR) merge --in $(CHAR_DIR) --out $(BUILD)/lib $(CELLS)
 	touch $@
 
-.PHONY: char lib-update
+.PHONY: char lib-update char-report
 char: $(CHAR_LIB)
+
+# the report: characterisation time per cell, delays and leakage beside the kit's hvl cells (simulated with the
+# independent bench), and the bench gate per cell (build/reports/resim/<cell>.json); build/reports/char/summary.md
+CHAR_REPORT := $(BUILD)/reports/char/summary.md
+$(CHAR_REPORT): $(CHAR_LIB) $(wildcard lib/*.lib) $(wildcard tests/bench/*.py)
+	source flow/env.sh && $(PYTHON) tests/bench/report.py > /dev/null
+char-report: $(CHAR_REPORT)
 
 # the committed views lib/guardcell__<corner>.lib, lib/guardcell.v, lib/guardcell.cdl from build/lib
 lib-update: $(CHAR_LIB)
 	cp $(BUILD)/lib/*.lib $(BUILD)/lib/guardcell.v $(BUILD)/lib/guardcell.cdl lib/
 
-library: char
+library: char char-report

@@ -73,9 +73,10 @@ def cell_pins(cg):
 class Deck:
     """One ngspice batch run: the circuit plus a .control script; results from `print` lines."""
 
-    def __init__(self, cell_name, short, process, temp, vdd, inputs, outputs, gmin):
-        self.net, self.kind = netlist(cell_name, short)
-        ports = subckt_ports(self.net, cell_name)
+    def __init__(self, cell_name, short, process, temp, vdd, inputs, outputs, gmin, net=None, subckt=None):
+        self.net, self.kind = (net, "given") if net else netlist(cell_name, short)
+        subckt = subckt or cell_name
+        ports = subckt_ports(self.net, subckt)
         conn = []
         for p in ports:
             P = p.upper()
@@ -105,7 +106,7 @@ class Deck:
         ]
         for i in inputs:
             self.lines.append(f"VIN{i.lower()} n{i.lower()} 0 pwl(0 0 1n 0)")
-        self.lines.append(f"XCELL {' '.join(conn)} {cell_name}")
+        self.lines.append(f"XCELL {' '.join(conn)} {subckt}")
         for o in outputs:
             self.lines.append(f"CLOAD{o.lower()} n{o.lower()} 0 1f")
         self.ctl = ["set num_threads=1"]
@@ -141,16 +142,25 @@ def sensitising(function, inputs, pin):
     raise BenchError(f"{pin} never controls {function}")
 
 
-def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None):
+def spec_process(corner):
+    import tomllib
+    sp = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
+    with open(sp, "rb") as f:
+        return tomllib.load(f)["corners"][corner]["process"]
+
+
+def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None, net=None, subckt=None, at=None):
     """Re-simulate every arc of a cell at the given table points ("all" or a list of (i, j)) and its
-    pin capacitances (at `cap_point`) and leakage states. Returns a dict of measured figures:
+    pin capacitances and leakage states. With `at` = [(slew_ns, load_pf), ...] it simulates those
+    conditions instead (keys are the tuples); `net`/`subckt` simulate another netlist under the
+    Liberty's conditions (the kit's cell, for the report). Returns a dict of measured figures:
       arcs[(pin, out)][(i, j)] = {cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
                                   fall_power, sense}
       caps[pin] = (rise, fall); leak[state-tuple] = nW; states listed in `inputs` order."""
     lib = L.read(lib_path)
     cg = L.cell(lib, cell_name)
     th, vdd, temp, corner = lib_conditions(lib)
-    process = corner.split("_")[0]
+    process = spec_process(corner)
     ins, outs = cell_pins(cg)
     out = outs[0]
     function = cg.group("pin", out).attr("function")
@@ -158,16 +168,18 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
     idx1, idx2 = L.table_index(lib, tg0.group("cell_rise"))
     if points == "all":
         points = [(i, j) for i in range(len(idx1)) for j in range(len(idx2))]
+    cond = {p: (idx1[p[0]], idx2[p[1]]) for p in points}
+    if at is not None:
+        cond = {p: p for p in at}
     workdir = workdir or (BUILD / "run" / "bench" / short)
-    d = Deck(cell_name, short, process, temp, vdd, ins, outs, gmin)
+    d = Deck(cell_name, short, process, temp, vdd, ins, outs, gmin, net, subckt)
     lo_r, hi_r = th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]
     lo_f, hi_f = th["slew_lower_threshold_pct_fall"], th["slew_upper_threshold_pct_fall"]
     plan = []
     n = 0
     for pin in ins:
         side, f1 = sensitising(function, ins, pin)
-        for (i, j) in points:
-            slew, load = idx1[i], idx2[j]
+        for (i, j), (slew, load) in cond.items():
             fr, ff = slew / (hi_r - lo_r) * 1e-9, slew / (hi_f - lo_f) * 1e-9
             win = max(fr, ff) + 5e-9 + load * 100e-9
             t1, t2 = 0.2e-9, 0.2e-9 + win

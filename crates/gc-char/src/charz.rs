@@ -130,7 +130,8 @@ pub fn netlist_for(repo: &Path, cell: &CellInfo, corner: &Corner, kind: &str) ->
                 p.display()
             ))
         }
-        other => Err(format!("--netlist {other}: expected extracted or schematic")),
+        other if Path::new(other).is_file() => Ok(PathBuf::from(other)),
+        other => Err(format!("--netlist {other}: expected extracted, schematic or a netlist file")),
     }
 }
 
@@ -215,7 +216,10 @@ fn crossing(t: &[f64], y: &[f64], level: f64, rising: bool, t0: f64) -> Option<f
         let hit = if rising { a < level && b >= level } else { a > level && b <= level };
         if hit {
             let f = (level - a) / (b - a);
-            return Some((t[k - 1] + f * (t[k] - t[k - 1])).max(t0.min(t[k])));
+            let tc = t[k - 1] + f * (t[k] - t[k - 1]);
+            if tc >= t0 {
+                return Some(tc);
+            }
         }
     }
     None
@@ -345,14 +349,16 @@ impl<'a> Ctx<'a> {
             // settled before each input edge and at the end?
             let tol = self.full_rail * vdd;
             let rail = |b: bool| if b { vdd } else { 0.0 };
-            let settled = (at(&t, &vout, t2) - rail(y_hi_in)).abs() <= tol
-                && (at(&t, &vout, tend) - rail(y_lo_in)).abs() <= tol
-                && (at(&t, &vout, t1) - rail(y_lo_in)).abs() <= tol;
-            if !settled {
+            let checks = [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)];
+            let bad = checks.iter().find(|(tq, want)| (at(&t, &vout, *tq) - rail(*want)).abs() > tol);
+            if let Some((tq, want)) = bad {
                 if attempt == MAX_WINDOW_DOUBLINGS {
                     return Err(format!(
-                        "output did not settle within {} % of the rail in a {window:e} s window",
-                        self.full_rail * 100.0
+                        "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
+                         ({MAX_WINDOW_DOUBLINGS} window doublings, last window {window:e} s)",
+                        at(&t, &vout, *tq),
+                        self.full_rail * 100.0,
+                        rail(*want)
                     ));
                 }
                 window *= 2.0;
@@ -360,7 +366,7 @@ impl<'a> Ctx<'a> {
             }
             let pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
             let iq: Vec<f64> = iin.iter().map(|i| -i).collect();
-            let mut edge = |in_rising: bool, ta: f64, tb: f64| -> Res<EdgeMeas> {
+            let edge = |in_rising: bool, ta: f64, tb: f64| -> Res<EdgeMeas> {
                 let out_rising = if in_rising { y_hi_in } else { !y_hi_in };
                 let tin = crossing(&t, &vin, vdd * if in_rising { th.in_rise } else { th.in_fall }, in_rising, ta)
                     .ok_or_else(|| format!("measure did not trigger: input {} {} crossing", arc.pin, if in_rising { "rise" } else { "fall" }))?;
@@ -559,4 +565,35 @@ pub fn drive_of(name: &str) -> f64 {
 
 pub fn rel(repo: &Path, p: &Path) -> String {
     p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn crossing_interpolates_and_respects_direction() {
+        let t = [0.0, 1.0, 2.0, 3.0];
+        let y = [0.0, 1.0, 0.0, 1.0];
+        assert_eq!(crossing(&t, &y, 0.5, true, 0.0), Some(0.5));
+        assert_eq!(crossing(&t, &y, 0.5, false, 0.0), Some(1.5));
+        assert_eq!(crossing(&t, &y, 0.5, true, 1.0), Some(2.5));
+        assert_eq!(crossing(&t, &y, 2.0, true, 0.0), None);
+    }
+
+    #[test]
+    fn integral_over_a_window() {
+        let t = [0.0, 1.0, 2.0, 3.0];
+        let y = [1.0, 1.0, 1.0, 1.0];
+        assert!((integ(&t, &y, 0.5, 2.5) - 2.0).abs() < 1e-12);
+        let r = [0.0, 1.0, 2.0, 3.0];
+        assert!((integ(&t, &r, 0.0, 2.0) - 2.0).abs() < 1e-12);
+        assert!((at(&t, &r, 1.25) - 1.25).abs() < 1e-12);
+    }
+
+    #[test]
+    fn drive_from_name() {
+        assert_eq!(drive_of("guardcell__inv_1"), 1.0);
+        assert_eq!(drive_of("guardcell__nand2_4"), 4.0);
+    }
 }

@@ -1,6 +1,7 @@
 //! gc-char: characterise guardcell cells with libngspice and write Liberty, Verilog and CDL.
 //!
-//!   gc-char cell <cell> [--netlist extracted|schematic] [--out DIR]   one cell, every Liberty corner
+//!   gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR]
+//!                                                                     one cell, every Liberty corner (or those named)
 //!   gc-char merge [--in DIR] [--out DIR] <cell>...                      Liberty per corner, .v, .cdl
 //!
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
@@ -18,15 +19,34 @@ use std::process::ExitCode;
 use spec::{CellInfo, Res, Spec};
 
 fn usage() -> ExitCode {
-    eprintln!("usage: gc-char cell <cell> [--netlist extracted|schematic] [--out DIR]\n       gc-char merge [--in DIR] [--out DIR] <cell>...");
+    eprintln!("usage: gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR] [--report]\n       gc-char merge [--in DIR] [--out DIR] <cell>...");
     ExitCode::from(2)
 }
 
-fn run_cell(args: &[String]) -> Res<()> {
+/// `gc-char cell ... --report`: write build/reports/char/<cell>.json (the sign-off table's row), pass or fail.
+fn cell_report(args: &[String], r: &Res<f64>) {
+    if !args.iter().any(|a| a == "--report") {
+        return;
+    }
+    let Ok(repo) = spec::repo_root() else { return };
+    let Some(cell) = args.iter().find(|a| !a.starts_with('-')) else { return };
+    let short = cell.strip_prefix("guardcell__").unwrap_or(cell);
+    let dir = repo.join("build/reports/char");
+    let _ = std::fs::create_dir_all(&dir);
+    let (pass, figure, detail) = match r {
+        Ok(secs) => (true, serde_json::json!(format!("{secs:.1} s")), "characterisation time (all Liberty corners, one ngspice session)".to_string()),
+        Err(e) => (false, serde_json::Value::Null, e.clone()),
+    };
+    let rep = serde_json::json!({"cell": short, "step": "char", "pass": pass, "figure": figure, "detail": detail});
+    let _ = std::fs::write(dir.join(format!("{short}.json")), serde_json::to_string_pretty(&rep).unwrap_or_default() + "\n");
+}
+
+fn run_cell(args: &[String]) -> Res<f64> {
     let repo = spec::repo_root()?;
     let mut cell = None;
     let mut netlist = "extracted".to_string();
     let mut out = repo.join("build/char");
+    let mut only: Vec<String> = Vec::new();
     let mut k = 0;
     while k < args.len() {
         match args[k].as_str() {
@@ -38,6 +58,11 @@ fn run_cell(args: &[String]) -> Res<()> {
                 k += 1;
                 out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
             }
+            "--report" => {}
+            "--corner" => {
+                k += 1;
+                only.push(args.get(k).cloned().ok_or("--corner needs a value")?);
+            }
             s if cell.is_none() && !s.starts_with('-') => cell = Some(s.to_string()),
             s => return Err(format!("unexpected argument {s}")),
         }
@@ -47,7 +72,15 @@ fn run_cell(args: &[String]) -> Res<()> {
     let short = short.strip_prefix("guardcell__").unwrap_or(&short).to_string();
     let spec = Spec::load(&repo)?;
     let info = CellInfo::load(&repo, &short)?;
-    let corners = spec.lib_corners()?;
+    let mut corners = spec.lib_corners()?;
+    if !only.is_empty() {
+        for o in &only {
+            if !corners.iter().any(|c| &c.name == o) {
+                return Err(format!("--corner {o}: not a Liberty corner of the spec"));
+            }
+        }
+        corners.retain(|c| only.contains(&c.name));
+    }
     if info.kind == "logic" {
         charz::models_lib()?;
     }
@@ -57,7 +90,7 @@ fn run_cell(args: &[String]) -> Res<()> {
     let json = serde_json::to_string_pretty(&res).map_err(|e| e.to_string())?;
     std::fs::write(&path, json).map_err(|e| format!("{}: {e}", path.display()))?;
     println!("gc-char: {} characterised in {:.1} s -> {}", info.name, res.seconds, path.display());
-    Ok(())
+    Ok(res.seconds)
 }
 
 fn run_merge(args: &[String]) -> Res<()> {
@@ -120,7 +153,11 @@ fn run_merge(args: &[String]) -> Res<()> {
 fn main() -> ExitCode {
     let args: Vec<String> = std::env::args().collect();
     let r = match args.get(1).map(|s| s.as_str()) {
-        Some("cell") => run_cell(&args[2..]),
+        Some("cell") => {
+            let r = run_cell(&args[2..]);
+            cell_report(&args[2..], &r);
+            r.map(|_| ())
+        }
         Some("merge") => run_merge(&args[2..]),
         _ => return usage(),
     };

@@ -176,9 +176,4 @@ impl Session {
         }
         Ok(unsafe { std::slice::from_raw_parts(vi.v_realdata, vi.v_length as usize) }.to_vec())
     }
-
-    pub fn last_stdout(&self, n: usize) -> Vec<String> {
-        let o = STDOUT.lock().unwrap();
-        o[o.len().saturating_sub(n)..].to_vec()
-    }
 }

@@ -126,13 +126,6 @@ impl Spec {
             .filter(|c| c.uses.iter().any(|u| u == "timing" || u == "leakage"))
             .collect())
     }
-
-    pub fn corner(&self, name: &str) -> Res<Corner> {
-        self.corners()?
-            .into_iter()
-            .find(|c| c.name == name)
-            .ok_or_else(|| format!("spec {}: no corner {name}", self.path.display()))
-    }
 }
 
 /// A cell's intent (cells/<cell>/cell.toml).

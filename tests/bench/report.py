@@ -1,0 +1,194 @@
+"""Characterisation report: time per cell, widths and delays beside the kit's hvl cells, leakage per state at
+25 and 125 C; and the bench gate per cell (build/reports/resim/<cell>.json).
+
+  $PYTHON_EXE tests/bench/report.py            (after `make char`; writes build/reports/char/summary.md)
+
+The comparison point 0.1 ns / 0.01 pF is the issue's report point. The kit's figures are (a) read from
+../shared/kit-hvl/hvl_tt.csv (its Liberty, whose index_1 is scaled by slew_derate_from_library 0.75, so its
+"0.1 ns" is a 0.075 ns 20-80 % ramp) and (b) simulated here with this bench, the same models and the same
+definitions as ours, from the kit's CDL translated at run time into build/run/report/ (schematic only, no
+layout parasitics): (b) is the fair comparison."""
+import csv
+import json
+import os
+import pathlib
+import re
+import sys
+
+HERE = pathlib.Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+import bench  # noqa: E402
+import checks  # noqa: E402
+import liberty as L  # noqa: E402
+import session  # noqa: E402
+
+ROOT = session.ROOT
+KIT = pathlib.Path(os.environ.get("GUARDCELL_KIT_HVL", ROOT.parent / "shared" / "kit-hvl"))
+POINT = (0.1, 0.01)            # ns, pF: the issue's report point
+RUN = ROOT / "build" / "run" / "report"
+REP = ROOT / "build" / "reports"
+
+
+def kit_netlist(short):
+    """The kit's CDL of its twin as an ngspice subcircuit (M devices -> the kit's X subcircuits), in build/."""
+    src = KIT / "cdl" / f"sky130_fd_sc_hvl__{short}.cdl"
+    text = re.sub(r"\n\+", " ", src.read_text())
+    out = []
+    for line in text.splitlines():
+        w = line.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].upper().startswith("M") and len(w) >= 6:
+            params = [p for p in w[6:] if p.split("=")[0].lower() in ("w", "l")]
+            out.append(f"X{w[0]} {' '.join(w[1:5])} sky130_fd_pr__{w[5]} {' '.join(params)}")
+        else:
+            out.append(" ".join(w))
+    RUN.mkdir(parents=True, exist_ok=True)
+    p = RUN / f"kit_{short}.spice"
+    p.write_text("* run-time translation of the kit's CDL for simulation (not committed)\n" + "\n".join(out) + "\n")
+    return p, f"sky130_fd_sc_hvl__{short}"
+
+
+def kit_csv():
+    rows = {}
+    with open(KIT / "hvl_tt.csv") as f:
+        for r in csv.DictReader(f):
+            rows[(r["our_cell"], r["corner"])] = r
+    return rows
+
+
+def main():
+    spec = session.spec()
+    tol = spec["tolerances"]
+    tcorner = session.timing_corner()
+    lcorners = session.leakage_corners()
+    gmin = spec["characterisation"]["leakage_gmin"]
+    lines = ["# guardcell characterisation report", ""]
+
+    # 1. characterisation time
+    lines += ["## characterisation time per cell (gc-char, one ngspice session per cell, all Liberty corners)", "",
+              "| cell | total s | per corner (s, transient runs) | netlist |", "|---|---|---|---|"]
+    for p in sorted((ROOT / "build" / "char").glob("*.json")):
+        r = json.loads(p.read_text())
+        per = ", ".join(f"{c} {x['seconds']:.1f} ({x['transient_runs']})" for c, x in r["corners"].items() if x["seconds"])
+        nets = sorted({x["netlist"] for x in r["corners"].values() if x["netlist"]})
+        lines.append(f"| {r['name']} | {r['seconds']:.1f} | {per or '-'} | {', '.join(nets) or '-'} |")
+
+    # 2. widths
+    kc = kit_csv()
+    site = spec["library"]["site_width_um"]
+    lines += ["", "## width in sites beside sky130_fd_sc_hvl", "", "| cell | guardcell | hvl |", "|---|---|---|"]
+    import tomllib
+    for short, name in session.logic_cells():
+        with open(ROOT / "cells" / short / "cell.toml", "rb") as f:
+            w = tomllib.load(f)["width_sites"]
+        k = kc.get((short, "tt_025C_3v30"))
+        kw = f"{float(k['width_um']) / site:g}" if k and k["width_um"] else "-"
+        lines.append(f"| {short} | {w} | {kw} |")
+
+    # 3. delays at the report point
+    lib = L.read(session.LIB_DIR / session.lib_name(tcorner))
+    lines += ["", f"## delay at {POINT[0]} ns / {POINT[1] * 1000:g} fF, {tcorner} (ns)", "",
+              "guardcell Liberty = bilinear in the committed table; bench = this bench at exactly that point "
+              "(ours: the netlist the Liberty was made from; kit: its CDL, no layout parasitics); "
+              "kit Liberty = hvl_tt.csv bilinear (its index scaled by slew derate 0.75).", "",
+              "| cell | arc | figure | guardcell Liberty | guardcell bench | kit bench | kit Liberty |",
+              "|---|---|---|---|---|---|---|"]
+    figures = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+    summary = {"point": POINT, "cells": {}}
+    for short, name in session.logic_cells():
+        cg = L.cell(lib, name)
+        ours = bench.resim_cell(str(session.LIB_DIR / session.lib_name(tcorner)), name, short, [], RUN / f"ours_{short}",
+                                gmin, at=[POINT])
+        kn, ks = kit_netlist(short)
+        kit = {}
+        kit_leak = {}
+        for c in lcorners:
+            kr = bench.resim_cell(str(session.LIB_DIR / session.lib_name(c)), name, short, [], RUN / f"kit_{short}_{c}",
+                                  gmin, net=kn, subckt=ks, at=[POINT] if c == tcorner else [])
+            kit_leak[c] = kr["leak"]
+            if c == tcorner:
+                kit = kr
+        krow = kc.get((short, "tt_025C_3v30"), {})
+        summary["cells"][name] = {"delay": {}, "leakage": {}}
+        for o in [p for p in cg.groups("pin") if p.attr("direction") == "output"]:
+            for t in o.groups("timing"):
+                a = t.attr("related_pin")
+                for fig in figures:
+                    tab = t.group(fig)
+                    i1, i2 = L.table_index(lib, tab)
+                    from_lib = bench_lib = None
+                    from_lib = _bilinear(i1, i2, tab.table(), *POINT)
+                    ob = ours["arcs"][(a, o.name())][POINT][fig]
+                    kb = kit["arcs"][(a, o.name())][POINT][fig]
+                    kl = krow.get(f"{fig}_interp", "") if krow.get("arc", "").startswith(f"{a}->") else ""
+                    lines.append(f"| {short} | {a}->{o.name()} | {fig} | {from_lib:.4f} | {ob:.4f} | {kb:.4f} | {kl or '-'} |")
+                    summary["cells"][name]["delay"][f"{a}->{o.name()} {fig}"] = {
+                        "liberty": from_lib, "bench": ob, "kit_bench": kb, "kit_liberty": kl or None}
+        # 4. leakage per state
+        for c in lcorners:
+            lc = L.cell(L.read(session.LIB_DIR / session.lib_name(c)), name)
+            for g in lc.groups("leakage_power"):
+                st = [s for s in kit_leak[c] if L.eval_bool(g.attr("when"), dict(zip(kit["inputs"], s)))][0]
+                summary["cells"][name]["leakage"].setdefault(g.attr("when"), {})[c] = {
+                    "liberty": float(g.attr("value")), "kit_bench": kit_leak[c][st]}
+    lines += ["", "## leakage per state (nW)", "",
+              "| cell | state | " + " | ".join(f"guardcell {c} | kit bench {c}" for c in lcorners) + " | kit Liberty 25 C |",
+              "|---|---|" + "---|---|" * len(lcorners) + "---|"]
+    for name, d in summary["cells"].items():
+        short = name.split("__", 1)[1]
+        kl = dict(x.split("=") for x in kc.get((short, "tt_025C_3v30"), {}).get("leak_states_nW", "").split(";") if "=" in x)
+        for when, per in d["leakage"].items():
+            cols = " | ".join(f"{per[c]['liberty']:.4g} | {per[c]['kit_bench']:.4g}" for c in lcorners)
+            lines.append(f"| {short} | {when} | {cols} | {kl.get(when, '-')} |")
+
+    # 5. the bench gate per cell
+    res = session.results(tcorner, True)
+    REP.joinpath("resim").mkdir(parents=True, exist_ok=True)
+    lines += ["", f"## independent bench vs lib/{session.lib_name(tcorner)}", ""]
+    for short, name in session.logic_cells():
+        fails = checks.resim_check(session.LIB_DIR / session.lib_name(tcorner), {name: res[name]},
+                                   tol["resim_rel"], tol["resim_abs_ns"])
+        worst = _worst(lib, name, res[name], tol)
+        rep = {"cell": short, "step": "resim", "pass": not fails, "figure": round(worst, 3),
+               "detail": (f"worst |Liberty - bench| / tolerance over every arc and table point ({res[name]['netlist']} "
+                          f"netlist); " + ("; ".join(fails[:5]) if fails else "all entries within tolerance"))}
+        (REP / "resim" / f"{short}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
+        lines.append(f"- {name}: {'PASS' if not fails else 'FAIL'}, worst difference {worst:.3f} of the tolerance"
+                     + ("" if not fails else ": " + "; ".join(fails[:5])))
+    text = "\n".join(lines) + "\n"
+    (REP / "char").mkdir(parents=True, exist_ok=True)
+    (REP / "char" / "summary.md").write_text(text)
+    (REP / "char" / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
+    print(text)
+    return 0
+
+
+def _bilinear(i1, i2, t, x, y):
+    def seg(idx, v):
+        k = 0
+        while k + 2 < len(idx) and v > idx[k + 1]:
+            k += 1
+        return k, min(1.0, max(0.0, (v - idx[k]) / (idx[k + 1] - idx[k])))
+    a, fa = seg(i1, x)
+    b, fb = seg(i2, y)
+    return (t[a][b] * (1 - fa) * (1 - fb) + t[a][b + 1] * (1 - fa) * fb + t[a + 1][b] * fa * (1 - fb)
+            + t[a + 1][b + 1] * fa * fb)
+
+
+def _worst(lib, name, r, tol):
+    cg = L.cell(lib, name)
+    w = 0.0
+    for (pin, o), pts in r["arcs"].items():
+        tg = L.timing(cg.group("pin", o), pin)
+        ip = L.internal_power(cg.group("pin", o), pin)
+        for kind, g, ab in [(k, tg, tol["resim_abs_ns"]) for k in checks.TIME_TABLES] + \
+                           [(k, ip, 0.0) for k in checks.POWER_TABLES]:
+            tab = g.group(kind).table()
+            for (i, j), m in pts.items():
+                w = max(w, abs(tab[i][j] - m[kind]) / checks.tolerance(m[kind], tol["resim_rel"], ab))
+    return w
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,53 @@
+"""gc-char's error paths: an ngspice failure stops the cell with a non-zero exit and a message naming the cell,
+corner, arc and point (tests/cases/char_*.spice are damaged inv_1 netlists); no kit -> "nokit"."""
+import os
+import pathlib
+import subprocess
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GC_CHAR = ROOT / "target" / "release" / "gc-char"
+CASES = ROOT / "tests" / "cases"
+
+
+def gc_char(args, tmp_path, env=None):
+    assert GC_CHAR.is_file(), "no target/release/gc-char: run `make setup` (cargo build --release)"
+    e = dict(os.environ, **(env or {}))
+    return subprocess.run([str(GC_CHAR), *args, "--out", str(tmp_path)], capture_output=True, text=True,
+                          cwd=ROOT, env=e, timeout=600)
+
+
+def corner():
+    import sys
+    sys.path.insert(0, str(ROOT / "tests" / "bench"))
+    import session
+    return session.timing_corner()
+
+
+@pytest.mark.parametrize("case,words", [
+    ("stuck_output", ["measure did not trigger", "arc A->Y", "point slew", "load"]),
+    ("singular", ["arc A->Y", "point slew", "load", "tran"]),
+    ("missing_model", ["loading models and netlist", "unknown subckt"]),
+])
+def test_ngspice_failure_names_cell_corner_arc_point(case, words, tmp_path):
+    c = corner()
+    p = gc_char(["cell", "inv_1", "--netlist", str(CASES / f"char_{case}.spice"), "--corner", c], tmp_path)
+    assert p.returncode == 1, p.stdout + p.stderr
+    msg = p.stderr
+    for w in ["cell guardcell__inv_1", f"corner {c}"] + words:
+        assert w in msg, f"{w!r} not in: {msg}"
+    assert not (tmp_path / "guardcell__inv_1.json").exists(), "a failed cell must not leave results"
+
+
+def test_nokit(tmp_path):
+    empty = tmp_path / "kit"
+    empty.mkdir()
+    p = gc_char(["cell", "inv_1", "--corner", corner()], tmp_path, env={"PDK_ROOT": str(empty)})
+    assert p.returncode != 0 and "nokit" in p.stderr, p.stderr
+
+
+def test_bad_arguments(tmp_path):
+    assert gc_char(["frobnicate"], tmp_path).returncode == 2
+    p = gc_char(["cell", "inv_1", "--corner", "no_such_corner"], tmp_path)
+    assert p.returncode == 1 and "no_such_corner" in p.stderr

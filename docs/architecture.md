@@ -46,6 +46,7 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
+| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge` |
 | build/blocks/eq4/ | the block run |
 
 ## Sign-off values
