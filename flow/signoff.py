@@ -119,7 +119,7 @@ def write_report(step, name, cell, ok, figure, detail):
     d = REPORTS / step
     d.mkdir(parents=True, exist_ok=True)
     rep = {"cell": cell, "step": step, "pass": bool(ok), "figure": figure, "detail": detail}
-    (d / f"{name}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
+    (d / f"{name}.json").write_text(json.dumps(rep, indent=1) + "\n")
     print(f"{step} {name}: {'PASS' if ok else 'FAIL'} figure={figure} ({detail if isinstance(detail, str) else ''})")
     return 0 if ok else 1
 
@@ -648,7 +648,7 @@ def step_views(cell, mag=None, gds=None, tag=None):
         fig_n = "Ports match (no devices)" if ok_n else "Ports differ"
         det_n = f"no devices; ports {' '.join(p0)} (.mag) vs {' '.join(p1)} (.gds)"
     ok = xr["pass"] and ok_n
-    fig = {"xor_shapes": xr["xor_shapes"], "layers": xr["layers"], "netgen": fig_n}
+    fig = {"xor_shapes": xr["xor_shapes"], "netgen": fig_n, "layers": xr["layers"]}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
     return write_report("views", name, cell, ok, fig, detail)
 
