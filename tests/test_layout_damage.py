@@ -6,6 +6,8 @@ the same way passes the same gates:
   poly spacing 5 nm below the rule   -> Magic drc(full) and the kit mr deck
   gate L = 0.495 um                  -> Magic drc(full)
   nwell 5 nm too close to HV n+diff  -> the FEOL copy of sky130A.lydrc
+and every case also by the check generated from the rule table, which alone catches a row whose
+taps are farther apart than the tap policy (the 6 um latch-up distance; Magic checks 15 um).
 """
 import json
 import subprocess
@@ -16,10 +18,11 @@ import pytest
 from conftest import BUILD, ROOT
 
 EXPECT = {
-    "met1_space": {"drc_magic": "met1.2", "drc_mr": "m1.2"},
-    "poly_space": {"drc_magic": "poly.2", "drc_mr": "poly.2"},
-    "gate_length": {"drc_magic": "poly.13"},
-    "nwell_ndiff": {"drc_lydrc": "hvdifftap.18"},
+    "met1_space": {"drc_magic": "met1.2", "drc_mr": "m1.2", "drc_table": "met1_space"},
+    "poly_space": {"drc_magic": "poly.2", "drc_mr": "poly.2", "drc_table": "poly_space"},
+    "gate_length": {"drc_magic": "poly.13", "drc_table": "gate_length_hv"},
+    "nwell_ndiff": {"drc_lydrc": "hvdifftap.18", "drc_table": "nwell_space_ndiff_hv"},
+    "tap_distance": {"drc_table": "latchup_ptap"},
 }
 
 

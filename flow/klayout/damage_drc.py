@@ -12,6 +12,8 @@ the same checkers and must pass. Distances come from tech/rules.toml (rule value
   poly_space   poly spacing 5 nm below poly.2         -> Magic drc(full), kit mr deck
   gate_length  gate L = 0.495 um (< 0.5, poly.13)     -> Magic drc(full)
   nwell_ndiff  nwell 5 nm too close to HV n+diff      -> FEOL copy of sky130A.lydrc (hvdifftap.18)
+  tap_distance the cell repeated past the tap pitch    -> rule-table check (6 um latch-up, LU.2)
+The rule-table check (drc_table) must catch every case as well.
 
 Writes build/reports/damage/<case>.json {"case","cell","pass","gates":{step:{"rule","count","caught"}},
 "undamaged":{step: errors}}; exit 0 when every gate caught its case and every undamaged copy passed,
@@ -98,11 +100,37 @@ def dmg_nwell_ndiff(ly, cell, tech):
     return "nwell edge %d nm from n+diff" % target
 
 
+def dmg_tap_distance(ly, cell, tech):
+    """Not an edit of the leaf: a row with the cell repeated between two taps so that its middle
+    is farther than the 6 um latch-up distance from any tap contact (but within Magic's 15 um)."""
+    top = ly.top_cells()[0]
+    insts = sorted(((i.trans.disp.x, i.cell_index) for i in top.each_inst()))
+    tap_ci = insts[0][1]
+    x_cell, x_tap2 = insts[1][0], insts[2][0]
+    w_cell = x_tap2 - x_cell
+    pitch = int(round(tech["tap"]["max_pitch_um"] * 1000))
+    n = pitch // w_cell + 2  # more than the tap policy allows
+    top.clear_insts()
+    top.insert(db.CellInstArray(tap_ci, db.Trans(db.Vector(insts[0][0], 0))))
+    for k in range(n):
+        top.insert(db.CellInstArray(cell.cell_index(), db.Trans(db.Vector(x_cell + k * w_cell, 0))))
+    top.insert(db.CellInstArray(tap_ci, db.Trans(db.Vector(x_cell + n * w_cell, 0))))
+    return "%d cells (%.2f um) between two taps" % (n, n * w_cell / 1000.0)
+
+
+# case: (cell, edit, {step: rule}); the rule-table check (drc_table) is run on every case too.
+# INFO: checkers also run on the damaged copy and recorded without a verdict (they miss the case).
+INFO = {
+    "gate_length": ["drc_mr", "drc_lydrc"],
+    "nwell_ndiff": ["drc_magic", "drc_mr"],
+    "tap_distance": ["drc_magic"],
+}
 CASES = {
-    "met1_space": ("inv_1", dmg_met1_space, {"drc_magic": "met1.2", "drc_mr": "m1.2"}),
-    "poly_space": ("nand2_1", dmg_poly_space, {"drc_magic": "poly.2", "drc_mr": "poly.2"}),
-    "gate_length": ("inv_1", dmg_gate_length, {"drc_magic": "poly.13"}),
-    "nwell_ndiff": ("inv_1", dmg_nwell_ndiff, {"drc_lydrc": "hvdifftap.18"}),
+    "met1_space": ("inv_1", dmg_met1_space, {"drc_magic": "met1.2", "drc_mr": "m1.2", "drc_table": "met1_space"}),
+    "poly_space": ("nand2_1", dmg_poly_space, {"drc_magic": "poly.2", "drc_mr": "poly.2", "drc_table": "poly_space"}),
+    "gate_length": ("inv_1", dmg_gate_length, {"drc_magic": "poly.13", "drc_table": "gate_length_hv"}),
+    "nwell_ndiff": ("inv_1", dmg_nwell_ndiff, {"drc_lydrc": "hvdifftap.18", "drc_table": "nwell_space_ndiff_hv"}),
+    "tap_distance": ("inv_1", dmg_tap_distance, {"drc_table": "latchup_ptap"}),
 }
 
 
@@ -111,6 +139,9 @@ def rule_count(step, rules, name):
     for k, v in rules.items():
         if step == "drc_magic":
             if "(%s)" % name in k:
+                n += v
+        elif step == "drc_table":
+            if k.startswith(name + " ("):
                 n += v
         elif k == name:
             n += v
@@ -153,13 +184,18 @@ def run_case(name, build, tech_path, tech):
         gtotal, grules = drc_run.check(step, good_gds, top, os.path.join(d, "run_undamaged", step), tech_path)
         rep["undamaged"][step] = gtotal
         ok &= gtotal == 0
+    rep["missed_by"] = {}
+    for step in INFO.get(name, []):
+        total, rules = drc_run.check(step, bad_gds, top, os.path.join(d, "run", step), tech_path)
+        rep["missed_by"][step] = total
     rep["pass"] = ok
     out = os.path.join(build, "reports", "damage", name + ".json")
     os.makedirs(os.path.dirname(out), exist_ok=True)
     with open(out, "w") as f:
         json.dump(rep, f, indent=1, sort_keys=True)
-    print("damage %-12s %s: %s" % (name, "caught" if ok else "NOT CAUGHT", ", ".join(
-        "%s %s=%d" % (s, g["rule"], g["count"]) for s, g in rep["gates"].items())))
+    print("damage %-12s %s: %s%s" % (name, "caught" if ok else "NOT CAUGHT", ", ".join(
+        "%s %s=%d" % (s, g["rule"], g["count"]) for s, g in rep["gates"].items()),
+        "".join("; %s total=%d" % kv for kv in rep["missed_by"].items())))
     return ok
 
 
