@@ -118,6 +118,20 @@ $(BLK)/$(BLOCK).gds: $(BLK)/pnr.done $(BLK)/stream.lyt $(BLOCK_CELL_GDS) flow/op
 
 block-gds: $(BLK)/$(BLOCK).gds
 
+# ------------------------------------------------------------------------------------------------ DRC
+# The cells' four checkers (flow/klayout/drc_run.py, flow/magic/drc.tcl), each in its own run folder, on the
+# merged GDS: Magic drc(full), the kit mr deck (feol, beol, offgrid), the FEOL copy of sky130A.lydrc and the
+# rule-table check.
+BLK_DRC_CHECKS := drc_magic drc_mr drc_lydrc drc_table
+BLK_DRC_DONE   := $(foreach s,$(BLK_DRC_CHECKS),$(BLK)/$(s).done)
+
+$(BLK)/drc_%.done: $(BLK)/$(BLOCK).gds flow/klayout/drc_run.py flow/magic/drc.tcl flow/klayout/rule_table_drc.py \
+                   $(GUARDCELL_RULES)
+	$(call blk_run,$(BLOCKFLOW) drc --block $(BLOCK) --top $(BLOCK) --step drc_$* --gds $< \
+	  --run $(BLK)/drc_$* --report $(BLK_REP)/$(BLOCK)_drc_$*.json)
+
+block-drc: $(BLK_DRC_DONE)
+
 # ------------------------------------------------------------------------------------------------ LVS
 $(BLK)/lvs.done: $(BLK)/$(BLOCK).gds $(BLK)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netgen/lvs_block.tcl \
                  flow/magic/ext.tcl

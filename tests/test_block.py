@@ -16,7 +16,7 @@ SPEC = load_spec()
 TIMING = sorted(c for c, v in SPEC["corners"].items() if "timing" in v.get("use", []))
 PREFIX = SPEC["library"]["cell_prefix"]
 LOGIC_CELLS = {PREFIX + "inv_1", PREFIX + "nand2_1"}
-DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc_feol", "drc_rules"]
+DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]   # the cells' checkers (flow/klayout/drc_run.py)
 
 
 def rep(check):

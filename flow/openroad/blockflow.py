@@ -15,6 +15,7 @@ Subcommands (all write files; see flow/block.mk):
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
              against the routed netlist and lib/guardcell.cdl -> JSON report
+  drc        one of the cells' DRC checkers (flow/klayout/drc_run.py) on the merged GDS -> JSON report
   stasum     one report with the worst setup slack per timing corner
   gate       summary of the block's reports; exit 1 if any failed or is missing
   layers     the metal layers the block's own shapes use (routing range, pins, straps), bottom to top
@@ -489,6 +490,25 @@ def cmd_lvs(a):
     return 0 if ok else 1
 
 
+def cmd_drc(a):
+    """One DRC checker of the cells' sign-off (flow/klayout/drc_run.py: drc_magic, drc_mr, drc_lydrc,
+    drc_table) on the merged block GDS."""
+    sys.path.insert(0, str(ROOT / "flow" / "klayout"))
+    import drc_run
+    run = Path(a.run)
+    run.mkdir(parents=True, exist_ok=True)
+    try:
+        n, rules = drc_run.check(a.step, str(Path(a.gds).resolve()), a.top, str(run), str(rules_path()))
+    except drc_run.CannotRun as e:
+        print(f"blockflow drc {a.step}: {e}", file=sys.stderr)
+        return 2
+    ok = n == 0
+    write_report(a.report, {"cell": a.block, "step": f"block_{a.step}", "pass": ok, "figure": n,
+                            "detail": {"layout": Path(a.gds).name, "top": a.top, "errors": n, "rules": rules}})
+    print(f"block {a.step}: {'pass' if ok else 'FAIL'}, {n} errors {rules if rules else ''}")
+    return 0 if ok else 1
+
+
 def cmd_stasum(a):
     """One report with the worst setup slack of every timing corner (the per-corner reports hold the rest)."""
     spec = load_spec()
@@ -545,11 +565,15 @@ def main(argv=None):
     p.add_argument("--cdl", required=True); p.add_argument("--run", required=True)
     p.add_argument("--report", required=True)
     p = sub.add_parser("gate"); p.add_argument("reports", nargs="+")
+    p = sub.add_parser("drc")
+    p.add_argument("--block", required=True); p.add_argument("--top", required=True)
+    p.add_argument("--step", required=True); p.add_argument("--gds", required=True)
+    p.add_argument("--run", required=True); p.add_argument("--report", required=True)
     p = sub.add_parser("stasum"); p.add_argument("--block", required=True); p.add_argument("--reports-dir", required=True)
     p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
     a = ap.parse_args(argv)
     return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "route": cmd_route, "sta": cmd_sta,
-            "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers, "stasum": cmd_stasum}[a.cmd](a) or 0
+            "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers, "stasum": cmd_stasum, "drc": cmd_drc}[a.cmd](a) or 0
 
 
 if __name__ == "__main__":
