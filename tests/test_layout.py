@@ -139,3 +139,71 @@ def test_generator_stops_on_malformed_table(case, tmp_path):
 def test_generator_stops_on_unreadable_table(tmp_path):
     p = _gc_cells(["--tech", str(tmp_path / "missing.toml"), "--out", str(tmp_path / "out")])
     assert p.returncode != 0 and "missing.toml" in p.stderr
+
+
+# --- the table's layer numbers against the kit's own files ----------------------------------------
+# Magic cifoutput layer name (style gdsii) for each table entry (layer, field)
+MAGIC_CIF = {
+    ("nwell", "gds"): "NWELL", ("nwell", "pin"): "WELLPIN", ("nwell", "label"): "WELLTXT",
+    ("pwell", "pin"): "SUBPIN", ("pwell", "label"): "SUBTXT",
+    ("diff", "gds"): "DIFF", ("tap", "gds"): "TAP",
+    ("poly", "gds"): "POLY", ("poly", "pin"): "POLYPIN", ("poly", "label"): "POLYTXT",
+    ("licon1", "gds"): "CONT",
+    ("li1", "gds"): "LI", ("li1", "pin"): "LIPIN", ("li1", "label"): "LITXT",
+    ("mcon", "gds"): "MCON",
+    ("met1", "gds"): "MET1", ("met1", "pin"): "MET1PIN", ("met1", "label"): "MET1TXT",
+    ("via1", "gds"): "VIA1",
+    ("met2", "gds"): "MET2", ("met2", "pin"): "MET2PIN", ("met2", "label"): "MET2TXT",
+    ("hvi", "gds"): "HVI", ("hvntm", "gds"): "HVNTM", ("nsdm", "gds"): "NSDM", ("psdm", "gds"): "PSDM",
+    ("npc", "gds"): "NPC", ("prBoundary", "gds"): "BOUND",
+}
+# KLayout deck variable for each drawing layer
+LYDRC_VAR = {"nwell": "nwell", "diff": "diff", "tap": "tap", "poly": "poly", "licon1": "licon", "hvi": "hvi",
+             "hvntm": "hvntm", "nsdm": "nsdm", "psdm": "psdm", "npc": "npc"}
+
+
+def _kit(*parts):
+    root = os.environ.get("PDK_ROOT", "")
+    p = os.path.join(root, os.environ.get("PDK", "sky130A"), "libs.tech", *parts)
+    assert root and os.path.isfile(p), f"nokit: {p} not found"
+    return p
+
+
+def _magic_cif_layers():
+    text = open(_kit("magic", "sky130A.tech")).read()
+    start = text.index("\ncifoutput")
+    text = text[start:text.index("\nstyle", text.index("style gdsii") + 5)]
+    out, cur = {}, None
+    for line in text.splitlines():
+        s = line.split("#")[0].strip()
+        m = re.match(r"^(templayer|layer)\s+(\S+)", s)
+        if m:
+            cur = m.group(2) if m.group(1) == "layer" else None
+        m = re.match(r"^calma\s+(\d+)\s+(\d+)", s)
+        if m and cur:
+            out.setdefault(cur, set()).add((int(m.group(1)), int(m.group(2))))
+    return out
+
+
+def test_layer_numbers_match_magic_tech():
+    cif = _magic_cif_layers()
+    for (layer, field), name in MAGIC_CIF.items():
+        num = tuple(RULES["layers"][layer][field])
+        assert name in cif, f"Magic cifoutput has no layer {name}"
+        assert num in cif[name], f"layers.{layer}.{field} = {num}, Magic {name} writes {sorted(cif[name])}"
+
+
+def test_layer_numbers_match_klayout_decks():
+    for deck in ("sky130A.lydrc", "sky130A_mr.drc"):
+        text = open(_kit("klayout", "drc", deck)).read()
+        for layer, var in LYDRC_VAR.items():
+            m = re.search(r"^%s\s*=\s*(?:input|polygons)\((\d+),\s*(\d+)\)" % re.escape(var), text, re.M)
+            if not m:  # the mr deck names some layers through a wildcard string
+                m = re.search(r'^%s_wildcard\s*=\s*"(\d+)/(\d+)"' % re.escape(var), text, re.M)
+            assert m, f"{deck}: no layer {var}"
+            assert tuple(RULES["layers"][layer]["gds"]) == (int(m.group(1)), int(m.group(2))), f"{deck}: {var}"
+        for layer, pat in (("li1", "li_wildcard"), ("mcon", "mcon_wildcard"), ("met1", "m1_wildcard"),
+                           ("via1", "via_wildcard"), ("met2", "m2_wildcard")):
+            m = re.search(r'^%s\s*=\s*"(\d+)/(\d+)' % pat, text, re.M)
+            assert m, f"{deck}: no {pat}"
+            assert RULES["layers"][layer]["gds"][0] == int(m.group(1)), f"{deck}: {pat}"
