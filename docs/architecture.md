@@ -43,8 +43,10 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/damage/<case>/ | damaged copies for the must-fail gates |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
-| build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation |
+| build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
+| build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
+| build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
 | build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge` |
 | build/blocks/eq4/ | the block run |
