@@ -91,3 +91,22 @@ def test_inputs_swapped_fails_lvs_final_result():
     out = (BUILD / "run" / "lvs" / "damage_swapab" / "lvs.out").read_text()
     final = [l for l in out.splitlines() if l.startswith("Final result")]
     assert final and "Circuits match uniquely" not in final[-1], final
+
+
+def test_wrong_width_fails_on_property_errors(tmp_path):
+    """A device 0.05 um narrower in the schematic than in the layout: Netgen's Final result still says the circuits
+    match uniquely, and the gate fails on its property errors."""
+    sys.path.insert(0, str(ROOT / "flow"))
+    import signoff
+    c = signoff.load_cell(CELL)
+    text = signoff.schematic(CELL).read_text()
+    line = next(l for l in text.splitlines() if l.startswith("X") and "nfet" in l)
+    w = float(line.split("w=")[1].split()[0])
+    bad = tmp_path / f"{TOP}.spice"
+    bad.write_text(text.replace(line, line.replace(f"w={line.split('w=')[1].split()[0]}", f"w={w - 0.05:g}")))
+    run = tmp_path / "run"
+    run.mkdir()
+    net = signoff.extract(run, BUILD / "cells" / CELL / f"{TOP}.mag", c["name"], "lvs", run / "x.spice", "m.log")
+    ok, fig, detail = signoff.netgen(run, net, TOP, bad, TOP)
+    assert not ok and "property errors" in fig, (fig, detail)
+    assert "Circuits match uniquely" in fig
