@@ -207,3 +207,23 @@ def test_layer_numbers_match_klayout_decks():
             m = re.search(r'^%s\s*=\s*"(\d+)/(\d+)' % pat, text, re.M)
             assert m, f"{deck}: no {pat}"
             assert RULES["layers"][layer]["gds"][0] == int(m.group(1)), f"{deck}: {pat}"
+
+
+@pytest.mark.parametrize("step", DRC_STEPS)
+def test_drc_stops_without_kit(step, tmp_path):
+    """With PDK_ROOT pointing at an empty folder every DRC step stops with "nokit" (exit 2), no report."""
+    import sys
+    env = dict(os.environ, PDK_ROOT=str(tmp_path / "emptykit"))
+    (tmp_path / "emptykit").mkdir()
+    build = tmp_path / "build"
+    (build / "arrays" / "inv_1").mkdir(parents=True)
+    for lay in ("taps", "array"):
+        for ext in (".gds", ".mag"):
+            src = BUILD / "arrays" / "inv_1" / (lay + ext)
+            assert src.exists(), f"{src} missing (run `make cells`)"
+            (build / "arrays" / "inv_1" / (lay + ext)).write_bytes(src.read_bytes())
+    p = subprocess.run([sys.executable, str(ROOT / "flow" / "klayout" / "drc_run.py"), step, "inv_1", "--build", str(build)],
+                       capture_output=True, text=True, env=env)
+    assert p.returncode == 2, p.stdout + p.stderr
+    assert "nokit" in p.stderr
+    assert not (build / "reports" / step / "inv_1.json").exists()
