@@ -59,7 +59,11 @@ fn check_case(c: &Case) {
     let base = std::fs::read_to_string(repo().join("tech/rules.toml")).unwrap();
     assert_eq!(base.matches(&c.find).count(), 1, "{}: `find` must occur exactly once in tech/rules.toml", c.name);
     let bad = base.replacen(&c.find, &c.replace, 1);
-    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR"));
+    // one file per call: tests run in parallel threads
+    static SEQ: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let n = SEQ.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+    let dir = PathBuf::from(env!("CARGO_TARGET_TMPDIR")).join(format!("loader-{}-{}", std::process::id(), n));
+    std::fs::create_dir_all(&dir).unwrap();
     let path = dir.join(&c.name);
     std::fs::write(&path, bad).unwrap();
     let e = Tech::load(&path).expect_err(&format!("{}: malformed table loaded", c.name));
