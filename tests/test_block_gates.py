@@ -1,5 +1,6 @@
 """The block's gates must fail: the slack >= 0 gate on tests/cases/block_slack.toml, and the route and
 equivalence checks on damaged copies of the real block run (build/blocks/eq4)."""
+import json
 import os
 import pathlib
 import re
@@ -110,3 +111,50 @@ def test_equiv_catches_damaged_netlist(tmp_path):
                         "--report", str(tmp_path / "rep.json")], capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     assert re.search(r"[1-9]\d* mismatches", r.stdout), r.stdout
+
+
+def test_lvs_catches_open_via(tmp_path):
+    """The block LVS on a damaged copy of the merged GDS (one signal via of the top cell removed) fails."""
+    import klayout.db as db
+    gds = BLK / "eq4.gds"
+    assert gds.exists(), "no merged GDS: run `make block`"
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    vias = [i for i in top.each_inst() if ly.cell(i.cell_index).name.startswith("VIA_M1M2")]
+    assert vias, "no signal via in the top cell"
+    vias[0].delete()
+    bad = tmp_path / "eq4.gds"
+    ly.write(str(bad))
+    r = subprocess.run([sys.executable, str(ROOT / "flow" / "openroad" / "blockflow.py"), "lvs", "--block", "eq4",
+                        "--top", "eq4", "--gds", str(bad), "--verilog", str(BLK / "eq4.routed_pg.v"),
+                        "--cdl", str(LIB / "guardcell.cdl"), "--run", str(tmp_path / "lvs"),
+                        "--report", str(tmp_path / "lvs.json")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    rep = json.loads((tmp_path / "lvs.json").read_text())
+    assert rep["pass"] is False and not rep["figure"].startswith("Circuits match uniquely"), rep
+
+
+@pytest.mark.parametrize("step", ["drc_magic", "drc_mr"])
+def test_block_drc_catches_narrow_met1(tmp_path, step):
+    """The block DRC is not vacuous: a met1 wire 5 nm below the minimum width (met1.1), drawn in the top cell
+    of a copy of the merged GDS, is found by Magic and by the kit mr deck."""
+    import klayout.db as db
+    rules = blockflow.load_rules()
+    w = next(r["value"] for r in rules["rules"].values() if r.get("kind") == "width" and r.get("a") == "met1")
+    layer, dt = rules["layers"]["met1"]["gds"]
+    gds = BLK / "eq4.gds"
+    ly = db.Layout()
+    ly.read(str(gds))
+    top = ly.top_cell()
+    bb = top.dbbox()
+    # below the die's lower edge, clear of everything
+    x0, y0 = bb.left + 1.0, bb.bottom - 2.0
+    top.shapes(ly.layer(layer, dt)).insert(db.DBox(x0, y0, x0 + 2.0, y0 + w - 0.005))
+    bad = tmp_path / "eq4.gds"
+    ly.write(str(bad))
+    r = subprocess.run([sys.executable, str(ROOT / "flow" / "openroad" / "blockflow.py"), "drc", "--block", "eq4",
+                        "--top", "eq4", "--step", step, "--gds", str(bad), "--run", str(tmp_path / step),
+                        "--report", str(tmp_path / "drc.json")], capture_output=True, text=True)
+    assert r.returncode == 1, r.stdout + r.stderr
+    assert json.loads((tmp_path / "drc.json").read_text())["figure"] > 0

@@ -79,6 +79,7 @@ def test_corner_rc_pair_used(corner):
     assert fig["rc"] == rc
     assert fig["liberty"] == f"{SPEC['library']['cell_prefix']}{corner}.lib"
     assert fig["spef"] == f"eq4.{rc}.spef"
+    assert fig["sdc"] == "eq4.sdc", "STA read the generated SDC"
     used = json.loads((BLK / f"eq4.{rc}.spef.json").read_text())
     assert used["rc"] == rc
     assert used["rules"].endswith("/" + SPEC["rc"][rc]), f"{used['rules']} is not spec [rc].{rc}"

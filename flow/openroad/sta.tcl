@@ -32,7 +32,7 @@ foreach p [all_outputs] {
 set f [open $::env(FIGURES) w]
 puts $f "{"
 puts $f "  \"corner\": \"$::env(CORNER)\", \"rc\": \"$::env(RC)\","
-puts $f "  \"liberty\": \"[file tail $::env(LIBERTY)]\", \"spef\": \"[file tail $::env(SPEF)]\","
+puts $f "  \"liberty\": \"[file tail $::env(LIBERTY)]\", \"spef\": \"[file tail $::env(SPEF)]\", \"sdc\": \"[file tail $::env(SDC)]\","
 puts $f "  \"worst_slack_max_ns\": [format %.6f $ws], \"worst_slack_min_ns\": [format %.6f $wh],"
 puts $f "  \"tns_max_ns\": [format %.6f $tns],"
 puts $f "  \"setup_endpoint_violations\": $nviol, \"constrained_endpoints\": $nend,"
