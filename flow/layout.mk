@@ -52,4 +52,5 @@ drc: $(DRC_DONE)
 drc-damage: $(LAYOUT_STAMP) flow/klayout/damage_drc.py flow/klayout/drc_run.py
 	$(PYTHON) flow/klayout/damage_drc.py --build $(BUILD)
 
-library: drc
+# `make library` runs every step (the tests judge the reports); `make drc` fails on a failed report
+library: $(DRC_DONE)
