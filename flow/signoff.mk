@@ -1,4 +1,5 @@
-# Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics, extracted-function check, LEF, LEF check, view equivalence.
+# Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics,
+# extracted-function check, LEF, LEF check, view equivalence (the cell; for logic cells also its two arrangements).
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -38,6 +39,10 @@ $(BUILD)/run/lefcheck/$(1).done: $(BUILD)/run/lef/$(1).done $(call CELL_DIR,$(1)
 $(BUILD)/run/views/$(1).done: $(call CELL_DIR,$(1)).mag $(call CELL_DIR,$(1)).gds cells/$(1)/cell.toml \
                               flow/magic/gds_write.tcl flow/magic/ext.tcl flow/klayout/xor_views.py $(SO_COMMON)
 	$$(call so_run,views,$(1))
+$(BUILD)/run/viewsarr/$(1).done: $(BUILD)/arrays/$(1)/taps.mag $(BUILD)/arrays/$(1)/taps.gds \
+                                 $(BUILD)/arrays/$(1)/array.mag $(BUILD)/arrays/$(1)/array.gds cells/$(1)/cell.toml \
+                                 flow/magic/gds_write.tcl flow/magic/ext.tcl flow/klayout/xor_views.py $(SO_COMMON)
+	$$(call so_run,viewsarr,$(1))
 endef
 $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 
@@ -51,7 +56,8 @@ EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
 EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
 LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
-VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done)
+VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done) \
+                $(foreach c,$(EXT_CELLS),$(BUILD)/run/viewsarr/$(c).done)
 SIGNOFF_DONE := $(LVS_DONE) $(EXT_DONE) $(EXTSIM_DONE) $(LEF_DONE) $(LEFCHECK_DONE) $(VIEWS_DONE)
 
 .PHONY: lvs ext extsim lef lefcheck views signoff lef-update
@@ -69,6 +75,7 @@ lefcheck: $(LEFCHECK_DONE)
 	$(PYTHON) flow/signoff.py gate lefcheck $(LEF_CELLS)
 views: $(VIEWS_DONE)
 	$(PYTHON) flow/signoff.py gate views $(VIEW_CELLS)
+	$(PYTHON) flow/signoff.py gate viewsarr $(EXT_CELLS)
 signoff: lvs ext extsim lef lefcheck views
 
 # lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones

@@ -12,6 +12,7 @@ run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","f
     signoff.py lefcat                                              lib/guardcell.lef + lib/guardcell_site.lef (build/lef/)
     signoff.py lefcheck <cell> [--lef X.lef] [--tag T]            every PIN RECT on metal of its net, on the pin layer
     signoff.py views   <cell>                                     .mag and .gds -> Magic GDS: XOR empty, netlists match
+    signoff.py viewsarr <cell>                                    the same for a logic cell's taps and array layouts
     signoff.py gate    <step> <cell>...                          summary of the reports; exit 1 if any failed
 
 --tag T writes the report as build/reports/<step>/<T>.json and runs in build/run/<step>/<T>/ (the damaged copies).
@@ -611,14 +612,9 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: views
-def step_views(cell, mag=None, gds=None, tag=None):
-    kit()
-    c = load_cell(cell)
-    top = c["name"]
-    name = tag or cell
-    run = run_dir("views", name)
-    mag = pathlib.Path(mag).resolve() if mag else layout(cell, "mag")
-    gds = pathlib.Path(gds).resolve() if gds else layout(cell, "gds")
+def views_pair(run, mag, gds, top):
+    """Magic writes GDS from the .mag and, in another process, from the GDS; KLayout XORs the two on every layer;
+    both views extract to netlists that Netgen matches (cells without devices: equal port lists)."""
     out_m, out_g = run / "from_mag.gds", run / "from_gds.gds"
     for src, out, log in ((mag, out_m, "magic_gds_mag.log"), (gds, out_g, "magic_gds_gds.log")):
         sub = run / log.replace(".log", "")
@@ -633,24 +629,60 @@ def step_views(cell, mag=None, gds=None, tag=None):
     if not xo.exists():
         raise StepError(f"xor_views.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
     xr = json.loads(xo.read_text())
-    # both views extract to netlists Netgen matches
     nets = []
     for src, tagname in ((mag, "mag"), (gds, "gds")):
         sub = run / f"ext_{tagname}"
         sub.mkdir()
         nets.append(extract(sub, src, top, "lvs", sub / f"{top}.{tagname}.spice", "magic_ext.log"))
-    ok_n, fig_n, det_n = netgen(run, nets[0], top, nets[1], top)
     t0, t1 = nets[0].read_text(), nets[1].read_text()
     if not devices(t0) and not devices(t1):
-        # Netgen does not compare cells without devices: compare their ports (each port its own net)
+        # Netgen does not compare netlists without devices: compare their ports (each port its own net)
         p0, p1 = sorted(subckt_ports(t0, top) or []), sorted(subckt_ports(t1, top) or [])
         ok_n = p0 == p1 and bool(p0)
         fig_n = "Ports match (no devices)" if ok_n else "Ports differ"
         det_n = f"no devices; ports {' '.join(p0)} (.mag) vs {' '.join(p1)} (.gds)"
+    else:
+        ok_n, fig_n, det_n = netgen(run, nets[0], top, nets[1], top)
     ok = xr["pass"] and ok_n
     fig = {"xor_shapes": xr["xor_shapes"], "netgen": fig_n, "layers": xr["layers"]}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
+    return ok, fig, detail
+
+
+def step_views(cell, mag=None, gds=None, tag=None):
+    kit()
+    c = load_cell(cell)
+    top = c["name"]
+    name = tag or cell
+    run = run_dir("views", name)
+    mag = pathlib.Path(mag).resolve() if mag else layout(cell, "mag")
+    gds = pathlib.Path(gds).resolve() if gds else layout(cell, "gds")
+    ok, fig, detail = views_pair(run, mag, gds, top)
     return write_report("views", name, cell, ok, fig, detail)
+
+
+def step_viewsarr(cell):
+    """The same check on a logic cell's two arrangements (between taps; abutment array): the .mag instances
+    (use/transform) and the GDS references place the same cells the same way."""
+    kit()
+    c = load_cell(cell)
+    if c["kind"] != "logic":
+        raise StepError(f"viewsarr: {cell} is a {c['kind']} cell (the arrangements are checked for logic cells)")
+    run = run_dir("viewsarr", cell)
+    oks, figs, details = [], {}, []
+    for arr in ("taps", "array"):
+        mag, gds = BUILD / "arrays" / cell / f"{arr}.mag", BUILD / "arrays" / cell / f"{arr}.gds"
+        for p in (mag, gds):
+            if not p.exists():
+                raise StepError(f"no layout {p} (run `make cells`)")
+        sub = run / arr
+        sub.mkdir()
+        ok, fig, detail = views_pair(sub, mag, gds, f"{c['name']}_{arr}")
+        oks.append(ok)
+        figs[f"{arr}_xor_shapes"] = fig["xor_shapes"]
+        figs[f"{arr}_netgen"] = fig["netgen"]
+        details.append(f"{arr}: {detail}")
+    return write_report("viewsarr", cell, cell, all(oks), figs, "; ".join(details))
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -671,7 +703,7 @@ def gate(step, names):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=["lvs", "lvstaps", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "gate"])
+    ap.add_argument("step", choices=["lvs", "lvstaps", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "viewsarr", "gate"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--layout")
     ap.add_argument("--netlist")
@@ -707,6 +739,8 @@ def main(argv=None):
             return step_lefcheck(cell, a.lef, a.gds, a.tag)
         if a.step == "views":
             return step_views(cell, a.mag, a.gds, a.tag)
+        if a.step == "viewsarr":
+            return step_viewsarr(cell)
     except StepError as e:
         print(f"signoff {a.step} {' '.join(a.cells)}: {e}", file=sys.stderr)
         return 2

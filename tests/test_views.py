@@ -11,3 +11,13 @@ def test_views_equal(cell):
     assert r["pass"], r["detail"]
     assert r["figure"]["xor_shapes"] == 0
     assert r["figure"]["netgen"] in ("Circuits match uniquely.", "Ports match (no devices)")
+
+
+@pytest.mark.parametrize("cell", ["inv_1", "nand2_1"])
+def test_arrangement_views_equal(cell):
+    """The same for the cell between taps and the abutment array (.mag use/transform vs GDS references)."""
+    r = report("viewsarr", cell)
+    assert r["pass"], r["detail"]
+    for arr in ("taps", "array"):
+        assert r["figure"][f"{arr}_xor_shapes"] == 0
+        assert r["figure"][f"{arr}_netgen"] == "Circuits match uniquely."
