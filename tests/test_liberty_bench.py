@@ -1,7 +1,7 @@
 """Independent bench (tests/bench: its own SPICE decks, ngspice in batch mode, .meas) against the committed tt
 Liberty: every arc at every table point (cell_rise, cell_fall, rise/fall_transition within resim_rel or
 resim_abs_ns, whichever is larger; internal power within resim_rel), timing_sense, pin capacitance and leakage per
-`when` within resim_rel; leakage per state also at the other leakage corners."""
+`when` within resim_rel; the other Liberty corners at the tables' corner and middle points and every leakage state."""
 import pathlib
 import sys
 
@@ -23,9 +23,16 @@ def test_bench_timing_corner():
     assert not fails, "\n".join(fails[:30])
 
 
-@pytest.mark.parametrize("corner", [c for c in session.leakage_corners() if c != session.timing_corner()])
-def test_bench_leakage_corner(corner):
-    res = session.results(corner, False)
+OTHER = sorted(k for k, v in SPEC["corners"].items()
+               if ({"timing", "leakage"} & set(v["use"])) and k != session.timing_corner())
+
+
+@pytest.mark.parametrize("corner", OTHER)
+def test_bench_other_corners(corner):
+    """The other Liberty corners (other models, temperature, supply, RC): timing corners at the table's corner and
+    middle points (session.SPOT_POINTS) and every leakage state; leakage-only corners their leakage states."""
+    mode = "spot" if "timing" in SPEC["corners"][corner]["use"] else False
+    res = session.results(corner, mode)
     fails = checks.resim_check(session.LIB_DIR / session.lib_name(corner), res, TOL["resim_rel"], TOL["resim_abs_ns"])
     assert not fails, "\n".join(fails[:30])
 

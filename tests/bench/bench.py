@@ -35,9 +35,9 @@ def models_lib():
     return p
 
 
-def netlist(cell_name, short):
-    """The extracted netlist (build/ext/nom) if present, else the hand schematic."""
-    ext = BUILD / "ext" / "nom" / f"{cell_name}.spice"
+def netlist(cell_name, short, rc="nom"):
+    """The extracted netlist of the corner's RC (build/ext/<rc>) if present, else the hand schematic."""
+    ext = BUILD / "ext" / rc / f"{cell_name}.spice"
     if ext.is_file():
         return ext, "extracted"
     return ROOT / "cells" / short / f"{cell_name}.spice", "schematic"
@@ -73,8 +73,8 @@ def cell_pins(cg):
 class Deck:
     """One ngspice batch run: the circuit plus a .control script; results from `print` lines."""
 
-    def __init__(self, cell_name, short, process, temp, vdd, inputs, outputs, gmin, net=None, subckt=None):
-        self.net, self.kind = (net, "given") if net else netlist(cell_name, short)
+    def __init__(self, cell_name, short, process, temp, vdd, inputs, outputs, gmin, net=None, subckt=None, rc="nom"):
+        self.net, self.kind = (net, "given") if net else netlist(cell_name, short, rc)
         subckt = subckt or cell_name
         ports = subckt_ports(self.net, subckt)
         conn = []
@@ -142,11 +142,11 @@ def sensitising(function, inputs, pin):
     raise BenchError(f"{pin} never controls {function}")
 
 
-def spec_process(corner):
+def spec_corner(corner):
     import tomllib
     sp = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
     with open(sp, "rb") as f:
-        return tomllib.load(f)["corners"][corner]["process"]
+        return tomllib.load(f)["corners"][corner]
 
 
 def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None, net=None, subckt=None, at=None):
@@ -160,7 +160,7 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
     lib = L.read(lib_path)
     cg = L.cell(lib, cell_name)
     th, vdd, temp, corner = lib_conditions(lib)
-    process = spec_process(corner)
+    process, rc = spec_corner(corner)["process"], spec_corner(corner)["rc"]
     ins, outs = cell_pins(cg)
     out = outs[0]
     function = cg.group("pin", out).attr("function")
@@ -172,7 +172,7 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
     if at is not None:
         cond = {p: p for p in at}
     workdir = workdir or (BUILD / "run" / "bench" / short)
-    d = Deck(cell_name, short, process, temp, vdd, ins, outs, gmin, net, subckt)
+    d = Deck(cell_name, short, process, temp, vdd, ins, outs, gmin, net, subckt, rc)
     lo_r, hi_r = th["slew_lower_threshold_pct_rise"], th["slew_upper_threshold_pct_rise"]
     lo_f, hi_f = th["slew_lower_threshold_pct_fall"], th["slew_upper_threshold_pct_fall"]
     plan = []

@@ -46,13 +46,22 @@ def leakage_corners():
     return sorted(k for k, v in spec()["corners"].items() if "leakage" in v["use"])
 
 
+# the table corners and the middle: the points re-simulated at the other timing corners
+SPOT_POINTS = ((0, 0), (0, 6), (3, 3), (6, 0), (6, 6))
+
+
+def other_timing_corners():
+    return sorted(k for k, v in spec()["corners"].items() if "timing" in v["use"] and k != timing_corner())
+
+
 @functools.lru_cache(maxsize=None)
 def results(corner, arcs=True):
     """Bench results for every logic cell at a corner, against the committed Liberty's conditions:
-    every table point of every arc when `arcs`, else the leakage states only."""
+    every table point of every arc when arcs is True, the SPOT_POINTS when "spot", else the leakage
+    states only."""
     gmin = spec()["characterisation"]["leakage_gmin"]
     lib = LIB_DIR / lib_name(corner)
-    pts = "all" if arcs else []
+    pts = "all" if arcs is True else (list(SPOT_POINTS) if arcs == "spot" else [])
     cells = logic_cells()
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {name: ex.submit(bench.resim_cell, str(lib), name, short, pts,
