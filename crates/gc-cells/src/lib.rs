@@ -250,15 +250,14 @@ impl<'a> Gen<'a> {
                 c.rect("nsdm", Rect::new(0, g.tap_nsdm_bot, w, g.h));
             }
         }
-        let (lef_class, with_bulk) = match kind {
-            Kind::Logic => ("CORE", true),
-            Kind::Fill => ("CORE SPACER", true),
-            Kind::Tap => ("CORE WELLTAP", false),
+        let lef_class = match kind {
+            Kind::Logic => "CORE",
+            Kind::Fill => "CORE SPACER",
+            Kind::Tap => "CORE WELLTAP",
         };
         c.prop("LEFclass", lef_class);
         c.prop("LEFsite", &t.row.site.name);
         c.prop("LEFsymmetry", "X Y");
-        let _ = with_bulk;
         c
     }
 
