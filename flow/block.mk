@@ -14,7 +14,9 @@ BLOCK_LIB    ?= $(TOP)/lib
 GUARDCELL_RULES ?= $(TOP)/tech/rules.toml
 export GUARDCELL_RULES
 BLOCK_CELL_GDS ?= $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(PREFIX)$(c).gds)
-FLOW_HOME    ?= /opt/orfs/flow
+# FLOW_HOME (OpenROAD-flow-scripts' flow/ folder: def2stream.py and the sky130hd .lyt) comes from the environment.
+BLK_LYT_SRC  := $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
+BLK_DEF2GDS  := $(FLOW_HOME)/util/def2stream.py
 BLOCKFLOW    := $(PYTHON) $(TOP)/flow/openroad/blockflow.py
 OPENROAD     := OMP_WAIT_POLICY=PASSIVE openroad -exit -threads 2 -no_init
 TECH_LEF_SRC := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
@@ -105,14 +107,15 @@ $(BLK)/sta.done: $(foreach c,$(BLK_CORNERS),$(BLK)/sta_$(c).done)
 block-sta: $(BLK)/sta.done
 
 # ------------------------------------------------------------------------------------------------ merged GDS
-$(BLK)/stream.lyt: $(BLK_LEFS) flow/openroad/stream.py $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt
-	$(PYTHON) flow/openroad/stream.py lyt --template $(FLOW_HOME)/platforms/sky130hd/sky130hd.lyt \
+$(BLK)/stream.lyt: $(BLK_LEFS) flow/openroad/stream.py $(wildcard $(BLK_LYT_SRC))
+	$(PYTHON) flow/openroad/stream.py lyt --template $(BLK_LYT_SRC) \
 	  --lef $(BLK_LEFS) --out $@
 
 $(BLK)/$(BLOCK).gds: $(BLK)/pnr.done $(BLK)/stream.lyt $(BLOCK_CELL_GDS) flow/openroad/stream.py
+	@test -f "$(BLK_DEF2GDS)" || { echo "nokit: no def2stream.py under FLOW_HOME='$(FLOW_HOME)'" >&2; exit 2; }
 	( cd $(BLK) && klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK).def -rd in_files="$(BLOCK_CELL_GDS)" \
 	  -rd seal_file= -rd out_file=$(BLOCK).stream.gds -rd tech_file=stream.lyt -rd layer_map= \
-	  -r $(FLOW_HOME)/util/def2stream.py > stream.log 2>&1 ) || { tail -20 $(BLK)/stream.log; exit 2; }
+	  -r $(BLK_DEF2GDS) > stream.log 2>&1 ) || { tail -20 $(BLK)/stream.log; exit 2; }
 	$(PYTHON) flow/openroad/stream.py pins --gds $(BLK)/$(BLOCK).stream.gds --out $@ --lyt $(BLK)/stream.lyt \
 	  --layers $$($(BLOCKFLOW) layers --block $(BLOCK) --tech-lef $(BLK)/sky130_fd_sc_hd__nom.tlef)
 

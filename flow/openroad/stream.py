@@ -18,7 +18,8 @@ from pathlib import Path
 def cmd_lyt(a):
     src = Path(a.template)
     if not src.is_file():
-        sys.exit(f"nokit: flow technology file {src} not found (FLOW_HOME={os.environ.get('FLOW_HOME', '')})")
+        print(f"nokit: flow technology file {src} not found (FLOW_HOME={os.environ.get('FLOW_HOME', '')})", file=sys.stderr)
+        sys.exit(2)
     tree = ET.parse(src)
     lefdef = tree.getroot().find("./reader-options/lefdef")
     if lefdef is None:
