@@ -158,3 +158,13 @@ def test_block_drc_catches_narrow_met1(tmp_path, step):
                         "--report", str(tmp_path / "drc.json")], capture_output=True, text=True)
     assert r.returncode == 1, r.stdout + r.stderr
     assert json.loads((tmp_path / "drc.json").read_text())["figure"] > 0
+
+
+def test_block_flow_stops_without_kit(tmp_path):
+    """With PDK_ROOT pointing at an empty folder the block flow stops with a message containing "nokit"."""
+    env = dict(os.environ, PDK_ROOT=str(tmp_path))
+    r = subprocess.run([sys.executable, str(ROOT / "flow" / "openroad" / "blockflow.py"), "corners"],
+                       capture_output=True, text=True, env=env)
+    assert r.returncode == 2 and "nokit" in r.stderr, r.stdout + r.stderr
+    r = subprocess.run(["make", "-s", "block"], cwd=ROOT, capture_output=True, text=True, env=env)
+    assert r.returncode != 0 and "nokit" in (r.stdout + r.stderr), r.stdout + r.stderr
