@@ -49,7 +49,8 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
 | build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge` |
-| build/blocks/eq4/ | the block run |
+| build/blocks/eq4/ | the block run (`make block`, flow/block.mk) |
+| build/reports/block/eq4_<check>.json | the block's gates: equiv_syn, route, equiv_routed, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
 
 ## Sign-off values
 
