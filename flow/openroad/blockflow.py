@@ -5,12 +5,12 @@ Reads three sources and never retypes their numbers:
   - the spec (../shared/spec/signoff.toml, env GUARDCELL_SPEC): corners, corner-RC pairs, rc rule files,
     [block.sdc], [block.derate];
   - the rule table (tech/rules.toml, env GUARDCELL_RULES): site, row height, tracks per layer, tap policy;
-  - the block config (blocks/<block>/config.toml): floorplan choices, pin/route layers, seeds.
+  - the block config (blocks/<block>/config.toml): floorplan choices, pin/route layers, router seed.
 
 Subcommands (all write files; see flow/block.mk):
   tcl        OpenROAD variables (cfg.tcl) for flow/openroad/*.tcl
   sdc        the block SDC from [block.sdc] and [block.derate]
-  corners    the timing corners and their rc corner, one "corner rc" a line (for make)
+  corners    the timing corners, their rc corner and its OpenRCX rule file, one "corner rc file" a line
   route      check the routed DEF (rows filled, taps, violations) -> JSON report
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
@@ -365,7 +365,6 @@ def cmd_tcl(a):
         "core_margin": float(get(blk, "floorplan.core_margin_um", src, NUM)),
         "pin_hor_layer": get(blk, "pins.hor_layer", src, str),
         "pin_ver_layer": get(blk, "pins.ver_layer", src, str),
-        "pin_seed": int(get(blk, "pins.seed", src, int)),
         "route_bottom": get(blk, "route.bottom_layer", src, str),
         "route_top": get(blk, "route.top_layer", src, str),
         "route_seed": int(get(blk, "route.seed", src, int)),
