@@ -415,6 +415,16 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
         seconds: 0.0,
     };
     if cell.kind != "logic" {
+        // tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices
+        let devs = crate::views::body_lines(&cell.schematic, &cell.name)?;
+        if !devs.is_empty() {
+            return Err(format!(
+                "{}: a {} cell with devices ({}) cannot be written with zero leakage; make it a logic cell",
+                cell.name,
+                cell.kind,
+                devs.join("; ")
+            ));
+        }
         for c in corners {
             res.corners.insert(c.name.clone(), CornerResult::default());
         }

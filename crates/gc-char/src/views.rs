@@ -187,7 +187,7 @@ pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
     Ok(o)
 }
 
-fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
+pub fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
     let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
     let mut inside = false;
     let mut out = Vec::new();
