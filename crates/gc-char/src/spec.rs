@@ -42,6 +42,12 @@ impl Spec {
         Ok(Spec { path, root })
     }
 
+    /// A spec from TOML text (tests).
+    #[cfg(test)]
+    pub fn from_text(text: &str) -> Res<Spec> {
+        Ok(Spec { path: PathBuf::from("<text>"), root: text.parse().map_err(|e| format!("{e}"))? })
+    }
+
     pub fn get(&self, key: &str) -> Res<&toml::Value> {
         let mut parts = key.split('.');
         let first = parts.next().unwrap();

@@ -212,3 +212,139 @@ pub fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
     }
     Err(format!("{}: .subckt {name} has no .ends", path.display()))
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::charz::{ArcResult, CellResult, CornerResult, Leak, PinCap};
+    use std::collections::BTreeMap;
+
+    pub const SPEC: &str = r#"
+[library]
+name = "lib"
+site_width_um = 0.5
+row_height_um = 4.0
+[liberty.units]
+time_unit = "1ns"
+voltage_unit = "1V"
+current_unit = "1mA"
+pulling_resistance_unit = "1kohm"
+leakage_power_unit = "1nW"
+capacitive_load_unit = [1.0, "pf"]
+[liberty.thresholds]
+input_threshold_pct_rise = 50.0
+input_threshold_pct_fall = 50.0
+output_threshold_pct_rise = 50.0
+output_threshold_pct_fall = 50.0
+slew_lower_threshold_pct_rise = 20.0
+slew_upper_threshold_pct_rise = 80.0
+slew_lower_threshold_pct_fall = 20.0
+slew_upper_threshold_pct_fall = 80.0
+slew_derate_from_library = 1.0
+[liberty.tables]
+input_transition_ns = [0.1, 0.2, 0.3, 0.4]
+output_load_pf_drive1 = [0.001, 0.01, 0.02, 0.04]
+[liberty.limits]
+default_max_transition_ns = 0.4
+max_capacitance_pf_drive1 = 0.04
+default_fanout_load = 1.0
+[block.sdc]
+output_load_pf = 0.012
+driving_cell = "lib__inv_1"
+driving_pin = "Y"
+[corners.tt_x]
+process = "tt"
+temperature_c = 25
+vdd_v = 3.3
+rc = "nom"
+use = ["timing"]
+[corners.ff_x]
+process = "ff"
+temperature_c = -40
+vdd_v = 3.6
+rc = "min"
+use = ["timing-hold"]
+"#;
+
+    fn t(f: impl Fn(usize, usize) -> f64) -> Vec<Vec<f64>> {
+        (0..4).map(|i| (0..4).map(|j| f(i, j)).collect()).collect()
+    }
+
+    fn inv() -> CellResult {
+        let mut corners = BTreeMap::new();
+        corners.insert(
+            "tt_x".to_string(),
+            CornerResult {
+                netlist: "n.spice".into(),
+                pins: vec![PinCap { pin: "A".into(), rise_capacitance: 0.002, fall_capacitance: 0.004 }],
+                arcs: vec![ArcResult {
+                    pin: "A".into(),
+                    output: "Y".into(),
+                    sense: "negative_unate".into(),
+                    side_when: String::new(),
+                    cell_rise: t(|i, j| 0.1 * (i + j) as f64 + 0.05),
+                    cell_fall: t(|i, j| 0.05 * (i + j) as f64 + 0.03),
+                    // transition = 0.2 everywhere: the chain settles at 0.2 ns -> index_1[1]
+                    rise_transition: t(|_, _| 0.2),
+                    fall_transition: t(|_, _| 0.2),
+                    rise_power: t(|_, _| 0.01),
+                    fall_power: t(|_, _| -0.01),
+                }],
+                leakage: vec![Leak { when: "!A".into(), value_nw: 1.0 }, Leak { when: "A".into(), value_nw: 3.0 }],
+                seconds: 1.0,
+                transient_runs: 16,
+            },
+        );
+        CellResult {
+            name: "lib__inv_1".into(),
+            short: "inv_1".into(),
+            kind: "logic".into(),
+            width_sites: 3,
+            inputs: vec!["A".into()],
+            outputs: vec!["Y".into()],
+            function: Some("!A".into()),
+            power_pins: vec!["VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()],
+            netlist_kind: "schematic".into(),
+            corners,
+            seconds: 1.0,
+        }
+    }
+
+    #[test]
+    fn liberty_and_verilog_from_results() {
+        let spec = Spec::from_text(SPEC).unwrap();
+        let corners = spec.lib_corners().unwrap();
+        assert_eq!(corners.len(), 1, "the timing-hold corner is not a Liberty corner");
+        let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();
+        for want in [
+            "library (\"lib__tt_x\")",
+            "area : 6;",
+            "capacitance : 0.003;",
+            "cell_leakage_power : 2;",
+            "when : \"!A\";",
+            "max_capacitance : 0.04;",
+            "timing_sense : \"negative_unate\";",
+            "index_1 (\"0.1, 0.2, 0.3, 0.4\");",
+            "voltage_map (\"VPWR\", 3.3);",
+            "pg_type : \"nwell\";",
+        ] {
+            assert!(lib.contains(want), "{want} not in the Liberty");
+        }
+        assert_eq!(lib.matches('{').count(), lib.matches('}').count());
+        let (i, j, s) = specify_point(&spec, &[inv()], &corners[0]).unwrap();
+        assert_eq!((i, j), (1, 1));
+        assert!((s - 0.2).abs() < 1e-12);
+        let v = write_verilog(&spec, &[inv()]).unwrap();
+        assert!(v.contains("(A => Y) = (0.25, 0.13);"), "{v}");
+        assert!(v.contains("assign Y = ~(A);"));
+    }
+
+    #[test]
+    fn bilinear_is_exact_on_points_and_linear_between() {
+        let i1 = [0.0, 1.0, 2.0];
+        let i2 = [0.0, 10.0];
+        let tab = vec![vec![0.0, 10.0], vec![1.0, 11.0], vec![2.0, 12.0]];
+        assert_eq!(bilinear(&i1, &i2, &tab, 1.0, 10.0), 11.0);
+        assert!((bilinear(&i1, &i2, &tab, 1.5, 5.0) - 6.5).abs() < 1e-12);
+    }
+}
