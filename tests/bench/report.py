@@ -51,6 +51,8 @@ def kit_netlist(short):
 
 def kit_csv():
     rows = {}
+    if not (KIT / "hvl_tt.csv").is_file():
+        return rows
     with open(KIT / "hvl_tt.csv") as f:
         for r in csv.DictReader(f):
             rows[(r["our_cell"], r["corner"])] = r
@@ -64,6 +66,8 @@ def main():
     lcorners = session.leakage_corners()
     gmin = spec["characterisation"]["leakage_gmin"]
     lines = ["# guardcell characterisation report", ""]
+    if not KIT.is_dir():
+        lines += [f"(no kit-hvl folder at {KIT}: the kit columns are empty)", ""]
 
     # 1. characterisation time
     lines += ["## characterisation time per cell (gc-char, one ngspice session per cell, all Liberty corners)", "",
@@ -100,10 +104,11 @@ def main():
         cg = L.cell(lib, name)
         ours = bench.resim_cell(str(session.LIB_DIR / session.lib_name(tcorner)), name, short, [], RUN / f"ours_{short}",
                                 gmin, at=[POINT])
-        kn, ks = kit_netlist(short)
-        kit = {}
-        kit_leak = {}
-        for c in lcorners:
+        have_kit = (KIT / "cdl" / f"sky130_fd_sc_hvl__{short}.cdl").is_file()
+        kit = {"arcs": {}, "inputs": ours["inputs"]}
+        kit_leak = {c: {} for c in lcorners}
+        for c in (lcorners if have_kit else []):
+            kn, ks = kit_netlist(short)
             kr = bench.resim_cell(str(session.LIB_DIR / session.lib_name(c)), name, short, [], RUN / f"kit_{short}_{c}",
                                   gmin, net=kn, subckt=ks, at=[POINT] if c == tcorner else [])
             kit_leak[c] = kr["leak"]
@@ -120,7 +125,7 @@ def main():
                     from_lib = bench_lib = None
                     from_lib = _bilinear(i1, i2, tab.table(), *POINT)
                     ob = ours["arcs"][(a, o.name())][POINT][fig]
-                    kb = kit["arcs"][(a, o.name())][POINT][fig]
+                    kb = kit["arcs"][(a, o.name())][POINT][fig] if kit["arcs"] else float("nan")
                     kl = krow.get(f"{fig}_interp", "") if krow.get("arc", "").startswith(f"{a}->") else ""
                     lines.append(f"| {short} | {a}->{o.name()} | {fig} | {from_lib:.4f} | {ob:.4f} | {kb:.4f} | {kl or '-'} |")
                     summary["cells"][name]["delay"][f"{a}->{o.name()} {fig}"] = {
@@ -129,9 +134,9 @@ def main():
         for c in lcorners:
             lc = L.cell(L.read(session.LIB_DIR / session.lib_name(c)), name)
             for g in lc.groups("leakage_power"):
-                st = [s for s in kit_leak[c] if L.eval_bool(g.attr("when"), dict(zip(kit["inputs"], s)))][0]
+                st = [s for s in kit_leak[c] if L.eval_bool(g.attr("when"), dict(zip(kit["inputs"], s)))]
                 summary["cells"][name]["leakage"].setdefault(g.attr("when"), {})[c] = {
-                    "liberty": float(g.attr("value")), "kit_bench": kit_leak[c][st]}
+                    "liberty": float(g.attr("value")), "kit_bench": kit_leak[c][st[0]] if st else float("nan")}
     lines += ["", "## leakage per state (nW)", "",
               "| cell | state | " + " | ".join(f"guardcell {c} | kit bench {c}" for c in lcorners) + " | kit Liberty 25 C |",
               "|---|---|" + "---|---|" * len(lcorners) + "---|"]
