@@ -1,5 +1,5 @@
 # Layout: the cells from the Rust generators and their DRC sign-off.
-#   make cells        build/cells/<cell>/guardcell__<cell>.{gds,mag}, build/arrays/<cell>/{taps,array}.{gds,mag}
+#   make cells        build/cells/<cell>/guardcell__<cell>.{gds,mag}, build/arrays/<cell>/{taps,array,stagger}.{gds,mag}
 #   make drc          the four DRC steps on every cell (per-cell stamps build/run/<step>/<cell>.done, reports
 #                     build/reports/<step>/<cell>.json); fails if any report fails. `make -j2 drc` runs cells in parallel.
 #   make drc-damage   the must-fail damaged copies (build/damage/<case>/, build/reports/damage/<case>.json)
@@ -28,7 +28,8 @@ $(LAYOUT_STAMP): $(GC_CELLS_BIN) tech/rules.toml
 define layout_cell_rules
 $(BUILD)/cells/$(1)/$(PREFIX)$(1).gds $(BUILD)/cells/$(1)/$(PREFIX)$(1).mag \
 $(BUILD)/arrays/$(1)/taps.gds $(BUILD)/arrays/$(1)/taps.mag \
-$(BUILD)/arrays/$(1)/array.gds $(BUILD)/arrays/$(1)/array.mag: $(LAYOUT_STAMP) ;
+$(BUILD)/arrays/$(1)/array.gds $(BUILD)/arrays/$(1)/array.mag \
+$(BUILD)/arrays/$(1)/stagger.gds $(BUILD)/arrays/$(1)/stagger.mag: $(LAYOUT_STAMP) ;
 endef
 $(foreach c,$(CELLS),$(eval $(call layout_cell_rules,$(c))))
 

@@ -22,11 +22,45 @@ SPEC = load_spec()
 def test_drc_zero(step, cell):
     r = report(step, cell)
     assert r["cell"] == cell and r["step"] == step
-    for lay in ("taps", "array"):
+    for lay in ("taps", "array", "stagger"):
         assert lay in r["detail"], f"{step} {cell}: {lay} arrangement not checked"
         d = r["detail"][lay]
         assert d["errors"] == 0, f"{step} {cell} {lay}: {d['errors']} errors: {d['rules']}"
     assert r["figure"] == 0 and r["pass"] is True
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_stagger_taps_do_not_line_up(cell):
+    """The stagger arrangement puts the tap cells of rows sharing a rail at every site offset from
+    each other, with logic cells (inv_1, nand2_1) beside the taps of the partner rows."""
+    import klayout.db as db
+    ly = db.Layout()
+    ly.read(str(BUILD / "arrays" / cell / "stagger.gds"))
+    top = ly.cell("guardcell__%s_stagger" % cell)
+    assert top is not None
+    site = round(RULES["row"]["site"]["width"] / ly.dbu)
+    h = round(RULES["row"]["site"]["height"] / ly.dbu)
+    rows = {}
+    for inst in top.each_inst():
+        t = inst.trans
+        name = ly.cell(inst.cell_index).name
+        yflip = (t.is_mirror() and t.angle == 0) or (not t.is_mirror() and t.angle == 180)
+        xflip = (t.is_mirror() and t.angle == 90) or (not t.is_mirror() and t.angle == 180)
+        nw = ly.layer(*RULES["layers"]["nwell"]["gds"])  # the N-well spans the cell width exactly
+        left = t.disp.x - (ly.cell(inst.cell_index).bbox_per_layer(nw).width() if xflip else 0)
+        # row index: rows are h tall, -1 (below r0, flipped) .. 2
+        rows.setdefault(t.disp.y // h - (1 if yflip else 0), []).append((left, name, xflip))
+    assert sorted(rows) == [-1, 0, 1, 2], sorted(rows)
+    taps = {k: sorted(x for x, n, _ in v if n.endswith("tap_2")) for k, v in rows.items()}
+    for k, v in rows.items():
+        xs = sorted(v)
+        assert xs[0][1].endswith("tap_2") and xs[-1][1].endswith("tap_2"), f"row {k} does not start and end with a tap"
+    p0 = taps[0][1] - taps[0][0]
+    for a, b in ((0, -1), (0, 1), (2, 1)):
+        offs = {((tb - ta) // site) % (p0 // site) for ta in taps[a] for tb in taps[b] if abs(tb - ta) < p0}
+        assert offs == set(range(p0 // site)), f"rows {a}/{b}: tap offsets {sorted(offs)} of {p0 // site}"
+    names = {n for v in rows.values() for _, n, _ in v}
+    assert {"guardcell__inv_1", "guardcell__nand2_1", "guardcell__fill_1", "guardcell__tap_2"} <= names
 
 
 def test_site_equals_spec():
@@ -217,7 +251,7 @@ def test_drc_stops_without_kit(step, tmp_path):
     (tmp_path / "emptykit").mkdir()
     build = tmp_path / "build"
     (build / "arrays" / "inv_1").mkdir(parents=True)
-    for lay in ("taps", "array"):
+    for lay in ("taps", "array", "stagger"):
         for ext in (".gds", ".mag"):
             src = BUILD / "arrays" / "inv_1" / (lay + ext)
             assert src.exists(), f"{src} missing (run `make cells`)"

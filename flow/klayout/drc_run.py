@@ -2,7 +2,7 @@
 """Cell DRC sign-off: run one checker on the test arrangements of one cell and write its report.
 
 usage: drc_run.py <step> <cell> [--build build] [--tech tech/rules.toml]
-  step: drc_magic  Magic drc(full) on build/arrays/<cell>/{taps,array}.mag (flow/magic/drc.tcl)
+  step: drc_magic  Magic drc(full) on build/arrays/<cell>/{taps,array,stagger}.mag (flow/magic/drc.tcl)
         drc_mr     kit deck sky130A_mr.drc with -rd feol=1 -rd beol=1 -rd offgrid=1 on the .gds
         drc_lydrc  run-time copy of sky130A.lydrc with FEOL = true on the .gds
         drc_table  the rule-table check (flow/klayout/rule_table_drc.py) on the .gds
@@ -23,7 +23,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
 STEPS = ("drc_magic", "drc_mr", "drc_lydrc", "drc_table")
 PREFIX = "guardcell__"
-LAYOUTS = ("taps", "array")
+LAYOUTS = ("taps", "array", "stagger")
 
 
 class CannotRun(Exception):

@@ -50,7 +50,10 @@ pub struct Geo {
     pub tap_psdm_top: i64,
     pub tap_nsdm_bot: i64,
     pub hvntm_top: i64,
+    pub hvntm_bot: i64,
     pub hvntm_ext: i64,
+    pub tap_nsdm_strip: i64,
+    pub tap_psdm_strip: i64,
     pub nw_side: i64,
     pub nw_top: i64,
     pub hvi_side: i64,
@@ -84,8 +87,6 @@ pub struct Geo {
     pub licon_gate: i64,
 }
 
-/// Signal pins sit on this met1 track (between the n and p devices).
-const SIGNAL_TRACK: i64 = 4;
 
 impl Geo {
     pub fn new(t: &Tech) -> Result<Geo, String> {
@@ -100,11 +101,23 @@ impl Geo {
         let wp = t.nm(WP_UM);
         let endcap = t.r("poly_endcap");
         let hvi_bot = t.nm(row.hvi_bottom_ext);
+        // n-diffusion bottom: besides the HVI enclosure, half the HV diffusion spacing and half the
+        // poly spacing across a VGND-shared row, half of hvntm.2 + 2 * hvntm.3: two rows flipped to
+        // share VGND then keep their n-diffusions hvntm.2 + 2 * hvntm.3 apart, so that the HVNTM
+        // Magic regenerates (n-diffusion grown by hvntm.3, bridged and closed at hvntm.2, p-taps
+        // grown by hvntm.6a cut out) never merges across the rail. Merged blobs of diagonal
+        // neighbours were bridged over the tap cell's p-tap block, whose cut left a neck < hvntm.1.
+        let hvntm_encl = t.r("hvntm_encl_ndiff");
         let nd_bot = ceil_grid(
-            *[t.r("hvi_encl_difftap") - hvi_bot, t.r("diff_space_hv") / 2, endcap + (t.r("poly_space") + 1) / 2]
-                .iter()
-                .max()
-                .unwrap(),
+            *[
+                t.r("hvi_encl_difftap") - hvi_bot,
+                t.r("diff_space_hv") / 2,
+                endcap + (t.r("poly_space") + 1) / 2,
+                (t.r("hvntm_space") + 2 * hvntm_encl + 1) / 2,
+            ]
+            .iter()
+            .max()
+            .unwrap(),
             grid,
         );
         let nd_top = nd_bot + wn;
@@ -127,8 +140,11 @@ impl Geo {
         let polylic_y0 = nd_top + t.r("polylicon_space_diff").max(t.r("npc_encl_polylicon") + t.r("npc_space_gate"));
         ck(polylic_y0 + cut + t.r("polylicon_space_pdiff") <= pd_bot, "polylicon_space_pdiff")?;
         ck(polylic_y0 + cut + t.r("npc_encl_polylicon") + t.r("npc_space_gate") <= pd_bot, "npc_space_gate (pfet)")?;
-        let pin_y = t.met1_track_y(SIGNAL_TRACK);
-        ck(SIGNAL_TRACK >= row.pins.tracks.0 && SIGNAL_TRACK <= row.pins.tracks.1, "row.pins.tracks")?;
+        // signal pins: the lowest pin track whose mcon clears the poly contact
+        let signal_track = (row.pins.tracks.0..=row.pins.tracks.1)
+            .find(|&k| t.met1_track_y(k) - mcon / 2 >= polylic_y0 + cut)
+            .ok_or_else(|| format!("{}: no pin track above the poly contacts (row.pins.tracks)", t.file.display()))?;
+        let pin_y = t.met1_track_y(signal_track);
         let pad_y0 = polylic_y0 - li_encl2;
         let pad_y1 = (pin_y + mcon / 2).max(polylic_y0 + cut + li_encl2);
         ck(pin_y - mcon / 2 >= polylic_y0 + cut, "pin mcon must not stack on the poly licon")?;
@@ -140,6 +156,23 @@ impl Geo {
         let pin_h = t.nm(row.pins.height);
         let rail_w = t.nm(row.rails.width);
         ck(pin_y - pin_h / 2 - rail_w / 2 >= t.r("met1_space"), "met1_space pin to VGND rail")?;
+        // drawn HVNTM: the n-channel band, hvntm.3 around the n-diffusion; rows sharing VGND keep
+        // their bands hvntm.2 apart (2 * hvntm_bot), away from the p-diffusion (hvntm.5 = hvntm.3)
+        let hvntm_top = t.nm(row.hvntm_top);
+        let hvntm_bot = nd_bot - hvntm_encl;
+        ck(hvntm_top >= nd_top + hvntm_encl, "hvntm_encl_ndiff (row.hvntm.top below the n-diffusion + hvntm.3)")?;
+        ck(hvntm_top + hvntm_encl <= pd_bot, "row.hvntm.top too close to the p-diffusion (hvntm.5)")?;
+        ck(2 * hvntm_bot >= t.r("hvntm_space"), "hvntm_space across a VGND-shared row")?;
+        // tap implants: strips along both rails as wide as the implant width rule, the same implant
+        // as every logic cell has at that rail, so that implant holes of tap cells in rows sharing a
+        // rail never meet at a corner, whatever their offset
+        let tap_nsdm_strip = t.r("nsdm_width");
+        let tap_psdm_strip = t.r("psdm_width");
+        let imp_y = t.nm(row.implant_y);
+        let (tps_top, tns_bot) = (t.nm(row.tap_psdm_top), t.nm(row.tap_nsdm_bottom));
+        ck(tps_top - tap_nsdm_strip >= t.r("psdm_width") && tps_top + t.r("psdm_space") <= imp_y, "row.implant.tap_psdm_top (tap psdm band)")?;
+        ck(h - tap_psdm_strip - tns_bot >= t.r("nsdm_width") && imp_y + t.r("nsdm_space") <= tns_bot, "row.implant.tap_nsdm_bottom (tap nsdm band)")?;
+        ck(nd_top + t.r("nsdm_encl_difftap") <= imp_y && imp_y + t.r("psdm_encl_difftap") <= pd_bot, "row.implant.y")?;
         Ok(Geo {
             site_w,
             h,
@@ -149,11 +182,14 @@ impl Geo {
             cut,
             mcon,
             nw_y,
-            imp_y: t.nm(row.implant_y),
+            imp_y,
             tap_psdm_top: t.nm(row.tap_psdm_top),
             tap_nsdm_bot: t.nm(row.tap_nsdm_bottom),
-            hvntm_top: t.nm(row.hvntm_top),
+            hvntm_top,
+            hvntm_bot,
             hvntm_ext: t.nm(row.hvntm_side_ext),
+            tap_nsdm_strip,
+            tap_psdm_strip,
             nw_side: t.nm(row.nwell_side_ext),
             nw_top: t.nm(row.nwell_top_ext),
             hvi_side: t.nm(row.hvi_side_ext),
@@ -243,11 +279,13 @@ impl<'a> Gen<'a> {
             Kind::Logic | Kind::Fill => {
                 c.rect("nsdm", Rect::new(0, 0, w, g.imp_y));
                 c.rect("psdm", Rect::new(0, g.imp_y, w, g.h));
-                c.rect("hvntm", Rect::new(-g.hvntm_ext, 0, w + g.hvntm_ext, g.hvntm_top));
+                c.rect("hvntm", Rect::new(-g.hvntm_ext, g.hvntm_bot, w + g.hvntm_ext, g.hvntm_top));
             }
             Kind::Tap => {
-                c.rect("psdm", Rect::new(0, 0, w, g.tap_psdm_top));
-                c.rect("nsdm", Rect::new(0, g.tap_nsdm_bot, w, g.h));
+                c.rect("nsdm", Rect::new(0, 0, w, g.tap_nsdm_strip));
+                c.rect("psdm", Rect::new(0, g.tap_nsdm_strip, w, g.tap_psdm_top));
+                c.rect("nsdm", Rect::new(0, g.tap_nsdm_bot, w, g.h - g.tap_psdm_strip));
+                c.rect("psdm", Rect::new(0, g.h - g.tap_psdm_strip, w, g.h));
             }
         }
         let lef_class = match kind {
@@ -317,9 +355,10 @@ impl<'a> Gen<'a> {
         let sites = t.tap.width_sites;
         let w = sites * g.site_w;
         let mut c = self.frame(&t.tap.cell, sites, Kind::Tap);
-        // p-tap: clear of the neighbours' hvntm, inside psdm
+        // p-tap: clear of the neighbours' hvntm, inside psdm (above the nsdm strip at the VGND edge)
         let px0 = g.hvntm_ext + t.r("hvntm_space_ptap");
-        let ptap = Rect::new(px0, g.nd_bot, w - px0, g.tap_psdm_top - t.r("psdm_encl_difftap"));
+        let py0 = g.nd_bot.max(g.tap_nsdm_strip + t.r("psdm_encl_difftap"));
+        let ptap = Rect::new(px0, py0, w - px0, g.tap_psdm_top - t.r("psdm_encl_difftap"));
         c.rect("tap", ptap);
         let cx = w / 2;
         let tenc = t.r("tap_encl_licon2");
@@ -330,7 +369,8 @@ impl<'a> Gen<'a> {
         c.rect("li1", Rect::new(cx - g.cut / 2, 0, cx - g.cut / 2 + g.cut, pcuts.last().unwrap().1 + g.li_encl2));
         // n-tap: inside the nwell by nwell_encl_ntap_hv (also at a row end), inside nsdm
         let nx0 = t.r("nwell_encl_ntap_hv") - g.nw_side;
-        let ntap = Rect::new(nx0, g.tap_nsdm_bot + t.r("nsdm_encl_difftap"), w - nx0, g.h + g.nw_top - t.r("nwell_encl_ntap_hv"));
+        let ny1 = (g.h + g.nw_top - t.r("nwell_encl_ntap_hv")).min(g.h - g.tap_psdm_strip - t.r("nsdm_encl_difftap"));
+        let ntap = Rect::new(nx0, g.tap_nsdm_bot + t.r("nsdm_encl_difftap"), w - nx0, ny1);
         c.rect("tap", ntap);
         // cuts from the top down
         let ncuts = g.cuts(ntap.y0 + tenc, ntap.y1 - tenc);
@@ -509,4 +549,93 @@ pub fn subcell_paths(lib: &Library) -> BTreeMap<String, String> {
         .filter(|c| c.boundary.is_some())
         .map(|c| (c.name.clone(), format!("../../cells/{}", c.name.trim_start_matches(PREFIX))))
         .collect()
+}
+
+/// Greatest common divisor (site counts).
+fn gcd(a: i64, b: i64) -> i64 {
+    if b == 0 { a } else { gcd(b, a % b) }
+}
+
+/// Width of a cell in sites.
+fn sites_of(gen: &Gen, c: &Cell) -> i64 {
+    c.boundary.unwrap().width() / gen.g.site_w
+}
+
+/// The staggered arrangement (top `<name>_stagger`): four rows, flipped to share VGND and VPWR,
+/// whose tap cells do not line up. Row r0 (unflipped) and row r2 (unflipped, two rows up) hold the
+/// cell beside a tap cell on both sides, unmirrored and mirrored, repeating every p0 = tap + cell
+/// sites (for tap_2 and fill_1 the cell beside the taps is fill_1). Rows rm1 (below r0, sharing its
+/// VGND) and r1 (above r0, sharing its VPWR and r2's VGND) are partner rows: tap cells every p1
+/// sites (p1 coprime to p0, room for the widest logic cell), and after each tap one logic cell of
+/// the library (inv_1, nand2_1, plain and mirrored, right after the tap or right before the next
+/// one), fill_1 in between. As p1 and p0 are coprime, the partner rows' taps land at every site
+/// offset from the taps of r0/r2, each logic kind at each offset (4 * p0 partner units), so every
+/// cell sits beside a tap and diagonally across both rails from a tap and from the other cells,
+/// in every relative position. Fixed pattern, no randomness. Every row starts and ends with a tap.
+pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
+    let tap = gen.tap();
+    let fill = gen.fill();
+    let inv = gen.inv();
+    let nand = gen.nand2();
+    let cell = gen.cell(short)?;
+    let name = cell.name.clone();
+    let h = gen.g.h;
+    let is_logic = short != gen.t.tap.cell && short != "fill_1";
+    let x: &Cell = if is_logic { &cell } else { &fill };
+    let tap_s = sites_of(gen, &tap);
+    let p0 = tap_s + sites_of(gen, x);
+    let widest = sites_of(gen, &inv).max(sites_of(gen, &nand));
+    let mut p1 = (p0 + 1).max(tap_s + widest);
+    while gcd(p1, p0) != 1 {
+        p1 += 1;
+    }
+    // partner kinds: (cell, mirrored, right after the tap (else right before the next tap))
+    let kinds: [(&Cell, bool, bool); 4] = [(&inv, false, true), (&nand, true, false), (&inv, true, false), (&nand, false, true)];
+    let units = 4 * p0; // partner units: every (offset mod p0, kind) pair once (p0 odd or coprime to 4)
+    let len = units * p1; // sites before the closing tap; r0 holds len / p0 = 4 * p1 units
+    let main_row = |first_mirror: bool| -> Vec<Slot> {
+        let mut v: Vec<Slot> = vec![];
+        for k in 0..(len / p0) {
+            v.push((&tap, false));
+            v.push((x, (k % 2 == 0) == first_mirror));
+        }
+        v.push((&tap, false));
+        v
+    };
+    let partner_row = |rot: usize| -> Vec<Slot> {
+        let mut v: Vec<Slot> = vec![];
+        for j in 0..units as usize {
+            let (c, m, after) = kinds[(j + rot) % 4];
+            let nfill = p1 - tap_s - sites_of(gen, c);
+            v.push((&tap, false));
+            if !after {
+                for _ in 0..nfill {
+                    v.push((&fill, false));
+                }
+            }
+            v.push((c, m));
+            if after {
+                for _ in 0..nfill {
+                    v.push((&fill, false));
+                }
+            }
+        }
+        v.push((&tap, false));
+        v
+    };
+    if p0 % 2 == 0 {
+        return Err(format!("stagger {}: p0 = {} sites must be odd to cover every (offset, kind) pair", short, p0));
+    }
+    let mut lib = Library::new(format!("{}_stagger", name));
+    let mut top = Cell::new(format!("{}_stagger", name));
+    place_row(&mut top, &partner_row(0), "rm1", true, 0);
+    place_row(&mut top, &main_row(false), "r0", false, 0);
+    place_row(&mut top, &partner_row(2), "r1", true, 2 * h);
+    place_row(&mut top, &main_row(true), "r2", false, 2 * h);
+    lib.add(top);
+    lib.add(tap.clone());
+    lib.add(fill.clone());
+    lib.add(inv.clone());
+    lib.add(nand.clone());
+    Ok(lib)
 }

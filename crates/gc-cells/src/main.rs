@@ -2,13 +2,13 @@
 //!
 //! gc-cells --tech tech/rules.toml --out build [--cells inv_1,nand2_1]
 //!   build/cells/<cell>/guardcell__<cell>.{gds,mag}
-//!   build/arrays/<cell>/{taps,array}.{gds,mag}   (top cells guardcell__<cell>_taps / _array)
+//!   build/arrays/<cell>/{taps,array,stagger}.{gds,mag}   (top cells guardcell__<cell>_taps / _array / _stagger)
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use gc_cells::{arrangements, subcell_paths, Gen, CELLS};
+use gc_cells::{arrangements, stagger, subcell_paths, Gen, CELLS};
 use gc_geom::{gds, mag, Library, Tech};
 
 fn usage() -> String {
@@ -73,6 +73,8 @@ fn run() -> Result<(), String> {
         let dir = out.join("arrays").join(short);
         write_views(&taps, &taps.name.clone(), &tech, &dir, "taps", &subcell_paths(&taps))?;
         write_views(&arr, &arr.name.clone(), &tech, &dir, "array", &subcell_paths(&arr))?;
+        let st = stagger(&gen, short)?;
+        write_views(&st, &st.name.clone(), &tech, &dir, "stagger", &subcell_paths(&st))?;
     }
     Ok(())
 }

@@ -40,6 +40,7 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/cells/<cell>/<name>.gds, .mag | the Rust views of one cell (name = guardcell__<cell>) |
 | build/arrays/<cell>/taps.{gds,mag} | the cell between two tap cells (top cell `<name>_taps`) |
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap, with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
+| build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and inv_1/nand2_1 beside each partner tap; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |

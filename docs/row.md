@@ -29,31 +29,59 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
 - `[row.pins]`: signal pins are met1 rectangles 0.32 x 0.26 um centred on a met1 track
   (`tracks` = 1..9) and on a met2 track x (a site centre), so that a via1 (0.15 cut, met1 enclosure
   0.085 on the long sides and 0.055 on the short ones: via.4a, via.5a) lands inside each pin. The
-  pin's mcon sits at its centre. inv_1 and nand2_1 put all signal pins on met1 track 4 (y = 1.665),
-  between the n and p devices: A at x = 0.72, Y at x = 1.20, and nand2_1's B at x = 1.68.
+  pin's mcon sits at its centre. inv_1 and nand2_1 put all signal pins on the lowest track whose
+  mcon clears the poly contacts, met1 track 5 (y = 2.035): A at x = 0.72, Y at x = 1.20, and
+  nand2_1's B at x = 1.68.
 - Power pins: VPWR and VGND on the met1 rails, VPB on the nwell, VNB on the substrate (Magic
   `pwell`; GDS pin 122/16 and text 64/59 as the kit writes them). Tap cells have VPWR and VGND only.
 
 ## Wells, thick-oxide marker, implants
 
-- N-well (`[row.nwell]`): from y = 1.43 to the top edge, the full cell width, with no extension past
+- N-well (`[row.nwell]`): from y = 1.715 to the top edge, the full cell width, with no extension past
   the cell sides or the top (`side_ext` = `top_ext` = 0). Abutted cells and tap cells form one
   well; rows flipped to share VPWR merge their wells; rows flipped to share VGND keep
-  2 x 1.43 = 2.86 um between their wells, more than hvnwell.8 (2.0 um between HV wells). The edge
+  2 x 1.715 = 3.43 um between their wells, more than hvnwell.8 (2.0 um between HV wells). The edge
   keeps the n-diffusion 0.43 um away (hvdifftap.18/24) and encloses the p-diffusion by 0.33 um
   (hvdifftap.17). A lone logic cell is not DRC-clean on its own (its p-diffusion is 0.205 um from
   the side); it is clean between tap cells, and rows end in tap cells.
 - HVI (`[row.hvi]`): the whole cell, meeting the neighbours at every cell edge (no extension).
   Magic does not draw HVI: it regenerates it (and HVNTM, NSDM, PSDM, NPC) from the mv* types.
-- Implants (`[row.implant]`): logic and fill cells carry nsdm from the bottom edge to y = 1.43 and
-  psdm from y = 1.43 to the top, both the full cell width, so abutted logic cells leave no notch.
-  Tap cells carry psdm from the bottom to `tap_psdm_top` = 1.05 and nsdm from `tap_nsdm_bottom` =
-  1.81 to the top: a tap beside a logic cell then never touches the same implant of its neighbour
-  at a corner, and the gaps (0.38 um) meet nsdm/psdm spacing.
-- HVNTM (`[row.hvntm]`): every non-tap cell carries HVNTM from the bottom edge to y = 1.43 and
-  0.11 um past both sides, so that fill_1 alone is 0.48 + 2 x 0.11 = 0.70 um wide (hvntm.1) and
-  abutted cells merge. Tap cells carry none; their p-tap keeps 0.185 um from the neighbours' HVNTM
-  (hvntm_space_ptap), so it starts 0.295 um from the tap cell's sides.
+- Implants (`[row.implant]`): logic and fill cells carry nsdm from the bottom edge to y = 1.715 and
+  psdm from y = 1.715 to the top, both the full cell width, so abutted logic cells leave no notch.
+  Tap cells carry, from the bottom: an nsdm strip 0.38 um tall (nsdm.1 width) along the VGND edge,
+  psdm from there to `tap_psdm_top` = 1.335 (round the p-tap), no implant up to `tap_nsdm_bottom` =
+  2.095, nsdm from there up to 0.38 um below the top (round the n-tap) and a psdm strip 0.38 um
+  tall along the VPWR edge. A tap beside a logic cell never touches the same implant of its
+  neighbour at a corner (the gaps, 0.38 um, meet nsdm/psdm spacing), and every cell, tap or not,
+  has nsdm along its VGND edge and psdm along its VPWR edge: the implant holes of tap cells in two
+  rows sharing a rail never meet at a corner, whatever the offset between the rows' tap cells
+  (with the tap's implants reaching the rails, offset taps left nsdm/psdm touching corner to
+  corner: nsdm.1/psdm.1 errors in the mr and lydrc decks).
+- HVNTM (`[row.hvntm]`): every non-tap cell draws HVNTM as a band from y = 0.35 (n-diffusion
+  bottom - hvntm.3) to `top` = 1.47 (n-diffusion top + hvntm.3), 0.11 um past both sides, so that
+  fill_1 alone is 0.48 + 2 x 0.11 = 0.70 um wide (hvntm.1) and abutted cells merge. Rows flipped
+  to share VGND keep their bands 2 x 0.35 = 0.70 um apart (hvntm.2), so the bands of two rows never
+  touch and the gaps at tap cells (0.74 um) never meet at a corner. Tap cells carry none; their
+  p-tap keeps 0.185 um from the neighbours' HVNTM (hvntm_space_ptap), so it starts 0.295 um from
+  the tap cell's sides.
+- Magic ignores the drawn HVNTM and regenerates it (cifoutput HVNTM of sky130A.tech, the same
+  sequence as the `hvntm_generate` layer its drc(full) checks against hvntm.1/hvntm.2): every
+  n-diffusion region grown by 0.185, `bridge 700 700` (material added where two shapes face each
+  other diagonally closer than 0.7 um), closed by grow/shrink 0.345, and finally `and-not
+  hvntm_block` (every p-tap grown by 0.185). Up to this revision the n-diffusion sat 0.235 um from
+  the VGND rail, so the grown n-diffusions of two rows sharing VGND were 0.1 um apart and merged.
+  Where a tap cell's neighbour in its own row and a logic cell of the other row faced each other
+  diagonally across the rail (tap cells not lined up between the rows, the usual case after
+  placement), the bridge and the closing filled the region next to the tap cell up to 0.7 um above
+  the rail and into the tap's p-tap block; the final cut of the block then left a neck 0.22-0.43 um
+  wide between the block and the empty corner under the neighbour: hvntm.1 in Magic only (3 of 18
+  floorplans of blocks/eq4; the stagger arrangement: 62 errors for inv_1, 46 for nand2_1). Now the
+  n-diffusion starts 0.535 um from the rail (half of hvntm.2 + 2 x hvntm.3, the spacing Magic
+  itself asks of MV n-diodes), so grown n-diffusions of rows sharing VGND stay 0.7 um apart: no
+  bridge, no closing across the rail. In one row every n-diffusion spans the same height, so no
+  diagonal pair exists, and across a tap cell the grown n-diffusions of its neighbours are at least
+  1.0 um apart (more than the 0.69 um the closing fills): nothing Magic generates reaches the p-tap
+  block, and its cut removes nothing, for any placement.
 
 ## Tap policy (`[tap]`)
 
@@ -67,21 +95,25 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   inside the chip-level LOWTAPDENSITY marker (what `drc(full)` checks) and 6 um near the chip
   edge; a small block is all "near the edge", so the policy uses `lu_distance_um` = 6 um. The
   farthest diffusion point is half-way between two taps and offset vertically from the tap
-  contacts by at most 0.46 um (n-diffusion top at 0.985 against the p-tap contact top at 0.525;
-  for the p-diffusion 0.33 um); `lu_dy_um` = 1.35 um bounds that offset with margin (the generator
+  contacts by at most 0.55 um (n-diffusion top at 1.285 against the p-tap contact top at 0.825:
+  0.46 um; p-diffusion bottom at 2.045 against the lowest n-tap contact at 2.595); `lu_dy_um` = 1.35 um bounds that offset with margin (the generator
   checks the bound), so pitch <= 2 x sqrt(6^2 - 1.35^2) = 11.69 um, rounded down to whole sites.
   The loader checks this inequality; the rule-table DRC checks the 6 um latch-up distance on the
   layouts.
 
 ## Device zone (derived by the generators from the rules)
 
-- n-diffusion from y = 0.235 (max of hvdifftap.22 0.18, half of hvdifftap.15a, poly endcap +
-  half poly spacing across a VGND-shared row) to 0.985 (W = 0.75); p-diffusion from 1.76 (nwell
-  edge + 0.33) to 3.26 (W = 1.5); gates L = 0.5 (poly.13) with 0.13 endcaps.
+- n-diffusion from y = 0.535 (max of hvdifftap.22 0.18, half of hvdifftap.15a, poly endcap +
+  half poly spacing across a VGND-shared row, and half of hvntm.2 + 2 x hvntm.3 = 1.07 um, which
+  keeps Magic's regenerated HVNTM of two rows sharing VGND apart: see HVNTM above) to 1.285
+  (W = 0.75); the N-well edge 0.43 above it (1.715); p-diffusion from 2.045 (nwell edge + 0.33) to
+  3.545 (W = 1.5); gates L = 0.5 (poly.13) with 0.13 endcaps.
 - Source/drain contact columns 0.265 wide (licon.11 0.055 + licon 0.17 + licon.5a 0.04, at least
   poly.7 0.25); between two gates 0.28 (2 x 0.055 + 0.17), also where no contact is placed.
 - Poly contacts 0.19 above the n-diffusion (licon.14; also npc.4 with licon.15), li1 pad up to the
-  pin's mcon on track 4; p-contacts start 0.25 above that pad (li.3 + li.5).
+  pin's mcon on track 5; p-contacts start 0.25 above that pad (li.3 + li.5).
+- Tap cell: p-tap from y = 0.535 to 1.21 (psdm.5a inside the psdm band), x from 0.295 to 0.665;
+  n-tap from 2.22 to 3.565 (nsdm.5a inside the nsdm band, 0.33 inside the well at a row end).
 - Sizes (crates/gc-cells): inv_1 N 0.75 / P 1.5, 3 sites; nand2_1 two series N 0.75 (VGND - A -
   n0 - B - Y: B nearest Y) and two parallel P 1.5, 5 sites; all L = 0.5.
 
@@ -113,8 +145,8 @@ the `checked_by` field of each rule; `tests/test_layout.py` keeps this table equ
 | ndiff_across_ptap_hv | hvdifftap.25 | 1.07 | space_across | lydrc, table |
 | hvi_width | hvi.1 | 0.6 | width | lydrc, table |
 | hvi_space | hvi.2 | 0.7 | space | lydrc, table |
-| hvntm_width | hvntm.1 | 0.7 | width | lydrc, table |
-| hvntm_space | hvntm.2 | 0.7 | space | lydrc, table |
+| hvntm_width | hvntm.1 | 0.7 | width | magic, mr, lydrc, table |
+| hvntm_space | hvntm.2 | 0.7 | space | magic, mr, lydrc, table |
 | hvntm_encl_ndiff | hvntm.3 | 0.185 | enclosure | table |
 | hvntm_space_ptap | hvntm.6a (magic hvntm_block: p-tap grown 0.185) | 0.185 | separation | table |
 | poly_width | poly.1a | 0.15 | width | magic, mr, lydrc, table |
