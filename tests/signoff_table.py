@@ -1,19 +1,36 @@
-"""Print the sign-off table (cell x check: result and figure) from build/reports/<step>/<cell>.json."""
+"""Print the sign-off table from build/reports/<step>/<name>.json: one row a check, one column a cell (and the
+block eq4), each entry the result and its figure; then the must-fail cases and whether each was caught."""
 import json
 import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+CELLS = ["tap_2", "fill_1", "inv_1", "nand2_1"]
+W = 15
 
 
 def short(fig):
     if fig is None:
         return ""
+    if isinstance(fig, bool):
+        return str(fig).lower()
     if isinstance(fig, float):
-        return f"{fig:.4g}"
+        return f"{fig:.3g}"
+    if isinstance(fig, int):
+        return str(fig)
     if isinstance(fig, dict):
-        return ",".join(f"{k}={short(v)}" for k, v in list(fig.items())[:2])
-    return str(fig)
+        k, v = next(iter(fig.items()))
+        return short(v) if isinstance(v, (int, float, str)) else k
+    s = str(fig)
+    if "match uniquely" in s:
+        return "match"
+    if s.startswith("Ports match"):
+        return "ports match"
+    return s
+
+
+def entry(r):
+    return (("ok " if r["pass"] else "FAIL ") + short(r.get("figure")))[:W]
 
 
 def main():
@@ -21,27 +38,35 @@ def main():
     if not reps:
         print("sign-off table: no reports under build/reports (the build did not run)")
         return 1
-    table, steps = {}, []
+    rows, damage = {}, {}
     for p in reps:
         try:
             r = json.loads(p.read_text())
         except json.JSONDecodeError as e:
-            r = {"pass": False, "figure": f"unreadable: {e}"}
-        step, cell = p.parent.name, p.stem
-        if step not in steps:
-            steps.append(step)
-        table.setdefault(cell, {})[step] = ("ok " if r.get("pass") else "FAIL ") + short(r.get("figure"))
-    width = max(12, *(len(v) for row in table.values() for v in row.values()))
-    cw = max(len(c) for c in table) + 2
-    print("sign-off table (result and figure; '-' = not run for that cell)")
-    for i in range(0, len(steps), 6):
-        chunk = steps[i:i + 6]
-        print("".ljust(cw) + "".join(s[:width].ljust(width + 1) for s in chunk))
-        for cell in table:
-            print(cell.ljust(cw) + "".join(table[cell].get(s, "-")[:width].ljust(width + 1) for s in chunk))
-        print()
-    bad = sum(v.startswith("FAIL") for row in table.values() for v in row.values())
-    print(f"sign-off: {bad} failing entries")
+            r = {"pass": False, "figure": f"unreadable {e}"}
+        if not isinstance(r.get("pass"), bool):
+            continue  # summaries, not gates
+        step, name = p.parent.name, p.stem
+        if step == "damage":
+            damage[name] = r
+        elif step == "block":
+            check = name.split("_", 1)[1] if "_" in name else name
+            rows.setdefault(check, {})["eq4"] = entry(r)
+        else:
+            rows.setdefault(step, {})[name] = entry(r)
+    cols = CELLS + ["eq4"]
+    cw = max(len(k) for k in rows) + 1
+    print("sign-off table: result and figure per check ('.' = not a check of that cell)")
+    print("check".ljust(cw) + "".join(c.ljust(W + 1) for c in cols))
+    for check in sorted(rows, key=lambda c: (("eq4" in rows[c]) and len(rows[c]) == 1, c)):
+        print(check.ljust(cw) + "".join(rows[check].get(c, ".").ljust(W + 1) for c in cols))
+    if damage:
+        print("\nmust-fail cases (ok = the named gate caught the damaged copy)")
+        for name, r in sorted(damage.items()):
+            print(f"  {name.ljust(cw)}{'ok' if r['pass'] else 'MISSED'}  {str(r.get('detail', ''))[:90]}")
+    bad = sum(v.startswith("FAIL") for row in rows.values() for v in row.values())
+    bad += sum(not r["pass"] for r in damage.values())
+    print(f"\nsign-off: {bad} failing entries")
     return 0
 
 
