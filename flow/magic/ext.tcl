@@ -6,32 +6,15 @@
 #   GC_MODE  lvs  -> `extract all`, `ext2spice lvs` (no parasitics: the netlist Netgen compares)
 #            rc   -> `extract do local`, `extract all`, `ext2spice cthresh 0` (capacitance to substrate and coupling)
 #   GC_OUT   netlist to write
-proc gc_fail {msg} { puts stderr "ext.tcl: $msg"; quit -noprompt; exit 1 }
-foreach v {GC_SRC GC_TOP GC_MODE GC_OUT} {
-    if {![info exists ::env($v)]} { gc_fail "environment variable $v not set" }
-}
-set src  [file normalize $::env(GC_SRC)]
+set gc_name ext.tcl
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+gc_env GC_SRC GC_TOP GC_MODE GC_OUT
 set top  $::env(GC_TOP)
 set mode $::env(GC_MODE)
 set out  [file normalize $::env(GC_OUT)]
-if {![file exists $src]} { gc_fail "no layout $src" }
-
 # .ext files are written in the run folder, never beside the source layout
 set run [pwd]
-if {[file extension $src] eq ".gds"} {
-    gds readonly false
-    gds read $src
-    if {[lsearch -exact [cellname list allcells] $top] < 0} { gc_fail "no cell $top in $src" }
-    load $top -dereference
-} else {
-    # a .mag is one cell: its name is the file's name (GC_TOP names the netlist's subcircuit)
-    addpath [file dirname $src]
-    set magname [file rootname [file tail $src]]
-    load $magname -dereference
-    if {$magname ne $top} { cellname rename $magname $top }
-}
-if {[cellname list exists $top] == 0} { gc_fail "top cell $top not found in $src" }
-select top cell
+gc_load [file normalize $::env(GC_SRC)] $top
 expand
 
 extract path $run

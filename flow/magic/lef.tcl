@@ -4,18 +4,12 @@
 #   GC_SRC   the cell's .mag
 #   GC_TOP   cell name
 #   GC_OUT   LEF file to write
-proc gc_fail {msg} { puts stderr "lef.tcl: $msg"; quit -noprompt; exit 1 }
-foreach v {GC_SRC GC_TOP GC_OUT} {
-    if {![info exists ::env($v)]} { gc_fail "environment variable $v not set" }
-}
-set src [file normalize $::env(GC_SRC)]
+set gc_name lef.tcl
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+gc_env GC_SRC GC_TOP GC_OUT
 set top $::env(GC_TOP)
 set out [file normalize $::env(GC_OUT)]
-if {![file exists $src]} { gc_fail "no layout $src" }
-addpath [file dirname $src]
-load $top -dereference
-if {[cellname list exists $top] == 0} { gc_fail "top cell $top not found in $src" }
-select top cell
+gc_load [file normalize $::env(GC_SRC)] $top
 # the abstract's size is the cell's FIXED_BBOX (the row template), not the extent of its shapes
 if {[catch {property FIXED_BBOX} bbox] || $bbox eq ""} { gc_fail "$top has no FIXED_BBOX property" }
 foreach p {LEFclass LEFsite LEFsymmetry} {
