@@ -14,7 +14,7 @@ MACRO guardcell__tap_2
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.960 1.430 ;
+        RECT 0.000 0.000 0.960 1.715 ;
       LAYER met1 ;
         RECT 0.000 -0.240 0.960 0.240 ;
     END
@@ -24,7 +24,7 @@ MACRO guardcell__tap_2
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.430 0.960 4.070 ;
+        RECT 0.000 1.715 0.960 4.070 ;
       LAYER met1 ;
         RECT 0.000 3.830 0.960 4.310 ;
     END
@@ -32,8 +32,8 @@ MACRO guardcell__tap_2
   OBS
       LAYER li1 ;
         RECT 0.000 3.985 0.960 4.155 ;
-        RECT 0.395 2.010 0.565 3.985 ;
-        RECT 0.395 0.085 0.565 0.605 ;
+        RECT 0.395 2.515 0.565 3.985 ;
+        RECT 0.395 0.085 0.565 0.905 ;
         RECT 0.000 -0.085 0.960 0.085 ;
   END
 END guardcell__tap_2
@@ -58,7 +58,7 @@ MACRO guardcell__fill_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 0.480 1.430 ;
+        RECT 0.000 0.000 0.480 1.715 ;
     END
   END VNB
   PIN VPB
@@ -66,7 +66,7 @@ MACRO guardcell__fill_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.430 0.480 4.070 ;
+        RECT 0.000 1.715 0.480 4.070 ;
     END
   END VPB
   PIN VPWR
@@ -97,7 +97,7 @@ MACRO guardcell__inv_1
     ANTENNAGATEAREA 1.125000 ;
     PORT
       LAYER met1 ;
-        RECT 0.560 1.535 0.880 1.795 ;
+        RECT 0.560 1.905 0.880 2.165 ;
     END
   END A
   PIN VGND
@@ -113,7 +113,7 @@ MACRO guardcell__inv_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 1.440 1.430 ;
+        RECT 0.000 0.000 1.440 1.715 ;
     END
   END VNB
   PIN VPB
@@ -121,7 +121,7 @@ MACRO guardcell__inv_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.430 1.440 4.070 ;
+        RECT 0.000 1.715 1.440 4.070 ;
     END
   END VPB
   PIN VPWR
@@ -138,16 +138,16 @@ MACRO guardcell__inv_1
     ANTENNADIFFAREA 0.596250 ;
     PORT
       LAYER met1 ;
-        RECT 1.040 1.535 1.360 1.795 ;
+        RECT 1.040 1.905 1.360 2.165 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 3.985 1.440 4.155 ;
-        RECT 0.245 1.920 0.415 3.985 ;
-        RECT 0.635 1.095 0.805 1.750 ;
-        RECT 0.245 0.085 0.415 0.925 ;
-        RECT 1.025 0.255 1.285 3.270 ;
+        RECT 0.245 2.290 0.415 3.985 ;
+        RECT 0.635 1.395 0.805 2.120 ;
+        RECT 0.245 0.085 0.415 1.185 ;
+        RECT 1.025 0.515 1.285 3.300 ;
         RECT 0.000 -0.085 1.440 0.085 ;
   END
 END guardcell__inv_1
@@ -165,7 +165,7 @@ MACRO guardcell__nand2_1
     ANTENNAGATEAREA 1.125000 ;
     PORT
       LAYER met1 ;
-        RECT 0.560 1.535 0.880 1.795 ;
+        RECT 0.560 1.905 0.880 2.165 ;
     END
   END A
   PIN B
@@ -174,7 +174,7 @@ MACRO guardcell__nand2_1
     ANTENNAGATEAREA 1.125000 ;
     PORT
       LAYER met1 ;
-        RECT 1.520 1.535 1.840 1.795 ;
+        RECT 1.520 1.905 1.840 2.165 ;
     END
   END B
   PIN VGND
@@ -190,7 +190,7 @@ MACRO guardcell__nand2_1
     USE GROUND ;
     PORT
       LAYER pwell ;
-        RECT 0.000 0.000 2.400 1.430 ;
+        RECT 0.000 0.000 2.400 1.715 ;
     END
   END VNB
   PIN VPB
@@ -198,7 +198,7 @@ MACRO guardcell__nand2_1
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.430 2.400 4.070 ;
+        RECT 0.000 1.715 2.400 4.070 ;
     END
   END VPB
   PIN VPWR
@@ -215,20 +215,20 @@ MACRO guardcell__nand2_1
     ANTENNADIFFAREA 0.618750 ;
     PORT
       LAYER met1 ;
-        RECT 1.040 1.535 1.360 1.795 ;
+        RECT 1.040 1.905 1.360 2.165 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 3.985 2.400 4.155 ;
-        RECT 0.335 1.920 0.505 3.985 ;
-        RECT 0.635 1.095 0.805 1.750 ;
-        RECT 1.115 0.925 1.285 3.270 ;
-        RECT 1.895 1.920 2.065 3.985 ;
-        RECT 1.595 1.095 1.765 1.750 ;
-        RECT 0.335 0.085 0.505 0.925 ;
-        RECT 1.115 0.755 2.065 0.925 ;
-        RECT 1.895 0.255 2.065 0.755 ;
+        RECT 0.335 2.290 0.505 3.985 ;
+        RECT 0.635 1.395 0.805 2.120 ;
+        RECT 1.115 1.185 1.285 3.300 ;
+        RECT 1.895 2.290 2.065 3.985 ;
+        RECT 1.595 1.395 1.765 2.120 ;
+        RECT 0.335 0.085 0.505 1.185 ;
+        RECT 1.115 1.015 2.065 1.185 ;
+        RECT 1.895 0.515 2.065 1.015 ;
         RECT 0.000 -0.085 2.400 0.085 ;
   END
 END guardcell__nand2_1

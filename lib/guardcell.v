@@ -2,7 +2,7 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120427 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120059 ns).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -50,7 +50,7 @@ module guardcell__inv_1 (
 `endif
     assign Y = ~(A);
     specify
-        (A => Y) = (0.12962, 0.113892); // negative_unate
+        (A => Y) = (0.129338, 0.113643); // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -73,8 +73,8 @@ module guardcell__nand2_1 (
 `endif
     assign Y = ~((A & B));
     specify
-        (A => Y) = (0.144786, 0.174867); // negative_unate
-        (B => Y) = (0.136359, 0.170918); // negative_unate
+        (A => Y) = (0.144428, 0.174366); // negative_unate
+        (B => Y) = (0.135989, 0.170406); // negative_unate
     endspecify
 endmodule
 `endcelldefine

@@ -136,9 +136,9 @@ library ("guardcell__ss_125C_3v00") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00437047;
-            rise_capacitance : 0.00437024;
-            fall_capacitance : 0.00437071;
+            capacitance : 0.00436001;
+            rise_capacitance : 0.00435977;
+            fall_capacitance : 0.00436024;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -154,22 +154,22 @@ library ("guardcell__ss_125C_3v00") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0346619, 0.0423828, 0.0568526, 0.0799975, 0.125441, 0.26076, 0.485879", \
-                            "0.0342821, 0.0415291, 0.0558212, 0.0791107, 0.124827, 0.260457, 0.485716", \
-                            "0.0362413, 0.0427716, 0.0562169, 0.0789426, 0.124429, 0.260133, 0.485512", \
-                            "0.0411463, 0.0470363, 0.0595262, 0.0812168, 0.125676, 0.260547, 0.485673", \
-                            "0.0509699, 0.0561616, 0.0675469, 0.0878806, 0.130586, 0.263196, 0.487157", \
-                            "0.064349, 0.0689825, 0.07937, 0.0984046, 0.139252, 0.268842, 0.490721", \
-                            "0.0765277, 0.0808035, 0.0905382, 0.108642, 0.148094, 0.275181, 0.495046");
+                    values ("0.0344472, 0.0421791, 0.0566578, 0.0798067, 0.125251, 0.260571, 0.48569", \
+                            "0.0340861, 0.0413331, 0.0556277, 0.0789198, 0.124638, 0.260268, 0.485527", \
+                            "0.0360657, 0.0425904, 0.0560313, 0.0787551, 0.124241, 0.259945, 0.485323", \
+                            "0.040988, 0.0468689, 0.0593506, 0.0810358, 0.125491, 0.26036, 0.485485", \
+                            "0.0508296, 0.0560094, 0.067383, 0.0877081, 0.130407, 0.263011, 0.486969", \
+                            "0.0642227, 0.0688433, 0.079217, 0.0982405, 0.139079, 0.26866, 0.490536", \
+                            "0.0764088, 0.0806726, 0.0903916, 0.108484, 0.147925, 0.275002, 0.494862");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0103672, -0.0161924, -0.0287717, -0.0506631, -0.0952498, -0.229959, -0.454856", \
-                            "-0.011276, -0.0173416, -0.0298978, -0.0515524, -0.095835, -0.230239, -0.455002", \
-                            "-0.0099736, -0.0167363, -0.0299847, -0.0519921, -0.0963289, -0.230562, -0.455195", \
-                            "-0.00543177, -0.0129502, -0.0272481, -0.0502506, -0.095434, -0.230266, -0.455072", \
-                            "0.00420578, -0.00410806, -0.0196981, -0.0442068, -0.0911529, -0.227993, -0.453782", \
-                            "0.0175149, 0.00859122, -0.0081078, -0.0341177, -0.0831054, -0.222922, -0.450588", \
-                            "0.0296699, 0.020378, 0.00297243, -0.0240801, -0.0746473, -0.217073, -0.446652");
+                    values ("-0.0105327, -0.0163469, -0.0289177, -0.0508053, -0.0953906, -0.230099, -0.454996", \
+                            "-0.01143, -0.0174928, -0.0300441, -0.0516952, -0.0959759, -0.230379, -0.455143", \
+                            "-0.0101063, -0.0168738, -0.030125, -0.0521327, -0.096469, -0.230702, -0.455335", \
+                            "-0.00554374, -0.0130718, -0.0273779, -0.0503854, -0.0955714, -0.230405, -0.455211", \
+                            "0.00411401, -0.00421177, -0.0198145, -0.0443323, -0.0912851, -0.22813, -0.45392", \
+                            "0.0174379, 0.00850158, -0.00821174, -0.0342337, -0.0832314, -0.223056, -0.450725", \
+                            "0.0296017, 0.0202969, 0.00287647, -0.0241896, -0.0747685, -0.217204, -0.446788");
                 }
             }
             timing () {
@@ -177,40 +177,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0516097, 0.0690619, 0.101865, 0.154428, 0.257658, 0.56504, 1.07638", \
-                            "0.0683323, 0.084573, 0.116842, 0.169585, 0.273329, 0.581331, 1.09296", \
-                            "0.0919408, 0.117562, 0.157705, 0.210102, 0.313229, 0.621298, 1.13315", \
-                            "0.11946, 0.15219, 0.205241, 0.275523, 0.383721, 0.689947, 1.20122", \
-                            "0.156701, 0.198552, 0.26526, 0.354777, 0.496868, 0.814075, 1.32292", \
-                            "0.195274, 0.24613, 0.326728, 0.43329, 0.603663, 0.97695, 1.48276", \
-                            "0.22507, 0.282427, 0.37326, 0.492718, 0.68208, 1.10447, 1.62707");
+                    values ("0.0511712, 0.0686451, 0.101467, 0.154039, 0.257272, 0.564655, 1.076", \
+                            "0.0679406, 0.084171, 0.116447, 0.169196, 0.272944, 0.580946, 1.09258", \
+                            "0.091257, 0.117003, 0.157272, 0.209723, 0.312847, 0.620915, 1.13277", \
+                            "0.118576, 0.151475, 0.204663, 0.275065, 0.383345, 0.689566, 1.20084", \
+                            "0.155575, 0.197634, 0.264539, 0.354187, 0.496407, 0.813699, 1.32254", \
+                            "0.193899, 0.245043, 0.325871, 0.432592, 0.603105, 0.976569, 1.48239", \
+                            "0.223547, 0.28119, 0.3723, 0.491948, 0.681463, 1.10403, 1.6267");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0380258, 0.0604029, 0.105165, 0.17977, 0.32897, 0.776566, 1.52256", \
-                            "0.0441532, 0.0623254, 0.10518, 0.179774, 0.328974, 0.776571, 1.52256", \
-                            "0.071497, 0.093052, 0.124427, 0.186723, 0.328983, 0.776572, 1.52257", \
-                            "0.0989627, 0.12607, 0.17115, 0.228389, 0.349529, 0.776575, 1.52257", \
-                            "0.1423, 0.174827, 0.228966, 0.304538, 0.42339, 0.79942, 1.52257", \
-                            "0.191842, 0.231361, 0.294012, 0.38057, 0.523994, 0.875783, 1.53976", \
-                            "0.232298, 0.277311, 0.347424, 0.441543, 0.598933, 0.961597, 1.587");
+                    values ("0.0374947, 0.0598767, 0.104636, 0.179242, 0.328442, 0.776038, 1.52203", \
+                            "0.0437913, 0.0618803, 0.104653, 0.179245, 0.328447, 0.776044, 1.52203", \
+                            "0.0709605, 0.0925744, 0.12404, 0.186269, 0.328447, 0.77604, 1.52204", \
+                            "0.0981604, 0.125526, 0.17068, 0.228021, 0.349076, 0.776041, 1.52204", \
+                            "0.141508, 0.174124, 0.228416, 0.304061, 0.422987, 0.798938, 1.52204", \
+                            "0.190837, 0.230581, 0.293366, 0.380025, 0.523531, 0.875349, 1.53927", \
+                            "0.23121, 0.276385, 0.346706, 0.440915, 0.598425, 0.961188, 1.58653");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0502266, 0.0660137, 0.095708, 0.143305, 0.236827, 0.515386, 0.978836", \
-                            "0.063073, 0.0787928, 0.10841, 0.156402, 0.250485, 0.529622, 0.993326", \
-                            "0.077481, 0.102119, 0.141196, 0.191338, 0.285147, 0.564514, 1.02844", \
-                            "0.0893519, 0.121458, 0.172948, 0.241473, 0.346535, 0.624443, 1.08792", \
-                            "0.0984193, 0.139882, 0.205717, 0.293033, 0.431658, 0.733061, 1.19431", \
-                            "0.100917, 0.151214, 0.231115, 0.336339, 0.502474, 0.868675, 1.33435", \
-                            "0.0988968, 0.155485, 0.245468, 0.363896, 0.549766, 0.962335, 1.46117");
+                    values ("0.0498263, 0.0656346, 0.0953468, 0.142952, 0.236476, 0.515037, 0.978486", \
+                            "0.0626151, 0.0784241, 0.108047, 0.156047, 0.250134, 0.529272, 0.992977", \
+                            "0.0768318, 0.101569, 0.140771, 0.190987, 0.284798, 0.564165, 1.02809", \
+                            "0.0884782, 0.120741, 0.172392, 0.241019, 0.346192, 0.624097, 1.08757", \
+                            "0.0972919, 0.138965, 0.205008, 0.292461, 0.431208, 0.732718, 1.19396", \
+                            "0.0995723, 0.150122, 0.230259, 0.33566, 0.501931, 0.868295, 1.33401", \
+                            "0.0973796, 0.154266, 0.24451, 0.363132, 0.549163, 0.961905, 1.46082");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0309921, 0.0498461, 0.0875786, 0.150485, 0.276303, 0.65377, 1.28289", \
-                            "0.0372393, 0.0524024, 0.0875974, 0.150496, 0.27631, 0.653774, 1.28289", \
-                            "0.0625017, 0.0811469, 0.109564, 0.160096, 0.276727, 0.653786, 1.2829", \
-                            "0.0932651, 0.11684, 0.155706, 0.20732, 0.303943, 0.653897, 1.28291", \
-                            "0.139903, 0.170073, 0.217806, 0.283304, 0.388714, 0.689665, 1.28305", \
-                            "0.192302, 0.230178, 0.288328, 0.364433, 0.489506, 0.781535, 1.31734", \
-                            "0.234877, 0.278844, 0.345323, 0.430395, 0.567374, 0.881502, 1.37944");
+                    values ("0.030547, 0.0493988, 0.0871345, 0.15004, 0.275858, 0.653325, 1.28244", \
+                            "0.0369532, 0.0520235, 0.0871472, 0.150047, 0.275865, 0.653328, 1.28244", \
+                            "0.0619814, 0.0807471, 0.109232, 0.159722, 0.276287, 0.653337, 1.28245", \
+                            "0.0926981, 0.116266, 0.15527, 0.207016, 0.303559, 0.653459, 1.28247", \
+                            "0.139113, 0.169358, 0.217313, 0.2829, 0.388385, 0.689274, 1.28261", \
+                            "0.1912, 0.229434, 0.287737, 0.363946, 0.48911, 0.781186, 1.31694", \
+                            "0.233699, 0.277937, 0.344649, 0.429839, 0.566938, 0.881186, 1.37906");
                 }
             }
         }
@@ -256,23 +256,23 @@ library ("guardcell__ss_125C_3v00") {
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0208534;
+            value : 0.0208537;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00431081;
-            rise_capacitance : 0.0043199;
-            fall_capacitance : 0.00430173;
+            capacitance : 0.00430023;
+            rise_capacitance : 0.00430931;
+            fall_capacitance : 0.00429114;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00445401;
-            rise_capacitance : 0.00445363;
-            fall_capacitance : 0.00445439;
+            capacitance : 0.0044424;
+            rise_capacitance : 0.00444202;
+            fall_capacitance : 0.00444279;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -288,44 +288,44 @@ library ("guardcell__ss_125C_3v00") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0497121, 0.0567671, 0.0705855, 0.0933222, 0.138524, 0.273739, 0.498879", \
-                            "0.0487871, 0.0558857, 0.0698363, 0.0927442, 0.138116, 0.273489, 0.498692", \
-                            "0.0494741, 0.0562344, 0.0698671, 0.0926078, 0.137936, 0.273352, 0.498595", \
-                            "0.0531144, 0.0593431, 0.0722259, 0.0942518, 0.138937, 0.273811, 0.498835", \
-                            "0.0615009, 0.0671154, 0.0789584, 0.0997248, 0.14292, 0.276037, 0.500146", \
-                            "0.0734611, 0.0786034, 0.0895383, 0.109004, 0.150347, 0.28075, 0.503136", \
-                            "0.084518, 0.0893708, 0.0997402, 0.11832, 0.158214, 0.286157, 0.506759");
+                    values ("0.049551, 0.0566099, 0.070431, 0.0931688, 0.13837, 0.273585, 0.498725", \
+                            "0.0486287, 0.0557294, 0.0696821, 0.0925913, 0.137963, 0.273336, 0.498539", \
+                            "0.0493308, 0.0560881, 0.0697182, 0.0924579, 0.137785, 0.2732, 0.498442", \
+                            "0.0529896, 0.0592118, 0.0720874, 0.0941083, 0.13879, 0.27366, 0.498683", \
+                            "0.0613955, 0.0670019, 0.0788346, 0.0995918, 0.142779, 0.27589, 0.499996", \
+                            "0.0733701, 0.0785042, 0.0894277, 0.108882, 0.150214, 0.280606, 0.502988", \
+                            "0.0844356, 0.0892801, 0.0996381, 0.118205, 0.158086, 0.286016, 0.506613");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.00859206, -0.0146071, -0.0273943, -0.0494217, -0.0940931, -0.22886, -0.453774", \
-                            "-0.0103502, -0.0163036, -0.0287864, -0.0504231, -0.0947158, -0.229143, -0.453922", \
-                            "-0.0106698, -0.0170419, -0.029865, -0.0515447, -0.0956247, -0.229655, -0.454211", \
-                            "-0.00795796, -0.0149504, -0.0285913, -0.0509818, -0.095576, -0.22982, -0.454351", \
-                            "-0.000203656, -0.00802916, -0.0228996, -0.0466326, -0.0926988, -0.228464, -0.453645", \
-                            "0.0115085, 0.00299291, -0.0130686, -0.0382825, -0.0862485, -0.224611, -0.451318", \
-                            "0.022461, 0.0135467, -0.00328038, -0.0295752, -0.0790741, -0.219836, -0.448208");
+                    values ("-0.00887533, -0.01488, -0.0276597, -0.049684, -0.0943545, -0.229121, -0.454036", \
+                            "-0.0106297, -0.0165771, -0.0290534, -0.0506861, -0.094977, -0.229404, -0.454183", \
+                            "-0.0109313, -0.0173044, -0.0301271, -0.0518056, -0.0958847, -0.229915, -0.454471", \
+                            "-0.00819702, -0.0151958, -0.0288421, -0.0512361, -0.0958325, -0.230078, -0.45461", \
+                            "-0.000414691, -0.00825158, -0.0231339, -0.0468756, -0.0929484, -0.228719, -0.453903", \
+                            "0.0113185, 0.00279019, -0.0132867, -0.0385135, -0.0864901, -0.224862, -0.451574", \
+                            "0.0222825, 0.0133556, -0.00348764, -0.0297973, -0.0793095, -0.220083, -0.448461");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0400104, 0.0478592, 0.0622942, 0.0853853, 0.130784, 0.266065, 0.491168", \
-                            "0.0394153, 0.0468783, 0.0613264, 0.084658, 0.130349, 0.265919, 0.491144", \
-                            "0.0403488, 0.0472144, 0.0610953, 0.0841684, 0.12987, 0.265639, 0.491", \
-                            "0.0440215, 0.0502363, 0.0632138, 0.0854595, 0.130493, 0.26583, 0.49108", \
-                            "0.0520454, 0.0575743, 0.0694397, 0.0903763, 0.133922, 0.267636, 0.492113", \
-                            "0.0632759, 0.0682736, 0.0791664, 0.0988056, 0.140576, 0.271785, 0.49473", \
-                            "0.0735897, 0.0782656, 0.0885373, 0.107264, 0.147664, 0.27663, 0.497983");
+                    values ("0.0398224, 0.0476875, 0.0621312, 0.0852254, 0.130625, 0.265905, 0.491008", \
+                            "0.039247, 0.0467131, 0.0611652, 0.0844991, 0.130191, 0.26576, 0.490985", \
+                            "0.0402039, 0.0470647, 0.0609423, 0.0840139, 0.129714, 0.265482, 0.490842", \
+                            "0.0438983, 0.0501042, 0.0630731, 0.085313, 0.130342, 0.265675, 0.490923", \
+                            "0.0519434, 0.0574611, 0.069314, 0.0902409, 0.133778, 0.267485, 0.491958", \
+                            "0.0631891, 0.0681755, 0.0790535, 0.0986808, 0.140441, 0.271639, 0.494579", \
+                            "0.0735125, 0.0781782, 0.0884338, 0.107147, 0.147534, 0.276487, 0.497834");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.00911205, -0.0150504, -0.0277001, -0.0496104, -0.0941955, -0.2289, -0.453793", \
-                            "-0.0104718, -0.016496, -0.0290076, -0.0506171, -0.0948517, -0.229209, -0.453955", \
-                            "-0.00995755, -0.0165443, -0.0295993, -0.0514368, -0.0956077, -0.229669, -0.454222", \
-                            "-0.0065782, -0.0137916, -0.0277463, -0.0504385, -0.0952929, -0.229727, -0.454313", \
-                            "0.00115289, -0.00675098, -0.021789, -0.0457805, -0.0921783, -0.228282, -0.453583", \
-                            "0.012177, 0.00368144, -0.0123477, -0.0376043, -0.0857687, -0.224478, -0.451333", \
-                            "0.0223773, 0.0135119, -0.00319312, -0.0293595, -0.078864, -0.219864, -0.44837");
+                    values ("-0.00939183, -0.0153215, -0.0279641, -0.0498714, -0.0944557, -0.22916, -0.454053", \
+                            "-0.010742, -0.0167631, -0.0292705, -0.0508774, -0.095111, -0.229469, -0.454215", \
+                            "-0.0102051, -0.0167959, -0.0298539, -0.0516925, -0.0958642, -0.229927, -0.454481", \
+                            "-0.00680472, -0.0140258, -0.0279882, -0.050686, -0.0955445, -0.229983, -0.45457", \
+                            "0.000948702, -0.00696646, -0.0220162, -0.0460167, -0.0924224, -0.228534, -0.453838", \
+                            "0.0119909, 0.0034823, -0.0125616, -0.0378301, -0.086005, -0.224725, -0.451585", \
+                            "0.0222021, 0.0133233, -0.00339781, -0.0295781, -0.0790948, -0.220107, -0.44862");
                 }
             }
             timing () {
@@ -333,40 +333,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0737594, 0.0903419, 0.122282, 0.174321, 0.277256, 0.584489, 1.0958", \
-                            "0.0889933, 0.1056, 0.137756, 0.190097, 0.293352, 0.600889, 1.11233", \
-                            "0.123336, 0.144342, 0.178713, 0.230614, 0.333692, 0.641245, 1.15274", \
-                            "0.158518, 0.186206, 0.233731, 0.298669, 0.40363, 0.709979, 1.22098", \
-                            "0.203737, 0.238703, 0.298668, 0.382836, 0.519271, 0.833199, 1.34228", \
-                            "0.248989, 0.291099, 0.362986, 0.463155, 0.628058, 0.994588, 1.5009", \
-                            "0.283049, 0.330321, 0.410969, 0.522914, 0.706403, 1.12262, 1.64372");
+                    values ("0.0732303, 0.0898305, 0.121782, 0.173826, 0.276762, 0.583995, 1.09531", \
+                            "0.0884747, 0.105091, 0.137256, 0.189604, 0.292859, 0.600396, 1.11183", \
+                            "0.122627, 0.143745, 0.178223, 0.230123, 0.333203, 0.640754, 1.15225", \
+                            "0.157617, 0.185416, 0.233067, 0.298121, 0.403148, 0.70949, 1.22048", \
+                            "0.202625, 0.237701, 0.297821, 0.382127, 0.518702, 0.832717, 1.34179", \
+                            "0.247651, 0.289913, 0.361983, 0.462312, 0.62737, 0.994102, 1.50042", \
+                            "0.281562, 0.328982, 0.409845, 0.521987, 0.705639, 1.12207, 1.64324");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0623121, 0.0846651, 0.129432, 0.204071, 0.353376, 0.801236, 1.54751", \
-                            "0.0632682, 0.0846235, 0.129435, 0.204079, 0.353385, 0.801242, 1.54751", \
-                            "0.0925066, 0.107713, 0.142675, 0.208316, 0.353394, 0.801251, 1.54751", \
-                            "0.128139, 0.15142, 0.191063, 0.246163, 0.370533, 0.801264, 1.54752", \
-                            "0.180994, 0.20952, 0.258615, 0.32828, 0.442713, 0.822034, 1.54752", \
-                            "0.241413, 0.275867, 0.333123, 0.413955, 0.549401, 0.897612, 1.56366", \
-                            "0.290745, 0.330076, 0.394246, 0.482559, 0.63141, 0.98467, 1.61052");
+                    values ("0.0616586, 0.0840101, 0.128778, 0.203416, 0.352721, 0.800581, 1.54685", \
+                            "0.0626867, 0.0839719, 0.128783, 0.203421, 0.352728, 0.800587, 1.54685", \
+                            "0.0920056, 0.107274, 0.142135, 0.207716, 0.352748, 0.800598, 1.54686", \
+                            "0.127302, 0.150698, 0.1905, 0.245684, 0.369968, 0.800604, 1.54686", \
+                            "0.180026, 0.20871, 0.257904, 0.327705, 0.44221, 0.821435, 1.54686", \
+                            "0.240189, 0.274888, 0.33233, 0.413312, 0.548868, 0.897078, 1.56305", \
+                            "0.289447, 0.328947, 0.393386, 0.481829, 0.630825, 0.98416, 1.60994");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.102246, 0.128685, 0.178903, 0.26006, 0.420144, 0.897651, 1.69236", \
-                            "0.107544, 0.134142, 0.185324, 0.267758, 0.429096, 0.907727, 1.70289", \
-                            "0.12076, 0.150704, 0.202625, 0.284869, 0.446897, 0.926848, 1.72276", \
-                            "0.133834, 0.168302, 0.229067, 0.318705, 0.480049, 0.959435, 1.75549", \
-                            "0.150809, 0.192466, 0.263066, 0.364351, 0.542483, 1.02117, 1.81535", \
-                            "0.164676, 0.21395, 0.29649, 0.411066, 0.606614, 1.10672, 1.89656", \
-                            "0.172354, 0.227292, 0.319033, 0.445108, 0.654814, 1.18238, 1.97184");
+                    values ("0.101405, 0.127881, 0.178126, 0.259294, 0.419381, 0.896889, 1.6916", \
+                            "0.106719, 0.133335, 0.18454, 0.266985, 0.428328, 0.906961, 1.70213", \
+                            "0.119802, 0.149819, 0.201857, 0.284097, 0.446131, 0.926082, 1.72199", \
+                            "0.132727, 0.167323, 0.228195, 0.317912, 0.479291, 0.958672, 1.75472", \
+                            "0.149476, 0.191316, 0.262087, 0.363481, 0.5417, 1.02042, 1.81459", \
+                            "0.163104, 0.212599, 0.295374, 0.410112, 0.605775, 1.10598, 1.89581", \
+                            "0.170606, 0.225796, 0.317796, 0.444075, 0.653933, 1.18162, 1.97109");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0715251, 0.104838, 0.171399, 0.282293, 0.504053, 1.16928, 2.27798", \
-                            "0.0717048, 0.104872, 0.17141, 0.282309, 0.504054, 1.16928, 2.27797", \
-                            "0.0919774, 0.118485, 0.177777, 0.28303, 0.504082, 1.16929, 2.27798", \
-                            "0.122329, 0.152185, 0.210085, 0.304388, 0.51081, 1.1693, 2.27797", \
-                            "0.17441, 0.204724, 0.263986, 0.360967, 0.550181, 1.17576, 2.27797", \
-                            "0.235013, 0.269386, 0.331547, 0.430213, 0.622564, 1.21175, 2.28097", \
-                            "0.283264, 0.321716, 0.389208, 0.490416, 0.685511, 1.25887, 2.29942");
+                    values ("0.0705708, 0.103886, 0.170447, 0.281342, 0.503102, 1.16833, 2.27703", \
+                            "0.0707734, 0.103928, 0.170463, 0.281354, 0.503103, 1.16833, 2.27702", \
+                            "0.0912667, 0.1177, 0.176908, 0.282109, 0.503127, 1.16834, 2.27702", \
+                            "0.121455, 0.151332, 0.209339, 0.303516, 0.509907, 1.16834, 2.27702", \
+                            "0.17348, 0.203852, 0.263135, 0.360163, 0.54932, 1.17483, 2.27703", \
+                            "0.233999, 0.268401, 0.330681, 0.429359, 0.621753, 1.21085, 2.28003", \
+                            "0.28212, 0.320683, 0.388275, 0.489535, 0.684667, 1.25801, 2.2985");
                 }
             }
             timing () {
@@ -374,40 +374,40 @@ library ("guardcell__ss_125C_3v00") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0602308, 0.0779687, 0.110736, 0.163216, 0.266376, 0.573697, 1.08502", \
-                            "0.0764083, 0.0931812, 0.125831, 0.178702, 0.282422, 0.590319, 1.10189", \
-                            "0.102855, 0.127424, 0.166316, 0.218557, 0.322143, 0.630373, 1.1422", \
-                            "0.128068, 0.160414, 0.213388, 0.283348, 0.391331, 0.698549, 1.2101", \
-                            "0.157599, 0.199631, 0.26772, 0.358972, 0.502399, 0.820892, 1.33082", \
-                            "0.183438, 0.234977, 0.318249, 0.428787, 0.603605, 0.980721, 1.48866", \
-                            "0.200567, 0.258975, 0.353437, 0.478448, 0.674949, 1.10488, 1.63069");
+                    values ("0.0596576, 0.0774313, 0.110217, 0.162703, 0.265864, 0.573185, 1.0845", \
+                            "0.0758766, 0.0926565, 0.125317, 0.17819, 0.281912, 0.589808, 1.10138", \
+                            "0.10202, 0.126733, 0.165771, 0.218053, 0.321642, 0.629865, 1.14169", \
+                            "0.127005, 0.159508, 0.21266, 0.282762, 0.390834, 0.698046, 1.20959", \
+                            "0.15622, 0.198474, 0.266793, 0.358211, 0.501804, 0.820395, 1.33032", \
+                            "0.181748, 0.233571, 0.317145, 0.427889, 0.602884, 0.980216, 1.48816", \
+                            "0.198663, 0.257409, 0.352192, 0.477439, 0.67415, 1.10431, 1.63019");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0458687, 0.0682432, 0.113001, 0.187604, 0.336802, 0.784398, 1.53039", \
-                            "0.0488393, 0.0684441, 0.113015, 0.187605, 0.336805, 0.784404, 1.53039", \
-                            "0.0788503, 0.0966932, 0.128988, 0.192731, 0.336813, 0.784404, 1.5304", \
-                            "0.110915, 0.136313, 0.178353, 0.233501, 0.355322, 0.784421, 1.5304", \
-                            "0.160801, 0.191836, 0.243571, 0.315564, 0.430489, 0.806132, 1.5304", \
-                            "0.217361, 0.255819, 0.316813, 0.400301, 0.538135, 0.883695, 1.54709", \
-                            "0.263291, 0.307553, 0.376861, 0.468567, 0.620235, 0.97283, 1.59486");
+                    values ("0.045231, 0.067608, 0.112364, 0.186967, 0.336165, 0.783761, 1.52975", \
+                            "0.0483353, 0.0678763, 0.112382, 0.186969, 0.33617, 0.783767, 1.52976", \
+                            "0.0782716, 0.0963357, 0.128485, 0.192177, 0.336169, 0.783763, 1.52976", \
+                            "0.110199, 0.135603, 0.177853, 0.233039, 0.354783, 0.783782, 1.52977", \
+                            "0.159873, 0.190967, 0.242915, 0.315006, 0.430001, 0.80556, 1.52977", \
+                            "0.216221, 0.254855, 0.316067, 0.399624, 0.537598, 0.883189, 1.54649", \
+                            "0.261914, 0.306415, 0.375975, 0.467849, 0.61965, 0.972355, 1.5943");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0896196, 0.116335, 0.167041, 0.248616, 0.409012, 0.886747, 1.68154", \
-                            "0.0976583, 0.124003, 0.175099, 0.257642, 0.419198, 0.898089, 1.69337", \
-                            "0.121765, 0.152927, 0.203768, 0.285383, 0.447044, 0.926867, 1.72279", \
-                            "0.145881, 0.18426, 0.24977, 0.3399, 0.499097, 0.977469, 1.77321", \
-                            "0.177869, 0.224549, 0.303319, 0.41455, 0.597709, 1.07151, 1.86462", \
-                            "0.208661, 0.264344, 0.356564, 0.484356, 0.69848, 1.19919, 1.98678", \
-                            "0.230711, 0.293004, 0.395707, 0.536191, 0.769602, 1.31622, 2.09876");
+                    values ("0.0887532, 0.115499, 0.16623, 0.247815, 0.408214, 0.885949, 1.68074", \
+                            "0.096829, 0.123187, 0.174293, 0.256844, 0.418404, 0.897292, 1.69258", \
+                            "0.120731, 0.152021, 0.202989, 0.284599, 0.446259, 0.926076, 1.72199", \
+                            "0.144653, 0.183176, 0.248838, 0.339145, 0.498325, 0.976688, 1.77242", \
+                            "0.176353, 0.223263, 0.302225, 0.413603, 0.596921, 1.07074, 1.86384", \
+                            "0.206886, 0.262813, 0.355319, 0.48328, 0.697574, 1.19843, 1.98601", \
+                            "0.228696, 0.291326, 0.394328, 0.535032, 0.768618, 1.31546, 2.098");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0715187, 0.104837, 0.171399, 0.282293, 0.504053, 1.16928, 2.27798", \
-                            "0.0715052, 0.104837, 0.171413, 0.282309, 0.504052, 1.16928, 2.27797", \
-                            "0.0983313, 0.122874, 0.178901, 0.282551, 0.504082, 1.16929, 2.27798", \
-                            "0.127443, 0.162348, 0.220842, 0.310231, 0.510072, 1.1693, 2.27798", \
-                            "0.174121, 0.213006, 0.282776, 0.3847, 0.564056, 1.1732, 2.27798", \
-                            "0.230161, 0.274754, 0.350757, 0.463277, 0.659033, 1.22072, 2.2781", \
-                            "0.275988, 0.325873, 0.408177, 0.526822, 0.736668, 1.28714, 2.29654");
+                    values ("0.070567, 0.103884, 0.170448, 0.281341, 0.503101, 1.16833, 2.27703", \
+                            "0.0705576, 0.103894, 0.17046, 0.281355, 0.503104, 1.16833, 2.27702", \
+                            "0.0976762, 0.12217, 0.17808, 0.281631, 0.503127, 1.16834, 2.27702", \
+                            "0.12636, 0.161339, 0.220075, 0.309417, 0.509182, 1.16835, 2.27703", \
+                            "0.172912, 0.21201, 0.281814, 0.383844, 0.56325, 1.17227, 2.27703", \
+                            "0.228871, 0.27355, 0.349729, 0.462347, 0.658259, 1.21986, 2.27716", \
+                            "0.274389, 0.324575, 0.407126, 0.525863, 0.735813, 1.28634, 2.29563");
                 }
             }
         }

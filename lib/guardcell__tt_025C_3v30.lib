@@ -123,7 +123,7 @@ library ("guardcell__tt_025C_3v30") {
             voltage_name : "VNB";
         }
         /* characterised from build/ext/nom/guardcell__inv_1.spice */
-        cell_leakage_power : 0.00592383;
+        cell_leakage_power : 0.00592384;
         leakage_power () {
             when : "!A";
             value : 0.011827;
@@ -136,9 +136,9 @@ library ("guardcell__tt_025C_3v30") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00444006;
-            rise_capacitance : 0.00443985;
-            fall_capacitance : 0.00444026;
+            capacitance : 0.00442959;
+            rise_capacitance : 0.00442938;
+            fall_capacitance : 0.00442979;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -154,22 +154,22 @@ library ("guardcell__tt_025C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0411813, 0.0503967, 0.0680101, 0.0962494, 0.151482, 0.315441, 0.587923", \
-                            "0.0417907, 0.050162, 0.0670769, 0.0951277, 0.150543, 0.31491, 0.587624", \
-                            "0.046648, 0.0541047, 0.0696918, 0.0964714, 0.150883, 0.314739, 0.587435", \
-                            "0.0566161, 0.0632365, 0.0775451, 0.102767, 0.155216, 0.316784, 0.588458", \
-                            "0.075488, 0.0812415, 0.0940849, 0.117429, 0.167198, 0.324389, 0.593129", \
-                            "0.100562, 0.105677, 0.117263, 0.138848, 0.185983, 0.338234, 0.60274", \
-                            "0.123147, 0.127862, 0.138685, 0.159064, 0.204272, 0.352721, 0.613545");
+                    values ("0.0409292, 0.0501517, 0.0677735, 0.0960176, 0.151252, 0.315212, 0.587694", \
+                            "0.0415657, 0.049933, 0.0668461, 0.0948977, 0.150315, 0.314682, 0.587395", \
+                            "0.0464475, 0.0538954, 0.0694747, 0.0962493, 0.150658, 0.314512, 0.587208", \
+                            "0.0564382, 0.0630451, 0.0773416, 0.102555, 0.154997, 0.31656, 0.588232", \
+                            "0.0753313, 0.0810699, 0.0938971, 0.117229, 0.166987, 0.324169, 0.592905", \
+                            "0.100418, 0.10552, 0.117089, 0.138659, 0.185781, 0.338019, 0.602519", \
+                            "0.123015, 0.127715, 0.13852, 0.158883, 0.204076, 0.35251, 0.613326");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0139092, -0.020975, -0.0360916, -0.0624302, -0.116238, -0.279111, -0.551188", \
-                            "-0.0141545, -0.0218, -0.0372309, -0.0634939, -0.117015, -0.279514, -0.551406", \
-                            "-0.0101877, -0.0188991, -0.0356119, -0.0628373, -0.116942, -0.279646, -0.551517", \
-                            "-0.000683562, -0.0104613, -0.0287713, -0.0576942, -0.113571, -0.278012, -0.550633", \
-                            "0.017907, 0.00711023, -0.0130306, -0.0442972, -0.103164, -0.271655, -0.546691", \
-                            "0.0428145, 0.0312721, 0.00971582, -0.0237199, -0.0858433, -0.25959, -0.538474", \
-                            "0.0653191, 0.0533302, 0.0308942, -0.00392004, -0.0684588, -0.246587, -0.529068");
+                    values ("-0.0141069, -0.0211622, -0.036269, -0.0626027, -0.116408, -0.279281, -0.551357", \
+                            "-0.014331, -0.0219775, -0.0374061, -0.0636663, -0.117186, -0.279684, -0.551576", \
+                            "-0.0103333, -0.0190548, -0.0357753, -0.0630041, -0.11711, -0.279815, -0.551687", \
+                            "-0.000801352, -0.0105939, -0.0289184, -0.0578508, -0.113734, -0.278178, -0.550801", \
+                            "0.0178141, 0.00700118, -0.0131577, -0.0444394, -0.103318, -0.271818, -0.546857", \
+                            "0.0427396, 0.0311804, 0.00960523, -0.0238477, -0.0859873, -0.259748, -0.538638", \
+                            "0.0652553, 0.053249, 0.0307937, -0.0040382, -0.0685953, -0.246741, -0.529229");
                 }
             }
             timing () {
@@ -177,40 +177,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0390798, 0.0516045, 0.0756132, 0.114184, 0.189682, 0.413841, 0.786378", \
-                            "0.0543432, 0.0684703, 0.0914112, 0.12962, 0.205279, 0.429917, 0.802738", \
-                            "0.0763921, 0.096561, 0.129355, 0.17188, 0.246112, 0.469955, 0.842709", \
-                            "0.105807, 0.131629, 0.172951, 0.229284, 0.318123, 0.539782, 0.911121", \
-                            "0.147992, 0.18143, 0.234043, 0.303734, 0.41682, 0.667088, 1.03465", \
-                            "0.194598, 0.235453, 0.299554, 0.383392, 0.51613, 0.818608, 1.19808", \
-                            "0.232445, 0.278548, 0.351123, 0.445646, 0.593568, 0.929325, 1.34588");
+                    values ("0.0387696, 0.0513038, 0.0753228, 0.1139, 0.189401, 0.41356, 0.786098", \
+                            "0.0539457, 0.0681941, 0.0911305, 0.129338, 0.204999, 0.429638, 0.802458", \
+                            "0.0758449, 0.0961064, 0.128996, 0.171606, 0.245836, 0.469678, 0.84243", \
+                            "0.105122, 0.131054, 0.172503, 0.22891, 0.317835, 0.539507, 0.910844", \
+                            "0.147079, 0.180722, 0.233482, 0.303277, 0.416448, 0.666819, 1.03438", \
+                            "0.193482, 0.234574, 0.298873, 0.382847, 0.515698, 0.818291, 1.19781", \
+                            "0.231213, 0.277551, 0.350346, 0.44504, 0.593092, 0.92897, 1.34561");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0263521, 0.0423915, 0.0744636, 0.127923, 0.234834, 0.55555, 1.09008", \
-                            "0.0373584, 0.0486195, 0.0758843, 0.127924, 0.234835, 0.555553, 1.09008", \
-                            "0.0563473, 0.0742475, 0.101331, 0.14251, 0.23755, 0.555562, 1.09009", \
-                            "0.0809289, 0.101962, 0.137526, 0.186503, 0.269319, 0.558001, 1.09009", \
-                            "0.119233, 0.14529, 0.186745, 0.245803, 0.344304, 0.601952, 1.0937", \
-                            "0.162623, 0.194606, 0.244293, 0.310563, 0.423914, 0.690285, 1.13956", \
-                            "0.198025, 0.234492, 0.290904, 0.364256, 0.485653, 0.777374, 1.20467");
+                    values ("0.025974, 0.0420097, 0.0740851, 0.127545, 0.234455, 0.555171, 1.0897", \
+                            "0.0371315, 0.0483339, 0.0755364, 0.127551, 0.234454, 0.555175, 1.0897", \
+                            "0.0559658, 0.0738407, 0.101048, 0.142191, 0.237196, 0.555185, 1.08971", \
+                            "0.080543, 0.101498, 0.137148, 0.186191, 0.269013, 0.557643, 1.08972", \
+                            "0.118657, 0.144715, 0.186305, 0.245414, 0.343991, 0.601629, 1.09334", \
+                            "0.161814, 0.193868, 0.243784, 0.310112, 0.423539, 0.689991, 1.13922", \
+                            "0.196961, 0.233713, 0.290311, 0.363798, 0.485255, 0.777075, 1.20435");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0362437, 0.0472824, 0.0681992, 0.101703, 0.167361, 0.36258, 0.687193", \
-                            "0.0448425, 0.0588468, 0.0803765, 0.113892, 0.179837, 0.375466, 0.700284", \
-                            "0.05107, 0.0709328, 0.102984, 0.145187, 0.212181, 0.407426, 0.732219", \
-                            "0.0524601, 0.0784624, 0.119947, 0.17525, 0.263058, 0.463041, 0.786794", \
-                            "0.0455422, 0.0791951, 0.132453, 0.20272, 0.314159, 0.56168, 0.88536", \
-                            "0.0296667, 0.0703376, 0.13487, 0.219733, 0.353193, 0.651286, 1.01613", \
-                            "0.0122587, 0.0579169, 0.130469, 0.225922, 0.375654, 0.707605, 1.12091");
+                    values ("0.0359666, 0.0470172, 0.0679452, 0.101455, 0.167115, 0.362335, 0.686948", \
+                            "0.0444628, 0.0585378, 0.0801261, 0.113643, 0.179591, 0.375221, 0.700039", \
+                            "0.0505519, 0.0705042, 0.102628, 0.144911, 0.211938, 0.407182, 0.731975", \
+                            "0.0517879, 0.0778901, 0.119492, 0.174886, 0.262774, 0.4628, 0.786551", \
+                            "0.0446417, 0.078453, 0.131888, 0.202266, 0.313795, 0.561423, 0.88512", \
+                            "0.0285849, 0.0694599, 0.134172, 0.219184, 0.35276, 0.650971, 1.01589", \
+                            "0.0110388, 0.056928, 0.129689, 0.225308, 0.375174, 0.707255, 1.12064");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0203141, 0.0330373, 0.0585016, 0.10095, 0.185855, 0.440578, 0.865121", \
-                            "0.0315462, 0.040919, 0.0614854, 0.100965, 0.185864, 0.440581, 0.865123", \
-                            "0.0516426, 0.0662882, 0.0900759, 0.121894, 0.192864, 0.440594, 0.865131", \
-                            "0.0796328, 0.0980617, 0.128243, 0.169339, 0.235508, 0.4504, 0.86515", \
-                            "0.120522, 0.145594, 0.183974, 0.234302, 0.317517, 0.514797, 0.882097", \
-                            "0.166431, 0.198423, 0.246386, 0.307157, 0.403264, 0.627602, 0.955299", \
-                            "0.204083, 0.240871, 0.296417, 0.365946, 0.472369, 0.719659, 1.04408");
+                    values ("0.0200223, 0.03274, 0.058198, 0.100649, 0.185555, 0.440277, 0.86482", \
+                            "0.0312907, 0.0407139, 0.0612244, 0.100666, 0.185562, 0.440282, 0.864822", \
+                            "0.0512851, 0.0659832, 0.0897971, 0.121676, 0.192591, 0.440289, 0.864833", \
+                            "0.0790956, 0.097696, 0.127913, 0.169098, 0.235275, 0.45012, 0.864847", \
+                            "0.119797, 0.14508, 0.183589, 0.23397, 0.31725, 0.514557, 0.881824", \
+                            "0.165617, 0.197747, 0.245901, 0.306759, 0.40295, 0.627376, 0.955051", \
+                            "0.203148, 0.240115, 0.295849, 0.365508, 0.472027, 0.719401, 1.04384");
                 }
             }
         }
@@ -238,15 +238,15 @@ library ("guardcell__tt_025C_3v30") {
             voltage_name : "VNB";
         }
         /* characterised from build/ext/nom/guardcell__nand2_1.spice */
-        cell_leakage_power : 0.00575132;
+        cell_leakage_power : 0.00575141;
         leakage_power () {
             when : "!A&!B";
-            value : 0.00157035;
+            value : 0.00157037;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
             when : "!A&B";
-            value : 0.00956654;
+            value : 0.00956661;
             related_pg_pin : "VPWR";
         }
         leakage_power () {
@@ -256,23 +256,23 @@ library ("guardcell__tt_025C_3v30") {
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0000409651;
+            value : 0.0000412628;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00437981;
-            rise_capacitance : 0.00439097;
-            fall_capacitance : 0.00436865;
+            capacitance : 0.00436922;
+            rise_capacitance : 0.00438038;
+            fall_capacitance : 0.00435806;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00452365;
-            rise_capacitance : 0.00452337;
-            fall_capacitance : 0.00452394;
+            capacitance : 0.00451204;
+            rise_capacitance : 0.00451176;
+            fall_capacitance : 0.00451233;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -288,44 +288,44 @@ library ("guardcell__tt_025C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0593769, 0.0680224, 0.0848912, 0.112536, 0.167331, 0.331003, 0.603428", \
-                            "0.0587379, 0.0672165, 0.08405, 0.1118, 0.166787, 0.330685, 0.603213", \
-                            "0.0618193, 0.069609, 0.0855816, 0.112646, 0.16714, 0.330761, 0.603224", \
-                            "0.0701723, 0.0772078, 0.0919585, 0.117617, 0.170555, 0.332521, 0.604206", \
-                            "0.087122, 0.0934162, 0.106772, 0.130488, 0.180721, 0.338796, 0.6081", \
-                            "0.110151, 0.115925, 0.128231, 0.150234, 0.197608, 0.350607, 0.61608", \
-                            "0.131055, 0.136523, 0.1482, 0.169157, 0.21454, 0.36337, 0.625223");
+                    values ("0.0591802, 0.0678307, 0.0847036, 0.11235, 0.167146, 0.330818, 0.603242", \
+                            "0.0585528, 0.0670311, 0.0838651, 0.111616, 0.166603, 0.330501, 0.603028", \
+                            "0.06166, 0.0694431, 0.0854091, 0.112469, 0.16696, 0.330578, 0.60304", \
+                            "0.0700372, 0.0770636, 0.0918029, 0.117452, 0.170383, 0.332342, 0.604024", \
+                            "0.0870093, 0.093294, 0.106637, 0.130339, 0.180559, 0.338622, 0.607921", \
+                            "0.110053, 0.115818, 0.128109, 0.150102, 0.197458, 0.35044, 0.615905", \
+                            "0.130967, 0.136426, 0.14809, 0.169033, 0.214398, 0.363209, 0.625051");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0122025, -0.0193287, -0.0345592, -0.0610074, -0.114902, -0.277844, -0.549944", \
-                            "-0.0138533, -0.0212049, -0.0363676, -0.0624617, -0.11588, -0.27832, -0.550196", \
-                            "-0.0122112, -0.020341, -0.0363846, -0.0630322, -0.116628, -0.278864, -0.550533", \
-                            "-0.00496307, -0.0140962, -0.0315433, -0.0596227, -0.114614, -0.27806, -0.550157", \
-                            "0.0113394, 0.00106603, -0.0182638, -0.0485712, -0.106284, -0.273218, -0.547265", \
-                            "0.034042, 0.0229684, 0.00208254, -0.0304519, -0.091302, -0.263086, -0.540535", \
-                            "0.0547557, 0.0432246, 0.0214192, -0.0125898, -0.0758328, -0.251768, -0.532513");
+                    values ("-0.0125478, -0.0196618, -0.0348819, -0.0613254, -0.115219, -0.278159, -0.55026", \
+                            "-0.0141839, -0.0215322, -0.0366896, -0.0627797, -0.116196, -0.278635, -0.550512", \
+                            "-0.0125125, -0.0206471, -0.0366948, -0.0633441, -0.116941, -0.279177, -0.550847", \
+                            "-0.00522939, -0.0143753, -0.0318347, -0.0599223, -0.114919, -0.27837, -0.55047", \
+                            "0.0111085, 0.000819085, -0.01853, -0.048853, -0.106578, -0.273523, -0.547575", \
+                            "0.0338342, 0.0227448, 0.00183853, -0.0307156, -0.0915837, -0.263384, -0.540841", \
+                            "0.0545612, 0.0430143, 0.0211889, -0.012841, -0.0761051, -0.252061, -0.532815");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0479326, 0.0572843, 0.0749515, 0.10316, 0.158329, 0.322214, 0.594661", \
-                            "0.0476064, 0.056374, 0.0737106, 0.102009, 0.157509, 0.321834, 0.594494", \
-                            "0.0508826, 0.0587154, 0.0748837, 0.102297, 0.157296, 0.321541, 0.594302", \
-                            "0.0589455, 0.0659207, 0.0807479, 0.106652, 0.160047, 0.322771, 0.594931", \
-                            "0.0748778, 0.0810135, 0.0943588, 0.118324, 0.169102, 0.328195, 0.598234", \
-                            "0.096344, 0.101876, 0.114029, 0.136225, 0.184309, 0.338777, 0.605376", \
-                            "0.115772, 0.120946, 0.13238, 0.153414, 0.19954, 0.350264, 0.613652");
+                    values ("0.0477154, 0.0570776, 0.074754, 0.102967, 0.158136, 0.322021, 0.594468", \
+                            "0.0474157, 0.0561814, 0.073519, 0.101818, 0.157319, 0.321642, 0.594302", \
+                            "0.0507242, 0.0585482, 0.0747081, 0.102116, 0.157112, 0.321353, 0.594111", \
+                            "0.0588142, 0.0657767, 0.0805906, 0.106484, 0.159871, 0.322588, 0.594744", \
+                            "0.0747714, 0.0808933, 0.0942217, 0.118172, 0.168937, 0.328018, 0.598051", \
+                            "0.096255, 0.101773, 0.113909, 0.136088, 0.184156, 0.338607, 0.605197", \
+                            "0.115695, 0.120853, 0.13227, 0.153286, 0.199394, 0.350099, 0.613477");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0126732, -0.0197833, -0.034925, -0.0612595, -0.11505, -0.277906, -0.549974", \
-                            "-0.0135772, -0.0210959, -0.0364024, -0.0625589, -0.115977, -0.278378, -0.550227", \
-                            "-0.0108866, -0.0192954, -0.0356856, -0.0626254, -0.116437, -0.278809, -0.550511", \
-                            "-0.00336214, -0.0126576, -0.0303825, -0.0588009, -0.114151, -0.277908, -0.550103", \
-                            "0.0120761, 0.0017979, -0.0175291, -0.0479125, -0.105866, -0.273163, -0.54734", \
-                            "0.0332087, 0.0221731, 0.00143434, -0.0308709, -0.0915702, -0.263478, -0.541007", \
-                            "0.0524463, 0.0409562, 0.0193324, -0.0143169, -0.0770934, -0.252776, -0.533484");
+                    values ("-0.0130111, -0.0201116, -0.0352448, -0.0615754, -0.115365, -0.27822, -0.550289", \
+                            "-0.0138938, -0.0214129, -0.0367176, -0.0628723, -0.11629, -0.278691, -0.550541", \
+                            "-0.0111718, -0.0195883, -0.0359858, -0.0629301, -0.116745, -0.27912, -0.550824", \
+                            "-0.0036179, -0.0129267, -0.0306646, -0.0590926, -0.11445, -0.278215, -0.550413", \
+                            "0.0118507, 0.00155574, -0.01779, -0.048188, -0.106154, -0.273463, -0.547646", \
+                            "0.0330053, 0.0219526, 0.00119308, -0.0311313, -0.0918471, -0.263771, -0.541308", \
+                            "0.0522562, 0.0407486, 0.0191035, -0.0145667, -0.0773621, -0.253064, -0.533782");
                 }
             }
             timing () {
@@ -333,40 +333,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0553117, 0.0674721, 0.0908648, 0.128888, 0.203955, 0.427785, 0.800202", \
-                            "0.0715993, 0.0834273, 0.106692, 0.144786, 0.220046, 0.444133, 0.816672", \
-                            "0.101015, 0.118073, 0.147054, 0.186357, 0.260877, 0.484486, 0.856897", \
-                            "0.135907, 0.157331, 0.194604, 0.247392, 0.332431, 0.553936, 0.925253", \
-                            "0.184676, 0.211936, 0.258473, 0.323805, 0.433157, 0.67953, 1.04778", \
-                            "0.237026, 0.269988, 0.32616, 0.403978, 0.532152, 0.830481, 1.2091", \
-                            "0.278576, 0.315712, 0.378889, 0.466204, 0.608486, 0.939986, 1.35479");
+                    values ("0.0549262, 0.067099, 0.0904994, 0.128526, 0.203595, 0.427425, 0.799842", \
+                            "0.0712333, 0.0830644, 0.106331, 0.144428, 0.219688, 0.443774, 0.816313", \
+                            "0.100459, 0.117589, 0.146645, 0.186007, 0.260525, 0.484129, 0.856538", \
+                            "0.135224, 0.156719, 0.194079, 0.246943, 0.332076, 0.553584, 0.924898", \
+                            "0.183805, 0.211182, 0.257818, 0.323253, 0.432699, 0.679186, 1.04742", \
+                            "0.23599, 0.269065, 0.325392, 0.403327, 0.531614, 0.830081, 1.20875", \
+                            "0.27738, 0.314678, 0.378016, 0.465483, 0.607896, 0.939537, 1.35444");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.044035, 0.0600708, 0.0921472, 0.145619, 0.25257, 0.57341, 1.10808", \
-                            "0.049009, 0.0625719, 0.0922133, 0.145625, 0.252577, 0.573415, 1.10808", \
-                            "0.07525, 0.0899894, 0.113746, 0.15695, 0.254256, 0.573424, 1.10808", \
-                            "0.10549, 0.123864, 0.156068, 0.200797, 0.283932, 0.575331, 1.10809", \
-                            "0.151693, 0.174413, 0.2129, 0.268245, 0.361472, 0.618135, 1.11129", \
-                            "0.20426, 0.232423, 0.278246, 0.341134, 0.448981, 0.708091, 1.15693", \
-                            "0.246717, 0.279454, 0.331823, 0.401423, 0.517641, 0.798769, 1.22311");
+                    values ("0.0435636, 0.0595993, 0.0916779, 0.145149, 0.2521, 0.57294, 1.10761", \
+                            "0.0486295, 0.0621615, 0.0917771, 0.145157, 0.252109, 0.572945, 1.10761", \
+                            "0.0747997, 0.0895911, 0.113404, 0.156563, 0.253803, 0.57295, 1.10761", \
+                            "0.104926, 0.123395, 0.155617, 0.200445, 0.283553, 0.574871, 1.10762", \
+                            "0.150891, 0.173867, 0.212389, 0.267773, 0.361084, 0.617738, 1.11084", \
+                            "0.203314, 0.231627, 0.277605, 0.34059, 0.448557, 0.707729, 1.15651", \
+                            "0.245601, 0.278608, 0.331132, 0.400876, 0.51715, 0.798403, 1.22272");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0664454, 0.083768, 0.116578, 0.169264, 0.272747, 0.580805, 1.09322", \
-                            "0.0717292, 0.0886879, 0.121572, 0.174867, 0.279195, 0.588149, 1.10096", \
-                            "0.0776224, 0.0987629, 0.136045, 0.190945, 0.294994, 0.604353, 1.11756", \
-                            "0.0829219, 0.108636, 0.152253, 0.215024, 0.326059, 0.633817, 1.14636", \
-                            "0.0841138, 0.116269, 0.170015, 0.24412, 0.369441, 0.690855, 1.20039", \
-                            "0.0780263, 0.116454, 0.18045, 0.267908, 0.41067, 0.76064, 1.27469", \
-                            "0.0684858, 0.111517, 0.183104, 0.280613, 0.438272, 0.811536, 1.34385");
+                    values ("0.0658985, 0.0832422, 0.116072, 0.168766, 0.272253, 0.580311, 1.09272", \
+                            "0.0711891, 0.0881724, 0.121064, 0.174366, 0.278699, 0.587654, 1.10047", \
+                            "0.0769356, 0.0981542, 0.135503, 0.190451, 0.294502, 0.603859, 1.11706", \
+                            "0.082093, 0.107923, 0.151643, 0.21448, 0.325562, 0.633328, 1.14587", \
+                            "0.0830893, 0.115388, 0.169281, 0.243505, 0.368903, 0.690374, 1.19991", \
+                            "0.0768078, 0.115415, 0.179591, 0.267199, 0.410081, 0.760138, 1.27421", \
+                            "0.0671195, 0.110343, 0.182153, 0.279822, 0.437631, 0.811013, 1.34337");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0440639, 0.0651067, 0.107168, 0.177237, 0.317361, 0.73771, 1.43829", \
-                            "0.0476967, 0.0666154, 0.107231, 0.177251, 0.317369, 0.737712, 1.43828", \
-                            "0.0685362, 0.0869076, 0.121856, 0.184322, 0.318325, 0.737726, 1.43829", \
-                            "0.0992357, 0.118026, 0.154577, 0.214831, 0.336103, 0.738814, 1.4383", \
-                            "0.14782, 0.169435, 0.208229, 0.26956, 0.389913, 0.762455, 1.44004", \
-                            "0.200613, 0.226967, 0.272459, 0.338087, 0.46072, 0.818625, 1.46393", \
-                            "0.242777, 0.272787, 0.324149, 0.396094, 0.522119, 0.882925, 1.501");
+                    values ("0.0434641, 0.0645066, 0.106568, 0.176636, 0.31676, 0.737109, 1.43769", \
+                            "0.0471651, 0.0660827, 0.106642, 0.17665, 0.316771, 0.73711, 1.43768", \
+                            "0.0679947, 0.0863217, 0.121342, 0.183746, 0.317738, 0.737128, 1.43768", \
+                            "0.0987462, 0.117489, 0.154065, 0.214307, 0.335557, 0.738225, 1.4377", \
+                            "0.147106, 0.168814, 0.207703, 0.269015, 0.389399, 0.761886, 1.43944", \
+                            "0.199743, 0.226204, 0.271845, 0.337549, 0.460193, 0.818102, 1.46336", \
+                            "0.241806, 0.272004, 0.323448, 0.395505, 0.521587, 0.882406, 1.50044");
                 }
             }
             timing () {
@@ -374,40 +374,40 @@ library ("guardcell__tt_025C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0455563, 0.0582975, 0.0824112, 0.120974, 0.196413, 0.420496, 0.792995", \
-                            "0.0614913, 0.0742767, 0.0978005, 0.136359, 0.212153, 0.436766, 0.809523", \
-                            "0.0832005, 0.102969, 0.135341, 0.177275, 0.25227, 0.476638, 0.849486", \
-                            "0.108966, 0.13457, 0.176412, 0.233363, 0.322555, 0.545418, 0.917385", \
-                            "0.142161, 0.175674, 0.229734, 0.301654, 0.417218, 0.669918, 1.03915", \
-                            "0.175213, 0.216404, 0.282683, 0.370234, 0.50818, 0.816857, 1.1994", \
-                            "0.199977, 0.246709, 0.321959, 0.421197, 0.576355, 0.921863, 1.34394");
+                    values ("0.0451538, 0.0579068, 0.0820324, 0.1206, 0.196041, 0.420123, 0.792621", \
+                            "0.061024, 0.0739043, 0.097427, 0.135989, 0.211783, 0.436393, 0.809151", \
+                            "0.0825413, 0.102407, 0.134889, 0.176914, 0.251909, 0.476271, 0.849116", \
+                            "0.10812, 0.133879, 0.175839, 0.232889, 0.322181, 0.545056, 0.917019", \
+                            "0.14109, 0.174771, 0.229003, 0.301068, 0.416737, 0.669565, 1.03879", \
+                            "0.173865, 0.215316, 0.281802, 0.369531, 0.50762, 0.816445, 1.19905", \
+                            "0.198465, 0.245464, 0.320965, 0.4204, 0.575734, 0.921402, 1.34359");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0320511, 0.0480855, 0.0801515, 0.133608, 0.240518, 0.561234, 1.09576", \
-                            "0.0399429, 0.0520975, 0.0805727, 0.133613, 0.240516, 0.561237, 1.09576", \
-                            "0.0636847, 0.0799559, 0.104894, 0.146454, 0.242506, 0.561246, 1.09577", \
-                            "0.0923679, 0.111955, 0.145856, 0.192602, 0.273937, 0.563309, 1.09578", \
-                            "0.136273, 0.161583, 0.201947, 0.258724, 0.353561, 0.607558, 1.09917", \
-                            "0.185569, 0.217326, 0.266795, 0.332039, 0.441522, 0.700012, 1.14583", \
-                            "0.225251, 0.262035, 0.319199, 0.392538, 0.510831, 0.793099, 1.2134");
+                    values ("0.0315914, 0.0476279, 0.0796958, 0.133153, 0.240062, 0.560777, 1.09531", \
+                            "0.0396076, 0.0517357, 0.080157, 0.133158, 0.240063, 0.560782, 1.09531", \
+                            "0.0631525, 0.0795712, 0.104579, 0.146092, 0.242071, 0.560786, 1.09531", \
+                            "0.0918398, 0.111365, 0.145391, 0.192223, 0.273566, 0.562874, 1.09532", \
+                            "0.13556, 0.160902, 0.201443, 0.258289, 0.353184, 0.607167, 1.09873", \
+                            "0.18456, 0.216434, 0.266201, 0.331547, 0.441081, 0.699671, 1.14543", \
+                            "0.224096, 0.261017, 0.31845, 0.391971, 0.510381, 0.792741, 1.21302");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0583249, 0.0756868, 0.108674, 0.161582, 0.26527, 0.573496, 1.08597", \
-                            "0.0686065, 0.0851386, 0.117737, 0.170918, 0.275253, 0.584294, 1.09716", \
-                            "0.0822382, 0.105727, 0.145354, 0.199309, 0.302784, 0.611781, 1.12489", \
-                            "0.0960959, 0.125018, 0.17393, 0.242712, 0.354523, 0.660751, 1.17284", \
-                            "0.110305, 0.146678, 0.206833, 0.289843, 0.428739, 0.752523, 1.26072", \
-                            "0.11965, 0.163465, 0.23534, 0.332847, 0.492792, 0.869911, 1.37905", \
-                            "0.123739, 0.172877, 0.25334, 0.362048, 0.537792, 0.951867, 1.48779");
+                    values ("0.0577666, 0.0751465, 0.10815, 0.161065, 0.264754, 0.572981, 1.08546", \
+                            "0.0680899, 0.0846181, 0.117222, 0.170406, 0.274742, 0.583781, 1.09665", \
+                            "0.0814662, 0.10506, 0.144787, 0.198812, 0.302284, 0.611273, 1.12437", \
+                            "0.0951686, 0.124223, 0.173248, 0.242126, 0.354037, 0.66025, 1.17234", \
+                            "0.109118, 0.145682, 0.206012, 0.289141, 0.428148, 0.752034, 1.26022", \
+                            "0.118252, 0.162272, 0.234374, 0.332047, 0.492122, 0.86939, 1.37856", \
+                            "0.122188, 0.171572, 0.25228, 0.361166, 0.53707, 0.951297, 1.4873");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0440542, 0.0651046, 0.107169, 0.177237, 0.317361, 0.73771, 1.43829", \
-                            "0.049434, 0.0672759, 0.107186, 0.177247, 0.317372, 0.737711, 1.43828", \
-                            "0.0723811, 0.0937749, 0.127114, 0.186135, 0.31763, 0.737721, 1.43829", \
-                            "0.0998061, 0.123803, 0.166696, 0.227962, 0.342719, 0.737753, 1.4383", \
-                            "0.14391, 0.172537, 0.220811, 0.292149, 0.416751, 0.770419, 1.43833", \
-                            "0.19376, 0.228684, 0.284991, 0.363143, 0.50135, 0.852612, 1.46938", \
-                            "0.234091, 0.273926, 0.337453, 0.422694, 0.568495, 0.938102, 1.5258");
+                    values ("0.0434514, 0.064504, 0.106568, 0.176637, 0.31676, 0.737109, 1.43769", \
+                            "0.0489818, 0.0667463, 0.106583, 0.176647, 0.316769, 0.737111, 1.43768", \
+                            "0.0716727, 0.0931514, 0.126664, 0.1856, 0.31705, 0.737125, 1.43769", \
+                            "0.0991747, 0.123208, 0.166077, 0.227488, 0.3422, 0.73715, 1.4377", \
+                            "0.143097, 0.171843, 0.220125, 0.291541, 0.416268, 0.769878, 1.43773", \
+                            "0.192606, 0.227714, 0.284286, 0.362497, 0.500793, 0.852108, 1.46883", \
+                            "0.232774, 0.272895, 0.336659, 0.422034, 0.567912, 0.937622, 1.52527");
                 }
             }
         }

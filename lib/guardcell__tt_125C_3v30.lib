@@ -136,9 +136,9 @@ library ("guardcell__tt_125C_3v30") {
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00450103;
-            rise_capacitance : 0.00450079;
-            fall_capacitance : 0.00450126;
+            capacitance : 0.00449056;
+            rise_capacitance : 0.00449032;
+            fall_capacitance : 0.00449079;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -154,22 +154,22 @@ library ("guardcell__tt_125C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0422985, 0.0515694, 0.0691457, 0.0972865, 0.152409, 0.316268, 0.588715", \
-                            "0.0430057, 0.0514275, 0.0683923, 0.0964131, 0.151708, 0.315885, 0.588502", \
-                            "0.0486077, 0.0559439, 0.0714247, 0.0981401, 0.152451, 0.316046, 0.588539", \
-                            "0.0601782, 0.0665441, 0.0804902, 0.105379, 0.157518, 0.318667, 0.58999", \
-                            "0.0820217, 0.0874466, 0.0997151, 0.122361, 0.171317, 0.327521, 0.59559", \
-                            "0.110965, 0.115721, 0.126645, 0.147279, 0.19308, 0.343457, 0.606722", \
-                            "0.137029, 0.141347, 0.151456, 0.170782, 0.214327, 0.36015, 0.61915");
+                    values ("0.0420433, 0.0513239, 0.0689095, 0.0970551, 0.15218, 0.31604, 0.588486", \
+                            "0.0427793, 0.0511971, 0.068161, 0.096183, 0.151479, 0.315657, 0.588274", \
+                            "0.0484108, 0.0557364, 0.0712081, 0.0979179, 0.152225, 0.315819, 0.588311", \
+                            "0.0600066, 0.066358, 0.0802897, 0.105168, 0.157299, 0.318442, 0.589764", \
+                            "0.081873, 0.0872822, 0.0995332, 0.122165, 0.171108, 0.327301, 0.595366", \
+                            "0.110833, 0.115573, 0.126478, 0.147096, 0.192881, 0.343243, 0.606501", \
+                            "0.136907, 0.141209, 0.1513, 0.170608, 0.214136, 0.359941, 0.618932");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0137814, -0.0208391, -0.0359804, -0.0623563, -0.1162, -0.279104, -0.551192", \
-                            "-0.0138857, -0.0215128, -0.0369551, -0.0632678, -0.116863, -0.279446, -0.551377", \
-                            "-0.00918067, -0.0179832, -0.0348075, -0.0621554, -0.116426, -0.27936, -0.551359", \
-                            "0.00193151, -0.00804649, -0.0266634, -0.0559208, -0.112185, -0.277164, -0.550123", \
-                            "0.0235132, 0.0124642, -0.00814611, -0.0400347, -0.0997187, -0.269384, -0.545226", \
-                            "0.0523506, 0.0405232, 0.0184073, -0.0158262, -0.0791804, -0.25493, -0.535301", \
-                            "0.0783536, 0.066072, 0.0430592, 0.00735247, -0.0586568, -0.239451, -0.524039");
+                    values ("-0.0139795, -0.0210263, -0.0361577, -0.0625287, -0.11637, -0.279274, -0.551362", \
+                            "-0.0140628, -0.0216904, -0.0371301, -0.0634399, -0.117034, -0.279616, -0.551547", \
+                            "-0.00932362, -0.0181371, -0.0349697, -0.0623215, -0.116594, -0.279528, -0.551528", \
+                            "0.00181901, -0.0081746, -0.0268075, -0.0560756, -0.112347, -0.27733, -0.550291", \
+                            "0.0234283, 0.0123613, -0.00826805, -0.0401731, -0.0998704, -0.269547, -0.545392", \
+                            "0.0522826, 0.0404384, 0.018303, -0.0159487, -0.0793206, -0.255087, -0.535464", \
+                            "0.0782964, 0.0659979, 0.0429645, 0.00724035, -0.0587886, -0.239602, -0.524199");
                 }
             }
             timing () {
@@ -177,40 +177,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0427613, 0.0569477, 0.0839255, 0.127208, 0.212042, 0.464252, 0.883601", \
-                            "0.0574543, 0.072349, 0.0982552, 0.141237, 0.226243, 0.478863, 0.89844", \
-                            "0.0775725, 0.0991277, 0.134369, 0.180378, 0.263824, 0.515496, 0.934855", \
-                            "0.103089, 0.130924, 0.175344, 0.23556, 0.331665, 0.579975, 0.997586", \
-                            "0.13757, 0.17357, 0.23051, 0.305592, 0.42636, 0.698715, 1.1118", \
-                            "0.173987, 0.217754, 0.286927, 0.377577, 0.520379, 0.844592, 1.2641", \
-                            "0.20271, 0.251933, 0.329886, 0.432042, 0.591897, 0.950891, 1.40254");
+                    values ("0.0424061, 0.0566065, 0.0835988, 0.126888, 0.211725, 0.463936, 0.883285", \
+                            "0.0570214, 0.0720355, 0.0979355, 0.14092, 0.225927, 0.478548, 0.898125", \
+                            "0.0770062, 0.0986512, 0.133982, 0.180073, 0.263512, 0.515184, 0.934541", \
+                            "0.102359, 0.130306, 0.174862, 0.23516, 0.33135, 0.579665, 0.997275", \
+                            "0.136593, 0.172798, 0.229905, 0.3051, 0.425961, 0.698413, 1.11149", \
+                            "0.172799, 0.216817, 0.286196, 0.376993, 0.519914, 0.844248, 1.2638", \
+                            "0.201403, 0.250862, 0.32905, 0.431383, 0.591382, 0.950509, 1.40224");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0310597, 0.0495893, 0.086648, 0.148419, 0.27195, 0.642539, 1.26019", \
-                            "0.0414345, 0.0550374, 0.087394, 0.148424, 0.271952, 0.642545, 1.26019", \
-                            "0.0644708, 0.0837775, 0.112876, 0.161971, 0.273813, 0.642541, 1.2602", \
-                            "0.0945851, 0.116883, 0.154939, 0.208283, 0.30477, 0.643969, 1.2602", \
-                            "0.141332, 0.169802, 0.214576, 0.27738, 0.38461, 0.685764, 1.26217", \
-                            "0.194595, 0.22991, 0.284466, 0.355883, 0.476434, 0.774603, 1.30466", \
-                            "0.238637, 0.279151, 0.341276, 0.421251, 0.550338, 0.866537, 1.36846");
+                    values ("0.0306215, 0.0491506, 0.0862114, 0.147981, 0.271513, 0.642102, 1.25975", \
+                            "0.0411318, 0.0547046, 0.0869979, 0.147982, 0.271516, 0.642107, 1.25975", \
+                            "0.0639987, 0.0833512, 0.11253, 0.161608, 0.273408, 0.642108, 1.25976", \
+                            "0.0939782, 0.116341, 0.154521, 0.207976, 0.304399, 0.643546, 1.25976", \
+                            "0.140632, 0.169213, 0.214101, 0.276946, 0.384255, 0.685381, 1.26175", \
+                            "0.193763, 0.229227, 0.283876, 0.355419, 0.476033, 0.774252, 1.30426", \
+                            "0.237644, 0.278296, 0.340661, 0.420761, 0.549908, 0.866215, 1.36809");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0421258, 0.0553062, 0.0802357, 0.12018, 0.198514, 0.431536, 0.819061", \
-                            "0.0522298, 0.0674024, 0.0917653, 0.131714, 0.210339, 0.44377, 0.8315", \
-                            "0.0616622, 0.0831866, 0.117926, 0.163941, 0.24161, 0.474425, 0.862014", \
-                            "0.0678904, 0.0960562, 0.140971, 0.200803, 0.29627, 0.528477, 0.91462", \
-                            "0.069235, 0.105273, 0.162805, 0.238858, 0.359355, 0.628753, 1.01063", \
-                            "0.0635681, 0.106996, 0.176316, 0.267979, 0.412385, 0.735092, 1.13933", \
-                            "0.0551443, 0.103767, 0.181503, 0.284307, 0.446211, 0.805118, 1.2549");
+                    values ("0.0417935, 0.0549901, 0.0799331, 0.119884, 0.198221, 0.431243, 0.818769", \
+                            "0.0518103, 0.0671011, 0.0914677, 0.131419, 0.210045, 0.443478, 0.831208", \
+                            "0.0610763, 0.0827027, 0.117547, 0.163637, 0.241321, 0.474134, 0.861723", \
+                            "0.0671296, 0.0954463, 0.140477, 0.200402, 0.295957, 0.528189, 0.91433", \
+                            "0.0682453, 0.10449, 0.162192, 0.238357, 0.358957, 0.628472, 1.01034", \
+                            "0.062394, 0.106066, 0.175582, 0.267387, 0.411915, 0.734749, 1.13904", \
+                            "0.053862, 0.102725, 0.180659, 0.283644, 0.44569, 0.804739, 1.2546");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0253452, 0.0410915, 0.0726091, 0.12515, 0.230241, 0.545524, 1.071", \
-                            "0.0355148, 0.0468157, 0.073964, 0.125157, 0.230245, 0.545529, 1.071", \
-                            "0.0587554, 0.0750456, 0.102175, 0.141645, 0.234061, 0.545544, 1.07101", \
-                            "0.0921364, 0.112512, 0.145596, 0.191964, 0.271325, 0.550179, 1.07103", \
-                            "0.142141, 0.169847, 0.211725, 0.266898, 0.359566, 0.604312, 1.07881", \
-                            "0.199478, 0.234391, 0.287088, 0.353514, 0.458635, 0.711811, 1.13809", \
-                            "0.246801, 0.287264, 0.348124, 0.424148, 0.540235, 0.815008, 1.21694");
+                    values ("0.0249791, 0.0407224, 0.0722379, 0.124779, 0.229869, 0.545152, 1.07063", \
+                            "0.0352864, 0.0465225, 0.0736258, 0.12479, 0.229874, 0.545157, 1.07063", \
+                            "0.0583805, 0.0746569, 0.101883, 0.141343, 0.233722, 0.545173, 1.07064", \
+                            "0.0915579, 0.112062, 0.145231, 0.191669, 0.27104, 0.54982, 1.07066", \
+                            "0.141398, 0.169251, 0.211283, 0.266534, 0.359251, 0.604009, 1.07845", \
+                            "0.198548, 0.233664, 0.286566, 0.353108, 0.458294, 0.711543, 1.13777", \
+                            "0.245736, 0.286396, 0.347517, 0.423676, 0.539853, 0.814714, 1.21664");
                 }
             }
         }
@@ -238,7 +238,7 @@ library ("guardcell__tt_125C_3v30") {
             voltage_name : "VNB";
         }
         /* characterised from build/ext/nom/guardcell__nand2_1.spice */
-        cell_leakage_power : 0.6612;
+        cell_leakage_power : 0.661199;
         leakage_power () {
             when : "!A&!B";
             value : 0.243292;
@@ -256,23 +256,23 @@ library ("guardcell__tt_125C_3v30") {
         }
         leakage_power () {
             when : "A&B";
-            value : 0.0787538;
+            value : 0.0787537;
             related_pg_pin : "VPWR";
         }
         pin ("A") {
             direction : "input";
-            capacitance : 0.00444466;
-            rise_capacitance : 0.00445135;
-            fall_capacitance : 0.00443797;
+            capacitance : 0.00443407;
+            rise_capacitance : 0.00444075;
+            fall_capacitance : 0.00442738;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
         }
         pin ("B") {
             direction : "input";
-            capacitance : 0.00458461;
-            rise_capacitance : 0.00458425;
-            fall_capacitance : 0.00458496;
+            capacitance : 0.004573;
+            rise_capacitance : 0.00457265;
+            fall_capacitance : 0.00457335;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";
@@ -288,44 +288,44 @@ library ("guardcell__tt_125C_3v30") {
                 related_pin : "A";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.0610248, 0.0696177, 0.086413, 0.113994, 0.168741, 0.332388, 0.604814", \
-                            "0.0604943, 0.0689656, 0.08575, 0.11342, 0.168311, 0.332116, 0.604612", \
-                            "0.0639789, 0.0717193, 0.0876329, 0.114615, 0.168975, 0.332388, 0.604738", \
-                            "0.0735316, 0.0803787, 0.0948825, 0.120308, 0.172988, 0.33457, 0.605999", \
-                            "0.0930105, 0.0989821, 0.11184, 0.134987, 0.184569, 0.341817, 0.610569", \
-                            "0.119499, 0.124861, 0.136474, 0.157617, 0.203846, 0.355259, 0.619698", \
-                            "0.143548, 0.148544, 0.159423, 0.179331, 0.223234, 0.369774, 0.630091");
+                    values ("0.0608282, 0.0694262, 0.086225, 0.113807, 0.168555, 0.332202, 0.604628", \
+                            "0.0603076, 0.0687791, 0.0855645, 0.113235, 0.168126, 0.33193, 0.604426", \
+                            "0.0638203, 0.0715532, 0.0874595, 0.114437, 0.168794, 0.332204, 0.604553", \
+                            "0.0734022, 0.0802382, 0.0947286, 0.120143, 0.172815, 0.334389, 0.605816", \
+                            "0.0929074, 0.0988676, 0.11171, 0.134841, 0.184408, 0.341643, 0.610388", \
+                            "0.119414, 0.124765, 0.136362, 0.157489, 0.203699, 0.355091, 0.619522", \
+                            "0.143471, 0.148459, 0.159322, 0.179213, 0.223097, 0.369613, 0.629918");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0120378, -0.0191933, -0.0344674, -0.0609495, -0.114872, -0.277837, -0.549947", \
-                            "-0.0137945, -0.0211043, -0.0362401, -0.0623436, -0.115794, -0.27828, -0.55018", \
-                            "-0.011724, -0.0198983, -0.0359765, -0.0626687, -0.116335, -0.278694, -0.550438", \
-                            "-0.00307495, -0.0123869, -0.0300851, -0.0584134, -0.113679, -0.277491, -0.549815", \
-                            "0.0159798, 0.0054529, -0.0143186, -0.0451847, -0.103601, -0.2715, -0.546179", \
-                            "0.0422963, 0.03094, 0.00952313, -0.023769, -0.0857456, -0.259307, -0.538025", \
-                            "0.0662474, 0.0544204, 0.032046, -0.00281574, -0.0674292, -0.245789, -0.5284");
+                    values ("-0.0123825, -0.0195259, -0.0347898, -0.0612674, -0.115188, -0.278153, -0.550263", \
+                            "-0.0141269, -0.0214322, -0.0365622, -0.0626616, -0.11611, -0.278595, -0.550495", \
+                            "-0.0120228, -0.0202033, -0.0362861, -0.0629802, -0.116648, -0.279008, -0.550753", \
+                            "-0.00333494, -0.0126609, -0.0303732, -0.0587112, -0.113984, -0.277801, -0.550128", \
+                            "0.0157569, 0.00521343, -0.0145786, -0.045462, -0.103892, -0.271804, -0.546488", \
+                            "0.0420973, 0.0307249, 0.00928679, -0.0240263, -0.086023, -0.259603, -0.53833", \
+                            "0.0660618, 0.054219, 0.0318237, -0.00305959, -0.0676958, -0.246079, -0.528701");
                 }
             }
             internal_power () {
                 related_pin : "B";
                 related_pg_pin : "VPWR";
                 rise_power ("power_template_1") {
-                    values ("0.049173, 0.058563, 0.0761188, 0.104193, 0.159246, 0.323037, 0.595455", \
-                            "0.0491195, 0.0579216, 0.0752174, 0.103387, 0.158703, 0.322821, 0.595393", \
-                            "0.0527825, 0.0606027, 0.0767637, 0.104118, 0.158942, 0.322852, 0.595407", \
-                            "0.0618879, 0.0687158, 0.0833599, 0.10911, 0.162304, 0.324597, 0.596404", \
-                            "0.0799285, 0.0858207, 0.0987658, 0.122278, 0.172569, 0.330978, 0.600442", \
-                            "0.104221, 0.109454, 0.121085, 0.142581, 0.189746, 0.342993, 0.608692", \
-                            "0.126197, 0.131042, 0.141893, 0.162102, 0.207008, 0.355957, 0.618097");
+                    values ("0.048952, 0.0583561, 0.0759216, 0.103999, 0.159053, 0.322845, 0.595262", \
+                            "0.0489258, 0.0577272, 0.0750249, 0.103196, 0.158512, 0.322629, 0.5952", \
+                            "0.0526238, 0.060434, 0.0765865, 0.103936, 0.158756, 0.322663, 0.595216", \
+                            "0.0617606, 0.0685742, 0.0832029, 0.108942, 0.162127, 0.324413, 0.596215", \
+                            "0.0798285, 0.0857058, 0.0986324, 0.122128, 0.172404, 0.3308, 0.600258", \
+                            "0.10414, 0.109358, 0.12097, 0.142448, 0.189594, 0.342822, 0.608512", \
+                            "0.126126, 0.130958, 0.14179, 0.16198, 0.206866, 0.355792, 0.617921");
                 }
                 fall_power ("power_template_1") {
-                    values ("-0.0124943, -0.0196327, -0.0348163, -0.0611885, -0.115011, -0.277896, -0.549974", \
-                            "-0.0134447, -0.0209248, -0.0362138, -0.0623906, -0.115857, -0.278321, -0.550202", \
-                            "-0.0103646, -0.0188005, -0.0352201, -0.0621999, -0.116093, -0.278607, -0.550397", \
-                            "-0.00173003, -0.0111515, -0.0290657, -0.0576807, -0.113261, -0.27735, -0.549763", \
-                            "0.0158989, 0.00542857, -0.0142376, -0.0450599, -0.103577, -0.271674, -0.546389", \
-                            "0.0399358, 0.0286786, 0.00752157, -0.0253863, -0.0869947, -0.26035, -0.538926", \
-                            "0.0617734, 0.0500532, 0.0279807, -0.00635421, -0.0702458, -0.247898, -0.530139");
+                    values ("-0.0128319, -0.0199608, -0.035136, -0.0615043, -0.115326, -0.278211, -0.550289", \
+                            "-0.0137629, -0.0212425, -0.0365292, -0.062704, -0.11617, -0.278635, -0.550516", \
+                            "-0.010648, -0.0190925, -0.0355198, -0.0625044, -0.116401, -0.278918, -0.55071", \
+                            "-0.00198118, -0.0114167, -0.0293452, -0.057971, -0.11356, -0.277657, -0.550073", \
+                            "0.0156799, 0.00519241, -0.0144936, -0.0453319, -0.103863, -0.271973, -0.546695", \
+                            "0.0397397, 0.028465, 0.00728638, -0.0256413, -0.087268, -0.260641, -0.539227", \
+                            "0.0615906, 0.049853, 0.0277579, -0.00659766, -0.07051, -0.248184, -0.530436");
                 }
             }
             timing () {
@@ -333,40 +333,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0608324, 0.0744935, 0.100767, 0.143507, 0.227962, 0.479907, 0.899167", \
-                            "0.0755724, 0.0889522, 0.115127, 0.157931, 0.242537, 0.494674, 0.914023", \
-                            "0.103082, 0.121528, 0.153057, 0.196227, 0.279993, 0.531464, 0.950564", \
-                            "0.133485, 0.156896, 0.197236, 0.254166, 0.346399, 0.595305, 1.01302", \
-                            "0.17291, 0.202746, 0.253713, 0.324733, 0.442321, 0.711735, 1.12574", \
-                            "0.212799, 0.248689, 0.30999, 0.395125, 0.53414, 0.855543, 1.27514", \
-                            "0.243233, 0.283414, 0.352119, 0.447449, 0.602672, 0.959304, 1.41066");
+                    values ("0.0603971, 0.0740743, 0.100356, 0.143101, 0.227556, 0.479502, 0.898761", \
+                            "0.0751608, 0.0885434, 0.114721, 0.157527, 0.242134, 0.494271, 0.913618", \
+                            "0.102471, 0.120993, 0.15261, 0.195837, 0.279595, 0.531063, 0.95016", \
+                            "0.132748, 0.156229, 0.196665, 0.253682, 0.346011, 0.594908, 1.01262", \
+                            "0.171967, 0.201915, 0.253007, 0.324135, 0.441825, 0.711344, 1.12534", \
+                            "0.211638, 0.247688, 0.309143, 0.394412, 0.533559, 0.855108, 1.27475", \
+                            "0.241964, 0.282302, 0.351171, 0.446659, 0.602034, 0.958818, 1.41027");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.05219, 0.0707081, 0.10779, 0.169606, 0.293232, 0.664033, 1.2819", \
-                            "0.0565249, 0.0726119, 0.107805, 0.169613, 0.293238, 0.664037, 1.2819", \
-                            "0.0864105, 0.102007, 0.128824, 0.180106, 0.294299, 0.66404, 1.2819", \
-                            "0.124469, 0.143613, 0.177449, 0.225608, 0.32332, 0.665086, 1.28191", \
-                            "0.184289, 0.208349, 0.248198, 0.305789, 0.405946, 0.70609, 1.28365", \
-                            "0.253195, 0.283364, 0.331816, 0.397193, 0.509525, 0.797781, 1.3263", \
-                            "0.309728, 0.344909, 0.400696, 0.473877, 0.594034, 0.894807, 1.39183");
+                    values ("0.0516464, 0.0701646, 0.107246, 0.169063, 0.292688, 0.66349, 1.28135", \
+                            "0.0560847, 0.0721303, 0.10727, 0.169067, 0.292695, 0.663493, 1.28135", \
+                            "0.0859818, 0.10167, 0.128436, 0.179643, 0.293788, 0.663501, 1.28136", \
+                            "0.123826, 0.143091, 0.17701, 0.225207, 0.322871, 0.664549, 1.28137", \
+                            "0.183451, 0.207682, 0.247679, 0.305306, 0.405556, 0.705618, 1.28312", \
+                            "0.252243, 0.2826, 0.331168, 0.396664, 0.50907, 0.797355, 1.32581", \
+                            "0.308641, 0.343963, 0.399936, 0.47329, 0.59354, 0.894411, 1.39137");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0824969, 0.104273, 0.145555, 0.211931, 0.342391, 0.730867, 1.37711", \
-                            "0.0863144, 0.107684, 0.149212, 0.216399, 0.347894, 0.737434, 1.38414", \
-                            "0.094366, 0.119104, 0.163852, 0.230037, 0.361037, 0.750859, 1.39791", \
-                            "0.104945, 0.133652, 0.183274, 0.256971, 0.389809, 0.776538, 1.42236", \
-                            "0.116186, 0.151386, 0.210911, 0.294452, 0.439967, 0.829522, 1.47041", \
-                            "0.122659, 0.164338, 0.234459, 0.331446, 0.492751, 0.904599, 1.53949", \
-                            "0.12408, 0.17049, 0.248485, 0.355884, 0.532129, 0.963849, 1.6058");
+                    values ("0.0818102, 0.103613, 0.14492, 0.211306, 0.341769, 0.730247, 1.37648", \
+                            "0.0856577, 0.107035, 0.148572, 0.21577, 0.347271, 0.736811, 1.38351", \
+                            "0.0935869, 0.11838, 0.16319, 0.229425, 0.360419, 0.750238, 1.39729", \
+                            "0.104026, 0.132847, 0.182566, 0.256321, 0.389204, 0.775925, 1.42174", \
+                            "0.115065, 0.15042, 0.210099, 0.29375, 0.43933, 0.828922, 1.46979", \
+                            "0.121334, 0.163191, 0.233505, 0.330648, 0.492074, 0.903995, 1.53889", \
+                            "0.122617, 0.169217, 0.247433, 0.355009, 0.531405, 0.963228, 1.6052");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0582193, 0.0855729, 0.140244, 0.231329, 0.413492, 0.959947, 1.8707", \
-                            "0.0599585, 0.0858352, 0.14026, 0.231345, 0.413498, 0.959945, 1.87069", \
-                            "0.0831545, 0.106104, 0.151959, 0.23593, 0.413524, 0.959953, 1.87069", \
-                            "0.118404, 0.141033, 0.187316, 0.2631, 0.427363, 0.959977, 1.8707", \
-                            "0.177144, 0.2027, 0.249031, 0.32486, 0.47698, 0.976619, 1.8707", \
-                            "0.243363, 0.273872, 0.327074, 0.405169, 0.556473, 1.024, 1.88535", \
-                            "0.297099, 0.331619, 0.391113, 0.475554, 0.627378, 1.08345, 1.9146");
+                    values ("0.0574353, 0.0847905, 0.139462, 0.230548, 0.412711, 0.959165, 1.86991", \
+                            "0.0592785, 0.0850764, 0.139485, 0.230561, 0.412716, 0.959164, 1.86991", \
+                            "0.0824679, 0.105527, 0.151252, 0.23521, 0.412736, 0.959173, 1.86991", \
+                            "0.117673, 0.140307, 0.186655, 0.262442, 0.426639, 0.959194, 1.86992", \
+                            "0.17639, 0.201986, 0.248419, 0.324206, 0.476329, 0.975869, 1.86991", \
+                            "0.242447, 0.27301, 0.326381, 0.404517, 0.555801, 1.0233, 1.88459", \
+                            "0.296032, 0.330656, 0.390351, 0.474875, 0.626744, 1.08278, 1.91385");
                 }
             }
             timing () {
@@ -374,40 +374,40 @@ library ("guardcell__tt_125C_3v30") {
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
                 cell_rise ("delay_template_1") {
-                    values ("0.0502106, 0.0646067, 0.0915982, 0.134818, 0.219577, 0.471711, 0.891026", \
-                            "0.065703, 0.0792511, 0.105698, 0.148933, 0.233999, 0.486558, 0.906081", \
-                            "0.0847557, 0.106106, 0.141125, 0.186655, 0.270859, 0.523002, 0.942462", \
-                            "0.104587, 0.132657, 0.178199, 0.239638, 0.336337, 0.586221, 1.00454", \
-                            "0.125989, 0.16264, 0.221905, 0.300595, 0.425407, 0.701395, 1.11649", \
-                            "0.143258, 0.188029, 0.260512, 0.356631, 0.507328, 0.84094, 1.26462", \
-                            "0.153757, 0.204368, 0.286362, 0.395144, 0.565416, 0.939324, 1.39866");
+                    values ("0.0497503, 0.0641676, 0.0911725, 0.134397, 0.219158, 0.471291, 0.890606", \
+                            "0.065189, 0.078826, 0.105277, 0.148517, 0.233581, 0.48614, 0.905661", \
+                            "0.0840575, 0.105505, 0.140632, 0.18625, 0.270447, 0.522588, 0.942045", \
+                            "0.10368, 0.1319, 0.177571, 0.239117, 0.335937, 0.585814, 1.00413", \
+                            "0.124796, 0.161658, 0.221117, 0.299953, 0.424885, 0.700993, 1.11609", \
+                            "0.141793, 0.186833, 0.25955, 0.35586, 0.506716, 0.840487, 1.26422", \
+                            "0.152143, 0.203019, 0.285277, 0.394275, 0.564733, 0.938821, 1.39826");
                 }
                 rise_transition ("delay_template_1") {
-                    values ("0.0376361, 0.0561632, 0.0932167, 0.154985, 0.278514, 0.649103, 1.26675", \
-                            "0.0444799, 0.0592362, 0.0932276, 0.154988, 0.27852, 0.649108, 1.26675", \
-                            "0.0721708, 0.0899755, 0.116985, 0.166637, 0.279746, 0.649115, 1.26676", \
-                            "0.10663, 0.127762, 0.164144, 0.214711, 0.310268, 0.650228, 1.26676", \
-                            "0.160688, 0.188371, 0.232118, 0.29259, 0.395712, 0.692527, 1.2686", \
-                            "0.221496, 0.256767, 0.311354, 0.381776, 0.498002, 0.786863, 1.31222", \
-                            "0.271276, 0.312205, 0.375371, 0.455513, 0.581532, 0.886736, 1.37923");
+                    values ("0.0371117, 0.0556366, 0.0926882, 0.154457, 0.277987, 0.648575, 1.26622", \
+                            "0.0441282, 0.058817, 0.0927102, 0.154462, 0.277991, 0.648582, 1.26623", \
+                            "0.0716305, 0.0894717, 0.11661, 0.166175, 0.279246, 0.648589, 1.26623", \
+                            "0.105977, 0.127235, 0.163653, 0.214358, 0.309824, 0.649716, 1.26623", \
+                            "0.159726, 0.187614, 0.231522, 0.292088, 0.395315, 0.692082, 1.26809", \
+                            "0.220488, 0.255907, 0.310681, 0.381238, 0.497546, 0.786457, 1.31175", \
+                            "0.269891, 0.311234, 0.374615, 0.45492, 0.581056, 0.886353, 1.37879");
                 }
                 cell_fall ("delay_template_1") {
-                    values ("0.0727475, 0.0945757, 0.136082, 0.202723, 0.333424, 0.722097, 1.36841", \
-                            "0.0813975, 0.102356, 0.143535, 0.210562, 0.342037, 0.731646, 1.3784", \
-                            "0.100242, 0.126797, 0.17182, 0.236871, 0.367253, 0.756654, 1.40358", \
-                            "0.122099, 0.153986, 0.208405, 0.286075, 0.416889, 0.802496, 1.44791", \
-                            "0.150084, 0.19001, 0.256174, 0.348027, 0.503809, 0.890874, 1.53082", \
-                            "0.176812, 0.224604, 0.30333, 0.410634, 0.587643, 1.01348, 1.64475", \
-                            "0.19609, 0.249532, 0.337471, 0.456752, 0.650485, 1.11352, 1.751");
+                    values ("0.0720451, 0.0938965, 0.135421, 0.202072, 0.332775, 0.721449, 1.36776", \
+                            "0.0807503, 0.101705, 0.142882, 0.209916, 0.341393, 0.731, 1.37775", \
+                            "0.0993819, 0.126029, 0.1712, 0.236248, 0.366621, 0.756015, 1.40294", \
+                            "0.121059, 0.153101, 0.207629, 0.285398, 0.416279, 0.801866, 1.44727", \
+                            "0.148771, 0.188899, 0.255266, 0.347246, 0.503136, 0.890259, 1.53019", \
+                            "0.175301, 0.223292, 0.302263, 0.40975, 0.586894, 1.01288, 1.64413", \
+                            "0.194388, 0.248081, 0.33629, 0.455778, 0.649681, 1.11287, 1.75039");
                 }
                 fall_transition ("delay_template_1") {
-                    values ("0.0582122, 0.0855711, 0.140243, 0.231329, 0.413492, 0.959947, 1.8707", \
-                            "0.0607144, 0.08558, 0.14025, 0.231345, 0.413498, 0.959945, 1.87069", \
-                            "0.0875637, 0.110731, 0.154521, 0.235686, 0.413509, 0.959953, 1.87069", \
-                            "0.118008, 0.146062, 0.197928, 0.271319, 0.429304, 0.959962, 1.8707", \
-                            "0.170859, 0.20335, 0.258815, 0.343407, 0.493996, 0.977377, 1.8707", \
-                            "0.232072, 0.271198, 0.334978, 0.42475, 0.588598, 1.04361, 1.88271", \
-                            "0.282001, 0.32666, 0.39831, 0.49505, 0.664634, 1.11996, 1.92283");
+                    values ("0.0574286, 0.0847893, 0.139461, 0.230548, 0.412711, 0.959165, 1.86991", \
+                            "0.0600484, 0.0848075, 0.139475, 0.230558, 0.412714, 0.959164, 1.86991", \
+                            "0.0866759, 0.110138, 0.153856, 0.234981, 0.41273, 0.959176, 1.86991", \
+                            "0.117121, 0.145269, 0.197199, 0.270665, 0.428592, 0.959182, 1.86991", \
+                            "0.169718, 0.202503, 0.258004, 0.342715, 0.493368, 0.976651, 1.86991", \
+                            "0.230817, 0.2702, 0.334178, 0.424, 0.587902, 1.04292, 1.88195", \
+                            "0.280595, 0.325532, 0.397406, 0.494285, 0.66394, 1.1193, 1.92211");
                 }
             }
         }
