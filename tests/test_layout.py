@@ -146,7 +146,7 @@ def test_gds_byte_reproducible(tmp_path):
         assert p.returncode == 0, p.stderr
         outs.append(tmp_path / k)
     files = sorted(f.relative_to(outs[0]) for f in outs[0].rglob("*") if f.is_file())
-    assert len([f for f in files if f.suffix == ".gds"]) == 4 + 2 * 4
+    assert len([f for f in files if f.suffix == ".gds"]) == 4 + 3 * 4  # cells, taps + array + stagger
     for f in files:
         assert (outs[0] / f).read_bytes() == (outs[1] / f).read_bytes(), f"{f} differs between two builds"
     # and equal to the views the sign-off checked
