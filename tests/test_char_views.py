@@ -2,18 +2,15 @@
 the same devices, *.PININFO directions from cell.toml. lib/guardcell.v has one module per cell with its pins."""
 import pathlib
 import re
-import tomllib
+import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+import session  # noqa: E402
 
 
 def cells():
-    out = []
-    for d in sorted((ROOT / "cells").iterdir()):
-        if (d / "cell.toml").is_file():
-            with open(d / "cell.toml", "rb") as f:
-                out.append((d.name, tomllib.load(f)))
-    return out
+    return [(c["short"], c) for c in session.cell_intents().values()]
 
 
 def subckts(text):

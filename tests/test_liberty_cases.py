@@ -25,16 +25,6 @@ with open(CASES / "liberty_edges.toml", "rb") as f:
     EDGES = tomllib.load(f)["edge"]
 
 
-def cell_infos():
-    out = {}
-    for d in sorted((session.ROOT / "cells").iterdir()):
-        if (d / "cell.toml").is_file():
-            with open(d / "cell.toml", "rb") as f:
-                c = tomllib.load(f)
-            out[c["name"]] = c
-    return out
-
-
 def arc_group(lib, case, kind):
     cg = L.cell(lib, case["cell"])
     pin = cg.group("pin", case["pin"])
@@ -83,7 +73,7 @@ def run_gate(gate, path):
     if gate == "resim":
         return checks.resim_check(path, session.results(CORNER, True), TOL["resim_rel"], TOL["resim_abs_ns"])
     if gate == "spec":
-        return checks.spec_check(path, SPEC, CORNER, cell_infos())
+        return checks.spec_check(path, SPEC, CORNER, session.cell_intents())
     raise ValueError(gate)
 
 

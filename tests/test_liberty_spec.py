@@ -2,7 +2,6 @@
 7 x 7 indices, areas, pg_pins, functions, arcs and one leakage state per input state."""
 import pathlib
 import sys
-import tomllib
 
 import pytest
 
@@ -15,19 +14,9 @@ SPEC = session.spec()
 LIB_CORNERS = sorted(k for k, v in SPEC["corners"].items() if {"timing", "leakage"} & set(v["use"]))
 
 
-def cells():
-    out = {}
-    for d in sorted((session.ROOT / "cells").iterdir()):
-        if (d / "cell.toml").is_file():
-            with open(d / "cell.toml", "rb") as f:
-                c = tomllib.load(f)
-            out[c["name"]] = c
-    return out
-
-
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_liberty_matches_spec(corner):
-    fails = checks.spec_check(session.LIB_DIR / session.lib_name(corner), SPEC, corner, cells())
+    fails = checks.spec_check(session.LIB_DIR / session.lib_name(corner), SPEC, corner, session.cell_intents())
     assert not fails, "\n".join(fails)
 
 
@@ -35,8 +24,8 @@ def test_liberty_matches_spec(corner):
 def test_liberty_cells_complete(corner):
     lib = L.read(session.LIB_DIR / session.lib_name(corner))
     names = [g.name() for g in lib.groups("cell")]
-    assert sorted(names) == sorted(cells()), names
-    for name, c in cells().items():
+    assert sorted(names) == sorted(session.cell_intents()), names
+    for name, c in session.cell_intents().items():
         cg = L.cell(lib, name)
         if c["kind"] != "logic":
             assert cg.attr("is_physical_only") == "true" and cg.attr("dont_use") == "true"

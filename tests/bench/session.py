@@ -18,17 +18,21 @@ def spec():
         return tomllib.load(f)
 
 
-def logic_cells():
-    """(short, name) of every logic cell (cells/<cell>/cell.toml kind = logic)."""
-    out = []
+def cell_intents():
+    """{name: intent} of every cell (cells/<cell>/cell.toml), the folder name added as "short"."""
+    out = {}
     for d in sorted((ROOT / "cells").iterdir()):
         t = d / "cell.toml"
         if t.is_file():
             with open(t, "rb") as f:
                 c = tomllib.load(f)
-            if c.get("kind") == "logic":
-                out.append((d.name, c["name"]))
+            out[c["name"]] = dict(c, short=d.name)
     return out
+
+
+def logic_cells():
+    """(short, name) of every logic cell (cells/<cell>/cell.toml kind = logic)."""
+    return [(c["short"], n) for n, c in cell_intents().items() if c.get("kind") == "logic"]
 
 
 def lib_name(corner):
