@@ -5,19 +5,13 @@ here=$(cd "$(dirname "$0")/.." && pwd)
 source "$here/flow/env.sh"
 
 missing=()
-for t in magic netgen klayout ngspice openroad sta yosys cargo; do
+for t in magic netgen klayout ngspice openroad sta yosys iverilog vvp cargo; do
   command -v "$t" >/dev/null 2>&1 || missing+=("$t")
 done
 if ! ldconfig -p | grep -q libngspice; then missing+=("libngspice"); fi
 if [ ${#missing[@]} -gt 0 ]; then
-  echo "setup: missing tools: ${missing[*]} (the EDA image provides magic, netgen, klayout, ngspice, openroad, sta, yosys)" >&2
+  echo "setup: missing tools: ${missing[*]} (the EDA image provides magic, netgen, klayout, ngspice, openroad, sta, yosys, iverilog)" >&2
   exit 1
-fi
-# Debian packages the flow uses beyond the EDA tools
-need_apt=()
-for p in tcl bc; do dpkg -s "$p" >/dev/null 2>&1 || need_apt+=("$p"); done
-if [ ${#need_apt[@]} -gt 0 ]; then
-  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq "${need_apt[@]}"
 fi
 "$PYTHON_EXE" -m pytest --version >/dev/null 2>&1 || "$PYTHON_EXE" -m pip install -q pytest
 cd "$here" && cargo build --release --locked -q

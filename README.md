@@ -13,13 +13,13 @@ template, rails, pin tracks, well/implant edges and tap policy are in [docs/row.
 ## Two commands on a fresh machine
 
 ```sh
-make -j$(nproc) library     # set-up (tools check, Debian packages, Rust build, pytest) and every view
+make -j$(nproc) library     # set-up (tools and kit check, Rust build, pytest) and every view
 make -j$(nproc) test        # the same build if not done yet, then every test
 ```
 
-Both need the kit (`PDK_ROOT` with `sky130A` under it; without it every flow stops with a message containing
+On a bare Debian machine install `make` and `git` first (`.ci/run` does). Both need the kit (`PDK_ROOT` with `sky130A` under it; without it every flow stops with a message containing
 `nokit`) and the EDA tools of the machine image on PATH: magic, netgen, klayout, ngspice (with libngspice),
-openroad, sta, yosys. Rust comes from the user's home (`~/.rustup`, `~/.cargo`); with an empty `HOME` the scripts
+openroad, sta, yosys, iverilog. Rust comes from the user's home (`~/.rustup`, `~/.cargo`); with an empty `HOME` the scripts
 point `RUSTUP_HOME` and `CARGO_HOME` there. The sign-off values are read from `../shared/spec/signoff.toml`
 (override with `GUARDCELL_SPEC`).
 
