@@ -66,19 +66,21 @@ pub struct CornerResult {
     pub transient_runs: usize,
 }
 
+/// One cell's characterisation: its intent (cells/<cell>/cell.toml) and the results per corner.
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct CellResult {
-    pub name: String,
-    pub short: String,
-    pub kind: String,
-    pub width_sites: u32,
-    pub inputs: Vec<String>,
-    pub outputs: Vec<String>,
-    pub function: Option<String>,
-    pub power_pins: Vec<String>,
+    #[serde(flatten)]
+    pub cell: CellInfo,
     pub netlist_kind: String,
     pub corners: BTreeMap<String, CornerResult>,
     pub seconds: f64,
+}
+
+impl std::ops::Deref for CellResult {
+    type Target = CellInfo;
+    fn deref(&self) -> &CellInfo {
+        &self.cell
+    }
 }
 
 /// The `.subckt NAME ports...` line of a netlist file (continuation lines joined).
@@ -402,14 +404,7 @@ fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
 pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner], netlist_kind: &str) -> Res<CellResult> {
     let t_all = Instant::now();
     let mut res = CellResult {
-        name: cell.name.clone(),
-        short: cell.short.clone(),
-        kind: cell.kind.clone(),
-        width_sites: cell.width_sites,
-        inputs: cell.inputs.clone(),
-        outputs: cell.outputs.clone(),
-        function: cell.function.clone(),
-        power_pins: cell.power_pins.clone(),
+        cell: cell.clone(),
         netlist_kind: netlist_kind.to_string(),
         corners: BTreeMap::new(),
         seconds: 0.0,

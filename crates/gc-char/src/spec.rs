@@ -135,7 +135,7 @@ impl Spec {
 }
 
 /// A cell's intent (cells/<cell>/cell.toml).
-#[derive(Clone, Debug)]
+#[derive(serde::Serialize, serde::Deserialize, Clone, Debug)]
 pub struct CellInfo {
     pub short: String,
     pub name: String,
