@@ -10,8 +10,10 @@ BUILD      := $(TOP)/build
 SPEC       ?= $(abspath $(TOP)/../shared/spec/signoff.toml)
 export GUARDCELL_SPEC := $(SPEC)
 PYTHON     ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
-CELLS      := tap_2 fill_1 inv_1 nand2_1
-LOGIC      := inv_1 nand2_1
+# every cell is a folder cells/<cell>/ with cell.toml (never listed by name); logic cells say kind = "logic"
+CELLS      := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
+LOGIC      := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"logic"' $(wildcard cells/*/cell.toml)))
+CELL_SRC   := $(wildcard cells/*/cell.toml cells/*/*.spice)
 PREFIX     := guardcell__
 CARGO_BIN  := $(TOP)/target/release
 NPROC      := $(shell nproc)

@@ -20,8 +20,8 @@ $(GC_CELLS_BIN): $(LAYOUT_SRC)
 	source flow/env.sh && cargo build --release --locked -q -p gc-cells
 	@touch $@
 
-$(LAYOUT_STAMP): $(GC_CELLS_BIN) tech/rules.toml
-	$(GC_CELLS_BIN) --tech tech/rules.toml --out $(BUILD)
+$(LAYOUT_STAMP): $(GC_CELLS_BIN) tech/rules.toml $(CELL_SRC)
+	$(GC_CELLS_BIN) --tech tech/rules.toml --cells-dir cells --out $(BUILD)
 	@touch $@
 
 # every view file is made by the generator run

@@ -9,8 +9,20 @@ import pytest
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
-CELLS = ["tap_2", "fill_1", "inv_1", "nand2_1"]
-LOGIC = ["inv_1", "nand2_1"]
+
+
+def _intents():
+    """{folder: intent} of every cell folder cells/<cell>/cell.toml (cells are found by folder, never by name)."""
+    out = {}
+    for t in sorted((ROOT / "cells").glob("*/cell.toml")):
+        with open(t, "rb") as f:
+            out[t.parent.name] = tomllib.load(f)
+    return out
+
+
+INTENTS = _intents()
+CELLS = list(INTENTS)
+LOGIC = [c for c, i in INTENTS.items() if i.get("kind") == "logic"]
 
 
 def load_spec():

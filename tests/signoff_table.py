@@ -5,7 +5,7 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CELLS = ["tap_2", "fill_1", "inv_1", "nand2_1"]
+CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
 W = 15
 
 

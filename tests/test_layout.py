@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from conftest import BUILD, CELLS, ROOT, load_rules, load_spec, report
+from conftest import BUILD, CELLS, INTENTS, LOGIC, ROOT, load_rules, load_spec, report
 
 DRC_STEPS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]
 GC_CELLS = ROOT / "target" / "release" / "gc-cells"
@@ -32,7 +32,7 @@ def test_drc_zero(step, cell):
 @pytest.mark.parametrize("cell", CELLS)
 def test_stagger_taps_do_not_line_up(cell):
     """The stagger arrangement puts the tap cells of rows sharing a rail at every site offset from
-    each other, with logic cells (inv_1, nand2_1) beside the taps of the partner rows."""
+    each other, with every logic cell of the library beside the taps of the partner rows."""
     import klayout.db as db
     ly = db.Layout()
     ly.read(str(BUILD / "arrays" / cell / "stagger.gds"))
@@ -60,7 +60,7 @@ def test_stagger_taps_do_not_line_up(cell):
         offs = {((tb - ta) // site) % (p0 // site) for ta in taps[a] for tb in taps[b] if abs(tb - ta) < p0}
         assert offs == set(range(p0 // site)), f"rows {a}/{b}: tap offsets {sorted(offs)} of {p0 // site}"
     names = {n for v in rows.values() for _, n, _ in v}
-    assert {"guardcell__inv_1", "guardcell__nand2_1", "guardcell__fill_1", "guardcell__tap_2"} <= names
+    assert {i["name"] for i in INTENTS.values()} <= names
 
 
 def test_site_equals_spec():
@@ -142,11 +142,11 @@ def _gc_cells(args, **kw):
 def test_gds_byte_reproducible(tmp_path):
     outs = []
     for k in ("a", "b"):
-        p = _gc_cells(["--tech", str(ROOT / "tech" / "rules.toml"), "--out", str(tmp_path / k)])
+        p = _gc_cells(["--tech", str(ROOT / "tech" / "rules.toml"), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path / k)])
         assert p.returncode == 0, p.stderr
         outs.append(tmp_path / k)
     files = sorted(f.relative_to(outs[0]) for f in outs[0].rglob("*") if f.is_file())
-    assert len([f for f in files if f.suffix == ".gds"]) == 4 + 3 * 4  # cells, taps + array + stagger
+    assert len([f for f in files if f.suffix == ".gds"]) == len(CELLS) * (1 + 3)  # cells, taps + array + stagger
     for f in files:
         assert (outs[0] / f).read_bytes() == (outs[1] / f).read_bytes(), f"{f} differs between two builds"
     # and equal to the views the sign-off checked
@@ -164,14 +164,14 @@ def test_generator_stops_on_malformed_table(case, tmp_path):
     assert base.count(c["find"]) == 1
     bad = tmp_path / case
     bad.write_text(base.replace(c["find"], c["replace"], 1))
-    p = _gc_cells(["--tech", str(bad), "--out", str(tmp_path / "out")])
+    p = _gc_cells(["--tech", str(bad), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path / "out")])
     assert p.returncode != 0
     assert str(bad) in p.stderr and c["expect_key"] in p.stderr, p.stderr
     assert not (tmp_path / "out").exists(), "views written from a malformed table"
 
 
 def test_generator_stops_on_unreadable_table(tmp_path):
-    p = _gc_cells(["--tech", str(tmp_path / "missing.toml"), "--out", str(tmp_path / "out")])
+    p = _gc_cells(["--tech", str(tmp_path / "missing.toml"), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path / "out")])
     assert p.returncode != 0 and "missing.toml" in p.stderr
 
 

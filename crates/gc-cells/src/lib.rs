@@ -1,37 +1,22 @@
-//! guardcell cell generators: tap_2, fill_1, inv_1, nand2_1 on the row template of
-//! tech/rules.toml, and the test arrangements (cell between taps, abutment array).
+//! guardcell cell generators on the row template of tech/rules.toml: the tap and fill cells, every
+//! static CMOS cell from its description (cells/<cell>/cell.toml [layout] and its schematic:
+//! [`desc`], drawn by [`stdcell`]), and the test arrangements (cell between taps, abutment array,
+//! staggered rows).
 //!
-//! Every length comes from the rule table (rules and row template); the only numbers held here
-//! are the device sizes, which are design choices:
-//!
-//! | cell    | nfet (g5v0d10v5)                          | pfet (g5v0d10v5)            | sites |
-//! |---------|-------------------------------------------|-----------------------------|-------|
-//! | inv_1   | 1 x W 0.75 L 0.5                          | 1 x W 1.5 L 0.5             | 3     |
-//! | nand2_1 | 2 in series W 0.75 L 0.5, B nearest Y     | 2 in parallel W 1.5 L 0.5   | 5     |
-//!
-//! nand2_1 stack: VGND - [gate A] - n0 - [gate B] - Y, so the nfet gated by B has its drain on Y.
+//! Every length comes from the rule table (rules and row template); device sizes come from each
+//! cell's schematic. Cells are found by folder (cells/<cell>/cell.toml), never by name.
 
 use std::collections::BTreeMap;
+use std::path::Path;
 
 use gc_geom::{Cell, Library, PinDir, PinUse, Rect, Tech, Transform};
 
-pub const PREFIX: &str = "guardcell__";
-/// nfet width (um) of every cell of this issue.
-pub const WN_UM: f64 = 0.75;
-/// pfet width (um).
-pub const WP_UM: f64 = 1.5;
-/// Cells in build order.
-pub const CELLS: &[&str] = &["tap_2", "fill_1", "inv_1", "nand2_1"];
+pub mod desc;
+pub mod stdcell;
 
-/// Device list of a cell, for the report and for helper B's schematics.
-pub fn device_table() -> Vec<(&'static str, &'static str)> {
-    vec![
-        ("inv_1", "XMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5; XMP0 Y A VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5"),
-        ("nand2_1", "XMN0 n0 A VGND VNB nfet w=0.75 l=0.5; XMN1 Y B n0 VNB nfet w=0.75 l=0.5; XMP0 Y A VPWR VPB pfet w=1.5 l=0.5; XMP1 Y B VPWR VPB pfet w=1.5 l=0.5"),
-    ]
-}
+pub use desc::{CellDesc, Kind, PREFIX};
 
-fn ceil_grid(v: i64, g: i64) -> i64 {
+pub(crate) fn ceil_grid(v: i64, g: i64) -> i64 {
     (v + g - 1).div_euclid(g) * g
 }
 
@@ -89,7 +74,42 @@ pub struct Geo {
 
 
 impl Geo {
+    /// The row's numbers with the widest devices the row template allows (what the tap cell's
+    /// latch-up bound must cover).
     pub fn new(t: &Tech) -> Result<Geo, String> {
+        let nd_bot = Self::nd_bottom(t);
+        let wn = t.nm(t.row.nwell_y) - t.r("nwell_space_ndiff_hv") - nd_bot;
+        let pd_bot = t.nm(t.row.nwell_y) + t.r("nwell_encl_pdiff_hv");
+        let (_, h) = t.site_nm();
+        let wp = (h + t.nm(t.row.nwell_top_ext) - t.r("nwell_encl_pdiff_hv")).min(h - t.r("poly_endcap") - (t.r("poly_space") + 1) / 2) - pd_bot;
+        Self::with_widths(t, wn, wp)
+    }
+
+    /// n-diffusion bottom: besides the HVI enclosure, half the HV diffusion spacing and half the
+    /// poly spacing across a VGND-shared row, half of hvntm.2 + 2 * hvntm.3: two rows flipped to
+    /// share VGND then keep their n-diffusions hvntm.2 + 2 * hvntm.3 apart, so that the HVNTM
+    /// Magic regenerates (n-diffusion grown by hvntm.3, bridged and closed at hvntm.2, p-taps
+    /// grown by hvntm.6a cut out) never merges across the rail. Merged blobs of diagonal
+    /// neighbours were bridged over the tap cell's p-tap block, whose cut left a neck < hvntm.1.
+    fn nd_bottom(t: &Tech) -> i64 {
+        let grid = t.nm(t.meta.grid_um);
+        let hvi_bot = t.nm(t.row.hvi_bottom_ext);
+        ceil_grid(
+            *[
+                t.r("hvi_encl_difftap") - hvi_bot,
+                t.r("diff_space_hv") / 2,
+                t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
+                (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
+            ]
+            .iter()
+            .max()
+            .unwrap(),
+            grid,
+        )
+    }
+
+    /// The row's numbers for one cell's device widths (nm): n-row and p-row widths.
+    pub fn with_widths(t: &Tech, wn: i64, wp: i64) -> Result<Geo, String> {
         let (site_w, h) = t.site_nm();
         let grid = t.nm(t.meta.grid_um);
         let row = &t.row;
@@ -97,29 +117,10 @@ impl Geo {
         let cut = t.r("licon_size");
         let mcon = t.r("mcon_size");
         let l = t.r("gate_length_hv");
-        let wn = t.nm(WN_UM);
-        let wp = t.nm(WP_UM);
         let endcap = t.r("poly_endcap");
         let hvi_bot = t.nm(row.hvi_bottom_ext);
-        // n-diffusion bottom: besides the HVI enclosure, half the HV diffusion spacing and half the
-        // poly spacing across a VGND-shared row, half of hvntm.2 + 2 * hvntm.3: two rows flipped to
-        // share VGND then keep their n-diffusions hvntm.2 + 2 * hvntm.3 apart, so that the HVNTM
-        // Magic regenerates (n-diffusion grown by hvntm.3, bridged and closed at hvntm.2, p-taps
-        // grown by hvntm.6a cut out) never merges across the rail. Merged blobs of diagonal
-        // neighbours were bridged over the tap cell's p-tap block, whose cut left a neck < hvntm.1.
         let hvntm_encl = t.r("hvntm_encl_ndiff");
-        let nd_bot = ceil_grid(
-            *[
-                t.r("hvi_encl_difftap") - hvi_bot,
-                t.r("diff_space_hv") / 2,
-                endcap + (t.r("poly_space") + 1) / 2,
-                (t.r("hvntm_space") + 2 * hvntm_encl + 1) / 2,
-            ]
-            .iter()
-            .max()
-            .unwrap(),
-            grid,
-        );
+        let nd_bot = Self::nd_bottom(t);
         let nd_top = nd_bot + wn;
         let nw_y = t.nm(row.nwell_y);
         let ck = |ok: bool, what: &str| -> Result<(), String> {
@@ -128,7 +129,9 @@ impl Geo {
         ck(nd_top + t.r("nwell_space_ndiff_hv") <= nw_y, "nwell_space_ndiff_hv (row.nwell.y too low for the nfet)")?;
         let pd_bot = nw_y + t.r("nwell_encl_pdiff_hv");
         let pd_top = pd_bot + wp;
-        ck(pd_top + endcap + (t.r("poly_space") + 1) / 2 <= h, "poly_space across the VPWR rail")?;
+        ck(pd_top + endcap + (t.r("poly_space") + 1) / 2 <= h, "poly_space across the VPWR rail (p-row devices too wide)")?;
+        ck(pd_top + t.r("nwell_encl_pdiff_hv") <= h + t.nm(row.nwell_top_ext), "nwell_encl_pdiff_hv at the top of a row (p-row devices too wide)")?;
+        ck(wn >= t.r("gate_width") && wp >= t.r("gate_width"), "gate_width (device narrower than the rule)")?;
         let sd = t.r("diff_ext_gate").max(t.r("licon_space_gate") + cut + t.r("diff_encl_licon"));
         let mid = t.r("diff_ext_gate").max(2 * t.r("licon_space_gate") + cut);
         let li_space = t.r("li_space");
@@ -236,25 +239,43 @@ impl Geo {
     }
 }
 
-#[derive(Clone, Copy, PartialEq, Eq, Debug)]
-enum Kind {
-    Logic,
-    Fill,
-    Tap,
-}
-
 pub struct Gen<'a> {
     pub t: &'a Tech,
     pub g: Geo,
+    /// every cell of the library by folder name (cells/<cell>/cell.toml)
+    pub cells: BTreeMap<String, CellDesc>,
 }
 
 impl<'a> Gen<'a> {
-    pub fn new(t: &'a Tech) -> Result<Gen<'a>, String> {
-        Ok(Gen { t, g: Geo::new(t)? })
+    /// The generator for the cells found under `cells_dir` (one folder per cell).
+    pub fn new(t: &'a Tech, cells_dir: &Path) -> Result<Gen<'a>, String> {
+        let mut cells = BTreeMap::new();
+        for short in desc::cell_folders(cells_dir)? {
+            cells.insert(short.clone(), CellDesc::load(cells_dir, &short)?);
+        }
+        let taps: Vec<&String> = cells.values().filter(|d| d.kind == Kind::Tap).map(|d| &d.short).collect();
+        if taps != vec![&t.tap.cell] {
+            return Err(format!("{}: the tap cells are {:?}; tech/rules.toml [tap] cell says {}", cells_dir.display(), taps, t.tap.cell));
+        }
+        if !cells.values().any(|d| d.kind == Kind::Fill) {
+            return Err(format!("{}: no fill cell (kind = \"fill\")", cells_dir.display()));
+        }
+        Ok(Gen { t, g: Geo::new(t)?, cells })
+    }
+
+    /// Folder names of the cells of one kind.
+    pub fn of_kind(&self, k: Kind) -> Vec<String> {
+        self.cells.values().filter(|d| d.kind == k).map(|d| d.short.clone()).collect()
+    }
+
+    fn desc(&self, short: &str) -> Result<&CellDesc, String> {
+        self.cells
+            .get(short)
+            .ok_or_else(|| format!("unknown cell `{}` (cells found: {})", short, self.cells.keys().cloned().collect::<Vec<_>>().join(", ")))
     }
 
     /// Rails, wells, implants, boundary, power labels and properties common to every cell.
-    fn frame(&self, name: &str, sites: i64, kind: Kind) -> Cell {
+    pub(crate) fn frame(&self, name: &str, sites: i64, kind: Kind) -> Cell {
         let g = &self.g;
         let t = self.t;
         let w = sites * g.site_w;
@@ -300,7 +321,7 @@ impl<'a> Gen<'a> {
     }
 
     /// Power pins in the kit's order: VGND VNB VPB VPWR after the inputs.
-    fn power_pins(&self, c: &mut Cell, first: u32, with_bulk: bool) -> u32 {
+    pub(crate) fn power_pins(&self, c: &mut Cell, first: u32, with_bulk: bool) -> u32 {
         let g = &self.g;
         let w = c.boundary.unwrap().x1;
         let rl = &self.t.row.rails.layer;
@@ -317,36 +338,13 @@ impl<'a> Gen<'a> {
         i + 1
     }
 
-    fn signal_pin(&self, c: &mut Cell, name: &str, x: i64, idx: u32, dir: PinDir) {
+    pub(crate) fn signal_pin(&self, c: &mut Cell, name: &str, x: i64, idx: u32, dir: PinDir) {
         let g = &self.g;
         let pl = &self.t.row.pins.layer;
         let r = Rect::centred(x, g.pin_y, g.pin_w, g.pin_h);
         c.rect(pl, r);
         c.rect("mcon", Rect::centred(x, g.pin_y, g.mcon, g.mcon));
         c.pin(name, pl, r, idx, dir, PinUse::Signal);
-    }
-
-    /// A vertical contact column on diffusion: cuts at x0..x0+cut between y0 and y1max, and the
-    /// li1 strip over them (li.5 enclosure above and below). Returns the li strip.
-    fn contact_column(&self, c: &mut Cell, x0: i64, y0: i64, y1max: i64) -> Rect {
-        let g = &self.g;
-        let cuts = g.cuts(y0, y1max);
-        assert!(!cuts.is_empty(), "{}: no room for a contact at x={}", c.name, x0);
-        for (a, b) in &cuts {
-            c.rect("licon1", Rect::new(x0, *a, x0 + g.cut, *b));
-        }
-        Rect::new(x0, cuts[0].0 - g.li_encl2, x0 + g.cut, cuts.last().unwrap().1 + g.li_encl2)
-    }
-
-    /// Poly contact for a gate input at x (the pin's met2-track x): licon, npc, li pad up to the
-    /// pin mcon, met1 pin.
-    fn gate_input(&self, c: &mut Cell, name: &str, x: i64, idx: u32) {
-        let g = &self.g;
-        let lic = Rect::new(x - g.cut / 2, g.polylic_y0, x - g.cut / 2 + g.cut, g.polylic_y0 + g.cut);
-        c.rect("licon1", lic);
-        c.rect("npc", lic.grow(g.npc_encl));
-        c.rect("li1", Rect::new(lic.x0, g.pad_y0, lic.x1, g.pad_y1));
-        self.signal_pin(c, name, x, idx, PinDir::Input);
     }
 
     pub fn tap(&self) -> Cell {
@@ -385,104 +383,32 @@ impl<'a> Gen<'a> {
         let dy_n = (ncuts[0].0 + shift) - g.pd_bot;
         assert!(dy_p <= lu_dy && dy_n <= lu_dy, "tap.lu_dy_um {} < diffusion-to-contact offset {} / {}", lu_dy, dy_p, dy_n);
         self.power_pins(&mut c, 1, false);
+        // the wells the taps tie are part of the rails' ports (Magic's LEF lists them): back them
+        // with pin shapes and labels too, as the logic cells' VNB/VPB are
+        c.pin("VGND", "pwell", Rect::new(0, 0, w, g.nw_y), 1, PinDir::Inout, PinUse::Ground);
+        c.pin("VPWR", "nwell", Rect::new(0, g.nw_y, w, g.h), 2, PinDir::Inout, PinUse::Power);
         c
     }
 
-    pub fn fill(&self) -> Cell {
-        let mut c = self.frame("fill_1", 1, Kind::Fill);
+    pub fn fill(&self, d: &CellDesc) -> Result<Cell, String> {
+        let mut c = self.frame(&d.short, d.width_sites, Kind::Fill);
         self.power_pins(&mut c, 1, true);
-        c
+        Ok(c)
     }
 
-    pub fn inv(&self) -> Cell {
-        let g = &self.g;
-        let t = self.t;
-        let sites = 3;
-        let w = sites * g.site_w;
-        let mut c = self.frame("inv_1", sites, Kind::Logic);
-        let dw = g.sd + g.l + g.sd;
-        let x0 = ceil_grid((w - dw) / 2, g.grid);
-        let gx0 = x0 + g.sd;
-        c.rect("diff", Rect::new(x0, g.nd_bot, x0 + dw, g.nd_top));
-        c.rect("diff", Rect::new(x0, g.pd_bot, x0 + dw, g.pd_top));
-        c.rect("poly", Rect::new(gx0, g.nd_bot - g.endcap, gx0 + g.l, g.pd_top + g.endcap));
-        // source (left) and drain (right) contact columns
-        let sx = x0 + g.diff_encl;
-        let dx = x0 + dw - g.diff_encl - g.cut;
-        let s_n = self.contact_column(&mut c, sx, g.nlic_y0, g.nlic_y1);
-        let s_p = self.contact_column(&mut c, sx, g.plic_y0, g.plic_y1);
-        let d_n = self.contact_column(&mut c, dx, g.nlic_y0, g.nlic_y1);
-        let d_p = self.contact_column(&mut c, dx, g.plic_y0, g.plic_y1);
-        c.rect("li1", Rect::new(s_n.x0, 0, s_n.x1, s_n.y1)); // to VGND
-        c.rect("li1", Rect::new(s_p.x0, s_p.y0, s_p.x1, g.h)); // to VPWR
-        // output Y: one li strip from the nfet drain to the pfet drain, widened to the pin x
-        let yx = t.pin_track_x(2);
-        c.rect("li1", Rect::new(d_n.x0, d_n.y0, (yx + g.mcon / 2).max(d_n.x1), d_p.y1));
-        // input A on the gate
-        let ax = t.pin_track_x(1);
-        assert!(ax - g.cut / 2 >= gx0 + t.r("poly_encl_licon") && ax + g.cut / 2 <= gx0 + g.l - t.r("poly_encl_licon"));
-        self.gate_input(&mut c, "A", ax, 1);
-        let n = self.power_pins(&mut c, 2, true);
-        self.signal_pin(&mut c, "Y", yx, n, PinDir::Output);
-        c
+    /// The library's fill cell (the first of kind fill), which the arrangements use.
+    pub fn fill_cell(&self) -> Result<Cell, String> {
+        let f = self.of_kind(Kind::Fill);
+        self.cell(&f[0])
     }
 
-    pub fn nand2(&self) -> Cell {
-        let g = &self.g;
-        let t = self.t;
-        let sites = 5;
-        let w = sites * g.site_w;
-        let mut c = self.frame("nand2_1", sites, Kind::Logic);
-        let dw = g.sd + g.l + g.mid + g.l + g.sd;
-        let x0 = ceil_grid((w - dw) / 2, g.grid);
-        let ga = x0 + g.sd; // gate A x0
-        let gb = ga + g.l + g.mid; // gate B x0
-        c.rect("diff", Rect::new(x0, g.nd_bot, x0 + dw, g.nd_top));
-        c.rect("diff", Rect::new(x0, g.pd_bot, x0 + dw, g.pd_top));
-        for gx in [ga, gb] {
-            c.rect("poly", Rect::new(gx, g.nd_bot - g.endcap, gx + g.l, g.pd_top + g.endcap));
-        }
-        let lx = x0 + g.diff_encl; // left contact column
-        let mx = ga + g.l + g.licon_gate; // middle (pfet only)
-        let rx = x0 + dw - g.diff_encl - g.cut; // right contact column
-        // nfet: VGND on the left, Y on the right (B nearest Y), no contact on the inner node n0
-        let l_n = self.contact_column(&mut c, lx, g.nlic_y0, g.nlic_y1);
-        let r_n = self.contact_column(&mut c, rx, g.nlic_y0, g.nlic_y1);
-        c.rect("li1", Rect::new(l_n.x0, 0, l_n.x1, l_n.y1));
-        c.rect("li1", r_n);
-        // pfet: VPWR left and right, Y in the middle
-        let l_p = self.contact_column(&mut c, lx, g.plic_y0, g.plic_y1);
-        let m_p = self.contact_column(&mut c, mx, g.plic_y0, g.plic_y1);
-        let r_p = self.contact_column(&mut c, rx, g.plic_y0, g.plic_y1);
-        c.rect("li1", Rect::new(l_p.x0, l_p.y0, l_p.x1, g.h));
-        c.rect("li1", Rect::new(r_p.x0, r_p.y0, r_p.x1, g.h));
-        // Y: middle pfet strip down past the inner node, then across to the nfet drain strip
-        let yx = t.pin_track_x(2);
-        assert_eq!(m_p.cx(), yx, "nand2_1: middle pfet contact must sit on the Y pin track");
-        let jy1 = r_n.y1;
-        let jy0 = jy1 - t.r("li_width");
-        c.rect("li1", Rect::new(m_p.x0, jy0, m_p.x1, m_p.y1));
-        c.rect("li1", Rect::new(m_p.x0, jy0, r_n.x1, jy1));
-        let ax = t.pin_track_x(1);
-        let bx = t.pin_track_x(3);
-        let pe = t.r("poly_encl_licon");
-        assert!(ax - g.cut / 2 >= ga + pe && ax + g.cut / 2 <= ga + g.l - pe, "nand2_1: A contact off gate A");
-        assert!(bx - g.cut / 2 >= gb + pe && bx + g.cut / 2 <= gb + g.l - pe, "nand2_1: B contact off gate B");
-        assert!(g.pad_y0 - jy1 >= g.li_space, "nand2_1: Y li too close to the B pad");
-        self.gate_input(&mut c, "A", ax, 1);
-        self.gate_input(&mut c, "B", bx, 2);
-        let n = self.power_pins(&mut c, 3, true);
-        self.signal_pin(&mut c, "Y", yx, n, PinDir::Output);
-        c
-    }
-
+    /// One cell of the library, drawn from its description.
     pub fn cell(&self, short: &str) -> Result<Cell, String> {
-        match short {
-            s if s == self.t.tap.cell => Ok(self.tap()),
-            "fill_1" => Ok(self.fill()),
-            "inv_1" => Ok(self.inv()),
-            "nand2_1" => Ok(self.nand2()),
-            _ => Err(format!("unknown cell `{}` (known: {})", short, CELLS.join(", "))),
+        let d = self.desc(short)?;
+        match d.kind {
+            Kind::Tap => Ok(self.tap()),
+            Kind::Fill => self.fill(d),
+            Kind::Logic => self.static_cell(d),
         }
     }
 }
@@ -506,11 +432,12 @@ fn place_row(top: &mut Cell, slots: &[Slot], row: &str, flip: bool, dy: i64) {
 /// below it (sharing VGND). For the tap cell: taps and fill.
 pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String> {
     let tap = gen.tap();
-    let fill = gen.fill();
+    let fill = gen.fill_cell()?;
     let cell = gen.cell(short)?;
     let name = cell.name.clone();
     let h = gen.g.h;
-    let is_tap = short == gen.t.tap.cell;
+    let kind = gen.desc(short)?.kind;
+    let is_tap = kind == Kind::Tap;
 
     let mut taps_lib = Library::new(format!("{}_taps", name));
     let mut top = Cell::new(format!("{}_taps", name));
@@ -533,7 +460,7 @@ pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String
     place_row(&mut top, &slots, "rm1", true, 0);
     arr_lib.add(top);
     arr_lib.add(tap.clone());
-    if is_tap || short == "fill_1" {
+    if is_tap || kind == Kind::Fill {
         arr_lib.add(fill.clone());
     }
     if !is_tap {
@@ -564,35 +491,37 @@ fn sites_of(gen: &Gen, c: &Cell) -> i64 {
 /// The staggered arrangement (top `<name>_stagger`): four rows, flipped to share VGND and VPWR,
 /// whose tap cells do not line up. Row r0 (unflipped) and row r2 (unflipped, two rows up) hold the
 /// cell beside a tap cell on both sides, unmirrored and mirrored, repeating every p0 = tap + cell
-/// sites (for tap_2 and fill_1 the cell beside the taps is fill_1). Rows rm1 (below r0, sharing its
-/// VGND) and r1 (above r0, sharing its VPWR and r2's VGND) are partner rows: tap cells every p1
-/// sites (p1 coprime to p0, room for the widest logic cell), and after each tap one logic cell of
-/// the library (inv_1, nand2_1, plain and mirrored, right after the tap or right before the next
-/// one), fill_1 in between. As p1 and p0 are coprime, the partner rows' taps land at every site
-/// offset from the taps of r0/r2, each logic kind at each offset (4 * p0 partner units), so every
-/// cell sits beside a tap and diagonally across both rails from a tap and from the other cells,
-/// in every relative position. Fixed pattern, no randomness. Every row starts and ends with a tap.
+/// sites (for the tap and fill cells the cell beside the taps is the fill cell). Rows rm1 (below
+/// r0, sharing its VGND) and r1 (above r0, sharing its VPWR and r2's VGND) are partner rows: tap
+/// cells every p1 sites (p1 coprime to p0, room for the widest logic cell), and after each tap one
+/// logic cell of the library, fill in between. Partner unit j holds logic cell number j / p0 (each
+/// logic cell for p0 units in a row), plain right after its tap for even j, mirrored right before
+/// the next tap for odd j. As p1 and p0 are coprime, any p0 consecutive partner units put their
+/// taps at every site offset from the taps of r0/r2, so every logic cell of the library lands at
+/// every offset: every cell sits beside a tap and diagonally across both rails from a tap and from
+/// the other cells, in every relative position. Fixed pattern, no randomness. Every row starts and
+/// ends with a tap.
 pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
     let tap = gen.tap();
-    let fill = gen.fill();
-    let inv = gen.inv();
-    let nand = gen.nand2();
+    let fill = gen.fill_cell()?;
+    let logic: Vec<Cell> = gen.of_kind(Kind::Logic).iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
+    if logic.is_empty() {
+        return Err("stagger: the library has no logic cell".into());
+    }
     let cell = gen.cell(short)?;
     let name = cell.name.clone();
     let h = gen.g.h;
-    let is_logic = short != gen.t.tap.cell && short != "fill_1";
+    let is_logic = gen.desc(short)?.kind == Kind::Logic;
     let x: &Cell = if is_logic { &cell } else { &fill };
     let tap_s = sites_of(gen, &tap);
     let p0 = tap_s + sites_of(gen, x);
-    let widest = sites_of(gen, &inv).max(sites_of(gen, &nand));
+    let widest = logic.iter().map(|c| sites_of(gen, c)).max().unwrap();
     let mut p1 = (p0 + 1).max(tap_s + widest);
     while gcd(p1, p0) != 1 {
         p1 += 1;
     }
-    // partner kinds: (cell, mirrored, right after the tap (else right before the next tap))
-    let kinds: [(&Cell, bool, bool); 4] = [(&inv, false, true), (&nand, true, false), (&inv, true, false), (&nand, false, true)];
-    let units = 4 * p0; // partner units: every (offset mod p0, kind) pair once (p0 odd or coprime to 4)
-    let len = units * p1; // sites before the closing tap; r0 holds len / p0 = 4 * p1 units
+    let units = logic.len() as i64 * p0; // partner units: every (offset mod p0, logic cell) pair once
+    let len = units * p1; // sites before the closing tap; r0 holds len / p0 units
     let main_row = |first_mirror: bool| -> Vec<Slot> {
         let mut v: Vec<Slot> = vec![];
         for k in 0..(len / p0) {
@@ -602,10 +531,12 @@ pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
         v.push((&tap, false));
         v
     };
+    // rot shifts the partner units of row r1 against those of rm1 by one logic cell
     let partner_row = |rot: usize| -> Vec<Slot> {
         let mut v: Vec<Slot> = vec![];
         for j in 0..units as usize {
-            let (c, m, after) = kinds[(j + rot) % 4];
+            let c = &logic[(j / p0 as usize + rot) % logic.len()];
+            let (m, after) = (j % 2 == 1, j % 2 == 0);
             let nfill = p1 - tap_s - sites_of(gen, c);
             v.push((&tap, false));
             if !after {
@@ -623,19 +554,17 @@ pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
         v.push((&tap, false));
         v
     };
-    if p0 % 2 == 0 {
-        return Err(format!("stagger {}: p0 = {} sites must be odd to cover every (offset, kind) pair", short, p0));
-    }
     let mut lib = Library::new(format!("{}_stagger", name));
     let mut top = Cell::new(format!("{}_stagger", name));
     place_row(&mut top, &partner_row(0), "rm1", true, 0);
     place_row(&mut top, &main_row(false), "r0", false, 0);
-    place_row(&mut top, &partner_row(2), "r1", true, 2 * h);
+    place_row(&mut top, &partner_row(1), "r1", true, 2 * h);
     place_row(&mut top, &main_row(true), "r2", false, 2 * h);
     lib.add(top);
     lib.add(tap.clone());
     lib.add(fill.clone());
-    lib.add(inv.clone());
-    lib.add(nand.clone());
+    for c in logic {
+        lib.add(c);
+    }
     Ok(lib)
 }

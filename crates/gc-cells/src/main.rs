@@ -1,6 +1,7 @@
 //! gc-cells: write the GDS and .mag views of the guardcell cells and their test arrangements.
 //!
-//! gc-cells --tech tech/rules.toml --out build [--cells inv_1,nand2_1]
+//! gc-cells --tech tech/rules.toml --cells-dir cells --out build [--cells inv_1,nand2_1]
+//!   every cell folder of --cells-dir (cells/<cell>/cell.toml) unless --cells names some
 //!   build/cells/<cell>/guardcell__<cell>.{gds,mag}
 //!   build/arrays/<cell>/{taps,array,stagger}.{gds,mag}   (top cells guardcell__<cell>_taps / _array / _stagger)
 
@@ -8,11 +9,11 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::process::ExitCode;
 
-use gc_cells::{arrangements, stagger, subcell_paths, Gen, CELLS};
+use gc_cells::{arrangements, stagger, subcell_paths, Gen};
 use gc_geom::{gds, mag, Library, Tech};
 
 fn usage() -> String {
-    "usage: gc-cells --tech <rules.toml> --out <build dir> [--cells a,b,...]".to_string()
+    "usage: gc-cells --tech <rules.toml> --cells-dir <cells> --out <build dir> [--cells a,b,...]".to_string()
 }
 
 fn write(path: &Path, data: &[u8]) -> Result<(), String> {
@@ -34,7 +35,8 @@ fn run() -> Result<(), String> {
     let args: Vec<String> = std::env::args().skip(1).collect();
     let mut tech_path: Option<PathBuf> = None;
     let mut out: Option<PathBuf> = None;
-    let mut cells: Vec<String> = CELLS.iter().map(|s| s.to_string()).collect();
+    let mut cells: Vec<String> = Vec::new();
+    let mut cells_dir = PathBuf::from("cells");
     let mut i = 0;
     while i < args.len() {
         match args[i].as_str() {
@@ -44,6 +46,10 @@ fn run() -> Result<(), String> {
             }
             "--out" => {
                 out = Some(PathBuf::from(args.get(i + 1).ok_or_else(usage)?));
+                i += 2;
+            }
+            "--cells-dir" => {
+                cells_dir = PathBuf::from(args.get(i + 1).ok_or_else(usage)?);
                 i += 2;
             }
             "--cells" => {
@@ -60,21 +66,30 @@ fn run() -> Result<(), String> {
     let tech_path = tech_path.ok_or_else(usage)?;
     let out = out.ok_or_else(usage)?;
     let tech = Tech::load(&tech_path).map_err(|e| e.to_string())?;
-    let gen = Gen::new(&tech)?;
+    let gen = Gen::new(&tech, &cells_dir)?;
+    if cells.is_empty() {
+        cells = gen.cells.keys().cloned().collect();
+    }
+    // draw everything first: a bad description stops the run before any view is written
+    let mut views: Vec<(Library, PathBuf, String, BTreeMap<String, String>)> = Vec::new();
     for short in &cells {
         let cell = gen.cell(short)?;
         let mut lib = Library::new(cell.name.clone());
         let name = cell.name.clone();
         lib.add(cell);
-        write_views(&lib, &name, &tech, &out.join("cells").join(short), &name, &BTreeMap::new())?;
+        views.push((lib, out.join("cells").join(short), name, BTreeMap::new()));
     }
     for short in &cells {
         let (taps, arr) = arrangements(&gen, short)?;
-        let dir = out.join("arrays").join(short);
-        write_views(&taps, &taps.name.clone(), &tech, &dir, "taps", &subcell_paths(&taps))?;
-        write_views(&arr, &arr.name.clone(), &tech, &dir, "array", &subcell_paths(&arr))?;
         let st = stagger(&gen, short)?;
-        write_views(&st, &st.name.clone(), &tech, &dir, "stagger", &subcell_paths(&st))?;
+        let dir = out.join("arrays").join(short);
+        for (lib, stem) in [(taps, "taps"), (arr, "array"), (st, "stagger")] {
+            let paths = subcell_paths(&lib);
+            views.push((lib, dir.clone(), stem.to_string(), paths));
+        }
+    }
+    for (lib, dir, stem, paths) in &views {
+        write_views(lib, &lib.name.clone(), &tech, dir, stem, paths)?;
     }
     Ok(())
 }

@@ -3,15 +3,19 @@
 use std::collections::BTreeMap;
 use std::path::PathBuf;
 
-use gc_cells::{arrangements, subcell_paths, Gen, CELLS};
+use gc_cells::{arrangements, subcell_paths, Gen};
 use gc_geom::{gds, mag, Library, Tech};
 
 fn tech() -> Tech {
     Tech::load(PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tech/rules.toml")).unwrap()
 }
 
+fn cells_dir() -> PathBuf {
+    PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../cells")
+}
+
 fn cell_lib(t: &Tech, short: &str) -> Library {
-    let g = Gen::new(t).unwrap();
+    let g = Gen::new(t, &cells_dir()).unwrap();
     let c = g.cell(short).unwrap();
     let mut lib = Library::new(c.name.clone());
     lib.add(c);
@@ -21,15 +25,16 @@ fn cell_lib(t: &Tech, short: &str) -> Library {
 #[test]
 fn gds_is_byte_identical_across_builds() {
     let t = tech();
-    for short in CELLS {
+    let shorts: Vec<String> = Gen::new(&t, &cells_dir()).unwrap().cells.keys().cloned().collect();
+    for short in &shorts {
         let a = gds::gds_bytes(&cell_lib(&t, short), &t).unwrap();
         // a second, independent build (new Tech, new generator)
         let t2 = tech();
         let b = gds::gds_bytes(&cell_lib(&t2, short), &t2).unwrap();
         assert_eq!(a, b, "{}: two builds differ", short);
-        let g = Gen::new(&t).unwrap();
+        let g = Gen::new(&t, &cells_dir()).unwrap();
         let (x, y) = arrangements(&g, short).unwrap();
-        let (x2, y2) = arrangements(&Gen::new(&t2).unwrap(), short).unwrap();
+        let (x2, y2) = arrangements(&Gen::new(&t2, &cells_dir()).unwrap(), short).unwrap();
         assert_eq!(gds::gds_bytes(&x, &t).unwrap(), gds::gds_bytes(&x2, &t2).unwrap());
         assert_eq!(gds::gds_bytes(&y, &t).unwrap(), gds::gds_bytes(&y2, &t2).unwrap());
     }
@@ -69,6 +74,8 @@ fn pins_and_properties_in_mag() {
     for (short, pins) in [
         ("inv_1", vec!["A", "VGND", "VNB", "VPB", "VPWR", "Y"]),
         ("nand2_1", vec!["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]),
+        ("nor2_1", vec!["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]),
+        ("aoi21_1", vec!["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"]),
         ("fill_1", vec!["VGND", "VNB", "VPB", "VPWR"]),
         ("tap_2", vec!["VGND", "VPWR"]),
     ] {
@@ -101,7 +108,7 @@ fn pins_and_properties_in_mag() {
 #[test]
 fn arrays_reference_cells_by_relative_path() {
     let t = tech();
-    let g = Gen::new(&t).unwrap();
+    let g = Gen::new(&t, &cells_dir()).unwrap();
     let (taps, arr) = arrangements(&g, "inv_1").unwrap();
     let m = mag::mag_text(&taps, taps.get("guardcell__inv_1_taps").unwrap(), &t, &subcell_paths(&taps)).unwrap();
     assert!(m.contains("use guardcell__inv_1 r0_1 ../../cells/inv_1"));
@@ -110,4 +117,19 @@ fn arrays_reference_cells_by_relative_path() {
     // left-right mirrored and flipped placements are present
     assert!(top.instances.iter().any(|i| i.t.sx == -1));
     assert!(top.instances.iter().any(|i| i.t.sy == -1));
+}
+
+#[test]
+fn every_label_text_is_on_the_grid() {
+    let t = tech();
+    let grid = t.nm(t.meta.grid_um) as i32;
+    let shorts: Vec<String> = Gen::new(&t, &cells_dir()).unwrap().cells.keys().cloned().collect();
+    for short in &shorts {
+        let g = gds::to_gds(&cell_lib(&t, short), &t).unwrap();
+        for e in &g.structs[0].elems {
+            if let gds21::GdsElement::GdsTextElem(x) = e {
+                assert!(x.xy.x % grid == 0 && x.xy.y % grid == 0, "{short}: label {} at {:?} is off the grid", x.string, x.xy);
+            }
+        }
+    }
 }

@@ -51,7 +51,10 @@ pub fn to_gds(lib: &Library, tech: &Tech) -> Result<GdsLibrary, String> {
                 string: lb.text.clone(),
                 layer: txt.0,
                 texttype: txt.1,
-                xy: GdsPoint::new(lb.rect.cx() as i32, lb.rect.cy() as i32),
+                xy: {
+                    let (x, y) = lb.text_point(tech.nm(tech.meta.grid_um));
+                    GdsPoint::new(x as i32, y as i32)
+                },
                 ..Default::default()
             }));
         }

@@ -158,6 +158,15 @@ pub struct Label {
     pub port: Option<Port>,
 }
 
+impl Label {
+    /// Where the text goes: the rect's centre, rounded down onto the manufacturing grid (a
+    /// centre between grid points makes Magic rescale the whole layout on `gds read`).
+    pub fn text_point(&self, grid: Coord) -> (Coord, Coord) {
+        let snap = |v: Coord| v - v.rem_euclid(grid);
+        (snap(self.rect.cx()), snap(self.rect.cy()))
+    }
+}
+
 #[derive(Debug, Clone, PartialEq, Eq)]
 pub struct Instance {
     pub cell: String,

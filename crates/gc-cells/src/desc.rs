@@ -1,0 +1,397 @@
+//! Cell descriptions: cells/<cell>/cell.toml (intent and, for a static CMOS cell, its drawing plan)
+//! and the hand-written schematic beside it. The plan says only what a designer decides: the order
+//! of the gate columns and which net each diffusion terminal belongs to, on the n and the p row.
+//! Device widths come from the schematic; everything the plan implies is checked against it, so a
+//! drawn cell is LVS-equal to its schematic by construction (Netgen still checks).
+//!
+//! ```toml
+//! [layout]
+//! n = "VGND A Y B VGND"      # terminal gate terminal gate terminal ..., "|" breaks the diffusion
+//! p = "VPWR A x B Y"         # the same gates in the same order (they share the poly columns)
+//! ```
+//!
+//! A terminal whose net is a port, or appears at more than one terminal, gets a contact column; a
+//! net seen once and internal (the node inside a series stack) is shared diffusion, uncontacted.
+
+use std::collections::{BTreeMap, BTreeSet};
+use std::path::{Path, PathBuf};
+
+pub const PREFIX: &str = "guardcell__";
+pub const GROUND: &str = "VGND";
+pub const POWER: &str = "VPWR";
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Logic,
+    Fill,
+    Tap,
+}
+
+/// One device of the schematic (an X card of a g5v0d10v5 subcircuit).
+#[derive(Debug, Clone, PartialEq)]
+pub struct Device {
+    pub name: String,
+    pub n_type: bool,
+    pub drain: String,
+    pub gate: String,
+    pub source: String,
+    pub w_um: f64,
+    pub l_um: f64,
+}
+
+/// What lies between two gates (or at a row end) on one row.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Slot {
+    /// one diffusion terminal shared by the gates on both sides
+    Single(String),
+    /// the diffusion is broken: the left gate's terminal, a gap, the right gate's terminal
+    Break(String, String),
+}
+
+impl Slot {
+    pub fn nets(&self) -> Vec<&str> {
+        match self {
+            Slot::Single(a) => vec![a.as_str()],
+            Slot::Break(a, b) => vec![a.as_str(), b.as_str()],
+        }
+    }
+}
+
+/// One row of the plan: slots[0], gates[0], slots[1], ..., gates[G-1], slots[G].
+#[derive(Debug, Clone)]
+pub struct Row {
+    pub slots: Vec<Slot>,
+    /// device width of the row (um), from the schematic
+    pub w_um: f64,
+}
+
+#[derive(Debug, Clone)]
+pub struct Plan {
+    /// input driving each gate column, left to right
+    pub gates: Vec<String>,
+    pub n: Row,
+    pub p: Row,
+    pub l_um: f64,
+    /// nets that get a contact wherever they appear (ports, power, nets at several terminals)
+    pub contacted: BTreeSet<String>,
+}
+
+#[derive(Debug, Clone)]
+pub struct CellDesc {
+    /// folder name (inv_1)
+    pub short: String,
+    /// cell name (guardcell__inv_1)
+    pub name: String,
+    pub kind: Kind,
+    pub width_sites: i64,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub power_pins: Vec<String>,
+    pub file: PathBuf,
+    pub schematic: PathBuf,
+    pub plan: Option<Plan>,
+}
+
+fn err(file: &Path, key: &str, msg: impl AsRef<str>) -> String {
+    format!("{}: {}: {}", file.display(), key, msg.as_ref())
+}
+
+fn str_list(t: &toml::Table, file: &Path, key: &str) -> Result<Vec<String>, String> {
+    let v = t.get(key).ok_or_else(|| err(file, key, "missing"))?;
+    let a = v.as_array().ok_or_else(|| err(file, key, "expected a list of strings"))?;
+    a.iter().map(|x| x.as_str().map(String::from).ok_or_else(|| err(file, key, "expected a list of strings"))).collect()
+}
+
+/// Every cell folder under `dir` (a folder holding cell.toml), sorted by folder name.
+pub fn cell_folders(dir: &Path) -> Result<Vec<String>, String> {
+    let rd = std::fs::read_dir(dir).map_err(|e| format!("{}: cannot list the cells folder: {e}", dir.display()))?;
+    let mut v: Vec<String> = rd
+        .filter_map(|e| e.ok())
+        .filter(|e| e.path().join("cell.toml").is_file())
+        .map(|e| e.file_name().to_string_lossy().into_owned())
+        .collect();
+    v.sort();
+    if v.is_empty() {
+        return Err(format!("{}: no cell folders (cells/<cell>/cell.toml)", dir.display()));
+    }
+    Ok(v)
+}
+
+/// The schematic's .subckt ports and X devices (continuation lines joined).
+pub fn read_schematic(path: &Path, name: &str) -> Result<(Vec<String>, Vec<Device>), String> {
+    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
+    let mut lines: Vec<String> = Vec::new();
+    for l in text.lines() {
+        let t = l.trim();
+        if t.starts_with('*') || t.is_empty() {
+            continue;
+        }
+        if let Some(rest) = t.strip_prefix('+') {
+            if let Some(last) = lines.last_mut() {
+                last.push(' ');
+                last.push_str(rest);
+                continue;
+            }
+        }
+        lines.push(t.to_string());
+    }
+    let mut ports = None;
+    let mut devs = Vec::new();
+    let mut inside = false;
+    for l in &lines {
+        let w: Vec<&str> = l.split_whitespace().collect();
+        let head = w[0].to_ascii_lowercase();
+        if head == ".subckt" && w.get(1).map(|s| s.eq_ignore_ascii_case(name)) == Some(true) {
+            ports = Some(w[2..].iter().map(|s| s.to_string()).collect::<Vec<_>>());
+            inside = true;
+        } else if head == ".ends" {
+            inside = false;
+        } else if inside && head.starts_with('x') {
+            if w.len() < 6 {
+                return Err(format!("{}: device line `{l}` has fewer than 4 terminals and a model", path.display()));
+            }
+            let model = w[5];
+            let n_type = if model.contains("nfet_g5v0d10v5") {
+                true
+            } else if model.contains("pfet_g5v0d10v5") {
+                false
+            } else {
+                return Err(format!("{}: device {} is a `{model}`, not a g5v0d10v5 fet", path.display(), w[0]));
+            };
+            let mut wl = (None, None);
+            for p in &w[6..] {
+                let (k, v) = p.split_once('=').unwrap_or((p, ""));
+                let v: Option<f64> = v.parse().ok();
+                match k.to_ascii_lowercase().as_str() {
+                    "w" => wl.0 = v,
+                    "l" => wl.1 = v,
+                    _ => {}
+                }
+            }
+            let (Some(w_um), Some(l_um)) = wl else {
+                return Err(format!("{}: device {} needs w= and l= in um", path.display(), w[0]));
+            };
+            let bulk = if n_type { "VNB" } else { "VPB" };
+            if w[4] != bulk {
+                return Err(format!("{}: device {}: bulk is {}, expected {bulk}", path.display(), w[0], w[4]));
+            }
+            devs.push(Device {
+                name: w[0].to_string(),
+                n_type,
+                drain: w[1].to_string(),
+                gate: w[2].to_string(),
+                source: w[3].to_string(),
+                w_um,
+                l_um,
+            });
+        }
+    }
+    let ports = ports.ok_or_else(|| format!("{}: no .subckt {name}", path.display()))?;
+    Ok((ports, devs))
+}
+
+/// Parse one row string into slots and gates: "VGND A n0 B Y", with "|" between two terminals.
+fn parse_row(file: &Path, key: &str, s: &str) -> Result<(Vec<Slot>, Vec<String>), String> {
+    let toks: Vec<&str> = s.split_whitespace().collect();
+    let mut slots = Vec::new();
+    let mut gates = Vec::new();
+    let mut i = 0;
+    let term = |i: usize| -> Result<String, String> {
+        match toks.get(i) {
+            Some(&"|") | None => Err(err(file, key, format!("expected a terminal net at position {} of `{s}`", i + 1))),
+            Some(t) => Ok(t.to_string()),
+        }
+    };
+    let first = term(0)?;
+    slots.push(Slot::Single(first));
+    i += 1;
+    while i < toks.len() {
+        if toks[i] == "|" {
+            // a break: the previous slot's terminal ends its diffusion, the next terminal starts one
+            let right = term(i + 1)?;
+            let last = slots.pop().unwrap();
+            let Slot::Single(left) = last else {
+                return Err(err(file, key, format!("two breaks in one slot in `{s}`")));
+            };
+            if gates.is_empty() {
+                return Err(err(file, key, format!("a break before the first gate in `{s}`")));
+            }
+            slots.push(Slot::Break(left, right));
+            i += 2;
+            continue;
+        }
+        gates.push(toks[i].to_string());
+        slots.push(Slot::Single(term(i + 1)?));
+        i += 2;
+    }
+    if gates.is_empty() {
+        return Err(err(file, key, format!("`{s}` has no gate (terminal gate terminal ...)")));
+    }
+    if let Some(Slot::Break(..)) = slots.last() {
+        return Err(err(file, key, format!("`{s}` ends with a break")));
+    }
+    Ok((slots, gates))
+}
+
+impl CellDesc {
+    pub fn load(cells_dir: &Path, short: &str) -> Result<CellDesc, String> {
+        let file = cells_dir.join(short).join("cell.toml");
+        let text = std::fs::read_to_string(&file).map_err(|e| format!("{}: cannot read: {e}", file.display()))?;
+        let t: toml::Table = toml::from_str(&text).map_err(|e| format!("{}: {e}", file.display()))?;
+        let name = t.get("name").and_then(|v| v.as_str()).ok_or_else(|| err(&file, "name", "missing or not a string"))?;
+        if name != format!("{PREFIX}{short}") {
+            return Err(err(&file, "name", format!("`{name}` must be {PREFIX}{short} (the folder name)")));
+        }
+        let kind = match t.get("kind").and_then(|v| v.as_str()) {
+            Some("logic") => Kind::Logic,
+            Some("fill") => Kind::Fill,
+            Some("tap") => Kind::Tap,
+            other => return Err(err(&file, "kind", format!("{other:?}: expected logic, fill or tap"))),
+        };
+        let width_sites = t
+            .get("width_sites")
+            .and_then(|v| v.as_integer())
+            .filter(|w| *w > 0)
+            .ok_or_else(|| err(&file, "width_sites", "missing or not a positive integer"))?;
+        let schematic = cells_dir.join(short).join(format!("{name}.spice"));
+        let mut d = CellDesc {
+            short: short.to_string(),
+            name: name.to_string(),
+            kind,
+            width_sites,
+            inputs: str_list(&t, &file, "inputs")?,
+            outputs: str_list(&t, &file, "outputs")?,
+            power_pins: str_list(&t, &file, "power_pins")?,
+            file: file.clone(),
+            schematic,
+            plan: None,
+        };
+        if kind == Kind::Logic {
+            let lay = t
+                .get("layout")
+                .and_then(|v| v.as_table())
+                .ok_or_else(|| err(&file, "layout", "a logic cell needs a [layout] table with n and p rows"))?;
+            d.plan = Some(d.plan_from(lay)?);
+        }
+        Ok(d)
+    }
+
+    /// Check the [layout] rows against the schematic and return the drawing plan.
+    fn plan_from(&self, lay: &toml::Table) -> Result<Plan, String> {
+        let file = &self.file;
+        for k in lay.keys() {
+            if k != "n" && k != "p" {
+                return Err(err(file, &format!("layout.{k}"), "unknown key (the plan has n and p)"));
+            }
+        }
+        let row_str = |k: &str| -> Result<String, String> {
+            lay.get(k)
+                .and_then(|v| v.as_str())
+                .map(String::from)
+                .ok_or_else(|| err(file, &format!("layout.{k}"), "missing or not a string"))
+        };
+        let (n_slots, n_gates) = parse_row(file, "layout.n", &row_str("n")?)?;
+        let (p_slots, p_gates) = parse_row(file, "layout.p", &row_str("p")?)?;
+        if n_gates != p_gates {
+            return Err(err(
+                file,
+                "layout",
+                format!("the n and p rows share the gate columns, so their gates must be the same: n {:?}, p {:?}", n_gates, p_gates),
+            ));
+        }
+        let (ports, devs) = read_schematic(&self.schematic, &self.name)?;
+        let sch = self.schematic.display().to_string();
+        // nets of the schematic
+        let mut nets: BTreeSet<String> = ports.iter().cloned().collect();
+        for d in &devs {
+            nets.extend([d.drain.clone(), d.gate.clone(), d.source.clone()]);
+        }
+        for g in &n_gates {
+            if !self.inputs.contains(g) {
+                return Err(err(file, "layout", format!("gate `{g}` is not an input of the cell ({:?})", self.inputs)));
+            }
+        }
+        // terminal nets: known, power on its own row only
+        let mut count: BTreeMap<String, usize> = BTreeMap::new();
+        for (key, slots, wrong) in [("layout.n", &n_slots, POWER), ("layout.p", &p_slots, GROUND)] {
+            for s in slots.iter() {
+                for net in s.nets() {
+                    if !nets.contains(net) {
+                        return Err(err(file, key, format!("net `{net}` is not a net of {sch}")));
+                    }
+                    if net == wrong || self.inputs.iter().any(|i| i == net) {
+                        return Err(err(file, key, format!("`{net}` cannot be a diffusion terminal on this row")));
+                    }
+                    *count.entry(net.to_string()).or_default() += 1;
+                }
+            }
+        }
+        let mut contacted: BTreeSet<String> = count.iter().filter(|(_, c)| **c > 1).map(|(n, _)| n.clone()).collect();
+        contacted.extend(ports.iter().cloned());
+        // every gate position is one device of the schematic, and every device is drawn once
+        let mut used = vec![false; devs.len()];
+        let mut widths = [None::<f64>, None::<f64>];
+        let mut l_um = None::<f64>;
+        for (key, slots, n_type) in [("layout.n", &n_slots, true), ("layout.p", &p_slots, false)] {
+            for (k, g) in n_gates.iter().enumerate() {
+                let left = match &slots[k] {
+                    Slot::Single(a) => a,
+                    Slot::Break(_, b) => b,
+                };
+                let right = match &slots[k + 1] {
+                    Slot::Single(a) => a,
+                    Slot::Break(a, _) => a,
+                };
+                let hit = devs.iter().enumerate().position(|(i, d)| {
+                    !used[i]
+                        && d.n_type == n_type
+                        && &d.gate == g
+                        && ((&d.drain == left && &d.source == right) || (&d.drain == right && &d.source == left))
+                });
+                let Some(i) = hit else {
+                    return Err(err(
+                        file,
+                        key,
+                        format!(
+                            "gate {} `{g}` between {left} and {right} has no {} with that gate and terminals in {sch}",
+                            k + 1,
+                            if n_type { "nfet" } else { "pfet" }
+                        ),
+                    ));
+                };
+                used[i] = true;
+                let d = &devs[i];
+                let wslot = &mut widths[if n_type { 0 } else { 1 }];
+                match wslot {
+                    None => *wslot = Some(d.w_um),
+                    Some(w) if (*w - d.w_um).abs() > 1e-9 => {
+                        return Err(err(file, key, format!("{sch}: {} has w={} but the row's devices are w={w} (one width per row)", d.name, d.w_um)))
+                    }
+                    _ => {}
+                }
+                match l_um {
+                    None => l_um = Some(d.l_um),
+                    Some(l) if (l - d.l_um).abs() > 1e-9 => {
+                        return Err(err(file, key, format!("{sch}: {} has l={} but the others l={l} (one length per cell)", d.name, d.l_um)))
+                    }
+                    _ => {}
+                }
+            }
+        }
+        if let Some(i) = used.iter().position(|u| !u) {
+            let d = &devs[i];
+            return Err(err(
+                file,
+                if d.n_type { "layout.n" } else { "layout.p" },
+                format!("device {} of {sch} (gate {}, {} - {}) has no gate in the row", d.name, d.gate, d.drain, d.source),
+            ));
+        }
+        Ok(Plan {
+            gates: n_gates,
+            n: Row { slots: n_slots, w_um: widths[0].unwrap() },
+            p: Row { slots: p_slots, w_um: widths[1].unwrap() },
+            l_um: l_um.unwrap(),
+            contacted,
+        })
+    }
+}
