@@ -1,8 +1,14 @@
 * guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.
 * Devices are the kit's subcircuits (sky130_fd_pr__*_g5v0d10v5), W and L in um.
 
-.SUBCKT guardcell__tap_2 VGND VPWR
-*.PININFO VGND:B VPWR:B
+.SUBCKT guardcell__aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y
+*.PININFO A1:I A2:I B1:I VGND:B VNB:B VPB:B VPWR:B Y:O
+XMN0 Y B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN1 Y A1 n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN2 n0 A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP0 Y B1 n1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+XMP1 n1 A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+XMP2 n1 A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
 .ENDS
 
 .SUBCKT guardcell__fill_1 VGND VNB VPB VPWR
@@ -21,4 +27,16 @@ XMN0 Y B n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN1 n0 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 XMP1 Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
+.SUBCKT guardcell__nor2_1 A B VGND VNB VPB VPWR Y
+*.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
+XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMN1 Y B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
+XMP0 x A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+XMP1 Y B x VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+.ENDS
+
+.SUBCKT guardcell__tap_2 VGND VPWR
+*.PININFO VGND:B VPWR:B
 .ENDS

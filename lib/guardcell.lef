@@ -2,41 +2,101 @@ VERSION 5.7 ;
 DIVIDERCHAR "/" ;
 BUSBITCHARS "[]" ;
 
-MACRO guardcell__tap_2
-  CLASS CORE WELLTAP ;
-  FOREIGN guardcell__tap_2 ;
+MACRO guardcell__aoi21_1
+  CLASS CORE ;
+  FOREIGN guardcell__aoi21_1 ;
   ORIGIN 0.000 0.000 ;
-  SIZE 0.960 BY 4.070 ;
+  SIZE 3.360 BY 4.070 ;
   SYMMETRY X Y ;
   SITE guardcell_site ;
+  PIN A1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.220000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.520 1.905 1.840 2.165 ;
+    END
+  END A1
+  PIN A2
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.220000 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.480 1.905 2.800 2.165 ;
+    END
+  END A2
+  PIN B1
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.220000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.040 1.905 1.360 2.165 ;
+    END
+  END B1
   PIN VGND
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER pwell ;
-        RECT 0.000 0.000 0.960 1.715 ;
       LAYER met1 ;
-        RECT 0.000 -0.240 0.960 0.240 ;
+        RECT 0.000 -0.240 3.360 0.240 ;
     END
   END VGND
-  PIN VPWR
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 3.360 1.715 ;
+    END
+  END VNB
+  PIN VPB
     DIRECTION INOUT ;
     USE POWER ;
     PORT
       LAYER nwell ;
-        RECT 0.000 1.715 0.960 4.070 ;
+        RECT 0.000 1.715 3.360 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
       LAYER met1 ;
-        RECT 0.000 3.830 0.960 4.310 ;
+        RECT 0.000 3.830 3.360 4.310 ;
     END
   END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.657850 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.080 1.905 0.400 2.165 ;
+    END
+  END Y
   OBS
       LAYER li1 ;
-        RECT 0.000 3.985 0.960 4.155 ;
-        RECT 0.395 2.515 0.565 3.985 ;
-        RECT 0.395 0.085 0.565 0.905 ;
-        RECT 0.000 -0.085 0.960 0.085 ;
+        RECT 0.000 3.985 3.360 4.155 ;
+        RECT 0.425 2.120 0.595 3.640 ;
+        RECT 1.205 2.460 1.375 3.640 ;
+        RECT 1.985 2.630 2.155 3.985 ;
+        RECT 2.765 2.460 2.935 3.640 ;
+        RECT 1.205 2.290 2.935 2.460 ;
+        RECT 0.155 1.950 0.595 2.120 ;
+        RECT 0.425 1.185 0.595 1.950 ;
+        RECT 0.930 1.395 1.285 2.120 ;
+        RECT 1.595 1.395 1.765 2.120 ;
+        RECT 2.490 1.395 2.725 2.120 ;
+        RECT 0.425 1.015 1.375 1.185 ;
+        RECT 0.425 0.085 0.595 0.845 ;
+        RECT 1.205 0.515 1.375 1.015 ;
+        RECT 2.765 0.085 2.935 1.185 ;
+        RECT 0.000 -0.085 3.360 0.085 ;
   END
-END guardcell__tap_2
+END guardcell__aoi21_1
 
 MACRO guardcell__fill_1
   CLASS CORE SPACER ;
@@ -145,9 +205,11 @@ MACRO guardcell__inv_1
       LAYER li1 ;
         RECT 0.000 3.985 1.440 4.155 ;
         RECT 0.245 2.290 0.415 3.985 ;
+        RECT 1.025 2.120 1.195 3.300 ;
         RECT 0.635 1.395 0.805 2.120 ;
+        RECT 1.025 1.950 1.285 2.120 ;
         RECT 0.245 0.085 0.415 1.185 ;
-        RECT 1.025 0.515 1.285 3.300 ;
+        RECT 1.025 0.515 1.195 1.950 ;
         RECT 0.000 -0.085 1.440 0.085 ;
   END
 END guardcell__inv_1
@@ -232,5 +294,122 @@ MACRO guardcell__nand2_1
         RECT 0.000 -0.085 2.400 0.085 ;
   END
 END guardcell__nand2_1
+
+MACRO guardcell__nor2_1
+  CLASS CORE ;
+  FOREIGN guardcell__nor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 2.400 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE guardcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.220000 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.560 1.905 0.880 2.165 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.220000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.520 1.905 1.840 2.165 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 2.400 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 2.400 1.715 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.715 2.400 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 2.400 4.310 ;
+    END
+  END VPWR
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.657850 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.040 1.905 1.360 2.165 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.985 2.400 4.155 ;
+        RECT 0.335 2.290 0.505 3.985 ;
+        RECT 1.895 2.460 2.065 3.640 ;
+        RECT 1.115 2.290 2.065 2.460 ;
+        RECT 0.635 1.395 0.805 2.120 ;
+        RECT 0.335 0.085 0.505 1.185 ;
+        RECT 1.115 0.515 1.285 2.290 ;
+        RECT 1.595 1.395 1.765 2.120 ;
+        RECT 1.895 0.085 2.065 1.185 ;
+        RECT 0.000 -0.085 2.400 0.085 ;
+  END
+END guardcell__nor2_1
+
+MACRO guardcell__tap_2
+  CLASS CORE WELLTAP ;
+  FOREIGN guardcell__tap_2 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 0.960 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE guardcell_site ;
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 0.960 1.715 ;
+      LAYER met1 ;
+        RECT 0.000 -0.240 0.960 0.240 ;
+    END
+  END VGND
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.715 0.960 4.070 ;
+      LAYER met1 ;
+        RECT 0.000 3.830 0.960 4.310 ;
+    END
+  END VPWR
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.985 0.960 4.155 ;
+        RECT 0.395 2.515 0.565 3.985 ;
+        RECT 0.395 0.085 0.565 0.905 ;
+        RECT 0.000 -0.085 0.960 0.085 ;
+  END
+END guardcell__tap_2
 
 END LIBRARY

@@ -2,19 +2,32 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120059 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119942 ns).
 `timescale 1ns / 1ps
 
 `celldefine
-module guardcell__tap_2 (
+module guardcell__aoi21_1 (
+    Y, A1, A2, B1
 `ifdef USE_POWER_PINS
-    VPWR, VGND
+    , VPWR, VGND, VPB, VNB
 `endif
 );
+    output Y;
+    input A1;
+    input A2;
+    input B1;
 `ifdef USE_POWER_PINS
     inout VPWR;
     inout VGND;
+    inout VPB;
+    inout VNB;
 `endif
+    assign Y = ~(((A1 & A2) | B1));
+    specify
+        (A1 => Y) = (0.235252, 0.213733); // negative_unate
+        (A2 => Y) = (0.251258, 0.21865); // negative_unate
+        (B1 => Y) = (0.162215, 0.120119); // negative_unate
+    endspecify
 endmodule
 `endcelldefine
 
@@ -50,7 +63,7 @@ module guardcell__inv_1 (
 `endif
     assign Y = ~(A);
     specify
-        (A => Y) = (0.129338, 0.113643); // negative_unate
+        (A => Y) = (0.129239, 0.113554); // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -76,5 +89,42 @@ module guardcell__nand2_1 (
         (A => Y) = (0.144428, 0.174366); // negative_unate
         (B => Y) = (0.135989, 0.170406); // negative_unate
     endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module guardcell__nor2_1 (
+    Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+    inout VPB;
+    inout VNB;
+`endif
+    assign Y = ~((A | B));
+    specify
+        (A => Y) = (0.222997, 0.137185); // negative_unate
+        (B => Y) = (0.206459, 0.122045); // negative_unate
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module guardcell__tap_2 (
+`ifdef USE_POWER_PINS
+    VPWR, VGND
+`endif
+);
+`ifdef USE_POWER_PINS
+    inout VPWR;
+    inout VGND;
+`endif
 endmodule
 `endcelldefine

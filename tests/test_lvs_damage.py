@@ -2,7 +2,8 @@
 GDS for extraction):
 - the only contact of the output's n-diffusion removed -> LVS fails;
 - the inner node of the series n-stack cut -> LVS fails AND the extracted function check fails;
-- A and B swapped in the layout -> LVS fails on its Final result (Netgen may print "Netlists match uniquely" first).
+- A and B swapped in the layout -> LVS fails on its Final result (Netgen may print "Netlists match uniquely" first);
+- the mission's planted fault: aoi21_1 with A1 and B1 swapped in the layout -> LVS fails on its Final result.
 The undamaged GDS, through the same path, passes LVS and the function check."""
 import json
 import os
@@ -110,3 +111,25 @@ def test_wrong_width_fails_on_property_errors(tmp_path):
     ok, fig, detail = signoff.netgen(run, net, TOP, bad, TOP)
     assert not ok and "property errors" in fig, (fig, detail)
     assert "Circuits match uniquely" in fig
+
+
+def test_aoi21_a1_b1_swapped_fails_lvs_final_result():
+    """The mission's planted fault: aoi21_1's A1 (series pull-down, parallel pull-up) and B1 (the lone pull-down) swap
+    labels in the layout. The undamaged cell through the same path passes."""
+    cell, top = "aoi21_1", "guardcell__aoi21_1"
+    good = BUILD / "cells" / cell / f"{top}.gds"
+    assert good.exists(), f"no {good.relative_to(ROOT)}: run `make cells`"
+    out = DMG / "lvs_swap_a1b1" / f"{top}.gds"
+    p = sh(PY, "flow/klayout/damage_lvs.py", "swapab", good, top, out, "--rules", "tech/rules.toml", "--pins", "A1,B1")
+    assert p.returncode == 0, p.stdout + p.stderr
+    rep = DMG / "lvs_swap_a1b1" / "reports"
+    results = {}
+    for tag, gds in (("good_a1b1", good), ("damage_a1b1", out)):
+        q = sh(PY, "flow/signoff.py", "lvs", cell, "--tag", tag, "--reports", rep, "--layout", gds)
+        assert q.returncode in (0, 1), q.stdout + q.stderr
+        results[tag] = json.loads((rep / "lvs" / f"{tag}.json").read_text())
+    assert results["good_a1b1"]["pass"], results["good_a1b1"]["detail"]
+    assert not results["damage_a1b1"]["pass"], results["damage_a1b1"]["detail"]
+    final = [l for l in (BUILD / "run" / "lvs" / "damage_a1b1" / "lvs.out").read_text().splitlines()
+             if l.startswith("Final result")]
+    assert final and "Circuits match uniquely" not in final[-1], final

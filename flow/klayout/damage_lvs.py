@@ -1,13 +1,14 @@
 """Damaged copies of a cell's GDS for the must-fail LVS / extracted-simulation gates (KLayout Python).
 
-    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml]
+    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml] [--pins A,B]
 
 CASE
   nocontact  remove the contact(s) (licon) of the output's n-diffusion: the li1 of net Y (found from the Y label
              through met1 -> mcon -> li1) loses its licon(s) on diff outside the N-well.
   cutstack   cut the inner node of the series n-stack: the piece of n-diffusion between two gates that carries no
              contact gets a gap across its full width (diff removed in its middle third).
-  swapab     swap the input labels A and B (texts on every layer): the pins now name each other's gate.
+  swapab     swap two input labels, A and B or those --pins names (texts on every layer): the pins now name
+             each other's gate (aoi21_1: --pins A1,B1, the mission's planted fault).
 Prints one line with what it changed; exits 1 when the geometry it looks for is not there.
 """
 import argparse
@@ -123,18 +124,21 @@ def cutstack(c):
     return f"cut {len(inner)} inner stack node(s): diff removed over {cut.area() * c.ly.dbu ** 2:.4f} um2"
 
 
-def swapab(c):
+def swapab(c, pins=("A", "B")):
+    a, b = pins
+    seen = set()
     n = 0
     for lname in ("met1_label", "met1_pin", "met1", "li1_label", "li1_pin", "li1"):
         for sh in c.top.shapes(c.idx(lname)).each():
-            if sh.is_text() and sh.text.string in ("A", "B"):
+            if sh.is_text() and sh.text.string in (a, b):
                 t = sh.text
-                t.string = "B" if t.string == "A" else "A"
+                seen.add(t.string)
+                t.string = b if t.string == a else a
                 sh.text = t
                 n += 1
-    if n < 2:
-        raise SystemExit("damage_lvs swapab: labels A and B not found")
-    return f"swapped {n} A/B labels"
+    if seen != {a, b}:
+        raise SystemExit(f"damage_lvs swapab: labels {a} and {b} not found (found {sorted(seen)})")
+    return f"swapped {n} {a}/{b} labels"
 
 
 def main():
@@ -144,9 +148,13 @@ def main():
     ap.add_argument("cell")
     ap.add_argument("out")
     ap.add_argument("--rules")
+    ap.add_argument("--pins", default="A,B", help="the two labels swapab swaps")
     a = ap.parse_args()
     c = Cell(a.good, a.cell, layers(a.rules))
-    msg = {"nocontact": nocontact, "cutstack": cutstack, "swapab": swapab}[a.case](c)
+    if a.case == "swapab":
+        msg = swapab(c, tuple(a.pins.split(",")))
+    else:
+        msg = {"nocontact": nocontact, "cutstack": cutstack}[a.case](c)
     pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     opt = kdb.SaveLayoutOptions()
     opt.select_cell(c.top.cell_index())

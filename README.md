@@ -5,8 +5,8 @@ compare logic) that stays powered while the 1.8 V core is gated. Every cell is b
 devices `sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` (L >= 0.5 um), is clean in Magic and KLayout DRC
 and Netgen LVS, is characterised from its extracted netlist, abuts, and routes in a real block.
 
-Cells today: `guardcell__tap_2` (well taps, 2 sites), `guardcell__fill_1`, `guardcell__inv_1`,
-`guardcell__nand2_1`. Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
+Cells today: `guardcell__tap_2` (well taps, 2 sites), `guardcell__fill_1`, `guardcell__inv_1` (3 sites),
+`guardcell__nand2_1` (5), `guardcell__nor2_1` (5), `guardcell__aoi21_1` (Y = !((A1&A2)|B1), 7). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
 template, rails, pin tracks, well/implant edges and tap policy are in [docs/row.md](docs/row.md) and
 `tech/rules.toml`.
 
@@ -54,6 +54,15 @@ has two (inv_1, nand2_1). The block is therefore mapped with `abc -g NAND` and a
 both checked against the RTL on all 256 input vectors. Signal pins are met1 pads on met1 track 5, one met2
 track apart, each with room for a via1; the tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
+
+## Adding a static cell
+
+A logic cell is a folder `cells/<cell>/` with two files, no code: `cell.toml` (name `guardcell__<cell>`, kind
+`logic`, width in sites, inputs, outputs, Liberty function, and the drawing plan `[layout]`: the n and p rows as
+terminals and gates left to right, e.g. `n = "VGND A Y B VGND"`, `p = "VPWR A x B Y"`) and its hand-written
+schematic `guardcell__<cell>.spice` (device widths live there). The generator (`crates/gc-cells`) checks the plan
+against the schematic and draws the cell; every build step, test and report picks the folder up. A plan it cannot
+draw stops the build with the file and the entry at fault. See docs/architecture.md and docs/row.md.
 
 ## Layout of the repo
 

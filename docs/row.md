@@ -29,9 +29,9 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
 - `[row.pins]`: signal pins are met1 rectangles 0.32 x 0.26 um centred on a met1 track
   (`tracks` = 1..9) and on a met2 track x (a site centre), so that a via1 (0.15 cut, met1 enclosure
   0.085 on the long sides and 0.055 on the short ones: via.4a, via.5a) lands inside each pin. The
-  pin's mcon sits at its centre. inv_1 and nand2_1 put all signal pins on the lowest track whose
-  mcon clears the poly contacts, met1 track 5 (y = 2.035): A at x = 0.72, Y at x = 1.20, and
-  nand2_1's B at x = 1.68.
+  pin's mcon sits at its centre. Every logic cell puts its signal pins on the lowest track whose
+  mcon clears the poly contacts, met1 track 5 (y = 2.035), one per site centre (see Static cells).
+  Label texts sit at the pin's centre rounded down onto the 5 nm grid.
 - Power pins: VPWR and VGND on the met1 rails, VPB on the nwell, VNB on the substrate (Magic
   `pwell`; GDS pin 122/16 and text 64/59 as the kit writes them). Tap cells have VPWR and VGND only.
 
@@ -86,7 +86,8 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
 ## Tap policy (`[tap]`)
 
 - Taps live only in the tap cell `tap_2` (2 sites, 0.96 um): a p-tap tied to VGND at the bottom and
-  an n-tap tied to VPWR in the well at the top. Two sites are needed: the n-diffusions of the
+  an n-tap tied to VPWR in the well at the top. Its VGND port includes the p-well and its VPWR port
+  the N-well (pin shapes and labels on 122/16 + 64/59 and 64/16 + 64/5, as Magic's LEF lists them). Two sites are needed: the n-diffusions of the
   logic cells on both sides are 0.205 um from their cell edges, and hvdifftap.25 wants 1.07 um
   between n-diffusions across a p-tap (0.41 + 0.96 = 1.37 um).
 - Tap cells at both ends of every row (`row_ends = true`).
@@ -114,8 +115,30 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   pin's mcon on track 5; p-contacts start 0.25 above that pad (li.3 + li.5).
 - Tap cell: p-tap from y = 0.535 to 1.21 (psdm.5a inside the psdm band), x from 0.295 to 0.665;
   n-tap from 2.22 to 3.565 (nsdm.5a inside the nsdm band, 0.33 inside the well at a row end).
-- Sizes (crates/gc-cells): inv_1 N 0.75 / P 1.5, 3 sites; nand2_1 two series N 0.75 (VGND - A -
-  n0 - B - Y: B nearest Y) and two parallel P 1.5, 5 sites; all L = 0.5.
+- Device widths come from each cell's schematic, one per row: n up to 0.75 (the N-well edge 0.43 above
+  the n-diffusion), p up to 1.695 (p-diffusion from 2.045 to 0.33 below the top edge, where the N-well
+  of a top row ends). inv_1 and nand2_1 N 0.75 / P 1.5; nor2_1 and aoi21_1 N 0.75 / P 1.69 (their
+  pull-ups are series stacks); all L = 0.5.
+
+## Static cells (`crates/gc-cells/src/stdcell.rs`)
+
+- Columns: gates are poly stripes over both rows; between two gates a slot 0.28 wide (licon.11 +
+  licon + licon.11), also where no contact sits; 0.265 at the row ends; 2 x 0.265 + 0.30 where a row
+  breaks its diffusion. The columns are centred in the cell with at least 0.15 (half of hvdifftap.15a)
+  to each side: 3 gates need 2.89 um, 7 sites (aoi21_1).
+- Contacts: every terminal of a port, a power net or a net seen at several terminals gets a column of
+  licons (n: 0.595 to 1.225; p: from 2.37 up); VGND columns run in li1 down to the rail, VPWR columns up.
+- Routing, li1 only: an n lane (0.17 band at the top of the n contact columns, 1.015-1.185) joins a
+  net's n contacts across gates and uncontacted diffusion; a p lane (0.17 band at the bottom of the p
+  contact columns, 2.29-2.46) its p contacts; a VGND column under an n lane keeps only the contacts li.3
+  below it, a VPWR column under a p lane those above it. A spine (a 0.17 li1 strip on one of the net's
+  contact columns, from the n lane band to the p lane band) joins a net's two rows and carries the
+  output pin. The generator tries every spine column of every net, fewest contacts removed and shortest
+  lanes first, and keeps the first arrangement whose li1 shapes of different nets keep li.3 (0.17) apart.
+- Pins: met1 pads on met1 track 5 at site centres, one per site; an input's poly contact sits as close to
+  its pin as the gate allows (licon.8 inside the gate) with an li1 pad up to the pin's mcon; an output's
+  li1 widens from its spine to its pin's mcon. One NPC band covers all poly contacts (separate ones could
+  fall closer than npc.2).
 
 ## Which checker covers which rule
 
