@@ -39,10 +39,22 @@ endef
 .PHONY: block block-gate block-synth block-pnr block-sta block-gds block-drc block-lvs
 
 # ------------------------------------------------------------------------------------------------ synthesis
-$(BLK)/$(BLOCK).syn.v: $(BLK_RTL) flow/yosys/synth.tcl flow/yosys/guardcell_map.v $(BLOCK_LIB)/guardcell.v
+# abc -liberty maps to the Liberty of the spec's synthesis corner (blockflow.py synth_corner); the cells that are
+# not logic cells (cells/*/cell.toml kind) are dont_use. blockflow stops (exit 2) when that Liberty offers abc
+# fewer than three logic cell classes, naming the file.
+BLK_TIMING_LIBS := $(foreach c,$(BLK_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib)
+
+$(BLK)/synth_cfg.tcl: $(BLK_DEPS) $(wildcard cells/*/cell.toml) $(BLK_TIMING_LIBS)
 	@mkdir -p $(BLK)
-	BLOCK_TOP=$(BLOCK) BLOCK_RTL="$(BLK_RTL)" MAP_V=flow/yosys/guardcell_map.v CELL_V=$(BLOCK_LIB)/guardcell.v \
-	  OUT_V=$@ OUT_STAT=$(BLK)/synth_stat.txt TMPDIR=/tmp yosys -q -c flow/yosys/synth.tcl -l $(BLK)/synth.log
+	$(BLOCKFLOW) synth --lib-dir $(BLOCK_LIB) --out $@
+
+# A fresh TMPDIR: Yosys caches the Liberty's SCL there keyed on its path, and takes a cache file written in the
+# same second as the Liberty for current (a stale cell set).
+$(BLK)/$(BLOCK).syn.v: $(BLK_RTL) flow/yosys/synth.tcl $(BLK)/synth_cfg.tcl $(BLOCK_LIB)/guardcell.v
+	@rm -rf $(BLK)/synth_tmp; mkdir -p $(BLK)/synth_tmp
+	BLOCK_TOP=$(BLOCK) BLOCK_RTL="$(BLK_RTL)" SYNTH_CFG=$(BLK)/synth_cfg.tcl CELL_V=$(BLOCK_LIB)/guardcell.v \
+	  OUT_V=$@ OUT_STAT=$(BLK)/synth_stat.txt TMPDIR=$(BLK)/synth_tmp yosys -q -c flow/yosys/synth.tcl \
+	  -l $(BLK)/synth.log
 
 $(BLK)/equiv_syn.done: $(BLK)/$(BLOCK).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
 	$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(BLOCK) --rtl $(BLK_RTL) --netlist $< \

@@ -11,6 +11,8 @@ Subcommands (all write files; see flow/block.mk):
   tcl        OpenROAD variables (cfg.tcl) for flow/openroad/*.tcl
   sdc        the block SDC from [block.sdc] and [block.derate]
   corners    the timing corners, their rc corner and its OpenRCX rule file, one "corner rc file" a line
+  synth      Yosys variables (synth_cfg.tcl) for flow/yosys/synth.tcl: the synthesis corner's Liberty, dont_use
+             cells and logic cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes
   route      check the routed DEF (rows filled, taps, violations) -> JSON report
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
@@ -142,6 +144,222 @@ def rc_rule_file(spec, rc, pdk_root=None):
     if not p.is_file():
         die(f"nokit: OpenRCX rule file {p} (spec [rc].{rc}) not found")
     return p
+
+
+# ----------------------------------------------------------------------------------------------- synthesis
+ABC_MIN_CLASSES = 3       # Yosys's abc -liberty: "Library with only 2 cell classes cannot be used"
+
+
+def cell_kinds(cells_dir=None):
+    """{cell name: kind} of every cell (cells/<cell>/cell.toml keys name and kind)."""
+    cells_dir = Path(cells_dir or ROOT / "cells")
+    out = {}
+    for t in sorted(cells_dir.glob("*/cell.toml")):
+        c = _load(t, "cell intent")
+        out[get(c, "name", str(t), str)] = get(c, "kind", str(t), str)
+    if not out:
+        die(f"blockflow: no cells/<cell>/cell.toml under {cells_dir}")
+    return out
+
+
+def synth_corner(spec):
+    """The corner whose Liberty abc maps to: the timing corner of the tt process at the lowest temperature
+    (the corner of the Verilog delays and of the bench, crates/gc-char views.rs)."""
+    tt = []
+    for name in timing_corners(spec):
+        c = get(spec, f"corners.{name}", "spec", dict)
+        if get(c, "process", f"spec [corners.{name}]", str) == "tt":
+            tt.append((float(get(c, "temperature_c", f"spec [corners.{name}]", NUM)), name))
+    if not tt:
+        die("blockflow: spec: no timing corner of process 'tt' for synthesis")
+    return min(tt)[1]
+
+
+_LIB_TOK = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([(){}:;,])|([^\s(){}:;,"]+))', re.S)
+
+
+def _lib_tokens(text, src):
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"\\\r?\n", " ", text)
+    out, pos = [], 0
+    while pos < len(text):
+        m = _LIB_TOK.match(text, pos)
+        if not m or m.end() == pos:
+            if text[pos:].strip():
+                die(f"blockflow: {src}: cannot read the Liberty at {text[pos:pos + 40]!r}")
+            break
+        pos = m.end()
+        if m.group(1) is not None:
+            out.append(("str", m.group(1)[1:-1]))
+        elif m.group(2) is not None:
+            out.append((m.group(2), m.group(2)))
+        else:
+            out.append(("word", m.group(3)))
+    return out
+
+
+def read_liberty(path):
+    """The parts of a Liberty file abc's classes depend on: {cell: {"dont_use", "sequential",
+    "inputs": [pin], "outputs": {pin: function or None}}}, pins in file order."""
+    src = str(path)
+    if not Path(path).is_file():
+        die(f"blockflow: Liberty {path} not found")
+    toks = _lib_tokens(Path(path).read_text(errors="replace"), src)
+    k = 0
+
+    def group():
+        """After 'name (args) {': attributes {name: value} and subgroups [(kind, args, attrs, groups)]."""
+        nonlocal k
+        attrs, groups = {}, []
+        while k < len(toks) and toks[k][0] != "}":
+            name = toks[k][1]
+            k += 1
+            if k < len(toks) and toks[k][0] == ":":
+                k += 1
+                val = []
+                while k < len(toks) and toks[k][0] != ";":
+                    val.append(toks[k][1])
+                    k += 1
+                attrs[name] = " ".join(val)
+                k += 1
+            elif k < len(toks) and toks[k][0] == "(":
+                k += 1
+                args = []
+                while k < len(toks) and toks[k][0] != ")":
+                    if toks[k][0] != ",":
+                        args.append(toks[k][1])
+                    k += 1
+                k += 1
+                if k < len(toks) and toks[k][0] == "{":
+                    k += 1
+                    a, g = group()
+                    groups.append((name, args, a, g))
+                    k += 1
+                elif k < len(toks) and toks[k][0] == ";":
+                    k += 1
+            else:
+                die(f"blockflow: {src}: unexpected Liberty token {name!r}")
+        return attrs, groups
+
+    _, top = group()
+    libs = [g for g in top if g[0] == "library"]
+    if len(libs) != 1:
+        die(f"blockflow: {src}: no library group")
+    cells = {}
+    for kind, args, attrs, groups in libs[0][3]:
+        if kind != "cell" or not args:
+            continue
+        ins, outs = [], {}
+        for gk, ga, gattrs, _ in groups:
+            if gk != "pin" or not ga:
+                continue
+            d = gattrs.get("direction")
+            if d == "input":
+                ins.append(ga[0])
+            elif d == "output":
+                outs[ga[0]] = gattrs.get("function")
+        cells[args[0]] = {"dont_use": attrs.get("dont_use", "false").lower() == "true",
+                          "sequential": any(g[0] in ("ff", "latch", "ff_bank", "latch_bank", "statetable")
+                                            for g in groups),
+                          "inputs": ins, "outputs": outs}
+    return cells
+
+
+def eval_function(expr, values, src):
+    """Value (0/1) of a Liberty boolean function (! ' ^ & * | + and juxtaposition as AND) for pin values."""
+    toks = re.findall(r"[A-Za-z_][\w\[\]\.]*|[01]|[!'^&*|+()]|\S", expr)
+    k = 0
+
+    def fail(what):
+        die(f"blockflow: {src}: function \"{expr}\": {what}")
+
+    def primary():
+        nonlocal k
+        if k >= len(toks):
+            fail("ends early")
+        t = toks[k]
+        k += 1
+        if t == "!":
+            v = 1 - primary()
+        elif t == "(":
+            v = orx()
+            if k >= len(toks) or toks[k] != ")":
+                fail("missing )")
+            k += 1
+        elif t in ("0", "1"):
+            v = int(t)
+        elif t in values:
+            v = values[t]
+        else:
+            fail(f"unknown pin or token {t!r}")
+        while k < len(toks) and toks[k] == "'":
+            k += 1
+            v = 1 - v
+        return v
+
+    def xorx():
+        nonlocal k
+        v = primary()
+        while k < len(toks) and toks[k] == "^":
+            k += 1
+            v ^= primary()
+        return v
+
+    def andx():
+        nonlocal k
+        v = xorx()
+        while k < len(toks) and toks[k] not in ("|", "+", ")"):
+            if toks[k] in ("&", "*"):
+                k += 1
+            v &= xorx()
+        return v
+
+    def orx():
+        nonlocal k
+        v = andx()
+        while k < len(toks) and toks[k] in ("|", "+"):
+            k += 1
+            v |= andx()
+        return v
+
+    v = orx()
+    if k != len(toks):
+        fail(f"unexpected {toks[k]!r}")
+    return v
+
+
+def logic_classes(lib_path, dont_use):
+    """abc's cell classes of a Liberty: the combinational one-output cells not marked dont_use (in the file or
+    by the flow), grouped by truth table over their input pins in file order. {class key: [cell]}."""
+    classes = {}
+    for name, c in read_liberty(lib_path).items():
+        if name in dont_use or c["dont_use"] or c["sequential"] or len(c["outputs"]) != 1:
+            continue
+        (pin, fn), = c["outputs"].items()
+        if not fn:
+            continue
+        ins, where = c["inputs"], f"{lib_path} cell {name} pin {pin}"
+        tt = tuple(eval_function(fn, {p: (i >> b) & 1 for b, p in enumerate(ins)}, where) for i in range(1 << len(ins)))
+        classes.setdefault((len(ins), tt), []).append(name)
+    return classes
+
+
+def synth_config(spec, lib_dir, cells_dir=None):
+    """What synth.tcl needs: the synthesis corner's Liberty, the cells abc must not use (every cell whose
+    cell.toml kind is not "logic": tap, fill) and the logic cells the mapped netlist may hold. Stops when the
+    Liberty offers abc fewer than ABC_MIN_CLASSES logic classes (Yosys's own message names no file)."""
+    kinds = cell_kinds(cells_dir)
+    corner = synth_corner(spec)
+    lib = Path(lib_dir).resolve() / f"{get(spec, 'library.name', 'spec', str)}__{corner}.lib"
+    dont_use = sorted(n for n, k in kinds.items() if k != "logic")
+    logic = sorted(n for n, k in kinds.items() if k == "logic")
+    classes = logic_classes(lib, set(dont_use))
+    if len(classes) < ABC_MIN_CLASSES:
+        cells = sorted(n for ns in classes.values() for n in ns)
+        die(f"blockflow: Liberty {lib} (synthesis corner {corner}) offers abc -liberty {len(classes)} logic cell "
+            f"class(es) {cells}, dont_use {dont_use} apart; Yosys's abc needs at least {ABC_MIN_CLASSES}")
+    return {"corner": corner, "liberty": str(lib), "dont_use": dont_use, "logic_cells": logic,
+            "classes": len(classes)}
 
 
 # ----------------------------------------------------------------------------------------------- SDC
@@ -384,6 +602,14 @@ def cmd_sdc(a):
     Path(a.out).write_text(sdc_text(load_spec(), load_block(a.block)))
 
 
+def cmd_synth(a):
+    c = synth_config(load_spec(), a.lib_dir)
+    lines = ["# Generated by flow/openroad/blockflow.py (spec, cells/*/cell.toml, the Liberty). Do not edit.",
+             f"# {c['classes']} logic cell classes in the Liberty of corner {c['corner']}"]
+    lines += [f"set syn({k}) {tcl_quote(c[k])}" for k in ("corner", "liberty", "dont_use", "logic_cells")]
+    Path(a.out).write_text("\n".join(lines) + "\n")
+
+
 def cmd_corners(a):
     spec = load_spec()
     for c, rc in timing_corners(spec).items():
@@ -551,6 +777,7 @@ def main(argv=None):
     p = sub.add_parser("tcl"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
     p = sub.add_parser("sdc"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
     sub.add_parser("corners")
+    p = sub.add_parser("synth"); p.add_argument("--lib-dir", required=True); p.add_argument("--out", required=True)
     p = sub.add_parser("route")
     p.add_argument("--block", required=True); p.add_argument("--def", dest="def_", required=True)
     p.add_argument("--lef", nargs="+", required=True); p.add_argument("--drt", required=True)
@@ -571,7 +798,8 @@ def main(argv=None):
     p = sub.add_parser("stasum"); p.add_argument("--block", required=True); p.add_argument("--reports-dir", required=True)
     p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
     a = ap.parse_args(argv)
-    return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "route": cmd_route, "sta": cmd_sta,
+    return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "synth": cmd_synth, "route": cmd_route,
+            "sta": cmd_sta,
             "lvs": cmd_lvs, "gate": cmd_gate, "layers": cmd_layers, "stasum": cmd_stasum, "drc": cmd_drc}[a.cmd](a) or 0
 
 
