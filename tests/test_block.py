@@ -1,6 +1,8 @@
 """The routed block eq4: every block gate's report passes (build/reports/block/eq4_<check>.json, written by
 `make block`), and the figures behind them are re-read from the run's own files."""
 import json
+import os
+import pathlib
 import re
 import sys
 
@@ -9,13 +11,16 @@ import pytest
 from conftest import BUILD, ROOT, load_spec, report
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
 import blockflow  # noqa: E402
+import session  # noqa: E402
 
 BLK = BUILD / "blocks" / "eq4"
 SPEC = load_spec()
 TIMING = sorted(c for c, v in SPEC["corners"].items() if "timing" in v.get("use", []))
-PREFIX = SPEC["library"]["cell_prefix"]
-LOGIC_CELLS = {PREFIX + "inv_1", PREFIX + "nand2_1"}
+LIB = pathlib.Path(os.environ.get("BLOCK_LIB", ROOT / "lib"))   # the views the block was built from
+LOGIC_CELLS = {n for n, c in session.cell_intents().items() if c.get("kind") == "logic"}   # cells/ by kind
+NOT_LOGIC = sorted(n for n, c in session.cell_intents().items() if c.get("kind") != "logic")
 DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]   # the cells' checkers (flow/klayout/drc_run.py)
 
 
@@ -29,6 +34,19 @@ def test_synthesis_uses_guardcell_cells_only():
     assert masters, "no cell instance in the netlist"
     assert masters <= LOGIC_CELLS, f"cells other than {sorted(LOGIC_CELLS)}: {sorted(masters - LOGIC_CELLS)}"
     assert "assign" not in text, "the netlist must be cells only"
+
+
+def test_synthesis_maps_with_abc_liberty():
+    """abc -liberty on the Liberty of the spec's tt timing corner at the lowest temperature, dont_use on every
+    cell that is not a logic cell (the line synth.tcl logs before abc)."""
+    corner = min((v["temperature_c"], k) for k, v in SPEC["corners"].items()
+                 if "timing" in v["use"] and v["process"] == "tt")[1]
+    log = (BLK / "synth.log").read_text()
+    m = re.search(r"^synth\.tcl: abc -liberty (\S+) (.*)\(corner (\S+)\)$", log, re.M)
+    assert m, "synth.tcl did not log its abc -liberty call"
+    assert m.group(3) == corner
+    assert pathlib.Path(m.group(1)) == (LIB / f"{SPEC['library']['name']}__{corner}.lib").resolve()
+    assert sorted(re.findall(r"-dont_use (\S+)", m.group(2))) == NOT_LOGIC and NOT_LOGIC
 
 
 @pytest.mark.parametrize("which", ["equiv_syn", "equiv_routed"])
