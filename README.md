@@ -48,10 +48,12 @@ distance in `tech/rules.toml` (`[tap]`); fill gaps with `guardcell__fill_1`; con
 `blocks/eq4` is a complete example (Yosys, OpenROAD, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS): see
 `flow/block.mk` and `blocks/eq4/README.md`.
 
-Synthesis: Yosys's `abc -liberty` refuses a Liberty with fewer than three logic cell classes, and the library
-has two (inv_1, nand2_1). The block is therefore mapped with `abc -g NAND` and a techmap of `$_NAND_` /
-`$_NOT_` to `guardcell__nand2_1` / `guardcell__inv_1` (`flow/yosys/`); the mapped and the routed netlists are
-both checked against the RTL on all 256 input vectors. Signal pins are met1 pads on met1 track 5, one met2
+Synthesis: Yosys maps the block with `abc -liberty` to the Liberty of the spec's synthesis corner (its timing
+corner of the tt process at the lowest temperature: `lib/guardcell__tt_025C_3v30.lib`), with `-dont_use` on every
+cell that is not a logic cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); see `flow/yosys/synth.tcl`.
+Yosys's ABC refuses a Liberty with fewer than three logic cell classes, and the flow then stops, naming the file.
+The mapped netlist may hold logic cells only; the mapped and the routed netlists are both checked against the
+RTL on all 256 input vectors. Signal pins are met1 pads on met1 track 5, one met2
 track apart, each with room for a via1; the tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
 

@@ -7,7 +7,7 @@ land in `build/blocks/eq4/`, gate reports in `build/reports/block/eq4_<check>.js
 
 | step | tool and script | result |
 |---|---|---|
-| synthesis | Yosys, `flow/yosys/synth.tcl` + `flow/yosys/guardcell_map.v` | `eq4.syn.v` (guardcell__inv_1 / guardcell__nand2_1 only) |
+| synthesis | Yosys `abc -liberty`, `flow/yosys/synth.tcl` with `synth_cfg.tcl` (`flow/openroad/blockflow.py synth`) | `eq4.syn.v` (logic cells only), `synth_stat.txt` |
 | netlist = RTL | Icarus, `flow/yosys/equiv_sim.py` (all 256 input vectors, cell models `lib/guardcell.v`) | `eq4_equiv_syn`, `eq4_equiv_routed` |
 | place and route | OpenROAD, `flow/openroad/pnr.tcl` | `eq4.def`, `eq4.odb`, `eq4.routed.v`, `eq4.routed_pg.v`; `eq4_route` |
 | extraction | OpenRCX, `flow/openroad/rcx.tcl` | `eq4.<rc>.spef`, one per rc corner a timing corner names |
@@ -16,16 +16,27 @@ land in `build/blocks/eq4/`, gate reports in `build/reports/block/eq4_<check>.js
 | DRC | Magic drc(full), kit mr deck, FEOL copy of sky130A.lydrc, rule-table check | `eq4_drc_*` |
 | LVS | Magic extraction (`flow/magic/ext.tcl`), Netgen (`flow/netgen/lvs_block.tcl`) vs `eq4.routed_pg.v` + `lib/guardcell.cdl` | `eq4_lvs` |
 
-## Synthesis: `abc -g NAND` and a techmap, not `abc -liberty`
+## Synthesis: `abc -liberty`, tap and fill dont_use
 
-`abc -liberty` refuses a Liberty with fewer than three logic cell classes ("Library with only 2 cell
-classes cannot be used"), and the library has two (inv_1, nand2_1). So Yosys maps the logic with
-`abc -g NAND`, which leaves only `$_NAND_` and `$_NOT_` gates, and `flow/yosys/guardcell_map.v` replaces
-them with `guardcell__nand2_1` and `guardcell__inv_1`. The script then asserts that no other cell type is
-left. The mapped netlist is checked against the RTL by simulating all 256 input vectors, and so is the
-routed netlist (`write_verilog -remove_cells` of the tap and fill cells). Once a third logic cell class
-exists (buf_2 is next), `abc -liberty lib/guardcell__tt_025C_3v30.lib` can take over, and the same
-checks still apply.
+`blockflow.py synth` writes `synth_cfg.tcl`: the Liberty of the spec's synthesis corner (the timing corner of
+the tt process at the lowest temperature, the corner of the Verilog delays: `guardcell__tt_025C_3v30.lib` from
+`BLOCK_LIB`), the cells marked `-dont_use` (every cell whose `kind` in `cells/<cell>/cell.toml` is not `logic`:
+tap_2 and fill_1) and the logic cells the netlist may hold (kind `logic`). Nothing in the scripts names a cell.
+Yosys's ABC refuses a Liberty with fewer than three logic cell classes ("Library with only 2 cell classes cannot
+be used", no file named), so `blockflow.py synth` counts the classes first (cells of one output function, not
+dont_use, grouped by truth table) and stops with the Liberty's path when there are fewer than three.
+
+`flow/yosys/synth.tcl` is combinational only (no `dfflibmap`): `synth -flatten`, then `abc -liberty` with
+Yosys's default script except for the mapper. The default mapper `&nf` crashes ("ABC failed with status B", a
+segmentation fault) on a library without a buffer cell, so `amap` maps instead; on eq4 it also gives the
+fewest cells (14, against 23 from `map`, and 21 from `&nf` with a buffer cell added to a copy of the Liberty).
+`amap` takes no delay target: eq4's paths are a small part of the clock period (spec `[block.sdc]`), and STA
+after routing judges the timing. The script then asserts that no Yosys-internal cell
+(`$_...`, a flip-flop included) and no cell other than the logic cells is left. Yosys caches the Liberty as
+SCL under `TMPDIR`, keyed on the file's path, and takes a cache file written in the same second as the Liberty
+for current, so each run gets a fresh `TMPDIR` (`synth_tmp/`). The mapped netlist is checked against the RTL by
+simulating all 256 input vectors, and so is the routed netlist (`write_verilog -remove_cells` of the tap and
+fill cells).
 
 ## Where the numbers come from
 
