@@ -39,8 +39,7 @@ def _route_inputs():
     d = BLK / "eq4.def"
     assert d.exists(), "no routed DEF: run `make block`"
     rt = blockflow.row_template(blockflow.load_rules())
-    spec = blockflow.load_spec()
-    fill = spec["library"]["cell_prefix"] + "fill_1"
+    fill = blockflow.fill_cell()
     return d, [LIB / "guardcell.lef"], rt, fill
 
 

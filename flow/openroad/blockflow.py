@@ -150,6 +150,14 @@ def rc_rule_file(spec, rc, pdk_root=None):
 ABC_MIN_CLASSES = 3       # Yosys's abc -liberty: "Library with only 2 cell classes cannot be used"
 
 
+def fill_cell(cells_dir=None):
+    """The library's fill cell: the one cell whose cell.toml says kind = "fill" (found by folder, never by name)."""
+    fills = sorted(n for n, k in cell_kinds(cells_dir).items() if k == "fill")
+    if len(fills) != 1:
+        raise SystemExit(f"blockflow: expected one fill cell (kind = \"fill\") under cells/, found {fills}")
+    return fills[0]
+
+
 def cell_kinds(cells_dir=None):
     """{cell name: kind} of every cell (cells/<cell>/cell.toml keys name and kind)."""
     cells_dir = Path(cells_dir or ROOT / "cells")
@@ -577,7 +585,7 @@ def cmd_tcl(a):
         "rail_layer": rt["rail_layer"], "rail_width": rt["rail_width"],
         "tap_cell": rt["tap_cell"], "tap_max_distance": rt["tap_max_distance"],
         "tap_at_row_ends": rt["tap_at_row_ends"],
-        "fill_cell": f"{get(spec, 'library.cell_prefix', 'spec', str)}fill_1",
+        "fill_cell": fill_cell(),
         "utilisation": float(get(blk, "floorplan.core_utilisation_pct", src, NUM)),
         "aspect_ratio": float(get(blk, "floorplan.aspect_ratio", src, NUM)),
         "core_margin": float(get(blk, "floorplan.core_margin_um", src, NUM)),
@@ -624,7 +632,7 @@ def write_report(path, rep):
 def cmd_route(a):
     rt = row_template(load_rules(), str(rules_path()))
     spec = load_spec()
-    fill = f"{get(spec, 'library.cell_prefix', 'spec', str)}fill_1"
+    fill = fill_cell()
     drv = json.loads(Path(a.drt).read_text()).get("drt_violations")
     ok, fig, fails = check_route(a.def_, a.lef, rt, fill, drv)
     write_report(a.report, {"cell": a.block, "step": "block_route", "pass": ok, "figure": fig,
