@@ -1,0 +1,184 @@
+"""Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets), both extracted with Magic, in flow/twins.py's
+bench: every target not met has its row in tests/unmet.toml and no row outlives its target; the bench reproduces the
+issue's kit figures; and it catches a DUT slower than the kit (device W halved, and W 2 % narrower: just past)."""
+import json
+import re
+import sys
+import tomllib
+
+import pytest
+
+from conftest import BUILD, ROOT
+
+sys.path.insert(0, str(ROOT / "flow"))
+import signoff  # noqa: E402
+import twins  # noqa: E402
+
+TWINS = twins.load_twins()
+LOGIC_CELLS = list(twins.logic_cells())
+
+
+def twin_report(cell):
+    p = BUILD / "reports" / "twin" / f"{cell}.json"
+    assert p.is_file(), f"no report {p.relative_to(ROOT)}: run `make twins`"
+    return json.loads(p.read_text())
+
+
+def unmet_ids():
+    with open(ROOT / "tests" / "unmet.toml", "rb") as f:
+        rows = tomllib.load(f).get("unmet", [])
+    for r in rows:
+        for key in ("id", "what", "figure", "target", "gate", "since"):
+            assert key in r, f"tests/unmet.toml: a row without '{key}': {r}"
+    return {r["id"] for r in rows}
+
+
+def test_every_logic_cell_has_a_twin():
+    missing = [c for c in LOGIC_CELLS if c not in (TWINS.get("twin") or {})]
+    assert not missing, f"tests/cases/twins.toml: no [twin.<cell>] for {missing}"
+    for cell, tw in TWINS["twin"].items():
+        assert cell in LOGIC_CELLS, f"tests/cases/twins.toml: [twin.{cell}] names no logic cell under cells/"
+        assert (twins.kit_hvl() / "gds" / f"{tw['kit']}.gds").is_file(), f"[twin.{cell}]: no kit GDS for {tw['kit']}"
+
+
+def listing_problems(cell, r, ids):
+    """Targets of cell's report not met and not listed in ids, and rows of this cell listed but not (or no longer)
+    unmet."""
+    not_met = {t["id"] for t in r["targets"] if not t["met"]}
+    msg = []
+    for i in sorted(not_met - ids):
+        t = next(t for t in r["targets"] if t["id"] == i)
+        msg.append(f"not met and not in tests/unmet.toml: {i} ({t['what']}: ours {t['ours']}, kit {t['kit']})")
+    msg += [f"stale row in tests/unmet.toml (target met or no longer judged): {i}"
+            for i in sorted(i for i in ids if i.startswith(f"twin.{cell}.") and i not in not_met)]
+    return msg
+
+
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+def test_targets_met_or_listed(cell):
+    """Each target not met (a missing extraction counts: nothing was measured) has a row in tests/unmet.toml with
+    its id; a row of this cell whose target is now met is stale and must go."""
+    r = twin_report(cell)
+    assert r["status"] in ("measured", "missing"), f"{cell}: {r['status']}: {r['detail']}"
+    msg = listing_problems(cell, r, unmet_ids())
+    assert not msg, "\n".join(msg)
+
+
+def test_listing_catches_unlisted_and_stale():
+    r = {"targets": [{"id": "twin.x.delay.tt", "what": "d", "ours": 0.31, "kit": 0.30, "met": False},
+                     {"id": "twin.x.sites", "what": "w", "ours": 5, "kit": 5, "met": True}]}
+    assert listing_problems("x", r, {"twin.x.delay.tt"}) == []
+    assert len(listing_problems("x", r, set())) == 1
+    assert len(listing_problems("x", r, {"twin.x.delay.tt", "twin.x.sites"})) == 1
+    assert listing_problems("x", r, {"twin.y.sites", "twin.x.delay.tt"}) == []
+
+
+@pytest.mark.parametrize("cell", LOGIC_CELLS)
+def test_judged_on_extracted_netlists(cell, spec):
+    """Both sides are Magic extractions (X cards of the HV devices with diffusion and parasitic caps); ours per rc."""
+    r = twin_report(cell)
+    k = r["kit"]
+    assert k["netlist"].startswith("build/run/twin/kit/"), k["netlist"]
+    text = (ROOT / k["netlist"]).read_text()
+    assert twins.check_hv(ROOT / k["netlist"]) == k["devices"] > 0
+    assert re.search(r"^C\d+ ", text, re.M), "kit extraction without parasitic capacitance"
+    if r["status"] == "measured":
+        for cn, net in r["ours"]["netlists"].items():
+            assert net == f"build/ext/{spec['corners'][cn]['rc']}/{signoff.load_cell(cell)['name']}.spice"
+
+
+@pytest.mark.parametrize("kit_cell", sorted(twins.reference_cells(TWINS)))
+def test_bench_reproduces_the_issue_kit_figures(kit_cell):
+    """The bench's definitions give the issue's kit figures within reference_rel."""
+    tol = TWINS["reference"]["reference_rel"]
+    reps = [twin_report(c) for c in LOGIC_CELLS]
+    kit = next((r["kit"] for r in reps if r.get("twin") == kit_cell), None)
+    assert kit, f"no logic cell has {kit_cell} as twin"
+    for fig, (m, v, rel) in twins.reproduce(kit_cell, kit, TWINS).items():
+        if rel is None:
+            assert m == v, (fig, m, v)
+        else:
+            assert abs(rel) <= tol, f"{kit_cell} {fig}: bench {m:.4f}, issue {v} ({rel * 100:+.1f} %)"
+
+
+def test_judge_at_the_limit():
+    """Equal to the kit is met; a hair worse is not (sites, delay, energy)."""
+    b = TWINS["bench"]
+    fig = {cn: {"worst_delay_ns": 0.3, "energy_pj": 0.17} for cn in b["corners"]}
+    kit = {"sites": 5, "timing": fig}
+    assert all(t["met"] for t in twins.judge("x", {"sites": 5, "timing": fig}, kit, list(twins.TARGETS), b))
+    worse = {cn: {"worst_delay_ns": 0.3 + 1e-9, "energy_pj": 0.17 + 1e-9} for cn in b["corners"]}
+    rows = twins.judge("x", {"sites": 6, "timing": worse}, kit, list(twins.TARGETS), b)
+    assert not any(t["met"] for t in rows) and len(rows) == 1 + 2 * len(b["corners"])
+
+
+@pytest.fixture(scope="module")
+def kit_nor2(spec):
+    r = twin_report("nor2_1")
+    return r["twin"], r["kit"]
+
+
+def damaged(src, out, kind):
+    """A copy of an extracted netlist made slower: pfet W halved (the slow rise edge: about twice its delay), an
+    extra 20 fF inside the cell on Y (the load tripled), or every W 2 % narrower (just past the limit)."""
+    text = src.read_text()
+    if kind == "pfet_w_half":
+        text = "\n".join(re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) / 2:.4f}", l)
+                         if l.startswith("X") and twins.HV[1] in l else l for l in text.splitlines())
+    elif kind == "load_x3":
+        text = re.sub(r"^\.ends", "Cdamage Y VGND 20f\n.ends", text, count=1, flags=re.M)
+    elif kind == "w_0.98":
+        text = re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) * 0.98:.4f}", text)
+    assert text != src.read_text(), kind
+    out.write_text(text + "\n")
+    return out
+
+
+@pytest.mark.parametrize("kind", ["pfet_w_half", "load_x3", "w_0.98"])
+def test_slower_dut_is_caught(kind, kit_nor2, spec, tmp_path):
+    """Must-fail: the kit's own extracted nor2_1, damaged, is judged slower than the kit at every corner."""
+    kit_cell, kit = kit_nor2
+    bad = damaged(ROOT / kit["netlist"], tmp_path / f"{kit_cell}_{kind}.spice", kind)
+    dut = twins.Dut(bad, kit_cell, signoff.load_cell("nor2_1"))
+    b = TWINS["bench"]
+    fig = twins.measure_all({cn: dut for cn in b["corners"]}, spec, b, tmp_path / "run", kind, leakage=False)
+    rows = twins.judge("nor2_1", fig, kit, ["delay"], b)
+    assert rows and not any(t["met"] for t in rows), rows
+    if kind != "w_0.98":
+        for t in rows:
+            assert t["ours"] >= 1.5 * t["kit"], t
+
+
+@pytest.mark.parametrize("cut, key", [("ramp_ns = 0.1", "ramp_ns"), ('kit = "sky130_fd_sc_hvl__nor2_1"', "kit")])
+def test_twin_map_missing_key(cut, key, tmp_path):
+    """A malformed twin map stops with the file and the key named."""
+    text = (ROOT / "tests" / "cases" / "twins.toml").read_text()
+    assert cut in text
+    bad = tmp_path / "twins.toml"
+    bad.write_text(text.replace(cut, "", 1))
+    with pytest.raises(twins.TwinError, match=rf"{re.escape(str(bad))}: .*'{key}'"):
+        twins.load_twins(bad)
+
+
+def test_twin_map_unknown_target(tmp_path):
+    text = (ROOT / "tests" / "cases" / "twins.toml").read_text()
+    bad = tmp_path / "twins.toml"
+    bad.write_text(text.replace('targets = ["sites", "delay", "energy"]', 'targets = ["sites", "speed"]', 1))
+    with pytest.raises(twins.TwinError, match=r"\[twin\.nor2_1\] targets: unknown \['speed'\]"):
+        twins.load_twins(bad)
+
+
+def test_nokit(monkeypatch, tmp_path):
+    """No kit-hvl folder: the bench stops with nokit."""
+    monkeypatch.setenv("GUARDCELL_KIT_HVL", str(tmp_path / "none"))
+    with pytest.raises(twins.TwinError, match="nokit"):
+        twins.kit_netlist("sky130_fd_sc_hvl__nor2_1")
+
+
+def test_unknown_port_stops(tmp_path):
+    """A netlist port that is neither a power pin nor a pin of the cell stops the bench (no silent float)."""
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt x A B VGND VNB VPB VPWR Y Z\n.ends\n")
+    dut = twins.Dut(net, "x", signoff.load_cell("nor2_1"))
+    with pytest.raises(twins.TwinError, match="port\\(s\\) Z"):
+        twins.conn(dut.ports, dut.mapping({"A": "a", "B": "b", "Y": "y"}, "vp", "vb"), net)
