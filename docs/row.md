@@ -117,8 +117,9 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   n-tap from 2.22 to 3.565 (nsdm.5a inside the nsdm band, 0.33 inside the well at a row end).
 - Device widths come from each cell's schematic, one per row: n up to 0.75 (the N-well edge 0.43 above
   the n-diffusion), p up to 1.695 (p-diffusion from 2.045 to 0.33 below the top edge, where the N-well
-  of a top row ends). inv_1 and nand2_1 N 0.75 / P 1.5; nor2_1 and aoi21_1 N 0.75 / P 1.69 (their
-  pull-ups are series stacks); all L = 0.5.
+  of a top row ends). inv_1, nand2_1 and nor2_1 N 0.75 / P 1.5; aoi21_1 N 0.75 / P 1.69 (its
+  pull-up is a series stack); nor2_1's pull-up is one too, but at P 1.69 it draws more energy per
+  cycle than the kit's nor2_1 (docs/twins.md, the sweep in its schematic's header); all L = 0.5.
 
 ## Static cells (`crates/gc-cells/src/stdcell.rs`)
 

@@ -29,20 +29,41 @@ and the inputs, tt models.
 
 | cell | twin | figure | ours | kit | met |
 |---|---|---|---|---|---|
-| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | missing | no extracted netlist build/ext/max/guardcell__aoi21_1.spice, build/ext/nom/guardcell__aoi21_1.spice (the cell is not drawn or not extracted: `make library`) | | no |
+| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | width (sites) | 7 | 7 | yes |
+| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | worst delay (ns) tt_025C_3v30 A2 rise / A2 rise | 0.315 | 0.344 | yes |
+| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | energy (pJ) tt_025C_3v30 | 0.195 | 0.196 | yes |
+| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | worst delay (ns) ss_125C_3v00 A2 rise / A2 rise | 0.442 | 0.486 | yes |
+| aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | energy (pJ) ss_125C_3v00 | 0.164 | 0.165 | yes |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | width (sites) | 3 | 3 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | worst delay (ns) tt_025C_3v30 A fall / A fall | 0.194 | 0.195 | (not a target) |
-| inv_1 | sky130_fd_sc_hvl__inv_1 | energy (pJ) tt_025C_3v30 | 0.141 | 0.142 | (not a target) |
-| inv_1 | sky130_fd_sc_hvl__inv_1 | worst delay (ns) ss_125C_3v00 A fall / A fall | 0.263 | 0.265 | (not a target) |
+| inv_1 | sky130_fd_sc_hvl__inv_1 | energy (pJ) tt_025C_3v30 | 0.140 | 0.142 | (not a target) |
+| inv_1 | sky130_fd_sc_hvl__inv_1 | worst delay (ns) ss_125C_3v00 A fall / A fall | 0.262 | 0.265 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | energy (pJ) ss_125C_3v00 | 0.118 | 0.119 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | width (sites) | 5 | 5 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | worst delay (ns) tt_025C_3v30 A fall / B fall | 0.253 | 0.255 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | energy (pJ) tt_025C_3v30 | 0.158 | 0.160 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | worst delay (ns) ss_125C_3v00 A fall / B fall | 0.367 | 0.369 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | energy (pJ) ss_125C_3v00 | 0.132 | 0.133 | (not a target) |
-| nor2_1 | sky130_fd_sc_hvl__nor2_1 | missing | no extracted netlist build/ext/max/guardcell__nor2_1.spice, build/ext/nom/guardcell__nor2_1.spice (the cell is not drawn or not extracted: `make library`) | | no |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | width (sites) | 5 | 5 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) tt_025C_3v30 A rise / A rise | 0.285 | 0.303 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) tt_025C_3v30 | 0.172 | 0.168 | NO |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) ss_125C_3v00 A rise / A rise | 0.400 | 0.426 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) ss_125C_3v00 | 0.145 | 0.140 | NO |
 
 ## Leakage per input state (nW)
+
+aoi21_1 vs sky130_fd_sc_hvl__a21oi_1 (state = A1 A2 B1):
+
+| state | ours tt_025C_3v30 | kit tt_025C_3v30 | ours tt_125C_3v30 | kit tt_125C_3v30 |
+|---|---|---|---|---|
+| 000 | 0.0134 | 0.0134 | 1.49 | 1.49 |
+| 001 | 2.09e-05 | 2.12e-05 | 0.0421 | 0.0406 |
+| 010 | 0.0237 | 0.0237 | 2.52 | 2.52 |
+| 011 | 2.1e-05 | 2.1e-05 | 0.0421 | 0.0406 |
+| 100 | 0.0214 | 0.0214 | 2.3 | 2.3 |
+| 101 | 2.09e-05 | 2.11e-05 | 0.0421 | 0.0406 |
+| 110 | 2.62e-05 | 2.69e-05 | 0.0597 | 0.059 |
+| 111 | 5.22e-06 | 5.14e-06 | 0.0156 | 0.015 |
 
 inv_1 vs sky130_fd_sc_hvl__inv_1 (state = A):
 
@@ -59,3 +80,12 @@ nand2_1 vs sky130_fd_sc_hvl__nand2_1 (state = A B):
 | 01 | 0.00957 | 0.0118 | 1.05 | 1.27 |
 | 10 | 0.0118 | 0.00957 | 1.27 | 1.05 |
 | 11 | 4.06e-05 | 4.07e-05 | 0.0788 | 0.0788 |
+
+nor2_1 vs sky130_fd_sc_hvl__nor2_1 (state = A B):
+
+| state | ours tt_025C_3v30 | kit tt_025C_3v30 | ours tt_125C_3v30 | kit tt_125C_3v30 |
+|---|---|---|---|---|
+| 00 | 0.0237 | 0.0237 | 2.52 | 2.52 |
+| 01 | 2.04e-05 | 2.04e-05 | 0.0421 | 0.0403 |
+| 10 | 1.33e-05 | 1.35e-05 | 0.0307 | 0.0299 |
+| 11 | 2.76e-06 | 2.58e-06 | 0.0096 | 0.00892 |
