@@ -33,8 +33,8 @@ XMP1 Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
 XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XMN1 Y B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP0 x A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
-XMP1 Y B x VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+XMP0 x A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+XMP1 Y B x VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
 .SUBCKT guardcell__tap_2 VGND VPWR

@@ -305,7 +305,7 @@ MACRO guardcell__nor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.220000 ;
+    ANTENNAGATEAREA 1.125000 ;
     PORT
       LAYER met1 ;
         RECT 0.560 1.905 0.880 2.165 ;
@@ -314,7 +314,7 @@ MACRO guardcell__nor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.220000 ;
+    ANTENNAGATEAREA 1.125000 ;
     PORT
       LAYER met1 ;
         RECT 1.520 1.905 1.840 2.165 ;
@@ -355,7 +355,7 @@ MACRO guardcell__nor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.657850 ;
+    ANTENNADIFFAREA 0.607500 ;
     PORT
       LAYER met1 ;
         RECT 1.040 1.905 1.360 2.165 ;
@@ -365,7 +365,7 @@ MACRO guardcell__nor2_1
       LAYER li1 ;
         RECT 0.000 3.985 2.400 4.155 ;
         RECT 0.335 2.290 0.505 3.985 ;
-        RECT 1.895 2.460 2.065 3.640 ;
+        RECT 1.895 2.460 2.065 3.300 ;
         RECT 1.115 2.290 2.065 2.460 ;
         RECT 0.635 1.395 0.805 2.120 ;
         RECT 0.335 0.085 0.505 1.185 ;

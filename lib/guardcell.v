@@ -110,8 +110,8 @@ module guardcell__nor2_1 (
 `endif
     assign Y = ~((A | B));
     specify
-        (A => Y) = (0.222997, 0.137185); // negative_unate
-        (B => Y) = (0.206459, 0.122045); // negative_unate
+        (A => Y) = (0.241735, 0.132879); // negative_unate
+        (B => Y) = (0.225356, 0.119745); // negative_unate
     endspecify
 endmodule
 `endcelldefine

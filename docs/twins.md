@@ -45,10 +45,10 @@ and the inputs, tt models.
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | worst delay (ns) ss_125C_3v00 A fall / B fall | 0.367 | 0.369 | (not a target) |
 | nand2_1 | sky130_fd_sc_hvl__nand2_1 | energy (pJ) ss_125C_3v00 | 0.132 | 0.133 | (not a target) |
 | nor2_1 | sky130_fd_sc_hvl__nor2_1 | width (sites) | 5 | 5 | yes |
-| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) tt_025C_3v30 A rise / A rise | 0.285 | 0.303 | yes |
-| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) tt_025C_3v30 | 0.172 | 0.168 | NO |
-| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) ss_125C_3v00 A rise / A rise | 0.400 | 0.426 | yes |
-| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) ss_125C_3v00 | 0.145 | 0.140 | NO |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) tt_025C_3v30 A rise / A rise | 0.302 | 0.303 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) tt_025C_3v30 | 0.167 | 0.168 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) ss_125C_3v00 A rise / A rise | 0.425 | 0.426 | yes |
+| nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) ss_125C_3v00 | 0.140 | 0.140 | yes |
 
 ## Leakage per input state (nW)
 
@@ -86,6 +86,6 @@ nor2_1 vs sky130_fd_sc_hvl__nor2_1 (state = A B):
 | state | ours tt_025C_3v30 | kit tt_025C_3v30 | ours tt_125C_3v30 | kit tt_125C_3v30 |
 |---|---|---|---|---|
 | 00 | 0.0237 | 0.0237 | 2.52 | 2.52 |
-| 01 | 2.04e-05 | 2.04e-05 | 0.0421 | 0.0403 |
-| 10 | 1.33e-05 | 1.35e-05 | 0.0307 | 0.0299 |
-| 11 | 2.76e-06 | 2.58e-06 | 0.0096 | 0.00892 |
+| 01 | 2.06e-05 | 2.04e-05 | 0.0402 | 0.0403 |
+| 10 | 1.34e-05 | 1.35e-05 | 0.0301 | 0.0299 |
+| 11 | 2.72e-06 | 2.58e-06 | 0.009 | 0.00892 |
