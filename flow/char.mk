@@ -1,6 +1,8 @@
 # Characterisation (crates/gc-char, libngspice): one worker process per cell (`make -j2 char` runs two cells at
 # once), each one ngspice session for every Liberty corner of the spec; then the merge writes
 # build/lib/guardcell__<corner>.lib, guardcell.v and guardcell.cdl. `make lib-update` copies them into lib/.
+# ngspice loads a model file trimmed at run time to the two devices (build/run/char/<cell>/models_<process>.spice,
+# crates/gc-char/src/models.rs). Each cell's report gives total and ngspice solve time (figure "total/solve s").
 # CHAR_NETLIST=extracted (default: build/ext/<rc>/, Magic-extracted with parasitics) or schematic (cells/<cell>/).
 
 CHAR_NETLIST ?= extracted

@@ -27,6 +27,10 @@ class BenchError(Exception):
 
 
 def models_lib():
+    """The kit's whole combined library, on purpose: the bench is the independent check, so it does not share
+    gc-char's trimmed model file (crates/gc-char/src/models.rs) or its assumption that the two g5v0d10v5
+    subcircuits, the parameter files and models_global are all a cell needs; tests/test_models_trim.py compares
+    the two. The cost is one full load (about 4-5 s) per bench run, one run per cell and corner."""
     root = os.environ.get("PDK_ROOT", "")
     pdk = os.environ.get("PDK", "sky130A")
     p = pathlib.Path(root) / pdk / "libs.tech" / "combined" / "sky130.lib.spice"

@@ -71,12 +71,17 @@ def main():
 
     # 1. characterisation time
     lines += ["## characterisation time per cell (gc-char, one ngspice session per cell, all Liberty corners)", "",
-              "| cell | total s | per corner (s, transient runs) | netlist |", "|---|---|---|---|"]
+              "solve = wall time inside ngspice's tran and op commands; load = model and netlist loads.", "",
+              "| cell | total s | solve s | total/solve | load s | models | per corner (s, transient runs) | netlist |",
+              "|---|---|---|---|---|---|---|---|"]
     for p in sorted((ROOT / "build" / "char").glob("*.json")):
         r = json.loads(p.read_text())
         per = ", ".join(f"{c} {x['seconds']:.1f} ({x['transient_runs']})" for c, x in r["corners"].items() if x["seconds"])
         nets = sorted({x["netlist"] for x in r["corners"].values() if x["netlist"]})
-        lines.append(f"| {r['name']} | {r['seconds']:.1f} | {per or '-'} | {', '.join(nets) or '-'} |")
+        solve = r.get("solve_seconds", 0.0)
+        ratio = f"{r['seconds'] / solve:.3f}" if solve else "-"
+        lines.append(f"| {r['name']} | {r['seconds']:.1f} | {solve:.1f} | {ratio} | {r.get('load_seconds', 0.0):.2f} | "
+                     f"{r.get('models') or '-'} | {per or '-'} | {', '.join(nets) or '-'} |")
 
     # 2. widths
     kc = kit_csv()

@@ -20,6 +20,7 @@ use std::time::Instant;
 use serde::{Deserialize, Serialize};
 
 use crate::logic::{self, Arc, Sense};
+use crate::models;
 use crate::ngspice::Session;
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
@@ -62,7 +63,14 @@ pub struct CornerResult {
     pub pins: Vec<PinCap>,
     pub arcs: Vec<ArcResult>,
     pub leakage: Vec<Leak>,
+    /// wall time of this corner (its model and netlist load included), s
     pub seconds: f64,
+    /// wall time spent inside ngspice's `tran` and `op` commands, s
+    #[serde(default)]
+    pub solve_seconds: f64,
+    /// wall time of loading the models and the netlist (0 when the corner reuses the previous load), s
+    #[serde(default)]
+    pub load_seconds: f64,
     pub transient_runs: usize,
 }
 
@@ -73,7 +81,17 @@ pub struct CellResult {
     pub cell: CellInfo,
     pub netlist_kind: String,
     pub corners: BTreeMap<String, CornerResult>,
+    /// total characterisation wall time (ngspice start, model trimming and loads, every corner), s
     pub seconds: f64,
+    /// sum of the wall time spent inside ngspice's `tran` and `op` commands, s
+    #[serde(default)]
+    pub solve_seconds: f64,
+    /// sum of the model and netlist load times, s
+    #[serde(default)]
+    pub load_seconds: f64,
+    /// "trimmed" (models.rs) or "full" (the kit's whole library)
+    #[serde(default)]
+    pub models: String,
 }
 
 impl std::ops::Deref for CellResult {
@@ -137,18 +155,24 @@ pub fn netlist_for(repo: &Path, cell: &CellInfo, corner: &Corner, kind: &str) ->
     }
 }
 
-pub fn models_lib() -> Res<PathBuf> {
-    let root = std::env::var("PDK_ROOT").unwrap_or_default();
-    let pdk = std::env::var("PDK").unwrap_or_else(|_| "sky130A".into());
-    let p = PathBuf::from(&root).join(&pdk).join("libs.tech/combined/sky130.lib.spice");
-    if root.is_empty() || !p.is_file() {
-        return Err(format!(
-            "nokit: no SPICE models at {} (PDK_ROOT='{}')",
-            p.display(),
-            root
-        ));
-    }
-    Ok(p)
+/// Which model file the deck loads: the section of the kit's library trimmed to the cells' two
+/// devices (models.rs; the default), or the kit's whole library (`--models full`, for comparison).
+#[derive(Clone, Copy, Debug, PartialEq)]
+pub enum Models {
+    Trimmed,
+    Full,
+}
+
+/// The deck's model line for one process; the trimmed file is written into `run` (build/run/char/<cell>/).
+fn models_line(spec: &Spec, process: &str, mode: Models, run: &Path) -> Res<String> {
+    let lib = models::kit_lib()?;
+    Ok(match mode {
+        Models::Full => format!(".lib \"{}\" {process}", lib.display()),
+        Models::Trimmed => {
+            let devs = vec![spec.str("library.nfet")?, spec.str("library.pfet")?];
+            format!(".include \"{}\"", models::write_trimmed(&lib, process, &devs, run)?.display())
+        }
+    })
 }
 
 fn node_in(p: &str) -> String {
@@ -162,7 +186,7 @@ fn src_in(p: &str) -> String {
 }
 
 /// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output.
-fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner) -> Res<Vec<String>> {
+fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str) -> Res<Vec<String>> {
     let ports = subckt_ports(netlist, &cell.name)?;
     let mut conn = Vec::new();
     for p in &ports {
@@ -188,7 +212,7 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner) -> Res<Ve
     let mut d = vec![
         format!("* gc-char {} process {}", cell.name, corner.process),
         format!(".option gmin={gmin:e}"),
-        format!(".lib \"{}\" {}", models_lib()?.display(), corner.process),
+        models.to_string(),
         format!(".include \"{}\"", netlist.display()),
         format!(".temp {}", corner.temperature_c),
         format!("vpwr vpwr 0 dc {}", corner.vdd_v),
@@ -401,13 +425,19 @@ fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
 }
 
 /// Characterise one logic cell at the given corners in one ngspice session.
-pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner], netlist_kind: &str) -> Res<CellResult> {
+pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner], netlist_kind: &str, models: Models) -> Res<CellResult> {
     let t_all = Instant::now();
     let mut res = CellResult {
         cell: cell.clone(),
         netlist_kind: netlist_kind.to_string(),
         corners: BTreeMap::new(),
         seconds: 0.0,
+        solve_seconds: 0.0,
+        load_seconds: 0.0,
+        models: match models {
+            Models::Trimmed => "trimmed".into(),
+            Models::Full => "full".into(),
+        },
     };
     if cell.kind != "logic" {
         // tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices
@@ -445,20 +475,25 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
     let mut loaded: Option<(String, PathBuf)> = None;
+    let run = repo.join("build/run/char").join(&cell.short);
     for corner in &order {
         let tc = Instant::now();
         let runs0 = ctx.runs;
+        let solve0 = ctx.ng.solve_seconds;
+        let mut load_s = 0.0;
         let netlist = netlist_for(repo, cell, corner, netlist_kind)?;
         let ctxerr = |what: &str, e: String| format!("gc-char: cell {} corner {} {what}: {e}", cell.name, corner.name);
         let key = (corner.process.clone(), netlist.clone());
         if loaded.as_ref() != Some(&key) {
-            let d = deck(spec, cell, &netlist, corner).map_err(|e| ctxerr("deck", e))?;
+            let tl = Instant::now();
+            let ml = models_line(spec, &corner.process, models, &run).map_err(|e| ctxerr("models", e))?;
+            let d = deck(spec, cell, &netlist, corner, &ml).map_err(|e| ctxerr("deck", e))?;
             if loaded.is_some() {
                 ctx.ng.cmd("destroy all").map_err(|e| ctxerr("reset", e))?;
             }
-            let tl = Instant::now();
             ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
-            println!("gc-char: {} models {} and netlist loaded in {:.1} s", cell.name, corner.process, tl.elapsed().as_secs_f64());
+            load_s = tl.elapsed().as_secs_f64();
+            println!("gc-char: {} models {} ({}) and netlist loaded in {load_s:.2} s", cell.name, corner.process, res.models);
             loaded = Some(key);
         }
         ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
@@ -522,10 +557,12 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
             cr.leakage.push(Leak { when, value_nw: p * 1e9 });
         }
         cr.seconds = tc.elapsed().as_secs_f64();
+        cr.solve_seconds = ctx.ng.solve_seconds - solve0;
+        cr.load_seconds = load_s;
         cr.transient_runs = ctx.runs - runs0;
         println!(
-            "gc-char: {} {} {:.1} s ({} transients, netlist {})",
-            cell.name, corner.name, cr.seconds, cr.transient_runs, cr.netlist
+            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, netlist {})",
+            cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.netlist
         );
         res.corners.insert(corner.name.clone(), cr);
     }
@@ -533,6 +570,8 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
         eprintln!("gc-char: {}: ngspice warning: {w}", cell.name);
     }
     res.seconds = t_all.elapsed().as_secs_f64();
+    res.solve_seconds = ctx.ng.solve_seconds;
+    res.load_seconds = res.corners.values().map(|c| c.load_seconds).sum();
     Ok(res)
 }
 

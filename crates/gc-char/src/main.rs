@@ -3,12 +3,16 @@
 //!   gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR]
 //!                                                                     one cell, every Liberty corner (or those named)
 //!   gc-char merge [--in DIR] [--out DIR] <cell>...                      Liberty per corner, .v, .cdl
+//!   gc-char models --process NAME [--out DIR]                           the trimmed model file (models.rs)
+//!
+//! `cell --models full` loads the kit's whole model library instead of the trimmed file (to compare).
 //!
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
 
 mod charz;
 mod liberty;
 mod logic;
+mod models;
 mod ngspice;
 mod spec;
 mod views;
@@ -19,12 +23,20 @@ use std::process::ExitCode;
 use spec::{CellInfo, Res, Spec};
 
 fn usage() -> ExitCode {
-    eprintln!("usage: gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR] [--report]\n       gc-char merge [--in DIR] [--out DIR] <cell>...");
+    eprintln!(
+        "usage: gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR] [--report] [--models trimmed|full]\n       \
+         gc-char merge [--in DIR] [--out DIR] <cell>...\n       gc-char models --process NAME [--out DIR]"
+    );
     ExitCode::from(2)
 }
 
+/// Total characterisation time over ngspice's own solve time: the target is at most this.
+const TARGET_TOTAL_OVER_SOLVE: f64 = 1.2;
+
 /// `gc-char cell ... --report`: write build/reports/char/<cell>.json (the sign-off table's row), pass or fail.
-fn cell_report(args: &[String], r: &Res<f64>) {
+/// The figure is "total/solve s": total characterisation wall time and the wall time inside ngspice's
+/// `tran`/`op` commands; `times` holds them as numbers with the load time and the ratio.
+fn cell_report(args: &[String], r: &Res<charz::CellResult>) {
     if !args.iter().any(|a| a == "--report") {
         return;
     }
@@ -33,20 +45,35 @@ fn cell_report(args: &[String], r: &Res<f64>) {
     let short = cell.strip_prefix("guardcell__").unwrap_or(cell);
     let dir = repo.join("build/reports/char");
     let _ = std::fs::create_dir_all(&dir);
-    let (pass, figure, detail) = match r {
-        Ok(secs) => (true, serde_json::json!(format!("{secs:.1} s")), "characterisation time (all Liberty corners, one ngspice session)".to_string()),
-        Err(e) => (false, serde_json::Value::Null, e.clone()),
+    let rep = match r {
+        Ok(c) if c.kind == "logic" => {
+            let ratio = if c.solve_seconds > 0.0 { c.seconds / c.solve_seconds } else { f64::INFINITY };
+            serde_json::json!({
+                "cell": short, "step": "char", "pass": true,
+                "figure": format!("{:.1}/{:.1} s", c.seconds, c.solve_seconds),
+                "times": {"total_s": c.seconds, "solve_s": c.solve_seconds, "load_s": c.load_seconds,
+                          "total_over_solve": ratio, "target_total_over_solve": TARGET_TOTAL_OVER_SOLVE, "models": c.models},
+                "detail": format!(
+                    "characterisation time total/solve (all Liberty corners, one ngspice session; solve = wall time inside \
+                     ngspice's tran and op commands); total/solve = {ratio:.3}, target <= {TARGET_TOTAL_OVER_SOLVE}; model loads {:.2} s ({} models)",
+                    c.load_seconds, c.models
+                ),
+            })
+        }
+        Ok(c) => serde_json::json!({"cell": short, "step": "char", "pass": true, "figure": format!("{:.1} s", c.seconds),
+                                    "detail": "no devices: nothing to simulate"}),
+        Err(e) => serde_json::json!({"cell": short, "step": "char", "pass": false, "figure": null, "detail": e}),
     };
-    let rep = serde_json::json!({"cell": short, "step": "char", "pass": pass, "figure": figure, "detail": detail});
     let _ = std::fs::write(dir.join(format!("{short}.json")), serde_json::to_string_pretty(&rep).unwrap_or_default() + "\n");
 }
 
-fn run_cell(args: &[String]) -> Res<f64> {
+fn run_cell(args: &[String]) -> Res<charz::CellResult> {
     let repo = spec::repo_root()?;
     let mut cell = None;
     let mut netlist = "extracted".to_string();
     let mut out = repo.join("build/char");
     let mut only: Vec<String> = Vec::new();
+    let mut models = charz::Models::Trimmed;
     let mut k = 0;
     while k < args.len() {
         match args[k].as_str() {
@@ -59,6 +86,14 @@ fn run_cell(args: &[String]) -> Res<f64> {
                 out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
             }
             "--report" => {}
+            "--models" => {
+                k += 1;
+                models = match args.get(k).map(|s| s.as_str()) {
+                    Some("trimmed") => charz::Models::Trimmed,
+                    Some("full") => charz::Models::Full,
+                    _ => return Err("--models needs trimmed or full".into()),
+                };
+            }
             "--corner" => {
                 k += 1;
                 only.push(args.get(k).cloned().ok_or("--corner needs a value")?);
@@ -82,15 +117,51 @@ fn run_cell(args: &[String]) -> Res<f64> {
         corners.retain(|c| only.contains(&c.name));
     }
     if info.kind == "logic" {
-        charz::models_lib()?;
+        models::kit_lib()?;
     }
-    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist)?;
+    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist, models)?;
     std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
     let path = out.join(format!("{}.json", info.name));
     let json = serde_json::to_string_pretty(&res).map_err(|e| e.to_string())?;
     std::fs::write(&path, json).map_err(|e| format!("{}: {e}", path.display()))?;
-    println!("gc-char: {} characterised in {:.1} s -> {}", info.name, res.seconds, path.display());
-    Ok(res.seconds)
+    println!(
+        "gc-char: {} characterised in {:.1} s (solve {:.1} s, model loads {:.2} s, {} models) -> {}",
+        info.name,
+        res.seconds,
+        res.solve_seconds,
+        res.load_seconds,
+        res.models,
+        path.display()
+    );
+    Ok(res)
+}
+
+/// `gc-char models --process NAME [--out DIR]`: write DIR/models_<NAME>.spice as the characteriser does.
+fn run_models(args: &[String]) -> Res<()> {
+    let repo = spec::repo_root()?;
+    let mut process = None;
+    let mut out = repo.join("build/run/char/models");
+    let mut k = 0;
+    while k < args.len() {
+        match args[k].as_str() {
+            "--process" => {
+                k += 1;
+                process = Some(args.get(k).cloned().ok_or("--process needs a value")?);
+            }
+            "--out" => {
+                k += 1;
+                out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
+            }
+            s => return Err(format!("unexpected argument {s}")),
+        }
+        k += 1;
+    }
+    let process = process.ok_or("--process is required")?;
+    let spec = Spec::load(&repo)?;
+    let devs = vec![spec.str("library.nfet")?, spec.str("library.pfet")?];
+    let p = models::write_trimmed(&models::kit_lib()?, &process, &devs, &out)?;
+    println!("gc-char: wrote {}", p.display());
+    Ok(())
 }
 
 fn run_merge(args: &[String]) -> Res<()> {
@@ -144,7 +215,7 @@ fn run_merge(args: &[String]) -> Res<()> {
     for r in &results {
         if r.kind == "logic" {
             let per: Vec<String> = r.corners.iter().map(|(c, x)| format!("{c} {:.1} s", x.seconds)).collect();
-            println!("gc-char: time {} {:.1} s ({})", r.name, r.seconds, per.join(", "));
+            println!("gc-char: time {} {:.1} s, solve {:.1} s ({})", r.name, r.seconds, r.solve_seconds, per.join(", "));
         }
     }
     Ok(())
@@ -158,6 +229,7 @@ fn main() -> ExitCode {
             cell_report(&args[2..], &r);
             r.map(|_| ())
         }
+        Some("models") => run_models(&args[2..]),
         Some("merge") => run_merge(&args[2..]),
         _ => return usage(),
     };

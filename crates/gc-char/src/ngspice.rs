@@ -88,6 +88,8 @@ fn benign(line: &str) -> bool {
 
 pub struct Session {
     pub warnings: Vec<String>,
+    /// wall time spent inside `tran` and `op` commands (ngspice's own solve time), s
+    pub solve_seconds: f64,
 }
 
 impl Session {
@@ -109,7 +111,7 @@ impl Session {
         if r != 0 {
             return Err(format!("ngSpice_Init returned {r}"));
         }
-        let mut s = Session { warnings: Vec::new() };
+        let mut s = Session { warnings: Vec::new(), solve_seconds: 0.0 };
         s.cmd("set num_threads=1")?;
         Ok(s)
     }
@@ -137,7 +139,12 @@ impl Session {
         }
         STDERR.lock().unwrap().clear();
         let cs = CString::new(c).map_err(|_| "command holds a NUL byte".to_string())?;
+        let solve = matches!(c.split_whitespace().next(), Some("tran" | "op"));
+        let t0 = std::time::Instant::now();
         let r = unsafe { ngSpice_Command(cs.as_ptr() as *mut c_char) };
+        if solve {
+            self.solve_seconds += t0.elapsed().as_secs_f64();
+        }
         let errs = self.take_errors();
         if r != 0 || !errs.is_empty() || EXITED.load(Ordering::SeqCst) {
             return Err(format!("ngspice `{c}`: {}", if errs.is_empty() { format!("returned {r}") } else { errs.join(" | ") }));

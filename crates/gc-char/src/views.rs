@@ -293,6 +293,7 @@ use = ["timing-hold"]
                 leakage: vec![Leak { when: "!A".into(), value_nw: 1.0 }, Leak { when: "A".into(), value_nw: 3.0 }],
                 seconds: 1.0,
                 transient_runs: 16,
+                ..Default::default()
             },
         );
         CellResult {
@@ -310,6 +311,9 @@ use = ["timing-hold"]
             netlist_kind: "schematic".into(),
             corners,
             seconds: 1.0,
+            solve_seconds: 0.9,
+            load_seconds: 0.05,
+            models: "trimmed".into(),
         }
     }
 

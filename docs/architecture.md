@@ -49,7 +49,8 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
-| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge` |
+| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner |
+| build/run/char/<cell>/models_<process>.spice | the trimmed model file gc-char loads (crates/gc-char/src/models.rs): the corner's section of the kit's combined sky130.lib.spice reduced to its parameter files, models_global and the nfet/pfet g5v0d10v5 subcircuits; `gc-char models --process P --out DIR` writes the same file |
 | build/blocks/eq4/ | the block run (`make block`, flow/block.mk) |
 | build/reports/block/eq4_<check>.json | the block's gates: equiv_syn, route, equiv_routed, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
 
