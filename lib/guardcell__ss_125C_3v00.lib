@@ -5,7 +5,11 @@
    index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.
    internal_power: energy drawn from VPWR per output edge minus C_load*VDD^2/2, in pJ.
    pin capacitance: input charge per input edge / VDD with the arc sensitised, at index point (0.4, 0.01).
-   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs. */
+   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs.
+   max_capacitance (per output pin): the spec's ceiling (0.1 pF x drive), lowered to the load at which the
+   pin's slowest rise/fall_transition over its arcs and input transitions <= max_transition reaches
+   max_transition: linear interpolation in load between the table's two loads around the crossing,
+   rounded down to the printed digits; no table entry within it exceeds max_transition. */
 library ("guardcell__ss_125C_3v00") {
     technology ("cmos");
     delay_model : "table_lookup";
@@ -280,7 +284,7 @@ library ("guardcell__ss_125C_3v00") {
         pin ("Y") {
             direction : "output";
             function : "!(A&B)";
-            max_capacitance : 0.1;
+            max_capacitance : 0.0655386;
             max_transition : 1.6;
             related_power_pin : "VPWR";
             related_ground_pin : "VGND";

@@ -230,7 +230,8 @@ def spec_check(lib_path, spec, corner, cells):
         for o in info["outputs"]:
             pg = cg.group("pin", o)
             eq(f"{name}.{o} function", pg.attr("function"), info["function"])
-            eq(f"{name}.{o} max_capacitance", pg.attr("max_capacitance"), lim["max_capacitance_pf_drive1"] * drive)
+            fails += maxcap_pin_check(lib, pg, f"{lib_path}: {name}.{o}", lim["max_capacitance_pf_drive1"] * drive,
+                                      lim["default_max_transition_ns"])
             eq(f"{name}.{o} max_transition", pg.attr("max_transition"), lim["default_max_transition_ns"])
             for t in pg.groups("timing") + pg.groups("internal_power"):
                 for tab in t.groups():
@@ -253,4 +254,56 @@ def spec_check(lib_path, spec, corner, cells):
             for k in ("capacitance", "rise_capacitance", "fall_capacitance"):
                 if (_num(pg.attr(k)) or 0) <= 0:
                     fails.append(f"{name}.{i} {k} = {pg.attr(k)!r}")
+    return fails
+
+
+# ----------------------------------------------------------------------------------------- max_capacitance
+# the printed max_capacitance is the crossing rounded down to 6 significant digits
+MAXCAP_REL = 1e-5
+
+
+def transition_crossing(lib, pin_group, max_tr):
+    """The smallest load at which any rise/fall_transition row (input transition <= max_tr) of the pin's arcs
+    reaches max_tr, linear in load between the two table loads around it; None if no row reaches it;
+    0.0 if a row is there already at its smallest load."""
+    best = None
+    for t in pin_group.groups("timing"):
+        for k in ("rise_transition", "fall_transition"):
+            tab = t.group(k)
+            i1, i2 = L.table_index(lib, tab)
+            for slew, row in zip(i1, tab.table()):
+                if slew > max_tr:
+                    continue
+                for j, v in enumerate(row):
+                    if v >= max_tr:
+                        c = 0.0 if j == 0 else i2[j - 1] + (max_tr - row[j - 1]) / (v - row[j - 1]) * (i2[j] - i2[j - 1])
+                        best = c if best is None else min(best, c)
+                        break
+    return best
+
+
+def maxcap_pin_check(lib, pin_group, where, ceiling, max_tr):
+    """An output pin's max_capacitance: at most the ceiling; no rise/fall_transition entry at a load within it
+    (input transition <= max_tr) above max_tr; and equal to the ceiling lowered to the crossing (the load at
+    which the slowest transition reaches max_tr), so it is not set needlessly low either."""
+    fails = []
+    mc = _num(pin_group.attr("max_capacitance"))
+    if mc is None:
+        return [f"{where}: no max_capacitance"]
+    if mc > ceiling * (1 + 1e-9):
+        fails.append(f"{where}: max_capacitance {mc:g} above the spec's ceiling {ceiling:g}")
+    for t in pin_group.groups("timing"):
+        for k in ("rise_transition", "fall_transition"):
+            tab = t.group(k)
+            i1, i2 = L.table_index(lib, tab)
+            for a, (slew, row) in enumerate(zip(i1, tab.table())):
+                for b, (load, v) in enumerate(zip(i2, row)):
+                    if slew <= max_tr and load <= mc and v > max_tr:
+                        fails.append(f"{where} {t.attr('related_pin')} {k}[{a}][{b}] = {v:g} ns at {slew:g} ns, "
+                                     f"{load:g} pF (within max_capacitance {mc:g}) exceeds max_transition {max_tr:g}")
+    c = transition_crossing(lib, pin_group, max_tr)
+    want = ceiling if c is None else min(ceiling, c)
+    if not (want * (1 - MAXCAP_REL) <= mc <= want * (1 + 1e-9)):
+        fails.append(f"{where}: max_capacitance {mc:g}, expected {want:g} (ceiling {ceiling:g}, transition reaches "
+                     f"{max_tr:g} ns at {'no load in the table' if c is None else f'{c:g} pF'})")
     return fails

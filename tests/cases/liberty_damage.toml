@@ -120,7 +120,7 @@ must_fail = ["regen", "resim"]
 
 [[case]]
 id = "max_capacitance_min_for_max"
-what = "inv_1 Y max_capacitance written as the smallest load index instead of the spec limit"
+what = "inv_1 Y max_capacitance written as the smallest load index instead of the ceiling lowered to the transition crossing"
 cell = "guardcell__inv_1"
 pin = "Y"
 op = "set_attr"

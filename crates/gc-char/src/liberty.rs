@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::charz::{drive_of, CellResult, CAP_POINT};
+use crate::charz::{drive_of, ArcResult, CellResult, CAP_POINT};
 use crate::spec::{Corner, Res, Spec};
 
 /// A number with 6 significant digits, plain decimal (no exponent) when 1e-6 <= |x| < 1e6.
@@ -34,6 +34,50 @@ fn values(t: &[Vec<f64>], ind: &str) -> String {
     format!("values ({});", rows.join(&format!(", \\\n{ind}        ")))
 }
 
+/// `x` rounded down to 6 significant digits (what `num` prints), so a limit never prints above its value.
+fn floor6(x: f64) -> f64 {
+    if x <= 0.0 || !x.is_finite() {
+        return x;
+    }
+    let m = 10f64.powi(5 - x.log10().floor() as i32);
+    let y = x * m;
+    // a value already on 6 digits stays (0.0125 * 1e7 is 124999.99999...)
+    let r = y.round();
+    (if (y - r).abs() < 1e-6 { r } else { y.floor() }) / m
+}
+
+/// max_capacitance of one output pin at one corner: the spec's ceiling, lowered to the load at which the
+/// pin's slowest transition reaches `max_tr`. Over every arc to the pin, both rise_transition and
+/// fall_transition, every table row whose input transition is at most `max_tr`: the first load index
+/// whose value reaches `max_tr`, the crossing interpolated linearly in load between it and the index
+/// before (from the values as printed); the smallest crossing, rounded down to the printed digits. So no
+/// table entry within max_capacitance (at input transition <= max_tr) exceeds max_tr.
+/// Err when a row reaches `max_tr` at its smallest load (the table holds no load the pin can drive).
+pub fn max_capacitance(arcs: &[&ArcResult], slews: &[f64], loads: &[f64], max_tr: f64, ceiling: f64) -> Result<f64, String> {
+    let printed = |x: f64| num(x).parse::<f64>().unwrap_or(x);
+    let mut lim = ceiling;
+    for a in arcs {
+        for (nm, t) in [("rise_transition", &a.rise_transition), ("fall_transition", &a.fall_transition)] {
+            for (i, row) in t.iter().enumerate() {
+                if slews[i] > max_tr {
+                    continue;
+                }
+                let v: Vec<f64> = row.iter().map(|x| printed(*x)).collect();
+                let Some(j) = v.iter().position(|x| *x >= max_tr) else { continue };
+                if j == 0 {
+                    return Err(format!(
+                        "arc {}: {nm} is {} ns at input transition {} ns and the smallest load {} pF, already at max_transition {} ns",
+                        a.pin, v[0], slews[i], loads[0], max_tr
+                    ));
+                }
+                let c = loads[j - 1] + (max_tr - v[j - 1]) / (v[j] - v[j - 1]) * (loads[j] - loads[j - 1]);
+                lim = lim.min(c);
+            }
+        }
+    }
+    Ok(if lim < ceiling { floor6(lim) } else { ceiling })
+}
+
 pub fn area_um2(spec: &Spec, width_sites: u32) -> Res<f64> {
     Ok(width_sites as f64 * spec.f64("library.site_width_um")? * spec.f64("library.row_height_um")?)
 }
@@ -56,7 +100,11 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.").unwrap();
     writeln!(o, "   internal_power: energy drawn from VPWR per output edge minus C_load*VDD^2/2, in pJ.").unwrap();
     writeln!(o, "   pin capacitance: input charge per input edge / VDD with the arc sensitised, at index point ({}, {}).", slews[CAP_POINT.0], loads1[CAP_POINT.1]).unwrap();
-    writeln!(o, "   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs. */").unwrap();
+    writeln!(o, "   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs.").unwrap();
+    writeln!(o, "   max_capacitance (per output pin): the spec's ceiling ({} pF x drive), lowered to the load at which the", num(spec.f64("liberty.limits.max_capacitance_pf_drive1")?)).unwrap();
+    writeln!(o, "   pin's slowest rise/fall_transition over its arcs and input transitions <= max_transition reaches").unwrap();
+    writeln!(o, "   max_transition: linear interpolation in load between the table's two loads around the crossing,").unwrap();
+    writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition. */").unwrap();
     writeln!(o, "library (\"{libname}\") {{").unwrap();
     let i = "    ";
     writeln!(o, "{i}technology (\"cmos\");").unwrap();
@@ -204,7 +252,8 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         writeln!(o, "{ii}}}").unwrap();
     }
     let d = drive_of(&c.name);
-    let maxcap = spec.f64("liberty.limits.max_capacitance_pf_drive1")? * d;
+    let ceiling = spec.f64("liberty.limits.max_capacitance_pf_drive1")? * d;
+    let loads: Vec<f64> = loads1.iter().map(|l| l * d).collect();
     let maxtr = spec.f64("liberty.limits.default_max_transition_ns")?;
     for p in &c.inputs {
         let pc = r.pins.iter().find(|x| &x.pin == p).ok_or_else(|| format!("{}: no capacitance for pin {p}", c.name))?;
@@ -219,8 +268,10 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         writeln!(o, "{ii}}}").unwrap();
     }
     let tmpl = num(d);
-    let _ = (slews, loads1);
     for out in &c.outputs {
+        let arcs: Vec<&ArcResult> = r.arcs.iter().filter(|a| &a.output == out).collect();
+        let maxcap = max_capacitance(&arcs, slews, &loads, maxtr, ceiling)
+            .map_err(|e| format!("{} corner {} pin {out}: max_capacitance: {e}", c.name, corner.name))?;
         writeln!(o, "{ii}pin (\"{out}\") {{").unwrap();
         writeln!(o, "{iii}direction : \"output\";").unwrap();
         writeln!(o, "{iii}function : \"{}\";", c.function.as_deref().unwrap_or("")).unwrap();
@@ -266,7 +317,46 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
 
 #[cfg(test)]
 mod tests {
-    use super::num;
+    use super::{max_capacitance, num};
+    use crate::charz::ArcResult;
+
+    fn arc(rise: Vec<Vec<f64>>, fall: Vec<Vec<f64>>) -> ArcResult {
+        let z = vec![vec![0.0; 3]; 2];
+        ArcResult {
+            pin: "A".into(),
+            output: "Y".into(),
+            sense: "negative_unate".into(),
+            side_when: String::new(),
+            cell_rise: z.clone(),
+            cell_fall: z.clone(),
+            rise_transition: rise,
+            fall_transition: fall,
+            rise_power: z.clone(),
+            fall_power: z,
+        }
+    }
+
+    #[test]
+    fn max_capacitance_is_the_first_crossing_or_the_ceiling() {
+        let slews = [0.1, 1.0];
+        let loads = [0.0, 0.1, 0.2];
+        // fall reaches 1.0 ns halfway between 0.1 and 0.2 pF in the slow row; rise never does
+        let a = arc(vec![vec![0.1, 0.3, 0.5], vec![0.2, 0.4, 0.6]], vec![vec![0.1, 0.5, 0.9], vec![0.2, 0.8, 1.2]]);
+        let c = max_capacitance(&[&a], &slews, &loads, 1.0, 0.3).unwrap();
+        assert!((c - 0.15).abs() < 1e-12, "{c}");
+        assert_eq!(max_capacitance(&[&a], &slews, &loads, 1.0, 0.12).unwrap(), 0.12, "never above the ceiling");
+        assert_eq!(max_capacitance(&[&a], &slews, &loads, 2.0, 0.3).unwrap(), 0.3, "no crossing: the ceiling");
+        // rows with an input transition above max_tr do not count
+        // (the 1.0 ns row would cross 0.95 ns at 0.1375 pF; the 0.1 ns row never does)
+        assert_eq!(max_capacitance(&[&a], &slews, &loads, 0.95, 0.3).unwrap(), 0.3);
+        // rounded down to 6 digits, never up
+        let b = arc(vec![vec![0.1, 0.3, 0.5]; 2], vec![vec![0.1, 0.3, 0.6]; 2]);
+        let c = max_capacitance(&[&b], &slews, &loads, 0.4, 0.3).unwrap();
+        assert_eq!(c, 0.133333, "{c}");
+        assert_eq!(num(max_capacitance(&[&a], &slews, &loads, 0.3, 0.3).unwrap()), "0.05");
+        let e = max_capacitance(&[&a], &[0.01, 0.02], &loads, 0.05, 0.3).unwrap_err();
+        assert!(e.contains("smallest load"), "{e}");
+    }
     #[test]
     fn numbers() {
         assert_eq!(num(0.15225481), "0.152255");
