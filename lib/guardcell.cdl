@@ -1,5 +1,6 @@
 * guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.
-* Devices are the kit's subcircuits (sky130_fd_pr__*_g5v0d10v5), W and L in um.
+* Devices are M-cards of the kit's sky130_fd_pr__*_g5v0d10v5 MOSFETs by their bare model names
+* (the names KLayout's sky130hd LVS deck extracts), W and L in um.
 
 .SUBCKT guardcell__tap_2 VGND VPWR
 *.PININFO VGND:B VPWR:B
@@ -11,14 +12,14 @@
 
 .SUBCKT guardcell__inv_1 A VGND VNB VPB VPWR Y
 *.PININFO A:I VGND:B VNB:B VPB:B VPWR:B Y:O
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP0 Y A VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
 .SUBCKT guardcell__nand2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-XMN0 Y B n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN1 n0 A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP0 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMP1 Y B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+MMN0 Y B n0 VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMN1 n0 A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP0 Y A VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
+MMP1 Y B VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS

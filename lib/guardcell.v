@@ -12,8 +12,10 @@ module guardcell__tap_2 (
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPWR;
+    input VGND;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
 endmodule
 `endcelldefine
@@ -25,10 +27,12 @@ module guardcell__fill_1 (
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPWR;
+    input VGND;
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
 endmodule
 `endcelldefine
@@ -43,15 +47,23 @@ module guardcell__inv_1 (
     output Y;
     input A;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~(A) : 1'bx;
+`else
     assign Y = ~(A);
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.129338, 0.113643); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine
 
@@ -66,15 +78,23 @@ module guardcell__nand2_1 (
     input A;
     input B;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A & B)) : 1'bx;
+`else
     assign Y = ~((A & B));
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.144428, 0.174366); // negative_unate
         (B => Y) = (0.135989, 0.170406); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine

@@ -81,7 +81,9 @@ def test_checked_function_is_the_models(cell, spec):
     mod = re.search(rf"module\s+{top}\b(.*?)endmodule", v, re.S)
     assert mod, f"no module {top} in lib/guardcell.v"
     out = c["outputs"][0]
-    m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", mod.group(1))
+    # the plain model's assign (the USE_POWER_PINS branch wraps the same function in the supply check)
+    plain = re.sub(r"`ifdef USE_POWER_PINS.*?`(?:else|endif)", "", mod.group(1), flags=re.S)
+    m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", plain)
     assert m, f"no assign {out} in module {top}"
     assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
     libs = sorted((ROOT / "lib").glob("guardcell__*.lib"))

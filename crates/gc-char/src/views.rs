@@ -75,6 +75,27 @@ pub fn specify_point(spec: &Spec, cells: &[CellResult], corner: &Corner) -> Res<
     Ok((nearest(&slews, s), j, s))
 }
 
+/// The power pins of a cell in the kit's order (VPWR VGND VPB VNB); a logic cell needs VPWR and VGND (its
+/// power-aware model reads them).
+fn power_pins(c: &CellInfo) -> Res<Vec<&'static str>> {
+    const ORDER: [&str; 4] = ["VPWR", "VGND", "VPB", "VNB"];
+    let file = format!("cells/{}/cell.toml", c.short);
+    for p in &c.power_pins {
+        if !ORDER.contains(&p.as_str()) {
+            return Err(format!("{file}: power_pins: unknown pin '{p}' (known: {})", ORDER.join(" ")));
+        }
+    }
+    let pgs: Vec<&'static str> = ORDER.iter().copied().filter(|p| c.power_pins.iter().any(|x| x == p)).collect();
+    if c.kind == "logic" {
+        for need in ["VPWR", "VGND"] {
+            if !pgs.contains(&need) {
+                return Err(format!("{file}: power_pins: a logic cell needs {need}"));
+            }
+        }
+    }
+    Ok(pgs)
+}
+
 fn vexpr(e: &Expr) -> String {
     match e {
         Expr::Const(b) => if *b { "1'b1".into() } else { "1'b0".into() },
@@ -98,10 +119,9 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
     writeln!(o, "// Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition").unwrap();
     writeln!(o, "// nearest the one a chain of [block.sdc] driving_cell settles to at that load ({} ns).", num(s)).unwrap();
     writeln!(o, "`timescale 1ns / 1ps").unwrap();
-    let pw = ["VPWR", "VGND", "VPB", "VNB"];
     for c in cells {
         let pins: Vec<String> = c.outputs.iter().chain(c.inputs.iter()).cloned().collect();
-        let pgs: Vec<&str> = pw.iter().copied().filter(|p| c.power_pins.iter().any(|x| x == p)).collect();
+        let pgs = power_pins(&c.cell)?;
         writeln!(o).unwrap();
         writeln!(o, "`celldefine").unwrap();
         if pins.is_empty() {
@@ -124,16 +144,35 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
         for p in &c.inputs {
             writeln!(o, "    input {p};").unwrap();
         }
+        // Power pins are inputs (as in the kit's models). Only VPWR and VGND reach a logic cell's output, so
+        // the others (and every pin of a cell without logic) are unused on purpose: said so to Verilator.
+        let used: &[&str] = if c.kind == "logic" { &["VPWR", "VGND"] } else { &[] };
         writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
-        for p in &pgs {
-            writeln!(o, "    inout {p};").unwrap();
+        for p in pgs.iter().filter(|p| used.contains(p)) {
+            writeln!(o, "    input {p};").unwrap();
+        }
+        let unused: Vec<&&str> = pgs.iter().filter(|p| !used.contains(p)).collect();
+        if !unused.is_empty() {
+            writeln!(o, "    // verilator lint_off UNUSEDSIGNAL").unwrap();
+            for p in unused {
+                writeln!(o, "    input {p};").unwrap();
+            }
+            writeln!(o, "    // verilator lint_on UNUSEDSIGNAL").unwrap();
         }
         writeln!(o, "`endif").unwrap();
         if c.kind == "logic" {
             let f = logic::parse(c.function.as_deref().unwrap())?;
             let out = &c.outputs[0];
+            // power-aware: the output is x unless VPWR is 1 and VGND is 0 (a z or x supply included), as the
+            // kit's udp_pwrgood_pp$PG does; the plain build keeps the bare function
+            writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+            writeln!(o, "    assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {} : 1'bx;", vexpr(&f)).unwrap();
+            writeln!(o, "`else").unwrap();
             writeln!(o, "    assign {out} = {};", vexpr(&f)).unwrap();
+            writeln!(o, "`endif").unwrap();
             let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results at {}", c.name, corner.name))?;
+            // Verilator does not time specify paths (event simulators do): said so, so that -Wall stays clean
+            writeln!(o, "    // verilator lint_off SPECIFYIGN").unwrap();
             writeln!(o, "    specify").unwrap();
             for a in &r.arcs {
                 // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty
@@ -149,6 +188,7 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
                 .unwrap();
             }
             writeln!(o, "    endspecify").unwrap();
+            writeln!(o, "    // verilator lint_on SPECIFYIGN").unwrap();
         }
         writeln!(o, "endmodule").unwrap();
         writeln!(o, "`endcelldefine").unwrap();
@@ -156,11 +196,15 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
     Ok(o)
 }
 
-/// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power).
+/// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power). Devices are written as CDL
+/// M-cards with the bare model name (`MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5`): KLayout's sky130hd LVS
+/// deck names its extracted MOS classes so and reads no X-card as a device. Netgen reads them as MOSFETs that
+/// the kit's setup equates with Magic's sky130_fd_pr__ devices once flow/netgen/kit_fets.spice is read first.
 pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
     let mut o = String::new();
     writeln!(o, "* guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.").unwrap();
-    writeln!(o, "* Devices are the kit's subcircuits (sky130_fd_pr__*_g5v0d10v5), W and L in um.").unwrap();
+    writeln!(o, "* Devices are M-cards of the kit's {CDL_MODEL_PREFIX}*_g5v0d10v5 MOSFETs by their bare model names").unwrap();
+    writeln!(o, "* (the names KLayout's sky130hd LVS deck extracts), W and L in um.").unwrap();
     for c in infos {
         let ports = crate::charz::subckt_ports(&c.schematic, &c.name)?;
         writeln!(o).unwrap();
@@ -180,11 +224,41 @@ pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
             .collect();
         writeln!(o, "*.PININFO {}", info.join(" ")).unwrap();
         for l in body_lines(&c.schematic, &c.name)? {
-            writeln!(o, "{l}").unwrap();
+            writeln!(o, "{}", cdl_device(&l, &c.schematic)?).unwrap();
         }
         writeln!(o, ".ENDS").unwrap();
     }
     Ok(o)
+}
+
+/// The kit's device prefix that the CDL drops from the model names.
+pub const CDL_MODEL_PREFIX: &str = "sky130_fd_pr__";
+
+/// One schematic device line as a CDL M-card: `XMN0 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=.. l=..` becomes
+/// `MMN0 d g s b nfet_g5v0d10v5 w=.. l=..`. Anything but a four-terminal kit MOSFET subcircuit is refused.
+pub fn cdl_device(line: &str, path: &Path) -> Res<String> {
+    let w: Vec<&str> = line.split_whitespace().collect();
+    let bad = |why: &str| format!("{}: device line '{line}': {why}", path.display());
+    let inst = w.first().copied().unwrap_or("");
+    if !inst.starts_with(['X', 'x']) || inst.len() < 2 {
+        return Err(bad("expected an X instance of a kit MOSFET"));
+    }
+    let k = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
+    if k < 2 {
+        return Err(bad("no model name"));
+    }
+    let model = w[k - 1];
+    let nets = &w[1..k - 1];
+    let bare = model
+        .strip_prefix(CDL_MODEL_PREFIX)
+        .filter(|m| m.starts_with("nfet_") || m.starts_with("pfet_"))
+        .ok_or_else(|| bad(&format!("model '{model}' is not a kit MOSFET ({CDL_MODEL_PREFIX}nfet_* / pfet_*)")))?;
+    if nets.len() != 4 {
+        return Err(bad(&format!("a MOSFET has 4 terminals (d g s b), found {}", nets.len())));
+    }
+    let mut out = vec![format!("M{}", &inst[1..]), nets.join(" "), bare.to_string()];
+    out.extend(w[k..].iter().map(|t| t.to_string()));
+    Ok(out.join(" "))
 }
 
 pub fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
@@ -339,7 +413,39 @@ use = ["timing-hold"]
         assert!((s - 0.2).abs() < 1e-12);
         let v = write_verilog(&spec, &[inv()]).unwrap();
         assert!(v.contains("(A => Y) = (0.25, 0.13);"), "{v}");
-        assert!(v.contains("assign Y = ~(A);"));
+        assert!(v.contains("`else\n    assign Y = ~(A);\n`endif"), "{v}");
+        assert!(v.contains("assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~(A) : 1'bx;"), "{v}");
+        assert!(v.contains("    input VPWR;\n    input VGND;\n    // verilator lint_off UNUSEDSIGNAL\n    input VPB;"), "{v}");
+        assert!(!v.contains("inout"), "{v}");
+    }
+
+    #[test]
+    fn power_pins_errors_name_the_file_and_key() {
+        let mut c = inv().cell;
+        c.power_pins = vec!["VPWR".into(), "VDD".into()];
+        let e = power_pins(&c).unwrap_err();
+        assert!(e.contains("cells/inv_1/cell.toml") && e.contains("power_pins") && e.contains("VDD"), "{e}");
+        c.power_pins = vec!["VPWR".into(), "VPB".into(), "VNB".into()];
+        let e = power_pins(&c).unwrap_err();
+        assert!(e.contains("cells/inv_1/cell.toml: power_pins") && e.contains("VGND"), "{e}");
+    }
+
+    #[test]
+    fn cdl_devices_are_m_cards_with_bare_models() {
+        let p = Path::new("cells/x/x.spice");
+        assert_eq!(
+            cdl_device("XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5", p).unwrap(),
+            "MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5"
+        );
+        for (bad, why) in [
+            ("MN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5", "X instance"),
+            ("XR0 a b sky130_fd_pr__res_generic_po w=1 l=1", "not a kit MOSFET"),
+            ("XMN0 Y A VGND sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5", "4 terminals"),
+            ("XMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5", "not a kit MOSFET"),
+        ] {
+            let e = cdl_device(bad, p).unwrap_err();
+            assert!(e.contains("cells/x/x.spice") && e.contains(why), "{bad}: {e}");
+        }
     }
 
     #[test]

@@ -1,0 +1,260 @@
+"""lib/guardcell.v simulated in Icarus, for every logic cell (found by folder, cells/*/cell.toml kind = "logic"):
+
+- power-aware build (-DUSE_POWER_PINS): with VPWR = 1 and VGND = 0 the output is the cell's function
+  (cells/<cell>/cell.toml, read here, not from the model) on every input vector; with VPWR at 0, x or z, or
+  VGND at 1, x or z, it is x on every input vector (as the kit's models do);
+- plain build: the function on every input vector;
+- both builds: every specify path delays its output edge by the (rise, fall) the model states (-gspecify);
+- Verilator lints both builds of every module with -Wall -Wno-DECLFILENAME (one file holds every cell, so its name
+  cannot match each module's), when verilator is on PATH.
+"""
+import itertools
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+sys.path.insert(0, str(ROOT / "flow"))
+import fullrail  # noqa: E402
+import session  # noqa: E402
+
+MODELS = ROOT / "lib" / "guardcell.v"
+INTENTS = {c["short"]: c for c in session.cell_intents().values()}
+LOGIC = sorted(s for s, c in INTENTS.items() if c.get("kind") == "logic")
+# supply states that must give x: (name, VPWR, VGND)
+BAD_SUPPLIES = [("vpwr0", "1'b0", "1'b0"), ("vpwrx", "1'bx", "1'b0"), ("vpwrz", "1'bz", "1'b0"),
+                ("vgnd1", "1'b1", "1'b1"), ("vgndx", "1'b1", "1'bx"), ("vgndz", "1'b1", "1'bz")]
+# the well pins at their rails in every state (only VPWR and VGND are under test)
+WELL = {"VPB": "1'b1", "VNB": "1'b0"}
+
+
+def need(tool):
+    assert shutil.which(tool), f"tool '{tool}' not on PATH"
+
+
+def module_body(name):
+    m = re.search(rf"module\s+{name}\b(.*?)endmodule", MODELS.read_text(), re.S)
+    assert m, f"no module {name} in {MODELS.relative_to(ROOT)}"
+    return m.group(1)
+
+
+def specify_arcs(name):
+    """[(pin, output, rise_ns, fall_ns)] of the module's specify block."""
+    arcs = re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([0-9.eE+-]+)\s*,\s*([0-9.eE+-]+)\s*\)",
+                      module_body(name))
+    return [(a, y, float(r), float(f)) for a, y, r, f in arcs]
+
+
+def settle_ns(name):
+    """A wait after which every output has settled: ten times the longest specify delay, at least 1 ns."""
+    return max([1.0] + [10 * max(r, f) for _, _, r, f in specify_arcs(name)])
+
+
+def simulate(tb_text, tmp_path, power, models=MODELS):
+    need("iverilog")
+    need("vvp")
+    tb = tmp_path / "tb.v"
+    tb.write_text(tb_text)
+    sim = tmp_path / "sim.vvp"
+    cmd = ["iverilog", "-g2012", "-gspecify", "-o", str(sim)] + (["-DUSE_POWER_PINS"] if power else []) + \
+          [str(tb), str(models)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    assert p.returncode == 0, f"{' '.join(cmd)}:\n{p.stdout}{p.stderr}"
+    assert "warning" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    return p.stdout
+
+
+def instance(c, power):
+    pins = [f".{p}({p})" for p in c["inputs"] + c["outputs"]]
+    if power:
+        pins += [f".{p}({p})" for p in c["power_pins"]]
+    return f"    {c['name']} dut ({', '.join(pins)});\n"
+
+
+def header(c, power):
+    t = "`timescale 1ns / 1ps\nmodule tb;\n"
+    t += "".join(f"    reg {p};\n" for p in c["inputs"])
+    t += "".join(f"    wire {p};\n" for p in c["outputs"])
+    if power:
+        t += "".join(f"    reg {p};\n" for p in c["power_pins"])
+    return t + instance(c, power)
+
+
+def vectors(c):
+    return list(itertools.product((0, 1), repeat=len(c["inputs"])))
+
+
+def truth_tb(c, power):
+    """Every input vector under each supply state; prints `<state> <vector> <outputs>`."""
+    ins, outs = c["inputs"], c["outputs"]
+    states = [("ok", "1'b1", "1'b0")] + (BAD_SUPPLIES if power else [])
+    wait = settle_ns(c["name"])
+    t = header(c, power) + "    initial begin\n"
+    if power:
+        t += "".join(f"        {p} = {v};\n" for p, v in WELL.items() if p in c["power_pins"])
+    for state, vpwr, vgnd in states:
+        if power:
+            t += f"        VPWR = {vpwr}; VGND = {vgnd};\n"
+        for vec in vectors(c):
+            t += "".join(f"        {p} = 1'b{b};\n" for p, b in zip(ins, vec))
+            fmt = " ".join(["%b"] * len(outs))
+            t += (f"        #{wait:g} $display(\"{state} {''.join(map(str, vec))} {fmt}\", "
+                  f"{', '.join(outs)});\n")
+    return t + "        $finish;\n    end\nendmodule\n"
+
+
+def check_truth(c, out_text, power):
+    fn = fullrail.compile_function(c["function"], c["inputs"])
+    seen = {}
+    for line in out_text.splitlines():
+        w = line.split()
+        if len(w) == 2 + len(c["outputs"]):
+            seen[(w[0], w[1])] = w[2:]
+    states = ["ok"] + ([s for s, _, _ in BAD_SUPPLIES] if power else [])
+    fails = []
+    for state in states:
+        for vec in vectors(c):
+            key = (state, "".join(map(str, vec)))
+            want = [str(int(fn(dict(zip(c["inputs"], vec)))))] * len(c["outputs"]) if state == "ok" \
+                else ["x"] * len(c["outputs"])
+            got = seen.get(key)
+            if got != want:
+                fails.append(f"{state} {'/'.join(c['inputs'])}={key[1]}: got {got}, expected {want}")
+    return fails
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_power_aware_model(cell, tmp_path):
+    """-DUSE_POWER_PINS: the function under VPWR = 1, VGND = 0; x whenever VPWR is not 1 or VGND is not 0."""
+    c = INTENTS[cell]
+    for p in ("VPWR", "VGND"):
+        assert p in c["power_pins"], f"cells/{cell}/cell.toml: power_pins has no {p}"
+    fails = check_truth(c, simulate(truth_tb(c, True), tmp_path, True), True)
+    assert not fails, f"{c['name']} (USE_POWER_PINS):\n" + "\n".join(fails)
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_plain_model(cell, tmp_path):
+    """Without USE_POWER_PINS the model has no power pins and gives the function on every vector."""
+    c = INTENTS[cell]
+    fails = check_truth(c, simulate(truth_tb(c, False), tmp_path, False), False)
+    assert not fails, f"{c['name']}:\n" + "\n".join(fails)
+
+
+def sensitising(c, pin):
+    """(vector of the other inputs) for which the output follows `pin`, or None."""
+    fn = fullrail.compile_function(c["function"], c["inputs"])
+    others = [p for p in c["inputs"] if p != pin]
+    for vec in itertools.product((0, 1), repeat=len(others)):
+        env = dict(zip(others, vec))
+        if fn(dict(env, **{pin: 0})) != fn(dict(env, **{pin: 1})):
+            return env
+    return None
+
+
+def delay_fails(c, power, tmp_path, models=MODELS):
+    """Each specify path (pin => out) = (rise, fall) of lib/guardcell.v: toggling the pin (the other inputs
+    sensitising it) in `models` moves the output that much later, to 1 ps (the models' timescale precision)."""
+    arcs = specify_arcs(c["name"])
+    assert arcs, f"{c['name']}: no specify paths"
+    wait = settle_ns(c["name"])
+    t = header(c, power)
+    t += "    realtime t0, ty;\n"
+    t += "".join(f"    always @({o}) ty = $realtime;\n" for o in c["outputs"])
+    t += "    initial begin\n"
+    if power:
+        t += "".join(f"        {p} = {v};\n" for p, v in dict(WELL, VPWR="1'b1", VGND="1'b0").items()
+                     if p in c["power_pins"])
+    cases = []
+    for pin, out, rise, fall in arcs:
+        env = sensitising(c, pin)
+        assert env is not None, f"{c['name']}: no vector sensitises {pin} (function {c['function']})"
+        for start in (0, 1):
+            t += "".join(f"        {p} = 1'b{b};\n" for p, b in env.items())
+            t += f"        {pin} = 1'b{start};\n        #{wait:g};\n"
+            t += f"        t0 = $realtime; {pin} = 1'b{1 - start};\n        #{wait:g};\n"
+            t += f"        $display(\"arc {pin} {out} {start} %b %.4f\", {out}, ty - t0);\n"
+            cases.append((pin, out, start, rise, fall))
+    t += "        $finish;\n    end\nendmodule\n"
+    got = {}
+    for line in simulate(t, tmp_path, power, models).splitlines():
+        w = line.split()
+        if w[:1] == ["arc"]:
+            got[(w[1], w[2], int(w[3]))] = (w[4], float(w[5]))
+    fails = []
+    for pin, out, start, rise, fall in cases:
+        val, dt = got.get((pin, out, start), (None, None))
+        if val not in ("0", "1") or dt is None:
+            fails.append(f"({pin} => {out}) from {pin}={start}: output {val}")
+            continue
+        want = rise if val == "1" else fall
+        if abs(dt - want) > 0.001 + 1e-9:
+            fails.append(f"({pin} => {out}) {pin} {start}->{1 - start}: {out} {'rose' if val == '1' else 'fell'} "
+                         f"after {dt:.4f} ns, specify says {want} ns")
+    return fails
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "power"])
+@pytest.mark.parametrize("cell", LOGIC)
+def test_specify_delays(cell, power, tmp_path):
+    c = INTENTS[cell]
+    fails = delay_fails(c, power, tmp_path)
+    assert not fails, f"{c['name']} ({'USE_POWER_PINS' if power else 'plain'}):\n" + "\n".join(fails)
+
+
+@pytest.mark.parametrize("power", [False, True], ids=["plain", "power"])
+@pytest.mark.parametrize("cell", sorted(INTENTS))
+def test_verilator_lint(cell, power):
+    """Every module lints clean with `verilator --lint-only -Wall -Wno-DECLFILENAME` (the models carry their own
+    lint_off for the unused well pins and the untimed specify blocks)."""
+    if shutil.which("verilator") is None:
+        pytest.skip("verilator not on PATH")
+    mod = INTENTS[cell]["name"]
+    module_body(mod)
+    cmd = ["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME", "--top-module", mod] + \
+          (["-DUSE_POWER_PINS"] if power else []) + [str(MODELS)]
+    p = subprocess.run(cmd, capture_output=True, text=True)
+    msgs = [l for l in (p.stdout + p.stderr).splitlines() if l.startswith("%")]
+    assert p.returncode == 0 and not msgs, f"{' '.join(cmd)}: exit {p.returncode}:\n" + "\n".join(msgs[:8])
+
+
+def modelled_logic_cell():
+    """The first logic cell (by folder) that the models hold: the must-fail cases damage it."""
+    text = MODELS.read_text()
+    for cell in LOGIC:
+        if re.search(rf"module\s+{INTENTS[cell]['name']}\b", text):
+            return INTENTS[cell]
+    pytest.fail(f"no logic cell in {MODELS.relative_to(ROOT)}")
+
+
+def test_power_x_check_catches_a_plain_model(tmp_path):
+    """Must-fail: a model whose USE_POWER_PINS branch ignores the supply (the old form) fails the x check."""
+    c = modelled_logic_cell()
+    body = module_body(c["name"])
+    m = re.search(r"`ifdef USE_POWER_PINS\s*\n\s*assign\s+(\w+)\s*=\s*\(VPWR[^?]*\?\s*(.*?)\s*:\s*1'bx;", body)
+    assert m, f"{c['name']}: no power-aware assign in {MODELS.name}"
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(MODELS.read_text().replace(m.group(0), f"`ifdef USE_POWER_PINS\n    assign {m.group(1)} = {m.group(2)};"))
+    fails = check_truth(c, simulate(truth_tb(c, True), tmp_path, True, damaged), True)
+    assert fails and all(not f.startswith("ok ") for f in fails), fails
+
+
+def test_delay_check_catches_a_moved_delay(tmp_path):
+    """Must-fail: a copy of the models whose first specify rise delay is 2 ps (two timescale steps) later fails the
+    delay check against the delays lib/guardcell.v states."""
+    c = modelled_logic_cell()
+    pin, out, rise, _ = specify_arcs(c["name"])[0]
+    body = module_body(c["name"])
+    old = re.search(rf"\(\s*{pin}\s*=>\s*{out}\s*\)\s*=\s*\(\s*([0-9.eE+-]+)\s*,", body)
+    new_body = body.replace(old.group(0), old.group(0).replace(old.group(1), f"{rise + 0.002:.6f}"))
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(MODELS.read_text().replace(body, new_body))
+    fails = delay_fails(c, False, tmp_path, damaged)
+    assert any(f"({pin} => {out})" in f and "rose" in f for f in fails), fails
