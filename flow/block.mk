@@ -137,6 +137,7 @@ block-drc: $(BLK_DRC_DONE)
 
 # ------------------------------------------------------------------------------------------------ LVS
 $(BLK)/lvs.done: $(BLK)/$(BLOCK).gds $(BLK)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netgen/lvs_block.tcl \
+                 flow/netgen/kit_fets.spice \
                  flow/magic/ext.tcl
 	$(call blk_run,$(BLOCKFLOW) lvs --block $(BLOCK) --top $(BLOCK) --gds $(BLK)/$(BLOCK).gds \
 	  --verilog $(BLK)/$(BLOCK).routed_pg.v --cdl $(BLOCK_LIB)/guardcell.cdl --run $(BLK)/lvs \

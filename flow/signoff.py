@@ -6,6 +6,7 @@ run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","f
 
     signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
     signoff.py lvstaps <cell> [--layout X]                       the cell between two taps vs the arrangement's schematic
+    signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl
     signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
     signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input vector, every output, full rail
     signoff.py lef     <cell>                                     Magic `lef write` -> build/lef/<name>.lef
@@ -266,6 +267,44 @@ def step_lvstaps(cell, layout_path=None, tag=None):
     net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
     ok, fig, detail = netgen(run, net, top, taps_schematic(cell, run), top)
     return write_report("lvstaps", name, cell, ok, fig, detail + f" ({src.name}: tap_2 | {c['name']} | tap_2)")
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# step: lvscdl (the cell against its .SUBCKT in the library CDL, read as a block's LVS reads it)
+def netgen_cdl(run, net, top, cdl, verilog=""):
+    """Netgen through flow/netgen/lvs_block.tcl: the extracted layout (after flow/netgen/kit_fets.spice) against
+    the CDL (and a Verilog netlist when given). Returns (pass, figure, detail)."""
+    need_tool("netgen")
+    k, pdk = kit()
+    setup = run / f"{pdk}_setup.tcl"
+    shutil.copy(k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl", setup)
+    out = run / "lvs.out"
+    env = dict(os.environ, LVS_LAYOUT=str(net), LVS_VERILOG=str(verilog), LVS_CDL=str(cdl), LVS_TOP=top,
+               LVS_SETUP=str(setup), LVS_OUT=str(out))
+    with open(run / "netgen.log", "w") as f:
+        p = subprocess.run(["netgen", "-batch", "source", str(ROOT / "flow" / "netgen" / "lvs_block.tcl")],
+                           cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
+    if not out.exists():
+        raise StepError(f"netgen wrote no report {out} (exit {p.returncode}); log {run / 'netgen.log'}")
+    return judge_netgen(out.read_text(errors="replace") + (run / "netgen.log").read_text(errors="replace"))
+
+
+def step_lvscdl(cell, cdl=None, tag=None):
+    kit()
+    c = load_cell(cell)
+    name = tag or cell
+    run = run_dir("lvscdl", name)
+    top = c["name"]
+    cdl = pathlib.Path(cdl).resolve() if cdl else ROOT / "lib" / "guardcell.cdl"
+    if not cdl.exists():
+        raise StepError(f"no CDL {cdl}")
+    if not re.search(rf"^\.subckt\s+{re.escape(top)}\s", cdl.read_text(), re.M | re.I):
+        return write_report("lvscdl", name, cell, False, "no subckt", f"no .SUBCKT {top} in {cdl}")
+    src = layout(cell, "mag")
+    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    ok, fig, detail = netgen_cdl(run, net, top, cdl)
+    label = cdl.relative_to(ROOT) if ROOT in cdl.parents else cdl
+    return write_report("lvscdl", name, cell, ok, fig, detail + f" (layout {src.name} vs {label})")
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -703,10 +742,11 @@ def gate(step, names):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__, formatter_class=argparse.RawDescriptionHelpFormatter)
-    ap.add_argument("step", choices=["lvs", "lvstaps", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "viewsarr", "gate"])
+    ap.add_argument("step", choices=["lvs", "lvstaps", "lvscdl", "ext", "extsim", "lef", "lefcat", "lefcheck", "views", "viewsarr", "gate"])
     ap.add_argument("cells", nargs="*")
     ap.add_argument("--layout")
     ap.add_argument("--netlist")
+    ap.add_argument("--cdl")
     ap.add_argument("--lef")
     ap.add_argument("--gds")
     ap.add_argument("--mag")
@@ -729,6 +769,8 @@ def main(argv=None):
             return step_lvs(cell, a.layout, a.tag)
         if a.step == "lvstaps":
             return step_lvstaps(cell, a.layout, a.tag)
+        if a.step == "lvscdl":
+            return step_lvscdl(cell, a.cdl, a.tag)
         if a.step == "ext":
             return step_ext(cell, a.layout, a.tag)
         if a.step == "extsim":

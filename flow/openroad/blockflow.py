@@ -452,7 +452,6 @@ def cmd_layers(a):
 
 def cmd_lvs(a):
     import shutil
-    import subprocess
     sys.path.insert(0, str(ROOT / "flow"))
     import signoff  # flow/signoff.py: Magic extraction and the Netgen verdict, shared with the cells' LVS
     run = Path(a.run)
@@ -460,28 +459,13 @@ def cmd_lvs(a):
         shutil.rmtree(run)
     run.mkdir(parents=True)
     try:
-        k, pdk = signoff.kit()
+        signoff.kit()
         net = signoff.extract(run, Path(a.gds).resolve(), a.top, "lvs", run / f"{a.top}.ext.spice", "magic_ext.log")
+        # Netgen through flow/netgen/lvs_block.tcl (shared with the cells' check against the CDL, signoff.py lvscdl)
+        ok, fig, detail = signoff.netgen_cdl(run, net, a.top, Path(a.cdl).resolve(), Path(a.verilog).resolve())
     except signoff.StepError as e:
         print(f"blockflow lvs: {e}", file=sys.stderr)
         return 2
-    if shutil.which("netgen") is None:
-        print("blockflow lvs: tool 'netgen' not on PATH", file=sys.stderr)
-        return 2
-    setup = run / f"{pdk}_setup.tcl"
-    shutil.copy(k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl", setup)
-    out = run / "lvs.out"
-    env = dict(os.environ, LVS_LAYOUT=str(net), LVS_VERILOG=str(Path(a.verilog).resolve()),
-               LVS_CDL=str(Path(a.cdl).resolve()), LVS_TOP=a.top, LVS_SETUP=str(setup), LVS_OUT=str(out))
-    with open(run / "netgen.log", "w") as f:
-        p = subprocess.run(["netgen", "-batch", "source", str(ROOT / "flow" / "netgen" / "lvs_block.tcl")],
-                           cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
-    if not out.exists():
-        print(f"blockflow lvs: netgen wrote no report {out} (exit {p.returncode}); log {run / 'netgen.log'}",
-              file=sys.stderr)
-        return 2
-    ok, fig, detail = signoff.judge_netgen(out.read_text(errors="replace") +
-                                           (run / "netgen.log").read_text(errors="replace"))
     write_report(a.report, {"cell": a.block, "step": "block_lvs", "pass": ok, "figure": fig,
                             "detail": detail + f" (extracted {Path(a.gds).name} vs {Path(a.verilog).name} + "
                                                f"{Path(a.cdl).name})"})
