@@ -1,5 +1,7 @@
 # Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics,
-# extracted-function check, LEF, LEF check, view equivalence (the cell; for logic cells also its two arrangements).
+# extracted-function check, LEF, LEF check, view equivalence (the cell; for logic cells also its two arrangements),
+# and for logic cells the library CDL (lib/guardcell.cdl) checked by both LVS tools: Netgen against the Magic
+# extraction as a block's LVS reads it (lvscdl), KLayout with OpenROAD-flow-scripts' sky130hd deck (lvs_klayout).
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -27,6 +29,9 @@ $(BUILD)/run/lvs/$(1).done: $(call CELL_DIR,$(1)).mag $(call CELL_DIR,$(1)).gds 
 $(BUILD)/run/lvstaps/$(1).done: $(BUILD)/arrays/$(1)/taps.mag $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml \
                                 cells/$(1)/$(PREFIX)$(1).spice flow/magic/ext.tcl $(SO_COMMON)
 	$$(call so_run,lvstaps,$(1))
+$(BUILD)/run/lvscdl/$(1).done: $(call CELL_DIR,$(1)).mag lib/guardcell.cdl cells/$(1)/cell.toml flow/magic/ext.tcl \
+                               flow/netgen/lvs_block.tcl flow/netgen/kit_fets.spice $(SO_COMMON)
+	$$(call so_run,lvscdl,$(1))
 $(BUILD)/run/ext/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/ext.tcl $(SO_COMMON)
 	$$(call so_run,ext,$(1))
 $(BUILD)/run/extsim/$(1).done: $(BUILD)/run/ext/$(1).done cells/$(1)/cell.toml $(SO_COMMON)
@@ -46,25 +51,39 @@ $(BUILD)/run/viewsarr/$(1).done: $(BUILD)/arrays/$(1)/taps.mag $(BUILD)/arrays/$
 endef
 $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 
+# KLayout LVS (flow/klayout/lvs_kl.py): the cell's GDS against lib/guardcell.cdl and the regenerated
+# build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs -> build/reports/lvs_klayout/<cell>.json
+LVSKL_CELLS := $(LOGIC)
+define lvskl_rule
+$(BUILD)/run/lvs_klayout/$(1).done: $(call CELL_DIR,$(1)).gds lib/guardcell.cdl $(CHAR_LIB) cells/$(1)/cell.toml \
+                                    flow/klayout/lvs_kl.py
+	@mkdir -p $$(dir $$@)
+	@$(PYTHON) flow/klayout/lvs_kl.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
+endef
+$(foreach c,$(LVSKL_CELLS),$(eval $(call lvskl_rule,$(c))))
+
 # The library LEF: Magic's cell LEFs concatenated in the order of CELLS, and the SITE LEF from the row template.
 $(BUILD)/lef/guardcell.lef: $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) tech/rules.toml $(SO_COMMON)
 	$(SIGNOFF) lefcat $(LEF_CELLS) --out-dir $(BUILD)/lef
 
 LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done) \
-                $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done)
+                $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done) \
+                $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvscdl/$(c).done)
 EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
 EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
 LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
 VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/viewsarr/$(c).done)
-SIGNOFF_DONE := $(LVS_DONE) $(EXT_DONE) $(EXTSIM_DONE) $(LEF_DONE) $(LEFCHECK_DONE) $(VIEWS_DONE)
+LVSKL_DONE   := $(foreach c,$(LVSKL_CELLS),$(BUILD)/run/lvs_klayout/$(c).done)
+SIGNOFF_DONE := $(LVS_DONE) $(EXT_DONE) $(EXTSIM_DONE) $(LEF_DONE) $(LEFCHECK_DONE) $(VIEWS_DONE) $(LVSKL_DONE)
 
-.PHONY: lvs ext extsim lef lefcheck views signoff lef-update
+.PHONY: lvs ext extsim lef lefcheck views lvs-klayout signoff lef-update
 # each target fails when a cell's gate failed (the report says why)
 lvs: $(LVS_DONE)
 	$(PYTHON) flow/signoff.py gate lvs $(LVS_CELLS)
 	$(PYTHON) flow/signoff.py gate lvstaps $(EXT_CELLS)
+	$(PYTHON) flow/signoff.py gate lvscdl $(EXT_CELLS)
 ext: $(EXT_DONE)
 	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
 extsim: $(EXTSIM_DONE)
@@ -76,7 +95,9 @@ lefcheck: $(LEFCHECK_DONE)
 views: $(VIEWS_DONE)
 	$(PYTHON) flow/signoff.py gate views $(VIEW_CELLS)
 	$(PYTHON) flow/signoff.py gate viewsarr $(EXT_CELLS)
-signoff: lvs ext extsim lef lefcheck views
+lvs-klayout: $(LVSKL_DONE)
+	$(PYTHON) flow/signoff.py gate lvs_klayout $(LVSKL_CELLS)
+signoff: lvs ext extsim lef lefcheck views lvs-klayout
 
 # lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones
 lef-update: $(BUILD)/lef/guardcell.lef

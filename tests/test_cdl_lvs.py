@@ -1,0 +1,175 @@
+"""lib/guardcell.cdl read by both LVS tools, for every logic cell (found by folder: cells/*/cell.toml kind = "logic";
+a logic cell without a layout or a report fails here):
+- KLayout with OpenROAD-flow-scripts' sky130hd deck ($FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs, unchanged)
+  matches the cell's GDS against lib/guardcell.cdl and the regenerated build/lib/guardcell.cdl (report
+  build/reports/lvs_klayout/<cell>.json, flow/klayout/lvs_kl.py, `make lvs-klayout`);
+- Netgen matches the cell's Magic extraction against lib/guardcell.cdl as the block LVS reads it
+  (flow/netgen/lvs_block.tcl; report build/reports/lvscdl/<cell>.json, `signoff.py lvscdl`, `make lvs`).
+
+Must-fail, per logic cell, on damaged copies of lib/guardcell.cdl run through the same scripts:
+- one device's W just past the tool's limit: KLayout compares exactly (the deck sets no tolerance for the
+  g5v0d10v5 devices), so one grid step (0.005 um) wider; Netgen allows the kit's relative W tolerance (read from
+  its sky130A_setup.tcl), so the first grid step past it;
+- two pins swapped on the cell's devices: its first two inputs, or its input and output when it has one input
+  (KLayout's gate pairs every pin with its namesake: the deck alone takes the inputs of *NAND2_1 and *NOR2_1 as
+  interchangeable and an inverter's A and Y as a renaming).
+"""
+import json
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+BUILD = ROOT / "build"
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+import session  # noqa: E402
+
+PY = os.environ.get("PYTHON_EXE", sys.executable)
+INTENTS = {c["short"]: c for c in session.cell_intents().values()}
+LOGIC = sorted(s for s, c in INTENTS.items() if c.get("kind") == "logic")
+CDL = ROOT / "lib" / "guardcell.cdl"
+GRID_UM = 0.005
+
+
+def gds(cell):
+    p = BUILD / "cells" / cell / f"guardcell__{cell}.gds"
+    assert p.is_file(), f"logic cell {cell} has no layout {p.relative_to(ROOT)} (run `make cells`)"
+    return p
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_klayout_lvs_matches(cell):
+    gds(cell)
+    p = BUILD / "reports" / "lvs_klayout" / f"{cell}.json"
+    assert p.is_file(), f"no report {p.relative_to(ROOT)}: run `make lvs-klayout`"
+    r = json.loads(p.read_text())
+    assert r["pass"], r["detail"]
+    figs = r["figure"]["cdl"]
+    assert set(figs) == {"lib/guardcell.cdl", "build/lib/guardcell.cdl"}, figs
+    c = INTENTS[cell]
+    sch = (ROOT / "cells" / cell / f"{c['name']}.spice").read_text()
+    ndev = sum(1 for l in sch.splitlines() if l[:1] in "Xx")
+    nport = len(re.search(rf"^\.subckt\s+{c['name']}\s+(.*)$", sch, re.M | re.I).group(1).split())
+    for label, f in figs.items():
+        assert f["deck"] == "match", (label, f)
+        assert f["devices"] == ndev, (label, f, ndev)
+        assert f["pins"] == nport, (label, f, nport)
+
+
+def subckt_span(text, name):
+    m = re.search(rf"^\.SUBCKT\s+{name}\s.*?^\.ENDS\s*$", text, re.M | re.S | re.I)
+    assert m, f"no .SUBCKT {name} in {CDL.relative_to(ROOT)}"
+    return m.group(0)
+
+
+def wider(body, rel_tol=0.0):
+    """The first device's w the fewest grid steps wider that are past rel_tol x w."""
+    lines = body.splitlines()
+    k = next(i for i, l in enumerate(lines) if l[:1] in "Mm")
+    m = re.search(r"\bw=([0-9.]+)", lines[k], re.I)
+    w = float(m.group(1))
+    new = round(w + (math.floor(rel_tol * w / GRID_UM + 1e-9) + 1) * GRID_UM, 6)
+    lines[k] = lines[k][:m.start(1)] + f"{new:g}" + lines[k][m.end(1):]
+    return "\n".join(lines), f"{lines[k].split()[0]} w {m.group(1)} -> {new:g}"
+
+
+def swapped(body, c):
+    """Two pins exchanged on the devices (the .SUBCKT line and PININFO stay)."""
+    a, b = (c["inputs"][:2] if len(c["inputs"]) >= 2 else [c["inputs"][0], c["outputs"][0]])
+    out = []
+    for l in body.splitlines():
+        w = l.split()
+        if w and w[0][:1] in "Mm":
+            w = [w[0]] + [{a: b, b: a}.get(t, t) for t in w[1:5]] + w[5:]
+            l = " ".join(w)
+        out.append(l)
+    return "\n".join(out), f"{a} <-> {b}"
+
+
+def run_damaged(cell, case, text, tmp_path):
+    cdl = tmp_path / f"{case}.cdl"
+    cdl.write_text(text)
+    rep = tmp_path / "reports"
+    tag = f"damage_{cell}_{case}"
+    p = subprocess.run([PY, str(ROOT / "flow" / "klayout" / "lvs_kl.py"), cell, "--cdl", str(cdl), "--tag", tag,
+                        "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode in (0, 1), f"lvs_kl.py could not run: {p.stdout}{p.stderr}"
+    r = json.loads((rep / "lvs_klayout" / f"{tag}.json").read_text())
+    assert r["pass"] == (p.returncode == 0)
+    return r
+
+
+@pytest.mark.parametrize("case", ["wider", "swapped"])
+@pytest.mark.parametrize("cell", LOGIC)
+def test_klayout_lvs_catches_damaged_cdl(cell, case, tmp_path):
+    gds(cell)
+    c = INTENTS[cell]
+    text = CDL.read_text()
+    body = subckt_span(text, c["name"])
+    new, what = wider(body) if case == "wider" else swapped(body, c)
+    assert new != body
+    r = run_damaged(cell, case, text.replace(body, new), tmp_path)
+    assert not r["pass"], f"{cell}: CDL with {what} passed KLayout LVS: {r['detail']}"
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_klayout_lvs_passes_undamaged_copy(cell, tmp_path):
+    """The same path with an unchanged copy of the CDL passes (the must-fail cases fail for their damage)."""
+    gds(cell)
+    r = run_damaged(cell, "none", CDL.read_text(), tmp_path)
+    assert r["pass"], r["detail"]
+
+
+# ---------------------------------------------------------------------------------------------------- Netgen
+def kit_w_tolerance():
+    """The relative W tolerance the kit's Netgen setup gives its MOSFETs (the (MOS) transistors section)."""
+    setup = pathlib.Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "netgen" / \
+        f"{os.environ.get('PDK', 'sky130A')}_setup.tcl"
+    assert setup.is_file(), f"nokit: no {setup}"
+    text = setup.read_text()
+    sec = text[text.index("(MOS) transistors"):]
+    m = re.search(r"tolerance\s+\{w\s+([0-9.]+)\}", sec)
+    assert m, f"{setup}: no W tolerance in its MOS section"
+    return float(m.group(1))
+
+
+@pytest.mark.parametrize("cell", LOGIC)
+def test_netgen_reads_cdl(cell):
+    gds(cell)
+    p = BUILD / "reports" / "lvscdl" / f"{cell}.json"
+    assert p.is_file(), f"no report {p.relative_to(ROOT)}: run `make lvs`"
+    r = json.loads(p.read_text())
+    assert r["pass"], r["detail"]
+    assert r["figure"] == "Circuits match uniquely.", r["figure"]
+
+
+def run_netgen_damaged(cell, case, text, tmp_path):
+    cdl = tmp_path / f"{case}.cdl"
+    cdl.write_text(text)
+    rep = tmp_path / "reports"
+    tag = f"damage_{cell}_{case}"
+    p = subprocess.run([PY, str(ROOT / "flow" / "signoff.py"), "lvscdl", cell, "--cdl", str(cdl), "--tag", tag,
+                        "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode in (0, 1), f"signoff.py lvscdl could not run: {p.stdout}{p.stderr}"
+    return json.loads((rep / "lvscdl" / f"{tag}.json").read_text())
+
+
+@pytest.mark.parametrize("case", ["wider", "swapped", "none"])
+@pytest.mark.parametrize("cell", LOGIC)
+def test_netgen_cdl_catches_damage(cell, case, tmp_path):
+    gds(cell)
+    c = INTENTS[cell]
+    text = CDL.read_text()
+    body = subckt_span(text, c["name"])
+    if case == "none":
+        r = run_netgen_damaged(cell, case, text, tmp_path)
+        assert r["pass"], r["detail"]
+        return
+    new, what = wider(body, kit_w_tolerance()) if case == "wider" else swapped(body, c)
+    r = run_netgen_damaged(cell, case, text.replace(body, new), tmp_path)
+    assert not r["pass"], f"{cell}: CDL with {what} passed Netgen: {r['detail']}"
