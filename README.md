@@ -30,8 +30,8 @@ point `RUSTUP_HOME` and `CARGO_HOME` there. The sign-off values are read from `.
 | LEF (cells, Magic-written) | `lib/guardcell.lef` | `build/lef/` |
 | SITE LEF | `lib/guardcell_site.lef` | |
 | Liberty per corner | `lib/guardcell__tt_025C_3v30.lib`, `__tt_125C_3v30.lib`, `__ss_125C_3v00.lib` | `build/lib/` |
-| Verilog models with specify | `lib/guardcell.v` | `build/lib/` |
-| CDL schematics | `lib/guardcell.cdl` | `build/lib/` |
+| Verilog models with specify (power-aware under `USE_POWER_PINS`) | `lib/guardcell.v` | `build/lib/` |
+| CDL schematics (M-cards, bare model names; Netgen and KLayout LVS) | `lib/guardcell.cdl` | `build/lib/` |
 | GDS and Magic .mag (Rust core) | never committed | `build/cells/<cell>/` |
 | extracted netlists | never committed | `build/ext/` |
 | gate reports (JSON) | never committed | `build/reports/<step>/<cell>.json` |
@@ -54,6 +54,17 @@ has two (inv_1, nand2_1). The block is therefore mapped with `abc -g NAND` and a
 both checked against the RTL on all 256 input vectors. Signal pins are met1 pads on met1 track 5, one met2
 track apart, each with room for a via1; the tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
+
+Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). Defined
+`USE_POWER_PINS` adds the power pins as inputs (VPWR VGND VPB VNB; the tap cell VPWR VGND) and drives every output
+to x unless VPWR is 1 and VGND is 0, as the kit's models do; it lints clean with
+`verilator --lint-only -Wall -Wno-DECLFILENAME` (one file holds every module).
+
+CDL: `lib/guardcell.cdl` writes the devices as M-cards with the bare model names that OpenROAD-flow-scripts'
+KLayout sky130hd LVS deck extracts (`MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5`, W and L in um); the deck
+matches every logic cell's GDS against it (`make lvs-klayout`). Netgen reads it too: read
+`flow/netgen/kit_fets.spice` into the layout netlist before Magic's extraction (as `flow/netgen/lvs_block.tcl`
+does) so that Magic's X-card devices are MOSFETs, which the kit's Netgen setup then equates with the bare names.
 
 ## Layout of the repo
 

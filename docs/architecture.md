@@ -30,7 +30,10 @@ cells/nand2_1.
 Schematic subcircuit pin order (as the kit's cells): inputs in alphabetical order, then
 `VGND VNB VPB VPWR`, then outputs. Example: `.subckt guardcell__nand2_1 A B VGND VNB VPB VPWR Y`.
 Devices are instantiated as subcircuits: `XMN0 Y A n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5`
-(W and L in um). The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
+(W and L in um). The library CDL (lib/guardcell.cdl, written by gc-char from the schematics) writes the same
+devices as M-cards with the bare model names of KLayout's sky130hd LVS deck: `MMN0 Y A n0 VNB nfet_g5v0d10v5
+w=0.75 l=0.5`. The Verilog models (lib/guardcell.v) have the power pins as inputs under `USE_POWER_PINS`, and
+an output is x unless VPWR is 1 and VGND is 0. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
 fill_1 has VPWR, VGND, VPB, VNB and no devices.
 
 ## Build outputs (all under build/)
@@ -49,6 +52,8 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
+| build/reports/lvscdl/<cell>.json | Netgen: a logic cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
+| build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
 | build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge` |
 | build/blocks/eq4/ | the block run (`make block`, flow/block.mk) |
 | build/reports/block/eq4_<check>.json | the block's gates: equiv_syn, route, equiv_routed, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |

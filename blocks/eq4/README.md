@@ -14,7 +14,7 @@ land in `build/blocks/eq4/`, gate reports in `build/reports/block/eq4_<check>.js
 | timing | OpenSTA, `flow/openroad/sta.tcl` with `eq4.sdc` | `eq4_sta_<corner>` per timing corner, `eq4_sta` (worst slack per corner) |
 | merged GDS | KLayout, `$FLOW_HOME/util/def2stream.py` with a run-time `.lyt` (`flow/openroad/stream.py`) | `eq4.gds` |
 | DRC | Magic drc(full), kit mr deck, FEOL copy of sky130A.lydrc, rule-table check | `eq4_drc_*` |
-| LVS | Magic extraction (`flow/magic/ext.tcl`), Netgen (`flow/netgen/lvs_block.tcl`) vs `eq4.routed_pg.v` + `lib/guardcell.cdl` | `eq4_lvs` |
+| LVS | Magic extraction (`flow/magic/ext.tcl`) read after `flow/netgen/kit_fets.spice`, Netgen (`flow/netgen/lvs_block.tcl`) vs `eq4.routed_pg.v` + `lib/guardcell.cdl` | `eq4_lvs` |
 
 ## Synthesis: `abc -g NAND` and a techmap, not `abc -liberty`
 
