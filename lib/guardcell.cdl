@@ -4,12 +4,12 @@
 
 .SUBCKT guardcell__aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y
 *.PININFO A1:I A2:I B1:I VGND:B VNB:B VPB:B VPWR:B Y:O
-XMN0 Y B1 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN1 Y A1 n0 VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN2 n0 A2 VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP0 Y B1 n1 VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
-XMP1 n1 A1 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
-XMP2 n1 A2 VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.69 l=0.5
+MMN0 Y B1 VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMN1 Y A1 n0 VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMN2 n0 A2 VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP0 Y B1 n1 VPB pfet_g5v0d10v5 w=1.69 l=0.5
+MMP1 n1 A1 VPWR VPB pfet_g5v0d10v5 w=1.69 l=0.5
+MMP2 n1 A2 VPWR VPB pfet_g5v0d10v5 w=1.69 l=0.5
 .ENDS
 
 .SUBCKT guardcell__fill_1 VGND VNB VPB VPWR
@@ -32,10 +32,10 @@ MMP1 Y B VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
 
 .SUBCKT guardcell__nor2_1 A B VGND VNB VPB VPWR Y
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B Y:O
-XMN0 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMN1 Y B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
-XMP0 x A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
-XMP1 Y B x VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5
+MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMN1 Y B VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP0 x A VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
+MMP1 Y B x VPB pfet_g5v0d10v5 w=1.5 l=0.5
 .ENDS
 
 .SUBCKT guardcell__tap_2 VGND VPWR

@@ -17,17 +17,25 @@ module guardcell__aoi21_1 (
     input A2;
     input B1;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~(((A1 & A2) | B1)) : 1'bx;
+`else
     assign Y = ~(((A1 & A2) | B1));
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A1 => Y) = (0.235252, 0.213733); // negative_unate
         (A2 => Y) = (0.251258, 0.21865); // negative_unate
         (B1 => Y) = (0.162215, 0.120119); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine
 
@@ -38,10 +46,12 @@ module guardcell__fill_1 (
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPWR;
+    input VGND;
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
 endmodule
 `endcelldefine
@@ -56,15 +66,23 @@ module guardcell__inv_1 (
     output Y;
     input A;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~(A) : 1'bx;
+`else
     assign Y = ~(A);
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.129239, 0.113554); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine
 
@@ -79,16 +97,24 @@ module guardcell__nand2_1 (
     input A;
     input B;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A & B)) : 1'bx;
+`else
     assign Y = ~((A & B));
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.144428, 0.174366); // negative_unate
         (B => Y) = (0.135989, 0.170406); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine
 
@@ -103,16 +129,24 @@ module guardcell__nor2_1 (
     input A;
     input B;
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
-    inout VPB;
-    inout VNB;
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
+`ifdef USE_POWER_PINS
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A | B)) : 1'bx;
+`else
     assign Y = ~((A | B));
+`endif
+    // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.241735, 0.132879); // negative_unate
         (B => Y) = (0.225356, 0.119745); // negative_unate
     endspecify
+    // verilator lint_on SPECIFYIGN
 endmodule
 `endcelldefine
 
@@ -123,8 +157,10 @@ module guardcell__tap_2 (
 `endif
 );
 `ifdef USE_POWER_PINS
-    inout VPWR;
-    inout VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPWR;
+    input VGND;
+    // verilator lint_on UNUSEDSIGNAL
 `endif
 endmodule
 `endcelldefine
