@@ -10,6 +10,7 @@ import tomllib
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "bench"))
+import bench  # noqa: E402
 import checks  # noqa: E402
 import liberty as L  # noqa: E402
 import session  # noqa: E402
@@ -58,6 +59,24 @@ def damage(case):
     elif op == "set_attr":
         g = arc_group(lib, case, case["group"]) if "group" in case else cg.group("pin", case["pin"])
         g.set_attr(case["attr"], case["value"])
+    elif op == "side_state":
+        # the arc's six tables as the bench measures them with the side inputs forced to `side` (both edges):
+        # what a characteriser that took that state instead of the worst one would write
+        forced = {t.lstrip("!"): not t.startswith("!") for t in case["side"].split("&")}
+        short = session.cell_intents()[case["cell"]]["short"]
+        r = bench.resim_cell(str(session.LIB_DIR / LIBFILE), case["cell"], short, "all",
+                             session.ROOT / "build" / "run" / "bench" / f"damage_{case['id']}",
+                             SPEC["characterisation"]["leakage_gmin"], sides={case["related"]: forced},
+                             pins=[case["related"]])
+        assert r["sides"][case["related"]]["rise"] == r["sides"][case["related"]]["fall"] == case["side"]
+        pts = r["arcs"][(case["related"], case["pin"])]
+        for grp, kinds in (("timing", checks.TIME_TABLES), ("internal_power", checks.POWER_TABLES)):
+            g = arc_group(lib, case, grp)
+            for kind in kinds:
+                rows = g.group(kind).table()
+                for (i, j), m in pts.items():
+                    rows[i][j] = m[kind]
+                g.group(kind).set_table(rows)
     elif op == "leak_min":
         cg.set_attr("cell_leakage_power", L.fmt(min(float(g.attr("value")) for g in cg.groups("leakage_power"))))
     else:

@@ -1,7 +1,8 @@
 # Damaged copies of the committed tt Liberty (tests/test_liberty_cases.py builds each in a temporary folder from
 # lib/<library>__<corner>.lib). Each must fail every gate in must_fail:
 #   regen = regeneration check against build/lib, resim = the independent bench, spec = header/limits vs the spec.
-# op: scale (a table entry, or `attr` of a pin, times factor), swap_tables, swap_when, set_attr, leak_min.
+# op: scale (a table entry, or `attr` of a pin, times factor), swap_tables, swap_when, set_attr, leak_min,
+#     side_state (every table of the arc replaced by the bench's own measurement in the side state `side`).
 
 [[case]]
 id = "delay_halved"
@@ -127,3 +128,13 @@ op = "set_attr"
 attr = "max_capacitance"
 value = "0.0005"
 must_fail = ["regen", "spec"]
+
+[[case]]
+id = "side_state_best"
+what = "aoi21_1 B1->Y tables measured with A1 = A2 = 0 (both parallel pfets on: the best rise) instead of the worst side state"
+cell = "guardcell__aoi21_1"
+pin = "Y"
+related = "B1"
+op = "side_state"
+side = "!A1&!A2"
+must_fail = ["regen", "resim"]

@@ -8,10 +8,24 @@
 //! - internal energy of an output edge: energy drawn from VPWR (VPB tied to it) from the input
 //!   edge until the next input edge, minus C_load * VDD^2 / 2 (what a power tool books for the
 //!   load on every output edge). Input source energy is not included (it is the driver's).
+//!   The input holds each state for a fixed time W = full ramp + WINDOW_BASE_NS +
+//!   WINDOW_NS_PER_PF * C_load, and the output must be within full_rail_fraction of its rail at
+//!   the end of each hold (else an error). W is part of the definition: the inner node of a series
+//!   stack (nor2_1's x, aoi21_1's n1) keeps drifting through a sub-threshold device long after the
+//!   output has settled (about 0.1 V per decade of time), drawing charge from VPB, so the energy
+//!   of an edge grows with the hold time and two benches agree only with the same W.
+//! - side inputs: an arc with several sensitising states of the other inputs is characterised,
+//!   per output edge, in the state with the largest delay of that edge at the middle table point
+//!   (every candidate simulated there); that edge's delay, transition and energy tables and the
+//!   input capacitance of the input edge that causes it come from that state.
 //! - pin capacitance: charge drawn from the input source over the rising (falling) input edge,
 //!   divided by VDD, with the arc sensitised (output switching: Miller charge included), at the
 //!   point CAP_POINT of the tables;
-//! - leakage: operating point with the spec's gmin, power = -sum(V * I) over VPWR and the inputs.
+//! - leakage: operating point with the spec's gmin, power = -sum(V * I) over VPWR and the inputs,
+//!   evaluated by Kirchhoff's current law from the currents at 0 V (VGND/VNB return and the low
+//!   inputs): VDD * I(VGND) + sum((VDD - V_in) * I_in). The branch current of a 3.3 V source comes
+//!   out of ngspice's solve with an absolute error near 1e-16 A, 10 % of a stacked state's leakage
+//!   at 25 C, while currents at 0 V nodes agree to 0.6 % between solvers and source topologies.
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -19,28 +33,43 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::logic::{self, Arc, Sense};
+use crate::logic::{self, Arc};
 use crate::ngspice::Session;
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
 pub const CAP_POINT: (usize, usize) = (3, 3);
-/// Most re-runs of one point with a doubled window before "did not settle" is reported.
-const MAX_WINDOW_DOUBLINGS: usize = 4;
+/// The hold time of each input state (the internal-energy window, see the module doc):
+/// W = full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load. The Liberty header states it and the
+/// independent bench (tests/bench/bench.py) uses the same two numbers.
+pub const WINDOW_BASE_NS: f64 = 2.0;
+pub const WINDOW_NS_PER_PF: f64 = 150.0;
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
 pub struct ArcResult {
     pub pin: String,
     pub output: String,
     pub sense: String,
-    /// side inputs' state that sensitises the arc, as a Liberty expression ("" for one input)
-    pub side_when: String,
+    /// side inputs' state in which the output rise (fall) tables were measured, as a Liberty
+    /// expression ("" for one input): the worst of the sensitising states for that edge
+    pub side_when_rise: String,
+    pub side_when_fall: String,
+    /// every sensitising state's delays at the middle table point (empty when there is one state)
+    #[serde(default)]
+    pub side_trials: Vec<SideTrial>,
     pub cell_rise: Vec<Vec<f64>>,
     pub cell_fall: Vec<Vec<f64>>,
     pub rise_transition: Vec<Vec<f64>>,
     pub fall_transition: Vec<Vec<f64>>,
     pub rise_power: Vec<Vec<f64>>,
     pub fall_power: Vec<Vec<f64>>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct SideTrial {
+    pub when: String,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -173,7 +202,7 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner) -> Res<Ve
         } else if p.eq_ignore_ascii_case("VPWR") || p.eq_ignore_ascii_case("VPB") {
             "vpwr".to_string()
         } else if p.eq_ignore_ascii_case("VGND") || p.eq_ignore_ascii_case("VNB") {
-            "0".to_string()
+            "vgnd".to_string()
         } else {
             return Err(format!("{}: port {p} of {} is not a pin of cells/{}/cell.toml", netlist.display(), cell.name, cell.short));
         };
@@ -192,6 +221,8 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner) -> Res<Ve
         format!(".include \"{}\"", netlist.display()),
         format!(".temp {}", corner.temperature_c),
         format!("vpwr vpwr 0 dc {}", corner.vdd_v),
+        // ground through a 0 V source: leakage is read from its current (module doc)
+        "vgnd vgnd 0 dc 0".to_string(),
     ];
     for i in &cell.inputs {
         d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", src_in(i), node_in(i)));
@@ -304,8 +335,9 @@ struct Ctx<'a> {
 }
 
 impl<'a> Ctx<'a> {
-    /// One transient: input `arc.pin` rises at t1 and falls at t2; returns (rising-input edge, falling-input edge).
-    fn point(&mut self, cell: &CellInfo, arc: &Arc, vdd: f64, slew: f64, load_pf: f64) -> Res<(EdgeMeas, EdgeMeas)> {
+    /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
+    /// returns (rising-input edge, falling-input edge).
+    fn point(&mut self, cell: &CellInfo, arc: &Arc, side: &[bool], vdd: f64, slew: f64, load_pf: f64) -> Res<(EdgeMeas, EdgeMeas)> {
         let th = &self.th;
         let full_r = slew / (th.hi_rise - th.lo_rise);
         let full_f = slew / (th.hi_fall - th.lo_fall);
@@ -313,15 +345,15 @@ impl<'a> Ctx<'a> {
         let out = &cell.outputs[0];
         let f = logic::parse(cell.function.as_deref().unwrap())?;
         // output levels for input low / high (side inputs at the sensitising state)
-        let mut v = arc.side.clone();
+        let mut v = side.to_vec();
         v[arc.pin_index] = false;
         let y_lo_in = f.eval(&cell.inputs, &v)?;
         v[arc.pin_index] = true;
         let y_hi_in = f.eval(&cell.inputs, &v)?;
-        let mut window = full + 2e-9 + load_pf * 150e-9;
+        let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
         let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
         self.ng.cmd(&format!("alter cl_{} = {:e}", out.to_ascii_lowercase(), load_pf * 1e-12))?;
-        for attempt in 0..=MAX_WINDOW_DOUBLINGS {
+        {
             let t1 = 0.1e-9;
             let t2 = t1 + window;
             let tend = t2 + window;
@@ -333,7 +365,7 @@ impl<'a> Ctx<'a> {
                         t2 + full_f
                     )
                 } else {
-                    pwl_static(if arc.side[k] { vdd } else { 0.0 }, tend)
+                    pwl_static(if side[k] { vdd } else { 0.0 }, tend)
                 };
                 self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
             }
@@ -354,17 +386,14 @@ impl<'a> Ctx<'a> {
             let checks = [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)];
             let bad = checks.iter().find(|(tq, want)| (at(&t, &vout, *tq) - rail(*want)).abs() > tol);
             if let Some((tq, want)) = bad {
-                if attempt == MAX_WINDOW_DOUBLINGS {
-                    return Err(format!(
-                        "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
-                         ({MAX_WINDOW_DOUBLINGS} window doublings, last window {window:e} s)",
-                        at(&t, &vout, *tq),
-                        self.full_rail * 100.0,
-                        rail(*want)
-                    ));
-                }
-                window *= 2.0;
-                continue;
+                // a longer hold would change the energy's definition (module doc): stop instead
+                return Err(format!(
+                    "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
+                     at the end of the hold time {window:e} s (the internal-energy window of the Liberty header)",
+                    at(&t, &vout, *tq),
+                    self.full_rail * 100.0,
+                    rail(*want)
+                ));
             }
             let pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
             let iq: Vec<f64> = iin.iter().map(|i| -i).collect();
@@ -390,9 +419,8 @@ impl<'a> Ctx<'a> {
             };
             let r = edge(true, t1, t2)?;
             let fl = edge(false, t2, tend)?;
-            return Ok((r, fl));
+            Ok((r, fl))
         }
-        unreachable!()
     }
 }
 
@@ -468,12 +496,60 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
             netlist: rel(repo, &netlist),
             ..Default::default()
         };
+        // the point at which the sensitising states of an arc are compared (module doc)
+        let mid = (slews.len() / 2, loads.len() / 2);
         for arc in &arcs {
+            let pt_err = |side: &[bool], s: f64, c: f64, e: String| {
+                let st = side_when(&cell.inputs, arc.pin_index, side);
+                format!(
+                    "gc-char: cell {} corner {} arc {}->{}{} point slew {} ns load {} pF: {e}",
+                    cell.name,
+                    corner.name,
+                    arc.pin,
+                    cell.outputs[0],
+                    if st.is_empty() { String::new() } else { format!(" side state {st}") },
+                    s,
+                    c
+                )
+            };
+            // does a rising input give a rising output in this side state? (per state: a
+            // non-unate arc has both)
+            let rises = |side: &[bool]| -> Res<bool> {
+                let mut v = side.to_vec();
+                v[arc.pin_index] = true;
+                f.eval(&cell.inputs, &v)
+            };
+            // worst state per output edge: largest delay at the middle point (first one on a tie)
+            let (mut pick_r, mut pick_f) = (0usize, 0usize);
+            let mut trials = Vec::new();
+            if arc.sides.len() > 1 {
+                let (s, c) = (slews[mid.0], loads[mid.1]);
+                let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+                for (k, side) in arc.sides.iter().enumerate() {
+                    let (er, ef) = ctx.point(cell, arc, side, vdd, s * 1e-9, c).map_err(|e| pt_err(side, s, c, e))?;
+                    let (o_rise, o_fall) = if rises(side)? { (&er, &ef) } else { (&ef, &er) };
+                    trials.push(SideTrial {
+                        when: side_when(&cell.inputs, arc.pin_index, side),
+                        cell_rise: o_rise.delay * 1e9,
+                        cell_fall: o_fall.delay * 1e9,
+                    });
+                    if o_rise.delay > worst_r {
+                        (worst_r, pick_r) = (o_rise.delay, k);
+                    }
+                    if o_fall.delay > worst_f {
+                        (worst_f, pick_f) = (o_fall.delay, k);
+                    }
+                }
+            }
+            let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
+            let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
             let mut ar = ArcResult {
                 pin: arc.pin.clone(),
                 output: cell.outputs[0].clone(),
                 sense: arc.sense.liberty().to_string(),
-                side_when: side_when(&cell.inputs, arc),
+                side_when_rise: side_when(&cell.inputs, arc.pin_index, side_r),
+                side_when_fall: side_when(&cell.inputs, arc.pin_index, side_f),
+                side_trials: trials,
                 cell_rise: table(slews.len(), loads.len()),
                 cell_fall: table(slews.len(), loads.len()),
                 rise_transition: table(slews.len(), loads.len()),
@@ -484,17 +560,16 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
             let mut cap: Option<PinCap> = None;
             for (i, &s) in slews.iter().enumerate() {
                 for (j, &c) in loads.iter().enumerate() {
-                    let (er, ef) = ctx.point(cell, arc, vdd, s * 1e-9, c).map_err(|e| {
-                        format!(
-                            "gc-char: cell {} corner {} arc {}->{} point slew {} ns load {} pF: {e}",
-                            cell.name, corner.name, arc.pin, cell.outputs[0], s, c
-                        )
-                    })?;
-                    // rising input gives the output edge of the arc's sense
-                    let (o_rise, o_fall) = match arc.sense {
-                        Sense::Negative => (&ef, &er),
-                        _ => (&er, &ef),
+                    let run_r = ctx.point(cell, arc, side_r, vdd, s * 1e-9, c).map_err(|e| pt_err(side_r, s, c, e))?;
+                    let run_f = if pick_f == pick_r {
+                        None
+                    } else {
+                        Some(ctx.point(cell, arc, side_f, vdd, s * 1e-9, c).map_err(|e| pt_err(side_f, s, c, e))?)
                     };
+                    let run_f = run_f.as_ref().unwrap_or(&run_r);
+                    // (rising-input edge, falling-input edge) of each run -> the output edges
+                    let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
+                    let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
                     ar.cell_rise[i][j] = o_rise.delay * 1e9;
                     ar.rise_transition[i][j] = o_rise.transition * 1e9;
                     ar.rise_power[i][j] = o_rise.energy * 1e12;
@@ -502,10 +577,12 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
                     ar.fall_transition[i][j] = o_fall.transition * 1e9;
                     ar.fall_power[i][j] = o_fall.energy * 1e12;
                     if (i, j) == CAP_POINT {
+                        // each input edge from the run whose output edge it causes
+                        let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
                         cap = Some(PinCap {
                             pin: arc.pin.clone(),
-                            rise_capacitance: er.input_charge / vdd * 1e12,
-                            fall_capacitance: -ef.input_charge / vdd * 1e12,
+                            rise_capacitance: in_rise.input_charge / vdd * 1e12,
+                            fall_capacitance: -in_fall.input_charge / vdd * 1e12,
                         });
                     }
                 }
@@ -542,10 +619,12 @@ fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f6
     }
     ng.cmd("destroy all")?;
     ng.cmd("op")?;
-    let mut p = -vdd * ng.vec("vpwr#branch")?[0];
+    // -sum(V * I) over VPWR and the inputs, by KCL from the currents at 0 V (module doc):
+    // -I(vpwr) = I(vgnd) + sum(I_in), so P = VDD * I(vgnd) + sum((VDD - V_in) * I_in)
+    let mut p = vdd * ng.vec("vgnd#branch")?[0];
     for (k, i) in cell.inputs.iter().enumerate() {
         let v = if vals[k] { vdd } else { 0.0 };
-        p += -v * ng.vec(&format!("{}#branch", src_in(i)))?[0];
+        p += (vdd - v) * ng.vec(&format!("{}#branch", src_in(i)))?[0];
     }
     if !p.is_finite() {
         return Err("leakage is not a number".into());
@@ -553,11 +632,12 @@ fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f6
     Ok(p)
 }
 
-fn side_when(inputs: &[String], arc: &Arc) -> String {
+/// The other inputs' state as a Liberty expression ("!A1&A2"), "" for a one-input cell.
+fn side_when(inputs: &[String], pin_index: usize, side: &[bool]) -> String {
     let mut parts = Vec::new();
     for (k, n) in inputs.iter().enumerate() {
-        if k != arc.pin_index {
-            parts.push(if arc.side[k] { n.clone() } else { format!("!{n}") });
+        if k != pin_index {
+            parts.push(if side[k] { n.clone() } else { format!("!{n}") });
         }
     }
     parts.join("&")

@@ -2,7 +2,7 @@
 
 use std::fmt::Write;
 
-use crate::charz::{drive_of, CellResult, CAP_POINT};
+use crate::charz::{drive_of, CellResult, CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
 use crate::spec::{Corner, Res, Spec};
 
 /// A number with 6 significant digits, plain decimal (no exponent) when 1e-6 <= |x| < 1e6.
@@ -54,9 +54,17 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   Process corner {} (SPICE models section \"{}\"), {} C, {} V.", corner.name, corner.process, num(corner.temperature_c), num(vdd)).unwrap();
     writeln!(o, "   Delays at the input/output thresholds below; transitions between the slew thresholds;").unwrap();
     writeln!(o, "   index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.").unwrap();
-    writeln!(o, "   internal_power: energy drawn from VPWR per output edge minus C_load*VDD^2/2, in pJ.").unwrap();
+    writeln!(o, "   internal_power: energy drawn from VPWR and VPB per output edge minus C_load*VDD^2/2, in pJ, from the input").unwrap();
+    writeln!(o, "   edge until the next one: each input state is held W = full ramp + {} ns + {} ns/pF * C_load (full ramp =", num(WINDOW_BASE_NS), num(WINDOW_NS_PER_PF)).unwrap();
+    writeln!(o, "   index_1 / slew threshold span) and the output is within {} % of its rail at the end of every hold. The inner", num(100.0 * spec.f64("characterisation.full_rail_fraction")?)).unwrap();
+    writeln!(o, "   node of a series stack drifts on below threshold after the output settles, so the energy is defined for this W.").unwrap();
+    let mid = (slews.len() / 2, loads1.len() / 2);
+    writeln!(o, "   Side inputs: an arc with several sensitising states of the other inputs takes, per output edge, the state with").unwrap();
+    writeln!(o, "   the largest delay at the middle index point (index_1[{}], index_2[{}]), every state simulated there; that edge's", mid.0, mid.1).unwrap();
+    writeln!(o, "   tables and the capacitance of the input edge causing it come from that state.").unwrap();
     writeln!(o, "   pin capacitance: input charge per input edge / VDD with the arc sensitised, at index point ({}, {}).", slews[CAP_POINT.0], loads1[CAP_POINT.1]).unwrap();
-    writeln!(o, "   leakage_power: DC operating point per input state, -sum(V*I) over VPWR and inputs. */").unwrap();
+    writeln!(o, "   leakage_power: DC operating point per input state, -sum(V*I) over VPWR, VPB and inputs, evaluated by Kirchhoff's").unwrap();
+    writeln!(o, "   current law from the currents at 0 V (VGND/VNB return, low inputs): a 3.3 V source's current is solved to 1e-16 A only. */").unwrap();
     writeln!(o, "library (\"{libname}\") {{").unwrap();
     let i = "    ";
     writeln!(o, "{i}technology (\"cmos\");").unwrap();
@@ -244,6 +252,16 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         for a in r.arcs.iter().filter(|a| &a.output == out) {
             writeln!(o, "{iii}timing () {{").unwrap();
             writeln!(o, "{i4}related_pin : \"{}\";", a.pin).unwrap();
+            if !a.side_trials.is_empty() {
+                writeln!(
+                    o,
+                    "{i4}/* worst of {} sensitising states: rise with {}, fall with {} */",
+                    a.side_trials.len(),
+                    a.side_when_rise,
+                    a.side_when_fall
+                )
+                .unwrap();
+            }
             writeln!(o, "{i4}timing_sense : \"{}\";", a.sense).unwrap();
             writeln!(o, "{i4}timing_type : \"combinational\";").unwrap();
             for (nm, t) in [

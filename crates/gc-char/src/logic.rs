@@ -188,14 +188,16 @@ impl Sense {
     }
 }
 
-/// One timing arc: the related input, its sense, and the side inputs' values that sensitise it
-/// (the first sensitising state in state order; the others' values are given in `side`).
+/// One timing arc: the related input, its sense, and the input states that sensitise it: `sides`
+/// holds every state of the inputs (the arc's own pin's entry is don't-care) under which the pin
+/// toggles the output, in state order. The characteriser picks the worst of them per output edge
+/// (charz.rs).
 #[derive(Debug, Clone)]
 pub struct Arc {
     pub pin: String,
     pub pin_index: usize,
     pub sense: Sense,
-    pub side: Vec<bool>,
+    pub sides: Vec<Vec<bool>>,
 }
 
 pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
@@ -204,7 +206,7 @@ pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
     for (k, pin) in inputs.iter().enumerate() {
         let mut pos = false;
         let mut neg = false;
-        let mut first: Option<Vec<bool>> = None;
+        let mut sides: Vec<Vec<bool>> = Vec::new();
         for s in 0..(1usize << n) {
             let mut v = state_vals(n, s);
             if v[k] {
@@ -219,18 +221,18 @@ pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
                 } else {
                     neg = true
                 }
-                if first.is_none() {
-                    first = Some(v.clone());
-                }
+                sides.push(v.clone());
             }
         }
-        let Some(side) = first else { continue };
+        if sides.is_empty() {
+            continue;
+        }
         let sense = match (pos, neg) {
             (true, false) => Sense::Positive,
             (false, true) => Sense::Negative,
             _ => Sense::Non,
         };
-        out.push(Arc { pin: pin.clone(), pin_index: k, sense, side });
+        out.push(Arc { pin: pin.clone(), pin_index: k, sense, sides });
     }
     Ok(out)
 }
@@ -250,7 +252,7 @@ mod tests {
         let a = arcs(&f, &n).unwrap();
         assert_eq!(a.len(), 2);
         assert_eq!(a[0].sense, Sense::Negative);
-        assert_eq!(a[0].side, vec![true, true]);
+        assert_eq!(a[0].sides, vec![vec![true, true]]);
         let i = parse("A'").unwrap();
         assert_eq!(arcs(&i, &names(&["A"])).unwrap()[0].sense, Sense::Negative);
         let x = parse("A^B").unwrap();
@@ -259,6 +261,19 @@ mod tests {
         assert!(j.eval(&n, &[false, false]).unwrap());
         assert!(parse("A&(B").is_err());
     }
+    #[test]
+    fn every_sensitising_state() {
+        let n = names(&["A1", "A2", "B1"]);
+        let f = parse("!((A1&A2)|B1)").unwrap();
+        let a = arcs(&f, &n).unwrap();
+        // A1 and A2: one state each; B1: A1A2 = 00, 01, 10
+        assert_eq!(a[0].sides.len(), 1);
+        assert_eq!(a[1].sides.len(), 1);
+        let b1: Vec<(bool, bool)> = a[2].sides.iter().map(|v| (v[0], v[1])).collect();
+        assert_eq!(b1, vec![(false, false), (false, true), (true, false)]);
+        assert!(a.iter().all(|x| x.sense == Sense::Negative));
+    }
+
     #[test]
     fn when_strings() {
         let n = names(&["A", "B"]);

@@ -248,6 +248,8 @@ output_load_pf_drive1 = [0.001, 0.01, 0.02, 0.04]
 default_max_transition_ns = 0.4
 max_capacitance_pf_drive1 = 0.04
 default_fanout_load = 1.0
+[characterisation]
+full_rail_fraction = 0.01
 [block.sdc]
 output_load_pf = 0.012
 driving_cell = "lib__inv_1"
@@ -281,7 +283,9 @@ use = ["timing-hold"]
                     pin: "A".into(),
                     output: "Y".into(),
                     sense: "negative_unate".into(),
-                    side_when: String::new(),
+                    side_when_rise: String::new(),
+                    side_when_fall: String::new(),
+                    side_trials: Vec::new(),
                     cell_rise: t(|i, j| 0.1 * (i + j) as f64 + 0.05),
                     cell_fall: t(|i, j| 0.05 * (i + j) as f64 + 0.03),
                     // transition = 0.2 everywhere: the chain settles at 0.2 ns -> index_1[1]
