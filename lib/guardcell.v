@@ -2,7 +2,7 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119942 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119944 ns).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -24,9 +24,9 @@ module guardcell__aoi21_1 (
 `endif
     assign Y = ~(((A1 & A2) | B1));
     specify
-        (A1 => Y) = (0.235252, 0.213733); // negative_unate
-        (A2 => Y) = (0.251258, 0.21865); // negative_unate
-        (B1 => Y) = (0.162215, 0.120119); // negative_unate
+        (A1 => Y) = (0.235249, 0.213733); // negative_unate
+        (A2 => Y) = (0.251256, 0.21865); // negative_unate
+        (B1 => Y) = (0.224423, 0.123947); // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -63,7 +63,7 @@ module guardcell__inv_1 (
 `endif
     assign Y = ~(A);
     specify
-        (A => Y) = (0.129239, 0.113554); // negative_unate
+        (A => Y) = (0.129244, 0.113554); // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -87,7 +87,7 @@ module guardcell__nand2_1 (
     assign Y = ~((A & B));
     specify
         (A => Y) = (0.144428, 0.174366); // negative_unate
-        (B => Y) = (0.135989, 0.170406); // negative_unate
+        (B => Y) = (0.135998, 0.170406); // negative_unate
     endspecify
 endmodule
 `endcelldefine
@@ -111,7 +111,7 @@ module guardcell__nor2_1 (
     assign Y = ~((A | B));
     specify
         (A => Y) = (0.222997, 0.137185); // negative_unate
-        (B => Y) = (0.206459, 0.122045); // negative_unate
+        (B => Y) = (0.20646, 0.122045); // negative_unate
     endspecify
 endmodule
 `endcelldefine
