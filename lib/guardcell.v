@@ -2,7 +2,7 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119942 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119944 ns).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -31,9 +31,9 @@ module guardcell__aoi21_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A1 => Y) = (0.235252, 0.213733); // negative_unate
-        (A2 => Y) = (0.251258, 0.21865); // negative_unate
-        (B1 => Y) = (0.162215, 0.120119); // negative_unate
+        (A1 => Y) = (0.235249, 0.213733); // negative_unate
+        (A2 => Y) = (0.251256, 0.21865); // negative_unate
+        (B1 => Y) = (0.224423, 0.123947); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -80,7 +80,7 @@ module guardcell__inv_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (0.129239, 0.113554); // negative_unate
+        (A => Y) = (0.129244, 0.113554); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -112,7 +112,7 @@ module guardcell__nand2_1 (
     // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.144428, 0.174366); // negative_unate
-        (B => Y) = (0.135989, 0.170406); // negative_unate
+        (B => Y) = (0.135998, 0.170406); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -143,8 +143,8 @@ module guardcell__nor2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (0.241735, 0.132879); // negative_unate
-        (B => Y) = (0.225356, 0.119745); // negative_unate
+        (A => Y) = (0.241732, 0.132879); // negative_unate
+        (B => Y) = (0.225355, 0.119745); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
