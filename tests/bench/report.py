@@ -29,8 +29,17 @@ RUN = ROOT / "build" / "run" / "report"
 REP = ROOT / "build" / "reports"
 
 
+def kit_twin(short):
+    """The kit cell that is our cell's twin (tests/cases/twins.toml [twin.<cell>] kit, e.g. aoi21_1 -> a21oi_1)."""
+    import tomllib
+    with open(ROOT / "tests" / "cases" / "twins.toml", "rb") as f:
+        kit = tomllib.load(f).get("twin", {}).get(short, {}).get("kit")
+    return kit.split("__", 1)[1] if kit else short
+
+
 def kit_netlist(short):
     """The kit's CDL of its twin as an ngspice subcircuit (M devices -> the kit's X subcircuits), in build/."""
+    short = kit_twin(short)
     src = KIT / "cdl" / f"sky130_fd_sc_hvl__{short}.cdl"
     text = re.sub(r"\n\+", " ", src.read_text())
     out = []
@@ -109,7 +118,7 @@ def main():
         cg = L.cell(lib, name)
         ours = bench.resim_cell(str(session.LIB_DIR / session.lib_name(tcorner)), name, short, [], RUN / f"ours_{short}",
                                 gmin, at=[POINT])
-        have_kit = (KIT / "cdl" / f"sky130_fd_sc_hvl__{short}.cdl").is_file()
+        have_kit = (KIT / "cdl" / f"sky130_fd_sc_hvl__{kit_twin(short)}.cdl").is_file()
         kit = {"arcs": {}, "inputs": ours["inputs"]}
         kit_leak = {c: {} for c in lcorners}
         for c in (lcorners if have_kit else []):
