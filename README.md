@@ -68,6 +68,10 @@ matches every logic cell's GDS against it (`make lvs-klayout`). Netgen reads it 
 `flow/netgen/kit_fets.spice` into the layout netlist before Magic's extraction (as `flow/netgen/lvs_block.tcl`
 does) so that Magic's X-card devices are MOSFETs, which the kit's Netgen setup then equates with the bare names.
 
+Beside the kit: `docs/twins.md` (written by `make twins`, part of `make library`) compares every logic cell with
+its 3.3 V kit twin, both extracted with Magic and simulated in one bench: width, worst path delay and energy at
+tt_025C_3v30 and ss_125C_3v00, leakage per input state at 25 and 125 C.
+
 ## Adding a static cell
 
 A logic cell is a folder `cells/<cell>/` with two files, no code: `cell.toml` (name `guardcell__<cell>`, kind
