@@ -2,6 +2,7 @@
 import json
 import os
 import pathlib
+import sys
 import tomllib
 
 import pytest
@@ -11,16 +12,11 @@ BUILD = ROOT / "build"
 SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
 
 
-def _intents():
-    """{folder: intent} of every cell folder cells/<cell>/cell.toml (cells are found by folder, never by name)."""
-    out = {}
-    for t in sorted((ROOT / "cells").glob("*/cell.toml")):
-        with open(t, "rb") as f:
-            out[t.parent.name] = tomllib.load(f)
-    return out
+sys.path.insert(0, str(ROOT / "tests" / "bench"))
+import session  # noqa: E402  (the one reader of the cells' intent, cells/<cell>/cell.toml)
 
-
-INTENTS = _intents()
+# {folder: intent} of every cell: cells are found by folder, never by name
+INTENTS = {c["short"]: c for c in session.cell_intents().values()}
 CELLS = list(INTENTS)
 LOGIC = [c for c, i in INTENTS.items() if i.get("kind") == "logic"]
 

@@ -20,9 +20,10 @@ import pathlib
 import shutil
 import subprocess
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "flow"))
+from signoff import StepError, load_cell  # noqa: E402  (the one reader of cells/<cell>/cell.toml for the steps)
 BUILD = ROOT / "build"
 PREFIX = "guardcell__"
 STEP = "lvs_klayout"
@@ -40,17 +41,6 @@ def deck_path():
     if not home or not p.is_file():
         raise CannotRun(f"nokit: no KLayout sky130hd LVS deck {p} (set FLOW_HOME to OpenROAD-flow-scripts' flow/)")
     return p
-
-
-def load_cell(cell):
-    p = ROOT / "cells" / cell / "cell.toml"
-    if not p.is_file():
-        raise CannotRun(f"no cell intent {p.relative_to(ROOT)}")
-    with open(p, "rb") as f:
-        c = tomllib.load(f)
-    if "name" not in c:
-        raise CannotRun(f"{p.relative_to(ROOT)}: missing key 'name'")
-    return c
 
 
 def xref(lvsdb, top):
@@ -154,7 +144,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         return check(a.cell, a.gds, a.cdl, a.tag, a.reports)
-    except CannotRun as e:
+    except (CannotRun, StepError) as e:
         print(f"lvs_kl {a.cell}: {e}", file=sys.stderr)
         return 2
 
