@@ -55,7 +55,7 @@ $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 # build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs -> build/reports/lvs_klayout/<cell>.json
 LVSKL_CELLS := $(LOGIC)
 define lvskl_rule
-$(BUILD)/run/lvs_klayout/$(1).done: $(call CELL_DIR,$(1)).gds lib/guardcell.cdl $(CHAR_LIB) cells/$(1)/cell.toml \
+$(BUILD)/run/lvs_klayout/$(1).done: $(call CELL_DIR,$(1)).gds lib/guardcell.cdl $(CHAR_LIB) cells/$(1)/cell.toml flow/signoff.py \
                                     flow/klayout/lvs_kl.py
 	@mkdir -p $$(dir $$@)
 	@$(PYTHON) flow/klayout/lvs_kl.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
