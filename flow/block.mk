@@ -49,12 +49,14 @@ $(BLK)/synth_cfg.tcl: $(BLK_DEPS) $(wildcard cells/*/cell.toml) $(BLK_TIMING_LIB
 	$(BLOCKFLOW) synth --lib-dir $(BLOCK_LIB) --out $@
 
 # A fresh TMPDIR: Yosys caches the Liberty's SCL there keyed on its path, and takes a cache file written in the
-# same second as the Liberty for current (a stale cell set).
+# same second as the Liberty for current (a stale cell set). It must stay short: yosys-abc hangs with a long
+# TMPDIR (45 characters) where TERM is unset, as under CI.
 $(BLK)/$(BLOCK).syn.v: $(BLK_RTL) flow/yosys/synth.tcl $(BLK)/synth_cfg.tcl $(BLOCK_LIB)/guardcell.v
-	@rm -rf $(BLK)/synth_tmp; mkdir -p $(BLK)/synth_tmp
+	@mkdir -p $(BLK)
+	tmp=$$(mktemp -d /tmp/gcys.XXXXXX); \
 	BLOCK_TOP=$(BLOCK) BLOCK_RTL="$(BLK_RTL)" SYNTH_CFG=$(BLK)/synth_cfg.tcl CELL_V=$(BLOCK_LIB)/guardcell.v \
-	  OUT_V=$@ OUT_STAT=$(BLK)/synth_stat.txt TMPDIR=$(BLK)/synth_tmp yosys -q -c flow/yosys/synth.tcl \
-	  -l $(BLK)/synth.log
+	  OUT_V=$@ OUT_STAT=$(BLK)/synth_stat.txt TMPDIR=$$tmp yosys -q -c flow/yosys/synth.tcl \
+	  -l $(BLK)/synth.log; rc=$$?; rm -rf $$tmp; exit $$rc
 
 $(BLK)/equiv_syn.done: $(BLK)/$(BLOCK).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
 	$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(BLOCK) --rtl $(BLK_RTL) --netlist $< \

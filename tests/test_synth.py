@@ -91,14 +91,18 @@ def write_cfg(path, liberty, logic=LOGIC, dont_use=NOT_LOGIC):
 
 
 def yosys_synth(tmp_path, cfg, rtl=EQ4, top="eq4", cell_v=CASE_V):
-    """flow/yosys/synth.tcl as block.mk runs it, with its own TMPDIR (Yosys's SCL cache)."""
-    tmp = tmp_path / "yosys_tmp"
-    tmp.mkdir(exist_ok=True)
+    """flow/yosys/synth.tcl as block.mk runs it, with its own short TMPDIR (Yosys's SCL cache; yosys-abc hangs with a
+    long TMPDIR where TERM is unset, so not under pytest's tmp_path)."""
+    import tempfile
+    tmp = tempfile.mkdtemp(prefix="gcys.", dir="/tmp")
     out = tmp_path / f"{top}.syn.v"
     env = dict(os.environ, BLOCK_TOP=top, BLOCK_RTL=str(rtl), SYNTH_CFG=str(cfg), CELL_V=str(cell_v),
-               OUT_V=str(out), OUT_STAT=str(tmp_path / "stat.txt"), TMPDIR=str(tmp))
-    p = subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow" / "yosys" / "synth.tcl"), "-l",
-                        str(tmp_path / "synth.log")], env=env, capture_output=True, text=True)
+               OUT_V=str(out), OUT_STAT=str(tmp_path / "stat.txt"), TMPDIR=tmp)
+    try:
+        p = subprocess.run(["yosys", "-q", "-c", str(ROOT / "flow" / "yosys" / "synth.tcl"), "-l",
+                            str(tmp_path / "synth.log")], env=env, capture_output=True, text=True)
+    finally:
+        shutil.rmtree(tmp, ignore_errors=True)
     return p, out
 
 
