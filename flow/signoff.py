@@ -81,9 +81,26 @@ def load_cell(cell):
     for key in ("name", "kind", "inputs", "outputs", "power_pins"):
         if key not in c:
             raise StepError(f"{p.relative_to(ROOT)}: missing key '{key}'")
-    if c["kind"] == "logic" and "function" not in c:
-        raise StepError(f"{p.relative_to(ROOT)}: logic cell without 'function'")
+    if c["kind"] == "logic":
+        c["functions"] = output_functions(c, p.relative_to(ROOT))
     return c
+
+
+def output_functions(c, where):
+    """Output pin -> Liberty function. `function` is a string for a one-output cell, or a table with one entry
+    per output (cplxor2_1: { X = "A^B", Y = "!(A^B)" })."""
+    f = c.get("function")
+    outs = c["outputs"]
+    if f is None:
+        raise StepError(f"{where}: logic cell without 'function'")
+    if isinstance(f, str):
+        if len(outs) != 1:
+            raise StepError(f"{where}: function: a cell with outputs {outs} needs one function per output "
+                            "(function = {{ X = \"...\", ... }})")
+        return {outs[0]: f}
+    if not isinstance(f, dict) or sorted(f) != sorted(outs) or not all(isinstance(v, str) for v in f.values()):
+        raise StepError(f"{where}: function: expected one Liberty string per output {outs}, got {f!r}")
+    return {o: f[o] for o in outs}
 
 
 def schematic(cell):
