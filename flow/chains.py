@@ -13,16 +13,22 @@ Data: tests/cases/chains.toml (chains, corners, bench conditions). Spec: the cor
 
 How each side is timed (one chain, one corner, one side state, both input edges, every output):
   STA     structural Verilog of the chain; SDC: a virtual clock, input and output delay 0, set_driving_cell
-          (spec [block.sdc]: guardcell__inv_1 pin Y, no input transition, as the blocks' SDC) on every input,
-          set_load per output, set_case_analysis for the side ports; no derate (the Liberty is compared, not a
-          margin). The path delay is the data arrival time at the output. OpenSTA starts the path at the input
-          port at time 0 and charges the driving cell only its load-dependent delay: its delay at the net's load
-          minus its delay at zero load (GraphDelayCalc::findInputArcDelay), with the slew at that load.
-  ngspice the cells' extracted netlists (build/ext/<rc>/), the driving cell's extracted netlist twice on one
-          ideal near-step source (driver_ramp_ps): one drives the chain's input net, its twin drives nothing.
-          The twin's output crosses the input threshold at the driving cell's zero-load delay after the source:
-          that crossing is where STA's path starts, so the path delay is measured from it to the output's last
-          crossing of the output threshold in the edge's window. Side nets are ideal DC sources, loads capacitors.
+          (spec [block.sdc]: guardcell__inv_1 pin Y, as the blocks' SDC) on every input, set_load per output,
+          set_case_analysis for the side ports; no derate (the Liberty is compared, not a margin). The path delay is
+          the data arrival time at the output. OpenSTA starts the path at the input port at time 0 and charges the
+          driving cell only its load-dependent delay: its delay at the net's load minus its delay at zero load
+          (GraphDelayCalc::findInputArcDelay), with the slew at that load.
+  ngspice the cells' extracted netlists (build/ext/<rc>/), the driving cell's extracted netlist twice on one ideal
+          source: one drives the chain's input net, its twin drives nothing. The twin's output crosses the input
+          threshold one zero-load delay of the driving cell after the source: that crossing is where STA's path
+          starts, so the path delay is measured from it to the output's last crossing of the output threshold in
+          the edge's window. Side nets are ideal DC sources, loads capacitors.
+  driver  the driving cell's input transition is the same on both sides ([bench] driver_input_transition: OpenSTA's
+          set_driving_cell -input_transition_rise/fall, ngspice's linear ramp with that time between the slew
+          thresholds). The blocks' SDC gives none (OpenSTA takes 0, its tables extrapolated), but a step is no
+          edge ngspice can match: nor2_0p5f's rise read 0.107 ns after a 1 ps step, 0.104 after 10 ps, 0.099 after
+          the 0.03 ns transition (the step's gate-drain kick on the driver), while OpenSTA moves < 0.5 %. So both
+          sides take the spec's smallest input_transition index, inside the tables.
   gate    per edge: |STA / ngspice - 1| <= tolerance_rel (spec [tolerances] chain_sta_rel if the spec has it,
           else [bench] tolerance_rel of the chains file). Also recorded, not judged: the driving cell's share
           (STA: arrival at the first load pin; ngspice: input net crossing minus twin crossing), the chain from

@@ -21,9 +21,9 @@ driver_input_transition = "table_min"        # at the driving cell's input, both
                                              # set_driving_cell -input_transition_rise/fall, ngspice's linear ramp
                                              # (that time between the slew thresholds). "table_min" = the spec's
                                              # smallest input_transition_ns index. The blocks' SDC gives none
-                                             # (OpenSTA takes 0, its tables extrapolated): a 0-1 ps step in ngspice
-                                             # moves the path by ~3 % with the edge time (gate-drain kick), so
-                                             # both sides take a transition inside the tables instead.
+                                             # (OpenSTA takes 0, its tables extrapolated); a step in ngspice moves
+                                             # the path by up to 7 % with its edge time (gate-drain kick, see
+                                             # flow/chains.py), so both sides take a transition inside the tables.
 window_ns = 10.0                             # per input edge; every net must settle within full_rail_fraction
 tstep_ps = 1.0                               # transient step and its ceiling
 jobs = 2                                     # ngspice runs at a time (one thread each)
