@@ -72,6 +72,12 @@ Beside the kit: `docs/twins.md` (written by `make twins`, part of `make library`
 its 3.3 V kit twin, both extracted with Magic and simulated in one bench: width, worst path delay and energy at
 tt_025C_3v30 and ss_125C_3v00, leakage per input state at 25 and 125 C.
 
+Chains: `make chains` times short chains of cells (tests/cases/chains.toml: inv_1 -> nand2_1 -> inv_1, nor2_1
+driving 0.5 fF and 50 fF, ..., and the CPL XOR's chains) twice, with OpenSTA on the Liberty and with ngspice on the
+extracted netlists, the blocks' driving cell in front of each, and requires every edge within the chains file's
+tolerance (`flow/chains.py` says how both sides start the path at the same point); the table is
+`build/reports/chains/table.md`, a miss a row of `tests/unmet.toml` (`python3 flow/chains.py unmet` prints it).
+
 ## Adding a static cell
 
 A logic cell is a folder `cells/<cell>/` with two files, no code: `cell.toml` (name `guardcell__<cell>`, kind
