@@ -42,7 +42,6 @@ Run folders: build/run/chains/<chain>_<corner>/ (netlist, SDC, STA figures, one 
 Exit status: 0 = every report passed, 1 = a gate failed (reports written), 2 = could not run (message on stderr).
 """
 import argparse
-import itertools
 import json
 import math
 import os
@@ -135,7 +134,7 @@ def load_chains(path=CHAINS, sp=None):
 def check_chain(ch, where):
     """Structure and logic of one chain; adds ch["_insts"] (instances with their intent, in signal order),
     ch["_sides"] and ch["_edges"] (per state and output: the output's edge for a rising input)."""
-    drivers, insts, loads_of = {ch["input"]: "input"}, [], {}
+    drivers, insts = {ch["input"]: "input"}, []
     names = set()
     for k, inst in enumerate(ch["cells"]):
         w = f"{where}: cells[{k}]"
@@ -174,6 +173,8 @@ def check_chain(ch, where):
         if not (v == "sdc" or (isinstance(v, (int, float)) and v >= 0)):
             raise ChainError(f"{where}: loads: {net} = {v!r}: a load in pF or \"sdc\"")
     used = {net for i in insts for p, net in i["pins"].items() if p in i["intent"]["inputs"]}
+    if ch["input"] not in used:
+        raise ChainError(f"{where}: input: net '{ch['input']}' drives no cell input")
     sides = sorted(used - set(drivers))
     allnets = set(drivers) | used
     low = {}
@@ -227,7 +228,8 @@ def tolerance(sp, t, path=CHAINS):
     s = sp.get("tolerances", {}).get("chain_sta_rel")
     f = t["bench"]["tolerance_rel"]
     if s is not None and s != f:
-        raise ChainError(f"{path}: [bench] tolerance_rel = {f} differs from the spec's [tolerances] chain_sta_rel = {s}")
+        raise ChainError(f"{path}: [bench] tolerance_rel = {f} differs from the spec's [tolerances] "
+                         f"chain_sta_rel = {s}")
     return (s, "spec [tolerances] chain_sta_rel") if s is not None else (f, f"{path.name} [bench] tolerance_rel")
 
 
@@ -471,8 +473,8 @@ def run_spice(ch, corner, k, nets, models_file, run, sp, drv, b, tr):
             if re.search(r"error|singular|aborted|timestep too small|no convergence", l, re.I)
             and "warning" not in l.lower()]
     if p.returncode != 0 or errs or not wave.is_file():
-        raise ChainError(f"ngspice on {rel(d / 'chain.sp')}: exit {p.returncode}; {'; '.join(errs[:4]) or 'no waveform'}"
-                         f" (log {rel(d / 'ngspice.log')})")
+        raise ChainError(f"ngspice on {rel(d / 'chain.sp')}: exit {p.returncode}; "
+                         f"{'; '.join(errs[:4]) or 'no waveform'} (log {rel(d / 'ngspice.log')})")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
     head, data = rows[0], [[float(x) for x in r] for r in rows[1:]]
     cols = {h.lower(): [r[j] for r in data] for j, h in enumerate(head)}
@@ -538,13 +540,15 @@ def spice_edges(ch, corner, k, cols, times, sp):
                 raise ChainError(f"chain {ch['name']} at {corner}, state {ch['states'][k]}: output {net} does not "
                                  f"{oe} after the input's {edge} ({rel(RUNS)})")
             tout = cx[-1][0]
-            sl, su = (th[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd, th[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd)
+            sl = th[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd
+            su = th[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd
             first, second = (sl, su) if oe == "rise" else (su, sl)
             a = [c for c, e in crossings(t, y, first) if ta <= c <= tout and e == oe]
             z = [c for c, e in crossings(t, y, second) if tout <= c < tb and e == oe]
             slew = (z[0] - a[-1]) * 1e9 if a and z else None
             out.append({"state": dict(ch["states"][k]), "input_edge": edge, "output": net, "output_edge": oe,
-                        "path_ns": (tout - t0) * 1e9, "driver_ns": (tin - t0) * 1e9, "from_input_ns": (tout - tin) * 1e9,
+                        "path_ns": (tout - t0) * 1e9, "driver_ns": (tin - t0) * 1e9,
+                        "from_input_ns": (tout - tin) * 1e9,
                         "output_slew_ns": slew, "output_crossings": len(cx)})
     return out
 
@@ -581,7 +585,8 @@ def merge(ch, corner, sta_rows, spice_rows):
     rows = []
     for s in spice_rows:
         a = sta.get(key(s))
-        row = {"state": s["state"], "input_edge": s["input_edge"], "output": s["output"], "output_edge": s["output_edge"],
+        row = {"state": s["state"], "input_edge": s["input_edge"], "output": s["output"],
+               "output_edge": s["output_edge"],
                "spice_ns": s["path_ns"], "spice_driver_ns": s["driver_ns"], "spice_from_input_ns": s["from_input_ns"],
                "spice_output_slew_ns": s["output_slew_ns"], "spice_output_crossings": s["output_crossings"]}
         if a is None or not a.get("path"):

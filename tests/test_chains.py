@@ -5,7 +5,6 @@ view: never a silent pass); a failed report has its row in tests/unmet.toml and 
 gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input."""
 import json
 import math
-import pathlib
 import shutil
 import sys
 import tomllib
