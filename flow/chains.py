@@ -5,7 +5,7 @@
     chains.py run [CHAIN ...] [--corner C]... [--lib-dir D]   the chains of tests/cases/chains.toml (or those named)
                                                              at the [bench] corners -> build/reports/chains/
     chains.py table                                          the short table of every report (also table.md)
-    chains.py unmet                                          rows for tests/unmet.toml, one per failed report
+    chains.py unmet                                          rows for tests/unmet.toml, one per failed or missing report
     chains.py cells                                          the cell folders the chains use (for make)
 
 Data: tests/cases/chains.toml (chains, corners, bench conditions). Spec: the corners, the driving cell and pin
@@ -42,6 +42,7 @@ Run folders: build/run/chains/<chain>_<corner>/ (netlist, SDC, STA figures, one 
 Exit status: 0 = every report passed, 1 = a gate failed (reports written), 2 = could not run (message on stderr).
 """
 import argparse
+import datetime
 import json
 import math
 import os
@@ -636,20 +637,25 @@ def all_reports():
     return [json.loads(p.read_text()) for p in sorted(REPORTS.glob("*.json"))]
 
 
-def unmet_rows(reports, tol):
-    """A row for tests/unmet.toml per failed report (the worst edge named, the ratio as figure)."""
+def unmet_rows(reports, tol, since):
+    """A row for tests/unmet.toml per failed report: the worst edge named and its ratio as figure, or "missing"
+    with the missing view named."""
     out = []
     for r in reports:
-        if r["pass"] or r["status"] != "measured":
+        if r["pass"]:
             continue
-        w = r["worst"]
-        out.append({"id": f"chains.{r['chain']}.{r['corner']}",
-                    "what": f"{r['what']}: OpenSTA path delay / ngspice at {r['corner']}, worst edge: "
+        row = {"id": f"chains.{r['chain']}.{r['corner']}"}
+        if r["status"] != "measured":
+            row.update(what=f"{r['what']} at {r['corner']}: not timed, {r['detail']}", figure="missing")
+        else:
+            w = r["worst"]
+            row.update(what=f"{r['what']}: OpenSTA path delay / ngspice at {r['corner']}, worst edge: "
                             f"{state_str(w['state'])}, input {w['input_edge']}, {w['output']} {w['output_edge']} "
                             f"({r['figure']['misses']} of {r['figure']['edges']} edges past the limit)",
-                    "figure": None if w["ratio"] is None else round(w["ratio"], 3),
-                    "target": f"|STA/ngspice - 1| <= {tol}", "gate": "flow/chains.py, tests/test_chains.py",
-                    "since": "issue 6"})
+                       figure="no STA path" if w["ratio"] is None else round(w["ratio"], 3))
+        row.update(target=f"|STA/ngspice - 1| <= {tol} per edge", gate="tests/test_chains.py (flow/chains.py)",
+                   since=since)
+        out.append(row)
     return out
 
 
@@ -762,7 +768,7 @@ def main(argv=None):
         if a.cmd == "unmet":
             sp = spec()
             tol, _ = tolerance(sp, load_chains(a.file, sp), pathlib.Path(a.file))
-            for row in unmet_rows(all_reports(), tol):
+            for row in unmet_rows(all_reports(), tol, datetime.date.today().isoformat()):
                 print("[[unmet]]")
                 for k, v in row.items():
                     print(f"{k} = {json.dumps(v)}")

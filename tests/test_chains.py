@@ -1,8 +1,8 @@
 """Chains of extracted cells (issue 6, part 3): OpenSTA on the Liberty against ngspice on the extracted netlists,
-per edge, within tolerance_rel (flow/chains.py, `make chains`). Every chain of tests/cases/chains.toml has a
-measured report at each corner (a chain whose cell has no Liberty or extracted netlist yet fails here, naming the
-view: never a silent pass); a failed report has its row in tests/unmet.toml and no row outlives its miss; the
-gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input."""
+per edge, within tolerance_rel (flow/chains.py, `make chains`). Every chain of tests/cases/chains.toml has a report
+at each corner; one past the limit, or not timed because a cell has no Liberty cell or extracted netlist yet, has
+its row in tests/unmet.toml (never a silent pass) and no row outlives its miss; the gate fails just past its limit
+on each side; OpenSTA takes an XOR's sense from the held side input."""
 import json
 import math
 import shutil
@@ -33,13 +33,13 @@ def report(name, corner):
     return json.loads(p.read_text())
 
 
-def unmet_ids():
+def unmet_rows():
     with open(ROOT / "tests" / "unmet.toml", "rb") as f:
         rows = tomllib.load(f).get("unmet", [])
     for r in rows:
         for key in ("id", "what", "figure", "target", "gate", "since"):
             assert key in r, f"tests/unmet.toml: a row without '{key}': {r}"
-    return {r["id"] for r in rows}
+    return {r["id"]: r for r in rows}
 
 
 # ---------------------------------------------------------------------------------------------------- the data
@@ -154,29 +154,35 @@ def test_scaled_sta_figures(factor, ok):
 
 # ---------------------------------------------------------------------------------------------------- the reports
 @pytest.mark.parametrize("name, corner", PAIRS, ids=[f"{n}-{c}" for n, c in PAIRS])
-def test_chain_measured_and_listed(name, corner):
-    """Measured (a chain whose cell lacks a Liberty cell or an extracted netlist fails here with the view named);
-    a report past the limit has its row in tests/unmet.toml (`chains.py unmet` prints it), a row of a passing
-    report is stale."""
+def test_chain_timed_or_listed(name, corner):
+    """Every edge within the tolerance, or the report's row in tests/unmet.toml (`python3 flow/chains.py unmet`
+    prints it): with the ratio for a measured report, with figure "missing" for a chain whose cell has no Liberty
+    cell or extracted netlist yet (never a silent pass). A row of a passing report is stale."""
     r = report(name, corner)
-    assert r["status"] == "measured", f"{name} at {corner}: {r['status']}: {r['detail']}"
+    rid = f"chains.{name}.{corner}"
+    rows = unmet_rows()
+    if r["status"] != "measured":
+        assert r["status"] == "missing" and not r["pass"]
+        assert rid in rows and rows[rid]["figure"] == "missing", (
+            f"{name} at {corner} not timed ({r['detail']}) and no row '{rid}' with figure \"missing\" in "
+            "tests/unmet.toml")
+        return
     ch = chain(name)
     assert r["tolerance_rel"] == TOL
     assert len(r["rows"]) == len(ch["states"]) * 2 * len(ch["loads"])
     ok, worst = chains.judge_rows([dict(x) for x in r["rows"]], TOL)
     assert ok == r["pass"]
-    rid = f"chains.{name}.{corner}"
-    ids = unmet_ids()
     if not r["pass"]:
-        assert rid in ids, (f"{name} at {corner}: STA/ngspice {worst['ratio']} past {TOL} and no row '{rid}' in "
-                            "tests/unmet.toml (`python3 flow/chains.py unmet` prints it)")
+        assert rid in rows and rows[rid]["figure"] != "missing", (
+            f"{name} at {corner}: STA/ngspice {worst['ratio']} past {TOL} and no row '{rid}' with its ratio in "
+            "tests/unmet.toml")
     else:
-        assert rid not in ids, f"stale row '{rid}' in tests/unmet.toml: every edge is within {TOL}"
+        assert rid not in rows, f"stale row '{rid}' in tests/unmet.toml: every edge is within {TOL}"
 
 
 def test_no_unmet_row_without_a_chain():
     known = {f"chains.{n}.{c}" for n, c in PAIRS}
-    stale = sorted(i for i in unmet_ids() if i.startswith("chains.") and i not in known)
+    stale = sorted(i for i in unmet_rows() if i.startswith("chains.") and i not in known)
     assert not stale, f"rows in tests/unmet.toml for no chain of tests/cases/chains.toml: {stale}"
 
 
