@@ -38,7 +38,7 @@ def main():
     if not reps:
         print("sign-off table: no reports under build/reports (the build did not run)")
         return 1
-    rows, damage = {}, {}
+    rows, damage, chains = {}, {}, {}
     for p in reps:
         try:
             r = json.loads(p.read_text())
@@ -49,6 +49,8 @@ def main():
         step, name = p.parent.name, p.stem
         if step == "damage":
             damage[name] = r
+        elif step == "chains":
+            chains[name] = r
         elif step == "block":
             check = name.split("_", 1)[1] if "_" in name else name
             rows.setdefault(check, {})["eq4"] = entry(r)
@@ -64,8 +66,13 @@ def main():
         print("\nmust-fail cases (ok = the named gate caught the damaged copy)")
         for name, r in sorted(damage.items()):
             print(f"  {name.ljust(cw)}{'ok' if r['pass'] else 'MISSED'}  {str(r.get('detail', ''))[:90]}")
+    if chains:
+        print("\nchains: OpenSTA against ngspice per edge (flow/chains.py; figure = the worst STA/ngspice)")
+        for name, r in sorted(chains.items()):
+            print(f"  {name.ljust(32)}{entry(r) if r.get('status') == 'measured' else 'FAIL ' + str(r.get('status'))}")
     bad = sum(v.startswith("FAIL") for row in rows.values() for v in row.values())
     bad += sum(not r["pass"] for r in damage.values())
+    bad += sum(not r["pass"] for r in chains.values())
     print(f"\nsign-off: {bad} failing entries")
     return 0
 

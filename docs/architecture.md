@@ -93,4 +93,5 @@ the run folder under build/, never into the repo.
 ## Reports
 
 Each gate writes build/reports/<step>/<cell>.json. `tests/signoff_table.py` prints the table
-(cell x check, result and figure) that CI shows.
+(cell x check, result and figure) that CI shows, then the must-fail cases and the chains (build/reports/chains/,
+worst STA/ngspice per chain and corner).
