@@ -685,6 +685,8 @@ def run(names=None, corners=None, lib_dir=None, ext_dir=None, chains_file=CHAINS
     mfiles = {}
     for ch in chains:
         for cn in corners:
+            # an earlier report must not outlive a run that stops before writing this one
+            (REPORTS / f"{ch['name']}_{cn}.json").unlink(missing_ok=True)
             try:
                 lib, nets = views(ch, cn, sp, drv, lib_dir, ext_dir)
             except ChainMissing as e:
