@@ -1,7 +1,9 @@
-"""The full-rail check of the extracted-function step, and a Liberty function evaluator.
+"""The full-rail check of the extracted-function step, a Liberty function evaluator, and the netlist helpers the
+step and its must-fail cases share.
 
-check(v, vdd, want, fraction): an output that should be at the rail `want` (True = VDD, False = GND) passes when it
-settles within fraction x VDD of that rail. Shared by flow/signoff.py and the tests (tests/cases/fullrail_*.toml).
+check(v, vdd, want, fraction): a signal (an output or a node the cell declares in `rail_nodes`) that should be at the
+rail `want` (True = VDD, False = GND) passes when it settles within fraction x VDD of that rail. Shared by
+flow/signoff.py and the tests (tests/cases/fullrail_*.toml, tests/cases/rail_damage.toml).
 """
 import re
 
@@ -15,6 +17,28 @@ def deviation(v, vdd, want):
 def check(v, vdd, want, fraction):
     d = deviation(v, vdd, want)
     return d <= fraction, d
+
+
+def evaluate(samples, probes, inputs, vdd, fraction):
+    """The gate on one corner's samples. samples: [(kind "dc" | "settle", state (bits in the order of inputs), the
+    state before it (settle after a transition) or None, [value per probe])]; probes: [(signal, role "output" |
+    "node", function of the inputs)]. Every signal is held to the same limit. Returns (results, failures)."""
+    bits = lambda st: "".join(map(str, st))  # noqa: E731
+    results, fails = [], []
+    for kind, st, prev, vals in samples:
+        env = dict(zip(inputs, st))
+        if len(vals) != len(probes):
+            raise ValueError(f"{len(vals)} values for {len(probes)} signals in state {bits(st)}")
+        for (sig, role, fn), v in zip(probes, vals):
+            want = bool(fn(env))
+            ok, dev = check(v, vdd, want, fraction)
+            results.append({"kind": kind, "state": bits(st), "from": bits(prev) if prev is not None else None,
+                            "signal": sig, "role": role, "expect": int(want), "v": v, "deviation": dev, "pass": ok})
+            if not ok:
+                when = bits(st) if prev is None else f"{bits(prev)}->{bits(st)}"
+                fails.append(f"{'/'.join(inputs)}={when} {sig} {kind}: {v:.4f} V, expected "
+                             f"{'VDD' if want else 'GND'} within {fraction} x {vdd} V")
+    return results, fails
 
 
 _TOK = re.compile(r"\s*(?:(?P<id>[A-Za-z_][A-Za-z0-9_\[\]]*)|(?P<const>[01])|(?P<op>[!'&*|+^()]))")
@@ -101,3 +125,162 @@ def compile_function(expr, inputs):
     if i != len(toks):
         raise ValueError(f"trailing tokens in '{expr}'")
     return f
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# input sequence: every state, every ordered transition between two states
+def transition_sequence(n_states):
+    """States 0..n-1 in an order that makes every ordered pair (a, b), a != b, one step exactly once: an Euler
+    circuit of the complete directed graph (Hierholzer; each vertex takes its out-edges in increasing order, so the
+    order is fixed). Starts and ends at state 0; n(n-1) steps, n(n-1)+1 entries."""
+    if n_states < 2:
+        return [0] * n_states
+    out = {v: [u for u in range(n_states) if u != v] for v in range(n_states)}
+    stack, path = [0], []
+    while stack:
+        v = stack[-1]
+        if out[v]:
+            stack.append(out[v].pop(0))
+        else:
+            path.append(stack.pop())
+    return path[::-1]
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# netlists: the X-card devices of one .subckt (schematic or Magic extraction)
+POWER = ("VPWR", "VGND", "VPB", "VNB")
+
+
+def _subckt_lines(text, top):
+    """(start, end, lines) of .subckt top .. .ends with continuation lines joined; start/end index text lines."""
+    raw = text.splitlines()
+    start = next((i for i, l in enumerate(raw) if re.match(rf"\.subckt\s+{re.escape(top)}(\s|$)", l, re.I)), None)
+    if start is None:
+        raise ValueError(f"no .subckt {top}")
+    end = next((i for i in range(start + 1, len(raw)) if re.match(r"\.ends\b", raw[i], re.I)), None)
+    if end is None:
+        raise ValueError(f".subckt {top} has no .ends")
+    joined = []  # (first raw index, last raw index, text)
+    for i in range(start, end):
+        if raw[i].startswith("+") and joined:
+            a, _, t = joined[-1]
+            joined[-1] = (a, i, t + " " + raw[i][1:])
+        else:
+            joined.append((i, i, raw[i]))
+    return start, end, joined
+
+
+def ports(text, top):
+    _, _, lines = _subckt_lines(text, top)
+    return lines[0][2].split()[2:]
+
+
+def devices(text, top):
+    """[{name, d, g, s, b, model, w, first, last}] of the X cards of .subckt top whose model is a kit FET."""
+    _, _, lines = _subckt_lines(text, top)
+    out = []
+    for a, b, line in lines[1:]:
+        t = line.split()
+        if not t or t[0][:1].upper() != "X":
+            continue
+        model = next((x for x in t[1:] if x.startswith("sky130_fd_pr__")), None)
+        if model is None:
+            continue
+        k = t.index(model)
+        if k != 5:
+            raise ValueError(f"device {t[0]}: expected 4 terminals before {model}: {line.strip()}")
+        w = re.search(r"\bw=([-+0-9.eE]+)", line)
+        out.append({"name": t[0], "d": t[1], "g": t[2], "s": t[3], "b": t[4], "model": model,
+                    "w": float(w.group(1)) if w else None, "first": a, "last": b})
+    return out
+
+
+def nets(text, top):
+    """Every net named inside .subckt top: ports, device terminals, and the nets of C/R cards."""
+    _, _, lines = _subckt_lines(text, top)
+    found = set(lines[0][2].split()[2:])
+    for _, _, line in lines[1:]:
+        t = line.split()
+        if not t:
+            continue
+        if t[0][:1].upper() == "X":
+            model = next((i for i, x in enumerate(t) if x.startswith("sky130_fd_pr__")), len(t))
+            found |= set(t[1:model])
+        elif t[0][:1].upper() in ("C", "R"):
+            found |= set(t[1:3])
+    return found
+
+
+def feedback_devices(sch_devices, sch_ports):
+    """Devices whose gate is an internal net (not a port): a static cell's gates are all inputs; a device gated by
+    a node of the cell itself is a feedback device (cplxor2_1: M5 and M6, gated by nx)."""
+    return [d for d in sch_devices if d["g"] not in sch_ports]
+
+
+def find_net(text, top, node, sch_devices, sch_ports):
+    """The net of the netlist (text, .subckt top) that is the schematic's internal net `node`.
+    By name when the netlist names it (Magic keeps a label's name); else by the devices at its terminals: for every
+    schematic device on `node`, the netlist's devices of the same model whose port terminals equal its port
+    terminals give the candidate nets at the same terminal; the node is the one net every such device agrees on.
+    Returns (net or None, how)."""
+    have = {n.lower(): n for n in nets(text, top)}
+    if node.lower() in have:
+        return have[node.lower()], "by name"
+    ext = devices(text, top)
+    ext_ports = set(ports(text, top))
+    cands = None
+    for d in sch_devices:
+        roles = [r for r in ("g", "d", "s") if d[r] == node]
+        if not roles:
+            continue
+        here = set()
+        for e in ext:
+            if e["model"] != d["model"]:
+                continue
+            if d["g"] in sch_ports and e["g"] != d["g"]:
+                continue
+            if d["g"] not in sch_ports and e["g"] in ext_ports:
+                continue
+            sd_d, sd_e = (d["d"], d["s"]), (e["d"], e["s"])
+            for flip in (sd_e, sd_e[::-1]):
+                ok = all((x == y) if x in sch_ports else (y not in ext_ports) for x, y in zip(sd_d, flip))
+                if not ok:
+                    continue
+                for r in roles:
+                    if r == "g":
+                        here.add(e["g"])
+                    else:
+                        here.add(flip[("d", "s").index(r)])
+        cands = here if cands is None else cands & here
+    if not cands or len(cands) != 1:
+        return None, (f"no net of the netlist is '{node}' at every terminal the schematic gives it "
+                      f"(candidates {sorted(cands or [])})")
+    return next(iter(cands)), "by its device terminals"
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# edits for the must-fail cases (run-time copies under build/damage, never the sources)
+def drop_devices(text, top, names):
+    """The netlist without the named devices (their continuation lines too)."""
+    names = {n.lower() for n in names}
+    raw = text.splitlines()
+    drop = set()
+    for d in devices(text, top):
+        if d["name"].lower() in names:
+            drop |= set(range(d["first"], d["last"] + 1))
+    return "\n".join(l for i, l in enumerate(raw) if i not in drop) + "\n"
+
+
+def cut_gates(text, top, net, new):
+    """The netlist with `net` cut from the gates it drives: every device whose gate is `net` gets gate `new` (the
+    node X cut in the layout between its diffusion and the feedback poly; the gate side keeps no driver)."""
+    raw = text.splitlines()
+    for d in devices(text, top):
+        if d["g"] != net:
+            continue
+        line = raw[d["first"]]
+        t = line.split()
+        if t[2] != net:
+            raise ValueError(f"{d['name']}: gate not on the first line")
+        raw[d["first"]] = " ".join(t[:2] + [new] + t[3:])
+    return "\n".join(raw) + "\n"

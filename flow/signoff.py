@@ -8,7 +8,8 @@ run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","f
     signoff.py lvstaps <cell> [--layout X]                       the cell between two taps vs the arrangement's schematic
     signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl
     signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
-    signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input vector, every output, full rail
+    signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input state and transition, inputs
+                                                                  through the driving cell; outputs and rail_nodes full rail
     signoff.py lef     <cell>                                     Magic `lef write` -> build/lef/<name>.lef
     signoff.py lefcat                                              lib/guardcell.lef + lib/guardcell_site.lef (build/lef/)
     signoff.py lefcheck <cell> [--lef X.lef] [--tag T]            every PIN RECT on metal of its net, on the pin layer
@@ -83,7 +84,26 @@ def load_cell(cell):
             raise StepError(f"{p.relative_to(ROOT)}: missing key '{key}'")
     if c["kind"] == "logic":
         c["functions"] = output_functions(c, p.relative_to(ROOT))
+        c["rail_nodes"] = rail_nodes(c, p.relative_to(ROOT))
     return c
+
+
+def rail_nodes(c, where):
+    """`rail_nodes = { nx = "!B" }`: internal nets of the schematic -> the Liberty function of their settled value.
+    The extracted-function check holds them to full rail beside the outputs. Optional ({} when absent)."""
+    r = c.get("rail_nodes", {})
+    if not isinstance(r, dict):
+        raise StepError(f"{where}: rail_nodes: expected a table {{ net = \"function\" }}, got {r!r}")
+    for net, expr in r.items():
+        if net in c["inputs"] + c["outputs"] + c["power_pins"]:
+            raise StepError(f"{where}: rail_nodes.{net}: a pin, not an internal node")
+        if not isinstance(expr, str):
+            raise StepError(f"{where}: rail_nodes.{net}: expected a Liberty function string, got {expr!r}")
+        try:
+            fullrail.compile_function(expr, c["inputs"])
+        except ValueError as e:
+            raise StepError(f"{where}: rail_nodes.{net}: {e}") from None
+    return dict(r)
 
 
 def output_functions(c, where):
@@ -395,63 +415,108 @@ def check_ext_netlist(text, c):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: extsim (post-extraction function check)
-def extsim_deck(top, netlist, ports, c, corner, cv, lib, vectors, settle_ns, load_pf):
-    """One ngspice deck: DC operating point of every input vector, then a transient that steps through every
-    vector and samples each output at the end of its settle window."""
+EXTSIM_SETTLE_NS = 50.0  # one input state's window; every signal is sampled 10 ps before its end
+EXTSIM_EDGE_NS = 0.05    # edge time at the driving cell's input
+
+
+def driving_cell(spec):
+    """The spec's driving cell ([block.sdc] driving_cell, driving_pin), which drives every input of the checked cell
+    as it does in a block (a CPL cell's pass inputs draw output charge through it): (folder, intent, its input,
+    {wanted level at driving_pin: level at its input})."""
+    where = f"{spec_path()}: [block.sdc]"
+    sdc = (spec.get("block") or {}).get("sdc") or {}
+    name, pin = sdc.get("driving_cell"), sdc.get("driving_pin")
+    if not name or not pin:
+        raise StepError(f"{where}: needs driving_cell and driving_pin")
+    folder = name[len(PREFIX):] if name.startswith(PREFIX) else None
+    if not folder or not (ROOT / "cells" / folder / "cell.toml").exists():
+        raise StepError(f"{where}: driving_cell '{name}' is not a cell of this library (no cells/<cell>/cell.toml)")
+    d = load_cell(folder)
+    if d["kind"] != "logic" or len(d["inputs"]) != 1 or pin not in d.get("functions", {}):
+        raise StepError(f"{where}: driving_cell '{name}', driving_pin '{pin}': need a one-input logic cell with "
+                        f"output {pin}")
+    f = fullrail.compile_function(d["functions"][pin], d["inputs"])
+    level = {}
+    for u in (0, 1):
+        level.setdefault(int(f({d["inputs"][0]: u})), u)
+    if len(level) != 2:
+        raise StepError(f"{where}: driving_cell '{name}': {pin} = {d['functions'][pin]} is constant")
+    return folder, d, d["inputs"][0], level
+
+
+def extsim_deck(top, netlist, ports, c, corner, cv, lib, drv, states, seq, probes, settle_ns, load_pf):
+    """One ngspice deck: every input through its own driving cell; the DC operating point of every input state,
+    then a transient through `seq` (every ordered transition between two states) that samples every probe (the
+    outputs and the declared nodes) at the end of each state's window."""
     vdd = cv["vdd_v"]
     ins, outs = c["inputs"], c["outputs"]
     conn = " ".join(("vdd" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else
                      ("in_" + p if p in ins else "out_" + p if p in outs else "nc_" + p)) for p in ports)
     t = settle_ns
-    lines = [f"* extracted function check: {top} at {corner}",
+    lines = [f"* extracted function check: {top} at {corner}, every input through {drv['cell']} ({drv['pin']})",
              "* generated by flow/signoff.py (one deck per cell and corner)",
              f".lib {lib} {cv['process']}",
              f".include {netlist}",
+             f".include {drv['netlist']}",
              f".temp {cv['temperature_c']}",
              f".option temp={cv['temperature_c']} tnom=27",
-             f"Vdd vdd 0 {vdd}",
-             f"Xdut {conn} {top}"]
-    for o in outs:
-        lines.append(f"Cl_{o} out_{o} 0 {load_pf}p")
-    # PWL for the transient: vector k applied during [k*t, (k+1)*t), 50 ps edges
+             f"Vdd vdd 0 {vdd}"]
+    src = lambda bit: vdd if drv["level"][bit] else 0.0  # noqa: E731  (driver input level for a wanted input bit)
     for i, p in enumerate(ins):
         pts = []
-        for k, vec in enumerate(vectors):
-            v = vdd if vec[i] else 0.0
+        for k, s in enumerate(seq):
+            v = src(states[s][i])
             t0 = k * t
-            pts.append(f"{t0 + (0.05 if k else 0)}n {v}")
+            pts.append(f"{t0 + (EXTSIM_EDGE_NS if k else 0)}n {v}")
             pts.append(f"{t0 + t}n {v}")
-        lines.append(f"Vin_{p} in_{p} 0 DC 0 PWL({' '.join(pts)})")
-    lines.append(".control")
-    lines.append("set num_threads=1")
-    lines.append("set noaskquit")
-    # DC: each vector by `alter` of the sources' DC value, one operating point each
-    for k, vec in enumerate(vectors):
+        lines.append(f"Vsrc_{p} src_{p} 0 DC {src(states[seq[0]][i])} PWL({' '.join(pts)})")
+        dconn = " ".join("vdd" if q in ("VPWR", "VPB") else "0" if q in ("VGND", "VNB") else
+                         f"src_{p}" if q == drv["input"] else f"in_{p}" if q == drv["pin"] else f"nc_drv_{p}_{q}"
+                         for q in drv["ports"])
+        lines.append(f"Xdrv_{p} {dconn} {drv['subckt']}")
+    lines.append(f"Xdut {conn} {top}")
+    for o in outs:
+        lines.append(f"Cl_{o} out_{o} 0 {load_pf}p")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    vecs = " ".join(expr for _, expr in probes)
+    for k, st in enumerate(states):
         for i, p in enumerate(ins):
-            lines.append(f"alter Vin_{p} dc = {vdd if vec[i] else 0.0}")
+            lines.append(f"alter Vsrc_{p} dc = {src(st[i])}")
         lines.append("op")
-        for o in outs:
-            lines.append(f"print v(out_{o}) > dc_{k}_{o}.txt")
+        lines.append(f"print {vecs} > dc_{k}.txt")
         lines.append("destroy all")
-    lines.append(f"tran 0.01n {len(vectors) * t}n")
-    for k in range(len(vectors)):
-        for o in outs:
-            lines.append(f"meas tran tr_{k}_{o} find v(out_{o}) at={(k + 1) * t - 0.01}n")
-    lines.append("quit")
-    lines.append(".endc")
-    lines.append(".end")
+    lines.append(f"tran 0.01n {len(seq) * t}n")
+    for k in range(len(seq)):
+        for j, (_, expr) in enumerate(probes):
+            lines.append(f"meas tran w{k}_{j} find {expr} at={(k + 1) * t - 0.01}n")
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def parse_print(path):
+def parse_prints(path, n):
+    """The n values of one `print a b ... > file` after an operating point, in order."""
     txt = pathlib.Path(path).read_text()
-    m = re.search(r"=\s*([-+0-9.eE]+)", txt)
-    if not m:
-        raise StepError(f"no value in {path}: {txt.strip()}")
-    return float(m.group(1))
+    vals = [float(m.group(1)) for m in re.finditer(r"=\s*([-+0-9.eE]+)", txt)]
+    if len(vals) != n:
+        raise StepError(f"expected {n} values in {path}, got: {txt.strip()[:200]}")
+    return vals
+
+
+def extsim_netlist(path, top):
+    net = pathlib.Path(path).resolve()
+    if not net.exists():
+        raise StepError(f"no netlist {net} (run `make ext`)")
+    ports = subckt_ports(net.read_text(), top)
+    if ports is None:
+        raise StepError(f"no .subckt {top} in {net}")
+    return net, ports
 
 
 def step_extsim(cell, netlist=None, tag=None):
+    """Every input state (DC) and the end of every ordered transition between two states (transient), each input
+    through the spec's driving cell: every output of c["functions"] and every node of c["rail_nodes"] within
+    full_rail_fraction x VDD of its rail, at every post-extraction-function corner. --netlist checks that netlist
+    (a damaged extraction, the schematic) instead of build/ext/<rc>/<name>.spice."""
     spec = load_spec()
     k, pdk = kit()
     need_tool("ngspice")
@@ -460,35 +525,60 @@ def step_extsim(cell, netlist=None, tag=None):
     name = tag or cell
     if c["kind"] != "logic":
         raise StepError(f"{cell} is a {c['kind']} cell: no function to check")
-    def netlist_of(cv):
-        """The extracted netlist of the corner's extraction corner (rc), or the one given on the command line."""
-        net = pathlib.Path(netlist).resolve() if netlist else BUILD / "ext" / cv["rc"] / f"{top}.spice"
-        if not net.exists():
-            raise StepError(f"no extracted netlist {net} (run `make ext`)")
-        ports = subckt_ports(net.read_text(), top)
-        if ports is None:
-            raise StepError(f"no .subckt {top} in {net}")
-        return net, ports
-
     lib = k / "libs.tech" / "combined" / "sky130.lib.spice"
     if not lib.exists():
         raise StepError(f"nokit: no {lib}")
     frac = spec["characterisation"]["full_rail_fraction"]
     ins = c["inputs"]
-    vectors = [tuple((n >> (len(ins) - 1 - i)) & 1 for i in range(len(ins))) for n in range(2 ** len(ins))]
-    fn = fullrail.compile_function(c["function"], ins)
+    states = [tuple((n >> (len(ins) - 1 - i)) & 1 for i in range(len(ins))) for n in range(2 ** len(ins))]
+    seq = fullrail.transition_sequence(len(states))
+    fns = {o: fullrail.compile_function(f, ins) for o, f in c["functions"].items()}
+    nodes = c.get("rail_nodes", {})
+    nfns = {n: fullrail.compile_function(f, ins) for n, f in nodes.items()}
+    sch_text = schematic(cell).read_text()
+    sch_dev, sch_ports = fullrail.devices(sch_text, top), fullrail.ports(sch_text, top)
+    for n in nodes:
+        if n not in fullrail.nets(sch_text, top):
+            raise StepError(f"cells/{cell}/cell.toml: rail_nodes.{n}: no net {n} in {schematic(cell).name}")
+    _, dcell, dinput, dlevel = driving_cell(spec)
     load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
-    settle_ns = 50.0
     run = run_dir("extsim", name)
-    results, worst, fails, nets_used = [], 0.0, [], set()
+    results, fails, nets_used, found = [], [], set(), {}
+    per_corner, worst = {}, 0.0
     corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
+    label = lambda p: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)  # noqa: E731
     for corner in corners:
         cv = spec["corners"][corner]
         d = run / corner
         d.mkdir()
-        net, ports = netlist_of(cv)
-        nets_used.add(str(net.relative_to(ROOT)) if net.is_relative_to(ROOT) else str(net))
-        deck = extsim_deck(top, net, ports, c, corner, cv, lib, vectors, settle_ns, load_pf)
+        net, ports = extsim_netlist(netlist or BUILD / "ext" / cv["rc"] / f"{top}.spice", top)
+        nets_used.add(label(net))
+        dnet, _ = extsim_netlist(BUILD / "ext" / cv["rc"] / f"{dcell['name']}.spice", dcell["name"])
+        # the driver under its own name: the checked cell may be the driving cell itself
+        dsub = f"{dcell['name']}__driver"
+        dtext = re.sub(rf"^(\.subckt\s+){re.escape(dcell['name'])}\b", rf"\g<1>{dsub}", dnet.read_text(),
+                       flags=re.M | re.I)
+        (d / "driver.spice").write_text(dtext)
+        drv = {"cell": dcell["name"], "pin": spec["block"]["sdc"]["driving_pin"], "input": dinput, "level": dlevel,
+               "subckt": dsub, "ports": subckt_ports(dtext, dsub), "netlist": d / "driver.spice"}
+        # the probes: every output, and every declared node found in this netlist
+        probes = [(o, f"v(out_{o})", "output", fns[o]) for o in c["outputs"]]
+        pc = per_corner.setdefault(corner, {o: 0.0 for o in c["outputs"]})
+        text = net.read_text()
+        for n in nodes:
+            try:
+                got, how = fullrail.find_net(text, top, n, sch_dev, sch_ports)
+            except ValueError as e:
+                raise StepError(f"{net}: {e}")
+            found[n] = f"{n} = {got} in the netlist ({how})" if got else f"{n}: {how}"
+            if got is None:
+                fails.append(f"{corner} node {n} not in the netlist: {how}")
+                pc[n] = None
+                continue
+            pc[n] = 0.0
+            probes.append((n, f"v(xdut.{got})", "node", nfns[n]))
+        deck = extsim_deck(top, net, ports, c, corner, cv, lib, drv, states, seq,
+                           [(p[0], p[1]) for p in probes], EXTSIM_SETTLE_NS, load_pf)
         (d / "func.spice").write_text(deck)
         with open(d / "ngspice.log", "w") as f:
             p = subprocess.run(["ngspice", "-b", "func.spice"], cwd=d, stdin=subprocess.DEVNULL,
@@ -500,33 +590,43 @@ def step_extsim(cell, netlist=None, tag=None):
             raise StepError(f"ngspice failed: cell {cell}, corner {corner}, deck {d / 'func.spice'}: "
                             + "; ".join(errs[:5] or [f"exit {p.returncode}"]))
         vdd = cv["vdd_v"]
-        for kv, vec in enumerate(vectors):
-            want = fn(dict(zip(ins, vec)))
-            for o in c["outputs"]:
-                dc_file = d / f"dc_{kv}_{o}.txt"
-                if not dc_file.exists():
-                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}, vector {vec}: no DC value of {o}")
-                vdc = parse_print(dc_file)
-                m = re.search(rf"^tr_{kv}_{o.lower()}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+        samples = []  # (kind, state, from-state, value per probe)
+        for ks, st in enumerate(states):
+            dc_file = d / f"dc_{ks}.txt"
+            if not dc_file.exists():
+                raise StepError(f"ngspice failed: cell {cell}, corner {corner}, state {st}: no operating point")
+            samples.append(("dc", st, None, parse_prints(dc_file, len(probes))))
+        for kw, s in enumerate(seq):
+            vals = []
+            for j in range(len(probes)):
+                m = re.search(rf"^w{kw}_{j}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
                 if not m:
-                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}, vector {vec}: "
-                                    f"measure tr_{kv}_{o} did not trigger")
-                vtr = float(m.group(1))
-                for kind, v in (("dc", vdc), ("settle", vtr)):
-                    ok, dev = fullrail.check(v, vdd, want, frac)
-                    worst = max(worst, dev)
-                    vs = "".join(map(str, vec))
-                    results.append({"corner": corner, "vector": dict(zip(ins, vec)), "output": o, "kind": kind,
-                                    "expect": int(want), "v": v, "deviation": dev, "pass": ok})
-                    if not ok:
-                        fails.append(f"{corner} {'/'.join(ins)}={vs} {o} {kind}: {v:.4f} V, expected "
-                                     f"{'VDD' if want else 'GND'} within {frac} x {vdd} V")
+                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}: measure w{kw}_{j} "
+                                    f"({probes[j][0]}, window {kw}) did not trigger")
+                vals.append(float(m.group(1)))
+            samples.append(("settle", states[s], states[seq[kw - 1]] if kw else None, vals))
+        res, bad = fullrail.evaluate(samples, [(p[0], p[2], p[3]) for p in probes], ins, vdd, frac)
+        for r in res:
+            r["corner"] = corner
+            pc[r["signal"]] = max(pc[r["signal"]], r["deviation"])
+            worst = max(worst, r["deviation"])
+        results += res
+        fails += [f"{corner} {b}" for b in bad]
     (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
-    detail = (f"{len(results)} checks ({len(vectors)} vectors x {len(c['outputs'])} outputs x dc+settle x "
-              f"{len(corners)} corners: {', '.join(corners)}), limit {frac} of VDD; netlists {', '.join(sorted(nets_used))}")
+    signals = c["outputs"] + list(nodes)
+    worst_txt = "; ".join(f"{corner}: " + ", ".join(f"{s} {'missing' if v is None else f'{v:.3g}'}"
+                                                    for s, v in pc.items()) for corner, pc in per_corner.items())
+    detail = (f"{len(results)} checks ({len(states)} states dc + {len(seq) - 1} transitions and the initial state "
+              f"settled, x {len(signals)} signal{'s' if len(signals) > 1 else ''} {'/'.join(signals)} x "
+              f"{len(corners)} corners: {', '.join(corners)}), every input through {dcell['name']} ({drv['pin']}); "
+              f"limit {frac} of VDD; worst per corner: {worst_txt}"
+              f"{'; nodes: ' + '; '.join(found.values()) if found else ''}; netlists {', '.join(sorted(nets_used))}")
     if fails:
-        detail += "; FAIL: " + "; ".join(fails[:6])
-    return write_report("extsim", name, cell, not fails, {"worst_deviation_frac": float(f"{worst:.3g}")}, detail)
+        detail += f"; FAIL ({len(fails)}): " + "; ".join(fails[:6])
+    figure = {"worst_deviation_frac": float(f"{worst:.3g}"),
+              "per_corner": {corner: {s: (None if v is None else float(f"{v:.3g}")) for s, v in pc.items()}
+                             for corner, pc in per_corner.items()}}
+    return write_report("extsim", name, cell, not fails, figure, detail)
 
 
 # ----------------------------------------------------------------------------------------------------------------
