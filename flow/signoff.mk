@@ -14,6 +14,10 @@ LVS_CELLS  := $(CELLS)
 EXT_CELLS  := $(LOGIC)
 LEF_CELLS  := $(CELLS)
 VIEW_CELLS := $(CELLS)
+# the extracted-function check drives every input through the spec's driving cell ([block.sdc] driving_cell): its
+# extraction comes first
+EXT_DRIVER := $(patsubst $(PREFIX)%,%,$(shell $(PYTHON) -c 'import sys, tomllib; \
+                print(tomllib.load(open(sys.argv[1], "rb"))["block"]["sdc"]["driving_cell"])' $(SPEC) 2>/dev/null))
 
 # run a step; exit 0 (pass) and 1 (gate failed, report written) both mark the step done; 2 = could not run
 define so_run
@@ -34,7 +38,8 @@ $(BUILD)/run/lvscdl/$(1).done: $(call CELL_DIR,$(1)).mag lib/guardcell.cdl cells
 	$$(call so_run,lvscdl,$(1))
 $(BUILD)/run/ext/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/ext.tcl $(SO_COMMON)
 	$$(call so_run,ext,$(1))
-$(BUILD)/run/extsim/$(1).done: $(BUILD)/run/ext/$(1).done cells/$(1)/cell.toml $(SO_COMMON)
+$(BUILD)/run/extsim/$(1).done: $(BUILD)/run/ext/$(1).done $(EXT_DRIVER:%=$(BUILD)/run/ext/%.done) cells/$(1)/cell.toml \
+                               cells/$(1)/$(PREFIX)$(1).spice $(SO_COMMON)
 	$$(call so_run,extsim,$(1))
 $(BUILD)/run/lef/$(1).done: $(call CELL_DIR,$(1)).mag cells/$(1)/cell.toml flow/magic/lef.tcl $(SO_COMMON)
 	$$(call so_run,lef,$(1))
@@ -98,6 +103,12 @@ views: $(VIEWS_DONE)
 lvs-klayout: $(LVSKL_DONE)
 	$(PYTHON) flow/signoff.py gate lvs_klayout $(LVSKL_CELLS)
 signoff: lvs ext extsim lef lefcheck views lvs-klayout
+
+# must-fail cases of the full-rail gate (tests/cases/rail_damage.toml; cells with feedback devices, found by their
+# schematics) -> build/reports/damage/rail_<cell>_<source>_<case>.json; fails when a case was not caught
+.PHONY: rail-damage
+rail-damage: $(EXT_DONE) flow/rail_damage.py tests/cases/rail_damage.toml $(SO_COMMON)
+	$(PYTHON) flow/rail_damage.py
 
 # lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones
 lef-update: $(BUILD)/lef/guardcell.lef

@@ -1,6 +1,8 @@
-"""Post-extraction function check: ngspice on Magic's extracted netlist (with parasitic capacitance) drives every
-input vector and checks every output against cell.toml's function within full_rail_fraction of the rail, at the
-spec's post-extraction-function corners; and the full-rail gate on synthetic values just past / inside the limit."""
+"""Post-extraction function check: ngspice on Magic's extracted netlist (with parasitic capacitance), every input
+through the spec's driving cell, in every input state and after every ordered transition between states, checks every
+output against cell.toml's function (and every node of its `rail_nodes`) within full_rail_fraction of the rail, at
+the spec's post-extraction-function corners; and the full-rail gate on synthetic values just past / inside the limit,
+for an output and for a node."""
 import sys
 import tomllib
 
@@ -19,9 +21,17 @@ def test_extracted_function(cell, spec):
     assert r["pass"], r["detail"]
     frac = spec["characterisation"]["full_rail_fraction"]
     assert r["figure"]["worst_deviation_frac"] <= frac
+    c = signoff.load_cell(cell)
     for corner, cv in spec["corners"].items():
         if "post-extraction-function" in cv.get("use", []):
             assert corner in r["detail"], f"corner {corner} not checked"
+            # the worst deviation per corner of every output and declared node
+            sig = r["figure"]["per_corner"][corner]
+            assert set(sig) == set(c["outputs"]) | set(c["rail_nodes"]), (corner, sig)
+            assert all(v is not None and v <= frac for v in sig.values()), (corner, sig)
+    n = len(c["inputs"])
+    assert f"{2 ** n} states dc + {2 ** n * (2 ** n - 1)} transitions" in r["detail"], r["detail"]
+    assert f"through {spec['block']['sdc']['driving_cell']}" in r["detail"], r["detail"]
 
 
 @pytest.mark.parametrize("cell", LOGIC)
@@ -43,9 +53,12 @@ def load_cases():
         return tomllib.load(f)["case"]
 
 
+@pytest.mark.parametrize("role", ["output", "node"])
 @pytest.mark.parametrize("case", load_cases(), ids=lambda c: c["name"])
-def test_full_rail_gate_edges(case, spec):
-    """An output `times` x full_rail_fraction of VDD away from its rail: 1.01 fails, 0.99 passes, on each rail."""
+def test_full_rail_gate_edges(case, role, spec):
+    """A signal `times` x full_rail_fraction of VDD away from its rail: 1.01 fails, 0.99 passes, on each rail; an
+    output or a declared node, in an input state (dc) and at the end of a transition (settle), through the gate the
+    step applies (fullrail.evaluate)."""
     frac = spec["characterisation"]["full_rail_fraction"]
     for corner, cv in spec["corners"].items():
         if "post-extraction-function" not in cv.get("use", []):
@@ -55,6 +68,10 @@ def test_full_rail_gate_edges(case, spec):
         v = vdd - away if case["rail"] == "VDD" else away
         ok, dev = fullrail.check(v, vdd, case["rail"] == "VDD", frac)
         assert ok == case["pass"], (corner, v, dev)
+        want = case["rail"] == "VDD"
+        samples = [("dc", (0, 1), None, [v]), ("settle", (0, 1), (1, 1), [v])]
+        res, fails = fullrail.evaluate(samples, [("S", role, lambda e, w=want: w)], ["A", "B"], vdd, frac)
+        assert [r["pass"] for r in res] == [case["pass"]] * 2 and bool(fails) != case["pass"], (corner, res)
 
 
 def test_function_parser():
@@ -74,27 +91,28 @@ def test_checked_function_is_the_models(cell, spec):
     import re
     c = signoff.load_cell(cell)
     ins, top = c["inputs"], c["name"]
-    ref = fullrail.compile_function(c["function"], ins)
     table = lambda f: [f(dict(zip(ins, v))) for v in itertools.product((0, 1), repeat=len(ins))]  # noqa: E731
-    want = table(ref)
     v = (ROOT / "lib" / "guardcell.v").read_text()
     mod = re.search(rf"module\s+{top}\b(.*?)endmodule", v, re.S)
     assert mod, f"no module {top} in lib/guardcell.v"
-    out = c["outputs"][0]
     # the plain model's assign (the USE_POWER_PINS branch wraps the same function in the supply check)
     plain = re.sub(r"`ifdef USE_POWER_PINS.*?`(?:else|endif)", "", mod.group(1), flags=re.S)
-    m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", plain)
-    assert m, f"no assign {out} in module {top}"
-    assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
     libs = sorted((ROOT / "lib").glob("guardcell__*.lib"))
     assert libs, "no committed Liberty"
-    for lib in libs:
-        text = lib.read_text()
-        cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
-        assert cellblk, f"no cell {top} in {lib.name}"
-        fm = re.search(r'function\s*:\s*"([^"]+)"', cellblk.group(1))
-        assert fm, f"no function in {top} of {lib.name}"
-        assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, fm.group(1))
+    for out, expr in c["functions"].items():
+        want = table(fullrail.compile_function(expr, ins))
+        m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", plain)
+        assert m, f"no assign {out} in module {top}"
+        assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
+        for lib in libs:
+            text = lib.read_text()
+            cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
+            assert cellblk, f"no cell {top} in {lib.name}"
+            pin = re.search(rf"\bpin\s*\(\s*\"?{out}\"?\s*\)(.*?)\n        \}}", cellblk.group(1), re.S)
+            assert pin, f"no pin {out} in {top} of {lib.name}"
+            fm = re.search(r'function\s*:\s*"([^"]+)"', pin.group(1))
+            assert fm, f"no function of {out} in {top} of {lib.name}"
+            assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, out, fm.group(1))
 
 
 @pytest.mark.parametrize("case,needle", [("ext_missing_port.spice", "port VNB missing"),

@@ -48,6 +48,11 @@ w=0.75 l=0.5`. The Verilog models (lib/guardcell.v) have the power pins as input
 an output is x unless VPWR is 1 and VGND is 0. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
 fill_1 has VPWR, VGND, VPB, VNB and no devices.
 
+Internal nodes (`rail_nodes` of cell.toml, optional): `rail_nodes = { nx = "!B" }` names internal nets of the
+schematic and the Liberty function of their settled value; the extracted-function check holds them to full rail
+beside the outputs (found by name in the extracted netlist when the layout labels them, else by the devices at
+their terminals). A net that is no pin and gates a device (a feedback node, cplxor2_1's nx) must be declared.
+
 ## Build outputs (all under build/)
 
 | path | what |
@@ -57,6 +62,8 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap, with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
 | build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every logic cell of the library beside the partner taps at every offset; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
+| build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}} |
+| build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (flow/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
