@@ -130,10 +130,10 @@ def write(name, rep):
     out = BUILD / "reports" / "damage" / f"{name}.json"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(json.dumps(rep, indent=1) + "\n")
-    d = rep["damaged"]
-    print(f"damage {name}: {'caught' if rep['pass'] else 'NOT CAUGHT'} (damaged: worst "
-          f"{d['figure'].get('worst_deviation_frac')}; undamaged: "
-          f"{'pass' if rep['undamaged'] and rep['undamaged']['pass'] else rep['undamaged'] and 'FAIL'})")
+    d, u = rep["damaged"], rep["undamaged"]
+    print(f"damage {name}: {'caught' if rep['pass'] else 'NOT CAUGHT'} (damaged: {'pass' if d['pass'] else 'FAIL'}, "
+          f"worst {d['figure'].get('worst_deviation_frac')}; undamaged: "
+          f"{'not run' if u is None else 'pass' if u['pass'] else 'FAIL'})")
     return rep
 
 

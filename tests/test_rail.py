@@ -46,7 +46,8 @@ def test_rail_nodes_are_internal_nets(cell):
         assert n in nets and n not in ports, (cell, n)
         fullrail.compile_function(f, c["inputs"])
     for d in fullrail.feedback_devices(devs, ports):
-        assert d["g"] in c["rail_nodes"], f"cells/{cell}/cell.toml: {d['name']} is gated by {d['g']}: add it to rail_nodes"
+        assert d["g"] in c["rail_nodes"], \
+            f"cells/{cell}/cell.toml: {d['name']} is gated by {d['g']}: declare it in rail_nodes"
 
 
 def load_bad():
