@@ -122,3 +122,18 @@ def test_damaged_fails_full_rail(cell, source, case):
     assert r["undamaged"]["pass"], r["undamaged"]["detail"]
     assert r["pass"]
     assert (BUILD / "reports" / "damage" / f"rail_{cell}_{source}_{case['name']}.json").exists()
+
+
+def test_driving_cell_from_the_spec(spec):
+    """The inputs are driven through the spec's [block.sdc] driving_cell: its input level for each wanted level;
+    a driving cell that is not in the library stops the step naming the spec's key."""
+    sdc = spec["block"]["sdc"]
+    folder, d, inp, level = signoff.driving_cell(spec)
+    assert d["name"] == sdc["driving_cell"] and inp in d["inputs"]
+    f = fullrail.compile_function(d["functions"][sdc["driving_pin"]], d["inputs"])
+    assert all(int(f({inp: level[want]})) == want for want in (0, 1))
+    for bad in ({"driving_cell": "guardcell__nosuch_1", "driving_pin": "Y"},
+                {"driving_cell": sdc["driving_cell"], "driving_pin": "Q"}):
+        with pytest.raises(signoff.StepError) as e:
+            signoff.driving_cell({"block": {"sdc": bad}})
+        assert "[block.sdc]" in str(e.value) and "driving_" in str(e.value), str(e.value)
