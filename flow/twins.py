@@ -21,11 +21,23 @@ Definitions (docs/twins.md repeats them; they reproduce the issue's kit figures,
             the figure is the largest over pins and side states
   leakage   the DUT alone, inputs ideal DC, .option gmin from the spec, -sum(V*I) over VPWR, VPB and the input
             sources, every input state, at the leakage corners of twins.toml (tt models)
+A cell with pass inputs (an input net at a device source or drain in its schematic: its inputs supply output
+charge) and its twins are measured in the sequence bench instead (sequence_deck): every input has its own driver
+(a steady input sits at DC behind its driver), the inputs step through every ordered pair of distinct input states
+once (twelve transitions for two inputs; single and double changes), one copy per netlist:
+  delay     driver input 50 % to output 50 % (the last crossing in the window), every output that switches; a
+            double change that switches no output gives no delay (its glitch is recorded)
+  transition 20-80 % at the output (the last crossings)
+  energy    over one cycle of input states (the Gray cycle, both directions, the larger), from the DUT's VPWR and
+            the drivers' supplies together; VPB and a bare driver set (the drivers' own share) are reported beside
+A twin may be a pair of kit cells (kit = [..], outputs = {our output = kit cell}); each target may name a factor
+and the kit figure it applies to (limits: of = a kit cell or "sum" of the pair).
 Run folders: build/run/twin/ (one per cell, netlist and corner); the kit's extraction: build/run/twin/kit/<cell>/.
 Exit status: 0 = reports written (targets are judged by tests/test_twins.py against tests/unmet.toml), 2 = could
 not run (message on stderr).
 """
 import argparse
+import bisect
 import itertools
 import json
 import os
@@ -48,7 +60,7 @@ REPORTS = BUILD / "reports" / "twin"
 RUNS = BUILD / "run" / "twin"
 DOC = ROOT / "docs" / "twins.md"
 HV = ("sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5")
-TARGETS = ("sites", "delay", "energy")
+TARGETS = ("sites", "delay", "transition", "energy")
 
 
 class TwinError(Exception):
@@ -86,7 +98,70 @@ def load_twins(path=TWINS):
             raise TwinError(f"{path}: [twin.{cell}] targets: unknown {sorted(bad)} (known: {', '.join(TARGETS)})")
         if not isinstance(tw.get("pins", {}), dict):
             raise TwinError(f"{path}: [twin.{cell}] pins must be a table (our pin = kit pin)")
+        kits = twin_kits(tw)
+        if not kits or not all(isinstance(k, str) and k for k in kits) or len(set(kits)) != len(kits):
+            raise TwinError(f"{path}: [twin.{cell}] kit: a kit cell name or a list of distinct names, got {tw['kit']!r}")
+        outs = tw.get("outputs")
+        if len(kits) > 1 and not isinstance(outs, dict):
+            raise TwinError(f"{path}: [twin.{cell}] outputs: a pair of kit cells needs a table our output = kit cell")
+        if outs is not None and (not isinstance(outs, dict) or set(outs.values()) != set(kits)):
+            raise TwinError(f"{path}: [twin.{cell}] outputs: every value one of kit {kits}, each kit cell used, "
+                            f"got {outs!r}")
+        lim = tw.get("limits", {})
+        if not isinstance(lim, dict):
+            raise TwinError(f"{path}: [twin.{cell}] limits must be a table (target = {{ factor, of }})")
+        for tg, l in lim.items():
+            if tg not in tw["targets"]:
+                raise TwinError(f"{path}: [twin.{cell}] limits.{tg}: not one of its targets {tw['targets']}")
+            if not isinstance(l, dict) or set(l) - {"factor", "of"}:
+                raise TwinError(f"{path}: [twin.{cell}] limits.{tg}: a table {{ factor = .., of = .. }}, got {l!r}")
+            f = l.get("factor", 1.0)
+            if isinstance(f, bool) or not isinstance(f, (int, float)) or not f > 0:
+                raise TwinError(f"{path}: [twin.{cell}] limits.{tg}.factor: a positive number, got {f!r}")
+            if l.get("of", kits[0]) not in kits + ["sum"]:
+                raise TwinError(f"{path}: [twin.{cell}] limits.{tg}.of: one of {kits + ['sum']}, got {l['of']!r}")
+        if len(kits) > 1:
+            missing = [tg for tg in tw["targets"] if tg not in lim]
+            if missing:
+                raise TwinError(f"{path}: [twin.{cell}] limits: a pair of kit cells needs {{ factor, of }} for "
+                                f"{missing}")
     return t
+
+
+def twin_kits(tw):
+    """The kit cells of a twin entry: kit = "cell" or kit = ["cell", ...] (a pair: one kit cell per output)."""
+    k = tw["kit"]
+    return [k] if isinstance(k, str) else list(k) if isinstance(k, list) else []
+
+
+def limit_of(tw, target):
+    """(factor, of) of a target: ours <= factor x the figure of `of` (a kit cell, or "sum" over the kit cells)."""
+    l = (tw.get("limits") or {}).get(target, {})
+    return float(l.get("factor", 1.0)), l.get("of", twin_kits(tw)[0])
+
+
+def kit_outputs(tw, c, cell):
+    """Kit cell -> our outputs it is measured on (a single kit twin: every output)."""
+    outs = tw.get("outputs")
+    if not outs:
+        return {twin_kits(tw)[0]: list(c["outputs"])}
+    if sorted(outs) != sorted(c["outputs"]):
+        raise TwinError(f"{TWINS.relative_to(ROOT)}: [twin.{cell}] outputs: one kit cell per output {c['outputs']}, "
+                        f"got {sorted(outs)}")
+    return {k: [o for o in c["outputs"] if outs[o] == k] for k in twin_kits(tw)}
+
+
+def pass_inputs(cell, c, schematic=None):
+    """Inputs whose net is a source or drain of a device in the cell's schematic (they supply output charge, so
+    the bench drives every input through its own driver)."""
+    sch = pathlib.Path(schematic) if schematic else signoff.schematic(cell)
+    text = re.sub(r"\n\+", " ", sch.read_text())
+    sd = set()
+    for l in text.splitlines():
+        w = l.split()
+        if w and w[0][:1] in "XxMm" and len(w) > 5:
+            sd.update((w[1], w[3]))
+    return [i for i in c["inputs"] if i in sd]
 
 
 def logic_cells():
@@ -261,14 +336,16 @@ def run_ngspice(run, name, text, tags):
 class Dut:
     """One netlist under the bench: its subckt, our pin names mapped to its ports, the cell's function."""
 
-    def __init__(self, net, subckt, c, pins=None):
+    def __init__(self, net, subckt, c, pins=None, outputs=None):
         self.net = pathlib.Path(net).resolve()
         if not self.net.is_file():
             raise TwinError(f"no netlist {self.net}")
         self.subckt = subckt
-        self.inputs, self.outputs, self.function = c["inputs"], c["outputs"], c["function"]
-        if len(self.outputs) != 1:
-            raise TwinError(f"cells/{c['name']}: the twin bench measures one output, the cell has {self.outputs}")
+        self.name = c.get("name", subckt)
+        # the outputs this netlist has (a kit cell of a pair gives some of ours), each with its function
+        self.functions = {o: c["functions"][o] for o in (outputs or c["outputs"])}
+        self.inputs, self.outputs = c["inputs"], list(self.functions)
+        self.function = self.functions[self.outputs[0]]
         self.pins = {p: (pins or {}).get(p, p) for p in self.inputs + self.outputs}
         self.ports = ports_of(self.net, subckt)
 
@@ -281,6 +358,9 @@ class Dut:
 def timing_deck(dut, cv, b, title):
     """Every case of one netlist at one corner in one transient: one DUT copy per (pin, side state), each with its
     own driver, supplies and load (the copies share only ideal sources, so they do not disturb each other)."""
+    if len(dut.outputs) != 1:
+        raise TwinError(f"{dut.name}: the side-pins-at-DC bench measures one output, the cell has {dut.outputs} "
+                        "(a cell with pass inputs uses the sequence bench)")
     vdd, h = cv["vdd_v"], cv["vdd_v"] / 2
     full = b["ramp_ns"] * 100.0 / (b["ramp_hi_pct"] - b["ramp_lo_pct"])   # 0-100 % time of the driver's input edge
     w = b["window_ns"]
@@ -366,7 +446,7 @@ def measure_leakage(dut, spec, b, gmin, run):
             for i, v in zip(dut.inputs, st):
                 nodes[i] = f"i{s}_{i.lower()}"
                 srcs.append((f"VI{s}_{i.lower()}", nodes[i], vdd if v else 0))
-            nodes[dut.outputs[0]] = f"y{s}"
+            nodes.update({o: f"y{s}" if j == 0 else f"y{s}_{o.lower()}" for j, o in enumerate(dut.outputs)})
             lines += [f"{n} {node} 0 {v}" for n, node, v in srcs]
             lines.append(f"XDUT{s} {conn(dut.ports, dut.mapping(nodes, f'vp{s}', f'vb{s}'), dut.net)} {dut.subckt}")
             # a source's branch current flows into its + node: the power it delivers is -V*I
@@ -379,13 +459,219 @@ def measure_leakage(dut, spec, b, gmin, run):
     return out
 
 
-def measure_all(dut_by_corner, spec, b, run, title, leakage=True):
+# ----------------------------------------------------------------------------------------------------------------
+# the sequence bench (cells with pass inputs and their twins)
+def state_str(st):
+    return "".join(map(str, st))
+
+
+def state_walk(n):
+    """Input states (tuples in cell.toml input order) from all-0 through every ordered pair of distinct states
+    exactly once and back to all-0: an Euler circuit of the complete directed graph on the 2^n states (Hierholzer,
+    neighbours in counting order, so the walk is fixed)."""
+    states = list(itertools.product([0, 1], repeat=n))
+    left = {s: [t for t in states if t != s] for s in states}
+    stack, walk = [states[0]], []
+    while stack:
+        v = stack[-1]
+        if left[v]:
+            stack.append(left[v].pop(0))
+        else:
+            walk.append(stack.pop())
+    return walk[::-1]
+
+
+def gray_cycles(n):
+    """The two directions of the Gray cycle over n inputs: every state once, one input changing per step, each input
+    rising and falling; as lists of (from, to) state pairs."""
+    g = [tuple((k ^ (k >> 1)) >> (n - 1 - i) & 1 for i in range(n)) for k in range(2 ** n)]
+    fwd = list(zip(g, g[1:] + g[:1]))
+    rev = [(b, a) for a, b in reversed(fwd)]
+    return {"fwd": fwd, "rev": rev}
+
+
+def driver_lines(tag, node_out, node_in, supply, b):
+    """The bench's driver inverter (an inverter of two devices, from the bench table)."""
+    n = b.get("driver_nfet", HV[0])
+    pf = b.get("driver_pfet", HV[1])
+    return [f"XN{tag} {node_out} {node_in} 0 0 {n} w={b['driver_wn_um']} l={b['driver_l_um']}",
+            f"XP{tag} {node_out} {node_in} {supply} {supply} {pf} w={b['driver_wp_um']} l={b['driver_l_um']}"]
+
+
+def sequence_deck(duts, cv, b, title, data):
+    """One transient of the walk: one driver per input (its input a PWL that is the complement of the pin's state,
+    its own supply), shared by the DUTs of `duts` (each with its own VPWR, VPB and load on every output), and a bare
+    driver set (same inputs, no load) whose energy is the drivers' own share."""
+    vdd = cv["vdd_v"]
+    full = b["ramp_ns"] * 100.0 / (b["ramp_hi_pct"] - b["ramp_lo_pct"])   # 0-100 % time of the driver's input edge
+    w, t0 = b["window_ns"], 0.2
+    inputs = duts[0].inputs
+    walk = state_walk(len(inputs))
+    tend = t0 + (len(walk) - 1) * w
+    lines = [f"* twin sequence bench {title} at {cv['process']} {cv['temperature_c']} C {vdd} V",
+             "* written by flow/twins.py: every input through its own driver; the walk " +
+             " ".join(state_str(st) for st in walk),
+             f'.lib "{models()}" {cv["process"]}']
+    lines += [f'.include "{n}"' for n in dict.fromkeys(str(d.net) for d in duts)]
+    lines.append(f".temp {cv['temperature_c']}")
+    vecs = []
+    for i, pin in enumerate(inputs):
+        p = pin.lower()
+        lvl = lambda st: 0.0 if st[i] else vdd        # the driver inverts: its input is the complement
+        pts = [(0.0, lvl(walk[0]))]
+        for k in range(1, len(walk)):
+            if walk[k][i] != walk[k - 1][i]:
+                te = t0 + (k - 1) * w
+                pts += [(te, lvl(walk[k - 1])), (te + full, lvl(walk[k]))]
+        lines.append(f"VA_{p} a_{p} 0 PWL(" + " ".join(f"{t:.6f}n {v}" for t, v in pts) + ")")
+        lines += [f"VD_{p} vd_{p} 0 {vdd}", *driver_lines(f"D_{p}", f"d_{p}", f"a_{p}", f"vd_{p}", b),
+                  f"VS_{p} vs_{p} 0 {vdd}", *driver_lines(f"S_{p}", f"s_{p}", f"a_{p}", f"vs_{p}", b)]
+        vecs += [f"v(d_{p})", f"vd_{p}#branch", f"vs_{p}#branch"]
+    for j, dut in enumerate(duts):
+        nodes = {i: f"d_{i.lower()}" for i in inputs}
+        nodes.update({o: f"o{j}_{o.lower()}" for o in dut.outputs})
+        lines += [f"VP{j} vp{j} 0 {vdd}", f"VB{j} vb{j} 0 {vdd}",
+                  f"XDUT{j} {conn(dut.ports, dut.mapping(nodes, f'vp{j}', f'vb{j}'), dut.net)} {dut.subckt}"]
+        lines += [f"CL{j}_{o.lower()} o{j}_{o.lower()} 0 {b['load_ff']}f" for o in dut.outputs]
+        vecs += [f"vp{j}#branch", f"vb{j}#branch"] + [f"v(o{j}_{o.lower()})" for o in dut.outputs]
+    lines += [".control", "set num_threads=1", "set noaskquit", "option numdgt=8",
+              f"tran {b['tstep_ps']}p {tend:.6f}n 0 {b['tstep_ps']}p",
+              "set wr_singlescale", "set wr_vecnames", f"wrdata {data} " + " ".join(vecs), "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", walk, t0, full, vecs
+
+
+def read_wrdata(path, vecs):
+    rows = pathlib.Path(path).read_text().split("\n")
+    head = rows[0].split()
+    if [h.lower() for h in head[1:]] != [v.lower() for v in vecs]:
+        raise TwinError(f"{path}: columns {head[1:]}, expected {vecs}")
+    cols = [[] for _ in head]
+    for r in rows[1:]:
+        w = r.split()
+        if len(w) == len(head):
+            for c, x in zip(cols, w):
+                c.append(float(x))
+    return cols[0], dict(zip(vecs, cols[1:]))
+
+
+def at(t, v, x):
+    i = max(1, min(bisect.bisect_left(t, x), len(t) - 1))
+    t1, t2 = t[i - 1], t[i]
+    return v[i] if t2 == t1 else v[i - 1] + (v[i] - v[i - 1]) * (x - t1) / (t2 - t1)
+
+
+def crossings(t, v, lvl, ta, tb):
+    """Crossings of level lvl in (ta, tb): [(time, +1 rising / -1 falling)], linear between samples."""
+    out = []
+    i0, i1 = bisect.bisect_left(t, ta), bisect.bisect_right(t, tb)
+    for i in range(max(i0, 1), min(i1, len(t))):
+        a, c = v[i - 1] - lvl, v[i] - lvl
+        if (a < 0) != (c < 0) and a != c:
+            out.append((t[i - 1] + (t[i] - t[i - 1]) * a / (a - c), 1 if c > a else -1))
+    return out
+
+
+def integral(t, v, ta, tb):
+    """Trapezoid integral of v over [ta, tb] on the solver's points (interpolated at both ends)."""
+    i0, i1 = bisect.bisect_right(t, ta), bisect.bisect_left(t, tb)
+    xs = [ta] + t[i0:i1] + [tb]
+    ys = [at(t, v, ta)] + v[i0:i1] + [at(t, v, tb)]
+    return sum((xs[k] - xs[k - 1]) * (ys[k] + ys[k - 1]) / 2 for k in range(1, len(xs)))
+
+
+def measure_sequence(duts, spec, b, run, title):
+    """{corner: {...}} for each DUT of `duts` (measured in one transient, sharing the drivers): per window (one input
+    transition) and output the delay, transition or glitch; energy per window from VPWR, VPB, the drivers and the
+    bare drivers; the worst figures and the energy of one input cycle. Returns a list, one entry per DUT."""
+    outs = [dict() for _ in duts]
+    lo, hi = b["ramp_lo_pct"] / 100.0, b["ramp_hi_pct"] / 100.0
+    for cname in b["corners"]:
+        cv = corner(spec, cname)
+        vdd = cv["vdd_v"]
+        d = run / cname
+        d.mkdir(parents=True, exist_ok=True)
+        text, walk, t0, full, vecs = sequence_deck(duts, cv, b, title, "seq.txt")
+        (d / "seq.txt").unlink(missing_ok=True)
+        run_ngspice(d, "sequence", text, [])
+        if not (d / "seq.txt").is_file():
+            raise TwinError(f"ngspice on {d / 'sequence.sp'}: no waveform seq.txt (log {d / 'sequence.log'})")
+        t, V = read_wrdata(d / "seq.txt", vecs)
+        t = [x * 1e9 for x in t]                          # ns
+        w = b["window_ns"]
+        pins = [i.lower() for i in duts[0].inputs]
+        for j, dut in enumerate(duts):
+            fns = {o: fullrail.compile_function(f, dut.inputs) for o, f in dut.functions.items()}
+            wins = []
+            for k in range(1, len(walk)):
+                s0, s1 = walk[k - 1], walk[k]
+                ta, tb = t0 + (k - 1) * w, t0 + k * w
+                t_in = ta + full / 2                      # the switching drivers' input 50 % (linear ramp)
+                moved = [p for p, x, y in zip(pins, s0, s1) if x != y]
+                t_pin = max(c for p in moved for c, _ in crossings(t, V[f"v(d_{p})"], vdd / 2, ta, tb)[-1:])
+                q = {"vpwr": -integral(t, V[f"vp{j}#branch"], ta, tb), "vpb": -integral(t, V[f"vb{j}#branch"], ta, tb),
+                     "drivers": -sum(integral(t, V[f"vd_{p}#branch"], ta, tb) for p in pins),
+                     "bare_drivers": -sum(integral(t, V[f"vs_{p}#branch"], ta, tb) for p in pins)}
+                win = {"from": state_str(s0), "to": state_str(s1), "pins": " ".join(p.upper() for p in moved),
+                       "energy_pj": {k2: v * vdd * 1e3 for k2, v in q.items()}, "outputs": {}}   # A*ns*V = 1e3 pJ
+                for o in dut.outputs:
+                    y = V[f"v(o{j}_{o.lower()})"]
+                    was, now = bool(fns[o](dict(zip(dut.inputs, s0)))), bool(fns[o](dict(zip(dut.inputs, s1))))
+                    end = at(t, y, tb - 0.01)
+                    if fullrail.deviation(end, vdd, now) > 0.05:
+                        raise TwinError(f"{title} {cname}: output {o} at {end:.3f} V at the end of {state_str(s0)} -> "
+                                        f"{state_str(s1)}, not at its rail (window_ns too short?)")
+                    if was == now:
+                        peak = max(abs(x - (vdd if now else 0.0))
+                                   for x in y[bisect.bisect_left(t, ta):bisect.bisect_left(t, tb)])
+                        win["outputs"][o] = {"glitch_v": peak}
+                        continue
+                    edge, sgn = ("rise", 1) if now else ("fall", -1)
+                    c50 = [c for c, s_ in crossings(t, y, vdd / 2, ta, tb) if s_ == sgn]
+                    late = hi if now else lo                 # the level the edge reaches last
+                    early = lo if now else hi
+                    c_late = [c for c, s_ in crossings(t, y, vdd * late, ta, tb) if s_ == sgn]
+                    if not c50 or not c_late:
+                        raise TwinError(f"{title} {cname}: output {o} does not {edge} in {state_str(s0)} -> "
+                                        f"{state_str(s1)}")
+                    c_early = [c for c, s_ in crossings(t, y, vdd * early, ta, c_late[-1]) if s_ == sgn]
+                    win["outputs"][o] = {"edge": edge, "delay_ns": c50[-1] - t_in, "pin_delay_ns": c50[-1] - t_pin,
+                                         "transition_ns": c_late[-1] - c_early[-1]}
+                wins.append(win)
+            arcs = [(r["outputs"][o], r, o) for r in wins for o in r["outputs"] if "delay_ns" in r["outputs"][o]]
+            dw, rw, ow = max(arcs, key=lambda a: a[0]["delay_ns"])
+            tw_, rt, ot = max(arcs, key=lambda a: a[0]["transition_ns"])
+            by = {(r["from"], r["to"]): r for r in wins}
+            cyc = {}
+            for dname, cycle in gray_cycles(len(dut.inputs)).items():
+                e = {k2: sum(by[(state_str(a), state_str(c))]["energy_pj"][k2] for a, c in cycle)
+                     for k2 in ("vpwr", "vpb", "drivers", "bare_drivers")}
+                cyc[dname] = {"states": " ".join(state_str(a) for a, _ in cycle) + " " + state_str(cycle[0][0]),
+                              **{f"{k2}_pj": v for k2, v in e.items()}, "energy_pj": e["vpwr"] + e["drivers"]}
+            worst_cyc = max(cyc.values(), key=lambda x: x["energy_pj"])
+            outs[j][cname] = {
+                "worst_delay_ns": dw["delay_ns"], "worst_edge": dw["edge"], "worst_pin": rw["pins"],
+                "worst_side": f"{rw['from']}->{rw['to']}", "worst_output": ow,
+                "worst_transition_ns": tw_["transition_ns"], "worst_transition_at": f"{ot} {tw_['edge']} "
+                                                                                  f"{rt['from']}->{rt['to']}",
+                "energy_pj": worst_cyc["energy_pj"], "energy_counts": "VPWR + input drivers, one Gray cycle",
+                "energy_vpwr_pj": worst_cyc["vpwr_pj"], "energy_driver_pj": worst_cyc["drivers_pj"],
+                "energy_vpb_pj": worst_cyc["vpb_pj"], "energy_bare_drivers_pj": worst_cyc["bare_drivers_pj"],
+                "cycles": cyc, "glitch_v": max([r["outputs"][o]["glitch_v"] for r in wins for o in r["outputs"]
+                                                if "glitch_v" in r["outputs"][o]], default=0.0),
+                "windows": wins}
+    return outs
+
+
+def measure_all(dut_by_corner, spec, b, run, title, leakage=True, sequence=False):
     """Timing and energy at the bench's corners (each with its own netlist: ours differ by rc), leakage at the
-    leakage corners."""
+    leakage corners. sequence: the sequence bench (every input through its driver) instead of side pins at DC."""
     timing = {}
     for cname in b["corners"]:
         sub = dict(b, corners=[cname])
-        timing.update(measure_timing(dut_by_corner[cname], spec, sub, run, title))
+        if sequence:
+            timing.update(measure_sequence([dut_by_corner[cname]], spec, sub, run, title)[0])
+        else:
+            timing.update(measure_timing(dut_by_corner[cname], spec, sub, run, title))
     leak = {}
     if leakage:
         gmin = spec["characterisation"]["leakage_gmin"]
@@ -397,21 +683,44 @@ def measure_all(dut_by_corner, spec, b, run, title, leakage=True):
 
 # ----------------------------------------------------------------------------------------------------------------
 # judging
-def judge(cell, ours, kit, targets, b):
-    """One row per target figure: {"id", "what", "ours", "kit", "met"}; met = ours no worse (<=) than the kit's."""
+FIGURE = {"delay": ("worst_delay_ns", "worst path delay at {} (ns)"),
+          "transition": ("worst_transition_ns", "worst output transition 20-80 % at {} (ns)"),
+          "energy": ("energy_pj", "energy from VPWR per input cycle at {} (pJ)")}
+
+
+def judge(cell, ours, kit, targets, b, limits=None):
+    """One row per target figure: {"id", "what", "ours", "kit", "met"}; met = ours no worse (<=) than the kit's
+    figure times the target's factor. kit: the twin's figures; for a pair of kit cells {kit cell: figures} with
+    limits {target: (factor, of)}, of = a kit cell or "sum" (the rows then also carry factor, of and limit)."""
+    limits = limits or {}
+    kits = {"": kit} if "timing" in kit else kit
+
+    def ref(target, get):
+        factor, of = limits.get(target, (1.0, next(iter(kits))))
+        v = sum(get(f) for f in kits.values()) if of == "sum" else get(kits[of])
+        extra = {"factor": factor, "of": of, "limit": factor * v} if target in limits else {}
+        return v, factor * v, extra
+
+    def row(rid, what, target, o, get):
+        k, lim, extra = ref(target, get)
+        if target in limits:
+            what += f", limit {limits[target][0]:g} x {limits[target][1]}"
+        return {"id": rid, "what": what, "ours": o, "kit": k, **extra, "met": o <= lim}
+
     rows = []
     if "sites" in targets:
-        rows.append({"id": f"twin.{cell}.sites", "what": "width in sites", "ours": ours["sites"],
-                     "kit": kit["sites"], "met": ours["sites"] <= kit["sites"]})
+        rows.append(row(f"twin.{cell}.sites", "width in sites", "sites", ours["sites"], lambda f: f["sites"]))
     for cname in b["corners"]:
-        o, k = ours["timing"][cname], kit["timing"][cname]
-        if "delay" in targets:
-            rows.append({"id": f"twin.{cell}.delay.{cname}", "what": f"worst path delay at {cname} (ns)",
-                         "ours": o["worst_delay_ns"], "kit": k["worst_delay_ns"],
-                         "met": o["worst_delay_ns"] <= k["worst_delay_ns"]})
-        if "energy" in targets:
-            rows.append({"id": f"twin.{cell}.energy.{cname}", "what": f"energy from VPWR per input cycle at {cname} (pJ)",
-                         "ours": o["energy_pj"], "kit": k["energy_pj"], "met": o["energy_pj"] <= k["energy_pj"]})
+        o = ours["timing"][cname]
+        for target in ("delay", "transition", "energy"):
+            if target not in targets:
+                continue
+            key, what = FIGURE[target]
+            if key not in o:
+                raise TwinError(f"{cell}: target {target}: the bench did not measure {key} (the side-pins-at-DC "
+                                "bench has no transition)")
+            rows.append(row(f"twin.{cell}.{target}.{cname}", what.format(cname), target, o[key],
+                            lambda f, cname=cname, key=key: f["timing"][cname][key]))
     return rows
 
 
@@ -424,6 +733,9 @@ def reproduce(kit_cell, kit_fig, t):
     for cname, v in (ref.get("delay_ns") or {}).items():
         m = kit_fig["timing"][cname]["worst_delay_ns"]
         out[f"delay.{cname}"] = (m, v, m / v - 1)
+    for cname, v in (ref.get("transition_ns") or {}).items():
+        m = kit_fig["timing"][cname]["worst_transition_ns"]
+        out[f"transition.{cname}"] = (m, v, m / v - 1)
     for cname, v in (ref.get("energy_pj") or {}).items():
         m = kit_fig["timing"][cname]["energy_pj"]
         out[f"energy.{cname}"] = (m, v, m / v - 1)
@@ -440,19 +752,35 @@ def reference_cells(t):
 
 # ----------------------------------------------------------------------------------------------------------------
 # run: every logic cell
-def kit_figures(kit_cell, c, pins, spec, t, cache):
-    """The kit twin's figures (measured once per kit cell and run)."""
-    if kit_cell not in cache:
+def kit_key(kit_cell, outputs, sequence):
+    return (kit_cell, tuple(outputs or ()), bool(sequence))
+
+
+def kit_figures(kit_cell, c, pins, spec, t, cache, outputs=None, sequence=False):
+    """The kit twin's figures (measured once per kit cell, outputs and bench, and run). outputs: ours that this kit
+    cell gives (a pair); sequence: the sequence bench (our cell has pass inputs)."""
+    key = kit_key(kit_cell, outputs, sequence)
+    if cache.get(key) is None:
         b = t["bench"]
         net = kit_netlist(kit_cell)
-        dut = Dut(net, kit_cell, c, pins)
+        dut = Dut(net, kit_cell, c, pins, outputs)
         corners = set(b["corners"]) | set(b["leakage_corners"])
-        fig = measure_all({cn: dut for cn in corners}, spec, b, RUNS / "kit" / kit_cell, kit_cell)
+        fig = measure_all({cn: dut for cn in corners}, spec, b, RUNS / "kit" / kit_cell / ("seq" if sequence else ""),
+                          kit_cell, sequence=sequence)
         fig["sites"] = kit_sites(kit_cell, spec["library"]["site_width_um"])
         fig["netlist"] = str(net.relative_to(ROOT)) if net.is_relative_to(ROOT) else str(net)
         fig["devices"] = check_hv(net)
-        cache[kit_cell] = fig
-    return cache[kit_cell]
+        if sequence:
+            fig["outputs"] = dut.outputs
+        cache[key] = fig
+    return cache[key]
+
+
+def twin_jobs(cell, c, tw):
+    """(kit cell, our outputs it gives, sequence bench) of a twin entry, one per kit cell."""
+    seq = bool(pass_inputs(cell, c))
+    single = len(twin_kits(tw)) == 1
+    return [(k, None if single else o, seq) for k, o in kit_outputs(tw, c, cell).items()]
 
 
 def run_cell(cell, c, spec, t, cache):
@@ -463,8 +791,20 @@ def run_cell(cell, c, spec, t, cache):
         rep.update({"status": "no twin", "pass": False, "figure": "no twin",
                     "detail": f"no [twin.{cell}] in {TWINS.relative_to(ROOT)}", "targets": []})
         return rep
-    kit = kit_figures(tw["kit"], c, tw.get("pins", {}), spec, t, cache)
-    rep.update({"twin": tw["kit"], "kit": kit, "targets_named": tw["targets"]})
+    jobs = twin_jobs(cell, c, tw)
+    seq = jobs[0][2]
+    kits = {k: kit_figures(k, c, tw.get("pins", {}), spec, t, cache, o, sq) for k, o, sq in jobs}
+    limits = {tg: limit_of(tw, tg) for tg in (tw.get("limits") or {})}
+    if len(kits) == 1:
+        kit = next(iter(kits.values()))
+        rep.update({"twin": tw["kit"], "kit": kit, "targets_named": tw["targets"]})
+    else:
+        kit = kits
+        rep.update({"twin": twin_kits(tw), "kits": kits, "outputs_of": tw["outputs"], "targets_named": tw["targets"]})
+    if limits:
+        rep["limits"] = {tg: {"factor": f, "of": of} for tg, (f, of) in limits.items()}
+    if seq:
+        rep["bench"] = {"kind": "sequence", "pass_inputs": pass_inputs(cell, c)}
     corners = set(b["corners"]) | set(b["leakage_corners"])
     nets = {cn: our_netlist(c, corner(spec, cn)["rc"]) for cn in corners}
     missing = sorted({str((BUILD / "ext" / corner(spec, cn)["rc"] / f"{c['name']}.spice").relative_to(ROOT))
@@ -474,15 +814,24 @@ def run_cell(cell, c, spec, t, cache):
                     "detail": "no extracted netlist " + ", ".join(missing) + " (the cell is not drawn or not "
                               "extracted: `make library`)",
                     "targets": [{"id": f"twin.{cell}.extracted", "what": "extracted netlist", "ours": None,
-                                 "kit": kit["netlist"], "met": False}] if tw["targets"] else []})
+                                 "kit": kit["netlist"] if len(kits) == 1 else [f["netlist"] for f in kits.values()],
+                                 "met": False}] if tw["targets"] else []})
+        if seq:
+            # until the cell is drawn: its schematic in the same bench, for information only (never judged)
+            sch = signoff.schematic(cell)
+            fig = measure_all({cn: Dut(sch, c["name"], c) for cn in corners}, spec, b, RUNS / cell / "schematic",
+                              c["name"], sequence=True)
+            fig["sites"], fig["sites_from"] = our_sites(c, spec["library"]["site_width_um"])
+            fig["netlist"] = str(sch.relative_to(ROOT))
+            rep["ours_schematic"] = fig
         return rep
     duts = {cn: Dut(n, c["name"], c) for cn, n in nets.items()}
-    ours = measure_all(duts, spec, b, RUNS / cell, c["name"])
+    ours = measure_all(duts, spec, b, RUNS / cell, c["name"], sequence=seq)
     ours["sites"], ours["sites_from"] = our_sites(c, spec["library"]["site_width_um"])
     ours["netlists"] = {cn: str(n.relative_to(ROOT)) for cn, n in nets.items()}
     for n in set(nets.values()):
         check_hv(n)
-    rows = judge(cell, ours, kit, tw["targets"], b)
+    rows = judge(cell, ours, kit, tw["targets"], b, limits)
     ok = all(r["met"] for r in rows)
     rep.update({"status": "measured", "pass": ok, "ours": ours, "targets": rows,
                 "figure": {r["id"].split(".", 2)[2]: r["met"] for r in rows} or "compared only",
@@ -504,13 +853,14 @@ def run(cells_named, spec, t):
         futs = []
         for cell in todo:
             tw = (t.get("twin") or {}).get(cell)
-            if tw and tw["kit"] not in cache:
-                cache[tw["kit"]] = None
-                futs.append(ex.submit(lambda k=tw["kit"], c=cells[cell], p=tw.get("pins", {}): (k, kit_figures(
-                    k, c, p, spec, t, {}))))
+            for k, o, sq in (twin_jobs(cell, cells[cell], tw) if tw else []):
+                if kit_key(k, o, sq) not in cache:
+                    cache[kit_key(k, o, sq)] = None
+                    futs.append(ex.submit(lambda k=k, o=o, sq=sq, c=cells[cell], p=tw.get("pins", {}): (
+                        kit_key(k, o, sq), kit_figures(k, c, p, spec, t, {}, o, sq))))
         for f in futs:
-            k, fig = f.result()
-            cache[k] = fig
+            key, fig = f.result()
+            cache[key] = fig
         reps = list(ex.map(lambda cell: run_cell(cell, cells[cell], spec, t, cache), todo))
     for rep in reps:
         (REPORTS / f"{rep['cell']}.json").write_text(json.dumps(rep, indent=1) + "\n")
@@ -523,6 +873,17 @@ def run(cells_named, spec, t):
 # docs/twins.md
 def fnum(x, nd=3):
     return "-" if x is None else (f"{x:.{nd}f}" if isinstance(x, float) else str(x))
+
+
+def report_kits(r):
+    """{kit cell: figures} of a twin report (a single twin or a pair)."""
+    if r.get("kits"):
+        return r["kits"]
+    return {r["twin"]: r["kit"]} if r.get("kit") else {}
+
+
+def short(kit_cell):
+    return kit_cell.removeprefix("sky130_fd_sc_hvl__")
 
 
 def write_doc(spec, t, path=DOC):
@@ -549,9 +910,24 @@ def write_doc(spec, t, path=DOC):
          % spec["characterisation"]["leakage_gmin"],
          "and the inputs, tt models.",
          ""]
+    seq = [r for r in reps if r.get("bench")]
+    if seq:
+        L += ["Sequence bench, for a cell with pass inputs (an input net at a device source or drain: %s) and its kit"
+              % "; ".join(f"{r['cell']} {' '.join(r['bench']['pass_inputs'])}" for r in seq),
+              "twins alike: every input has its own driver (the same inverter on its own supply; a steady input sits",
+              "at DC behind its driver); the inputs walk through every ordered pair of distinct input states once",
+              "(%s), %s ns each, %s fF on every output. Delay: the switching"
+              % ("; ".join(f"{r['cell']}: " + " ".join(state_str(st) for st in state_walk(
+                  len(signoff.load_cell(r["cell"])["inputs"]))) for r in seq), b["window_ns"], b["load_ff"]),
+              "driver's input 50 % to the output's last 50 % crossing, every output that switches; a double change",
+              "that switches no output gives no delay. Transition: the output's last 20-80 % crossings. Energy: one",
+              "cycle of input states (Gray cycle, the larger of its two directions) from the DUT's VPWR and the",
+              "drivers' supplies together; the n-well (VPB) and a bare driver set (the drivers' own share) are",
+              "reported beside it.",
+              ""]
     # the bench against the issue's kit figures
     refs = reference_cells(t)
-    kit_figs = {r["twin"]: r["kit"] for r in reps if r.get("kit")}
+    kit_figs = {k: f for r in reps for k, f in report_kits(r).items()}
     if refs:
         L += ["## The kit's figures: this bench vs the issue", "", "| kit cell | figure | this bench | issue | diff |",
               "|---|---|---|---|---|"]
@@ -565,6 +941,9 @@ def write_doc(spec, t, path=DOC):
         L.append("")
     L += ["## Targets", "", "| cell | twin | figure | ours | kit | met |", "|---|---|---|---|---|---|"]
     for r in reps:
+        if r.get("kits") or r.get("bench"):
+            L += pair_rows(r, b)
+            continue
         if r.get("status") != "measured":
             L.append(f"| {r['cell']} | {r.get('twin', '-')} | {r.get('status')} | "
                      f"{r.get('detail', '')} | | {'no' if r.get('targets') else '-'} |")
@@ -583,21 +962,114 @@ def write_doc(spec, t, path=DOC):
                 L.append(f"| {r['cell']} | {r['twin']} | {what} {cn}{extra} | {fnum(ot[key], nd)} | "
                          f"{fnum(kt[key], nd)} | {met} |")
     L.append("")
+    for r in reps:
+        if r.get("kits") or r.get("bench"):
+            L += pair_detail(r, b)
     L += ["## Leakage per input state (nW)", ""]
     for r in reps:
-        if r.get("status") != "measured":
+        ours = r.get("ours") or r.get("ours_schematic")
+        if not ours:
             continue
         c = signoff.load_cell(r["cell"])
-        L += [f"{r['cell']} vs {r['twin']} (state = {' '.join(c['inputs'])}):", "",
-              "| state | " + " | ".join(f"ours {cn} | kit {cn}" for cn in b["leakage_corners"]) + " |",
-              "|---|" + "---|---|" * len(b["leakage_corners"])]
-        for st in r["ours"]["leakage_nw"][b["leakage_corners"][0]]:
-            L.append(f"| {st} | " + " | ".join(f"{r['ours']['leakage_nw'][cn][st]:.3g} | "
-                                              f"{r['kit']['leakage_nw'][cn][st]:.3g}"
-                                              for cn in b["leakage_corners"]) + " |")
+        kits = report_kits(r)
+        cols = [("ours" + ("" if r.get("ours") else " (schematic)"), ours)] + [(f"kit {short(k)}", f)
+                                                                               for k, f in kits.items()]
+        if len(kits) > 1:
+            cols.append(("kit sum", {"leakage_nw": {cn: {st: sum(f["leakage_nw"][cn][st] for f in kits.values())
+                                                         for st in ours["leakage_nw"][cn]}
+                                                    for cn in b["leakage_corners"]}}))
+        if len(cols) == 2:       # a single twin: the table as it always was
+            L += [f"{r['cell']} vs {r['twin']} (state = {' '.join(c['inputs'])}):", "",
+                  "| state | " + " | ".join(f"ours {cn} | kit {cn}" for cn in b["leakage_corners"]) + " |",
+                  "|---|" + "---|---|" * len(b["leakage_corners"])]
+        else:
+            L += [f"{r['cell']} vs {' + '.join(kits)} (state = {' '.join(c['inputs'])}):", "",
+                  "| state | " + " | ".join(f"{n} {cn}" for cn in b["leakage_corners"] for n, _ in cols) + " |",
+                  "|---|" + "---|" * (len(cols) * len(b["leakage_corners"]))]
+        for st in ours["leakage_nw"][b["leakage_corners"][0]]:
+            L.append(f"| {st} | " + " | ".join(f"{f['leakage_nw'][cn][st]:.3g}"
+                                              for cn in b["leakage_corners"] for _, f in cols) + " |")
         L.append("")
     pathlib.Path(path).write_text("\n".join(L).rstrip() + "\n")
     print(f"twins: wrote {pathlib.Path(path).relative_to(ROOT) if pathlib.Path(path).is_relative_to(ROOT) else path}")
+
+
+def where(f):
+    """Where a sequence-bench worst delay sits: output, edge, the switching input(s) and the states."""
+    return f"{f.get('worst_output', '')} {f['worst_edge']} {f['worst_pin']} {f['worst_side']}".strip()
+
+
+def pair_rows(r, b):
+    """Target rows of a cell in the sequence bench or with a pair of kit cells (ours: extracted; while the cell has
+    no extraction its schematic figures are shown, never judged)."""
+    kits = report_kits(r)
+    twin = " + ".join(short(k) for k in kits)
+    ours = r.get("ours")
+    sch = None if ours else r.get("ours_schematic")
+    o = ours or sch
+    lim = {tg: (v["factor"], v["of"]) for tg, v in (r.get("limits") or {}).items()}
+    named = set(r.get("targets_named", []))
+    met = {t["id"]: t for t in r.get("targets", [])}
+    out = []
+    if r.get("status") != "measured":
+        out.append(f"| {r['cell']} | {twin} | {r.get('status')}: {r.get('detail', '')} | | | "
+                   f"{'NO' if r.get('targets') else '-'} |")
+
+    def ref(tg, get):
+        factor, of = lim.get(tg, (1.0, next(iter(kits))))
+        v = sum(get(f) for f in kits.values()) if of == "sum" else get(kits[of])
+        return v, factor, of
+
+    def cell_row(tid, tg, what, ov, get, nd=3):
+        v, factor, of = ref(tg, get)
+        rule = f" (<= {factor:g} x {'the pair' if of == 'sum' else short(of)} = {fnum(factor * v, nd)})"
+        if tg not in named:
+            m = "(not a target)"
+        elif tid in met:
+            m = "yes" if met[tid]["met"] else "NO"
+        else:
+            m = "(schematic: not judged)"
+        shown = "-" if ov is None else (f"{fnum(ov, nd)} (schematic)" if sch else fnum(ov, nd))
+        out.append(f"| {r['cell']} | {twin} | {what}{rule if tg in named else ''} | {shown} | {fnum(v, nd)} | {m} |")
+
+    cell_row(f"twin.{r['cell']}.sites", "sites", "width (sites)", o["sites"] if o else None, lambda f: f["sites"], 0)
+    for cn in b["corners"]:
+        for tg, key, what in (("delay", "worst_delay_ns", "worst delay (ns)"),
+                              ("transition", "worst_transition_ns", "worst transition 20-80 % (ns)"),
+                              ("energy", "energy_pj", "energy per input cycle, VPWR + drivers (pJ)")):
+            ot = o["timing"][cn] if o else None
+            ref_kit = kits[lim.get(tg, (1, next(iter(kits))))[1]] if lim.get(tg, (1, ""))[1] in kits else None
+            extra = ""
+            if tg == "delay" and ot:
+                extra = f" {where(ot)}" + (f" / {where(ref_kit['timing'][cn])}" if ref_kit else "")
+            if tg == "transition" and ot:
+                extra = f" {ot['worst_transition_at']}" + (
+                    f" / {ref_kit['timing'][cn]['worst_transition_at']}" if ref_kit else "")
+            cell_row(f"twin.{r['cell']}.{tg}.{cn}", tg, f"{what} {cn}{extra}", ot[key] if ot else None,
+                     lambda f, cn=cn, key=key: f["timing"][cn][key])
+    return out
+
+
+def pair_detail(r, b):
+    """The sequence bench's figures of one cell beside each kit cell: delay, transition, the energy's parts."""
+    kits = report_kits(r)
+    o = r.get("ours") or r.get("ours_schematic")
+    name = "ours" + ("" if r.get("ours") else " (schematic)")
+    cols = ([(name, o)] if o else []) + [(f"kit {short(k)}", f) for k, f in kits.items()]
+    L = [f"### {r['cell']} in the sequence bench, per netlist", "",
+         "| netlist | corner | worst delay (ns) | at | worst transition (ns) | energy VPWR + drivers (pJ) | of it "
+         "VPWR | drivers | bare drivers | VPB (pJ) | largest glitch (V) |",
+         "|---|---|---|---|---|---|---|---|---|---|---|"]
+    for n, f in cols:
+        for cn in b["corners"]:
+            x = f["timing"][cn]
+            L.append(f"| {n} | {cn} | {fnum(x['worst_delay_ns'])} | {where(x)} | {fnum(x['worst_transition_ns'])} | "
+                     f"{fnum(x['energy_pj'])} | {fnum(x['energy_vpwr_pj'])} | {fnum(x['energy_driver_pj'])} | "
+                     f"{fnum(x['energy_bare_drivers_pj'])} | {x['energy_vpb_pj']:.2g} | {fnum(x['glitch_v'], 2)} |")
+    if len(kits) > 1:
+        L += ["", "The pair's energy is the sum of its cells, each measured with its own drivers: it counts the "
+                  "drivers' own share (bare drivers) once per kit cell, ours once."]
+    return L + [""]
 
 
 # ----------------------------------------------------------------------------------------------------------------

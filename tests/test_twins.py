@@ -1,6 +1,8 @@
-"""Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets), both extracted with Magic, in flow/twins.py's
-bench: every target not met has its row in tests/unmet.toml and no row outlives its target; the bench reproduces the
-issue's kit figures; and it catches a DUT slower than the kit (device W halved, and W 2 % narrower: just past)."""
+"""Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets; issue 6: cplxor2_1 beside the kit's xor2_1 +
+xnor2_1 pair), both extracted with Magic, in flow/twins.py's bench: every target not met has its row in
+tests/unmet.toml and no row outlives its target; the bench reproduces the issue's kit figures; and it catches a DUT
+slower than the kit (device W halved, and W 2 % narrower: just past), in the sequence bench too (a load inside the
+cell; the factor limits just past on each side)."""
 import json
 import re
 import sys
@@ -38,7 +40,8 @@ def test_every_logic_cell_has_a_twin():
     assert not missing, f"tests/cases/twins.toml: no [twin.<cell>] for {missing}"
     for cell, tw in TWINS["twin"].items():
         assert cell in LOGIC_CELLS, f"tests/cases/twins.toml: [twin.{cell}] names no logic cell under cells/"
-        assert (twins.kit_hvl() / "gds" / f"{tw['kit']}.gds").is_file(), f"[twin.{cell}]: no kit GDS for {tw['kit']}"
+        for k in twins.twin_kits(tw):
+            assert (twins.kit_hvl() / "gds" / f"{k}.gds").is_file(), f"[twin.{cell}]: no kit GDS for {k}"
 
 
 def listing_problems(cell, r, ids):
@@ -77,11 +80,14 @@ def test_listing_catches_unlisted_and_stale():
 def test_judged_on_extracted_netlists(cell, spec):
     """Both sides are Magic extractions (X cards of the HV devices with diffusion and parasitic caps); ours per rc."""
     r = twin_report(cell)
-    k = r["kit"]
-    assert k["netlist"].startswith("build/run/twin/kit/"), k["netlist"]
-    text = (ROOT / k["netlist"]).read_text()
-    assert twins.check_hv(ROOT / k["netlist"]) == k["devices"] > 0
-    assert re.search(r"^C\d+ ", text, re.M), "kit extraction without parasitic capacitance"
+    kits = twins.report_kits(r)
+    assert kits and set(kits) == set(twins.twin_kits(TWINS["twin"][cell]))
+    for k in kits.values():
+        assert k["netlist"].startswith("build/run/twin/kit/"), k["netlist"]
+        text = (ROOT / k["netlist"]).read_text()
+        assert twins.check_hv(ROOT / k["netlist"]) == k["devices"] > 0
+        assert re.search(r"^C\d+ ", text, re.M), "kit extraction without parasitic capacitance"
+    assert r["status"] == "measured" or "ours" not in r, "figures of ours without an extraction"
     if r["status"] == "measured":
         for cn, net in r["ours"]["netlists"].items():
             assert net == f"build/ext/{spec['corners'][cn]['rc']}/{signoff.load_cell(cell)['name']}.spice"
@@ -92,7 +98,7 @@ def test_bench_reproduces_the_issue_kit_figures(kit_cell):
     """The bench's definitions give the issue's kit figures within reference_rel."""
     tol = TWINS["reference"]["reference_rel"]
     reps = [twin_report(c) for c in LOGIC_CELLS]
-    kit = next((r["kit"] for r in reps if r.get("twin") == kit_cell), None)
+    kit = next((twins.report_kits(r)[kit_cell] for r in reps if kit_cell in twins.report_kits(r)), None)
     assert kit, f"no logic cell has {kit_cell} as twin"
     for fig, (m, v, rel) in twins.reproduce(kit_cell, kit, TWINS).items():
         if rel is None:
@@ -102,14 +108,91 @@ def test_bench_reproduces_the_issue_kit_figures(kit_cell):
 
 
 def test_judge_at_the_limit():
-    """Equal to the kit is met; a hair worse is not (sites, delay, energy)."""
+    """Equal to the kit is met; a hair worse is not (sites, delay, transition, energy)."""
     b = TWINS["bench"]
-    fig = {cn: {"worst_delay_ns": 0.3, "energy_pj": 0.17} for cn in b["corners"]}
+    fig = {cn: {"worst_delay_ns": 0.3, "worst_transition_ns": 0.25, "energy_pj": 0.17} for cn in b["corners"]}
     kit = {"sites": 5, "timing": fig}
     assert all(t["met"] for t in twins.judge("x", {"sites": 5, "timing": fig}, kit, list(twins.TARGETS), b))
-    worse = {cn: {"worst_delay_ns": 0.3 + 1e-9, "energy_pj": 0.17 + 1e-9} for cn in b["corners"]}
+    worse = {cn: {k: v + 1e-9 for k, v in f.items()} for cn, f in fig.items()}
     rows = twins.judge("x", {"sites": 6, "timing": worse}, kit, list(twins.TARGETS), b)
-    assert not any(t["met"] for t in rows) and len(rows) == 1 + 2 * len(b["corners"])
+    assert not any(t["met"] for t in rows) and len(rows) == 1 + 3 * len(b["corners"])
+
+
+def pair_limits(cell="cplxor2_1"):
+    tw = TWINS["twin"][cell]
+    return tw, {tg: twins.limit_of(tw, tg) for tg in tw["limits"]}
+
+
+def scaled(kits, limits, b, side):
+    """Figures of ours at each target's limit (factor x the kit figure it names) times (1 + side)."""
+    def ref(tg, get):
+        f, of = limits[tg]
+        return f * (sum(get(k) for k in kits.values()) if of == "sum" else get(kits[of]))
+    timing = {cn: {key: ref(tg, lambda k, cn=cn, key=key: k["timing"][cn][key]) * (1 + side)
+                   for tg, (key, _) in twins.FIGURE.items()} for cn in b["corners"]}
+    return {"sites": round(ref("sites", lambda k: k["sites"])) + (1 if side > 0 else 0), "timing": timing}
+
+
+@pytest.mark.parametrize("side, met", [(-0.01, True), (0.0, True), (0.01, False)])
+def test_pair_limits_each_side(side, met):
+    """The pair's factor limits (twins.toml): 1 % inside every limit is met, on it is met, 1 % past it is not (delay
+    0.95 x xor2_1, transition 1.25 x xor2_1, energy 1 x the pair's sum, sites 1 x xor2_1)."""
+    b = TWINS["bench"]
+    tw, limits = pair_limits()
+    assert limits["delay"][0] == 0.95 and limits["transition"][0] == 1.25 and limits["energy"] == (1.0, "sum")
+    kits = {"sky130_fd_sc_hvl__xor2_1": {"sites": 11, "timing": {cn: {"worst_delay_ns": 0.443,
+                                                                      "worst_transition_ns": 0.29, "energy_pj": 0.65}
+                                                                 for cn in b["corners"]}},
+            "sky130_fd_sc_hvl__xnor2_1": {"sites": 11, "timing": {cn: {"worst_delay_ns": 0.40,
+                                                                       "worst_transition_ns": 0.32, "energy_pj": 0.66}
+                                                                  for cn in b["corners"]}}}
+    rows = twins.judge("cplxor2_1", scaled(kits, limits, b, side), kits, tw["targets"], b, limits)
+    assert len(rows) == 1 + 3 * len(b["corners"])
+    assert all(r["met"] is met for r in rows), [(r["id"], r["ours"], r["limit"]) for r in rows]
+    e = next(r for r in rows if r["id"].startswith("twin.cplxor2_1.energy."))
+    assert e["kit"] == pytest.approx(0.65 + 0.66) and e["of"] == "sum"
+    d = next(r for r in rows if r["id"].startswith("twin.cplxor2_1.delay."))
+    assert d["kit"] == 0.443 and d["limit"] == pytest.approx(0.95 * 0.443)
+
+
+def test_pair_report_on_its_kits():
+    """The pair's report holds both kit cells, each measured on its own output in the sequence bench, and judges
+    (or, without an extraction, lists as missing) every target named."""
+    r = twin_report("cplxor2_1")
+    kits = r["kits"]
+    assert kits["sky130_fd_sc_hvl__xor2_1"]["outputs"] == ["X"]
+    assert kits["sky130_fd_sc_hvl__xnor2_1"]["outputs"] == ["Y"]
+    assert r["bench"] == {"kind": "sequence", "pass_inputs": ["A", "B"]}
+    for k in kits.values():
+        for cn, f in k["timing"].items():
+            assert f["energy_pj"] == pytest.approx(f["energy_vpwr_pj"] + f["energy_driver_pj"])
+            assert len(f["windows"]) == 12
+    if r["status"] == "missing":
+        assert [t["id"] for t in r["targets"]] == ["twin.cplxor2_1.extracted"]
+        assert r["ours_schematic"]["netlist"] == "cells/cplxor2_1/guardcell__cplxor2_1.spice"
+    else:
+        ids = {t["id"] for t in r["targets"]}
+        assert len(ids) == 1 + 3 * len(TWINS["bench"]["corners"])
+
+
+def test_pass_inputs_from_the_schematic():
+    assert twins.pass_inputs("cplxor2_1", signoff.load_cell("cplxor2_1")) == ["A", "B"]
+    for cell in ("inv_1", "nand2_1", "nor2_1", "aoi21_1"):
+        assert twins.pass_inputs(cell, signoff.load_cell(cell)) == []
+
+
+@pytest.mark.parametrize("n", [1, 2, 3])
+def test_state_walk_and_cycles(n):
+    """The walk visits every ordered pair of distinct states once, from and back to all-0; each Gray cycle visits
+    every state once, one input changing per step."""
+    walk = twins.state_walk(n)
+    pairs = list(zip(walk, walk[1:]))
+    assert walk[0] == walk[-1] == (0,) * n
+    assert len(pairs) == len(set(pairs)) == 2 ** n * (2 ** n - 1) and all(a != b for a, b in pairs)
+    for cyc in twins.gray_cycles(n).values():
+        assert sorted(a for a, _ in cyc) == sorted(set(walk))
+        assert all(sum(x != y for x, y in zip(a, b)) == 1 for a, b in cyc)
+        assert cyc[-1][1] == cyc[0][0]
 
 
 @pytest.fixture(scope="module")
@@ -118,18 +201,19 @@ def kit_nor2(spec):
     return r["twin"], r["kit"]
 
 
-def damaged(src, out, kind):
+def damaged(src, out, kind, pin="Y"):
     """A copy of an extracted netlist made slower: pfet W halved (the slow rise edge: about twice its delay), an
-    extra 20 fF inside the cell on Y (the load tripled), or every W 2 % narrower (just past the limit)."""
+    extra 20 fF inside the cell on its output pin (the load tripled), or every W 2 % narrower (just past the limit)."""
     text = src.read_text()
     if kind == "pfet_w_half":
         text = "\n".join(re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) / 2:.4f}", l)
                          if l.startswith("X") and twins.HV[1] in l else l for l in text.splitlines())
     elif kind == "load_x3":
-        text = re.sub(r"^\.ends", "Cdamage Y VGND 20f\n.ends", text, count=1, flags=re.M)
+        text = re.sub(r"^\.ends", f"Cdamage {pin} VGND 20f\n.ends", text, count=1, flags=re.M)
     elif kind == "w_0.98":
         text = re.sub(r"\bw=([\d.]+)", lambda m: f"w={float(m.group(1)) * 0.98:.4f}", text)
-    assert text != src.read_text(), kind
+    if kind != "none":
+        assert text != src.read_text(), kind
     out.write_text(text + "\n")
     return out
 
@@ -149,6 +233,38 @@ def test_slower_dut_is_caught(kind, kit_nor2, spec, tmp_path):
             assert t["ours"] >= 1.5 * t["kit"], t
 
 
+@pytest.fixture(scope="module")
+def kit_xor2():
+    k = "sky130_fd_sc_hvl__xor2_1"
+    return k, twin_report("cplxor2_1")["kits"][k]
+
+
+@pytest.mark.parametrize("kind", ["none", "load_x3", "w_0.98"])
+def test_sequence_bench_catches_a_slower_dut(kind, kit_xor2, spec, tmp_path):
+    """Must-fail in the sequence bench: the kit's own extracted xor2_1 measured again equals itself (every figure met
+    at factor 1) but misses the 0.95 x delay limit of the pair; damaged (20 fF more on X, or every W 2 % narrower:
+    just past) it misses delay at factor 1 at every corner."""
+    kit_cell, kit = kit_xor2
+    net = damaged(ROOT / kit["netlist"], tmp_path / f"{kit_cell}_{kind}.spice", kind, pin="X")
+    dut = twins.Dut(net, kit_cell, signoff.load_cell("cplxor2_1"), outputs=["X"])
+    b = TWINS["bench"]
+    fig = twins.measure_all({cn: dut for cn in b["corners"]}, spec, b, tmp_path / "run", kind, leakage=False,
+                            sequence=True)
+    rows = twins.judge("cplxor2_1", fig, kit, ["delay", "transition", "energy"], b)
+    if kind == "none":
+        assert all(t["met"] and t["ours"] == pytest.approx(t["kit"], rel=1e-9) for t in rows), rows
+        _, limits = pair_limits()
+        fig["sites"] = kit["sites"]
+        pair = twins.judge("cplxor2_1", fig, {kit_cell: kit}, ["sites", "delay"], b,
+                           {tg: limits[tg] for tg in ("sites", "delay")})
+        assert [t["met"] for t in pair] == [True] + [False] * len(b["corners"]), pair
+        return
+    delay = [t for t in rows if ".delay." in t["id"]]
+    assert delay and not any(t["met"] for t in delay), delay
+    if kind == "load_x3":
+        assert all(t["ours"] >= 1.3 * t["kit"] for t in delay), delay
+
+
 @pytest.mark.parametrize("cut, key", [("ramp_ns = 0.1", "ramp_ns"), ('kit = "sky130_fd_sc_hvl__nor2_1"', "kit")])
 def test_twin_map_missing_key(cut, key, tmp_path):
     """A malformed twin map stops with the file and the key named."""
@@ -157,6 +273,30 @@ def test_twin_map_missing_key(cut, key, tmp_path):
     bad = tmp_path / "twins.toml"
     bad.write_text(text.replace(cut, "", 1))
     with pytest.raises(twins.TwinError, match=rf"{re.escape(str(bad))}: .*'{key}'"):
+        twins.load_twins(bad)
+
+
+PAIR_CUTS = [
+    ('outputs = { X = "sky130_fd_sc_hvl__xor2_1", Y = "sky130_fd_sc_hvl__xnor2_1" }\n', "",
+     r"\[twin\.cplxor2_1\] outputs: a pair"),
+    ('outputs = { X = "sky130_fd_sc_hvl__xor2_1", Y = "sky130_fd_sc_hvl__xnor2_1" }',
+     'outputs = { X = "sky130_fd_sc_hvl__xor2_1", Y = "sky130_fd_sc_hvl__xor2_1" }', r"\[twin\.cplxor2_1\] outputs:"),
+    ('energy = { factor = 1.0, of = "sum" }', 'energy = { factor = 1.0, of = "total" }',
+     r"\[twin\.cplxor2_1\] limits\.energy\.of"),
+    ('delay = { factor = 0.95, of', 'delay = { factor = -0.95, of', r"\[twin\.cplxor2_1\] limits\.delay\.factor"),
+    ('transition = { factor = 1.25, of = "sky130_fd_sc_hvl__xor2_1" }\n', "",
+     r"\[twin\.cplxor2_1\] limits: a pair .*'transition'"),
+]
+
+
+@pytest.mark.parametrize("cut, put, msg", PAIR_CUTS)
+def test_twin_map_bad_pair(cut, put, msg, tmp_path):
+    """A malformed pair entry stops with the file, the entry and the key named."""
+    text = (ROOT / "tests" / "cases" / "twins.toml").read_text()
+    assert cut in text
+    bad = tmp_path / "twins.toml"
+    bad.write_text(text.replace(cut, put, 1))
+    with pytest.raises(twins.TwinError, match=re.escape(str(bad)) + ": " + msg):
         twins.load_twins(bad)
 
 

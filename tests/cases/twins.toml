@@ -1,7 +1,14 @@
-# Twin map and bench conditions of flow/twins.py (issue 5: sizing targets against the kit's 3.3 V cells).
+# Twin map and bench conditions of flow/twins.py (issue 5: sizing targets against the kit's 3.3 V cells; issue 6:
+# the CPL XOR/XNOR beside the kit's xor2_1 + xnor2_1 pair).
 # [twin.<cell folder>]: kit = the kit cell that is its twin (GDS ../shared/kit-hvl/gds/<kit>.gds, extracted with
-# Magic like ours); pins = our pin -> the kit's pin where the names differ; targets = the figures that must be no
-# worse than the twin's (sites, delay, energy); an empty list compares and reports without judging.
+# Magic like ours), or a list of kit cells (a pair: outputs = { our output = the kit cell that gives it });
+# pins = our pin -> the kit's pin where the names differ; targets = the figures that must be no worse than the
+# twin's (sites, delay, transition, energy); an empty list compares and reports without judging;
+# limits.<target> = { factor, of }: ours <= factor x the figure of `of` (a kit cell of the entry, or "sum" over
+# them); without it factor 1 of the (single) kit cell. A pair needs a limit for every target.
+# A cell with pass inputs (an input net at a device source/drain in its schematic) and its twins run in the
+# sequence bench of flow/twins.py (every input through its own driver, the twelve transitions between the input
+# states; energy from VPWR and the drivers); the other cells as before (side pins at DC, energy from VPWR).
 # A logic cell with no entry here is reported as "no twin", never skipped silently.
 
 [bench]
@@ -35,6 +42,20 @@ kit = "sky130_fd_sc_hvl__a21oi_1"
 pins = {}                                            # A1 A2 B1 Y on both sides
 targets = ["sites", "delay", "energy"]
 
+# Issue 6, part 1: both outputs in <= 11 sites (the kit's xor2_1 alone); worst path <= 0.95 x the kit's xor2_1 at
+# both corners; worst output transition <= 1.25 x the kit's xor2_1; energy per input cycle (VPWR and the input
+# drivers) <= the kit's xor2_1 + xnor2_1 pair.
+[twin.cplxor2_1]
+kit = ["sky130_fd_sc_hvl__xor2_1", "sky130_fd_sc_hvl__xnor2_1"]
+outputs = { X = "sky130_fd_sc_hvl__xor2_1", Y = "sky130_fd_sc_hvl__xnor2_1" }
+targets = ["sites", "delay", "transition", "energy"]
+
+[twin.cplxor2_1.limits]
+sites = { factor = 1.0, of = "sky130_fd_sc_hvl__xor2_1" }
+delay = { factor = 0.95, of = "sky130_fd_sc_hvl__xor2_1" }
+transition = { factor = 1.25, of = "sky130_fd_sc_hvl__xor2_1" }
+energy = { factor = 1.0, of = "sum" }
+
 # The kit's figures as the issue states them (extracted with Magic, same bench): the bench must reproduce them
 # (tests/test_twins.py, within reference_rel).
 [reference]
@@ -48,6 +69,11 @@ slow_edge = "rise"
 [reference.sky130_fd_sc_hvl__a21oi_1]
 delay_ns = { tt_025C_3v30 = 0.344, ss_125C_3v00 = 0.485 }
 energy_pj = { tt_025C_3v30 = 0.194 }
+
+# issue 6: the kit's xor2_1 extracted, in the sequence bench (drivers on both inputs, twelve transitions)
+[reference.sky130_fd_sc_hvl__xor2_1]
+delay_ns = { tt_025C_3v30 = 0.443 }
+transition_ns = { tt_025C_3v30 = 0.29 }
 
 # Sizing hint for the lead (`twins.py sizing`): our schematics with every pfet at each W, against the twin.
 [sizing]

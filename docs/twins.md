@@ -12,6 +12,16 @@ side states and both edges. Energy: charge from the DUT's VPWR over one input cy
 VDD, largest over pins and states. Leakage: DUT alone, inputs ideal DC, gmin 1e-18, -sum(V*I) over VPWR, VPB
 and the inputs, tt models.
 
+Sequence bench, for a cell with pass inputs (an input net at a device source or drain: cplxor2_1 A B) and its kit
+twins alike: every input has its own driver (the same inverter on its own supply; a steady input sits
+at DC behind its driver); the inputs walk through every ordered pair of distinct input states once
+(cplxor2_1: 00 01 00 10 00 11 01 10 01 11 10 11 00), 4.0 ns each, 10.0 fF on every output. Delay: the switching
+driver's input 50 % to the output's last 50 % crossing, every output that switches; a double change
+that switches no output gives no delay. Transition: the output's last 20-80 % crossings. Energy: one
+cycle of input states (Gray cycle, the larger of its two directions) from the DUT's VPWR and the
+drivers' supplies together; the n-well (VPB) and a bare driver set (the drivers' own share) are
+reported beside it.
+
 ## The kit's figures: this bench vs the issue
 
 | kit cell | figure | this bench | issue | diff |
@@ -24,6 +34,8 @@ and the inputs, tt models.
 | sky130_fd_sc_hvl__a21oi_1 | delay.tt_025C_3v30 | 0.344 | 0.344 | +0.0 % |
 | sky130_fd_sc_hvl__a21oi_1 | delay.ss_125C_3v00 | 0.486 | 0.485 | +0.1 % |
 | sky130_fd_sc_hvl__a21oi_1 | energy.tt_025C_3v30 | 0.196 | 0.194 | +0.9 % |
+| sky130_fd_sc_hvl__xor2_1 | delay.tt_025C_3v30 | 0.443 | 0.443 | +0.1 % |
+| sky130_fd_sc_hvl__xor2_1 | transition.tt_025C_3v30 | 0.292 | 0.290 | +0.8 % |
 
 ## Targets
 
@@ -34,6 +46,14 @@ and the inputs, tt models.
 | aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | energy (pJ) tt_025C_3v30 | 0.195 | 0.196 | yes |
 | aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | worst delay (ns) ss_125C_3v00 A2 rise / A2 rise | 0.442 | 0.486 | yes |
 | aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | energy (pJ) ss_125C_3v00 | 0.164 | 0.165 | yes |
+| cplxor2_1 | xor2_1 + xnor2_1 | missing: no extracted netlist build/ext/max/guardcell__cplxor2_1.spice, build/ext/nom/guardcell__cplxor2_1.spice (the cell is not drawn or not extracted: `make library`) | | | NO |
+| cplxor2_1 | xor2_1 + xnor2_1 | width (sites) (<= 1 x xor2_1 = 11) | 10 (schematic) | 11 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) tt_025C_3v30 Y fall A 00->10 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.421) | 0.386 (schematic) | 0.443 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) tt_025C_3v30 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.366) | 0.344 (schematic) | 0.292 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) tt_025C_3v30 (<= 1 x the pair = 1.314) | 0.721 (schematic) | 1.314 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) ss_125C_3v00 Y fall A 00->10 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.586) | 0.563 (schematic) | 0.617 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) ss_125C_3v00 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.525) | 0.499 (schematic) | 0.420 | (schematic: not judged) |
+| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) ss_125C_3v00 (<= 1 x the pair = 1.089) | 0.594 (schematic) | 1.089 | (schematic: not judged) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | width (sites) | 3 | 3 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | worst delay (ns) tt_025C_3v30 A fall / A fall | 0.194 | 0.195 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | energy (pJ) tt_025C_3v30 | 0.140 | 0.142 | (not a target) |
@@ -50,6 +70,19 @@ and the inputs, tt models.
 | nor2_1 | sky130_fd_sc_hvl__nor2_1 | worst delay (ns) ss_125C_3v00 A rise / A rise | 0.425 | 0.426 | yes |
 | nor2_1 | sky130_fd_sc_hvl__nor2_1 | energy (pJ) ss_125C_3v00 | 0.140 | 0.140 | yes |
 
+### cplxor2_1 in the sequence bench, per netlist
+
+| netlist | corner | worst delay (ns) | at | worst transition (ns) | energy VPWR + drivers (pJ) | of it VPWR | drivers | bare drivers | VPB (pJ) | largest glitch (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ours (schematic) | tt_025C_3v30 | 0.386 | Y fall A 00->10 | 0.344 | 0.721 | 0.158 | 0.563 | 0.036 | 4.8e-05 | 0.87 |
+| ours (schematic) | ss_125C_3v00 | 0.563 | Y fall A 00->10 | 0.499 | 0.594 | 0.132 | 0.462 | 0.025 | 9.2e-06 | 0.74 |
+| kit xor2_1 | tt_025C_3v30 | 0.443 | X rise B 00->01 | 0.292 | 0.655 | 0.429 | 0.226 | 0.036 | 7.3e-05 | 0.60 |
+| kit xor2_1 | ss_125C_3v00 | 0.617 | X rise B 00->01 | 0.420 | 0.542 | 0.357 | 0.184 | 0.025 | 7.9e-06 | 0.59 |
+| kit xnor2_1 | tt_025C_3v30 | 0.397 | Y fall B 11->10 | 0.321 | 0.659 | 0.438 | 0.221 | 0.036 | 0.00014 | 0.90 |
+| kit xnor2_1 | ss_125C_3v00 | 0.583 | Y fall B 11->10 | 0.462 | 0.547 | 0.366 | 0.181 | 0.025 | 7e-06 | 0.79 |
+
+The pair's energy is the sum of its cells, each measured with its own drivers: it counts the drivers' own share (bare drivers) once per kit cell, ours once.
+
 ## Leakage per input state (nW)
 
 aoi21_1 vs sky130_fd_sc_hvl__a21oi_1 (state = A1 A2 B1):
@@ -64,6 +97,15 @@ aoi21_1 vs sky130_fd_sc_hvl__a21oi_1 (state = A1 A2 B1):
 | 101 | 2.09e-05 | 2.11e-05 | 0.0421 | 0.0406 |
 | 110 | 2.62e-05 | 2.69e-05 | 0.0597 | 0.059 |
 | 111 | 5.22e-06 | 5.14e-06 | 0.0156 | 0.015 |
+
+cplxor2_1 vs sky130_fd_sc_hvl__xor2_1 + sky130_fd_sc_hvl__xnor2_1 (state = A B):
+
+| state | ours (schematic) tt_025C_3v30 | kit xor2_1 tt_025C_3v30 | kit xnor2_1 tt_025C_3v30 | kit sum tt_025C_3v30 | ours (schematic) tt_125C_3v30 | kit xor2_1 tt_125C_3v30 | kit xnor2_1 tt_125C_3v30 | kit sum tt_125C_3v30 |
+|---|---|---|---|---|---|---|---|---|
+| 00 | 0.047 | 0.0237 | 0.0205 | 0.0442 | 4.4 | 2.56 | 2.32 | 4.88 |
+| 01 | 0.0352 | 0.0214 | 0.00961 | 0.031 | 3.18 | 2.34 | 1.14 | 3.48 |
+| 10 | 0.024 | 0.0237 | 0.0119 | 0.0355 | 2.38 | 2.55 | 1.35 | 3.89 |
+| 11 | 0.0122 | 2.94e-05 | 0.0119 | 0.0119 | 1.16 | 0.0676 | 1.35 | 1.42 |
 
 inv_1 vs sky130_fd_sc_hvl__inv_1 (state = A):
 
