@@ -21,3 +21,19 @@ twins-sizing: $(BUILD)/run/twin.done
 	$(PYTHON) flow/twins.py sizing
 
 library: twins
+
+# The XOR/XNOR comparison report (issue 6 part 5): our XOR/XNOR cells beside the kit's 3.3 V pair (extracted and
+# CDL), sky130_fd_sc_hd at 1.8 V and the seed paper's Table I -> docs/xor_compare.md (committed; a comparison, never
+# a gate). Our extracted netlists are used where they exist; until a cell is drawn its schematic stands in.
+COMPARE_DEPS := flow/xor_compare.py tests/cases/xor_compare.toml $(TWIN_DEPS) $(wildcard $(KIT_HVL)/cdl/*.cdl)
+
+.PHONY: xor-compare
+xor-compare: $(BUILD)/run/xor_compare.done
+# after the twins (order only): never more than the bench's ngspice jobs at once, and the kit's extraction folders
+# (build/run/twin/kit/) written by one of the two at a time
+$(BUILD)/run/xor_compare.done: $(COMPARE_DEPS) | $(BUILD)/run/twin.done
+	@mkdir -p $(dir $@)
+	$(PYTHON) flow/xor_compare.py run
+	touch $@
+
+library: xor-compare

@@ -491,7 +491,12 @@ def gray_cycles(n):
 
 
 def driver_lines(tag, node_out, node_in, supply, b):
-    """The bench's driver inverter (an inverter of two devices, from the bench table)."""
+    """The bench's driver inverter: two devices from the bench table, or a library cell (driver_cell = {net,
+    subckt, input, output}: the 1.8 V rows of the comparison drive through the hd library's own inverter)."""
+    cell = b.get("driver_cell")
+    if cell:
+        m = {"VGND": "0", "VNB": "0", "VPWR": supply, "VPB": supply, cell["input"]: node_in, cell["output"]: node_out}
+        return [f"X{tag} {conn(ports_of(cell['net'], cell['subckt']), m, cell['net'])} {cell['subckt']}"]
     n = b.get("driver_nfet", HV[0])
     pf = b.get("driver_pfet", HV[1])
     return [f"XN{tag} {node_out} {node_in} 0 0 {n} w={b['driver_wn_um']} l={b['driver_l_um']}",
@@ -512,7 +517,8 @@ def sequence_deck(duts, cv, b, title, data):
              "* written by flow/twins.py: every input through its own driver; the walk " +
              " ".join(state_str(st) for st in walk),
              f'.lib "{models()}" {cv["process"]}']
-    lines += [f'.include "{n}"' for n in dict.fromkeys(str(d.net) for d in duts)]
+    nets = [str(d.net) for d in duts] + ([str(b["driver_cell"]["net"])] if b.get("driver_cell") else [])
+    lines += [f'.include "{n}"' for n in dict.fromkeys(nets)]
     lines.append(f".temp {cv['temperature_c']}")
     vecs = []
     for i, pin in enumerate(inputs):
@@ -611,7 +617,16 @@ def measure_sequence(duts, spec, b, run, title):
                 q = {"vpwr": -integral(t, V[f"vp{j}#branch"], ta, tb), "vpb": -integral(t, V[f"vb{j}#branch"], ta, tb),
                      "drivers": -sum(integral(t, V[f"vd_{p}#branch"], ta, tb) for p in pins),
                      "bare_drivers": -sum(integral(t, V[f"vs_{p}#branch"], ta, tb) for p in pins)}
+                pin_tr = []
+                for p in moved:                           # the DUT pin's own edge (the driver's output), 20-80 %
+                    v = V[f"v(d_{p})"]
+                    up = s1[pins.index(p)] > s0[pins.index(p)]
+                    c_late = crossings(t, v, vdd * (hi if up else lo), ta, tb)
+                    c_early = crossings(t, v, vdd * (lo if up else hi), ta, c_late[-1][0]) if c_late else []
+                    if c_early:
+                        pin_tr.append(c_late[-1][0] - c_early[-1][0])
                 win = {"from": state_str(s0), "to": state_str(s1), "pins": " ".join(p.upper() for p in moved),
+                       "pin_transition_ns": max(pin_tr, default=None),
                        "energy_pj": {k2: v * vdd * 1e3 for k2, v in q.items()}, "outputs": {}}   # A*ns*V = 1e3 pJ
                 for o in dut.outputs:
                     y = V[f"v(o{j}_{o.lower()})"]
@@ -1075,17 +1090,30 @@ def pair_detail(r, b):
 # ----------------------------------------------------------------------------------------------------------------
 # measure (one netlist) and sizing (schematic variants)
 def measure_one(net, subckt, cell, spec, t, kit_cell=None, tag=None):
-    """One netlist with cell's pins and function under the bench (timing only); judged against kit_cell if given."""
+    """One netlist with cell's pins and function under the bench (timing only; the sequence bench for a cell with
+    pass inputs); judged against kit_cell if given: delay and energy at factor 1 for a single twin; for a kit cell
+    of a pair, the cell's targets whose limit names that kit cell, at their factor."""
     c = signoff.load_cell(cell)
     b = t["bench"]
+    seq = bool(pass_inputs(cell, c))
     dut = Dut(net, subckt, c)
     tag = tag or subckt
-    fig = measure_all({cn: dut for cn in b["corners"]}, spec, b, RUNS / "measure" / tag, tag, leakage=False)
+    fig = measure_all({cn: dut for cn in b["corners"]}, spec, b, RUNS / "measure" / tag, tag, leakage=False,
+                      sequence=seq)
     out = {"netlist": str(dut.net), "subckt": subckt, "cell": cell, "timing": fig["timing"]}
     if kit_cell:
-        tw = next((v for v in (t.get("twin") or {}).values() if v["kit"] == kit_cell), {})
-        kit = kit_figures(kit_cell, c, tw.get("pins", {}), spec, t, {})
-        rows = judge(cell, fig, kit, ["delay", "energy"], b)
+        tw = (t.get("twin") or {}).get(cell) or {}
+        if kit_cell not in (twin_kits(tw) if tw else []):
+            tw = next((v for v in (t.get("twin") or {}).values() if kit_cell in twin_kits(v)), {})
+        pair = tw and len(twin_kits(tw)) > 1
+        outs = kit_outputs(tw, c, cell)[kit_cell] if pair else None
+        kit = kit_figures(kit_cell, c, tw.get("pins", {}), spec, t, {}, outs, seq)
+        if pair:
+            limits = {tg: limit_of(tw, tg) for tg in tw["limits"] if limit_of(tw, tg)[1] == kit_cell
+                      and tg in ("delay", "transition", "energy")}
+            rows = judge(cell, fig, {kit_cell: kit}, list(limits), b, limits)
+        else:
+            rows = judge(cell, fig, kit, ["delay", "energy"], b)
         out.update({"kit": kit_cell, "targets": rows, "pass": all(r["met"] for r in rows)})
     return out
 

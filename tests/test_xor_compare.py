@@ -1,0 +1,122 @@
+"""The XOR/XNOR comparison report (issue 6 part 5, flow/xor_compare.py): the committed docs/xor_compare.md is the one
+the last run's figures give; the paper's Table I is quoted as printed; the hd Liberty reader agrees with the figures
+read from that Liberty elsewhere (../shared/kit-hvl/hd_xor.csv); our XOR/XNOR cells are found by function; bad
+conditions stop with the file and key named. A comparison, never a pass mark: no figure here is judged."""
+import csv
+import json
+import re
+import sys
+
+import pytest
+
+from conftest import ROOT
+
+sys.path.insert(0, str(ROOT / "flow"))
+import xor_compare  # noqa: E402
+
+CONF = xor_compare.load_conf()
+
+
+def test_committed_doc_is_current(tmp_path):
+    """docs/xor_compare.md equals the doc written from the last run's figures (`make xor-compare`)."""
+    assert xor_compare.JSON.is_file(), f"no {xor_compare.JSON.relative_to(ROOT)}: run `make xor-compare`"
+    res = json.loads(xor_compare.JSON.read_text())
+    out = tmp_path / "xor_compare.md"
+    xor_compare.write_doc(res, CONF, out)
+    assert out.read_text() == (ROOT / "docs" / "xor_compare.md").read_text(), \
+        "docs/xor_compare.md is stale: run `make xor-compare` and commit it"
+
+
+def test_run_covers_every_row():
+    """The run measured ours (schematic, and extracted where it exists), each kit cell extracted and from its CDL,
+    the pair on one driver set, and each hd cell, at every corner of its bench."""
+    res = json.loads(xor_compare.JSON.read_text())
+    figs = res["figures"]
+    for cell, m in res["ours"].items():
+        assert f"{cell}:schematic" in figs and (f"{cell}:extracted" in figs) == m["extracted"]
+        assert f"{cell}:kitpair_shared" in figs
+        for k in m["kits"]:
+            assert f"{k}:extracted" in figs and f"{k}:schematic" in figs
+    for k in res["hd"]:
+        f = figs[f"{k}:hd"]
+        assert set(f["timing"]) == set(CONF["hd"]["corners"])
+        assert set(CONF["hd"]["leakage_corners"]) <= set(f["leakage_nw"])
+
+
+def paper_table():
+    """Table I rows as printed in the seed paper: circuit -> the five numbers after its name."""
+    text = (ROOT / CONF["paper"]["source"]).resolve().read_text()
+    start = text.index("TABLE I.")
+    rows = {}
+    for line in text[start:start + 2000].splitlines():
+        m = re.match(r"^([A-Za-z][A-Za-z0-9 ]+?)\t(\d+)\t([\d.]+)\t([\d.]+)\t([\d.]+)\t([\d.]+)\s*$", line)
+        if m:
+            rows[m.group(1).strip()] = [float(x) for x in m.groups()[1:]]
+    return rows
+
+
+def test_paper_table_quoted_as_printed():
+    printed = paper_table()
+    assert len(printed) == len(CONF["paper"]["row"]) == 4
+    for r in CONF["paper"]["row"]:
+        assert printed[r["circuit"]] == [r["transistors"], r["delay_xor_ps"], r["delay_xnor_ps"], r["power_nw"],
+                                         r["pdp_aj"]], r["circuit"]
+        # its PDP is its power times the larger delay, cut to the two decimals it prints (3.42 x 65.93 = 0.2255)
+        pdp = r["power_nw"] * max(r["delay_xor_ps"], r["delay_xnor_ps"]) * 1e-3
+        assert int(pdp * 100 + 1e-9) / 100 == r["pdp_aj"], (r["circuit"], pdp)
+
+
+def test_ranks():
+    assert xor_compare.rank([3.0, 1.0, None, 2.0, 1.0]) == [4, 1, None, 3, 1]
+
+
+def test_liberty_reader_against_the_csv():
+    """Leakage per state and area of the hd cells read from the hd Liberty equal the figures in hd_xor.csv, read
+    from the same Liberty by other code."""
+    rows = {}
+    with open(xor_compare.twins.kit_hvl() / "hd_xor.csv", newline="") as f:
+        for r in csv.DictReader(f):
+            rows[(r["cell"], r["corner"])] = r
+    for cn in CONF["hd"]["liberty_corners"]:
+        for k in CONF["hd"]["cells"].values():
+            lib = xor_compare.liberty_figures(xor_compare.liberty_file(CONF, cn), k, 0.1, 0.01)
+            r = rows[(k, cn)]
+            assert lib["area_um2"] == pytest.approx(float(r["area_um2"]))
+            want = {}
+            for kv in r["leak_states_nW"].split(";"):
+                cond, v = kv.split("=")
+                want["".join("0" if t.startswith("!") else "1" for t in cond.split("&"))] = float(v)
+            assert lib["leakage_nw"] == pytest.approx(want), (k, cn)
+            # the worst arc at 0.1 ns / 0.01 pF is no better than the csv's arc there (printed to 5 digits)
+            assert lib["worst_delay_ns"] >= max(float(r["cell_rise_interp"]), float(r["cell_fall_interp"])) - 5e-6
+
+
+def test_table_at_grid_and_between():
+    tab = {"complex": {"index_1": ["0.1, 0.2"], "index_2": ["0.01, 0.03"], "values": ["1.0, 3.0", "2.0, 6.0"]}}
+    assert xor_compare.table_at(tab, 0.1, 0.01) == pytest.approx(1.0)
+    assert xor_compare.table_at(tab, 0.2, 0.03) == pytest.approx(6.0)
+    assert xor_compare.table_at(tab, 0.15, 0.02) == pytest.approx((2.0 + 4.0) / 2)
+
+
+def test_xor_cells_by_function():
+    cells = xor_compare.xor_cells()
+    assert "cplxor2_1" in cells and cells["cplxor2_1"][1] == {"xor": "X", "xnor": "Y"}
+    assert not {"inv_1", "nand2_1", "nor2_1", "aoi21_1"} & set(cells)
+
+
+@pytest.mark.parametrize("cut, msg", [("library = \"sky130_fd_sc_hd\"\n", r"\[hd\] has no 'library'"),
+                                      ("vdd_v = 1.8\n", r"\[hd\.corner\.tt_025C_1v80\] needs"),
+                                      ("pdp_aj = 0.22\n", r"paper\.row\[0\] \(PTL cross coupled\) has no 'pdp_aj'")])
+def test_bad_conditions_named(cut, msg, tmp_path):
+    text = (ROOT / "tests" / "cases" / "xor_compare.toml").read_text()
+    assert cut in text
+    bad = tmp_path / "xor_compare.toml"
+    bad.write_text(text.replace(cut, "", 1))
+    with pytest.raises(xor_compare.CompareError, match=re.escape(str(bad)) + ": " + msg):
+        xor_compare.load_conf(bad)
+
+
+def test_nokit(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
+    with pytest.raises((xor_compare.CompareError, xor_compare.signoff.StepError), match="nokit"):
+        xor_compare.hd_netlist(CONF)

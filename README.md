@@ -70,7 +70,10 @@ does) so that Magic's X-card devices are MOSFETs, which the kit's Netgen setup t
 
 Beside the kit: `docs/twins.md` (written by `make twins`, part of `make library`) compares every logic cell with
 its 3.3 V kit twin, both extracted with Magic and simulated in one bench: width, worst path delay and energy at
-tt_025C_3v30 and ss_125C_3v00, leakage per input state at 25 and 125 C.
+tt_025C_3v30 and ss_125C_3v00, leakage per input state at 25 and 125 C. A cell with pass inputs (cplxor2_1) is
+measured with a driver on every input through all twelve transitions between its input states, beside a pair of
+kit cells (xor2_1 + xnor2_1). `docs/xor_compare.md` (`make xor-compare`) sets the XOR/XNOR beside those, the 1.8 V
+sky130_fd_sc_hd pair and the seed paper's Table I.
 
 ## Adding a static cell
 

@@ -19,7 +19,9 @@ grow inside its own folder; a change to anything written here changes this file 
 | blocks/eq4 | the 4-bit equality comparator: RTL, block config, SDC template | hand |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
 | docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; `make twins` rewrites it | generated, committed |
-| tests/cases/twins.toml | twin map (which kit cell is whose twin, which targets), the twin bench's conditions, the issue's kit figures | hand |
+| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the issue's kit figures | hand |
+| docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and the seed paper's Table I (a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
+| tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | hand |
 | tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | hand |
 | build/ | every generated file and run folder (git-ignored) | make |
 
@@ -61,7 +63,8 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
 | build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours |
-| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}], both sides' figures; pass = every named target met |
+| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met |
+| build/run/twin/compare/xor_compare.json | the comparison's figures (flow/xor_compare.py), from which docs/xor_compare.md is written |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
