@@ -322,3 +322,33 @@ def test_unknown_port_stops(tmp_path):
     dut = twins.Dut(net, "x", signoff.load_cell("nor2_1"))
     with pytest.raises(twins.TwinError, match="port\\(s\\) Z"):
         twins.conn(dut.ports, dut.mapping({"A": "a", "B": "b", "Y": "y"}, "vp", "vb"), net)
+
+
+def test_extracted_path_is_ready(spec, monkeypatch):
+    """Until the layout lands there is no build/ext/<rc>/guardcell__cplxor2_1.spice: a stand-in (the schematic with
+    diffusion terms, so it passes as an extraction) read through the same our_netlist is measured in the sequence
+    bench and judged on every target named, each row at its limit (factor x the kit figure it names)."""
+    c = signoff.load_cell("cplxor2_1")
+    d = BUILD / "run" / "twin" / "test_standin"
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{c['name']}.spice"
+    net.write_text("\n".join(l + " ad=0.2 as=0.2 pd=1.8 ps=1.8" if l.startswith("XM") else l
+                             for l in signoff.schematic("cplxor2_1").read_text().splitlines()) + "\n")
+    monkeypatch.setattr(twins, "our_netlist", lambda cc, rc: net)
+    monkeypatch.setattr(twins, "RUNS", d / "runs")
+    r0 = twin_report("cplxor2_1")
+    cache = {twins.kit_key(k, f["outputs"], True): f for k, f in r0["kits"].items()}
+    rep = twins.run_cell("cplxor2_1", c, spec, TWINS, cache)
+    b = TWINS["bench"]
+    assert rep["status"] == "measured", rep["detail"]
+    ids = [t["id"] for t in rep["targets"]]
+    assert ids == ["twin.cplxor2_1.sites"] + [f"twin.cplxor2_1.{tg}.{cn}" for cn in b["corners"]
+                                               for tg in ("delay", "transition", "energy")]
+    for t in rep["targets"]:
+        assert t["met"] == (t["ours"] <= t["limit"]) and t["limit"] == pytest.approx(t["factor"] * t["kit"]), t
+    kits = r0["kits"]
+    for cn in b["corners"]:
+        e = next(t for t in rep["targets"] if t["id"] == f"twin.cplxor2_1.energy.{cn}")
+        assert e["kit"] == pytest.approx(sum(k["timing"][cn]["energy_pj"] for k in kits.values()))
+    rows = twins.pair_rows(rep, b)
+    assert not any("(schematic" in r for r in rows) and all(r.endswith(("| yes |", "| NO |")) for r in rows), rows

@@ -120,3 +120,16 @@ def test_nokit(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "none"))
     with pytest.raises((xor_compare.CompareError, xor_compare.signoff.StepError), match="nokit"):
         xor_compare.hd_netlist(CONF)
+
+
+def test_extracted_rows_when_drawn(tmp_path):
+    """With our extraction measured, its rows replace "not drawn yet" and the ranking uses the extracted level."""
+    res = json.loads(xor_compare.JSON.read_text())
+    for cell, m in res["ours"].items():
+        m["extracted"] = True
+        res["figures"][f"{cell}:extracted"] = res["figures"][f"{cell}:schematic"]
+    out = tmp_path / "x.md"
+    xor_compare.write_doc(res, CONF, out)
+    text = out.read_text()
+    assert "not drawn yet" not in text and "Ours is not drawn yet" not in text
+    assert "(extracted level; the kit pair at the same level)" in text
