@@ -34,6 +34,8 @@ def kit_twin(short):
     import tomllib
     with open(ROOT / "tests" / "cases" / "twins.toml", "rb") as f:
         kit = tomllib.load(f).get("twin", {}).get(short, {}).get("kit")
+    if isinstance(kit, list):      # a pair of kit cells (cplxor2_1: xor2_1 + xnor2_1): the first output's twin
+        kit = kit[0]
     return kit.split("__", 1)[1] if kit else short
 
 
