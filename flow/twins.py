@@ -100,7 +100,8 @@ def load_twins(path=TWINS):
             raise TwinError(f"{path}: [twin.{cell}] pins must be a table (our pin = kit pin)")
         kits = twin_kits(tw)
         if not kits or not all(isinstance(k, str) and k for k in kits) or len(set(kits)) != len(kits):
-            raise TwinError(f"{path}: [twin.{cell}] kit: a kit cell name or a list of distinct names, got {tw['kit']!r}")
+            raise TwinError(f"{path}: [twin.{cell}] kit: a kit cell name or a list of distinct names, "
+                            f"got {tw['kit']!r}")
         outs = tw.get("outputs")
         if len(kits) > 1 and not isinstance(outs, dict):
             raise TwinError(f"{path}: [twin.{cell}] outputs: a pair of kit cells needs a table our output = kit cell")

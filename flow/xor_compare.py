@@ -310,7 +310,8 @@ def run(conf):
         sch = signoff.schematic(cell)
         jobs[f"{cell}:schematic"] = lambda c=c, sch=sch, cell=cell: measure(
             twins.Dut(sch, c["name"], c), spec, b, RUN / cell / "schematic", c["name"])
-        nets = {cn: twins.our_netlist(c, spec["corners"][cn]["rc"]) for cn in set(b["corners"]) | set(b["leakage_corners"])}
+        nets = {cn: twins.our_netlist(c, spec["corners"][cn]["rc"])
+                for cn in set(b["corners"]) | set(b["leakage_corners"])}
         extracted = all(nets.values())
         if extracted:
             jobs[f"{cell}:extracted"] = lambda c=c, nets=nets, cell=cell: slim(twins.measure_all(
@@ -347,7 +348,8 @@ def run(conf):
     hd = conf["hd"]
     hnet = hd_netlist(conf)
     hspec = dict(spec, corners=hd["corner"])
-    hb = dict(b, corners=hd["corners"], leakage_corners=list(dict.fromkeys(hd["leakage_corners"] + hd["liberty_corners"])),
+    hb = dict(b, corners=hd["corners"],
+              leakage_corners=list(dict.fromkeys(hd["leakage_corners"] + hd["liberty_corners"])),
               driver_cell={"net": hnet, "subckt": hd["driver"]["cell"], "input": hd["driver"]["input"],
                            "output": hd["driver"]["output"]})
     any_cell = next(iter(cells.values()))[0]
@@ -436,7 +438,8 @@ def rows_of(res):
                     "area": lib["area_um2"] if lib else None, "transistors": h["transistors"], "vdd": "1.8 V",
                     "xor": h["outputs"][0] if h["outputs"][0] == "X" else None,
                     "xnor": h["outputs"][0] if h["outputs"][0] == "Y" else None, "hd": True})
-    out.append({"label": "hd pair " + " + ".join(k.removeprefix("sky130_fd_sc_hd__") for k in hd), "level": "kit netlist",
+    out.append({"label": "hd pair " + " + ".join(k.removeprefix("sky130_fd_sc_hd__") for k in hd),
+                "level": "kit netlist",
                 "key": "hd:pair", "fig": combine(parts, hb), "hd": True, "pair": True, "vdd": "1.8 V",
                 "area": sum(next(iter(h["liberty"].values()))["area_um2"] for h in hd.values()),
                 "transistors": sum(h["transistors"] for h in hd.values()), "xor": "X", "xnor": "Y"})
@@ -545,7 +548,8 @@ def write_doc(res, conf, path=DOC):
           % h0["load_pf"],
           "its largest internal energy per edge (rise_power / fall_power: without the load's CV^2, which the bench's",
           "energy includes).", "",
-          "| cell | bench delay (ns) | bench pin delay (ns) | Liberty worst delay (ns) | its arc | bench transition (ns) "
+          "| cell | bench delay (ns) | bench pin delay (ns) | Liberty worst delay (ns) | its arc | "
+          "bench transition (ns) "
           "| Liberty transition (ns) | bench energy per cycle (pJ) | Liberty internal energy per edge (pJ) |",
           "|---|---|---|---|---|---|---|---|---|"]
     for k, h in res["hd"].items():
@@ -606,7 +610,8 @@ def write_doc(res, conf, path=DOC):
           "energy per input cycle stands for the paper's power (its power is energy times rate at one rate), energy x",
           "worst delay for its PDP.", "",
           "| circuit | our cell | worst delay (ns) | energy per cycle (pJ) | energy x delay (pJ ns) | our rank: delay"
-          " | energy | E x D | the paper's rank: delay | power | PDP |", "|---|---|---|---|---|---|---|---|---|---|---|"]
+          " | energy | E x D | the paper's rank: delay | power | PDP |",
+          "|---|---|---|---|---|---|---|---|---|---|---|"]
     for (name, what, got), f, a, b_, c in zip(ent, figs, rd, re_, rp):
         pr = paper_rank.get(name, ("-", "-", "-"))
         L.append(f"| {name} | {what} | {f3(f[0]) if f else '-'} | {f3(f[1]) if f else '-'} | "
@@ -614,7 +619,8 @@ def write_doc(res, conf, path=DOC):
                  f"{pr[2]} |")
     L.append("")
     pathlib.Path(path).write_text("\n".join(L).rstrip() + "\n")
-    print(f"xor_compare: wrote {pathlib.Path(path).relative_to(ROOT) if pathlib.Path(path).is_relative_to(ROOT) else path}")
+    path = pathlib.Path(path)
+    print(f"xor_compare: wrote {path.relative_to(ROOT) if path.is_relative_to(ROOT) else path}")
 
 
 def main(argv=None):
