@@ -7,7 +7,7 @@ KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
 export GUARDCELL_KIT_HVL := $(KIT_HVL)
 # our extracted netlists and Magic LEFs (the width in sites) of every logic cell; a cell not drawn is reported missing
 TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
-              $(wildcard cells/*/cell.toml) $(wildcard $(KIT_HVL)/gds/*.gds) \
+              $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
               $(foreach c,$(LOGIC),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done)
 
 .PHONY: twins twins-sizing
@@ -21,3 +21,19 @@ twins-sizing: $(BUILD)/run/twin.done
 	$(PYTHON) flow/twins.py sizing
 
 library: twins
+
+# The XOR/XNOR comparison report (issue 6 part 5): our XOR/XNOR cells beside the kit's 3.3 V pair (extracted and
+# CDL), sky130_fd_sc_hd at 1.8 V and the seed paper's Table I -> docs/xor_compare.md (committed; a comparison, never
+# a gate). Our extracted netlists are used where they exist; until a cell is drawn its schematic stands in.
+COMPARE_DEPS := flow/xor_compare.py tests/cases/xor_compare.toml $(TWIN_DEPS) $(wildcard $(KIT_HVL)/cdl/*.cdl)
+
+.PHONY: xor-compare
+xor-compare: $(BUILD)/run/xor_compare.done
+# after the twins (order only): never more than the bench's ngspice jobs at once, and the kit's extraction folders
+# (build/run/twin/kit/) written by one of the two at a time
+$(BUILD)/run/xor_compare.done: $(COMPARE_DEPS) | $(BUILD)/run/twin.done
+	@mkdir -p $(dir $@)
+	$(PYTHON) flow/xor_compare.py run
+	touch $@
+
+library: xor-compare
