@@ -4,6 +4,7 @@
 //!                                                                     one cell, every Liberty corner (or those named)
 //!   gc-char merge [--in DIR] [--out DIR] <cell>...                      Liberty per corner, .v, .cdl
 //!   gc-char models --process NAME [--out DIR]                           the trimmed model file (models.rs)
+//!   gc-char size <cell> [--sizing FILE] [--apply|--check|--fit-only]    widths from RC equations (sizing.rs)
 //!
 //! `cell --models full` loads the kit's whole model library instead of the trimmed file (to compare).
 //!
@@ -14,6 +15,8 @@ mod liberty;
 mod logic;
 mod models;
 mod ngspice;
+mod rcexpr;
+mod sizing;
 mod spec;
 mod views;
 
@@ -231,6 +234,7 @@ fn main() -> ExitCode {
         }
         Some("models") => run_models(&args[2..]),
         Some("merge") => run_merge(&args[2..]),
+        Some("size") => sizing::run(&args[2..]),
         _ => return usage(),
     };
     match r {

@@ -14,6 +14,8 @@ grow inside its own folder; a change to anything written here changes this file 
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char` | Rust |
 | cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows) | hand |
 | cells/<cell>/<cell>.spice | hand-written schematic (never derived from layout) | hand |
+| cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | hand |
+| docs/cpl_sizing.md | the sizing report of cplxor2_1: fits, equations against simulation per edge, the refinement and why it moved (the path its sizing.toml names) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | hand |
 | blocks/eq4 | the 4-bit equality comparator: RTL, block config, SDC template | hand |
@@ -65,6 +67,7 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
+| build/run/size/<cell>/ | `gc-char size`: trimmed models and the last bench deck per corner and netlist |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
 | build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner |
 | build/run/char/<cell>/models_<process>.spice | the trimmed model file gc-char loads (crates/gc-char/src/models.rs): the corner's section of the kit's combined sky130.lib.spice reduced to its parameter files, models_global and the nfet/pfet g5v0d10v5 subcircuits; `gc-char models --process P --out DIR` writes the same file |
