@@ -1786,7 +1786,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
             s += "\nPer device: the equation and refined widths, the equations that name it, and what its accepted moves \
                   bought: the target ratio (corner, delay or transition) that its moves lowered most in total, with the \
                   edge that set it after the last such move.\n\n";
-            s += "| device | equations | refined | change | moves | named in | its moves bought |\n|---|---:|---:|---:|---:|---|---|\n";
+            s += "| device | equations | refined | change | on the inputs | moves | named in | its moves bought |\n|---|---:|---:|---:|---|---:|---|---|\n";
             for ((d, a), b) in ctx.sch.devices.iter().zip(&se.start).zip(&se.widths) {
                 let named: Vec<String> = sz
                     .equations
@@ -1799,12 +1799,22 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                     .map(|e| format!("{}.{}", e.output, e.label))
                     .collect();
                 let mv: Vec<&Move> = se.moves.iter().filter(|m| m.device == d.name).collect();
+                let mut on = Vec::new();
+                for i in &ctx.intent.inputs {
+                    if d.g.eq_ignore_ascii_case(i) {
+                        on.push(format!("gate {i}"));
+                    }
+                    if d.d.eq_ignore_ascii_case(i) || d.s.eq_ignore_ascii_case(i) {
+                        on.push(format!("channel {i}"));
+                    }
+                }
                 s += &format!(
-                    "| {} | {} | {} | {:+.3} | {} | {} | {} |\n",
+                    "| {} | {} | {} | {:+.3} | {} | {} | {} | {} |\n",
                     d.name,
                     fmt_w(*a),
                     fmt_w(*b),
                     b - a,
+                    if on.is_empty() { "-".into() } else { on.join(", ") },
                     mv.len(),
                     if named.is_empty() { "-".into() } else { named.join(" ") },
                     bought(ctx, &mv, &run.targets)
