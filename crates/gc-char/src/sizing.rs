@@ -1887,15 +1887,8 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                   the twin bench on extracted netlists judges.\n";
             s += "- The moves above show which figure each step bought: a move is taken only if it lowers the cost, and \
                   the table gives each corner's worst delay and transition (with the edge that sets them) before and after.\n\n";
-            let old = old_widths;
-            let ((od, ode), (ot, ote)) = old_res[0].worst();
-            s += &format!(
-                "The schematic's widths when the search ran: {} ({}: worst delay {} ns ({ode}), worst transition {} ns ({ote})).\n\n",
-                widths_row(ctx, old),
-                old_res[0].corner,
-                ns(od),
-                ns(ot)
-            );
+            let (osum, _) = summary_rows(ctx, old_res, &run.targets);
+            s += &format!("The schematic's widths when the search ran: {}.\n\n{osum}\n", widths_row(ctx, old_widths));
             let (sum, _) = summary_rows(ctx, ref_res, &run.targets);
             s += &format!("Refined widths: {}.\n\n{sum}\n", widths_row(ctx, &se.widths));
         }
