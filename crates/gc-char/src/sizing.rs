@@ -118,6 +118,7 @@ impl Device {
     }
 }
 
+#[derive(Debug)]
 pub struct Schematic {
     pub path: PathBuf,
     pub subckt: String,
@@ -1874,12 +1875,24 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                 }
             }
             worst_ratio.sort_by(|a, b| b.0.partial_cmp(&a.0).unwrap());
+            let gated: Vec<String> = ctx
+                .intent
+                .inputs
+                .iter()
+                .map(|i| {
+                    let g: Vec<&str> = ctx.sch.devices.iter().filter(|d| d.g.eq_ignore_ascii_case(i)).map(|d| d.name.as_str()).collect();
+                    format!("{} on {i}", g.join(" "))
+                })
+                .collect();
             s += &format!(
-                "- The fight of the outgoing path. The equations count the paths that conduct in the new state as \
-                 parallel helpers; in the transition the path of the old state (restorer pair or feedback device) is \
-                 still on until its own gate, the other input or the internal node, has moved, and the new path must \
-                 overpower it. The cell's own part of the delay (pin 50 % to output 50 %) over the equation is largest \
-                 at {} (equation widths).\n",
+                "- The input ramp and the fight of the outgoing path. The fit's R has its gate fully on and a step at its \
+                 far terminal; in the cell the devices that open the new path and close the old one have a pin as their \
+                 gate ({}) and move along that pin's ramp (the last column of the tables), and the internal node follows \
+                 one gate later. The equations count every path that conducts in the new state as a parallel helper from \
+                 the start; in the transition the path of the old state (restorer pair or feedback device) stays on until \
+                 its gate has moved, and the new path must overpower it. The cell's own part of the delay (pin 50 % to \
+                 output 50 %) over the equation is largest at {} (equation widths).\n",
+                gated.join("; "),
                 worst_ratio.iter().take(4).map(|(x, w)| format!("{w} ({x:.2})")).collect::<Vec<_>>().join(", ")
             );
             s += "- Diffusion capacitance. The schematic has no junction area (w and l only), so the bench and the fit \
@@ -2114,4 +2127,65 @@ pub fn run(args: &[String]) -> Res<()> {
     std::fs::write(&path, &text).map_err(|e| format!("{}: {e}", path.display()))?;
     println!("gc-char size: wrote {} in {:.0} s{}", path.display(), t0.elapsed().as_secs_f64(), if do_apply { " and the refined widths into the schematic" } else { "" });
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn twelve_edges_from_six_pairs() {
+        let all = pairs(2, true);
+        assert_eq!(all.len(), 6);
+        let single = pairs(2, false);
+        assert_eq!(single.len(), 4);
+        assert!(single.iter().all(|(a, b)| a.iter().zip(b).filter(|(x, y)| x != y).count() == 1));
+        assert_eq!(state_label(&states(2)[2]), "10");
+    }
+
+    fn th() -> Thresholds {
+        Thresholds { input: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8, full_rail: 0.01 }
+    }
+
+    #[test]
+    fn edge_times_take_the_last_crossing() {
+        // a rise 0 -> 1 V over 1..2 s, a dip back below 50 % at 3 s, a second rise at 4..5 s
+        let t = [0.0, 1.0, 2.0, 3.0, 4.0, 5.0, 6.0];
+        let y = [0.0, 0.0, 1.0, 0.3, 0.3, 1.0, 1.0];
+        let (t50, tr) = edge_times(&t, &y, 1.0, true, &th(), 0.0, 6.0).unwrap();
+        assert!((t50 - (4.0 + 0.2 / 0.7)).abs() < 1e-12, "{t50}");
+        // 20 % last crossed upwards at 1.2 (the dip stays above it), 80 % last at 4 + 0.5/0.7
+        assert!((tr - (4.0 + 0.5 / 0.7 - 1.2)).abs() < 1e-12, "{tr}");
+        // a fall mirrors it; no edge in the window: None
+        let yf: Vec<f64> = y.iter().map(|v| 1.0 - v).collect();
+        let (f50, _) = edge_times(&t, &yf, 1.0, false, &th(), 0.0, 6.0).unwrap();
+        assert!((f50 - t50).abs() < 1e-12);
+        assert!(edge_times(&t, &y, 1.0, false, &th(), 0.0, 6.0).is_none());
+        assert!((integral(&t, &y) - 3.1).abs() < 1e-12);
+        assert!((value_at(&t, &y, 2.5) - 0.65).abs() < 1e-12);
+    }
+
+    #[test]
+    fn netlists_x_and_m_cards() {
+        let models = vec!["sky130_fd_pr__nfet_g5v0d10v5".to_string(), "sky130_fd_pr__pfet_g5v0d10v5".to_string()];
+        let text = ".subckt c A B VGND VNB VPB VPWR Y\nXM1 Y A VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5\n\
+                    MMP1 Y A VPWR VPB pfet_g5v0d10v5 m=1 w=1.5 l=0.5\n+ sa=0.265\n.ends\n";
+        let n = load_netlist(Path::new("c.spice"), text, "c", &models).unwrap();
+        assert_eq!(n.ports, ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]);
+        assert_eq!((n.devices[0].name.as_str(), n.devices[0].w), ("M1", 0.75));
+        assert_eq!((n.devices[1].name.as_str(), n.devices[1].model.as_str(), n.devices[1].w), ("MMP1", models[1].as_str(), 1.5));
+        assert_eq!(n.subckt_lines(&[0.5, 1.25])[2], "XMMP1 Y A VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.25 l=0.5");
+        let e = load_netlist(Path::new("c.spice"), &text.replace("pfet_g5v0d10v5 m", "pfet_01v8 m"), "c", &models).unwrap_err();
+        assert!(e.contains("c.spice: MMP1: model pfet_01v8"), "{e}");
+        assert!(load_netlist(Path::new("c.spice"), text, "d", &models).unwrap_err().contains("no .subckt d"));
+    }
+
+    #[test]
+    fn widths_and_report_sections() {
+        assert_eq!(fmt_w(1.0), "1.0");
+        assert_eq!(fmt_w(0.655), "0.655");
+        assert_eq!(fmt_w(1.2450000001), "1.245");
+        let r = format!("a\n{SEARCH_BEGIN}\nsearch\n{SEARCH_END}\nb\n");
+        assert_eq!(strip_search(&r), "a\n\nb\n");
+    }
 }
