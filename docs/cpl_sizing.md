@@ -123,7 +123,7 @@ ss_125C_3v00:
 
 ## Refinement by simulation
 
-Cost: the 16-norm (a smooth maximum) of every corner's worst delay / delay target and worst transition / transition target, i.e. the sizing that best meets both targets; the figure of merit is their plain maximum (<= 1: every target met). Coordinate search from the equation widths: steps 0.16, 0.08, 0.04 um, at most 3 passes per step over the devices in schematic order, each device tried at +step and -step (both simulated at every corner, single-input edges), the better taken if it lowers the cost; no random choice. 137 width sets simulated (0 rejected: a bench failure); run time of the whole command 176 s.
+Cost: the 16-norm (a smooth maximum) of every corner's worst delay / delay target and worst transition / transition target, i.e. the sizing that best meets both targets; the figure of merit is their plain maximum (<= 1: every target met). Coordinate search from the equation widths: steps 0.16, 0.08, 0.04 um, at most 3 passes per step over the devices in schematic order, each device tried at +step and -step (both simulated at every corner, single-input edges), the better taken if it lowers the cost; no random choice. 137 width sets simulated (0 rejected: a bench failure); run time of the whole command 181 s.
 
 Cost 1.6134 at the equation widths, 1.1602 refined; largest ratio 1.575 -> 1.097 (worst delay ratio 1.341 -> 1.097).
 
@@ -179,7 +179,7 @@ Per device: the equation and refined widths, the equations that name it, and wha
 - The input drivers. The equations start from an ideal step at the cell's pins. In the bench each pin is a driver inverter's output, and it carries the gates of the devices on it and, through the devices with a channel terminal on an input (M1 M2 M5 M6 M9 M10), the charge of the outputs and of the internal node itself. Gate / channel width on each input, equations -> refined: A 3.20 / 1.93 -> 3.23 / 2.76 um; B 3.48 / 1.29 -> 3.68 / 1.39 um.
   At tt_025C_3v30: the driver's share of the path (driver input 50 % to pin 50 %) is up to 0.140 ns of the 0.464 ns worst delay at the equation widths, 0.130 ns of 0.388 ns refined; the pins' 20-80 % transitions up to 0.142 -> 0.139 ns.
   At ss_125C_3v00: the driver's share of the path (driver input 50 % to pin 50 %) is up to 0.171 ns of the 0.664 ns worst delay at the equation widths, 0.156 ns of 0.543 ns refined; the pins' 20-80 % transitions up to 0.194 -> 0.185 ns.
-- The fight of the outgoing path. The equations count the paths that conduct in the new state as parallel helpers; in the transition the path of the old state (restorer pair or feedback device) is still on until its own gate, the other input or the internal node, has moved, and the new path must overpower it. The cell's own part of the delay (pin 50 % to output 50 %) over the equation is largest at tt_025C_3v30 11->01 X (4.09), tt_025C_3v30 00->10 Y (3.89), tt_025C_3v30 00->01 X (3.84), ss_125C_3v00 00->10 Y (3.58) (equation widths).
+- The input ramp and the fight of the outgoing path. The fit's R has its gate fully on and a step at its far terminal; in the cell the devices that open the new path and close the old one have a pin as their gate (M2 M3 M7 M10 on A; M1 M4 M8 M9 on B) and move along that pin's ramp (the last column of the tables), and the internal node follows one gate later. The equations count every path that conducts in the new state as a parallel helper from the start; in the transition the path of the old state (restorer pair or feedback device) stays on until its gate has moved, and the new path must overpower it. The cell's own part of the delay (pin 50 % to output 50 %) over the equation is largest at tt_025C_3v30 11->01 X (4.09), tt_025C_3v30 00->10 Y (3.89), tt_025C_3v30 00->01 X (3.84), ss_125C_3v00 00->10 Y (3.58) (equation widths).
 - Diffusion capacitance. The schematic has no junction area (w and l only), so the bench and the fit see overlap and fringe capacitance only; the extracted netlist adds the junctions and the wiring, which the twin bench on extracted netlists judges.
 - The moves above show which figure each step bought: a move is taken only if it lowers the cost, and the table gives each corner's worst delay and transition (with the edge that sets them) before and after.
 
