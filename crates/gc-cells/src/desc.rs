@@ -61,19 +61,89 @@ impl Slot {
 #[derive(Debug, Clone)]
 pub struct Row {
     pub slots: Vec<Slot>,
-    /// device width of the row (um), from the schematic
-    pub w_um: f64,
+    /// device width under each gate column (um), from the schematic
+    pub w_um: Vec<f64>,
+}
+
+impl Row {
+    /// The widest device of the row (um).
+    pub fn w_max(&self) -> f64 {
+        self.w_um.iter().cloned().fold(0.0, f64::max)
+    }
+    /// Do all devices of the row have one width?
+    pub fn one_width(&self) -> bool {
+        self.w_um.iter().all(|w| (w - self.w_um[0]).abs() < 1e-9)
+    }
+}
+
+/// A place in the cell's column grid that a route names: `s<k>` the contact column of slot k (0 = left row end),
+/// `g<k>` the poly contact column of gate k (1 = leftmost gate).
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum ColRef {
+    Slot(usize),
+    Gate(usize),
+}
+
+impl std::fmt::Display for ColRef {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            ColRef::Slot(k) => write!(f, "s{k}"),
+            ColRef::Gate(k) => write!(f, "g{k}"),
+        }
+    }
+}
+
+/// A height on a column: the n or p contact of a slot, the poly contact of a gate, or met1 track k.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Level {
+    N,
+    P,
+    Gate,
+    Track(i64),
+}
+
+impl std::fmt::Display for Level {
+    fn fmt(&self, f: &mut std::fmt::Formatter) -> std::fmt::Result {
+        match self {
+            Level::N => write!(f, "n"),
+            Level::P => write!(f, "p"),
+            Level::Gate => write!(f, "gate"),
+            Level::Track(k) => write!(f, "t{k}"),
+        }
+    }
+}
+
+/// One segment of a planned route.
+#[derive(Debug, Clone, PartialEq)]
+pub enum Seg {
+    /// `li1 <col> <level> <level>`: a vertical li1 strip on a column
+    Li(ColRef, Level, Level),
+    /// `met1 t<k> <col> <col>`: met1 along track k between two columns
+    Met1H(i64, ColRef, ColRef),
+    /// `met1 <col> t<k> t<k>`: met1 up a column between two tracks
+    Met1V(ColRef, i64, i64),
+}
+
+/// One route entry as written (for error messages) and its segment.
+#[derive(Debug, Clone)]
+pub struct RouteSeg {
+    pub text: String,
+    pub seg: Seg,
 }
 
 #[derive(Debug, Clone)]
 pub struct Plan {
-    /// input driving each gate column, left to right
+    /// net driving each gate column, left to right
     pub gates: Vec<String>,
     pub n: Row,
     pub p: Row,
     pub l_um: f64,
     /// nets that get a contact wherever they appear (ports, power, nets at several terminals)
     pub contacted: BTreeSet<String>,
+    /// the explicit routing plan `[layout.route]` (net -> segments); None: the generator routes in li1 itself
+    pub route: Option<BTreeMap<String, Vec<RouteSeg>>>,
+    /// `cuts`: at most this many contact cuts in one terminal's column, (n row?, slot) -> count
+    pub cuts: BTreeMap<(bool, usize), usize>,
 }
 
 #[derive(Debug, Clone)]
@@ -280,8 +350,8 @@ impl CellDesc {
     fn plan_from(&self, lay: &toml::Table) -> Result<Plan, String> {
         let file = &self.file;
         for k in lay.keys() {
-            if k != "n" && k != "p" {
-                return Err(err(file, &format!("layout.{k}"), "unknown key (the plan has n and p)"));
+            if !["n", "p", "route", "cuts"].contains(&k.as_str()) {
+                return Err(err(file, &format!("layout.{k}"), "unknown key (the plan has n, p, route and cuts)"));
             }
         }
         let row_str = |k: &str| -> Result<String, String> {
@@ -306,9 +376,19 @@ impl CellDesc {
         for d in &devs {
             nets.extend([d.drain.clone(), d.gate.clone(), d.source.clone()]);
         }
+        // without a route plan the generator joins each input to its one gate column itself; with one, any net
+        // of the schematic may drive gates (an internal node too), and an input may be a diffusion terminal
+        let routed = lay.contains_key("route");
         for g in &n_gates {
-            if !self.inputs.contains(g) {
-                return Err(err(file, "layout", format!("gate `{g}` is not an input of the cell ({:?})", self.inputs)));
+            if !nets.contains(g) {
+                return Err(err(file, "layout", format!("gate `{g}` is not a net of {sch}")));
+            }
+            if !routed && !self.inputs.contains(g) {
+                return Err(err(
+                    file,
+                    "layout",
+                    format!("gate `{g}` is not an input of the cell ({:?}); gates on other nets need a [layout.route]", self.inputs),
+                ));
             }
         }
         // terminal nets: known, power on its own row only
@@ -319,7 +399,7 @@ impl CellDesc {
                     if !nets.contains(net) {
                         return Err(err(file, key, format!("net `{net}` is not a net of {sch}")));
                     }
-                    if net == wrong || self.inputs.iter().any(|i| i == net) {
+                    if net == wrong || (!routed && self.inputs.iter().any(|i| i == net)) {
                         return Err(err(file, key, format!("`{net}` cannot be a diffusion terminal on this row")));
                     }
                     *count.entry(net.to_string()).or_default() += 1;
@@ -330,7 +410,7 @@ impl CellDesc {
         contacted.extend(ports.iter().cloned());
         // every gate position is one device of the schematic, and every device is drawn once
         let mut used = vec![false; devs.len()];
-        let mut widths = [None::<f64>, None::<f64>];
+        let mut widths: [Vec<f64>; 2] = [vec![], vec![]];
         let mut l_um = None::<f64>;
         for (key, slots, n_type) in [("layout.n", &n_slots, true), ("layout.p", &p_slots, false)] {
             for (k, g) in n_gates.iter().enumerate() {
@@ -361,14 +441,19 @@ impl CellDesc {
                 };
                 used[i] = true;
                 let d = &devs[i];
-                let wslot = &mut widths[if n_type { 0 } else { 1 }];
-                match wslot {
-                    None => *wslot = Some(d.w_um),
-                    Some(w) if (*w - d.w_um).abs() > 1e-9 => {
-                        return Err(err(file, key, format!("{sch}: {} has w={} but the row's devices are w={w} (one width per row)", d.name, d.w_um)))
-                    }
-                    _ => {}
+                let ws = &mut widths[if n_type { 0 } else { 1 }];
+                // the generator's own li1 routing assumes one diffusion height per row
+                if !routed && !ws.is_empty() && (ws[0] - d.w_um).abs() > 1e-9 {
+                    return Err(err(
+                        file,
+                        key,
+                        format!(
+                            "{sch}: {} has w={} but the row's devices are w={} (one width per row unless the plan has a [layout.route])",
+                            d.name, d.w_um, ws[0]
+                        ),
+                    ));
                 }
+                ws.push(d.w_um);
                 match l_um {
                     None => l_um = Some(d.l_um),
                     Some(l) if (l - d.l_um).abs() > 1e-9 => {
@@ -386,12 +471,129 @@ impl CellDesc {
                 format!("device {} of {sch} (gate {}, {} - {}) has no gate in the row", d.name, d.gate, d.drain, d.source),
             ));
         }
+        let ng = n_gates.len();
+        let route = match lay.get("route") {
+            None => None,
+            Some(v) => {
+                let t = v.as_table().ok_or_else(|| err(file, "layout.route", "expected a table: net = [\"segment\", ...]"))?;
+                let mut m = BTreeMap::new();
+                for (net, segs) in t {
+                    let key = format!("layout.route.{net}");
+                    if !nets.contains(net) {
+                        return Err(err(file, &key, format!("`{net}` is not a net of {sch}")));
+                    }
+                    let a = segs.as_array().ok_or_else(|| err(file, &key, "expected a list of segments"))?;
+                    let mut v = Vec::new();
+                    for s in a {
+                        let s = s.as_str().ok_or_else(|| err(file, &key, "expected a list of segments (strings)"))?;
+                        let seg = parse_seg(s, ng).map_err(|e| err(file, &key, format!("`{s}`: {e}")))?;
+                        v.push(RouteSeg { text: s.to_string(), seg });
+                    }
+                    m.insert(net.clone(), v);
+                }
+                Some(m)
+            }
+        };
+        let mut cuts = BTreeMap::new();
+        if let Some(v) = lay.get("cuts") {
+            let t = v.as_table().ok_or_else(|| err(file, "layout.cuts", "expected a table: \"n s0\" = 1"))?;
+            for (k, c) in t {
+                let key = format!("layout.cuts.\"{k}\"");
+                let w: Vec<&str> = k.split_whitespace().collect();
+                let (row, slots) = match w.first() {
+                    Some(&"n") => (true, &n_slots),
+                    Some(&"p") => (false, &p_slots),
+                    _ => return Err(err(file, &key, "expected `n s<k>` or `p s<k>`")),
+                };
+                let k = match w.get(1).map(|s| parse_col(s, ng)) {
+                    Some(Ok(ColRef::Slot(k))) if w.len() == 2 => k,
+                    _ => return Err(err(file, &key, format!("expected `n s<k>` or `p s<k>` with k from 0 to {ng}"))),
+                };
+                let net = match &slots[k] {
+                    Slot::Single(n) => n,
+                    Slot::Break(..) => return Err(err(file, &key, "a cut limit on a diffusion break is not supported")),
+                };
+                if !contacted.contains(net) {
+                    return Err(err(file, &key, format!("`{net}` there is shared diffusion without a contact")));
+                }
+                let c = c.as_integer().filter(|c| *c > 0).ok_or_else(|| err(file, &key, "expected a positive number of cuts"))?;
+                cuts.insert((row, k), c as usize);
+            }
+        }
         Ok(Plan {
             gates: n_gates,
-            n: Row { slots: n_slots, w_um: widths[0].unwrap() },
-            p: Row { slots: p_slots, w_um: widths[1].unwrap() },
+            n: Row { slots: n_slots, w_um: widths[0].clone() },
+            p: Row { slots: p_slots, w_um: widths[1].clone() },
             l_um: l_um.unwrap(),
             contacted,
+            route,
+            cuts,
         })
+    }
+}
+
+/// `s<k>` (k = 0..=ng) or `g<k>` (k = 1..=ng).
+fn parse_col(s: &str, ng: usize) -> Result<ColRef, String> {
+    let bad = || format!("`{s}` is no column: s0 to s{ng} (slots) or g1 to g{ng} (gates)");
+    let (kind, num) = s.split_at(1.min(s.len()));
+    let k: usize = num.parse().map_err(|_| bad())?;
+    match kind {
+        "s" if k <= ng => Ok(ColRef::Slot(k)),
+        "g" if k >= 1 && k <= ng => Ok(ColRef::Gate(k)),
+        _ => Err(bad()),
+    }
+}
+
+/// `t<k>`: met1 track k (the range is checked against the row template when drawn).
+fn parse_track(s: &str) -> Result<i64, String> {
+    s.strip_prefix('t').and_then(|n| n.parse().ok()).ok_or_else(|| format!("`{s}` is no met1 track (t1, t2, ...)"))
+}
+
+fn parse_level(s: &str, col: ColRef) -> Result<Level, String> {
+    let l = match s {
+        "n" => Level::N,
+        "p" => Level::P,
+        "gate" => Level::Gate,
+        _ => Level::Track(parse_track(s).map_err(|_| format!("`{s}` is no level (n, p, gate or a track t<k>)"))?),
+    };
+    match (col, l) {
+        (ColRef::Gate(_), Level::N | Level::P) => Err(format!("a gate column has no `{s}` contact (levels: gate, t<k>)")),
+        (ColRef::Slot(_), Level::Gate) => Err("a slot column has no poly contact (levels: n, p, t<k>)".into()),
+        _ => Ok(l),
+    }
+}
+
+/// One route segment: `li1 <col> <level> <level>`, `met1 t<k> <col> <col>` or `met1 <col> t<k> t<k>`.
+pub fn parse_seg(s: &str, ng: usize) -> Result<Seg, String> {
+    let w: Vec<&str> = s.split_whitespace().collect();
+    let usage = "expected `li1 <col> <level> <level>`, `met1 t<k> <col> <col>` or `met1 <col> t<k> t<k>`";
+    if w.len() != 4 {
+        return Err(usage.into());
+    }
+    match w[0] {
+        "li1" => {
+            let c = parse_col(w[1], ng)?;
+            let (a, b) = (parse_level(w[2], c)?, parse_level(w[3], c)?);
+            if a == b {
+                return Err("the two levels are the same".into());
+            }
+            Ok(Seg::Li(c, a, b))
+        }
+        "met1" if w[1].starts_with('t') => {
+            let (a, b) = (parse_col(w[2], ng)?, parse_col(w[3], ng)?);
+            if a == b {
+                return Err("the two columns are the same".into());
+            }
+            Ok(Seg::Met1H(parse_track(w[1])?, a, b))
+        }
+        "met1" => {
+            let c = parse_col(w[1], ng)?;
+            let (a, b) = (parse_track(w[2])?, parse_track(w[3])?);
+            if a == b {
+                return Err("the two tracks are the same".into());
+            }
+            Ok(Seg::Met1V(c, a, b))
+        }
+        _ => Err(usage.into()),
     }
 }

@@ -12,6 +12,7 @@ use std::path::Path;
 use gc_geom::{Cell, Library, PinDir, PinUse, Rect, Tech, Transform};
 
 pub mod desc;
+pub mod route;
 pub mod stdcell;
 
 pub use desc::{CellDesc, Kind, PREFIX};
@@ -426,6 +427,29 @@ fn place_row(top: &mut Cell, slots: &[Slot], row: &str, flip: bool, dy: i64) {
     }
 }
 
+/// A row of `cells` with tap cells at both ends, and, where the cells between two taps would hold the taps
+/// farther apart than the tap policy allows (`[tap] max_pitch_um`), a tap cell between two of them after which
+/// the last cell before it is repeated, so that every pair of neighbours in `cells` still abuts somewhere.
+fn tapped_row<'c>(gen: &Gen, tap: &'c Cell, cells: &[Slot<'c>]) -> Vec<Slot<'c>> {
+    let tap_w = tap.boundary.unwrap().width();
+    let max_run = gen.t.nm(gen.t.tap.max_pitch_um) - tap_w;
+    let mut row: Vec<Slot> = vec![(tap, false)];
+    let mut run = 0;
+    for (k, s) in cells.iter().enumerate() {
+        let w = s.0.boundary.unwrap().width();
+        if run > 0 && run + w > max_run {
+            row.push((tap, false));
+            let prev = cells[k - 1];
+            row.push(prev);
+            run = prev.0.boundary.unwrap().width();
+        }
+        row.push(*s);
+        run += w;
+    }
+    row.push((tap, false));
+    row
+}
+
 /// The cell between two tap cells (top `<name>_taps`) and the abutment array (top
 /// `<name>_array`): the cell beside itself and beside its left-right mirror, tap cells at both
 /// ends, in three rows: row 0, row 1 flipped on top of it (sharing VPWR) and row -1 flipped
@@ -453,7 +477,7 @@ pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String
     let slots: Vec<Slot> = if is_tap {
         vec![(&tap, false), (&fill, false), (&tap, false), (&tap, true), (&fill, true), (&tap, false)]
     } else {
-        vec![(&tap, false), (&cell, false), (&cell, false), (&cell, true), (&tap, false)]
+        tapped_row(gen, &tap, &[(&cell, false), (&cell, false), (&cell, true)])
     };
     place_row(&mut top, &slots, "r0", false, 0);
     place_row(&mut top, &slots, "r1", true, 2 * h);

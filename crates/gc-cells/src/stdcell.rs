@@ -23,18 +23,20 @@ use crate::desc::{CellDesc, Plan, Slot, GROUND, POWER};
 use crate::{ceil_grid, Gen, Geo};
 
 #[derive(Clone, Copy, PartialEq, Eq, Debug)]
-enum Side {
+pub(crate) enum Side {
     N,
     P,
 }
 
 /// A contact column on one row.
 #[derive(Clone, Debug)]
-struct Col {
-    side: Side,
-    x0: i64,
-    net: String,
-    cuts: Vec<(i64, i64)>,
+pub(crate) struct Col {
+    pub side: Side,
+    /// the slot it sits in
+    pub slot: usize,
+    pub x0: i64,
+    pub net: String,
+    pub cuts: Vec<(i64, i64)>,
 }
 
 /// One net's route: its lanes and its spine column.
@@ -47,14 +49,14 @@ struct Route {
     cost: i64,
 }
 
-struct Frame<'g> {
-    g: &'g Geo,
-    cut: i64,
-    li_w: i64,
-    li_space: i64,
+pub(crate) struct Frame<'g> {
+    pub g: &'g Geo,
+    pub cut: i64,
+    pub li_w: i64,
+    pub li_space: i64,
     /// top of a full n contact column's li, bottom of a full p contact column's li
-    nli_top: i64,
-    pli_bot: i64,
+    pub nli_top: i64,
+    pub pli_bot: i64,
 }
 
 impl<'g> Frame<'g> {
@@ -64,7 +66,7 @@ impl<'g> Frame<'g> {
     fn p_lane_band(&self) -> (i64, i64) {
         (self.pli_bot, self.pli_bot + self.li_w)
     }
-    fn col_li(&self, c: &Col) -> Option<Rect> {
+    pub(crate) fn col_li(&self, c: &Col) -> Option<Rect> {
         let g = self.g;
         let (a, b) = (c.cuts.first()?.0, c.cuts.last()?.1);
         let mut r = Rect::new(c.x0, a - g.li_encl2, c.x0 + self.cut, b + g.li_encl2);
@@ -128,7 +130,24 @@ impl<'a> Gen<'a> {
         let plan: &Plan = d.plan.as_ref().ok_or_else(|| format!("{}: no [layout] plan", d.file.display()))?;
         let t = self.t;
         let ctx = |m: String| format!("{}: [layout]: {m}", d.file.display());
-        let g = Geo::with_widths(t, t.nm(plan.n.w_um), t.nm(plan.p.w_um)).map_err(|e| ctx(e))?;
+        // the row's geometry for its widest devices: n devices stand on the n-diffusion bottom, p devices hang
+        // from the p-diffusion top, so narrower ones open the gap between the rows
+        // the widest devices the row template allows (self.g is the row for them)
+        for (row, key, max) in [(&plan.n, "layout.n", self.g.wn), (&plan.p, "layout.p", self.g.wp)] {
+            for (i, w) in row.w_um.iter().enumerate() {
+                let why = if t.nm(*w) > max {
+                    format!("wider than the row allows ({:.3} um)", max as f64 / 1000.0)
+                } else if t.nm(*w) < t.r("gate_width") {
+                    format!("narrower than gate_width ({} um)", t.rule("gate_width").value)
+                } else {
+                    continue;
+                };
+                return Err(format!("{}: {key}: gate {} has a device of w={w} um in {}, {why}", d.file.display(), i + 1, d.schematic.display()));
+            }
+        }
+        let g = Geo::with_widths(t, t.nm(plan.n.w_max()), t.nm(plan.p.w_max())).map_err(|e| ctx(e))?;
+        let wn: Vec<i64> = plan.n.w_um.iter().map(|w| t.nm(*w)).collect();
+        let wp: Vec<i64> = plan.p.w_um.iter().map(|w| t.nm(*w)).collect();
         let l = t.nm(plan.l_um);
         if l < t.r("gate_length_hv") {
             return Err(ctx(format!("l = {} um is below gate_length_hv", plan.l_um)));
@@ -142,8 +161,23 @@ impl<'a> Gen<'a> {
         let ng = plan.gates.len();
         // slot widths (both rows): row ends, between gates, or a diffusion break on either row
         let breaks = |k: usize| matches!(plan.n.slots[k], Slot::Break(..)) || matches!(plan.p.slots[k], Slot::Break(..));
+        // between two devices of different widths the wider one's diffusion reaches poly.7 past its gate and
+        // steps down poly.4 before the narrower one's gate (whose poly runs on beside it)
+        let ext = t.r("diff_ext_gate");
+        let step = ext + t.r("poly_space_diff");
+        let differ = |k: usize| wn[k - 1] != wn[k] || wp[k - 1] != wp[k];
         let slot_w: Vec<i64> = (0..=ng)
-            .map(|k| if k == 0 || k == ng { g.sd } else if breaks(k) { 2 * g.sd + dspace } else { g.mid })
+            .map(|k| {
+                if k == 0 || k == ng {
+                    g.sd
+                } else if breaks(k) {
+                    2 * g.sd + dspace
+                } else if differ(k) {
+                    g.mid.max(step)
+                } else {
+                    g.mid
+                }
+            })
             .collect();
         let dw: i64 = slot_w.iter().sum::<i64>() + ng as i64 * l;
         let w = d.width_sites * g.site_w;
@@ -173,40 +207,95 @@ impl<'a> Gen<'a> {
         let x_end = x;
 
         let mut c = self.frame(&d.short, d.width_sites, crate::Kind::Logic);
-        // diffusion (split at breaks) and gates
-        for (row, y0, y1) in [(&plan.n, g.nd_bot, g.nd_top), (&plan.p, g.pd_bot, g.pd_top)] {
-            let mut start = x0;
+        // diffusion (split at breaks) and gates: n devices from the n-diffusion bottom up, p devices from the
+        // p-diffusion top down; a piece whose devices share one width is one rectangle
+        for (row, ws, base, up) in [(&plan.n, &wn, g.nd_bot, true), (&plan.p, &wp, g.pd_top, false)] {
+            let mut start = (x0, 0usize);
+            let mut pieces = vec![];
             for k in 1..ng {
                 if let Slot::Break(..) = row.slots[k] {
-                    c.rect("diff", Rect::new(start, y0, slot_x[k] + g.sd, y1));
-                    start = slot_x[k] + g.sd + dspace;
+                    pieces.push((start.0, start.1, k - 1, slot_x[k] + g.sd));
+                    start = (slot_x[k] + g.sd + dspace, k);
                 }
             }
-            c.rect("diff", Rect::new(start, y0, x_end, y1));
+            pieces.push((start.0, start.1, ng - 1, x_end));
+            for (xs, ga, gb, xe) in pieces {
+                let span = |h: i64| if up { (base, base + h) } else { (base - h, base) };
+                if ws[ga..=gb].iter().all(|w| *w == ws[ga]) {
+                    let (y0, y1) = span(ws[ga]);
+                    c.rect("diff", Rect::new(xs, y0, xe, y1));
+                    continue;
+                }
+                // (x0, x1, width) along the piece, left to right
+                let mut iv: Vec<(i64, i64, i64)> = vec![(xs, gate_x[ga], ws[ga])];
+                for k in ga..=gb {
+                    iv.push((gate_x[k], gate_x[k] + l, ws[k]));
+                    let x1 = if k == gb { xe } else { gate_x[k + 1] };
+                    let xa = gate_x[k] + l;
+                    if k == gb || ws[k] == ws[k + 1] {
+                        iv.push((xa, x1, ws[k]));
+                    } else if ws[k] > ws[k + 1] {
+                        iv.push((xa, xa + ext, ws[k]));
+                        iv.push((xa + ext, x1, ws[k + 1]));
+                    } else {
+                        iv.push((xa, x1 - ext, ws[k]));
+                        iv.push((x1 - ext, x1, ws[k + 1]));
+                    }
+                }
+                let mut merged: Vec<(i64, i64, i64)> = vec![];
+                for v in iv {
+                    match merged.last_mut() {
+                        Some(m) if m.2 == v.2 && m.1 == v.0 => m.1 = v.1,
+                        _ => merged.push(v),
+                    }
+                }
+                // outline: along the base, then back over the steps
+                let edge = |h: i64| if up { base + h } else { base - h };
+                let mut pts = vec![(xs, base), (xe, base)];
+                for &(a, b, h) in merged.iter().rev() {
+                    pts.push((b, edge(h)));
+                    pts.push((a, edge(h)));
+                }
+                c.polygon("diff", pts);
+            }
         }
         for &gx in &gate_x {
             c.rect("poly", Rect::new(gx, g.nd_bot - g.endcap, gx + l, g.pd_top + g.endcap));
         }
-        // contact columns
+        // contact columns: cuts in the band both neighbouring devices' diffusion covers
         let mut cols: Vec<Col> = Vec::new();
-        for (side, row) in [(Side::N, &plan.n), (Side::P, &plan.p)] {
-            let cuts = match side {
-                Side::N => g.cuts(g.nlic_y0, g.nlic_y1),
-                Side::P => g.cuts(g.plic_y0, g.plic_y1),
+        let encl2 = t.r("diff_encl_licon2");
+        for (side, row, ws) in [(Side::N, &plan.n, &wn), (Side::P, &plan.p, &wp)] {
+            let cuts_for = |w: i64| match side {
+                Side::N => g.cuts(g.nlic_y0, g.nlic_y1.min(g.nd_bot + w - encl2)),
+                Side::P => g.cuts(g.plic_y0.max(g.pd_top - w + encl2), g.plic_y1),
             };
-            if cuts.is_empty() {
-                return Err(ctx("no room for a diffusion contact".into()));
-            }
             for k in 0..=ng {
-                let places: Vec<(i64, &String)> = match &row.slots[k] {
-                    Slot::Single(n) if k == 0 => vec![(slot_x[k] + g.diff_encl, n)],
-                    Slot::Single(n) if k == ng => vec![(slot_x[k] + slot_w[k] - g.diff_encl - cut, n)],
-                    Slot::Single(n) => vec![(slot_x[k] + ceil_grid((slot_w[k] - cut) / 2, g.grid), n)],
-                    Slot::Break(a, b) => vec![(slot_x[k] + g.sd - g.diff_encl - cut, a), (slot_x[k] + g.sd + dspace + g.diff_encl, b)],
+                let wl = if k > 0 { ws[k - 1] } else { ws[0] };
+                let wr = if k < ng { ws[k] } else { ws[ng - 1] };
+                let places: Vec<(i64, &String, i64)> = match &row.slots[k] {
+                    Slot::Single(n) if k == 0 => vec![(slot_x[k] + g.diff_encl, n, wr)],
+                    Slot::Single(n) if k == ng => vec![(slot_x[k] + slot_w[k] - g.diff_encl - cut, n, wl)],
+                    Slot::Single(n) => vec![(slot_x[k] + ceil_grid((slot_w[k] - cut) / 2, g.grid), n, wl.min(wr))],
+                    Slot::Break(a, b) => {
+                        vec![(slot_x[k] + g.sd - g.diff_encl - cut, a, wl), (slot_x[k] + g.sd + dspace + g.diff_encl, b, wr)]
+                    }
                 };
-                for (cx, net) in places {
+                for (cx, net, w) in places {
                     if plan.contacted.contains(net) {
-                        cols.push(Col { side, x0: cx, net: net.clone(), cuts: cuts.clone() });
+                        let mut cuts = cuts_for(w);
+                        if cuts.is_empty() {
+                            return Err(ctx(format!("no room for a diffusion contact in slot {k} of the {} row", if side == Side::N { "n" } else { "p" })));
+                        }
+                        // a cut limit keeps the cuts nearest the row's rail
+                        if let Some(&m) = plan.cuts.get(&(side == Side::N, k)) {
+                            if side == Side::N {
+                                cuts.truncate(m);
+                            } else {
+                                cuts.drain(..cuts.len().saturating_sub(m));
+                            }
+                        }
+                        cols.push(Col { side, slot: k, x0: cx, net: net.clone(), cuts });
                     }
                 }
             }
@@ -219,6 +308,10 @@ impl<'a> Gen<'a> {
             nli_top: g.cuts(g.nlic_y0, g.nlic_y1).last().unwrap().1 + g.li_encl2,
             pli_bot: g.plic_y0 - g.li_encl2,
         };
+        if plan.route.is_some() {
+            self.planned(&mut c, d, plan, &fr, cols, &gate_x, l)?;
+            return Ok(c);
+        }
         // candidate routes per signal net
         let mut nets: Vec<String> = cols.iter().map(|c| c.net.clone()).filter(|n| n != GROUND && n != POWER).collect();
         nets.extend(d.outputs.iter().cloned());
