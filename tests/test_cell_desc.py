@@ -1,6 +1,7 @@
 """The cell descriptions: every logic cell is drawn from cells/<cell>/cell.toml [layout] and its schematic, and a
 malformed description stops the generator with an error naming the file and the entry (tests/cases/desc_*.toml:
-one case per kind of mistake, each a copy of a real cell with one edit)."""
+one case per kind of mistake, each a copy of a real cell with one edit; desc_route_* and desc_cuts_* for the
+routing plan and cut limits of [layout])."""
 import shutil
 import subprocess
 import tomllib
@@ -16,7 +17,8 @@ CASES = sorted(p.name for p in (ROOT / "tests" / "cases").glob("desc_*.toml"))
 def test_every_logic_cell_has_a_plan():
     for c in LOGIC:
         lay = INTENTS[c].get("layout")
-        assert lay and set(lay) == {"n", "p"}, f"cells/{c}/cell.toml: no [layout] with n and p rows"
+        assert lay and {"n", "p"} <= set(lay) <= {"n", "p", "route", "cuts"}, \
+            f"cells/{c}/cell.toml: no [layout] with n and p rows (and optionally route, cuts)"
 
 
 @pytest.mark.parametrize("case", CASES)

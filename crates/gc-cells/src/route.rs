@@ -244,7 +244,7 @@ impl<'a> Gen<'a> {
                             }
                         }
                         li_route.push((net.clone(), col, r));
-                        shapes.push(Sh { lay: Lay::Li, net: net.clone(), r, what: format!("{key} `{}`", s.text) });
+                        shapes.push(Sh { lay: Lay::Li, net: net.clone(), r, what: format!("`{}`", s.text) });
                     }
                     Seg::Met1H(k, a, b) => {
                         let y = track_y(k).map_err(e)?;
@@ -254,7 +254,7 @@ impl<'a> Gen<'a> {
                         for col in [a, b] {
                             ends.push(Place { net: net.clone(), col, track: k, key: s.text.clone() });
                         }
-                        shapes.push(Sh { lay: Lay::M1, net: net.clone(), r, what: format!("{key} `{}`", s.text) });
+                        shapes.push(Sh { lay: Lay::M1, net: net.clone(), r, what: format!("`{}`", s.text) });
                     }
                     Seg::Met1V(col, ka, kb) => {
                         let (ya, yb) = (track_y(ka).map_err(e)?, track_y(kb).map_err(e)?);
@@ -264,7 +264,7 @@ impl<'a> Gen<'a> {
                         for k in [ka, kb] {
                             ends.push(Place { net: net.clone(), col, track: k, key: s.text.clone() });
                         }
-                        shapes.push(Sh { lay: Lay::M1, net: net.clone(), r, what: format!("{key} `{}`", s.text) });
+                        shapes.push(Sh { lay: Lay::M1, net: net.clone(), r, what: format!("`{}`", s.text) });
                     }
                 }
             }
@@ -293,8 +293,8 @@ impl<'a> Gen<'a> {
             }
             // m1.5 along the met1 the mcon joins, m1.4 across it
             let pad = if *horiz { Rect::new(m.x0 - e2, m.y0 - e1, m.x1 + e2, m.y1 + e1) } else { Rect::new(m.x0 - e1, m.y0 - e2, m.x1 + e1, m.y1 + e2) };
-            shapes.push(Sh { lay: Lay::Mcon, net: net.clone(), r: *m, what: format!("{k} `{key}` (its mcon)") });
-            shapes.push(Sh { lay: Lay::M1, net: net.clone(), r: pad, what: format!("{k} `{key}` (its mcon's met1)") });
+            shapes.push(Sh { lay: Lay::Mcon, net: net.clone(), r: *m, what: format!("`{key}` (its mcon)") });
+            shapes.push(Sh { lay: Lay::M1, net: net.clone(), r: pad, what: format!("`{key}` (its mcon's met1)") });
         }
         // a contact loses the cuts under an mcon of its net
         for cc in cols.iter_mut() {
@@ -317,24 +317,18 @@ impl<'a> Gen<'a> {
                         }
                         let gap = gap_sq(&a.r, &b.r);
                         if gap < space {
-                            let (own, other) = if a.what.starts_with("layout.route") { (a, b) } else { (b, a) };
-                            let key = if own.what.starts_with("layout.route") { format!("layout.route.{}", own.net) } else { "layout.route".into() };
+                            let routed = |s: &Sh| s.what.starts_with('`');
+                            let (own, other) = if routed(a) { (a, b) } else { (b, a) };
+                            let key = if routed(own) { format!("layout.route.{}", own.net) } else { "layout.route".into() };
+                            let desc = |s: &Sh| if routed(s) { format!("{} of layout.route.{}", s.what, s.net) } else { format!("{} ({})", s.what, s.net) };
+                            let layer = match lay {
+                                Lay::Li => "li1",
+                                Lay::M1 => "met1",
+                                Lay::Mcon => "mcon",
+                            };
                             return Err(at(
                                 &key,
-                                format!(
-                                    "{} ({}) comes {} um from {} ({}) on {}; {rule} is {} um",
-                                    own.what,
-                                    own.net,
-                                    um(gap),
-                                    other.what,
-                                    other.net,
-                                    match lay {
-                                        Lay::Li => "li1",
-                                        Lay::M1 => "met1",
-                                        Lay::Mcon => "mcon",
-                                    },
-                                    t.rule(rule).value
-                                ),
+                                format!("{} comes {} um from {} on {layer}; {rule} is {} um", if routed(own) { own.what.clone() } else { desc(own) }, um(gap), desc(other), t.rule(rule).value),
                             ));
                         }
                     }
