@@ -98,6 +98,141 @@ MACRO guardcell__aoi21_1
   END
 END guardcell__aoi21_1
 
+MACRO guardcell__cplxor2_1
+  CLASS CORE ;
+  FOREIGN guardcell__cplxor2_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 4.800 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE guardcell_site ;
+  PIN A
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.750000 ;
+    ANTENNADIFFAREA 0.397600 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.475 1.365 1.765 1.410 ;
+        RECT 2.690 1.365 2.980 1.410 ;
+        RECT 1.475 1.225 2.980 1.365 ;
+        RECT 1.475 1.180 1.765 1.225 ;
+        RECT 2.690 1.180 2.980 1.225 ;
+        RECT 1.475 0.625 1.765 0.670 ;
+        RECT 2.960 0.625 3.280 0.685 ;
+        RECT 3.860 0.625 4.150 0.670 ;
+        RECT 1.475 0.485 4.150 0.625 ;
+        RECT 1.475 0.440 1.765 0.485 ;
+        RECT 2.960 0.425 3.280 0.485 ;
+        RECT 3.860 0.440 4.150 0.485 ;
+    END
+  END A
+  PIN B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.835000 ;
+    ANTENNADIFFAREA 0.376300 ;
+    PORT
+      LAYER met1 ;
+        RECT 0.650 3.585 0.940 3.630 ;
+        RECT 2.480 3.585 2.800 3.645 ;
+        RECT 3.080 3.585 3.370 3.630 ;
+        RECT 4.250 3.585 4.540 3.630 ;
+        RECT 0.650 3.445 4.540 3.585 ;
+        RECT 0.650 3.400 0.940 3.445 ;
+        RECT 2.480 3.385 2.800 3.445 ;
+        RECT 3.080 3.400 3.370 3.445 ;
+        RECT 4.250 3.400 4.540 3.445 ;
+    END
+  END B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 4.800 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 4.800 1.715 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.715 4.800 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 4.800 4.310 ;
+    END
+  END VPWR
+  PIN X
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.456500 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.890 2.105 2.180 2.150 ;
+        RECT 3.440 2.105 3.760 2.165 ;
+        RECT 1.890 1.965 3.760 2.105 ;
+        RECT 1.890 1.920 2.180 1.965 ;
+        RECT 3.440 1.905 3.760 1.965 ;
+    END
+  END X
+  PIN Y
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.567600 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.000 3.260 2.320 3.275 ;
+        RECT 1.890 3.215 2.320 3.260 ;
+        RECT 1.890 3.075 4.075 3.215 ;
+        RECT 1.890 3.030 2.320 3.075 ;
+        RECT 2.000 3.015 2.320 3.030 ;
+        RECT 3.470 0.995 3.760 1.040 ;
+        RECT 3.935 0.995 4.075 3.075 ;
+        RECT 3.470 0.855 4.075 0.995 ;
+        RECT 3.470 0.810 3.760 0.855 ;
+    END
+  END Y
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.985 4.800 4.155 ;
+        RECT 0.320 2.290 0.490 3.985 ;
+        RECT 0.710 1.395 0.880 3.600 ;
+        RECT 0.320 0.085 0.490 0.845 ;
+        RECT 1.125 0.515 1.295 3.300 ;
+        RECT 1.950 2.525 2.120 3.535 ;
+        RECT 1.535 0.470 1.705 1.725 ;
+        RECT 1.950 0.515 2.120 2.120 ;
+        RECT 2.360 0.840 2.530 1.725 ;
+        RECT 2.750 0.515 2.920 3.535 ;
+        RECT 3.140 1.395 3.310 3.600 ;
+        RECT 3.530 1.950 3.700 3.535 ;
+        RECT 3.530 0.515 3.700 1.010 ;
+        RECT 3.920 0.470 4.090 1.725 ;
+        RECT 4.310 0.515 4.480 3.600 ;
+        RECT 0.000 -0.085 4.800 0.085 ;
+      LAYER met1 ;
+        RECT 1.065 0.995 1.355 1.040 ;
+        RECT 2.300 0.995 2.590 1.040 ;
+        RECT 1.065 0.855 2.590 0.995 ;
+        RECT 1.065 0.810 1.355 0.855 ;
+        RECT 2.300 0.810 2.590 0.855 ;
+  END
+END guardcell__cplxor2_1
+
 MACRO guardcell__fill_1
   CLASS CORE SPACER ;
   FOREIGN guardcell__fill_1 ;
