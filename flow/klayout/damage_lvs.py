@@ -1,10 +1,13 @@
 """Damaged copies of a cell's GDS for the must-fail LVS / extracted-simulation gates (KLayout Python).
 
-    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml] [--pins A,B]
+    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml] [--pins A,B] [--net Y] [--gate K]
 
 CASE
-  nocontact  remove the contact(s) (licon) of the output's n-diffusion: the li1 of net Y (found from the Y label
-             through met1 -> mcon -> li1) loses its licon(s) on diff outside the N-well.
+  nocontact  remove the contact(s) (licon) of a net's n-diffusion: the li1 of net Y, or of --net (found from its
+             label through met1 -> mcon -> li1), loses its licon(s) on diff outside the N-well. With --net VGND on
+             cplxor2_1 this is the restorer M4's single source contact.
+  opengate   open the join of gate K (--gate, 1 = leftmost gate column) to the rest of its net: every mcon on the
+             li1 that carries the gate's poly contact is removed (cplxor2_1, gate 3: node nx cut from its gate).
   cutstack   cut the inner node of the series n-stack: the piece of n-diffusion between two gates that carries no
              contact gets a gap across its full width (diff removed in its middle third).
   swapab     swap two input labels, A and B or those --pins names (texts on every layer): the pins now name
@@ -87,16 +90,33 @@ class Cell:
         return found.merged()
 
 
-def nocontact(c):
-    li1_y = c.net_li1("Y")
+def nocontact(c, net="Y"):
+    li1_y = c.net_li1(net)
     licon, diff, nwell = c.region("licon1"), c.region("diff"), c.region("nwell")
     ndiff = diff - nwell
     hit = licon.interacting(li1_y) & ndiff
     victims = licon.interacting(li1_y).interacting(ndiff)
     if victims.is_empty():
-        raise SystemExit("damage_lvs nocontact: no licon on n-diffusion under net Y")
+        raise SystemExit(f"damage_lvs nocontact: no licon on n-diffusion under net {net}")
     c.replace("licon1", licon - victims)
-    return f"removed {victims.count()} licon(s) of Y's n-diffusion ({hit.area() * c.ly.dbu ** 2:.4f} um2)"
+    return f"removed {victims.count()} licon(s) of {net}'s n-diffusion ({hit.area() * c.ly.dbu ** 2:.4f} um2)"
+
+
+def opengate(c, k):
+    """Remove every mcon on the li1 that holds the poly contact of the k-th gate column from the left."""
+    poly, diff, licon = c.region("poly").merged(), c.region("diff"), c.region("licon1")
+    li1, mcon = c.region("li1").merged(), c.region("mcon")
+    cols = sorted(poly.interacting(diff).each(), key=lambda p: p.bbox().left)
+    if not 1 <= k <= len(cols):
+        raise SystemExit(f"damage_lvs opengate: gate {k} of {len(cols)}")
+    pc = licon.inside(kdb.Region(cols[k - 1]))
+    if pc.is_empty():
+        raise SystemExit(f"damage_lvs opengate: gate {k} has no poly contact")
+    victims = mcon.interacting(li1.interacting(pc))
+    if victims.is_empty():
+        raise SystemExit(f"damage_lvs opengate: no mcon on the li1 of gate {k}'s poly contact")
+    c.replace("mcon", mcon - victims)
+    return f"removed {victims.count()} mcon(s) joining gate {k}'s poly contact to its net"
 
 
 def cutstack(c):
@@ -143,18 +163,24 @@ def swapab(c, pins=("A", "B")):
 
 def main():
     ap = argparse.ArgumentParser()
-    ap.add_argument("case", choices=["nocontact", "cutstack", "swapab"])
+    ap.add_argument("case", choices=["nocontact", "cutstack", "swapab", "opengate"])
     ap.add_argument("good")
     ap.add_argument("cell")
     ap.add_argument("out")
     ap.add_argument("--rules")
     ap.add_argument("--pins", default="A,B", help="the two labels swapab swaps")
+    ap.add_argument("--net", default="Y", help="the net nocontact takes the n-diffusion contacts of")
+    ap.add_argument("--gate", type=int, default=1, help="the gate column opengate opens (1 = leftmost)")
     a = ap.parse_args()
     c = Cell(a.good, a.cell, layers(a.rules))
     if a.case == "swapab":
         msg = swapab(c, tuple(a.pins.split(",")))
+    elif a.case == "nocontact":
+        msg = nocontact(c, a.net)
+    elif a.case == "opengate":
+        msg = opengate(c, a.gate)
     else:
-        msg = {"nocontact": nocontact, "cutstack": cutstack}[a.case](c)
+        msg = cutstack(c)
     pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
     opt = kdb.SaveLayoutOptions()
     opt.select_cell(c.top.cell_index())
