@@ -12,6 +12,11 @@
 //!
 //! A terminal whose net is a port, or appears at more than one terminal, gets a contact column; a
 //! net seen once and internal (the node inside a series stack) is shared diffusion, uncontacted.
+//!
+//! Optional: `cuts = { "n s0" = 1 }` caps the contact cuts of one terminal (row, slot), and
+//! `[layout.route]` (net = ["li1 s1 n p", "met1 t2 s1 g3", ...]) wires the cell as written (crate::route):
+//! with it, gates may be on any net and several columns, inputs may be diffusion terminals and device
+//! widths may differ along a row.
 
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};

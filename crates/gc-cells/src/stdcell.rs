@@ -1,8 +1,13 @@
 //! The static CMOS generator: draws a cell from its plan (crate::desc) on the row template.
 //!
 //! Columns: the gates are poly stripes shared by the n and the p row; between two gates a slot
-//! 0.28 um wide (two licon.11 spaces and a contact), 0.265 at the row ends, 2 x 0.265 + the HV
-//! diffusion space where a row breaks its diffusion. The columns are centred in the cell.
+//! 0.28 um wide (two licon.11 spaces and a contact), 0.325 where the neighbours' device widths differ
+//! (poly.7 + poly.4: the wider diffusion steps down before the narrower gate), 0.265 at the row ends,
+//! 2 x 0.265 + the HV diffusion space where a row breaks its diffusion. The columns are centred in the
+//! cell. n devices stand on the n-diffusion bottom, p devices hang from the p-diffusion top.
+//!
+//! A plan with `[layout.route]` is wired by crate::route from here on; the rest of this file is the
+//! generator's own li1 routing for plans without one.
 //!
 //! Routing is in li1 only, in three places that never meet another net's contacts by construction:
 //! - the n lane: a 0.17 li band at the top of the n contact columns, joining one net's n contacts

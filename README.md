@@ -6,7 +6,8 @@ devices `sky130_fd_pr__nfet_g5v0d10v5` / `pfet_g5v0d10v5` (L >= 0.5 um), is clea
 and Netgen LVS, is characterised from its extracted netlist, abuts, and routes in a real block.
 
 Cells today: `guardcell__tap_2` (well taps, 2 sites), `guardcell__fill_1`, `guardcell__inv_1` (3 sites),
-`guardcell__nand2_1` (5), `guardcell__nor2_1` (5), `guardcell__aoi21_1` (Y = !((A1&A2)|B1), 7). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
+`guardcell__nand2_1` (5), `guardcell__nor2_1` (5), `guardcell__aoi21_1` (Y = !((A1&A2)|B1), 7), `guardcell__cplxor2_1`
+(the CPL XOR/XNOR: X = A^B, Y = !(A^B), 10). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
 template, rails, pin tracks, well/implant edges and tap policy are in [docs/row.md](docs/row.md) and
 `tech/rules.toml`.
 
@@ -78,7 +79,9 @@ A logic cell is a folder `cells/<cell>/` with two files, no code: `cell.toml` (n
 `logic`, width in sites, inputs, outputs, Liberty function, and the drawing plan `[layout]`: the n and p rows as
 terminals and gates left to right, e.g. `n = "VGND A Y B VGND"`, `p = "VPWR A x B Y"`) and its hand-written
 schematic `guardcell__<cell>.spice` (device widths live there). The generator (`crates/gc-cells`) checks the plan
-against the schematic and draws the cell; every build step, test and report picks the folder up. A plan it cannot
+against the schematic and draws the cell; every build step, test and report picks the folder up. A cell that li1 alone
+cannot wire (gates on internal nets, a net on several gates, crossing outputs, mixed device widths) adds a routing
+plan `[layout.route]` in named places (slot and gate columns, met1 tracks), still no code. A plan it cannot
 draw stops the build with the file and the entry at fault. See docs/architecture.md and docs/row.md.
 
 ## Layout of the repo

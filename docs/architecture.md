@@ -10,9 +10,9 @@ grow inside its own folder; a change to anything written here changes this file 
 | tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | hand |
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | hand |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
-| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it), test arrangements; binary `gc-cells` | Rust |
+| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char` | Rust |
-| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows) | hand |
+| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | hand |
 | cells/<cell>/<cell>.spice | hand-written schematic (never derived from layout) | hand |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | hand |
@@ -26,18 +26,30 @@ grow inside its own folder; a change to anything written here changes this file 
 ## Cells
 
 Names: `guardcell__<folder>`: `guardcell__tap_2` (tap cell, N = width in sites), `guardcell__fill_1`,
-`guardcell__inv_1`, `guardcell__nand2_1`, `guardcell__nor2_1`, `guardcell__aoi21_1`. Every build step, test and
+`guardcell__inv_1`, `guardcell__nand2_1`, `guardcell__nor2_1`, `guardcell__aoi21_1`, `guardcell__cplxor2_1` (two
+outputs X = A^B, Y = !(A^B); `function` a table with one function per output). Every build step, test and
 report finds the cells by folder (cells/<cell>/cell.toml; logic cells have `kind = "logic"`), never by a list of
 names. A new static cell is a folder with cell.toml (intent and `[layout]`) and its schematic; no Rust.
 
 Drawing plan (`[layout]` of cell.toml): `n` and `p` list, left to right, the diffusion terminals (net names of the
 schematic) and the gates between them (input names), e.g. nand2_1 `n = "VGND A n0 B Y"`, `p = "VPWR A Y B VPWR"`;
 `|` between two terminals breaks the diffusion. Both rows have the same gates in the same order (shared poly
-columns); device widths and the length come from the schematic (one width per row). The generator checks that
+columns); device widths (one per device) and the length come from the schematic. The generator checks that
 every gate position is one schematic device (gate and terminals) and every device is drawn once; a net seen at
-one terminal only and not a port is shared, uncontacted diffusion. It routes in li1 (docs/row.md, "Static cells")
-and stops with `<file>: <entry>: <what>` for an unknown net, a gate with no device, a device with no gate, rows
-whose gates differ, columns wider than `width_sites`, or a cell it cannot route.
+one terminal only and not a port is shared, uncontacted diffusion. Without a routing plan the gates are inputs,
+one gate column each, inputs are no diffusion terminals, each row has one device width, and the generator routes
+in li1 itself (docs/row.md, "Static cells"). Optional keys of `[layout]`:
+- `cuts = { "n s0" = 1 }`: at most that many contact cuts on the terminal of slot k (`s0` = left row end) of the
+  n or p row, those nearest the row's rail kept;
+- `[layout.route]`: net = list of segments, `li1 <col> <level> <level>`, `met1 t<k> <col> <col>`,
+  `met1 <col> t<k> t<k>`, on the columns `s<k>` (slot contact columns) and `g<k>` (gate poly contacts) and the
+  levels `n`, `p`, `gate`, `t<k>` (met1 tracks); with it any net may drive gates (an internal node too), a net
+  may drive several gate columns, inputs may be diffusion terminals (pass devices) and device widths may differ
+  along a row; every gate gets a poly contact and the plan joins it (docs/row.md, "Planned routing").
+It stops with `<file>: <entry>: <what>` for an unknown net, a gate with no device, a device with no gate, rows
+whose gates differ, a device wider or narrower than the row allows, columns wider than `width_sites`, a cell it
+cannot route, or a routing plan that names an unknown place, joins another net's terminal, breaks a spacing,
+area or contact rule, or leaves a terminal unjoined (tests/cases/desc_*.toml, one case per kind).
 
 Schematic subcircuit pin order (as the kit's cells): inputs in alphabetical order, then
 `VGND VNB VPB VPWR`, then outputs. Example: `.subckt guardcell__nand2_1 A B VGND VNB VPB VPWR Y`.
@@ -54,7 +66,7 @@ fill_1 has VPWR, VGND, VPB, VNB and no devices.
 |---|---|
 | build/cells/<cell>/<name>.gds, .mag | the Rust views of one cell (name = guardcell__<cell>) |
 | build/arrays/<cell>/taps.{gds,mag} | the cell between two tap cells (top cell `<name>_taps`) |
-| build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap, with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
+| build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap (a tap and the second cell again before the mirrored one where three cells would exceed the tap pitch), with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
 | build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every logic cell of the library beside the partner taps at every offset; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
 | build/run/<step>/<cell>/ | one run folder per worker and step |

@@ -115,20 +115,29 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   pin's mcon on track 5; p-contacts start 0.25 above that pad (li.3 + li.5).
 - Tap cell: p-tap from y = 0.535 to 1.21 (psdm.5a inside the psdm band), x from 0.295 to 0.665;
   n-tap from 2.22 to 3.565 (nsdm.5a inside the nsdm band, 0.33 inside the well at a row end).
-- Device widths come from each cell's schematic, one per row: n up to 0.75 (the N-well edge 0.43 above
+- Device widths come from each cell's schematic, one per device: n up to 0.75 (the N-well edge 0.43 above
   the n-diffusion), p up to 1.695 (p-diffusion from 2.045 to 0.33 below the top edge, where the N-well
-  of a top row ends). inv_1, nand2_1 and nor2_1 N 0.75 / P 1.5; aoi21_1 N 0.75 / P 1.69 (its
+  of a top row ends), neither below gate_width (difftap.2, 0.42); a wider or narrower device stops the
+  generator naming the row, the gate column and the schematic. n devices stand on the n-diffusion bottom
+  (0.535), p devices hang from the p-diffusion top (that of the row's widest p device), so narrower devices
+  open the gap between the rows. A cell whose rows mix widths needs a routing plan (Static cells, Planned
+  routing); the others have one width per row. inv_1, nand2_1 and nor2_1 N 0.75 / P 1.5; aoi21_1 N 0.75 / P 1.69 (its
   pull-up is a series stack); nor2_1's pull-up is one too, but at P 1.69 it draws more energy per
   cycle than the kit's nor2_1 (docs/twins.md, the sweep in its schematic's header); all L = 0.5.
 
 ## Static cells (`crates/gc-cells/src/stdcell.rs`)
 
 - Columns: gates are poly stripes over both rows; between two gates a slot 0.28 wide (licon.11 +
-  licon + licon.11), also where no contact sits; 0.265 at the row ends; 2 x 0.265 + 0.30 where a row
+  licon + licon.11), also where no contact sits; 0.325 where the two gates' devices differ in width on
+  either row (the wider device's diffusion runs poly.7, 0.25, past its gate at its full width, then steps
+  down to the narrower width poly.4, 0.075, before the narrower gate, whose field poly runs on beside it;
+  the diffusion of such a row is one stepped polygon); 0.265 at the row ends; 2 x 0.265 + 0.30 where a row
   breaks its diffusion. The columns are centred in the cell with at least 0.15 (half of hvdifftap.15a)
   to each side: 3 gates need 2.89 um, 7 sites (aoi21_1).
 - Contacts: every terminal of a port, a power net or a net seen at several terminals gets a column of
-  licons (n: 0.595 to 1.225; p: from 2.37 up); VGND columns run in li1 down to the rail, VPWR columns up.
+  licons (n: 0.595 to 1.225; p: from 2.37 up), inside the band that both neighbouring devices' diffusion
+  covers (the narrower one's, 0.06 from its edges: licon.5c); `cuts` in the plan caps a terminal's cuts,
+  keeping those nearest the row's rail (cplxor2_1: one cut on M4's source, whose removal must fail LVS); VGND columns run in li1 down to the rail, VPWR columns up.
 - Routing, li1 only: an n lane (0.17 band at the top of the n contact columns, 1.015-1.185) joins a
   net's n contacts across gates and uncontacted diffusion; a p lane (0.17 band at the bottom of the p
   contact columns, 2.29-2.46) its p contacts; a VGND column under an n lane keeps only the contacts li.3
@@ -140,6 +149,38 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   its pin as the gate allows (licon.8 inside the gate) with an li1 pad up to the pin's mcon; an output's
   li1 widens from its spine to its pin's mcon. One NPC band covers all poly contacts (separate ones could
   fall closer than npc.2).
+
+### Planned routing (`[layout.route]`, `crates/gc-cells/src/route.rs`)
+
+A cell that li1 alone cannot wire (gates on internal nets, one net on several gate columns, outputs that
+cross) carries an explicit routing plan in named coordinates, drawn and checked by generic code:
+
+- Places: `s<k>` is the contact column of slot k (0 = the left row end), `g<k>` the column of gate k's poly
+  contact (1 = the leftmost gate). Every gate gets a poly contact, all in one row between the diffusion
+  rows (licon.14 above the widest n device; one NPC band over them all), centred on its gate; its li1 pad
+  (li.5 above and below) joins its net only through the plan. Levels on a column: `n`, `p` (the slot's
+  contact), `gate` (the poly contact), `t<k>` (met1 track k of `row.pins.tracks`, 1 to 9).
+- Segments per net: `li1 <col> <level> <level>` (a strip one licon wide up the column), `met1 t<k> <col>
+  <col>` (met1 along a track, m1.1 wide, from column centre to column centre), `met1 <col> t<k> t<k>`
+  (met1 up a column). An mcon joins the net's li1 and met1 wherever both cover a (column, track) place and
+  one of them ends there; its met1 pad keeps m1.5 along the run and m1.4 across it. A diffusion contact
+  loses the cuts under an mcon of its own net (at least one must remain). Power nets reach their rails by
+  themselves.
+- Checks before drawing, each stopping with `<file>: layout.route.<net>: <what>` (tests/cases/desc_route_*):
+  a column or level the cell lacks, a level owned by another net, li1 / met1 / mcon of different nets
+  closer than li.3 / m1.2 / ct.2 (measured square, as Magic does at corners, against the rails too), an
+  mcon on a poly contact, a piece of li1 or met1 below li.6 / m1.6, a terminal (contact, poly contact) not
+  joined to the rest of its net, a net with several terminals and no route.
+- Pins: a met1 pad of the row's pin size on a horizontal met1 run of its net, at a site centre (a met2
+  track x), clear of every other net's met1 by m1.2, one pin per site; no mcon (the run carries it).
+  Magic's LEF then gives the whole met1 of the net as the pin. The generator picks, for each pin in pin
+  order, the site nearest the middle of the run that fits.
+
+cplxor2_1 (10 sites; its plan and why in cells/cplxor2_1/cell.toml): nx, A and B each own a slot column
+(s1, s3, s5) joining their n and p contacts in li1; X rises in li1 up s2 and s4 with met1 along track 5
+between them, passing over A's column; Y leaves s4 on track 2 and s2 on track 8 and climbs in met1 at g5,
+right of X's run; A's two gates meet below the rows on track 1 (and s3 on track 3), B's above them on
+track 9. Pins: A on track 1, X on 5, Y on 8, B on 9.
 
 ## Which checker covers which rule
 
@@ -234,5 +275,9 @@ the `checked_by` field of each rule; `tests/test_layout.py` keeps this table equ
 For every cell, `gc-cells` writes `build/arrays/<cell>/taps.{gds,mag}` (the cell between two tap
 cells, top `guardcell__<cell>_taps`) and `array.{gds,mag}` (top `guardcell__<cell>_array`): one row
 of tap, cell, cell, left-right mirrored cell, tap; a second row flipped on top of it sharing VPWR
-and a third flipped below it sharing VGND. For the tap cell the rows are tap, fill, tap, mirrored
-tap, mirrored fill, tap. All four DRC checks run on both arrangements of every cell.
+and a third flipped below it sharing VGND. Where the cells between two taps would put the taps farther
+apart than `[tap] max_pitch_um` (three cells wider than 7 sites each), a tap goes in after the second
+cell and that cell is repeated after it, so that the row still abuts the cell with itself and with its
+mirror (cplxor2_1: tap, cell, cell, tap, cell, mirrored cell, tap). For the tap cell the rows are tap,
+fill, tap, mirrored tap, mirrored fill, tap. All four DRC checks run on both arrangements of every
+cell, and on the staggered arrangement (docs/architecture.md), which holds every logic cell.
