@@ -212,17 +212,17 @@ MACRO guardcell__cplxor2_1
         RECT 0.320 2.290 0.490 3.985 ;
         RECT 0.710 1.395 0.880 3.600 ;
         RECT 0.320 0.085 0.490 0.845 ;
-        RECT 1.125 0.515 1.295 3.300 ;
-        RECT 1.950 2.525 2.120 3.535 ;
+        RECT 1.125 0.515 1.295 3.640 ;
+        RECT 1.950 2.720 2.120 3.730 ;
         RECT 1.535 0.470 1.705 1.725 ;
         RECT 1.950 0.515 2.120 2.120 ;
         RECT 2.360 0.840 2.530 1.725 ;
-        RECT 2.750 0.515 2.920 3.535 ;
+        RECT 2.750 0.515 2.920 3.730 ;
         RECT 3.140 1.395 3.310 3.600 ;
-        RECT 3.530 1.950 3.700 3.535 ;
+        RECT 3.530 1.950 3.700 3.730 ;
         RECT 3.530 0.515 3.700 1.010 ;
         RECT 3.920 0.470 4.090 1.725 ;
-        RECT 4.310 0.515 4.480 3.600 ;
+        RECT 4.310 0.515 4.480 3.730 ;
         RECT 0.000 -0.085 4.800 0.085 ;
       LAYER met1 ;
         RECT 1.065 0.995 1.355 1.040 ;

@@ -48,3 +48,38 @@ def test_unknown_cell_is_named(tmp_path):
     p = subprocess.run([str(GC_CELLS), "--tech", str(ROOT / "tech" / "rules.toml"), "--cells-dir", str(ROOT / "cells"),
                         "--out", str(tmp_path / "out"), "--cells", "nand9_1"], capture_output=True, text=True)
     assert p.returncode == 2 and "nand9_1" in p.stderr
+
+
+# device widths (um) given cyclically to the nfets and the pfets of a cell with a routing plan, in schematic order:
+# the row's limits (docs/row.md, Device zone: n 0.42 to 0.75, p up to 1.695) and mixtures of them
+SIZINGS = {
+    "narrow": ([0.42], [1.0]),
+    "widest": ([0.75], [1.695]),
+    "mixed": ([0.42, 0.75, 0.58], [1.0, 1.695, 1.2]),
+}
+
+
+@pytest.mark.parametrize("sizing", sorted(SIZINGS))
+@pytest.mark.parametrize("cell", [c for c in LOGIC if "route" in INTENTS[c]["layout"]])
+def test_routed_plan_survives_sizing(cell, sizing, tmp_path):
+    """A cell with a routing plan stands on the row template of the widest devices, so its plan still draws when
+    the schematic's widths change within the row's limits."""
+    import re
+    wn, wp = SIZINGS[sizing]
+    cells = tmp_path / "cells"
+    for short, i in INTENTS.items():
+        if i["kind"] in ("tap", "fill") or short == cell:
+            shutil.copytree(ROOT / "cells" / short, cells / short)
+    sch = cells / cell / f"{INTENTS[cell]['name']}.spice"
+    count = {"n": 0, "p": 0}
+
+    def width(m):
+        kind = "n" if "nfet" in m.group(0) else "p"
+        ws = wn if kind == "n" else wp
+        count[kind] += 1
+        return f"{m.group(1)}w={ws[(count[kind] - 1) % len(ws)]}"
+    sch.write_text(re.sub(r"^(X.*_g5v0d10v5\s+)w=[\d.]+", width, sch.read_text(), flags=re.M))
+    p = subprocess.run([str(GC_CELLS), "--tech", str(ROOT / "tech" / "rules.toml"), "--cells-dir", str(cells),
+                        "--out", str(tmp_path / "out"), "--cells", cell], capture_output=True, text=True)
+    assert p.returncode == 0, p.stderr
+    assert (tmp_path / "out" / "cells" / cell / f"{INTENTS[cell]['name']}.gds").exists()

@@ -119,9 +119,13 @@ centre of the VGND rail, y = site height the centre of the VPWR rail.
   the n-diffusion), p up to 1.695 (p-diffusion from 2.045 to 0.33 below the top edge, where the N-well
   of a top row ends), neither below gate_width (difftap.2, 0.42); a wider or narrower device stops the
   generator naming the row, the gate column and the schematic. n devices stand on the n-diffusion bottom
-  (0.535), p devices hang from the p-diffusion top (that of the row's widest p device), so narrower devices
-  open the gap between the rows. A cell whose rows mix widths needs a routing plan (Static cells, Planned
-  routing); the others have one width per row. inv_1, nand2_1 and nor2_1 N 0.75 / P 1.5; aoi21_1 N 0.75 / P 1.69 (its
+  (0.535), p devices hang from the p-diffusion top, so narrower devices open the gap between the rows. A
+  cell without a routing plan has one width per row and its p-diffusion top is that of its p devices
+  (inv_1: 3.545). A cell with a routing plan (Static cells, Planned routing) may mix widths along a row and
+  stands on the row template of the widest devices, whatever its own widths: p devices hang from 3.74, the
+  poly contacts sit 0.19 above a 0.75 n device, the contact bands are those of the widest devices. Its
+  plan names tracks, so it survives a change of sizing; only the diffusion and the contacts follow the
+  devices. inv_1, nand2_1 and nor2_1 N 0.75 / P 1.5; aoi21_1 N 0.75 / P 1.69 (its
   pull-up is a series stack); nor2_1's pull-up is one too, but at P 1.69 it draws more energy per
   cycle than the kit's nor2_1 (docs/twins.md, the sweep in its schematic's header); all L = 0.5.
 
