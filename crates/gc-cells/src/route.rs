@@ -147,13 +147,12 @@ impl<'a> Gen<'a> {
         let (e1, e2) = (t.r("met1_encl_mcon"), t.r("met1_encl_mcon2"));
         let mcon = g.mcon;
         // slot columns: one x per slot (n and p share it unless the slot breaks the diffusion)
-        let mut slot_x = vec![None; ng + 1];
-        for k in 0..=ng {
-            let single = matches!(plan.n.slots[k], Slot::Single(_)) && matches!(plan.p.slots[k], Slot::Single(_));
-            if single {
-                slot_x[k] = cols.iter().find(|c| c.slot == k).map(|c| c.x0);
-            }
-        }
+        let slot_x: Vec<Option<i64>> = (0..=ng)
+            .map(|k| {
+                let single = matches!(plan.n.slots[k], Slot::Single(_)) && matches!(plan.p.slots[k], Slot::Single(_));
+                if single { cols.iter().find(|c| c.slot == k).map(|c| c.x0) } else { None }
+            })
+            .collect();
         // every gate's poly contact: centred on the gate, inside it by licon.8
         let pe = t.r("poly_encl_licon");
         let lic_x: Vec<i64> = gate_x.iter().map(|gx| ceil_grid(gx + (l - cut) / 2, g.grid).clamp(gx + pe, gx + l - pe - cut)).collect();
