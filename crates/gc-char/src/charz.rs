@@ -33,9 +33,10 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::logic::{self, Arc};
+use crate::logic::{self, Arc, Expr};
 use crate::models;
 use crate::ngspice::Session;
+use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
@@ -51,6 +52,10 @@ pub struct ArcResult {
     pub pin: String,
     pub output: String,
     pub sense: String,
+    /// the side inputs' state of an arc split per sensitising state (a non-unate output): its Liberty `when`;
+    /// "" for an arc that holds in every sensitising state
+    #[serde(default)]
+    pub when: String,
     /// side inputs' state in which the output rise (fall) tables were measured, as a Liberty
     /// expression ("" for one input): the worst of the sensitising states for that edge
     pub side_when_rise: String,
@@ -64,6 +69,9 @@ pub struct ArcResult {
     pub fall_transition: Vec<Vec<f64>>,
     pub rise_power: Vec<Vec<f64>>,
     pub fall_power: Vec<Vec<f64>>,
+    /// a cell with pass inputs: the driver ramps the search found per row (pass.rs)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub drive: Option<DriveInfo>,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -89,6 +97,9 @@ pub struct Leak {
 #[derive(Serialize, Deserialize, Clone, Debug, Default)]
 pub struct CornerResult {
     pub netlist: String,
+    /// a cell with pass inputs: the driving cell's netlist in front of its inputs
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub driver_netlist: String,
     pub pins: Vec<PinCap>,
     pub arcs: Vec<ArcResult>,
     pub leakage: Vec<Leak>,
@@ -109,6 +120,12 @@ pub struct CellResult {
     #[serde(flatten)]
     pub cell: CellInfo,
     pub netlist_kind: String,
+    /// inputs whose net is a source or drain of a device (pass.rs): characterised through drivers
+    #[serde(default)]
+    pub pass_inputs: Vec<String>,
+    /// the driving cell in front of the inputs when there are pass inputs
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub driver: String,
     pub corners: BTreeMap<String, CornerResult>,
     /// total characterisation wall time (ngspice start, model trimming and loads, every corner), s
     pub seconds: f64,
@@ -204,18 +221,20 @@ fn models_line(spec: &Spec, process: &str, mode: Models, run: &Path) -> Res<Stri
     })
 }
 
-fn node_in(p: &str) -> String {
+pub(crate) fn node_in(p: &str) -> String {
     format!("in_{}", p.to_ascii_lowercase())
 }
 fn node_out(p: &str) -> String {
     format!("out_{}", p.to_ascii_lowercase())
 }
-fn src_in(p: &str) -> String {
+pub(crate) fn src_in(p: &str) -> String {
     format!("v_{}", p.to_ascii_lowercase())
 }
 
-/// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output.
-fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str) -> Res<Vec<String>> {
+/// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output. With
+/// `drive` (a cell with pass inputs: the driving cell and its netlist) each input's PWL source drives the input of
+/// a copy of the driving cell, which drives the pin through a 0 V meter (pass.rs).
+fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>) -> Res<Vec<String>> {
     let ports = subckt_ports(netlist, &cell.name)?;
     let mut conn = Vec::new();
     for p in &ports {
@@ -239,7 +258,7 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &
     }
     let gmin = spec.f64("characterisation.leakage_gmin")?;
     let mut d = vec![
-        format!("* gc-char {} process {}", cell.name, corner.process),
+        format!("* gc-char {} process {}{}", cell.name, corner.process, if drive.is_some() { " driven" } else { "" }),
         format!(".option gmin={gmin:e}"),
         models.to_string(),
         format!(".include \"{}\"", netlist.display()),
@@ -248,8 +267,18 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &
         // ground through a 0 V source: leakage is read from its current (module doc)
         "vgnd vgnd 0 dc 0".to_string(),
     ];
-    for i in &cell.inputs {
-        d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", src_in(i), node_in(i)));
+    match drive {
+        None => {
+            for i in &cell.inputs {
+                d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", src_in(i), node_in(i)));
+            }
+        }
+        Some((drv, dnet)) => {
+            if dnet != netlist {
+                d.push(format!(".include \"{}\"", dnet.display()));
+            }
+            d.extend(pass::driver_lines(cell, drv, dnet, corner.vdd_v)?);
+        }
     }
     d.push(format!("xdut {} {}", conn.join(" "), cell.name));
     for o in &cell.outputs {
@@ -344,11 +373,14 @@ impl Th {
 }
 
 /// What one transient at one (slew, load) point gives, per output edge.
+#[derive(Clone)]
 struct EdgeMeas {
     delay: f64,
     transition: f64,
     energy: f64,
     input_charge: f64,
+    /// the pin's own 20-80 % transition (driven runs; 0 with an ideal source)
+    pin_tr: f64,
 }
 
 struct Ctx<'a> {
@@ -356,27 +388,38 @@ struct Ctx<'a> {
     th: Th,
     full_rail: f64,
     runs: usize,
+    /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
+    /// guess of the next arc's search
+    hint: (Vec<(f64, f64)>, Vec<(f64, f64)>),
 }
 
+/// (rising-input edge, falling-input edge) of one transient.
+type Run = (EdgeMeas, EdgeMeas);
+
 impl<'a> Ctx<'a> {
+    /// The load on each output: `load_pf` on the arc's output, none on the others (a cell with one output
+    /// sends only its own load, as it always did).
+    fn loads(&mut self, cell: &CellInfo, out: &str, load_pf: f64) -> Res<()> {
+        for o in &cell.outputs {
+            let c = if o == out { load_pf } else if cell.outputs.len() > 1 { 0.0 } else { continue };
+            self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
+        }
+        Ok(())
+    }
+
     /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
     /// returns (rising-input edge, falling-input edge).
-    fn point(&mut self, cell: &CellInfo, arc: &Arc, side: &[bool], vdd: f64, slew: f64, load_pf: f64) -> Res<(EdgeMeas, EdgeMeas)> {
+    fn point(&mut self, cell: &CellInfo, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, slew: f64, load_pf: f64) -> Res<Run> {
         let th = &self.th;
         let full_r = slew / (th.hi_rise - th.lo_rise);
         let full_f = slew / (th.hi_fall - th.lo_fall);
         let full = full_r.max(full_f);
-        let out = &cell.outputs[0];
-        let f = logic::parse(cell.function.as_deref().unwrap())?;
         // output levels for input low / high (side inputs at the sensitising state)
-        let mut v = side.to_vec();
-        v[arc.pin_index] = false;
-        let y_lo_in = f.eval(&cell.inputs, &v)?;
-        v[arc.pin_index] = true;
-        let y_hi_in = f.eval(&cell.inputs, &v)?;
+        let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
         let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
         let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
-        self.ng.cmd(&format!("alter cl_{} = {:e}", out.to_ascii_lowercase(), load_pf * 1e-12))?;
+        self.loads(cell, out, load_pf)?;
+        let th = &self.th;
         {
             let t1 = 0.1e-9;
             let t2 = t1 + window;
@@ -404,48 +447,267 @@ impl<'a> Ctx<'a> {
             let vout = self.ng.vec(&node_out(out))?;
             let ivdd = self.ng.vec("vpwr#branch")?;
             let iin = self.ng.vec(&format!("{}#branch", src_in(&arc.pin)))?;
-            // settled before each input edge and at the end?
-            let tol = self.full_rail * vdd;
-            let rail = |b: bool| if b { vdd } else { 0.0 };
-            let checks = [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)];
-            let bad = checks.iter().find(|(tq, want)| (at(&t, &vout, *tq) - rail(*want)).abs() > tol);
-            if let Some((tq, want)) = bad {
-                // a longer hold would change the energy's definition (module doc): stop instead
-                return Err(format!(
-                    "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
-                     at the end of the hold time {window:e} s (the internal-energy window of the Liberty header)",
-                    at(&t, &vout, *tq),
-                    self.full_rail * 100.0,
-                    rail(*want)
-                ));
-            }
+            settled(&t, &vout, out, vdd, self.full_rail, window, [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)])?;
             let pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
             let iq: Vec<f64> = iin.iter().map(|i| -i).collect();
             let edge = |in_rising: bool, ta: f64, tb: f64| -> Res<EdgeMeas> {
-                let out_rising = if in_rising { y_hi_in } else { !y_hi_in };
-                let tin = crossing(&t, &vin, vdd * if in_rising { th.in_rise } else { th.in_fall }, in_rising, ta)
-                    .ok_or_else(|| format!("measure did not trigger: input {} {} crossing", arc.pin, if in_rising { "rise" } else { "fall" }))?;
-                let lvl = vdd * if out_rising { th.out_rise } else { th.out_fall };
-                let tout = crossing(&t, &vout, lvl, out_rising, ta)
-                    .ok_or_else(|| format!("measure did not trigger: output {out} {} crossing", if out_rising { "rise" } else { "fall" }))?;
-                let (lo, hi) = if out_rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
-                let (first, second) = if out_rising { (lo, hi) } else { (hi, lo) };
-                let ta_s = crossing(&t, &vout, vdd * first, out_rising, ta)
-                    .ok_or_else(|| format!("measure did not trigger: output slew start"))?;
-                let tb_s = crossing(&t, &vout, vdd * second, out_rising, ta_s)
-                    .ok_or_else(|| format!("measure did not trigger: output slew end"))?;
-                if tout > tb || tb_s > tb {
-                    return Err("output edge outside its window".into());
-                }
+                let (delay, transition) = output_edge(th, &t, &vin, &vout, &arc.pin, out, vdd, in_rising, y_hi_in, ta, tb)?;
                 let e = integ(&t, &pw, ta, tb) - 0.5 * load_pf * 1e-12 * vdd * vdd;
                 let q = integ(&t, &iq, ta, tb);
-                Ok(EdgeMeas { delay: tout - tin, transition: tb_s - ta_s, energy: e, input_charge: q })
+                Ok(EdgeMeas { delay, transition, energy: e, input_charge: q, pin_tr: 0.0 })
             };
             let r = edge(true, t1, t2)?;
             let fl = edge(false, t2, tend)?;
             Ok((r, fl))
         }
     }
+
+    /// One driven transient (a cell with pass inputs, pass.rs): `arc.pin` rises at t1 and falls at t2 through
+    /// its driver, whose input ramps take ramp.0 (pin rise) and ramp.1 (pin fall), full 0-100 % times in s; the
+    /// other inputs' drivers hold `side`. The hold time W takes the longer ramp as the full ramp; the time step
+    /// follows `basis` (a 20-80 % transition, s) as the ideal-source runs follow their input's. The energy adds
+    /// every input's V_pin * I_pin (into the cell) to VPWR's; the input charge is the pin's meter current.
+    #[allow(clippy::too_many_arguments)]
+    fn driven(&mut self, cell: &CellInfo, drv: &Driver, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, basis: f64, ramp: (f64, f64), load_pf: f64) -> Res<Run> {
+        let th = &self.th;
+        let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
+        // each pin state is held W = its driver input ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load
+        let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
+        let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
+        let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
+        let tstep = (basis / span / 50.0).clamp(0.5e-12, 10e-12);
+        self.loads(cell, out, load_pf)?;
+        let th = &self.th;
+        let t1 = 0.1e-9;
+        let t2 = t1 + w_rise;
+        let tend = t2 + w_fall;
+        let window = w_rise.max(w_fall);
+        let lv = |b: bool| if b { vdd } else { 0.0 };
+        for (k, i) in cell.inputs.iter().enumerate() {
+            let pwl = if k == arc.pin_index {
+                let (a, b) = (lv(drv.input_for(false)), lv(drv.input_for(true)));
+                format!("[ 0 {a:e} {t1:e} {a:e} {:e} {b:e} {t2:e} {b:e} {:e} {a:e} {tend:e} {a:e} ]", t1 + ramp.0, t2 + ramp.1)
+            } else {
+                pwl_static(lv(drv.input_for(side[k])), tend)
+            };
+            self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
+        }
+        self.ng.cmd("destroy all")?;
+        self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+        self.runs += 1;
+        let t = self.ng.vec("time")?;
+        if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
+            return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
+        }
+        let vin = self.ng.vec(&node_in(&arc.pin))?;
+        let vout = self.ng.vec(&node_out(out))?;
+        let ivdd = self.ng.vec("vpwr#branch")?;
+        let iin = self.ng.vec(&format!("{}#branch", pass::src_meter(&arc.pin)))?;
+        // energy: from VPWR plus into the cell through every input pin
+        let mut pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
+        for i in &cell.inputs {
+            let v = self.ng.vec(&node_in(i))?;
+            let c = self.ng.vec(&format!("{}#branch", pass::src_meter(i)))?;
+            for k in 0..pw.len() {
+                pw[k] += v[k] * c[k];
+            }
+        }
+        // the pin's own edges: a driver that cannot take the pin across the slew thresholds stops here
+        let pin_tr = |rising: bool, ta: f64| -> Res<f64> {
+            let (lo, hi) = if rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
+            let (first, second) = if rising { (lo, hi) } else { (hi, lo) };
+            let what = if rising { "rise" } else { "fall" };
+            let a = crossing(&t, &vin, vdd * first, rising, ta);
+            let b = a.and_then(|a| crossing(&t, &vin, vdd * second, rising, a));
+            match (a, b) {
+                (Some(a), Some(b)) => Ok(b - a),
+                _ => Err(format!(
+                    "driver {} does not take pin {} across {} % of VDD on its {what} (driver input ramp {:e} s): the driver cannot reach a pin transition",
+                    drv.info.name,
+                    arc.pin,
+                    100.0 * if a.is_none() { first } else { second },
+                    if rising { ramp.0 } else { ramp.1 }
+                )),
+            }
+        };
+        let tr_rise = pin_tr(true, t1)?;
+        let tr_fall = pin_tr(false, t2)?;
+        settled(&t, &vout, out, vdd, self.full_rail, window, [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)])?;
+        let edge = |in_rising: bool, ta: f64, tb: f64, tr: f64| -> Res<EdgeMeas> {
+            let (delay, transition) = output_edge(th, &t, &vin, &vout, &arc.pin, out, vdd, in_rising, y_hi_in, ta, tb)?;
+            let e = integ(&t, &pw, ta, tb) - 0.5 * load_pf * 1e-12 * vdd * vdd;
+            let q = integ(&t, &iin, ta, tb);
+            Ok(EdgeMeas { delay, transition, energy: e, input_charge: q, pin_tr: tr })
+        };
+        Ok((edge(true, t1, t2, tr_rise)?, edge(false, t2, tend, tr_fall)?))
+    }
+
+    /// A cell with pass inputs, one arc in one side state: the driver ramp of each row in `rows` (search at
+    /// load index CAP_POINT.1, pass.rs), then a transient at every load in `cols` of those rows (the search's
+    /// last run serves its load when it used the final ramps). runs[row][load].
+    #[allow(clippy::too_many_arguments)]
+    fn driven_tables(
+        &mut self,
+        cell: &CellInfo,
+        drv: &Driver,
+        out: &str,
+        f: &Expr,
+        arc: &Arc,
+        side: &[bool],
+        vdd: f64,
+        slews: &[f64],
+        loads: &[f64],
+        rows: &[usize],
+        cols: &[usize],
+    ) -> Res<(Vec<Vec<Option<Run>>>, DriveInfo)> {
+        let mut runs: Vec<Vec<Option<Run>>> = (0..slews.len()).map(|_| (0..loads.len()).map(|_| None).collect()).collect();
+        let mut info = DriveInfo::default();
+        let mid = CAP_POINT.1;
+        let cm = loads[mid];
+        // the driver's floor: the fastest ramp on both edges
+        let fl = self
+            .driven(cell, drv, out, f, arc, side, vdd, slews[0] * 1e-9, (pass::RAMP_MIN, pass::RAMP_MIN), cm)
+            .map_err(|e| format!("driver floor run (input ramp {:e} s) at load {cm} pF: {e}", pass::RAMP_MIN))?;
+        info.floor_rise = fl.0.pin_tr * 1e9;
+        info.floor_fall = fl.1.pin_tr * 1e9;
+        info.search_runs = 1;
+        let floor_min = fl.0.pin_tr.min(fl.1.pin_tr);
+        // first guesses: this arc's previous row, else the last point any arc found at this corner
+        let (mut own_r, mut own_f): (Vec<(f64, f64)>, Vec<(f64, f64)>) = (Vec::new(), Vec::new());
+        let mut ramps = vec![(0.0, 0.0); slews.len()];
+        let mut basis = vec![0.0; slews.len()];
+        for &i in rows {
+            let s = slews[i] * 1e-9;
+            basis[i] = s.max(floor_min);
+            let pick = |own: &Vec<(f64, f64)>, other: &Vec<(f64, f64)>| if own.is_empty() { other.clone() } else { own.clone() };
+            let mut er = EdgeSearch::new(s, fl.0.pin_tr, &pick(&own_r, &self.hint.0));
+            let mut ef = EdgeSearch::new(s, fl.1.pin_tr, &pick(&own_f, &self.hint.1));
+            let mut last: Option<((f64, f64), Run)> = None;
+            let mut n = 0;
+            while !(er.done && ef.done) {
+                if n == pass::SEARCH_RUNS {
+                    return Err(format!(
+                        "row slew {} ns: the driver {} cannot reach a pin transition of {} ns within {} % at load {cm} pF in {n} runs \
+                         (last: pin rise {:.4} ns with driver input ramp {:.4} ns, pin fall {:.4} ns with {:.4} ns)",
+                        slews[i],
+                        drv.info.name,
+                        slews[i],
+                        100.0 * pass::SEARCH_TOL,
+                        last.as_ref().map(|l| l.1 .0.pin_tr * 1e9).unwrap_or(f64::NAN),
+                        last.as_ref().map(|l| l.0 .0 * 1e9).unwrap_or(f64::NAN),
+                        last.as_ref().map(|l| l.1 .1.pin_tr * 1e9).unwrap_or(f64::NAN),
+                        last.as_ref().map(|l| l.0 .1 * 1e9).unwrap_or(f64::NAN),
+                    ));
+                }
+                let r = (er.cur, ef.cur);
+                let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], r, cm).map_err(|e| {
+                    format!("row slew {} ns ramp search run {} (driver input ramps {:e} / {:e} s) at load {cm} pF: {e}", slews[i], n + 1, r.0, r.1)
+                })?;
+                if std::env::var("GC_CHAR_TRACE").is_ok() {
+                    eprintln!("trace {}->{out} row {i} run {n}: ramps {:.4e} {:.4e} pin {:.4e} {:.4e} target {:.4e}", arc.pin, r.0, r.1, m.0.pin_tr, m.1.pin_tr, s);
+                }
+                er.update(r.0, m.0.pin_tr);
+                ef.update(r.1, m.1.pin_tr);
+                n += 1;
+                last = Some((r, m));
+            }
+            info.search_runs += n;
+            ramps[i] = (er.cur, ef.cur);
+            info.ramp_rise.push(er.cur * 1e9);
+            info.ramp_fall.push(ef.cur * 1e9);
+            info.pin_rise.push(er.got * 1e9);
+            info.pin_fall.push(ef.got * 1e9);
+            // this arc's last two converged points guide its next row (and the next arc's first one)
+            for (h, e) in [(&mut own_r, &er), (&mut own_f, &ef)] {
+                if e.cur > pass::RAMP_MIN {
+                    h.push((e.cur, e.got));
+                    if h.len() > 2 {
+                        h.remove(0);
+                    }
+                }
+            }
+            if !own_r.is_empty() {
+                self.hint.0 = own_r.clone();
+            }
+            if !own_f.is_empty() {
+                self.hint.1 = own_f.clone();
+            }
+            if let Some((r, m)) = last {
+                if r == ramps[i] {
+                    runs[i][mid] = Some(m);
+                }
+            }
+        }
+        for (n, &i) in rows.iter().enumerate() {
+            // a row with the same ramps and time step as the row before (both edges at the driver's floor) is the
+            // same simulation: its runs are that row's
+            if n > 0 && ramps[i] == ramps[rows[n - 1]] && basis[i] == basis[rows[n - 1]] {
+                for &j in cols {
+                    runs[i][j] = runs[rows[n - 1]][j].clone();
+                }
+                continue;
+            }
+            for &j in cols {
+                if runs[i][j].is_none() {
+                    let t0 = Instant::now();
+                    let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], ramps[i], loads[j]).map_err(|e| {
+                        format!(
+                            "point slew {} ns load {} pF (driver input ramps {:e} / {:e} s): {e}",
+                            slews[i], loads[j], ramps[i].0, ramps[i].1
+                        )
+                    })?;
+                    if std::env::var("GC_CHAR_TRACE").is_ok() {
+                        eprintln!("ttrace {}->{out} row {i} load {j}: {:.3} s ramps {:.3e} {:.3e} basis {:.3e}", arc.pin, t0.elapsed().as_secs_f64(), ramps[i].0, ramps[i].1, basis[i]);
+                    }
+                    runs[i][j] = Some(m);
+                }
+            }
+        }
+        Ok((runs, info))
+    }
+}
+
+/// The output within full_rail of its rail at each (time, level) check: at the end of every hold.
+fn settled(t: &[f64], vout: &[f64], out: &str, vdd: f64, full_rail: f64, window: f64, checks: [(f64, bool); 3]) -> Res<()> {
+    let tol = full_rail * vdd;
+    let rail = |b: bool| if b { vdd } else { 0.0 };
+    let bad = checks.iter().find(|(tq, want)| (at(t, vout, *tq) - rail(*want)).abs() > tol);
+    if let Some((tq, want)) = bad {
+        // a longer hold would change the energy's definition (module doc): stop instead
+        return Err(format!(
+            "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
+             at the end of the hold time {window:e} s (the internal-energy window of the Liberty header)",
+            at(t, vout, *tq),
+            full_rail * 100.0,
+            rail(*want)
+        ));
+    }
+    Ok(())
+}
+
+/// Delay (input threshold to output threshold) and output transition of the output edge that the input edge
+/// starting at `ta` causes; the edge must end before `tb`.
+#[allow(clippy::too_many_arguments)]
+fn output_edge(th: &Th, t: &[f64], vin: &[f64], vout: &[f64], pin: &str, out: &str, vdd: f64, in_rising: bool, y_hi_in: bool, ta: f64, tb: f64) -> Res<(f64, f64)> {
+    let out_rising = if in_rising { y_hi_in } else { !y_hi_in };
+    let tin = crossing(t, vin, vdd * if in_rising { th.in_rise } else { th.in_fall }, in_rising, ta)
+        .ok_or_else(|| format!("measure did not trigger: input {} {} crossing", pin, if in_rising { "rise" } else { "fall" }))?;
+    let lvl = vdd * if out_rising { th.out_rise } else { th.out_fall };
+    let tout = crossing(t, vout, lvl, out_rising, ta)
+        .ok_or_else(|| format!("measure did not trigger: output {out} {} crossing", if out_rising { "rise" } else { "fall" }))?;
+    let (lo, hi) = if out_rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
+    let (first, second) = if out_rising { (lo, hi) } else { (hi, lo) };
+    let ta_s = crossing(t, vout, vdd * first, out_rising, ta).ok_or_else(|| "measure did not trigger: output slew start".to_string())?;
+    let tb_s = crossing(t, vout, vdd * second, out_rising, ta_s).ok_or_else(|| "measure did not trigger: output slew end".to_string())?;
+    if tout > tb || tb_s > tb {
+        return Err("output edge outside its window".into());
+    }
+    Ok((tout - tin, tb_s - ta_s))
+}
+
+/// The run at table point (i, j) of a driven side state.
+fn get(rs: &[Vec<Option<Run>>], i: usize, j: usize) -> Res<&Run> {
+    rs[i][j].as_ref().ok_or_else(|| format!("no run at table point ({i}, {j})"))
 }
 
 fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
@@ -453,11 +715,22 @@ fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
 }
 
 /// Characterise one logic cell at the given corners in one ngspice session.
-pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner], netlist_kind: &str, models: Models) -> Res<CellResult> {
+/// `driver_netlist`: the driving cell's netlist instead of the one of the cell's netlist kind (tests).
+pub fn characterise(
+    spec: &Spec,
+    repo: &Path,
+    cell: &CellInfo,
+    corners: &[Corner],
+    netlist_kind: &str,
+    models: Models,
+    driver_netlist: Option<&Path>,
+) -> Res<CellResult> {
     let t_all = Instant::now();
     let mut res = CellResult {
         cell: cell.clone(),
         netlist_kind: netlist_kind.to_string(),
+        pass_inputs: Vec::new(),
+        driver: String::new(),
         corners: BTreeMap::new(),
         seconds: 0.0,
         solve_seconds: 0.0,
@@ -489,20 +762,31 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
     let loads: Vec<f64> = loads.iter().map(|l| l * drive).collect();
     let full_rail = spec.f64("characterisation.full_rail_fraction")?;
     let threads = spec.f64("characterisation.ngspice_threads")?;
-    let f = logic::parse(cell.function.as_deref().unwrap())?;
-    let arcs = logic::arcs(&f, &cell.inputs)?;
+    // per output: its function and timing arcs (a non-unate arc split per sensitising state, logic.rs)
+    let mut outs: Vec<(String, Expr, Vec<Arc>)> = Vec::new();
+    for o in &cell.outputs {
+        let f = logic::parse(cell.function_of(o)?)?;
+        let arcs = logic::timing_arcs(&f, &cell.inputs)?;
+        outs.push((o.clone(), f, arcs));
+    }
     for i in &cell.inputs {
-        if !arcs.iter().any(|a| &a.pin == i) {
-            return Err(format!("{}: input {i} has no timing arc in {:?}", cell.name, cell.function));
+        if !outs.iter().any(|(_, _, arcs)| arcs.iter().any(|a| &a.pin == i)) {
+            return Err(format!("{}: input {i} has no timing arc in {:?}", cell.name, cell.functions));
         }
+    }
+    // pass inputs (from the schematic): every input through a copy of the spec's driving cell (pass.rs)
+    res.pass_inputs = pass::pass_inputs(cell)?;
+    let driver = if res.pass_inputs.is_empty() { None } else { Some(Driver::load(spec, repo)?) };
+    if let Some(d) = &driver {
+        res.driver = d.info.name.clone();
     }
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
-    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0 };
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, hint: (Vec::new(), Vec::new()) };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
-    let mut loaded: Option<(String, PathBuf)> = None;
+    let mut loaded: Option<(String, PathBuf, PathBuf)> = None;
     let run = repo.join("build/run/char").join(&cell.short);
     for corner in &order {
         let tc = Instant::now();
@@ -511,121 +795,237 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
         let mut load_s = 0.0;
         let netlist = netlist_for(repo, cell, corner, netlist_kind)?;
         let ctxerr = |what: &str, e: String| format!("gc-char: cell {} corner {} {what}: {e}", cell.name, corner.name);
-        let key = (corner.process.clone(), netlist.clone());
+        let dnet = match &driver {
+            Some(d) => d.netlist(repo, corner, netlist_kind, driver_netlist).map_err(|e| ctxerr("driver", e))?,
+            None => PathBuf::new(),
+        };
+        let key = (corner.process.clone(), netlist.clone(), dnet.clone());
         if loaded.as_ref() != Some(&key) {
             let tl = Instant::now();
             let ml = models_line(spec, &corner.process, models, &run).map_err(|e| ctxerr("models", e))?;
-            let d = deck(spec, cell, &netlist, corner, &ml).map_err(|e| ctxerr("deck", e))?;
             if loaded.is_some() {
                 ctx.ng.cmd("destroy all").map_err(|e| ctxerr("reset", e))?;
             }
+            // with pass inputs two circuits: the driven one for the transients, then the ideal-source one for
+            // leakage (the newest is circuit 1 of ngspice's list: Circuits below)
+            if let Some(d) = &driver {
+                let dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet))).map_err(|e| ctxerr("deck", e))?;
+                ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
+            }
+            let d = deck(spec, cell, &netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
             ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
             load_s = tl.elapsed().as_secs_f64();
             println!("gc-char: {} models {} ({}) and netlist loaded in {load_s:.2} s", cell.name, corner.process, res.models);
             loaded = Some(key);
         }
-        ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
-        ctx.ng.cmd(&format!("alter vpwr dc = {}", corner.vdd_v)).map_err(|e| ctxerr("supply", e))?;
+        let circs = Circuits { driven: driver.is_some(), first_input: cell.inputs[0].clone() };
+        for driven in if driver.is_some() { vec![true, false] } else { vec![false] } {
+            circs.select(ctx.ng, driven).map_err(|e| ctxerr("circuit", e))?;
+            ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
+            ctx.ng.cmd(&format!("alter vpwr dc = {}", corner.vdd_v)).map_err(|e| ctxerr("supply", e))?;
+            if driven {
+                for i in &cell.inputs {
+                    ctx.ng.cmd(&format!("alter {} dc = {}", pass::src_dsup(i), corner.vdd_v)).map_err(|e| ctxerr("driver supply", e))?;
+                }
+            }
+        }
+        circs.select(ctx.ng, driver.is_some()).map_err(|e| ctxerr("circuit", e))?;
         let vdd = corner.vdd_v;
+        ctx.hint = (Vec::new(), Vec::new());
         let mut cr = CornerResult {
             netlist: rel(repo, &netlist),
+            driver_netlist: if driver.is_some() { rel(repo, &dnet) } else { String::new() },
             ..Default::default()
         };
         // the point at which the sensitising states of an arc are compared (module doc)
         let mid = (slews.len() / 2, loads.len() / 2);
-        for arc in &arcs {
-            let pt_err = |side: &[bool], s: f64, c: f64, e: String| {
-                let st = side_when(&cell.inputs, arc.pin_index, side);
-                format!(
-                    "gc-char: cell {} corner {} arc {}->{}{} point slew {} ns load {} pF: {e}",
-                    cell.name,
-                    corner.name,
-                    arc.pin,
-                    cell.outputs[0],
-                    if st.is_empty() { String::new() } else { format!(" side state {st}") },
-                    s,
-                    c
-                )
-            };
-            // does a rising input give a rising output in this side state? (per state: a
-            // non-unate arc has both)
-            let rises = |side: &[bool]| -> Res<bool> {
-                let mut v = side.to_vec();
-                v[arc.pin_index] = true;
-                f.eval(&cell.inputs, &v)
-            };
-            // worst state per output edge: largest delay at the middle point (first one on a tie)
-            let (mut pick_r, mut pick_f) = (0usize, 0usize);
-            let mut trials = Vec::new();
-            if arc.sides.len() > 1 {
-                let (s, c) = (slews[mid.0], loads[mid.1]);
-                let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-                for (k, side) in arc.sides.iter().enumerate() {
-                    let (er, ef) = ctx.point(cell, arc, side, vdd, s * 1e-9, c).map_err(|e| pt_err(side, s, c, e))?;
-                    let (o_rise, o_fall) = if rises(side)? { (&er, &ef) } else { (&ef, &er) };
-                    trials.push(SideTrial {
-                        when: side_when(&cell.inputs, arc.pin_index, side),
-                        cell_rise: o_rise.delay * 1e9,
-                        cell_fall: o_fall.delay * 1e9,
-                    });
-                    if o_rise.delay > worst_r {
-                        (worst_r, pick_r) = (o_rise.delay, k);
+        for (out, f, arcs) in &outs {
+            let out = out.as_str();
+            for arc in arcs {
+                let when = if arc.conditional { side_when(&cell.inputs, arc.pin_index, &arc.sides[0]) } else { String::new() };
+                let arc_name = format!("{}->{out}{}", arc.pin, if when.is_empty() { String::new() } else { format!(" when {when}") });
+                let pt_err = |side: &[bool], s: f64, c: f64, e: String| {
+                    let st = side_when(&cell.inputs, arc.pin_index, side);
+                    format!(
+                        "gc-char: cell {} corner {} arc {arc_name}{} point slew {} ns load {} pF: {e}",
+                        cell.name,
+                        corner.name,
+                        if st.is_empty() || arc.conditional { String::new() } else { format!(" side state {st}") },
+                        s,
+                        c
+                    )
+                };
+                // does a rising input give a rising output in this side state? (per state: a
+                // non-unate arc has both)
+                let rises = |side: &[bool]| -> Res<bool> {
+                    let mut v = side.to_vec();
+                    v[arc.pin_index] = true;
+                    f.eval(&cell.inputs, &v)
+                };
+                let mut ar = ArcResult {
+                    pin: arc.pin.clone(),
+                    output: out.to_string(),
+                    sense: arc.sense.liberty().to_string(),
+                    when: when.clone(),
+                    side_when_rise: String::new(),
+                    side_when_fall: String::new(),
+                    side_trials: Vec::new(),
+                    cell_rise: table(slews.len(), loads.len()),
+                    cell_fall: table(slews.len(), loads.len()),
+                    rise_transition: table(slews.len(), loads.len()),
+                    fall_transition: table(slews.len(), loads.len()),
+                    rise_power: table(slews.len(), loads.len()),
+                    fall_power: table(slews.len(), loads.len()),
+                    drive: None,
+                };
+                let cap = if let Some(drv) = &driver {
+                    // driven (pass inputs): one side state per run set; pin capacitance at the largest load for a
+                    // pass input (the output charge it passes), at CAP_POINT for an input that is only a gate
+                    let d_err = |side: &[bool], e: String| {
+                        let st = side_when(&cell.inputs, arc.pin_index, side);
+                        format!(
+                            "gc-char: cell {} corner {} arc {arc_name}{} pin {} (driven by {}): {e}",
+                            cell.name,
+                            corner.name,
+                            if st.is_empty() || arc.conditional { String::new() } else { format!(" side state {st}") },
+                            arc.pin,
+                            drv.info.name
+                        )
+                    };
+                    let all_rows: Vec<usize> = (0..slews.len()).collect();
+                    let all_cols: Vec<usize> = (0..loads.len()).collect();
+                    let (mut pick_r, mut pick_f) = (0usize, 0usize);
+                    if arc.sides.len() > 1 {
+                        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+                        for (k, side) in arc.sides.iter().enumerate() {
+                            let (rs, _) = ctx
+                                .driven_tables(cell, drv, out, f, arc, side, vdd, &slews, &loads, &[mid.0], &[mid.1])
+                                .map_err(|e| d_err(side, e))?;
+                            let (er, ef) = rs[mid.0][mid.1].as_ref().ok_or("no run at the middle point")?;
+                            let (o_rise, o_fall) = if rises(side)? { (er, ef) } else { (ef, er) };
+                            ar.side_trials.push(SideTrial {
+                                when: side_when(&cell.inputs, arc.pin_index, side),
+                                cell_rise: o_rise.delay * 1e9,
+                                cell_fall: o_fall.delay * 1e9,
+                            });
+                            if o_rise.delay > worst_r {
+                                (worst_r, pick_r) = (o_rise.delay, k);
+                            }
+                            if o_fall.delay > worst_f {
+                                (worst_f, pick_f) = (o_fall.delay, k);
+                            }
+                        }
                     }
-                    if o_fall.delay > worst_f {
-                        (worst_f, pick_f) = (o_fall.delay, k);
-                    }
-                }
-            }
-            let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
-            let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
-            let mut ar = ArcResult {
-                pin: arc.pin.clone(),
-                output: cell.outputs[0].clone(),
-                sense: arc.sense.liberty().to_string(),
-                side_when_rise: side_when(&cell.inputs, arc.pin_index, side_r),
-                side_when_fall: side_when(&cell.inputs, arc.pin_index, side_f),
-                side_trials: trials,
-                cell_rise: table(slews.len(), loads.len()),
-                cell_fall: table(slews.len(), loads.len()),
-                rise_transition: table(slews.len(), loads.len()),
-                fall_transition: table(slews.len(), loads.len()),
-                rise_power: table(slews.len(), loads.len()),
-                fall_power: table(slews.len(), loads.len()),
-            };
-            let mut cap: Option<PinCap> = None;
-            for (i, &s) in slews.iter().enumerate() {
-                for (j, &c) in loads.iter().enumerate() {
-                    let run_r = ctx.point(cell, arc, side_r, vdd, s * 1e-9, c).map_err(|e| pt_err(side_r, s, c, e))?;
-                    let run_f = if pick_f == pick_r {
+                    let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
+                    let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
+                    let (runs_r, info) = ctx
+                        .driven_tables(cell, drv, out, f, arc, side_r, vdd, &slews, &loads, &all_rows, &all_cols)
+                        .map_err(|e| d_err(side_r, e))?;
+                    let runs_f = if pick_f == pick_r {
                         None
                     } else {
-                        Some(ctx.point(cell, arc, side_f, vdd, s * 1e-9, c).map_err(|e| pt_err(side_f, s, c, e))?)
+                        Some(
+                            ctx.driven_tables(cell, drv, out, f, arc, side_f, vdd, &slews, &loads, &all_rows, &all_cols)
+                                .map_err(|e| d_err(side_f, e))?
+                                .0,
+                        )
                     };
-                    let run_f = run_f.as_ref().unwrap_or(&run_r);
-                    // (rising-input edge, falling-input edge) of each run -> the output edges
-                    let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
-                    let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
-                    ar.cell_rise[i][j] = o_rise.delay * 1e9;
-                    ar.rise_transition[i][j] = o_rise.transition * 1e9;
-                    ar.rise_power[i][j] = o_rise.energy * 1e12;
-                    ar.cell_fall[i][j] = o_fall.delay * 1e9;
-                    ar.fall_transition[i][j] = o_fall.transition * 1e9;
-                    ar.fall_power[i][j] = o_fall.energy * 1e12;
-                    if (i, j) == CAP_POINT {
-                        // each input edge from the run whose output edge it causes
-                        let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
-                        cap = Some(PinCap {
-                            pin: arc.pin.clone(),
-                            rise_capacitance: in_rise.input_charge / vdd * 1e12,
-                            fall_capacitance: -in_fall.input_charge / vdd * 1e12,
-                        });
+                    let runs_f = runs_f.as_ref().unwrap_or(&runs_r);
+                    for i in 0..slews.len() {
+                        for j in 0..loads.len() {
+                            let (run_r, run_f) = (get(&runs_r, i, j)?, get(runs_f, i, j)?);
+                            let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
+                            let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
+                            ar.cell_rise[i][j] = o_rise.delay * 1e9;
+                            ar.rise_transition[i][j] = o_rise.transition * 1e9;
+                            ar.rise_power[i][j] = o_rise.energy * 1e12;
+                            ar.cell_fall[i][j] = o_fall.delay * 1e9;
+                            ar.fall_transition[i][j] = o_fall.transition * 1e9;
+                            ar.fall_power[i][j] = o_fall.energy * 1e12;
+                        }
                     }
+                    ar.side_when_rise = side_when(&cell.inputs, arc.pin_index, side_r);
+                    ar.side_when_fall = side_when(&cell.inputs, arc.pin_index, side_f);
+                    ar.drive = Some(info);
+                    let (ci, cj) = if res.pass_inputs.contains(&arc.pin) { (CAP_POINT.0, loads.len() - 1) } else { CAP_POINT };
+                    let (run_r, run_f) = (get(&runs_r, ci, cj)?, get(runs_f, ci, cj)?);
+                    let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
+                    PinCap {
+                        pin: arc.pin.clone(),
+                        rise_capacitance: in_rise.input_charge / vdd * 1e12,
+                        fall_capacitance: -in_fall.input_charge / vdd * 1e12,
+                    }
+                } else {
+                    // worst state per output edge: largest delay at the middle point (first one on a tie)
+                    let (mut pick_r, mut pick_f) = (0usize, 0usize);
+                    if arc.sides.len() > 1 {
+                        let (s, c) = (slews[mid.0], loads[mid.1]);
+                        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+                        for (k, side) in arc.sides.iter().enumerate() {
+                            let (er, ef) = ctx.point(cell, out, f, arc, side, vdd, s * 1e-9, c).map_err(|e| pt_err(side, s, c, e))?;
+                            let (o_rise, o_fall) = if rises(side)? { (&er, &ef) } else { (&ef, &er) };
+                            ar.side_trials.push(SideTrial {
+                                when: side_when(&cell.inputs, arc.pin_index, side),
+                                cell_rise: o_rise.delay * 1e9,
+                                cell_fall: o_fall.delay * 1e9,
+                            });
+                            if o_rise.delay > worst_r {
+                                (worst_r, pick_r) = (o_rise.delay, k);
+                            }
+                            if o_fall.delay > worst_f {
+                                (worst_f, pick_f) = (o_fall.delay, k);
+                            }
+                        }
+                    }
+                    let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
+                    let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
+                    ar.side_when_rise = side_when(&cell.inputs, arc.pin_index, side_r);
+                    ar.side_when_fall = side_when(&cell.inputs, arc.pin_index, side_f);
+                    let mut cap: Option<PinCap> = None;
+                    for (i, &s) in slews.iter().enumerate() {
+                        for (j, &c) in loads.iter().enumerate() {
+                            let run_r = ctx.point(cell, out, f, arc, side_r, vdd, s * 1e-9, c).map_err(|e| pt_err(side_r, s, c, e))?;
+                            let run_f = if pick_f == pick_r {
+                                None
+                            } else {
+                                Some(ctx.point(cell, out, f, arc, side_f, vdd, s * 1e-9, c).map_err(|e| pt_err(side_f, s, c, e))?)
+                            };
+                            let run_f = run_f.as_ref().unwrap_or(&run_r);
+                            // (rising-input edge, falling-input edge) of each run -> the output edges
+                            let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
+                            let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
+                            ar.cell_rise[i][j] = o_rise.delay * 1e9;
+                            ar.rise_transition[i][j] = o_rise.transition * 1e9;
+                            ar.rise_power[i][j] = o_rise.energy * 1e12;
+                            ar.cell_fall[i][j] = o_fall.delay * 1e9;
+                            ar.fall_transition[i][j] = o_fall.transition * 1e9;
+                            ar.fall_power[i][j] = o_fall.energy * 1e12;
+                            if (i, j) == CAP_POINT {
+                                // each input edge from the run whose output edge it causes
+                                let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
+                                cap = Some(PinCap {
+                                    pin: arc.pin.clone(),
+                                    rise_capacitance: in_rise.input_charge / vdd * 1e12,
+                                    fall_capacitance: -in_fall.input_charge / vdd * 1e12,
+                                });
+                            }
+                        }
+                    }
+                    cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?
+                };
+                // a pin's capacitance: the largest over its arcs (outputs and side states)
+                match cr.pins.iter_mut().find(|p| p.pin == cap.pin) {
+                    Some(p) => {
+                        p.rise_capacitance = p.rise_capacitance.max(cap.rise_capacitance);
+                        p.fall_capacitance = p.fall_capacitance.max(cap.fall_capacitance);
+                    }
+                    None => cr.pins.push(cap),
                 }
+                cr.arcs.push(ar);
             }
-            cr.pins.push(cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?);
-            cr.arcs.push(ar);
         }
-        // leakage: every input state
+        // leakage: every input state, ideal DC inputs (no driver)
+        circs.select(ctx.ng, false).map_err(|e| ctxerr("circuit", e))?;
         let n = cell.inputs.len();
         for s in 0..(1usize << n) {
             let vals = logic::state_vals(n, s);
@@ -650,6 +1050,28 @@ pub fn characterise(spec: &Spec, repo: &Path, cell: &CellInfo, corners: &[Corner
     res.solve_seconds = ctx.ng.solve_seconds;
     res.load_seconds = res.corners.values().map(|c| c.load_seconds).sum();
     Ok(res)
+}
+
+/// With pass inputs the session holds two circuits per process: the driven one (loaded first) and the one
+/// with ideal input sources (loaded last, so ngspice's circuit 1; the driven one is circuit 2).
+struct Circuits {
+    driven: bool,
+    first_input: String,
+}
+
+impl Circuits {
+    fn select(&self, ng: &mut Session, driven: bool) -> Res<()> {
+        if !self.driven {
+            return Ok(());
+        }
+        ng.cmd(if driven { "setcirc 2" } else { "setcirc 1" })?;
+        // only the driven circuit has the pin meters: a wrong pick stops here
+        let probe = ng.cmd(&format!("alter {} dc = 0", pass::src_meter(&self.first_input)));
+        if probe.is_ok() != driven {
+            return Err(format!("ngspice did not select the {} circuit", if driven { "driven" } else { "ideal-source" }));
+        }
+        Ok(())
+    }
 }
 
 fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f64> {

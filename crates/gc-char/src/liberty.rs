@@ -3,6 +3,7 @@
 use std::fmt::Write;
 
 use crate::charz::{drive_of, ArcResult, CellResult, CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
+use crate::pass::{sdf_cond, RAMP_MIN, SEARCH_RUNS, SEARCH_TOL};
 use crate::spec::{Corner, Res, Spec};
 
 /// A number with 6 significant digits, plain decimal (no exponent) when 1e-6 <= |x| < 1e6.
@@ -112,7 +113,16 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   max_capacitance (per output pin): the spec's ceiling ({} pF x drive), lowered to the load at which the", num(spec.f64("liberty.limits.max_capacitance_pf_drive1")?)).unwrap();
     writeln!(o, "   pin's slowest rise/fall_transition over its arcs and input transitions <= max_transition reaches").unwrap();
     writeln!(o, "   max_transition: linear interpolation in load between the table's two loads around the crossing,").unwrap();
-    writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition. */").unwrap();
+    // the pass-input paragraph only when a cell has pass inputs: without one the header stays as it was
+    let ph = pass_header(spec, corner, cells, &slews, &loads1)?;
+    if ph.is_empty() {
+        writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition. */").unwrap();
+    } else {
+        writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition.").unwrap();
+        for (k, l) in ph.iter().enumerate() {
+            writeln!(o, "   {l}{}", if k + 1 == ph.len() { " */" } else { "" }).unwrap();
+        }
+    }
     writeln!(o, "library (\"{libname}\") {{").unwrap();
     let i = "    ";
     writeln!(o, "{i}technology (\"cmos\");").unwrap();
@@ -180,6 +190,52 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     }
     writeln!(o, "}}").unwrap();
     Ok(o)
+}
+
+/// The header paragraph on pass inputs (pass.rs), only when a cell of the library has them: the method, and the
+/// driver's floor per pin at this corner.
+fn pass_header(spec: &Spec, corner: &Corner, cells: &[CellResult], slews: &[f64], loads1: &[f64]) -> Res<Vec<String>> {
+    let pc: Vec<&CellResult> = cells.iter().filter(|c| c.kind == "logic" && !c.pass_inputs.is_empty()).collect();
+    if pc.is_empty() {
+        return Ok(Vec::new());
+    }
+    let list: Vec<String> = pc.iter().map(|c| format!("{} {}", c.name, c.pass_inputs.join(" "))).collect();
+    let drv = spec.str("block.sdc.driving_cell")?;
+    let dpin = spec.str("block.sdc.driving_pin")?;
+    let mut lines = vec![
+        format!("Pass inputs (an input net at a device source or drain of the cell's schematic): {}.", list.join("; ")),
+        format!("A cell with pass inputs is characterised through drivers: every input through its own copy of {drv} (pin {dpin},"),
+        "the same kind of netlist as the cell), supplied from its own source at VDD (its supply energy is never the cell's); a side".into(),
+        "input is a DC level at its driver's input. index_1 is the 20-80 % transition at the cell's pin: per arc and row the".into(),
+        format!("driver's linear input ramp is searched (secant in a bracket, at most {SEARCH_RUNS} transients, {} %) for that pin transition", num(100.0 * SEARCH_TOL)),
+        format!("at index_2[{}] and serves every load of the row; where even a {} ps ramp gives a slower pin transition (the driver's", CAP_POINT.1, num(RAMP_MIN * 1e12)),
+        format!("floor, below) the row is measured with the {} ps ramp: its entries belong to that slower transition, so STA errs slow.", num(RAMP_MIN * 1e12)),
+        "Delay from the pin's input-threshold crossing. Only the arc's output carries index_2; the other outputs carry none.".into(),
+        "internal_power: energy from VPWR plus the energy into the cell through every input pin (integral of V_pin * I_pin,".into(),
+        format!("current into the cell, all inputs) over the hold time W = driver input ramp (full) + {} ns + {} ns/pF * C_load that", num(WINDOW_BASE_NS), num(WINDOW_NS_PER_PF)),
+        "starts with the driver's input ramp, minus C_load*VDD^2/2. An input edge that toggles several outputs books the whole".into(),
+        "cell's energy of that edge in each of their tables.".into(),
+        format!("Pin capacitance of a pass input: charge into the pin over its edge / VDD at index point ({}, {}) (the largest load), the", num(slews[CAP_POINT.0]), num(loads1[loads1.len() - 1])),
+        "largest over the pin's arcs and side states (the output charge the pin passes). Leakage: ideal DC inputs, no drivers.".into(),
+        "Non-unate outputs: one timing and internal_power group per input and sensitising state, with when and sdf_cond.".into(),
+        format!("Driver floor at {} (pin 20-80 % transition with the {} ps ramp at index_2[{}], largest over the pin's arcs):", corner.name, num(RAMP_MIN * 1e12), CAP_POINT.1),
+    ];
+    for c in pc {
+        let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
+        let mut parts = Vec::new();
+        for p in &c.pass_inputs {
+            let (mut fr, mut ff) = (0.0f64, 0.0f64);
+            for a in r.arcs.iter().filter(|a| &a.pin == p) {
+                if let Some(d) = &a.drive {
+                    fr = fr.max(d.floor_rise);
+                    ff = ff.max(d.floor_fall);
+                }
+            }
+            parts.push(format!("{p} rise {} fall {} ns", num(fr), num(ff)));
+        }
+        lines.push(format!("  {}: {}.", c.name, parts.join(", ")));
+    }
+    Ok(lines)
 }
 
 fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slews: &[f64], loads1: &[f64]) -> Res<()> {
@@ -282,7 +338,7 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
             .map_err(|e| format!("{} corner {} pin {out}: max_capacitance: {e}", c.name, corner.name))?;
         writeln!(o, "{ii}pin (\"{out}\") {{").unwrap();
         writeln!(o, "{iii}direction : \"output\";").unwrap();
-        writeln!(o, "{iii}function : \"{}\";", c.function.as_deref().unwrap_or("")).unwrap();
+        writeln!(o, "{iii}function : \"{}\";", c.function_of(out)?).unwrap();
         writeln!(o, "{iii}max_capacitance : {};", num(maxcap)).unwrap();
         writeln!(o, "{iii}max_transition : {};", num(maxtr)).unwrap();
         writeln!(o, "{iii}related_power_pin : \"VPWR\";").unwrap();
@@ -292,6 +348,9 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         for a in r.arcs.iter().filter(|a| &a.output == out) {
             writeln!(o, "{iii}internal_power () {{").unwrap();
             writeln!(o, "{i4}related_pin : \"{}\";", a.pin).unwrap();
+            if !a.when.is_empty() {
+                writeln!(o, "{i4}when : \"{}\";", a.when).unwrap();
+            }
             writeln!(o, "{i4}related_pg_pin : \"VPWR\";").unwrap();
             for (nm, t) in [("rise_power", &a.rise_power), ("fall_power", &a.fall_power)] {
                 writeln!(o, "{i4}{nm} (\"power_template_{tmpl}\") {{").unwrap();
@@ -315,6 +374,10 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
             }
             writeln!(o, "{i4}timing_sense : \"{}\";", a.sense).unwrap();
             writeln!(o, "{i4}timing_type : \"combinational\";").unwrap();
+            if !a.when.is_empty() {
+                writeln!(o, "{i4}when : \"{}\";", a.when).unwrap();
+                writeln!(o, "{i4}sdf_cond : \"{}\";", sdf_cond(&a.when)).unwrap();
+            }
             for (nm, t) in [
                 ("cell_rise", &a.cell_rise),
                 ("rise_transition", &a.rise_transition),
@@ -347,6 +410,8 @@ mod tests {
             side_when_rise: String::new(),
             side_when_fall: String::new(),
             side_trials: vec![],
+            when: String::new(),
+            drive: None,
             cell_rise: z.clone(),
             cell_fall: z.clone(),
             rise_transition: rise,

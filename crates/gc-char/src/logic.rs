@@ -138,6 +138,28 @@ pub fn parse(s: &str) -> Res<Expr> {
 }
 
 impl Expr {
+    /// The variables the expression names, each once, in order of appearance.
+    pub fn vars(&self) -> Vec<String> {
+        fn walk(e: &Expr, out: &mut Vec<String>) {
+            match e {
+                Expr::Const(_) => {}
+                Expr::Var(v) => {
+                    if !out.contains(v) {
+                        out.push(v.clone())
+                    }
+                }
+                Expr::Not(a) => walk(a, out),
+                Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                    walk(a, out);
+                    walk(b, out)
+                }
+            }
+        }
+        let mut out = Vec::new();
+        walk(self, &mut out);
+        out
+    }
+
     pub fn eval(&self, names: &[String], vals: &[bool]) -> Res<bool> {
         Ok(match self {
             Expr::Const(b) => *b,
@@ -198,6 +220,8 @@ pub struct Arc {
     pub pin_index: usize,
     pub sense: Sense,
     pub sides: Vec<Vec<bool>>,
+    /// one sensitising state of a non-unate arc (timing_arcs): the arc holds only in `sides[0]`, its `when`
+    pub conditional: bool,
 }
 
 pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
@@ -232,7 +256,30 @@ pub fn arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
             (false, true) => Sense::Negative,
             _ => Sense::Non,
         };
-        out.push(Arc { pin: pin.clone(), pin_index: k, sense, sides });
+        out.push(Arc { pin: pin.clone(), pin_index: k, sense, sides, conditional: false });
+    }
+    Ok(out)
+}
+
+/// The timing arcs of one output: a unate arc as `arcs` gives it (the characteriser takes its worst sensitising
+/// state per output edge); a non-unate arc (XOR) split into one arc per sensitising state, each with the sense
+/// of that state and `conditional` set (its Liberty `when`).
+pub fn timing_arcs(f: &Expr, inputs: &[String]) -> Res<Vec<Arc>> {
+    let mut out = Vec::new();
+    for a in arcs(f, inputs)? {
+        if a.sense != Sense::Non {
+            out.push(a);
+            continue;
+        }
+        for side in &a.sides {
+            let mut v = side.clone();
+            v[a.pin_index] = false;
+            let f0 = f.eval(inputs, &v)?;
+            v[a.pin_index] = true;
+            let f1 = f.eval(inputs, &v)?;
+            let sense = if f1 && !f0 { Sense::Positive } else { Sense::Negative };
+            out.push(Arc { pin: a.pin.clone(), pin_index: a.pin_index, sense, sides: vec![side.clone()], conditional: true });
+        }
     }
     Ok(out)
 }
@@ -272,6 +319,32 @@ mod tests {
         let b1: Vec<(bool, bool)> = a[2].sides.iter().map(|v| (v[0], v[1])).collect();
         assert_eq!(b1, vec![(false, false), (false, true), (true, false)]);
         assert!(a.iter().all(|x| x.sense == Sense::Negative));
+    }
+
+    #[test]
+    fn xor_arcs_split_per_side_state() {
+        let n = names(&["A", "B"]);
+        let x = parse("A^B").unwrap();
+        let a = timing_arcs(&x, &n).unwrap();
+        // A when !B positive, A when B negative, then B likewise
+        let got: Vec<(String, bool, Sense)> = a.iter().map(|x| (x.pin.clone(), x.sides[0][1 - x.pin_index], x.sense.clone())).collect();
+        assert_eq!(
+            got,
+            vec![
+                ("A".into(), false, Sense::Positive),
+                ("A".into(), true, Sense::Negative),
+                ("B".into(), false, Sense::Positive),
+                ("B".into(), true, Sense::Negative)
+            ]
+        );
+        assert!(a.iter().all(|x| x.conditional && x.sides.len() == 1));
+        let y = timing_arcs(&parse("!(A^B)").unwrap(), &n).unwrap();
+        assert_eq!(y[0].sense, Sense::Negative);
+        // a unate output keeps one arc per input
+        let nand = timing_arcs(&parse("!(A&B)").unwrap(), &n).unwrap();
+        assert_eq!(nand.len(), 2);
+        assert!(nand.iter().all(|x| !x.conditional));
+        assert_eq!(parse("A & (B | !C)").unwrap().vars(), vec!["A", "B", "C"]);
     }
 
     #[test]

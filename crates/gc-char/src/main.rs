@@ -6,6 +6,8 @@
 //!   gc-char models --process NAME [--out DIR]                           the trimmed model file (models.rs)
 //!
 //! `cell --models full` loads the kit's whole model library instead of the trimmed file (to compare).
+//! `cell --driver FILE`: a cell with pass inputs is driven through FILE's driving cell instead of the one of its
+//! netlist kind (the failure tests).
 //!
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
 
@@ -14,6 +16,7 @@ mod liberty;
 mod logic;
 mod models;
 mod ngspice;
+mod pass;
 mod spec;
 mod views;
 
@@ -24,7 +27,7 @@ use spec::{CellInfo, Res, Spec};
 
 fn usage() -> ExitCode {
     eprintln!(
-        "usage: gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR] [--report] [--models trimmed|full]\n       \
+        "usage: gc-char cell <cell> [--netlist extracted|schematic|FILE] [--corner NAME]... [--out DIR] [--report] [--models trimmed|full] [--driver FILE]\n       \
          gc-char merge [--in DIR] [--out DIR] <cell>...\n       gc-char models --process NAME [--out DIR]"
     );
     ExitCode::from(2)
@@ -74,6 +77,7 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
     let mut out = repo.join("build/char");
     let mut only: Vec<String> = Vec::new();
     let mut models = charz::Models::Trimmed;
+    let mut driver: Option<PathBuf> = None;
     let mut k = 0;
     while k < args.len() {
         match args[k].as_str() {
@@ -86,6 +90,10 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
                 out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
             }
             "--report" => {}
+            "--driver" => {
+                k += 1;
+                driver = Some(PathBuf::from(args.get(k).ok_or("--driver needs a netlist file")?));
+            }
             "--models" => {
                 k += 1;
                 models = match args.get(k).map(|s| s.as_str()) {
@@ -119,7 +127,12 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
     if info.kind == "logic" {
         models::kit_lib()?;
     }
-    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist, models)?;
+    if let Some(d) = &driver {
+        if !d.is_file() {
+            return Err(format!("--driver {}: no such netlist file", d.display()));
+        }
+    }
+    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist, models, driver.as_deref())?;
     std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
     let path = out.join(format!("{}.json", info.name));
     let json = serde_json::to_string_pretty(&res).map_err(|e| e.to_string())?;

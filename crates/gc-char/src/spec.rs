@@ -143,7 +143,10 @@ pub struct CellInfo {
     pub width_sites: u32,
     pub inputs: Vec<String>,
     pub outputs: Vec<String>,
-    pub function: Option<String>,
+    /// one Liberty function per output, in the order of `outputs` (empty for tap and fill cells);
+    /// cell.toml gives a string for a one-output cell or a table { output = "function" }
+    #[serde(default)]
+    pub functions: Vec<String>,
     pub power_pins: Vec<String>,
     pub schematic: PathBuf,
 }
@@ -185,25 +188,82 @@ impl CellInfo {
             .and_then(|v| v.as_integer())
             .ok_or_else(|| format!("{}: key width_sites missing or not an integer", path.display()))?
             as u32;
-        let function = t.get("function").and_then(|v| v.as_str()).map(|s| s.to_string());
         let outputs = l("outputs")?;
-        if kind == "logic" && (function.is_none() || outputs.len() != 1) {
-            return Err(format!(
-                "{}: a logic cell needs one output and a function",
-                path.display()
-            ));
-        }
+        let inputs = l("inputs")?;
+        let functions = if kind == "logic" {
+            output_functions(t.get("function"), &outputs, &inputs).map_err(|e| format!("{}: function: {e}", path.display()))?
+        } else {
+            Vec::new()
+        };
         Ok(CellInfo {
             short: short.to_string(),
             schematic: dir.join(format!("{name}.spice")),
             name,
             kind,
             width_sites,
-            inputs: l("inputs")?,
+            inputs,
             outputs,
-            function,
+            functions,
             power_pins: l("power_pins")?,
         })
+    }
+}
+
+/// The functions of a logic cell's outputs, in output order, from cell.toml's `function`: a string for a
+/// one-output cell, or a table with one string per output (`function = { X = "A^B", Y = "!(A^B)" }`). Each must
+/// parse and name only inputs. The error says what is wrong (the caller adds `<file>: function:`).
+pub fn output_functions(v: Option<&toml::Value>, outputs: &[String], inputs: &[String]) -> Res<Vec<String>> {
+    if outputs.is_empty() {
+        return Err("a logic cell needs at least one output".into());
+    }
+    let fs: Vec<String> = match v {
+        None => return Err(format!("missing (a logic cell needs one function per output {outputs:?})")),
+        Some(toml::Value::String(s)) => {
+            if outputs.len() != 1 {
+                return Err(format!(
+                    "a string, but the cell has outputs {outputs:?}: give one function per output, \
+                     function = {{ {} = \"...\" }}",
+                    outputs.join(" = \"...\", ")
+                ));
+            }
+            vec![s.clone()]
+        }
+        Some(toml::Value::Table(t)) => {
+            for k in t.keys() {
+                if !outputs.contains(k) {
+                    return Err(format!("entry {k} is not an output (outputs {outputs:?})"));
+                }
+            }
+            let mut fs = Vec::new();
+            for o in outputs {
+                match t.get(o) {
+                    Some(toml::Value::String(s)) => fs.push(s.clone()),
+                    Some(other) => return Err(format!("entry {o} is {}, not a string", other.type_str())),
+                    None => return Err(format!("no entry for output {o} (one function per output {outputs:?})")),
+                }
+            }
+            fs
+        }
+        Some(other) => return Err(format!("is {}, expected a string or a table of one string per output", other.type_str())),
+    };
+    for (o, f) in outputs.iter().zip(&fs) {
+        let e = crate::logic::parse(f).map_err(|e| format!("output {o}: {e}"))?;
+        if let Some(v) = e.vars().into_iter().find(|v| !inputs.contains(v)) {
+            return Err(format!("output {o}: {f:?} names {v}, which is not an input {inputs:?}"));
+        }
+    }
+    Ok(fs)
+}
+
+impl CellInfo {
+    /// The function of output `out` (a logic cell).
+    pub fn function_of(&self, out: &str) -> Res<&str> {
+        self.outputs
+            .iter()
+            .position(|o| o == out)
+            .and_then(|k| self.functions.get(k))
+            .map(|s| s.as_str())
+            .ok_or_else(|| format!("{}: no function for output {out}", self.name))
     }
 }
 

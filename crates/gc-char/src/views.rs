@@ -6,6 +6,7 @@ use std::path::Path;
 use crate::charz::{ArcResult, CellResult};
 use crate::liberty::num;
 use crate::logic::{self, Expr};
+use crate::pass::sdf_cond;
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The corner whose Liberty gives the Verilog delays: the Liberty corner of the "tt" process at the
@@ -161,24 +162,32 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
         }
         writeln!(o, "`endif").unwrap();
         if c.kind == "logic" {
-            let f = logic::parse(c.function.as_deref().unwrap())?;
-            let out = &c.outputs[0];
+            let mut fs = Vec::new();
+            for out in &c.outputs {
+                fs.push((out, logic::parse(c.function_of(out)?)?));
+            }
             // power-aware: the output is x unless VPWR is 1 and VGND is 0 (a z or x supply included), as the
             // kit's udp_pwrgood_pp$PG does; the plain build keeps the bare function
             writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
-            writeln!(o, "    assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {} : 1'bx;", vexpr(&f)).unwrap();
+            for (out, f) in &fs {
+                writeln!(o, "    assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {} : 1'bx;", vexpr(f)).unwrap();
+            }
             writeln!(o, "`else").unwrap();
-            writeln!(o, "    assign {out} = {};", vexpr(&f)).unwrap();
+            for (out, f) in &fs {
+                writeln!(o, "    assign {out} = {};", vexpr(f)).unwrap();
+            }
             writeln!(o, "`endif").unwrap();
             let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results at {}", c.name, corner.name))?;
             // Verilator does not time specify paths (event simulators do): said so, so that -Wall stays clean
             writeln!(o, "    // verilator lint_off SPECIFYIGN").unwrap();
             writeln!(o, "    specify").unwrap();
             for a in &r.arcs {
-                // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty
+                // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty.
+                // An arc of one sensitising state is a state-dependent path on the Liberty's sdf_cond.
+                let cond = if a.when.is_empty() { String::new() } else { format!("if ({}) ", sdf_cond(&a.when)) };
                 writeln!(
                     o,
-                    "        ({} => {}) = ({}, {}); // {}",
+                    "        {cond}({} => {}) = ({}, {}); // {}",
                     a.pin,
                     a.output,
                     num(a.cell_rise[i][j]),
@@ -360,6 +369,8 @@ use = ["timing-hold"]
                     side_when_rise: String::new(),
                     side_when_fall: String::new(),
                     side_trials: Vec::new(),
+                    when: String::new(),
+                    drive: None,
                     cell_rise: t(|i, j| 0.1 * (i + j) as f64 + 0.05),
                     cell_fall: t(|i, j| 0.05 * (i + j) as f64 + 0.03),
                     // transition = 0.2 everywhere: the chain settles at 0.2 ns -> index_1[1]
@@ -382,11 +393,13 @@ use = ["timing-hold"]
                 width_sites: 3,
                 inputs: vec!["A".into()],
                 outputs: vec!["Y".into()],
-                function: Some("!A".into()),
+                functions: vec!["!A".into()],
                 power_pins: vec!["VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()],
                 schematic: "inv_1.spice".into(),
             },
             netlist_kind: "schematic".into(),
+            pass_inputs: Vec::new(),
+            driver: String::new(),
             corners,
             seconds: 1.0,
             solve_seconds: 0.9,
