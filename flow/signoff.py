@@ -88,18 +88,26 @@ def load_cell(cell):
 
 def output_functions(c, where):
     """Output pin -> Liberty function. `function` is a string for a one-output cell, or a table with one entry
-    per output (cplxor2_1: { X = "A^B", Y = "!(A^B)" })."""
+    per output (cplxor2_1: { X = "A^B", Y = "!(A^B)" }); each must parse and name only inputs. gc-char's reader
+    (crates/gc-char/src/spec.rs) refuses the same (tests/test_cell_function.py)."""
     f = c.get("function")
     outs = c["outputs"]
     if f is None:
-        raise StepError(f"{where}: logic cell without 'function'")
+        raise StepError(f"{where}: function: missing (a logic cell needs one function per output {outs})")
     if isinstance(f, str):
         if len(outs) != 1:
-            raise StepError(f"{where}: function: a cell with outputs {outs} needs one function per output "
-                            "(function = {{ X = \"...\", ... }})")
-        return {outs[0]: f}
+            raise StepError(f"{where}: function: a string, but the cell has outputs {outs}: give one function per "
+                            "output (function = { X = \"...\", ... })")
+        f = {outs[0]: f}
     if not isinstance(f, dict) or sorted(f) != sorted(outs) or not all(isinstance(v, str) for v in f.values()):
         raise StepError(f"{where}: function: expected one Liberty string per output {outs}, got {f!r}")
+    for o in outs:
+        try:
+            fullrail.compile_function(f[o], c["inputs"])
+        except ValueError as e:
+            raise StepError(f"{where}: function: output {o}: {e}") from None
+        except IndexError:  # the parser ran off the end: an unclosed parenthesis or a dangling operator
+            raise StepError(f"{where}: function: output {o}: '{f[o]}' ends early (unbalanced parentheses?)") from None
     return {o: f[o] for o in outs}
 
 
