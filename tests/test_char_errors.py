@@ -51,3 +51,35 @@ def test_bad_arguments(tmp_path):
     assert gc_char(["frobnicate"], tmp_path).returncode == 2
     p = gc_char(["cell", "inv_1", "--corner", "no_such_corner"], tmp_path)
     assert p.returncode == 1 and "no_such_corner" in p.stderr
+
+
+def pass_cell():
+    """A logic cell with pass inputs (an input net at a device source or drain of its schematic), found by folder."""
+    import re
+    import sys
+    sys.path.insert(0, str(ROOT / "flow"))
+    import signoff
+    for d in sorted((ROOT / "cells").iterdir()):
+        if not (d / "cell.toml").is_file():
+            continue
+        c = signoff.load_cell(d.name)
+        if c["kind"] != "logic":
+            continue
+        for line in signoff.schematic(d.name).read_text().splitlines():
+            w = line.split()
+            if w and w[0][:1] in "Xx" and len(w) > 4 and (w[1] in c["inputs"] or w[3] in c["inputs"]):
+                return d.name, c
+    pytest.skip("no cell with pass inputs")
+
+
+def test_driver_that_reaches_no_pin_transition_names_cell_pin_corner(tmp_path):
+    """A pass-input cell driven through a driver whose output never rises stops at the first arc with a message
+    naming the cell, the corner, the arc and its pin (tests/cases/char_driver_stuck.spice)."""
+    short, c = pass_cell()
+    corner_ = corner()
+    p = gc_char(["cell", short, "--netlist", "schematic", "--driver", str(CASES / "char_driver_stuck.spice"),
+                 "--corner", corner_], tmp_path)
+    assert p.returncode == 1, p.stdout + p.stderr
+    for w in [f"cell {c['name']}", f"corner {corner_}", "arc ", " pin ", "cannot reach a pin transition"]:
+        assert w in p.stderr, f"{w!r} not in: {p.stderr}"
+    assert not (tmp_path / f"{c['name']}.json").exists(), "a failed cell must not leave results"
