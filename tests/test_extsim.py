@@ -68,33 +68,34 @@ def test_function_parser():
 
 @pytest.mark.parametrize("cell", LOGIC)
 def test_checked_function_is_the_models(cell, spec):
-    """The function the extracted check uses (cell.toml) has the truth table of the Verilog model's assign
-    (lib/guardcell.v) and of every committed Liberty's function (lib/guardcell__<corner>.lib)."""
+    """The function of each output the extracted check uses (cell.toml) has the truth table of the Verilog model's
+    assign (lib/guardcell.v) and of every committed Liberty's function of that pin (lib/guardcell__<corner>.lib)."""
     import itertools
     import re
     c = signoff.load_cell(cell)
     ins, top = c["inputs"], c["name"]
-    ref = fullrail.compile_function(c["function"], ins)
     table = lambda f: [f(dict(zip(ins, v))) for v in itertools.product((0, 1), repeat=len(ins))]  # noqa: E731
-    want = table(ref)
     v = (ROOT / "lib" / "guardcell.v").read_text()
     mod = re.search(rf"module\s+{top}\b(.*?)endmodule", v, re.S)
     assert mod, f"no module {top} in lib/guardcell.v"
-    out = c["outputs"][0]
-    # the plain model's assign (the USE_POWER_PINS branch wraps the same function in the supply check)
+    # the plain model's assigns (the USE_POWER_PINS branch wraps the same functions in the supply check)
     plain = re.sub(r"`ifdef USE_POWER_PINS.*?`(?:else|endif)", "", mod.group(1), flags=re.S)
-    m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", plain)
-    assert m, f"no assign {out} in module {top}"
-    assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
     libs = sorted((ROOT / "lib").glob("guardcell__*.lib"))
     assert libs, "no committed Liberty"
-    for lib in libs:
-        text = lib.read_text()
-        cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
-        assert cellblk, f"no cell {top} in {lib.name}"
-        fm = re.search(r'function\s*:\s*"([^"]+)"', cellblk.group(1))
-        assert fm, f"no function in {top} of {lib.name}"
-        assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, fm.group(1))
+    for out, expr in c["functions"].items():
+        want = table(fullrail.compile_function(expr, ins))
+        m = re.search(rf"assign\s+{out}\s*=\s*(.*?);", plain)
+        assert m, f"no assign {out} in module {top}"
+        assert table(fullrail.compile_function(m.group(1).replace("~", "!"), ins)) == want, m.group(1)
+        for lib in libs:
+            text = lib.read_text()
+            cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
+            assert cellblk, f"no cell {top} in {lib.name}"
+            pinblk = re.search(rf"pin\s*\(\s*\"?{out}\"?\s*\)\s*\{{(.*?)\n        \}}", cellblk.group(1), re.S)
+            assert pinblk, f"no pin {out} in {top} of {lib.name}"
+            fm = re.search(r'function\s*:\s*"([^"]+)"', pinblk.group(1))
+            assert fm, f"no function for {top}.{out} in {lib.name}"
+            assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, out, fm.group(1))
 
 
 @pytest.mark.parametrize("case,needle", [("ext_missing_port.spice", "port VNB missing"),

@@ -1,10 +1,12 @@
 """lib/guardcell.v simulated in Icarus, for every logic cell (found by folder, cells/*/cell.toml kind = "logic"):
 
-- power-aware build (-DUSE_POWER_PINS): with VPWR = 1 and VGND = 0 the output is the cell's function
-  (cells/<cell>/cell.toml, read here, not from the model) on every input vector; with VPWR at 0, x or z, or
-  VGND at 1, x or z, it is x on every input vector (as the kit's models do);
-- plain build: the function on every input vector;
-- both builds: every specify path delays its output edge by the (rise, fall) the model states (-gspecify);
+- power-aware build (-DUSE_POWER_PINS): with VPWR = 1 and VGND = 0 every output is its function
+  (cells/<cell>/cell.toml through signoff.load_cell, read here, not from the model) on every input vector; with VPWR
+  at 0, x or z, or VGND at 1, x or z, every output is x on every input vector (as the kit's models do);
+- plain build: the functions on every input vector;
+- both builds: every specify path delays its output edge by the (rise, fall) the model states (-gspecify); a
+  state-dependent path `if (cond) (A => X)` is toggled in the state its condition names, and every sensitising
+  state of a non-unate output has its own path;
 - Verilator lints both builds of every module with -Wall -Wno-DECLFILENAME (one file holds every cell, so its name
   cannot match each module's), when verilator is on PATH.
 """
@@ -22,9 +24,11 @@ sys.path.insert(0, str(ROOT / "tests" / "bench"))
 sys.path.insert(0, str(ROOT / "flow"))
 import fullrail  # noqa: E402
 import session  # noqa: E402
+import signoff  # noqa: E402
 
 MODELS = ROOT / "lib" / "guardcell.v"
-INTENTS = {c["short"]: c for c in session.cell_intents().values()}
+# the intents with one function per output ("functions"), read as the flow reads them
+INTENTS = {c["short"]: dict(c, **signoff.load_cell(c["short"])) for c in session.cell_intents().values()}
 LOGIC = sorted(s for s, c in INTENTS.items() if c.get("kind") == "logic")
 # supply states that must give x: (name, VPWR, VGND)
 BAD_SUPPLIES = [("vpwr0", "1'b0", "1'b0"), ("vpwrx", "1'bx", "1'b0"), ("vpwrz", "1'bz", "1'b0"),
@@ -44,15 +48,27 @@ def module_body(name):
 
 
 def specify_arcs(name):
-    """[(pin, output, rise_ns, fall_ns)] of the module's specify block."""
-    arcs = re.findall(r"\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*\(\s*([0-9.eE+-]+)\s*,\s*([0-9.eE+-]+)\s*\)",
-                      module_body(name))
-    return [(a, y, float(r), float(f)) for a, y, r, f in arcs]
+    """[(pin, output, rise_ns, fall_ns, condition)] of the module's specify block; condition "" for a path without
+    `if (...)`."""
+    arcs = re.findall(r"(?:\bif\s*\(([^)]*)\)\s*)?\(\s*(\w+)\s*=>\s*(\w+)\s*\)\s*=\s*"
+                      r"\(\s*([0-9.eE+-]+)\s*,\s*([0-9.eE+-]+)\s*\)", module_body(name))
+    return [(a, y, float(r), float(f), cond.strip()) for cond, a, y, r, f in arcs]
+
+
+def condition_env(cond):
+    """The input values a specify condition names: "!A1 && A2" -> {"A1": 0, "A2": 1}."""
+    env = {}
+    for term in cond.split("&&"):
+        t = term.strip()
+        m = re.fullmatch(r"(!?)\s*(\w+)", t)
+        assert m, f"condition {cond!r}: term {t!r} is not a pin or its negation"
+        env[m.group(2)] = 0 if m.group(1) else 1
+    return env
 
 
 def settle_ns(name):
     """A wait after which every output has settled: ten times the longest specify delay, at least 1 ns."""
-    return max([1.0] + [10 * max(r, f) for _, _, r, f in specify_arcs(name)])
+    return max([1.0] + [10 * max(r, f) for _, _, r, f, _ in specify_arcs(name)])
 
 
 def simulate(tb_text, tmp_path, power, models=MODELS):
@@ -111,7 +127,7 @@ def truth_tb(c, power):
 
 
 def check_truth(c, out_text, power):
-    fn = fullrail.compile_function(c["function"], c["inputs"])
+    fns = [fullrail.compile_function(c["functions"][o], c["inputs"]) for o in c["outputs"]]
     seen = {}
     for line in out_text.splitlines():
         w = line.split()
@@ -122,7 +138,7 @@ def check_truth(c, out_text, power):
     for state in states:
         for vec in vectors(c):
             key = (state, "".join(map(str, vec)))
-            want = [str(int(fn(dict(zip(c["inputs"], vec)))))] * len(c["outputs"]) if state == "ok" \
+            want = [str(int(fn(dict(zip(c["inputs"], vec))))) for fn in fns] if state == "ok" \
                 else ["x"] * len(c["outputs"])
             got = seen.get(key)
             if got != want:
@@ -148,12 +164,16 @@ def test_plain_model(cell, tmp_path):
     assert not fails, f"{c['name']}:\n" + "\n".join(fails)
 
 
-def sensitising(c, pin):
-    """(vector of the other inputs) for which the output follows `pin`, or None."""
-    fn = fullrail.compile_function(c["function"], c["inputs"])
+def sensitising(c, pin, out, cond=""):
+    """(vector of the other inputs) for which output `out` follows `pin` and which meets the path's condition, or
+    None."""
+    fn = fullrail.compile_function(c["functions"][out], c["inputs"])
+    want = condition_env(cond) if cond else {}
     others = [p for p in c["inputs"] if p != pin]
     for vec in itertools.product((0, 1), repeat=len(others)):
         env = dict(zip(others, vec))
+        if any(env.get(k) != v for k, v in want.items()):
+            continue
         if fn(dict(env, **{pin: 0})) != fn(dict(env, **{pin: 1})):
             return env
     return None
@@ -166,37 +186,39 @@ def delay_fails(c, power, tmp_path, models=MODELS):
     assert arcs, f"{c['name']}: no specify paths"
     wait = settle_ns(c["name"])
     t = header(c, power)
-    t += "    realtime t0, ty;\n"
-    t += "".join(f"    always @({o}) ty = $realtime;\n" for o in c["outputs"])
+    t += "    realtime t0;\n"
+    t += "".join(f"    realtime t_{o};\n    always @({o}) t_{o} = $realtime;\n" for o in c["outputs"])
     t += "    initial begin\n"
     if power:
         t += "".join(f"        {p} = {v};\n" for p, v in dict(WELL, VPWR="1'b1", VGND="1'b0").items()
                      if p in c["power_pins"])
     cases = []
-    for pin, out, rise, fall in arcs:
-        env = sensitising(c, pin)
-        assert env is not None, f"{c['name']}: no vector sensitises {pin} (function {c['function']})"
+    for k, (pin, out, rise, fall, cond) in enumerate(arcs):
+        env = sensitising(c, pin, out, cond)
+        assert env is not None, f"{c['name']}: no vector sensitises {pin} -> {out} (function {c['functions'][out]}" \
+                                f"{', condition ' + cond if cond else ''})"
         for start in (0, 1):
             t += "".join(f"        {p} = 1'b{b};\n" for p, b in env.items())
             t += f"        {pin} = 1'b{start};\n        #{wait:g};\n"
             t += f"        t0 = $realtime; {pin} = 1'b{1 - start};\n        #{wait:g};\n"
-            t += f"        $display(\"arc {pin} {out} {start} %b %.4f\", {out}, ty - t0);\n"
-            cases.append((pin, out, start, rise, fall))
+            t += f"        $display(\"arc {k} {start} %b %.4f\", {out}, t_{out} - t0);\n"
+            cases.append((k, pin, out, start, rise, fall, cond))
     t += "        $finish;\n    end\nendmodule\n"
     got = {}
     for line in simulate(t, tmp_path, power, models).splitlines():
         w = line.split()
         if w[:1] == ["arc"]:
-            got[(w[1], w[2], int(w[3]))] = (w[4], float(w[5]))
+            got[(int(w[1]), int(w[2]))] = (w[3], float(w[4]))
     fails = []
-    for pin, out, start, rise, fall in cases:
-        val, dt = got.get((pin, out, start), (None, None))
+    for k, pin, out, start, rise, fall, cond in cases:
+        val, dt = got.get((k, start), (None, None))
+        path = f"{'if (' + cond + ') ' if cond else ''}({pin} => {out})"
         if val not in ("0", "1") or dt is None:
-            fails.append(f"({pin} => {out}) from {pin}={start}: output {val}")
+            fails.append(f"{path} from {pin}={start}: output {val}")
             continue
         want = rise if val == "1" else fall
         if abs(dt - want) > 0.001 + 1e-9:
-            fails.append(f"({pin} => {out}) {pin} {start}->{1 - start}: {out} {'rose' if val == '1' else 'fell'} "
+            fails.append(f"{path} {pin} {start}->{1 - start}: {out} {'rose' if val == '1' else 'fell'} "
                          f"after {dt:.4f} ns, specify says {want} ns")
     return fails
 
@@ -250,7 +272,7 @@ def test_delay_check_catches_a_moved_delay(tmp_path):
     """Must-fail: a copy of the models whose first specify rise delay is 2 ps (two timescale steps) later fails the
     delay check against the delays lib/guardcell.v states."""
     c = modelled_logic_cell()
-    pin, out, rise, _ = specify_arcs(c["name"])[0]
+    pin, out, rise, _, _ = specify_arcs(c["name"])[0]
     body = module_body(c["name"])
     old = re.search(rf"\(\s*{pin}\s*=>\s*{out}\s*\)\s*=\s*\(\s*([0-9.eE+-]+)\s*,", body)
     new_body = body.replace(old.group(0), old.group(0).replace(old.group(1), f"{rise + 0.002:.6f}"))
@@ -258,3 +280,32 @@ def test_delay_check_catches_a_moved_delay(tmp_path):
     damaged.write_text(MODELS.read_text().replace(body, new_body))
     fails = delay_fails(c, False, tmp_path, damaged)
     assert any(f"({pin} => {out})" in f and "rose" in f for f in fails), fails
+
+
+def test_delay_check_catches_swapped_conditions(tmp_path):
+    """Must-fail: a copy of the models in which two state-dependent paths of one pin and output (a non-unate output,
+    e.g. if (!B) (A => X) and if (B) (A => X)) have their delays swapped fails the delay check on both."""
+    text = MODELS.read_text()
+    for cell in LOGIC:
+        c = INTENTS[cell]
+        if not re.search(rf"module\s+{c['name']}\b", text):
+            continue
+        arcs = specify_arcs(c["name"])
+        pairs = [(a, b) for a in arcs for b in arcs if a[4] and b[4] and a[:2] == b[:2] and a[4] < b[4]
+                 and (a[2], a[3]) != (b[2], b[3])]
+        if pairs:
+            break
+    else:
+        pytest.skip("no module with state-dependent specify paths of differing delays")
+    a, b = pairs[0]
+    body = module_body(c["name"])
+
+    def path(x):
+        return re.compile(rf"if\s*\(\s*{re.escape(x[4])}\s*\)\s*\(\s*{x[0]}\s*=>\s*{x[1]}\s*\)\s*=\s*\([^)]*\)")
+    new_body = path(a).sub(f"if ({a[4]}) ({a[0]} => {a[1]}) = ({b[2]}, {b[3]})", body, count=1)
+    new_body = path(b).sub(f"if ({b[4]}) ({b[0]} => {b[1]}) = ({a[2]}, {a[3]})", new_body, count=1)
+    damaged = tmp_path / "damaged.v"
+    damaged.write_text(text.replace(body, new_body))
+    fails = delay_fails(c, False, tmp_path, damaged)
+    for x in (a, b):
+        assert any(f"if ({x[4]}) ({x[0]} => {x[1]})" in f for f in fails), (x, fails)

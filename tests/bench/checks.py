@@ -141,12 +141,14 @@ def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
 
 # ----------------------------------------------------------------------------------------- Verilog
 _SPEC_HDR = re.compile(r"index_1\[(\d+)\] = ([0-9.]+) ns, index_2\[(\d+)\] = ([0-9.]+) pF")
-_ARC = re.compile(r"\(\s*(\w+)\s*[-+]?=>\s*(\w+)\s*\)\s*=\s*\(\s*([-0-9.eE]+)\s*,\s*([-0-9.eE]+)\s*\)")
+# a specify path, state-dependent ones with their condition: if (!B) (A => X) = (r, f)
+_ARC = re.compile(r"(?:\bif\s*\(([^)]*)\)\s*)?\(\s*(\w+)\s*[-+]?=>\s*(\w+)\s*\)\s*=\s*"
+                  r"\(\s*([-0-9.eE]+)\s*,\s*([-0-9.eE]+)\s*\)")
 
 
 def verilog_check(v_path, lib_path):
     """Every specify delay of the Verilog equals the Liberty's cell_rise/cell_fall at the table point
-    named in the Verilog header."""
+    named in the Verilog header; a state-dependent path is the timing group whose sdf_cond is its condition."""
     text = open(v_path).read()
     m = _SPEC_HDR.search(text)
     if not m:
@@ -161,19 +163,22 @@ def verilog_check(v_path, lib_path):
         if cg is None:
             fails.append(f"{name}: not in {lib_path}")
             continue
-        arcs = _ARC.findall(body)
+        arcs = [(a, y, r, f, cond.strip()) for cond, a, y, r, f in _ARC.findall(body)]
         outs = [p for p in cg.groups("pin") if p.attr("direction") == "output"]
-        want = {(t.attr("related_pin"), o.name()) for o in outs for t in o.groups("timing")}
-        if {(a, y) for a, y, _, _ in arcs} != want:
-            fails.append(f"{name}: specify arcs {sorted((a, y) for a, y, _, _ in arcs)} vs Liberty {sorted(want)}")
-        for a, y, r, f in arcs:
-            t = L.timing(cg.group("pin", y), a)
+        want = {(t.attr("related_pin"), o.name(), t.attr("sdf_cond") or "") for o in outs for t in o.groups("timing")}
+        got = {(a, y, c) for a, y, _, _, c in arcs}
+        if got != want or len(arcs) != len(got):
+            fails.append(f"{name}: specify arcs {sorted(got)} vs Liberty {sorted(want)}")
+        for a, y, r, f, cond in arcs:
+            t = next((t for t in cg.group("pin", y).groups("timing")
+                      if t.attr("related_pin") == a and (t.attr("sdf_cond") or "") == cond), None)
             if t is None:
                 continue
             lr, lf = t.group("cell_rise").table()[i][j], t.group("cell_fall").table()[i][j]
             n += 1
             if float(r) != lr or float(f) != lf:
-                fails.append(f"{name} ({a} => {y}) = ({r}, {f}) but Liberty [{i}][{j}] = ({lr:g}, {lf:g})")
+                fails.append(f"{name} {'if (' + cond + ') ' if cond else ''}({a} => {y}) = ({r}, {f}) but Liberty "
+                             f"[{i}][{j}] = ({lr:g}, {lf:g})")
     if n == 0:
         fails.append(f"{v_path}: no specify delays")
     return fails
@@ -229,7 +234,9 @@ def spec_check(lib_path, spec, corner, cells):
         drive = float(name.rsplit("_", 1)[1])
         for o in info["outputs"]:
             pg = cg.group("pin", o)
-            eq(f"{name}.{o} function", pg.attr("function"), info["function"])
+            # cell.toml: a string for one output, else a table with one function per output
+            f = info["function"][o] if isinstance(info["function"], dict) else info["function"]
+            eq(f"{name}.{o} function", pg.attr("function"), f)
             fails += maxcap_pin_check(lib, pg, f"{lib_path}: {name}.{o}", lim["max_capacitance_pf_drive1"] * drive,
                                       lim["default_max_transition_ns"])
             eq(f"{name}.{o} max_transition", pg.attr("max_transition"), lim["default_max_transition_ns"])
@@ -240,8 +247,12 @@ def spec_check(lib_path, spec, corner, cells):
                         fails.append(f"{name}.{o} {tab.kind}: index {i1} / {i2} differs from the spec's")
                     if len(tab.table()) != len(i1) or any(len(r) != len(i2) for r in tab.table()):
                         fails.append(f"{name}.{o} {tab.kind}: values are not {len(i1)} x {len(i2)}")
-            if sorted(t.attr("related_pin") for t in pg.groups("timing")) != sorted(info["inputs"]):
+            # every input has an arc; a non-unate output has one per sensitising state, each with when and sdf_cond
+            if sorted({t.attr("related_pin") for t in pg.groups("timing")}) != sorted(info["inputs"]):
                 fails.append(f"{name}.{o}: timing arcs {[t.attr('related_pin') for t in pg.groups('timing')]}")
+            for t in pg.groups("timing"):
+                if (t.attr("when") is None) != (t.attr("sdf_cond") is None):
+                    fails.append(f"{name}.{o} arc {t.attr('related_pin')}: when and sdf_cond come together")
         n_states = 2 ** len(info["inputs"])
         whens = [g.attr("when") for g in cg.groups("leakage_power")]
         if len(set(whens)) != n_states:
