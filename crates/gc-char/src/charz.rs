@@ -390,11 +390,13 @@ struct Ctx<'a> {
     runs: usize,
     /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
     /// guess of the next arc's search
-    hint: (Vec<(f64, f64)>, Vec<(f64, f64)>),
+    hint: (Points, Points),
 }
 
 /// (rising-input edge, falling-input edge) of one transient.
 type Run = (EdgeMeas, EdgeMeas);
+/// (driver input ramp, pin transition) points of the ramp search, s.
+type Points = Vec<(f64, f64)>;
 
 impl<'a> Ctx<'a> {
     /// The load on each output: `load_pf` on the arc's output, none on the others (a cell with one output
@@ -409,6 +411,7 @@ impl<'a> Ctx<'a> {
 
     /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
     /// returns (rising-input edge, falling-input edge).
+    #[allow(clippy::too_many_arguments)]
     fn point(&mut self, cell: &CellInfo, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, slew: f64, load_pf: f64) -> Res<Run> {
         let th = &self.th;
         let full_r = slew / (th.hi_rise - th.lo_rise);
@@ -573,13 +576,13 @@ impl<'a> Ctx<'a> {
         info.search_runs = 1;
         let floor_min = fl.0.pin_tr.min(fl.1.pin_tr);
         // first guesses: this arc's previous row, else the last point any arc found at this corner
-        let (mut own_r, mut own_f): (Vec<(f64, f64)>, Vec<(f64, f64)>) = (Vec::new(), Vec::new());
+        let (mut own_r, mut own_f): (Points, Points) = (Vec::new(), Vec::new());
         let mut ramps = vec![(0.0, 0.0); slews.len()];
         let mut basis = vec![0.0; slews.len()];
         for &i in rows {
             let s = slews[i] * 1e-9;
             basis[i] = s.max(floor_min);
-            let pick = |own: &Vec<(f64, f64)>, other: &Vec<(f64, f64)>| if own.is_empty() { other.clone() } else { own.clone() };
+            let pick = |own: &Points, other: &Points| if own.is_empty() { other.clone() } else { own.clone() };
             let mut er = EdgeSearch::new(s, fl.0.pin_tr, &pick(&own_r, &self.hint.0));
             let mut ef = EdgeSearch::new(s, fl.1.pin_tr, &pick(&own_f, &self.hint.1));
             let mut last: Option<((f64, f64), Run)> = None;
@@ -603,9 +606,6 @@ impl<'a> Ctx<'a> {
                 let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], r, cm).map_err(|e| {
                     format!("row slew {} ns ramp search run {} (driver input ramps {:e} / {:e} s) at load {cm} pF: {e}", slews[i], n + 1, r.0, r.1)
                 })?;
-                if std::env::var("GC_CHAR_TRACE").is_ok() {
-                    eprintln!("trace {}->{out} row {i} run {n}: ramps {:.4e} {:.4e} pin {:.4e} {:.4e} target {:.4e}", arc.pin, r.0, r.1, m.0.pin_tr, m.1.pin_tr, s);
-                }
                 er.update(r.0, m.0.pin_tr);
                 ef.update(r.1, m.1.pin_tr);
                 n += 1;
@@ -649,16 +649,12 @@ impl<'a> Ctx<'a> {
             }
             for &j in cols {
                 if runs[i][j].is_none() {
-                    let t0 = Instant::now();
                     let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], ramps[i], loads[j]).map_err(|e| {
                         format!(
                             "point slew {} ns load {} pF (driver input ramps {:e} / {:e} s): {e}",
                             slews[i], loads[j], ramps[i].0, ramps[i].1
                         )
                     })?;
-                    if std::env::var("GC_CHAR_TRACE").is_ok() {
-                        eprintln!("ttrace {}->{out} row {i} load {j}: {:.3} s ramps {:.3e} {:.3e} basis {:.3e}", arc.pin, t0.elapsed().as_secs_f64(), ramps[i].0, ramps[i].1, basis[i]);
-                    }
                     runs[i][j] = Some(m);
                 }
             }

@@ -7,14 +7,15 @@
 //!   source at the corner's VDD so that its supply energy is never the cell's; a 0 V source between the driver
 //!   and the pin measures the pin current; a side input is a DC level at its driver's input;
 //! - index_1 is the 20-80 % transition at the cell's pin: per arc and row, the driver's linear input ramp is
-//!   searched (secant, bisection inside the bracket, at most SEARCH_RUNS transients, SEARCH_TOL) so that the
+//!   searched (power-law secant, bisection inside the bracket, at most SEARCH_RUNS transients, SEARCH_TOL) so that the
 //!   pin transition at load index CAP_POINT.1 equals index_1, and that ramp serves every load of the row; where
 //!   the fastest ramp RAMP_MIN already gives more (the driver's floor), the row is measured with RAMP_MIN;
 //! - delay from the pin's 50 % crossing; energy = VPWR energy + sum over inputs of the integral of
 //!   V_pin * I_pin (into the cell) over the hold window, minus C_load * VDD^2 / 2;
 //! - pin capacitance: charge into the pin over its edge / VDD at the largest load and row CAP_POINT.0, the
-//!   largest over the pin's arcs (charge.rs);
+//!   largest over the pin's arcs (charz.rs);
 //! - leakage: as for every cell, ideal DC inputs (a second circuit without drivers).
+//!
 //! Each transient gives a rising and a falling pin edge; both edges' ramps are searched in the same runs.
 
 use std::path::{Path, PathBuf};
