@@ -17,7 +17,12 @@ $(GC_CHAR): $(CHAR_SRC) Cargo.lock
 	touch $@
 
 # the extracted netlists come from the `ext` step (flow/signoff.mk) for logic cells
-char_netlist = $(if $(filter $(1),$(LOGIC)),$(if $(filter extracted,$(CHAR_NETLIST)),$(BUILD)/run/ext/$(1).done,cells/$(1)/$(PREFIX)$(1).spice))
+cell_netlist = $(if $(filter extracted,$(CHAR_NETLIST)),$(BUILD)/run/ext/$(1).done,cells/$(1)/$(PREFIX)$(1).spice)
+# a cell with pass inputs is characterised through copies of the spec's driving cell ([block.sdc] driving_cell) with
+# the same kind of netlist (crates/gc-char/src/pass.rs): a logic cell's characterisation depends on that one's too
+CHAR_DRIVER := $(patsubst $(PREFIX)%,%,$(shell $(PYTHON) -c 'import sys, tomllib; \
+                 print(tomllib.load(open(sys.argv[1], "rb"))["block"]["sdc"]["driving_cell"])' $(SPEC) 2>/dev/null))
+char_netlist = $(if $(filter $(1),$(LOGIC)),$(call cell_netlist,$(1)) $(if $(filter $(CHAR_DRIVER),$(LOGIC)),$(call cell_netlist,$(CHAR_DRIVER))))
 
 define char_cell_rule
 $(CHAR_DIR)/$(PREFIX)$(1).json: $(GC_CHAR) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice $(call char_netlist,$(1)) $(SPEC)
