@@ -11,7 +11,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | hand |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
 | crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it), test arrangements; binary `gc-cells` | Rust |
-| crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char` | Rust |
+| crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md) | Rust |
 | cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows) | hand |
 | cells/<cell>/<cell>.spice | hand-written schematic (never derived from layout) | hand |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
