@@ -26,6 +26,11 @@
 //!   inputs): VDD * I(VGND) + sum((VDD - V_in) * I_in). The branch current of a 3.3 V source comes
 //!   out of ngspice's solve with an absolute error near 1e-16 A, 10 % of a stacked state's leakage
 //!   at 25 C, while currents at 0 V nodes agree to 0.6 % between solvers and source topologies.
+//! - outputs: each output's arcs come from its own function (cell.toml `function`, one per output); a non-unate
+//!   output has one arc per input and sensitising state (its `when`), and only the arc's output is loaded.
+//! - a cell with pass inputs (pass.rs) is driven through copies of the spec's driving cell: index_1 is then
+//!   the transition at the pin, energy includes what enters through the pins, and pin capacitance comes
+//!   from the largest load (docs/cpl.md).
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -467,9 +472,10 @@ impl<'a> Ctx<'a> {
 
     /// One driven transient (a cell with pass inputs, pass.rs): `arc.pin` rises at t1 and falls at t2 through
     /// its driver, whose input ramps take ramp.0 (pin rise) and ramp.1 (pin fall), full 0-100 % times in s; the
-    /// other inputs' drivers hold `side`. The hold time W takes the longer ramp as the full ramp; the time step
-    /// follows `basis` (a 20-80 % transition, s) as the ideal-source runs follow their input's. The energy adds
-    /// every input's V_pin * I_pin (into the cell) to VPWR's; the input charge is the pin's meter current.
+    /// other inputs' drivers hold `side`. Each pin state is held W with its own driver ramp as the full ramp; the
+    /// time step follows `basis` (a 20-80 % transition, s) as the ideal-source runs follow their input's. The
+    /// energy adds every input's V_pin * I_pin (into the cell) to VPWR's; the input charge is the pin's meter
+    /// current.
     #[allow(clippy::too_many_arguments)]
     fn driven(&mut self, cell: &CellInfo, drv: &Driver, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, basis: f64, ramp: (f64, f64), load_pf: f64) -> Res<Run> {
         let th = &self.th;
@@ -783,6 +789,8 @@ pub fn characterise(
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
     let mut loaded: Option<(String, PathBuf, PathBuf)> = None;
+    // loads so far: with pass inputs each load's two circuits carry a marker source named by it (Circuits)
+    let mut n_loads = 0usize;
     let run = repo.join("build/run/char").join(&cell.short);
     for corner in &order {
         let tc = Instant::now();
@@ -804,17 +812,22 @@ pub fn characterise(
             }
             // with pass inputs two circuits: the driven one for the transients, then the ideal-source one for
             // leakage (the newest is circuit 1 of ngspice's list: Circuits below)
+            n_loads += 1;
             if let Some(d) = &driver {
-                let dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet))).map_err(|e| ctxerr("deck", e))?;
+                let mut dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet))).map_err(|e| ctxerr("deck", e))?;
+                dd.insert(dd.len() - 1, Circuits::marker(true, n_loads));
                 ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
             }
-            let d = deck(spec, cell, &netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
+            let mut d = deck(spec, cell, &netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
+            if driver.is_some() {
+                d.insert(d.len() - 1, Circuits::marker(false, n_loads));
+            }
             ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
             load_s = tl.elapsed().as_secs_f64();
             println!("gc-char: {} models {} ({}) and netlist loaded in {load_s:.2} s", cell.name, corner.process, res.models);
             loaded = Some(key);
         }
-        let circs = Circuits { driven: driver.is_some(), first_input: cell.inputs[0].clone() };
+        let circs = Circuits { driven: driver.is_some(), load: n_loads };
         for driven in if driver.is_some() { vec![true, false] } else { vec![false] } {
             circs.select(ctx.ng, driven).map_err(|e| ctxerr("circuit", e))?;
             ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
@@ -1049,24 +1062,31 @@ pub fn characterise(
 }
 
 /// With pass inputs the session holds two circuits per process: the driven one (loaded first) and the one
-/// with ideal input sources (loaded last, so ngspice's circuit 1; the driven one is circuit 2).
+/// with ideal input sources (loaded last, so ngspice's circuit 1; the driven one is circuit 2). Each carries a
+/// marker source named by its kind and load, so that a wrong pick (an older load's circuit) stops.
 struct Circuits {
     driven: bool,
-    first_input: String,
+    load: usize,
 }
 
 impl Circuits {
+    fn name(driven: bool, load: usize) -> String {
+        format!("vmark_{}{load}", if driven { "d" } else { "i" })
+    }
+
+    /// The marker line of one deck (a 0 V source on a node of its own).
+    fn marker(driven: bool, load: usize) -> String {
+        let n = Circuits::name(driven, load);
+        format!("{n} {n} 0 dc 0")
+    }
+
     fn select(&self, ng: &mut Session, driven: bool) -> Res<()> {
         if !self.driven {
             return Ok(());
         }
         ng.cmd(if driven { "setcirc 2" } else { "setcirc 1" })?;
-        // only the driven circuit has the pin meters: a wrong pick stops here
-        let probe = ng.cmd(&format!("alter {} dc = 0", pass::src_meter(&self.first_input)));
-        if probe.is_ok() != driven {
-            return Err(format!("ngspice did not select the {} circuit", if driven { "driven" } else { "ideal-source" }));
-        }
-        Ok(())
+        ng.cmd(&format!("alter {} dc = 0", Circuits::name(driven, self.load)))
+            .map_err(|_| format!("ngspice did not select the {} circuit of load {}", if driven { "driven" } else { "ideal-source" }, self.load))
     }
 }
 
