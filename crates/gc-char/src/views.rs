@@ -440,6 +440,68 @@ use = ["timing-hold"]
         assert!(!v.contains("inout"), "{v}");
     }
 
+    /// A two-output XOR cell with pass inputs: arcs per sensitising state, as charz.rs writes them.
+    fn xor() -> CellResult {
+        let mut c = inv();
+        c.cell.name = "lib__xor2_1".into();
+        c.cell.short = "xor2_1".into();
+        c.cell.inputs = vec!["A".into(), "B".into()];
+        c.cell.outputs = vec!["X".into(), "Y".into()];
+        c.cell.functions = vec!["A^B".into(), "!(A^B)".into()];
+        c.pass_inputs = vec!["A".into(), "B".into()];
+        c.driver = "lib__inv_1".into();
+        let r = c.corners.get_mut("tt_x").unwrap();
+        let proto = r.arcs[0].clone();
+        r.arcs.clear();
+        for (out, pos) in [("X", true), ("Y", false)] {
+            for (pin, side) in [("A", "B"), ("B", "A")] {
+                for (when, up) in [(format!("!{side}"), pos), (side.to_string(), !pos)] {
+                    let mut a = proto.clone();
+                    a.pin = pin.into();
+                    a.output = out.into();
+                    a.when = when;
+                    a.sense = if up { "positive_unate" } else { "negative_unate" }.into();
+                    a.drive = Some(crate::pass::DriveInfo { floor_rise: 0.07, floor_fall: 0.05, ..Default::default() });
+                    r.arcs.push(a);
+                }
+            }
+        }
+        r.pins.push(PinCap { pin: "B".into(), rise_capacitance: 0.1, fall_capacitance: 0.1 });
+        r.leakage = (0..4).map(|s| Leak { when: crate::logic::when_string(&c.cell.inputs, &crate::logic::state_vals(2, s)), value_nw: 1.0 }).collect();
+        c
+    }
+
+    #[test]
+    fn two_outputs_and_state_dependent_arcs() {
+        let spec = Spec::from_text(SPEC).unwrap();
+        let corners = spec.lib_corners().unwrap();
+        let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), xor()]).unwrap();
+        for want in [
+            "function : \"A^B\";",
+            "function : \"!(A^B)\";",
+            "when : \"!B\";\n                sdf_cond : \"!B\";",
+            "related_pin : \"A\";\n                when : \"B\";\n                related_pg_pin",
+            "Pass inputs (an input net at a device source or drain of the cell's schematic): lib__xor2_1 A B.",
+            "lib__xor2_1: A rise 0.07 fall 0.05 ns, B rise 0.07 fall 0.05 ns. */",
+        ] {
+            assert!(lib.contains(want), "{want} not in the Liberty:\n{lib}");
+        }
+        assert_eq!(lib.matches("timing () {").count(), 1 + 8);
+        // without a pass-input cell the header keeps its old last line
+        let plain = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();
+        assert!(plain.contains("no table entry within it exceeds max_transition. */") && !plain.contains("Pass inputs"));
+        let v = write_verilog(&spec, &[inv(), xor()]).unwrap();
+        for want in [
+            "    assign X = (A ^ B);\n    assign Y = ~((A ^ B));\n`endif",
+            "assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A ^ B)) : 1'bx;",
+            "if (!B) (A => X) = (0.25, 0.13); // positive_unate",
+            "if (A) (B => Y) = (0.25, 0.13); // positive_unate",
+            "    X, Y, A, B\n",
+        ] {
+            assert!(v.contains(want), "{want} not in:\n{v}");
+        }
+    }
+
     #[test]
     fn power_pins_errors_name_the_file_and_key() {
         let mut c = inv().cell;

@@ -59,9 +59,13 @@ leakage_power per state (four for A, B).
 **One session.** The cell is characterised in one ngspice session for every Liberty corner: per process the models
 and netlists are loaded once, as two circuits (the driven one for the transients, the one with ideal sources for
 leakage); every point is an `alter` of the sources and loads. The report (`build/reports/char/cplxor2_1.json`) gives
-the time per cell; `gc-char merge` prints it per corner. Most of the time goes into the rows whose pin transition is
-slow: the driver's gain makes its input ramp 15 to 20 times the pin transition it gives (about 27 ns for 1.6 ns), and
-every transient holds that ramp twice.
+the time per cell; `gc-char merge` prints it per corner: about 400 to 440 transients and 80 to 110 s per corner on
+one core (schematic netlists), some 4.5 minutes for the three Liberty corners. Most of it goes into the rows whose
+pin transition is slow, because the driver's gain makes its input ramp 15 to 20 times the pin transition it gives
+(about 27 ns for 1.6 ns) and every transient holds that ramp twice, and into the floor rows, whose fast pin edges
+set a fine time step over the long holds at the large loads. The time step of a driven run follows its pin
+transition as an ideal-source run follows its input ramp (full ramp / 50, at most 10 ps); a row whose ramps and
+time step equal the row before (both edges at the floor) reuses its runs.
 
 **Failures.** An ngspice failure, or a driver that cannot take the pin across its slew thresholds or reach an
 index_1 transition within the search's runs, stops the cell with a message naming the cell, corner, arc, pin and
