@@ -85,8 +85,8 @@ def test_function_parser():
 
 @pytest.mark.parametrize("cell", LOGIC)
 def test_checked_function_is_the_models(cell, spec):
-    """The function the extracted check uses (cell.toml) has the truth table of the Verilog model's assign
-    (lib/guardcell.v) and of every committed Liberty's function (lib/guardcell__<corner>.lib)."""
+    """The function of each output the extracted check uses (cell.toml) has the truth table of the Verilog model's
+    assign (lib/guardcell.v) and of every committed Liberty's function of that pin (lib/guardcell__<corner>.lib)."""
     import itertools
     import re
     c = signoff.load_cell(cell)
@@ -95,7 +95,7 @@ def test_checked_function_is_the_models(cell, spec):
     v = (ROOT / "lib" / "guardcell.v").read_text()
     mod = re.search(rf"module\s+{top}\b(.*?)endmodule", v, re.S)
     assert mod, f"no module {top} in lib/guardcell.v"
-    # the plain model's assign (the USE_POWER_PINS branch wraps the same function in the supply check)
+    # the plain model's assigns (the USE_POWER_PINS branch wraps the same functions in the supply check)
     plain = re.sub(r"`ifdef USE_POWER_PINS.*?`(?:else|endif)", "", mod.group(1), flags=re.S)
     libs = sorted((ROOT / "lib").glob("guardcell__*.lib"))
     assert libs, "no committed Liberty"
@@ -108,10 +108,10 @@ def test_checked_function_is_the_models(cell, spec):
             text = lib.read_text()
             cellblk = re.search(rf"cell\s*\(\s*\"?{top}\"?\s*\)(.*?)\n    \}}", text, re.S)
             assert cellblk, f"no cell {top} in {lib.name}"
-            pin = re.search(rf"\bpin\s*\(\s*\"?{out}\"?\s*\)(.*?)\n        \}}", cellblk.group(1), re.S)
-            assert pin, f"no pin {out} in {top} of {lib.name}"
-            fm = re.search(r'function\s*:\s*"([^"]+)"', pin.group(1))
-            assert fm, f"no function of {out} in {top} of {lib.name}"
+            pinblk = re.search(rf"pin\s*\(\s*\"?{out}\"?\s*\)\s*\{{(.*?)\n        \}}", cellblk.group(1), re.S)
+            assert pinblk, f"no pin {out} in {top} of {lib.name}"
+            fm = re.search(r'function\s*:\s*"([^"]+)"', pinblk.group(1))
+            assert fm, f"no function for {top}.{out} in {lib.name}"
             assert table(fullrail.compile_function(fm.group(1), ins)) == want, (lib.name, out, fm.group(1))
 
 

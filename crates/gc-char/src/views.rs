@@ -6,6 +6,7 @@ use std::path::Path;
 use crate::charz::{ArcResult, CellResult};
 use crate::liberty::num;
 use crate::logic::{self, Expr};
+use crate::pass::sdf_cond;
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The corner whose Liberty gives the Verilog delays: the Liberty corner of the "tt" process at the
@@ -161,24 +162,32 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
         }
         writeln!(o, "`endif").unwrap();
         if c.kind == "logic" {
-            let f = logic::parse(c.function.as_deref().unwrap())?;
-            let out = &c.outputs[0];
+            let mut fs = Vec::new();
+            for out in &c.outputs {
+                fs.push((out, logic::parse(c.function_of(out)?)?));
+            }
             // power-aware: the output is x unless VPWR is 1 and VGND is 0 (a z or x supply included), as the
             // kit's udp_pwrgood_pp$PG does; the plain build keeps the bare function
             writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
-            writeln!(o, "    assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {} : 1'bx;", vexpr(&f)).unwrap();
+            for (out, f) in &fs {
+                writeln!(o, "    assign {out} = (VPWR === 1'b1 && VGND === 1'b0) ? {} : 1'bx;", vexpr(f)).unwrap();
+            }
             writeln!(o, "`else").unwrap();
-            writeln!(o, "    assign {out} = {};", vexpr(&f)).unwrap();
+            for (out, f) in &fs {
+                writeln!(o, "    assign {out} = {};", vexpr(f)).unwrap();
+            }
             writeln!(o, "`endif").unwrap();
             let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results at {}", c.name, corner.name))?;
             // Verilator does not time specify paths (event simulators do): said so, so that -Wall stays clean
             writeln!(o, "    // verilator lint_off SPECIFYIGN").unwrap();
             writeln!(o, "    specify").unwrap();
             for a in &r.arcs {
-                // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty
+                // no polarity operator (-=>): yosys reads specify blocks without it; the sense is in the Liberty.
+                // An arc of one sensitising state is a state-dependent path on the Liberty's sdf_cond.
+                let cond = if a.when.is_empty() { String::new() } else { format!("if ({}) ", sdf_cond(&a.when)) };
                 writeln!(
                     o,
-                    "        ({} => {}) = ({}, {}); // {}",
+                    "        {cond}({} => {}) = ({}, {}); // {}",
                     a.pin,
                     a.output,
                     num(a.cell_rise[i][j]),
@@ -360,6 +369,8 @@ use = ["timing-hold"]
                     side_when_rise: String::new(),
                     side_when_fall: String::new(),
                     side_trials: Vec::new(),
+                    when: String::new(),
+                    drive: None,
                     cell_rise: t(|i, j| 0.1 * (i + j) as f64 + 0.05),
                     cell_fall: t(|i, j| 0.05 * (i + j) as f64 + 0.03),
                     // transition = 0.2 everywhere: the chain settles at 0.2 ns -> index_1[1]
@@ -382,11 +393,13 @@ use = ["timing-hold"]
                 width_sites: 3,
                 inputs: vec!["A".into()],
                 outputs: vec!["Y".into()],
-                function: Some("!A".into()),
+                functions: vec!["!A".into()],
                 power_pins: vec!["VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()],
                 schematic: "inv_1.spice".into(),
             },
             netlist_kind: "schematic".into(),
+            pass_inputs: Vec::new(),
+            driver: String::new(),
             corners,
             seconds: 1.0,
             solve_seconds: 0.9,
@@ -425,6 +438,68 @@ use = ["timing-hold"]
         assert!(v.contains("assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~(A) : 1'bx;"), "{v}");
         assert!(v.contains("    input VPWR;\n    input VGND;\n    // verilator lint_off UNUSEDSIGNAL\n    input VPB;"), "{v}");
         assert!(!v.contains("inout"), "{v}");
+    }
+
+    /// A two-output XOR cell with pass inputs: arcs per sensitising state, as charz.rs writes them.
+    fn xor() -> CellResult {
+        let mut c = inv();
+        c.cell.name = "lib__xor2_1".into();
+        c.cell.short = "xor2_1".into();
+        c.cell.inputs = vec!["A".into(), "B".into()];
+        c.cell.outputs = vec!["X".into(), "Y".into()];
+        c.cell.functions = vec!["A^B".into(), "!(A^B)".into()];
+        c.pass_inputs = vec!["A".into(), "B".into()];
+        c.driver = "lib__inv_1".into();
+        let r = c.corners.get_mut("tt_x").unwrap();
+        let proto = r.arcs[0].clone();
+        r.arcs.clear();
+        for (out, pos) in [("X", true), ("Y", false)] {
+            for (pin, side) in [("A", "B"), ("B", "A")] {
+                for (when, up) in [(format!("!{side}"), pos), (side.to_string(), !pos)] {
+                    let mut a = proto.clone();
+                    a.pin = pin.into();
+                    a.output = out.into();
+                    a.when = when;
+                    a.sense = if up { "positive_unate" } else { "negative_unate" }.into();
+                    a.drive = Some(crate::pass::DriveInfo { floor_rise: 0.07, floor_fall: 0.05, ..Default::default() });
+                    r.arcs.push(a);
+                }
+            }
+        }
+        r.pins.push(PinCap { pin: "B".into(), rise_capacitance: 0.1, fall_capacitance: 0.1 });
+        r.leakage = (0..4).map(|s| Leak { when: crate::logic::when_string(&c.cell.inputs, &crate::logic::state_vals(2, s)), value_nw: 1.0 }).collect();
+        c
+    }
+
+    #[test]
+    fn two_outputs_and_state_dependent_arcs() {
+        let spec = Spec::from_text(SPEC).unwrap();
+        let corners = spec.lib_corners().unwrap();
+        let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), xor()]).unwrap();
+        for want in [
+            "function : \"A^B\";",
+            "function : \"!(A^B)\";",
+            "when : \"!B\";\n                sdf_cond : \"!B\";",
+            "related_pin : \"A\";\n                when : \"B\";\n                related_pg_pin",
+            "Pass inputs (an input net at a device source or drain of the cell's schematic): lib__xor2_1 A B.",
+            "lib__xor2_1: A rise 0.07 fall 0.05 ns, B rise 0.07 fall 0.05 ns. */",
+        ] {
+            assert!(lib.contains(want), "{want} not in the Liberty:\n{lib}");
+        }
+        assert_eq!(lib.matches("timing () {").count(), 1 + 8);
+        // without a pass-input cell the header keeps its old last line
+        let plain = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();
+        assert!(plain.contains("no table entry within it exceeds max_transition. */") && !plain.contains("Pass inputs"));
+        let v = write_verilog(&spec, &[inv(), xor()]).unwrap();
+        for want in [
+            "    assign X = (A ^ B);\n    assign Y = ~((A ^ B));\n`endif",
+            "assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A ^ B)) : 1'bx;",
+            "if (!B) (A => X) = (0.25, 0.13); // positive_unate",
+            "if (A) (B => Y) = (0.25, 0.13); // positive_unate",
+            "    X, Y, A, B\n",
+        ] {
+            assert!(v.contains(want), "{want} not in:\n{v}");
+        }
     }
 
     #[test]
