@@ -18,7 +18,8 @@ TOL = SPEC["tolerances"]
 def test_bench_timing_corner():
     corner = session.timing_corner()
     res = session.results(corner, True)
-    assert set(res) == {n for _, n in session.logic_cells()}
+    missing = {n for _, n in session.logic_cells()} - set(res)
+    assert not missing, f"logic cells not in lib/{session.lib_name(corner)}, so not re-simulated: {sorted(missing)}"
     fails = checks.resim_check(session.LIB_DIR / session.lib_name(corner), res, TOL["resim_rel"], TOL["resim_abs_ns"])
     assert not fails, "\n".join(fails[:30])
 

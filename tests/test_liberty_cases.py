@@ -3,15 +3,14 @@ regeneration check, the independent bench and the spec check; and the numeric-ga
 (tests/cases/liberty_edges.toml): just past the limit on either side fails, just inside passes. Every case calls
 the same comparison functions as the real gates (tests/bench/checks.py)."""
 import pathlib
-import statistics
 import sys
 import tomllib
 
 import pytest
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "bench"))
-import bench  # noqa: E402
 import checks  # noqa: E402
+import damage as D  # noqa: E402
 import liberty as L  # noqa: E402
 import session  # noqa: E402
 
@@ -26,62 +25,13 @@ with open(CASES / "liberty_edges.toml", "rb") as f:
     EDGES = tomllib.load(f)["edge"]
 
 
-def arc_group(lib, case, kind):
-    cg = L.cell(lib, case["cell"])
-    pin = cg.group("pin", case["pin"])
-    return L.timing(pin, case["related"]) if kind == "timing" else L.internal_power(pin, case["related"])
-
-
 def damage(case):
-    lib = L.read(session.LIB_DIR / LIBFILE)
-    cg = L.cell(lib, case["cell"])
-    op = case["op"]
-    if op == "scale" and "table" in case:
-        t = arc_group(lib, case, case["group"]).group(case["table"])
-        rows = t.table()
-        i, j = case["point"]
-        rows[i][j] *= case["factor"]
-        t.set_table(rows)
-    elif op == "scale":
-        pg = cg.group("pin", case["pin"])
-        pg.set_attr(case["attr"], L.fmt(float(pg.attr(case["attr"])) * case["factor"]))
-    elif op == "swap_tables":
-        g = arc_group(lib, case, case.get("group", "timing"))
-        a, b = (g.group(k) for k in case["tables"])
-        ta, tb = a.table(), b.table()
-        a.set_table(tb)
-        b.set_table(ta)
-    elif op == "swap_when":
-        gs = {g.attr("when"): g for g in cg.groups("leakage_power")}
-        x, y = case["whens"]
-        gs[x].set_attr("when", y)
-        gs[y].set_attr("when", x)
-    elif op == "set_attr":
-        g = arc_group(lib, case, case["group"]) if "group" in case else cg.group("pin", case["pin"])
-        g.set_attr(case["attr"], case["value"])
-    elif op == "side_state":
-        # the arc's six tables as the bench measures them with the side inputs forced to `side` (both edges):
-        # what a characteriser that took that state instead of the worst one would write
-        forced = {t.lstrip("!"): not t.startswith("!") for t in case["side"].split("&")}
-        short = session.cell_intents()[case["cell"]]["short"]
-        r = bench.resim_cell(str(session.LIB_DIR / LIBFILE), case["cell"], short, "all",
-                             session.ROOT / "build" / "run" / "bench" / f"damage_{case['id']}",
-                             SPEC["characterisation"]["leakage_gmin"], sides={case["related"]: forced},
-                             pins=[case["related"]])
-        assert r["sides"][case["related"]]["rise"] == r["sides"][case["related"]]["fall"] == case["side"]
-        pts = r["arcs"][(case["related"], case["pin"])]
-        for grp, kinds in (("timing", checks.TIME_TABLES), ("internal_power", checks.POWER_TABLES)):
-            g = arc_group(lib, case, grp)
-            for kind in kinds:
-                rows = g.group(kind).table()
-                for (i, j), m in pts.items():
-                    rows[i][j] = m[kind]
-                g.group(kind).set_table(rows)
-    elif op == "leak_min":
-        cg.set_attr("cell_leakage_power", L.fmt(min(float(g.attr("value")) for g in cg.groups("leakage_power"))))
-    else:
-        raise ValueError(op)
-    return lib
+    if case["cell"] not in session.cell_intents():
+        raise KeyError(f"{case['id']}: no cell folder for {case['cell']}")
+    if L.read(session.LIB_DIR / LIBFILE).group("cell", case["cell"]) is None:
+        pytest.fail(f"{case['id']}: {case['cell']} is not in lib/{LIBFILE} (not characterised yet)")
+    return D.damage(case, session.LIB_DIR / LIBFILE, SPEC["characterisation"]["leakage_gmin"],
+                    session.ROOT / "build" / "run" / "bench")
 
 
 def run_gate(gate, path):

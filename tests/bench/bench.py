@@ -259,7 +259,7 @@ def _edges(vals, tag, f1, load, vdd, what):
 
 
 def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None, net=None, subckt=None, at=None,
-               sides=None, pins=None):
+               sides=None, pins=None, netlist_kind=None):
     """Re-simulate every arc of a cell at the given table points ("all" or a list of (i, j)) and its
     pin capacitances and leakage states. With `at` = [(slew_ns, load_pf), ...] it simulates those
     conditions instead (keys are the tuples); `net`/`subckt` simulate another netlist under the
@@ -269,7 +269,17 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
       arcs[(pin, out)][(i, j)] = {cell_rise, cell_fall, rise_transition, fall_transition, rise_power,
                                   fall_power, sense}
       caps[pin] = (rise, fall); leak[state-tuple] = nW; states listed in `inputs` order;
-      sides[pin] = {"rise": when, "fall": when, "trials": {when: (cell_rise, cell_fall) at the middle point}}."""
+      sides[pin] = {"rise": when, "fall": when, "trials": {when: (cell_rise, cell_fall) at the middle point}}.
+    netlist_kind "schematic" simulates the hand schematic even where an extracted netlist exists (None: as
+    netlist()). A cell with pass inputs (an input net at a device's source or drain in its schematic) goes to
+    passin.resim_pass_cell (its pins driven through the spec's driving cell, tables keyed by the pin transition)."""
+    if net is None:
+        import passin
+        if passin.cell_pass_inputs(cell_name, short):
+            return passin.resim_pass_cell(lib_path, cell_name, short, points, workdir, gmin, at=at, sides=sides,
+                                          pins=pins, netlist_kind=netlist_kind)
+        if netlist_kind == "schematic":
+            net, subckt = ROOT / "cells" / short / f"{cell_name}.spice", cell_name
     lib = L.read(lib_path)
     cg = L.cell(lib, cell_name)
     th, vdd, temp, corner = lib_conditions(lib)
@@ -336,18 +346,7 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
                 tags[w] = (tag, f1)
             plan.append((tags, pin, (i, j), load))
     # leakage: every input state, DC operating point
-    states = list(itertools.product([False, True], repeat=len(ins))) if pins is None else []
-    for s, st in enumerate(states):
-        for k, v in zip(ins, st):
-            lv = vdd if v else 0
-            d.ctl.append(f"alter @vin{k.lower()}[pwl] = [ 0 {lv} 1e-9 {lv} ]")
-        d.ctl.append("op")
-        srcs = ["vrtn", "vrnb"] + [f"vin{k.lower()}" for k in ins]
-        for src in srcs:
-            d.ctl.append(f"let lk{s}_{src} = {src}#branch")
-            d.ctl.append(f"print lk{s}_{src}")
-            d.tags.append(f"lk{s}_{src}")
-        d.ctl.append("destroy all")
+    states = leak_ops(d, ins, vdd) if pins is None else []
     vals = d.run(workdir, f"{short}_{corner}")
     res = {"arcs": {}, "caps": {}, "leak": {}, "netlist": d.kind, "corner": corner, "vdd": vdd,
            "index": (idx1, idx2), "inputs": ins, "output": out,
@@ -371,10 +370,33 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
         q_in_rise = run[w_r]["q"][0] if f1_r else run[w_f]["q"][0]
         q_in_fall = run[w_f]["q"][1] if f1_r else run[w_r]["q"][1]
         res["caps"].setdefault(pin, {})[(i, j)] = (q_in_rise, q_in_fall)
+    res["leak"] = leak_values(vals, ins, vdd, states)
+    return res
+
+
+def leak_ops(d, ins, vdd):
+    """Append to deck `d` one DC operating point per input state (inputs ideal DC sources); returns the states."""
+    states = list(itertools.product([False, True], repeat=len(ins)))
     for s, st in enumerate(states):
-        # -sum(V*I) over VPWR, VPB and the inputs, by KCL from the currents at 0 V (docstring)
+        for k, v in zip(ins, st):
+            lv = vdd if v else 0
+            d.ctl.append(f"alter @vin{k.lower()}[pwl] = [ 0 {lv} 1e-9 {lv} ]")
+        d.ctl.append("op")
+        srcs = ["vrtn", "vrnb"] + [f"vin{k.lower()}" for k in ins]
+        for src in srcs:
+            d.ctl.append(f"let lk{s}_{src} = {src}#branch")
+            d.ctl.append(f"print lk{s}_{src}")
+            d.tags.append(f"lk{s}_{src}")
+        d.ctl.append("destroy all")
+    return states
+
+
+def leak_values(vals, ins, vdd, states):
+    """nW per input state: -sum(V*I) over VPWR, VPB and the inputs, by KCL from the currents at 0 V (docstring)."""
+    out = {}
+    for s, st in enumerate(states):
         p = vdd * (vals[f"lk{s}_vrtn"] + vals[f"lk{s}_vrnb"])
         for k, v in zip(ins, st):
             p += (vdd - (vdd if v else 0)) * vals[f"lk{s}_vin{k.lower()}"]
-        res["leak"][st] = p * 1e9
-    return res
+        out[st] = p * 1e9
+    return out

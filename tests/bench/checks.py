@@ -1,6 +1,7 @@
 """The Liberty gates: regeneration (committed vs regenerated), re-simulation (Liberty vs the independent
 bench) and Verilog specify vs Liberty. Each returns a list of failure strings (empty = pass); the tests and
 the damage / edge cases call these same functions."""
+import itertools
 import re
 import statistics
 
@@ -83,36 +84,49 @@ def _regen_group(a, b, where, rel, abs_ns, fails, time_ctx):
 def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
     """Compare a Liberty with the bench's measurements `results[cell_name]` (bench.resim_cell output):
     cell_rise, cell_fall, rise/fall_transition (rel or abs_ns), timing_sense, internal power, pin
-    capacitance (at cap_point, the table point of the Liberty's capacitance definition), leakage per
-    `when` and cell_leakage_power (rel)."""
+    capacitance (at cap_point, the table point of the Liberty's capacitance definition, or the point the bench
+    names in cap_at for a pin), leakage per `when` and cell_leakage_power (rel). An arc is keyed (pin, output)
+    for a timing group without `when` and (pin, output, when) for one with; every timing group of the Liberty
+    must have been simulated."""
     lib = L.read(lib_path)
     fails = []
     for cname, r in results.items():
         cg = L.cell(lib, cname)
-        out = cg.group("pin", r["output"])
-        for (pin, o), pts in r["arcs"].items():
-            tg = L.timing(out, pin)
-            ip = L.internal_power(out, pin)
+        for key, pts in r["arcs"].items():
+            pin, o = key[0], key[1]
+            w = key[2] if len(key) > 2 else None
+            arc = f"{cname} {pin}->{o}" + (f" when {w}" if w is not None else "")
+            og = cg.group("pin", o)
+            tg = L.timing(og, pin, when=w) if og is not None else None
+            ip = L.internal_power(og, pin, when=w) if og is not None else None
             if tg is None or ip is None:
-                fails.append(f"{cname} {pin}->{o}: no timing or internal_power group")
+                fails.append(f"{arc}: no timing or internal_power group")
                 continue
             senses = {m["sense"] for m in pts.values()}
             if senses != {tg.attr("timing_sense")}:
-                fails.append(f"{cname} {pin}->{o}: timing_sense {tg.attr('timing_sense')} but simulated {sorted(senses)}")
+                fails.append(f"{arc}: timing_sense {tg.attr('timing_sense')} but simulated {sorted(senses)}")
             for kind, grp, abs_ in [(k, tg, abs_ns) for k in TIME_TABLES] + [(k, ip, 0.0) for k in POWER_TABLES]:
                 t = grp.group(kind)
                 if t is None:
-                    fails.append(f"{cname} {pin}->{o}: no {kind}")
+                    fails.append(f"{arc}: no {kind}")
                     continue
                 tab = t.table()
                 for (i, j), m in sorted(pts.items()):
                     if not within(m[kind], tab[i][j], rel, abs_):
-                        fails.append(f"{cname} {pin}->{o} {kind}[{i}][{j}]: Liberty {tab[i][j]:g} vs bench "
+                        fails.append(f"{arc} {kind}[{i}][{j}]: Liberty {tab[i][j]:g} vs bench "
                                      f"{m[kind]:g} (tol {tolerance(m[kind], rel, abs_):g})")
+        simulated = {(k[0], k[1], k[2] if len(k) > 2 else None) for k in r["arcs"]}
+        for og in cg.groups("pin"):
+            for tg in og.groups("timing"):
+                k = (tg.attr("related_pin"), og.name(), tg.attr("when"))
+                if r["arcs"] and k not in simulated:
+                    fails.append(f"{cname} {k[0]}->{k[1]}" + (f" when {k[2]}" if k[2] is not None else "")
+                                 + ": a timing group the bench did not simulate")
         for pin, caps in r["caps"].items():
-            if cap_point not in caps:
+            cp = r.get("cap_at", {}).get(pin, cap_point)
+            if cp not in caps:
                 continue
-            cr, cf = caps[cap_point]
+            cr, cf = caps[cp]
             pg = cg.group("pin", pin)
             for name, ref in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
                 v = _num(pg.attr(name))
@@ -136,6 +150,65 @@ def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
         v = _num(cg.attr("cell_leakage_power"))
         if v is None or not within(mean, v, rel):
             fails.append(f"{cname} cell_leakage_power: Liberty {cg.attr('cell_leakage_power')} vs bench mean {mean:g}")
+    return fails
+
+
+def sensitising(function, inputs, pin):
+    """[(state of the other inputs, sense)] under which `pin` toggles `function`."""
+    others = [i for i in inputs if i != pin]
+    out = []
+    for combo in itertools.product([False, True], repeat=len(others)):
+        v = dict(zip(others, combo))
+        f0, f1 = L.eval_bool(function, {**v, pin: False}), L.eval_bool(function, {**v, pin: True})
+        if f0 != f1:
+            out.append((v, "positive_unate" if f1 else "negative_unate"))
+    return out
+
+
+def arc_structure(pg, inputs, where):
+    """The timing and internal_power groups of an output pin: per input, one group without `when` where the
+    function is unate in it, else one group per sensitising state of the other inputs with a `when` naming that
+    state (timing groups also an sdf_cond) and the state's timing_sense."""
+    f = pg.attr("function")
+    fails = []
+    for kind in ("timing", "internal_power"):
+        groups = pg.groups(kind)
+        if sorted({g.attr("related_pin") for g in groups}) != sorted(inputs):
+            fails.append(f"{where}: {kind} groups of related pins {[g.attr('related_pin') for g in groups]}, "
+                         f"inputs {inputs}")
+        for a in inputs:
+            gs = [g for g in groups if g.attr("related_pin") == a]
+            states = sensitising(f, inputs, a)
+            if not states:
+                fails.append(f"{where}: {a} never controls {f!r}")
+                continue
+            if len({s for _, s in states}) == 1:
+                if len(gs) != 1 or gs[0].attr("when") is not None:
+                    fails.append(f"{where}: {kind} {a}: {len(gs)} groups (when {[g.attr('when') for g in gs]}); "
+                                 f"{f!r} is {states[0][1]} in {a}: one group without `when`")
+                elif kind == "timing" and gs[0].attr("timing_sense") != states[0][1]:
+                    fails.append(f"{where}: {a} timing_sense {gs[0].attr('timing_sense')}, {f!r} is {states[0][1]}")
+                continue
+            matched = []
+            for g in gs:
+                w = g.attr("when")
+                try:
+                    m = [(st, sn) for st, sn in states if w is not None and L.eval_bool(w, st)]
+                except (KeyError, ValueError, IndexError):
+                    m = []
+                if len(m) != 1:
+                    fails.append(f"{where}: {kind} {a} when {w!r}: not one sensitising state of {f!r}")
+                    continue
+                matched.append(tuple(sorted(m[0][0].items())))
+                if kind == "timing":
+                    if g.attr("sdf_cond") is None:
+                        fails.append(f"{where}: timing {a} when {w!r}: no sdf_cond")
+                    if g.attr("timing_sense") != m[0][1]:
+                        fails.append(f"{where}: {a} when {w!r}: timing_sense {g.attr('timing_sense')}, "
+                                     f"the state gives {m[0][1]}")
+            if sorted(matched) != sorted(tuple(sorted(st.items())) for st, _ in states):
+                fails.append(f"{where}: {kind} {a}: the groups' states {matched} are not each sensitising state "
+                             f"of {f!r} once")
     return fails
 
 
@@ -229,7 +302,11 @@ def spec_check(lib_path, spec, corner, cells):
         drive = float(name.rsplit("_", 1)[1])
         for o in info["outputs"]:
             pg = cg.group("pin", o)
-            eq(f"{name}.{o} function", pg.attr("function"), info["function"])
+            if pg is None:
+                fails.append(f"{lib_path}: {name}: no output pin {o}")
+                continue
+            fn = info["function"]
+            eq(f"{name}.{o} function", pg.attr("function"), fn.get(o) if isinstance(fn, dict) else fn)
             fails += maxcap_pin_check(lib, pg, f"{lib_path}: {name}.{o}", lim["max_capacitance_pf_drive1"] * drive,
                                       lim["default_max_transition_ns"])
             eq(f"{name}.{o} max_transition", pg.attr("max_transition"), lim["default_max_transition_ns"])
@@ -240,8 +317,7 @@ def spec_check(lib_path, spec, corner, cells):
                         fails.append(f"{name}.{o} {tab.kind}: index {i1} / {i2} differs from the spec's")
                     if len(tab.table()) != len(i1) or any(len(r) != len(i2) for r in tab.table()):
                         fails.append(f"{name}.{o} {tab.kind}: values are not {len(i1)} x {len(i2)}")
-            if sorted(t.attr("related_pin") for t in pg.groups("timing")) != sorted(info["inputs"]):
-                fails.append(f"{name}.{o}: timing arcs {[t.attr('related_pin') for t in pg.groups('timing')]}")
+            fails += arc_structure(pg, info["inputs"], f"{name}.{o}")
         n_states = 2 ** len(info["inputs"])
         whens = [g.attr("when") for g in cg.groups("leakage_power")]
         if len(set(whens)) != n_states:

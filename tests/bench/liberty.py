@@ -177,18 +177,23 @@ def floats(args):
     return [float(x) for a in args for x in a.split(",") if x.strip()]
 
 
-def timing(pin_group, related):
-    for t in pin_group.groups("timing"):
-        if t.attr("related_pin") == related:
+ANY = object()  # timing()/internal_power(): any `when` (the first group of that related_pin)
+
+
+def _arc_group(pin_group, kind, related, when):
+    for t in pin_group.groups(kind):
+        if t.attr("related_pin") == related and (when is ANY or t.attr("when") == when):
             return t
     return None
 
 
-def internal_power(pin_group, related):
-    for t in pin_group.groups("internal_power"):
-        if t.attr("related_pin") == related:
-            return t
-    return None
+def timing(pin_group, related, when=ANY):
+    """The timing group of `related`; with `when` (None = a group without `when`) the one of that state."""
+    return _arc_group(pin_group, "timing", related, when)
+
+
+def internal_power(pin_group, related, when=ANY):
+    return _arc_group(pin_group, "internal_power", related, when)
 
 
 def templates(lib):

@@ -6,6 +6,7 @@ import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 import bench
+import liberty as L
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
@@ -60,13 +61,14 @@ def other_timing_corners():
 
 @functools.lru_cache(maxsize=None)
 def results(corner, arcs=True):
-    """Bench results for every logic cell at a corner, against the committed Liberty's conditions:
+    """Bench results for every logic cell of the committed Liberty at a corner, against its conditions:
     every table point of every arc when arcs is True, the SPOT_POINTS when "spot", else the leakage
-    states only."""
+    states only. A logic cell missing from the Liberty has no result (the tests name it)."""
     gmin = spec()["characterisation"]["leakage_gmin"]
     lib = LIB_DIR / lib_name(corner)
     pts = "all" if arcs is True else (list(SPOT_POINTS) if arcs == "spot" else [])
-    cells = logic_cells()
+    in_lib = {g.name() for g in L.read(lib).groups("cell")}
+    cells = [(s, n) for s, n in logic_cells() if n in in_lib]
     with ThreadPoolExecutor(max_workers=2) as ex:
         futs = {name: ex.submit(bench.resim_cell, str(lib), name, short, pts,
                                 ROOT / "build" / "run" / "bench" / f"{short}_{corner}", gmin)

@@ -1,7 +1,9 @@
 # Damaged copies of the committed tt Liberty (tests/test_liberty_cases.py builds each in a temporary folder from
 # lib/<library>__<corner>.lib). Each must fail every gate in must_fail:
 #   regen = regeneration check against build/lib, resim = the independent bench, spec = header/limits vs the spec.
-# op: scale (a table entry, or `attr` of a pin, times factor), swap_tables, swap_when, set_attr, leak_min,
+# op: scale (a table entry, or `attr` of a pin, times factor), swap_tables, swap_arcs (two side states of one arc
+#     exchange their tables), swap_when, set_attr, leak_min, cap_at_load (a pass input's capacitance from the bench at
+#     another load index), when (optional) picks the timing or internal_power group of that side state,
 #     side_state (every table of the arc replaced by the bench's own measurement in the side state `side`).
 
 [[case]]
@@ -137,4 +139,86 @@ pin = "Y"
 related = "B1"
 op = "side_state"
 side = "!A1&!A2"
+must_fail = ["regen", "resim"]
+
+# The pass-input cell cplxor2_1 (its timing and internal_power groups per input, output and side state, named by
+# `when`; tests/test_bench_pass.py also applies these cases to the bench-filled fixture liberty_pass_fixture.lib).
+[[case]]
+id = "cpl_delay_halved"
+what = "one cell_rise entry of cplxor2_1 A->X when !B halved"
+cell = "guardcell__cplxor2_1"
+pin = "X"
+related = "A"
+when = "!B"
+group = "timing"
+table = "cell_rise"
+point = [3, 3]
+op = "scale"
+factor = 0.5
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "cpl_sense_tables_swapped"
+what = "cplxor2_1 A->X: the positive_unate (when !B) and negative_unate (when B) arcs' timing tables swapped"
+cell = "guardcell__cplxor2_1"
+pin = "X"
+related = "A"
+op = "swap_arcs"
+whens = ["!B", "B"]
+tables = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "cpl_sense_swapped"
+what = "timing_sense of cplxor2_1 A->X when !B written negative_unate"
+cell = "guardcell__cplxor2_1"
+pin = "X"
+related = "A"
+when = "!B"
+op = "set_attr"
+group = "timing"
+attr = "timing_sense"
+value = "negative_unate"
+must_fail = ["regen", "resim", "spec"]
+
+[[case]]
+id = "cpl_edge_swapped"
+what = "cell_rise and cell_fall tables of cplxor2_1 A->X when B swapped"
+cell = "guardcell__cplxor2_1"
+pin = "X"
+related = "A"
+when = "B"
+op = "swap_tables"
+tables = ["cell_rise", "cell_fall"]
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "cpl_cap_min_for_max"
+what = "cplxor2_1 pin A capacitance measured at the smallest load index instead of the largest"
+cell = "guardcell__cplxor2_1"
+pin = "A"
+op = "cap_at_load"
+load_index = 0
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "cpl_when_swapped"
+what = "cplxor2_1's !A&B and A&!B leakage states' when swapped"
+cell = "guardcell__cplxor2_1"
+op = "swap_when"
+whens = ["!A&B", "A&!B"]
+must_fail = ["resim"]
+
+[[case]]
+id = "cpl_power_halved"
+what = "one rise_power entry of cplxor2_1 B->Y when A halved"
+cell = "guardcell__cplxor2_1"
+pin = "Y"
+related = "B"
+when = "A"
+group = "internal_power"
+table = "rise_power"
+point = [3, 3]
+op = "scale"
+factor = 0.5
 must_fail = ["regen", "resim"]

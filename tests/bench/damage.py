@@ -1,0 +1,97 @@
+"""Damaged copies of a Liberty for the must-fail cases (tests/cases/liberty_damage.toml): each op changes one kind
+of entry the way a wrong characteriser would. Used by tests/test_liberty_cases.py (the committed Liberty) and
+tests/test_bench_pass.py (the pass-input fixture)."""
+import pathlib
+
+import bench
+import checks
+import liberty as L
+import passin
+
+
+def arc_group(lib, case, kind):
+    """The case's timing or internal_power group: output `pin`, `related`, and `when` if the case names one."""
+    cg = L.cell(lib, case["cell"])
+    pin = cg.group("pin", case["pin"])
+    when = case.get("when", L.ANY)
+    g = L.timing(pin, case["related"], when) if kind == "timing" else L.internal_power(pin, case["related"], when)
+    if g is None:
+        raise KeyError(f"{case['id']}: no {kind} group {case['related']}->{case['pin']} when {case.get('when')}")
+    return g
+
+
+def damage(case, lib_path, gmin, workdir, netlist_kind=None):
+    """The Liberty at lib_path with the case's damage applied (a liberty.Group)."""
+    lib = L.read(lib_path)
+    cg = L.cell(lib, case["cell"])
+    op = case["op"]
+    short = case["cell"].split("__", 1)[1]
+    if op == "scale" and "table" in case:
+        t = arc_group(lib, case, case["group"]).group(case["table"])
+        rows = t.table()
+        i, j = case["point"]
+        rows[i][j] *= case["factor"]
+        t.set_table(rows)
+    elif op == "scale":
+        pg = cg.group("pin", case["pin"])
+        pg.set_attr(case["attr"], L.fmt(float(pg.attr(case["attr"])) * case["factor"]))
+    elif op == "swap_tables":
+        g = arc_group(lib, case, case.get("group", "timing"))
+        a, b = (g.group(k) for k in case["tables"])
+        ta, tb = a.table(), b.table()
+        a.set_table(tb)
+        b.set_table(ta)
+    elif op == "swap_arcs":
+        # the tables of two timing groups of one pin pair (two side states) exchanged, their `when` and
+        # timing_sense kept: each state's figures written under the other state
+        x, y = (arc_group(lib, dict(case, when=w), "timing") for w in case["whens"])
+        for k in case["tables"]:
+            tx, ty = x.group(k).table(), y.group(k).table()
+            x.group(k).set_table(ty)
+            y.group(k).set_table(tx)
+    elif op == "swap_when":
+        gs = {g.attr("when"): g for g in cg.groups("leakage_power")}
+        x, y = case["whens"]
+        gs[x].set_attr("when", y)
+        gs[y].set_attr("when", x)
+    elif op == "set_attr":
+        g = arc_group(lib, case, case["group"]) if "group" in case else cg.group("pin", case["pin"])
+        g.set_attr(case["attr"], case["value"])
+    elif op == "side_state":
+        # the arc's six tables as the bench measures them with the side inputs forced to `side` (both edges):
+        # what a characteriser that took that state instead of the worst one would write
+        forced = {t.lstrip("!"): not t.startswith("!") for t in case["side"].split("&")}
+        r = bench.resim_cell(str(lib_path), case["cell"], short, "all", pathlib.Path(workdir) / f"damage_{case['id']}",
+                             gmin, sides={case["related"]: forced}, pins=[case["related"]], netlist_kind=netlist_kind)
+        assert r["sides"][case["related"]]["rise"] == r["sides"][case["related"]]["fall"] == case["side"]
+        pts = r["arcs"][(case["related"], case["pin"])]
+        for grp, kinds in (("timing", checks.TIME_TABLES), ("internal_power", checks.POWER_TABLES)):
+            g = arc_group(lib, case, grp)
+            for kind in kinds:
+                rows = g.group(kind).table()
+                for (i, j), m in pts.items():
+                    rows[i][j] = m[kind]
+                g.group(kind).set_table(rows)
+    elif op == "cap_at_load":
+        # a pass input's rise and fall capacitance measured by the bench at another load index (e.g. the
+        # smallest instead of the largest), middle index_1 row, largest over the pin's arcs
+        r = passin.resim_pass_cell(str(lib_path), case["cell"], short, [], pathlib.Path(workdir) / f"damage_{case['id']}",
+                                   gmin, pins=[case["pin"]], netlist_kind=netlist_kind,
+                                   cap_point=(len(r_index(lib, cg)[0]) // 2, case["load_index"]))
+        (cr, cf), = r["caps"][case["pin"]].values()
+        pg = cg.group("pin", case["pin"])
+        for k, v in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
+            pg.set_attr(k, L.fmt(v))
+    elif op == "leak_min":
+        cg.set_attr("cell_leakage_power", L.fmt(min(float(g.attr("value")) for g in cg.groups("leakage_power"))))
+    else:
+        raise ValueError(op)
+    return lib
+
+
+def r_index(lib, cg):
+    """(index_1, index_2) of the cell's first timing table."""
+    for o in cg.groups("pin"):
+        for t in o.groups("timing"):
+            return L.table_index(lib, t.group("cell_rise"))
+    raise KeyError(f"{cg.name()}: no timing group")
