@@ -259,7 +259,7 @@ def _edges(vals, tag, f1, load, vdd, what):
 
 
 def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None, net=None, subckt=None, at=None,
-               sides=None, pins=None, netlist_kind=None):
+               sides=None, pins=None, netlist_kind=None, other_load=None):
     """Re-simulate every arc of a cell at the given table points ("all" or a list of (i, j)) and its
     pin capacitances and leakage states. With `at` = [(slew_ns, load_pf), ...] it simulates those
     conditions instead (keys are the tuples); `net`/`subckt` simulate another netlist under the
@@ -271,13 +271,14 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
       caps[pin] = (rise, fall); leak[state-tuple] = nW; states listed in `inputs` order;
       sides[pin] = {"rise": when, "fall": when, "trials": {when: (cell_rise, cell_fall) at the middle point}}.
     netlist_kind "schematic" simulates the hand schematic even where an extracted netlist exists (None: as
-    netlist()). A cell with pass inputs (an input net at a device's source or drain in its schematic) goes to
+    netlist()). other_load: a pass-input cell's load on the outputs other than the arc's (passin.PassBench).
+    A cell with pass inputs (an input net at a device's source or drain in its schematic) goes to
     passin.resim_pass_cell (its pins driven through the spec's driving cell, tables keyed by the pin transition)."""
     if net is None:
         import passin
         if passin.cell_pass_inputs(cell_name, short):
             return passin.resim_pass_cell(lib_path, cell_name, short, points, workdir, gmin, at=at, sides=sides,
-                                          pins=pins, netlist_kind=netlist_kind)
+                                          pins=pins, netlist_kind=netlist_kind, other_load=other_load)
         if netlist_kind == "schematic":
             net, subckt = ROOT / "cells" / short / f"{cell_name}.spice", cell_name
     lib = L.read(lib_path)

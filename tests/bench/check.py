@@ -46,6 +46,9 @@ def main(argv=None):
     ap.add_argument("--corner", action="append", help="Liberty corner (repeatable; default every one of the spec)")
     ap.add_argument("--netlist", choices=["auto", "schematic", "extracted"], default="auto",
                     help="auto: extracted where build/ext/<rc> has it (as the tests), else the schematic")
+    ap.add_argument("--other-output-load", default=None,
+                    help="a pass-input cell's load on the outputs other than the arc's: pF, or 'same' (default: "
+                         "passin.OTHER_OUTPUT_LOAD_PF, none)")
     ap.add_argument("--json", help="write the measured figures here")
     a = ap.parse_args(argv)
     spec = session.spec()
@@ -55,6 +58,12 @@ def main(argv=None):
     corners = a.corner or sorted(k for k, v in spec["corners"].items() if {"timing", "leakage"} & set(v["use"]))
     tcorner = session.timing_corner()
     ok, dump = True, {}
+    other = a.other_output_load
+    if other not in (None, "same"):
+        try:
+            other = float(other)
+        except ValueError:
+            ap.error(f"--other-output-load {other!r}: a number of pF or 'same'")
     for short in a.cell:
         if short not in intents:
             print(f"{short}: no cells/{short}/cell.toml")
@@ -67,7 +76,8 @@ def main(argv=None):
             t0 = time.time()
             r = bench.resim_cell(str(lib_path), name, short, pts,
                                  session.ROOT / "build" / "run" / "bench" / f"check_{short}_{corner}", gmin,
-                                 netlist_kind=None if a.netlist == "auto" else a.netlist)
+                                 netlist_kind=None if a.netlist == "auto" else a.netlist,
+                                 other_load=other)
             fails = checks.resim_check(lib_path, {name: r}, tol["resim_rel"], tol["resim_abs_ns"])
             w = worst_ratio(lib_path, name, r, tol) if r["arcs"] else 0.0
             ok = ok and not fails

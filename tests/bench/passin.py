@@ -9,7 +9,7 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     from its own source VDRV (never booked to the cell); a side input is a DC level at its driver's input.
   - index_1 is the 20-80 % transition at the cell's pin: per arc and index_1 the driver's linear input ramp is
     searched (bracket, then regula falsi) until the pin transition at the middle load index is within SEARCH_REL of
-    index_1; that ramp serves every load of the row. Where the fastest ramp (RAMP_MIN_NS) already gives a slower pin
+    index_1 (0.2 %; the contract allows gc-char 1 %); that ramp serves every load of the row. Where the fastest ramp (RAMP_MIN_NS) already gives a slower pin
     transition (the driver's floor) the row uses the fastest ramp.
   - Arcs: a timing group with `when` is measured in that side state; one without `when` takes, per output edge,
     the sensitising state with the largest delay at the middle point (as bench.py does). Only the arc's output is
@@ -36,9 +36,11 @@ ROOT = B.ROOT
 BUILD = B.BUILD
 
 RAMP_MIN_NS = 0.001          # the fastest driver input ramp (0-100 %), 1 ps
-SEARCH_REL = 0.01            # the pin transition within 1 % of index_1
+# the pin transition within 0.2 % of index_1: tighter than the contract's 1 % so that the bench's own share of a
+# difference stays small (an internal energy near zero moved 5 % between a 1 % and a 0.2 % search)
+SEARCH_REL = 0.002
 SEARCH_STEPS = 16            # at most this many transients per row (both edges searched in each)
-OTHER_OUTPUT_LOAD_PF = 0.0   # the outputs that are not the arc's own carry no load
+OTHER_OUTPUT_LOAD_PF = 0.0   # the outputs that are not the arc's own carry no load (see PassBench other_load)
 
 _NUM = r"[-+0-9.eE]+"
 
@@ -183,7 +185,10 @@ class Pipe:
 
 # ------------------------------------------------------------------------------------------------ the bench
 class PassBench:
-    def __init__(self, lib_path, cell_name, short, workdir, gmin, netlist_kind=None):
+    def __init__(self, lib_path, cell_name, short, workdir, gmin, netlist_kind=None, other_load=None):
+        """other_load: the load (pF) on the outputs that are not the arc's own, or "same" (the arc's load on every
+        output); None = OTHER_OUTPUT_LOAD_PF. The contract does not fix it and the figures depend on it (cplxor2_1
+        A->X with Y at the same load: delays up to +19 %, internal energy by more than a factor of 2)."""
         self.lib = L.read(lib_path)
         self.lib_path = lib_path
         self.cg = L.cell(self.lib, cell_name)
@@ -211,6 +216,9 @@ class PassBench:
         self.idx1, self.idx2 = L.table_index(self.lib, tg0.group("cell_rise"))
         self.mid1, self.mid2 = len(self.idx1) // 2, len(self.idx2) // 2
         self.gmin = gmin
+        self.other_load = OTHER_OUTPUT_LOAD_PF if other_load is None else other_load
+        if self.other_load != "same" and not isinstance(self.other_load, (int, float)):
+            raise B.BenchError(f"other output load {other_load!r}: expected a number (pF) or 'same'")
         self.workdir = pathlib.Path(workdir or (BUILD / "run" / "bench" / short)).resolve()
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.ramps = {}      # (pin, side when, out) -> {row: (ramp rise ns, ramp fall ns, floor rise?, floor fall?)}
@@ -230,7 +238,9 @@ class PassBench:
                  f'.include "{self.net}"']
         if dnet.resolve() != self.net.resolve():
             lines.append(f'.include "{dnet}"')
-        lines += [f".option gmin={self.gmin}", f".temp {self.temp}",
+        # reltol 1e-4: an edge's internal energy is a difference of supply and pin energies ~100 times larger
+        # in places; at the default 1e-3 it moved by 1e-4 pJ with the step ceiling, at 1e-4 by 1e-5 pJ
+        lines += [f".option gmin={self.gmin}", ".option reltol=1e-4", f".temp {self.temp}",
                   f"VSUP pwr 0 {self.vdd}", f"VWELL pb 0 {self.vdd}",
                   "VRTN rtn 0 0", "VRNB rnb 0 0",
                   # the drivers' own supply: their energy is never the cell's
@@ -287,7 +297,8 @@ class PassBench:
                 lv = vdd if self.din(side[k]) else 0
                 c.append(f"alter @{src}[pwl] = [ 0 {lv} {tend} {lv} ]")
         for o in self.outs:
-            c.append(f"alter cload{o.lower()} = {(load if o == out else OTHER_OUTPUT_LOAD_PF) * 1e-12}")
+            other = load if self.other_load == "same" else self.other_load
+            c.append(f"alter cload{o.lower()} = {(load if o == out else other) * 1e-12}")
         c.append(f"tran 1p {tend} 0 {tmax}")
         self.n_tran += 1
         a = f"v(n{pin.lower()})"
@@ -379,7 +390,7 @@ class PassBench:
                     bad = [("rise", "fall")[e] for e in (0, 1) if not st[e]["done"]]
                     raise B.BenchError(f"{self.name} {self.corner}: pin {pin} ({B.when(side)}, load on {out}): "
                                        f"no driver ramp gives a {'/'.join(bad)} pin transition of {T} ns within "
-                                       f"{SEARCH_REL:.0%} in {SEARCH_STEPS} steps (see {self.pipe.log.name})")
+                                       f"{SEARCH_REL:.1%} in {SEARCH_STEPS} steps (see {self.pipe.log.name})")
                 xs = []
                 for e, s in enumerate(st):
                     if s["done"]:
@@ -587,13 +598,14 @@ class PassBench:
 
 
 def resim_pass_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None, at=None, sides=None, pins=None,
-                    netlist_kind=None, cap_point=None):
+                    netlist_kind=None, cap_point=None, other_load=None):
     """bench.resim_cell for a cell with pass inputs (same arguments and result, see there); arcs are keyed
     (pin, out) for a timing group without `when` and (pin, out, when) for one with; caps[pin] = {cap point: (rise,
     fall)} with cap_at[pin] naming the point; floors[pin] = the pin's (rise, fall) transition at the fastest driver
     ramp, the largest over its arcs (ns). `cap_point` = (i, j) replaces the capacitance point (damage cases)."""
-    b = PassBench(lib_path, cell_name, short, workdir, gmin, netlist_kind)
+    b = PassBench(lib_path, cell_name, short, workdir, gmin, netlist_kind, other_load)
     res = b.resim(points, at=at, sides=sides, pins=pins, cap_point=cap_point)
+    res["other_load"] = b.other_load
     if pins is None:
         res["leak"] = b.leakage()
     return res

@@ -18,6 +18,7 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import bench  # noqa: E402
+import check  # noqa: E402
 import checks  # noqa: E402
 import liberty as L  # noqa: E402
 import session  # noqa: E402
@@ -119,6 +120,12 @@ def main():
         ours = bench.resim_cell(str(session.LIB_DIR / session.lib_name(tcorner)), name, short, [], RUN / f"ours_{short}",
                                 gmin, at=[POINT])
         have_kit = (KIT / "cdl" / f"sky130_fd_sc_hvl__{kit_twin(short)}.cdl").is_file()
+        if have_kit:
+            # the kit's cell under our Liberty's conditions: only where it has every pin of ours (not for a
+            # two-output cell beside a one-output twin) and no pass input (its bench drives pins ideally)
+            kn, ks = kit_netlist(short)
+            ours_pins = {p.name().upper() for p in cg.groups("pin")}
+            have_kit = ours_pins <= {p.upper() for p in bench.subckt_ports(kn, ks)} and not ours.get("pass_inputs")
         kit = {"arcs": {}, "inputs": ours["inputs"]}
         kit_leak = {c: {} for c in lcorners}
         for c in (lcorners if have_kit else []):
@@ -132,17 +139,19 @@ def main():
         summary["cells"][name] = {"delay": {}, "leakage": {}}
         for o in [p for p in cg.groups("pin") if p.attr("direction") == "output"]:
             for t in o.groups("timing"):
-                a = t.attr("related_pin")
+                a, w = t.attr("related_pin"), t.attr("when")
+                key = (a, o.name()) if w is None else (a, o.name(), w)
+                arc = f"{a}->{o.name()}" + ("" if w is None else f" when {w}")
                 for fig in figures:
                     tab = t.group(fig)
                     i1, i2 = L.table_index(lib, tab)
                     from_lib = bench_lib = None
                     from_lib = _bilinear(i1, i2, tab.table(), *POINT)
-                    ob = ours["arcs"][(a, o.name())][POINT][fig]
-                    kb = kit["arcs"][(a, o.name())][POINT][fig] if kit["arcs"] else float("nan")
+                    ob = ours["arcs"][key][POINT][fig]
+                    kb = kit["arcs"][key][POINT][fig] if key in kit["arcs"] else float("nan")
                     kl = krow.get(f"{fig}_interp", "") if krow.get("arc", "").startswith(f"{a}->") else ""
-                    lines.append(f"| {short} | {a}->{o.name()} | {fig} | {from_lib:.4f} | {ob:.4f} | {kb:.4f} | {kl or '-'} |")
-                    summary["cells"][name]["delay"][f"{a}->{o.name()} {fig}"] = {
+                    lines.append(f"| {short} | {arc} | {fig} | {from_lib:.4f} | {ob:.4f} | {kb:.4f} | {kl or '-'} |")
+                    summary["cells"][name]["delay"][f"{arc} {fig}"] = {
                         "liberty": from_lib, "bench": ob, "kit_bench": kb, "kit_liberty": kl or None}
         # 4. leakage per state
         for c in lcorners:
@@ -168,7 +177,7 @@ def main():
     for short, name in session.logic_cells():
         fails = checks.resim_check(session.LIB_DIR / session.lib_name(tcorner), {name: res[name]},
                                    tol["resim_rel"], tol["resim_abs_ns"])
-        worst = _worst(lib, name, res[name], tol)
+        worst = check.worst_ratio(session.LIB_DIR / session.lib_name(tcorner), name, res[name], tol)
         rep = {"cell": short, "step": "resim", "pass": not fails, "figure": round(worst, 3),
                "detail": (f"worst |Liberty - bench| / tolerance over every arc and table point ({res[name]['netlist']} "
                           f"netlist); " + ("; ".join(fails[:5]) if fails else "all entries within tolerance"))}
@@ -193,20 +202,6 @@ def _bilinear(i1, i2, t, x, y):
     b, fb = seg(i2, y)
     return (t[a][b] * (1 - fa) * (1 - fb) + t[a][b + 1] * (1 - fa) * fb + t[a + 1][b] * fa * (1 - fb)
             + t[a + 1][b + 1] * fa * fb)
-
-
-def _worst(lib, name, r, tol):
-    cg = L.cell(lib, name)
-    w = 0.0
-    for (pin, o), pts in r["arcs"].items():
-        tg = L.timing(cg.group("pin", o), pin)
-        ip = L.internal_power(cg.group("pin", o), pin)
-        for kind, g, ab in [(k, tg, tol["resim_abs_ns"]) for k in checks.TIME_TABLES] + \
-                           [(k, ip, 0.0) for k in checks.POWER_TABLES]:
-            tab = g.group(kind).table()
-            for (i, j), m in pts.items():
-                w = max(w, abs(tab[i][j] - m[kind]) / checks.tolerance(m[kind], tol["resim_rel"], ab))
-    return w
 
 
 if __name__ == "__main__":
