@@ -9,11 +9,13 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     from its own source VDRV (never booked to the cell); a side input is a DC level at its driver's input.
   - index_1 is the 20-80 % transition at the cell's pin: per arc and index_1 the driver's linear input ramp is
     searched (bracket, then regula falsi) until the pin transition at the middle load index is within SEARCH_REL of
-    index_1 (0.2 %; the contract allows gc-char 1 %); that ramp serves every load of the row. Where the fastest ramp (RAMP_MIN_NS) already gives a slower pin
-    transition (the driver's floor) the row uses the fastest ramp.
+    index_1 (0.2 %; the contract allows gc-char 1 %); that ramp serves every load of the row. Where the fastest
+    ramp (RAMP_MIN_NS, 0-100 %) already gives a slower pin transition (the driver's floor) the row uses it. An
+    inverter driver compresses its input edge: a 1.6 ns pin transition takes a 20-30 ns input ramp.
   - Arcs: a timing group with `when` is measured in that side state; one without `when` takes, per output edge,
     the sensitising state with the largest delay at the middle point (as bench.py does). Only the arc's output is
-    loaded (index_2); every other output has no load (OTHER_OUTPUT_LOAD_PF).
+    loaded (index_2); every other output has no load (OTHER_OUTPUT_LOAD_PF; the contract leaves it open and the
+    figures depend on it, so `other_load` can set it to a value or "same").
   - Delay: pin 50 % to output 50 %; transitions 20-80 %; internal energy of an output edge = energy from VPWR and
     VPB plus the energy into the cell through every input pin (integral of V_pin * I_pin) over the hold window W of
     bench.py, minus C_load * VDD^2 / 2; W's "full ramp" is the driver's input ramp of the row.
@@ -21,6 +23,8 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     index_1 row and the largest load, the largest over the pin's arcs (rise and fall apart). A gate-only input of
     such a cell: the same at the middle load.
   - Leakage: as bench.py (inputs ideal DC sources, no drivers), its own batch run.
+  Numerics: reltol 1e-4 (an edge's energy is a small difference of large supply and pin energies), the step
+  ceiling from the row's pin transition as bench.py's, capped at 5 ps; identical transients run once.
 """
 import itertools
 import os
