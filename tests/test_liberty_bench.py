@@ -1,7 +1,10 @@
 """Independent bench (tests/bench: its own SPICE decks, ngspice in batch mode, .meas) against the committed tt
 Liberty: every arc at every table point (cell_rise, cell_fall, rise/fall_transition within resim_rel or
 resim_abs_ns, whichever is larger; internal power within resim_rel), timing_sense, pin capacitance and leakage per
-`when` within resim_rel; the other Liberty corners at the tables' corner and middle points and every leakage state."""
+`when` within resim_rel; the other Liberty corners at the tables' corner and middle points and every leakage state.
+A cell with pass inputs (cplxor2_1) is re-simulated by tests/bench/passin.py: inputs driven through the spec's driving
+cell, index_1 at the pin, one arc per timing group's `when`, energy through the pins, capacitance at the largest load.
+One command for a Liberty folder: python3 tests/bench/check.py --lib-dir DIR --cell cplxor2_1."""
 import pathlib
 import sys
 
