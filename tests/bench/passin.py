@@ -23,7 +23,7 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     index_1 row and the largest load, the largest over the pin's arcs (rise and fall apart). A gate-only input of
     such a cell: the same at the middle load.
   - Leakage: as bench.py (inputs ideal DC sources, no drivers), its own batch run.
-  Numerics: reltol 1e-4 (an edge's energy is a small difference of large supply and pin energies), the step
+  Numerics: reltol 1e-5 (an edge's energy is a small difference of large supply and pin energies), the step
   ceiling from the row's pin transition as bench.py's, capped at 5 ps; identical transients run once.
 """
 import itertools
@@ -242,9 +242,10 @@ class PassBench:
                  f'.include "{self.net}"']
         if dnet.resolve() != self.net.resolve():
             lines.append(f'.include "{dnet}"')
-        # reltol 1e-4: an edge's internal energy is a difference of supply and pin energies ~100 times larger
-        # in places; at the default 1e-3 it moved by 1e-4 pJ with the step ceiling, at 1e-4 by 1e-5 pJ
-        lines += [f".option gmin={self.gmin}", ".option reltol=1e-4", f".temp {self.temp}",
+        # reltol 1e-5: an edge's internal energy is a difference of supply and pin energies ~100 times larger in
+        # places; with the step ceiling cut to 0.4x, a row at the driver's floor (1 ps ramp) moved by 2e-4 pJ at
+        # the default 1e-3 and at 1e-4, by 7e-6 pJ at 1e-5 (at little cost: the step ceiling sets the step count)
+        lines += [f".option gmin={self.gmin}", ".option reltol=1e-5", f".temp {self.temp}",
                   f"VSUP pwr 0 {self.vdd}", f"VWELL pb 0 {self.vdd}",
                   "VRTN rtn 0 0", "VRNB rnb 0 0",
                   # the drivers' own supply: their energy is never the cell's
