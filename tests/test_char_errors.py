@@ -69,7 +69,7 @@ def pass_cell():
             w = line.split()
             if w and w[0][:1] in "Xx" and len(w) > 4 and (w[1] in c["inputs"] or w[3] in c["inputs"]):
                 return d.name, c
-    pytest.skip("no cell with pass inputs")
+    pytest.fail("no cell with pass inputs under cells/ (cplxor2_1 has A and B): nothing to test the driver error on")
 
 
 def test_driver_that_reaches_no_pin_transition_names_cell_pin_corner(tmp_path):

@@ -85,7 +85,7 @@ def library_cdl():
     for p in (ROOT / "lib" / "guardcell.cdl", BUILD / "lib" / "guardcell.cdl"):
         if p.exists() and re.search(rf"^\.subckt\s+{TOP}\s", p.read_text(), re.M | re.I):
             return p
-    pytest.skip(f"no .SUBCKT {TOP} in lib/guardcell.cdl or build/lib/guardcell.cdl yet (gc-char writes it)")
+    pytest.fail(f"no .SUBCKT {TOP} in lib/guardcell.cdl or build/lib/guardcell.cdl (gc-char writes it: make lib-update)")
 
 
 @pytest.mark.parametrize("case", ["good"] + sorted(CASES))
@@ -121,12 +121,11 @@ def test_nxcut_netlist_written(nxcut_netlists):
 
 @pytest.mark.parametrize("case", ["good", "nxcut"])
 def test_nxcut_extsim(nxcut_netlists, case):
-    """The extracted-function check on the same two netlists (it learns two-output cells on another branch: until
-    then it cannot run here, and the test says so)."""
+    """The extracted-function check on the same two netlists: the undamaged one passes, the cut one fails."""
     f = DMG / f"lvs_cpl_{case}" / "reports" / "extsim" / f"damage_cpl_{case}.json"
     f.unlink(missing_ok=True)
     p, f = gate("extsim", case, "--netlist", nxcut_netlists[case])
     if p.returncode >= 2 or not f.exists():
-        pytest.skip(f"extsim cannot check {CELL} here: {(p.stdout + p.stderr).strip()[-200:]}")
+        pytest.fail(f"extsim cannot check {CELL}: {(p.stdout + p.stderr).strip()[-200:]}")
     r = json.loads(f.read_text())
     assert r["pass"] == (case == "good"), r["detail"]

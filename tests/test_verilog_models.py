@@ -237,7 +237,7 @@ def test_verilator_lint(cell, power):
     """Every module lints clean with `verilator --lint-only -Wall -Wno-DECLFILENAME` (the models carry their own
     lint_off for the unused well pins and the untimed specify blocks)."""
     if shutil.which("verilator") is None:
-        pytest.skip("verilator not on PATH")
+        pytest.fail("verilator not on PATH (the machine image has it)")
     mod = INTENTS[cell]["name"]
     module_body(mod)
     cmd = ["verilator", "--lint-only", "-Wall", "-Wno-DECLFILENAME", "--top-module", mod] + \
@@ -296,7 +296,7 @@ def test_delay_check_catches_swapped_conditions(tmp_path):
         if pairs:
             break
     else:
-        pytest.skip("no module with state-dependent specify paths of differing delays")
+        pytest.fail("no module with state-dependent specify paths of differing delays (cplxor2_1 has them)")
     a, b = pairs[0]
     body = module_body(c["name"])
 
