@@ -29,8 +29,8 @@
 //! - outputs: each output's arcs come from its own function (cell.toml `function`, one per output); a non-unate
 //!   output has one arc per input and sensitising state (its `when`), and only the arc's output is loaded.
 //! - a cell with pass inputs (pass.rs) is driven through copies of the spec's driving cell: index_1 is then
-//!   the transition at the pin, energy includes what enters through the pins, and pin capacitance comes
-//!   from the largest load (docs/cpl.md).
+//!   the transition at the pin, energy includes what enters through the pins, and a pass input's pin
+//!   capacitance is measured with every output at its max_capacitance of the corner (docs/cpl.md).
 
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -117,6 +117,10 @@ pub struct CornerResult {
     #[serde(default)]
     pub load_seconds: f64,
     pub transient_runs: usize,
+    /// a cell with pass inputs: the load on each output (its max_capacitance at this corner, pF) with which the pass
+    /// inputs' pin capacitance was measured
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub pin_cap_loads: BTreeMap<String, f64>,
 }
 
 /// One cell's characterisation: its intent (cells/<cell>/cell.toml) and the results per corner.
@@ -400,6 +404,30 @@ struct Ctx<'a> {
 
 /// (rising-input edge, falling-input edge) of one transient.
 type Run = (EdgeMeas, EdgeMeas);
+
+/// The output loads of a driven run: `Arc` on the arc's output only (the tables), `Each` on every output (pF by
+/// output: the pass inputs' pin capacitance at every output's max_capacitance).
+enum Load<'a> {
+    Arc(f64),
+    Each(&'a BTreeMap<String, f64>),
+}
+
+/// One arc's driven tables in one side state: runs[row][load], the search's findings, and per row the driver input
+/// ramps (pin rise, pin fall; s) and the time-step basis (s) the row was run with.
+struct Driven {
+    runs: Vec<Vec<Option<Run>>>,
+    info: DriveInfo,
+    ramps: Vec<(f64, f64)>,
+    basis: Vec<f64>,
+}
+
+/// A pass input's arc whose pin capacitance is measured once the corner's max_capacitance per output is known:
+/// (output index, arc index) in `outs`, and per side state used by its tables the CAP_POINT row's ramps and basis.
+struct CapJob {
+    out: usize,
+    arc: usize,
+    states: Vec<(Vec<bool>, (f64, f64), f64)>,
+}
 /// (driver input ramp, pin transition) points of the ramp search, s.
 type Points = Vec<(f64, f64)>;
 
@@ -412,6 +440,25 @@ impl<'a> Ctx<'a> {
             self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
         }
         Ok(())
+    }
+
+    /// The loads of a driven run; returns (the arc output's load, the largest load), pF.
+    fn set_load(&mut self, cell: &CellInfo, out: &str, load: &Load) -> Res<(f64, f64)> {
+        match load {
+            Load::Arc(c) => {
+                self.loads(cell, out, *c)?;
+                Ok((*c, *c))
+            }
+            Load::Each(m) => {
+                let mut big = 0.0f64;
+                for o in &cell.outputs {
+                    let c = *m.get(o).ok_or_else(|| format!("no load for output {o}"))?;
+                    self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
+                    big = big.max(c);
+                }
+                Ok((m[out], big))
+            }
+        }
     }
 
     /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
@@ -477,15 +524,16 @@ impl<'a> Ctx<'a> {
     /// energy adds every input's V_pin * I_pin (into the cell) to VPWR's; the input charge is the pin's meter
     /// current.
     #[allow(clippy::too_many_arguments)]
-    fn driven(&mut self, cell: &CellInfo, drv: &Driver, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, basis: f64, ramp: (f64, f64), load_pf: f64) -> Res<Run> {
-        let th = &self.th;
+    fn driven(&mut self, cell: &CellInfo, drv: &Driver, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, basis: f64, ramp: (f64, f64), load: &Load) -> Res<Run> {
         let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
-        // each pin state is held W = its driver input ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load
-        let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
+        let (load_pf, big) = self.set_load(cell, out, load)?;
+        let th = &self.th;
+        // each pin state is held W = its driver input ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load (the largest
+        // output load when every output is loaded)
+        let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * big) * 1e-9;
         let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
         let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
         let tstep = (basis / span / 50.0).clamp(0.5e-12, 10e-12);
-        self.loads(cell, out, load_pf)?;
         let th = &self.th;
         let t1 = 0.1e-9;
         let t2 = t1 + w_rise;
@@ -568,14 +616,14 @@ impl<'a> Ctx<'a> {
         loads: &[f64],
         rows: &[usize],
         cols: &[usize],
-    ) -> Res<(Vec<Vec<Option<Run>>>, DriveInfo)> {
+    ) -> Res<Driven> {
         let mut runs: Vec<Vec<Option<Run>>> = (0..slews.len()).map(|_| (0..loads.len()).map(|_| None).collect()).collect();
         let mut info = DriveInfo::default();
         let mid = CAP_POINT.1;
         let cm = loads[mid];
         // the driver's floor: the fastest ramp on both edges
         let fl = self
-            .driven(cell, drv, out, f, arc, side, vdd, slews[0] * 1e-9, (pass::RAMP_MIN, pass::RAMP_MIN), cm)
+            .driven(cell, drv, out, f, arc, side, vdd, slews[0] * 1e-9, (pass::RAMP_MIN, pass::RAMP_MIN), &Load::Arc(cm))
             .map_err(|e| format!("driver floor run (input ramp {:e} s) at load {cm} pF: {e}", pass::RAMP_MIN))?;
         info.floor_rise = fl.0.pin_tr * 1e9;
         info.floor_fall = fl.1.pin_tr * 1e9;
@@ -609,7 +657,7 @@ impl<'a> Ctx<'a> {
                     ));
                 }
                 let r = (er.cur, ef.cur);
-                let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], r, cm).map_err(|e| {
+                let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], r, &Load::Arc(cm)).map_err(|e| {
                     format!("row slew {} ns ramp search run {} (driver input ramps {:e} / {:e} s) at load {cm} pF: {e}", slews[i], n + 1, r.0, r.1)
                 })?;
                 er.update(r.0, m.0.pin_tr);
@@ -655,7 +703,7 @@ impl<'a> Ctx<'a> {
             }
             for &j in cols {
                 if runs[i][j].is_none() {
-                    let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], ramps[i], loads[j]).map_err(|e| {
+                    let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], ramps[i], &Load::Arc(loads[j])).map_err(|e| {
                         format!(
                             "point slew {} ns load {} pF (driver input ramps {:e} / {:e} s): {e}",
                             slews[i], loads[j], ramps[i].0, ramps[i].1
@@ -665,7 +713,7 @@ impl<'a> Ctx<'a> {
                 }
             }
         }
-        Ok((runs, info))
+        Ok(Driven { runs, info, ramps, basis })
     }
 }
 
@@ -759,9 +807,9 @@ pub fn characterise(
         return Ok(res);
     }
     let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
-    let loads = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
+    let loads1 = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
     let drive = drive_of(&cell.name);
-    let loads: Vec<f64> = loads.iter().map(|l| l * drive).collect();
+    let loads: Vec<f64> = loads1.iter().map(|l| l * drive).collect();
     let full_rail = spec.f64("characterisation.full_rail_fraction")?;
     let threads = spec.f64("characterisation.ngspice_threads")?;
     // per output: its function and timing arcs (a non-unate arc split per sensitising state, logic.rs)
@@ -848,9 +896,10 @@ pub fn characterise(
         };
         // the point at which the sensitising states of an arc are compared (module doc)
         let mid = (slews.len() / 2, loads.len() / 2);
-        for (out, f, arcs) in &outs {
+        let mut cap_jobs: Vec<CapJob> = Vec::new();
+        for (oi, (out, f, arcs)) in outs.iter().enumerate() {
             let out = out.as_str();
-            for arc in arcs {
+            for (ai, arc) in arcs.iter().enumerate() {
                 let when = if arc.conditional { side_when(&cell.inputs, arc.pin_index, &arc.sides[0]) } else { String::new() };
                 let arc_name = format!("{}->{out}{}", arc.pin, if when.is_empty() { String::new() } else { format!(" when {when}") });
                 let pt_err = |side: &[bool], s: f64, c: f64, e: String| {
@@ -888,8 +937,8 @@ pub fn characterise(
                     drive: None,
                 };
                 let cap = if let Some(drv) = &driver {
-                    // driven (pass inputs): one side state per run set; pin capacitance at the largest load for a
-                    // pass input (the output charge it passes), at CAP_POINT for an input that is only a gate
+                    // driven (pass inputs): one side state per run set; pin capacitance of a pass input once every
+                    // output's max_capacitance is known (below), at CAP_POINT for an input that is only a gate
                     let d_err = |side: &[bool], e: String| {
                         let st = side_when(&cell.inputs, arc.pin_index, side);
                         format!(
@@ -907,10 +956,10 @@ pub fn characterise(
                     if arc.sides.len() > 1 {
                         let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
                         for (k, side) in arc.sides.iter().enumerate() {
-                            let (rs, _) = ctx
+                            let dt = ctx
                                 .driven_tables(cell, drv, out, f, arc, side, vdd, &slews, &loads, &[mid.0], &[mid.1])
                                 .map_err(|e| d_err(side, e))?;
-                            let (er, ef) = rs[mid.0][mid.1].as_ref().ok_or("no run at the middle point")?;
+                            let (er, ef) = dt.runs[mid.0][mid.1].as_ref().ok_or("no run at the middle point")?;
                             let (o_rise, o_fall) = if rises(side)? { (er, ef) } else { (ef, er) };
                             ar.side_trials.push(SideTrial {
                                 when: side_when(&cell.inputs, arc.pin_index, side),
@@ -927,22 +976,21 @@ pub fn characterise(
                     }
                     let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
                     let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
-                    let (runs_r, info) = ctx
+                    let dt_r = ctx
                         .driven_tables(cell, drv, out, f, arc, side_r, vdd, &slews, &loads, &all_rows, &all_cols)
                         .map_err(|e| d_err(side_r, e))?;
-                    let runs_f = if pick_f == pick_r {
+                    let dt_f = if pick_f == pick_r {
                         None
                     } else {
                         Some(
                             ctx.driven_tables(cell, drv, out, f, arc, side_f, vdd, &slews, &loads, &all_rows, &all_cols)
-                                .map_err(|e| d_err(side_f, e))?
-                                .0,
+                                .map_err(|e| d_err(side_f, e))?,
                         )
                     };
-                    let runs_f = runs_f.as_ref().unwrap_or(&runs_r);
+                    let (runs_r, runs_f) = (&dt_r.runs, &dt_f.as_ref().unwrap_or(&dt_r).runs);
                     for i in 0..slews.len() {
                         for j in 0..loads.len() {
-                            let (run_r, run_f) = (get(&runs_r, i, j)?, get(runs_f, i, j)?);
+                            let (run_r, run_f) = (get(runs_r, i, j)?, get(runs_f, i, j)?);
                             let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
                             let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
                             ar.cell_rise[i][j] = o_rise.delay * 1e9;
@@ -955,14 +1003,25 @@ pub fn characterise(
                     }
                     ar.side_when_rise = side_when(&cell.inputs, arc.pin_index, side_r);
                     ar.side_when_fall = side_when(&cell.inputs, arc.pin_index, side_f);
-                    ar.drive = Some(info);
-                    let (ci, cj) = if res.pass_inputs.contains(&arc.pin) { (CAP_POINT.0, loads.len() - 1) } else { CAP_POINT };
-                    let (run_r, run_f) = (get(&runs_r, ci, cj)?, get(runs_f, ci, cj)?);
-                    let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
-                    PinCap {
-                        pin: arc.pin.clone(),
-                        rise_capacitance: in_rise.input_charge / vdd * 1e12,
-                        fall_capacitance: -in_fall.input_charge / vdd * 1e12,
+                    ar.drive = Some(dt_r.info.clone());
+                    if res.pass_inputs.contains(&arc.pin) {
+                        // measured after every arc of the corner, at each output's max_capacitance: the row
+                        // CAP_POINT.0's ramps of every side state whose tables the arc holds
+                        let ci = CAP_POINT.0;
+                        let mut states = vec![(side_r.clone(), dt_r.ramps[ci], dt_r.basis[ci])];
+                        if let Some(d) = &dt_f {
+                            states.push((side_f.clone(), d.ramps[ci], d.basis[ci]));
+                        }
+                        cap_jobs.push(CapJob { out: oi, arc: ai, states });
+                        None
+                    } else {
+                        let (run_r, run_f) = (get(runs_r, CAP_POINT.0, CAP_POINT.1)?, get(runs_f, CAP_POINT.0, CAP_POINT.1)?);
+                        let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
+                        Some(PinCap {
+                            pin: arc.pin.clone(),
+                            rise_capacitance: in_rise.input_charge / vdd * 1e12,
+                            fall_capacitance: -in_fall.input_charge / vdd * 1e12,
+                        })
                     }
                 } else {
                     // worst state per output edge: largest delay at the middle point (first one on a tie)
@@ -1020,18 +1079,48 @@ pub fn characterise(
                             }
                         }
                     }
-                    cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?
+                    Some(cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?)
                 };
-                // a pin's capacitance: the largest over its arcs (outputs and side states)
-                match cr.pins.iter_mut().find(|p| p.pin == cap.pin) {
-                    Some(p) => {
-                        p.rise_capacitance = p.rise_capacitance.max(cap.rise_capacitance);
-                        p.fall_capacitance = p.fall_capacitance.max(cap.fall_capacitance);
-                    }
-                    None => cr.pins.push(cap),
+                if let Some(cap) = cap {
+                    merge_cap(&mut cr.pins, cap);
                 }
                 cr.arcs.push(ar);
             }
+        }
+        if let (Some(drv), false) = (&driver, cap_jobs.is_empty()) {
+            // pass inputs' pin capacitance: every output loaded at its own max_capacitance of this corner (from the
+            // transition tables just measured, as the Liberty writes it), the CAP_POINT row's driver ramps; the
+            // charge into the pin over each input edge, the largest over the pin's arcs and side states
+            let mut caps = BTreeMap::new();
+            for o in &cell.outputs {
+                let c = crate::liberty::output_max_capacitance(spec, &cell.name, o, &cr.arcs, &slews, &loads1)
+                    .map_err(|e| ctxerr(&format!("pin {o}: max_capacitance"), e))?;
+                caps.insert(o.clone(), c);
+            }
+            let caps_s = caps.iter().map(|(o, c)| format!("{o} {c} pF")).collect::<Vec<_>>().join(", ");
+            for job in &cap_jobs {
+                let (out, f, arcs) = &outs[job.out];
+                let arc = &arcs[job.arc];
+                for (side, ramp, basis) in &job.states {
+                    let st = side_when(&cell.inputs, arc.pin_index, side);
+                    let run = ctx.driven(cell, drv, out, f, arc, side, vdd, *basis, *ramp, &Load::Each(&caps)).map_err(|e| {
+                        format!(
+                            "gc-char: cell {} corner {} arc {}->{out} side state {st} pin {} (driven by {}): pin capacitance run \
+                             (driver input ramps {:e} / {:e} s, every output at its max_capacitance: {caps_s}): {e}",
+                            cell.name, corner.name, arc.pin, arc.pin, drv.info.name, ramp.0, ramp.1
+                        )
+                    })?;
+                    merge_cap(
+                        &mut cr.pins,
+                        PinCap {
+                            pin: arc.pin.clone(),
+                            rise_capacitance: run.0.input_charge / vdd * 1e12,
+                            fall_capacitance: -run.1.input_charge / vdd * 1e12,
+                        },
+                    );
+                }
+            }
+            cr.pin_cap_loads = caps;
         }
         // leakage: every input state, ideal DC inputs (no driver)
         circs.select(ctx.ng, false).map_err(|e| ctxerr("circuit", e))?;
@@ -1107,6 +1196,17 @@ fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f6
         return Err("leakage is not a number".into());
     }
     Ok(p)
+}
+
+/// A pin's capacitance: the largest over its arcs (outputs and side states).
+fn merge_cap(pins: &mut Vec<PinCap>, cap: PinCap) {
+    match pins.iter_mut().find(|p| p.pin == cap.pin) {
+        Some(p) => {
+            p.rise_capacitance = p.rise_capacitance.max(cap.rise_capacitance);
+            p.fall_capacitance = p.fall_capacitance.max(cap.fall_capacitance);
+        }
+        None => pins.push(cap),
+    }
 }
 
 /// The other inputs' state as a Liberty expression ("!A1&A2"), "" for a one-input cell.

@@ -79,6 +79,18 @@ pub fn max_capacitance(arcs: &[&ArcResult], slews: &[f64], loads: &[f64], max_tr
     Ok(if lim < ceiling { floor6(lim) } else { ceiling })
 }
 
+/// max_capacitance of output `out` of cell `name` at a corner from its arcs' transition tables: the spec's ceiling and
+/// max_transition, the loads of the cell's drive. The Liberty writes it and the pass-input pin capacitance loads every
+/// output with it (charz.rs).
+pub fn output_max_capacitance(spec: &Spec, name: &str, out: &str, arcs: &[ArcResult], slews: &[f64], loads1: &[f64]) -> Res<f64> {
+    let d = drive_of(name);
+    let ceiling = spec.f64("liberty.limits.max_capacitance_pf_drive1")? * d;
+    let loads: Vec<f64> = loads1.iter().map(|l| l * d).collect();
+    let maxtr = spec.f64("liberty.limits.default_max_transition_ns")?;
+    let arcs: Vec<&ArcResult> = arcs.iter().filter(|a| a.output == out).collect();
+    max_capacitance(&arcs, slews, &loads, maxtr, ceiling)
+}
+
 pub fn area_um2(spec: &Spec, width_sites: u32) -> Res<f64> {
     Ok(width_sites as f64 * spec.f64("library.site_width_um")? * spec.f64("library.row_height_um")?)
 }
@@ -114,7 +126,7 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   pin's slowest rise/fall_transition over its arcs and input transitions <= max_transition reaches").unwrap();
     writeln!(o, "   max_transition: linear interpolation in load between the table's two loads around the crossing,").unwrap();
     // the pass-input paragraph only when a cell has pass inputs: without one the header stays as it was
-    let ph = pass_header(spec, corner, cells, &slews, &loads1)?;
+    let ph = pass_header(spec, corner, cells, &slews)?;
     if ph.is_empty() {
         writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition. */").unwrap();
     } else {
@@ -194,7 +206,7 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
 
 /// The header paragraph on pass inputs (pass.rs), only when a cell of the library has them: the method, and the
 /// driver's floor per pin at this corner.
-fn pass_header(spec: &Spec, corner: &Corner, cells: &[CellResult], slews: &[f64], loads1: &[f64]) -> Res<Vec<String>> {
+fn pass_header(spec: &Spec, corner: &Corner, cells: &[CellResult], slews: &[f64]) -> Res<Vec<String>> {
     let pc: Vec<&CellResult> = cells.iter().filter(|c| c.kind == "logic" && !c.pass_inputs.is_empty()).collect();
     if pc.is_empty() {
         return Ok(Vec::new());
@@ -215,11 +227,19 @@ fn pass_header(spec: &Spec, corner: &Corner, cells: &[CellResult], slews: &[f64]
         format!("current into the cell, all inputs) over the hold time W = driver input ramp (full) + {} ns + {} ns/pF * C_load that", num(WINDOW_BASE_NS), num(WINDOW_NS_PER_PF)),
         "starts with the driver's input ramp, minus C_load*VDD^2/2. An input edge that toggles several outputs books the whole".into(),
         "cell's energy of that edge in each of their tables.".into(),
-        format!("Pin capacitance of a pass input: charge into the pin over its edge / VDD at index point ({}, {}) (the largest load), the", num(slews[CAP_POINT.0]), num(loads1[loads1.len() - 1])),
-        "largest over the pin's arcs and side states (the output charge the pin passes). Leakage: ideal DC inputs, no drivers.".into(),
+        "Pin capacitance of a pass input: charge drawn from the driver into the pin over its edge / VDD (rise and fall apart)".into(),
+        format!("at index_1 = {} (that row's driver ramp) with EVERY output loaded at its own max_capacitance of this corner (the", num(slews[CAP_POINT.0])),
+        "largest load the Liberty lets it drive, from the transition tables), the largest over the pin's arcs and side states:".into(),
+        "STA errs slow for every legal load. Leakage: ideal DC inputs, no drivers.".into(),
         "Non-unate outputs: one timing and internal_power group per input and sensitising state, with when and sdf_cond.".into(),
-        format!("Driver floor at {} (pin 20-80 % transition with the {} ps ramp at index_2[{}], largest over the pin's arcs):", corner.name, num(RAMP_MIN * 1e12), CAP_POINT.1),
+        format!("Loads of the pass inputs' pin capacitance at {} (each output's max_capacitance, pF):", corner.name),
     ];
+    for c in &pc {
+        let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
+        let l: Vec<String> = c.outputs.iter().map(|o| format!("{o} {}", r.pin_cap_loads.get(o).map(|x| num(*x)).unwrap_or_else(|| "-".into()))).collect();
+        lines.push(format!("  {}: {}.", c.name, l.join(", ")));
+    }
+    lines.push(format!("Driver floor at {} (pin 20-80 % transition with the {} ps ramp at index_2[{}], largest over the pin's arcs):", corner.name, num(RAMP_MIN * 1e12), CAP_POINT.1));
     for c in pc {
         let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
         let mut parts = Vec::new();
@@ -316,8 +336,6 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         writeln!(o, "{ii}}}").unwrap();
     }
     let d = drive_of(&c.name);
-    let ceiling = spec.f64("liberty.limits.max_capacitance_pf_drive1")? * d;
-    let loads: Vec<f64> = loads1.iter().map(|l| l * d).collect();
     let maxtr = spec.f64("liberty.limits.default_max_transition_ns")?;
     for p in &c.inputs {
         let pc = r.pins.iter().find(|x| &x.pin == p).ok_or_else(|| format!("{}: no capacitance for pin {p}", c.name))?;
@@ -333,9 +351,21 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
     }
     let tmpl = num(d);
     for out in &c.outputs {
-        let arcs: Vec<&ArcResult> = r.arcs.iter().filter(|a| &a.output == out).collect();
-        let maxcap = max_capacitance(&arcs, slews, &loads, maxtr, ceiling)
+        let maxcap = output_max_capacitance(spec, &c.name, out, &r.arcs, slews, loads1)
             .map_err(|e| format!("{} corner {} pin {out}: max_capacitance: {e}", c.name, corner.name))?;
+        // the pass inputs' pin capacitance was measured with this output at its max_capacitance (charz.rs)
+        if let Some(l) = r.pin_cap_loads.get(out) {
+            // as printed: the JSON between the characterisation and the merge keeps a float to the last digit only
+            if num(*l) != num(maxcap) {
+                return Err(format!(
+                    "{} corner {} pin {out}: the pass inputs' pin capacitance was measured with {} pF on it, but its max_capacitance is {} pF",
+                    c.name,
+                    corner.name,
+                    num(*l),
+                    num(maxcap)
+                ));
+            }
+        }
         writeln!(o, "{ii}pin (\"{out}\") {{").unwrap();
         writeln!(o, "{iii}direction : \"output\";").unwrap();
         writeln!(o, "{iii}function : \"{}\";", c.function_of(out)?).unwrap();

@@ -12,8 +12,9 @@
 //!   the fastest ramp RAMP_MIN already gives more (the driver's floor), the row is measured with RAMP_MIN;
 //! - delay from the pin's 50 % crossing; energy = VPWR energy + sum over inputs of the integral of
 //!   V_pin * I_pin (into the cell) over the hold window, minus C_load * VDD^2 / 2;
-//! - pin capacitance: charge into the pin over its edge / VDD at the largest load and row CAP_POINT.0, the
-//!   largest over the pin's arcs (charz.rs);
+//! - pin capacitance: charge into the pin over its edge / VDD at row CAP_POINT.0 with every output loaded at its
+//!   own max_capacitance of the corner (the largest legal load, from the transition tables first), the largest
+//!   over the pin's arcs and side states (charz.rs);
 //! - leakage: as for every cell, ideal DC inputs (a second circuit without drivers).
 //!
 //! Each transient gives a rising and a falling pin edge; both edges' ramps are searched in the same runs.

@@ -57,7 +57,8 @@ fn num(v: &toml::Value) -> Option<f64> {
     }
 }
 
-/// The cell's intent (cells/<cell>/cell.toml): name, inputs, outputs, one function per output.
+/// The cell's intent (cells/<cell>/cell.toml, read by spec.rs's CellInfo: the one reader): name, inputs, outputs,
+/// one parsed function per output.
 pub struct Intent {
     pub short: String,
     pub name: String,
@@ -67,34 +68,16 @@ pub struct Intent {
 }
 
 fn load_intent(repo: &Path, short: &str) -> Res<Intent> {
-    let path = repo.join("cells").join(short).join("cell.toml");
-    let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
-    let t: toml::Table = text.parse().map_err(|e| format!("{}: not valid TOML: {e}", path.display()))?;
-    let s = |k: &str| t.get(k).and_then(|v| v.as_str()).map(String::from).ok_or_else(|| err(&path, k, "missing or not a string"));
-    let l = |k: &str| -> Res<Vec<String>> {
-        t.get(k)
-            .and_then(|v| v.as_array())
-            .ok_or_else(|| err(&path, k, "missing or not an array"))?
-            .iter()
-            .map(|v| v.as_str().map(String::from).ok_or_else(|| err(&path, k, "holds a non-string")))
-            .collect()
-    };
-    let (name, inputs, outputs) = (s("name")?, l("inputs")?, l("outputs")?);
-    let mut functions = Vec::new();
-    for o in &outputs {
-        let f = match t.get("function") {
-            Some(toml::Value::String(f)) if outputs.len() == 1 => f.clone(),
-            Some(toml::Value::Table(tb)) => tb
-                .get(o)
-                .and_then(|v| v.as_str())
-                .map(String::from)
-                .ok_or_else(|| err(&path, &format!("function.{o}"), "missing or not a string"))?,
-            _ => return Err(err(&path, "function", "a string (one output) or a table with one function per output")),
-        };
-        let e = logic::parse(&f).map_err(|e| err(&path, &format!("function.{o}"), e))?;
-        functions.push((o.clone(), e));
+    let c = spec::CellInfo::load(repo, short)?;
+    if c.kind != "logic" {
+        return Err(format!("{}: kind = {:?}: only a logic cell is sized", repo.join("cells").join(short).join("cell.toml").display(), c.kind));
     }
-    Ok(Intent { short: short.to_string(), name, inputs, outputs, functions })
+    let mut functions = Vec::new();
+    for o in &c.outputs {
+        // CellInfo::load already parsed every function (a bad one is `<file>: function: ...`)
+        functions.push((o.clone(), logic::parse(c.function_of(o)?)?));
+    }
+    Ok(Intent { short: c.short, name: c.name, inputs: c.inputs, outputs: c.outputs, functions })
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]

@@ -467,6 +467,8 @@ use = ["timing-hold"]
             }
         }
         r.pins.push(PinCap { pin: "B".into(), rise_capacitance: 0.1, fall_capacitance: 0.1 });
+        // the pass inputs' pin capacitance was measured at each output's max_capacitance (the ceiling here)
+        r.pin_cap_loads = [("X".to_string(), 0.04), ("Y".to_string(), 0.04)].into_iter().collect();
         r.leakage = (0..4).map(|s| Leak { when: crate::logic::when_string(&c.cell.inputs, &crate::logic::state_vals(2, s)), value_nw: 1.0 }).collect();
         c
     }
@@ -483,9 +485,16 @@ use = ["timing-hold"]
             "related_pin : \"A\";\n                when : \"B\";\n                related_pg_pin",
             "Pass inputs (an input net at a device source or drain of the cell's schematic): lib__xor2_1 A B.",
             "lib__xor2_1: A rise 0.07 fall 0.05 ns, B rise 0.07 fall 0.05 ns. */",
+            "with EVERY output loaded at its own max_capacitance of this corner",
+            "Loads of the pass inputs' pin capacitance at tt_x (each output's max_capacitance, pF):\n     lib__xor2_1: X 0.04, Y 0.04.",
         ] {
             assert!(lib.contains(want), "{want} not in the Liberty:\n{lib}");
         }
+        // pin capacitance measured at another load than the max_capacitance written: the merge stops
+        let mut bad = xor();
+        bad.corners.get_mut("tt_x").unwrap().pin_cap_loads.insert("Y".into(), 0.1);
+        let e = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), bad]).unwrap_err();
+        assert!(e.contains("lib__xor2_1 corner tt_x pin Y") && e.contains("measured with 0.1 pF") && e.contains("max_capacitance is 0.04 pF"), "{e}");
         assert_eq!(lib.matches("timing () {").count(), 1 + 8);
         // without a pass-input cell the header keeps its old last line
         let plain = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();

@@ -48,9 +48,18 @@ pin term, so fall_power tables go negative with the load. An input edge toggles 
 tables holds the whole cell's energy of that edge.
 
 **Pin capacitance.** The charge drawn from the driver into the pin over the input edge (rise and fall separately),
-divided by VDD, at the LARGEST load index and the `CAP_POINT` slew index (0.4 ns), the largest over the arcs and
-side states of that pin: so that STA charges the driver for the output charge the pin passes (it errs slow). An input
-of such a cell that is only a gate takes it at `CAP_POINT` as before.
+divided by VDD, at the `CAP_POINT` slew index (index_1 = 0.4 ns, with the driver input ramp that row's search found),
+with EVERY output of the cell loaded at its own `max_capacitance` of that corner (the largest load the Liberty lets
+it drive; computed first, from the transition tables as the Liberty writes it), the largest over the pin's arcs and
+side states. So STA errs slow for every legal load: a pass input passes the charge of the outputs it drives, and
+the driver in front of it is charged for the most the cell can legally carry. These runs come after every arc's
+tables of the corner (one transient per arc and side state, a few per corner); the Liberty header gives the loads
+per corner, and the merge stops if they differ from the `max_capacitance` it writes. An input of such a cell that
+is only a gate takes it at `CAP_POINT` as before.
+
+(Until issue 6's chains step the loads were the largest load index, 0.1 pF, on the arc's output: A and B read
+0.107-0.112 pF against outputs whose `max_capacitance` is 5 to 7.5 fF, and OpenSTA charged every driver of a CPL input
+for 0.1 pF the cell can never legally drive, 2 to 9 times slower than ngspice on every chain of `make chains`.)
 
 **Leakage.** Per input state as for every cell (-sum(V*I) over VPWR and the input sources, by Kirchhoff's law from
 the 0 V return currents), with ideal DC inputs and no drivers: the input pins' currents are part of it. One
