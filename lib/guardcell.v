@@ -40,6 +40,47 @@ endmodule
 `endcelldefine
 
 `celldefine
+module guardcell__cplxor2_1 (
+    X, Y, A, B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output X;
+    output Y;
+    input A;
+    input B;
+`ifdef USE_POWER_PINS
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
+`endif
+`ifdef USE_POWER_PINS
+    assign X = (VPWR === 1'b1 && VGND === 1'b0) ? (A ^ B) : 1'bx;
+    assign Y = (VPWR === 1'b1 && VGND === 1'b0) ? ~((A ^ B)) : 1'bx;
+`else
+    assign X = (A ^ B);
+    assign Y = ~((A ^ B));
+`endif
+    // verilator lint_off SPECIFYIGN
+    specify
+        if (!B) (A => X) = (0.145701, 0.148074); // positive_unate
+        if (B) (A => X) = (0.317966, 0.232253); // negative_unate
+        if (!A) (B => X) = (0.324153, 0.186311); // positive_unate
+        if (A) (B => X) = (0.218642, 0.293929); // negative_unate
+        if (!B) (A => Y) = (0.273433, 0.28055); // negative_unate
+        if (B) (A => Y) = (0.14874, 0.137566); // positive_unate
+        if (!A) (B => Y) = (0.342587, 0.207658); // negative_unate
+        if (A) (B => Y) = (0.178915, 0.261986); // positive_unate
+    endspecify
+    // verilator lint_on SPECIFYIGN
+endmodule
+`endcelldefine
+
+`celldefine
 module guardcell__fill_1 (
 `ifdef USE_POWER_PINS
     VPWR, VGND, VPB, VNB
