@@ -68,8 +68,9 @@ leakage_power per state (four for A, B).
 **One session.** The cell is characterised in one ngspice session for every Liberty corner: per process the models
 and netlists are loaded once, as two circuits (the driven one for the transients, the one with ideal sources for
 leakage); every point is an `alter` of the sources and loads. The report (`build/reports/char/cplxor2_1.json`) gives
-the time per cell; `gc-char merge` prints it per corner: about 400 to 440 transients and 80 to 110 s per corner on
-one core (schematic netlists), some 4.5 minutes for the three Liberty corners. Most of it goes into the rows whose
+the time per cell; `gc-char merge` prints it per corner: about 390 to 420 transients and 77 to 98 s per corner on
+one core (extracted netlists; the pin-capacitance runs at the outputs' max_capacitance are 8 of them), 249 to 258 s
+for the three Liberty corners. Most of it goes into the rows whose
 pin transition is slow, because the driver's gain makes its input ramp 15 to 20 times the pin transition it gives
 (about 27 ns for 1.6 ns) and every transient holds that ramp twice, and into the floor rows, whose fast pin edges
 set a fine time step over the long holds at the large loads. The time step of a driven run follows its pin
