@@ -48,9 +48,18 @@ pin term, so fall_power tables go negative with the load. An input edge toggles 
 tables holds the whole cell's energy of that edge.
 
 **Pin capacitance.** The charge drawn from the driver into the pin over the input edge (rise and fall separately),
-divided by VDD, at the LARGEST load index and the `CAP_POINT` slew index (0.4 ns), the largest over the arcs and
-side states of that pin: so that STA charges the driver for the output charge the pin passes (it errs slow). An input
-of such a cell that is only a gate takes it at `CAP_POINT` as before.
+divided by VDD, at the `CAP_POINT` slew index (index_1 = 0.4 ns, with the driver input ramp that row's search found),
+with EVERY output of the cell loaded at its own `max_capacitance` of that corner (the largest load the Liberty lets
+it drive; computed first, from the transition tables as the Liberty writes it), the largest over the pin's arcs and
+side states. So STA errs slow for every legal load: a pass input passes the charge of the outputs it drives, and
+the driver in front of it is charged for the most the cell can legally carry. These runs come after every arc's
+tables of the corner (one transient per arc and side state, a few per corner); the Liberty header gives the loads
+per corner, and the merge stops if they differ from the `max_capacitance` it writes. An input of such a cell that
+is only a gate takes it at `CAP_POINT` as before.
+
+(Until issue 6's chains step the loads were the largest load index, 0.1 pF, on the arc's output: A and B read
+0.107-0.112 pF against outputs whose `max_capacitance` is 5 to 7.5 fF, and OpenSTA charged every driver of a CPL input
+for 0.1 pF the cell can never legally drive, 2 to 9 times slower than ngspice on every chain of `make chains`.)
 
 **Leakage.** Per input state as for every cell (-sum(V*I) over VPWR and the input sources, by Kirchhoff's law from
 the 0 V return currents), with ideal DC inputs and no drivers: the input pins' currents are part of it. One
@@ -59,8 +68,9 @@ leakage_power per state (four for A, B).
 **One session.** The cell is characterised in one ngspice session for every Liberty corner: per process the models
 and netlists are loaded once, as two circuits (the driven one for the transients, the one with ideal sources for
 leakage); every point is an `alter` of the sources and loads. The report (`build/reports/char/cplxor2_1.json`) gives
-the time per cell; `gc-char merge` prints it per corner: about 400 to 440 transients and 80 to 110 s per corner on
-one core (schematic netlists), some 4.5 minutes for the three Liberty corners. Most of it goes into the rows whose
+the time per cell; `gc-char merge` prints it per corner: about 390 to 420 transients and 77 to 98 s per corner on
+one core (extracted netlists; the pin-capacitance runs at the outputs' max_capacitance are 8 of them), 249 to 258 s
+for the three Liberty corners. Most of it goes into the rows whose
 pin transition is slow, because the driver's gain makes its input ramp 15 to 20 times the pin transition it gives
 (about 27 ns for 1.6 ns) and every transient holds that ramp twice, and into the floor rows, whose fast pin edges
 set a fine time step over the long holds at the large loads. The time step of a driven run follows its pin
