@@ -16,15 +16,12 @@ gmin 1e-18, -sum(V*I) over VPWR, VPB and the inputs. 3.3 V rows: the kit's 3.3 V
 ../shared/kit-hvl (GDS extracted with Magic as ours; CDL at schematic level); 1.8 V rows: sky130_fd_sc_hd
 netlists and models under $PDK_ROOT, corner tt_025C_1v80.
 
-Ours is not drawn yet on this branch: its rows are its schematic (cells/<cell>/<name>.spice); the
-extracted rows appear when build/ext/<rc>/ holds its extraction (`make xor-compare` after the layout).
-
 ## Delay, transition, energy, area
 
 | row | level | VDD | transistors | sites | area (um2) | worst delay tt_025C_3v30 (ns) | XOR / XNOR output (ns) | worst transition tt_025C_3v30 (ns) | energy tt_025C_3v30 (pJ) | worst delay ss_125C_3v00 (ns) | XOR / XNOR output (ns) | worst transition ss_125C_3v00 (ns) | energy ss_125C_3v00 (pJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ours cplxor2_1 | schematic | 3.3 V | 10 | 10 (cell.toml, not drawn) | 19.54 | 0.386 | 0.384 / 0.386 | 0.344 | 0.721 | 0.563 | 0.546 / 0.563 | 0.499 | 0.594 |
-| ours cplxor2_1 | extracted | 3.3 V | 10 | 10 (cell.toml, not drawn) | 19.54 | not drawn yet | | | | not drawn yet | | | |
+| ours cplxor2_1 | schematic | 3.3 V | 10 | 10 | 19.54 | 0.388 | 0.387 / 0.388 | 0.337 | 0.714 | 0.543 | 0.543 / 0.540 | 0.487 | 0.588 |
+| ours cplxor2_1 | extracted | 3.3 V | 10 | 10 | 19.54 | 0.492 | 0.471 / 0.492 | 0.413 | 0.883 | 0.693 | 0.683 / 0.693 | 0.600 | 0.731 |
 | kit sky130_fd_sc_hvl__xor2_1 | extracted | 3.3 V | 10 | 11 | 21.49 | 0.443 | 0.443 / - | 0.292 | 0.655 | 0.617 | 0.617 / - | 0.420 | 0.542 |
 | kit sky130_fd_sc_hvl__xnor2_1 | extracted | 3.3 V | 10 | 11 | 21.49 | 0.397 | - / 0.397 | 0.321 | 0.659 | 0.583 | - / 0.583 | 0.462 | 0.547 |
 | kit pair xor2_1 + xnor2_1 | extracted | 3.3 V | 20 | 22 | 42.98 | 0.443 | 0.443 / 0.397 | 0.321 | 1.314 | 0.617 | 0.617 / 0.583 | 0.462 | 1.089 |
@@ -44,7 +41,8 @@ State = A B. 3.3 V rows at tt_025C_3v30 and tt_125C_3v30; 1.8 V rows at tt_025C_
 
 | row | level | 00 25 C | 01 25 C | 10 25 C | 11 25 C | 00 125 C | 01 125 C | 10 125 C | 11 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| ours cplxor2_1 | schematic | 0.047 | 0.0352 | 0.024 | 0.0122 | 4.4 | 3.18 | 2.38 | 1.16 |
+| ours cplxor2_1 | schematic | 0.0471 | 0.0353 | 0.024 | 0.0122 | 4.4 | 3.2 | 2.38 | 1.17 |
+| ours cplxor2_1 | extracted | 0.0468 | 0.035 | 0.0237 | 0.0119 | 4.43 | 3.22 | 2.41 | 1.2 |
 | kit sky130_fd_sc_hvl__xor2_1 | extracted | 0.0237 | 0.0214 | 0.0237 | 2.94e-05 | 2.56 | 2.34 | 2.55 | 0.0676 |
 | kit sky130_fd_sc_hvl__xnor2_1 | extracted | 0.0205 | 0.00961 | 0.0119 | 0.0119 | 2.32 | 1.14 | 1.35 | 1.35 |
 | kit pair xor2_1 + xnor2_1 | extracted | 0.0442 | 0.031 | 0.0355 | 0.0119 | 4.88 | 3.48 | 3.89 | 1.42 |
@@ -87,15 +85,15 @@ process, supply, devices, load and definitions.
 | PTL circuit1 | Fig. 7 | 12 | 17.34 | 17.86 | 5.15 | 0.09 | 2 | 3 | 2 |
 | PTL circuit2 | Fig. 8 | 12 | 9.11 | 18.75 | 3.78 | 0.07 | 3 | 2 | 1 |
 
-Ours at tt_025C_3v30 (schematic level; the kit pair at the same level), ranked among the rows measured here:
+Ours at tt_025C_3v30 (extracted level; the kit pair at the same level), ranked among the rows measured here:
 energy per input cycle stands for the paper's power (its power is energy times rate at one rate), energy x
 worst delay for its PDP.
 
 | circuit | our cell | worst delay (ns) | energy per cycle (pJ) | energy x delay (pJ ns) | our rank: delay | energy | E x D | the paper's rank: delay | power | PDP |
 |---|---|---|---|---|---|---|---|---|---|---|
 | PTL cross coupled | not in the library | - | - | - | - | - | - | 4 | 1 | 4 |
-| CPL cross coupled | cplxor2_1 | 0.386 | 0.721 | 0.279 | 2 | 1 | 1 | 1 | 4 | 3 |
+| CPL cross coupled | cplxor2_1 | 0.492 | 0.883 | 0.434 | 2 | 1 | 1 | 1 | 4 | 3 |
 | PTL circuit1 | not in the library | - | - | - | - | - | - | 2 | 3 | 2 |
 | PTL circuit2 | comes with the release | - | - | - | - | - | - | 3 | 2 | 1 |
 | static CMOS 12T (Fig. 1) | comes with the release | - | - | - | - | - | - | - | - | - |
-| static CMOS pair (kit) | xor2_1 + xnor2_1 | 0.378 | 1.087 | 0.411 | 1 | 2 | 2 | - | - | - |
+| static CMOS pair (kit) | xor2_1 + xnor2_1 | 0.443 | 1.314 | 0.583 | 1 | 2 | 2 | - | - | - |
