@@ -148,9 +148,9 @@ def test_bench_figures(filled):
                 for e in ("rise", "fall"):
                     tr, fl = m[f"pin_{e}_transition"], r["floors"][key[0]][0 if e == "rise" else 1]
                     assert abs(tr - idx1[i]) <= passin.SEARCH_REL * idx1[i] or idx1[i] < tr <= fl * 1.001, (key, i, e)
-    # the largest load passes through the pass devices: the pin capacitance is at least that load
+    # measured with every output at its max_capacitance (the fixture's 0.1 pF): the pin passes that output charge
     for pin in "AB":
-        assert r["cap_at"][pin] == (len(idx1) // 2, len(idx2) - 1)
+        assert r["cap_at"][pin] == (len(idx1) // 2, passin.MAXCAP)
         (cr, cf), = r["caps"][pin].values()
         assert min(cr, cf) > idx2[-1]
     assert len(r["leak"]) == 4

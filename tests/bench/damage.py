@@ -73,8 +73,8 @@ def damage(case, lib_path, gmin, workdir, netlist_kind=None):
                     rows[i][j] = m[kind]
                 g.group(kind).set_table(rows)
     elif op == "cap_at_load":
-        # a pass input's rise and fall capacitance measured by the bench at another load index (e.g. the
-        # smallest instead of the largest), middle index_1 row, largest over the pin's arcs
+        # a pass input's rise and fall capacitance measured by the bench at another load index of the arc's output
+        # (e.g. the smallest) instead of every output at its max_capacitance, middle index_1 row, largest over arcs
         r = passin.resim_pass_cell(str(lib_path), case["cell"], short, [], pathlib.Path(workdir) / f"damage_{case['id']}",
                                    gmin, pins=[case["pin"]], netlist_kind=netlist_kind,
                                    cap_point=(len(r_index(lib, cg)[0]) // 2, case["load_index"]))

@@ -20,8 +20,9 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     VPB plus the energy into the cell through every input pin (integral of V_pin * I_pin) over the hold window W of
     bench.py, minus C_load * VDD^2 / 2; W's "full ramp" is the driver's input ramp of the row.
   - Pin capacitance of a pass input: charge from the driver into the pin over the input edge / VDD, at the middle
-    index_1 row and the largest load, the largest over the pin's arcs (rise and fall apart). A gate-only input of
-    such a cell: the same at the middle load.
+    index_1 row with every output loaded at its own max_capacitance (read from the Liberty: the largest load it
+    lets the cell drive), the largest over the pin's arcs (rise and fall apart). A gate-only input of such a cell:
+    the same at the middle load of the arc's output.
   - Leakage: as bench.py (inputs ideal DC sources, no drivers), its own batch run.
   Numerics: reltol 1e-5 (an edge's energy is a small difference of large supply and pin energies), the step
   ceiling from the row's pin transition as bench.py's, capped at 5 ps; identical transients run once.
@@ -44,6 +45,7 @@ RAMP_MIN_NS = 0.001          # the fastest driver input ramp (0-100 %), 1 ps
 # difference stays small (an internal energy near zero moved 5 % between a 1 % and a 0.2 % search)
 SEARCH_REL = 0.002
 SEARCH_STEPS = 16            # at most this many transients per row (both edges searched in each)
+MAXCAP = "max_capacitance"   # the capacitance point's load of a pass input: every output at its max_capacitance
 OTHER_OUTPUT_LOAD_PF = 0.0   # the outputs that are not the arc's own carry no load (see PassBench other_load)
 
 _NUM = r"[-+0-9.eE]+"
@@ -206,6 +208,8 @@ class PassBench:
         self.process, self.rc = sc["process"], sc["rc"]
         self.ins, self.outs = B.cell_pins(self.cg)
         self.funcs = {o: self.cg.group("pin", o).attr("function") for o in self.outs}
+        # a pass input's capacitance is measured with every output at its max_capacitance (the contract, item 4)
+        self.maxcap = {o: float(self.cg.group("pin", o).attr("max_capacitance")) for o in self.outs}
         sch = ROOT / "cells" / short / f"{cell_name}.spice"
         self.pass_pins = pass_inputs(sch, cell_name, self.ins)
         ext = BUILD / "ext" / self.rc / f"{cell_name}.spice"
@@ -286,7 +290,10 @@ class PassBench:
         which sets the step ceiling so that every transient of a row shares it."""
         vdd, th = self.vdd, self.th
         ramp = max(r_rise, r_fall) * 1e-9
-        win = ramp + (B.WINDOW_BASE_NS + B.WINDOW_NS_PER_PF * load) * 1e-9
+        # load: the arc output's load (pF), or a tuple with one load per output (in self.outs order)
+        loads = dict(zip(self.outs, load)) if isinstance(load, tuple) else None
+        arc_load = loads[out] if loads else load
+        win = ramp + (B.WINDOW_BASE_NS + B.WINDOW_NS_PER_PF * arc_load) * 1e-9
         t1 = 0.2e-9
         t2 = t1 + win
         tend = t2 + win
@@ -303,7 +310,7 @@ class PassBench:
                 c.append(f"alter @{src}[pwl] = [ 0 {lv} {tend} {lv} ]")
         for o in self.outs:
             other = load if self.other_load == "same" else self.other_load
-            c.append(f"alter cload{o.lower()} = {(load if o == out else other) * 1e-12}")
+            c.append(f"alter cload{o.lower()} = {(loads[o] if loads else load if o == out else other) * 1e-12}")
         c.append(f"tran 1p {tend} 0 {tmax}")
         self.n_tran += 1
         a = f"v(n{pin.lower()})"
@@ -489,9 +496,12 @@ class PassBench:
     def measure(self, pin, side, f1, out, i, j, slew_load=None):
         rows = self.search(pin, side, out, [i])
         rr, rf, _, _ = rows[i]
-        load = slew_load if slew_load is not None else self.idx2[j]
+        if slew_load == MAXCAP:
+            load = tuple(self.maxcap[o] for o in self.outs)
+        else:
+            load = slew_load if slew_load is not None else self.idx2[j]
         v = self.run(pin, side, out, load, rr, rf, self.row_T((pin, B.when(side), out), self.idx1[i]))
-        m = self.edges(v, "m", f1, load)
+        m = self.edges(v, "m", f1, self.maxcap[out] if slew_load == MAXCAP else load)
         if slew_load is None and j == self.mid2:
             # the row's ramp was searched at this very point: the pin transitions are index_1 (or the floor)
             for e, fl in ((0, rows[i][2]), (1, rows[i][3])):
@@ -515,11 +525,12 @@ class PassBench:
             # conditions off the table (report): index_1 values searched like rows, at the middle load
             self.idx1 = list(self.idx1) + [s for s, _ in at]
         arc_list = self.arcs(pins)
-        # the capacitance point: middle row, largest load for a pass input (middle load for a gate-only input)
+        # the capacitance point: middle row; a pass input with every output at its max_capacitance (MAXCAP), a
+        # gate-only input at the middle load
         cap_at = {}
         if at is None and (points or cap_point):
             for pin in {a[0] for a in arc_list}:
-                cap_at[pin] = cap_point or (self.mid1, len(self.idx2) - 1 if pin in self.pass_pins else self.mid2)
+                cap_at[pin] = cap_point or (self.mid1, MAXCAP if pin in self.pass_pins else self.mid2)
         # side states of the groups without `when`: the worst per output edge at the middle point
         pick, trials = {}, {}
         for pin, o, w, cands in arc_list:
@@ -558,7 +569,8 @@ class PassBench:
             else:
                 conds = {(i, j): (i, j, None) for i, j in points}
                 if pin in cap_at:
-                    conds.setdefault(cap_at[pin], cap_at[pin] + (None,))
+                    ci, cj = cap_at[pin]
+                    conds.setdefault(cap_at[pin], (ci, None, MAXCAP) if cj == MAXCAP else (ci, cj, None))
             for pt, (i, j, ld) in conds.items():
                 run = {sw: self.measure(pin, s, f1, o, i, j, ld) for sw, (s, f1) in states.items()}
                 o_rise, o_fall = run[B.when(p["rise"][0])]["rise"], run[B.when(p["fall"][0])]["fall"]

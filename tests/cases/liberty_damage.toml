@@ -194,7 +194,7 @@ must_fail = ["regen", "resim"]
 
 [[case]]
 id = "cpl_cap_min_for_max"
-what = "cplxor2_1 pin A capacitance measured at the smallest load index instead of the largest"
+what = "cplxor2_1 pin A capacitance measured at the smallest load index (one output loaded) instead of every output at its max_capacitance"
 cell = "guardcell__cplxor2_1"
 pin = "A"
 op = "cap_at_load"
