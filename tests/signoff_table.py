@@ -65,7 +65,7 @@ def main():
     if damage:
         print("\nmust-fail cases (ok = the named gate caught the damaged copy)")
         for name, r in sorted(damage.items()):
-            print(f"  {name.ljust(cw)}{'ok' if r['pass'] else 'MISSED'}  {str(r.get('detail', ''))[:90]}")
+            print(f"  {name.ljust(max(cw, len(name) + 1))}{'ok' if r['pass'] else 'MISSED'}  {str(r.get('detail', ''))[:90]}")
     if chains:
         print("\nchains: OpenSTA against ngspice per edge (flow/chains.py; figure = the worst STA/ngspice)")
         for name, r in sorted(chains.items()):

@@ -321,7 +321,7 @@ fn crossing(t: &[f64], y: &[f64], level: f64, rising: bool, t0: f64) -> Option<f
 }
 
 /// Value at time tq (linear interpolation).
-fn at(t: &[f64], y: &[f64], tq: f64) -> f64 {
+pub(crate) fn at(t: &[f64], y: &[f64], tq: f64) -> f64 {
     if tq <= t[0] {
         return y[0];
     }
@@ -335,7 +335,7 @@ fn at(t: &[f64], y: &[f64], tq: f64) -> f64 {
 }
 
 /// Integral of y over [ta, tb] (trapezoid, with interpolated ends).
-fn integ(t: &[f64], y: &[f64], ta: f64, tb: f64) -> f64 {
+pub(crate) fn integ(t: &[f64], y: &[f64], ta: f64, tb: f64) -> f64 {
     let mut s = 0.0;
     let mut tp = ta;
     let mut yp = at(t, y, ta);

@@ -36,6 +36,7 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
+use crate::charz;
 use crate::logic;
 use crate::models;
 use crate::ngspice::Session;
@@ -699,20 +700,9 @@ fn crossings(t: &[f64], y: &[f64], level: f64, rising: bool, ta: f64, tb: f64) -
     out
 }
 
-fn value_at(t: &[f64], y: &[f64], tq: f64) -> f64 {
-    if tq <= t[0] {
-        return y[0];
-    }
-    for k in 1..t.len() {
-        if t[k] >= tq {
-            return y[k - 1] + (tq - t[k - 1]) / (t[k] - t[k - 1]) * (y[k] - y[k - 1]);
-        }
-    }
-    *y.last().unwrap()
-}
-
-fn integral(t: &[f64], y: &[f64]) -> f64 {
-    (1..t.len()).map(|k| 0.5 * (y[k] + y[k - 1]) * (t[k] - t[k - 1])).sum()
+/// The integral over the whole waveform (charz's trapezoid).
+fn whole(t: &[f64], y: &[f64]) -> f64 {
+    charz::integ(t, y, t[0], t[t.len() - 1])
 }
 
 /// The edge of a waveform between ta and tb: (50 % time, 20-80 % time) taking the last crossings (a glitch that
@@ -813,8 +803,8 @@ fn run_fit(ctx: &Ctx, ng: &mut Session, c: &Corner) -> Res<Fit> {
                 mf.t_fall = (ts[0], ts[1]);
             }
         }
-        let qg = integral(&t, &ng.vec(&format!("vg{k}#branch"))?).abs();
-        let qd = integral(&t, &ng.vec(&format!("vd{k}#branch"))?).abs();
+        let qg = whole(&t, &ng.vec(&format!("vg{k}#branch"))?).abs();
+        let qd = whole(&t, &ng.vec(&format!("vd{k}#branch"))?).abs();
         mf.c_gate = qg / vdd * 1e15 / sz.fit_w;
         mf.c_diff = qd / vdd * 1e15 / sz.fit_w;
         fit.models.insert(m.clone(), mf);
@@ -968,8 +958,8 @@ fn measure_bench(ctx: &Ctx, ng: &mut Session, c: &Corner, net: &Net, bd: &BenchD
             }
             let mut outs = Vec::new();
             for (x, name) in bd.outputs.iter().enumerate() {
-                let before = value_at(&t, &o[x], ta);
-                let after = value_at(&t, &o[x], tb);
+                let before = charz::at(&t, &o[x], ta);
+                let after = charz::at(&t, &o[x], tb);
                 let (hb, ha) = (before > 0.5 * vdd, after > 0.5 * vdd);
                 let rail = if ha { vdd } else { 0.0 };
                 if (after - rail).abs() > th.full_rail * vdd {
@@ -2144,8 +2134,8 @@ mod tests {
         let (f50, _) = edge_times(&t, &yf, 1.0, false, &th(), 0.0, 6.0).unwrap();
         assert!((f50 - t50).abs() < 1e-12);
         assert!(edge_times(&t, &y, 1.0, false, &th(), 0.0, 6.0).is_none());
-        assert!((integral(&t, &y) - 3.1).abs() < 1e-12);
-        assert!((value_at(&t, &y, 2.5) - 0.65).abs() < 1e-12);
+        assert!((whole(&t, &y) - 3.1).abs() < 1e-12);
+        assert!((charz::at(&t, &y, 2.5) - 0.65).abs() < 1e-12);
     }
 
     #[test]

@@ -54,8 +54,9 @@ corner of the tt process at the lowest temperature: `lib/guardcell__tt_025C_3v30
 cell that is not a logic cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); see `flow/yosys/synth.tcl`.
 Yosys's ABC refuses a Liberty with fewer than three logic cell classes, and the flow then stops, naming the file.
 The mapped netlist may hold logic cells only; the mapped and the routed netlists are both checked against the
-RTL on all 256 input vectors. Signal pins are met1 pads on met1 track 5, one met2
-track apart, each with room for a via1; the tap cell has only VPWR and VGND and ties the N-well to VPWR and
+RTL on all 256 input vectors. Signal pins are met1 pads at site centres (one met2 track apart), each with room for a
+via1: the static cells' on met1 track 5, cplxor2_1's on the met1 of its routing plan (A track 1, X 5, Y 8, B 9); the
+tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
 
 Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). Defined
@@ -81,6 +82,27 @@ driving 0.5 fF and 50 fF, ..., and the CPL XOR's chains) twice, with OpenSTA on 
 extracted netlists, the blocks' driving cell in front of each, and requires every edge within the chains file's
 tolerance (`flow/chains.py` says how both sides start the path at the same point); the table is
 `build/reports/chains/table.md`, a miss a row of `tests/unmet.toml` (`python3 flow/chains.py unmet` prints it).
+
+## The CPL XOR/XNOR (`guardcell__cplxor2_1`)
+
+Both outputs of an XOR in one 10-site cell: X = A^B and Y = !(A^B), the 10-transistor CPL cross-coupled design of the
+seed paper (refs 000, Fig. 5); the schematic's header gives our reading of every device. Its inputs A and B are not
+only gates: they drive the pass devices' sources, so the output charge comes through the input drivers.
+- Liberty: characterised through copies of the spec's driving cell (`guardcell__inv_1`) in front of every input,
+  indexed by the transition at the pin, one timing group per input and side state (`when`, `sdf_cond`, the state's
+  sense), internal energy from VPWR and through the pins, pin capacitance with every output at its
+  max_capacitance: [docs/cpl.md](docs/cpl.md), repeated in the Liberty header. The outputs' max_capacitance is small
+  (about 5 to 7.5 fF: a pass output follows its input's slow edges), so drive a large load through an inverter.
+- Sizing from the paper's RC equations, refined by simulation: [docs/cpl_sizing.md](docs/cpl_sizing.md)
+  (`make sizing`, `make sizing-check`); beside the kit's 3.3 V xor2_1 + xnor2_1, the 1.8 V hd pair and the paper's
+  Table I: [docs/xor_compare.md](docs/xor_compare.md) and docs/twins.md.
+- Full rail: the extracted-function step checks X, Y and the internal node nx (`rail_nodes` in cell.toml) after all
+  twelve input transitions with the driving cell in front, at tt_025C_3v30 and ss_125C_3v00; the cell without its
+  feedback devices (M5, M6) and the cell with nx cut must fail it (`make rail-damage`, tests/test_rail.py).
+- Planted faults: nx cut in the layout and the single contact on M4's VGND source removed both fail LVS
+  (tests/test_cpl_damage.py).
+- Targets not met are in tests/unmet.toml (worst path and transition beside the kit's xor2_1; STA against ngspice
+  on the CPL chains).
 
 ## Adding a static cell
 
