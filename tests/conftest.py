@@ -21,6 +21,16 @@ CELLS = list(INTENTS)
 LOGIC = [c for c, i in INTENTS.items() if i.get("kind") == "logic"]
 
 
+def unmet_rows():
+    """tests/unmet.toml, the one list of figures not yet met: {id: row}; every row has its six keys."""
+    with open(ROOT / "tests" / "unmet.toml", "rb") as f:
+        rows = tomllib.load(f).get("unmet", [])
+    for r in rows:
+        for key in ("id", "what", "figure", "target", "gate", "since"):
+            assert key in r, f"tests/unmet.toml: a row without '{key}': {r}"
+    return {r["id"]: r for r in rows}
+
+
 def load_spec():
     with open(SPEC_PATH, "rb") as f:
         return tomllib.load(f)

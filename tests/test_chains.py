@@ -11,7 +11,7 @@ import tomllib
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, unmet_rows
 
 sys.path.insert(0, str(ROOT / "flow"))
 import chains  # noqa: E402
@@ -31,15 +31,6 @@ def report(name, corner):
     p = chains.REPORTS / f"{name}_{corner}.json"
     assert p.is_file(), f"no report {p.relative_to(ROOT)}: run `make chains`"
     return json.loads(p.read_text())
-
-
-def unmet_rows():
-    with open(ROOT / "tests" / "unmet.toml", "rb") as f:
-        rows = tomllib.load(f).get("unmet", [])
-    for r in rows:
-        for key in ("id", "what", "figure", "target", "gate", "since"):
-            assert key in r, f"tests/unmet.toml: a row without '{key}': {r}"
-    return {r["id"]: r for r in rows}
 
 
 # ---------------------------------------------------------------------------------------------------- the data

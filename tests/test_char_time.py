@@ -2,16 +2,14 @@
 the report carries the total and ngspice's own solve time (wall time inside tran/op), and the total is within
 the target ratio of the solve time, or the cell has a row in tests/unmet.toml (id char_time_<cell>). The limit is
 a ratio of two times of the same run, not a number of seconds."""
-import tomllib
 
 import pytest
 
-from conftest import LOGIC, ROOT, report
+from conftest import LOGIC, report, unmet_rows
 
 
 def unmet_ids():
-    with open(ROOT / "tests" / "unmet.toml", "rb") as f:
-        return {u["id"] for u in tomllib.load(f).get("unmet", [])}
+    return set(unmet_rows())
 
 
 @pytest.mark.parametrize("cell", LOGIC)

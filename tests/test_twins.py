@@ -6,11 +6,10 @@ cell; the factor limits just past on each side)."""
 import json
 import re
 import sys
-import tomllib
 
 import pytest
 
-from conftest import BUILD, ROOT
+from conftest import BUILD, ROOT, unmet_rows
 
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
@@ -27,12 +26,7 @@ def twin_report(cell):
 
 
 def unmet_ids():
-    with open(ROOT / "tests" / "unmet.toml", "rb") as f:
-        rows = tomllib.load(f).get("unmet", [])
-    for r in rows:
-        for key in ("id", "what", "figure", "target", "gate", "since"):
-            assert key in r, f"tests/unmet.toml: a row without '{key}': {r}"
-    return {r["id"] for r in rows}
+    return set(unmet_rows())
 
 
 def test_every_logic_cell_has_a_twin():
