@@ -701,7 +701,8 @@ def measure_all(dut_by_corner, spec, b, run, title, leakage=True, sequence=False
 # judging
 FIGURE = {"delay": ("worst_delay_ns", "worst path delay at {} (ns)"),
           "transition": ("worst_transition_ns", "worst output transition 20-80 % at {} (ns)"),
-          "energy": ("energy_pj", "energy from VPWR per input cycle at {} (pJ)")}
+          "energy": ("energy_pj", "energy per input cycle at {} (pJ; from VPWR, and from the drivers too for a cell "
+                                  "with pass inputs)")}
 
 
 def judge(cell, ours, kit, targets, b, limits=None):
