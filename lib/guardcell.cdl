@@ -16,12 +16,12 @@ MMP2 n1 A2 VPWR VPB pfet_g5v0d10v5 w=1.69 l=0.5
 *.PININFO A:I B:I VGND:B VNB:B VPB:B VPWR:B X:O Y:O
 MM1 X B A VPB pfet_g5v0d10v5 w=0.86 l=0.5
 MM2 X A B VPB pfet_g5v0d10v5 w=0.97 l=0.5
-MM3 X A nx VNB nfet_g5v0d10v5 w=0.59 l=0.5
+MM3 X A nx VNB nfet_g5v0d10v5 w=0.67 l=0.5
 MM4 nx B VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
 MM5 X nx A VNB nfet_g5v0d10v5 w=0.42 l=0.5
-MM6 Y nx A VPB pfet_g5v0d10v5 w=1.06 l=0.5
-MM7 Y A nx VPB pfet_g5v0d10v5 w=1.245 l=0.5
-MM8 nx B VPWR VPB pfet_g5v0d10v5 w=1.655 l=0.5
+MM6 Y nx A VPB pfet_g5v0d10v5 w=1.22 l=0.5
+MM7 Y A nx VPB pfet_g5v0d10v5 w=1.485 l=0.5
+MM8 nx B VPWR VPB pfet_g5v0d10v5 w=1.615 l=0.5
 MM9 Y B A VNB nfet_g5v0d10v5 w=0.42 l=0.5
 MM10 Y A B VNB nfet_g5v0d10v5 w=0.42 l=0.5
 .ENDS

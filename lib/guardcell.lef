@@ -108,40 +108,40 @@ MACRO guardcell__cplxor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.750000 ;
-    ANTENNADIFFAREA 0.397600 ;
+    ANTENNAGATEAREA 1.772500 ;
+    ANTENNADIFFAREA 0.506000 ;
     PORT
       LAYER met1 ;
-        RECT 1.475 1.365 1.765 1.410 ;
-        RECT 2.690 1.365 2.980 1.410 ;
-        RECT 1.475 1.225 2.980 1.365 ;
-        RECT 1.475 1.180 1.765 1.225 ;
-        RECT 2.690 1.180 2.980 1.225 ;
-        RECT 1.475 0.625 1.765 0.670 ;
+        RECT 1.430 1.365 1.720 1.410 ;
+        RECT 2.670 1.365 2.960 1.410 ;
+        RECT 1.430 1.225 2.960 1.365 ;
+        RECT 1.430 1.180 1.720 1.225 ;
+        RECT 2.670 1.180 2.960 1.225 ;
+        RECT 1.430 0.625 1.720 0.670 ;
         RECT 2.960 0.625 3.280 0.685 ;
-        RECT 3.860 0.625 4.150 0.670 ;
-        RECT 1.475 0.485 4.150 0.625 ;
-        RECT 1.475 0.440 1.765 0.485 ;
+        RECT 3.905 0.625 4.195 0.670 ;
+        RECT 1.430 0.485 4.195 0.625 ;
+        RECT 1.430 0.440 1.720 0.485 ;
         RECT 2.960 0.425 3.280 0.485 ;
-        RECT 3.860 0.440 4.150 0.485 ;
+        RECT 3.905 0.440 4.195 0.485 ;
     END
   END A
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.835000 ;
-    ANTENNADIFFAREA 0.376300 ;
+    ANTENNAGATEAREA 1.822500 ;
+    ANTENNADIFFAREA 0.368350 ;
     PORT
       LAYER met1 ;
-        RECT 0.650 3.585 0.940 3.630 ;
+        RECT 0.605 3.585 0.895 3.630 ;
         RECT 2.480 3.585 2.800 3.645 ;
         RECT 3.080 3.585 3.370 3.630 ;
-        RECT 4.250 3.585 4.540 3.630 ;
-        RECT 0.650 3.445 4.540 3.585 ;
-        RECT 0.650 3.400 0.940 3.445 ;
+        RECT 4.295 3.585 4.585 3.630 ;
+        RECT 0.605 3.445 4.585 3.585 ;
+        RECT 0.605 3.400 0.895 3.445 ;
         RECT 2.480 3.385 2.800 3.445 ;
         RECT 3.080 3.400 3.370 3.445 ;
-        RECT 4.250 3.400 4.540 3.445 ;
+        RECT 4.295 3.400 4.585 3.445 ;
     END
   END B
   PIN VGND
@@ -179,57 +179,59 @@ MACRO guardcell__cplxor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.456500 ;
+    ANTENNADIFFAREA 0.506000 ;
     PORT
       LAYER met1 ;
-        RECT 1.890 2.105 2.180 2.150 ;
-        RECT 3.440 2.105 3.760 2.165 ;
-        RECT 1.890 1.965 3.760 2.105 ;
-        RECT 1.890 1.920 2.180 1.965 ;
-        RECT 3.440 1.905 3.760 1.965 ;
+        RECT 3.440 2.150 3.760 2.165 ;
+        RECT 1.845 2.105 2.135 2.150 ;
+        RECT 3.440 2.105 3.785 2.150 ;
+        RECT 1.845 1.965 3.785 2.105 ;
+        RECT 1.845 1.920 2.135 1.965 ;
+        RECT 3.440 1.920 3.785 1.965 ;
+        RECT 3.440 1.905 3.760 1.920 ;
     END
   END X
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.567600 ;
+    ANTENNADIFFAREA 0.599250 ;
     PORT
       LAYER met1 ;
         RECT 2.000 3.260 2.320 3.275 ;
-        RECT 1.890 3.215 2.320 3.260 ;
-        RECT 1.890 3.075 4.075 3.215 ;
-        RECT 1.890 3.030 2.320 3.075 ;
+        RECT 1.845 3.215 2.320 3.260 ;
+        RECT 1.845 3.075 4.120 3.215 ;
+        RECT 1.845 3.030 2.320 3.075 ;
         RECT 2.000 3.015 2.320 3.030 ;
-        RECT 3.470 0.995 3.760 1.040 ;
-        RECT 3.935 0.995 4.075 3.075 ;
-        RECT 3.470 0.855 4.075 0.995 ;
-        RECT 3.470 0.810 3.760 0.855 ;
+        RECT 3.495 0.995 3.785 1.040 ;
+        RECT 3.980 0.995 4.120 3.075 ;
+        RECT 3.495 0.855 4.120 0.995 ;
+        RECT 3.495 0.810 3.785 0.855 ;
     END
   END Y
   OBS
       LAYER li1 ;
         RECT 0.000 3.985 4.800 4.155 ;
-        RECT 0.320 2.290 0.490 3.985 ;
-        RECT 0.710 1.395 0.880 3.600 ;
-        RECT 0.320 0.085 0.490 0.845 ;
-        RECT 1.125 0.515 1.295 3.640 ;
-        RECT 1.950 2.720 2.120 3.730 ;
-        RECT 1.535 0.470 1.705 1.725 ;
-        RECT 1.950 0.515 2.120 2.120 ;
-        RECT 2.360 0.840 2.530 1.725 ;
-        RECT 2.750 0.515 2.920 3.730 ;
+        RECT 0.275 2.290 0.445 3.985 ;
+        RECT 0.665 1.395 0.835 3.600 ;
+        RECT 0.275 0.085 0.445 0.845 ;
+        RECT 1.080 0.515 1.250 3.640 ;
+        RECT 1.905 2.500 2.075 3.510 ;
+        RECT 1.490 0.470 1.660 1.725 ;
+        RECT 1.905 0.515 2.075 2.120 ;
+        RECT 2.315 0.840 2.485 1.725 ;
+        RECT 2.730 0.515 2.900 3.530 ;
         RECT 3.140 1.395 3.310 3.600 ;
-        RECT 3.530 1.950 3.700 3.730 ;
-        RECT 3.530 0.515 3.700 1.010 ;
-        RECT 3.920 0.470 4.090 1.725 ;
-        RECT 4.310 0.515 4.480 3.730 ;
+        RECT 3.555 1.950 3.725 3.530 ;
+        RECT 3.555 0.515 3.725 1.010 ;
+        RECT 3.965 0.470 4.135 1.725 ;
+        RECT 4.355 0.515 4.525 3.760 ;
         RECT 0.000 -0.085 4.800 0.085 ;
       LAYER met1 ;
-        RECT 1.065 0.995 1.355 1.040 ;
-        RECT 2.300 0.995 2.590 1.040 ;
-        RECT 1.065 0.855 2.590 0.995 ;
-        RECT 1.065 0.810 1.355 0.855 ;
-        RECT 2.300 0.810 2.590 0.855 ;
+        RECT 1.020 0.995 1.310 1.040 ;
+        RECT 2.255 0.995 2.545 1.040 ;
+        RECT 1.020 0.855 2.545 0.995 ;
+        RECT 1.020 0.810 1.310 0.855 ;
+        RECT 2.255 0.810 2.545 0.855 ;
   END
 END guardcell__cplxor2_1
 

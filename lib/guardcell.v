@@ -67,14 +67,14 @@ module guardcell__cplxor2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        if (!B) (A => X) = (0.145701, 0.148074); // positive_unate
-        if (B) (A => X) = (0.317966, 0.232253); // negative_unate
-        if (!A) (B => X) = (0.324153, 0.186311); // positive_unate
-        if (A) (B => X) = (0.218642, 0.293929); // negative_unate
-        if (!B) (A => Y) = (0.273433, 0.28055); // negative_unate
-        if (B) (A => Y) = (0.14874, 0.137566); // positive_unate
-        if (!A) (B => Y) = (0.342587, 0.207658); // negative_unate
-        if (A) (B => Y) = (0.178915, 0.261986); // positive_unate
+        if (!B) (A => X) = (0.144986, 0.151226); // positive_unate
+        if (B) (A => X) = (0.323052, 0.222417); // negative_unate
+        if (!A) (B => X) = (0.326136, 0.190903); // positive_unate
+        if (A) (B => X) = (0.220985, 0.287642); // negative_unate
+        if (!B) (A => Y) = (0.259863, 0.289693); // negative_unate
+        if (B) (A => Y) = (0.147728, 0.1312); // positive_unate
+        if (!A) (B => Y) = (0.331064, 0.206744); // negative_unate
+        if (A) (B => Y) = (0.180843, 0.269159); // positive_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule

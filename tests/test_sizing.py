@@ -8,7 +8,8 @@ tests (tests/test_char_rust.py runs them); here:
 - a damaged sizing.toml stops the command with `<file>: <key>: ...` (tests/cases/sizing_errors.toml);
 - the committed report agrees with the current schematic (`--check` regenerates every section but the search) and
   the check fails when a schematic width moves by one grid step;
-- the schematic holds the refined widths of the report, within the limits, on the grid.
+- the schematic holds the refined widths of the report (or, for a cell refined further on its extracted netlist,
+  tests/cases/resize.toml, the best widths of that record), within the limits, on the grid.
 """
 import json
 import os
@@ -193,6 +194,11 @@ def widths_line(text, head):
 def test_schematic_holds_the_refined_widths(cell):
     text = report_path(cell).read_text()
     refined = widths_line(text, "Refined widths:")
+    # a cell refined further on its extracted netlist (tests/cases/resize.toml, flow/resize.py) holds that record's
+    # best widths instead; tests/test_resize.py checks the record started from these refined ones
+    rz = load_toml(CASES / "resize.toml").get("resize", {}).get(cell)
+    if rz:
+        refined = widths_line((ROOT / rz["doc"]).read_text(), "Best widths:")
     sch_section = text[text.index("## The schematic"):]
     assert widths_line(sch_section, "Widths:") == refined, "the report's schematic section is not the refined sizing"
     spec = load_toml(SPEC)
@@ -207,6 +213,8 @@ def test_schematic_holds_the_refined_widths(cell):
     name = load_toml(ROOT / "cells" / cell / "cell.toml")["name"]
     head = (ROOT / "cells" / cell / f"{name}.spice").read_text()
     assert re.search(r"^\* Widths: .*" + re.escape(sz["report"]), head, re.M), "the schematic's Widths: line does not name the report"
+    if rz:
+        assert re.search(r"^\* Widths: .*" + re.escape(rz["doc"]), head, re.M), "the schematic's Widths: line does not name the extracted refinement"
 
 
 def fake_root(tmp, cell):

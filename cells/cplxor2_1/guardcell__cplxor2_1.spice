@@ -23,16 +23,16 @@
 *   M10 nfet  pass pair      drain Y,  gate A,  source B     (B reaches Y while A = 1)
 * M8 and M4 hold nx = !B; M3 passes it to X while A = 1, M7 to Y while A = 0. Every state has one strong
 * path to each output (00: M5, M7; 01: M2, M9; 10: M1, M10; 11: M3, M6): full rail without a threshold drop.
-* Widths: from the RC equations of cells/cplxor2_1/sizing.toml, refined by simulation (`gc-char size cplxor2_1`, docs/cpl_sizing.md).
+* Widths: from the RC equations of cells/cplxor2_1/sizing.toml, refined by simulation (`gc-char size cplxor2_1`, docs/cpl_sizing.md), then on the extracted netlist (`python3 flow/resize.py search cplxor2_1`, docs/cpl_resize.md).
 .subckt guardcell__cplxor2_1 A B VGND VNB VPB VPWR X Y
 XM1 X B A VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.86 l=0.5
 XM2 X A B VPB sky130_fd_pr__pfet_g5v0d10v5 w=0.97 l=0.5
-XM3 X A nx VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.59 l=0.5
+XM3 X A nx VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.67 l=0.5
 XM4 nx B VGND VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.75 l=0.5
 XM5 X nx A VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
-XM6 Y nx A VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.06 l=0.5
-XM7 Y A nx VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.245 l=0.5
-XM8 nx B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.655 l=0.5
+XM6 Y nx A VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.22 l=0.5
+XM7 Y A nx VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.485 l=0.5
+XM8 nx B VPWR VPB sky130_fd_pr__pfet_g5v0d10v5 w=1.615 l=0.5
 XM9 Y B A VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 XM10 Y A B VNB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5
 .ends guardcell__cplxor2_1

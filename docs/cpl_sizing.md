@@ -123,7 +123,7 @@ ss_125C_3v00:
 
 ## Refinement by simulation
 
-Cost: the 16-norm (a smooth maximum) of every corner's worst delay / delay target and worst transition / transition target, i.e. the sizing that best meets both targets; the figure of merit is their plain maximum (<= 1: every target met). Coordinate search from the equation widths: steps 0.16, 0.08, 0.04 um, at most 3 passes per step over the devices in schematic order, each device tried at +step and -step (both simulated at every corner, single-input edges), the better taken if it lowers the cost; no random choice. 137 width sets simulated (0 rejected: a bench failure); run time of the whole command 181 s.
+Cost: the 16-norm (a smooth maximum) of every corner's worst delay / delay target and worst transition / transition target, i.e. the sizing that best meets both targets; the figure of merit is their plain maximum (<= 1: every target met). Coordinate search from the equation widths: steps 0.16, 0.08, 0.04 um, at most 3 passes per step over the devices in schematic order, each device tried at +step and -step (both simulated at every corner, single-input edges), the better taken if it lowers the cost; no random choice. 137 width sets simulated (0 rejected: a bench failure); run time of the whole command 203 s.
 
 Cost 1.6134 at the equation widths, 1.1602 refined; largest ratio 1.575 -> 1.097 (worst delay ratio 1.341 -> 1.097).
 
@@ -183,12 +183,12 @@ Per device: the equation and refined widths, the equations that name it, and wha
 - Diffusion capacitance. The schematic has no junction area (w and l only), so the bench and the fit see overlap and fringe capacitance only; the extracted netlist adds the junctions and the wiring, which the twin bench on extracted netlists judges.
 - The moves above show which figure each step bought: a move is taken only if it lowers the cost, and the table gives each corner's worst delay and transition (with the edge that sets them) before and after.
 
-The schematic's widths when the search ran: M1 1.0, M2 1.0, M3 0.58, M4 0.75, M5 0.42, M6 1.0, M7 1.5, M8 1.5, M9 0.42, M10 0.42.
+The schematic's widths when the search ran: M1 0.86, M2 0.97, M3 0.67, M4 0.75, M5 0.42, M6 1.22, M7 1.485, M8 1.615, M9 0.42, M10 0.42.
 
 | corner | worst delay (edge) | target | met | worst transition (edge) | target | met |
 |---|---|---:|---|---|---:|---|
-| tt_025C_3v30 | 0.386 (00->10 Y fall) | 0.359 | **no** (1.077 x) | 0.344 (10->11 Y rise) | 0.332 | **no** (1.036 x) |
-| ss_125C_3v00 | 0.563 (00->10 Y fall) | 0.495 | **no** (1.137 x) | 0.499 (10->11 Y rise) | 0.473 | **no** (1.055 x) |
+| tt_025C_3v30 | 0.398 (11->01 X rise) | 0.359 | **no** (1.110 x) | 0.335 (00->10 X rise) | 0.332 | **no** (1.009 x) |
+| ss_125C_3v00 | 0.559 (11->01 X rise) | 0.495 | **no** (1.129 x) | 0.490 (00->10 X rise) | 0.473 | **no** (1.036 x) |
 
 Refined widths: M1 0.86, M2 0.97, M3 0.59, M4 0.75, M5 0.42, M6 1.06, M7 1.245, M8 1.655, M9 0.42, M10 0.42.
 
@@ -201,45 +201,45 @@ Refined widths: M1 0.86, M2 0.97, M3 0.59, M4 0.75, M5 0.42, M6 1.06, M7 1.245, 
 
 ## The schematic (cells/cplxor2_1/guardcell__cplxor2_1.spice)
 
-Widths: M1 0.86, M2 0.97, M3 0.59, M4 0.75, M5 0.42, M6 1.06, M7 1.245, M8 1.655, M9 0.42, M10 0.42.
+Widths: M1 0.86, M2 0.97, M3 0.67, M4 0.75, M5 0.42, M6 1.22, M7 1.485, M8 1.615, M9 0.42, M10 0.42.
 
 tt_025C_3v30:
 
 | edge | X eq | X sim | X sim/eq | X 20-80 % | Y eq | Y sim | Y sim/eq | Y 20-80 % | pins: driver share, 20-80 % |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| 00->01 | 0.060 | 0.369 rise | 6.12 | 0.333 | 0.069 | 0.249 fall | 3.64 | 0.229 | B 0.090 / 0.101 |
-| 00->10 | 0.055 | 0.235 rise | 4.24 | 0.331 | 0.079 | 0.371 fall | 4.72 | 0.251 | A 0.115 / 0.137 |
-| 00->11 | - | holds 0 (glitch 0.88 V) | - | - | - | holds 1 (glitch 0.27 V) | - | - | A 0.105 / 0.098, B 0.083 / 0.067 |
-| 01->00 | 0.069 | 0.243 fall | 3.51 | 0.265 | 0.094 | 0.388 rise | 4.12 | 0.275 | B 0.098 / 0.098 |
-| 01->10 | - | holds 1 (glitch 0.35 V) | - | - | - | holds 0 (glitch 0.48 V) | - | - | A 0.106 / 0.058, B 0.100 / 0.077 |
-| 01->11 | 0.113 | 0.327 fall | 2.90 | 0.210 | 0.055 | 0.233 rise | 4.26 | 0.314 | A 0.113 / 0.139 |
-| 10->00 | 0.069 | 0.210 fall | 3.02 | 0.243 | 0.094 | 0.339 rise | 3.60 | 0.276 | A 0.089 / 0.092 |
-| 10->01 | - | holds 1 (glitch 0.78 V) | - | - | - | holds 0 (glitch 0.32 V) | - | - | A 0.092 / 0.072, B 0.120 / 0.085 |
-| 10->11 | 0.113 | 0.379 fall | 3.36 | 0.207 | 0.055 | 0.270 rise | 4.94 | 0.337 | B 0.130 / 0.139 |
-| 11->00 | - | holds 0 (glitch 0.24 V) | - | - | - | holds 1 (glitch 0.79 V) | - | - | A 0.084 / 0.078, B 0.067 / 0.056 |
-| 11->01 | 0.060 | 0.387 rise | 6.43 | 0.324 | 0.069 | 0.207 fall | 3.02 | 0.241 | A 0.094 / 0.099 |
-| 11->10 | 0.055 | 0.242 rise | 4.36 | 0.297 | 0.079 | 0.305 fall | 3.88 | 0.256 | B 0.074 / 0.077 |
+| 00->01 | 0.060 | 0.369 rise | 6.10 | 0.333 | 0.068 | 0.248 fall | 3.66 | 0.229 | B 0.090 / 0.099 |
+| 00->10 | 0.056 | 0.240 rise | 4.31 | 0.335 | 0.080 | 0.384 fall | 4.82 | 0.253 | A 0.119 / 0.144 |
+| 00->11 | - | holds 0 (glitch 0.90 V) | - | - | - | holds 1 (glitch 0.28 V) | - | - | A 0.109 / 0.105, B 0.083 / 0.067 |
+| 01->00 | 0.071 | 0.247 fall | 3.49 | 0.273 | 0.090 | 0.376 rise | 4.20 | 0.259 | B 0.098 / 0.097 |
+| 01->10 | - | holds 1 (glitch 0.35 V) | - | - | - | holds 0 (glitch 0.48 V) | - | - | A 0.108 / 0.059, B 0.100 / 0.078 |
+| 01->11 | 0.108 | 0.320 fall | 2.97 | 0.201 | 0.052 | 0.235 rise | 4.49 | 0.306 | A 0.115 / 0.146 |
+| 10->00 | 0.071 | 0.214 fall | 3.03 | 0.250 | 0.090 | 0.327 rise | 3.65 | 0.260 | A 0.091 / 0.094 |
+| 10->01 | - | holds 1 (glitch 0.76 V) | - | - | - | holds 0 (glitch 0.31 V) | - | - | A 0.094 / 0.072, B 0.120 / 0.084 |
+| 10->11 | 0.108 | 0.373 fall | 3.46 | 0.197 | 0.052 | 0.271 rise | 5.19 | 0.330 | B 0.130 / 0.138 |
+| 11->00 | - | holds 0 (glitch 0.25 V) | - | - | - | holds 1 (glitch 0.84 V) | - | - | A 0.089 / 0.084, B 0.067 / 0.055 |
+| 11->01 | 0.060 | 0.398 rise | 6.59 | 0.324 | 0.068 | 0.209 fall | 3.09 | 0.245 | A 0.100 / 0.106 |
+| 11->10 | 0.056 | 0.242 rise | 4.34 | 0.296 | 0.080 | 0.310 fall | 3.90 | 0.258 | B 0.074 / 0.076 |
 
 ss_125C_3v00:
 
 | edge | X eq | X sim | X sim/eq | X 20-80 % | Y eq | Y sim | Y sim/eq | Y 20-80 % | pins: driver share, 20-80 % |
 |---|---:|---:|---:|---:|---:|---:|---:|---:|---|
-| 00->01 | 0.102 | 0.504 rise | 4.95 | 0.482 | 0.109 | 0.353 fall | 3.24 | 0.369 | B 0.109 / 0.131 |
-| 00->10 | 0.093 | 0.329 rise | 3.54 | 0.485 | 0.131 | 0.539 fall | 4.12 | 0.404 | A 0.136 / 0.181 |
-| 00->11 | - | holds 0 (glitch 0.75 V) | - | - | - | holds 1 (glitch 0.26 V) | - | - | A 0.122 / 0.130, B 0.099 / 0.086 |
-| 01->00 | 0.111 | 0.350 fall | 3.15 | 0.422 | 0.159 | 0.540 rise | 3.40 | 0.394 | B 0.127 / 0.140 |
-| 01->10 | - | holds 1 (glitch 0.26 V) | - | - | - | holds 0 (glitch 0.43 V) | - | - | A 0.128 / 0.082, B 0.129 / 0.103 |
-| 01->11 | 0.187 | 0.467 fall | 2.49 | 0.334 | 0.091 | 0.326 rise | 3.57 | 0.455 | A 0.133 / 0.184 |
-| 10->00 | 0.111 | 0.305 fall | 2.75 | 0.393 | 0.159 | 0.469 rise | 2.95 | 0.396 | A 0.113 / 0.127 |
-| 10->01 | - | holds 1 (glitch 0.59 V) | - | - | - | holds 0 (glitch 0.25 V) | - | - | A 0.118 / 0.090, B 0.147 / 0.115 |
-| 10->11 | 0.187 | 0.543 fall | 2.90 | 0.330 | 0.091 | 0.379 rise | 4.15 | 0.487 | B 0.156 / 0.185 |
-| 11->00 | - | holds 0 (glitch 0.24 V) | - | - | - | holds 1 (glitch 0.69 V) | - | - | A 0.106 / 0.108, B 0.088 / 0.070 |
-| 11->01 | 0.102 | 0.542 rise | 5.33 | 0.469 | 0.109 | 0.299 fall | 2.74 | 0.389 | A 0.121 / 0.139 |
-| 11->10 | 0.093 | 0.345 rise | 3.72 | 0.444 | 0.131 | 0.460 fall | 3.52 | 0.414 | B 0.096 / 0.100 |
+| 00->01 | 0.102 | 0.504 rise | 4.94 | 0.482 | 0.107 | 0.350 fall | 3.26 | 0.369 | B 0.109 / 0.129 |
+| 00->10 | 0.093 | 0.335 rise | 3.60 | 0.490 | 0.132 | 0.558 fall | 4.22 | 0.408 | A 0.142 / 0.190 |
+| 00->11 | - | holds 0 (glitch 0.77 V) | - | - | - | holds 1 (glitch 0.28 V) | - | - | A 0.127 / 0.139, B 0.099 / 0.085 |
+| 01->00 | 0.113 | 0.355 fall | 3.13 | 0.437 | 0.151 | 0.523 rise | 3.46 | 0.370 | B 0.127 / 0.139 |
+| 01->10 | - | holds 1 (glitch 0.26 V) | - | - | - | holds 0 (glitch 0.43 V) | - | - | A 0.131 / 0.084, B 0.129 / 0.103 |
+| 01->11 | 0.179 | 0.456 fall | 2.55 | 0.318 | 0.087 | 0.327 rise | 3.75 | 0.441 | A 0.137 / 0.194 |
+| 10->00 | 0.113 | 0.312 fall | 2.75 | 0.406 | 0.151 | 0.452 rise | 2.99 | 0.372 | A 0.116 / 0.130 |
+| 10->01 | - | holds 1 (glitch 0.57 V) | - | - | - | holds 0 (glitch 0.24 V) | - | - | A 0.121 / 0.091, B 0.147 / 0.114 |
+| 10->11 | 0.179 | 0.533 fall | 2.98 | 0.313 | 0.087 | 0.379 rise | 4.35 | 0.473 | B 0.155 / 0.184 |
+| 11->00 | - | holds 0 (glitch 0.25 V) | - | - | - | holds 1 (glitch 0.73 V) | - | - | A 0.114 / 0.118, B 0.088 / 0.070 |
+| 11->01 | 0.102 | 0.559 rise | 5.48 | 0.469 | 0.107 | 0.301 fall | 2.81 | 0.395 | A 0.131 / 0.151 |
+| 11->10 | 0.093 | 0.344 rise | 3.69 | 0.442 | 0.132 | 0.467 fall | 3.53 | 0.417 | B 0.096 / 0.099 |
 
 | corner | worst delay (edge) | target | met | worst transition (edge) | target | met |
 |---|---|---:|---|---|---:|---|
-| tt_025C_3v30 | 0.388 (01->00 Y rise) | 0.359 | **no** (1.081 x) | 0.337 (10->11 Y rise) | 0.332 | **no** (1.016 x) |
-| ss_125C_3v00 | 0.543 (10->11 X fall) | 0.495 | **no** (1.097 x) | 0.487 (10->11 Y rise) | 0.473 | **no** (1.029 x) |
+| tt_025C_3v30 | 0.398 (11->01 X rise) | 0.359 | **no** (1.110 x) | 0.335 (00->10 X rise) | 0.332 | **no** (1.009 x) |
+| ss_125C_3v00 | 0.559 (11->01 X rise) | 0.495 | **no** (1.129 x) | 0.490 (00->10 X rise) | 0.473 | **no** (1.036 x) |
 
 Not every target is met in this bench (marked **no** above; schematic level; the twin bench judges the extracted netlists).

@@ -47,12 +47,12 @@ reported beside it.
 | aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | worst delay (ns) ss_125C_3v00 A2 rise / A2 rise | 0.442 | 0.486 | yes |
 | aoi21_1 | sky130_fd_sc_hvl__a21oi_1 | energy (pJ) ss_125C_3v00 | 0.164 | 0.165 | yes |
 | cplxor2_1 | xor2_1 + xnor2_1 | width (sites) (<= 1 x xor2_1 = 11) | 10 | 11 | yes |
-| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) tt_025C_3v30 Y rise B 01->00 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.421) | 0.492 | 0.443 | NO |
-| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) tt_025C_3v30 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.366) | 0.413 | 0.292 | NO |
-| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) tt_025C_3v30 (<= 1 x the pair = 1.314) | 0.883 | 1.314 | yes |
-| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) ss_125C_3v00 Y rise B 01->00 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.586) | 0.693 | 0.617 | NO |
-| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) ss_125C_3v00 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.525) | 0.600 | 0.420 | NO |
-| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) ss_125C_3v00 (<= 1 x the pair = 1.089) | 0.731 | 1.089 | yes |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) tt_025C_3v30 X rise A 11->01 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.421) | 0.478 | 0.443 | NO |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) tt_025C_3v30 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.366) | 0.405 | 0.292 | NO |
+| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) tt_025C_3v30 (<= 1 x the pair = 1.314) | 0.898 | 1.314 | yes |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst delay (ns) ss_125C_3v00 Y fall A 00->10 / X rise B 00->01 (<= 0.95 x xor2_1 = 0.586) | 0.679 | 0.617 | NO |
+| cplxor2_1 | xor2_1 + xnor2_1 | worst transition 20-80 % (ns) ss_125C_3v00 Y rise 10->11 / X rise 11->01 (<= 1.25 x xor2_1 = 0.525) | 0.585 | 0.420 | NO |
+| cplxor2_1 | xor2_1 + xnor2_1 | energy per input cycle, VPWR + drivers (pJ) ss_125C_3v00 (<= 1 x the pair = 1.089) | 0.744 | 1.089 | yes |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | width (sites) | 3 | 3 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | worst delay (ns) tt_025C_3v30 A fall / A fall | 0.194 | 0.195 | (not a target) |
 | inv_1 | sky130_fd_sc_hvl__inv_1 | energy (pJ) tt_025C_3v30 | 0.140 | 0.142 | (not a target) |
@@ -73,8 +73,8 @@ reported beside it.
 
 | netlist | corner | worst delay (ns) | at | worst transition (ns) | energy VPWR + drivers (pJ) | of it VPWR | drivers | bare drivers | VPB (pJ) | largest glitch (V) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| ours | tt_025C_3v30 | 0.492 | Y rise B 01->00 | 0.413 | 0.883 | 0.278 | 0.605 | 0.036 | 0.00019 | 1.07 |
-| ours | ss_125C_3v00 | 0.693 | Y rise B 01->00 | 0.600 | 0.731 | 0.229 | 0.502 | 0.025 | 2.7e-05 | 0.92 |
+| ours | tt_025C_3v30 | 0.478 | X rise A 11->01 | 0.405 | 0.898 | 0.288 | 0.611 | 0.036 | 0.00018 | 1.08 |
+| ours | ss_125C_3v00 | 0.679 | Y fall A 00->10 | 0.585 | 0.744 | 0.237 | 0.507 | 0.025 | 2.5e-05 | 0.94 |
 | kit xor2_1 | tt_025C_3v30 | 0.443 | X rise B 00->01 | 0.292 | 0.655 | 0.429 | 0.226 | 0.036 | 7.3e-05 | 0.60 |
 | kit xor2_1 | ss_125C_3v00 | 0.617 | X rise B 00->01 | 0.420 | 0.542 | 0.357 | 0.184 | 0.025 | 7.9e-06 | 0.59 |
 | kit xnor2_1 | tt_025C_3v30 | 0.397 | Y fall B 11->10 | 0.321 | 0.659 | 0.438 | 0.221 | 0.036 | 0.00014 | 0.90 |
@@ -101,8 +101,8 @@ cplxor2_1 vs sky130_fd_sc_hvl__xor2_1 + sky130_fd_sc_hvl__xnor2_1 (state = A B):
 
 | state | ours tt_025C_3v30 | kit xor2_1 tt_025C_3v30 | kit xnor2_1 tt_025C_3v30 | kit sum tt_025C_3v30 | ours tt_125C_3v30 | kit xor2_1 tt_125C_3v30 | kit xnor2_1 tt_125C_3v30 | kit sum tt_125C_3v30 |
 |---|---|---|---|---|---|---|---|---|
-| 00 | 0.0468 | 0.0237 | 0.0205 | 0.0442 | 4.43 | 2.56 | 2.32 | 4.88 |
-| 01 | 0.035 | 0.0214 | 0.00961 | 0.031 | 3.22 | 2.34 | 1.14 | 3.48 |
+| 00 | 0.047 | 0.0237 | 0.0205 | 0.0442 | 4.5 | 2.56 | 2.32 | 4.88 |
+| 01 | 0.0352 | 0.0214 | 0.00961 | 0.031 | 3.29 | 2.34 | 1.14 | 3.48 |
 | 10 | 0.0237 | 0.0237 | 0.0119 | 0.0355 | 2.41 | 2.55 | 1.35 | 3.89 |
 | 11 | 0.0119 | 2.94e-05 | 0.0119 | 0.0119 | 1.2 | 0.0676 | 1.35 | 1.42 |
 

@@ -20,8 +20,8 @@ netlists and models under $PDK_ROOT, corner tt_025C_1v80.
 
 | row | level | VDD | transistors | sites | area (um2) | worst delay tt_025C_3v30 (ns) | XOR / XNOR output (ns) | worst transition tt_025C_3v30 (ns) | energy tt_025C_3v30 (pJ) | worst delay ss_125C_3v00 (ns) | XOR / XNOR output (ns) | worst transition ss_125C_3v00 (ns) | energy ss_125C_3v00 (pJ) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ours cplxor2_1 | schematic | 3.3 V | 10 | 10 | 19.54 | 0.388 | 0.387 / 0.388 | 0.337 | 0.714 | 0.543 | 0.543 / 0.540 | 0.487 | 0.588 |
-| ours cplxor2_1 | extracted | 3.3 V | 10 | 10 | 19.54 | 0.492 | 0.471 / 0.492 | 0.413 | 0.883 | 0.693 | 0.683 / 0.693 | 0.600 | 0.731 |
+| ours cplxor2_1 | schematic | 3.3 V | 10 | 10 | 19.54 | 0.398 | 0.398 / 0.384 | 0.335 | 0.728 | 0.559 | 0.559 / 0.558 | 0.490 | 0.599 |
+| ours cplxor2_1 | extracted | 3.3 V | 10 | 10 | 19.54 | 0.478 | 0.478 / 0.477 | 0.405 | 0.898 | 0.679 | 0.677 / 0.679 | 0.585 | 0.744 |
 | kit sky130_fd_sc_hvl__xor2_1 | extracted | 3.3 V | 10 | 11 | 21.49 | 0.443 | 0.443 / - | 0.292 | 0.655 | 0.617 | 0.617 / - | 0.420 | 0.542 |
 | kit sky130_fd_sc_hvl__xnor2_1 | extracted | 3.3 V | 10 | 11 | 21.49 | 0.397 | - / 0.397 | 0.321 | 0.659 | 0.583 | - / 0.583 | 0.462 | 0.547 |
 | kit pair xor2_1 + xnor2_1 | extracted | 3.3 V | 20 | 22 | 42.98 | 0.443 | 0.443 / 0.397 | 0.321 | 1.314 | 0.617 | 0.617 / 0.583 | 0.462 | 1.089 |
@@ -41,8 +41,8 @@ State = A B. 3.3 V rows at tt_025C_3v30 and tt_125C_3v30; 1.8 V rows at tt_025C_
 
 | row | level | 00 25 C | 01 25 C | 10 25 C | 11 25 C | 00 125 C | 01 125 C | 10 125 C | 11 125 C |
 |---|---|---|---|---|---|---|---|---|---|
-| ours cplxor2_1 | schematic | 0.0471 | 0.0353 | 0.024 | 0.0122 | 4.4 | 3.2 | 2.38 | 1.17 |
-| ours cplxor2_1 | extracted | 0.0468 | 0.035 | 0.0237 | 0.0119 | 4.43 | 3.22 | 2.41 | 1.2 |
+| ours cplxor2_1 | schematic | 0.0473 | 0.0355 | 0.024 | 0.0122 | 4.47 | 3.26 | 2.37 | 1.17 |
+| ours cplxor2_1 | extracted | 0.047 | 0.0352 | 0.0237 | 0.0119 | 4.5 | 3.29 | 2.41 | 1.2 |
 | kit sky130_fd_sc_hvl__xor2_1 | extracted | 0.0237 | 0.0214 | 0.0237 | 2.94e-05 | 2.56 | 2.34 | 2.55 | 0.0676 |
 | kit sky130_fd_sc_hvl__xnor2_1 | extracted | 0.0205 | 0.00961 | 0.0119 | 0.0119 | 2.32 | 1.14 | 1.35 | 1.35 |
 | kit pair xor2_1 + xnor2_1 | extracted | 0.0442 | 0.031 | 0.0355 | 0.0119 | 4.88 | 3.48 | 3.89 | 1.42 |
@@ -92,7 +92,7 @@ worst delay for its PDP.
 | circuit | our cell | worst delay (ns) | energy per cycle (pJ) | energy x delay (pJ ns) | our rank: delay | energy | E x D | the paper's rank: delay | power | PDP |
 |---|---|---|---|---|---|---|---|---|---|---|
 | PTL cross coupled | not in the library | - | - | - | - | - | - | 4 | 1 | 4 |
-| CPL cross coupled | cplxor2_1 | 0.492 | 0.883 | 0.434 | 2 | 1 | 1 | 1 | 4 | 3 |
+| CPL cross coupled | cplxor2_1 | 0.478 | 0.898 | 0.430 | 2 | 1 | 1 | 1 | 4 | 3 |
 | PTL circuit1 | not in the library | - | - | - | - | - | - | 2 | 3 | 2 |
 | PTL circuit2 | comes with the release | - | - | - | - | - | - | 3 | 2 | 1 |
 | static CMOS 12T (Fig. 1) | comes with the release | - | - | - | - | - | - | - | - | - |
