@@ -121,6 +121,8 @@ def run(cmd, log):
 
 def trial(cell, ws):
     """Draw, extract and measure one width set; returns {widths, timing}."""
+    if not GC_CELLS.is_file():
+        raise ResizeError(f"no {GC_CELLS.relative_to(ROOT)}: run `make cells` (cargo build -p gc-cells)")
     tag = hashlib.sha1(widths_key(ws).encode()).hexdigest()[:10]
     d = BUILD / "resize" / cell / tag
     if d.exists():
@@ -302,8 +304,8 @@ def write_doc(cell, conf):
            "on an extracted netlist.", "",
            "Limits (the kit's extracted figures times the issue's factors, from the twin report "
            f"build/reports/twin/{cell}.json): " + ", ".join(f"{tg} {cn} {l:.3f}" for (tg, cn), l in sorted(lim.items()))
-           + ". Cost: the " + f"{p}-norm of every ratio figure / limit (a smooth maximum; < 1 with every limit "
-           "met only if the largest ratio is below 1, which the column 'largest' gives).", "",
+           + ". Cost: the " + f"{p}-norm of every ratio figure / limit (a smooth maximum, never below the largest "
+           "ratio); the column 'largest' gives the plain maximum, <= 1 when every limit is met.", "",
            f"Search: coordinate steps {', '.join(f'{s:g}' for s in conf['steps_um'])} um over "
            f"{' '.join(conf['devices'])} (in that order), each device at +step and -step, the better kept if it "
            f"lowers the cost; at most {conf['max_trials']} trials; widths within cells/{cell}/sizing.toml [limits] "

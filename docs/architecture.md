@@ -16,6 +16,8 @@ grow inside its own folder; a change to anything written here changes this file 
 | cells/<cell>/<cell>.spice | hand-written schematic (never derived from layout) | hand |
 | cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | hand |
 | docs/cpl_sizing.md | the sizing report of cplxor2_1: fits, equations against simulation per edge, the refinement and why it moved (the path its sizing.toml names) | generated, committed |
+| flow/resize.py, tests/cases/resize.toml | widths refined on the EXTRACTED netlist: per trial gc-cells draws the cell with the trial's widths, Magic extracts it, flow/twins.py's bench measures it; a fixed-count coordinate search (`python3 flow/resize.py search <cell>`, trials in build/resize/<cell>/) | hand |
+| docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | hand |
 | blocks/eq4 | the 4-bit equality comparator: RTL, block config, SDC template | hand |
