@@ -24,7 +24,6 @@ Exit status: 0 = done, 2 = could not run (message on stderr).
 import argparse
 import hashlib
 import json
-import os
 import pathlib
 import re
 import shutil
