@@ -108,8 +108,8 @@ MACRO guardcell__cplxor2_1
   PIN A
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.612500 ;
-    ANTENNADIFFAREA 0.466000 ;
+    ANTENNAGATEAREA 1.772500 ;
+    ANTENNADIFFAREA 0.506000 ;
     PORT
       LAYER met1 ;
         RECT 1.430 1.365 1.720 1.410 ;
@@ -129,7 +129,7 @@ MACRO guardcell__cplxor2_1
   PIN B
     DIRECTION INPUT ;
     USE SIGNAL ;
-    ANTENNAGATEAREA 1.842500 ;
+    ANTENNAGATEAREA 1.822500 ;
     ANTENNADIFFAREA 0.368350 ;
     PORT
       LAYER met1 ;
@@ -179,7 +179,7 @@ MACRO guardcell__cplxor2_1
   PIN X
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.486000 ;
+    ANTENNADIFFAREA 0.506000 ;
     PORT
       LAYER met1 ;
         RECT 3.440 2.150 3.760 2.165 ;
@@ -194,7 +194,7 @@ MACRO guardcell__cplxor2_1
   PIN Y
     DIRECTION OUTPUT ;
     USE SIGNAL ;
-    ANTENNADIFFAREA 0.527250 ;
+    ANTENNADIFFAREA 0.599250 ;
     PORT
       LAYER met1 ;
         RECT 2.000 3.260 2.320 3.275 ;
@@ -214,8 +214,8 @@ MACRO guardcell__cplxor2_1
         RECT 0.275 2.290 0.445 3.985 ;
         RECT 0.665 1.395 0.835 3.600 ;
         RECT 0.275 0.085 0.445 0.845 ;
-        RECT 1.080 0.515 1.250 3.485 ;
-        RECT 1.905 2.660 2.075 3.670 ;
+        RECT 1.080 0.515 1.250 3.640 ;
+        RECT 1.905 2.500 2.075 3.510 ;
         RECT 1.490 0.470 1.660 1.725 ;
         RECT 1.905 0.515 2.075 2.120 ;
         RECT 2.315 0.840 2.485 1.725 ;
