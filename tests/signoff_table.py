@@ -3,6 +3,7 @@ block eq4), each entry the result and its figure; then the must-fail cases and w
 import json
 import pathlib
 import sys
+import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CELLS = sorted(p.parent.name for p in (ROOT / "cells").glob("*/cell.toml"))
@@ -29,8 +30,30 @@ def short(fig):
     return s
 
 
-def entry(r):
-    return (("ok " if r["pass"] else "FAIL ") + short(r.get("figure")))[:W]
+def unmet_ids():
+    """The ids of tests/unmet.toml (the figures not yet met): a failing entry they name is shown as "unmet"."""
+    try:
+        with open(ROOT / "tests" / "unmet.toml", "rb") as f:
+            return {r.get("id") for r in tomllib.load(f).get("unmet", [])}
+    except (OSError, tomllib.TOMLDecodeError):
+        return set()
+
+
+def listed(r, step, name, unmet):
+    """A failing report whose every miss has its row in tests/unmet.toml."""
+    if step == "twin":
+        missed = [t["id"] for t in r.get("targets", []) if not t.get("met", True)]
+        return bool(missed) and all(i in unmet for i in missed)
+    if step == "chains":
+        # <chain>_<corner>, the corner's name being three words (tt_025C_3v30)
+        chain, *corner = name.rsplit("_", 3)
+        return f"chains.{chain}.{'_'.join(corner)}" in unmet
+    return False
+
+
+def entry(r, unmet_listed=False):
+    tag = "ok " if r["pass"] else "unmet " if unmet_listed else "FAIL "
+    return (tag + short(r.get("figure")))[:W]
 
 
 def main():
@@ -39,6 +62,7 @@ def main():
         print("sign-off table: no reports under build/reports (the build did not run)")
         return 1
     rows, damage, chains = {}, {}, {}
+    unmet, n_listed = unmet_ids(), 0
     for p in reps:
         try:
             r = json.loads(p.read_text())
@@ -47,6 +71,9 @@ def main():
         if not isinstance(r.get("pass"), bool):
             continue  # summaries, not gates
         step, name = p.parent.name, p.stem
+        if not r["pass"] and listed(r, step, name, unmet):
+            r = dict(r, listed=True)
+            n_listed += 1
         if step == "damage":
             damage[name] = r
         elif step == "chains":
@@ -55,7 +82,7 @@ def main():
             check = name.split("_", 1)[1] if "_" in name else name
             rows.setdefault(check, {})["eq4"] = entry(r)
         else:
-            rows.setdefault(step, {})[name] = entry(r)
+            rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
     cols = CELLS + ["eq4"]
     cw = max(len(k) for k in rows) + 1
     print("sign-off table: result and figure per check ('.' = not a check of that cell)")
@@ -69,11 +96,11 @@ def main():
     if chains:
         print("\nchains: OpenSTA against ngspice per edge (flow/chains.py; figure = the worst STA/ngspice)")
         for name, r in sorted(chains.items()):
-            print(f"  {name.ljust(32)}{entry(r) if r.get('status') == 'measured' else 'FAIL ' + str(r.get('status'))}")
-    bad = sum(v.startswith("FAIL") for row in rows.values() for v in row.values())
+            print(f"  {name.ljust(32)}{entry(r, r.get('listed', False)) if r.get('status') == 'measured' else 'FAIL ' + str(r.get('status'))}")
+    bad = sum(v.startswith(("FAIL", "unmet")) for row in rows.values() for v in row.values())
     bad += sum(not r["pass"] for r in damage.values())
     bad += sum(not r["pass"] for r in chains.values())
-    print(f"\nsign-off: {bad} failing entries")
+    print(f"\nsign-off: {bad} failing entries, {n_listed} of them with their row in tests/unmet.toml (shown as unmet)")
     return 0
 
 
