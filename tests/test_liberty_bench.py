@@ -4,8 +4,7 @@ resim_abs_ns, whichever is larger; internal power within resim_rel), timing_sens
 `when` within resim_rel; the other Liberty corners at the tables' corner and middle points and every leakage state.
 A cell with pass inputs (cplxor2_1) is re-simulated by tests/bench/passin.py: inputs driven through the spec's driving
 cell, index_1 at the pin, one arc per timing group's `when`, energy through the pins, capacitance with every output
-at its max_capacitance. A failure passes only as an entry of a tests/unmet.toml row of this gate (its id ends with the
-corner), and such an entry must still fail.
+at its max_capacitance.
 One command for a Liberty folder: python3 tests/bench/check.py --lib-dir DIR --cell cplxor2_1."""
 import pathlib
 import sys
@@ -26,17 +25,7 @@ def test_bench_timing_corner():
     missing = {n for _, n in session.logic_cells()} - set(res)
     assert not missing, f"logic cells not in lib/{session.lib_name(corner)}, so not re-simulated: {sorted(missing)}"
     fails = checks.resim_check(session.LIB_DIR / session.lib_name(corner), res, TOL["resim_rel"], TOL["resim_abs_ns"])
-    judge(fails, corner)
-
-
-def judge(fails, corner):
-    """Every failure is a miss listed in tests/unmet.toml (`entries` of a row of this gate), and every listed entry
-    of this corner's Liberty still fails (no row outlives its miss)."""
-    listed = checks.listed_misses()
-    rest, hit = checks.split_listed(fails, listed)
-    assert not rest, "\n".join(rest[:30])
-    stale = sorted(e for e, rid in listed.items() if rid.endswith("." + corner) and e not in hit)
-    assert not stale, f"stale entries in tests/unmet.toml (now within the tolerance): {stale}"
+    assert not fails, "\n".join(fails[:30])
 
 
 OTHER = sorted(k for k, v in SPEC["corners"].items()
@@ -50,7 +39,7 @@ def test_bench_other_corners(corner):
     mode = "spot" if "timing" in SPEC["corners"][corner]["use"] else False
     res = session.results(corner, mode)
     fails = checks.resim_check(session.LIB_DIR / session.lib_name(corner), res, TOL["resim_rel"], TOL["resim_abs_ns"])
-    judge(fails, corner)
+    assert not fails, "\n".join(fails[:30])
 
 
 def test_bench_uses_extracted_netlist_when_present():

@@ -40,9 +40,7 @@ def run_gate(gate, path):
         assert regen.is_file(), f"no regenerated build/lib/{LIBFILE}: run `make char` first"
         return checks.regen_check(path, regen, TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
     if gate == "resim":
-        # the misses tests/unmet.toml lists (tests/test_liberty_bench.py judges them) are not this gate's damage
-        fails = checks.resim_check(path, session.results(CORNER, True), TOL["resim_rel"], TOL["resim_abs_ns"])
-        return checks.split_listed(fails, checks.listed_misses())[0]
+        return checks.resim_check(path, session.results(CORNER, True), TOL["resim_rel"], TOL["resim_abs_ns"])
     if gate == "spec":
         return checks.spec_check(path, SPEC, CORNER, session.cell_intents())
     raise ValueError(gate)

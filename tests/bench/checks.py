@@ -2,15 +2,10 @@
 bench) and Verilog specify vs Liberty. Each returns a list of failure strings (empty = pass); the tests and
 the damage / edge cases call these same functions."""
 import itertools
-import pathlib
 import re
 import statistics
-import tomllib
 
 import liberty as L
-
-UNMET = pathlib.Path(__file__).resolve().parents[1] / "unmet.toml"
-RESIM_GATE = "tests/test_liberty_bench.py"
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -30,26 +25,6 @@ def _num(s):
         return float(s)
     except (TypeError, ValueError):
         return None
-
-
-def listed_misses(path=UNMET):
-    """Entries of the re-simulation gate that tests/unmet.toml lists as not met: {entry: row id}. A row names them in
-    `entries`, each the start of a failure string ("<cell> <pin>-><out> when <w> <table>[i][j]")."""
-    with open(path, "rb") as f:
-        rows = tomllib.load(f).get("unmet", [])
-    return {e: r["id"] for r in rows if r.get("gate") == RESIM_GATE for e in r.get("entries", [])}
-
-
-def split_listed(fails, listed):
-    """(failures not listed, listed entries that failed): a failure is listed when it starts with an entry + ':'."""
-    rest, hit = [], set()
-    for f in fails:
-        e = next((e for e in listed if f.startswith(e + ":")), None)
-        if e is None:
-            rest.append(f)
-        else:
-            hit.add(e)
-    return rest, hit
 
 
 # ----------------------------------------------------------------------------------------- regeneration

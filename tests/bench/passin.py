@@ -9,7 +9,7 @@ Liberty states (the contract shared with gc-char, not gc-char's code):
     from its own source VDRV (never booked to the cell); a side input is a DC level at its driver's input.
   - index_1 is the 20-80 % transition at the cell's pin: per arc and index_1 the driver's linear input ramp is
     searched (bracket, then regula falsi) until the pin transition at the middle load index is within SEARCH_REL of
-    index_1 (0.2 %; the contract allows gc-char 1 %); that ramp serves every load of the row. Where the fastest
+    index_1 (0.1 %, as gc-char's SEARCH_TOL); that ramp serves every load of the row. Where the fastest
     ramp (RAMP_MIN_NS, 0-100 %) already gives a slower pin transition (the driver's floor) the row uses it. An
     inverter driver compresses its input edge: a 1.6 ns pin transition takes a 20-30 ns input ramp.
   - Arcs: a timing group with `when` is measured in that side state; one without `when` takes, per output edge,
@@ -41,9 +41,9 @@ ROOT = B.ROOT
 BUILD = B.BUILD
 
 RAMP_MIN_NS = 0.001          # the fastest driver input ramp (0-100 %), 1 ps
-# the pin transition within 0.2 % of index_1: tighter than the contract's 1 % so that the bench's own share of a
-# difference stays small (an internal energy near zero moved 5 % between a 1 % and a 0.2 % search)
-SEARCH_REL = 0.002
+# the pin transition within 0.1 % of index_1: a slow row's internal energy is a few fJ left of ~50 fJ and moves by
+# about 1e-4 pJ per 0.2 % of pin transition
+SEARCH_REL = 0.001
 SEARCH_STEPS = 16            # at most this many transients per row (both edges searched in each)
 MAXCAP = "max_capacitance"   # the capacitance point's load of a pass input: every output at its max_capacitance
 OTHER_OUTPUT_LOAD_PF = 0.0   # the outputs that are not the arc's own carry no load (see PassBench other_load)

@@ -180,15 +180,12 @@ def main():
         fails = checks.resim_check(session.LIB_DIR / session.lib_name(tcorner), {name: res[name]},
                                    tol["resim_rel"], tol["resim_abs_ns"])
         worst = check.worst_ratio(session.LIB_DIR / session.lib_name(tcorner), name, res[name], tol)
-        # a miss listed in tests/unmet.toml (tests/test_liberty_bench.py judges the list) is reported, not failed
-        fails, listed = checks.split_listed(fails, checks.listed_misses())
-        note = f"; listed in tests/unmet.toml: {', '.join(sorted(listed))}" if listed else ""
         rep = {"cell": short, "step": "resim", "pass": not fails, "figure": round(worst, 3),
                "detail": (f"worst |Liberty - bench| / tolerance over every arc and table point ({res[name]['netlist']} "
-                          f"netlist); " + ("; ".join(fails[:5]) if fails else "all entries within tolerance") + note)}
+                          f"netlist); " + ("; ".join(fails[:5]) if fails else "all entries within tolerance"))}
         (REP / "resim" / f"{short}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
         lines.append(f"- {name}: {'PASS' if not fails else 'FAIL'}, worst difference {worst:.3f} of the tolerance"
-                     + ("" if not fails else ": " + "; ".join(fails[:5])) + note)
+                     + ("" if not fails else ": " + "; ".join(fails[:5])))
     text = "\n".join(lines) + "\n"
     (REP / "char").mkdir(parents=True, exist_ok=True)
     (REP / "char" / "summary.md").write_text(text)

@@ -29,8 +29,10 @@ use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The fastest driver input ramp (full 0-100 % time), s: the driver's floor is the pin transition it gives.
 pub const RAMP_MIN: f64 = 1e-12;
-/// The pin transition searched for is reached within this fraction of index_1.
-pub const SEARCH_TOL: f64 = 0.01;
+/// The pin transition searched for is reached within this fraction of index_1. 0.1 %: an internal energy of a slow
+/// row is a few fJ left of ~50 fJ from the supplies and pins, and it moves by some 1e-4 pJ per 0.2 % of pin
+/// transition (1 % left two such entries 6-12 % from the independent bench).
+pub const SEARCH_TOL: f64 = 0.001;
 /// At most this many transients per row of one arc (both edges searched in the same runs).
 pub const SEARCH_RUNS: usize = 12;
 

@@ -23,7 +23,7 @@ driver and the pin measures the pin current. A side input is a DC level at its d
 
 **index_1 is the transition at the pin.** The 20-80 % transition of index_1 is measured at the cell's pin. For
 each arc and each index_1 value the driver's input ramp (linear, rail to rail) is searched so that the pin
-transition at the middle load (index_2 position `CAP_POINT.1` = 3) equals index_1 within 1 %: a power law
+transition at the middle load (index_2 position `CAP_POINT.1` = 3) equals index_1 within 0.1 % (`SEARCH_TOL`): a power law
 through the last two known points (the rows before, then this row's runs) proposes the next ramp, kept inside the
 bracket of ramps found too fast and too slow (geometric bisection when it falls outside), at most 12 transients per
 row. The rising and the falling pin edge are searched in the same transients. The ramp found serves every load of
