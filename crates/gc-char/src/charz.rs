@@ -354,19 +354,21 @@ pub(crate) fn integ(t: &[f64], y: &[f64], ta: f64, tb: f64) -> f64 {
     s + 0.5 * (yp + yb) * (tb - tp)
 }
 
-struct Th {
-    in_rise: f64,
-    in_fall: f64,
-    out_rise: f64,
-    out_fall: f64,
-    lo_rise: f64,
-    hi_rise: f64,
-    lo_fall: f64,
-    hi_fall: f64,
+/// The spec's Liberty thresholds as fractions of VDD (one reader: the sizing bench uses it too).
+#[derive(Clone, Debug)]
+pub(crate) struct Th {
+    pub(crate) in_rise: f64,
+    pub(crate) in_fall: f64,
+    pub(crate) out_rise: f64,
+    pub(crate) out_fall: f64,
+    pub(crate) lo_rise: f64,
+    pub(crate) hi_rise: f64,
+    pub(crate) lo_fall: f64,
+    pub(crate) hi_fall: f64,
 }
 
 impl Th {
-    fn load(spec: &Spec) -> Res<Th> {
+    pub(crate) fn load(spec: &Spec) -> Res<Th> {
         let g = |k: &str| -> Res<f64> { Ok(spec.f64(&format!("liberty.thresholds.{k}"))? / 100.0) };
         Ok(Th {
             in_rise: g("input_threshold_pct_rise")?,

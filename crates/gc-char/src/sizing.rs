@@ -463,33 +463,18 @@ fn load_bench(path: &Path) -> Res<Bench> {
 
 /// The spec's thresholds (fractions of VDD) and full-rail fraction.
 #[derive(Clone, Debug)]
+/// The spec's thresholds (charz's reader) and the full-rail fraction; the bench takes one input threshold.
 struct Thresholds {
-    input: f64,
-    out_rise: f64,
-    out_fall: f64,
-    lo_rise: f64,
-    hi_rise: f64,
-    lo_fall: f64,
-    hi_fall: f64,
+    th: charz::Th,
     full_rail: f64,
 }
 
 fn thresholds(spec: &Spec) -> Res<Thresholds> {
-    let p = |k: &str| -> Res<f64> { Ok(spec.f64(&format!("liberty.thresholds.{k}"))? / 100.0) };
-    let (ir, ifall) = (p("input_threshold_pct_rise")?, p("input_threshold_pct_fall")?);
-    if ir != ifall {
-        return Err(format!("spec {}: the bench needs one input threshold (rise {ir} != fall {ifall})", spec.path.display()));
+    let th = charz::Th::load(spec)?;
+    if th.in_rise != th.in_fall {
+        return Err(format!("spec {}: the bench needs one input threshold (rise {} != fall {})", spec.path.display(), th.in_rise, th.in_fall));
     }
-    Ok(Thresholds {
-        input: ir,
-        out_rise: p("output_threshold_pct_rise")?,
-        out_fall: p("output_threshold_pct_fall")?,
-        lo_rise: p("slew_lower_threshold_pct_rise")?,
-        hi_rise: p("slew_upper_threshold_pct_rise")?,
-        lo_fall: p("slew_lower_threshold_pct_fall")?,
-        hi_fall: p("slew_upper_threshold_pct_fall")?,
-        full_rail: spec.f64("characterisation.full_rail_fraction")?,
-    })
+    Ok(Thresholds { th, full_rail: spec.f64("characterisation.full_rail_fraction")? })
 }
 
 /// Everything a run needs, loaded the same way in the coordinator and in every worker.
@@ -708,6 +693,7 @@ fn whole(t: &[f64], y: &[f64]) -> f64 {
 /// The edge of a waveform between ta and tb: (50 % time, 20-80 % time) taking the last crossings (a glitch that
 /// crosses back counts against the cell).
 fn edge_times(t: &[f64], y: &[f64], vdd: f64, rising: bool, th: &Thresholds, ta: f64, tb: f64) -> Option<(f64, f64)> {
+    let th = &th.th;
     let (mid, lo, hi) = if rising { (th.out_rise, th.lo_rise, th.hi_rise) } else { (th.out_fall, th.lo_fall, th.hi_fall) };
     let t50 = *crossings(t, y, mid * vdd, rising, ta, tb).last()?;
     // rising: the last upper crossing, and the last lower crossing before it; falling: mirrored
@@ -947,7 +933,7 @@ fn measure_bench(ctx: &Ctx, ng: &mut Session, c: &Corner, net: &Net, bd: &BenchD
             let changing: Vec<usize> = (0..inputs.len()).filter(|j| from[*j] != to[*j]).collect();
             // the trigger: the driver input's crossing of the first changing pin (the driver input moves opposite to the pin)
             let j0 = changing[0];
-            let trig = *crossings(&t, &a[j0], th.input * vdd, from[j0], ta, tb)
+            let trig = *crossings(&t, &a[j0], th.th.in_rise * vdd, from[j0], ta, tb)
                 .first()
                 .ok_or_else(|| format!("{} {label}: the driver input of {} does not cross", c.name, inputs[j0]))?;
             let mut pins = Vec::new();
@@ -1572,10 +1558,10 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
     s += &format!(
         "- Delay: the driver's input {:.0} % to the output {:.0} %; transition: the output's {:.0}-{:.0} % (the spec's \
          thresholds). The last crossing in the window counts (a glitch that crosses back counts against the cell).\n",
-        ctx.th.input * 100.0,
-        ctx.th.out_rise * 100.0,
-        ctx.th.lo_rise * 100.0,
-        ctx.th.hi_rise * 100.0
+        ctx.th.th.in_rise * 100.0,
+        ctx.th.th.out_rise * 100.0,
+        ctx.th.th.lo_rise * 100.0,
+        ctx.th.th.hi_rise * 100.0
     );
     s += &format!(
         "- Edges: the {} between the input states ({}); one bench copy per pair of states, there and back, each state \
@@ -2117,7 +2103,10 @@ mod tests {
     }
 
     fn th() -> Thresholds {
-        Thresholds { input: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8, full_rail: 0.01 }
+        Thresholds {
+            th: charz::Th { in_rise: 0.5, in_fall: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8 },
+            full_rail: 0.01,
+        }
     }
 
     #[test]
