@@ -1,0 +1,20 @@
+# One-page datasheets (issue 7 part 4): flow/datasheet.py rewrites the committed docs/datasheets/<cell>.md, <cell>.png
+# and README.md from the committed views (lib/*.lib, lib/guardcell.lef, cells/*/cell.toml) and the built GDS (the
+# pictures). tests/test_datasheets.py requires the committed pages to equal a regeneration.
+
+DATASHEET_DEPS := flow/datasheet.py flow/signoff.py tests/bench/liberty.py tech/rules.toml $(SPEC) \
+                  $(wildcard lib/*.lib) lib/guardcell.lef lib/guardcell_site.lef $(wildcard cells/*/cell.toml) \
+                  $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(PREFIX)$(c).gds)
+
+.PHONY: datasheets datasheets-check
+datasheets: $(BUILD)/run/datasheets.done
+$(BUILD)/run/datasheets.done: $(DATASHEET_DEPS)
+	@mkdir -p $(dir $@)
+	$(PYTHON) flow/datasheet.py write
+	touch $@
+
+# compare the committed pages with a regeneration (no file in docs/ is touched)
+datasheets-check: $(DATASHEET_DEPS)
+	$(PYTHON) flow/datasheet.py check
+
+library: datasheets
