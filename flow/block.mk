@@ -1,14 +1,17 @@
-# The routed block blocks/eq4: Yosys -> OpenROAD (floorplan, taps, PDN, placement, fill, routing) -> OpenRCX
-# -> OpenSTA -> merged GDS -> block DRC (Magic, kit mr deck, FEOL copy of sky130A.lydrc, rule-table check) and
-# Magic/Netgen LVS. Everything lands in build/blocks/eq4/; each gate writes build/reports/block/eq4_<check>.json.
-# A failing gate still writes its report and marks its step done (exit 1); a step that cannot run (exit 2) stops.
-# `make block` runs it all; `make block-gate` fails when any block report failed.
+# Every routed block: each folder blocks/<block>/ with a config.toml (found by folder, never by name) goes
+# Yosys -> OpenROAD (floorplan, taps, PDN, timing-driven placement and routing) -> OpenRCX -> OpenSTA -> merged GDS
+# -> block DRC (Magic, kit mr deck, FEOL copy of sky130A.lydrc, rule-table check) and Magic/Netgen LVS.
+# Everything of a block lands in build/blocks/<block>/ (files named after its top module); each gate writes
+# build/reports/block/<block>_<check>.json. A failing gate still writes its report and marks its step done (exit 1);
+# a step that cannot run (exit 2) stops.
+# `make block` runs every block, `make block-<block>` one; `make block-gate` fails when any block report failed.
 #
 # Inputs may be pointed elsewhere (development stand-ins): BLOCK_LIB (Liberty, Verilog models, CDL, LEFs),
-# GUARDCELL_RULES (rule table), BLOCK_CELL_GDS (the cells' GDS).
+# GUARDCELL_RULES (rule table), BLOCK_CELL_GDS (the cells' GDS), BLOCKS_DIR (the folder of block folders).
 
-BLOCK        ?= eq4
-BLK          := $(BUILD)/blocks/$(BLOCK)
+BLOCKS_DIR   ?= $(TOP)/blocks
+export GUARDCELL_BLOCKS := $(BLOCKS_DIR)
+BLOCKS       := $(patsubst $(BLOCKS_DIR)/%/config.toml,%,$(wildcard $(BLOCKS_DIR)/*/config.toml))
 BLK_REP      := $(BUILD)/reports/block
 BLOCK_LIB    ?= $(TOP)/lib
 GUARDCELL_RULES ?= $(TOP)/tech/rules.toml
@@ -20,9 +23,7 @@ BLK_DEF2GDS  := $(FLOW_HOME)/util/def2stream.py
 BLOCKFLOW    := $(PYTHON) $(TOP)/flow/openroad/blockflow.py
 OPENROAD     := OMP_WAIT_POLICY=PASSIVE openroad -exit -threads 2 -no_init
 TECH_LEF_SRC := $(PDK_ROOT)/$(PDK)/libs.ref/sky130_fd_sc_hd/techlef/sky130_fd_sc_hd__nom.tlef
-BLK_RTL      := $(wildcard blocks/$(BLOCK)/*.v)
-BLK_LEFS     := $(BLK)/sky130_fd_sc_hd__nom.tlef $(BLOCK_LIB)/guardcell_site.lef $(BLOCK_LIB)/guardcell.lef
-BLK_DEPS     := blocks/$(BLOCK)/config.toml flow/openroad/blockflow.py $(GUARDCELL_RULES) $(SPEC)
+BLK_DRC_CHECKS := drc_magic drc_mr drc_lydrc drc_table
 
 # "corner rc rule-file" for every timing corner of the spec (read, never retyped)
 BLK_CORNER_LINES := $(shell GUARDCELL_SPEC=$(SPEC) $(PYTHON) flow/openroad/blockflow.py corners 2>/dev/null | tr ' ' ':')
@@ -30,148 +31,160 @@ BLK_CORNERS  := $(foreach l,$(BLK_CORNER_LINES),$(word 1,$(subst :, ,$(l))))
 BLK_RCS      := $(sort $(foreach l,$(BLK_CORNER_LINES),$(word 2,$(subst :, ,$(l)))))
 blk_rc_of     = $(word 2,$(subst :, ,$(filter $(1):%,$(BLK_CORNER_LINES))))
 blk_rules_of  = $(firstword $(foreach l,$(BLK_CORNER_LINES),$(if $(filter $(1),$(word 2,$(subst :, ,$(l)))),$(word 3,$(subst :, ,$(l))))))
+BLK_TIMING_LIBS := $(foreach c,$(BLK_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib)
+# "corner liberty corner liberty ...": what OpenROAD reads for timing-driven placement and routing
+BLK_LIB_DICT := $(foreach c,$(BLK_CORNERS),$(c) $(BLOCK_LIB)/$(PREFIX)$(c).lib)
 
 # pass (0) and gate failed (1) both mark a step done; 2 = could not run
 define blk_run
 	@mkdir -p $(dir $@); $(1); rc=$$?; if [ $$rc -ge 2 ]; then exit $$rc; fi; touch $@
 endef
 
-.PHONY: block block-gate block-synth block-pnr block-sta block-gds block-drc block-lvs
+# ------------------------------------------------------------------------------------------------ each block's top and RTL
+# blockflow.py info checks config.toml's [block] top and rtl against the files (a listed file missing, the top
+# defined in none or in two of them) and stops naming them: a broken block folder stops make before anything runs.
+define blk_read
+blk_info_$(1) := $$(shell $(BLOCKFLOW) info --block $(1) 2>&1)
+ifneq ($$(.SHELLSTATUS),0)
+  $$(error $$(blk_info_$(1)))
+endif
+BLK_TOP_$(1) := $$(word 1,$$(blk_info_$(1)))
+BLK_RTL_$(1) := $$(wordlist 2,999,$$(blk_info_$(1)))
+endef
+ifneq ($(MAKECMDGOALS),clean)
+$(foreach b,$(BLOCKS),$(eval $(call blk_read,$(b))))
+endif
 
-# ------------------------------------------------------------------------------------------------ synthesis
-# abc -liberty maps to the Liberty of the spec's synthesis corner (blockflow.py synth_corner); the cells that are
-# not logic cells (cells/*/cell.toml kind) are dont_use. blockflow stops (exit 2) when that Liberty offers abc
-# fewer than three logic cell classes, naming the file.
-BLK_TIMING_LIBS := $(foreach c,$(BLK_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib)
+.PHONY: block block-gate $(foreach b,$(BLOCKS),block-$(b))
 
-$(BLK)/synth_cfg.tcl: $(BLK_DEPS) $(wildcard cells/*/cell.toml) $(BLK_TIMING_LIBS)
-	@mkdir -p $(BLK)
-	$(BLOCKFLOW) synth --lib-dir $(BLOCK_LIB) --out $@
+# ------------------------------------------------------------------------------------------------ one block's rules
+# $(1) block (folder), $(2) its build folder, $(3) its top module
+define blk_rules
+BLK_DEPS_$(1) := $(BLOCKS_DIR)/$(1)/config.toml flow/openroad/blockflow.py $(GUARDCELL_RULES) $(SPEC)
+
+# --- synthesis: abc -liberty maps to the Liberty of the spec's synthesis corner (blockflow.py synth_corner); the
+# cells that are not logic cells (cells/*/cell.toml kind) are dont_use; a techmap that blockflow.py writes from the
+# Liberty maps Yosys's XOR and XNOR gates onto a two-output XOR cell (abc cannot use a cell with two outputs). blockflow stops
+# (exit 2) when that Liberty offers abc fewer than three logic cell classes, naming the file.
+$(2)/synth_cfg.tcl: $$(BLK_DEPS_$(1)) $(wildcard cells/*/cell.toml) $(BLK_TIMING_LIBS)
+	@mkdir -p $(2)
+	$(BLOCKFLOW) synth --lib-dir $(BLOCK_LIB) --out $$@ --map $(2)/synth_map.v
 
 # A fresh TMPDIR: Yosys caches the Liberty's SCL there keyed on its path, and takes a cache file written in the
 # same second as the Liberty for current (a stale cell set). It must stay short: yosys-abc hangs with a long
 # TMPDIR (45 characters) where TERM is unset, as under CI.
-$(BLK)/$(BLOCK).syn.v: $(BLK_RTL) flow/yosys/synth.tcl $(BLK)/synth_cfg.tcl $(BLOCK_LIB)/guardcell.v
-	@mkdir -p $(BLK)
-	tmp=$$(mktemp -d /tmp/gcys.XXXXXX); \
-	BLOCK_TOP=$(BLOCK) BLOCK_RTL="$(BLK_RTL)" SYNTH_CFG=$(BLK)/synth_cfg.tcl CELL_V=$(BLOCK_LIB)/guardcell.v \
-	  OUT_V=$@ OUT_STAT=$(BLK)/synth_stat.txt TMPDIR=$$tmp yosys -q -c flow/yosys/synth.tcl \
-	  -l $(BLK)/synth.log; rc=$$?; rm -rf $$tmp; exit $$rc
+$(2)/$(3).syn.v: $(BLK_RTL_$(1)) flow/yosys/synth.tcl $(2)/synth_cfg.tcl $(BLOCK_LIB)/guardcell.v
+	@mkdir -p $(2)
+	tmp=$$$$(mktemp -d /tmp/gcys.XXXXXX); \
+	BLOCK_TOP=$(3) BLOCK_RTL="$(BLK_RTL_$(1))" SYNTH_CFG=$(2)/synth_cfg.tcl CELL_V=$(BLOCK_LIB)/guardcell.v \
+	  OUT_V=$$@ OUT_STAT=$(2)/synth_stat.txt TMPDIR=$$$$tmp yosys -q -c flow/yosys/synth.tcl \
+	  -l $(2)/synth.log; rc=$$$$?; rm -rf $$$$tmp; exit $$$$rc
 
-$(BLK)/equiv_syn.done: $(BLK)/$(BLOCK).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
-	$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(BLOCK) --rtl $(BLK_RTL) --netlist $< \
-	  --models $(BLOCK_LIB)/guardcell.v --run $(BLK)/equiv_syn --report $(BLK_REP)/$(BLOCK)_equiv_syn.json)
+# The netlist equals the RTL: simulation (every vector up to 16 input bits, else a fixed-seed count of random ones)
+# and a formal proof, for the mapped and for the routed netlist.
+$(2)/equiv_syn.done: $(2)/$(3).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
+	$$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(3) --rtl $(BLK_RTL_$(1)) --netlist $$< \
+	  --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_syn --report $(BLK_REP)/$(1)_equiv_syn.json)
 
-block-synth: $(BLK)/equiv_syn.done
+# --- place and route (timing-driven: the Liberty of every timing corner and the block SDC)
+$(2)/cfg.tcl: $$(BLK_DEPS_$(1))
+	@mkdir -p $(2)
+	$(BLOCKFLOW) tcl --block $(1) --out $$@
 
-# ------------------------------------------------------------------------------------------------ place and route
-$(BLK)/cfg.tcl: $(BLK_DEPS)
-	@mkdir -p $(BLK)
-	$(BLOCKFLOW) tcl --block $(BLOCK) --out $@
+$(2)/$(3).sdc: $$(BLK_DEPS_$(1))
+	@mkdir -p $(2)
+	$(BLOCKFLOW) sdc --block $(1) --out $$@
 
-$(BLK)/$(BLOCK).sdc: $(BLK_DEPS)
-	@mkdir -p $(BLK)
-	$(BLOCKFLOW) sdc --block $(BLOCK) --out $@
+$(2)/sky130_fd_sc_hd__nom.tlef: $(TECH_LEF_SRC)
+	@mkdir -p $(2)
+	cp $$< $$@
 
-$(BLK)/sky130_fd_sc_hd__nom.tlef: $(TECH_LEF_SRC)
-	@mkdir -p $(BLK)
-	cp $< $@
+$(2)/pnr.done: $(2)/$(3).syn.v $(2)/cfg.tcl $(2)/$(3).sdc $(2)/sky130_fd_sc_hd__nom.tlef $(BLOCK_LIB)/guardcell_site.lef \
+               $(BLOCK_LIB)/guardcell.lef $(BLK_TIMING_LIBS) flow/openroad/pnr.tcl
+	( cd $(2) && BLOCK_CFG=cfg.tcl TECH_LEF=sky130_fd_sc_hd__nom.tlef SITE_LEF=$(BLOCK_LIB)/guardcell_site.lef \
+	  CELL_LEF=$(BLOCK_LIB)/guardcell.lef NETLIST=$(3).syn.v SDC=$(3).sdc LIBERTY="$(BLK_LIB_DICT)" OUT_DIR=. \
+	  $(OPENROAD) $(TOP)/flow/openroad/pnr.tcl > pnr.log 2>&1 ) || { tail -30 $(2)/pnr.log; exit 2; }
+	touch $$@
 
-$(BLK)/pnr.done: $(BLK)/$(BLOCK).syn.v $(BLK)/cfg.tcl $(BLK_LEFS) flow/openroad/pnr.tcl
-	( cd $(BLK) && BLOCK_CFG=cfg.tcl TECH_LEF=sky130_fd_sc_hd__nom.tlef SITE_LEF=$(BLOCK_LIB)/guardcell_site.lef \
-	  CELL_LEF=$(BLOCK_LIB)/guardcell.lef NETLIST=$(BLOCK).syn.v OUT_DIR=. \
-	  $(OPENROAD) $(TOP)/flow/openroad/pnr.tcl > pnr.log 2>&1 ) || { tail -30 $(BLK)/pnr.log; exit 2; }
-	touch $@
+$(2)/route.done: $(2)/pnr.done
+	$$(call blk_run,$(BLOCKFLOW) route --block $(1) --def $(2)/$(3).def --lef $(BLOCK_LIB)/guardcell.lef \
+	  --drt $(2)/drt.json --report $(BLK_REP)/$(1)_route.json)
 
-$(BLK)/route.done: $(BLK)/pnr.done
-	$(call blk_run,$(BLOCKFLOW) route --block $(BLOCK) --def $(BLK)/$(BLOCK).def --lef $(BLOCK_LIB)/guardcell.lef \
-	  --drt $(BLK)/drt.json --report $(BLK_REP)/$(BLOCK)_route.json)
+$(2)/equiv_routed.done: $(2)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
+	$$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(3) --rtl $(BLK_RTL_$(1)) \
+	  --netlist $(2)/$(3).routed_sim.v --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_routed \
+	  --report $(BLK_REP)/$(1)_equiv_routed.json)
 
-$(BLK)/equiv_routed.done: $(BLK)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
-	$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(BLOCK) --rtl $(BLK_RTL) \
-	  --netlist $(BLK)/$(BLOCK).routed_sim.v --models $(BLOCK_LIB)/guardcell.v --run $(BLK)/equiv_routed \
-	  --report $(BLK_REP)/$(BLOCK)_equiv_routed.json)
+# --- STA at every timing corner
+$(2)/sta.done: $(foreach c,$(BLK_CORNERS),$(2)/sta_$(c).done)
+	$$(call blk_run,$(BLOCKFLOW) stasum --block $(1) --reports-dir $(BLK_REP))
 
-block-pnr: $(BLK)/route.done $(BLK)/equiv_routed.done
-
-# ------------------------------------------------------------------------------------------------ OpenRCX, OpenSTA
-# one SPEF per rc corner that a timing corner names (spec [corners.*].rc, rule file from spec [rc])
-define blk_rcx_rule
-$(BLK)/$(BLOCK).$(1).spef: $(BLK)/pnr.done flow/openroad/rcx.tcl
-	( cd $(BLK) && ODB=$(BLOCK).odb RC=$(1) RCX_RULES=$(call blk_rules_of,$(1)) SPEF=$(BLOCK).$(1).spef \
-	  $(OPENROAD) $(TOP)/flow/openroad/rcx.tcl > rcx_$(1).log 2>&1 ) || { tail -20 $(BLK)/rcx_$(1).log; exit 2; }
-endef
-$(foreach r,$(BLK_RCS),$(eval $(call blk_rcx_rule,$(r))))
-
-define blk_sta_rule
-$(BLK)/sta_$(1).done: $(BLK)/$(BLOCK).$(call blk_rc_of,$(1)).spef $(BLK)/$(BLOCK).sdc $(BLOCK_LIB)/$(PREFIX)$(1).lib \
-                      flow/openroad/sta.tcl $(BLK)/pnr.done
-	( cd $(BLK) && LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(1).lib NETLIST=$(BLOCK).routed.v TOP=$(BLOCK) \
-	  SPEF=$(BLOCK).$(call blk_rc_of,$(1)).spef SDC=$(BLOCK).sdc CORNER=$(1) RC=$(call blk_rc_of,$(1)) \
-	  FIGURES=sta_$(1).json REPORT=sta_$(1).rpt sta -no_init -exit $(TOP)/flow/openroad/sta.tcl > sta_$(1).log 2>&1 ) \
-	  || { tail -20 $(BLK)/sta_$(1).log; exit 2; }
-	$$(call blk_run,$(BLOCKFLOW) sta --block $(BLOCK) --figures $(BLK)/sta_$(1).json \
-	  --report $(BLK_REP)/$(BLOCK)_sta_$(1).json)
-endef
-$(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(c))))
-
-$(BLK)/sta.done: $(foreach c,$(BLK_CORNERS),$(BLK)/sta_$(c).done)
-	$(call blk_run,$(BLOCKFLOW) stasum --block $(BLOCK) --reports-dir $(BLK_REP))
-
-block-sta: $(BLK)/sta.done
-
-# ------------------------------------------------------------------------------------------------ merged GDS
-$(BLK)/stream.lyt: $(BLK_LEFS) flow/openroad/stream.py $(wildcard $(BLK_LYT_SRC))
+# --- merged GDS
+$(2)/stream.lyt: $(2)/sky130_fd_sc_hd__nom.tlef $(BLOCK_LIB)/guardcell_site.lef $(BLOCK_LIB)/guardcell.lef \
+                 flow/openroad/stream.py $(wildcard $(BLK_LYT_SRC))
 	$(PYTHON) flow/openroad/stream.py lyt --template $(BLK_LYT_SRC) \
-	  --lef $(BLK_LEFS) --out $@
+	  --lef $(2)/sky130_fd_sc_hd__nom.tlef $(BLOCK_LIB)/guardcell_site.lef $(BLOCK_LIB)/guardcell.lef --out $$@
 
-$(BLK)/$(BLOCK).gds: $(BLK)/pnr.done $(BLK)/stream.lyt $(BLOCK_CELL_GDS) flow/openroad/stream.py
+$(2)/$(3).gds: $(2)/pnr.done $(2)/stream.lyt $(BLOCK_CELL_GDS) flow/openroad/stream.py
 	@test -f "$(BLK_DEF2GDS)" || { echo "nokit: no def2stream.py under FLOW_HOME='$(FLOW_HOME)'" >&2; exit 2; }
-	( cd $(BLK) && klayout -zz -rd design_name=$(BLOCK) -rd in_def=$(BLOCK).def -rd in_files="$(BLOCK_CELL_GDS)" \
-	  -rd seal_file= -rd out_file=$(BLOCK).stream.gds -rd tech_file=stream.lyt -rd layer_map= \
-	  -r $(BLK_DEF2GDS) > stream.log 2>&1 ) || { tail -20 $(BLK)/stream.log; exit 2; }
-	$(PYTHON) flow/openroad/stream.py pins --gds $(BLK)/$(BLOCK).stream.gds --out $@ --lyt $(BLK)/stream.lyt \
-	  --layers $$($(BLOCKFLOW) layers --block $(BLOCK) --tech-lef $(BLK)/sky130_fd_sc_hd__nom.tlef)
+	( cd $(2) && klayout -zz -rd design_name=$(3) -rd in_def=$(3).def -rd in_files="$(BLOCK_CELL_GDS)" \
+	  -rd seal_file= -rd out_file=$(3).stream.gds -rd tech_file=stream.lyt -rd layer_map= \
+	  -r $(BLK_DEF2GDS) > stream.log 2>&1 ) || { tail -20 $(2)/stream.log; exit 2; }
+	$(PYTHON) flow/openroad/stream.py pins --gds $(2)/$(3).stream.gds --out $$@ --lyt $(2)/stream.lyt \
+	  --layers $$$$($(BLOCKFLOW) layers --block $(1) --tech-lef $(2)/sky130_fd_sc_hd__nom.tlef)
 
-block-gds: $(BLK)/$(BLOCK).gds
+# --- DRC: the cells' four checkers (flow/klayout/drc_run.py, flow/magic/drc.tcl), each in its own run folder
+$(2)/drc_%.done: $(2)/$(3).gds flow/klayout/drc_run.py flow/magic/drc.tcl flow/klayout/rule_table_drc.py \
+                 $(GUARDCELL_RULES)
+	$$(call blk_run,$(BLOCKFLOW) drc --block $(1) --top $(3) --step drc_$$* --gds $$< \
+	  --run $(2)/drc_$$* --report $(BLK_REP)/$(1)_drc_$$*.json)
 
-# ------------------------------------------------------------------------------------------------ DRC
-# The cells' four checkers (flow/klayout/drc_run.py, flow/magic/drc.tcl), each in its own run folder, on the
-# merged GDS: Magic drc(full), the kit mr deck (feol, beol, offgrid), the FEOL copy of sky130A.lydrc and the
-# rule-table check.
-BLK_DRC_CHECKS := drc_magic drc_mr drc_lydrc drc_table
-BLK_DRC_DONE   := $(foreach s,$(BLK_DRC_CHECKS),$(BLK)/$(s).done)
+# --- LVS: Magic extraction read after flow/netgen/kit_fets.spice, Netgen against the routed netlist + CDL
+$(2)/lvs.done: $(2)/$(3).gds $(2)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netgen/lvs_block.tcl \
+               flow/netgen/kit_fets.spice flow/magic/ext.tcl
+	$$(call blk_run,$(BLOCKFLOW) lvs --block $(1) --top $(3) --gds $(2)/$(3).gds \
+	  --verilog $(2)/$(3).routed_pg.v --cdl $(BLOCK_LIB)/guardcell.cdl --run $(2)/lvs \
+	  --report $(BLK_REP)/$(1)_lvs.json)
 
-$(BLK)/drc_%.done: $(BLK)/$(BLOCK).gds flow/klayout/drc_run.py flow/magic/drc.tcl flow/klayout/rule_table_drc.py \
-                   $(GUARDCELL_RULES)
-	$(call blk_run,$(BLOCKFLOW) drc --block $(BLOCK) --top $(BLOCK) --step drc_$* --gds $< \
-	  --run $(BLK)/drc_$* --report $(BLK_REP)/$(BLOCK)_drc_$*.json)
+BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/route.done $(2)/equiv_routed.done $(2)/sta.done $(2)/lvs.done \
+                 $(foreach s,$(BLK_DRC_CHECKS),$(2)/$(s).done)
+BLK_REPORTS_$(1) := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs \
+                      $(BLK_DRC_CHECKS),$(BLK_REP)/$(1)_$(r).json)
+block-$(1): $$(BLK_DONE_$(1))
+	@echo "block $(1): done (reports in $(BLK_REP))"
+endef
 
-block-drc: $(BLK_DRC_DONE)
+# OpenRCX: one SPEF per rc corner that a timing corner names (spec [corners.*].rc, rule file from spec [rc])
+# $(1) block, $(2) build folder, $(3) top, $(4) rc
+define blk_rcx_rule
+$(2)/$(3).$(4).spef: $(2)/pnr.done flow/openroad/rcx.tcl
+	( cd $(2) && ODB=$(3).odb RC=$(4) RCX_RULES=$(call blk_rules_of,$(4)) SPEF=$(3).$(4).spef \
+	  $(OPENROAD) $(TOP)/flow/openroad/rcx.tcl > rcx_$(4).log 2>&1 ) || { tail -20 $(2)/rcx_$(4).log; exit 2; }
+endef
 
-# ------------------------------------------------------------------------------------------------ LVS
-$(BLK)/lvs.done: $(BLK)/$(BLOCK).gds $(BLK)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netgen/lvs_block.tcl \
-                 flow/netgen/kit_fets.spice \
-                 flow/magic/ext.tcl
-	$(call blk_run,$(BLOCKFLOW) lvs --block $(BLOCK) --top $(BLOCK) --gds $(BLK)/$(BLOCK).gds \
-	  --verilog $(BLK)/$(BLOCK).routed_pg.v --cdl $(BLOCK_LIB)/guardcell.cdl --run $(BLK)/lvs \
-	  --report $(BLK_REP)/$(BLOCK)_lvs.json)
+# OpenSTA at one timing corner: $(1) block, $(2) build folder, $(3) top, $(4) corner
+define blk_sta_rule
+$(2)/sta_$(4).done: $(2)/$(3).$(call blk_rc_of,$(4)).spef $(2)/$(3).sdc $(BLOCK_LIB)/$(PREFIX)$(4).lib \
+                    flow/openroad/sta.tcl $(2)/pnr.done
+	( cd $(2) && LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
+	  SPEF=$(3).$(call blk_rc_of,$(4)).spef SDC=$(3).sdc CORNER=$(4) RC=$(call blk_rc_of,$(4)) \
+	  FIGURES=sta_$(4).json REPORT=sta_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/sta.tcl > sta_$(4).log 2>&1 ) \
+	  || { tail -20 $(2)/sta_$(4).log; exit 2; }
+	$$(call blk_run,$(BLOCKFLOW) sta --block $(1) --figures $(2)/sta_$(4).json \
+	  --report $(BLK_REP)/$(1)_sta_$(4).json)
+endef
 
-block-lvs: $(BLK)/lvs.done
+$(foreach b,$(BLOCKS),\
+  $(eval $(call blk_rules,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b))))\
+  $(foreach r,$(BLK_RCS),$(eval $(call blk_rcx_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(r))))\
+  $(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c)))))
 
-# ------------------------------------------------------------------------------------------------ all
-BLK_DONE := $(BLK)/equiv_syn.done $(BLK)/route.done $(BLK)/equiv_routed.done \
-            $(BLK)/sta.done $(BLK)/lvs.done $(BLK_DRC_DONE)
+block: $(foreach b,$(BLOCKS),block-$(b))
 
-block: $(BLK_DONE)
-	@echo "block $(BLOCK): done (reports in $(BLK_REP))"
-
-BLK_REPORTS := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs $(BLK_DRC_CHECKS),\
-                 $(BLK_REP)/$(BLOCK)_$(r).json)
 block-gate: block
-	$(BLOCKFLOW) gate $(BLK_REPORTS)
+	$(BLOCKFLOW) gate $(foreach b,$(BLOCKS),$(BLK_REPORTS_$(b)))
 
-# `make library` runs the block once lib/ holds the cells' views (the tests judge the block's reports).
+# `make library` runs the blocks once lib/ holds the cells' views (the tests judge the blocks' reports).
 ifneq ($(wildcard $(BLOCK_LIB)/guardcell.lef),)
 library: block
 endif

@@ -1,5 +1,6 @@
-"""Print the sign-off table from build/reports/<step>/<name>.json: one row a check, one column a cell (and the
-block eq4), each entry the result and its figure; then the must-fail cases and whether each was caught."""
+"""Print the sign-off table from build/reports/<step>/<name>.json: one row a check, one column a cell and one a
+block (named by its reports' "cell"), each entry the result and its figure; then the must-fail cases and whether
+each was caught."""
 import json
 import pathlib
 import sys
@@ -61,7 +62,7 @@ def main():
     if not reps:
         print("sign-off table: no reports under build/reports (the build did not run)")
         return 1
-    rows, damage, chains = {}, {}, {}
+    rows, damage, chains, blocks = {}, {}, {}, []
     unmet, n_listed = unmet_ids(), 0
     for p in reps:
         try:
@@ -79,15 +80,20 @@ def main():
         elif step == "chains":
             chains[name] = r
         elif step == "block":
-            check = name.split("_", 1)[1] if "_" in name else name
-            rows.setdefault(check, {})["eq4"] = entry(r)
+            # build/reports/block/<block>_<check>.json, the block's name in "cell"
+            block = r.get("cell") or name.split("_", 1)[0]
+            check = name.removeprefix(f"{block}_")
+            blocks += [block] if block not in blocks else []
+            rows.setdefault(check, {})[block] = entry(r)
         else:
             rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
-    cols = CELLS + ["eq4"]
+    blocks.sort()
+    cols = CELLS + blocks
     cw = max(len(k) for k in rows) + 1
-    print("sign-off table: result and figure per check ('.' = not a check of that cell)")
+    print("sign-off table: result and figure per check ('.' = not a check of that cell or block)")
     print("check".ljust(cw) + "".join(c.ljust(W + 1) for c in cols))
-    for check in sorted(rows, key=lambda c: (("eq4" in rows[c]) and len(rows[c]) == 1, c)):
+    # the cells' checks first, then those of the blocks only
+    for check in sorted(rows, key=lambda c: (set(rows[c]) <= set(blocks), c)):
         print(check.ljust(cw) + "".join(rows[check].get(c, ".").ljust(W + 1) for c in cols))
     if damage:
         print("\nmust-fail cases (ok = the named gate caught the damaged copy)")

@@ -1,5 +1,6 @@
-"""The routed block eq4: every block gate's report passes (build/reports/block/eq4_<check>.json, written by
-`make block`), and the figures behind them are re-read from the run's own files."""
+"""Every routed block (each folder blocks/<block>/ with config.toml): every block gate's report passes
+(build/reports/block/<block>_<check>.json, written by `make block`), and the figures behind them are re-read from
+the run's own files (build/blocks/<block>/, named after the block's top module)."""
 import json
 import os
 import pathlib
@@ -8,15 +9,15 @@ import sys
 
 import pytest
 
-from conftest import BUILD, ROOT, load_spec, report
+from conftest import ROOT, load_spec, report
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
 import blockflow  # noqa: E402
 import session  # noqa: E402
 
-BLK = BUILD / "blocks" / "eq4"
 SPEC = load_spec()
+BLOCKS = blockflow.blocks()
 TIMING = sorted(c for c, v in SPEC["corners"].items() if "timing" in v.get("use", []))
 LIB = pathlib.Path(os.environ.get("BLOCK_LIB", ROOT / "lib"))   # the views the block was built from
 LOGIC_CELLS = {n for n, c in session.cell_intents().items() if c.get("kind") == "logic"}   # cells/ by kind
@@ -24,24 +25,79 @@ NOT_LOGIC = sorted(n for n, c in session.cell_intents().items() if c.get("kind")
 DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]   # the cells' checkers (flow/klayout/drc_run.py)
 
 
-def rep(check):
-    return report("block", f"eq4_{check}")
+def rep(block, check):
+    return report("block", f"{block}_{check}")
 
 
-def test_synthesis_uses_guardcell_cells_only():
-    text = (BLK / "eq4.syn.v").read_text()
-    masters = set(re.findall(r"^[ \t]*([A-Za-z_][\w$]*)[ \t]+\\?[^\s(]+[ \t]*\(", text, re.M)) - {"module"}
-    assert masters, "no cell instance in the netlist"
-    assert masters <= LOGIC_CELLS, f"cells other than {sorted(LOGIC_CELLS)}: {sorted(masters - LOGIC_CELLS)}"
+def run(block):
+    """(build folder, top module) of a block."""
+    b = blockflow.block_info(block)
+    return b["dir"], b["top"]
+
+
+def masters(text):
+    """The cell types a structural Verilog netlist instantiates."""
+    return set(re.findall(r"^[ \t]*([A-Za-z_][\w$]*)[ \t]+\\?[^\s(]+[ \t]*\(", text, re.M)) - {"module"}
+
+
+def missing_cells(text, block):
+    """The cells a block's config requires that a netlist lacks."""
+    return sorted(required(block) - masters(text))
+
+
+def required(block):
+    """The cells a block's config requires, full names ([block] required_cells holds folder names)."""
+    return {f"{SPEC['library']['cell_prefix']}{c}" for c in blockflow.load_block(block)["block"].get("required_cells", [])}
+
+
+def test_blocks_found():
+    assert BLOCKS, "no blocks/<block>/config.toml"
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_synthesis_uses_guardcell_cells_only(block):
+    blk, top = run(block)
+    text = (blk / f"{top}.syn.v").read_text()
+    used = masters(text)
+    assert used, "no cell instance in the netlist"
+    assert used <= LOGIC_CELLS, f"cells other than {sorted(LOGIC_CELLS)}: {sorted(used - LOGIC_CELLS)}"
     assert "assign" not in text, "the netlist must be cells only"
 
 
-def test_synthesis_maps_with_abc_liberty():
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("net", ["syn", "routed"])
+def test_required_cells_in_netlist(block, net):
+    """A block's config may list the cells it must hold ([block] required_cells): each is in the mapped and in the
+    routed netlist. eq16 lists every logic cell of the first deliverable."""
+    blk, top = run(block)
+    assert not missing_cells((blk / f"{top}.{net}.v").read_text(), block)
+
+
+ALL_CELLS = [b for b in BLOCKS if required(b) == LOGIC_CELLS]
+
+
+def test_a_block_requires_every_logic_cell():
+    """The first deliverable: some block (eq16) requires every logic cell there is (cells/ by kind)."""
+    assert ALL_CELLS, f"no block lists every logic cell {sorted(LOGIC_CELLS)} in [block] required_cells"
+
+
+@pytest.mark.parametrize("block", ALL_CELLS)
+def test_missing_required_cell_fails(block):
+    """Must fail: the routed netlist with every instance of one required cell type renamed, for each type."""
+    blk, top = run(block)
+    text = (blk / f"{top}.routed.v").read_text()
+    for name in sorted(required(block)):
+        assert missing_cells(re.sub(rf"^(\s*){name}\b", r"\1renamed_cell", text, flags=re.M), block) == [name]
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_synthesis_maps_with_abc_liberty(block):
     """abc -liberty on the Liberty of the spec's tt timing corner at the lowest temperature, dont_use on every
     cell that is not a logic cell (the line synth.tcl logs before abc)."""
+    blk, _ = run(block)
     corner = min((v["temperature_c"], k) for k, v in SPEC["corners"].items()
                  if "timing" in v["use"] and v["process"] == "tt")[1]
-    log = (BLK / "synth.log").read_text()
+    log = (blk / "synth.log").read_text()
     m = re.search(r"^synth\.tcl: abc -liberty (\S+) (.*)\(corner (\S+)\)$", log, re.M)
     assert m, "synth.tcl did not log its abc -liberty call"
     assert m.group(3) == corner
@@ -49,15 +105,30 @@ def test_synthesis_maps_with_abc_liberty():
     assert sorted(re.findall(r"-dont_use (\S+)", m.group(2))) == NOT_LOGIC and NOT_LOGIC
 
 
+@pytest.mark.parametrize("block", BLOCKS)
+def test_xor_techmap_before_abc(block):
+    """The XOR and XNOR gates went to the library's two-output XOR cell before abc (abc maps one-output cells only):
+    synth.tcl logged the techmap, and every rule of it names a multi-output cell of the Liberty."""
+    blk, _ = run(block)
+    log = (blk / "synth.log").read_text()
+    m = re.search(r"^synth\.tcl: techmap (\S+)$", log, re.M)
+    assert m, "synth.tcl did not apply the XOR techmap"
+    cells = blockflow.read_liberty(LIB / f"{SPEC['library']['name']}__{blockflow.synth_corner(SPEC)}.lib")
+    rules = re.findall(r"^\s*(\S+) _TECHMAP_REPLACE_", pathlib.Path(m.group(1)).read_text(), re.M)
+    assert rules and all(len(cells[c]["outputs"]) > 1 for c in rules), rules
+
+
+@pytest.mark.parametrize("block", BLOCKS)
 @pytest.mark.parametrize("which", ["equiv_syn", "equiv_routed"])
-def test_netlist_equals_rtl(which):
-    r = rep(which)
+def test_netlist_equals_rtl(block, which):
+    r = rep(block, which)
     assert r["pass"], r["detail"]
-    assert r["figure"] == 256 and r["mismatches"] == 0, r
+    assert r["mismatches"] == 0 and r["figure"] > 0, r
 
 
-def test_route_report():
-    r = rep("route")
+@pytest.mark.parametrize("block", BLOCKS)
+def test_route_report(block):
+    r = rep(block, "route")
     assert r["pass"], r["detail"]
     f = r["figure"]
     assert f["drt_violations"] == 0
@@ -66,23 +137,44 @@ def test_route_report():
     assert f["max_tap_distance_um"] <= f["tap_max_distance_um"]
 
 
-def test_route_recheck():
+@pytest.mark.parametrize("block", BLOCKS)
+def test_route_recheck(block):
     """Re-read the DEF and the detailed router's count (not the report): 0 violations, rows filled, taps."""
-    drv = json.loads((BLK / "drt.json").read_text())["drt_violations"]
+    blk, _ = run(block)
+    drv = json.loads((blk / "drt.json").read_text())["drt_violations"]
     assert drv == 0
-    text = (BLK / "pnr.log").read_text()
+    text = (blk / "pnr.log").read_text()
     last = re.findall(r"Number of violations = (\d+)", text)
     assert last and int(last[-1]) == 0, "detailed_route's last iteration reported violations"
-    rpt = BLK / "drt.rpt"
+    rpt = blk / "drt.rpt"
     assert not rpt.exists() or "violation type" not in rpt.read_text().lower()
 
 
-def test_rows_on_guardcell_site_with_rule_table_tracks():
+@pytest.mark.parametrize("block", BLOCKS)
+def test_pnr_is_timing_driven(block):
+    """Place and route read the Liberty of every timing corner and the SDC, and set the wire RC of the routing
+    layers from the kit's tech LEF: OpenROAD warns ORD-2011 (a master without a Liberty cell) or GRT-0300 (timing not
+    available) otherwise, and neither is in the log; the placer and router logged their timing-driven work."""
+    blk, _ = run(block)
+    log = (blk / "pnr.log").read_text()
+    for warning in ("ORD-2011", "GRT-0300"):
+        assert warning not in log, f"{warning} in {blk / 'pnr.log'}"
+    m = re.search(r"^pnr: timing-driven, corners (.+); wire RC of (.+)$", log, re.M)
+    assert m, "pnr.tcl did not log its timing set-up"
+    assert m.group(1).split() == [c for c in blockflow.timing_corners(SPEC)]
+    cfg = blockflow.load_block(block)["route"]
+    layers = m.group(2).split()
+    assert layers[0] == cfg["bottom_layer"] and layers[-1] == cfg["top_layer"], layers
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_rows_on_guardcell_site_with_rule_table_tracks(block):
+    blk, top = run(block)
     rt = blockflow.row_template(blockflow.load_rules())
-    d = blockflow.parse_def(BLK / "eq4.def")
+    d = blockflow.parse_def(blk / f"{top}.def")
     assert d["rows"] and all(r["site"] == rt["site"] for r in d["rows"])
     assert all(r["step"] == round(rt["site_width"] * d["dbu"]) for r in d["rows"])
-    text = (BLK / "eq4.def").read_text()
+    text = (blk / f"{top}.def").read_text()
     for layer, t in rt["tracks"].items():
         axis = "Y" if t["direction"] == "horizontal" else "X"
         m = re.search(rf"^TRACKS {axis} (-?\d+) DO \d+ STEP (\d+) LAYER {layer} ;", text, re.M)
@@ -91,9 +183,10 @@ def test_rows_on_guardcell_site_with_rule_table_tracks():
         assert int(m.group(1)) == round(t["offset"] * d["dbu"]), f"{layer} offset"
 
 
+@pytest.mark.parametrize("block", BLOCKS)
 @pytest.mark.parametrize("corner", TIMING)
-def test_sta_corner(corner):
-    r = rep(f"sta_{corner}")
+def test_sta_corner(block, corner):
+    r = rep(block, f"sta_{corner}")
     assert r["pass"], r["detail"]
     f = r["figures"]
     assert f["corner"] == corner
@@ -102,23 +195,27 @@ def test_sta_corner(corner):
         assert f[k] == 0, k
 
 
-def test_sta_gate_corners_present():
+@pytest.mark.parametrize("block", BLOCKS)
+def test_sta_gate_corners_present(block):
     for c in ("ss_125C_3v00", "tt_025C_3v30"):
         assert c in TIMING
-        assert rep(f"sta_{c}")["pass"]
+        assert rep(block, f"sta_{c}")["pass"]
 
 
+@pytest.mark.parametrize("block", BLOCKS)
 @pytest.mark.parametrize("check", DRC_CHECKS)
-def test_block_drc(check):
-    r = rep(check)
+def test_block_drc(block, check):
+    r = rep(block, check)
     assert r["pass"], r["detail"]
     assert r["figure"] == 0
 
 
-def test_block_lvs():
-    r = rep("lvs")
+@pytest.mark.parametrize("block", BLOCKS)
+def test_block_lvs(block):
+    blk, _ = run(block)
+    r = rep(block, "lvs")
     assert r["pass"], r["detail"]
-    out = (BLK / "lvs" / "lvs.out").read_text(errors="replace")
+    out = (blk / "lvs" / "lvs.out").read_text(errors="replace")
     finals = [l for l in out.splitlines() if l.startswith("Final result")]
     assert finals and "Circuits match uniquely" in finals[-1]
     assert "property errors" not in out.lower()

@@ -71,7 +71,8 @@ SHORT = ["cell removed", "dont_use in the Liberty", "twin of nand2 (same functio
 
 def blockflow_synth(libdir, out):
     return subprocess.run([sys.executable, str(ROOT / "flow" / "openroad" / "blockflow.py"), "synth",
-                           "--lib-dir", str(libdir), "--out", str(out)], capture_output=True, text=True)
+                           "--lib-dir", str(libdir), "--out", str(out), "--map", str(out.parent / "synth_map.v")],
+                          capture_output=True, text=True)
 
 
 def read_cfg(path):
@@ -84,9 +85,10 @@ def read_cfg(path):
     return out
 
 
-def write_cfg(path, liberty, logic=LOGIC, dont_use=NOT_LOGIC):
+def write_cfg(path, liberty, logic=LOGIC, dont_use=NOT_LOGIC, techmap=""):
     path.write_text(f"set syn(corner) {synth_corner()}\nset syn(liberty) {{{liberty}}}\n"
-                    f"set syn(dont_use) [list {' '.join(dont_use)}]\nset syn(logic_cells) [list {' '.join(logic)}]\n")
+                    f"set syn(dont_use) [list {' '.join(dont_use)}]\nset syn(logic_cells) [list {' '.join(logic)}]\n"
+                    f"set syn(techmap) {{{techmap}}}\n")
     return path
 
 
@@ -138,6 +140,21 @@ def test_too_few_classes_stops_naming_the_liberty(tmp_path, how):
     assert str(lib.resolve()) in p.stderr, p.stderr
     assert "2 logic cell class" in p.stderr and f"at least {MIN_CLASSES}" in p.stderr, p.stderr
     assert not out.exists()
+
+
+def test_xor_techmap_from_the_liberty(tmp_path):
+    """The XOR techmap names the library's multi-output XOR cell (found in the Liberty by its functions, as abc
+    never maps it); a Liberty without one (the three-class case) gives no rule and an empty syn(techmap)."""
+    lib = ROOT / "lib" / f"{SPEC['library']['name']}__{synth_corner()}.lib"
+    text, cells = blockflow.xor_techmap(lib, set(NOT_LOGIC))
+    two_out = {n for n, c in blockflow.read_liberty(lib).items() if len(c["outputs"]) > 1}
+    assert set(cells) == {"$_XOR_", "$_XNOR_"} and {v.split(".")[0] for v in cells.values()} <= two_out, cells
+    assert text.count("_TECHMAP_REPLACE_") == 2
+    assert blockflow.xor_techmap(lib, set(NOT_LOGIC) | two_out)[1] == {}, "a dont_use XOR cell is not mapped to"
+    d, _ = lib_dir(tmp_path, CASE_LIB.read_text())
+    assert blockflow_synth(d, tmp_path / "cfg.tcl").returncode == 0
+    assert read_cfg(tmp_path / "cfg.tcl")["techmap"] == ""
+    assert "_TECHMAP_REPLACE_" not in (tmp_path / "synth_map.v").read_text()
 
 
 def test_missing_liberty_stops(tmp_path):

@@ -5,6 +5,7 @@
 #   TECH_LEF    run-time copy of the kit's sky130_fd_sc_hd__nom.tlef
 #   SITE_LEF    lib/guardcell_site.lef     CELL_LEF  lib/guardcell.lef
 #   NETLIST     the Yosys netlist          OUT_DIR   where the results go (build/blocks/<block>)
+#   SDC         the block SDC              LIBERTY   "corner file corner file ..." (every timing corner of the spec)
 source $::env(BLOCK_CFG)
 set out $::env(OUT_DIR)
 set top $cfg(top)
@@ -15,8 +16,27 @@ proc step {name} { puts "== pnr: $name ([clock format [clock seconds] -format %T
 read_lef $::env(TECH_LEF)
 read_lef $::env(SITE_LEF)
 read_lef $::env(CELL_LEF)
+# The Liberty of every timing corner: placement and global routing are timing-driven only when OpenSTA has the
+# cells' timing (without it OpenROAD warns ORD-2011 per master and GRT-0300, and nothing is timing-driven).
+set lib_corners [dict keys $::env(LIBERTY)]
+define_corners {*}$lib_corners
+dict for {corner lib} $::env(LIBERTY) { read_liberty -corner $corner $lib }
 read_verilog $::env(NETLIST)
 link_design $top
+read_sdc $::env(SDC)
+# Wire RC for the estimates before extraction: the kit's values of the routing layers (the tech LEF's RPERSQ,
+# CPERSQDIST and EDGECAPACITANCE for a minimum-width wire), the routing range of the block config.
+set route_layers [list]
+set on 0
+foreach layer [[ord::get_db_tech] getLayers] {
+  if {[$layer getType] ne "ROUTING"} { continue }
+  if {[$layer getName] eq $cfg(route_bottom)} { set on 1 }
+  if {$on} { lappend route_layers [$layer getName] }
+  if {[$layer getName] eq $cfg(route_top)} { break }
+}
+set_wire_rc -signal -layers $route_layers
+set_wire_rc -clock -layers $route_layers
+puts "pnr: timing-driven, corners $lib_corners; wire RC of $route_layers"
 
 # ---------------------------------------------------------------- floorplan on our site, our tracks
 step floorplan
@@ -66,7 +86,7 @@ pdngen
 # ---------------------------------------------------------------- I/O pins, placement, fill
 step place
 place_pins -hor_layers $cfg(pin_hor_layer) -ver_layers $cfg(pin_ver_layer)
-global_placement -density $cfg(density) -skip_io
+global_placement -density $cfg(density) -skip_io -timing_driven -routability_driven
 detailed_placement
 check_placement -verbose
 filler_placement $cfg(fill_cell) -prefix FILL_

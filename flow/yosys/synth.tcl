@@ -1,7 +1,8 @@
 # Yosys synthesis of a combinational guardcell block, mapped by `abc -liberty` to the library's logic cells.
 # Environment: BLOCK_TOP, BLOCK_RTL (space separated), SYNTH_CFG (written by `blockflow.py synth`: syn(liberty),
 # the Liberty of the spec's synthesis corner; syn(dont_use), every cell whose cell.toml kind is not logic;
-# syn(logic_cells), the cells the netlist may hold), CELL_V (lib/guardcell.v, read as blackbox cells),
+# syn(logic_cells), the cells the netlist may hold; syn(techmap), the $_XOR_/$_XNOR_ rules onto a two-output XOR cell
+# or empty), CELL_V (lib/guardcell.v, read as blackbox cells),
 # OUT_V, OUT_STAT (stat report).
 # Combinational only: no dfflibmap, so a flip-flop stays a $_DFF_ cell and the check below stops the flow.
 yosys -import
@@ -11,6 +12,12 @@ foreach f $::env(BLOCK_RTL) { read_verilog -sv $f }
 read_verilog -lib $::env(CELL_V)
 hierarchy -check -top $top
 synth -top $top -flatten
+# abc -liberty maps one-output cells only: the XOR and XNOR gates go to the library's two-output XOR cell (the CPL
+# XOR/XNOR) first, and abc maps the rest around those instances.
+if {$syn(techmap) ne ""} {
+  techmap -map $syn(techmap)
+  log "synth.tcl: techmap $syn(techmap)"
+}
 set dont_use {}
 foreach c $syn(dont_use) { lappend dont_use -dont_use $c }
 # Yosys's default abc -liberty script with its mapper &nf replaced by amap: &nf dies (SIGSEGV, "ABC failed
