@@ -35,6 +35,13 @@ BLK_TIMING_LIBS := $(foreach c,$(BLK_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib)
 # "corner liberty corner liberty ...": what OpenROAD reads for timing-driven placement and routing
 BLK_LIB_DICT := $(foreach c,$(BLK_CORNERS),$(c) $(BLOCK_LIB)/$(PREFIX)$(c).lib)
 
+# STA against SPICE on the extracted block (flow/blockspice.py): the bench's corners (tests/cases/block_spice.toml)
+# with their rc, and the driving cell whose extracted netlist drives every input
+BLK_BS_LINES   := $(shell GUARDCELL_SPEC=$(SPEC) $(PYTHON) flow/blockspice.py corners 2>/dev/null | tr ' ' ':')
+BLK_BS_CORNERS := $(foreach l,$(BLK_BS_LINES),$(word 1,$(subst :, ,$(l))))
+BLK_BS_RCS     := $(sort $(foreach l,$(BLK_BS_LINES),$(word 2,$(subst :, ,$(l)))))
+BLK_BS_DRIVER  := $(shell GUARDCELL_SPEC=$(SPEC) $(PYTHON) flow/blockspice.py driver 2>/dev/null)
+
 # pass (0) and gate failed (1) both mark a step done; 2 = could not run
 define blk_run
 	@mkdir -p $(dir $@); $(1); rc=$$?; if [ $$rc -ge 2 ]; then exit $$rc; fi; touch $@
@@ -80,11 +87,15 @@ $(2)/$(3).syn.v: $(BLK_RTL_$(1)) flow/yosys/synth.tcl $(2)/synth_cfg.tcl $(BLOCK
 	  OUT_V=$$@ OUT_STAT=$(2)/synth_stat.txt TMPDIR=$$$$tmp yosys -q -c flow/yosys/synth.tcl \
 	  -l $(2)/synth.log; rc=$$$$?; rm -rf $$$$tmp; exit $$$$rc
 
-# The netlist equals the RTL: simulation (every vector up to 16 input bits, else a fixed-seed count of random ones)
-# and a formal proof, for the mapped and for the routed netlist.
-$(2)/equiv_syn.done: $(2)/$(3).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
+# The netlist equals the RTL: simulation (every vector up to 16 input bits, else a fixed-seed count of random ones:
+# tests/cases/equiv.toml) and a proof (Yosys miter, ABC iprove), for the mapped and for the routed netlist.
+$(2)/equiv_syn.done: $(2)/$(3).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py tests/cases/equiv.toml
 	$$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(3) --rtl $(BLK_RTL_$(1)) --netlist $$< \
 	  --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_syn --report $(BLK_REP)/$(1)_equiv_syn.json)
+
+$(2)/equiv_formal_syn.done: $(2)/$(3).syn.v $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_formal.py
+	$$(call blk_run,$(PYTHON) flow/yosys/equiv_formal.py --top $(3) --rtl $(BLK_RTL_$(1)) --netlist $$< \
+	  --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_formal_syn --report $(BLK_REP)/$(1)_equiv_formal_syn.json)
 
 # --- place and route (timing-driven: the Liberty of every timing corner and the block SDC)
 $(2)/cfg.tcl: $$(BLK_DEPS_$(1))
@@ -110,10 +121,15 @@ $(2)/route.done: $(2)/pnr.done
 	$$(call blk_run,$(BLOCKFLOW) route --block $(1) --def $(2)/$(3).def --lef $(BLOCK_LIB)/guardcell.lef \
 	  --drt $(2)/drt.json --report $(BLK_REP)/$(1)_route.json)
 
-$(2)/equiv_routed.done: $(2)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py
+$(2)/equiv_routed.done: $(2)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_sim.py tests/cases/equiv.toml
 	$$(call blk_run,$(PYTHON) flow/yosys/equiv_sim.py --top $(3) --rtl $(BLK_RTL_$(1)) \
 	  --netlist $(2)/$(3).routed_sim.v --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_routed \
 	  --report $(BLK_REP)/$(1)_equiv_routed.json)
+
+$(2)/equiv_formal_routed.done: $(2)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys/equiv_formal.py
+	$$(call blk_run,$(PYTHON) flow/yosys/equiv_formal.py --top $(3) --rtl $(BLK_RTL_$(1)) \
+	  --netlist $(2)/$(3).routed_sim.v --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_formal_routed \
+	  --report $(BLK_REP)/$(1)_equiv_formal_routed.json)
 
 # --- STA at every timing corner
 $(2)/sta.done: $(foreach c,$(BLK_CORNERS),$(2)/sta_$(c).done)
@@ -146,9 +162,19 @@ $(2)/lvs.done: $(2)/$(3).gds $(2)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netge
 	  --verilog $(2)/$(3).routed_pg.v --cdl $(BLOCK_LIB)/guardcell.cdl --run $(2)/lvs \
 	  --report $(BLK_REP)/$(1)_lvs.json)
 
-BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/route.done $(2)/equiv_routed.done $(2)/sta.done $(2)/lvs.done \
-                 $(foreach s,$(BLK_DRC_CHECKS),$(2)/$(s).done)
-BLK_REPORTS_$(1) := $(foreach r,equiv_syn route equiv_routed $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs \
+# --- STA against ngspice on Magic's flat extraction of the merged GDS, per worst path, end edge and bench corner
+# (build/reports/blockspice/<block>_<corner>.json; its must-fail copies in build/reports/damage/)
+$(2)/blockspice.done: $(2)/$(3).gds $(2)/pnr.done $(2)/$(3).sdc $(foreach r,$(BLK_BS_RCS),$(2)/$(3).$(r).spef) \
+    $(foreach c,$(BLK_BS_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib) $(BUILD)/run/ext/$(BLK_BS_DRIVER).done \
+    $(CARGO_BIN)/gc-char flow/blockspice.py flow/openroad/blockspice_sta.tcl flow/magic/ext.tcl flow/chains.py \
+    flow/signoff.py flow/fullrail.py flow/openroad/blockflow.py tests/cases/block_spice.toml $(SPEC)
+	$$(call blk_run,$(PYTHON) flow/blockspice.py run --block $(1) --lib-dir $(BLOCK_LIB))
+
+BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/equiv_formal_syn.done $(2)/route.done $(2)/equiv_routed.done \
+                 $(2)/equiv_formal_routed.done $(2)/sta.done $(2)/lvs.done \
+                 $(foreach s,$(BLK_DRC_CHECKS),$(2)/$(s).done) $(2)/blockspice.done
+BLK_REPORTS_$(1) := $(foreach r,equiv_syn equiv_formal_syn route equiv_routed equiv_formal_routed \
+                      $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs \
                       $(BLK_DRC_CHECKS),$(BLK_REP)/$(1)_$(r).json)
 block-$(1): $$(BLK_DONE_$(1))
 	@echo "block $(1): done (reports in $(BLK_REP))"

@@ -417,6 +417,13 @@ def instance(xname, name, ports, pins, where):
     return f"{xname} {' '.join(conn)} {name}"
 
 
+def full_ramps(tr, th):
+    """{"rise", "fall"}: the full-swing time (ns) of a linear ramp whose lower-to-upper slew threshold time is tr,
+    the driving cell's input transition."""
+    return {e: tr / ((th[f"slew_upper_threshold_pct_{e}"] - th[f"slew_lower_threshold_pct_{e}"]) / 100)
+            for e in ("rise", "fall")}
+
+
 def spice_deck(ch, corner, k, nets, models_file, sp, drv, b, tr):
     """One transient: the driving cell's input ramps at t1 (the chain input rises) and back at t2 (it falls)."""
     cv = sp["corners"][corner]
@@ -428,9 +435,7 @@ def spice_deck(ch, corner, k, nets, models_file, sp, drv, b, tr):
     t1 = 0.2
     t2, tend = t1 + w, t1 + 2 * w
     v0, v1 = (0.0, vdd) if hi_in else (vdd, 0.0)      # the source level for chain input low, then high
-    # linear ramps whose lower-to-upper slew threshold time is the driving cell's input transition
-    full = {e: tr / ((th[f"slew_upper_threshold_pct_{e}"] - th[f"slew_lower_threshold_pct_{e}"]) / 100)
-            for e in ("rise", "fall")}
+    full = full_ramps(tr, th)
     ramp1, ramp2 = (full["rise"], full["fall"]) if hi_in else (full["fall"], full["rise"])
     lines = [f"* chain {ch['name']} at {corner}, state {st}: {ch['what']}",
              "* written by flow/chains.py: driving cell and its unloaded twin on one source, the chain, its loads",
@@ -461,27 +466,32 @@ def spice_deck(ch, corner, k, nets, models_file, sp, drv, b, tr):
 
 def run_spice(ch, corner, k, nets, models_file, run, sp, drv, b, tr):
     text, times = spice_deck(ch, corner, k, nets, models_file, sp, drv, b, tr)
-    d = run / f"state{k}"
+    return run_deck(text, run / f"state{k}", "chain.sp", times[2]), times
+
+
+def run_deck(text, d, deck, tend_ns):
+    """One ngspice process (batch) on the deck text written as d/deck; the deck writes wave.txt (wrdata with
+    wr_vecnames). Returns {vector name, lower case: values}; ChainError when ngspice fails or stops before tend_ns."""
     d.mkdir(parents=True, exist_ok=True)
-    (d / "chain.sp").write_text(text)
+    (d / deck).write_text(text)
     wave = d / "wave.txt"
     if wave.exists():
         wave.unlink()
-    p = subprocess.run(["ngspice", "-b", "chain.sp"], cwd=d, capture_output=True, text=True, stdin=subprocess.DEVNULL)
+    p = subprocess.run(["ngspice", "-b", deck], cwd=d, capture_output=True, text=True, stdin=subprocess.DEVNULL)
     (d / "ngspice.log").write_text(p.stdout + "\n--- stderr\n" + p.stderr)
     # ngspice may exit 0 on errors: read its output too
     errs = [l for l in (p.stdout + p.stderr).splitlines()
             if re.search(r"error|singular|aborted|timestep too small|no convergence", l, re.I)
             and "warning" not in l.lower()]
     if p.returncode != 0 or errs or not wave.is_file():
-        raise ChainError(f"ngspice on {rel(d / 'chain.sp')}: exit {p.returncode}; "
+        raise ChainError(f"ngspice on {rel(d / deck)}: exit {p.returncode}; "
                          f"{'; '.join(errs[:4]) or 'no waveform'} (log {rel(d / 'ngspice.log')})")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
     head, data = rows[0], [[float(x) for x in r] for r in rows[1:]]
     cols = {h.lower(): [r[j] for r in data] for j, h in enumerate(head)}
-    if "time" not in cols or not data or abs(cols["time"][-1] - times[2] * 1e-9) > 1e-3 * times[2] * 1e-9:
-        raise ChainError(f"ngspice on {rel(d / 'chain.sp')}: the transient did not reach {times[2]} ns")
-    return cols, times
+    if "time" not in cols or not data or abs(cols["time"][-1] - tend_ns * 1e-9) > 1e-3 * tend_ns * 1e-9:
+        raise ChainError(f"ngspice on {rel(d / deck)}: the transient did not reach {tend_ns} ns")
+    return cols
 
 
 def crossings(t, y, level):

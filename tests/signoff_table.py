@@ -45,6 +45,11 @@ def listed(r, step, name, unmet):
     if step == "twin":
         missed = [t["id"] for t in r.get("targets", []) if not t.get("met", True)]
         return bool(missed) and all(i in unmet for i in missed)
+    if step == "blockspice":
+        # one id per path edge and missed gate (flow/blockspice.py unmet_id)
+        missed = [f"blockspice.{r['cell']}.{r['corner']}.{x['end']}.{x['edge']}.{g}"
+                  for x in r.get("rows", []) for g in ("derate", "tolerance") if not x.get(f"{g}_ok", True)]
+        return bool(missed) and all(i in unmet for i in missed)
     if step == "chains":
         # <chain>_<corner>, the corner's name being three words (tt_025C_3v30)
         chain, *corner = name.rsplit("_", 3)
@@ -79,6 +84,10 @@ def main():
             damage[name] = r
         elif step == "chains":
             chains[name] = r
+        elif step == "blockspice":
+            block = r.get("cell", name)
+            blocks += [block] if block not in blocks else []
+            rows.setdefault(f"blockspice_{r.get('corner')}", {})[block] = entry(r, r.get("listed", False))
         elif step == "block":
             # build/reports/block/<block>_<check>.json, the block's name in "cell"
             block = r.get("cell") or name.split("_", 1)[0]

@@ -112,10 +112,12 @@ def test_equiv_catches_damaged_netlist(tmp_path, block):
     net = blk / f"{top}.routed_sim.v"
     assert net.exists(), "no routed netlist: run `make block`"
     text = net.read_text()
-    # move one cell input onto another net: the block no longer computes a == b
-    m = re.search(r"\.A\((_\d+_)\)", text)
-    other = next(n for n in re.findall(r"\.Y\((_\d+_)\)", text) if n != m.group(1))
-    bad = text[:m.start()] + f".A({other})" + text[m.end():]
+    # move one cell input from its primary input onto another one: the block no longer computes a == b (a cell
+    # output instead could close a combinational loop, which a zero-delay simulation never leaves)
+    m = re.search(r"\.(\w+)\((\w+)\[(\d+)\]\)", text)
+    assert m, f"no cell input on a primary input bit in {net}"
+    width = int(re.search(rf"^\s*input \[(\d+):0\] {re.escape(m.group(2))};", text, re.M).group(1)) + 1
+    bad = text[:m.start()] + f".{m.group(1)}({m.group(2)}[{(int(m.group(3)) + 1) % width}])" + text[m.end():]
     p = tmp_path / "damaged.v"
     p.write_text(bad)
     r = subprocess.run([sys.executable, str(ROOT / "flow" / "yosys" / "equiv_sim.py"), "--top", top,
@@ -135,8 +137,7 @@ def test_lvs_catches_open_via(tmp_path, block):
     assert gds.exists(), "no merged GDS: run `make block`"
     ly = db.Layout()
     ly.read(str(gds))
-    top = ly.top_cell()
-    vias = [i for i in top.each_inst() if ly.cell(i.cell_index).name.startswith("VIA_M1M2")]
+    vias = [i for i in ly.top_cell().each_inst() if ly.cell(i.cell_index).name.startswith("VIA_M1M2")]
     assert vias, "no signal via in the top cell"
     vias[0].delete()
     bad = tmp_path / f"{top}.gds"

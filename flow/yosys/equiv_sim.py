@@ -1,21 +1,30 @@
 #!/usr/bin/env python3
-"""Exhaustive simulation proof that a gate netlist equals its RTL (combinational blocks).
+"""Simulation of a gate netlist against its RTL (combinational blocks).
 
-Yosys reads the RTL and lists the top's ports; a generated Icarus testbench drives every input
-vector (2**n, n <= 16) into the RTL (renamed <top>__gold) and the netlist built from the cell models
-(lib/guardcell.v) and compares every output bit. Writes a JSON report:
-{"step": "equiv", "pass": bool, "figure": vectors compared, "mismatches": n, "detail": ...}.
+Yosys reads the RTL and lists the top's ports; a generated Icarus testbench drives input vectors into
+the RTL (renamed <top>__gold) and the netlist built from the cell models (lib/guardcell.v) and compares
+every output bit. Up to `exhaustive_max_inputs` input bits (tests/cases/equiv.toml) every vector (2**n);
+above that a fixed count of vectors from a fixed seed (the file's [random], or --seed / --vectors), written
+to <run>/vectors.hex and read by the testbench: vector 0 all zeros, 1 all ones, k >= 2 from SHA-256 of
+"<seed>:<k>:<j>" (equiv.toml says how), so the same seed gives the same vectors anywhere. A sample, not a
+proof: flow/yosys/equiv_formal.py proves any width. Writes a JSON report:
+{"step": "equiv", "pass": bool, "figure": vectors compared, "mismatches": n, "mode": "exhaustive" |
+"random", "seed", "count", "vectors_sha256" (random mode), "detail": ...}.
+Exit 0 pass, 1 gate failed, 2 could not run.
 """
 import argparse
+import hashlib
 import json
 import os
 import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
-MAX_INPUT_BITS = 16
+CONFIG = Path(__file__).resolve().parents[2] / "tests" / "cases" / "equiv.toml"
+SHOWN = 20          # mismatching vectors printed in sim.out (all are counted)
 
 
 def die(msg):
@@ -27,6 +36,27 @@ def die(msg):
 def need(tool):
     if shutil.which(tool) is None:
         die(f"equiv_sim: tool '{tool}' not found on PATH")
+
+
+def load_config():
+    try:
+        cfg = tomllib.loads(CONFIG.read_text())
+        return int(cfg["exhaustive_max_inputs"]), int(cfg["random"]["seed"]), int(cfg["random"]["vectors"])
+    except (OSError, KeyError, ValueError, tomllib.TOMLDecodeError) as e:
+        die(f"equiv_sim: cannot read exhaustive_max_inputs and [random] seed, vectors from {CONFIG}: {e}")
+
+
+def random_vectors(seed, count, nbits):
+    """The fixed-seed vectors (tests/cases/equiv.toml): 0 all zeros, 1 all ones, then SHA-256 draws."""
+    mask = (1 << nbits) - 1
+    out = []
+    for k in range(count):
+        if k < 2:
+            out.append(mask * k)
+            continue
+        digests = b"".join(hashlib.sha256(f"{seed}:{k}:{j}".encode()).digest() for j in range((nbits + 255) // 256))
+        out.append(int.from_bytes(digests, "big") & mask)
+    return out
 
 
 def ports_of(rtl, top, run):
@@ -43,6 +73,18 @@ def ports_of(rtl, top, run):
     return ins, outs
 
 
+def loops_of(netlist, models, top, run):
+    """Combinational loops of the netlist built from the cell models (Yosys `check`): a zero-delay simulation of a
+    loop may never settle, so the run stops before it (the gate fails; equiv_formal.py names the loop's cells)."""
+    cmd = ["yosys", "-p", f"read_verilog {models}; read_verilog {netlist}; hierarchy -top {top}; proc; "
+                          f"flatten; check"]
+    p = subprocess.run(cmd, env={**os.environ, "TMPDIR": "/tmp"}, capture_output=True, text=True)
+    (run / "loops.log").write_text(p.stdout + p.stderr)
+    if p.returncode != 0:
+        die(f"equiv_sim: yosys could not read {netlist} with {models} (see {run / 'loops.log'})")
+    return len(re.findall(r"found logic loop", p.stdout))
+
+
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--top", required=True)
@@ -51,15 +93,33 @@ def main():
     ap.add_argument("--models", required=True)
     ap.add_argument("--run", required=True, help="run folder")
     ap.add_argument("--report", required=True)
+    ap.add_argument("--seed", type=int, help="random mode's seed (default: tests/cases/equiv.toml)")
+    ap.add_argument("--vectors", type=int, help="random mode's vector count (default: tests/cases/equiv.toml)")
     a = ap.parse_args()
+    max_bits, seed, count = load_config()
+    seed = seed if a.seed is None else a.seed
+    count = count if a.vectors is None else a.vectors
+    if count < 1:
+        die(f"equiv_sim: --vectors {count}: at least one vector")
     for t in ("yosys", "iverilog", "vvp"):
         need(t)
     run = Path(a.run)
     run.mkdir(parents=True, exist_ok=True)
     ins, outs = ports_of(a.rtl, a.top, run)
+    if loops_of(a.netlist, a.models, a.top, run):
+        rep = {"cell": a.top, "step": "equiv", "pass": False, "figure": 0, "mismatches": None,
+               "detail": f"{a.netlist} has a combinational loop (see {run / 'loops.log'}): not simulated"}
+        Path(a.report).parent.mkdir(parents=True, exist_ok=True)
+        Path(a.report).write_text(json.dumps(rep, indent=1) + "\n")
+        print(f"equiv_sim: {rep['detail']}")
+        return 1
     nin = sum(w for _, w in ins)
-    if nin > MAX_INPUT_BITS:
-        die(f"equiv_sim: {nin} input bits, exhaustive limit is {MAX_INPUT_BITS}")
+    exhaustive = nin <= max_bits
+    total = 1 << nin if exhaustive else count
+    if not exhaustive:
+        vec_file = run / "vectors.hex"
+        vec_file.write_text("".join(f"{v:0{(nin + 3) // 4}x}\n" for v in random_vectors(seed, count, nin)))
+        vec_sha = hashlib.sha256(vec_file.read_bytes()).hexdigest()
     # Gold copy of the RTL with the module renamed.
     gold = run / "gold.v"
     text = "\n".join(Path(r).read_text() for r in a.rtl)
@@ -82,13 +142,20 @@ def main():
     cat = "{" + ", ".join(n for n, _ in ins) + "}"
     gout = "{" + ", ".join(f"g_{n}" for n, _ in outs) + "}"
     dout = "{" + ", ".join(f"d_{n}" for n, _ in outs) + "}"
+    if exhaustive:
+        apply = f"{cat} = i;"
+    else:
+        lines += [f"  reg [{nin - 1}:0] vec [0:{count - 1}];",
+                  f"  initial $readmemh(\"{vec_file}\", vec);"]
+        apply = f"{cat} = vec[i];"
     lines += [
         "  integer i, bad, done;",
         "  initial begin",
-        "    bad = 0; done = 0;",
-        f"    for (i = 0; i < {1 << nin}; i = i + 1) begin",
-        f"      {cat} = i; #10;",
-        f"      if ({gout} !== {dout}) begin bad = bad + 1; $display(\"MISMATCH vector %0d gold %b netlist %b\", i, {gout}, {dout}); end",
+        "    bad = 0; done = 0; #1;",     # after $readmemh's initial block
+        f"    for (i = 0; i < {total}; i = i + 1) begin",
+        f"      {apply} #10;",
+        f"      if ({gout} !== {dout}) begin bad = bad + 1; if (bad <= {SHOWN}) "
+        f"$display(\"MISMATCH vector %0d inputs %h gold %b netlist %b\", i, {cat}, {gout}, {dout}); end",
         "      done = done + 1;",
         "    end",
         "    $display(\"RESULT vectors %0d mismatches %0d\", done, bad);",
@@ -109,9 +176,21 @@ def main():
     if not m:
         die(f"equiv_sim: no RESULT line from the simulation (see {run / 'sim.out'})")
     vectors, bad = int(m.group(1)), int(m.group(2))
-    ok = vectors == (1 << nin) and bad == 0
-    rep = {"cell": a.top, "step": "equiv", "pass": ok, "figure": vectors, "mismatches": bad,
-           "detail": f"{vectors} of {1 << nin} vectors, {bad} mismatches; netlist {a.netlist}"}
+    ok = vectors == total and bad == 0
+    shown = ""
+    first = re.search(r"MISMATCH vector (\d+) inputs (\S+) gold (\S+) netlist (\S+)", out)
+    if first:
+        k, vec, g, d = first.groups()
+        shown = (f"; first at vector {k}: {{{', '.join(n for n, _ in ins)}}} = {nin}'h{vec}, "
+                 f"{{{', '.join(n for n, _ in outs)}}} RTL {g} netlist {d}")
+    if exhaustive:
+        how = f"{vectors} of {total} vectors (exhaustive)"
+        mode = {"mode": "exhaustive", "seed": None, "count": total}
+    else:
+        how = f"{vectors} of {total} random vectors (seed {seed}, {nin} input bits)"
+        mode = {"mode": "random", "seed": seed, "count": count, "vectors_sha256": vec_sha}
+    rep = {"cell": a.top, "step": "equiv", "pass": ok, "figure": vectors, "mismatches": bad, **mode,
+           "detail": f"{how}, {bad} mismatches{shown}; netlist {a.netlist}"}
     Path(a.report).parent.mkdir(parents=True, exist_ok=True)
     Path(a.report).write_text(json.dumps(rep, indent=1) + "\n")
     print(f"equiv_sim: {rep['detail']}")
