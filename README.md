@@ -36,25 +36,35 @@ point `RUSTUP_HOME` and `CARGO_HOME` there. The sign-off values are read from `.
 | GDS and Magic .mag (Rust core) | never committed | `build/cells/<cell>/` |
 | extracted netlists | never committed | `build/ext/` |
 | gate reports (JSON) | never committed | `build/reports/<step>/<cell>.json` |
-| routed block eq4 | never committed | `build/blocks/eq4/` |
+| datasheets (one page per cell, KLayout picture) | `docs/datasheets/` | `build/datasheets/` |
+| routed blocks (every folder under `blocks/`) | never committed | `build/blocks/<block>/` |
 
 The tests compare the committed LEF and Liberty with the regenerated ones; refresh them with
-`make lib-update` after a change that moves a figure.
+`make lib-update` after a change that moves a figure (and the datasheets with `make datasheets-update`).
+
+Datasheets: [docs/datasheets/](docs/datasheets/README.md) has one page per cell, written by `flow/datasheet.py` from
+the committed views (never retyped): function and pins, size in sites and um2, a picture of the layout, and at
+tt_025C_3v30, ss_125C_3v00 and tt_125C_3v30 the delay and transition at the middle table point per arc, pin
+capacitance, energy per transition and leakage per input state.
 
 ## Using the cells in a block
 
 Read the technology LEF of the kit, then `lib/guardcell_site.lef`, then `lib/guardcell.lef`; Liberty from `lib/`.
 Rows use SITE `guardcell_site`; put `guardcell__tap_2` at both ends of each row and no further apart than the tap
 distance in `tech/rules.toml` (`[tap]`); fill gaps with `guardcell__fill_1`; connect VPB to VPWR and VNB to VGND.
-`blocks/eq4` is a complete example (Yosys, OpenROAD, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS): see
-`flow/block.mk` and `blocks/eq4/README.md`.
+`blocks/eq4` and `blocks/eq16` (the first deliverable: every logic cell in one block) are complete examples (Yosys,
+timing-driven OpenROAD, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS, STA against ngspice on the extracted
+block): every folder under `blocks/` with a `config.toml` is built and tested; how to add one is in
+[docs/blocks.md](docs/blocks.md).
 
 Synthesis: Yosys maps the block with `abc -liberty` to the Liberty of the spec's synthesis corner (its timing
 corner of the tt process at the lowest temperature: `lib/guardcell__tt_025C_3v30.lib`), with `-dont_use` on every
-cell that is not a logic cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); see `flow/yosys/synth.tcl`.
-Yosys's ABC refuses a Liberty with fewer than three logic cell classes, and the flow then stops, naming the file.
-The mapped netlist may hold logic cells only; the mapped and the routed netlists are both checked against the
-RTL on all 256 input vectors. Signal pins are met1 pads at site centres (one met2 track apart), each with room for a
+cell that is not a logic cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); before abc a techmap written from
+the Liberty maps every XOR and XNOR gate onto the two-output CPL cell, which abc cannot use; see
+`flow/yosys/synth.tcl` and docs/blocks.md. Yosys's ABC refuses a Liberty with fewer than three logic cell classes,
+and the flow then stops, naming the file. The mapped netlist may hold logic cells only; the mapped and the routed
+netlists are both proved equal to the RTL (Yosys miter, ABC `iprove`) and simulated against it (every vector up to
+16 input bits, else a fixed-seed count). Signal pins are met1 pads at site centres (one met2 track apart), each with room for a
 via1: the static cells' on met1 track 5, cplxor2_1's on the met1 of its routing plan (A track 1, X 5, Y 8, B 9); the
 tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.

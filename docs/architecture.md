@@ -20,7 +20,12 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | hand |
-| blocks/eq4 | the 4-bit equality comparator: RTL, block config, SDC template | hand |
+| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | hand |
+| docs/blocks.md | how blocks are built and judged, and how to add one | hand |
+| flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | hand |
+| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | hand |
+| flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | hand |
+| docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
 | docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; `make twins` rewrites it | generated, committed |
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | hand |
@@ -100,8 +105,10 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
-| build/blocks/eq4/ | the block run (`make block`, flow/block.mk) |
-| build/reports/block/eq4_<check>.json | the block's gates: equiv_syn, route, equiv_routed, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
+| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); its must-fail copies build/reports/damage/blockspice_<block>_<corner>_x<factor>.json; run folders build/run/blockspice/ |
+| build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 
 ## Sign-off values
 
@@ -120,5 +127,5 @@ the run folder under build/, never into the repo.
 ## Reports
 
 Each gate writes build/reports/<step>/<cell>.json. `tests/signoff_table.py` prints the table
-(cell x check, result and figure) that CI shows, then the must-fail cases and the chains (build/reports/chains/,
+(cell or block x check, result and figure; a column per block, named from its reports) that CI shows, then the must-fail cases and the chains (build/reports/chains/,
 worst STA/ngspice per chain and corner).
