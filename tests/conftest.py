@@ -13,12 +13,20 @@ SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared"
 
 
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
+sys.path.insert(0, str(ROOT / "flow" / "openroad"))
+import blockflow  # noqa: E402  (the one reader of the blocks, blocks/<block>/config.toml)
 import session  # noqa: E402  (the one reader of the cells' intent, cells/<cell>/cell.toml)
 
 # {folder: intent} of every cell: cells are found by folder, never by name
 INTENTS = {c["short"]: c for c in session.cell_intents().values()}
 CELLS = list(INTENTS)
 LOGIC = [c for c, i in INTENTS.items() if i.get("kind") == "logic"]
+
+
+def block_run(block):
+    """(build folder, top module) of a block: its files there are named after the top."""
+    b = blockflow.block_info(block)
+    return b["dir"], b["top"]
 
 
 def unmet_rows():

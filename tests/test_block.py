@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, load_spec, report
+from conftest import ROOT, block_run, load_spec, report
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
@@ -27,12 +27,6 @@ DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]   # the cells' ch
 
 def rep(block, check):
     return report("block", f"{block}_{check}")
-
-
-def run(block):
-    """(build folder, top module) of a block."""
-    b = blockflow.block_info(block)
-    return b["dir"], b["top"]
 
 
 def masters(text):
@@ -56,7 +50,7 @@ def test_blocks_found():
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_synthesis_uses_guardcell_cells_only(block):
-    blk, top = run(block)
+    blk, top = block_run(block)
     text = (blk / f"{top}.syn.v").read_text()
     used = masters(text)
     assert used, "no cell instance in the netlist"
@@ -69,7 +63,7 @@ def test_synthesis_uses_guardcell_cells_only(block):
 def test_required_cells_in_netlist(block, net):
     """A block's config may list the cells it must hold ([block] required_cells): each is in the mapped and in the
     routed netlist. eq16 lists every logic cell of the first deliverable."""
-    blk, top = run(block)
+    blk, top = block_run(block)
     assert not missing_cells((blk / f"{top}.{net}.v").read_text(), block)
 
 
@@ -84,7 +78,7 @@ def test_a_block_requires_every_logic_cell():
 @pytest.mark.parametrize("block", ALL_CELLS)
 def test_missing_required_cell_fails(block):
     """Must fail: the routed netlist with every instance of one required cell type renamed, for each type."""
-    blk, top = run(block)
+    blk, top = block_run(block)
     text = (blk / f"{top}.routed.v").read_text()
     for name in sorted(required(block)):
         assert missing_cells(re.sub(rf"^(\s*){name}\b", r"\1renamed_cell", text, flags=re.M), block) == [name]
@@ -94,7 +88,7 @@ def test_missing_required_cell_fails(block):
 def test_synthesis_maps_with_abc_liberty(block):
     """abc -liberty on the Liberty of the spec's tt timing corner at the lowest temperature, dont_use on every
     cell that is not a logic cell (the line synth.tcl logs before abc)."""
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     corner = min((v["temperature_c"], k) for k, v in SPEC["corners"].items()
                  if "timing" in v["use"] and v["process"] == "tt")[1]
     log = (blk / "synth.log").read_text()
@@ -109,7 +103,7 @@ def test_synthesis_maps_with_abc_liberty(block):
 def test_xor_techmap_before_abc(block):
     """The XOR and XNOR gates went to the library's two-output XOR cell before abc (abc maps one-output cells only):
     synth.tcl logged the techmap, and every rule of it names a multi-output cell of the Liberty."""
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     log = (blk / "synth.log").read_text()
     m = re.search(r"^synth\.tcl: techmap (\S+)$", log, re.M)
     assert m, "synth.tcl did not apply the XOR techmap"
@@ -140,7 +134,7 @@ def test_route_report(block):
 @pytest.mark.parametrize("block", BLOCKS)
 def test_route_recheck(block):
     """Re-read the DEF and the detailed router's count (not the report): 0 violations, rows filled, taps."""
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     drv = json.loads((blk / "drt.json").read_text())["drt_violations"]
     assert drv == 0
     text = (blk / "pnr.log").read_text()
@@ -155,7 +149,7 @@ def test_pnr_is_timing_driven(block):
     """Place and route read the Liberty of every timing corner and the SDC, and set the wire RC of the routing
     layers from the kit's tech LEF: OpenROAD warns ORD-2011 (a master without a Liberty cell) or GRT-0300 (timing not
     available) otherwise, and neither is in the log; the placer and router logged their timing-driven work."""
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     log = (blk / "pnr.log").read_text()
     for warning in ("ORD-2011", "GRT-0300"):
         assert warning not in log, f"{warning} in {blk / 'pnr.log'}"
@@ -169,7 +163,7 @@ def test_pnr_is_timing_driven(block):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_rows_on_guardcell_site_with_rule_table_tracks(block):
-    blk, top = run(block)
+    blk, top = block_run(block)
     rt = blockflow.row_template(blockflow.load_rules())
     d = blockflow.parse_def(blk / f"{top}.def")
     assert d["rows"] and all(r["site"] == rt["site"] for r in d["rows"])
@@ -212,7 +206,7 @@ def test_block_drc(block, check):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_block_lvs(block):
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     r = rep(block, "lvs")
     assert r["pass"], r["detail"]
     out = (blk / "lvs" / "lvs.out").read_text(errors="replace")

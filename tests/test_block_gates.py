@@ -11,7 +11,7 @@ import tomllib
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, block_run
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
 import blockflow  # noqa: E402
@@ -36,14 +36,8 @@ def test_sta_figures_gate(case):
     assert ok is case["pass"], f"{case['what']}: {fig} -> {ok} ({detail})"
 
 
-def run(block):
-    """(build folder, top module) of a block."""
-    b = blockflow.block_info(block)
-    return b["dir"], b["top"]
-
-
 def _route_inputs(block):
-    blk, top = run(block)
+    blk, top = block_run(block)
     d = blk / f"{top}.def"
     assert d.exists(), f"no routed DEF {d}: run `make block`"
     rt = blockflow.row_template(blockflow.load_rules())
@@ -108,7 +102,7 @@ def test_route_check_catches_violations(block):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_equiv_catches_damaged_netlist(tmp_path, block):
-    blk, top = run(block)
+    blk, top = block_run(block)
     net = blk / f"{top}.routed_sim.v"
     assert net.exists(), "no routed netlist: run `make block`"
     text = net.read_text()
@@ -132,7 +126,7 @@ def test_equiv_catches_damaged_netlist(tmp_path, block):
 def test_lvs_catches_open_via(tmp_path, block):
     """The block LVS on a damaged copy of the merged GDS (one signal via of the top cell removed) fails."""
     import klayout.db as db
-    blk, top = run(block)
+    blk, top = block_run(block)
     gds = blk / f"{top}.gds"
     assert gds.exists(), "no merged GDS: run `make block`"
     ly = db.Layout()
@@ -160,7 +154,7 @@ def test_block_drc_catches_narrow_met1(tmp_path, block, step):
     rules = blockflow.load_rules()
     w = next(r["value"] for r in rules["rules"].values() if r.get("kind") == "width" and r.get("a") == "met1")
     layer, dt = rules["layers"]["met1"]["gds"]
-    blk, name = run(block)
+    blk, name = block_run(block)
     gds = blk / f"{name}.gds"
     ly = db.Layout()
     ly.read(str(gds))

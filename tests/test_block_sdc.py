@@ -9,7 +9,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT, load_spec
+from conftest import ROOT, block_run, load_spec
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
 import blockflow  # noqa: E402
@@ -19,14 +19,8 @@ BLOCKS = blockflow.blocks()
 TIMING = {c: v["rc"] for c, v in SPEC["corners"].items() if "timing" in v.get("use", [])}
 
 
-def run(block):
-    """(build folder, top module) of a block."""
-    b = blockflow.block_info(block)
-    return b["dir"], b["top"]
-
-
 def sdc(block):
-    blk, top = run(block)
+    blk, top = block_run(block)
     p = blk / f"{top}.sdc"
     assert p.exists(), f"no {p}: run `make block`"
     return blockflow.parse_sdc(p.read_text())
@@ -44,7 +38,7 @@ def test_sdc_value_equals_spec(block, key):
 @pytest.mark.parametrize("block", BLOCKS)
 def test_sdc_virtual_clock(block):
     assert sdc(block)["clock_name"] == "vclk"
-    blk, top = run(block)
+    blk, top = block_run(block)
     text = (blk / f"{top}.sdc").read_text()
     assert not re.search(r"create_clock.*get_ports", text), "a combinational block uses a virtual clock"
 
@@ -76,7 +70,7 @@ def test_sdc_generator_follows_the_spec():
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_timing_corners_are_the_spec_corners(block):
-    blk, _ = run(block)
+    blk, _ = block_run(block)
     figs = {p.stem.removeprefix("sta_"): json.loads(p.read_text()) for p in blk.glob("sta_*.json")}
     assert set(figs) == set(TIMING), f"STA ran at {sorted(figs)}, spec timing corners {sorted(TIMING)}"
     for must in ("ss_125C_3v00", "tt_025C_3v30"):
@@ -88,7 +82,7 @@ def test_timing_corners_are_the_spec_corners(block):
 def test_corner_rc_pair_used(block, corner):
     """STA at a corner read that corner's Liberty and the SPEF of the spec's rc corner, extracted with the
     spec's OpenRCX rule file for that rc corner."""
-    blk, top = run(block)
+    blk, top = block_run(block)
     fig = json.loads((blk / f"sta_{corner}.json").read_text())
     rc = SPEC["corners"][corner]["rc"]
     assert fig["rc"] == rc
@@ -110,7 +104,7 @@ def _total_cap(spef):
 def test_rc_corners_differ(block):
     """The rc corners really used different rule files: max extracts more capacitance than nom, and
     nom more than min (for the rc corners the timing corners name)."""
-    blk, top = run(block)
+    blk, top = block_run(block)
     rcs = sorted(set(TIMING.values()))
     caps = {rc: _total_cap(blk / f"{top}.{rc}.spef") for rc in rcs}
     assert all(c > 0 for c in caps.values()), caps
