@@ -5,11 +5,12 @@ import json
 import os
 import pathlib
 import re
+import subprocess
 import sys
 
 import pytest
 
-from conftest import ROOT, block_run, load_spec, report
+from conftest import ROOT, block_run, load_spec, report, unmet_rows
 
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
@@ -144,11 +145,23 @@ def test_route_recheck(block):
     assert not rpt.exists() or "violation type" not in rpt.read_text().lower()
 
 
+PLACEMENT_ROW = "block.placement.timing_driven"     # tests/unmet.toml while the library has no buffer cell
+
+
+def liberty_buffers():
+    """Buffer cells of the synthesis corner's Liberty: one input, one output whose function is that input."""
+    cells = blockflow.read_liberty(LIB / f"{SPEC['library']['name']}__{blockflow.synth_corner(SPEC)}.lib")
+    return sorted(n for n, c in cells.items() if len(c["inputs"]) == 1 and len(c["outputs"]) == 1
+                  and (next(iter(c["outputs"].values())) or "").strip() == c["inputs"][0])
+
+
 @pytest.mark.parametrize("block", BLOCKS)
 def test_pnr_is_timing_driven(block):
     """Place and route read the Liberty of every timing corner and the SDC, and set the wire RC of the routing
     layers from the kit's tech LEF: OpenROAD warns ORD-2011 (a master without a Liberty cell) or GRT-0300 (timing not
-    available) otherwise, and neither is in the log; the placer and router logged their timing-driven work."""
+    available, no critical nets for global routing) otherwise, and neither is in the log. Global placement is
+    timing-driven when the Liberty has a buffer cell (the placer logs its timing-driven iterations); without one it
+    cannot be (test_placement_needs_a_buffer), and tests/unmet.toml holds the row."""
     blk, _ = block_run(block)
     log = (blk / "pnr.log").read_text()
     for warning in ("ORD-2011", "GRT-0300"):
@@ -159,6 +172,29 @@ def test_pnr_is_timing_driven(block):
     cfg = blockflow.load_block(block)["route"]
     layers = m.group(2).split()
     assert layers[0] == cfg["bottom_layer"] and layers[-1] == cfg["top_layer"], layers
+    if liberty_buffers():
+        assert "pnr: placement timing-driven" in log and "Timing-driven iteration" in log
+    else:
+        assert "pnr: placement not timing-driven: no buffer cell" in log
+        assert PLACEMENT_ROW in unmet_rows(), f"tests/unmet.toml has no row {PLACEMENT_ROW}"
+
+
+def test_placement_needs_a_buffer(tmp_path):
+    """The unmet row holds while the library has no buffer: OpenROAD's global_placement -timing_driven (its virtual
+    repair_design) stops with RSZ-0022 on the first block's netlist; once a buffer cell exists the row must go."""
+    if liberty_buffers():
+        assert PLACEMENT_ROW not in unmet_rows(), f"a buffer cell exists: remove {PLACEMENT_ROW} from tests/unmet.toml"
+        return
+    assert PLACEMENT_ROW in unmet_rows()
+    blk, top = block_run(BLOCKS[0])
+    lib = LIB / f"{SPEC['library']['name']}__{blockflow.synth_corner(SPEC)}.lib"
+    script = tmp_path / "gpl.tcl"
+    # the block's own database (floorplan, tracks, placed pins), its Liberty and SDC, then the timing-driven placer
+    script.write_text(f"read_db {blk / f'{top}.odb'}\nread_liberty {lib}\nread_sdc {blk / f'{top}.sdc'}\n"
+                      "remove_fillers\nglobal_placement -timing_driven\n")
+    r = subprocess.run(["openroad", "-exit", "-no_init", "-threads", "1", str(script)], capture_output=True,
+                       text=True, cwd=tmp_path, env=dict(os.environ, OMP_WAIT_POLICY="PASSIVE"))
+    assert "RSZ-0022" in r.stdout + r.stderr, (r.stdout + r.stderr)[-2000:]
 
 
 @pytest.mark.parametrize("block", BLOCKS)

@@ -37,6 +37,19 @@ foreach layer [[ord::get_db_tech] getLayers] {
 set_wire_rc -signal -layers $route_layers
 set_wire_rc -clock -layers $route_layers
 puts "pnr: timing-driven, corners $lib_corners; wire RC of $route_layers"
+# Global placement's timing-driven mode runs a virtual repair_design, which needs a buffer cell: without one it stops
+# with RSZ-0022, and beside -skip_io it is dropped without a word (the same placement, measured on eq16). So it is
+# asked for, with the placed I/O pins, only when the Liberty has a buffer; until then placement is wirelength-driven
+# (I/O pins skipped, as before) and global routing alone takes the timer's critical nets.
+set buffers [list]
+foreach c [get_lib_cells *] { if {[$c is_buffer]} { lappend buffers [get_name $c] } }
+if {[llength $buffers] > 0} {
+  set gpl_mode [list -timing_driven]
+  puts "pnr: placement timing-driven (buffer cells: $buffers)"
+} else {
+  set gpl_mode [list -skip_io]
+  puts "pnr: placement not timing-driven: no buffer cell in the Liberty (gpl -timing_driven needs one, RSZ-0022)"
+}
 
 # ---------------------------------------------------------------- floorplan on our site, our tracks
 step floorplan
@@ -86,7 +99,7 @@ pdngen
 # ---------------------------------------------------------------- I/O pins, placement, fill
 step place
 place_pins -hor_layers $cfg(pin_hor_layer) -ver_layers $cfg(pin_ver_layer)
-global_placement -density $cfg(density) -skip_io -timing_driven -routability_driven
+global_placement -density $cfg(density) {*}$gpl_mode
 detailed_placement
 check_placement -verbose
 filler_placement $cfg(fill_cell) -prefix FILL_

@@ -53,7 +53,7 @@ Read the technology LEF of the kit, then `lib/guardcell_site.lef`, then `lib/gua
 Rows use SITE `guardcell_site`; put `guardcell__tap_2` at both ends of each row and no further apart than the tap
 distance in `tech/rules.toml` (`[tap]`); fill gaps with `guardcell__fill_1`; connect VPB to VPWR and VNB to VGND.
 `blocks/eq4` and `blocks/eq16` (the first deliverable: every logic cell in one block) are complete examples (Yosys,
-timing-driven OpenROAD, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS, STA against ngspice on the extracted
+OpenROAD with the Liberty and SDC, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS, STA against ngspice on the extracted
 block): every folder under `blocks/` with a `config.toml` is built and tested; how to add one is in
 [docs/blocks.md](docs/blocks.md).
 

@@ -35,7 +35,7 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 |---|---|---|
 | synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic cells only), `synth_stat.txt` |
 | netlist = RTL | Icarus, `flow/yosys/equiv_sim.py`; Yosys + ABC, `flow/yosys/equiv_formal.py` | `equiv_syn`, `equiv_routed`, `equiv_formal_syn`, `equiv_formal_routed` |
-| place and route | OpenROAD, `flow/openroad/pnr.tcl` (timing-driven) | `<top>.def`, `.odb`, `.routed.v`, `.routed_pg.v`, `.routed_sim.v`; `route` |
+| place and route | OpenROAD, `flow/openroad/pnr.tcl` (Liberty, SDC, wire RC; timing-driven routing) | `<top>.def`, `.odb`, `.routed.v`, `.routed_pg.v`, `.routed_sim.v`; `route` |
 | extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing corner names |
 | timing | OpenSTA, `flow/openroad/sta.tcl` with `<top>.sdc` | `sta_<corner>` per timing corner, `sta` (worst slack per corner) |
 | merged GDS | KLayout, `$FLOW_HOME/util/def2stream.py` with a run-time `.lyt` (`flow/openroad/stream.py`) | `<top>.gds` |
@@ -84,14 +84,21 @@ A netlist with one gate changed, two inputs of a gate swapped or an output inver
 (`tests/test_equiv.py`); a routed netlist with one input moved must fail the simulation
 (`tests/test_block_gates.py`).
 
-### Place and route: timing-driven
+### Place and route with the timer
 
 `flow/openroad/pnr.tcl` reads the tech LEF, the SITE LEF, the cell LEF, the Liberty of every timing corner of the
 spec (`define_corners`, `read_liberty -corner`) and the block SDC, and sets the wire RC of the routing layers of the
-block config (`set_wire_rc -layers met1 ... met3`: the kit's tech LEF values for a minimum-width wire). Global
-placement runs `-timing_driven -routability_driven`, global routing gets its critical nets from the same timer. Without
-the Liberty OpenROAD warns ORD-2011 (a LEF master without a Liberty cell) and GRT-0300 (timing not available) and
-nothing is timing-driven; the test greps the log for both.
+block config (`set_wire_rc -layers met1 ... met3`: the kit's tech LEF values for a minimum-width wire). Without the
+Liberty OpenROAD warns ORD-2011 (a LEF master without a Liberty cell) and GRT-0300 (timing not available: global
+routing gets no critical nets); the test greps the log for both, and global routing now takes the timer's critical
+nets.
+
+Global placement is not timing-driven yet, and `tests/unmet.toml` says so (`block.placement.timing_driven`):
+OpenROAD's `global_placement -timing_driven` runs a virtual `repair_design`, which stops with RSZ-0022 on a library
+without a buffer cell (a test runs it on the first block and expects exactly that), and beside `-skip_io` the mode is
+dropped without a word (measured on eq16: the same placement with and without it). `pnr.tcl` asks for it, with the
+placed I/O pins, as soon as the Liberty has a buffer cell (the spec already names `guardcell__buf_2` as the coming
+driving cell); the test then requires the placer's timing-driven iterations in the log and the row to go.
 
 ### Where the numbers come from
 
