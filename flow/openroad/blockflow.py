@@ -5,14 +5,18 @@ Reads three sources and never retypes their numbers:
   - the spec (../shared/spec/signoff.toml, env GUARDCELL_SPEC): corners, corner-RC pairs, rc rule files,
     [block.sdc], [block.derate];
   - the rule table (tech/rules.toml, env GUARDCELL_RULES): site, row height, tracks per layer, tap policy;
-  - the block config (blocks/<block>/config.toml): floorplan choices, pin/route layers, router seed.
+  - the block config (blocks/<block>/config.toml): top module and RTL files, floorplan choices, pin/route layers,
+    router seed.
 
 Subcommands (all write files; see flow/block.mk):
   tcl        OpenROAD variables (cfg.tcl) for flow/openroad/*.tcl
   sdc        the block SDC from [block.sdc] and [block.derate]
+  list       every block (folder under blocks/ with a config.toml; env GUARDCELL_BLOCKS points elsewhere)
+  info       one block's top module and RTL files, checked against each other (make reads it per block)
   corners    the timing corners, their rc corner and its OpenRCX rule file, one "corner rc file" a line
   synth      Yosys variables (synth_cfg.tcl) for flow/yosys/synth.tcl: the synthesis corner's Liberty, dont_use
-             cells and logic cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes
+             cells and logic cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes; and the
+             techmap (--map) of $_XOR_/$_XNOR_ onto the Liberty's multi-output XOR cell
   route      check the routed DEF (rows filled, taps, violations) -> JSON report
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
