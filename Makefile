@@ -1,12 +1,17 @@
 # guardcell: top Makefile. `make library` builds every view (set-up included); `make test` runs the tests.
 # Each area has its own fragment in flow/*.mk; this file only holds the shared names.
 
-SHELL      := /bin/bash
+# every recipe runs through flow/timed.sh, which records its wall and CPU seconds under build/reports/time/make/
+# (the stage table, tests/stage_table.py); GC_TARGET is the recipe's target
+SHELL      := $(abspath flow/timed.sh)
+export GC_TARGET = $@
 .ONESHELL:
 .DELETE_ON_ERROR:
 
 TOP        := $(abspath .)
 BUILD      := $(TOP)/build
+export GC_TOP := $(TOP)
+export GC_TIME_DIR := $(BUILD)/reports/time/make
 SPEC       ?= $(abspath $(TOP)/../shared/spec/signoff.toml)
 export GUARDCELL_SPEC := $(SPEC)
 PYTHON     ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
@@ -39,6 +44,7 @@ include $(wildcard flow/*.mk)
 library: setup
 
 test: library
+	rm -rf $(BUILD)/reports/time/pytest
 	$(PYTHON) -m pytest -q tests
 
 clean:

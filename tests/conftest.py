@@ -64,3 +64,37 @@ def spec():
 @pytest.fixture(scope="session")
 def rules():
     return load_rules()
+
+
+# -- time records of the stage table (tests/stage_table.py): wall and CPU seconds of every test, summed per module
+#    into build/reports/time/pytest/<worker>-<pid>.json (one file per pytest process; worker "main" without xdist;
+#    `make test` clears the folder first)
+import resource  # noqa: E402
+import time  # noqa: E402
+
+_TIMES = {}
+
+
+def _cpu():
+    s, c = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return s.ru_utime + s.ru_stime + c.ru_utime + c.ru_stime
+
+
+@pytest.hookimpl(hookwrapper=True)
+def pytest_runtest_protocol(item, nextitem):
+    w0, c0 = time.time(), _cpu()
+    yield
+    m = _TIMES.setdefault(item.location[0], {"wall": 0.0, "cpu": 0.0, "tests": 0, "start": w0, "end": w0})
+    m["wall"] += time.time() - w0
+    m["cpu"] += _cpu() - c0
+    m["tests"] += 1
+    m["end"] = time.time()
+
+
+def pytest_sessionfinish(session, exitstatus):
+    if not _TIMES:
+        return
+    d = BUILD / "reports" / "time" / "pytest"
+    d.mkdir(parents=True, exist_ok=True)
+    worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
+    (d / f"{worker}-{os.getpid()}.json").write_text(json.dumps({"worker": worker, "modules": _TIMES}, indent=1))

@@ -117,6 +117,9 @@ pub struct CornerResult {
     #[serde(default)]
     pub load_seconds: f64,
     pub transient_runs: usize,
+    /// time points of every transient of this corner (ngspice's accepted steps; the cost per transient)
+    #[serde(default)]
+    pub time_points: usize,
     /// a cell with pass inputs: the load on each output (its max_capacitance at this corner, pF) with which the pass
     /// inputs' pin capacitance was measured
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
@@ -399,6 +402,8 @@ struct Ctx<'a> {
     th: Th,
     full_rail: f64,
     runs: usize,
+    /// time points of every transient so far
+    points: usize,
     /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
     /// guess of the next arc's search
     hint: (Points, Points),
@@ -497,6 +502,7 @@ impl<'a> Ctx<'a> {
             self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
             self.runs += 1;
             let t = self.ng.vec("time")?;
+            self.points += t.len();
             if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
                 return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
             }
@@ -555,6 +561,7 @@ impl<'a> Ctx<'a> {
         self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
         self.runs += 1;
         let t = self.ng.vec("time")?;
+        self.points += t.len();
         if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
             return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
         }
@@ -834,7 +841,7 @@ pub fn characterise(
     }
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
-    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, hint: (Vec::new(), Vec::new()) };
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, points: 0, hint: (Vec::new(), Vec::new()) };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
@@ -845,6 +852,7 @@ pub fn characterise(
     for corner in &order {
         let tc = Instant::now();
         let runs0 = ctx.runs;
+        let points0 = ctx.points;
         let solve0 = ctx.ng.solve_seconds;
         let mut load_s = 0.0;
         let netlist = netlist_for(repo, cell, corner, netlist_kind)?;
@@ -1137,9 +1145,10 @@ pub fn characterise(
         cr.solve_seconds = ctx.ng.solve_seconds - solve0;
         cr.load_seconds = load_s;
         cr.transient_runs = ctx.runs - runs0;
+        cr.time_points = ctx.points - points0;
         println!(
-            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, netlist {})",
-            cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.netlist
+            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, {} time points, netlist {})",
+            cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.time_points, cr.netlist
         );
         res.corners.insert(corner.name.clone(), cr);
     }
