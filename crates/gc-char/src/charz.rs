@@ -40,6 +40,7 @@ use serde::{Deserialize, Serialize};
 
 use crate::logic::{self, Arc, Expr};
 use crate::models;
+use crate::netlist::{body_lines, netlist_for, subckt_ports};
 use crate::ngspice::Session;
 use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
 use crate::spec::{CellInfo, Corner, Res, Spec};
@@ -156,60 +157,6 @@ impl std::ops::Deref for CellResult {
     type Target = CellInfo;
     fn deref(&self) -> &CellInfo {
         &self.cell
-    }
-}
-
-/// The `.subckt NAME ports...` line of a netlist file (continuation lines joined).
-pub fn subckt_ports(path: &Path, name: &str) -> Res<Vec<String>> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
-    let mut lines: Vec<String> = Vec::new();
-    for l in text.lines() {
-        let t = l.trim_end();
-        if let Some(rest) = t.trim_start().strip_prefix('+') {
-            if let Some(last) = lines.last_mut() {
-                last.push(' ');
-                last.push_str(rest);
-                continue;
-            }
-        }
-        lines.push(t.to_string());
-    }
-    for l in &lines {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        if w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1].eq_ignore_ascii_case(name) {
-            return Ok(w[2..].iter().filter(|p| !p.contains('=')).map(|s| s.to_string()).collect());
-        }
-    }
-    Err(format!("{}: no .subckt {name}", path.display()))
-}
-
-/// The netlist characterised at a corner: the extracted one for the corner's RC (nom as fallback,
-/// said on stdout), or the hand schematic with `schematic`.
-pub fn netlist_for(repo: &Path, cell: &CellInfo, corner: &Corner, kind: &str) -> Res<PathBuf> {
-    match kind {
-        "schematic" => Ok(cell.schematic.clone()),
-        "extracted" => {
-            let p = repo.join("build/ext").join(&corner.rc).join(format!("{}.spice", cell.name));
-            if p.is_file() {
-                return Ok(p);
-            }
-            let nom = repo.join("build/ext/nom").join(format!("{}.spice", cell.name));
-            if nom.is_file() {
-                println!(
-                    "gc-char: {} {}: no build/ext/{} netlist, using build/ext/nom",
-                    cell.name, corner.name, corner.rc
-                );
-                return Ok(nom);
-            }
-            Err(format!(
-                "{} {}: no extracted netlist {} (run the extraction step first, or use --netlist schematic)",
-                cell.name,
-                corner.name,
-                p.display()
-            ))
-        }
-        other if Path::new(other).is_file() => Ok(PathBuf::from(other)),
-        other => Err(format!("--netlist {other}: expected extracted, schematic or a netlist file")),
     }
 }
 
@@ -801,7 +748,7 @@ pub fn characterise(
     };
     if cell.kind != "logic" {
         // tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices
-        let devs = crate::views::body_lines(&cell.schematic, &cell.name)?;
+        let devs = body_lines(&cell.schematic, &cell.name)?;
         if !devs.is_empty() {
             return Err(format!(
                 "{}: a {} cell with devices ({}) cannot be written with zero leakage; make it a logic cell",

@@ -16,6 +16,7 @@ mod charz;
 mod liberty;
 mod logic;
 mod models;
+mod netlist;
 mod ngspice;
 mod pass;
 mod rcexpr;

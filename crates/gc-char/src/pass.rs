@@ -23,8 +23,8 @@ use std::path::{Path, PathBuf};
 
 use serde::{Deserialize, Serialize};
 
-use crate::charz::subckt_ports;
 use crate::logic::{self, Expr};
+use crate::netlist::{body_lines, card, netlist_for, subckt_ports};
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The fastest driver input ramp (full 0-100 % time), s: the driver's floor is the pin transition it gives.
@@ -39,14 +39,10 @@ pub const SEARCH_RUNS: usize = 12;
 /// Inputs of `cell` whose net is a source or drain of a device of its schematic (never from the cell's name).
 pub fn pass_inputs(cell: &CellInfo) -> Res<Vec<String>> {
     let mut out = Vec::new();
-    for line in crate::views::body_lines(&cell.schematic, &cell.name)? {
-        let w: Vec<&str> = line.split_whitespace().collect();
-        let k = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
-        // X<name> d g s b <model> params...: terminals are w[1..k-1]
-        if k < 2 {
-            continue;
-        }
-        let nets = &w[1..k - 1];
+    for line in body_lines(&cell.schematic, &cell.name)? {
+        // X<name> d g s b <model> params...
+        let Some(c) = card(&line) else { continue };
+        let nets = &c.nets;
         if nets.len() != 4 {
             return Err(format!(
                 "{}: device line '{line}': a MOSFET has 4 terminals (d g s b), found {}",
@@ -109,7 +105,7 @@ impl Driver {
             return Ok(p.to_path_buf());
         }
         match kind {
-            "extracted" => crate::charz::netlist_for(repo, &self.info, corner, kind)
+            "extracted" => netlist_for(repo, &self.info, corner, kind)
                 .map_err(|e| format!("driving cell: {e}")),
             _ => Ok(self.info.schematic.clone()),
         }

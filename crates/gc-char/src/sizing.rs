@@ -39,6 +39,7 @@ use serde::{Deserialize, Serialize};
 use crate::charz;
 use crate::logic;
 use crate::models;
+use crate::netlist::{ports_of, spice_lines, subckt_start};
 use crate::ngspice::Session;
 use crate::rcexpr::{self, Expr, Kind};
 use crate::spec::{self, Corner, Res, Spec};
@@ -110,35 +111,12 @@ pub struct Schematic {
     pub devices: Vec<Device>,
 }
 
-/// SPICE logical lines (continuations joined).
-fn spice_lines(text: &str) -> Vec<String> {
-    let mut out: Vec<String> = Vec::new();
-    for raw in text.lines() {
-        let t = raw.trim();
-        if let Some(rest) = t.strip_prefix('+') {
-            if let Some(l) = out.last_mut() {
-                l.push(' ');
-                l.push_str(rest.trim());
-                continue;
-            }
-        }
-        out.push(t.to_string());
-    }
-    out
-}
-
 /// The devices of `.subckt <subckt>` in a netlist: X cards (`XM1 d g s b model w=.. l=..`) or M cards with the
 /// bare model names of a CDL (`MM1 d g s b nfet_g5v0d10v5 w=.. l=..`, mapped onto the spec's models).
 pub fn load_netlist(path: &Path, text: &str, subckt: &str, models: &[String]) -> Res<Schematic> {
     let lines = spice_lines(text);
-    let a = lines
-        .iter()
-        .position(|l| {
-            let w: Vec<&str> = l.split_whitespace().collect();
-            w.len() >= 2 && w[0].eq_ignore_ascii_case(".subckt") && w[1].eq_ignore_ascii_case(subckt)
-        })
-        .ok_or_else(|| format!("{}: no .subckt {subckt}", path.display()))?;
-    let ports: Vec<String> = lines[a].split_whitespace().skip(2).filter(|p| !p.contains('=')).map(String::from).collect();
+    let a = subckt_start(&lines, subckt).ok_or_else(|| format!("{}: no .subckt {subckt}", path.display()))?;
+    let ports = ports_of(&lines[a]);
     let mut devices = Vec::new();
     for l in &lines[a + 1..] {
         let w: Vec<&str> = l.split_whitespace().collect();

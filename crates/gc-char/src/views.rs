@@ -1,4 +1,5 @@
-//! Verilog (functional models with specify delays from the tt Liberty) and CDL (hand schematics).
+//! Verilog (functional models with specify delays from the tt Liberty) and CDL (the schematics): writers, the top
+//! layer beside liberty.rs.
 
 use std::fmt::Write;
 use std::path::Path;
@@ -6,6 +7,7 @@ use std::path::Path;
 use crate::charz::{ArcResult, CellResult};
 use crate::liberty::num;
 use crate::logic::{self, Expr};
+use crate::netlist::{body_lines, card, subckt_ports};
 use crate::pass::sdf_cond;
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
@@ -215,7 +217,7 @@ pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
     writeln!(o, "* Devices are M-cards of the kit's {CDL_MODEL_PREFIX}*_g5v0d10v5 MOSFETs by their bare model names").unwrap();
     writeln!(o, "* (the names KLayout's sky130hd LVS deck extracts), W and L in um.").unwrap();
     for c in infos {
-        let ports = crate::charz::subckt_ports(&c.schematic, &c.name)?;
+        let ports = subckt_ports(&c.schematic, &c.name)?;
         writeln!(o).unwrap();
         writeln!(o, ".SUBCKT {} {}", c.name, ports.join(" ")).unwrap();
         let info: Vec<String> = ports
@@ -246,18 +248,13 @@ pub const CDL_MODEL_PREFIX: &str = "sky130_fd_pr__";
 /// One schematic device line as a CDL M-card: `XMN0 d g s b sky130_fd_pr__nfet_g5v0d10v5 w=.. l=..` becomes
 /// `MMN0 d g s b nfet_g5v0d10v5 w=.. l=..`. Anything but a four-terminal kit MOSFET subcircuit is refused.
 pub fn cdl_device(line: &str, path: &Path) -> Res<String> {
-    let w: Vec<&str> = line.split_whitespace().collect();
     let bad = |why: &str| format!("{}: device line '{line}': {why}", path.display());
-    let inst = w.first().copied().unwrap_or("");
+    let inst = line.split_whitespace().next().unwrap_or("");
     if !inst.starts_with(['X', 'x']) || inst.len() < 2 {
         return Err(bad("expected an X instance of a kit MOSFET"));
     }
-    let k = w.iter().position(|t| t.contains('=')).unwrap_or(w.len());
-    if k < 2 {
-        return Err(bad("no model name"));
-    }
-    let model = w[k - 1];
-    let nets = &w[1..k - 1];
+    let c = card(line).ok_or_else(|| bad("no model name"))?;
+    let (model, nets) = (c.model, &c.nets);
     let bare = model
         .strip_prefix(CDL_MODEL_PREFIX)
         .filter(|m| m.starts_with("nfet_") || m.starts_with("pfet_"))
@@ -266,34 +263,8 @@ pub fn cdl_device(line: &str, path: &Path) -> Res<String> {
         return Err(bad(&format!("a MOSFET has 4 terminals (d g s b), found {}", nets.len())));
     }
     let mut out = vec![format!("M{}", &inst[1..]), nets.join(" "), bare.to_string()];
-    out.extend(w[k..].iter().map(|t| t.to_string()));
+    out.extend(c.params.iter().map(|t| t.to_string()));
     Ok(out.join(" "))
-}
-
-pub fn body_lines(path: &Path, name: &str) -> Res<Vec<String>> {
-    let text = std::fs::read_to_string(path).map_err(|e| format!("{}: {e}", path.display()))?;
-    let mut inside = false;
-    let mut out = Vec::new();
-    for l in text.lines() {
-        let w: Vec<&str> = l.split_whitespace().collect();
-        if w.is_empty() || w[0].starts_with('*') {
-            continue;
-        }
-        if w[0].eq_ignore_ascii_case(".subckt") {
-            inside = w.get(1).map(|n| n.eq_ignore_ascii_case(name)).unwrap_or(false);
-            continue;
-        }
-        if w[0].eq_ignore_ascii_case(".ends") {
-            if inside {
-                return Ok(out);
-            }
-            continue;
-        }
-        if inside {
-            out.push(w.join(" "));
-        }
-    }
-    Err(format!("{}: .subckt {name} has no .ends", path.display()))
 }
 
 #[cfg(test)]
