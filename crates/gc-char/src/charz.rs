@@ -36,14 +36,15 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
-use serde::{Deserialize, Serialize};
-
 use crate::logic::{self, Arc, Expr};
+use crate::maxcap::output_max_capacitance;
 use crate::models;
 use crate::netlist::{body_lines, netlist_for, subckt_ports};
 use crate::ngspice::Session;
 use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
-use crate::spec::{CellInfo, Corner, Res, Spec};
+use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap, SideTrial};
+use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
+use crate::wave::{crossing, integ, output_edge, settled, Th};
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
 pub const CAP_POINT: (usize, usize) = (3, 3);
@@ -52,113 +53,6 @@ pub const CAP_POINT: (usize, usize) = (3, 3);
 /// independent bench (tests/bench/bench.py) uses the same two numbers.
 pub const WINDOW_BASE_NS: f64 = 2.0;
 pub const WINDOW_NS_PER_PF: f64 = 150.0;
-
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct ArcResult {
-    pub pin: String,
-    pub output: String,
-    pub sense: String,
-    /// the side inputs' state of an arc split per sensitising state (a non-unate output): its Liberty `when`;
-    /// "" for an arc that holds in every sensitising state
-    #[serde(default)]
-    pub when: String,
-    /// side inputs' state in which the output rise (fall) tables were measured, as a Liberty
-    /// expression ("" for one input): the worst of the sensitising states for that edge
-    pub side_when_rise: String,
-    pub side_when_fall: String,
-    /// every sensitising state's delays at the middle table point (empty when there is one state)
-    #[serde(default)]
-    pub side_trials: Vec<SideTrial>,
-    pub cell_rise: Vec<Vec<f64>>,
-    pub cell_fall: Vec<Vec<f64>>,
-    pub rise_transition: Vec<Vec<f64>>,
-    pub fall_transition: Vec<Vec<f64>>,
-    pub rise_power: Vec<Vec<f64>>,
-    pub fall_power: Vec<Vec<f64>>,
-    /// a cell with pass inputs: the driver ramps the search found per row (pass.rs)
-    #[serde(default, skip_serializing_if = "Option::is_none")]
-    pub drive: Option<DriveInfo>,
-}
-
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct SideTrial {
-    pub when: String,
-    pub cell_rise: f64,
-    pub cell_fall: f64,
-}
-
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct PinCap {
-    pub pin: String,
-    pub rise_capacitance: f64,
-    pub fall_capacitance: f64,
-}
-
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct Leak {
-    pub when: String,
-    pub value_nw: f64,
-}
-
-#[derive(Serialize, Deserialize, Clone, Debug, Default)]
-pub struct CornerResult {
-    pub netlist: String,
-    /// a cell with pass inputs: the driving cell's netlist in front of its inputs
-    #[serde(default, skip_serializing_if = "String::is_empty")]
-    pub driver_netlist: String,
-    pub pins: Vec<PinCap>,
-    pub arcs: Vec<ArcResult>,
-    pub leakage: Vec<Leak>,
-    /// wall time of this corner (its model and netlist load included), s
-    pub seconds: f64,
-    /// wall time spent inside ngspice's `tran` and `op` commands, s
-    #[serde(default)]
-    pub solve_seconds: f64,
-    /// wall time of loading the models and the netlist (0 when the corner reuses the previous load), s
-    #[serde(default)]
-    pub load_seconds: f64,
-    pub transient_runs: usize,
-    /// time points of every transient of this corner (ngspice's accepted steps; the cost per transient)
-    #[serde(default)]
-    pub time_points: usize,
-    /// a cell with pass inputs: the load on each output (its max_capacitance at this corner, pF) with which the pass
-    /// inputs' pin capacitance was measured
-    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
-    pub pin_cap_loads: BTreeMap<String, f64>,
-}
-
-/// One cell's characterisation: its intent (cells/<cell>/cell.toml) and the results per corner.
-#[derive(Serialize, Deserialize, Clone, Debug)]
-pub struct CellResult {
-    #[serde(flatten)]
-    pub cell: CellInfo,
-    pub netlist_kind: String,
-    /// inputs whose net is a source or drain of a device (pass.rs): characterised through drivers
-    #[serde(default)]
-    pub pass_inputs: Vec<String>,
-    /// the driving cell in front of the inputs when there are pass inputs
-    #[serde(default, skip_serializing_if = "String::is_empty")]
-    pub driver: String,
-    pub corners: BTreeMap<String, CornerResult>,
-    /// total characterisation wall time (ngspice start, model trimming and loads, every corner), s
-    pub seconds: f64,
-    /// sum of the wall time spent inside ngspice's `tran` and `op` commands, s
-    #[serde(default)]
-    pub solve_seconds: f64,
-    /// sum of the model and netlist load times, s
-    #[serde(default)]
-    pub load_seconds: f64,
-    /// "trimmed" (models.rs) or "full" (the kit's whole library)
-    #[serde(default)]
-    pub models: String,
-}
-
-impl std::ops::Deref for CellResult {
-    type Target = CellInfo;
-    fn deref(&self) -> &CellInfo {
-        &self.cell
-    }
-}
 
 /// Which model file the deck loads: the section of the kit's library trimmed to the cells' two
 /// devices (models.rs; the default), or the kit's whole library (`--models full`, for comparison).
@@ -249,88 +143,6 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &
 
 fn pwl_static(v: f64, tend: f64) -> String {
     format!("[ 0 {v:e} {tend:e} {v:e} ]")
-}
-
-/// First crossing of `level` in the given direction at or after t0, linearly interpolated.
-fn crossing(t: &[f64], y: &[f64], level: f64, rising: bool, t0: f64) -> Option<f64> {
-    for k in 1..t.len() {
-        if t[k] < t0 {
-            continue;
-        }
-        let (a, b) = (y[k - 1], y[k]);
-        let hit = if rising { a < level && b >= level } else { a > level && b <= level };
-        if hit {
-            let f = (level - a) / (b - a);
-            let tc = t[k - 1] + f * (t[k] - t[k - 1]);
-            if tc >= t0 {
-                return Some(tc);
-            }
-        }
-    }
-    None
-}
-
-/// Value at time tq (linear interpolation).
-pub(crate) fn at(t: &[f64], y: &[f64], tq: f64) -> f64 {
-    if tq <= t[0] {
-        return y[0];
-    }
-    for k in 1..t.len() {
-        if t[k] >= tq {
-            let f = (tq - t[k - 1]) / (t[k] - t[k - 1]);
-            return y[k - 1] + f * (y[k] - y[k - 1]);
-        }
-    }
-    *y.last().unwrap()
-}
-
-/// Integral of y over [ta, tb] (trapezoid, with interpolated ends).
-pub(crate) fn integ(t: &[f64], y: &[f64], ta: f64, tb: f64) -> f64 {
-    let mut s = 0.0;
-    let mut tp = ta;
-    let mut yp = at(t, y, ta);
-    for k in 0..t.len() {
-        if t[k] <= ta {
-            continue;
-        }
-        if t[k] >= tb {
-            break;
-        }
-        s += 0.5 * (yp + y[k]) * (t[k] - tp);
-        tp = t[k];
-        yp = y[k];
-    }
-    let yb = at(t, y, tb);
-    s + 0.5 * (yp + yb) * (tb - tp)
-}
-
-/// The spec's Liberty thresholds as fractions of VDD (one reader: the sizing bench uses it too).
-#[derive(Clone, Debug)]
-pub(crate) struct Th {
-    pub(crate) in_rise: f64,
-    pub(crate) in_fall: f64,
-    pub(crate) out_rise: f64,
-    pub(crate) out_fall: f64,
-    pub(crate) lo_rise: f64,
-    pub(crate) hi_rise: f64,
-    pub(crate) lo_fall: f64,
-    pub(crate) hi_fall: f64,
-}
-
-impl Th {
-    pub(crate) fn load(spec: &Spec) -> Res<Th> {
-        let g = |k: &str| -> Res<f64> { Ok(spec.f64(&format!("liberty.thresholds.{k}"))? / 100.0) };
-        Ok(Th {
-            in_rise: g("input_threshold_pct_rise")?,
-            in_fall: g("input_threshold_pct_fall")?,
-            out_rise: g("output_threshold_pct_rise")?,
-            out_fall: g("output_threshold_pct_fall")?,
-            lo_rise: g("slew_lower_threshold_pct_rise")?,
-            hi_rise: g("slew_upper_threshold_pct_rise")?,
-            lo_fall: g("slew_lower_threshold_pct_fall")?,
-            hi_fall: g("slew_upper_threshold_pct_fall")?,
-        })
-    }
 }
 
 /// What one transient at one (slew, load) point gives, per output edge.
@@ -673,44 +485,6 @@ impl<'a> Ctx<'a> {
     }
 }
 
-/// The output within full_rail of its rail at each (time, level) check: at the end of every hold.
-fn settled(t: &[f64], vout: &[f64], out: &str, vdd: f64, full_rail: f64, window: f64, checks: [(f64, bool); 3]) -> Res<()> {
-    let tol = full_rail * vdd;
-    let rail = |b: bool| if b { vdd } else { 0.0 };
-    let bad = checks.iter().find(|(tq, want)| (at(t, vout, *tq) - rail(*want)).abs() > tol);
-    if let Some((tq, want)) = bad {
-        // a longer hold would change the energy's definition (module doc): stop instead
-        return Err(format!(
-            "measure did not trigger: output {out} is {:.4} V at {tq:e} s, not within {} % of its rail {} V \
-             at the end of the hold time {window:e} s (the internal-energy window of the Liberty header)",
-            at(t, vout, *tq),
-            full_rail * 100.0,
-            rail(*want)
-        ));
-    }
-    Ok(())
-}
-
-/// Delay (input threshold to output threshold) and output transition of the output edge that the input edge
-/// starting at `ta` causes; the edge must end before `tb`.
-#[allow(clippy::too_many_arguments)]
-fn output_edge(th: &Th, t: &[f64], vin: &[f64], vout: &[f64], pin: &str, out: &str, vdd: f64, in_rising: bool, y_hi_in: bool, ta: f64, tb: f64) -> Res<(f64, f64)> {
-    let out_rising = if in_rising { y_hi_in } else { !y_hi_in };
-    let tin = crossing(t, vin, vdd * if in_rising { th.in_rise } else { th.in_fall }, in_rising, ta)
-        .ok_or_else(|| format!("measure did not trigger: input {} {} crossing", pin, if in_rising { "rise" } else { "fall" }))?;
-    let lvl = vdd * if out_rising { th.out_rise } else { th.out_fall };
-    let tout = crossing(t, vout, lvl, out_rising, ta)
-        .ok_or_else(|| format!("measure did not trigger: output {out} {} crossing", if out_rising { "rise" } else { "fall" }))?;
-    let (lo, hi) = if out_rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
-    let (first, second) = if out_rising { (lo, hi) } else { (hi, lo) };
-    let ta_s = crossing(t, vout, vdd * first, out_rising, ta).ok_or_else(|| "measure did not trigger: output slew start".to_string())?;
-    let tb_s = crossing(t, vout, vdd * second, out_rising, ta_s).ok_or_else(|| "measure did not trigger: output slew end".to_string())?;
-    if tout > tb || tb_s > tb {
-        return Err("output edge outside its window".into());
-    }
-    Ok((tout - tin, tb_s - ta_s))
-}
-
 /// The run at table point (i, j) of a driven side state.
 fn get(rs: &[Vec<Option<Run>>], i: usize, j: usize) -> Res<&Run> {
     rs[i][j].as_ref().ok_or_else(|| format!("no run at table point ({i}, {j})"))
@@ -1050,7 +824,7 @@ pub fn characterise(
             // charge into the pin over each input edge, the largest over the pin's arcs and side states
             let mut caps = BTreeMap::new();
             for o in &cell.outputs {
-                let c = crate::liberty::output_max_capacitance(spec, &cell.name, o, &cr.arcs, &slews, &loads1)
+                let c = output_max_capacitance(spec, &cell.name, o, &cr.arcs, &slews, &loads1)
                     .map_err(|e| ctxerr(&format!("pin {o}: max_capacitance"), e))?;
                 caps.insert(o.clone(), c);
             }
@@ -1178,42 +952,6 @@ fn side_when(inputs: &[String], pin_index: usize, side: &[bool]) -> String {
     parts.join("&")
 }
 
-/// Drive number from the cell name's suffix (_1, _2, _4).
-pub fn drive_of(name: &str) -> f64 {
-    name.rsplit('_').next().and_then(|s| s.parse::<f64>().ok()).unwrap_or(1.0)
-}
-
 pub fn rel(repo: &Path, p: &Path) -> String {
     p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
-}
-
-#[cfg(test)]
-mod tests {
-    use super::*;
-
-    #[test]
-    fn crossing_interpolates_and_respects_direction() {
-        let t = [0.0, 1.0, 2.0, 3.0];
-        let y = [0.0, 1.0, 0.0, 1.0];
-        assert_eq!(crossing(&t, &y, 0.5, true, 0.0), Some(0.5));
-        assert_eq!(crossing(&t, &y, 0.5, false, 0.0), Some(1.5));
-        assert_eq!(crossing(&t, &y, 0.5, true, 1.0), Some(2.5));
-        assert_eq!(crossing(&t, &y, 2.0, true, 0.0), None);
-    }
-
-    #[test]
-    fn integral_over_a_window() {
-        let t = [0.0, 1.0, 2.0, 3.0];
-        let y = [1.0, 1.0, 1.0, 1.0];
-        assert!((integ(&t, &y, 0.5, 2.5) - 2.0).abs() < 1e-12);
-        let r = [0.0, 1.0, 2.0, 3.0];
-        assert!((integ(&t, &r, 0.0, 2.0) - 2.0).abs() < 1e-12);
-        assert!((at(&t, &r, 1.25) - 1.25).abs() < 1e-12);
-    }
-
-    #[test]
-    fn drive_from_name() {
-        assert_eq!(drive_of("guardcell__inv_1"), 1.0);
-        assert_eq!(drive_of("guardcell__nand2_4"), 4.0);
-    }
 }

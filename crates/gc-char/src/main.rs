@@ -15,14 +15,18 @@
 mod charz;
 mod liberty;
 mod logic;
+mod maxcap;
 mod models;
 mod netlist;
 mod ngspice;
 mod pass;
+mod printed;
 mod rcexpr;
+mod results;
 mod sizing;
 mod spec;
 mod views;
+mod wave;
 
 use std::path::PathBuf;
 use std::process::ExitCode;
@@ -43,7 +47,7 @@ const TARGET_TOTAL_OVER_SOLVE: f64 = 1.2;
 /// `gc-char cell ... --report`: write build/reports/char/<cell>.json (the sign-off table's row), pass or fail.
 /// The figure is "total/solve s": total characterisation wall time and the wall time inside ngspice's
 /// `tran`/`op` commands; `times` holds them as numbers with the load time and the ratio.
-fn cell_report(args: &[String], r: &Res<charz::CellResult>) {
+fn cell_report(args: &[String], r: &Res<results::CellResult>) {
     if !args.iter().any(|a| a == "--report") {
         return;
     }
@@ -74,7 +78,7 @@ fn cell_report(args: &[String], r: &Res<charz::CellResult>) {
     let _ = std::fs::write(dir.join(format!("{short}.json")), serde_json::to_string_pretty(&rep).unwrap_or_default() + "\n");
 }
 
-fn run_cell(args: &[String]) -> Res<charz::CellResult> {
+fn run_cell(args: &[String]) -> Res<results::CellResult> {
     let repo = spec::repo_root()?;
     let mut cell = None;
     let mut netlist = "extracted".to_string();
@@ -212,7 +216,7 @@ fn run_merge(args: &[String]) -> Res<()> {
         let info = CellInfo::load(&repo, c)?;
         let p = indir.join(format!("{}.json", info.name));
         let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e} (run gc-char cell {c} first)", p.display()))?;
-        let r: charz::CellResult = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
+        let r: results::CellResult = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
         results.push(r);
         infos.push(info);
     }

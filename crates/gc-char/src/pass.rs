@@ -259,11 +259,6 @@ impl EdgeSearch {
     }
 }
 
-/// The Liberty `when` of a split arc as an SDF condition and a Verilog specify condition: "!A1&A2" -> "!A1 && A2".
-pub fn sdf_cond(when: &str) -> String {
-    when.split('&').map(|s| s.trim()).collect::<Vec<_>>().join(" && ")
-}
-
 /// The output levels of `f` with the arc's pin low and high, the side inputs at `side`.
 pub fn levels(f: &Expr, inputs: &[String], pin_index: usize, side: &[bool]) -> Res<(bool, bool)> {
     let mut v = side.to_vec();
@@ -310,11 +305,5 @@ mod tests {
             n += 1;
         }
         assert!(s.done, "{s:?}");
-    }
-
-    #[test]
-    fn sdf_conditions() {
-        assert_eq!(sdf_cond("!B"), "!B");
-        assert_eq!(sdf_cond("!A1&A2"), "!A1 && A2");
     }
 }

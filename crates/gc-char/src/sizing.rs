@@ -36,13 +36,13 @@ use std::time::Instant;
 
 use serde::{Deserialize, Serialize};
 
-use crate::charz;
 use crate::logic;
 use crate::models;
 use crate::netlist::{ports_of, spice_lines, subckt_start};
 use crate::ngspice::Session;
 use crate::rcexpr::{self, Expr, Kind};
 use crate::spec::{self, Corner, Res, Spec};
+use crate::wave;
 
 // ------------------------------------------------------------------------------------------------------------
 // inputs
@@ -441,14 +441,14 @@ fn load_bench(path: &Path) -> Res<Bench> {
 
 /// The spec's thresholds (fractions of VDD) and full-rail fraction.
 #[derive(Clone, Debug)]
-/// The spec's thresholds (charz's reader) and the full-rail fraction; the bench takes one input threshold.
+/// The spec's thresholds (wave.rs's reader) and the full-rail fraction; the bench takes one input threshold.
 struct Thresholds {
-    th: charz::Th,
+    th: wave::Th,
     full_rail: f64,
 }
 
 fn thresholds(spec: &Spec) -> Res<Thresholds> {
-    let th = charz::Th::load(spec)?;
+    let th = wave::Th::load(spec)?;
     if th.in_rise != th.in_fall {
         return Err(format!("spec {}: the bench needs one input threshold (rise {} != fall {})", spec.path.display(), th.in_rise, th.in_fall));
     }
@@ -665,7 +665,7 @@ fn crossings(t: &[f64], y: &[f64], level: f64, rising: bool, ta: f64, tb: f64) -
 
 /// The integral over the whole waveform (charz's trapezoid).
 fn whole(t: &[f64], y: &[f64]) -> f64 {
-    charz::integ(t, y, t[0], t[t.len() - 1])
+    wave::integ(t, y, t[0], t[t.len() - 1])
 }
 
 /// The edge of a waveform between ta and tb: (50 % time, 20-80 % time) taking the last crossings (a glitch that
@@ -922,8 +922,8 @@ fn measure_bench(ctx: &Ctx, ng: &mut Session, c: &Corner, net: &Net, bd: &BenchD
             }
             let mut outs = Vec::new();
             for (x, name) in bd.outputs.iter().enumerate() {
-                let before = charz::at(&t, &o[x], ta);
-                let after = charz::at(&t, &o[x], tb);
+                let before = wave::at(&t, &o[x], ta);
+                let after = wave::at(&t, &o[x], tb);
                 let (hb, ha) = (before > 0.5 * vdd, after > 0.5 * vdd);
                 let rail = if ha { vdd } else { 0.0 };
                 if (after - rail).abs() > th.full_rail * vdd {
@@ -2082,7 +2082,7 @@ mod tests {
 
     fn th() -> Thresholds {
         Thresholds {
-            th: charz::Th { in_rise: 0.5, in_fall: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8 },
+            th: wave::Th { in_rise: 0.5, in_fall: 0.5, out_rise: 0.5, out_fall: 0.5, lo_rise: 0.2, hi_rise: 0.8, lo_fall: 0.2, hi_fall: 0.8 },
             full_rail: 0.01,
         }
     }
@@ -2102,7 +2102,7 @@ mod tests {
         assert!((f50 - t50).abs() < 1e-12);
         assert!(edge_times(&t, &y, 1.0, false, &th(), 0.0, 6.0).is_none());
         assert!((whole(&t, &y) - 3.1).abs() < 1e-12);
-        assert!((charz::at(&t, &y, 2.5) - 0.65).abs() < 1e-12);
+        assert!((wave::at(&t, &y, 2.5) - 0.65).abs() < 1e-12);
     }
 
     #[test]

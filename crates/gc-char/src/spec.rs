@@ -267,6 +267,11 @@ impl CellInfo {
     }
 }
 
+/// Drive number from the cell name's suffix (_1, _2, _4): the table loads and the capacitance ceiling scale with it.
+pub fn drive_of(name: &str) -> f64 {
+    name.rsplit('_').next().and_then(|s| s.parse::<f64>().ok()).unwrap_or(1.0)
+}
+
 /// The repo root: $GUARDCELL_ROOT, else the nearest folder upwards holding cells/ and Cargo.toml.
 pub fn repo_root() -> Res<PathBuf> {
     if let Ok(p) = std::env::var("GUARDCELL_ROOT") {
@@ -282,5 +287,16 @@ pub fn repo_root() -> Res<PathBuf> {
         if !d.pop() {
             return Err("cannot find the repo root (a folder with cells/ and Cargo.toml); set GUARDCELL_ROOT".into());
         }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn drive_from_name() {
+        assert_eq!(drive_of("guardcell__inv_1"), 1.0);
+        assert_eq!(drive_of("guardcell__nand2_4"), 4.0);
     }
 }

@@ -4,11 +4,11 @@
 use std::fmt::Write;
 use std::path::Path;
 
-use crate::charz::{ArcResult, CellResult};
-use crate::liberty::num;
+use crate::liberty::sdf_cond;
 use crate::logic::{self, Expr};
 use crate::netlist::{body_lines, card, subckt_ports};
-use crate::pass::sdf_cond;
+use crate::printed::num;
+use crate::results::{ArcResult, CellResult};
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The corner whose Liberty gives the Verilog delays: the Liberty corner of the "tt" process at the
@@ -270,7 +270,7 @@ pub fn cdl_device(line: &str, path: &Path) -> Res<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::charz::{ArcResult, CellResult, CornerResult, Leak, PinCap};
+    use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap};
     use std::collections::BTreeMap;
 
     pub const SPEC: &str = r#"

@@ -1,0 +1,116 @@
+//! The characterisation results of one cell (what `gc-char cell` writes as JSON and `gc-char merge` reads): per
+//! corner its arcs' tables, pin capacitances and leakage. The measurement fills them; the writers read them.
+
+use std::collections::BTreeMap;
+
+use serde::{Deserialize, Serialize};
+
+use crate::pass::DriveInfo;
+use crate::spec::CellInfo;
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct ArcResult {
+    pub pin: String,
+    pub output: String,
+    pub sense: String,
+    /// the side inputs' state of an arc split per sensitising state (a non-unate output): its Liberty `when`;
+    /// "" for an arc that holds in every sensitising state
+    #[serde(default)]
+    pub when: String,
+    /// side inputs' state in which the output rise (fall) tables were measured, as a Liberty
+    /// expression ("" for one input): the worst of the sensitising states for that edge
+    pub side_when_rise: String,
+    pub side_when_fall: String,
+    /// every sensitising state's delays at the middle table point (empty when there is one state)
+    #[serde(default)]
+    pub side_trials: Vec<SideTrial>,
+    pub cell_rise: Vec<Vec<f64>>,
+    pub cell_fall: Vec<Vec<f64>>,
+    pub rise_transition: Vec<Vec<f64>>,
+    pub fall_transition: Vec<Vec<f64>>,
+    pub rise_power: Vec<Vec<f64>>,
+    pub fall_power: Vec<Vec<f64>>,
+    /// a cell with pass inputs: the driver ramps the search found per row (pass.rs)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub drive: Option<DriveInfo>,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct SideTrial {
+    pub when: String,
+    pub cell_rise: f64,
+    pub cell_fall: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct PinCap {
+    pub pin: String,
+    pub rise_capacitance: f64,
+    pub fall_capacitance: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct Leak {
+    pub when: String,
+    pub value_nw: f64,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct CornerResult {
+    pub netlist: String,
+    /// a cell with pass inputs: the driving cell's netlist in front of its inputs
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub driver_netlist: String,
+    pub pins: Vec<PinCap>,
+    pub arcs: Vec<ArcResult>,
+    pub leakage: Vec<Leak>,
+    /// wall time of this corner (its model and netlist load included), s
+    pub seconds: f64,
+    /// wall time spent inside ngspice's `tran` and `op` commands, s
+    #[serde(default)]
+    pub solve_seconds: f64,
+    /// wall time of loading the models and the netlist (0 when the corner reuses the previous load), s
+    #[serde(default)]
+    pub load_seconds: f64,
+    pub transient_runs: usize,
+    /// time points of every transient of this corner (ngspice's accepted steps; the cost per transient)
+    #[serde(default)]
+    pub time_points: usize,
+    /// a cell with pass inputs: the load on each output (its max_capacitance at this corner, pF) with which the pass
+    /// inputs' pin capacitance was measured
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub pin_cap_loads: BTreeMap<String, f64>,
+}
+
+/// One cell's characterisation: its intent (cells/<cell>/cell.toml) and the results per corner.
+#[derive(Serialize, Deserialize, Clone, Debug)]
+pub struct CellResult {
+    #[serde(flatten)]
+    pub cell: CellInfo,
+    pub netlist_kind: String,
+    /// inputs whose net is a source or drain of a device (pass.rs): characterised through drivers
+    #[serde(default)]
+    pub pass_inputs: Vec<String>,
+    /// the driving cell in front of the inputs when there are pass inputs
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub driver: String,
+    pub corners: BTreeMap<String, CornerResult>,
+    /// total characterisation wall time (ngspice start, model trimming and loads, every corner), s
+    pub seconds: f64,
+    /// sum of the wall time spent inside ngspice's `tran` and `op` commands, s
+    #[serde(default)]
+    pub solve_seconds: f64,
+    /// sum of the model and netlist load times, s
+    #[serde(default)]
+    pub load_seconds: f64,
+    /// "trimmed" (models.rs) or "full" (the kit's whole library)
+    #[serde(default)]
+    pub models: String,
+}
+
+impl std::ops::Deref for CellResult {
+    type Target = CellInfo;
+    fn deref(&self) -> &CellInfo {
+        &self.cell
+    }
+}
