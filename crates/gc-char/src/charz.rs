@@ -32,27 +32,25 @@
 //!   the transition at the pin, energy includes what enters through the pins, and a pass input's pin
 //!   capacitance is measured with every output at its max_capacitance of the corner (docs/cpl.md).
 
+//!
+//! This file orders the runs of a cell (corners, arcs, side states, pin capacitance, leakage); sim.rs makes and
+//! measures one run, deck.rs writes the decks, netlist.rs reads the netlists, results.rs holds what is returned.
+
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
 
+use crate::deck::{deck, Circuits};
 use crate::logic::{self, Arc, Expr};
 use crate::maxcap::output_max_capacitance;
 use crate::models;
-use crate::netlist::{body_lines, netlist_for, subckt_ports};
+use crate::netlist::{body_lines, netlist_for};
 use crate::ngspice::Session;
-use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
+use crate::pass::{self, Driver};
 use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap, SideTrial};
+use crate::sim::{get, leakage, Ctx, EdgeMeas, Load, Run, CAP_POINT};
 use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
-use crate::wave::{crossing, integ, output_edge, settled, Th};
-
-/// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
-pub const CAP_POINT: (usize, usize) = (3, 3);
-/// The hold time of each input state (the internal-energy window, see the module doc):
-/// W = full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load. The Liberty header states it and the
-/// independent bench (tests/bench/bench.py) uses the same two numbers.
-pub const WINDOW_BASE_NS: f64 = 2.0;
-pub const WINDOW_NS_PER_PF: f64 = 150.0;
+use crate::wave::Th;
 
 /// Which model file the deck loads: the section of the kit's library trimmed to the cells' two
 /// devices (models.rs; the default), or the kit's whole library (`--models full`, for comparison).
@@ -74,119 +72,6 @@ fn models_line(spec: &Spec, process: &str, mode: Models, run: &Path) -> Res<Stri
     })
 }
 
-pub(crate) fn node_in(p: &str) -> String {
-    format!("in_{}", p.to_ascii_lowercase())
-}
-fn node_out(p: &str) -> String {
-    format!("out_{}", p.to_ascii_lowercase())
-}
-pub(crate) fn src_in(p: &str) -> String {
-    format!("v_{}", p.to_ascii_lowercase())
-}
-
-/// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output. With
-/// `drive` (a cell with pass inputs: the driving cell and its netlist) each input's PWL source drives the input of
-/// a copy of the driving cell, which drives the pin through a 0 V meter (pass.rs).
-fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>) -> Res<Vec<String>> {
-    let ports = subckt_ports(netlist, &cell.name)?;
-    let mut conn = Vec::new();
-    for p in &ports {
-        let n = if let Some(i) = cell.inputs.iter().find(|i| i.eq_ignore_ascii_case(p)) {
-            node_in(i)
-        } else if let Some(o) = cell.outputs.iter().find(|o| o.eq_ignore_ascii_case(p)) {
-            node_out(o)
-        } else if p.eq_ignore_ascii_case("VPWR") || p.eq_ignore_ascii_case("VPB") {
-            "vpwr".to_string()
-        } else if p.eq_ignore_ascii_case("VGND") || p.eq_ignore_ascii_case("VNB") {
-            "vgnd".to_string()
-        } else {
-            return Err(format!("{}: port {p} of {} is not a pin of cells/{}/cell.toml", netlist.display(), cell.name, cell.short));
-        };
-        conn.push(n);
-    }
-    for pin in cell.inputs.iter().chain(cell.outputs.iter()) {
-        if !ports.iter().any(|p| p.eq_ignore_ascii_case(pin)) {
-            return Err(format!("{}: .subckt {} has no port {pin}", netlist.display(), cell.name));
-        }
-    }
-    let gmin = spec.f64("characterisation.leakage_gmin")?;
-    let mut d = vec![
-        format!("* gc-char {} process {}{}", cell.name, corner.process, if drive.is_some() { " driven" } else { "" }),
-        format!(".option gmin={gmin:e}"),
-        models.to_string(),
-        format!(".include \"{}\"", netlist.display()),
-        format!(".temp {}", corner.temperature_c),
-        format!("vpwr vpwr 0 dc {}", corner.vdd_v),
-        // ground through a 0 V source: leakage is read from its current (module doc)
-        "vgnd vgnd 0 dc 0".to_string(),
-    ];
-    match drive {
-        None => {
-            for i in &cell.inputs {
-                d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", src_in(i), node_in(i)));
-            }
-        }
-        Some((drv, dnet)) => {
-            if dnet != netlist {
-                d.push(format!(".include \"{}\"", dnet.display()));
-            }
-            d.extend(pass::driver_lines(cell, drv, dnet, corner.vdd_v)?);
-        }
-    }
-    d.push(format!("xdut {} {}", conn.join(" "), cell.name));
-    for o in &cell.outputs {
-        d.push(format!("cl_{} {} 0 1e-15", o.to_ascii_lowercase(), node_out(o)));
-    }
-    d.push(".end".into());
-    Ok(d)
-}
-
-fn pwl_static(v: f64, tend: f64) -> String {
-    format!("[ 0 {v:e} {tend:e} {v:e} ]")
-}
-
-/// What one transient at one (slew, load) point gives, per output edge.
-#[derive(Clone)]
-struct EdgeMeas {
-    delay: f64,
-    transition: f64,
-    energy: f64,
-    input_charge: f64,
-    /// the pin's own 20-80 % transition (driven runs; 0 with an ideal source)
-    pin_tr: f64,
-}
-
-struct Ctx<'a> {
-    ng: &'a mut Session,
-    th: Th,
-    full_rail: f64,
-    runs: usize,
-    /// time points of every transient so far
-    points: usize,
-    /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
-    /// guess of the next arc's search
-    hint: (Points, Points),
-}
-
-/// (rising-input edge, falling-input edge) of one transient.
-type Run = (EdgeMeas, EdgeMeas);
-
-/// The output loads of a driven run: `Arc` on the arc's output only (the tables), `Each` on every output (pF by
-/// output: the pass inputs' pin capacitance at every output's max_capacitance).
-enum Load<'a> {
-    Arc(f64),
-    Each(&'a BTreeMap<String, f64>),
-}
-
-/// One arc's driven tables in one side state: runs[row][load], the search's findings, and per row the driver input
-/// ramps (pin rise, pin fall; s) and the time-step basis (s) the row was run with.
-struct Driven {
-    runs: Vec<Vec<Option<Run>>>,
-    info: DriveInfo,
-    ramps: Vec<(f64, f64)>,
-    basis: Vec<f64>,
-}
-
 /// A pass input's arc whose pin capacitance is measured once the corner's max_capacitance per output is known:
 /// (output index, arc index) in `outs`, and per side state used by its tables the CAP_POINT row's ramps and basis.
 struct CapJob {
@@ -194,304 +79,61 @@ struct CapJob {
     arc: usize,
     states: Vec<(Vec<bool>, (f64, f64), f64)>,
 }
-/// (driver input ramp, pin transition) points of the ramp search, s.
-type Points = Vec<(f64, f64)>;
 
-impl<'a> Ctx<'a> {
-    /// The load on each output: `load_pf` on the arc's output, none on the others (a cell with one output
-    /// sends only its own load, as it always did).
-    fn loads(&mut self, cell: &CellInfo, out: &str, load_pf: f64) -> Res<()> {
-        for o in &cell.outputs {
-            let c = if o == out { load_pf } else if cell.outputs.len() > 1 { 0.0 } else { continue };
-            self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
-        }
-        Ok(())
-    }
-
-    /// The loads of a driven run; returns (the arc output's load, the largest load), pF.
-    fn set_load(&mut self, cell: &CellInfo, out: &str, load: &Load) -> Res<(f64, f64)> {
-        match load {
-            Load::Arc(c) => {
-                self.loads(cell, out, *c)?;
-                Ok((*c, *c))
-            }
-            Load::Each(m) => {
-                let mut big = 0.0f64;
-                for o in &cell.outputs {
-                    let c = *m.get(o).ok_or_else(|| format!("no load for output {o}"))?;
-                    self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
-                    big = big.max(c);
-                }
-                Ok((m[out], big))
-            }
-        }
-    }
-
-    /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
-    /// returns (rising-input edge, falling-input edge).
-    #[allow(clippy::too_many_arguments)]
-    fn point(&mut self, cell: &CellInfo, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, slew: f64, load_pf: f64) -> Res<Run> {
-        let th = &self.th;
-        let full_r = slew / (th.hi_rise - th.lo_rise);
-        let full_f = slew / (th.hi_fall - th.lo_fall);
-        let full = full_r.max(full_f);
-        // output levels for input low / high (side inputs at the sensitising state)
-        let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
-        let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
-        let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
-        self.loads(cell, out, load_pf)?;
-        let th = &self.th;
-        {
-            let t1 = 0.1e-9;
-            let t2 = t1 + window;
-            let tend = t2 + window;
-            for (k, i) in cell.inputs.iter().enumerate() {
-                let pwl = if k == arc.pin_index {
-                    format!(
-                        "[ 0 0 {t1:e} 0 {:e} {vdd:e} {t2:e} {vdd:e} {:e} 0 {tend:e} 0 ]",
-                        t1 + full_r,
-                        t2 + full_f
-                    )
-                } else {
-                    pwl_static(if side[k] { vdd } else { 0.0 }, tend)
-                };
-                self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
-            }
-            self.ng.cmd("destroy all")?;
-            self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
-            self.runs += 1;
-            let t = self.ng.vec("time")?;
-            self.points += t.len();
-            if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
-                return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
-            }
-            let vin = self.ng.vec(&node_in(&arc.pin))?;
-            let vout = self.ng.vec(&node_out(out))?;
-            let ivdd = self.ng.vec("vpwr#branch")?;
-            let iin = self.ng.vec(&format!("{}#branch", src_in(&arc.pin)))?;
-            settled(&t, &vout, out, vdd, self.full_rail, window, [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)])?;
-            let pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
-            let iq: Vec<f64> = iin.iter().map(|i| -i).collect();
-            let edge = |in_rising: bool, ta: f64, tb: f64| -> Res<EdgeMeas> {
-                let (delay, transition) = output_edge(th, &t, &vin, &vout, &arc.pin, out, vdd, in_rising, y_hi_in, ta, tb)?;
-                let e = integ(&t, &pw, ta, tb) - 0.5 * load_pf * 1e-12 * vdd * vdd;
-                let q = integ(&t, &iq, ta, tb);
-                Ok(EdgeMeas { delay, transition, energy: e, input_charge: q, pin_tr: 0.0 })
-            };
-            let r = edge(true, t1, t2)?;
-            let fl = edge(false, t2, tend)?;
-            Ok((r, fl))
-        }
-    }
-
-    /// One driven transient (a cell with pass inputs, pass.rs): `arc.pin` rises at t1 and falls at t2 through
-    /// its driver, whose input ramps take ramp.0 (pin rise) and ramp.1 (pin fall), full 0-100 % times in s; the
-    /// other inputs' drivers hold `side`. Each pin state is held W with its own driver ramp as the full ramp; the
-    /// time step follows `basis` (a 20-80 % transition, s) as the ideal-source runs follow their input's. The
-    /// energy adds every input's V_pin * I_pin (into the cell) to VPWR's; the input charge is the pin's meter
-    /// current.
-    #[allow(clippy::too_many_arguments)]
-    fn driven(&mut self, cell: &CellInfo, drv: &Driver, out: &str, f: &Expr, arc: &Arc, side: &[bool], vdd: f64, basis: f64, ramp: (f64, f64), load: &Load) -> Res<Run> {
-        let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
-        let (load_pf, big) = self.set_load(cell, out, load)?;
-        let th = &self.th;
-        // each pin state is held W = its driver input ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load (the largest
-        // output load when every output is loaded)
-        let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * big) * 1e-9;
-        let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
-        let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
-        let tstep = (basis / span / 50.0).clamp(0.5e-12, 10e-12);
-        let th = &self.th;
-        let t1 = 0.1e-9;
-        let t2 = t1 + w_rise;
-        let tend = t2 + w_fall;
-        let window = w_rise.max(w_fall);
-        let lv = |b: bool| if b { vdd } else { 0.0 };
-        for (k, i) in cell.inputs.iter().enumerate() {
-            let pwl = if k == arc.pin_index {
-                let (a, b) = (lv(drv.input_for(false)), lv(drv.input_for(true)));
-                format!("[ 0 {a:e} {t1:e} {a:e} {:e} {b:e} {t2:e} {b:e} {:e} {a:e} {tend:e} {a:e} ]", t1 + ramp.0, t2 + ramp.1)
-            } else {
-                pwl_static(lv(drv.input_for(side[k])), tend)
-            };
-            self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
-        }
-        self.ng.cmd("destroy all")?;
-        self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
-        self.runs += 1;
-        let t = self.ng.vec("time")?;
-        self.points += t.len();
-        if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
-            return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
-        }
-        let vin = self.ng.vec(&node_in(&arc.pin))?;
-        let vout = self.ng.vec(&node_out(out))?;
-        let ivdd = self.ng.vec("vpwr#branch")?;
-        let iin = self.ng.vec(&format!("{}#branch", pass::src_meter(&arc.pin)))?;
-        // energy: from VPWR plus into the cell through every input pin
-        let mut pw: Vec<f64> = ivdd.iter().map(|i| -i * vdd).collect();
-        for i in &cell.inputs {
-            let v = self.ng.vec(&node_in(i))?;
-            let c = self.ng.vec(&format!("{}#branch", pass::src_meter(i)))?;
-            for k in 0..pw.len() {
-                pw[k] += v[k] * c[k];
-            }
-        }
-        // the pin's own edges: a driver that cannot take the pin across the slew thresholds stops here
-        let pin_tr = |rising: bool, ta: f64| -> Res<f64> {
-            let (lo, hi) = if rising { (th.lo_rise, th.hi_rise) } else { (th.lo_fall, th.hi_fall) };
-            let (first, second) = if rising { (lo, hi) } else { (hi, lo) };
-            let what = if rising { "rise" } else { "fall" };
-            let a = crossing(&t, &vin, vdd * first, rising, ta);
-            let b = a.and_then(|a| crossing(&t, &vin, vdd * second, rising, a));
-            match (a, b) {
-                (Some(a), Some(b)) => Ok(b - a),
-                _ => Err(format!(
-                    "driver {} does not take pin {} across {} % of VDD on its {what} (driver input ramp {:e} s): the driver cannot reach a pin transition",
-                    drv.info.name,
-                    arc.pin,
-                    100.0 * if a.is_none() { first } else { second },
-                    if rising { ramp.0 } else { ramp.1 }
-                )),
-            }
-        };
-        let tr_rise = pin_tr(true, t1)?;
-        let tr_fall = pin_tr(false, t2)?;
-        settled(&t, &vout, out, vdd, self.full_rail, window, [(t1, y_lo_in), (t2, y_hi_in), (tend, y_lo_in)])?;
-        let edge = |in_rising: bool, ta: f64, tb: f64, tr: f64| -> Res<EdgeMeas> {
-            let (delay, transition) = output_edge(th, &t, &vin, &vout, &arc.pin, out, vdd, in_rising, y_hi_in, ta, tb)?;
-            let e = integ(&t, &pw, ta, tb) - 0.5 * load_pf * 1e-12 * vdd * vdd;
-            let q = integ(&t, &iin, ta, tb);
-            Ok(EdgeMeas { delay, transition, energy: e, input_charge: q, pin_tr: tr })
-        };
-        Ok((edge(true, t1, t2, tr_rise)?, edge(false, t2, tend, tr_fall)?))
-    }
-
-    /// A cell with pass inputs, one arc in one side state: the driver ramp of each row in `rows` (search at
-    /// load index CAP_POINT.1, pass.rs), then a transient at every load in `cols` of those rows (the search's
-    /// last run serves its load when it used the final ramps). runs[row][load].
-    #[allow(clippy::too_many_arguments)]
-    fn driven_tables(
-        &mut self,
-        cell: &CellInfo,
-        drv: &Driver,
-        out: &str,
-        f: &Expr,
-        arc: &Arc,
-        side: &[bool],
-        vdd: f64,
-        slews: &[f64],
-        loads: &[f64],
-        rows: &[usize],
-        cols: &[usize],
-    ) -> Res<Driven> {
-        let mut runs: Vec<Vec<Option<Run>>> = (0..slews.len()).map(|_| (0..loads.len()).map(|_| None).collect()).collect();
-        let mut info = DriveInfo::default();
-        let mid = CAP_POINT.1;
-        let cm = loads[mid];
-        // the driver's floor: the fastest ramp on both edges
-        let fl = self
-            .driven(cell, drv, out, f, arc, side, vdd, slews[0] * 1e-9, (pass::RAMP_MIN, pass::RAMP_MIN), &Load::Arc(cm))
-            .map_err(|e| format!("driver floor run (input ramp {:e} s) at load {cm} pF: {e}", pass::RAMP_MIN))?;
-        info.floor_rise = fl.0.pin_tr * 1e9;
-        info.floor_fall = fl.1.pin_tr * 1e9;
-        info.search_runs = 1;
-        let floor_min = fl.0.pin_tr.min(fl.1.pin_tr);
-        // first guesses: this arc's previous row, else the last point any arc found at this corner
-        let (mut own_r, mut own_f): (Points, Points) = (Vec::new(), Vec::new());
-        let mut ramps = vec![(0.0, 0.0); slews.len()];
-        let mut basis = vec![0.0; slews.len()];
-        for &i in rows {
-            let s = slews[i] * 1e-9;
-            basis[i] = s.max(floor_min);
-            let pick = |own: &Points, other: &Points| if own.is_empty() { other.clone() } else { own.clone() };
-            let mut er = EdgeSearch::new(s, fl.0.pin_tr, &pick(&own_r, &self.hint.0));
-            let mut ef = EdgeSearch::new(s, fl.1.pin_tr, &pick(&own_f, &self.hint.1));
-            let mut last: Option<((f64, f64), Run)> = None;
-            let mut n = 0;
-            while !(er.done && ef.done) {
-                if n == pass::SEARCH_RUNS {
-                    return Err(format!(
-                        "row slew {} ns: the driver {} cannot reach a pin transition of {} ns within {} % at load {cm} pF in {n} runs \
-                         (last: pin rise {:.4} ns with driver input ramp {:.4} ns, pin fall {:.4} ns with {:.4} ns)",
-                        slews[i],
-                        drv.info.name,
-                        slews[i],
-                        100.0 * pass::SEARCH_TOL,
-                        last.as_ref().map(|l| l.1 .0.pin_tr * 1e9).unwrap_or(f64::NAN),
-                        last.as_ref().map(|l| l.0 .0 * 1e9).unwrap_or(f64::NAN),
-                        last.as_ref().map(|l| l.1 .1.pin_tr * 1e9).unwrap_or(f64::NAN),
-                        last.as_ref().map(|l| l.0 .1 * 1e9).unwrap_or(f64::NAN),
-                    ));
-                }
-                let r = (er.cur, ef.cur);
-                let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], r, &Load::Arc(cm)).map_err(|e| {
-                    format!("row slew {} ns ramp search run {} (driver input ramps {:e} / {:e} s) at load {cm} pF: {e}", slews[i], n + 1, r.0, r.1)
-                })?;
-                er.update(r.0, m.0.pin_tr);
-                ef.update(r.1, m.1.pin_tr);
-                n += 1;
-                last = Some((r, m));
-            }
-            info.search_runs += n;
-            ramps[i] = (er.cur, ef.cur);
-            info.ramp_rise.push(er.cur * 1e9);
-            info.ramp_fall.push(ef.cur * 1e9);
-            info.pin_rise.push(er.got * 1e9);
-            info.pin_fall.push(ef.got * 1e9);
-            // this arc's last two converged points guide its next row (and the next arc's first one)
-            for (h, e) in [(&mut own_r, &er), (&mut own_f, &ef)] {
-                if e.cur > pass::RAMP_MIN {
-                    h.push((e.cur, e.got));
-                    if h.len() > 2 {
-                        h.remove(0);
-                    }
-                }
-            }
-            if !own_r.is_empty() {
-                self.hint.0 = own_r.clone();
-            }
-            if !own_f.is_empty() {
-                self.hint.1 = own_f.clone();
-            }
-            if let Some((r, m)) = last {
-                if r == ramps[i] {
-                    runs[i][mid] = Some(m);
-                }
-            }
-        }
-        for (n, &i) in rows.iter().enumerate() {
-            // a row with the same ramps and time step as the row before (both edges at the driver's floor) is the
-            // same simulation: its runs are that row's
-            if n > 0 && ramps[i] == ramps[rows[n - 1]] && basis[i] == basis[rows[n - 1]] {
-                for &j in cols {
-                    runs[i][j] = runs[rows[n - 1]][j].clone();
-                }
-                continue;
-            }
-            for &j in cols {
-                if runs[i][j].is_none() {
-                    let m = self.driven(cell, drv, out, f, arc, side, vdd, basis[i], ramps[i], &Load::Arc(loads[j])).map_err(|e| {
-                        format!(
-                            "point slew {} ns load {} pF (driver input ramps {:e} / {:e} s): {e}",
-                            slews[i], loads[j], ramps[i].0, ramps[i].1
-                        )
-                    })?;
-                    runs[i][j] = Some(m);
-                }
-            }
-        }
-        Ok(Driven { runs, info, ramps, basis })
-    }
+/// An arc's pin capacitance: from its own table runs, or (a pass input) the states to measure it in once every
+/// output's max_capacitance of the corner is known.
+enum ArcCap {
+    Now(PinCap),
+    Later(Vec<(Vec<bool>, (f64, f64), f64)>),
 }
 
-/// The run at table point (i, j) of a driven side state.
-fn get(rs: &[Vec<Option<Run>>], i: usize, j: usize) -> Res<&Run> {
-    rs[i][j].as_ref().ok_or_else(|| format!("no run at table point ({i}, {j})"))
+/// What the session has loaded: the key of the last load (process, netlist, driver netlist), the loads so far (with
+/// pass inputs each load's two circuits carry a marker source named by it: Circuits) and the run folder.
+struct Loader {
+    loaded: Option<(String, PathBuf, PathBuf)>,
+    n_loads: usize,
+    run: PathBuf,
 }
 
-fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
-    vec![vec![0.0; n2]; n1]
+/// A corner made ready for its runs: its netlists, the circuits to select, the load time (0 when reused).
+struct Setup {
+    netlist: PathBuf,
+    dnet: PathBuf,
+    circs: Circuits,
+    load_s: f64,
+}
+
+/// What every corner of one cell shares: the tables' indices, each output's function and arcs, the driving cell.
+struct Plan<'a> {
+    spec: &'a Spec,
+    repo: &'a Path,
+    cell: &'a CellInfo,
+    netlist_kind: &'a str,
+    models: Models,
+    /// the driving cell's netlist instead of the one of the cell's netlist kind (tests)
+    driver_netlist: Option<&'a Path>,
+    slews: Vec<f64>,
+    loads1: Vec<f64>,
+    /// loads1 times the cell's drive
+    loads: Vec<f64>,
+    /// per output: its function and timing arcs (a non-unate arc split per sensitising state, logic.rs)
+    outs: Vec<(String, Expr, Vec<Arc>)>,
+    pass_inputs: Vec<String>,
+    driver: Option<Driver>,
+}
+
+/// One arc at one corner: what its runs take and what its error messages name.
+struct ArcAt<'x> {
+    cell: &'x CellInfo,
+    corner: &'x Corner,
+    out: &'x str,
+    f: &'x Expr,
+    arc: &'x Arc,
+    /// the Liberty `when` of an arc split per sensitising state, else ""
+    when: String,
+    /// "A->Y", or "A->Y when !B"
+    name: String,
+    vdd: f64,
 }
 
 /// Characterise one logic cell at the given corners in one ngspice session.
@@ -521,20 +163,7 @@ pub fn characterise(
         },
     };
     if cell.kind != "logic" {
-        // tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices
-        let devs = body_lines(&cell.schematic, &cell.name)?;
-        if !devs.is_empty() {
-            return Err(format!(
-                "{}: a {} cell with devices ({}) cannot be written with zero leakage; make it a logic cell",
-                cell.name,
-                cell.kind,
-                devs.join("; ")
-            ));
-        }
-        for c in corners {
-            res.corners.insert(c.name.clone(), CornerResult::default());
-        }
-        return Ok(res);
+        return no_devices(cell, corners, res);
     }
     let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
     let loads1 = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
@@ -542,335 +171,36 @@ pub fn characterise(
     let loads: Vec<f64> = loads1.iter().map(|l| l * drive).collect();
     let full_rail = spec.f64("characterisation.full_rail_fraction")?;
     let threads = spec.f64("characterisation.ngspice_threads")?;
-    // per output: its function and timing arcs (a non-unate arc split per sensitising state, logic.rs)
-    let mut outs: Vec<(String, Expr, Vec<Arc>)> = Vec::new();
-    for o in &cell.outputs {
-        let f = logic::parse(cell.function_of(o)?)?;
-        let arcs = logic::timing_arcs(&f, &cell.inputs)?;
-        outs.push((o.clone(), f, arcs));
-    }
-    for i in &cell.inputs {
-        if !outs.iter().any(|(_, _, arcs)| arcs.iter().any(|a| &a.pin == i)) {
-            return Err(format!("{}: input {i} has no timing arc in {:?}", cell.name, cell.functions));
-        }
-    }
+    let outs = output_arcs(cell)?;
     // pass inputs (from the schematic): every input through a copy of the spec's driving cell (pass.rs)
     res.pass_inputs = pass::pass_inputs(cell)?;
     let driver = if res.pass_inputs.is_empty() { None } else { Some(Driver::load(spec, repo)?) };
     if let Some(d) = &driver {
         res.driver = d.info.name.clone();
     }
+    let plan = Plan {
+        spec,
+        repo,
+        cell,
+        netlist_kind,
+        models,
+        driver_netlist,
+        slews,
+        loads1,
+        loads,
+        outs,
+        pass_inputs: res.pass_inputs.clone(),
+        driver,
+    };
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
     let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, points: 0, hint: (Vec::new(), Vec::new()) };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
-    let mut loaded: Option<(String, PathBuf, PathBuf)> = None;
-    // loads so far: with pass inputs each load's two circuits carry a marker source named by it (Circuits)
-    let mut n_loads = 0usize;
-    let run = repo.join("build/run/char").join(&cell.short);
+    let mut loader = Loader { loaded: None, n_loads: 0, run: repo.join("build/run/char").join(&cell.short) };
     for corner in &order {
-        let tc = Instant::now();
-        let runs0 = ctx.runs;
-        let points0 = ctx.points;
-        let solve0 = ctx.ng.solve_seconds;
-        let mut load_s = 0.0;
-        let netlist = netlist_for(repo, cell, corner, netlist_kind)?;
-        let ctxerr = |what: &str, e: String| format!("gc-char: cell {} corner {} {what}: {e}", cell.name, corner.name);
-        let dnet = match &driver {
-            Some(d) => d.netlist(repo, corner, netlist_kind, driver_netlist).map_err(|e| ctxerr("driver", e))?,
-            None => PathBuf::new(),
-        };
-        let key = (corner.process.clone(), netlist.clone(), dnet.clone());
-        if loaded.as_ref() != Some(&key) {
-            let tl = Instant::now();
-            let ml = models_line(spec, &corner.process, models, &run).map_err(|e| ctxerr("models", e))?;
-            if loaded.is_some() {
-                ctx.ng.cmd("destroy all").map_err(|e| ctxerr("reset", e))?;
-            }
-            // with pass inputs two circuits: the driven one for the transients, then the ideal-source one for
-            // leakage (the newest is circuit 1 of ngspice's list: Circuits below)
-            n_loads += 1;
-            if let Some(d) = &driver {
-                let mut dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet))).map_err(|e| ctxerr("deck", e))?;
-                dd.insert(dd.len() - 1, Circuits::marker(true, n_loads));
-                ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
-            }
-            let mut d = deck(spec, cell, &netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
-            if driver.is_some() {
-                d.insert(d.len() - 1, Circuits::marker(false, n_loads));
-            }
-            ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
-            load_s = tl.elapsed().as_secs_f64();
-            println!("gc-char: {} models {} ({}) and netlist loaded in {load_s:.2} s", cell.name, corner.process, res.models);
-            loaded = Some(key);
-        }
-        let circs = Circuits { driven: driver.is_some(), load: n_loads };
-        for driven in if driver.is_some() { vec![true, false] } else { vec![false] } {
-            circs.select(ctx.ng, driven).map_err(|e| ctxerr("circuit", e))?;
-            ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
-            ctx.ng.cmd(&format!("alter vpwr dc = {}", corner.vdd_v)).map_err(|e| ctxerr("supply", e))?;
-            if driven {
-                for i in &cell.inputs {
-                    ctx.ng.cmd(&format!("alter {} dc = {}", pass::src_dsup(i), corner.vdd_v)).map_err(|e| ctxerr("driver supply", e))?;
-                }
-            }
-        }
-        circs.select(ctx.ng, driver.is_some()).map_err(|e| ctxerr("circuit", e))?;
-        let vdd = corner.vdd_v;
-        ctx.hint = (Vec::new(), Vec::new());
-        let mut cr = CornerResult {
-            netlist: rel(repo, &netlist),
-            driver_netlist: if driver.is_some() { rel(repo, &dnet) } else { String::new() },
-            ..Default::default()
-        };
-        // the point at which the sensitising states of an arc are compared (module doc)
-        let mid = (slews.len() / 2, loads.len() / 2);
-        let mut cap_jobs: Vec<CapJob> = Vec::new();
-        for (oi, (out, f, arcs)) in outs.iter().enumerate() {
-            let out = out.as_str();
-            for (ai, arc) in arcs.iter().enumerate() {
-                let when = if arc.conditional { side_when(&cell.inputs, arc.pin_index, &arc.sides[0]) } else { String::new() };
-                let arc_name = format!("{}->{out}{}", arc.pin, if when.is_empty() { String::new() } else { format!(" when {when}") });
-                let pt_err = |side: &[bool], s: f64, c: f64, e: String| {
-                    let st = side_when(&cell.inputs, arc.pin_index, side);
-                    format!(
-                        "gc-char: cell {} corner {} arc {arc_name}{} point slew {} ns load {} pF: {e}",
-                        cell.name,
-                        corner.name,
-                        if st.is_empty() || arc.conditional { String::new() } else { format!(" side state {st}") },
-                        s,
-                        c
-                    )
-                };
-                // does a rising input give a rising output in this side state? (per state: a
-                // non-unate arc has both)
-                let rises = |side: &[bool]| -> Res<bool> {
-                    let mut v = side.to_vec();
-                    v[arc.pin_index] = true;
-                    f.eval(&cell.inputs, &v)
-                };
-                let mut ar = ArcResult {
-                    pin: arc.pin.clone(),
-                    output: out.to_string(),
-                    sense: arc.sense.liberty().to_string(),
-                    when: when.clone(),
-                    side_when_rise: String::new(),
-                    side_when_fall: String::new(),
-                    side_trials: Vec::new(),
-                    cell_rise: table(slews.len(), loads.len()),
-                    cell_fall: table(slews.len(), loads.len()),
-                    rise_transition: table(slews.len(), loads.len()),
-                    fall_transition: table(slews.len(), loads.len()),
-                    rise_power: table(slews.len(), loads.len()),
-                    fall_power: table(slews.len(), loads.len()),
-                    drive: None,
-                };
-                let cap = if let Some(drv) = &driver {
-                    // driven (pass inputs): one side state per run set; pin capacitance of a pass input once every
-                    // output's max_capacitance is known (below), at CAP_POINT for an input that is only a gate
-                    let d_err = |side: &[bool], e: String| {
-                        let st = side_when(&cell.inputs, arc.pin_index, side);
-                        format!(
-                            "gc-char: cell {} corner {} arc {arc_name}{} pin {} (driven by {}): {e}",
-                            cell.name,
-                            corner.name,
-                            if st.is_empty() || arc.conditional { String::new() } else { format!(" side state {st}") },
-                            arc.pin,
-                            drv.info.name
-                        )
-                    };
-                    let all_rows: Vec<usize> = (0..slews.len()).collect();
-                    let all_cols: Vec<usize> = (0..loads.len()).collect();
-                    let (mut pick_r, mut pick_f) = (0usize, 0usize);
-                    if arc.sides.len() > 1 {
-                        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-                        for (k, side) in arc.sides.iter().enumerate() {
-                            let dt = ctx
-                                .driven_tables(cell, drv, out, f, arc, side, vdd, &slews, &loads, &[mid.0], &[mid.1])
-                                .map_err(|e| d_err(side, e))?;
-                            let (er, ef) = dt.runs[mid.0][mid.1].as_ref().ok_or("no run at the middle point")?;
-                            let (o_rise, o_fall) = if rises(side)? { (er, ef) } else { (ef, er) };
-                            ar.side_trials.push(SideTrial {
-                                when: side_when(&cell.inputs, arc.pin_index, side),
-                                cell_rise: o_rise.delay * 1e9,
-                                cell_fall: o_fall.delay * 1e9,
-                            });
-                            if o_rise.delay > worst_r {
-                                (worst_r, pick_r) = (o_rise.delay, k);
-                            }
-                            if o_fall.delay > worst_f {
-                                (worst_f, pick_f) = (o_fall.delay, k);
-                            }
-                        }
-                    }
-                    let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
-                    let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
-                    let dt_r = ctx
-                        .driven_tables(cell, drv, out, f, arc, side_r, vdd, &slews, &loads, &all_rows, &all_cols)
-                        .map_err(|e| d_err(side_r, e))?;
-                    let dt_f = if pick_f == pick_r {
-                        None
-                    } else {
-                        Some(
-                            ctx.driven_tables(cell, drv, out, f, arc, side_f, vdd, &slews, &loads, &all_rows, &all_cols)
-                                .map_err(|e| d_err(side_f, e))?,
-                        )
-                    };
-                    let (runs_r, runs_f) = (&dt_r.runs, &dt_f.as_ref().unwrap_or(&dt_r).runs);
-                    for i in 0..slews.len() {
-                        for j in 0..loads.len() {
-                            let (run_r, run_f) = (get(runs_r, i, j)?, get(runs_f, i, j)?);
-                            let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
-                            let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
-                            ar.cell_rise[i][j] = o_rise.delay * 1e9;
-                            ar.rise_transition[i][j] = o_rise.transition * 1e9;
-                            ar.rise_power[i][j] = o_rise.energy * 1e12;
-                            ar.cell_fall[i][j] = o_fall.delay * 1e9;
-                            ar.fall_transition[i][j] = o_fall.transition * 1e9;
-                            ar.fall_power[i][j] = o_fall.energy * 1e12;
-                        }
-                    }
-                    ar.side_when_rise = side_when(&cell.inputs, arc.pin_index, side_r);
-                    ar.side_when_fall = side_when(&cell.inputs, arc.pin_index, side_f);
-                    ar.drive = Some(dt_r.info.clone());
-                    if res.pass_inputs.contains(&arc.pin) {
-                        // measured after every arc of the corner, at each output's max_capacitance: the row
-                        // CAP_POINT.0's ramps of every side state whose tables the arc holds
-                        let ci = CAP_POINT.0;
-                        let mut states = vec![(side_r.clone(), dt_r.ramps[ci], dt_r.basis[ci])];
-                        if let Some(d) = &dt_f {
-                            states.push((side_f.clone(), d.ramps[ci], d.basis[ci]));
-                        }
-                        cap_jobs.push(CapJob { out: oi, arc: ai, states });
-                        None
-                    } else {
-                        let (run_r, run_f) = (get(runs_r, CAP_POINT.0, CAP_POINT.1)?, get(runs_f, CAP_POINT.0, CAP_POINT.1)?);
-                        let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
-                        Some(PinCap {
-                            pin: arc.pin.clone(),
-                            rise_capacitance: in_rise.input_charge / vdd * 1e12,
-                            fall_capacitance: -in_fall.input_charge / vdd * 1e12,
-                        })
-                    }
-                } else {
-                    // worst state per output edge: largest delay at the middle point (first one on a tie)
-                    let (mut pick_r, mut pick_f) = (0usize, 0usize);
-                    if arc.sides.len() > 1 {
-                        let (s, c) = (slews[mid.0], loads[mid.1]);
-                        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-                        for (k, side) in arc.sides.iter().enumerate() {
-                            let (er, ef) = ctx.point(cell, out, f, arc, side, vdd, s * 1e-9, c).map_err(|e| pt_err(side, s, c, e))?;
-                            let (o_rise, o_fall) = if rises(side)? { (&er, &ef) } else { (&ef, &er) };
-                            ar.side_trials.push(SideTrial {
-                                when: side_when(&cell.inputs, arc.pin_index, side),
-                                cell_rise: o_rise.delay * 1e9,
-                                cell_fall: o_fall.delay * 1e9,
-                            });
-                            if o_rise.delay > worst_r {
-                                (worst_r, pick_r) = (o_rise.delay, k);
-                            }
-                            if o_fall.delay > worst_f {
-                                (worst_f, pick_f) = (o_fall.delay, k);
-                            }
-                        }
-                    }
-                    let (side_r, side_f) = (&arc.sides[pick_r], &arc.sides[pick_f]);
-                    let (up_r, up_f) = (rises(side_r)?, rises(side_f)?);
-                    ar.side_when_rise = side_when(&cell.inputs, arc.pin_index, side_r);
-                    ar.side_when_fall = side_when(&cell.inputs, arc.pin_index, side_f);
-                    let mut cap: Option<PinCap> = None;
-                    for (i, &s) in slews.iter().enumerate() {
-                        for (j, &c) in loads.iter().enumerate() {
-                            let run_r = ctx.point(cell, out, f, arc, side_r, vdd, s * 1e-9, c).map_err(|e| pt_err(side_r, s, c, e))?;
-                            let run_f = if pick_f == pick_r {
-                                None
-                            } else {
-                                Some(ctx.point(cell, out, f, arc, side_f, vdd, s * 1e-9, c).map_err(|e| pt_err(side_f, s, c, e))?)
-                            };
-                            let run_f = run_f.as_ref().unwrap_or(&run_r);
-                            // (rising-input edge, falling-input edge) of each run -> the output edges
-                            let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
-                            let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
-                            ar.cell_rise[i][j] = o_rise.delay * 1e9;
-                            ar.rise_transition[i][j] = o_rise.transition * 1e9;
-                            ar.rise_power[i][j] = o_rise.energy * 1e12;
-                            ar.cell_fall[i][j] = o_fall.delay * 1e9;
-                            ar.fall_transition[i][j] = o_fall.transition * 1e9;
-                            ar.fall_power[i][j] = o_fall.energy * 1e12;
-                            if (i, j) == CAP_POINT {
-                                // each input edge from the run whose output edge it causes
-                                let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
-                                cap = Some(PinCap {
-                                    pin: arc.pin.clone(),
-                                    rise_capacitance: in_rise.input_charge / vdd * 1e12,
-                                    fall_capacitance: -in_fall.input_charge / vdd * 1e12,
-                                });
-                            }
-                        }
-                    }
-                    Some(cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", cell.name))?)
-                };
-                if let Some(cap) = cap {
-                    merge_cap(&mut cr.pins, cap);
-                }
-                cr.arcs.push(ar);
-            }
-        }
-        if let (Some(drv), false) = (&driver, cap_jobs.is_empty()) {
-            // pass inputs' pin capacitance: every output loaded at its own max_capacitance of this corner (from the
-            // transition tables just measured, as the Liberty writes it), the CAP_POINT row's driver ramps; the
-            // charge into the pin over each input edge, the largest over the pin's arcs and side states
-            let mut caps = BTreeMap::new();
-            for o in &cell.outputs {
-                let c = output_max_capacitance(spec, &cell.name, o, &cr.arcs, &slews, &loads1)
-                    .map_err(|e| ctxerr(&format!("pin {o}: max_capacitance"), e))?;
-                caps.insert(o.clone(), c);
-            }
-            let caps_s = caps.iter().map(|(o, c)| format!("{o} {c} pF")).collect::<Vec<_>>().join(", ");
-            for job in &cap_jobs {
-                let (out, f, arcs) = &outs[job.out];
-                let arc = &arcs[job.arc];
-                for (side, ramp, basis) in &job.states {
-                    let st = side_when(&cell.inputs, arc.pin_index, side);
-                    let run = ctx.driven(cell, drv, out, f, arc, side, vdd, *basis, *ramp, &Load::Each(&caps)).map_err(|e| {
-                        format!(
-                            "gc-char: cell {} corner {} arc {}->{out} side state {st} pin {} (driven by {}): pin capacitance run \
-                             (driver input ramps {:e} / {:e} s, every output at its max_capacitance: {caps_s}): {e}",
-                            cell.name, corner.name, arc.pin, arc.pin, drv.info.name, ramp.0, ramp.1
-                        )
-                    })?;
-                    merge_cap(
-                        &mut cr.pins,
-                        PinCap {
-                            pin: arc.pin.clone(),
-                            rise_capacitance: run.0.input_charge / vdd * 1e12,
-                            fall_capacitance: -run.1.input_charge / vdd * 1e12,
-                        },
-                    );
-                }
-            }
-            cr.pin_cap_loads = caps;
-        }
-        // leakage: every input state, ideal DC inputs (no driver)
-        circs.select(ctx.ng, false).map_err(|e| ctxerr("circuit", e))?;
-        let n = cell.inputs.len();
-        for s in 0..(1usize << n) {
-            let vals = logic::state_vals(n, s);
-            let when = logic::when_string(&cell.inputs, &vals);
-            let p = leakage(ctx.ng, cell, vdd, &vals).map_err(|e| ctxerr(&format!("leakage state {when}"), e))?;
-            cr.leakage.push(Leak { when, value_nw: p * 1e9 });
-        }
-        cr.seconds = tc.elapsed().as_secs_f64();
-        cr.solve_seconds = ctx.ng.solve_seconds - solve0;
-        cr.load_seconds = load_s;
-        cr.transient_runs = ctx.runs - runs0;
-        cr.time_points = ctx.points - points0;
-        println!(
-            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, {} time points, netlist {})",
-            cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.time_points, cr.netlist
-        );
+        let cr = plan.corner(&mut ctx, &mut loader, corner, &res.models)?;
         res.corners.insert(corner.name.clone(), cr);
     }
     for w in &ctx.ng.warnings {
@@ -882,52 +212,402 @@ pub fn characterise(
     Ok(res)
 }
 
-/// With pass inputs the session holds two circuits per process: the driven one (loaded first) and the one
-/// with ideal input sources (loaded last, so ngspice's circuit 1; the driven one is circuit 2). Each carries a
-/// marker source named by its kind and load, so that a wrong pick (an older load's circuit) stops.
-struct Circuits {
-    driven: bool,
-    load: usize,
+/// Tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices.
+fn no_devices(cell: &CellInfo, corners: &[Corner], mut res: CellResult) -> Res<CellResult> {
+    let devs = body_lines(&cell.schematic, &cell.name)?;
+    if !devs.is_empty() {
+        return Err(format!(
+            "{}: a {} cell with devices ({}) cannot be written with zero leakage; make it a logic cell",
+            cell.name,
+            cell.kind,
+            devs.join("; ")
+        ));
+    }
+    for c in corners {
+        res.corners.insert(c.name.clone(), CornerResult::default());
+    }
+    Ok(res)
 }
 
-impl Circuits {
-    fn name(driven: bool, load: usize) -> String {
-        format!("vmark_{}{load}", if driven { "d" } else { "i" })
+/// Each output's function and timing arcs; an input without an arc would get no pin capacitance, so it stops.
+fn output_arcs(cell: &CellInfo) -> Res<Vec<(String, Expr, Vec<Arc>)>> {
+    let mut outs: Vec<(String, Expr, Vec<Arc>)> = Vec::new();
+    for o in &cell.outputs {
+        let f = logic::parse(cell.function_of(o)?)?;
+        let arcs = logic::timing_arcs(&f, &cell.inputs)?;
+        outs.push((o.clone(), f, arcs));
     }
-
-    /// The marker line of one deck (a 0 V source on a node of its own).
-    fn marker(driven: bool, load: usize) -> String {
-        let n = Circuits::name(driven, load);
-        format!("{n} {n} 0 dc 0")
-    }
-
-    fn select(&self, ng: &mut Session, driven: bool) -> Res<()> {
-        if !self.driven {
-            return Ok(());
+    for i in &cell.inputs {
+        if !outs.iter().any(|(_, _, arcs)| arcs.iter().any(|a| &a.pin == i)) {
+            return Err(format!("{}: input {i} has no timing arc in {:?}", cell.name, cell.functions));
         }
-        ng.cmd(if driven { "setcirc 2" } else { "setcirc 1" })?;
-        ng.cmd(&format!("alter {} dc = 0", Circuits::name(driven, self.load)))
-            .map_err(|_| format!("ngspice did not select the {} circuit of load {}", if driven { "driven" } else { "ideal-source" }, self.load))
+    }
+    Ok(outs)
+}
+
+impl Plan<'_> {
+    fn err(&self, corner: &Corner, what: &str, e: String) -> String {
+        format!("gc-char: cell {} corner {} {what}: {e}", self.cell.name, corner.name)
+    }
+
+    /// The point at which the sensitising states of an arc are compared (module doc).
+    fn mid(&self) -> (usize, usize) {
+        (self.slews.len() / 2, self.loads.len() / 2)
+    }
+
+    /// One corner: set-up, every arc, then the pass inputs' pin capacitance (it needs every arc's tables), then
+    /// leakage; with the corner's times and counts for the report.
+    fn corner(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, models_name: &str) -> Res<CornerResult> {
+        let tc = Instant::now();
+        let runs0 = ctx.runs;
+        let points0 = ctx.points;
+        let solve0 = ctx.ng.solve_seconds;
+        let su = self.set_up(ctx, loader, corner, models_name)?;
+        let vdd = corner.vdd_v;
+        ctx.hint = (Vec::new(), Vec::new());
+        let mut cr = CornerResult {
+            netlist: rel(self.repo, &su.netlist),
+            driver_netlist: if self.driver.is_some() { rel(self.repo, &su.dnet) } else { String::new() },
+            ..Default::default()
+        };
+        let mut cap_jobs: Vec<CapJob> = Vec::new();
+        for (oi, (out, f, arcs)) in self.outs.iter().enumerate() {
+            for (ai, arc) in arcs.iter().enumerate() {
+                let a = ArcAt::new(self.cell, corner, out, f, arc, vdd);
+                let (ar, cap) = match &self.driver {
+                    Some(drv) => self.driven_arc(ctx, &a, drv)?,
+                    None => self.static_arc(ctx, &a)?,
+                };
+                match cap {
+                    ArcCap::Now(cap) => merge_cap(&mut cr.pins, cap),
+                    ArcCap::Later(states) => cap_jobs.push(CapJob { out: oi, arc: ai, states }),
+                }
+                cr.arcs.push(ar);
+            }
+        }
+        if let (Some(drv), false) = (&self.driver, cap_jobs.is_empty()) {
+            self.pass_pin_caps(ctx, drv, corner, &cap_jobs, &mut cr)?;
+        }
+        self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
+        cr.seconds = tc.elapsed().as_secs_f64();
+        cr.solve_seconds = ctx.ng.solve_seconds - solve0;
+        cr.load_seconds = su.load_s;
+        cr.transient_runs = ctx.runs - runs0;
+        cr.time_points = ctx.points - points0;
+        println!(
+            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, {} time points, netlist {})",
+            self.cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.time_points, cr.netlist
+        );
+        Ok(cr)
+    }
+
+    /// The corner's netlists in the session (loaded again only when process or netlists change), its temperature
+    /// and supplies on every circuit, and the transients' circuit selected.
+    fn set_up(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, models_name: &str) -> Res<Setup> {
+        let mut load_s = 0.0;
+        let netlist = netlist_for(self.repo, self.cell, corner, self.netlist_kind)?;
+        let ctxerr = |what: &str, e: String| self.err(corner, what, e);
+        let dnet = match &self.driver {
+            Some(d) => d.netlist(self.repo, corner, self.netlist_kind, self.driver_netlist).map_err(|e| ctxerr("driver", e))?,
+            None => PathBuf::new(),
+        };
+        let key = (corner.process.clone(), netlist.clone(), dnet.clone());
+        if loader.loaded.as_ref() != Some(&key) {
+            load_s = self.load(ctx, loader, corner, &netlist, &dnet, models_name)?;
+            loader.loaded = Some(key);
+        }
+        let circs = Circuits { driven: self.driver.is_some(), load: loader.n_loads };
+        for driven in if self.driver.is_some() { vec![true, false] } else { vec![false] } {
+            circs.select(ctx.ng, driven).map_err(|e| ctxerr("circuit", e))?;
+            ctx.ng.cmd(&format!("option temp={}", corner.temperature_c)).map_err(|e| ctxerr("temperature", e))?;
+            ctx.ng.cmd(&format!("alter vpwr dc = {}", corner.vdd_v)).map_err(|e| ctxerr("supply", e))?;
+            if driven {
+                for i in &self.cell.inputs {
+                    ctx.ng.cmd(&format!("alter {} dc = {}", pass::src_dsup(i), corner.vdd_v)).map_err(|e| ctxerr("driver supply", e))?;
+                }
+            }
+        }
+        circs.select(ctx.ng, self.driver.is_some()).map_err(|e| ctxerr("circuit", e))?;
+        Ok(Setup { netlist, dnet, circs, load_s })
+    }
+
+    /// Models and decks into the session; returns the load time. With pass inputs two circuits: the driven one for
+    /// the transients, then the ideal-source one for leakage (the newest is circuit 1 of ngspice's list: Circuits).
+    fn load(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, netlist: &Path, dnet: &Path, models_name: &str) -> Res<f64> {
+        let ctxerr = |what: &str, e: String| self.err(corner, what, e);
+        let tl = Instant::now();
+        let ml = models_line(self.spec, &corner.process, self.models, &loader.run).map_err(|e| ctxerr("models", e))?;
+        if loader.loaded.is_some() {
+            ctx.ng.cmd("destroy all").map_err(|e| ctxerr("reset", e))?;
+        }
+        loader.n_loads += 1;
+        if let Some(d) = &self.driver {
+            let mut dd = deck(self.spec, self.cell, netlist, corner, &ml, Some((d, dnet))).map_err(|e| ctxerr("deck", e))?;
+            dd.insert(dd.len() - 1, Circuits::marker(true, loader.n_loads));
+            ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
+        }
+        let mut d = deck(self.spec, self.cell, netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
+        if self.driver.is_some() {
+            d.insert(d.len() - 1, Circuits::marker(false, loader.n_loads));
+        }
+        ctx.ng.circ(&d).map_err(|e| ctxerr("loading models and netlist", e))?;
+        let load_s = tl.elapsed().as_secs_f64();
+        println!("gc-char: {} models {} ({}) and netlist loaded in {load_s:.2} s", self.cell.name, corner.process, models_name);
+        Ok(load_s)
+    }
+
+    /// An arc with ideal input sources: the side-state pick, then every table point in the picked states. Its pin
+    /// capacitance comes from the CAP_POINT runs, so it costs no run of its own.
+    fn static_arc(&self, ctx: &mut Ctx, a: &ArcAt) -> Res<(ArcResult, ArcCap)> {
+        let (slews, loads) = (&self.slews, &self.loads);
+        let mut ar = a.result(slews.len(), loads.len());
+        let mid = self.mid();
+        let (pick_r, pick_f) = pick_sides(a, &mut ar, |side| {
+            let (s, c) = (slews[mid.0], loads[mid.1]);
+            ctx.point(a.cell, a.out, a.f, a.arc, side, a.vdd, s * 1e-9, c).map_err(|e| a.pt_err(side, s, c, e))
+        })?;
+        let (side_r, side_f) = (&a.arc.sides[pick_r], &a.arc.sides[pick_f]);
+        let (up_r, up_f) = (a.rises(side_r)?, a.rises(side_f)?);
+        ar.side_when_rise = a.state(side_r);
+        ar.side_when_fall = a.state(side_f);
+        let mut cap: Option<PinCap> = None;
+        for (i, &s) in slews.iter().enumerate() {
+            for (j, &c) in loads.iter().enumerate() {
+                let run_r = ctx.point(a.cell, a.out, a.f, a.arc, side_r, a.vdd, s * 1e-9, c).map_err(|e| a.pt_err(side_r, s, c, e))?;
+                let run_f = if pick_f == pick_r {
+                    None
+                } else {
+                    Some(ctx.point(a.cell, a.out, a.f, a.arc, side_f, a.vdd, s * 1e-9, c).map_err(|e| a.pt_err(side_f, s, c, e))?)
+                };
+                let run_f = run_f.as_ref().unwrap_or(&run_r);
+                fill(&mut ar, i, j, (up_r, up_f), &run_r, run_f);
+                if (i, j) == CAP_POINT {
+                    cap = Some(cap_of(&a.arc.pin, up_r, &run_r, run_f, a.vdd));
+                }
+            }
+        }
+        let cap = cap.ok_or_else(|| format!("{}: CAP_POINT {CAP_POINT:?} is outside the tables", a.cell.name))?;
+        Ok((ar, ArcCap::Now(cap)))
+    }
+
+    /// An arc of a cell with pass inputs: the side-state pick and the tables through driven_tables (the driver ramp
+    /// search per row). A pass input's pin capacitance waits for every output's max_capacitance (pass_pin_caps); an
+    /// input that is only a gate takes it at CAP_POINT.
+    fn driven_arc(&self, ctx: &mut Ctx, a: &ArcAt, drv: &Driver) -> Res<(ArcResult, ArcCap)> {
+        let (slews, loads) = (&self.slews, &self.loads);
+        let mut ar = a.result(slews.len(), loads.len());
+        let mid = self.mid();
+        let all_rows: Vec<usize> = (0..slews.len()).collect();
+        let all_cols: Vec<usize> = (0..loads.len()).collect();
+        let (pick_r, pick_f) = pick_sides(a, &mut ar, |side| {
+            let dt = ctx
+                .driven_tables(a.cell, drv, a.out, a.f, a.arc, side, a.vdd, slews, loads, &[mid.0], &[mid.1])
+                .map_err(|e| a.d_err(side, drv, e))?;
+            Ok(dt.runs[mid.0][mid.1].clone().ok_or("no run at the middle point")?)
+        })?;
+        let (side_r, side_f) = (&a.arc.sides[pick_r], &a.arc.sides[pick_f]);
+        let (up_r, up_f) = (a.rises(side_r)?, a.rises(side_f)?);
+        let dt_r = ctx
+            .driven_tables(a.cell, drv, a.out, a.f, a.arc, side_r, a.vdd, slews, loads, &all_rows, &all_cols)
+            .map_err(|e| a.d_err(side_r, drv, e))?;
+        let dt_f = if pick_f == pick_r {
+            None
+        } else {
+            Some(
+                ctx.driven_tables(a.cell, drv, a.out, a.f, a.arc, side_f, a.vdd, slews, loads, &all_rows, &all_cols)
+                    .map_err(|e| a.d_err(side_f, drv, e))?,
+            )
+        };
+        let (runs_r, runs_f) = (&dt_r.runs, &dt_f.as_ref().unwrap_or(&dt_r).runs);
+        for i in 0..slews.len() {
+            for j in 0..loads.len() {
+                fill(&mut ar, i, j, (up_r, up_f), get(runs_r, i, j)?, get(runs_f, i, j)?);
+            }
+        }
+        ar.side_when_rise = a.state(side_r);
+        ar.side_when_fall = a.state(side_f);
+        ar.drive = Some(dt_r.info.clone());
+        let cap = if self.pass_inputs.contains(&a.arc.pin) {
+            // measured after every arc of the corner, at each output's max_capacitance: the row CAP_POINT.0's
+            // ramps of every side state whose tables the arc holds
+            let ci = CAP_POINT.0;
+            let mut states = vec![(side_r.clone(), dt_r.ramps[ci], dt_r.basis[ci])];
+            if let Some(d) = &dt_f {
+                states.push((side_f.clone(), d.ramps[ci], d.basis[ci]));
+            }
+            ArcCap::Later(states)
+        } else {
+            let (run_r, run_f) = (get(runs_r, CAP_POINT.0, CAP_POINT.1)?, get(runs_f, CAP_POINT.0, CAP_POINT.1)?);
+            ArcCap::Now(cap_of(&a.arc.pin, up_r, run_r, run_f, a.vdd))
+        };
+        Ok((ar, cap))
+    }
+
+    /// The pass inputs' pin capacitance: every output loaded at its own max_capacitance of this corner (from the
+    /// transition tables just measured, as the Liberty writes it), the CAP_POINT row's driver ramps; the charge into
+    /// the pin over each input edge, the largest over the pin's arcs and side states. So STA errs slow at every
+    /// legal load.
+    fn pass_pin_caps(&self, ctx: &mut Ctx, drv: &Driver, corner: &Corner, jobs: &[CapJob], cr: &mut CornerResult) -> Res<()> {
+        let (cell, vdd) = (self.cell, corner.vdd_v);
+        let mut caps = BTreeMap::new();
+        for o in &cell.outputs {
+            let c = output_max_capacitance(self.spec, &cell.name, o, &cr.arcs, &self.slews, &self.loads1)
+                .map_err(|e| self.err(corner, &format!("pin {o}: max_capacitance"), e))?;
+            caps.insert(o.clone(), c);
+        }
+        let caps_s = caps.iter().map(|(o, c)| format!("{o} {c} pF")).collect::<Vec<_>>().join(", ");
+        for job in jobs {
+            let (out, f, arcs) = &self.outs[job.out];
+            let arc = &arcs[job.arc];
+            for (side, ramp, basis) in &job.states {
+                let st = side_when(&cell.inputs, arc.pin_index, side);
+                let run = ctx.driven(cell, drv, out, f, arc, side, vdd, *basis, *ramp, &Load::Each(&caps)).map_err(|e| {
+                    format!(
+                        "gc-char: cell {} corner {} arc {}->{out} side state {st} pin {} (driven by {}): pin capacitance run \
+                         (driver input ramps {:e} / {:e} s, every output at its max_capacitance: {caps_s}): {e}",
+                        cell.name, corner.name, arc.pin, arc.pin, drv.info.name, ramp.0, ramp.1
+                    )
+                })?;
+                merge_cap(&mut cr.pins, pin_cap(&arc.pin, &run.0, &run.1, vdd));
+            }
+        }
+        cr.pin_cap_loads = caps;
+        Ok(())
+    }
+
+    /// Leakage in every input state on the ideal-source circuit: a driver's own leakage is not the cell's.
+    fn leakage_states(&self, ctx: &mut Ctx, circs: &Circuits, corner: &Corner, cr: &mut CornerResult) -> Res<()> {
+        circs.select(ctx.ng, false).map_err(|e| self.err(corner, "circuit", e))?;
+        let n = self.cell.inputs.len();
+        for s in 0..(1usize << n) {
+            let vals = logic::state_vals(n, s);
+            let when = logic::when_string(&self.cell.inputs, &vals);
+            let p = leakage(ctx.ng, self.cell, corner.vdd_v, &vals).map_err(|e| self.err(corner, &format!("leakage state {when}"), e))?;
+            cr.leakage.push(Leak { when, value_nw: p * 1e9 });
+        }
+        Ok(())
     }
 }
 
-fn leakage(ng: &mut Session, cell: &CellInfo, vdd: f64, vals: &[bool]) -> Res<f64> {
-    for (k, i) in cell.inputs.iter().enumerate() {
-        ng.cmd(&format!("alter @{}[pwl] = {}", src_in(i), pwl_static(if vals[k] { vdd } else { 0.0 }, 1e-9)))?;
+impl<'x> ArcAt<'x> {
+    fn new(cell: &'x CellInfo, corner: &'x Corner, out: &'x str, f: &'x Expr, arc: &'x Arc, vdd: f64) -> ArcAt<'x> {
+        let when = if arc.conditional { side_when(&cell.inputs, arc.pin_index, &arc.sides[0]) } else { String::new() };
+        let name = format!("{}->{out}{}", arc.pin, if when.is_empty() { String::new() } else { format!(" when {when}") });
+        ArcAt { cell, corner, out, f, arc, when, name, vdd }
     }
-    ng.cmd("destroy all")?;
-    ng.cmd("op")?;
-    // -sum(V * I) over VPWR and the inputs, by KCL from the currents at 0 V (module doc):
-    // -I(vpwr) = I(vgnd) + sum(I_in), so P = VDD * I(vgnd) + sum((VDD - V_in) * I_in)
-    let mut p = vdd * ng.vec("vgnd#branch")?[0];
-    for (k, i) in cell.inputs.iter().enumerate() {
-        let v = if vals[k] { vdd } else { 0.0 };
-        p += (vdd - v) * ng.vec(&format!("{}#branch", src_in(i)))?[0];
+
+    /// The side inputs' state as a Liberty expression.
+    fn state(&self, side: &[bool]) -> String {
+        side_when(&self.cell.inputs, self.arc.pin_index, side)
     }
-    if !p.is_finite() {
-        return Err("leakage is not a number".into());
+
+    /// Does a rising input give a rising output in this side state? (per state: a non-unate arc has both)
+    fn rises(&self, side: &[bool]) -> Res<bool> {
+        let mut v = side.to_vec();
+        v[self.arc.pin_index] = true;
+        self.f.eval(&self.cell.inputs, &v)
     }
-    Ok(p)
+
+    /// " side state S" for a message, unless the arc's name already fixes the state or there is no side input.
+    fn side_note(&self, side: &[bool]) -> String {
+        let st = self.state(side);
+        if st.is_empty() || self.arc.conditional { String::new() } else { format!(" side state {st}") }
+    }
+
+    fn pt_err(&self, side: &[bool], s: f64, c: f64, e: String) -> String {
+        format!(
+            "gc-char: cell {} corner {} arc {}{} point slew {} ns load {} pF: {e}",
+            self.cell.name,
+            self.corner.name,
+            self.name,
+            self.side_note(side),
+            s,
+            c
+        )
+    }
+
+    fn d_err(&self, side: &[bool], drv: &Driver, e: String) -> String {
+        format!(
+            "gc-char: cell {} corner {} arc {}{} pin {} (driven by {}): {e}",
+            self.cell.name,
+            self.corner.name,
+            self.name,
+            self.side_note(side),
+            self.arc.pin,
+            drv.info.name
+        )
+    }
+
+    /// The arc's result with empty tables.
+    fn result(&self, n1: usize, n2: usize) -> ArcResult {
+        ArcResult {
+            pin: self.arc.pin.clone(),
+            output: self.out.to_string(),
+            sense: self.arc.sense.liberty().to_string(),
+            when: self.when.clone(),
+            side_when_rise: String::new(),
+            side_when_fall: String::new(),
+            side_trials: Vec::new(),
+            cell_rise: table(n1, n2),
+            cell_fall: table(n1, n2),
+            rise_transition: table(n1, n2),
+            fall_transition: table(n1, n2),
+            rise_power: table(n1, n2),
+            fall_power: table(n1, n2),
+            drive: None,
+        }
+    }
+}
+
+/// The side state per output edge (module doc): the largest delay at the middle point, the first on a tie; STA
+/// gets one table per edge, so the slowest state is the safe one. `run_mid` runs one state there. Every state's
+/// delays go into `side_trials` for the Liberty comment. (0, 0) when the arc has one state (no run).
+fn pick_sides(a: &ArcAt, ar: &mut ArcResult, mut run_mid: impl FnMut(&[bool]) -> Res<Run>) -> Res<(usize, usize)> {
+    let (mut pick_r, mut pick_f) = (0usize, 0usize);
+    if a.arc.sides.len() > 1 {
+        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
+        for (k, side) in a.arc.sides.iter().enumerate() {
+            let (er, ef) = run_mid(side)?;
+            let (o_rise, o_fall) = if a.rises(side)? { (&er, &ef) } else { (&ef, &er) };
+            ar.side_trials.push(SideTrial { when: a.state(side), cell_rise: o_rise.delay * 1e9, cell_fall: o_fall.delay * 1e9 });
+            if o_rise.delay > worst_r {
+                (worst_r, pick_r) = (o_rise.delay, k);
+            }
+            if o_fall.delay > worst_f {
+                (worst_f, pick_f) = (o_fall.delay, k);
+            }
+        }
+    }
+    Ok((pick_r, pick_f))
+}
+
+/// Table point (i, j): the output rise from the run of the state picked for it (`run_r`), the fall from `run_f`;
+/// `up` says per picked state whether a rising input gives a rising output.
+fn fill(ar: &mut ArcResult, i: usize, j: usize, up: (bool, bool), run_r: &Run, run_f: &Run) {
+    // (rising-input edge, falling-input edge) of each run -> the output edges
+    let o_rise = if up.0 { &run_r.0 } else { &run_r.1 };
+    let o_fall = if up.1 { &run_f.1 } else { &run_f.0 };
+    ar.cell_rise[i][j] = o_rise.delay * 1e9;
+    ar.rise_transition[i][j] = o_rise.transition * 1e9;
+    ar.rise_power[i][j] = o_rise.energy * 1e12;
+    ar.cell_fall[i][j] = o_fall.delay * 1e9;
+    ar.fall_transition[i][j] = o_fall.transition * 1e9;
+    ar.fall_power[i][j] = o_fall.energy * 1e12;
+}
+
+/// A gate input's pin capacitance at CAP_POINT: each input edge from the run whose output edge it causes.
+fn cap_of(pin: &str, up_r: bool, run_r: &Run, run_f: &Run, vdd: f64) -> PinCap {
+    let (in_rise, in_fall) = if up_r { (&run_r.0, &run_f.1) } else { (&run_f.0, &run_r.1) };
+    pin_cap(pin, in_rise, in_fall, vdd)
+}
+
+/// Charge of the rising and the falling input edge over VDD, pF (the falling edge's charge is negative).
+fn pin_cap(pin: &str, in_rise: &EdgeMeas, in_fall: &EdgeMeas, vdd: f64) -> PinCap {
+    PinCap {
+        pin: pin.to_string(),
+        rise_capacitance: in_rise.input_charge / vdd * 1e12,
+        fall_capacitance: -in_fall.input_charge / vdd * 1e12,
+    }
 }
 
 /// A pin's capacitance: the largest over its arcs (outputs and side states).
@@ -952,6 +632,10 @@ fn side_when(inputs: &[String], pin_index: usize, side: &[bool]) -> String {
     parts.join("&")
 }
 
-pub fn rel(repo: &Path, p: &Path) -> String {
+fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
+    vec![vec![0.0; n2]; n1]
+}
+
+fn rel(repo: &Path, p: &Path) -> String {
     p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
 }

@@ -6,7 +6,7 @@ use crate::maxcap::output_max_capacitance;
 use crate::pass::{RAMP_MIN, SEARCH_RUNS, SEARCH_TOL};
 use crate::printed::num;
 use crate::results::CellResult;
-use crate::charz::{CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
+use crate::sim::{CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
 use crate::spec::{drive_of, Corner, Res, Spec};
 
 fn list(v: &[f64]) -> String {

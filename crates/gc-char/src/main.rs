@@ -13,6 +13,7 @@
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
 
 mod charz;
+mod deck;
 mod liberty;
 mod logic;
 mod maxcap;
@@ -23,6 +24,7 @@ mod pass;
 mod printed;
 mod rcexpr;
 mod results;
+mod sim;
 mod sizing;
 mod spec;
 mod views;

@@ -24,7 +24,7 @@ use std::path::{Path, PathBuf};
 use serde::{Deserialize, Serialize};
 
 use crate::logic::{self, Expr};
-use crate::netlist::{body_lines, card, netlist_for, subckt_ports};
+use crate::netlist::{body_lines, card, netlist_for};
 use crate::spec::{CellInfo, Corner, Res, Spec};
 
 /// The fastest driver input ramp (full 0-100 % time), s: the driver's floor is the pin transition it gives.
@@ -112,6 +112,7 @@ impl Driver {
     }
 }
 
+/// The driven deck's names per input: driver output, driver input, pin meter, driver supply (deck.rs).
 pub fn node_drv(p: &str) -> String {
     format!("drv_{}", p.to_ascii_lowercase())
 }
@@ -124,46 +125,8 @@ pub fn src_meter(p: &str) -> String {
 pub fn src_dsup(p: &str) -> String {
     format!("vdd_{}", p.to_ascii_lowercase())
 }
-fn node_dsup(p: &str) -> String {
+pub fn node_dsup(p: &str) -> String {
     format!("dsup_{}", p.to_ascii_lowercase())
-}
-
-/// The driver lines of the driven deck: per input a driver copy with its own supply source, its input source
-/// (named as the ideal deck's input source, so the stimulus code is shared) and the 0 V meter into the pin.
-pub fn driver_lines(cell: &CellInfo, drv: &Driver, netlist: &Path, vdd: f64) -> Res<Vec<String>> {
-    let ports = subckt_ports(netlist, &drv.info.name)?;
-    let mut d = Vec::new();
-    for i in &cell.inputs {
-        let mut conn = Vec::new();
-        for p in &ports {
-            let n = if p.eq_ignore_ascii_case(&drv.input) {
-                node_din(i)
-            } else if p.eq_ignore_ascii_case(&drv.pin) {
-                node_drv(i)
-            } else if p.eq_ignore_ascii_case("VPWR") || p.eq_ignore_ascii_case("VPB") {
-                node_dsup(i)
-            } else if p.eq_ignore_ascii_case("VGND") || p.eq_ignore_ascii_case("VNB") {
-                "0".to_string()
-            } else {
-                return Err(format!(
-                    "{}: port {p} of the driving cell {} is neither its input, its driving pin nor a power pin",
-                    netlist.display(),
-                    drv.info.name
-                ));
-            };
-            conn.push(n);
-        }
-        for need in [&drv.input, &drv.pin] {
-            if !ports.iter().any(|p| p.eq_ignore_ascii_case(need)) {
-                return Err(format!("{}: .subckt {} has no port {need}", netlist.display(), drv.info.name));
-            }
-        }
-        d.push(format!("{} {} 0 dc {vdd}", src_dsup(i), node_dsup(i)));
-        d.push(format!("xdrv_{} {} {}", i.to_ascii_lowercase(), conn.join(" "), drv.info.name));
-        d.push(format!("{} {} {} dc 0", src_meter(i), node_drv(i), crate::charz::node_in(i)));
-        d.push(format!("{} {} 0 pwl(0 0 1e-9 0)", crate::charz::src_in(i), node_din(i)));
-    }
-    Ok(d)
 }
 
 /// What the ramp search found for one arc (one sensitising state), per index_1 row: the driver's input ramps
