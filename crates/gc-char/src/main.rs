@@ -12,8 +12,16 @@
 //!
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
 
+// Layers: a module uses its own layer and those below it (layers.rs checks every file):
+//   base: spec, logic, printed
+//   netlist reading: netlist
+//   measurement: ngspice, models, wave, pass, deck, sim, results, maxcap, charz
+//   `gc-char size` beside the measurement: sizing, rcexpr
+//   writers: liberty, views
 mod charz;
 mod deck;
+#[cfg(test)]
+mod layers;
 mod liberty;
 mod logic;
 mod maxcap;
