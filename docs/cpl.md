@@ -6,7 +6,7 @@
 devices (M1, M2, M9, M10), the feedback devices (M5, M6), and the gates of the others. Whoever drives A or B
 charges and discharges the outputs through those devices, so the cell cannot be characterised as a gate-input cell
 (an ideal voltage source on each pin would hide that charge, and the driver's speed would never enter the tables).
-`gc-char` (crates/gc-char, `pass.rs` and `charz.rs`) does the following; the independent bench (tests/bench)
+`gc-char` (crates/gc-char, `pass.rs`, `charz.rs` and `sim.rs`) does the following; the independent bench (tests/bench)
 implements the same contract from its own decks, and every Liberty that holds such a cell repeats it in its
 header.
 
