@@ -31,7 +31,6 @@
 //! - a cell with pass inputs (pass.rs) is driven through copies of the spec's driving cell: index_1 is then
 //!   the transition at the pin, energy includes what enters through the pins, and a pass input's pin
 //!   capacitance is measured with every output at its max_capacitance of the corner (docs/cpl.md).
-
 //!
 //! This file orders the runs of a cell (corners, arcs, side states, pin capacitance, leakage); sim.rs makes and
 //! measures one run, deck.rs writes the decks, netlist.rs reads the netlists, results.rs holds what is returned.
@@ -72,19 +71,23 @@ fn models_line(spec: &Spec, process: &str, mode: Models, run: &Path) -> Res<Stri
     })
 }
 
+/// A side state a pass input's pin capacitance is measured in: the state, and its CAP_POINT row's driver input
+/// ramps and time-step basis (s).
+type CapState = (Vec<bool>, (f64, f64), f64);
+
 /// A pass input's arc whose pin capacitance is measured once the corner's max_capacitance per output is known:
-/// (output index, arc index) in `outs`, and per side state used by its tables the CAP_POINT row's ramps and basis.
+/// (output index, arc index) in `outs`, and every side state its tables come from.
 struct CapJob {
     out: usize,
     arc: usize,
-    states: Vec<(Vec<bool>, (f64, f64), f64)>,
+    states: Vec<CapState>,
 }
 
 /// An arc's pin capacitance: from its own table runs, or (a pass input) the states to measure it in once every
 /// output's max_capacitance of the corner is known.
 enum ArcCap {
     Now(PinCap),
-    Later(Vec<(Vec<bool>, (f64, f64), f64)>),
+    Later(Vec<CapState>),
 }
 
 /// What the session has loaded: the key of the last load (process, netlist, driver netlist), the loads so far (with
