@@ -1,9 +1,9 @@
 # guardcell: top Makefile. `make library` builds every view (set-up included); `make test` runs the tests.
 # Each area has its own fragment in flow/*.mk; this file only holds the shared names.
 
-# every recipe runs through flow/timed.sh, which records its wall and CPU seconds under build/reports/time/make/
+# every recipe runs through flow/shell/bash, which records its wall and CPU seconds under build/reports/time/make/
 # (the stage table, tests/stage_table.py); GC_TARGET is the recipe's target
-SHELL      := $(abspath flow/timed.sh)
+SHELL      := $(abspath flow/shell/bash)
 export GC_TARGET = $@
 .ONESHELL:
 .DELETE_ON_ERROR:
@@ -18,6 +18,16 @@ PYTHON     ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # every cell is a folder cells/<cell>/ with cell.toml (never listed by name); logic cells say kind = "logic"
 CELLS      := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
 LOGIC      := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"logic"' $(wildcard cells/*/cell.toml)))
+# `make ... STAGE=N` (flow/stages.py, CI in the mission's order): only the cells and blocks of stages 1..N
+STAGE      ?=
+ifneq ($(STAGE),)
+  STAGE_CELLS := $(shell $(PYTHON) flow/stages.py cells --upto $(STAGE))
+  ifneq ($(.SHELLSTATUS),0)
+    $(error flow/stages.py cells --upto $(STAGE) failed: $(STAGE_CELLS))
+  endif
+  CELLS    := $(filter $(STAGE_CELLS),$(CELLS))
+  LOGIC    := $(filter $(STAGE_CELLS),$(LOGIC))
+endif
 CELL_SRC   := $(wildcard cells/*/cell.toml cells/*/*.spice)
 PREFIX     := guardcell__
 CARGO_BIN  := $(TOP)/target/release
@@ -43,9 +53,11 @@ include $(wildcard flow/*.mk)
 
 library: setup
 
-test: library
+# the tests in the mission's order (flow/stages.py): per stage its build, then its tests, the pytest workers one per
+# core (pytest-xdist, each test module on one worker); a failing stage stops the later ones
+test: setup
 	rm -rf $(BUILD)/reports/time/pytest
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) flow/stages.py run --jobs $(NPROC) --pytest-args -n $(NPROC) --dist loadfile
 
 clean:
 	rm -rf $(BUILD) target

@@ -12,6 +12,9 @@
 BLOCKS_DIR   ?= $(TOP)/blocks
 export GUARDCELL_BLOCKS := $(BLOCKS_DIR)
 BLOCKS       := $(patsubst $(BLOCKS_DIR)/%/config.toml,%,$(wildcard $(BLOCKS_DIR)/*/config.toml))
+ifneq ($(STAGE),)
+  BLOCKS     := $(filter $(shell $(PYTHON) flow/stages.py blocks --upto $(STAGE)),$(BLOCKS))
+endif
 BLK_REP      := $(BUILD)/reports/block
 BLOCK_LIB    ?= $(TOP)/lib
 GUARDCELL_RULES ?= $(TOP)/tech/rules.toml

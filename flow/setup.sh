@@ -14,5 +14,7 @@ if [ ${#missing[@]} -gt 0 ]; then
   exit 1
 fi
 "$PYTHON_EXE" -m pytest --version >/dev/null 2>&1 || "$PYTHON_EXE" -m pip install -q pytest
+# the tests run on every core (pytest-xdist: `make test` passes -n)
+"$PYTHON_EXE" -c "import xdist" >/dev/null 2>&1 || "$PYTHON_EXE" -m pip install -q pytest-xdist
 cd "$here" && cargo build --release --locked -q
 echo "setup: ok (kit $PDK_ROOT/$PDK)"

@@ -98,3 +98,43 @@ def pytest_sessionfinish(session, exitstatus):
     d.mkdir(parents=True, exist_ok=True)
     worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
     (d / f"{worker}-{os.getpid()}.json").write_text(json.dumps({"worker": worker, "modules": _TIMES}, indent=1))
+
+
+# -- CI stages (flow/stages.py): `pytest --stage N` runs the tests of stage N's cells and blocks; a test that names no
+#    cell or block is library-wide and runs with the last stage that holds one
+sys.path.insert(0, str(ROOT / "flow"))
+import stages as _stages  # noqa: E402
+
+
+def pytest_addoption(parser):
+    parser.addoption("--stage", type=int, default=None, help="run only the tests of this CI stage (flow/stages.py)")
+
+
+def _named(item):
+    """The cell folders, cell names and block folders that a test's parameters and id name."""
+    words = set()
+    spec = getattr(item, "callspec", None)
+    texts = [str(v) for v in spec.params.values()] if spec else []
+    texts.append(item.nodeid.split("[", 1)[1] if "[" in item.nodeid else "")
+    import re
+    for t in texts:
+        for w in re.split(r"[^A-Za-z0-9_]+", t):
+            words.add(w)
+            if w.startswith(session.PREFIX if hasattr(session, "PREFIX") else "guardcell__"):
+                words.add(w.split("__", 1)[1])
+    return words
+
+
+def pytest_collection_modifyitems(config, items):
+    n = config.getoption("--stage")
+    if n is None:
+        return
+    cs, bs, _ = _stages.assign()
+    lib = _stages.library_stage()
+    keep, drop = [], []
+    for it in items:
+        s = _stages.item_stage(_named(it), cs, bs)
+        (keep if (s if s is not None else lib) == n else drop).append(it)
+    if drop:
+        config.hook.pytest_deselected(items=drop)
+    items[:] = keep

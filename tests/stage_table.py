@@ -1,6 +1,6 @@
 """The stage table: wall and CPU seconds of every build stage and every pytest module, from the records the build
 and the tests write (build/reports/time/):
-  - make/<target>.json: one record per make recipe (flow/timed.sh is make's SHELL), grouped into stages by target;
+  - make/<target>.json: one record per make recipe (flow/shell/bash is make's SHELL), grouped into stages by target;
   - build/char/<cell>.json: gc-char's own figures per cell and corner (transients, time points, solve seconds);
   - pytest/<worker>-<pid>.json: per test module, the sum over its tests of wall and CPU seconds (tests/conftest.py).
 `python3 tests/stage_table.py` prints it (CI does, after the sign-off table); `--json FILE` also writes the rows.

@@ -43,6 +43,7 @@ use crate::models;
 use crate::ngspice::Session;
 use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
 use crate::spec::{CellInfo, Corner, Res, Spec};
+use crate::steps::StepPolicy;
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
 pub const CAP_POINT: (usize, usize) = (3, 3);
@@ -150,6 +151,19 @@ pub struct CellResult {
     /// "trimmed" (models.rs) or "full" (the kit's whole library)
     #[serde(default)]
     pub models: String,
+    /// the time-step policy file and its scale (1 = the policy; < 1 the convergence check's finer reference)
+    #[serde(default)]
+    pub steps: String,
+    #[serde(default = "one")]
+    pub step_scale: f64,
+    /// the table points simulated when only a sample was asked for ([i, j]); empty = every point. A sampled result
+    /// is a convergence reference, never merged into a Liberty.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub sample: Vec<[usize; 2]>,
+}
+
+fn one() -> f64 {
+    1.0
 }
 
 impl std::ops::Deref for CellResult {
@@ -246,7 +260,7 @@ pub(crate) fn src_in(p: &str) -> String {
 /// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output. With
 /// `drive` (a cell with pass inputs: the driving cell and its netlist) each input's PWL source drives the input of
 /// a copy of the driving cell, which drives the pin through a 0 V meter (pass.rs).
-fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>) -> Res<Vec<String>> {
+fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>, steps: &StepPolicy) -> Res<Vec<String>> {
     let ports = subckt_ports(netlist, &cell.name)?;
     let mut conn = Vec::new();
     for p in &ports {
@@ -272,6 +286,7 @@ fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &
     let mut d = vec![
         format!("* gc-char {} process {}{}", cell.name, corner.process, if drive.is_some() { " driven" } else { "" }),
         format!(".option gmin={gmin:e}"),
+        steps.option_line(),
         models.to_string(),
         format!(".include \"{}\"", netlist.display()),
         format!(".temp {}", corner.temperature_c),
@@ -402,6 +417,7 @@ struct Ctx<'a> {
     th: Th,
     full_rail: f64,
     runs: usize,
+    steps: StepPolicy,
     /// time points of every transient so far
     points: usize,
     /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
@@ -479,7 +495,6 @@ impl<'a> Ctx<'a> {
         // output levels for input low / high (side inputs at the sensitising state)
         let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
         let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
-        let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
         self.loads(cell, out, load_pf)?;
         let th = &self.th;
         {
@@ -499,7 +514,8 @@ impl<'a> Ctx<'a> {
                 self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
             }
             self.ng.cmd("destroy all")?;
-            self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+            let tran = self.steps.tran(full, window, tend);
+            self.ng.cmd(&tran)?;
             self.runs += 1;
             let t = self.ng.vec("time")?;
             self.points += t.len();
@@ -541,7 +557,6 @@ impl<'a> Ctx<'a> {
         let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * big) * 1e-9;
         let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
         let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
-        let tstep = (basis / span / 50.0).clamp(0.5e-12, 10e-12);
         let th = &self.th;
         let t1 = 0.1e-9;
         let t2 = t1 + w_rise;
@@ -558,7 +573,8 @@ impl<'a> Ctx<'a> {
             self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
         }
         self.ng.cmd("destroy all")?;
-        self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+        let tran = self.steps.tran(basis / span, window, tend);
+        self.ng.cmd(&tran)?;
         self.runs += 1;
         let t = self.ng.vec("time")?;
         self.points += t.len();
@@ -775,6 +791,8 @@ fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
 
 /// Characterise one logic cell at the given corners in one ngspice session.
 /// `driver_netlist`: the driving cell's netlist instead of the one of the cell's netlist kind (tests).
+/// `sample`: only these table points (the convergence check's reference); empty = every point.
+#[allow(clippy::too_many_arguments)]
 pub fn characterise(
     spec: &Spec,
     repo: &Path,
@@ -783,6 +801,9 @@ pub fn characterise(
     netlist_kind: &str,
     models: Models,
     driver_netlist: Option<&Path>,
+    steps: &StepPolicy,
+    sample: &[(usize, usize)],
+    run_dir: Option<&Path>,
 ) -> Res<CellResult> {
     let t_all = Instant::now();
     let mut res = CellResult {
@@ -798,6 +819,9 @@ pub fn characterise(
             Models::Trimmed => "trimmed".into(),
             Models::Full => "full".into(),
         },
+        steps: rel(repo, &steps.path),
+        step_scale: steps.scale,
+        sample: sample.iter().map(|&(i, j)| [i, j]).collect(),
     };
     if cell.kind != "logic" {
         // tap and fill: a Liberty leakage of 0 and no arcs hold only because the cell has no devices
@@ -841,14 +865,18 @@ pub fn characterise(
     }
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
-    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, points: 0, hint: (Vec::new(), Vec::new()) };
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, steps: steps.clone(), points: 0, hint: (Vec::new(), Vec::new()) };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
     let mut loaded: Option<(String, PathBuf, PathBuf)> = None;
     // loads so far: with pass inputs each load's two circuits carry a marker source named by it (Circuits)
     let mut n_loads = 0usize;
-    let run = repo.join("build/run/char").join(&cell.short);
+    // one run folder per worker: a convergence reference runs beside the cell's characterisation
+    let run = match run_dir {
+        Some(d) => d.to_path_buf(),
+        None => repo.join(if sample.is_empty() && steps.scale == 1.0 { "build/run/char" } else { "build/run/converge" }).join(&cell.short),
+    };
     for corner in &order {
         let tc = Instant::now();
         let runs0 = ctx.runs;
@@ -872,11 +900,11 @@ pub fn characterise(
             // leakage (the newest is circuit 1 of ngspice's list: Circuits below)
             n_loads += 1;
             if let Some(d) = &driver {
-                let mut dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet))).map_err(|e| ctxerr("deck", e))?;
+                let mut dd = deck(spec, cell, &netlist, corner, &ml, Some((d, &dnet)), steps).map_err(|e| ctxerr("deck", e))?;
                 dd.insert(dd.len() - 1, Circuits::marker(true, n_loads));
                 ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
             }
-            let mut d = deck(spec, cell, &netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
+            let mut d = deck(spec, cell, &netlist, corner, &ml, None, steps).map_err(|e| ctxerr("deck", e))?;
             if driver.is_some() {
                 d.insert(d.len() - 1, Circuits::marker(false, n_loads));
             }
@@ -906,6 +934,7 @@ pub fn characterise(
         };
         // the point at which the sensitising states of an arc are compared (module doc)
         let mid = (slews.len() / 2, loads.len() / 2);
+        let want = |i: usize, j: usize| sample.is_empty() || sample.contains(&(i, j));
         let mut cap_jobs: Vec<CapJob> = Vec::new();
         for (oi, (out, f, arcs)) in outs.iter().enumerate() {
             let out = out.as_str();
@@ -960,8 +989,9 @@ pub fn characterise(
                             drv.info.name
                         )
                     };
-                    let all_rows: Vec<usize> = (0..slews.len()).collect();
-                    let all_cols: Vec<usize> = (0..loads.len()).collect();
+                    // every row and load that holds a wanted point (a sample runs the rows x loads that cover it)
+                    let all_rows: Vec<usize> = (0..slews.len()).filter(|&i| (0..loads.len()).any(|j| want(i, j))).collect();
+                    let all_cols: Vec<usize> = (0..loads.len()).filter(|&j| (0..slews.len()).any(|i| want(i, j))).collect();
                     let (mut pick_r, mut pick_f) = (0usize, 0usize);
                     if arc.sides.len() > 1 {
                         let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
@@ -1000,6 +1030,9 @@ pub fn characterise(
                     let (runs_r, runs_f) = (&dt_r.runs, &dt_f.as_ref().unwrap_or(&dt_r).runs);
                     for i in 0..slews.len() {
                         for j in 0..loads.len() {
+                            if !want(i, j) {
+                                continue;
+                            }
                             let (run_r, run_f) = (get(runs_r, i, j)?, get(runs_f, i, j)?);
                             let o_rise = if up_r { &run_r.0 } else { &run_r.1 };
                             let o_fall = if up_f { &run_f.1 } else { &run_f.0 };
@@ -1062,6 +1095,9 @@ pub fn characterise(
                     let mut cap: Option<PinCap> = None;
                     for (i, &s) in slews.iter().enumerate() {
                         for (j, &c) in loads.iter().enumerate() {
+                            if !want(i, j) {
+                                continue;
+                            }
                             let run_r = ctx.point(cell, out, f, arc, side_r, vdd, s * 1e-9, c).map_err(|e| pt_err(side_r, s, c, e))?;
                             let run_f = if pick_f == pick_r {
                                 None
@@ -1096,6 +1132,11 @@ pub fn characterise(
                 }
                 cr.arcs.push(ar);
             }
+        }
+        // a sample (the convergence reference) holds timing tables only: the pass inputs' pin capacitance needs every
+        // transition entry (max_capacitance), and leakage has no time step
+        if !sample.is_empty() {
+            cap_jobs.clear();
         }
         if let (Some(drv), false) = (&driver, cap_jobs.is_empty()) {
             // pass inputs' pin capacitance: every output loaded at its own max_capacitance of this corner (from the
@@ -1134,8 +1175,8 @@ pub fn characterise(
         }
         // leakage: every input state, ideal DC inputs (no driver)
         circs.select(ctx.ng, false).map_err(|e| ctxerr("circuit", e))?;
-        let n = cell.inputs.len();
-        for s in 0..(1usize << n) {
+        let n = if sample.is_empty() { cell.inputs.len() } else { 0 };
+        for s in 0..(if sample.is_empty() { 1usize << n } else { 0 }) {
             let vals = logic::state_vals(n, s);
             let when = logic::when_string(&cell.inputs, &vals);
             let p = leakage(ctx.ng, cell, vdd, &vals).map_err(|e| ctxerr(&format!("leakage state {when}"), e))?;

@@ -7,6 +7,11 @@
 //!   gc-char size <cell> [--sizing FILE] [--apply|--check|--fit-only]    widths from RC equations (sizing.rs)
 //!
 //! `cell --models full` loads the kit's whole model library instead of the trimmed file (to compare).
+//! `cell --steps FILE` reads the time-step policy from FILE instead of tech/char.toml; `cell --step-scale F` runs it at
+//! F times its steps (the convergence check's finer reference, F < 1); `cell --sample` simulates only the tables'
+//! corners and centre (timing tables; no pin capacitance of pass inputs, no leakage), a result `merge` refuses.
+//! `cell --run DIR`: the run folder (trimmed models) instead of build/run/char/<cell> (build/run/converge/<cell> for a
+//! sampled or rescaled run): one run folder per worker.
 //! `cell --driver FILE`: a cell with pass inputs is driven through FILE's driving cell instead of the one of its
 //! netlist kind (the failure tests).
 //!
@@ -21,6 +26,7 @@ mod pass;
 mod rcexpr;
 mod sizing;
 mod spec;
+mod steps;
 mod views;
 
 use std::path::PathBuf;
@@ -81,6 +87,10 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
     let mut only: Vec<String> = Vec::new();
     let mut models = charz::Models::Trimmed;
     let mut driver: Option<PathBuf> = None;
+    let mut steps_file: Option<PathBuf> = None;
+    let mut step_scale = 1.0;
+    let mut sampled = false;
+    let mut run_dir: Option<PathBuf> = None;
     let mut k = 0;
     while k < args.len() {
         match args[k].as_str() {
@@ -93,6 +103,20 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
                 out = PathBuf::from(args.get(k).ok_or("--out needs a value")?);
             }
             "--report" => {}
+            "--sample" => sampled = true,
+            "--run" => {
+                k += 1;
+                run_dir = Some(PathBuf::from(args.get(k).ok_or("--run needs a folder")?));
+            }
+            "--steps" => {
+                k += 1;
+                steps_file = Some(PathBuf::from(args.get(k).ok_or("--steps needs a file")?));
+            }
+            "--step-scale" => {
+                k += 1;
+                let v = args.get(k).ok_or("--step-scale needs a number")?;
+                step_scale = v.parse::<f64>().map_err(|_| format!("--step-scale {v}: not a number"))?;
+            }
             "--driver" => {
                 k += 1;
                 driver = Some(PathBuf::from(args.get(k).ok_or("--driver needs a netlist file")?));
@@ -135,7 +159,20 @@ fn run_cell(args: &[String]) -> Res<charz::CellResult> {
             return Err(format!("--driver {}: no such netlist file", d.display()));
         }
     }
-    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist, models, driver.as_deref())?;
+    let steps = steps::StepPolicy::load(&repo, steps_file.as_deref(), step_scale)?;
+    // the sample: the tables' four corners and centre
+    let sample: Vec<(usize, usize)> = if sampled {
+        let (n1, n2) = (spec.f64_list("liberty.tables.input_transition_ns")?.len(), spec.f64_list("liberty.tables.output_load_pf_drive1")?.len());
+        if n1 == 0 || n2 == 0 {
+            return Err("the spec's tables are empty".into());
+        }
+        let mut v = vec![(0, 0), (0, n2 - 1), (n1 - 1, 0), (n1 - 1, n2 - 1), (n1 / 2, n2 / 2)];
+        v.dedup();
+        v
+    } else {
+        Vec::new()
+    };
+    let res = charz::characterise(&spec, &repo, &info, &corners, &netlist, models, driver.as_deref(), &steps, &sample, run_dir.as_deref())?;
     std::fs::create_dir_all(&out).map_err(|e| format!("{}: {e}", out.display()))?;
     let path = out.join(format!("{}.json", info.name));
     let json = serde_json::to_string_pretty(&res).map_err(|e| e.to_string())?;
@@ -212,6 +249,9 @@ fn run_merge(args: &[String]) -> Res<()> {
         let p = indir.join(format!("{}.json", info.name));
         let text = std::fs::read_to_string(&p).map_err(|e| format!("{}: {e} (run gc-char cell {c} first)", p.display()))?;
         let r: charz::CellResult = serde_json::from_str(&text).map_err(|e| format!("{}: {e}", p.display()))?;
+        if !r.sample.is_empty() || r.step_scale != 1.0 {
+            return Err(format!("{}: a sampled or rescaled run (convergence reference), not a characterisation", p.display()));
+        }
         results.push(r);
         infos.push(info);
     }

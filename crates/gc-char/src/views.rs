@@ -405,6 +405,9 @@ use = ["timing-hold"]
             solve_seconds: 0.9,
             load_seconds: 0.05,
             models: "trimmed".into(),
+            steps: "tech/char.toml".into(),
+            step_scale: 1.0,
+            sample: Vec::new(),
         }
     }
 
