@@ -47,6 +47,7 @@ use crate::netlist::{body_lines, netlist_for};
 use crate::ngspice::Session;
 use crate::pass::{self, Driver};
 use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap, SideTrial};
+use crate::steps::StepPolicy;
 use crate::sim::{get, leakage, Ctx, EdgeMeas, Load, Run, CAP_POINT};
 use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
 use crate::wave::Th;
@@ -123,6 +124,9 @@ struct Plan<'a> {
     outs: Vec<(String, Expr, Vec<Arc>)>,
     pass_inputs: Vec<String>,
     driver: Option<Driver>,
+    steps: &'a StepPolicy,
+    /// only these table points (the convergence check's reference); empty = every point
+    sample: &'a [(usize, usize)],
 }
 
 /// One arc at one corner: what its runs take and what its error messages name.
@@ -141,6 +145,9 @@ struct ArcAt<'x> {
 
 /// Characterise one logic cell at the given corners in one ngspice session.
 /// `driver_netlist`: the driving cell's netlist instead of the one of the cell's netlist kind (tests).
+/// `sample`: only these table points (the convergence check's reference); empty = every point. `run_dir`: the run
+/// folder instead of build/run/char/<cell> (build/run/converge/<cell> for a sampled or rescaled run).
+#[allow(clippy::too_many_arguments)]
 pub fn characterise(
     spec: &Spec,
     repo: &Path,
@@ -149,6 +156,9 @@ pub fn characterise(
     netlist_kind: &str,
     models: Models,
     driver_netlist: Option<&Path>,
+    steps: &StepPolicy,
+    sample: &[(usize, usize)],
+    run_dir: Option<&Path>,
 ) -> Res<CellResult> {
     let t_all = Instant::now();
     let mut res = CellResult {
@@ -164,6 +174,9 @@ pub fn characterise(
             Models::Trimmed => "trimmed".into(),
             Models::Full => "full".into(),
         },
+        steps: rel(repo, &steps.path),
+        step_scale: steps.scale,
+        sample: sample.iter().map(|&(i, j)| [i, j]).collect(),
     };
     if cell.kind != "logic" {
         return no_devices(cell, corners, res);
@@ -194,14 +207,21 @@ pub fn characterise(
         outs,
         pass_inputs: res.pass_inputs.clone(),
         driver,
+        steps,
+        sample,
     };
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
-    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, points: 0, hint: (Vec::new(), Vec::new()) };
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, steps: steps.clone(), points: 0, hint: (Vec::new(), Vec::new()) };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
-    let mut loader = Loader { loaded: None, n_loads: 0, run: repo.join("build/run/char").join(&cell.short) };
+    // one run folder per worker: a convergence reference runs beside the cell's characterisation
+    let run = match run_dir {
+        Some(d) => d.to_path_buf(),
+        None => repo.join(if sample.is_empty() && steps.scale == 1.0 { "build/run/char" } else { "build/run/converge" }).join(&cell.short),
+    };
+    let mut loader = Loader { loaded: None, n_loads: 0, run };
     for corner in &order {
         let cr = plan.corner(&mut ctx, &mut loader, corner, &res.models)?;
         res.corners.insert(corner.name.clone(), cr);
@@ -258,6 +278,11 @@ impl Plan<'_> {
         (self.slews.len() / 2, self.loads.len() / 2)
     }
 
+    /// Is table point (i, j) simulated: every point, or those of the sample.
+    fn want(&self, i: usize, j: usize) -> bool {
+        self.sample.is_empty() || self.sample.contains(&(i, j))
+    }
+
     /// One corner: set-up, every arc, then the pass inputs' pin capacitance (it needs every arc's tables), then
     /// leakage; with the corner's times and counts for the report.
     fn corner(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, models_name: &str) -> Res<CornerResult> {
@@ -288,10 +313,14 @@ impl Plan<'_> {
                 cr.arcs.push(ar);
             }
         }
-        if let (Some(drv), false) = (&self.driver, cap_jobs.is_empty()) {
-            self.pass_pin_caps(ctx, drv, corner, &cap_jobs, &mut cr)?;
+        // a sample (the convergence reference) holds timing tables only: the pass inputs' pin capacitance needs every
+        // transition entry (max_capacitance), and leakage has no time step
+        if self.sample.is_empty() {
+            if let (Some(drv), false) = (&self.driver, cap_jobs.is_empty()) {
+                self.pass_pin_caps(ctx, drv, corner, &cap_jobs, &mut cr)?;
+            }
+            self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
         }
-        self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
         cr.seconds = tc.elapsed().as_secs_f64();
         cr.solve_seconds = ctx.ng.solve_seconds - solve0;
         cr.load_seconds = su.load_s;
@@ -345,11 +374,11 @@ impl Plan<'_> {
         }
         loader.n_loads += 1;
         if let Some(d) = &self.driver {
-            let mut dd = deck(self.spec, self.cell, netlist, corner, &ml, Some((d, dnet))).map_err(|e| ctxerr("deck", e))?;
+            let mut dd = deck(self.spec, self.cell, netlist, corner, &ml, Some((d, dnet)), self.steps).map_err(|e| ctxerr("deck", e))?;
             dd.insert(dd.len() - 1, Circuits::marker(true, loader.n_loads));
             ctx.ng.circ(&dd).map_err(|e| ctxerr("loading models and netlists (driven)", e))?;
         }
-        let mut d = deck(self.spec, self.cell, netlist, corner, &ml, None).map_err(|e| ctxerr("deck", e))?;
+        let mut d = deck(self.spec, self.cell, netlist, corner, &ml, None, self.steps).map_err(|e| ctxerr("deck", e))?;
         if self.driver.is_some() {
             d.insert(d.len() - 1, Circuits::marker(false, loader.n_loads));
         }
@@ -376,6 +405,9 @@ impl Plan<'_> {
         let mut cap: Option<PinCap> = None;
         for (i, &s) in slews.iter().enumerate() {
             for (j, &c) in loads.iter().enumerate() {
+                if !self.want(i, j) {
+                    continue;
+                }
                 let run_r = ctx.point(a.cell, a.out, a.f, a.arc, side_r, a.vdd, s * 1e-9, c).map_err(|e| a.pt_err(side_r, s, c, e))?;
                 let run_f = if pick_f == pick_r {
                     None
@@ -400,8 +432,9 @@ impl Plan<'_> {
         let (slews, loads) = (&self.slews, &self.loads);
         let mut ar = a.result(slews.len(), loads.len());
         let mid = self.mid();
-        let all_rows: Vec<usize> = (0..slews.len()).collect();
-        let all_cols: Vec<usize> = (0..loads.len()).collect();
+        // every row and load that holds a wanted point (a sample runs the rows x loads that cover it)
+        let all_rows: Vec<usize> = (0..slews.len()).filter(|&i| (0..loads.len()).any(|j| self.want(i, j))).collect();
+        let all_cols: Vec<usize> = (0..loads.len()).filter(|&j| (0..slews.len()).any(|i| self.want(i, j))).collect();
         let (pick_r, pick_f) = pick_sides(a, &mut ar, |side| {
             let dt = ctx
                 .driven_tables(a.cell, drv, a.out, a.f, a.arc, side, a.vdd, slews, loads, &[mid.0], &[mid.1])
@@ -424,6 +457,9 @@ impl Plan<'_> {
         let (runs_r, runs_f) = (&dt_r.runs, &dt_f.as_ref().unwrap_or(&dt_r).runs);
         for i in 0..slews.len() {
             for j in 0..loads.len() {
+                if !self.want(i, j) {
+                    continue;
+                }
                 fill(&mut ar, i, j, (up_r, up_f), get(runs_r, i, j)?, get(runs_f, i, j)?);
             }
         }

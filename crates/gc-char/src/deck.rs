@@ -7,6 +7,7 @@ use crate::netlist::subckt_ports;
 use crate::ngspice::Session;
 use crate::pass::{node_din, node_drv, node_dsup, src_dsup, src_meter, Driver};
 use crate::spec::{CellInfo, Corner, Res, Spec};
+use crate::steps::StepPolicy;
 
 /// The names the runs alter and read: input node, output node, input source.
 pub(crate) fn node_in(p: &str) -> String {
@@ -22,7 +23,7 @@ pub(crate) fn src_in(p: &str) -> String {
 /// The deck: models for one process, the cell, VPWR, one PWL source per input, one load per output. With
 /// `drive` (a cell with pass inputs: the driving cell and its netlist) each input's PWL source drives the input of
 /// a copy of the driving cell, which drives the pin through a 0 V meter (pass.rs).
-pub(crate) fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>) -> Res<Vec<String>> {
+pub(crate) fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner, models: &str, drive: Option<(&Driver, &Path)>, steps: &StepPolicy) -> Res<Vec<String>> {
     let ports = subckt_ports(netlist, &cell.name)?;
     let mut conn = Vec::new();
     for p in &ports {
@@ -48,6 +49,7 @@ pub(crate) fn deck(spec: &Spec, cell: &CellInfo, netlist: &Path, corner: &Corner
     let mut d = vec![
         format!("* gc-char {} process {}{}", cell.name, corner.process, if drive.is_some() { " driven" } else { "" }),
         format!(".option gmin={gmin:e}"),
+        steps.option_line(),
         models.to_string(),
         format!(".include \"{}\"", netlist.display()),
         format!(".temp {}", corner.temperature_c),

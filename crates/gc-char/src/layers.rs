@@ -21,6 +21,7 @@ const MODULES: &[(&str, Layer)] = &[
     ("netlist", Layer::Netlist),
     ("ngspice", Layer::Measure),
     ("models", Layer::Measure),
+    ("steps", Layer::Measure),
     ("wave", Layer::Measure),
     ("pass", Layer::Measure),
     ("deck", Layer::Measure),

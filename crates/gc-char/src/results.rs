@@ -106,6 +106,19 @@ pub struct CellResult {
     /// "trimmed" (models.rs) or "full" (the kit's whole library)
     #[serde(default)]
     pub models: String,
+    /// the time-step policy file and its scale (1 = the policy; < 1 the convergence check's finer reference)
+    #[serde(default)]
+    pub steps: String,
+    #[serde(default = "one")]
+    pub step_scale: f64,
+    /// the table points simulated when only a sample was asked for ([i, j]); empty = every point. A sampled result
+    /// is a convergence reference, never merged into a Liberty.
+    #[serde(default, skip_serializing_if = "Vec::is_empty")]
+    pub sample: Vec<[usize; 2]>,
+}
+
+fn one() -> f64 {
+    1.0
 }
 
 impl std::ops::Deref for CellResult {

@@ -10,6 +10,7 @@ use crate::logic::{Arc, Expr};
 use crate::ngspice::Session;
 use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
 use crate::spec::{CellInfo, Res};
+use crate::steps::StepPolicy;
 use crate::wave::{crossing, integ, output_edge, settled, Th};
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
@@ -37,6 +38,8 @@ pub(crate) struct Ctx<'a> {
     pub(crate) th: Th,
     pub(crate) full_rail: f64,
     pub(crate) runs: usize,
+    /// the time-step policy of every transient (tech/char.toml)
+    pub(crate) steps: StepPolicy,
     /// time points of every transient so far
     pub(crate) points: usize,
     /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
@@ -107,7 +110,6 @@ impl<'a> Ctx<'a> {
         // output levels for input low / high (side inputs at the sensitising state)
         let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
         let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
-        let tstep = (full / 50.0).clamp(0.5e-12, 10e-12);
         self.loads(cell, out, load_pf)?;
         let th = &self.th;
         {
@@ -127,7 +129,8 @@ impl<'a> Ctx<'a> {
                 self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
             }
             self.ng.cmd("destroy all")?;
-            self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+            let tran = self.steps.tran(full, window, tend);
+            self.ng.cmd(&tran)?;
             self.runs += 1;
             let t = self.ng.vec("time")?;
             self.points += t.len();
@@ -169,7 +172,6 @@ impl<'a> Ctx<'a> {
         let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * big) * 1e-9;
         let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
         let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
-        let tstep = (basis / span / 50.0).clamp(0.5e-12, 10e-12);
         let th = &self.th;
         let t1 = 0.1e-9;
         let t2 = t1 + w_rise;
@@ -186,7 +188,8 @@ impl<'a> Ctx<'a> {
             self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
         }
         self.ng.cmd("destroy all")?;
-        self.ng.cmd(&format!("tran {tstep:e} {tend:e}"))?;
+        let tran = self.steps.tran(basis / span, window, tend);
+        self.ng.cmd(&tran)?;
         self.runs += 1;
         let t = self.ng.vec("time")?;
         self.points += t.len();
