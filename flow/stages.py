@@ -35,7 +35,7 @@ def _toml(p):
         with open(p, "rb") as f:
             return tomllib.load(f)
     except (OSError, tomllib.TOMLDecodeError) as e:
-        raise StageError(f"{p.relative_to(ROOT)}: {e}")
+        raise StageError(f"{p}: {e}")
 
 
 def mission():
@@ -156,6 +156,8 @@ def _write(times):
     d = ROOT / "build" / "reports" / "time"
     d.mkdir(parents=True, exist_ok=True)
     (d / "stages.json").write_text(json.dumps(times, indent=1) + "\n")
+    # the cores the run had (the CI budget's core use)
+    (d / "cores").write_text(f"{len(os.sched_getaffinity(0))}\n")
 
 
 def main(argv=None):

@@ -119,9 +119,10 @@ def _named(item):
     import re
     for t in texts:
         for w in re.split(r"[^A-Za-z0-9_]+", t):
-            words.add(w)
-            if w.startswith(session.PREFIX if hasattr(session, "PREFIX") else "guardcell__"):
-                words.add(w.split("__", 1)[1])
+            w = w.split("__", 1)[1] if w.startswith("guardcell__") else w
+            # every leading part too: "eq16_mapped" names eq16, "inv_1_tt_025C_3v30" names inv_1
+            parts = w.split("_")
+            words.update("_".join(parts[:k]) for k in range(1, len(parts) + 1))
     return words
 
 

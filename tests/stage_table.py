@@ -33,6 +33,8 @@ RULES = [
     (r"^build/run/chains\.done$", "chains"),
     (r"^build/run/datasheets\.done$", "datasheets"),
     (r"^build/run/resim/", "independent bench"),
+    (r"^build/converge/(finer|policy)/", r"convergence \1 sample"),
+    (r"^build/run/converge/", "convergence check"),
     (r"^build/blocks/([^/]+)/(drc_[a-z]+)\.done$", r"block \1 \2"),
     (r"^build/blocks/([^/]+)/sta_[^/]+\.done$", r"block \1 sta (per corner)"),
     (r"^build/blocks/([^/]+)/[^/]+\.spef$", r"block \1 rcx"),

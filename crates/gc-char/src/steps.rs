@@ -2,8 +2,8 @@
 //! control with tightened tolerances and a largest step that is a fraction of the hold time W. A fixed small step
 //! over the whole of W (the old policy) spent most time points on the quiet tail of each hold.
 //! `scale` < 1 gives the convergence check's finer reference: the largest and first steps times `scale`, and the
-//! truncation-error control (trtol, chgtol) times `scale`^[converge] tolerance_power, reltol unchanged (it also sets
-//! Newton's convergence; tightened 64-fold it stops ngspice with "timestep too small" on a 1 ps driver ramp).
+//! truncation-error factor trtol times `scale`^[converge] tolerance_power. reltol (it also sets Newton's convergence)
+//! and chgtol (a floor in coulombs) stay: tightened they stop ngspice with "timestep too small" on the driven runs.
 
 use std::path::{Path, PathBuf};
 
@@ -81,7 +81,7 @@ impl StepPolicy {
     /// The deck's `.option` line of the error control (it holds for the leakage operating points too).
     pub fn option_line(&self) -> String {
         let c = self.scale.powf(self.tol_power);
-        format!(".option reltol={:e} chgtol={:e} trtol={:e}", self.reltol, self.chgtol * c, self.trtol * c)
+        format!(".option reltol={:e} chgtol={:e} trtol={:e}", self.reltol, self.chgtol, self.trtol * c)
     }
 
     /// The `tran` command of one run: `ramp` the full input ramp (s), `window` the longest hold (s), `tend` its end.
@@ -126,7 +126,7 @@ mod tests {
         assert!(close(&nums(&a.tran(0.25e-9, 4e-9, 8e-9)), &[5e-12, 8e-9, 4e-11]));
         assert!(close(&nums(&b.tran(0.25e-9, 4e-9, 8e-9)), &[1.25e-12, 8e-9, 1e-11]));
         assert_eq!(a.option_line(), ".option reltol=5e-5 chgtol=5e-19 trtol=1e0");
-        assert_eq!(b.option_line(), ".option reltol=5e-5 chgtol=3.125e-20 trtol=6.25e-2");
+        assert_eq!(b.option_line(), ".option reltol=5e-5 chgtol=5e-19 trtol=6.25e-2");
         // a fast ramp's first step stops at first_step_min, a slow one's at first_step_max
         assert!(close(&nums(&a.tran(1e-12, 4e-9, 8e-9)), &[5e-13, 8e-9, 4e-11]));
         assert!(close(&nums(&a.tran(1e-6, 4e-9, 8e-9)), &[1e-11, 8e-9, 4e-11]));

@@ -1,0 +1,258 @@
+"""The CI budget: the measured cost per cell by kind (tests/cases/mission.toml: static, pass-input, sequential,
+no-logic) times the cells of the mission's list not built yet, at every corner of the spec, on 2 cores: the
+projected CI time of the whole library. From the time records of one run (build/reports/time, tests/stage_table.py)
+and gc-char's per-corner figures (build/char/).
+
+  python3 flow/ci_budget.py print [--time-dir DIR] [--char-dir DIR]          the projection (CI prints it)
+  python3 flow/ci_budget.py write [--time-dir DIR] [--char-dir DIR] [--out docs/ci_budget.md] [--run TEXT]
+                                                                             `make ci-budget`
+
+The model (every term below is printed with its figure):
+  - a cell's own cost: the CPU seconds of every make recipe whose target names the cell (its layout checks, LVS,
+    extraction, characterisation, convergence sample, independent bench) plus its share of the pytest CPU (the
+    pytest CPU over the cells, by the count of cells); the characterisation, convergence and bench recipes run once
+    per Liberty corner, so they are scaled by the spec's corner count over the Liberty corners measured;
+  - a kind's cost: the mean over its built cells; a kind with no built cell (sequential) takes the costliest built
+    logic cell's cost times tests/cases/ci_budget.toml's factor for it, with the reason written there;
+  - the rest (layout generation, the shared steps, the blocks, the library-wide tests) is kept as measured, and each
+    block of the mission not built yet adds the mean measured block's cost;
+  - wall time on C cores = projected CPU / (C x the measured run's core use, its CPU over wall x cores).
+It fails (exit 2) naming what it could not read: a projection from missing records is never printed."""
+import argparse
+import json
+import os
+import pathlib
+import sys
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tests"))
+import stage_table  # noqa: E402
+
+MISSION = ROOT / "tests" / "cases" / "mission.toml"
+ASSUME = ROOT / "tests" / "cases" / "ci_budget.toml"
+PER_CORNER = ("characterisation ", "convergence", "independent bench")
+
+
+class BudgetError(Exception):
+    pass
+
+
+def _toml(p):
+    try:
+        with open(p, "rb") as f:
+            return tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        raise BudgetError(f"{p}: {e}")
+
+
+def spec():
+    return _toml(pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml")))
+
+
+def cell_of(target, cells):
+    """The cell a make target belongs to, or None (shared work)."""
+    name = pathlib.PurePosixPath(target).name
+    for c in cells:
+        if name in (f"{c}.done", f"guardcell__{c}.json") or name.startswith(f"{c}_") and name.endswith(".done") \
+                and target.startswith("build/run/resim/"):
+            return c
+    return None
+
+
+def measure(time_dir, char_dir):
+    recs = []
+    for p in sorted((time_dir / "make").glob("*.json")):
+        try:
+            recs.append(json.loads(p.read_text()))
+        except (OSError, ValueError) as e:
+            raise BudgetError(f"{p}: {e}")
+    if not recs:
+        raise BudgetError(f"no make time records under {time_dir / 'make'}")
+    mods = {}
+    for p in sorted((time_dir / "pytest").glob("*.json")):
+        try:
+            for m, v in json.loads(p.read_text())["modules"].items():
+                mods[m] = mods.get(m, 0.0) + v["cpu"]
+        except (OSError, ValueError, KeyError) as e:
+            raise BudgetError(f"{p}: {e}")
+    if not mods:
+        raise BudgetError(f"no pytest time records under {time_dir / 'pytest'}")
+    return recs, mods
+
+
+def project(time_dir, char_dir, cores=2):
+    sp = spec()
+    m = _toml(MISSION)
+    assume = _toml(ASSUME)
+    kinds_now = {}
+    for t in sorted((ROOT / "cells").glob("*/cell.toml")):
+        c = t.parent.name
+        if c not in m.get("cells", {}):
+            raise BudgetError(f"tests/cases/mission.toml: cell {c} (cells/{c}) is not in the mission's list")
+        kinds_now[c] = m["cells"][c]["kind"]
+    recs, mods = measure(time_dir, char_dir)
+    lib_corners = sorted(k for k, v in sp["corners"].items() if {"timing", "leakage"} & set(v["use"]))
+    n_corners = len(sp["corners"])
+    corner_factor = n_corners / len(lib_corners)
+    # the measured run: its span and CPU
+    span = max(r["end"] for r in recs) - min(r["start"] for r in recs)
+    stage_recs = [r for r in recs if r["target"] not in ("test", "library")]
+    cpu_make = sum(r["cpu"] for r in stage_recs)
+    cpu_pytest = sum(mods.values())
+    # per cell
+    own = {c: 0.0 for c in kinds_now}
+    scaled = {c: 0.0 for c in kinds_now}
+    shared = 0.0
+    for r in stage_recs:
+        c = cell_of(r["target"], kinds_now)
+        st = stage_table.stage_of(r["target"])
+        if c is None:
+            shared += r["cpu"]
+            continue
+        own[c] += r["cpu"]
+        scaled[c] += r["cpu"] * (corner_factor if st.startswith(PER_CORNER) else 1.0)
+    pytest_per_cell = cpu_pytest / len(kinds_now)
+    by_kind = {}
+    for c, k in kinds_now.items():
+        by_kind.setdefault(k, []).append(scaled[c] + pytest_per_cell)
+    kind_cost = {k: sum(v) / len(v) for k, v in by_kind.items()}
+    notes = {}
+    logic_costs = {c: scaled[c] + pytest_per_cell for c, k in kinds_now.items() if k in ("static", "pass-input")}
+    for k, a in assume.get("kind", {}).items():
+        if k not in kind_cost:
+            ref = max(logic_costs, key=logic_costs.get)
+            kind_cost[k] = logic_costs[ref] * float(a["factor_over_costliest_logic_cell"])
+            notes[k] = f"{a['factor_over_costliest_logic_cell']} x {ref} ({logic_costs[ref]:.0f} s): {a['why']}"
+    missing_cells = {c: v["kind"] for c, v in m.get("cells", {}).items() if not (ROOT / "cells" / c).is_dir()}
+    for c, k in missing_cells.items():
+        if k not in kind_cost:
+            raise BudgetError(f"kind {k} of {c}: no built cell and no [kind.{k}] in tests/cases/ci_budget.toml")
+    add_cells = sum(kind_cost[k] for k in missing_cells.values())
+    blocks_dir = pathlib.Path(os.environ.get("GUARDCELL_BLOCKS", ROOT / "blocks"))
+    built_blocks = [b.parent.name for b in blocks_dir.glob("*/config.toml")]
+    block_cpu = {b: sum(r["cpu"] for r in stage_recs if r["target"].startswith(f"build/blocks/{b}/")
+                        or r["target"].startswith(f"build/run/blockspice/{b}")) for b in built_blocks}
+    missing_blocks = [b for b in m.get("blocks", {}) if b not in built_blocks]
+    add_blocks = (sum(block_cpu.values()) / len(block_cpu) if block_cpu else 0.0) * len(missing_blocks)
+    # the cells' own work already measured gets the corner factor too
+    now_scaled = cpu_make - sum(own.values()) + sum(scaled.values()) + cpu_pytest
+    total = now_scaled + add_cells + add_blocks
+    use = (cpu_make + cpu_pytest) / (span_total(time_dir, recs) * measured_cores(time_dir))
+    wall = total / (cores * use)
+    return {
+        "measured": {"records": len(recs), "make_cpu_s": cpu_make, "pytest_cpu_s": cpu_pytest, "shared_make_cpu_s": shared,
+                     "make_span_s": span, "wall_s": span_total(time_dir, recs), "cores": measured_cores(time_dir),
+                     "core_use": use, "liberty_corners": lib_corners, "spec_corners": n_corners},
+        "cells": {c: {"kind": k, "own_cpu_s": own[c], "at_all_corners_s": scaled[c]} for c, k in kinds_now.items()},
+        "pytest_per_cell_s": pytest_per_cell,
+        "kind_cost_s": kind_cost, "kind_notes": notes,
+        "missing_cells": missing_cells, "missing_blocks": missing_blocks, "block_cpu_s": block_cpu,
+        "projected_cpu_s": total, "add_cells_s": add_cells, "add_blocks_s": add_blocks, "now_at_all_corners_s": now_scaled,
+        "cores": cores, "projected_wall_s": wall,
+    }
+
+
+def _stages(time_dir):
+    p = time_dir / "stages.json"
+    if not p.is_file():
+        return None
+    try:
+        return json.loads(p.read_text())
+    except ValueError as e:
+        raise BudgetError(f"{p}: {e}")
+
+
+def span_total(time_dir, recs):
+    """The measured run's wall time: its stages' make and pytest time (flow/stages.py), else the make span."""
+    st = _stages(time_dir)
+    if st:
+        return sum(s["make_s"] + s["pytest_s"] for s in st)
+    return max(r["end"] for r in recs) - min(r["start"] for r in recs)
+
+
+def measured_cores(time_dir):
+    p = time_dir / "cores"
+    if p.is_file():
+        try:
+            return int(p.read_text().split()[0])
+        except (ValueError, IndexError):
+            raise BudgetError(f"{p}: not a core count")
+    return os.cpu_count() or 1
+
+
+def render(b, run):
+    mm = b["measured"]
+    out = [f"CI budget (flow/ci_budget.py) from {run}:",
+           f"  measured: make CPU {mm['make_cpu_s']:.0f} s + pytest CPU {mm['pytest_cpu_s']:.0f} s over {mm['wall_s']:.0f} s "
+           f"wall on {mm['cores']} cores (core use {mm['core_use']:.2f}); Liberty corners {len(mm['liberty_corners'])}, "
+           f"spec corners {mm['spec_corners']}",
+           "  cost per cell by kind, CPU s at every spec corner (pytest share included):"]
+    for k, v in sorted(b["kind_cost_s"].items()):
+        note = f"  ({b['kind_notes'][k]})" if k in b["kind_notes"] else ""
+        built = [c for c, x in b["cells"].items() if x["kind"] == k]
+        out.append(f"    {k:12s} {v:8.0f}  built: {' '.join(built) or '-'}{note}")
+    out.append(f"  not built: {len(b['missing_cells'])} cells (+{b['add_cells_s']:.0f} CPU s), "
+               f"{len(b['missing_blocks'])} blocks ({' '.join(b['missing_blocks']) or '-'}, +{b['add_blocks_s']:.0f} CPU s)")
+    out.append(f"  today's work at every spec corner: {b['now_at_all_corners_s']:.0f} CPU s")
+    out.append(f"  projected: {b['projected_cpu_s']:.0f} CPU s -> {b['projected_wall_s']:.0f} s "
+               f"({b['projected_wall_s'] / 60:.1f} min) on {b['cores']} cores")
+    return "\n".join(out)
+
+
+def write_doc(b, run, out):
+    mm = b["measured"]
+    lines = ["# CI budget", "",
+             f"Written by `make ci-budget` (flow/ci_budget.py) from the time records of {run}. The model is in the "
+             "script's docstring; the assumptions for kinds with no built cell are in tests/cases/ci_budget.toml.", "",
+             "## Measured", "",
+             f"- make recipes: {mm['make_cpu_s']:.0f} CPU s ({mm['records']} records), pytest: {mm['pytest_cpu_s']:.0f} CPU s",
+             f"- wall {mm['wall_s']:.0f} s on {mm['cores']} cores: core use {mm['core_use']:.2f}",
+             f"- Liberty corners measured: {', '.join(mm['liberty_corners'])}; the spec has {mm['spec_corners']} corners", "",
+             "| cell | kind | own CPU s | at every spec corner |", "|---|---|---|---|"]
+    for c, x in sorted(b["cells"].items()):
+        lines.append(f"| {c} | {x['kind']} | {x['own_cpu_s']:.1f} | {x['at_all_corners_s']:.1f} |")
+    lines += ["", f"Each cell's share of the pytest CPU: {b['pytest_per_cell_s']:.1f} s.", "",
+              "## Cost per cell by kind (CPU s, every spec corner, pytest share included)", "",
+              "| kind | CPU s | from |", "|---|---|---|"]
+    for k, v in sorted(b["kind_cost_s"].items()):
+        built = [c for c, x in b["cells"].items() if x["kind"] == k]
+        lines.append(f"| {k} | {v:.0f} | {b['kind_notes'].get(k) or 'mean of ' + ', '.join(built)} |")
+    lines += ["", "## The mission's list not built yet", "",
+              "| cell | kind |", "|---|---|"] + [f"| {c} | {k} |" for c, k in b["missing_cells"].items()]
+    lines += ["", f"Blocks not built: {', '.join(b['missing_blocks']) or 'none'} (each the mean measured block's cost, "
+              f"{(b['add_blocks_s'] / len(b['missing_blocks'])) if b['missing_blocks'] else 0:.0f} CPU s).", "",
+              "## Projection", "",
+              f"- today's work at every spec corner: {b['now_at_all_corners_s']:.0f} CPU s",
+              f"- the cells not built: +{b['add_cells_s']:.0f} CPU s; the blocks: +{b['add_blocks_s']:.0f} CPU s",
+              f"- the whole library: {b['projected_cpu_s']:.0f} CPU s, on {b['cores']} cores at the measured core use: "
+              f"**{b['projected_wall_s']:.0f} s ({b['projected_wall_s'] / 60:.1f} min)**", ""]
+    pathlib.Path(out).write_text("\n".join(lines))
+
+
+def main(argv=None):
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("cmd", choices=["print", "write"])
+    ap.add_argument("--time-dir", default=str(ROOT / "build" / "reports" / "time"))
+    ap.add_argument("--char-dir", default=str(ROOT / "build" / "char"))
+    ap.add_argument("--out", default=str(ROOT / "docs" / "ci_budget.md"))
+    ap.add_argument("--run", default=None, help="the run the records come from, as the doc names it")
+    ap.add_argument("--cores", type=int, default=2)
+    a = ap.parse_args(argv)
+    td = pathlib.Path(a.time_dir)
+    run = a.run or f"the run whose records are in {td}"
+    try:
+        b = project(td, pathlib.Path(a.char_dir), a.cores)
+    except BudgetError as e:
+        print(f"ci_budget: {e}", file=sys.stderr)
+        return 2
+    if a.cmd == "print":
+        print(render(b, run))
+    else:
+        write_doc(b, run, a.out)
+        print(f"ci_budget: wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
