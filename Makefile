@@ -59,5 +59,13 @@ test: setup
 	rm -rf $(BUILD)/reports/time/pytest
 	$(PYTHON) flow/stages.py run --jobs $(NPROC) --pytest-args -n $(NPROC) --dist loadfile
 
+# docs/ci_budget.md from the time records of a run (CI_BUDGET_TIME: its build/reports/time; CI_BUDGET_RUN: how the
+# doc names that run)
+CI_BUDGET_TIME ?= $(BUILD)/reports/time
+CI_BUDGET_RUN  ?= the records in $(CI_BUDGET_TIME)
+.PHONY: ci-budget
+ci-budget:
+	$(PYTHON) flow/ci_budget.py write --time-dir $(CI_BUDGET_TIME) --run "$(CI_BUDGET_RUN)"
+
 clean:
 	rm -rf $(BUILD) target

@@ -38,6 +38,25 @@ class CompareError(Exception):
     pass
 
 
+REFS = pathlib.Path(os.environ.get("GUARDCELL_REFS", ROOT.parent / "shared" / "refs"))
+
+
+def paper_path(conf):
+    """The reference document [paper] title names: the one copy under ../shared/refs whose first non-blank line is
+    that title (the documents are cited by title, never by file name)."""
+    title = conf["paper"].get("title")
+    if not title:
+        raise CompareError(f"{CONF}: [paper] has no title")
+    hits = []
+    for p in sorted(REFS.glob("*.txt")):
+        first = next((ln for ln in p.read_text(errors="replace").splitlines() if ln.strip()), "")
+        if first.strip().lstrip("#").strip() == title:
+            hits.append(p)
+    if len(hits) != 1:
+        raise CompareError(f"{CONF}: [paper] title {title!r}: {len(hits)} documents under {REFS} carry it as their title")
+    return hits[0]
+
+
 def load_conf(path=CONF):
     path = pathlib.Path(path)
     if not path.is_file():
@@ -575,7 +594,7 @@ def write_doc(res, conf, path=DOC):
     worst = [max(r["delay_xor_ps"], r["delay_xnor_ps"]) for r in prow]
     rk_d, rk_p, rk_pdp = rank(worst), rank([r["power_nw"] for r in prow]), rank([r["pdp_aj"] for r in prow])
     L += ["## The seed paper's Table I and its ranking beside ours", "",
-          f"Table I of {pap['source'].split('/')[-1]} ({pap['conditions']}), as printed; rank 1 = best of its four.",
+          f"{pap['title']}, {pap['section']} ({pap['conditions']}), as printed; rank 1 = best of its four.",
           "Its PDP is its power times the larger of the two delays (cut to two decimals). Never a pass mark: other",
           "process, supply, devices, load and definitions.", "",
           "| circuit | figure | transistors | delay XOR (ps) | delay XNOR (ps) | power (nW) | PDP (aJ) | rank: worst "

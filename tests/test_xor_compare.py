@@ -45,7 +45,7 @@ def test_run_covers_every_row():
 
 def paper_table():
     """Table I rows as printed in the seed paper: circuit -> the five numbers after its name."""
-    text = (ROOT / CONF["paper"]["source"]).resolve().read_text()
+    text = xor_compare.paper_path(CONF).read_text()
     start = text.index("TABLE I.")
     rows = {}
     for line in text[start:start + 2000].splitlines():

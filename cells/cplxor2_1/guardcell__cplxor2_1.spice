@@ -1,5 +1,6 @@
 * guardcell__cplxor2_1: X = A^B, Y = !(A^B). CPL cross-coupled XOR/XNOR, 10 transistors, after the seed paper
-* (refs 000, section II.A, Fig. 5; Kandpal et al., TVLSI 2020). Hand-written schematic (the LVS reference).
+* (Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, section II.A, Fig. 5;
+* its reference [15]). The schematic is written as source (the LVS reference), never derived from the layout.
 * Pin order: inputs, VGND VNB VPB VPWR, outputs. Internal node nx is the paper's "node X" (named nx because
 * SPICE names are case-blind and X is the XOR output).
 *

@@ -31,12 +31,15 @@ process = "tt"
 temperature_c = 125
 vdd_v = 1.8
 
-# The seed paper (../shared/refs/000_3d9c142da84d1738.txt), Table I: Mentor Graphics, 130 nm, 1.2 V, 1 GHz.
+# The seed paper (Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, section III, Table I):
+# Mentor Graphics, 130 nm, 1.2 V, 1 GHz. `title` names the document; flow/xor_compare.py finds its copy under
+# ../shared/refs by its title line.
 # Quoted as printed; its PDP is its power times the larger of the two delays, cut to two decimals (6.4 nW x
 # 17.58 ps = 0.1125 aJ, printed 0.11; 3.42 x 65.93 = 0.2255, printed 0.22).
 # cell = our cell that implements the circuit (none yet: the row shows what comes with the release).
 [paper]
-source = "../shared/refs/000_3d9c142da84d1738.txt"
+title = "Performance Analysis of XOR and XNOR Gates Using Different Logic Styles"
+section = "III. SIMULATION RESULTS, Table I"
 conditions = "130 nm, 1.2 V, 1 GHz (Mentor Graphics)"
 
 [[paper.row]]
