@@ -82,7 +82,8 @@ def make_rows(recs):
 
 
 def char_rows():
-    """[(cell, corner, transients, points, solve s, corner s)] from build/char/<name>.json (logic cells)."""
+    """[(cell, corner, transients, points, solve s, corner s, corner CPU s)] from build/char/<name>.json (logic
+    cells)."""
     out = []
     for p in sorted((ROOT / "build" / "char").glob("*.json")):
         c = read_json(p)
@@ -90,7 +91,7 @@ def char_rows():
             if not cr.get("transient_runs"):
                 continue
             out.append((c.get("short", p.stem), corner, cr["transient_runs"], cr.get("time_points"),
-                        cr.get("solve_seconds", 0.0), cr.get("seconds", 0.0)))
+                        cr.get("solve_seconds", 0.0), cr.get("seconds", 0.0), cr.get("cpu_seconds")))
     return out
 
 
@@ -130,10 +131,11 @@ def render(t):
     if t["char"]:
         out.append("")
         out.append(f"{'characterisation: cell':24s} {'corner':14s} {'transients':>10s} {'points':>9s} {'solve s':>8s} "
-                   f"{'corner s':>8s} {'s/tran':>7s}")
-        for cell, corner, n, pts, solve, sec in t["char"]:
+                   f"{'wall s':>8s} {'CPU s':>8s} {'s/tran':>7s}")
+        for cell, corner, n, pts, solve, sec, cpu in t["char"]:
+            cpu_s = f"{cpu:8.1f}" if cpu is not None else f"{'-':>8s}"
             out.append(f"{cell:24s} {corner:14s} {n:10d} {pts if pts is not None else '-':>9} {solve:8.1f} {sec:8.1f} "
-                       f"{sec / n:7.3f}")
+                       f"{cpu_s} {sec / n:7.3f}")
     if t["pytest"]:
         out.append("")
         out.append(f"{'pytest module (' + str(t['pytest_processes']) + ' processes)':52s} {'tests':>7s} {'wall s':>9s} "

@@ -287,6 +287,7 @@ impl Plan<'_> {
     /// leakage; with the corner's times and counts for the report.
     fn corner(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, models_name: &str) -> Res<CornerResult> {
         let tc = Instant::now();
+        let cpu0 = thread_cpu_seconds();
         let runs0 = ctx.runs;
         let points0 = ctx.points;
         let solve0 = ctx.ng.solve_seconds;
@@ -322,6 +323,10 @@ impl Plan<'_> {
             self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
         }
         cr.seconds = tc.elapsed().as_secs_f64();
+        cr.cpu_seconds = match (cpu0, thread_cpu_seconds()) {
+            (Some(a), Some(b)) => Some(b - a),
+            _ => None,
+        };
         cr.solve_seconds = ctx.ng.solve_seconds - solve0;
         cr.load_seconds = su.load_s;
         cr.transient_runs = ctx.runs - runs0;
@@ -678,3 +683,11 @@ fn table(n1: usize, n2: usize) -> Vec<Vec<f64>> {
 fn rel(repo: &Path, p: &Path) -> String {
     p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
 }
+
+/// CPU seconds of this thread so far (the first field of /proc/thread-self/schedstat, in ns): the stage table's CPU per
+/// corner; None where the kernel does not give it.
+fn thread_cpu_seconds() -> Option<f64> {
+    let t = std::fs::read_to_string("/proc/thread-self/schedstat").ok()?;
+    t.split_whitespace().next()?.parse::<f64>().ok().map(|ns| ns * 1e-9)
+}
+
