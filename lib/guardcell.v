@@ -2,7 +2,7 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.119944 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120041 ns).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -31,9 +31,9 @@ module guardcell__aoi21_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A1 => Y) = (0.235249, 0.213733); // negative_unate
-        (A2 => Y) = (0.251256, 0.21865); // negative_unate
-        (B1 => Y) = (0.224423, 0.123947); // negative_unate
+        (A1 => Y) = (0.235268, 0.213744); // negative_unate
+        (A2 => Y) = (0.251278, 0.218659); // negative_unate
+        (B1 => Y) = (0.224446, 0.123949); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -67,14 +67,14 @@ module guardcell__cplxor2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        if (!B) (A => X) = (0.144986, 0.151226); // positive_unate
-        if (B) (A => X) = (0.323052, 0.222417); // negative_unate
-        if (!A) (B => X) = (0.326136, 0.190903); // positive_unate
-        if (A) (B => X) = (0.220985, 0.287642); // negative_unate
-        if (!B) (A => Y) = (0.259863, 0.289693); // negative_unate
-        if (B) (A => Y) = (0.147728, 0.1312); // positive_unate
-        if (!A) (B => Y) = (0.331064, 0.206744); // negative_unate
-        if (A) (B => Y) = (0.180843, 0.269159); // positive_unate
+        if (!B) (A => X) = (0.144966, 0.151211); // positive_unate
+        if (B) (A => X) = (0.323066, 0.222449); // negative_unate
+        if (!A) (B => X) = (0.326163, 0.190889); // positive_unate
+        if (A) (B => X) = (0.220999, 0.287644); // negative_unate
+        if (!B) (A => Y) = (0.259883, 0.289705); // negative_unate
+        if (B) (A => Y) = (0.147716, 0.131178); // positive_unate
+        if (!A) (B => Y) = (0.331063, 0.206754); // negative_unate
+        if (A) (B => Y) = (0.180848, 0.269135); // positive_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -121,7 +121,7 @@ module guardcell__inv_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (0.129244, 0.113554); // negative_unate
+        (A => Y) = (0.129281, 0.113568); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -152,8 +152,8 @@ module guardcell__nand2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (0.144428, 0.174366); // negative_unate
-        (B => Y) = (0.135998, 0.170406); // negative_unate
+        (A => Y) = (0.144437, 0.174394); // negative_unate
+        (B => Y) = (0.136006, 0.170437); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -184,8 +184,8 @@ module guardcell__nor2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (A => Y) = (0.241732, 0.132879); // negative_unate
-        (B => Y) = (0.225355, 0.119745); // negative_unate
+        (A => Y) = (0.241776, 0.132882); // negative_unate
+        (B => Y) = (0.225386, 0.119746); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
