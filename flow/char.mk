@@ -38,9 +38,15 @@ $(CHAR_LIB): $(CHAR_STAMPS)
 char: $(CHAR_LIB)
 
 # the report: characterisation time per cell, delays and leakage beside the kit's hvl cells (simulated with the
-# independent bench), and the bench gate per cell (build/reports/resim/<cell>.json); build/reports/char/summary.md
+# independent bench at the report point), and the bench gate per cell and corner read from the bench jobs' reports
+# (flow/bench.mk, build/reports/resim/<cell>_<corner>.json); build/reports/char/summary.md
+ifeq ($(strip $(BENCH_DONE)),)
+  ifneq ($(MAKECMDGOALS),clean)
+    $(error char-report: no bench jobs (BENCH_DONE, flow/bench.mk): the report reads their reports)
+  endif
+endif
 CHAR_REPORT := $(BUILD)/reports/char/summary.md
-$(CHAR_REPORT): $(CHAR_LIB) $(wildcard lib/*.lib) $(wildcard tests/bench/*.py)
+$(CHAR_REPORT): $(CHAR_LIB) $(BENCH_DONE) $(wildcard lib/*.lib) $(wildcard tests/bench/*.py)
 	source flow/env.sh && $(PYTHON) tests/bench/report.py > /dev/null
 char-report: $(CHAR_REPORT)
 

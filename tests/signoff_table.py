@@ -74,7 +74,7 @@ def main():
             r = json.loads(p.read_text())
         except json.JSONDecodeError as e:
             r = {"pass": False, "figure": f"unreadable {e}"}
-        if not isinstance(r.get("pass"), bool):
+        if not isinstance(r, dict) or not isinstance(r.get("pass"), bool):
             continue  # summaries, not gates
         step, name = p.parent.name, p.stem
         if not r["pass"] and listed(r, step, name, unmet):
@@ -88,6 +88,11 @@ def main():
             block = r.get("cell", name)
             blocks += [block] if block not in blocks else []
             rows.setdefault(f"blockspice_{r.get('corner')}", {})[block] = entry(r, r.get("listed", False))
+        elif step == "resim":
+            # build/reports/resim/<cell>_<corner>.json: one row per corner, the cell's column
+            rows.setdefault(f"resim_{r.get('corner')}", {})[r.get("cell", name)] = entry(r)
+        elif step == "converge":
+            rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
         elif step == "block":
             # build/reports/block/<block>_<check>.json, the block's name in "cell"
             block = r.get("cell") or name.split("_", 1)[0]

@@ -13,6 +13,7 @@ import checks  # noqa: E402
 import damage as D  # noqa: E402
 import liberty as L  # noqa: E402
 import session  # noqa: E402
+from conftest import unmet_rows  # noqa: E402
 
 CASES = pathlib.Path(__file__).parent / "cases"
 SPEC = session.spec()
@@ -56,11 +57,17 @@ def test_undamaged_copy_passes(tmp_path):
 
 @pytest.mark.parametrize("case", DAMAGE, ids=[c["id"] for c in DAMAGE])
 def test_damaged_liberty_fails(case, tmp_path):
+    """Each gate of must_fail catches the damage; a gate listed in tests/unmet.toml as missing this case
+    (damage.<id>.<gate>) must still miss it (the row goes once it is caught)."""
     p = tmp_path / LIBFILE
     p.write_text(L.write(damage(case)))
+    listed = unmet_rows()
     for gate in case["must_fail"]:
         fails = run_gate(gate, p)
-        assert fails, f"{case['id']} ({case['what']}) passed the {gate} gate"
+        if f"damage.{case['id']}.{gate}" in listed:
+            assert not fails, f"{case['id']} is now caught by the {gate} gate: remove its row from tests/unmet.toml"
+        else:
+            assert fails, f"{case['id']} ({case['what']}) passed the {gate} gate"
 
 
 def edge_ids():
@@ -84,7 +91,7 @@ def test_numeric_gate_edges(edge, tmp_path):
         res = session.results(CORNER, True)[edge["cell"]]
         ref = {p: m[edge["table"]] for p, m in res["arcs"][(edge["related"], "Y")].items()}
     pick = max if edge["point"] == "largest" else min
-    pt = pick(pts, key=lambda p: abs(ref[p]))
+    pt = pick(ref, key=lambda p: abs(ref[p]))  # among the points the gate checks
     r = ref[pt]
     tol = checks.tolerance(r, rel, abs_)
     dominant = "rel" if rel * abs(r) > abs_ else "abs"

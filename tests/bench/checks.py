@@ -81,13 +81,17 @@ def _regen_group(a, b, where, rel, abs_ns, fails, time_ctx):
 
 
 # ----------------------------------------------------------------------------------------- re-simulation
-def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
+# the table point of a gate input's capacitance (index_1, index_2 positions): the centre of the 7 x 7 table
+CAP_POINT = (3, 3)
+
+
+def resim_check(lib_path, results, rel, abs_ns, cap_point=CAP_POINT):
     """Compare a Liberty with the bench's measurements `results[cell_name]` (bench.resim_cell output):
     cell_rise, cell_fall, rise/fall_transition (rel or abs_ns), timing_sense, internal power, pin
     capacitance (at cap_point, the table point of the Liberty's capacitance definition, or the point the bench
     names in cap_at for a pin), leakage per `when` and cell_leakage_power (rel). An arc is keyed (pin, output)
-    for a timing group without `when` and (pin, output, when) for one with; every timing group of the Liberty
-    must have been simulated."""
+    for a timing group without `when` and (pin, output, when) for one with; every timing group and every input
+    pin's capacitance of the Liberty must have been simulated. Only the points the bench measured are compared."""
     lib = L.read(lib_path)
     fails = []
     for cname, r in results.items():
@@ -119,14 +123,15 @@ def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
         for og in cg.groups("pin"):
             for tg in og.groups("timing"):
                 k = (tg.attr("related_pin"), og.name(), tg.attr("when"))
-                if r["arcs"] and k not in simulated:
+                if k not in simulated:
                     fails.append(f"{cname} {k[0]}->{k[1]}" + (f" when {k[2]}" if k[2] is not None else "")
                                  + ": a timing group the bench did not simulate")
-        for pin, caps in r["caps"].items():
+        for pin in [p.name() for p in cg.groups("pin") if p.attr("direction") == "input"]:
             cp = r.get("cap_at", {}).get(pin, cap_point)
-            if cp not in caps:
+            if cp not in r["caps"].get(pin, {}):
+                fails.append(f"{cname} pin {pin}: the bench measured no capacitance at {cp}")
                 continue
-            cr, cf = caps[cp]
+            cr, cf = r["caps"][pin][cp]
             pg = cg.group("pin", pin)
             for name, ref in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
                 v = _num(pg.attr(name))
@@ -151,6 +156,25 @@ def resim_check(lib_path, results, rel, abs_ns, cap_point=(3, 3)):
         if v is None or not within(mean, v, rel):
             fails.append(f"{cname} cell_leakage_power: Liberty {cg.attr('cell_leakage_power')} vs bench mean {mean:g}")
     return fails
+
+
+def worst_ratio(lib_path, name, r, tol):
+    """The largest |Liberty - bench| / tolerance over the table entries the bench measured (inf for an arc the
+    Liberty lacks); tol = the spec's [tolerances]."""
+    cg = L.cell(L.read(lib_path), name)
+    w = 0.0
+    for key, pts in r["arcs"].items():
+        og = cg.group("pin", key[1])
+        when = key[2] if len(key) > 2 else None
+        tg, ip = L.timing(og, key[0], when), L.internal_power(og, key[0], when)
+        if tg is None or ip is None:
+            return float("inf")
+        for kind, g, ab in [(k, tg, tol["resim_abs_ns"]) for k in TIME_TABLES] + \
+                           [(k, ip, 0.0) for k in POWER_TABLES]:
+            tab = g.group(kind).table()
+            for (i, j), m in pts.items():
+                w = max(w, abs(tab[i][j] - m[kind]) / tolerance(m[kind], tol["resim_rel"], ab))
+    return w
 
 
 def sensitising(function, inputs, pin):

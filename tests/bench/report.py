@@ -1,7 +1,8 @@
 """Characterisation report: time per cell, widths and delays beside the kit's hvl cells, leakage per state at
-25 and 125 C; and the bench gate per cell (build/reports/resim/<cell>.json).
+25 and 125 C; and the bench gate per cell and Liberty corner, read from the build's bench reports
+(build/reports/resim/<cell>_<corner>.json, tests/bench/resim.py): nothing the build's bench ran is simulated here.
 
-  $PYTHON_EXE tests/bench/report.py            (after `make char`; writes build/reports/char/summary.md)
+  $PYTHON_EXE tests/bench/report.py     (after `make char` and the bench jobs; writes build/reports/char/summary.md)
 
 The comparison point 0.1 ns / 0.01 pF is the issue's report point. The kit's figures are (a) read from
 ../shared/kit-hvl/hvl_tt.csv (its Liberty, whose index_1 is scaled by slew_derate_from_library 0.75, so its
@@ -18,7 +19,6 @@ import sys
 HERE = pathlib.Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 import bench  # noqa: E402
-import check  # noqa: E402
 import checks  # noqa: E402
 import liberty as L  # noqa: E402
 import session  # noqa: E402
@@ -119,8 +119,11 @@ def main():
     summary = {"point": POINT, "cells": {}}
     for short, name in session.logic_cells():
         cg = L.cell(lib, name)
+        # the report point is off the table grid, so the build's bench never ran it; the leakage states it did
+        # (every input named in pins: no leakage run here)
+        ins = [p.name() for p in cg.groups("pin") if p.attr("direction") == "input"]
         ours = bench.resim_cell(str(session.LIB_DIR / session.lib_name(tcorner)), name, short, [], RUN / f"ours_{short}",
-                                gmin, at=[POINT])
+                                gmin, at=[POINT], pins=ins)
         have_kit = (KIT / "cdl" / f"sky130_fd_sc_hvl__{kit_twin(short)}.cdl").is_file()
         if have_kit:
             # the kit's cell under our Liberty's conditions: only where it has every pin of ours (not for a
@@ -172,20 +175,19 @@ def main():
             cols = " | ".join(f"{per[c]['liberty']:.4g} | {per[c]['kit_bench']:.4g}" for c in lcorners)
             lines.append(f"| {short} | {when} | {cols} | {kl.get(when, '-')} |")
 
-    # 5. the bench gate per cell
-    res = session.results(tcorner, True)
-    REP.joinpath("resim").mkdir(parents=True, exist_ok=True)
-    lines += ["", f"## independent bench vs lib/{session.lib_name(tcorner)}", ""]
+    # 5. the bench gate per cell and corner, from the build's reports (a missing or unreadable one stops the report)
+    lines += ["", "## independent bench vs lib/ (every Liberty corner, the table's corners and centre)", "",
+              "| cell | corner | result | worst / tolerance | netlist | bench s | failing entries |",
+              "|---|---|---|---|---|---|---|"]
     for short, name in session.logic_cells():
-        fails = checks.resim_check(session.LIB_DIR / session.lib_name(tcorner), {name: res[name]},
-                                   tol["resim_rel"], tol["resim_abs_ns"])
-        worst = check.worst_ratio(session.LIB_DIR / session.lib_name(tcorner), name, res[name], tol)
-        rep = {"cell": short, "step": "resim", "pass": not fails, "figure": round(worst, 3),
-               "detail": (f"worst |Liberty - bench| / tolerance over every arc and table point ({res[name]['netlist']} "
-                          f"netlist); " + ("; ".join(fails[:5]) if fails else "all entries within tolerance"))}
-        (REP / "resim" / f"{short}.json").write_text(json.dumps(rep, indent=1, sort_keys=True) + "\n")
-        lines.append(f"- {name}: {'PASS' if not fails else 'FAIL'}, worst difference {worst:.3f} of the tolerance"
-                     + ("" if not fails else ": " + "; ".join(fails[:5])))
+        for c in session.liberty_corners():
+            rep = session.read_report(short, c)
+            r = rep["results"]
+            fails = rep["fails"] if r is None else checks.resim_check(
+                session.LIB_DIR / session.lib_name(c), {name: r}, tol["resim_rel"], tol["resim_abs_ns"])
+            worst = f"{rep['figure']:.3f}" if isinstance(rep.get("figure"), float) else "-"
+            lines.append(f"| {short} | {c} | {'FAIL' if fails else 'PASS'} | {worst} | {rep.get('netlist') or '-'} | "
+                         f"{rep.get('seconds', 0.0):.1f} | {'; '.join(fails[:3]) or '-'} |")
     text = "\n".join(lines) + "\n"
     (REP / "char").mkdir(parents=True, exist_ok=True)
     (REP / "char" / "summary.md").write_text(text)

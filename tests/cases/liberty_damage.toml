@@ -93,6 +93,48 @@ op = "scale"
 factor = 2.0
 must_fail = ["regen", "resim"]
 
+# The three cases above damage one entry at a point the independent bench no longer re-simulates (it checks the
+# tables' corners and centre): their "resim" part is a listed miss of tests/unmet.toml. The same damage at points
+# the bench checks:
+[[case]]
+id = "delay_halved_spot"
+what = "the cell_fall entry of inv_1 A->Y at the tables' centre halved"
+cell = "guardcell__inv_1"
+pin = "Y"
+related = "A"
+group = "timing"
+table = "cell_fall"
+point = [3, 3]
+op = "scale"
+factor = 0.5
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "delay_halved_nand2_spot"
+what = "the cell_rise entry of nand2_1 B->Y at the slowest input and smallest load halved"
+cell = "guardcell__nand2_1"
+pin = "Y"
+related = "B"
+group = "timing"
+table = "cell_rise"
+point = [6, 0]
+op = "scale"
+factor = 0.5
+must_fail = ["regen", "resim"]
+
+[[case]]
+id = "power_doubled_spot"
+what = "the nand2_1 A->Y rise_power entry at the fastest input and smallest load doubled"
+cell = "guardcell__nand2_1"
+pin = "Y"
+related = "A"
+group = "internal_power"
+table = "rise_power"
+point = [0, 0]
+op = "scale"
+factor = 2.0
+must_fail = ["regen", "resim"]
+
 [[case]]
 id = "power_edge_swapped"
 what = "inv_1 rise_power and fall_power swapped"

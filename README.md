@@ -87,6 +87,12 @@ measured with a driver on every input through all twelve transitions between its
 kit cells (xor2_1 + xnor2_1). `docs/xor_compare.md` (`make xor-compare`) sets the XOR/XNOR beside those, the 1.8 V
 sky130_fd_sc_hd pair and the seed paper's Table I.
 
+Independent bench: `make bench` (part of `make library`) re-simulates the committed Liberty of every corner with
+its own decks and ngspice (tests/bench), one job per logic cell and corner, at the table's four corners and centre:
+every arc and side state, pin capacitance and leakage state within the spec's `resim_rel` / `resim_abs_ns`. Each
+job writes `build/reports/resim/<cell>_<corner>.json`; the tests judge those reports.
+`python3 tests/bench/check.py --cell <cell> [--all-points]` runs it by hand on a Liberty folder.
+
 Chains: `make chains` times short chains of cells (tests/cases/chains.toml: inv_1 -> nand2_1 -> inv_1, nor2_1
 driving 0.5 fF and 50 fF, ..., and the CPL XOR's chains) twice, with OpenSTA on the Liberty and with ngspice on the
 extracted netlists, the blocks' driving cell in front of each, and requires every edge within the chains file's
@@ -96,8 +102,9 @@ tolerance (`flow/chains.py` says how both sides start the path at the same point
 ## The CPL XOR/XNOR (`guardcell__cplxor2_1`)
 
 Both outputs of an XOR in one 10-site cell: X = A^B and Y = !(A^B), the 10-transistor CPL cross-coupled design of the
-seed paper (refs 000, Fig. 5); the schematic's header gives our reading of every device. Its inputs A and B are not
-only gates: they drive the pass devices' sources, so the output charge comes through the input drivers.
+seed paper (Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, section II.A, Fig. 5); the
+schematic's header gives our reading of every device. Its inputs A and B are not only gates: they drive the pass
+devices' sources, so the output charge comes through the input drivers.
 - Liberty: characterised through copies of the spec's driving cell (`guardcell__inv_1`) in front of every input,
   indexed by the transition at the pin, one timing group per input and side state (`when`, `sdf_cond`, the state's
   sense), internal energy from VPWR and through the pins, pin capacitance with every output at its
@@ -128,6 +135,29 @@ draw stops the build with the file and the entry at fault. See docs/architecture
 ## Layout of the repo
 
 See [docs/architecture.md](docs/architecture.md).
+
+## CI: the mission's order, the stage table and the budget
+
+`make test` runs in the mission's order (`flow/stages.py`, `tests/cases/mission.toml`): stage 1, the first
+deliverable's cells, the tap and the routed block that uses them (eq16); stage 2, sequential cells; stage 3, every
+other cell and block (eq4 today) and the library-wide tests. Each stage builds what it holds (`make library STAGE=N`)
+and runs its tests (`pytest --stage N`, the workers one per core with pytest-xdist, each test module on one worker);
+a stage that fails stops the later ones and CI names it. A stage that holds nothing yet says so.
+
+Every make recipe runs through `flow/shell/bash` (make's SHELL), which records its wall and CPU seconds in
+`build/reports/time/make/`; each pytest process writes its modules' wall and CPU seconds to
+`build/reports/time/pytest/`, and gc-char its transients, time points, solve, wall and CPU seconds per cell and corner
+(`build/char/`). `python3 tests/stage_table.py` prints the stage table from those records; CI prints it after the
+sign-off table, then the projection of `flow/ci_budget.py` (the measured cost per cell by kind times the mission's
+cells not built yet, at every corner of the spec, on 2 cores; `make ci-budget` writes docs/ci_budget.md from a run's
+records).
+
+Characterisation time step: `tech/char.toml` holds the policy (ngspice's truncation-error control tightened,
+largest step W / 100; the old fixed step of full ramp / 50 spent most points on the quiet hold). `make converge`
+(part of `make library`) re-runs every logic cell at the tables' corners and centre at a 4x finer step and requires
+the delays and transitions within 0.5 % and the energies within 1 % (near-zero entries against the floors that
+`flow/converge.py` states), the reference holding at least 4x the time points: `build/reports/converge/<cell>.json`,
+tests/test_converge.py (with a coarse policy that must miss).
 
 ## Unmet figures
 

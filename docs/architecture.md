@@ -8,6 +8,12 @@ grow inside its own folder; a change to anything written here changes this file 
 | path | what | written by |
 |---|---|---|
 | tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | hand |
+| tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | hand |
+| flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | hand |
+| flow/stages.py, tests/cases/mission.toml | CI in the mission's order: the mission's list of cells and blocks with their group and kind, the stages; `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | hand |
+| tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | hand |
+| flow/ci_budget.py, tests/cases/ci_budget.toml | the projected CI time of the mission's whole list on 2 cores (CI prints it; `make ci-budget` writes docs/ci_budget.md) and the assumptions for kinds with no built cell | hand |
+| docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | hand |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
 | crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
@@ -99,10 +105,15 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/run/size/<cell>/ | `gc-char size`: trimmed models and the last bench deck per corner and netlist |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
-| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner |
+| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner; per corner also `transient_runs`, `time_points` and `cpu_seconds`; the policy file and scale (`steps`, `step_scale`) |
+| build/converge/finer/<name>.json, build/converge/policy/<name>.json | gc-char's runs of the tables' corners and centre (`--sample`) at 4x finer steps and at the policy's own; `gc-char merge` refuses them |
+| build/reports/converge/<cell>.json | the convergence check (flow/converge.py): per corner, arc and table the worst deviation over its allowed difference, the finer run's time points over the policy's; run folders build/run/converge/{finer,policy}/<cell>/ |
+| build/reports/time/ | the stage table's records: make/<target>.json (one per recipe: wall, CPU, exit code), pytest/<worker>-<pid>.json (per test module), stages.json (each CI stage's make and pytest seconds), cores |
 | build/run/char/<cell>/models_<process>.spice | the trimmed model file gc-char loads (crates/gc-char/src/models.rs): the corner's section of the kit's combined sky130.lib.spice reduced to its parameter files, models_global and the nfet/pfet g5v0d10v5 subcircuits; `gc-char models --process P --out DIR` writes the same file |
 | build/reports/lvscdl/<cell>.json | Netgen: a logic cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
 | build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
+| build/reports/resim/<cell>_<corner>.json | the independent bench (tests/bench, `make bench`, flow/bench.mk; one make job per logic cell and Liberty corner, tests/bench/resim.py): the committed lib/guardcell__<corner>.lib re-simulated at the table's four corners and centre (tests/bench/session.py SPOT_POINTS) for every arc and side state, every input's capacitance and every leakage state; {"cell", "name", "corner", "pass", "figure" (worst \|Liberty - bench\| / tolerance), "fails", "detail", "liberty", "liberty_sha256" (the Liberty simulated), "netlist", "points", "tolerance", "seconds" (the bench's wall time), "transients", "results" (the measurements: arcs [{pin, output, when, points [{at, cell_rise, ...}]}], caps [{pin, at, rise, fall}], leak [{state, when, nW}], sides, ...)}, or {"pass": false, "error"} when the bench could not run; the tests (tests/test_liberty_bench.py, tests/test_liberty_cases.py) and the char report read these and never simulate them again (a missing, unreadable or stale report fails, named) |
+| build/run/bench/<cell>_<corner>/, build/run/resim/<cell>_<corner>.done | the bench job's run folder (decks and ngspice output; emptied when the job starts) and its stamp (the job ran; its report says pass or fail) |
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
