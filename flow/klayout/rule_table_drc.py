@@ -105,19 +105,21 @@ class Checker:
             self.layer(r["b"]), self.um(r["value"]), False, db.Metrics.Projection))
 
     def enclosure2(self, r):
-        """Each polygon of b (a rectangle) enclosed by a on both sides of one direction."""
+        """Each polygon of b (a rectangle) enclosed by a on both sides of one direction: its box inside a, and its
+        box widened by the value left and right, or up and down, inside a too. The boxes of every polygon are
+        tested against a at once (Region.inside on unmerged boxes), not one subtraction from all of a per polygon."""
         a, b, d = self.layer(r["a"]), self.layer(r["b"]), self.um(r["value"])
-        bad = 0
-        for p in b.each():
-            bb = p.bbox()
-            def covered(box):
-                return (db.Region(box) - a).is_empty()
-            lr = covered(db.Box(bb.left - d, bb.bottom, bb.right + d, bb.top))
-            tb = covered(db.Box(bb.left, bb.bottom - d, bb.right, bb.top + d))
-            inside = covered(bb)
-            if inside and not (lr or tb):
-                bad += 1
-        return bad
+        boxes = [p.bbox() for p in b.each()]
+        wide = [(db.Box(bb.left - d, bb.bottom, bb.right + d, bb.top), db.Box(bb.left, bb.bottom - d, bb.right, bb.top + d))
+                for bb in boxes]
+        probe = db.Region()
+        probe.merged_semantics = False  # overlapping boxes of neighbouring polygons stay apart
+        for bb, (lr, tb) in zip(boxes, wide):
+            probe.insert(bb)
+            probe.insert(lr)
+            probe.insert(tb)
+        covered = {p.bbox() for p in probe.inside(a).each()}
+        return sum(1 for bb, (lr, tb) in zip(boxes, wide) if bb in covered and not (lr in covered or tb in covered))
 
     def exact(self, r):
         a = self.layer(r["a"])
