@@ -3,7 +3,10 @@
 # build/lib/guardcell__<corner>.lib, guardcell.v and guardcell.cdl. `make lib-update` copies them into lib/.
 # ngspice loads a model file trimmed at run time to the two devices (build/run/char/<cell>/models_<process>.spice,
 # crates/gc-char/src/models.rs). Each cell's report gives total and ngspice solve time (figure "total/solve s").
-# CHAR_NETLIST=extracted (default: build/ext/<rc>/, Magic-extracted with parasitics) or schematic (cells/<cell>/).
+# CHAR_NETLIST=extracted (default: build/ext/<rc>/, Magic-extracted with parasitics) or schematic (cells/<cell>/). A
+# schematic's devices carry no diffusion geometry (ad/as/pd/ps): their drain and source nodes hold no capacitance, on
+# which the time-step policy's error control (tech/char.toml) lets ngspice's step collapse, and gc-char stops at the
+# policy's limit of time points; the schematic mode serves only netlists that carry that geometry.
 
 CHAR_NETLIST ?= extracted
 GC_CHAR      := $(CARGO_BIN)/gc-char

@@ -1,6 +1,8 @@
 # Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets). flow/twins.py extracts each twin's GDS with
 # Magic through the same flow/magic/ext.tcl as ours (build/run/twin/kit/<cell>/), runs its own ngspice bench on both
-# (build/run/twin/), writes build/reports/twin/<cell>.json and regenerates the committed docs/twins.md.
+# (build/run/twin/), writes build/reports/twin/<cell>.json and regenerates the committed docs/twins.md. It is the one
+# step that extracts and simulates the kit's cells: the XOR comparison below and the tests read its extractions and
+# reports.
 # tests/test_twins.py judges the reports against tests/unmet.toml. `make twins-sizing`: the schematic sizing hint.
 
 KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
@@ -29,9 +31,9 @@ COMPARE_DEPS := flow/xor_compare.py tests/cases/xor_compare.toml $(TWIN_DEPS) $(
 
 .PHONY: xor-compare
 xor-compare: $(BUILD)/run/xor_compare.done
-# after the twins (order only): never more than the bench's ngspice jobs at once, and the kit's extraction folders
-# (build/run/twin/kit/) written by one of the two at a time
-$(BUILD)/run/xor_compare.done: $(COMPARE_DEPS) | $(BUILD)/run/twin.done
+# after the twins: it reads their kit extractions (build/run/twin/kit/) and, for a cell the twins measured in the
+# same sequence bench, the extracted figures of ours and of the kit pair from build/reports/twin/<cell>.json
+$(BUILD)/run/xor_compare.done: $(COMPARE_DEPS) $(BUILD)/run/twin.done
 	@mkdir -p $(dir $@)
 	$(PYTHON) flow/xor_compare.py run
 	touch $@

@@ -33,6 +33,9 @@ once (twelve transitions for two inputs; single and double changes), one copy pe
 A twin may be a pair of kit cells (kit = [..], outputs = {our output = kit cell}); each target may name a factor
 and the kit figure it applies to (limits: of = a kit cell or "sum" of the pair).
 Run folders: build/run/twin/ (one per cell, netlist and corner); the kit's extraction: build/run/twin/kit/<cell>/.
+The kit side runs here only, in `run` (each kit cell extracted once, measured once per bench and outputs): its
+extraction and its figures in the twin reports are what xor_compare.py, `measure --kit` and `sizing` read
+(kit_extraction, reported_kit), each refusing them once stale.
 Exit status: 0 = reports written (targets are judged by tests/test_twins.py against tests/unmet.toml), 2 = could
 not run (message on stderr).
 """
@@ -215,7 +218,7 @@ def kit_netlist(kit_cell):
     run = RUNS / "kit" / kit_cell
     out = run / f"{kit_cell}.rc.spice"
     stamp = run / "source"
-    key = f"{gds} {gds.stat().st_mtime_ns} {(ROOT / 'flow' / 'magic' / 'ext.tcl').stat().st_mtime_ns}\n"
+    key = kit_source_key(gds)
     if out.is_file() and stamp.is_file() and stamp.read_text() == key:
         return out
     if run.exists():
@@ -228,6 +231,31 @@ def kit_netlist(kit_cell):
     check_hv(out)
     stamp.write_text(key)
     return out
+
+
+def kit_source_key(gds):
+    """What a kit extraction was made from: the GDS and flow/magic/ext.tcl (their modification times)."""
+    return f"{gds} {gds.stat().st_mtime_ns} {(ROOT / 'flow' / 'magic' / 'ext.tcl').stat().st_mtime_ns}\n"
+
+
+def kit_extraction(kit_cell):
+    """The kit cell's extraction as `twins.py run` left it (kit_netlist is its one writer): the netlist, or
+    TwinError naming the file when it is missing or older than the kit's GDS or flow/magic/ext.tcl."""
+    gds = kit_hvl() / "gds" / f"{kit_cell}.gds"
+    if not gds.is_file():
+        raise TwinError(f"nokit: no kit GDS {gds}")
+    run = RUNS / "kit" / kit_cell
+    out, stamp = run / f"{kit_cell}.rc.spice", run / "source"
+    if not out.is_file() or not stamp.is_file():
+        raise TwinError(f"no kit extraction {rel(out)}: run `make twins` first")
+    if stamp.read_text() != kit_source_key(gds):
+        raise TwinError(f"{rel(out)} is older than {gds} or flow/magic/ext.tcl: run `make twins` first")
+    return out
+
+
+def rel(p):
+    p = pathlib.Path(p)
+    return str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)
 
 
 def check_hv(net):
@@ -787,10 +815,51 @@ def kit_figures(kit_cell, c, pins, spec, t, cache, outputs=None, sequence=False)
         fig["sites"] = kit_sites(kit_cell, spec["library"]["site_width_um"])
         fig["netlist"] = str(net.relative_to(ROOT)) if net.is_relative_to(ROOT) else str(net)
         fig["devices"] = check_hv(net)
+        # the extraction measured (its GDS and ext.tcl): a reader takes these figures only while it is current
+        fig["source"] = (net.parent / "source").read_text()
         if sequence:
             fig["outputs"] = dut.outputs
         cache[key] = fig
     return cache[key]
+
+
+def bench_conditions(t):
+    """The [bench] table a report was measured under (jobs, the run's parallelism, left out)."""
+    return {k: v for k, v in t["bench"].items() if k != "jobs"}
+
+
+def twin_report(cell, t):
+    """build/reports/twin/<cell>.json as `twins.py run` wrote it; TwinError naming the file when it is missing or
+    was measured under other [bench] conditions than tests/cases/twins.toml's."""
+    p = REPORTS / f"{cell}.json"
+    if not p.is_file():
+        raise TwinError(f"no twin report {rel(p)}: run `make twins` first")
+    r = json.loads(p.read_text())
+    if r.get("conditions") != bench_conditions(t):
+        raise TwinError(f"{rel(p)}: measured under other [bench] conditions than {rel(TWINS)}: run `make twins` first")
+    return r
+
+
+def reported_kit(cell, kit_cell, t, outputs=None, sequence=False):
+    """A kit cell's figures from the twin report of `cell` (the kit side is measured once, by `twins.py run`;
+    xor_compare.py, `measure --kit` and `sizing` read it). TwinError naming the file when the report holds no
+    figures of kit_cell in that bench (sequence or not) for those outputs, or when they were measured on an
+    extraction that is no longer current."""
+    r = twin_report(cell, t)
+    where = rel(REPORTS / f"{cell}.json")
+    fig = report_kits(r).get(kit_cell)
+    if fig is None:
+        raise TwinError(f"{where}: no figures of {kit_cell}")
+    if bool(r.get("bench")) != bool(sequence):
+        raise TwinError(f"{where}: {kit_cell} measured in the {'sequence' if r.get('bench') else 'side-pins-at-DC'} "
+                        f"bench, wanted the {'sequence' if sequence else 'side-pins-at-DC'} bench")
+    if outputs is not None and fig.get("outputs") != list(outputs):
+        raise TwinError(f"{where}: {kit_cell} measured on outputs {fig.get('outputs')}, wanted {list(outputs)}")
+    net = kit_extraction(kit_cell)
+    if ROOT / fig["netlist"] != net or fig.get("source") != (net.parent / "source").read_text():
+        raise TwinError(f"{where}: {kit_cell} measured on another extraction than {rel(net)}: run `make twins` "
+                        f"first")
+    return fig
 
 
 def twin_jobs(cell, c, tw):
@@ -803,7 +872,7 @@ def twin_jobs(cell, c, tw):
 def run_cell(cell, c, spec, t, cache):
     b = t["bench"]
     tw = (t.get("twin") or {}).get(cell)
-    rep = {"cell": cell, "step": "twin", "name": c["name"]}
+    rep = {"cell": cell, "step": "twin", "name": c["name"], "conditions": bench_conditions(t)}
     if tw is None:
         rep.update({"status": "no twin", "pass": False, "figure": "no twin",
                     "detail": f"no [twin.{cell}] in {TWINS.relative_to(ROOT)}", "targets": []})
@@ -1104,12 +1173,21 @@ def measure_one(net, subckt, cell, spec, t, kit_cell=None, tag=None):
                       sequence=seq)
     out = {"netlist": str(dut.net), "subckt": subckt, "cell": cell, "timing": fig["timing"]}
     if kit_cell:
-        tw = (t.get("twin") or {}).get(cell) or {}
-        if kit_cell not in (twin_kits(tw) if tw else []):
-            tw = next((v for v in (t.get("twin") or {}).values() if kit_cell in twin_kits(v)), {})
+        twins_ = t.get("twin") or {}
+        owner = cell if kit_cell in twin_kits(twins_.get(cell) or {"kit": []}) else \
+            next((k for k, v in twins_.items() if kit_cell in twin_kits(v)), None)
+        tw = twins_.get(owner, {})
         pair = tw and len(twin_kits(tw)) > 1
         outs = kit_outputs(tw, c, cell)[kit_cell] if pair else None
-        kit = kit_figures(kit_cell, c, tw.get("pins", {}), spec, t, {}, outs, seq)
+        if owner is None:
+            # no twin names it, so the build has not measured it: measured here
+            kit = kit_figures(kit_cell, c, {}, spec, t, {}, outs, seq)
+        else:
+            oc = signoff.load_cell(owner)
+            if (oc["inputs"], oc["functions"]) != (c["inputs"], c["functions"]):
+                raise TwinError(f"{kit_cell} is measured as the twin of {owner}, whose pins and functions are not "
+                                f"{cell}'s")
+            kit = reported_kit(owner, kit_cell, t, outs, seq)
         if pair:
             limits = {tg: limit_of(tw, tg) for tg in tw["limits"] if limit_of(tw, tg)[1] == kit_cell
                       and tg in ("delay", "transition", "energy")}
@@ -1151,7 +1229,8 @@ def sizing(spec, t):
         tw = (t.get("twin") or {}).get(cell)
         if not tw:
             raise TwinError(f"{TWINS.relative_to(ROOT)}: [sizing] names {cell}, which has no [twin.{cell}]")
-        kit = kit_figures(tw["kit"], c, tw.get("pins", {}), spec, t, {})
+        # the kit's extracted figures as `twins.py run` measured them (side pins at DC, as the variants below)
+        kit = reported_kit(cell, tw["kit"], t)
         d = RUNS / "sizing" / cell
         d.mkdir(parents=True, exist_ok=True)
         kit_sch = cdl_to_spice(kit_hvl() / "cdl" / f"{tw['kit']}.cdl", d / f"{tw['kit']}.sch.spice")

@@ -9,7 +9,10 @@ beside ours. A comparison, never a pass mark (the targets are judged by flow/twi
 
 Every row runs in flow/twins.py's sequence bench (a driver on every input, the twelve transitions between the four
 input states, 10 fF on every output; energy over one Gray cycle of input states from VPWR and the drivers), and
-its leakage per input state (DUT alone, inputs at DC). Conditions and quoted figures: tests/cases/xor_compare.toml;
+its leakage per input state (DUT alone, inputs at DC). The kit cells' extractions are twins.py's (build/run/twin/
+kit/<cell>/, never extracted here); where its twin report measured a cell and its kit pair in this same bench (a
+cell with pass inputs), the extracted rows of ours and of each kit cell are read from that report
+(build/reports/twin/<cell>.json), not simulated again. Conditions and quoted figures: tests/cases/xor_compare.toml;
 the bench: tests/cases/twins.toml [bench]. Exit 0 = written, 2 = could not run (message on stderr).
 """
 import argparse
@@ -322,6 +325,7 @@ def run(conf):
         raise CompareError("no logic cell under cells/ gives A^B and !(A^B)")
     jobs = {}                                       # name -> callable giving its figures
     meta = {}
+    seq = {}                                        # cell -> its twin report is of the sequence bench
     for cell, (c, kinds) in cells.items():
         tw = (t.get("twin") or {}).get(cell)
         if not tw or len(twins.twin_kits(tw)) < 2:
@@ -332,7 +336,17 @@ def run(conf):
         nets = {cn: twins.our_netlist(c, spec["corners"][cn]["rc"])
                 for cn in set(b["corners"]) | set(b["leakage_corners"])}
         extracted = all(nets.values())
-        if extracted:
+        # twins.py measured this cell and its kit pair already: in the sequence bench (a cell with pass inputs) its
+        # report holds the very figures this comparison needs, and they are read, not simulated again
+        rep = twins.twin_report(cell, t)
+        seq[cell] = bool(rep.get("bench"))
+        if extracted and seq[cell]:
+            want = {cn: str(n.relative_to(ROOT)) for cn, n in nets.items()}
+            if rep.get("status") != "measured" or rep["ours"].get("netlists") != want:
+                raise CompareError(f"{twins.rel(twins.REPORTS / f'{cell}.json')}: {cell} not measured on its "
+                                   f"extraction {sorted(set(want.values()))}: run `make twins` first")
+            jobs[f"{cell}:extracted"] = lambda f=slim(rep["ours"]): f
+        elif extracted:
             jobs[f"{cell}:extracted"] = lambda c=c, nets=nets, cell=cell: slim(twins.measure_all(
                 {cn: twins.Dut(n, c["name"], c) for cn, n in nets.items()}, spec, b, RUN / cell / "extracted",
                 c["name"], sequence=True))
@@ -342,26 +356,32 @@ def run(conf):
                       "transistors": devices(sch, c["name"]), "schematic": str(sch.relative_to(ROOT)),
                       "netlists": {cn: str(n.relative_to(ROOT)) for cn, n in nets.items() if n},
                       "kits": twins.kit_outputs(tw, c, cell), "pins": tw.get("pins", {})}
-    kit = {}
+    kit, kit_net = {}, {}
     for cell, m in meta.items():
         c = cells[cell][0]
         for k, outs in m["kits"].items():
             if k in kit:
                 continue
-            net = twins.kit_netlist(k)
+            if seq[cell]:
+                fig = twins.reported_kit(cell, k, t, outs, sequence=True)
+                net = ROOT / fig["netlist"]
+                jobs[f"{k}:extracted"] = lambda f=slim(fig): f
+            else:
+                net = twins.kit_extraction(k)
+                jobs[f"{k}:extracted"] = lambda k=k, net=net, c=c, outs=outs, p=m["pins"]: measure(
+                    twins.Dut(net, k, c, p, outs), spec, b, RUN / "kit" / k / "extracted", k)
+            kit_net[k] = net
             (RUN / "kit").mkdir(parents=True, exist_ok=True)
             cdl = twins.cdl_to_spice(twins.kit_hvl() / "cdl" / f"{k}.cdl", RUN / "kit" / f"{k}.sch.spice")
             kit[k] = {"sites": twins.kit_sites(k, spec["library"]["site_width_um"]),
                       "transistors": devices(cdl, k), "netlist": str(net.relative_to(ROOT)),
                       "cdl": str(cdl.relative_to(ROOT)), "outputs": outs}
             kit[k]["area_um2"] = kit[k]["sites"] * site
-            jobs[f"{k}:extracted"] = lambda k=k, net=net, c=c, outs=outs, p=m["pins"]: measure(
-                twins.Dut(net, k, c, p, outs), spec, b, RUN / "kit" / k / "extracted", k)
             jobs[f"{k}:schematic"] = lambda k=k, cdl=cdl, c=c, outs=outs, p=m["pins"]: measure(
                 twins.Dut(cdl, k, c, p, outs), spec, b, RUN / "kit" / k / "schematic", k)
         ks = list(m["kits"])
         jobs[f"{cell}:kitpair_shared"] = lambda ks=ks, m=m, c=c: shared(
-            [twins.Dut(twins.kit_netlist(k), k, c, m["pins"], m["kits"][k]) for k in ks], spec, b,
+            [twins.Dut(kit_net[k], k, c, m["pins"], m["kits"][k]) for k in ks], spec, b,
             RUN / "kit" / "shared", "+".join(ks))
     # hd at 1.8 V: its corners, its driver, its netlists
     hd = conf["hd"]

@@ -6,7 +6,8 @@ a logic cell without a layout or a report fails here):
 - Netgen matches the cell's Magic extraction against lib/guardcell.cdl as the block LVS reads it
   (flow/netgen/lvs_block.tcl; report build/reports/lvscdl/<cell>.json, `signoff.py lvscdl`, `make lvs`).
 
-Must-fail, per logic cell, on damaged copies of lib/guardcell.cdl run through the same scripts:
+Must-fail, per logic cell, on damaged copies of lib/guardcell.cdl run through the same scripts (the undamaged CDL
+through them is the build's own run: its reports are read):
 - one device's W just past the tool's limit: KLayout compares exactly (the deck sets no tolerance for the
   g5v0d10v5 devices), so one grid step (0.005 um) wider; Netgen allows the kit's relative W tolerance (read from
   its sky130A_setup.tcl), so the first grid step past it;
@@ -117,12 +118,20 @@ def test_klayout_lvs_catches_damaged_cdl(cell, case, tmp_path):
     assert not r["pass"], f"{cell}: CDL with {what} passed KLayout LVS: {r['detail']}"
 
 
+def build_report(step, cell):
+    p = BUILD / "reports" / step / f"{cell}.json"
+    assert p.is_file(), f"no report {p.relative_to(ROOT)}: the build's {step} step did not run (`make library`)"
+    return json.loads(p.read_text())
+
+
 @pytest.mark.parametrize("cell", LOGIC)
-def test_klayout_lvs_passes_undamaged_copy(cell, tmp_path):
-    """The same path with an unchanged copy of the CDL passes (the must-fail cases fail for their damage)."""
+def test_klayout_lvs_passes_undamaged_copy(cell):
+    """The same path with the undamaged CDL passes (the must-fail cases fail for their damage): the build's own run
+    of lvs_kl.py on lib/guardcell.cdl, read from its report (an unchanged copy is the same run)."""
     gds(cell)
-    r = run_damaged(cell, "none", CDL.read_text(), tmp_path)
-    assert r["pass"], r["detail"]
+    r = build_report("lvs_klayout", cell)
+    f = r["figure"]["cdl"]["lib/guardcell.cdl"]
+    assert r["pass"] and f["deck"] == "match", (r["detail"], f)
 
 
 # ---------------------------------------------------------------------------------------------------- Netgen
@@ -167,8 +176,9 @@ def test_netgen_cdl_catches_damage(cell, case, tmp_path):
     text = CDL.read_text()
     body = subckt_span(text, c["name"])
     if case == "none":
-        r = run_netgen_damaged(cell, case, text, tmp_path)
-        assert r["pass"], r["detail"]
+        # the undamaged CDL through the same script is the build's lvscdl run: its report, not a second run
+        r = build_report("lvscdl", cell)
+        assert r["pass"] and r["figure"] == "Circuits match uniquely.", r["detail"]
         return
     new, what = wider(body, kit_w_tolerance()) if case == "wider" else swapped(body, c)
     r = run_netgen_damaged(cell, case, text.replace(body, new), tmp_path)

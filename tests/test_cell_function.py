@@ -35,8 +35,9 @@ def gc_char(args, tmp_path, root=None):
     env = dict(os.environ, GUARDCELL_SPEC=str(session.SPEC_PATH))
     if root:
         env["GUARDCELL_ROOT"] = str(root)
-    return subprocess.run([str(GC_CHAR), *args, "--out", str(tmp_path / "out")], capture_output=True, text=True,
-                          cwd=ROOT, env=env, timeout=120)
+    # its own run folder (the trimmed models), not the build's build/run/char/<cell>/ that other modules read
+    return subprocess.run([str(GC_CHAR), *args, "--run", str(tmp_path / "run"), "--out", str(tmp_path / "out")],
+                          capture_output=True, text=True, cwd=ROOT, env=env, timeout=120)
 
 
 def test_cases_exist():

@@ -276,10 +276,10 @@ def test_missing_netlist_stops(private_reports):
         assert f"no extracted netlist {ext / rc / 'guardcell__nand2_1.spice'}" in r["detail"]
 
 
-def test_nokit(monkeypatch, tmp_path):
-    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+def test_nokit(monkeypatch, private_reports):
+    monkeypatch.setenv("PDK_ROOT", str(private_reports))
     with pytest.raises(chains.ChainError, match="nokit"):
-        chains.run(chains_file=one_chain_file(tmp_path))
+        chains.run(chains_file=one_chain_file(private_reports))
 
 
 def test_slower_netlist_fails_the_gate(private_reports):

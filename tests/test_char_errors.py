@@ -14,7 +14,9 @@ CASES = ROOT / "tests" / "cases"
 def gc_char(args, tmp_path, env=None):
     assert GC_CHAR.is_file(), "no target/release/gc-char: run `make setup` (cargo build --release)"
     e = dict(os.environ, **(env or {}))
-    return subprocess.run([str(GC_CHAR), *args, "--out", str(tmp_path)], capture_output=True, text=True,
+    # its own run folder (the trimmed models), not the build's build/run/char/<cell>/ that other modules read
+    run = ["--run", str(tmp_path / "run")] if args[:1] == ["cell"] else []
+    return subprocess.run([str(GC_CHAR), *args, *run, "--out", str(tmp_path)], capture_output=True, text=True,
                           cwd=ROOT, env=e, timeout=600)
 
 
@@ -27,6 +29,8 @@ def corner():
 
 @pytest.mark.parametrize("case,words", [
     ("stuck_output", ["measure did not trigger", "arc A->Y", "point slew", "load"]),
+    # a node with no capacitance at all: the step collapses and the run is halted at the policy's point limit
+    ("step_collapse", ["halted after", "time points", "max_points", "arc A->Y", "point slew", "load"]),
     ("singular", ["arc A->Y", "point slew", "load", "tran"]),
     ("missing_model", ["loading models and netlist", "unknown subckt"]),
 ])
@@ -77,7 +81,8 @@ def test_driver_that_reaches_no_pin_transition_names_cell_pin_corner(tmp_path):
     naming the cell, the corner, the arc and its pin (tests/cases/char_driver_stuck.spice)."""
     short, c = pass_cell()
     corner_ = corner()
-    p = gc_char(["cell", short, "--netlist", "schematic", "--driver", str(CASES / "char_driver_stuck.spice"),
+    # the cell's extracted netlist (a schematic's devices carry no diffusion geometry: tests/cases/char_step_collapse)
+    p = gc_char(["cell", short, "--driver", str(CASES / "char_driver_stuck.spice"),
                  "--corner", corner_], tmp_path)
     assert p.returncode == 1, p.stdout + p.stderr
     for w in [f"cell {c['name']}", f"corner {corner_}", "arc ", " pin ", "cannot reach a pin transition"]:

@@ -6,7 +6,7 @@ flow/klayout/damage_lvs.py (Magic reads the GDS for extraction, as for nand2_1 i
   extracted-function check;
 - the single contact of the restorer M4's source (n row, slot s0, VGND; cell.toml `cuts`) removed (`nocontact
   --net VGND`): LVS fails.
-The undamaged GDS through the same path passes."""
+The undamaged GDS through the same path passes (KLayout's: the build's own run, read from its report)."""
 import json
 import os
 import pathlib
@@ -91,12 +91,21 @@ def library_cdl():
 @pytest.mark.parametrize("case", ["good"] + sorted(CASES))
 def test_klayout_deck(case):
     cdl = library_cdl()
+    if case == "good":
+        # the undamaged GDS against the library CDL is the build's own lvs_kl.py run (the same default GDS): its
+        # report, not a second run
+        p = BUILD / "reports" / "lvs_klayout" / f"{CELL}.json"
+        assert p.is_file(), f"no report {p.relative_to(ROOT)}: the build's lvs_klayout step did not run"
+        r = json.loads(p.read_text())
+        f = r["figure"]["cdl"][str(cdl.relative_to(ROOT))]
+        assert r["pass"] and f["deck"] == "match", (r["detail"], f)
+        return
     rep = DMG / f"lvs_cpl_{case}" / "reports"
     p = sh(PY, "flow/klayout/lvs_kl.py", CELL, "--gds", damaged(case), "--cdl", cdl, "--tag", f"damage_cpl_{case}",
            "--reports", rep)
     assert p.returncode in (0, 1), f"lvs_kl.py could not run: {p.stdout}{p.stderr}"
     r = json.loads((rep / "lvs_klayout" / f"damage_cpl_{case}.json").read_text())
-    assert r["pass"] == (case == "good"), r["detail"]
+    assert not r["pass"], r["detail"]
 
 
 @pytest.fixture(scope="module")
@@ -119,9 +128,25 @@ def test_nxcut_netlist_written(nxcut_netlists):
     assert len(re.findall(r"^X\S*\s.*sky130_fd_pr__", text, re.M)) == 10
 
 
+def cards(path):
+    """A netlist's cards without comments and element names, sorted: two extractions of one circuit compare equal
+    whatever order and numbering Magic gave them."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    return sorted(" ".join(l.split()[1:]) if l[:1].upper() in "XCRMD" else " ".join(l.split())
+                  for l in text.splitlines() if l.strip() and not l.startswith("*"))
+
+
 @pytest.mark.parametrize("case", ["good", "nxcut"])
 def test_nxcut_extsim(nxcut_netlists, case):
-    """The extracted-function check on the same two netlists: the undamaged one passes, the cut one fails."""
+    """The extracted-function check on the same two netlists: the undamaged one passes, the cut one fails. The
+    undamaged GDS extracts to the circuit the build's extsim step checked (build/ext/<rc>/): its report is read."""
+    built = sorted((BUILD / "ext").glob(f"*/{TOP}.spice"))
+    if case == "good" and built and all(cards(b) == cards(nxcut_netlists[case]) for b in built):
+        p = BUILD / "reports" / "extsim" / f"{CELL}.json"
+        assert p.is_file(), f"no report {p.relative_to(ROOT)}: the build's extsim step did not run"
+        r = json.loads(p.read_text())
+        assert r["pass"], r["detail"]
+        return
     f = DMG / f"lvs_cpl_{case}" / "reports" / "extsim" / f"damage_cpl_{case}.json"
     f.unlink(missing_ok=True)
     p, f = gate("extsim", case, "--netlist", nxcut_netlists[case])

@@ -30,8 +30,18 @@ def table_rows(page, start):
     return [[c.strip() for c in line.strip("|").split(" | ")] for line in page.splitlines() if line.startswith(start)]
 
 
-def test_committed_pages_equal_regenerated():
-    diffs = datasheet.check()
+def test_committed_pages_equal_regenerated(tmp_path):
+    """The committed pages equal a regeneration: the pages written here from the committed views (text, cheap), the
+    pictures the build's (build/datasheets/, `make datasheets`: KLayout's rendering of the build's GDS, read rather
+    than rendered again)."""
+    built = ROOT / "build" / "datasheets"
+    for cell in CELLS:
+        png = built / f"{cell}.png"
+        assert png.is_file(), f"no {png.relative_to(ROOT)}: the build's datasheets step did not run"
+    datasheet.write(tmp_path, pictures=False)
+    for cell in CELLS:
+        shutil.copy(built / f"{cell}.png", tmp_path)
+    diffs = datasheet.compare(DOCS, tmp_path)
     assert not diffs, "docs/datasheets differs from a regeneration (make datasheets):\n" + "\n".join(diffs)
 
 

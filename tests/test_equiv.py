@@ -3,8 +3,10 @@ fixed-seed random mode (flow/yosys/equiv_sim.py, defaults in tests/cases/equiv.t
 
 Cases: tests/cases/equiv_small.v with its hand-written netlist (every logic cell once, 4 inputs, 2 outputs),
 tests/cases/equiv_eq16.v with a Yosys-mapped netlist (32 inputs), and every block's mapped and routed
-netlists in build/blocks/<block>/ (`make block`; blocks found by folder). Each must-fail case damages a copy of a correct netlist; the
-proof must then fail (exit 1) with a counter-example on which the two sides differ."""
+netlists in build/blocks/<block>/ (`make block`; blocks found by folder; the build proves those itself, and its
+reports build/reports/block/<block>_equiv_formal_{syn,routed}.json are read, not proved again). Each must-fail
+case damages a copy of a correct netlist; the proof must then fail (exit 1) with a counter-example on which the two
+sides differ."""
 import hashlib
 import json
 import os
@@ -32,12 +34,15 @@ NETLISTS = {
     "small": ("equiv_small", CASES / "equiv_small.v", CASES / "equiv_small_gate.v", MODELS, "y"),
     "eq16": ("eq16", CASES / "equiv_eq16.v", CASES / "equiv_eq16_gate.v", MODELS, "eq"),
 }
+# a block's netlist: the build proved it (flow/block.mk, the same script and inputs): its report
+BUILD_PROOF = {}
 for _b in blockflow.blocks():
     _info = blockflow.block_info(_b)
-    for _kind, _file in (("mapped", "syn"), ("routed", "routed_sim")):
+    for _kind, _file, _step in (("mapped", "syn", "syn"), ("routed", "routed_sim", "routed")):
         # a block's RTL may be several files: the first names the case, run() passes them all
         NETLISTS[f"{_b}_{_kind}"] = (_info["top"], _info["rtl"], _info["dir"] / f"{_info['top']}.{_file}.v",
                                      BLOCK_LIB / "guardcell.v", None)
+        BUILD_PROOF[f"{_b}_{_kind}"] = BUILD / "reports" / "block" / f"{_b}_equiv_formal_{_step}.json"
 
 
 def case(name):
@@ -107,8 +112,13 @@ MUST_FAIL = [(n, d) for n in NETLISTS for d in DAMAGE if d != "inputs_swapped" o
 @pytest.mark.parametrize("name", NETLISTS)
 def test_formal_proves_correct_netlist(tmp_path, name):
     top, rtl, net, models, _ = case(name)
-    r, rep = run(FORMAL, tmp_path, top, rtl, net, models)
-    assert r.returncode == 0, r.stdout + r.stderr
+    if name in BUILD_PROOF:
+        p = BUILD_PROOF[name]
+        assert p.is_file(), f"no report {p.relative_to(ROOT)}: the build's proof of {net.name} did not run"
+        rep = json.loads(p.read_text())
+    else:
+        r, rep = run(FORMAL, tmp_path, top, rtl, net, models)
+        assert r.returncode == 0, r.stdout + r.stderr
     assert rep["pass"] is True and rep["figure"] == "proved" and rep["step"] == "equiv_formal", rep
     assert rep["cells"] and rep["aig_ands"] > 0, rep
 

@@ -140,20 +140,17 @@ def _gc_cells(args, **kw):
 
 
 def test_gds_byte_reproducible(tmp_path):
-    outs = []
-    for k in ("a", "b"):
-        p = _gc_cells(["--tech", str(ROOT / "tech" / "rules.toml"), "--cells-dir", str(ROOT / "cells"), "--out", str(tmp_path / k)])
-        assert p.returncode == 0, p.stderr
-        outs.append(tmp_path / k)
-    files = sorted(f.relative_to(outs[0]) for f in outs[0].rglob("*") if f.is_file())
+    """A second run of the generator writes the very bytes of the build's (the views the sign-off checked): the
+    build's run is the first of the two, not run again here."""
+    out = tmp_path / "b"
+    p = _gc_cells(["--tech", str(ROOT / "tech" / "rules.toml"), "--cells-dir", str(ROOT / "cells"), "--out", str(out)])
+    assert p.returncode == 0, p.stderr
+    files = sorted(f.relative_to(out) for f in out.rglob("*") if f.is_file())
     assert len([f for f in files if f.suffix == ".gds"]) == len(CELLS) * (1 + 3)  # cells, taps + array + stagger
-    for f in files:
-        assert (outs[0] / f).read_bytes() == (outs[1] / f).read_bytes(), f"{f} differs between two builds"
-    # and equal to the views the sign-off checked
     for f in files:
         built = BUILD / f
         assert built.exists(), f"{built} missing (run `make cells`)"
-        assert built.read_bytes() == (outs[0] / f).read_bytes(), f"build/{f} is stale (run `make cells`)"
+        assert built.read_bytes() == (out / f).read_bytes(), f"{f} differs between the build's run and a second one"
 
 
 @pytest.mark.parametrize("case", sorted(p.name for p in (ROOT / "tests" / "cases").glob("rules_*.toml")))

@@ -26,13 +26,13 @@ with open(CASES / "liberty_edges.toml", "rb") as f:
     EDGES = tomllib.load(f)["edge"]
 
 
-def damage(case):
+def damage(case, workdir):
     if case["cell"] not in session.cell_intents():
         raise KeyError(f"{case['id']}: no cell folder for {case['cell']}")
     if L.read(session.LIB_DIR / LIBFILE).group("cell", case["cell"]) is None:
         pytest.fail(f"{case['id']}: {case['cell']} is not in lib/{LIBFILE} (not characterised yet)")
-    return D.damage(case, session.LIB_DIR / LIBFILE, SPEC["characterisation"]["leakage_gmin"],
-                    session.ROOT / "build" / "run" / "bench")
+    # the bench runs of a damage made by simulation: this test's own folder, not the build's build/run/bench/
+    return D.damage(case, session.LIB_DIR / LIBFILE, SPEC["characterisation"]["leakage_gmin"], workdir)
 
 
 def run_gate(gate, path):
@@ -60,7 +60,7 @@ def test_damaged_liberty_fails(case, tmp_path):
     """Each gate of must_fail catches the damage; a gate listed in tests/unmet.toml as missing this case
     (damage.<id>.<gate>) must still miss it (the row goes once it is caught)."""
     p = tmp_path / LIBFILE
-    p.write_text(L.write(damage(case)))
+    p.write_text(L.write(damage(case, tmp_path / "bench")))
     listed = unmet_rows()
     for gate in case["must_fail"]:
         fails = run_gate(gate, p)

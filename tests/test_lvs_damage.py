@@ -4,10 +4,12 @@ GDS for extraction):
 - the inner node of the series n-stack cut -> LVS fails AND the extracted function check fails;
 - A and B swapped in the layout -> LVS fails on its Final result (Netgen may print "Netlists match uniquely" first);
 - the mission's planted fault: aoi21_1 with A1 and B1 swapped in the layout -> LVS fails on its Final result.
-The undamaged GDS, through the same path, passes LVS and the function check."""
+The undamaged GDS, through the same path, passes LVS and the function check (its extraction is the circuit the build
+simulated, so the build's extsim report stands for that check; the damaged ones are simulated here)."""
 import json
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -45,10 +47,24 @@ def gate(step, case, *extra):
     return r
 
 
+def cards(path):
+    """A netlist's cards without comments and element names, sorted: two extractions of one circuit compare equal
+    whatever order and numbering Magic gave them."""
+    text = re.sub(r"\n\+", " ", pathlib.Path(path).read_text())
+    return sorted(" ".join(l.split()[1:]) if l[:1].upper() in "XCRMD" else " ".join(l.split())
+                  for l in text.splitlines() if l.strip() and not l.startswith("*"))
+
+
 def extsim_of(case, gds):
     r = gate("ext", case, "--layout", gds)
     net = BUILD / "run" / "ext" / f"damage_{case}" / f"{TOP}.rc.spice"
     assert net.exists(), r
+    built = sorted((BUILD / "ext").glob(f"*/{TOP}.spice"))
+    if built and all(cards(b) == cards(net) for b in built):
+        # the very circuit the build's extsim step checked (build/ext/<rc>/): its report, not a second simulation
+        rep = BUILD / "reports" / "extsim" / f"{CELL}.json"
+        assert rep.is_file(), f"no report {rep.relative_to(ROOT)}: the build's extsim step did not run"
+        return json.loads(rep.read_text())
     return gate("extsim", case, "--netlist", net)
 
 
@@ -107,7 +123,9 @@ def test_wrong_width_fails_on_property_errors(tmp_path):
     bad.write_text(text.replace(line, line.replace(f"w={line.split('w=')[1].split()[0]}", f"w={w - 0.05:g}")))
     run = tmp_path / "run"
     run.mkdir()
-    net = signoff.extract(run, BUILD / "cells" / CELL / f"{TOP}.mag", c["name"], "lvs", run / "x.spice", "m.log")
+    # the layout side: the build's LVS extraction of the cell's .mag (signoff.py lvs), read rather than made again
+    net = BUILD / "run" / "lvs" / CELL / f"{c['name']}.lvs.spice"
+    assert net.is_file(), f"no {net.relative_to(ROOT)}: the build's lvs step of {CELL} did not run"
     ok, fig, detail = signoff.netgen(run, net, TOP, bad, TOP)
     assert not ok and "property errors" in fig, (fig, detail)
     assert "Circuits match uniquely" in fig

@@ -1,7 +1,8 @@
 """The trimmed model file (gc-char models, crates/gc-char/src/models.rs) gives the same device behaviour as the
 kit's whole library: a DC operating point and one transient of each device (the spec's nfet and pfet) at every
-corner of the spec, equal to the printed digits (12 significant). A kit without the section, or without the
-devices, stops with nokit naming the file."""
+corner of the spec, equal to the printed digits (12 significant). The file is the one characterisation loaded
+when the build trimmed that process (build/run/char/<cell>/), else trimmed here. A kit without the section, or
+without the devices, stops with nokit naming the file."""
 import os
 import pathlib
 import re
@@ -74,12 +75,23 @@ def run_ngspice(text, path):
     return vals
 
 
+def trimmed_file(proc, tmp_path):
+    """The trimmed model file of a process: the one characterisation loaded (build/run/char/<cell>/, written by the
+    build's `gc-char cell`; every cell's the same bytes) when the build trimmed that process, else trimmed here."""
+    built = sorted((ROOT / "build" / "run" / "char").glob(f"*/models_{proc}.spice"))
+    if built:
+        for b in built[1:]:
+            assert b.read_bytes() == built[0].read_bytes(), f"{b} differs from {built[0]}"
+        return built[0]
+    r = gc_char_models(proc, tmp_path)
+    assert r.returncode == 0, r.stderr
+    return tmp_path / f"models_{proc}.spice"
+
+
 @pytest.mark.parametrize("corner", sorted(SPEC["corners"]))
 def test_trimmed_equals_full(corner, tmp_path):
     proc = SPEC["corners"][corner]["process"]
-    r = gc_char_models(proc, tmp_path)
-    assert r.returncode == 0, r.stderr
-    trimmed = tmp_path / f"models_{proc}.spice"
+    trimmed = trimmed_file(proc, tmp_path)
     text = trimmed.read_text()
     assert text.count(".subckt") == 2 and LIB["nfet"] in text and LIB["pfet"] in text
     assert len(text) < kit_lib().parent.joinpath("continuous", "models_fet.spice").stat().st_size / 2

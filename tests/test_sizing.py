@@ -76,17 +76,20 @@ def fitted(request, tmp_path_factory):
 def direct(tmp, corner, rows):
     """Simulate rows of (tag, kind, model, w, l, load_ff, edge) with this file's own deck: kind "r" = the device's
     gate on, its far terminal stepped, the 50 % delay into the load (ps); kind "cg"/"cd" = charge into the gate /
-    drain over a rail-to-rail swing (fC). Models: the trimmed file `gc-char models` writes (its equality with
-    the kit's full library is tests/test_models_trim.py's)."""
+    drain over a rail-to-rail swing (fC). Models: the trimmed file `gc-char models` writes, the build's copy when it
+    has one (its equality with the kit's full library is tests/test_models_trim.py's)."""
     spec = load_toml(SPEC)
     cv = spec["corners"][corner]
     vdd, nfet = cv["vdd_v"], spec["library"]["nfet"]
-    mdir = tmp / "models"
-    p = subprocess.run([str(GC_CHAR), "models", "--process", cv["process"], "--out", str(mdir)], cwd=ROOT,
-                       capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
-    lines = [f"* test_sizing direct {corner}", f'.include "{mdir / ("models_" + cv["process"] + ".spice")}"',
-             f".temp {cv['temperature_c']}", f"vdd vdd 0 {vdd}"]
+    # the trimmed file characterisation loaded when the build trimmed this process, else trimmed here
+    built = sorted((ROOT / "build" / "run" / "char").glob(f"*/models_{cv['process']}.spice"))
+    models = built[0] if built else tmp / "models" / f"models_{cv['process']}.spice"
+    if not built:
+        p = subprocess.run([str(GC_CHAR), "models", "--process", cv["process"], "--out", str(models.parent)],
+                           cwd=ROOT, capture_output=True, text=True)
+        assert p.returncode == 0, p.stderr
+    lines = [f"* test_sizing direct {corner}", f'.include "{models}"', f".temp {cv['temperature_c']}",
+             f"vdd vdd 0 {vdd}"]
     meas = []
     for tag, kind, model, w, l, load, edge in rows:
         n = model == nfet
@@ -170,11 +173,12 @@ def test_bad_sizing_file(case, tmp_path):
     assert f"{bad}: {case['key']}: " in p.stderr and case["error"] in p.stderr, p.stderr
 
 
-def test_the_cases_file_is_valid_as_shipped():
-    """The undamaged file loads (the damage, not something else, is what the cases catch)."""
-    for cell in SIZED:
-        p = gc_char(["size", cell, "--fit-only"], timeout=300)
-        assert p.returncode == 0, p.stderr
+def test_the_cases_file_is_valid_as_shipped(fitted):
+    """The undamaged file loads (the damage, not something else, is what the cases catch): the fit of every sized
+    cell from its shipped sizing.toml ran (exit 0, the `fitted` fixture's run, shared rather than run twice) and
+    fitted its corners."""
+    cell, fits, _ = fitted
+    assert fits, f"cells/{cell}/sizing.toml: no corner fitted"
 
 
 # ------------------------------------------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 xnor2_1 pair), both extracted with Magic, in flow/twins.py's bench: every target not met has its row in
 tests/unmet.toml and no row outlives its target; the bench reproduces the issue's kit figures; and it catches a DUT
 slower than the kit (device W halved, and W 2 % narrower: just past), in the sequence bench too (a load inside the
-cell; the factor limits just past on each side)."""
+cell; the factor limits just past on each side). The kit side is extracted and measured once, by `twins.py run`:
+the tests take its figures from the reports, and its readers refuse a missing or stale copy."""
 import json
 import re
 import sys
@@ -233,11 +234,24 @@ def kit_xor2():
     return k, twin_report("cplxor2_1")["kits"][k]
 
 
-@pytest.mark.parametrize("kind", ["none", "load_x3", "w_0.98"])
+def test_kit_xor2_itself_misses_the_pair_delay_limit(kit_xor2):
+    """The undamaged case of the sequence bench's must-fail, from the build's figures (the twin report; the kit side
+    is measured once, by `twins.py run`): the kit's own xor2_1 meets every figure at factor 1 (it is the reference)
+    and its width, but misses the 0.95 x delay limit of the pair at every corner."""
+    kit_cell, kit = kit_xor2
+    b = TWINS["bench"]
+    rows = twins.judge("cplxor2_1", kit, kit, ["delay", "transition", "energy"], b)
+    assert rows and all(t["met"] for t in rows), rows
+    _, limits = pair_limits()
+    pair = twins.judge("cplxor2_1", kit, {kit_cell: kit}, ["sites", "delay"], b,
+                       {tg: limits[tg] for tg in ("sites", "delay")})
+    assert [t["met"] for t in pair] == [True] + [False] * len(b["corners"]), pair
+
+
+@pytest.mark.parametrize("kind", ["load_x3", "w_0.98"])
 def test_sequence_bench_catches_a_slower_dut(kind, kit_xor2, spec, tmp_path):
-    """Must-fail in the sequence bench: the kit's own extracted xor2_1 measured again equals itself (every figure met
-    at factor 1) but misses the 0.95 x delay limit of the pair; damaged (20 fF more on X, or every W 2 % narrower:
-    just past) it misses delay at factor 1 at every corner."""
+    """Must-fail in the sequence bench: the kit's own extracted xor2_1, damaged (20 fF more on X, or every W 2 %
+    narrower: just past), misses delay at factor 1 at every corner against its figures in the twin report."""
     kit_cell, kit = kit_xor2
     net = damaged(ROOT / kit["netlist"], tmp_path / f"{kit_cell}_{kind}.spice", kind, pin="X")
     dut = twins.Dut(net, kit_cell, signoff.load_cell("cplxor2_1"), outputs=["X"])
@@ -245,14 +259,6 @@ def test_sequence_bench_catches_a_slower_dut(kind, kit_xor2, spec, tmp_path):
     fig = twins.measure_all({cn: dut for cn in b["corners"]}, spec, b, tmp_path / "run", kind, leakage=False,
                             sequence=True)
     rows = twins.judge("cplxor2_1", fig, kit, ["delay", "transition", "energy"], b)
-    if kind == "none":
-        assert all(t["met"] and t["ours"] == pytest.approx(t["kit"], rel=1e-9) for t in rows), rows
-        _, limits = pair_limits()
-        fig["sites"] = kit["sites"]
-        pair = twins.judge("cplxor2_1", fig, {kit_cell: kit}, ["sites", "delay"], b,
-                           {tg: limits[tg] for tg in ("sites", "delay")})
-        assert [t["met"] for t in pair] == [True] + [False] * len(b["corners"]), pair
-        return
     delay = [t for t in rows if ".delay." in t["id"]]
     assert delay and not any(t["met"] for t in delay), delay
     if kind == "load_x3":
@@ -318,21 +324,9 @@ def test_unknown_port_stops(tmp_path):
         twins.conn(dut.ports, dut.mapping({"A": "a", "B": "b", "Y": "y"}, "vp", "vb"), net)
 
 
-def test_extracted_path_is_ready(spec, monkeypatch):
-    """Until the layout lands there is no build/ext/<rc>/guardcell__cplxor2_1.spice: a stand-in (the schematic with
-    diffusion terms, so it passes as an extraction) read through the same our_netlist is measured in the sequence
-    bench and judged on every target named, each row at its limit (factor x the kit figure it names)."""
-    c = signoff.load_cell("cplxor2_1")
-    d = BUILD / "run" / "twin" / "test_standin"
-    d.mkdir(parents=True, exist_ok=True)
-    net = d / f"{c['name']}.spice"
-    net.write_text("\n".join(l + " ad=0.2 as=0.2 pd=1.8 ps=1.8" if l.startswith("XM") else l
-                             for l in signoff.schematic("cplxor2_1").read_text().splitlines()) + "\n")
-    monkeypatch.setattr(twins, "our_netlist", lambda cc, rc: net)
-    monkeypatch.setattr(twins, "RUNS", d / "runs")
-    r0 = twin_report("cplxor2_1")
-    cache = {twins.kit_key(k, f["outputs"], True): f for k, f in r0["kits"].items()}
-    rep = twins.run_cell("cplxor2_1", c, spec, TWINS, cache)
+def check_pair_report(rep, kits):
+    """A measured report of cplxor2_1 judged on every target named, each row at its limit (factor x the kit figure it
+    names), the energy against the pair's sum, and its doc rows judged (no schematic stand-in)."""
     b = TWINS["bench"]
     assert rep["status"] == "measured", rep["detail"]
     ids = [t["id"] for t in rep["targets"]]
@@ -340,9 +334,90 @@ def test_extracted_path_is_ready(spec, monkeypatch):
                                                for tg in ("delay", "transition", "energy")]
     for t in rep["targets"]:
         assert t["met"] == (t["ours"] <= t["limit"]) and t["limit"] == pytest.approx(t["factor"] * t["kit"]), t
-    kits = r0["kits"]
     for cn in b["corners"]:
         e = next(t for t in rep["targets"] if t["id"] == f"twin.cplxor2_1.energy.{cn}")
         assert e["kit"] == pytest.approx(sum(k["timing"][cn]["energy_pj"] for k in kits.values()))
     rows = twins.pair_rows(rep, b)
     assert not any("(schematic" in r for r in rows) and all(r.endswith(("| yes |", "| NO |")) for r in rows), rows
+
+
+def test_extracted_path_is_ready(spec, monkeypatch):
+    """The pair is judged on our extraction: once the cell is drawn the build measured it (its twin report, read
+    here, not measured again); until then there is no build/ext/<rc>/guardcell__cplxor2_1.spice and a stand-in (the
+    schematic with diffusion terms, so it passes as an extraction) read through the same our_netlist is measured in
+    the sequence bench, in this module's own run folder. Either way every target named is judged at its limit."""
+    r0 = twin_report("cplxor2_1")
+    kits = r0["kits"]
+    if r0["status"] == "measured":
+        check_pair_report(r0, kits)
+        return
+    c = signoff.load_cell("cplxor2_1")
+    d = BUILD / "run" / "test_twins" / "standin"
+    d.mkdir(parents=True, exist_ok=True)
+    net = d / f"{c['name']}.spice"
+    net.write_text("\n".join(l + " ad=0.2 as=0.2 pd=1.8 ps=1.8" if l.startswith("XM") else l
+                             for l in signoff.schematic("cplxor2_1").read_text().splitlines()) + "\n")
+    monkeypatch.setattr(twins, "our_netlist", lambda cc, rc: net)
+    monkeypatch.setattr(twins, "RUNS", d / "runs")
+    cache = {twins.kit_key(k, f["outputs"], True): f for k, f in kits.items()}
+    check_pair_report(twins.run_cell("cplxor2_1", c, spec, TWINS, cache), kits)
+
+
+# ---------------------------------------------------------------------------------------------- the kit side, once
+def test_kit_side_read_from_the_twins_run():
+    """Every kit figure of the reports was measured on the one extraction of its kit cell that `twins.py run` made
+    (kit_extraction: current against the kit's GDS and ext.tcl), and every report states the bench it was measured
+    under: the readers (xor_compare.py, `twins.py measure --kit`, `sizing`) take them from there."""
+    for cell in LOGIC_CELLS:
+        r = twin_report(cell)
+        assert r["conditions"] == twins.bench_conditions(TWINS), cell
+        for k, fig in twins.report_kits(r).items():
+            net = twins.kit_extraction(k)
+            assert ROOT / fig["netlist"] == net and fig["source"] == (net.parent / "source").read_text(), (cell, k)
+            outs = fig.get("outputs") if r.get("kits") else None
+            assert twins.reported_kit(cell, k, TWINS, outs, bool(r.get("bench"))) == fig
+
+
+def test_reported_kit_refuses_a_missing_or_stale_report(tmp_path, monkeypatch):
+    """A reader of the kit figures fails naming the report when it is missing, measured under other [bench]
+    conditions, in the other bench, on other outputs, or on an extraction older than the kit's GDS."""
+    r = twin_report("cplxor2_1")
+    k = "sky130_fd_sc_hvl__xor2_1"
+    monkeypatch.setattr(twins, "REPORTS", tmp_path)
+    where = f"{tmp_path / 'cplxor2_1.json'}"
+    with pytest.raises(twins.TwinError, match=re.escape(f"no twin report {where}")):
+        twins.reported_kit("cplxor2_1", k, TWINS, ["X"], True)
+
+    def write(rep):
+        (tmp_path / "cplxor2_1.json").write_text(json.dumps(rep))
+    write(dict(r, conditions=dict(r["conditions"], load_ff=r["conditions"]["load_ff"] * 2)))
+    with pytest.raises(twins.TwinError, match=re.escape(where) + ": measured under other \\[bench\\] conditions"):
+        twins.reported_kit("cplxor2_1", k, TWINS, ["X"], True)
+    write(r)
+    assert twins.reported_kit("cplxor2_1", k, TWINS, ["X"], True) == r["kits"][k]
+    with pytest.raises(twins.TwinError, match=re.escape(where) + ": .* the side-pins-at-DC bench"):
+        twins.reported_kit("cplxor2_1", k, TWINS, ["X"], False)
+    with pytest.raises(twins.TwinError, match=re.escape(where) + ": .* wanted \\['Y'\\]"):
+        twins.reported_kit("cplxor2_1", k, TWINS, ["Y"], True)
+    kits = dict(r["kits"], **{k: dict(r["kits"][k], source="an older extraction\n")})
+    write(dict(r, kits=kits))
+    with pytest.raises(twins.TwinError, match=re.escape(where) + ": .* another extraction"):
+        twins.reported_kit("cplxor2_1", k, TWINS, ["X"], True)
+
+
+def test_kit_extraction_refuses_a_stale_one(tmp_path, monkeypatch):
+    """The readers never extract: a kit extraction missing, or made from another GDS or ext.tcl than the current
+    ones, stops them naming the file (`make twins` redoes it)."""
+    k = "sky130_fd_sc_hvl__nor2_1"
+    monkeypatch.setattr(twins, "RUNS", tmp_path)
+    net = tmp_path / "kit" / k / f"{k}.rc.spice"
+    with pytest.raises(twins.TwinError, match=re.escape(f"no kit extraction {net}")):
+        twins.kit_extraction(k)
+    d = tmp_path / "kit" / k
+    d.mkdir(parents=True)
+    (d / f"{k}.rc.spice").write_text("* stand-in\n")
+    (d / "source").write_text("another GDS 0 0\n")
+    with pytest.raises(twins.TwinError, match="is older than"):
+        twins.kit_extraction(k)
+    (d / "source").write_text(twins.kit_source_key(twins.kit_hvl() / "gds" / f"{k}.gds"))
+    assert twins.kit_extraction(k) == d / f"{k}.rc.spice"

@@ -17,10 +17,15 @@ import xor_compare  # noqa: E402
 CONF = xor_compare.load_conf()
 
 
+def results():
+    """The last run's figures (build/run/twin/compare/xor_compare.json); missing: the test fails naming it."""
+    assert xor_compare.JSON.is_file(), f"no {xor_compare.JSON.relative_to(ROOT)}: run `make xor-compare`"
+    return json.loads(xor_compare.JSON.read_text())
+
+
 def test_committed_doc_is_current(tmp_path):
     """docs/xor_compare.md equals the doc written from the last run's figures (`make xor-compare`)."""
-    assert xor_compare.JSON.is_file(), f"no {xor_compare.JSON.relative_to(ROOT)}: run `make xor-compare`"
-    res = json.loads(xor_compare.JSON.read_text())
+    res = results()
     out = tmp_path / "xor_compare.md"
     xor_compare.write_doc(res, CONF, out)
     assert out.read_text() == (ROOT / "docs" / "xor_compare.md").read_text(), \
@@ -30,7 +35,7 @@ def test_committed_doc_is_current(tmp_path):
 def test_run_covers_every_row():
     """The run measured ours (schematic, and extracted where it exists), each kit cell extracted and from its CDL,
     the pair on one driver set, and each hd cell, at every corner of its bench."""
-    res = json.loads(xor_compare.JSON.read_text())
+    res = results()
     figs = res["figures"]
     for cell, m in res["ours"].items():
         assert f"{cell}:schematic" in figs and (f"{cell}:extracted" in figs) == m["extracted"]
@@ -41,6 +46,25 @@ def test_run_covers_every_row():
         f = figs[f"{k}:hd"]
         assert set(f["timing"]) == set(CONF["hd"]["corners"])
         assert set(CONF["hd"]["leakage_corners"]) <= set(f["leakage_nw"])
+
+
+def test_extracted_rows_are_the_twin_reports():
+    """One kit-side run serves both: the extracted rows of ours and of each kit cell are the figures of the twin
+    report (flow/twins.py measured them in the same sequence bench), the kit netlists its one extraction."""
+    res = results()
+    t = xor_compare.twins.load_twins()
+
+    def slim(fig):                    # as the run writes it: the windows stay in the run folders
+        return {k: v for k, v in xor_compare.slim(fig).items() if k != "windows"}
+    for cell, m in res["ours"].items():
+        rep = xor_compare.twins.twin_report(cell, t)
+        assert rep.get("bench"), f"{cell}: its twin report is not of the sequence bench"
+        if m["extracted"]:
+            assert res["figures"][f"{cell}:extracted"] == slim(rep["ours"]), cell
+        for k, outs in m["kits"].items():
+            fig = xor_compare.twins.reported_kit(cell, k, t, outs, sequence=True)
+            assert res["figures"][f"{k}:extracted"] == slim(fig), k
+            assert ROOT / res["kit"][k]["netlist"] == xor_compare.twins.kit_extraction(k), k
 
 
 def paper_table():
@@ -124,7 +148,7 @@ def test_nokit(monkeypatch, tmp_path):
 
 def test_extracted_rows_when_drawn(tmp_path):
     """With our extraction measured, its rows replace "not drawn yet" and the ranking uses the extracted level."""
-    res = json.loads(xor_compare.JSON.read_text())
+    res = results()
     for cell, m in res["ours"].items():
         m["extracted"] = True
         res["figures"][f"{cell}:extracted"] = res["figures"][f"{cell}:schematic"]

@@ -175,6 +175,7 @@ pub fn characterise(
             Models::Full => "full".into(),
         },
         steps: rel(repo, &steps.path),
+        step_policy: steps.describe(),
         step_scale: steps.scale,
         sample: sample.iter().map(|&(i, j)| [i, j]).collect(),
     };

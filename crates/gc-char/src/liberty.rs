@@ -48,6 +48,18 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   index_1 / slew threshold span) and the output is within {} % of its rail at the end of every hold. The inner", num(100.0 * spec.f64("characterisation.full_rail_fraction")?)).unwrap();
     writeln!(o, "   node of a series stack drifts on below threshold after the output settles, so the energy is defined for this W.").unwrap();
     let mid = (slews.len() / 2, loads1.len() / 2);
+    // the transients' time-step policy (tech/char.toml), one for every logic cell of the library
+    let mut pols: Vec<&str> = cells.iter().filter(|c| c.kind == "logic").map(|c| c.step_policy.as_str()).collect();
+    pols.sort();
+    pols.dedup();
+    match pols.as_slice() {
+        [] => {}
+        [p] if !p.is_empty() => {
+            writeln!(o, "   Transients: {p} (tech/char.toml);").unwrap();
+            writeln!(o, "   `make converge` checks every cell against a 4x finer step at the tables' corners and centre.").unwrap();
+        }
+        _ => return Err(format!("the cells were characterised with different or unstated time-step policies: {pols:?}")),
+    }
     writeln!(o, "   Side inputs: an arc with several sensitising states of the other inputs takes, per output edge, the state with").unwrap();
     writeln!(o, "   the largest delay at the middle index point (index_1[{}], index_2[{}]), every state simulated there; that edge's", mid.0, mid.1).unwrap();
     writeln!(o, "   tables and the capacitance of the input edge causing it come from that state.").unwrap();

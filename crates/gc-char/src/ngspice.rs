@@ -1,9 +1,12 @@
 //! libngspice through FFI: one instance per process. ngSpice_Command returns 0 even on errors, so
 //! every command's stderr output (captured by the print callback) is read and judged here.
+//! A transient runs in ngspice's background thread (`bg_tran`) while this thread counts its accepted time points
+//! (the data callback) and halts it past a limit: a damaged netlist whose step collapses stops with an error
+//! naming the limit instead of running on (limits by count, never by seconds).
 
 use std::ffi::{c_char, c_int, c_short, c_void, CStr, CString};
-use std::sync::atomic::{AtomicBool, Ordering};
-use std::sync::Mutex;
+use std::sync::atomic::{AtomicBool, AtomicUsize, Ordering};
+use std::sync::{Condvar, Mutex};
 
 use crate::spec::Res;
 
@@ -21,14 +24,16 @@ type SendChar = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 type SendStat = extern "C" fn(*mut c_char, c_int, *mut c_void) -> c_int;
 type ControlledExit = extern "C" fn(c_int, bool, bool, c_int, *mut c_void) -> c_int;
 type BgRunning = extern "C" fn(bool, c_int, *mut c_void) -> c_int;
+type SendData = extern "C" fn(*mut c_void, c_int, c_int, *mut c_void) -> c_int;
+type SendInitData = extern "C" fn(*mut c_void, c_int, *mut c_void) -> c_int;
 
 extern "C" {
     fn ngSpice_Init(
         printfcn: Option<SendChar>,
         statfcn: Option<SendStat>,
         ngexit: Option<ControlledExit>,
-        sdata: *mut c_void,
-        sinitdata: *mut c_void,
+        sdata: Option<SendData>,
+        sinitdata: Option<SendInitData>,
         bgtrun: Option<BgRunning>,
         userdata: *mut c_void,
     ) -> c_int;
@@ -41,6 +46,29 @@ static STDOUT: Mutex<Vec<String>> = Mutex::new(Vec::new());
 static STDERR: Mutex<Vec<String>> = Mutex::new(Vec::new());
 static EXITED: AtomicBool = AtomicBool::new(false);
 static INIT: AtomicBool = AtomicBool::new(false);
+/// accepted time points of the running analysis, the limit (0: none), and the background thread's exits
+static POINTS: AtomicUsize = AtomicUsize::new(0);
+static LIMIT: AtomicUsize = AtomicUsize::new(0);
+static BG_EXITS: AtomicUsize = AtomicUsize::new(0);
+static BG: (Mutex<()>, Condvar) = (Mutex::new(()), Condvar::new());
+
+fn wake() {
+    let _g = BG.0.lock().unwrap();
+    BG.1.notify_all();
+}
+
+extern "C" fn cb_data(_v: *mut c_void, _n: c_int, _id: c_int, _u: *mut c_void) -> c_int {
+    let n = POINTS.fetch_add(1, Ordering::SeqCst) + 1;
+    let lim = LIMIT.load(Ordering::SeqCst);
+    if lim > 0 && n == lim + 1 {
+        wake();
+    }
+    0
+}
+
+extern "C" fn cb_initdata(_v: *mut c_void, _id: c_int, _u: *mut c_void) -> c_int {
+    0
+}
 
 extern "C" fn cb_print(s: *mut c_char, _id: c_int, _u: *mut c_void) -> c_int {
     if s.is_null() {
@@ -70,7 +98,12 @@ extern "C" fn cb_exit(status: c_int, _unload: bool, _quit: bool, _id: c_int, _u:
     0
 }
 
-extern "C" fn cb_bg(_running: bool, _id: c_int, _u: *mut c_void) -> c_int {
+/// Called when the background thread starts (false) and when it has exited (true).
+extern "C" fn cb_bg(exited: bool, _id: c_int, _u: *mut c_void) -> c_int {
+    if exited {
+        BG_EXITS.fetch_add(1, Ordering::SeqCst);
+    }
+    wake();
     0
 }
 
@@ -102,8 +135,8 @@ impl Session {
                 Some(cb_print),
                 Some(cb_stat),
                 Some(cb_exit),
-                std::ptr::null_mut(),
-                std::ptr::null_mut(),
+                Some(cb_data),
+                Some(cb_initdata),
                 Some(cb_bg),
                 std::ptr::null_mut(),
             )
@@ -146,6 +179,54 @@ impl Session {
             self.solve_seconds += t0.elapsed().as_secs_f64();
         }
         let errs = self.take_errors();
+        if r != 0 || !errs.is_empty() || EXITED.load(Ordering::SeqCst) {
+            return Err(format!("ngspice `{c}`: {}", if errs.is_empty() { format!("returned {r}") } else { errs.join(" | ") }));
+        }
+        Ok(())
+    }
+
+    /// One transient (`tran ...`) in ngspice's background thread, halted once it has accepted more than `max_points`
+    /// time points; any non-note stderr line is an Err, as with `cmd`.
+    pub fn tran(&mut self, c: &str, max_points: usize) -> Res<()> {
+        if EXITED.load(Ordering::SeqCst) {
+            return Err("ngspice has exited".into());
+        }
+        if !c.starts_with("tran ") || max_points == 0 {
+            return Err(format!("not a transient with a point limit: `{c}`, limit {max_points}"));
+        }
+        STDERR.lock().unwrap().clear();
+        let cs = CString::new(format!("bg_{c}")).map_err(|_| "command holds a NUL byte".to_string())?;
+        let t0 = std::time::Instant::now();
+        POINTS.store(0, Ordering::SeqCst);
+        LIMIT.store(max_points, Ordering::SeqCst);
+        let exits0 = BG_EXITS.load(Ordering::SeqCst);
+        let r = unsafe { ngSpice_Command(cs.as_ptr() as *mut c_char) };
+        let mut halted = false;
+        let mut g = BG.0.lock().unwrap();
+        while r == 0 && BG_EXITS.load(Ordering::SeqCst) == exits0 && !EXITED.load(Ordering::SeqCst) {
+            if !halted && POINTS.load(Ordering::SeqCst) > max_points {
+                drop(g);
+                let h = CString::new("bg_halt").unwrap();
+                unsafe { ngSpice_Command(h.as_ptr() as *mut c_char) };
+                halted = true;
+                g = BG.0.lock().unwrap();
+                continue;
+            }
+            // woken by the data callback past the limit or by the thread's exit; the wait bound only re-checks
+            g = BG.1.wait_timeout(g, std::time::Duration::from_millis(20)).unwrap().0;
+        }
+        drop(g);
+        LIMIT.store(0, Ordering::SeqCst);
+        self.solve_seconds += t0.elapsed().as_secs_f64();
+        let errs = self.take_errors();
+        if halted {
+            return Err(format!(
+                "ngspice `{c}` halted after {max_points} time points (the limit per transient, tech/char.toml [steps] \
+                 max_points): its time step collapsed, as it does on a node with no capacitance at all (a netlist \
+                 whose devices carry no diffusion geometry ad/as/pd/ps: characterise the extracted one){}",
+                if errs.is_empty() { String::new() } else { format!(" ({})", errs.join(" | ")) }
+            ));
+        }
         if r != 0 || !errs.is_empty() || EXITED.load(Ordering::SeqCst) {
             return Err(format!("ngspice `{c}`: {}", if errs.is_empty() { format!("returned {r}") } else { errs.join(" | ") }));
         }

@@ -115,6 +115,9 @@ pub struct CellResult {
     pub steps: String,
     #[serde(default = "one")]
     pub step_scale: f64,
+    /// the policy in words (the Liberty header states it)
+    #[serde(default)]
+    pub step_policy: String,
     /// the table points simulated when only a sample was asked for ([i, j]); empty = every point. A sampled result
     /// is a convergence reference, never merged into a Liberty.
     #[serde(default, skip_serializing_if = "Vec::is_empty")]

@@ -130,7 +130,7 @@ impl<'a> Ctx<'a> {
             }
             self.ng.cmd("destroy all")?;
             let tran = self.steps.tran(full, window, tend);
-            self.ng.cmd(&tran)?;
+            self.ng.tran(&tran, self.steps.max_points)?;
             self.runs += 1;
             let t = self.ng.vec("time")?;
             self.points += t.len();
@@ -189,7 +189,7 @@ impl<'a> Ctx<'a> {
         }
         self.ng.cmd("destroy all")?;
         let tran = self.steps.tran(basis / span, window, tend);
-        self.ng.cmd(&tran)?;
+        self.ng.tran(&tran, self.steps.max_points)?;
         self.runs += 1;
         let t = self.ng.vec("time")?;
         self.points += t.len();

@@ -19,6 +19,8 @@ pub struct StepPolicy {
     pub first_step_per_ramp: f64,
     pub first_step_min: f64,
     pub first_step_max: f64,
+    /// the most time points one transient may take (ngspice.rs halts it past them)
+    pub max_points: usize,
     pub scale: f64,
     /// the truncation-error control's exponent of `scale` (1 when scale is 1)
     pub tol_power: f64,
@@ -68,6 +70,13 @@ impl StepPolicy {
             first_step_per_ramp: f("first_step_per_ramp")?,
             first_step_min: f("first_step_min")?,
             first_step_max: f("first_step_max")?,
+            max_points: {
+                let m = f("max_points")?;
+                if m.fract() != 0.0 {
+                    return Err(format!("{}: [steps] max_points = {m} must be a whole number", path.display()));
+                }
+                m as usize
+            },
             path,
             scale,
             tol_power,
@@ -82,6 +91,21 @@ impl StepPolicy {
     pub fn option_line(&self) -> String {
         let c = self.scale.powf(self.tol_power);
         format!(".option reltol={:e} chgtol={:e} trtol={:e}", self.reltol, self.chgtol, self.trtol * c)
+    }
+
+    /// The policy in words, for the Liberty header.
+    pub fn describe(&self) -> String {
+        format!(
+            "ngspice's truncation-error control with reltol {:e}, chgtol {:e} C, trtol {}, largest step W / {}, first step the \
+             full ramp / {} within [{}, {}] ps",
+            self.reltol,
+            self.chgtol,
+            self.trtol * self.scale.powf(self.tol_power),
+            self.tmax_per_window / self.scale,
+            self.first_step_per_ramp / self.scale,
+            self.first_step_min * 1e12 * self.scale,
+            self.first_step_max * 1e12 * self.scale
+        )
     }
 
     /// The `tran` command of one run: `ramp` the full input ramp (s), `window` the longest hold (s), `tend` its end.
@@ -105,6 +129,7 @@ mod tests {
 
     const GOOD: &str = "[steps]\ntmax_per_window = 100\nreltol = 5e-5\nchgtol = 5e-19\ntrtol = 1\n\
                         first_step_per_ramp = 50\nfirst_step_min = 0.5e-12\nfirst_step_max = 10e-12\n\
+                        max_points = 100000\n\
                         [converge]\ntolerance_power = 2\n";
 
     /// (first step, tend, tmax) of a `tran` command

@@ -378,6 +378,7 @@ use = ["timing-hold"]
             models: "trimmed".into(),
             steps: "tech/char.toml".into(),
             step_scale: 1.0,
+            step_policy: "a policy".into(),
             sample: Vec::new(),
         }
     }

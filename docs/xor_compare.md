@@ -74,7 +74,7 @@ bench with bench: the same method for every row.
 
 ## The seed paper's Table I and its ranking beside ours
 
-Table I of 000_3d9c142da84d1738.txt (130 nm, 1.2 V, 1 GHz (Mentor Graphics)), as printed; rank 1 = best of its four.
+Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, III. SIMULATION RESULTS, Table I (130 nm, 1.2 V, 1 GHz (Mentor Graphics)), as printed; rank 1 = best of its four.
 Its PDP is its power times the larger of the two delays (cut to two decimals). Never a pass mark: other
 process, supply, devices, load and definitions.
 
