@@ -25,7 +25,7 @@ Each entry: `tt_025C_3v30` / `ss_125C_3v00` / `tt_125C_3v30`. The Liberty's dela
 | arc | delay (ns) | transition (ns) | energy (pJ) |
 |---|---|---|---|
 | A fall -> Y rise | 0.229 / 0.275 / 0.235 | 0.186 / 0.228 / 0.208 | 0.102 / 0.0809 / 0.105 |
-| A rise -> Y fall | 0.175 / 0.241 / 0.200 | 0.169 / 0.207 / 0.192 | -0.0578 / -0.0504 / -0.0561 |
+| A rise -> Y fall | 0.175 / 0.241 / 0.200 | 0.169 / 0.207 / 0.191 | -0.0579 / -0.0504 / -0.0561 |
 
 ## Pin capacitance and output limit (pF)
 

@@ -36,7 +36,7 @@ Each entry: `tt_025C_3v30` / `ss_125C_3v00` / `tt_125C_3v30`. The Liberty's dela
 |---|---|---|---|---|
 | A | capacitance | 0.00430 | 0.00424 | 0.00438 |
 | B | capacitance | 0.00452 | 0.00445 | 0.00458 |
-| Y | max_capacitance | 0.0714 | 0.0493 | 0.0601 |
+| Y | max_capacitance | 0.0713 | 0.0492 | 0.0600 |
 
 ## Leakage (nW)
 
