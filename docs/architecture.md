@@ -97,7 +97,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
-| build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours |
+| build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours; `twins.py run` is its one writer and the only simulator of the extracted kit cells (a `source` stamp names the GDS and ext.tcl it came from): flow/xor_compare.py, `twins.py measure --kit` and `twins.py sizing` read it and the twin reports (`kit_extraction`, `reported_kit`), refusing a missing or stale one |
 | build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met |
 | build/run/twin/compare/xor_compare.json | the comparison's figures (flow/xor_compare.py), from which docs/xor_compare.md is written |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
