@@ -1,0 +1,73 @@
+"""The CI budget (flow/ci_budget.py): the projection from planted time records (the costliest cell taken the right
+way round, a kind without a built cell priced from its assumption, the corner factor) and garbled records refused.
+The projection of a whole run is printed by CI after its last test (the pytest records are written as each pytest
+process ends); its figure against the 60 min target is a row of tests/unmet.toml when missed."""
+import json
+import sys
+
+import pytest
+
+from conftest import BUILD, INTENTS, ROOT
+
+sys.path.insert(0, str(ROOT / "flow"))
+import ci_budget  # noqa: E402
+
+LOGIC = sorted(c for c, i in INTENTS.items() if i.get("kind") == "logic")
+
+
+def _records(tmp_path, costs, pytest_cpu=100.0):
+    """A time folder: one characterisation record per cell with the given CPU seconds, and one pytest module."""
+    d = tmp_path / "time"
+    (d / "make").mkdir(parents=True)
+    (d / "pytest").mkdir()
+    t = 1000.0
+    for c, cpu in costs.items():
+        rec = {"target": f"build/char/guardcell__{c}.json", "start": t, "end": t + cpu, "wall": cpu, "cpu": cpu, "rc": 0}
+        (d / "make" / f"{c}.json").write_text(json.dumps(rec))
+        t += cpu
+    shared = {"target": "build/cells/.done", "start": t, "end": t + 10, "wall": 10.0, "cpu": 10.0, "rc": 0}
+    (d / "make" / "layout.json").write_text(json.dumps(shared))
+    (d / "pytest" / "main-1.json").write_text(json.dumps({"modules": {"tests/test_x.py": {"wall": pytest_cpu,
+                                                                                          "cpu": pytest_cpu, "tests": 1}}}))
+    (d / "cores").write_text("2\n")
+    return d
+
+
+def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
+    """The sequential kind (no built cell) is the costliest logic cell's cost times its factor, whichever order."""
+    assume = ci_budget._toml(ci_budget.ASSUME)["kind"]["sequential"]["factor_over_costliest_logic_cell"]
+    for order in (LOGIC, list(reversed(LOGIC))):
+        costs = {c: 10.0 * (k + 1) for k, c in enumerate(order)}
+        b = ci_budget.project(_records(tmp_path / str(order[0]), costs), BUILD / "char")
+        top = max(costs, key=costs.get)
+        pyshare = 100.0 / len(INTENTS)
+        corner = b["measured"]["spec_corners"] / len(b["measured"]["liberty_corners"])
+        assert b["kind_cost_s"]["sequential"] == pytest.approx((costs[top] * corner + pyshare) * assume)
+        assert top in b["kind_notes"]["sequential"]
+
+
+def test_corner_factor_and_missing_cells(tmp_path):
+    costs = {c: 30.0 for c in LOGIC}
+    b = ci_budget.project(_records(tmp_path, costs), BUILD / "char")
+    m = b["measured"]
+    assert m["spec_corners"] >= len(m["liberty_corners"])
+    assert b["cells"][LOGIC[0]]["at_all_corners_s"] == pytest.approx(30.0 * m["spec_corners"] / len(m["liberty_corners"]))
+    assert "dfrtp_1" in b["missing_cells"] and "inv_1" not in b["missing_cells"]
+    assert b["projected_cpu_s"] > b["now_at_all_corners_s"]
+
+
+@pytest.mark.parametrize("damage", ["no_make", "garbled_make", "no_pytest", "garbled_pytest"])
+def test_garbled_records_refused(tmp_path, damage):
+    d = _records(tmp_path, {c: 1.0 for c in LOGIC})
+    if damage == "no_make":
+        for p in (d / "make").iterdir():
+            p.unlink()
+    elif damage == "garbled_make":
+        (d / "make" / "x.json").write_text("{")
+    elif damage == "no_pytest":
+        for p in (d / "pytest").iterdir():
+            p.unlink()
+    else:
+        (d / "pytest" / "main-1.json").write_text('{"modules": {"a": {}}}')
+    with pytest.raises(ci_budget.BudgetError):
+        ci_budget.project(d, BUILD / "char")
