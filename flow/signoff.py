@@ -373,7 +373,7 @@ def step_ext(cell, layout_path=None, tag=None):
     if not src.exists():
         raise StepError(f"no layout {src}")
     net = extract(run, src, top, "rc", run / f"{top}.rc.spice", "magic_ext.log")
-    text = net.read_text()
+    text = canonical_caps(net.read_text())
     problems = check_ext_netlist(text, c)
     ncap = len(re.findall(r"^C\d+\s", text, re.M))
     ndev = len(re.findall(r"^X\S*\s.*sky130_fd_pr__", text, re.M))
@@ -392,6 +392,22 @@ def step_ext(cell, layout_path=None, tag=None):
     fig = {"devices": ndev, "caps": ncap}
     detail = ("; ".join(problems) if problems else "ok") + "; wrote " + ", ".join(written)
     return write_report("ext", name, cell, not problems, fig, detail)
+
+
+def canonical_caps(text):
+    """The parasitic capacitors of an extracted netlist in one order: Magic writes the same capacitors (nodes and
+    values) in an order that changes from run to run, and the characteriser's error-controlled time steps follow
+    the matrix order to the last digits, so the Liberty would not regenerate to the same text. Sorted by their two
+    nodes and value and numbered C0, C1, ... where the first of them stood; every other line as it was."""
+    lines = text.splitlines()
+    idx = [k for k, ln in enumerate(lines) if re.match(r"^C\d+\s+\S+\s+\S+\s+\S+\s*$", ln)]
+    if not idx:
+        return text
+    caps = sorted(lines[k].split()[1:] for k in idx)
+    block = [f"C{n} {a} {b} {v}" for n, (a, b, v) in enumerate(caps)]
+    rest = [ln for k, ln in enumerate(lines) if k not in set(idx)]
+    out = rest[:idx[0]] + block + rest[idx[0]:]
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
 
 
 def subckt_ports(text, top):
