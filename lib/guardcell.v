@@ -2,7 +2,7 @@
 // specify delays: (rise, fall) = cell_rise, cell_fall of the tt_025C_3v30 Liberty
 // (lib/guardcell__tt_025C_3v30.lib) at index_1[1] = 0.08 ns, index_2[3] = 0.01 pF x drive.
 // Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition
-// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120041 ns).
+// nearest the one a chain of [block.sdc] driving_cell settles to at that load (0.120048 ns).
 `timescale 1ns / 1ps
 
 `celldefine
@@ -32,8 +32,8 @@ module guardcell__aoi21_1 (
     // verilator lint_off SPECIFYIGN
     specify
         (A1 => Y) = (0.235268, 0.213744); // negative_unate
-        (A2 => Y) = (0.251278, 0.218659); // negative_unate
-        (B1 => Y) = (0.224446, 0.123949); // negative_unate
+        (A2 => Y) = (0.251281, 0.218659); // negative_unate
+        (B1 => Y) = (0.224438, 0.123949); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -67,14 +67,14 @@ module guardcell__cplxor2_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        if (!B) (A => X) = (0.144966, 0.151211); // positive_unate
-        if (B) (A => X) = (0.323066, 0.222449); // negative_unate
-        if (!A) (B => X) = (0.326163, 0.190889); // positive_unate
-        if (A) (B => X) = (0.220999, 0.287644); // negative_unate
-        if (!B) (A => Y) = (0.259883, 0.289705); // negative_unate
-        if (B) (A => Y) = (0.147716, 0.131178); // positive_unate
-        if (!A) (B => Y) = (0.331063, 0.206754); // negative_unate
-        if (A) (B => Y) = (0.180848, 0.269135); // positive_unate
+        if (!B) (A => X) = (0.144968, 0.151217); // positive_unate
+        if (B) (A => X) = (0.323081, 0.222445); // negative_unate
+        if (!A) (B => X) = (0.326155, 0.190888); // positive_unate
+        if (A) (B => X) = (0.220999, 0.287643); // negative_unate
+        if (!B) (A => Y) = (0.259886, 0.289707); // negative_unate
+        if (B) (A => Y) = (0.147716, 0.131182); // positive_unate
+        if (!A) (B => Y) = (0.331074, 0.206754); // negative_unate
+        if (A) (B => Y) = (0.180841, 0.269135); // positive_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule
@@ -185,7 +185,7 @@ module guardcell__nor2_1 (
     // verilator lint_off SPECIFYIGN
     specify
         (A => Y) = (0.241776, 0.132882); // negative_unate
-        (B => Y) = (0.225386, 0.119746); // negative_unate
+        (B => Y) = (0.225392, 0.119746); // negative_unate
     endspecify
     // verilator lint_on SPECIFYIGN
 endmodule

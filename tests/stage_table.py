@@ -64,9 +64,15 @@ def read_json(p):
         raise TableError(f"{p.relative_to(ROOT)}: cannot read a time record: {e}")
 
 
+# recipes that run other make runs (flow/stages.py): shown apart, never summed with the recipes they ran
+OUTER = ("test",)
+
+
 def make_rows(recs):
-    """[(stage, recipes, wall, cpu)] in order of first start, and (first start, last end)."""
+    """[(stage, recipes, wall, cpu)] in order of first start, and (first start, last end); the recipes of OUTER are
+    left out (collect() keeps them apart)."""
     st = {}
+    recs = [r for r in recs if r.get("target") not in OUTER]
     for r in recs:
         for k in ("target", "start", "end", "wall", "cpu"):
             if k not in r:
@@ -114,7 +120,13 @@ def collect():
     recs = [read_json(p) for p in sorted((TIME / "make").glob("*.json"))]
     rows, span = make_rows(recs)
     prows, nproc = pytest_rows()
-    return {"make": rows, "make_span": span, "char": char_rows(), "pytest": prows, "pytest_processes": nproc}
+    outer = [(r["target"], r["wall"], r["cpu"]) for r in recs if r.get("target") in OUTER]
+    stages = None
+    sp = TIME / "stages.json"
+    if sp.is_file():
+        stages = read_json(sp)
+    return {"make": rows, "make_span": span, "char": char_rows(), "pytest": prows, "pytest_processes": nproc,
+            "outer": outer, "stages": stages}
 
 
 def render(t):
@@ -128,6 +140,14 @@ def render(t):
         tw, tc = sum(r[2] for r in t["make"]), sum(r[3] for r in t["make"])
         out.append(f"{'all recipes (sum)':52s} {sum(r[1] for r in t['make']):7d} {tw:9.1f} {tc:9.1f}")
         out.append(f"{'make span (first start to last end)':52s} {'':7s} {t['make_span'][1] - t['make_span'][0]:9.1f}")
+    for target, w, c in t.get("outer", []):
+        out.append(f"{'make ' + target + ' (every stage below, run inside it)':52s} {'':7s} {w:9.1f} {c:9.1f}")
+    if t.get("stages"):
+        out.append("")
+        out.append(f"{'CI stage (flow/stages.py)':52s} {'':7s} {'make s':>9s} {'pytest s':>9s}")
+        for s_ in t["stages"]:
+            name = f"{s_['stage']} ({', '.join(s_['groups'])})"
+            out.append(f"{name:52s} {'':7s} {s_['make_s']:9.1f} {s_['pytest_s']:9.1f}")
     if t["char"]:
         out.append("")
         out.append(f"{'characterisation: cell':24s} {'corner':14s} {'transients':>10s} {'points':>9s} {'solve s':>8s} "

@@ -288,7 +288,7 @@ impl Plan<'_> {
     /// leakage; with the corner's times and counts for the report.
     fn corner(&self, ctx: &mut Ctx, loader: &mut Loader, corner: &Corner, models_name: &str) -> Res<CornerResult> {
         let tc = Instant::now();
-        let cpu0 = thread_cpu_seconds();
+        let cpu0 = process_cpu_seconds();
         let runs0 = ctx.runs;
         let points0 = ctx.points;
         let solve0 = ctx.ng.solve_seconds;
@@ -324,7 +324,7 @@ impl Plan<'_> {
             self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
         }
         cr.seconds = tc.elapsed().as_secs_f64();
-        cr.cpu_seconds = match (cpu0, thread_cpu_seconds()) {
+        cr.cpu_seconds = match (cpu0, process_cpu_seconds()) {
             (Some(a), Some(b)) => Some(b - a),
             _ => None,
         };
@@ -685,10 +685,19 @@ fn rel(repo: &Path, p: &Path) -> String {
     p.strip_prefix(repo).map(|r| r.display().to_string()).unwrap_or_else(|_| p.display().to_string())
 }
 
-/// CPU seconds of this thread so far (the first field of /proc/thread-self/schedstat, in ns): the stage table's CPU per
-/// corner; None where the kernel does not give it.
-fn thread_cpu_seconds() -> Option<f64> {
-    let t = std::fs::read_to_string("/proc/thread-self/schedstat").ok()?;
-    t.split_whitespace().next()?.parse::<f64>().ok().map(|ns| ns * 1e-9)
+/// CPU seconds of this process so far, ngspice's background threads included (they run every transient and have
+/// ended by now): utime + stime of /proc/self/stat in clock ticks, over the tick rate `getconf CLK_TCK` gives. The
+/// stage table's CPU per corner; None where either is not to be had.
+fn process_cpu_seconds() -> Option<f64> {
+    static TCK: std::sync::OnceLock<Option<f64>> = std::sync::OnceLock::new();
+    let tck = (*TCK.get_or_init(|| {
+        let o = std::process::Command::new("getconf").arg("CLK_TCK").output().ok()?;
+        String::from_utf8(o.stdout).ok()?.trim().parse::<f64>().ok().filter(|t| *t > 0.0)
+    }))?;
+    let stat = std::fs::read_to_string("/proc/self/stat").ok()?;
+    // the fields after the command name in parentheses: state is the 3rd field, utime the 14th, stime the 15th
+    let rest: Vec<&str> = stat.rsplit_once(')')?.1.split_whitespace().collect();
+    let (u, s) = (rest.get(11)?.parse::<f64>().ok()?, rest.get(12)?.parse::<f64>().ok()?);
+    Some((u + s) / tck)
 }
 

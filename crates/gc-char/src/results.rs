@@ -66,8 +66,8 @@ pub struct CornerResult {
     pub leakage: Vec<Leak>,
     /// wall time of this corner (its model and netlist load included), s
     pub seconds: f64,
-    /// CPU time of this corner (the characteriser's thread, ngspice included: it solves in that thread), s; None
-    /// where the kernel does not give it (/proc/self/schedstat)
+    /// CPU time of this corner (the whole process, ngspice's threads included), s; None where the kernel does not
+    /// give it (/proc/self/stat)
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub cpu_seconds: Option<f64>,
     /// wall time spent inside ngspice's `tran` and `op` commands, s
