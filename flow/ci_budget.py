@@ -27,7 +27,9 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
+sys.path.insert(0, str(ROOT / "flow"))
 import stage_table  # noqa: E402
+import stages  # noqa: E402
 
 MISSION = ROOT / "tests" / "cases" / "mission.toml"
 ASSUME = ROOT / "tests" / "cases" / "ci_budget.toml"
@@ -40,10 +42,9 @@ class BudgetError(Exception):
 
 def _toml(p):
     try:
-        with open(p, "rb") as f:
-            return tomllib.load(f)
-    except (OSError, tomllib.TOMLDecodeError) as e:
-        raise BudgetError(f"{p}: {e}")
+        return stages._toml(p)
+    except stages.StageError as e:
+        raise BudgetError(str(e))
 
 
 def spec():

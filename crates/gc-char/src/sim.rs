@@ -99,6 +99,21 @@ impl<'a> Ctx<'a> {
         }
     }
 
+    /// One transient of the step policy (its first step from the full `ramp`, its largest from the hold `window`) to
+    /// `tend`, counted; its time points, or an error when it stopped short of `tend`.
+    fn transient(&mut self, ramp: f64, window: f64, tend: f64) -> Res<Vec<f64>> {
+        self.ng.cmd("destroy all")?;
+        let tran = self.steps.tran(ramp, window, tend);
+        self.ng.tran(&tran, self.steps.max_points)?;
+        self.runs += 1;
+        let t = self.ng.vec("time")?;
+        self.points += t.len();
+        if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
+            return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
+        }
+        Ok(t)
+    }
+
     /// One transient with the other inputs at `side`: input `arc.pin` rises at t1 and falls at t2;
     /// returns (rising-input edge, falling-input edge).
     #[allow(clippy::too_many_arguments)]
@@ -111,7 +126,8 @@ impl<'a> Ctx<'a> {
         let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
         let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
         self.loads(cell, out, load_pf)?;
-        let th = &self.th;
+        // a copy: the transient below borrows the context
+        let th = &self.th.clone();
         {
             let t1 = 0.1e-9;
             let t2 = t1 + window;
@@ -128,15 +144,7 @@ impl<'a> Ctx<'a> {
                 };
                 self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
             }
-            self.ng.cmd("destroy all")?;
-            let tran = self.steps.tran(full, window, tend);
-            self.ng.tran(&tran, self.steps.max_points)?;
-            self.runs += 1;
-            let t = self.ng.vec("time")?;
-            self.points += t.len();
-            if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
-                return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
-            }
+            let t = self.transient(full, window, tend)?;
             let vin = self.ng.vec(&node_in(&arc.pin))?;
             let vout = self.ng.vec(&node_out(out))?;
             let ivdd = self.ng.vec("vpwr#branch")?;
@@ -172,7 +180,7 @@ impl<'a> Ctx<'a> {
         let hold = (WINDOW_BASE_NS + WINDOW_NS_PER_PF * big) * 1e-9;
         let (w_rise, w_fall) = (ramp.0 + hold, ramp.1 + hold);
         let span = (th.hi_rise - th.lo_rise).min(th.hi_fall - th.lo_fall);
-        let th = &self.th;
+        let th = &self.th.clone();
         let t1 = 0.1e-9;
         let t2 = t1 + w_rise;
         let tend = t2 + w_fall;
@@ -187,15 +195,7 @@ impl<'a> Ctx<'a> {
             };
             self.ng.cmd(&format!("alter @{}[pwl] = {pwl}", src_in(i)))?;
         }
-        self.ng.cmd("destroy all")?;
-        let tran = self.steps.tran(basis / span, window, tend);
-        self.ng.tran(&tran, self.steps.max_points)?;
-        self.runs += 1;
-        let t = self.ng.vec("time")?;
-        self.points += t.len();
-        if (t.last().copied().unwrap_or(0.0) - tend).abs() > 1e-3 * tend {
-            return Err(format!("transient stopped at {:e} s of {tend:e} s", t.last().copied().unwrap_or(0.0)));
-        }
+        let t = self.transient(basis / span, window, tend)?;
         let vin = self.ng.vec(&node_in(&arc.pin))?;
         let vout = self.ng.vec(&node_out(out))?;
         let ivdd = self.ng.vec("vpwr#branch")?;
