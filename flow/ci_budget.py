@@ -9,13 +9,15 @@ and gc-char's per-corner figures (build/char/).
 
 The model (every term below is printed with its figure):
   - a cell's own cost: the CPU seconds of every make recipe whose target names the cell (its layout checks, LVS,
-    extraction, characterisation, convergence sample, independent bench) plus its share of the pytest CPU (the
-    pytest CPU over the cells, by the count of cells); the characterisation, convergence and bench recipes run once
-    per Liberty corner, so they are scaled by the spec's corner count over the Liberty corners measured;
+    extraction, characterisation, convergence sample, independent bench) plus the CPU of the tests that name it
+    (tests/conftest.py books a test naming several cells in equal parts); the characterisation, convergence and bench
+    recipes run once per Liberty corner, so they are scaled by the spec's corner count over the Liberty corners
+    measured;
   - a kind's cost: the mean over its built cells; a kind with no built cell (sequential) takes the costliest built
     logic cell's cost times tests/cases/ci_budget.toml's factor for it, with the reason written there;
-  - the rest (layout generation, the shared steps, the blocks, the library-wide tests) is kept as measured, and each
-    block of the mission not built yet adds the mean measured block's cost;
+  - the rest (layout generation, the shared steps, the blocks, the tests that name no cell) is kept as measured,
+    but for the shared steps tests/cases/ci_budget.toml lists as growing with the logic cells (scaled by their count
+    after over now); each block of the mission not built yet adds the mean measured block's cost;
   - wall time on C cores = projected CPU / (C x the measured run's core use, its CPU over wall x cores).
 It fails (exit 2) naming what it could not read: a projection from missing records is never printed."""
 import argparse
@@ -70,16 +72,19 @@ def measure(time_dir, char_dir):
             raise BudgetError(f"{p}: {e}")
     if not recs:
         raise BudgetError(f"no make time records under {time_dir / 'make'}")
-    mods = {}
+    mods, cells = {}, {}
     for p in sorted((time_dir / "pytest").glob("*.json")):
         try:
-            for m, v in json.loads(p.read_text())["modules"].items():
+            rec = json.loads(p.read_text())
+            for m, v in rec["modules"].items():
                 mods[m] = mods.get(m, 0.0) + v["cpu"]
-        except (OSError, ValueError, KeyError) as e:
-            raise BudgetError(f"{p}: {e}")
+            for c, v in rec["cells"].items():
+                cells[c] = cells.get(c, 0.0) + float(v)
+        except (OSError, ValueError, KeyError, TypeError) as e:
+            raise BudgetError(f"{p}: {e!r} (a pytest time record needs modules and cells)")
     if not mods:
         raise BudgetError(f"no pytest time records under {time_dir / 'pytest'}")
-    return recs, mods
+    return recs, mods, cells
 
 
 def project(time_dir, char_dir, cores=2):
@@ -92,7 +97,7 @@ def project(time_dir, char_dir, cores=2):
         if c not in m.get("cells", {}):
             raise BudgetError(f"tests/cases/mission.toml: cell {c} (cells/{c}) is not in the mission's list")
         kinds_now[c] = m["cells"][c]["kind"]
-    recs, mods = measure(time_dir, char_dir)
+    recs, mods, test_cells = measure(time_dir, char_dir)
     lib_corners = sorted(k for k, v in sp["corners"].items() if {"timing", "leakage"} & set(v["use"]))
     n_corners = len(sp["corners"])
     corner_factor = n_corners / len(lib_corners)
@@ -101,31 +106,36 @@ def project(time_dir, char_dir, cores=2):
     stage_recs = [r for r in recs if r["target"] not in ("test", "library")]
     cpu_make = sum(r["cpu"] for r in stage_recs)
     cpu_pytest = sum(mods.values())
+    missing_cells = {c: v["kind"] for c, v in m.get("cells", {}).items() if not (ROOT / "cells" / c).is_dir()}
+    logic_now = [c for c, k in kinds_now.items() if k != "no-logic"]
+    logic_after = len(logic_now) + sum(1 for k in missing_cells.values() if k != "no-logic")
+    grow = set(assume.get("shared", {}).get("grow_with_logic_cells", []))
     # per cell
     own = {c: 0.0 for c in kinds_now}
     scaled = {c: 0.0 for c in kinds_now}
-    shared = 0.0
+    shared, shared_after = 0.0, 0.0
     for r in stage_recs:
         c = cell_of(r["target"], kinds_now)
         st = stage_table.stage_of(r["target"])
         if c is None:
             shared += r["cpu"]
+            shared_after += r["cpu"] * (logic_after / len(logic_now) if st in grow else 1.0)
             continue
         own[c] += r["cpu"]
         scaled[c] += r["cpu"] * (corner_factor if st.startswith(PER_CORNER) else 1.0)
-    pytest_per_cell = cpu_pytest / len(kinds_now)
+    tests_of = {c: test_cells.get(c, 0.0) for c in kinds_now}
+    tests_shared = cpu_pytest - sum(tests_of.values())
     by_kind = {}
     for c, k in kinds_now.items():
-        by_kind.setdefault(k, []).append(scaled[c] + pytest_per_cell)
+        by_kind.setdefault(k, []).append(scaled[c] + tests_of[c])
     kind_cost = {k: sum(v) / len(v) for k, v in by_kind.items()}
     notes = {}
-    logic_costs = {c: scaled[c] + pytest_per_cell for c, k in kinds_now.items() if k in ("static", "pass-input")}
+    logic_costs = {c: scaled[c] + tests_of[c] for c, k in kinds_now.items() if k in ("static", "pass-input")}
     for k, a in assume.get("kind", {}).items():
         if k not in kind_cost:
             ref = max(logic_costs, key=logic_costs.get)
             kind_cost[k] = logic_costs[ref] * float(a["factor_over_costliest_logic_cell"])
             notes[k] = f"{a['factor_over_costliest_logic_cell']} x {ref} ({logic_costs[ref]:.0f} s): {a['why']}"
-    missing_cells = {c: v["kind"] for c, v in m.get("cells", {}).items() if not (ROOT / "cells" / c).is_dir()}
     for c, k in missing_cells.items():
         if k not in kind_cost:
             raise BudgetError(f"kind {k} of {c}: no built cell and no [kind.{k}] in tests/cases/ci_budget.toml")
@@ -138,15 +148,17 @@ def project(time_dir, char_dir, cores=2):
     add_blocks = (sum(block_cpu.values()) / len(block_cpu) if block_cpu else 0.0) * len(missing_blocks)
     # the cells' own work already measured gets the corner factor too
     now_scaled = cpu_make - sum(own.values()) + sum(scaled.values()) + cpu_pytest
-    total = now_scaled + add_cells + add_blocks
+    total = now_scaled + (shared_after - shared) + add_cells + add_blocks
     use = (cpu_make + cpu_pytest) / (span_total(time_dir, recs) * measured_cores(time_dir))
     wall = total / (cores * use)
     return {
         "measured": {"records": len(recs), "make_cpu_s": cpu_make, "pytest_cpu_s": cpu_pytest, "shared_make_cpu_s": shared,
                      "make_span_s": span, "wall_s": span_total(time_dir, recs), "cores": measured_cores(time_dir),
                      "core_use": use, "liberty_corners": lib_corners, "spec_corners": n_corners},
-        "cells": {c: {"kind": k, "own_cpu_s": own[c], "at_all_corners_s": scaled[c]} for c, k in kinds_now.items()},
-        "pytest_per_cell_s": pytest_per_cell,
+        "cells": {c: {"kind": k, "own_cpu_s": own[c], "at_all_corners_s": scaled[c], "tests_cpu_s": tests_of[c]}
+                  for c, k in kinds_now.items()},
+        "tests_shared_s": tests_shared, "shared_make_s": shared, "shared_make_after_s": shared_after,
+        "grow_with_logic_cells": sorted(grow), "logic_cells": [len(logic_now), logic_after],
         "kind_cost_s": kind_cost, "kind_notes": notes,
         "missing_cells": missing_cells, "missing_blocks": missing_blocks, "block_cpu_s": block_cpu,
         "projected_cpu_s": total, "add_cells_s": add_cells, "add_blocks_s": add_blocks, "now_at_all_corners_s": now_scaled,
@@ -188,14 +200,16 @@ def render(b, run):
            f"  measured: make CPU {mm['make_cpu_s']:.0f} s + pytest CPU {mm['pytest_cpu_s']:.0f} s over {mm['wall_s']:.0f} s "
            f"wall on {mm['cores']} cores (core use {mm['core_use']:.2f}); Liberty corners {len(mm['liberty_corners'])}, "
            f"spec corners {mm['spec_corners']}",
-           "  cost per cell by kind, CPU s at every spec corner (pytest share included):"]
+           "  cost per cell by kind, CPU s at every spec corner (its tests included):"]
     for k, v in sorted(b["kind_cost_s"].items()):
         note = f"  ({b['kind_notes'][k]})" if k in b["kind_notes"] else ""
         built = [c for c, x in b["cells"].items() if x["kind"] == k]
         out.append(f"    {k:12s} {v:8.0f}  built: {' '.join(built) or '-'}{note}")
     out.append(f"  not built: {len(b['missing_cells'])} cells (+{b['add_cells_s']:.0f} CPU s), "
                f"{len(b['missing_blocks'])} blocks ({' '.join(b['missing_blocks']) or '-'}, +{b['add_blocks_s']:.0f} CPU s)")
-    out.append(f"  today's work at every spec corner: {b['now_at_all_corners_s']:.0f} CPU s")
+    out.append(f"  today's work at every spec corner: {b['now_at_all_corners_s']:.0f} CPU s; shared steps that grow with "
+               f"the logic cells ({b['logic_cells'][0]} -> {b['logic_cells'][1]}): "
+               f"+{b['shared_make_after_s'] - b['shared_make_s']:.0f} CPU s")
     out.append(f"  projected: {b['projected_cpu_s']:.0f} CPU s -> {b['projected_wall_s']:.0f} s "
                f"({b['projected_wall_s'] / 60:.1f} min) on {b['cores']} cores")
     return "\n".join(out)
@@ -210,11 +224,14 @@ def write_doc(b, run, out):
              f"- make recipes: {mm['make_cpu_s']:.0f} CPU s ({mm['records']} records), pytest: {mm['pytest_cpu_s']:.0f} CPU s",
              f"- wall {mm['wall_s']:.0f} s on {mm['cores']} cores: core use {mm['core_use']:.2f}",
              f"- Liberty corners measured: {', '.join(mm['liberty_corners'])}; the spec has {mm['spec_corners']} corners", "",
-             "| cell | kind | own CPU s | at every spec corner |", "|---|---|---|---|"]
+             "| cell | kind | its make recipes, CPU s | at every spec corner | its tests, CPU s |", "|---|---|---|---|---|"]
     for c, x in sorted(b["cells"].items()):
-        lines.append(f"| {c} | {x['kind']} | {x['own_cpu_s']:.1f} | {x['at_all_corners_s']:.1f} |")
-    lines += ["", f"Each cell's share of the pytest CPU: {b['pytest_per_cell_s']:.1f} s.", "",
-              "## Cost per cell by kind (CPU s, every spec corner, pytest share included)", "",
+        lines.append(f"| {c} | {x['kind']} | {x['own_cpu_s']:.1f} | {x['at_all_corners_s']:.1f} | {x['tests_cpu_s']:.1f} |")
+    lines += ["", f"Shared: make recipes that name no cell {b['shared_make_s']:.0f} CPU s ("
+              f"{b['shared_make_after_s']:.0f} with the whole list: {', '.join(b['grow_with_logic_cells'])} grow with the "
+              f"logic cells, {b['logic_cells'][0]} now, {b['logic_cells'][1]} then); tests that name no cell "
+              f"{b['tests_shared_s']:.0f} CPU s.", "",
+              "## Cost per cell by kind (CPU s, every spec corner, its tests included)", "",
               "| kind | CPU s | from |", "|---|---|---|"]
     for k, v in sorted(b["kind_cost_s"].items()):
         built = [c for c, x in b["cells"].items() if x["kind"] == k]

@@ -73,6 +73,8 @@ import resource  # noqa: E402
 import time  # noqa: E402
 
 _TIMES = {}
+# CPU seconds per cell folder a test names (the CI budget's per-cell share); "" = tests that name no cell
+_CELL_CPU = {}
 
 
 def _cpu():
@@ -86,7 +88,11 @@ def pytest_runtest_protocol(item, nextitem):
     yield
     m = _TIMES.setdefault(item.location[0], {"wall": 0.0, "cpu": 0.0, "tests": 0, "start": w0, "end": w0})
     m["wall"] += time.time() - w0
-    m["cpu"] += _cpu() - c0
+    cpu = _cpu() - c0
+    m["cpu"] += cpu
+    named = sorted(_named(item) & set(CELLS))
+    for c in named or [""]:
+        _CELL_CPU[c] = _CELL_CPU.get(c, 0.0) + cpu / max(len(named), 1)
     m["tests"] += 1
     m["end"] = time.time()
 
@@ -97,7 +103,7 @@ def pytest_sessionfinish(session, exitstatus):
     d = BUILD / "reports" / "time" / "pytest"
     d.mkdir(parents=True, exist_ok=True)
     worker = os.environ.get("PYTEST_XDIST_WORKER", "main")
-    (d / f"{worker}-{os.getpid()}.json").write_text(json.dumps({"worker": worker, "modules": _TIMES}, indent=1))
+    (d / f"{worker}-{os.getpid()}.json").write_text(json.dumps({"worker": worker, "modules": _TIMES, "cells": _CELL_CPU}, indent=1))
 
 
 # -- CI stages (flow/stages.py): `pytest --stage N` runs the tests of stage N's cells and blocks; a test that names no

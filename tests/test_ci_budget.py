@@ -28,7 +28,8 @@ def _records(tmp_path, costs, pytest_cpu=100.0):
     shared = {"target": "build/cells/.done", "start": t, "end": t + 10, "wall": 10.0, "cpu": 10.0, "rc": 0}
     (d / "make" / "layout.json").write_text(json.dumps(shared))
     (d / "pytest" / "main-1.json").write_text(json.dumps({"modules": {"tests/test_x.py": {"wall": pytest_cpu,
-                                                                                          "cpu": pytest_cpu, "tests": 1}}}))
+                                                                                          "cpu": pytest_cpu, "tests": 1}},
+                                                          "cells": {LOGIC[0]: pytest_cpu / 2, "": pytest_cpu / 2}}))
     (d / "cores").write_text("2\n")
     return d
 
@@ -40,9 +41,9 @@ def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
         costs = {c: 10.0 * (k + 1) for k, c in enumerate(order)}
         b = ci_budget.project(_records(tmp_path / str(order[0]), costs), BUILD / "char")
         top = max(costs, key=costs.get)
-        pyshare = 100.0 / len(INTENTS)
         corner = b["measured"]["spec_corners"] / len(b["measured"]["liberty_corners"])
-        assert b["kind_cost_s"]["sequential"] == pytest.approx((costs[top] * corner + pyshare) * assume)
+        tests = 50.0 if top == LOGIC[0] else 0.0  # the planted record books half the test CPU to LOGIC[0]
+        assert b["kind_cost_s"]["sequential"] == pytest.approx((costs[top] * corner + tests) * assume)
         assert top in b["kind_notes"]["sequential"]
 
 
@@ -68,6 +69,6 @@ def test_garbled_records_refused(tmp_path, damage):
         for p in (d / "pytest").iterdir():
             p.unlink()
     else:
-        (d / "pytest" / "main-1.json").write_text('{"modules": {"a": {}}}')
+        (d / "pytest" / "main-1.json").write_text('{"modules": {"a": {"cpu": 1.0}}}')  # no "cells"
     with pytest.raises(ci_budget.BudgetError):
         ci_budget.project(d, BUILD / "char")

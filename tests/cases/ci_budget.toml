@@ -7,3 +7,9 @@ why = """a flip-flop's characterisation holds, per corner, two NLDM arcs (CLK->Q
 as aoi21_1) and six 2-D constraint tables (setup, hold, recovery, removal; 7 x 7 points at about 12 bisection
 transients each: about 3500 transients), against about 420 for cplxor2_1; its layout, LVS and bench steps cost as a
 logic cell's. Taken as 4 times cplxor2_1's whole cost until the flip-flop's own records replace this line."""
+
+[shared]
+# shared make stages (tests/stage_table.py names) whose work is one run per logic cell inside one recipe: the twins
+# (each logic cell beside its kit twin) and the char report (each logic cell beside the kit's cell); the others (the
+# layout generation, the chains, the XOR comparison, the blocks' steps, the rust builds) are taken as they are
+grow_with_logic_cells = ["twins", "independent bench (char report)"]
