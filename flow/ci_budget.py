@@ -135,7 +135,8 @@ def project(time_dir, char_dir, cores=2):
         if k not in kind_cost:
             ref = max(logic_costs, key=logic_costs.get)
             kind_cost[k] = logic_costs[ref] * float(a["factor_over_costliest_logic_cell"])
-            notes[k] = f"{a['factor_over_costliest_logic_cell']} x {ref} ({logic_costs[ref]:.0f} s): {a['why']}"
+            why = " ".join(str(a["why"]).split())  # one line: the doc's table and CI's print
+            notes[k] = f"{a['factor_over_costliest_logic_cell']} x {ref} ({logic_costs[ref]:.0f} s): {why}"
     for c, k in missing_cells.items():
         if k not in kind_cost:
             raise BudgetError(f"kind {k} of {c}: no built cell and no [kind.{k}] in tests/cases/ci_budget.toml")
