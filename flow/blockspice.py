@@ -47,10 +47,8 @@ Per corner, for every output port and end edge (rise, fall):
           driver_input_transition, "table_min" = the spec's smallest input_transition index), for the reason
           flow/chains.py gives: a step is no edge ngspice can match.
   gate    per path, edge and corner (judge): STA with the spec's derate >= SPICE, and |STA without it / SPICE - 1|
-          <= [bench] tolerance_rel. Must-fail: every row's STA figures replaced by SPICE x 1.06 and x 0.94 (the
-          derated one x the spec's late derate on top) must fail the same judge (x1.06 the tolerance, x0.94 both
-          gates); x1.04 and x0.96 must pass. Reports build/reports/damage/blockspice_<block>_<corner>_x<f>.json,
-          "pass" = the damaged copy was caught (the controls: it passed).
+          <= [bench] tolerance_rel. Its must-fail cases are in tests/test_block_spice.py: copies of a report's rows
+          with damaged STA figures, judged by this unchanged judge.
 
 Report: build/reports/blockspice/<block>_<corner>.json {"cell": block, "step": "blockspice", "corner", "status":
 "measured", "pass", "figure": {"worst_ratio", "min_derated_ratio", "paths", "misses"}, "rows": per path and end edge:
@@ -85,13 +83,10 @@ import signoff  # noqa: E402  (spec, kit, Magic extraction)
 
 BENCH = ROOT / "tests" / "cases" / "block_spice.toml"
 REPORTS = BUILD / "reports" / "blockspice"
-DAMAGE = BUILD / "reports" / "damage"
 RUNS = BUILD / "run" / "blockspice"
 STA_TCL = ROOT / "flow" / "openroad" / "blockspice_sta.tcl"
 BENCH_KEYS = ("corner_use", "tolerance_rel", "driver_input_transition", "window_ns", "tstep_ps", "jobs",
               "search_limit")
-# (factor, caught means): the STA figures set to SPICE x factor; a factor with gates fails those gates, none passes
-MUST_FAIL = ((1.06, ("tolerance",)), (0.94, ("derate", "tolerance")), (1.04, ()), (0.96, ()))
 GATES = {"derate": "STA with the spec's derate >= SPICE", "tolerance": "|STA without the derate / SPICE - 1| <= tol"}
 
 
@@ -617,35 +612,6 @@ def judge_rows(rows, tol):
                 "misses": sum(not r["pass"] for r in rows)}
 
 
-def damaged(rows, factor, derate):
-    """The rows with their STA figures replaced by SPICE x factor (the derated one x the late derate on top)."""
-    out = []
-    for r in rows:
-        s = r.get("spice_ns")
-        x = None if s is None else s * factor
-        out.append(dict(r, sta_ns=x, sta_derated_ns=None if x is None else x * derate))
-    return out
-
-
-def must_fail(rows, tol, derate):
-    """Per factor of MUST_FAIL: the damaged rows judged; caught = every row fails exactly the named gates (a
-    control factor with none: every row passes)."""
-    out = []
-    for factor, gates in MUST_FAIL:
-        judged = [judge(r["sta_derated_ns"], r["sta_ns"], r["spice_ns"], tol) for r in damaged(rows, factor, derate)]
-        if gates:
-            caught = bool(judged) and all(not j["pass"] and all(not j[f"{g}_ok"] for g in gates) for j in judged)
-        else:
-            caught = bool(judged) and all(j["pass"] for j in judged)
-        out.append({"factor": factor, "must_fail": list(gates), "caught": caught,
-                    "judged": [{k: j[k] for k in ("pass", "derate_ok", "tolerance_ok")} for j in judged]})
-    return out
-
-
-def damage_name(block, corner, factor):
-    return f"blockspice_{block}_{corner}_x{factor:.2f}".replace(".", "p")
-
-
 # ----------------------------------------------------------------------------------------------------------------
 def write_json(p, rep):
     p.parent.mkdir(parents=True, exist_ok=True)
@@ -781,7 +747,6 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
                 "spef_max_net_rc_ns": max(rcs) if rcs else None,
                 "sta_report": rel(d["run"] / s["report"]), "spice_run": rel(d["run"] / f"path{p['k']}")})
         ok, fig = judge_rows(rows, tol)
-        mf = must_fail(rows, tol, derate)
         clock_c = dict(clock, **d["clock"], spice_runs_s=[results[(c, p["k"])][1] for p in d["paths"]],
                        spice_wall_all_corners_s=t_spice)
         rep = {"cell": block, "block": block, "step": "blockspice", "corner": c, "status": "measured", "pass": ok,
@@ -796,18 +761,8 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
                "driver_input_transition_ns": tr, "input_delay_ns": in_delay,
                "output_load_pf": float(sp["block"]["sdc"]["output_load_pf"]),
                "run": rel(d["run"]), "sta_figures": rel(d["run"] / "sta.json"), "seconds": clock_c,
-               "must_fail": mf, "rows": rows}
+               "rows": rows}
         write_json(report_path(block, c), rep)
-        for m in mf:
-            name = damage_name(block, c, m["factor"])
-            what = (f"fail the {' and the '.join(m['must_fail'])} gate" if m["must_fail"] else "pass (control)")
-            write_json(DAMAGE / f"{name}.json", {
-                "case": name, "cell": block, "corner": c, "step": "blockspice", "pass": m["caught"],
-                "gate": "flow/blockspice.py judge",
-                "edit": f"every path edge's STA figure = SPICE x {m['factor']} (derated: x {derate} more)",
-                "detail": f"{block} at {c}: STA = SPICE x {m['factor']} must {what}: "
-                          + ("so it did" if m["caught"] else "it did NOT"),
-                "judged": m["judged"]})
         failed += not ok
         print(f"blockspice {block} {c}: {'PASS' if ok else 'FAIL'}; " + "; ".join(
             f"{x['start']} {x['start_edge']} -> {x['end']} {x['edge']}: STA/SPICE {x['ratio']:.3f}, derated "

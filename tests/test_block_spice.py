@@ -1,9 +1,10 @@
-"""STA against SPICE on the extracted routed block (issue 7, part 3; flow/blockspice.py). For every block (a folder
+"""STA against SPICE on the extracted routed block (flow/blockspice.py). For every block (a folder
 under blocks/) and every corner of tests/cases/block_spice.toml: the report exists and was measured, each path edge
 meets both gates (STA with the spec's derate >= SPICE; STA without it within tolerance_rel of SPICE) or its miss is
-a row of tests/unmet.toml (which must still be a miss); the judge fails just past each limit; STA figures scaled
-to SPICE x 1.06 and x 0.94 fail it; the vector sensitises the path (re-simulated here with blockflow's own Liberty
+a row of tests/unmet.toml (which must still be a miss); the judge fails just past each limit; damaged copies of the
+rows with the STA figures scaled to SPICE x 1.06 and x 0.94 fail it; the vector sensitises the path (re-simulated here with blockflow's own Liberty
 evaluator); the STA figures are the run's own."""
+import copy
 import json
 import math
 import re
@@ -12,7 +13,7 @@ import tomllib
 
 import pytest
 
-from conftest import BUILD, ROOT, unmet_rows
+from conftest import ROOT, unmet_rows
 
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "flow" / "openroad"))
@@ -84,23 +85,31 @@ def measured():
     return out
 
 
+# must-fail: a copy of the measured rows with every STA figure set to SPICE x factor (the derated one x the spec's
+# late derate on top), judged by the unchanged gate: the gates each factor must fail (none: a control that passes)
+SCALED = ((1.06, {"tolerance"}), (0.94, {"derate", "tolerance"}), (1.04, set()), (0.96, set()))
+
+
+def scaled_copy(rows, factor):
+    out = []
+    for r in copy.deepcopy(rows):
+        sta = r["spice_ns"] * factor
+        r.update(sta_ns=sta, sta_derated_ns=sta * DERATE)
+        out.append(r)
+    return out
+
+
+@pytest.mark.parametrize("factor, fails", SCALED, ids=[f"x{f}" for f, _ in SCALED])
 @pytest.mark.parametrize("block, corner", PAIRS, ids=IDS)
-def test_scaled_sta_figures_fail(block, corner):
-    """Must-fail on the measured rows: STA = SPICE x 1.06 fails the tolerance gate, x 0.94 fails both (the derated
-    figure x the spec's derate: 0.987 < 1), x 1.04 and x 0.96 pass; the report and the damage reports say so."""
-    r = report(block, corner)
-    assert TOL == 0.05, "the factors are the issue's, for its 5 %"
-    for row in r["rows"]:
-        for factor, fails in ((1.06, {"tolerance"}), (0.94, {"derate", "tolerance"}), (1.04, set()), (0.96, set())):
-            sta = row["spice_ns"] * factor
-            j = blockspice.judge(sta * DERATE, sta, row["spice_ns"], TOL)
-            assert {g for g in ("derate", "tolerance") if not j[f"{g}_ok"]} == fails, (row["end"], factor, j)
-    assert [m["factor"] for m in r["must_fail"]] == [f for f, _ in blockspice.MUST_FAIL]
-    for m in r["must_fail"]:
-        assert m["caught"], m
-        d = BUILD / "reports" / "damage" / f"{blockspice.damage_name(block, corner, m['factor'])}.json"
-        assert d.is_file(), f"no damage report {d.relative_to(ROOT)}"
-        assert json.loads(d.read_text())["pass"] is True
+def test_scaled_sta_figures_fail(block, corner, factor, fails):
+    """STA = SPICE x 1.06 fails the tolerance gate on every path edge, x 0.94 fails both (the derated figure x the
+    spec's derate: 0.987 < 1); x 1.04 and x 0.96 pass: blockspice.judge_rows on a damaged copy of the report's rows."""
+    assert TOL == 0.05, "the factors stand just past and just inside the bench's 5 %"
+    rows = scaled_copy(report(block, corner)["rows"], factor)
+    ok, fig = blockspice.judge_rows(rows, TOL)
+    assert rows and ok == (not fails), (factor, fig)
+    for r in rows:
+        assert {g for g in ("derate", "tolerance") if not r[f"{g}_ok"]} == fails, (r["end"], r["edge"], factor)
 
 
 # ---------------------------------------------------------------------------------------------------- the reports

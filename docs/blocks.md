@@ -143,6 +143,7 @@ simulates the path in ngspice with every input driven through the SDC's driving 
 Both sides start the path where OpenSTA does (the driving cell's delay at the net's load minus its delay at zero
 load: an unloaded twin of the driver on the same source marks the start), and both drive the driving cell with the
 spec's smallest input transition (a step is no edge ngspice can match). Gates per path, edge and corner: STA with
-the spec's derate >= SPICE, and STA without it within 5 % of SPICE (`tests/cases/block_spice.toml`). Must-fail: the
-STA figures set to SPICE x 1.06 and x 0.94 fail (x 1.04 and x 0.96 pass as controls). A miss is a row of
+the spec's derate >= SPICE, and STA without it within 5 % of SPICE (`tests/cases/block_spice.toml`). Must-fail
+(tests/test_block_spice.py): copies of the rows with the STA figures set to SPICE x 1.06 and x 0.94 fail the unchanged
+judge (x 1.04 and x 0.96 pass as controls). A miss is a row of
 `tests/unmet.toml`.
