@@ -1,10 +1,9 @@
 """The CI budget: the measured cost per cell by kind (tests/cases/mission.toml: static, pass-input, sequential,
 no-logic) times the cells of the mission's list not built yet, at every corner of the spec, on 2 cores: the
-projected CI time of the whole library. From the time records of one run (build/reports/time, tests/stage_table.py)
-and gc-char's per-corner figures (build/char/).
+projected CI time of the whole library. From the time records of one run (build/reports/time, tests/stage_table.py).
 
-  python3 flow/ci_budget.py print [--time-dir DIR] [--char-dir DIR]          the projection (CI prints it)
-  python3 flow/ci_budget.py write [--time-dir DIR] [--char-dir DIR] [--out docs/ci_budget.md] [--run TEXT]
+  python3 flow/ci_budget.py print [--time-dir DIR]          the projection (CI prints it)
+  python3 flow/ci_budget.py write [--time-dir DIR] [--out docs/ci_budget.md] [--run TEXT]
                                                                              `make ci-budget`
 
 The model (every term below is printed with its figure):
@@ -25,7 +24,6 @@ import json
 import os
 import pathlib
 import sys
-import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
@@ -53,17 +51,19 @@ def spec():
     return _toml(pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml")))
 
 
-def cell_of(target, cells):
-    """The cell a make target belongs to, or None (shared work)."""
+def cell_of(target, cells, corners):
+    """The cell a make target belongs to, or None (shared work): <cell>.done and guardcell__<cell>.json of the
+    per-cell steps, and the bench's build/run/resim/<cell>_<corner>.done."""
     name = pathlib.PurePosixPath(target).name
     for c in cells:
-        if name in (f"{c}.done", f"guardcell__{c}.json") or name.startswith(f"{c}_") and name.endswith(".done") \
-                and target.startswith("build/run/resim/"):
+        if name in (f"{c}.done", f"guardcell__{c}.json"):
+            return c
+        if target.startswith("build/run/resim/") and name in {f"{c}_{k}.done" for k in corners}:
             return c
     return None
 
 
-def measure(time_dir, char_dir):
+def measure(time_dir):
     recs = []
     for p in sorted((time_dir / "make").glob("*.json")):
         try:
@@ -87,7 +87,7 @@ def measure(time_dir, char_dir):
     return recs, mods, cells
 
 
-def project(time_dir, char_dir, cores=2):
+def project(time_dir, cores=2):
     sp = spec()
     m = _toml(MISSION)
     assume = _toml(ASSUME)
@@ -97,7 +97,7 @@ def project(time_dir, char_dir, cores=2):
         if c not in m.get("cells", {}):
             raise BudgetError(f"tests/cases/mission.toml: cell {c} (cells/{c}) is not in the mission's list")
         kinds_now[c] = m["cells"][c]["kind"]
-    recs, mods, test_cells = measure(time_dir, char_dir)
+    recs, mods, test_cells = measure(time_dir)
     lib_corners = sorted(k for k, v in sp["corners"].items() if {"timing", "leakage"} & set(v["use"]))
     n_corners = len(sp["corners"])
     corner_factor = n_corners / len(lib_corners)
@@ -115,7 +115,7 @@ def project(time_dir, char_dir, cores=2):
     scaled = {c: 0.0 for c in kinds_now}
     shared, shared_after = 0.0, 0.0
     for r in stage_recs:
-        c = cell_of(r["target"], kinds_now)
+        c = cell_of(r["target"], kinds_now, sp["corners"])
         st = stage_table.stage_of(r["target"])
         if c is None:
             shared += r["cpu"]
@@ -253,7 +253,6 @@ def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("cmd", choices=["print", "write"])
     ap.add_argument("--time-dir", default=str(ROOT / "build" / "reports" / "time"))
-    ap.add_argument("--char-dir", default=str(ROOT / "build" / "char"))
     ap.add_argument("--out", default=str(ROOT / "docs" / "ci_budget.md"))
     ap.add_argument("--run", default=None, help="the run the records come from, as the doc names it")
     ap.add_argument("--cores", type=int, default=2)
@@ -261,7 +260,7 @@ def main(argv=None):
     td = pathlib.Path(a.time_dir)
     run = a.run or f"the run whose records are in {td}"
     try:
-        b = project(td, pathlib.Path(a.char_dir), a.cores)
+        b = project(td, a.cores)
     except BudgetError as e:
         print(f"ci_budget: {e}", file=sys.stderr)
         return 2

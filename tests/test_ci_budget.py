@@ -39,7 +39,7 @@ def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
     assume = ci_budget._toml(ci_budget.ASSUME)["kind"]["sequential"]["factor_over_costliest_logic_cell"]
     for order in (LOGIC, list(reversed(LOGIC))):
         costs = {c: 10.0 * (k + 1) for k, c in enumerate(order)}
-        b = ci_budget.project(_records(tmp_path / str(order[0]), costs), BUILD / "char")
+        b = ci_budget.project(_records(tmp_path / str(order[0]), costs))
         top = max(costs, key=costs.get)
         corner = b["measured"]["spec_corners"] / len(b["measured"]["liberty_corners"])
         tests = 50.0 if top == LOGIC[0] else 0.0  # the planted record books half the test CPU to LOGIC[0]
@@ -49,7 +49,7 @@ def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
 
 def test_corner_factor_and_missing_cells(tmp_path):
     costs = {c: 30.0 for c in LOGIC}
-    b = ci_budget.project(_records(tmp_path, costs), BUILD / "char")
+    b = ci_budget.project(_records(tmp_path, costs))
     m = b["measured"]
     assert m["spec_corners"] >= len(m["liberty_corners"])
     assert b["cells"][LOGIC[0]]["at_all_corners_s"] == pytest.approx(30.0 * m["spec_corners"] / len(m["liberty_corners"]))
@@ -71,4 +71,4 @@ def test_garbled_records_refused(tmp_path, damage):
     else:
         (d / "pytest" / "main-1.json").write_text('{"modules": {"a": {"cpu": 1.0}}}')  # no "cells"
     with pytest.raises(ci_budget.BudgetError):
-        ci_budget.project(d, BUILD / "char")
+        ci_budget.project(d)
