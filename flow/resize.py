@@ -268,7 +268,7 @@ def main(argv=None):
                     raise ResizeError(f"try: no device {d} in {schematic(a.cell).relative_to(ROOT)}")
                 ws[d] = float(w)
             lim = twin_limits(a.cell)
-            evaluate(a.cell, Log(a.cell), [ws], "by hand", lim, conf["soft_max_p"])
+            evaluate(a.cell, Log(a.cell), [ws], "try", lim, conf["soft_max_p"])
             return 0
         if a.cmd == "search":
             best, r = search(a.cell, conf)
@@ -343,7 +343,7 @@ def write_doc(cell, conf):
                    f"{'yes' if rb[k] <= 1 else '**no**'} |")
     out += ["", "Commands: `make -j2 library` (the twin report, the limits), then "
             f"`python3 flow/resize.py search {cell}` (trials in build/resize/{cell}/, log "
-            f"build/resize/{cell}/trials.jsonl; `python3 flow/resize.py try {cell} M7=1.5` runs one trial by hand), "
+            f"build/resize/{cell}/trials.jsonl; `python3 flow/resize.py try {cell} M7=1.5` runs one trial of given widths), "
             f"`python3 flow/resize.py doc {cell}`.", ""]
     path = ROOT / conf["doc"]
     path.write_text("\n".join(out))

@@ -1,4 +1,4 @@
-* guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.
+* guardcell: the cells' schematics (cells/<cell>/, written as source) as CDL, written by gc-char from cells/<cell>/; do not edit.
 * Devices are M-cards of the kit's sky130_fd_pr__*_g5v0d10v5 MOSFETs by their bare model names
 * (the names KLayout's sky130hd LVS deck extracts), W and L in um.
 

@@ -1,7 +1,7 @@
 """Netlist = RTL beyond exhaustive vectors: the formal proof (flow/yosys/equiv_formal.py) and the simulation's
 fixed-seed random mode (flow/yosys/equiv_sim.py, defaults in tests/cases/equiv.toml).
 
-Cases: tests/cases/equiv_small.v with its hand-written netlist (every logic cell once, 4 inputs, 2 outputs),
+Cases: tests/cases/equiv_small.v with its gate netlist written as a case (every logic cell once, 4 inputs, 2 outputs),
 tests/cases/equiv_eq16.v with a Yosys-mapped netlist (32 inputs), and every block's mapped and routed
 netlists in build/blocks/<block>/ (`make block`; blocks found by folder; the build proves those itself, and its
 reports build/reports/block/<block>_equiv_formal_{syn,routed}.json are read, not proved again). Each must-fail

@@ -1,4 +1,4 @@
-"""LVS gate: Magic extraction of each Rust cell vs the hand-written schematic in cells/<cell>/, judged by Netgen's
+"""LVS gate: Magic extraction of each Rust cell vs the schematic in cells/<cell>/ (written as source), judged by Netgen's
 Final result (match uniquely) and the absence of property errors; and the judge itself on Netgen outputs."""
 import pathlib
 import sys

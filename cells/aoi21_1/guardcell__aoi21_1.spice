@@ -1,4 +1,4 @@
-* guardcell__aoi21_1: Y = !((A1&A2)|B1). Hand-written schematic (the LVS reference; never derived from layout).
+* guardcell__aoi21_1: Y = !((A1&A2)|B1). Schematic written as source (the LVS reference; never derived from layout).
 * Pin order: inputs, VGND VNB VPB VPWR, outputs. Pull-down: B1 alone, and A1 (next to Y) in series with A2
 * (next to VGND), inner node n0. Pull-up: A1 and A2 in parallel from VPWR to n1, then B1 from n1 to Y.
 .subckt guardcell__aoi21_1 A1 A2 B1 VGND VNB VPB VPWR Y

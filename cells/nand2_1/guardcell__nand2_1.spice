@@ -1,4 +1,4 @@
-* guardcell__nand2_1: Y = !(A&B). Hand-written schematic (the LVS reference; never derived from layout).
+* guardcell__nand2_1: Y = !(A&B). Schematic written as source (the LVS reference; never derived from layout).
 * Pin order: inputs, VGND VNB VPB VPWR, outputs. Series pull-down: B next to Y, A next to VGND, inner node n0
 * (the stack order the generator draws, crates/gc-cells: "B nearest Y").
 .subckt guardcell__nand2_1 A B VGND VNB VPB VPWR Y

@@ -1,4 +1,4 @@
-* guardcell__nor2_1: Y = !(A|B). Hand-written schematic (the LVS reference; never derived from layout).
+* guardcell__nor2_1: Y = !(A|B). Schematic written as source (the LVS reference; never derived from layout).
 * Pin order: inputs, VGND VNB VPB VPWR, outputs. Series pull-up: A next to VPWR, B next to Y, inner node x.
 * Sizing (flow/twins.py, both extracted, beside the kit's nor2_1 at tt / ss): pfets W 1.69 (the row's widest)
 * give 0.285 / 0.400 ns against 0.303 / 0.426 but 0.172 / 0.145 pJ against 0.168 / 0.140; W 1.55 still misses the

@@ -1,4 +1,4 @@
-// Gate netlist of tests/cases/equiv_small.v by hand, one instance of each logic cell of lib/guardcell.v:
+// Gate netlist of tests/cases/equiv_small.v written as a case, one instance of each logic cell of lib/guardcell.v:
 // n_ab = !(a&b), n_g = !((a&b)|c), x = n_g^d, x_n = !(n_g^d), y = !x, p = !(n_ab|c) = a&b&!c, z = !(p|x_n).
 module equiv_small (a, b, c, d, y, z);
   input a;

@@ -1,5 +1,5 @@
 /* guardcell__tt_025C_3v30 (bench fixture): the STRUCTURE of a Liberty with the pass-input cell
-   guardcell__cplxor2_1, written by hand for the bench's own tests (tests/test_bench_pass.py) until gc-char writes
+   guardcell__cplxor2_1, written as a test input for the bench's own tests (tests/test_bench_pass.py) until gc-char writes
    the real one. Every number in the cell is a placeholder 0: the tests fill them from a bench run before they
    compare, then damage copies. Header as the committed tt Liberty, with the pass-input method stated.
    internal_power: energy drawn from VPWR and VPB plus the energy delivered into the cell through every input pin

@@ -1,5 +1,5 @@
 //! Cell descriptions: cells/<cell>/cell.toml (intent and, for a static CMOS cell, its drawing plan)
-//! and the hand-written schematic beside it. The plan says only what a designer decides: the order
+//! and the schematic written as source beside it. The plan says only what a designer decides: the order
 //! of the gate columns and which net each diffusion terminal belongs to, on the n and the p row.
 //! Device widths come from the schematic; everything the plan implies is checked against it, so a
 //! drawn cell is LVS-equal to its schematic by construction (Netgen still checks).

@@ -884,7 +884,7 @@ fn bench_deck(ctx: &Ctx, c: &Corner, net: &Net, widths: &[f64], all: bool, windo
 
 fn run_bench(ctx: &Ctx, ng: &mut Session, c: &Corner, net: &Net, widths: &[f64], all: bool, window_ns: f64) -> Res<BenchRes> {
     let bd = bench_deck(ctx, c, net, widths, all, window_ns)?;
-    // the last deck of each corner and netlist stays in the run folder (to rerun by hand with the ngspice CLI)
+    // the last deck of each corner and netlist stays in the run folder (to rerun with the ngspice CLI)
     let keep = ctx.run.join(format!("bench_{}_{}.sp", c.name, if *net == Net::Ours { "ours" } else { "kit" }));
     let _ = std::fs::write(&keep, bd.lines.join("\n") + "\n");
     ng.circ(&bd.lines)?;

@@ -213,7 +213,7 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
 /// the kit's setup equates with Magic's sky130_fd_pr__ devices once flow/netgen/kit_fets.spice is read first.
 pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
     let mut o = String::new();
-    writeln!(o, "* guardcell: the cells' hand-written schematics as CDL, written by gc-char from cells/<cell>/; do not edit.").unwrap();
+    writeln!(o, "* guardcell: the cells' schematics (cells/<cell>/, written as source) as CDL, written by gc-char from cells/<cell>/; do not edit.").unwrap();
     writeln!(o, "* Devices are M-cards of the kit's {CDL_MODEL_PREFIX}*_g5v0d10v5 MOSFETs by their bare model names").unwrap();
     writeln!(o, "* (the names KLayout's sky130hd LVS deck extracts), W and L in um.").unwrap();
     for c in infos {

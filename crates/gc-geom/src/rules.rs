@@ -1,6 +1,6 @@
 //! Rule-table loader: tech/rules.toml -> [`Tech`].
 //!
-//! The table is parsed by hand from a `toml::Table` so that every error names the file and the
+//! The table is parsed field by field from a `toml::Table` so that every error names the file and the
 //! full key (`rules.poly_space.value`, `layers.diff.gds`, ...): a syntax error or duplicate key,
 //! a value of the wrong type, an unknown key, a rule or row entry that is missing, or a layer
 //! name that is not in `[layers]`/`[derived]`.

@@ -91,7 +91,7 @@ Independent bench: `make bench` (part of `make library`) re-simulates the commit
 its own decks and ngspice (tests/bench), one job per logic cell and corner, at the table's four corners and centre:
 every arc and side state, pin capacitance and leakage state within the spec's `resim_rel` / `resim_abs_ns`. Each
 job writes `build/reports/resim/<cell>_<corner>.json`; the tests judge those reports.
-`python3 tests/bench/check.py --cell <cell> [--all-points]` runs it by hand on a Liberty folder.
+`python3 tests/bench/check.py --cell <cell> [--lib-dir DIR] [--all-points]` runs it on one Liberty folder (default lib/).
 
 Chains: `make chains` times short chains of cells (tests/cases/chains.toml: inv_1 -> nand2_1 -> inv_1, nor2_1
 driving 0.5 fF and 50 fF, ..., and the CPL XOR's chains) twice, with OpenSTA on the Liberty and with ngspice on the
@@ -125,7 +125,7 @@ devices' sources, so the output charge comes through the input drivers.
 
 A logic cell is a folder `cells/<cell>/` with two files, no code: `cell.toml` (name `guardcell__<cell>`, kind
 `logic`, width in sites, inputs, outputs, Liberty function, and the drawing plan `[layout]`: the n and p rows as
-terminals and gates left to right, e.g. `n = "VGND A Y B VGND"`, `p = "VPWR A x B Y"`) and its hand-written
+terminals and gates left to right, e.g. `n = "VGND A Y B VGND"`, `p = "VPWR A x B Y"`) and its
 schematic `guardcell__<cell>.spice` (device widths live there). The generator (`crates/gc-cells`) checks the plan
 against the schematic and draws the cell; every build step, test and report picks the folder up. A cell that li1 alone
 cannot wire (gates on internal nets, a net on several gates, crossing outputs, mixed device widths) adds a routing

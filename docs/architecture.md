@@ -5,40 +5,40 @@ grow inside its own folder; a change to anything written here changes this file 
 
 ## Repo layout
 
-| path | what | written by |
+| path | what | how it is made |
 |---|---|---|
-| tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | hand |
-| tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | hand |
-| flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | hand |
-| flow/stages.py, tests/cases/mission.toml | CI in the mission's order: the mission's list of cells and blocks with their group and kind, the stages; `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | hand |
-| tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | hand |
-| flow/ci_budget.py, tests/cases/ci_budget.toml | the projected CI time of the mission's whole list on 2 cores (CI prints it; `make ci-budget` writes docs/ci_budget.md) and the assumptions for kinds with no built cell | hand |
+| tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | source |
+| tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | source |
+| flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | source |
+| flow/stages.py, tests/cases/mission.toml | CI in the mission's order: the mission's list of cells and blocks with their group and kind, the stages; `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | source |
+| tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | source |
+| flow/ci_budget.py, tests/cases/ci_budget.toml | the projected CI time of the mission's whole list on 2 cores (CI prints it; `make ci-budget` writes docs/ci_budget.md) and the assumptions for kinds with no built cell | source |
 | docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
-| docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | hand |
+| docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | source |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
 | crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
-| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | hand |
-| cells/<cell>/<cell>.spice | hand-written schematic (never derived from layout) | hand |
-| cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | hand |
+| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
+| cells/<cell>/<cell>.spice | schematic (never derived from layout) | source |
+| cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | source |
 | docs/cpl_sizing.md | the sizing report of cplxor2_1: fits, equations against simulation per edge, the refinement and why it moved (the path its sizing.toml names) | generated, committed |
-| flow/resize.py, tests/cases/resize.toml | widths refined on the EXTRACTED netlist: per trial gc-cells draws the cell with the trial's widths, Magic extracts it, flow/twins.py's bench measures it; a fixed-count coordinate search (`python3 flow/resize.py search <cell>`, trials in build/resize/<cell>/) | hand |
+| flow/resize.py, tests/cases/resize.toml | widths refined on the EXTRACTED netlist: per trial gc-cells draws the cell with the trial's widths, Magic extracts it, flow/twins.py's bench measures it; a fixed-count coordinate search (`python3 flow/resize.py search <cell>`, trials in build/resize/<cell>/) | source |
 | docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
-| flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | hand |
-| flow/*.mk | Make fragments included by the top Makefile, one per area | hand |
-| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | hand |
-| docs/blocks.md | how blocks are built and judged, and how to add one | hand |
-| flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | hand |
-| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | hand |
-| flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | hand |
+| flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | source |
+| flow/*.mk | Make fragments included by the top Makefile, one per area | source |
+| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| docs/blocks.md | how blocks are built and judged, and how to add one | source |
+| flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | source |
+| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | source |
+| flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | source |
 | docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
 | docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; `make twins` rewrites it | generated, committed |
-| tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | hand |
-| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the issue's kit figures | hand |
+| tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
+| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the issue's kit figures | source |
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and the seed paper's Table I (a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
-| tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | hand |
-| tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | hand |
+| tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | source |
+| tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
 | build/ | every generated file and run folder (git-ignored) | make |
 
 ## Cells
@@ -118,7 +118,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
 | build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
-| build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); its must-fail copies build/reports/damage/blockspice_<block>_<corner>_x<factor>.json; run folders build/run/blockspice/ |
+| build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); run folders build/run/blockspice/ |
 | build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 
 ## Sign-off values

@@ -66,4 +66,4 @@ Figures of the best trial against the limits (extracted, twins.py's bench; tests
 | transition ss_125C_3v00 | 0.525 | 0.600 (1.144 x) | 0.585 (1.115 x) | **no** |
 | transition tt_025C_3v30 | 0.366 | 0.413 (1.131 x) | 0.405 (1.107 x) | **no** |
 
-Commands: `make -j2 library` (the twin report, the limits), then `python3 flow/resize.py search cplxor2_1` (trials in build/resize/cplxor2_1/, log build/resize/cplxor2_1/trials.jsonl; `python3 flow/resize.py try cplxor2_1 M7=1.5` runs one trial by hand), `python3 flow/resize.py doc cplxor2_1`.
+Commands: `make -j2 library` (the twin report, the limits), then `python3 flow/resize.py search cplxor2_1` (trials in build/resize/cplxor2_1/, log build/resize/cplxor2_1/trials.jsonl; `python3 flow/resize.py try cplxor2_1 M7=1.5` runs one trial of given widths), `python3 flow/resize.py doc cplxor2_1`.
