@@ -17,7 +17,9 @@ The model (every term below is printed with its figure):
   - the rest (layout generation, the shared steps, the blocks, the tests that name no cell) is kept as measured,
     but for the shared steps tests/cases/ci_budget.toml lists as growing with the logic cells (scaled by their count
     after over now); each block of the mission not built yet adds the mean measured block's cost;
-  - wall time on C cores = projected CPU / (C x the measured run's core use, its CPU over wall x cores).
+  - wall time on C cores = projected CPU / min(C, the measured run's busy cores, its CPU over its wall): a run
+    on more cores than C keeps C busy whenever it kept more than C busy, so the projection does not depend on the
+    cores of the run it reads.
 It fails (exit 2) naming what it could not read: a projection from missing records is never printed."""
 import argparse
 import json
@@ -150,12 +152,13 @@ def project(time_dir, cores=2):
     # the cells' own work already measured gets the corner factor too
     now_scaled = cpu_make - sum(own.values()) + sum(scaled.values()) + cpu_pytest
     total = now_scaled + (shared_after - shared) + add_cells + add_blocks
-    use = (cpu_make + cpu_pytest) / (span_total(time_dir, recs) * measured_cores(time_dir))
-    wall = total / (cores * use)
+    busy = (cpu_make + cpu_pytest) / span_total(time_dir, recs)
+    use = busy / measured_cores(time_dir)
+    wall = total / min(cores, busy)
     return {
         "measured": {"records": len(recs), "make_cpu_s": cpu_make, "pytest_cpu_s": cpu_pytest, "shared_make_cpu_s": shared,
                      "make_span_s": span, "wall_s": span_total(time_dir, recs), "cores": measured_cores(time_dir),
-                     "core_use": use, "liberty_corners": lib_corners, "spec_corners": n_corners},
+                     "core_use": use, "busy_cores": busy, "liberty_corners": lib_corners, "spec_corners": n_corners},
         "cells": {c: {"kind": k, "own_cpu_s": own[c], "at_all_corners_s": scaled[c], "tests_cpu_s": tests_of[c]}
                   for c, k in kinds_now.items()},
         "tests_shared_s": tests_shared, "shared_make_s": shared, "shared_make_after_s": shared_after,
@@ -199,7 +202,7 @@ def render(b, run):
     mm = b["measured"]
     out = [f"CI budget (flow/ci_budget.py) from {run}:",
            f"  measured: make CPU {mm['make_cpu_s']:.0f} s + pytest CPU {mm['pytest_cpu_s']:.0f} s over {mm['wall_s']:.0f} s "
-           f"wall on {mm['cores']} cores (core use {mm['core_use']:.2f}); Liberty corners {len(mm['liberty_corners'])}, "
+           f"wall on {mm['cores']} cores ({mm['busy_cores']:.2f} busy on average); Liberty corners {len(mm['liberty_corners'])}, "
            f"spec corners {mm['spec_corners']}",
            "  cost per cell by kind, CPU s at every spec corner (its tests included):"]
     for k, v in sorted(b["kind_cost_s"].items()):
@@ -223,7 +226,7 @@ def write_doc(b, run, out):
              "script's docstring; the assumptions for kinds with no built cell are in tests/cases/ci_budget.toml.", "",
              "## Measured", "",
              f"- make recipes: {mm['make_cpu_s']:.0f} CPU s ({mm['records']} records), pytest: {mm['pytest_cpu_s']:.0f} CPU s",
-             f"- wall {mm['wall_s']:.0f} s on {mm['cores']} cores: core use {mm['core_use']:.2f}",
+             f"- wall {mm['wall_s']:.0f} s on {mm['cores']} cores: {mm['busy_cores']:.2f} cores busy on average",
              f"- Liberty corners measured: {', '.join(mm['liberty_corners'])}; the spec has {mm['spec_corners']} corners", "",
              "| cell | kind | its make recipes, CPU s | at every spec corner | its tests, CPU s |", "|---|---|---|---|---|"]
     for c, x in sorted(b["cells"].items()):
@@ -244,7 +247,7 @@ def write_doc(b, run, out):
               "## Projection", "",
               f"- today's work at every spec corner: {b['now_at_all_corners_s']:.0f} CPU s",
               f"- the cells not built: +{b['add_cells_s']:.0f} CPU s; the blocks: +{b['add_blocks_s']:.0f} CPU s",
-              f"- the whole library: {b['projected_cpu_s']:.0f} CPU s, on {b['cores']} cores at the measured core use: "
+              f"- the whole library: {b['projected_cpu_s']:.0f} CPU s, on {b['cores']} cores (or as many as the run kept busy, if fewer): "
               f"**{b['projected_wall_s']:.0f} s ({b['projected_wall_s'] / 60:.1f} min)**", ""]
     pathlib.Path(out).write_text("\n".join(lines))
 

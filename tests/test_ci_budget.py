@@ -72,3 +72,17 @@ def test_garbled_records_refused(tmp_path, damage):
         (d / "pytest" / "main-1.json").write_text('{"modules": {"a": {"cpu": 1.0}}}')  # no "cells"
     with pytest.raises(ci_budget.BudgetError):
         ci_budget.project(d)
+
+
+def test_wall_uses_the_target_cores_or_the_busy_ones(tmp_path):
+    """Wall on 2 cores = CPU / min(2, the run's busy cores): one run that kept more than 2 busy, one that kept fewer."""
+    for shrink, more_than_two in ((0.25, True), (1.0, False)):
+        d = _records(tmp_path / str(shrink), {c: 30.0 for c in LOGIC})
+        recs = [json.loads(p.read_text()) for p in (d / "make").glob("*.json")]
+        span = (max(r["end"] for r in recs) - min(r["start"] for r in recs)) * shrink
+        (d / "stages.json").write_text(json.dumps([{"stage": 1, "groups": ["first"], "make_s": span, "pytest_s": 0.0}]))
+        b = ci_budget.project(d, 2)
+        busy = (sum(r["cpu"] for r in recs) + 100.0) / span
+        assert (busy > 2) == more_than_two
+        assert b["measured"]["busy_cores"] == pytest.approx(busy)
+        assert b["projected_wall_s"] == pytest.approx(b["projected_cpu_s"] / min(2.0, busy))

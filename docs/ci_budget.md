@@ -5,7 +5,7 @@ Written by `make ci-budget` (flow/ci_budget.py) from the time records of bash .c
 ## Measured
 
 - make recipes: 2334 CPU s (187 records), pytest: 814 CPU s
-- wall 1537 s on 2 cores: core use 1.02
+- wall 1537 s on 2 cores: 2.05 cores busy on average
 - Liberty corners measured: ss_125C_3v00, tt_025C_3v30, tt_125C_3v30; the spec has 4 corners
 
 | cell | kind | its make recipes, CPU s | at every spec corner | its tests, CPU s |
@@ -69,4 +69,4 @@ Blocks not built: wake (each the mean measured block's cost, 104 CPU s).
 
 - today's work at every spec corner: 3423 CPU s
 - the cells not built: +11067 CPU s; the blocks: +104 CPU s
-- the whole library: 16466 CPU s, on 2 cores at the measured core use: **8042 s (134.0 min)**
+- the whole library: 16466 CPU s, on 2 cores (or as many as the run kept busy, if fewer): **8233 s (137.2 min)**
