@@ -18,6 +18,10 @@ PYTHON     ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 # every cell is a folder cells/<cell>/ with cell.toml (never listed by name); logic cells say kind = "logic"
 CELLS      := $(patsubst cells/%/cell.toml,%,$(wildcard cells/*/cell.toml))
 LOGIC      := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"logic"' $(wildcard cells/*/cell.toml)))
+# flip-flops say kind = "sequential"; DRAWN = the cells gc-cells draws from a [layout] plan (logic and sequential): the
+# steps that need only the layout (DRC arrangements, LVS, extraction, LEF, views) run on them
+SEQUENTIAL := $(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' $(wildcard cells/*/cell.toml)))
+DRAWN       = $(sort $(LOGIC) $(SEQUENTIAL))
 # `make ... STAGE=N` (flow/stages.py, CI in the mission's order): only the cells and blocks of stages 1..N
 STAGE      ?=
 ifneq ($(STAGE),)
@@ -27,6 +31,7 @@ ifneq ($(STAGE),)
   endif
   CELLS    := $(filter $(STAGE_CELLS),$(CELLS))
   LOGIC    := $(filter $(STAGE_CELLS),$(LOGIC))
+  SEQUENTIAL := $(filter $(STAGE_CELLS),$(SEQUENTIAL))
 endif
 CELL_SRC   := $(wildcard cells/*/cell.toml cells/*/*.spice)
 PREFIX     := guardcell__

@@ -12,7 +12,9 @@ CHAR_NETLIST ?= extracted
 GC_CHAR      := $(CARGO_BIN)/gc-char
 CHAR_DIR     := $(BUILD)/char
 CHAR_SRC     := $(wildcard crates/gc-char/src/*.rs) crates/gc-char/Cargo.toml crates/gc-char/build.rs
-CHAR_STAMPS  := $(foreach c,$(CELLS),$(CHAR_DIR)/$(PREFIX)$(c).json)
+# gc-char reads kinds tap, fill and logic: sequential cells are not characterised here (yet)
+CHAR_CELLS   := $(filter-out $(SEQUENTIAL),$(CELLS))
+CHAR_STAMPS  := $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(PREFIX)$(c).json)
 CHAR_LIB     := $(BUILD)/lib/.done
 
 $(GC_CHAR): $(CHAR_SRC) Cargo.lock
@@ -31,10 +33,10 @@ define char_cell_rule
 $(CHAR_DIR)/$(PREFIX)$(1).json: $(GC_CHAR) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice $(call char_netlist,$(1)) $(SPEC)
 	source flow/env.sh && $(GC_CHAR) cell $(1) --netlist $(CHAR_NETLIST) --out $(CHAR_DIR) --report
 endef
-$(foreach c,$(CELLS),$(eval $(call char_cell_rule,$(c))))
+$(foreach c,$(CHAR_CELLS),$(eval $(call char_cell_rule,$(c))))
 
 $(CHAR_LIB): $(CHAR_STAMPS)
-	$(GC_CHAR) merge --in $(CHAR_DIR) --out $(BUILD)/lib $(CELLS)
+	$(GC_CHAR) merge --in $(CHAR_DIR) --out $(BUILD)/lib $(CHAR_CELLS)
 	touch $@
 
 .PHONY: char lib-update char-report

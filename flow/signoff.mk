@@ -1,7 +1,8 @@
-# Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics,
-# extracted-function check, LEF, LEF check, view equivalence (the cell; for logic cells also its two arrangements),
-# and for logic cells the library CDL (lib/guardcell.cdl) checked by both LVS tools: Netgen against the Magic
-# extraction as a block's LVS reads it (lvscdl), KLayout with OpenROAD-flow-scripts' sky130hd deck (lvs_klayout).
+# Per-cell sign-off: LVS (the cell; for drawn cells, logic and sequential, also the cell between two taps),
+# extraction with parasitics, extracted-function check (logic cells), LEF, LEF check, view equivalence (the cell; for
+# drawn cells also its two arrangements), and for drawn cells the library CDL (lib/guardcell.cdl) checked by both LVS
+# tools: Netgen against the Magic extraction as a block's LVS reads it (lvscdl), KLayout with OpenROAD-flow-scripts'
+# sky130hd deck (lvs_klayout).
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -11,7 +12,8 @@ CELL_DIR    = $(BUILD)/cells/$(1)/$(PREFIX)$(1)
 SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
 SO_STEPS   := lvs ext extsim lef lefcheck views
 LVS_CELLS  := $(CELLS)
-EXT_CELLS  := $(LOGIC)
+EXT_CELLS  := $(DRAWN)
+EXTSIM_CELLS := $(LOGIC)
 LEF_CELLS  := $(CELLS)
 VIEW_CELLS := $(CELLS)
 # the extracted-function check drives every input through the spec's driving cell ([block.sdc] driving_cell): its
@@ -58,7 +60,7 @@ $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 
 # KLayout LVS (flow/klayout/lvs_kl.py): the cell's GDS against lib/guardcell.cdl and the regenerated
 # build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs -> build/reports/lvs_klayout/<cell>.json
-LVSKL_CELLS := $(LOGIC)
+LVSKL_CELLS := $(DRAWN)
 define lvskl_rule
 $(BUILD)/run/lvs_klayout/$(1).done: $(call CELL_DIR,$(1)).gds lib/guardcell.cdl $(CHAR_LIB) cells/$(1)/cell.toml flow/signoff.py \
                                     flow/klayout/lvs_kl.py
@@ -75,7 +77,7 @@ LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvscdl/$(c).done)
 EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
-EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
+EXTSIM_DONE  := $(foreach c,$(EXTSIM_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
 LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
 VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done) \
@@ -92,7 +94,7 @@ lvs: $(LVS_DONE)
 ext: $(EXT_DONE)
 	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
 extsim: $(EXTSIM_DONE)
-	$(PYTHON) flow/signoff.py gate extsim $(EXT_CELLS)
+	$(PYTHON) flow/signoff.py gate extsim $(EXTSIM_CELLS)
 lef: $(LEF_DONE)
 	$(PYTHON) flow/signoff.py gate lef $(LEF_CELLS)
 lefcheck: $(LEFCHECK_DONE)

@@ -41,6 +41,10 @@ class StepError(Exception):
     """The step could not run (missing tool, kit, input): not a gate result."""
 
 
+# kinds drawn from a [layout] plan by crates/gc-cells (the layout steps run on them)
+DRAWN_KINDS = ("logic", "sequential")
+
+
 # ----------------------------------------------------------------------------------------------------------------
 # inputs: spec, kit, rule table, cell intent
 def spec_path():
@@ -301,8 +305,8 @@ def taps_schematic(cell, run):
 def step_lvstaps(cell, layout_path=None, tag=None):
     kit()
     c = load_cell(cell)
-    if c["kind"] != "logic":
-        raise StepError(f"lvstaps: {cell} is a {c['kind']} cell (the arrangement check is for logic cells)")
+    if c["kind"] not in DRAWN_KINDS:
+        raise StepError(f"lvstaps: {cell} is a {c['kind']} cell (the arrangement check is for logic and sequential cells)")
     name = tag or cell
     run = run_dir("lvstaps", name)
     top = c["name"] + "_taps"
@@ -684,7 +688,7 @@ def lef_pins(text):
 
 def check_lef_macro(text, c):
     problems = []
-    want_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE"}[c["kind"]]
+    want_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE", "sequential": "CORE"}[c["kind"]]
     m = re.search(r"^\s*CLASS\s+([^;]+);", text, re.M)
     if not m or m.group(1).strip() != want_class:
         problems.append(f"CLASS {m.group(1).strip() if m else None}, expected {want_class}")
@@ -846,8 +850,8 @@ def step_viewsarr(cell):
     (use/transform) and the GDS references place the same cells the same way."""
     kit()
     c = load_cell(cell)
-    if c["kind"] != "logic":
-        raise StepError(f"viewsarr: {cell} is a {c['kind']} cell (the arrangements are checked for logic cells)")
+    if c["kind"] not in DRAWN_KINDS:
+        raise StepError(f"viewsarr: {cell} is a {c['kind']} cell (the arrangements are checked for logic and sequential cells)")
     run = run_dir("viewsarr", cell)
     oks, figs, details = [], {}, []
     for arr in ("taps", "array"):

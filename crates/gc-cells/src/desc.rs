@@ -28,8 +28,17 @@ pub const POWER: &str = "VPWR";
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub enum Kind {
     Logic,
+    /// a flip-flop or latch: drawn like a logic cell from its plan (with a routing plan)
+    Sequential,
     Fill,
     Tap,
+}
+
+impl Kind {
+    /// Drawn from a [layout] plan by the static generator (logic and sequential cells).
+    pub fn drawn(self) -> bool {
+        matches!(self, Kind::Logic | Kind::Sequential)
+    }
 }
 
 /// One device of the schematic (an X card of a g5v0d10v5 subcircuit).
@@ -82,11 +91,15 @@ impl Row {
 }
 
 /// A place in the cell's column grid that a route names: `s<k>` the contact column of slot k (0 = left row end),
-/// `g<k>` the poly contact column of gate k (1 = leftmost gate).
+/// `g<k>` the poly contact column of gate k (1 = leftmost gate). Where a row breaks its diffusion at slot k,
+/// `s<k>l` and `s<k>r` are the contact columns of the left and the right piece, and `s<k>` the contact of the
+/// row that does not break there (if one does not).
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
 pub enum ColRef {
     Slot(usize),
     Gate(usize),
+    SlotL(usize),
+    SlotR(usize),
 }
 
 impl std::fmt::Display for ColRef {
@@ -94,6 +107,8 @@ impl std::fmt::Display for ColRef {
         match self {
             ColRef::Slot(k) => write!(f, "s{k}"),
             ColRef::Gate(k) => write!(f, "g{k}"),
+            ColRef::SlotL(k) => write!(f, "s{k}l"),
+            ColRef::SlotR(k) => write!(f, "s{k}r"),
         }
     }
 }
@@ -319,9 +334,10 @@ impl CellDesc {
         }
         let kind = match t.get("kind").and_then(|v| v.as_str()) {
             Some("logic") => Kind::Logic,
+            Some("sequential") => Kind::Sequential,
             Some("fill") => Kind::Fill,
             Some("tap") => Kind::Tap,
-            other => return Err(err(&file, "kind", format!("{other:?}: expected logic, fill or tap"))),
+            other => return Err(err(&file, "kind", format!("{other:?}: expected logic, sequential, fill or tap"))),
         };
         let width_sites = t
             .get("width_sites")
@@ -341,11 +357,11 @@ impl CellDesc {
             schematic,
             plan: None,
         };
-        if kind == Kind::Logic {
+        if kind.drawn() {
             let lay = t
                 .get("layout")
                 .and_then(|v| v.as_table())
-                .ok_or_else(|| err(&file, "layout", "a logic cell needs a [layout] table with n and p rows"))?;
+                .ok_or_else(|| err(&file, "layout", "a logic or sequential cell needs a [layout] table with n and p rows"))?;
             d.plan = Some(d.plan_from(lay)?);
         }
         Ok(d)
@@ -537,14 +553,23 @@ impl CellDesc {
     }
 }
 
-/// `s<k>` (k = 0..=ng) or `g<k>` (k = 1..=ng).
+/// `s<k>` (k = 0..=ng), `s<k>l` / `s<k>r` (the sides of a diffusion break, k = 1..ng-1) or `g<k>` (k = 1..=ng).
 fn parse_col(s: &str, ng: usize) -> Result<ColRef, String> {
-    let bad = || format!("`{s}` is no column: s0 to s{ng} (slots) or g1 to g{ng} (gates)");
+    let bad = || format!("`{s}` is no column: s0 to s{ng} (slots; s<k>l / s<k>r the sides of a break) or g1 to g{ng} (gates)");
     let (kind, num) = s.split_at(1.min(s.len()));
+    let (num, side) = match num.strip_suffix('l') {
+        Some(n) => (n, Some(true)),
+        None => match num.strip_suffix('r') {
+            Some(n) => (n, Some(false)),
+            None => (num, None),
+        },
+    };
     let k: usize = num.parse().map_err(|_| bad())?;
-    match kind {
-        "s" if k <= ng => Ok(ColRef::Slot(k)),
-        "g" if k >= 1 && k <= ng => Ok(ColRef::Gate(k)),
+    match (kind, side) {
+        ("s", None) if k <= ng => Ok(ColRef::Slot(k)),
+        ("s", Some(true)) if k >= 1 && k < ng => Ok(ColRef::SlotL(k)),
+        ("s", Some(false)) if k >= 1 && k < ng => Ok(ColRef::SlotR(k)),
+        ("g", None) if k >= 1 && k <= ng => Ok(ColRef::Gate(k)),
         _ => Err(bad()),
     }
 }
@@ -563,7 +588,9 @@ fn parse_level(s: &str, col: ColRef) -> Result<Level, String> {
     };
     match (col, l) {
         (ColRef::Gate(_), Level::N | Level::P) => Err(format!("a gate column has no `{s}` contact (levels: gate, t<k>)")),
-        (ColRef::Slot(_), Level::Gate) => Err("a slot column has no poly contact (levels: n, p, t<k>)".into()),
+        (ColRef::Slot(_) | ColRef::SlotL(_) | ColRef::SlotR(_), Level::Gate) => {
+            Err("a slot column has no poly contact (levels: n, p, t<k>)".into())
+        }
         _ => Ok(l),
     }
 }

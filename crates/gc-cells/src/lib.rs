@@ -269,6 +269,11 @@ impl<'a> Gen<'a> {
         self.cells.values().filter(|d| d.kind == k).map(|d| d.short.clone()).collect()
     }
 
+    /// Folder names of the cells drawn from a plan (logic and sequential).
+    pub fn drawn(&self) -> Vec<String> {
+        self.cells.values().filter(|d| d.kind.drawn()).map(|d| d.short.clone()).collect()
+    }
+
     fn desc(&self, short: &str) -> Result<&CellDesc, String> {
         self.cells
             .get(short)
@@ -298,7 +303,7 @@ impl<'a> Gen<'a> {
         c.rect("pwell", pwell);
         c.rect("hvi", Rect::new(-g.hvi_side, -g.hvi_bot, w + g.hvi_side, g.h + g.hvi_top));
         match kind {
-            Kind::Logic | Kind::Fill => {
+            Kind::Logic | Kind::Sequential | Kind::Fill => {
                 c.rect("nsdm", Rect::new(0, 0, w, g.imp_y));
                 c.rect("psdm", Rect::new(0, g.imp_y, w, g.h));
                 c.rect("hvntm", Rect::new(-g.hvntm_ext, g.hvntm_bot, w + g.hvntm_ext, g.hvntm_top));
@@ -311,7 +316,7 @@ impl<'a> Gen<'a> {
             }
         }
         let lef_class = match kind {
-            Kind::Logic => "CORE",
+            Kind::Logic | Kind::Sequential => "CORE",
             Kind::Fill => "CORE SPACER",
             Kind::Tap => "CORE WELLTAP",
         };
@@ -409,7 +414,7 @@ impl<'a> Gen<'a> {
         match d.kind {
             Kind::Tap => Ok(self.tap()),
             Kind::Fill => self.fill(d),
-            Kind::Logic => self.static_cell(d),
+            Kind::Logic | Kind::Sequential => self.static_cell(d),
         }
     }
 }
@@ -528,14 +533,14 @@ fn sites_of(gen: &Gen, c: &Cell) -> i64 {
 pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
     let tap = gen.tap();
     let fill = gen.fill_cell()?;
-    let logic: Vec<Cell> = gen.of_kind(Kind::Logic).iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
+    let logic: Vec<Cell> = gen.drawn().iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
     if logic.is_empty() {
-        return Err("stagger: the library has no logic cell".into());
+        return Err("stagger: the library has no logic or sequential cell".into());
     }
     let cell = gen.cell(short)?;
     let name = cell.name.clone();
     let h = gen.g.h;
-    let is_logic = gen.desc(short)?.kind == Kind::Logic;
+    let is_logic = gen.desc(short)?.kind.drawn();
     let x: &Cell = if is_logic { &cell } else { &fill };
     let tap_s = sites_of(gen, &tap);
     let p0 = tap_s + sites_of(gen, x);

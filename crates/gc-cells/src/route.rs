@@ -3,7 +3,9 @@
 //!
 //! - columns: `s<k>` is the contact column of slot k (0 = the left row end), `g<k>` the poly contact column of
 //!   gate k (1 = the leftmost gate); every gate gets a poly contact in the one poly contact row between the
-//!   diffusion rows, centred on its gate;
+//!   diffusion rows, centred on its gate; where a row breaks its diffusion at slot k, `s<k>l` and `s<k>r` are the
+//!   contact columns of the left and right pieces (the same x on both rows) and `s<k>` the centred contact of the
+//!   row that does not break there;
 //! - levels on a column: `n` / `p` the slot's n / p diffusion contact, `gate` the gate's poly contact, `t<k>`
 //!   met1 track k of the row (row.pins.tracks);
 //! - segments, per net: `li1 <col> <level> <level>` a vertical li1 strip, `met1 t<k> <col> <col>` met1 along a
@@ -110,7 +112,10 @@ fn um(v: i64) -> String {
 
 /// A place of the grid: its x range (the li1 column, one cut wide).
 struct Places<'a> {
+    /// the centred contact column of each slot (both rows there, or the one that does not break)
     slot_x: Vec<Option<i64>>,
+    /// the left and right contact columns of a slot where a row breaks its diffusion
+    side_x: Vec<Option<(i64, i64)>>,
     gate_x: Vec<i64>,
     cols: &'a [Col],
     pad: (i64, i64),
@@ -119,22 +124,54 @@ struct Places<'a> {
 impl Places<'_> {
     fn x0(&self, c: ColRef) -> Result<i64, String> {
         match c {
-            ColRef::Slot(k) => self.slot_x[k].ok_or_else(|| format!("slot s{k} has no contact column (uncontacted, or a diffusion break)")),
+            ColRef::Slot(k) => self.slot_x[k].ok_or_else(|| {
+                if self.side_x[k].is_some() {
+                    format!("slot s{k} has no centred contact column (a row breaks its diffusion there: s{k}l, s{k}r)")
+                } else {
+                    format!("slot s{k} has no contact column (uncontacted)")
+                }
+            }),
+            ColRef::SlotL(k) | ColRef::SlotR(k) => {
+                let (l, r) = self.side_x[k].ok_or_else(|| format!("no row breaks its diffusion at slot s{k}, so it has no {c}"))?;
+                Ok(if matches!(c, ColRef::SlotL(_)) { l } else { r })
+            }
             ColRef::Gate(k) => Ok(self.gate_x[k - 1]),
         }
     }
     fn contact(&self, c: ColRef, side: Side) -> Option<&Col> {
-        match c {
-            ColRef::Slot(k) => self.cols.iter().find(|col| col.slot == k && col.side == side),
-            ColRef::Gate(_) => None,
-        }
+        let k = match c {
+            ColRef::Slot(k) | ColRef::SlotL(k) | ColRef::SlotR(k) => k,
+            ColRef::Gate(_) => return None,
+        };
+        let x = self.x0(c).ok()?;
+        self.cols.iter().find(|col| col.slot == k && col.side == side && col.x0 == x)
+    }
+}
+
+/// The route's name of a contact's column (s<k>, or s<k>l / s<k>r at a diffusion break).
+fn col_name(side_x: &[Option<(i64, i64)>], cc: &Col) -> String {
+    let k = cc.slot;
+    match side_x[k] {
+        Some((l, _)) if cc.x0 == l => format!("s{k}l"),
+        Some((_, r)) if cc.x0 == r => format!("s{k}r"),
+        _ => format!("s{k}"),
     }
 }
 
 impl<'a> Gen<'a> {
     /// Draw the routing of a planned cell (contact columns, poly contacts, li1, mcon, met1, pins) into `c`.
     #[allow(clippy::too_many_arguments)]
-    pub(crate) fn planned(&self, c: &mut Cell, d: &CellDesc, plan: &Plan, fr: &Frame, mut cols: Vec<Col>, gate_x: &[i64], l: i64) -> Result<(), String> {
+    pub(crate) fn planned(
+        &self,
+        c: &mut Cell,
+        d: &CellDesc,
+        plan: &Plan,
+        fr: &Frame,
+        mut cols: Vec<Col>,
+        gate_x: &[i64],
+        side_x: Vec<Option<(i64, i64)>>,
+        l: i64,
+    ) -> Result<(), String> {
         let t = self.t;
         let g = fr.g;
         let cut = fr.cut;
@@ -146,18 +183,25 @@ impl<'a> Gen<'a> {
         let m1w = t.r("met1_width");
         let (e1, e2) = (t.r("met1_encl_mcon"), t.r("met1_encl_mcon2"));
         let mcon = g.mcon;
-        // slot columns: one x per slot (n and p share it unless the slot breaks the diffusion)
+        // slot columns: one centred x per slot (n and p share it; where one row breaks, the other row's contact), and
+        // the two sides of a break
         let slot_x: Vec<Option<i64>> = (0..=ng)
             .map(|k| {
-                let single = matches!(plan.n.slots[k], Slot::Single(_)) && matches!(plan.p.slots[k], Slot::Single(_));
-                if single { cols.iter().find(|c| c.slot == k).map(|c| c.x0) } else { None }
+                let single = |s: &Slot| matches!(s, Slot::Single(_));
+                let centred: Vec<Side> = [(Side::N, &plan.n.slots[k]), (Side::P, &plan.p.slots[k])]
+                    .into_iter()
+                    .filter(|(_, s)| single(s))
+                    .map(|(side, _)| side)
+                    .collect();
+                cols.iter().find(|c| c.slot == k && centred.contains(&c.side)).map(|c| c.x0)
             })
             .collect();
         // every gate's poly contact: centred on the gate, inside it by licon.8
         let pe = t.r("poly_encl_licon");
         let lic_x: Vec<i64> = gate_x.iter().map(|gx| ceil_grid(gx + (l - cut) / 2, g.grid).clamp(gx + pe, gx + l - pe - cut)).collect();
         let pad = (g.polylic_y0 - g.li_encl2, g.polylic_y0 + cut + g.li_encl2);
-        let pl = Places { slot_x, gate_x: lic_x.clone(), cols: &cols, pad };
+        let names = side_x.clone();
+        let pl = Places { slot_x, side_x, gate_x: lic_x.clone(), cols: &cols, pad };
         let track_y = |k: i64| -> Result<i64, String> {
             if k < tr0 || k > tr1 {
                 return Err(format!("track t{k} is not a signal track of the row (t{tr0} to t{tr1}, row.pins.tracks)"));
@@ -168,7 +212,15 @@ impl<'a> Gen<'a> {
             match lv {
                 Level::N | Level::P => {
                     let side = if lv == Level::N { Side::N } else { Side::P };
-                    let cc = pl.contact(col, side).ok_or_else(|| format!("{col} has no {lv} contact"))?;
+                    let cc = pl.contact(col, side).ok_or_else(|| {
+                        let row = if side == Side::N { &plan.n } else { &plan.p };
+                        match col {
+                            ColRef::Slot(k) if matches!(row.slots[k], Slot::Break(..)) => {
+                                format!("the {lv} row breaks its diffusion at s{k}: its contacts there are s{k}l and s{k}r")
+                            }
+                            _ => format!("{col} has no {lv} contact"),
+                        }
+                    })?;
                     if cc.net != net {
                         return Err(format!("the {lv} contact of {col} is on net {}", cc.net));
                     }
@@ -202,7 +254,7 @@ impl<'a> Gen<'a> {
         let n_fixed_rails = shapes.len();
         let mut terminals: BTreeMap<String, Vec<(String, usize)>> = BTreeMap::new();
         for cc in &cols {
-            let what = format!("the {} contact of s{}", if cc.side == Side::N { "n" } else { "p" }, cc.slot);
+            let what = format!("the {} contact of {}", if cc.side == Side::N { "n" } else { "p" }, col_name(&names, cc));
             terminals.entry(cc.net.clone()).or_default().push((what.clone(), shapes.len()));
             shapes.push(Sh { lay: Lay::Li, net: cc.net.clone(), r: fr.col_li(cc).unwrap(), what });
         }
@@ -300,7 +352,7 @@ impl<'a> Gen<'a> {
             let before = cc.cuts.len();
             cc.cuts.retain(|(a, b)| !mcons.iter().any(|(n, m, _, _)| n == &cc.net && overlaps(m, &Rect::new(cc.x0, *a, cc.x0 + cut, *b))));
             if cc.cuts.is_empty() && before > 0 {
-                return Err(at(&format!("layout.route.{}", cc.net), format!("the mcons on s{} leave its {} contact no cut", cc.slot, if cc.side == Side::N { "n" } else { "p" })));
+                return Err(at(&format!("layout.route.{}", cc.net), format!("the mcons on {} leave its {} contact no cut", col_name(&names, cc), if cc.side == Side::N { "n" } else { "p" })));
             }
         }
 
@@ -397,6 +449,10 @@ impl<'a> Gen<'a> {
                 for x in xs {
                     let r = Rect::centred(x, y, pw, ph);
                     if shapes.iter().any(|s| s.lay == Lay::M1 && &s.net != n && gap_sq(&s.r, &r) < space) {
+                        continue;
+                    }
+                    // nor a notch narrower than m1.2 against its own net's met1 (an mcon pad beside the run)
+                    if shapes.iter().any(|s| s.lay == Lay::M1 && &s.net == n && !joined(&s.r, &r) && gap_sq(&s.r, &r) < space) {
                         continue;
                     }
                     v.push((x, r));

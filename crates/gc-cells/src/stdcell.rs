@@ -317,7 +317,11 @@ impl<'a> Gen<'a> {
             pli_bot: g.plic_y0 - g.li_encl2,
         };
         if plan.route.is_some() {
-            self.planned(&mut c, d, plan, &fr, cols, &gate_x, l)?;
+            // the contact columns of the two pieces at a diffusion break (where `places` above puts them)
+            let side_x: Vec<Option<(i64, i64)>> = (0..=ng)
+                .map(|k| breaks(k).then(|| (slot_x[k] + g.sd - g.diff_encl - cut, slot_x[k] + g.sd + dspace + g.diff_encl)))
+                .collect();
+            self.planned(&mut c, d, plan, &fr, cols, &gate_x, side_x, l)?;
             return Ok(c);
         }
         // candidate routes per signal net
