@@ -81,7 +81,10 @@ def simulate(tb_text, tmp_path, power, models=MODELS):
           [str(tb), str(models)]
     p = subprocess.run(cmd, capture_output=True, text=True)
     assert p.returncode == 0, f"{' '.join(cmd)}:\n{p.stdout}{p.stderr}"
-    assert "warning" not in (p.stdout + p.stderr).lower(), p.stdout + p.stderr
+    # Icarus ignores the sequential models' timing checks and says so (tests/test_verilog_seq.py); any other warning
+    # fails
+    said = [l for l in (p.stdout + p.stderr).splitlines() if "Timing checks are not supported" not in l]
+    assert "warning" not in "\n".join(said).lower(), p.stdout + p.stderr
     p = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
     assert p.returncode == 0, p.stdout + p.stderr
     return p.stdout

@@ -78,6 +78,13 @@ pub fn specify_point(spec: &Spec, cells: &[CellResult], corner: &Corner) -> Res<
     Ok((nearest(&slews, s), j, s))
 }
 
+/// The Liberty text of one sequential cell at the Verilog corner, as the merge writes it (liberty::write_liberty):
+/// its model's specify values are read back from that text, so the Verilog states what the Liberty says.
+fn seq_liberty(spec: &Spec, corner: &Corner, c: &CellResult) -> Res<(String, String)> {
+    let text = crate::liberty::write_liberty(spec, corner, std::slice::from_ref(c))?;
+    Ok((text, format!("the {} Liberty of {}", corner.name, c.name)))
+}
+
 /// The power pins of a cell in the kit's order (VPWR VGND VPB VNB); a logic cell needs VPWR and VGND (its
 /// power-aware model reads them).
 fn power_pins(c: &CellInfo) -> Res<Vec<&'static str>> {
@@ -89,10 +96,10 @@ fn power_pins(c: &CellInfo) -> Res<Vec<&'static str>> {
         }
     }
     let pgs: Vec<&'static str> = ORDER.iter().copied().filter(|p| c.power_pins.iter().any(|x| x == p)).collect();
-    if c.kind == "logic" {
+    if c.kind == "logic" || c.kind == "sequential" {
         for need in ["VPWR", "VGND"] {
             if !pgs.contains(&need) {
-                return Err(format!("{file}: power_pins: a logic cell needs {need}"));
+                return Err(format!("{file}: power_pins: a {} cell needs {need}", c.kind));
             }
         }
     }
@@ -122,10 +129,27 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
     writeln!(o, "// Chosen in gc-char views::specify_point: load nearest [block.sdc] output_load_pf; transition").unwrap();
     writeln!(o, "// nearest the one a chain of [block.sdc] driving_cell settles to at that load ({} ns).", num(s)).unwrap();
     writeln!(o, "`timescale 1ns / 1ps").unwrap();
+    let udp = format!("{}__udp_dff_p_r", spec.str("library.name")?);
+    let mut udp_written = false;
     for c in cells {
         let pins: Vec<String> = c.outputs.iter().chain(c.inputs.iter()).cloned().collect();
         let pgs = power_pins(&c.cell)?;
         writeln!(o).unwrap();
+        if c.kind == "sequential" {
+            if !udp_written {
+                write_udp(&mut o, &udp);
+                writeln!(o).unwrap();
+                udp_written = true;
+            }
+            let ff = FfIntent::load(&c.cell)?;
+            let (text, src) = seq_liberty(spec, &corner, c)?;
+            let t = seq_timing(&text, &src, &c.cell, &ff, s, loads[j] * crate::spec::drive_of(&c.name))?;
+            writeln!(o, "`celldefine").unwrap();
+            write_seq_module(&mut o, &c.cell, &ff, &t, &udp, &pgs)?;
+            writeln!(o, "endmodule").unwrap();
+            writeln!(o, "`endcelldefine").unwrap();
+            continue;
+        }
         writeln!(o, "`celldefine").unwrap();
         if pins.is_empty() {
             writeln!(o, "module {} (", c.name).unwrap();
@@ -205,6 +229,515 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
         writeln!(o, "`endcelldefine").unwrap();
     }
     Ok(o)
+}
+
+// ------------------------------------------------------------------------------------------------ sequential cells
+// A sequential cell's model: the state is a UDP (rising-edge flop, active-high clear to 0, notifier, power-good),
+// its inputs formed from the intent's [ff] table (cells/<cell>/cell.toml, Liberty ff-group syntax); the specify block
+// holds the path delays and the timing checks with the values of the cell's group in the Verilog corner's Liberty.
+// Yosys reads no UDP and no timing check with a notifier: under `YOSYS` (defined by its read_verilog) the same state
+// is a process, which synthesis reads as a blackbox and the formal proofs as the cell's function.
+
+/// The intent's [ff] table of a sequential cell (cells/<cell>/cell.toml; Liberty ff-group syntax).
+#[derive(Clone, Debug)]
+pub struct FfIntent {
+    pub state: String,
+    pub state_n: String,
+    /// the clock pin, rising edge; "!CLK" for a falling edge
+    pub clocked_on: String,
+    pub next_state: String,
+    /// a pin or its negation ("!RESET_B": the state is 0 while RESET_B = 0); None without a clear
+    pub clear: Option<String>,
+}
+
+/// A pin or its negation: (pin, true when the expression is the pin itself).
+fn pin_or_not(e: &Expr) -> Option<(String, bool)> {
+    match e {
+        Expr::Var(v) => Some((v.clone(), true)),
+        Expr::Not(a) => match a.as_ref() {
+            Expr::Var(v) => Some((v.clone(), false)),
+            _ => None,
+        },
+        _ => None,
+    }
+}
+
+impl FfIntent {
+    /// The [ff] table of `file` (its parsed TOML), checked against the cell's pins: errors name file and key.
+    pub fn from_table(t: &toml::Table, file: &str, inputs: &[String]) -> Res<FfIntent> {
+        let ff = t.get("ff").and_then(|v| v.as_table()).ok_or_else(|| format!("{file}: no [ff] table (a sequential cell needs one)"))?;
+        for k in ff.keys() {
+            if !["state", "clocked_on", "next_state", "clear"].contains(&k.as_str()) {
+                return Err(format!("{file}: ff.{k}: not modelled (the Verilog writer knows state, clocked_on, next_state, clear)"));
+            }
+        }
+        let s = |k: &str| -> Res<String> {
+            ff.get(k).and_then(|v| v.as_str()).map(|s| s.to_string()).ok_or_else(|| format!("{file}: ff.{k} missing or not a string"))
+        };
+        let state: Vec<String> = ff
+            .get("state")
+            .and_then(|v| v.as_array())
+            .map(|a| a.iter().filter_map(|v| v.as_str().map(|s| s.to_string())).collect())
+            .unwrap_or_default();
+        if state.len() != 2 {
+            return Err(format!("{file}: ff.state must be two names [state, inverted state]"));
+        }
+        let pin_expr = |k: &str, v: &str| -> Res<(String, bool)> {
+            let e = logic::parse(v).map_err(|e| format!("{file}: ff.{k}: {e}"))?;
+            let (p, pos) = pin_or_not(&e).ok_or_else(|| format!("{file}: ff.{k} = {v:?}: must be an input pin or its negation"))?;
+            if !inputs.contains(&p) {
+                return Err(format!("{file}: ff.{k} = {v:?}: {p} is not an input {inputs:?}"));
+            }
+            Ok((p, pos))
+        };
+        let clocked_on = s("clocked_on")?;
+        pin_expr("clocked_on", &clocked_on)?;
+        let next_state = s("next_state")?;
+        let e = logic::parse(&next_state).map_err(|e| format!("{file}: ff.next_state: {e}"))?;
+        if let Some(v) = e.vars().into_iter().find(|v| !inputs.contains(v)) {
+            return Err(format!("{file}: ff.next_state = {next_state:?}: {v} is not an input {inputs:?}"));
+        }
+        let clear = match ff.get("clear") {
+            None => None,
+            Some(_) => {
+                let c = s("clear")?;
+                pin_expr("clear", &c)?;
+                Some(c)
+            }
+        };
+        Ok(FfIntent { state: state[0].clone(), state_n: state[1].clone(), clocked_on, next_state, clear })
+    }
+
+    /// The [ff] table of cells/<cell>/cell.toml under the repo root (spec::repo_root, as the merge finds cells).
+    pub fn load(c: &CellInfo) -> Res<FfIntent> {
+        let rel = format!("cells/{}/cell.toml", c.short);
+        let path = crate::spec::repo_root()?.join(&rel);
+        let text = std::fs::read_to_string(&path).map_err(|e| format!("{}: cannot read: {e}", path.display()))?;
+        let t: toml::Table = text.parse().map_err(|e| format!("{rel}: not valid TOML: {e}"))?;
+        FfIntent::from_table(&t, &rel, &c.inputs)
+    }
+}
+
+/// A Liberty group as read here: `kind (args) { name : value; name (args); subgroups }`.
+#[derive(Debug, Default)]
+pub struct LibGroup {
+    pub kind: String,
+    pub args: Vec<String>,
+    pub attrs: Vec<(String, String)>,
+    pub complex: Vec<(String, Vec<String>)>,
+    pub groups: Vec<LibGroup>,
+}
+
+impl LibGroup {
+    pub fn attr(&self, k: &str) -> Option<&str> {
+        self.attrs.iter().find(|(n, _)| n == k).map(|(_, v)| v.as_str())
+    }
+    fn complex(&self, k: &str) -> Option<&[String]> {
+        self.complex.iter().find(|(n, _)| n == k).map(|(_, v)| v.as_slice())
+    }
+    fn subs<'a>(&'a self, kind: &'a str) -> impl Iterator<Item = &'a LibGroup> + 'a {
+        self.groups.iter().filter(move |g| g.kind == kind)
+    }
+    fn sub(&self, kind: &str, arg: &str) -> Option<&LibGroup> {
+        self.groups.iter().find(|g| g.kind == kind && g.args.first().map(|s| s.as_str()) == Some(arg))
+    }
+}
+
+/// Read Liberty text into its top-level groups (comments, quotes and line continuations as Liberty has them).
+pub fn read_liberty_text(text: &str, src: &str) -> Res<Vec<LibGroup>> {
+    #[derive(Debug, PartialEq)]
+    enum T {
+        W(String),
+        P(char),
+    }
+    let cs: Vec<char> = text.chars().collect();
+    let mut toks = Vec::new();
+    let mut i = 0;
+    while i < cs.len() {
+        let c = cs[i];
+        if c.is_whitespace() || (c == '\\' && i + 1 < cs.len() && (cs[i + 1] == '\n' || cs[i + 1] == '\r')) {
+            i += 1;
+        } else if c == '/' && cs.get(i + 1) == Some(&'*') {
+            let rest: String = cs[i + 2..].iter().collect();
+            let end = rest.find("*/").ok_or_else(|| format!("{src}: unterminated comment"))?;
+            i += 2 + rest[..end].chars().count() + 2;
+        } else if c == '"' {
+            let mut j = i + 1;
+            let mut s = String::new();
+            while j < cs.len() && cs[j] != '"' {
+                if cs[j] == '\\' && j + 1 < cs.len() && (cs[j + 1] == '\n' || cs[j + 1] == '\r') {
+                    j += 2;
+                    continue;
+                }
+                s.push(cs[j]);
+                j += 1;
+            }
+            if j >= cs.len() {
+                return Err(format!("{src}: unterminated string"));
+            }
+            toks.push(T::W(s));
+            i = j + 1;
+        } else if "(){}:;,".contains(c) {
+            toks.push(T::P(c));
+            i += 1;
+        } else {
+            let mut j = i;
+            while j < cs.len() && !cs[j].is_whitespace() && !"(){}:;,\"".contains(cs[j]) {
+                j += 1;
+            }
+            toks.push(T::W(cs[i..j].iter().collect()));
+            i = j;
+        }
+    }
+    fn body(toks: &[T], k: &mut usize, src: &str, g: &mut LibGroup) -> Res<()> {
+        while *k < toks.len() && toks[*k] != T::P('}') {
+            let T::W(name) = &toks[*k] else { return Err(format!("{src}: unexpected {:?} in group {} {:?}", toks[*k], g.kind, g.args)) };
+            *k += 1;
+            match toks.get(*k) {
+                Some(T::P(':')) => {
+                    *k += 1;
+                    let mut v = Vec::new();
+                    while *k < toks.len() && toks[*k] != T::P(';') {
+                        if let T::W(w) = &toks[*k] {
+                            v.push(w.clone());
+                        }
+                        *k += 1;
+                    }
+                    *k += 1;
+                    g.attrs.push((name.clone(), v.join(" ")));
+                }
+                Some(T::P('(')) => {
+                    *k += 1;
+                    let mut args = Vec::new();
+                    while *k < toks.len() && toks[*k] != T::P(')') {
+                        if let T::W(w) = &toks[*k] {
+                            args.push(w.clone());
+                        }
+                        *k += 1;
+                    }
+                    *k += 1;
+                    match toks.get(*k) {
+                        Some(T::P('{')) => {
+                            *k += 1;
+                            let mut sub = LibGroup { kind: name.clone(), args, ..Default::default() };
+                            body(toks, k, src, &mut sub)?;
+                            if toks.get(*k) != Some(&T::P('}')) {
+                                return Err(format!("{src}: group {name} not closed"));
+                            }
+                            *k += 1;
+                            g.groups.push(sub);
+                        }
+                        Some(T::P(';')) => {
+                            *k += 1;
+                            g.complex.push((name.clone(), args));
+                        }
+                        _ => g.complex.push((name.clone(), args)),
+                    }
+                }
+                other => return Err(format!("{src}: after {name}: expected ':' or '(', found {other:?}")),
+            }
+        }
+        Ok(())
+    }
+    let mut root = LibGroup::default();
+    let mut k = 0;
+    body(&toks, &mut k, src, &mut root)?;
+    if k != toks.len() {
+        return Err(format!("{src}: unbalanced '}}'"));
+    }
+    Ok(root.groups)
+}
+
+fn nums(v: &str, what: &str) -> Res<Vec<f64>> {
+    v.split(',').map(|x| x.trim().parse::<f64>().map_err(|_| format!("{what}: {x:?} is not a number"))).collect()
+}
+
+/// The Liberty values a sequential cell's model states, each with where it came from.
+#[derive(Debug, Default)]
+pub struct SeqTiming {
+    /// (output, inverted state, rise, fall) of the clock edge (rising_edge / falling_edge)
+    pub clk_paths: Vec<(String, bool, f64, f64)>,
+    /// (output, inverted state, delay, "cell_fall" or "cell_rise") of the clear (timing_type clear)
+    pub clear_paths: Vec<(String, bool, f64, &'static str)>,
+    /// (data pin, setup rise, setup fall, hold rise, hold fall), as the Liberty says (negative values kept)
+    pub setup_hold: Vec<(String, f64, f64, f64, f64)>,
+    /// (recovery, removal) of the clear's release edge
+    pub rec_rem: Option<(f64, f64)>,
+    pub width_clk_high: f64,
+    pub width_clk_low: f64,
+    /// the clear's shortest active pulse
+    pub width_clear: Option<f64>,
+    /// the points, in words, for the model's comment
+    pub points: String,
+}
+
+/// The value of a table group (`cell_rise ("tmpl") { values (...) }`) nearest (x1, x2) in its index (its own
+/// index_1/index_2, else its template's): (value, index_1 value, index_2 value).
+fn table_near(lib: &LibGroup, t: &LibGroup, x1: f64, x2: f64, what: &str) -> Res<(f64, f64, f64)> {
+    let tmpl = t.args.first().and_then(|n| lib.sub("lu_table_template", n));
+    let idx = |k: &str| -> Res<Vec<f64>> {
+        let v = t.complex(k).or_else(|| tmpl.and_then(|g| g.complex(k))).ok_or_else(|| format!("{what}: no {k} (in the table or its template {:?})", t.args))?;
+        nums(&v.join(","), &format!("{what} {k}"))
+    };
+    let (i1, i2) = (idx("index_1")?, idx("index_2")?);
+    let rows: Vec<Vec<f64>> =
+        t.complex("values").ok_or_else(|| format!("{what}: no values"))?.iter().map(|r| nums(r, &format!("{what} values"))).collect::<Res<_>>()?;
+    if rows.len() != i1.len() || rows.iter().any(|r| r.len() != i2.len()) {
+        return Err(format!("{what}: values are not {} x {} (index_1 x index_2)", i1.len(), i2.len()));
+    }
+    let (a, b) = (nearest(&i1, x1), nearest(&i2, x2));
+    Ok((rows[a][b], i1[a], i2[b]))
+}
+
+/// Read a sequential cell's timing from its group in the Liberty text of the Verilog corner: clock and clear paths at
+/// (transition `s`, load `load`), constraints at related and constrained transition `s`, each the table entry nearest.
+/// The ff group must say what the intent says.
+pub fn seq_timing(lib_text: &str, src: &str, c: &CellInfo, ff: &FfIntent, s: f64, load: f64) -> Res<SeqTiming> {
+    let tops = read_liberty_text(lib_text, src)?;
+    let lib = tops.iter().find(|g| g.kind == "library").ok_or_else(|| format!("{src}: no library group"))?;
+    let cell = lib.sub("cell", &c.name).ok_or_else(|| format!("{src}: no cell {}", c.name))?;
+    let at = format!("{src} cell {}", c.name);
+    let g = cell.subs("ff").next().ok_or_else(|| format!("{at}: no ff group (the sequential cell's state)"))?;
+    let squash = |s: &str| s.chars().filter(|c| !c.is_whitespace()).collect::<String>();
+    let want = [("clocked_on", Some(ff.clocked_on.clone())), ("next_state", Some(ff.next_state.clone())), ("clear", ff.clear.clone())];
+    if g.args != [ff.state.clone(), ff.state_n.clone()] {
+        return Err(format!("{at}: ff {:?}, the intent's [ff] state is [{:?}, {:?}]", g.args, ff.state, ff.state_n));
+    }
+    for (k, w) in want {
+        let got = g.attr(k).map(squash);
+        if got != w.as_deref().map(squash) {
+            return Err(format!("{at}: ff {k} is {got:?}, the intent's [ff] {k} is {w:?}"));
+        }
+    }
+    let (clk, clk_rising) = pin_or_not(&logic::parse(&ff.clocked_on)?).ok_or("clocked_on")?;
+    let edge = if clk_rising { "rising" } else { "falling" };
+    let pin = |p: &str| cell.sub("pin", p).ok_or_else(|| format!("{at}: no pin {p}"));
+    fn timing<'a>(at: &str, pg: &'a LibGroup, related: &str, ttype: &str) -> Res<&'a LibGroup> {
+        pg.subs("timing")
+            .find(|t| t.attr("related_pin") == Some(related) && t.attr("timing_type") == Some(ttype))
+            .ok_or_else(|| format!("{at} pin {}: no timing group related_pin {related}, timing_type {ttype}", pg.args.join(",")))
+    }
+    fn table<'a>(at: &str, t: &'a LibGroup, name: &str, what: &str) -> Res<&'a LibGroup> {
+        t.groups.iter().find(|g| g.kind == name).ok_or_else(|| format!("{at} {what}: no {name} table"))
+    }
+    let attr_f = |pg: &LibGroup, k: &str| -> Res<f64> {
+        let v = pg.attr(k).ok_or_else(|| format!("{at} pin {}: no {k}", pg.args.join(",")))?;
+        v.parse::<f64>().map_err(|_| format!("{at} pin {}: {k} = {v:?} is not a number", pg.args.join(",")))
+    };
+    let mut r = SeqTiming::default();
+    let (mut p_path, mut p_cons) = ((0.0, 0.0), 0.0);
+    for out in &c.outputs {
+        let po = pin(out)?;
+        let f = po.attr("function").map(squash).unwrap_or_default();
+        if f != ff.state && f != ff.state_n {
+            return Err(format!("{at} pin {out}: function {f:?} is neither {} nor {}", ff.state, ff.state_n));
+        }
+        let what = format!("pin {out} {edge}_edge");
+        let t = timing(&at, po, &clk, &format!("{edge}_edge"))?;
+        let (rise, i1, i2) = table_near(lib, table(&at, t, "cell_rise", &what)?, s, load, &format!("{at} {what} cell_rise"))?;
+        let (fall, _, _) = table_near(lib, table(&at, t, "cell_fall", &what)?, s, load, &format!("{at} {what} cell_fall"))?;
+        p_path = (i1, i2);
+        let inv = f == ff.state_n;
+        r.clk_paths.push((out.clone(), inv, rise, fall));
+        if let Some(cl) = &ff.clear {
+            let (cp, _) = pin_or_not(&logic::parse(cl)?).ok_or("clear")?;
+            let t = timing(&at, po, &cp, "clear")?;
+            // the clear drives the state to 0: the state output falls, the inverted one rises
+            let name = if inv { "cell_rise" } else { "cell_fall" };
+            let (v, _, _) = table_near(lib, table(&at, t, name, &format!("pin {out} clear"))?, s, load, &format!("{at} pin {out} clear {name}"))?;
+            r.clear_paths.push((out.clone(), inv, v, name));
+        }
+    }
+    let next = logic::parse(&ff.next_state)?;
+    for d in next.vars() {
+        let pd = pin(&d)?;
+        let mut v = Vec::new();
+        for (ty, tab) in [("setup", "rise_constraint"), ("setup", "fall_constraint"), ("hold", "rise_constraint"), ("hold", "fall_constraint")] {
+            let what = format!("pin {d} {ty}_{edge}");
+            let t = timing(&at, pd, &clk, &format!("{ty}_{edge}"))?;
+            let (x, i1, _) = table_near(lib, table(&at, t, tab, &what)?, s, s, &format!("{at} {what} {tab}"))?;
+            p_cons = i1;
+            v.push(x);
+        }
+        r.setup_hold.push((d.clone(), v[0], v[1], v[2], v[3]));
+    }
+    let pc = pin(&clk)?;
+    r.width_clk_high = attr_f(pc, "min_pulse_width_high")?;
+    r.width_clk_low = attr_f(pc, "min_pulse_width_low")?;
+    if let Some(cl) = &ff.clear {
+        let (cp, pos) = pin_or_not(&logic::parse(cl)?).ok_or("clear")?;
+        let pr = pin(&cp)?;
+        // the release is the clear pin's edge out of its active level: rising for "!RESET_B"
+        let tab = if pos { "fall_constraint" } else { "rise_constraint" };
+        let mut v = Vec::new();
+        for ty in ["recovery", "removal"] {
+            let what = format!("pin {cp} {ty}_{edge}");
+            let t = timing(&at, pr, &clk, &format!("{ty}_{edge}"))?;
+            v.push(table_near(lib, table(&at, t, tab, &what)?, s, s, &format!("{at} {what} {tab}"))?.0);
+        }
+        r.rec_rem = Some((v[0], v[1]));
+        r.width_clear = Some(attr_f(pr, if pos { "min_pulse_width_high" } else { "min_pulse_width_low" })?);
+    }
+    r.points = format!(
+        "paths at {clk} transition {} ns and load {} pF, constraints at related and constrained transition {} ns \
+         (each the table entry nearest the specify transition {} ns and the load {} pF)",
+        num(p_path.0),
+        num(p_path.1),
+        num(p_cons),
+        num(s),
+        num(load)
+    );
+    Ok(r)
+}
+
+/// The UDP of every sequential model: the state of a rising-edge D flip-flop with an active-high clear to 0, a
+/// notifier (any change sets the state to x: a timing check saw a violation) and a power-good input (0: the state
+/// is lost, x). An uncertain clock or clear edge keeps the state only where the state already equals both outcomes.
+fn write_udp(o: &mut String, name: &str) {
+    for l in [
+        "`ifndef YOSYS".to_string(),
+        format!("// {name}: the state of a rising-edge D flip-flop with an active-high clear to 0 (R), a notifier (any change:"),
+        "// a timing check saw a violation, the state goes to x) and power-good PG (0: the state is lost, x).".into(),
+        "// verilator lint_off BLKSEQ".into(),
+        format!("primitive {name} (Q, D, CLK, R, NOTIFIER, PG);"),
+        "    output Q;".into(),
+        "    reg Q;".into(),
+        "    input D, CLK, R, NOTIFIER, PG;".into(),
+        "    table".into(),
+        "    //  D    CLK   R     NOTIFIER  PG    : Q : Q+".into(),
+        "        ?    ?     ?     ?         0     : ? : x;  // no power".into(),
+        "        ?    ?     1     ?         1     : ? : 0;  // clear".into(),
+        "        0    r     ?     ?         1     : ? : 0;  // capture 0 (a clear or not: 0)".into(),
+        "        1    r     0     ?         1     : ? : 1;  // capture 1".into(),
+        "        0    (x1)  ?     ?         1     : 0 : 0;  // an uncertain rising edge that changes nothing".into(),
+        "        1    (x1)  0     ?         1     : 1 : 1;".into(),
+        "        0    (0x)  ?     ?         1     : 0 : 0;".into(),
+        "        1    (0x)  0     ?         1     : 1 : 1;".into(),
+        "        ?    (?0)  0     ?         1     : ? : -;  // falling clock: hold".into(),
+        "        ?    (1x)  0     ?         1     : ? : -;".into(),
+        "        *    b     0     ?         1     : ? : -;  // data changes, clock steady: hold".into(),
+        "        ?    b     (?0)  ?         1     : ? : -;  // clear released: hold".into(),
+        "        ?    b     (?x)  ?         1     : 0 : 0;  // an uncertain clear while the state is 0".into(),
+        "        *    b     x     ?         1     : 0 : 0;".into(),
+        "        ?    ?     ?     *         1     : ? : x;  // timing violation".into(),
+        "        ?    ?     ?     ?         (?1)  : ? : -;  // power back: the state stays as it was (x)".into(),
+        "    endtable".into(),
+        "endprimitive".into(),
+        "// verilator lint_on BLKSEQ".into(),
+        "`endif".into(),
+    ] {
+        writeln!(o, "{l}").unwrap();
+    }
+}
+
+/// A non-negative timing-check limit: the model has no delayed signals, so a negative Liberty limit (a window that
+/// closes before the reference edge) is written as 0, the side that flags more.
+fn limit(x: f64) -> String {
+    num(x.max(0.0))
+}
+
+/// One sequential cell's module (after its `celldefine`, up to `endmodule`): ports, power, state, specify.
+pub fn write_seq_module(o: &mut String, c: &CellInfo, ff: &FfIntent, t: &SeqTiming, udp: &str, pgs: &[&str]) -> Res<()> {
+    let (clk, clk_rising) = pin_or_not(&logic::parse(&ff.clocked_on)?).ok_or("clocked_on")?;
+    let next = logic::parse(&ff.next_state)?;
+    let clear = ff.clear.as_deref().map(|c| -> Res<(String, bool)> { pin_or_not(&logic::parse(c)?).ok_or_else(|| "clear".to_string()) }).transpose()?;
+    let pins: Vec<String> = c.outputs.iter().chain(c.inputs.iter()).cloned().collect();
+    writeln!(o, "// {}: ff ({}, {}) clocked_on {}, next_state {}, clear {} (cells/{}/cell.toml [ff]);", c.name, ff.state, ff.state_n, ff.clocked_on, ff.next_state, ff.clear.as_deref().unwrap_or("none"), c.short).unwrap();
+    writeln!(o, "// specify values from its Liberty group: {}.", t.points).unwrap();
+    writeln!(o, "module {} (", c.name).unwrap();
+    writeln!(o, "    {}", pins.join(", ")).unwrap();
+    writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+    writeln!(o, "    , {}", pgs.join(", ")).unwrap();
+    writeln!(o, "`endif").unwrap();
+    writeln!(o, ");").unwrap();
+    for p in &c.outputs {
+        writeln!(o, "    output {p};").unwrap();
+    }
+    for p in &c.inputs {
+        writeln!(o, "    input {p};").unwrap();
+    }
+    writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+    writeln!(o, "    input VPWR;\n    input VGND;").unwrap();
+    let unused: Vec<&&str> = pgs.iter().filter(|p| !["VPWR", "VGND"].contains(p)).collect();
+    if !unused.is_empty() {
+        writeln!(o, "    // verilator lint_off UNUSEDSIGNAL").unwrap();
+        for p in unused {
+            writeln!(o, "    input {p};").unwrap();
+        }
+        writeln!(o, "    // verilator lint_on UNUSEDSIGNAL").unwrap();
+    }
+    writeln!(o, "    wire pwrgood = (VPWR === 1'b1 && VGND === 1'b0);").unwrap();
+    writeln!(o, "`else").unwrap();
+    writeln!(o, "    wire pwrgood = 1'b1;").unwrap();
+    writeln!(o, "`endif").unwrap();
+    let clk_v = if clk_rising { clk.clone() } else { format!("~({clk})") };
+    writeln!(o, "    wire clk_rise = {clk_v};").unwrap();
+    writeln!(o, "    wire next_state = {};", vexpr(&next)).unwrap();
+    let clear_v = match &clear {
+        None => "1'b0".to_string(),
+        Some((p, true)) => p.clone(),
+        Some((p, false)) => format!("~({p})"),
+    };
+    writeln!(o, "    wire clear = {clear_v};").unwrap();
+    let st = &ff.state;
+    writeln!(o, "`ifdef YOSYS").unwrap();
+    writeln!(o, "    // Yosys reads no UDP: the same state as a process").unwrap();
+    writeln!(o, "    reg {st};").unwrap();
+    writeln!(o, "    always @(posedge clk_rise or posedge clear)").unwrap();
+    writeln!(o, "        if (clear) {st} <= 1'b0;").unwrap();
+    writeln!(o, "        else {st} <= next_state;").unwrap();
+    writeln!(o, "`else").unwrap();
+    writeln!(o, "    wire {st};").unwrap();
+    writeln!(o, "    // toggled by the timing checks on a violation (a simulator that runs them): the state goes to x").unwrap();
+    writeln!(o, "    // verilator lint_off UNDRIVEN").unwrap();
+    writeln!(o, "    reg notifier;").unwrap();
+    writeln!(o, "    // verilator lint_on UNDRIVEN").unwrap();
+    writeln!(o, "    {udp} state ({st}, next_state, clk_rise, clear, notifier, pwrgood);").unwrap();
+    writeln!(o, "    // the checks of the clock and the data hold only while the clear is inactive").unwrap();
+    writeln!(o, "    // verilator lint_off UNUSEDSIGNAL").unwrap();
+    writeln!(o, "    wire not_cleared = ~clear;").unwrap();
+    writeln!(o, "    // verilator lint_on UNUSEDSIGNAL").unwrap();
+    writeln!(o, "`endif").unwrap();
+    for (out, inv, _, _) in &t.clk_paths {
+        let val = if *inv { format!("~{st}") } else { st.clone() };
+        writeln!(o, "    assign {out} = pwrgood ? {val} : 1'bx;").unwrap();
+    }
+    let ce = if clk_rising { "posedge" } else { "negedge" };
+    writeln!(o, "    // verilator lint_off SPECIFYIGN").unwrap();
+    writeln!(o, "    specify").unwrap();
+    let dsrc = vexpr(&next);
+    for (out, inv, rise, fall) in &t.clk_paths {
+        let pol = if *inv { "-:" } else { "+:" };
+        writeln!(o, "        ({ce} {clk} => ({out} {pol} {dsrc})) = ({}, {}); // {}_edge cell_rise, cell_fall", num(*rise), num(*fall), if clk_rising { "rising" } else { "falling" }).unwrap();
+    }
+    if let Some((cp, pos)) = &clear {
+        let assert_edge = if *pos { "posedge" } else { "negedge" };
+        for (out, inv, v, name) in &t.clear_paths {
+            // the output follows the clear pin when the pin's asserting edge moves it the same way; the clear moves
+            // it one way only, so the other entry repeats the value
+            let pol = if !*pos ^ *inv { "+:" } else { "-:" };
+            writeln!(o, "        ({assert_edge} {cp} => ({out} {pol} {cp})) = ({}, {}); // clear {name} (the only edge)", num(*v), num(*v)).unwrap();
+        }
+    }
+    writeln!(o, "`ifndef YOSYS").unwrap();
+    for (d, su_r, su_f, h_r, h_f) in &t.setup_hold {
+        writeln!(o, "        $setuphold({ce} {clk} &&& not_cleared, posedge {d}, {}, {}, notifier); // setup, hold rise_constraint {}, {}", limit(*su_r), limit(*h_r), num(*su_r), num(*h_r)).unwrap();
+        writeln!(o, "        $setuphold({ce} {clk} &&& not_cleared, negedge {d}, {}, {}, notifier); // setup, hold fall_constraint {}, {}", limit(*su_f), limit(*h_f), num(*su_f), num(*h_f)).unwrap();
+    }
+    if let (Some((cp, pos)), Some((rec, rem))) = (&clear, t.rec_rem) {
+        let release = if *pos { "negedge" } else { "posedge" };
+        writeln!(o, "        $recrem({release} {cp}, {ce} {clk}, {}, {}, notifier); // recovery, removal {}, {}", limit(rec), limit(rem), num(rec), num(rem)).unwrap();
+    }
+    writeln!(o, "        $width(posedge {clk} &&& not_cleared, {}, 0, notifier); // min_pulse_width_high", limit(t.width_clk_high)).unwrap();
+    writeln!(o, "        $width(negedge {clk} &&& not_cleared, {}, 0, notifier); // min_pulse_width_low", limit(t.width_clk_low)).unwrap();
+    if let (Some((cp, pos)), Some(w)) = (&clear, t.width_clear) {
+        let assert_edge = if *pos { "posedge" } else { "negedge" };
+        writeln!(o, "        $width({assert_edge} {cp}, {}, 0, notifier); // {cp} min_pulse_width_{}", limit(w), if *pos { "high" } else { "low" }).unwrap();
+    }
+    writeln!(o, "`endif").unwrap();
+    writeln!(o, "    endspecify").unwrap();
+    writeln!(o, "    // verilator lint_on SPECIFYIGN").unwrap();
+    Ok(())
 }
 
 /// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power). Devices are written as CDL
@@ -523,4 +1056,179 @@ use = ["timing-hold"]
         assert_eq!(bilinear(&i1, &i2, &tab, 1.0, 10.0), 11.0);
         assert!((bilinear(&i1, &i2, &tab, 1.5, 5.0) - 6.5).abs() < 1e-12);
     }
+
+    // ---------------------------------------------------------------------------------------- sequential cells
+    fn fixtures() -> std::path::PathBuf {
+        Path::new(env!("CARGO_MANIFEST_DIR")).join("../../tests/fixtures")
+    }
+
+    fn fixture_lib() -> String {
+        std::fs::read_to_string(fixtures().join("guardcell__tt_025C_3v30_ff.lib")).unwrap()
+    }
+
+    fn fixture_intent() -> (CellInfo, toml::Table) {
+        let t: toml::Table = std::fs::read_to_string(fixtures().join("dfrtp_1.cell.toml")).unwrap().parse().unwrap();
+        let l = |k: &str| -> Vec<String> { t[k].as_array().unwrap().iter().map(|v| v.as_str().unwrap().to_string()).collect() };
+        let c = CellInfo {
+            name: t["name"].as_str().unwrap().into(),
+            short: "dfrtp_1".into(),
+            kind: t["kind"].as_str().unwrap().into(),
+            width_sites: 32,
+            inputs: l("inputs"),
+            outputs: l("outputs"),
+            functions: vec![t["function"].as_str().unwrap().into()],
+            power_pins: l("power_pins"),
+            schematic: "x.spice".into(),
+        };
+        (c, t)
+    }
+
+    /// The specify transition and load of the fixture model (the values lib/guardcell.v's header states for the
+    /// logic cells: the driving chain's 0.120048 ns, index_2 0.01 pF).
+    const FIX_S: f64 = 0.120048;
+    const FIX_LOAD: f64 = 0.01;
+
+    /// The whole fixture model file: what write_verilog writes for a sequential cell, from the fixture Liberty and intent.
+    fn fixture_model() -> String {
+        let (c, t) = fixture_intent();
+        let ff = FfIntent::from_table(&t, "tests/fixtures/dfrtp_1.cell.toml", &c.inputs).unwrap();
+        let tm = seq_timing(&fixture_lib(), "tests/fixtures/guardcell__tt_025C_3v30_ff.lib", &c, &ff, FIX_S, FIX_LOAD).unwrap();
+        let mut o = String::new();
+        writeln!(o, "// TEST FIXTURE, written by gc-char's Verilog writer (crates/gc-char/src/views.rs, test").unwrap();
+        writeln!(o, "// sequential_fixture_model) from tests/fixtures/guardcell__tt_025C_3v30_ff.lib (made-up values) and").unwrap();
+        writeln!(o, "// tests/fixtures/dfrtp_1.cell.toml, at specify transition {FIX_S} ns and load {FIX_LOAD} pF; do not edit:").unwrap();
+        writeln!(o, "// GUARDCELL_UPDATE_FIXTURES=1 cargo test -p gc-char sequential_fixture_model rewrites it.").unwrap();
+        writeln!(o, "`timescale 1ns / 1ps").unwrap();
+        writeln!(o).unwrap();
+        write_udp(&mut o, "guardcell__udp_dff_p_r");
+        writeln!(o).unwrap();
+        writeln!(o, "`celldefine").unwrap();
+        write_seq_module(&mut o, &c, &ff, &tm, "guardcell__udp_dff_p_r", &power_pins(&c).unwrap()).unwrap();
+        writeln!(o, "endmodule").unwrap();
+        writeln!(o, "`endcelldefine").unwrap();
+        o
+    }
+
+    #[test]
+    fn sequential_fixture_model() {
+        let want = fixture_model();
+        let path = fixtures().join("guardcell_seq_model.v");
+        if std::env::var("GUARDCELL_UPDATE_FIXTURES").is_ok_and(|v| v == "1") {
+            std::fs::write(&path, &want).unwrap();
+        }
+        let have = std::fs::read_to_string(&path).unwrap_or_default();
+        assert!(have == want, "{} is not what the writer writes now (GUARDCELL_UPDATE_FIXTURES=1 rewrites it):\n{want}", path.display());
+    }
+
+    #[test]
+    fn sequential_values_from_the_liberty() {
+        let (c, t) = fixture_intent();
+        let ff = FfIntent::from_table(&t, "f", &c.inputs).unwrap();
+        let tm = seq_timing(&fixture_lib(), "fx", &c, &ff, FIX_S, FIX_LOAD).unwrap();
+        // CLK->Q at CLK transition 0.08 (nearest 0.12 of the 7 entries) and 0.01 pF: rise 0.5 + 0.1 s + 3 l, fall 0.45 + 0.08 s + 2.5 l
+        let (out, inv, r, f) = &tm.clk_paths[0];
+        assert_eq!((out.as_str(), *inv), ("Q", false));
+        assert!((r - 0.538).abs() < 1e-9 && (f - 0.4814).abs() < 1e-9, "{r} {f}");
+        let (_, _, v, name) = &tm.clear_paths[0];
+        assert!((v - 0.341).abs() < 1e-9 && *name == "cell_fall", "{v} {name}");
+        // constraints at (0.03, 0.03): the entry nearest 0.12 of (0.03, 0.4, 1.6) on both axes
+        assert_eq!(tm.setup_hold, vec![("D".to_string(), 0.21, 0.17, -0.06, 0.03)]);
+        assert_eq!(tm.rec_rem, Some((0.12, 0.09)));
+        assert_eq!((tm.width_clk_high, tm.width_clk_low, tm.width_clear), (0.31, 0.37, Some(0.27)));
+        let m = fixture_model();
+        for want in [
+            "(posedge CLK => (Q +: D)) = (0.538, 0.4814);",
+            "(negedge RESET_B => (Q +: RESET_B)) = (0.341, 0.341);",
+            "$setuphold(posedge CLK &&& not_cleared, posedge D, 0.21, 0, notifier); // setup, hold rise_constraint 0.21, -0.06",
+            "$setuphold(posedge CLK &&& not_cleared, negedge D, 0.17, 0.03, notifier);",
+            "$recrem(posedge RESET_B, posedge CLK, 0.12, 0.09, notifier);",
+            "$width(posedge CLK &&& not_cleared, 0.31, 0, notifier);",
+            "$width(negedge CLK &&& not_cleared, 0.37, 0, notifier);",
+            "$width(negedge RESET_B, 0.27, 0, notifier);",
+            "    wire clear = ~(RESET_B);\n",
+            "guardcell__udp_dff_p_r state (IQ, next_state, clk_rise, clear, notifier, pwrgood);",
+            "    assign Q = pwrgood ? IQ : 1'bx;",
+            "    always @(posedge clk_rise or posedge clear)",
+        ] {
+            assert!(m.contains(want), "{want} not in:\n{m}");
+        }
+    }
+
+    #[test]
+    fn sequential_point_is_the_nearest_either_side() {
+        // the table entry nearest the point, whichever side of the middle index the point lies
+        let (c, t) = fixture_intent();
+        let ff = FfIntent::from_table(&t, "f", &c.inputs).unwrap();
+        let lib = fixture_lib();
+        let lo = seq_timing(&lib, "fx", &c, &ff, 0.3, FIX_LOAD).unwrap(); // nearer 0.4 than 0.03: index 1
+        let hi = seq_timing(&lib, "fx", &c, &ff, 1.1, FIX_LOAD).unwrap(); // nearer 1.6 than 0.4: index 2
+        assert_eq!(lo.setup_hold[0].1, 0.28);
+        assert_eq!(hi.setup_hold[0].1, 0.50);
+        assert_eq!(lo.rec_rem, Some((0.21, 0.12)));
+        assert_eq!(hi.rec_rem, Some((0.47, 0.06)));
+        // the load index: 0.03 pF lies nearer 0.02 than 0.05, 0.04 nearer 0.05
+        let a = seq_timing(&lib, "fx", &c, &ff, FIX_S, 0.03).unwrap();
+        let b = seq_timing(&lib, "fx", &c, &ff, FIX_S, 0.04).unwrap();
+        assert!((a.clk_paths[0].2 - (0.5 + 0.008 + 0.06)).abs() < 1e-9, "{:?}", a.clk_paths);
+        assert!((b.clk_paths[0].2 - (0.5 + 0.008 + 0.15)).abs() < 1e-9, "{:?}", b.clk_paths);
+        // a negative limit is written as 0 and a positive one as itself, in either order of the pair
+        assert_eq!((limit(-0.06), limit(0.03)), ("0".to_string(), "0.03".to_string()));
+        assert_eq!((limit(0.03), limit(-0.06)), ("0.03".to_string(), "0".to_string()));
+    }
+
+    #[test]
+    fn sequential_errors_name_the_file_and_key() {
+        let (c, t) = fixture_intent();
+        let f = "cells/dfrtp_1/cell.toml";
+        let with = |k: &str, v: toml::Value| {
+            let mut t2 = t.clone();
+            t2["ff"].as_table_mut().unwrap().insert(k.into(), v);
+            FfIntent::from_table(&t2, f, &c.inputs).unwrap_err()
+        };
+        let e = with("clear", "!RESET".into());
+        assert!(e.contains(f) && e.contains("ff.clear") && e.contains("RESET is not an input"), "{e}");
+        let e = with("clear", "!(RESET_B&D)".into());
+        assert!(e.contains("ff.clear") && e.contains("an input pin or its negation"), "{e}");
+        let e = with("preset", "!SET_B".into());
+        assert!(e.contains("ff.preset") && e.contains("not modelled"), "{e}");
+        let e = with("next_state", "D&EN".into());
+        assert!(e.contains("ff.next_state") && e.contains("EN is not an input"), "{e}");
+        let mut t2 = t.clone();
+        t2.remove("ff");
+        assert!(FfIntent::from_table(&t2, f, &c.inputs).unwrap_err().contains("no [ff] table"));
+        let ff = FfIntent::from_table(&t, f, &c.inputs).unwrap();
+        let lib = fixture_lib();
+        // a Liberty whose ff group says another clear than the intent
+        let bad = lib.replace("clear : \"!RESET_B\";", "clear : \"RESET_B\";");
+        let e = seq_timing(&bad, "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("L cell guardcell__dfrtp_1") && e.contains("ff clear"), "{e}");
+        // no ff group; no hold group; no min_pulse_width_low on CLK; a garbled table
+        let k = lib.find("ff (\"IQ\", \"IQN\") {").unwrap();
+        let end = k + lib[k..].find('}').unwrap() + 1;
+        let e = seq_timing(&format!("{}{}", &lib[..k], &lib[end..]), "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("no ff group"), "{e}");
+        let e = seq_timing(&lib.replace("hold_rising", "hold_falling"), "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("pin D") && e.contains("timing_type hold_rising"), "{e}");
+        let e = seq_timing(&lib.replace("min_pulse_width_low : 0.37", "min_pulse_width_lo : 0.37"), "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("pin CLK") && e.contains("min_pulse_width_low"), "{e}");
+        let e = seq_timing(&lib.replacen("\"0.21, 0.26, 0.41\"", "\"0.21, 0.26\"", 1), "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("setup_rising rise_constraint") && e.contains("3 x 3"), "{e}");
+        let e = seq_timing(&lib.replacen("\"0.21, 0.26, 0.41\"", "\"0.21, 0.2x6, 0.41\"", 1), "L", &c, &ff, FIX_S, FIX_LOAD).unwrap_err();
+        assert!(e.contains("is not a number"), "{e}");
+    }
+
+
+    #[test]
+    fn sequential_cell_in_write_verilog_needs_its_intent_and_ff_group() {
+        // write_verilog reads a sequential cell's [ff] table from cells/<cell>/cell.toml and its timing from the
+        // Liberty group written for it: either missing stops the merge with the file named
+        let spec = Spec::from_text(SPEC).unwrap();
+        let mut c = inv();
+        c.cell.name = "lib__nosuchff_1".into();
+        c.cell.short = "nosuchff_1".into();
+        c.cell.kind = "sequential".into();
+        let e = write_verilog(&spec, &[inv(), c]).unwrap_err();
+        assert!(e.contains("cells/nosuchff_1/cell.toml"), "{e}");
+    }
+
 }
