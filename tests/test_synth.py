@@ -1,7 +1,9 @@
 """Synthesis set-up: `blockflow.py synth` (the Liberty of the spec's synthesis corner, dont_use on every cell that
-is not a logic cell, the logic cells the netlist may hold, all by cells/*/cell.toml kind) and flow/yosys/synth.tcl
-(abc -liberty and its checks). Inputs: tests/cases/synth_three_classes.lib (three logic classes, just inside
-Yosys's limit) with its models, copies of it one class short, and a block with a flip-flop."""
+is neither a logic nor a sequential cell, the logic and sequential cells the netlist may hold, all by
+cells/*/cell.toml kind) and flow/yosys/synth.tcl (abc -liberty and its checks). Inputs:
+tests/cases/synth_three_classes.lib (three logic classes, just inside Yosys's limit) with its models, copies of it
+one class short, and a block with a flip-flop (that Liberty has none: the flow stops). The sequential mapping is
+tests/test_synth_seq.py."""
 import os
 import re
 import shutil
@@ -24,7 +26,8 @@ CASE_V = CASES / "synth_three_classes.v"
 EQ4 = ROOT / "blocks" / "eq4" / "eq4.v"
 KINDS = {n: c["kind"] for n, c in session.cell_intents().items()}
 LOGIC = sorted(n for n, k in KINDS.items() if k == "logic")
-NOT_LOGIC = sorted(n for n, k in KINDS.items() if k != "logic")
+SEQ = sorted(n for n, k in KINDS.items() if k == "sequential")
+NOT_LOGIC = sorted(n for n, k in KINDS.items() if k not in ("logic", "sequential"))   # tap, fill: dont_use
 MIN_CLASSES = 3           # Yosys's abc: "Library with only 2 cell classes cannot be used"
 
 
@@ -85,10 +88,10 @@ def read_cfg(path):
     return out
 
 
-def write_cfg(path, liberty, logic=LOGIC, dont_use=NOT_LOGIC, techmap=""):
+def write_cfg(path, liberty, logic=LOGIC, dont_use=NOT_LOGIC, techmap="", seq=SEQ):
     path.write_text(f"set syn(corner) {synth_corner()}\nset syn(liberty) {{{liberty}}}\n"
                     f"set syn(dont_use) [list {' '.join(dont_use)}]\nset syn(logic_cells) [list {' '.join(logic)}]\n"
-                    f"set syn(techmap) {{{techmap}}}\n")
+                    f"set syn(seq_cells) [list {' '.join(seq)}]\nset syn(techmap) {{{techmap}}}\n")
     return path
 
 
@@ -125,8 +128,9 @@ def test_config_from_cells_by_kind(tmp_path):
     cfg = read_cfg(tmp_path / "cfg.tcl")
     assert cfg["corner"] == synth_corner()
     assert cfg["liberty"] == str(lib.resolve())
-    assert cfg["dont_use"] == NOT_LOGIC and NOT_LOGIC, "tap and fill (every cell whose kind is not logic)"
+    assert cfg["dont_use"] == NOT_LOGIC and NOT_LOGIC, "tap and fill (every cell whose kind is neither logic nor sequential)"
     assert cfg["logic_cells"] == LOGIC
+    assert cfg["seq_cells"] == SEQ
 
 
 @pytest.mark.parametrize("how", SHORT)
@@ -221,8 +225,11 @@ def test_cell_outside_the_logic_cells_stops(tmp_path):
 
 
 def test_flip_flop_stops(tmp_path):
-    """Combinational flow (no dfflibmap): a flip-flop stays a $_DFF_ cell and the check stops the flow."""
+    """A Liberty without a flip-flop cell (the three-class case): a block with a flip-flop stops before dfflibmap,
+    the flip-flop's kind and the Liberty named."""
     _, lib = lib_dir(tmp_path, CASE_LIB.read_text())
     p, net = yosys_synth(tmp_path, write_cfg(tmp_path / "cfg.tcl", lib), rtl=CASES / "synth_dff.v", top="synth_dff")
     assert p.returncode != 0 and not net.exists()
-    assert "Assertion failed: selection is not empty: t:$*" in p.stdout + p.stderr, "the unmapped-cell check"
+    said = p.stdout + p.stderr
+    assert f"synth.tcl: synth_dff holds flip-flops (rising-edge flip-flop ($_DFF_P_)) but the Liberty {lib}" in said \
+        and "has no flip-flop cell dfflibmap can use" in said, said[-2000:]

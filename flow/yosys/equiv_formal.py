@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Formal proof that a gate netlist equals its RTL (combinational blocks, any number of inputs).
+"""Formal proof that a gate netlist equals its RTL (combinational and sequential blocks, any number of inputs).
 
     equiv_formal.py --top T --rtl F... --netlist N --models lib/guardcell.v --run DIR --report R.json
 
@@ -21,11 +21,23 @@ drivers, which in a SAT encoding would turn into constraints that shrink the inp
 4-input miter with one gate changed. iprove bounds its effort by counts (iterations, conflicts), never by
 time; if that is not enough it says UNDECIDED and the gate fails (exit 1, figure "undecided").
 
+Sequential blocks (flip-flops in the RTL or in the netlist built from the models; the flip-flop cells' models are
+read in their YOSYS branch, a process): before the miter, every flip-flop with an asynchronous reset gets its reset
+value as its initial value (the other state bits 0, `zinit -all`); `clk2fflogic` makes every flip-flop, its clock and
+its asynchronous reset logic on one global step; ABC `pdr` (IC3; limits by frames and conflicts, never by time)
+proves that the miter's trigger never rises. What is proven (SEQ_CLAIM, in the report's "claim"): for every sequence
+of input values, one per step, clock and reset inputs included (a clock edge is a step where the clock input goes
+from 0 to 1; an asynchronous reset acts in its own step), started from the state in which every flip-flop of both
+sides with an asynchronous reset holds its reset value and every other one holds 0, the outputs are equal at every
+step. Not proven: equality from any other initial state (a flip-flop without reset starts at 0 on both sides, not
+free), and timing (setup, hold, the clock tree). A counter-example is reported with its length (the input values per
+step in the run folder's cex.txt), not replayed. Latches and memories stop the run (exit 2).
+
 Not vacuous: the run stops (exit 2) when a netlist cell has no model, a model is a blackbox, or a model
 leaves an output undriven (its outputs would be free, so any function could "match"); it fails (exit 1)
 when the netlist's ports differ from the RTL's, a net of the netlist is undriven or has two drivers, or it
 has a combinational loop. After writing the AIGER it checks that the miter's inputs are exactly the RTL's
-input bits, that it has one output (the trigger) and no latches. Netlist ports the RTL does not have are
+input bits, that it has one output (the trigger) and latches only if sequential. Netlist ports the RTL does not have are
 allowed only if they are inputs or inouts that no cell uses (the routed netlist's VPWR/VGND), and cells
 without outputs (tap, fill) are left out, as they can change no net; the report lists both. The models are
 read without USE_POWER_PINS, so give the netlist without power connections (eq4.routed_sim.v or
@@ -97,6 +109,19 @@ def is_sequential(cell_type):
             or t.startswith("$_sr_"))
 
 
+# Yosys's coarse edge-triggered flip-flops (after proc): what the sequential proof takes
+FLIP_FLOPS = ("$dff", "$adff", "$dffe", "$adffe", "$sdff", "$sdffe", "$sdffce")
+
+
+def flops(module):
+    """{cell type: count} of the flip-flops and other state of a module of Yosys's JSON."""
+    out = {}
+    for c in module["cells"].values():
+        if is_sequential(c["type"]):
+            out[c["type"]] = out.get(c["type"], 0) + 1
+    return out
+
+
 def ports_of(module):
     """{name: (direction, width)} of a module of Yosys's JSON."""
     return {n: (p["direction"], len(p["bits"])) for n, p in module["ports"].items()}
@@ -153,14 +178,15 @@ def read_gold(a, run):
     if not ok:
         raise CannotRun(f"yosys could not read the RTL {' '.join(a.rtl)} (top {a.top}): {yosys_error(log)}")
     gold = json.loads((run / "gold.json").read_text())["modules"]["gold"]
-    seq = sorted({c["type"] for c in gold["cells"].values() if is_sequential(c["type"])})
-    if seq:
-        raise CannotRun(f"the RTL {' '.join(a.rtl)} is sequential ({', '.join(seq)}): this proof is for "
-                        "combinational blocks only")
+    seq = flops(gold)
+    bad = sorted(t for t in seq if t not in FLIP_FLOPS)
+    if bad:
+        raise CannotRun(f"the RTL {' '.join(a.rtl)} holds {', '.join(bad)} (memories, latches): the sequential proof "
+                        "takes edge-triggered flip-flops only")
     ports = ports_of(gold)
     if any(d == "inout" for d, _ in ports.values()):
         raise CannotRun(f"the RTL {' '.join(a.rtl)} has inout ports: not supported")
-    return ports
+    return ports, seq
 
 
 def read_gate(a, run):
@@ -220,10 +246,10 @@ def read_gate(a, run):
     left = sorted({c["type"] for c in gate["cells"].values() if not c["type"].startswith("$")})
     if left:   # flatten left an instance in place: a module without a body
         raise CannotRun(f"{a.netlist}: {', '.join(left)} not resolved to a model of {a.models}")
-    seq = sorted({c["type"] for c in gate["cells"].values() if is_sequential(c["type"])})
-    if seq:
-        raise CannotRun(f"{a.netlist} is sequential ({', '.join(seq)}): this proof is for combinational "
-                        "blocks only")
+    bad = sorted(t for t in flops(gate) if t not in FLIP_FLOPS)
+    if bad:
+        raise CannotRun(f"{a.netlist} with {a.models} holds {', '.join(bad)} (memories, latches): the sequential "
+                        "proof takes edge-triggered flip-flops only")
     cells = {vlog(t): n for t, n in sorted(used.items()) if t not in no_outputs}
     return gate, cells, {vlog(t): used[t] for t in no_outputs}
 
@@ -274,13 +300,43 @@ def check_structure(gate, run, a):
         raise NotEqual("netlist broken", f"{a.netlist}: {'; '.join(problems)}")
 
 
-def build_miter(run, extra_ports, gold_ports, a):
+def reset_inits(run):
+    """Yosys commands that give every flip-flop with an asynchronous reset (gold.json, gate.json: $adff, $adffe)
+    its reset value as its initial value: the init attribute of a wire that its Q bits drive (the other bits 0)."""
+    cmds = []
+    for side in ("gold", "gate"):
+        mod = json.loads((run / f"{side}.json").read_text())["modules"][side]
+        val = {}
+        for c in mod["cells"].values():
+            if c["type"] in ("$adff", "$adffe"):
+                v = c["parameters"]["ARST_VALUE"]
+                for i, b in enumerate(c["connections"]["Q"]):
+                    val[b] = v[len(v) - 1 - i] if i < len(v) else "0"
+        done = set()
+        for n, net in sorted(mod["netnames"].items(), key=lambda kv: ("$" in kv[0], kv[0])):
+            bits = net["bits"]
+            if any(b in done for b in bits) or not any(val.get(b) == "1" for b in bits):
+                continue
+            done.update(b for b in bits if b in val)
+            cmds.append(f"setattr -set init {len(bits)}'b{''.join(val.get(b, '0') for b in reversed(bits))} "
+                        f"{side}/w:{n}")
+    return cmds
+
+
+def build_miter(run, extra_ports, gold_ports, a, sequential=False):
     script = ["read_rtlil gold.il", "read_rtlil gate.il"]
     if extra_ports:
         script.append("delete -port " + " ".join(f"gate/{vlog(n)}" for n in extra_ports))
     script += [
         "miter -equiv -flatten gold gate miter",
         "hierarchy -top miter",
+    ]
+    if sequential:
+        # every flip-flop (with its clock and asynchronous reset) becomes logic on one global step: a clock edge is
+        # a step where the clock input goes 0 -> 1; each side's flip-flops start at their reset values (reset_inits),
+        # zinit -all starts every other state bit at 0
+        script = script[:2] + reset_inits(run) + script[2:] + ["clk2fflogic", "zinit -all"]
+    script += [
         "techmap",
         "aigmap",
         "opt_clean -purge",     # drops the flattened aliases of the inputs, which write_aiger takes as free
@@ -294,7 +350,8 @@ def build_miter(run, extra_ports, gold_ports, a):
         raise CannotRun(f"yosys could not build the miter of {a.netlist}: {err}")
     if "undriven bit" in log:
         raise CannotRun(f"the miter of {a.netlist} has free (undriven) bits; see {run / 'miter.log'}")
-    # The miter must see every input bit of the RTL and nothing else, and have one output, no latches.
+    # The miter must see every input bit of the RTL and nothing else, and have one output; latches only when
+    # sequential.
     head = (run / "miter.aig").read_bytes().split(b"\n", 1)[0].split()
     _, _, n_in, n_latch, n_out, n_and = head[:6]
     inputs, outputs = {}, []
@@ -304,13 +361,16 @@ def build_miter(run, extra_ports, gold_ports, a):
             inputs[int(f[1])] = (f[3], int(f[2]))
         elif f[0] == "output":
             outputs.append(f[3])
-        elif f[0] == "latch":
+        elif f[0] == "latch" and not sequential:
             n_latch = b"1"
     want = {(f"in_{vlog(n)}", i) for n, (d, w) in gold_ports.items() if d == "input" for i in range(w)}
-    if (set(inputs.values()) != want or int(n_in) != len(want) or int(n_latch) != 0 or int(n_out) != 1
-            or outputs != ["trigger"]):
+    if (set(inputs.values()) != want or int(n_in) != len(want) or (int(n_latch) > 0) != sequential
+            or int(n_out) != 1 or outputs != ["trigger"]):
         raise CannotRun(f"the miter of {a.netlist} does not see the RTL's ports: inputs "
-                        f"{sorted(set(inputs.values()) ^ want)} differ, outputs {outputs}, latches {int(n_latch)}")
+                        f"{sorted(set(inputs.values()) ^ want)} differ, outputs {outputs}, latches {int(n_latch)}"
+                        f" ({'sequential' if sequential else 'combinational'})")
+    if sequential:
+        return inputs, int(n_and), int(n_latch)
     return inputs, int(n_and)
 
 
@@ -345,10 +405,13 @@ def prove(a, run):
         for f in files:
             if not Path(f).is_file():
                 raise CannotRun(f"{what} file {f} not found")
-    gold_ports = read_gold(a, run)
+    gold_ports, gold_ff = read_gold(a, run)
     gate, cells, left_out = read_gate(a, run)
     extra = compare_ports(gold_ports, gate, a)
     check_structure(gate, run, a)
+    gate_ff = flops(gate)
+    if gold_ff or gate_ff:
+        return prove_sequential(a, run, gold_ports, gold_ff, gate_ff, cells, left_out, extra)
     inputs, n_and = build_miter(run, extra, gold_ports, a)
     n_in = sum(w for d, w in gold_ports.values() if d == "input")
     n_out = sum(w for d, w in gold_ports.values() if d == "output")
@@ -390,6 +453,52 @@ def prove(a, run):
                    counterexample={"inputs": {vlog(n): f"{w}'h{vector[n]:0{(w + 3) // 4}x}"
                                               for n, w in widths.items()},
                                    "rtl": gold_out, "netlist": gate_out}, **extra_fields)
+
+
+# Sequential designs: ABC's property-directed reachability (IC3), limited by counts (frames, conflicts per SAT call).
+SEQ_PROVE = "pdr -F 10000 -C 1000000"
+SEQ_METHOD = (f"Yosys miter -equiv -flatten, initial values = asynchronous reset values, clk2fflogic, zinit -all, "
+              f"aigmap, write_aiger; ABC (yosys-abc) {SEQ_PROVE}")
+SEQ_CLAIM = ("for every sequence of input values, one per step, clock and reset inputs included (a clock edge is a "
+             "step where the clock input goes from 0 to 1; an asynchronous reset acts in its own step), started from "
+             "the state in which every flip-flop of both sides with an asynchronous reset holds its reset value and "
+             "every other one holds 0, the outputs are equal at every step")
+
+
+def prove_sequential(a, run, gold_ports, gold_ff, gate_ff, cells, left_out, extra):
+    """The sequential proof: (figure, detail, extra report fields); NotEqual on a counter-example or undecided."""
+    inputs, n_and, n_latch = build_miter(run, extra, gold_ports, a, sequential=True)
+    n_in = sum(w for d, w in gold_ports.values() if d == "input")
+    n_out = sum(w for d, w in gold_ports.values() if d == "output")
+
+    def ff(d):
+        return ", ".join(f"{t} {n}" for t, n in sorted(d.items())) or "none"
+    seen = (f"{n_in} input and {n_out} output bits; RTL flip-flops {ff(gold_ff)}; netlist {sum(cells.values())} "
+            f"cells of {len(cells)} models ({', '.join(f'{t} {n}' for t, n in cells.items())}), flip-flops "
+            f"{ff(gate_ff)}; miter {n_and} AND nodes, {n_latch} latches"
+            + (f"; unused netlist ports left out: {', '.join(vlog(n) for n in extra)}" if extra else "")
+            + (f"; cells without outputs left out: {', '.join(f'{t} {n}' for t, n in left_out.items())}"
+               if left_out else ""))
+    fields = {"input_bits": n_in, "output_bits": n_out, "cells": cells, "aig_ands": n_and, "latches": n_latch,
+              "flip_flops": {"rtl": gold_ff, "netlist": gate_ff}, "claim": SEQ_CLAIM, "method": SEQ_METHOD,
+              "ports_left_out": [vlog(n) for n in extra], "cells_left_out": left_out}
+    cex = run / "cex.txt"
+    cex.unlink(missing_ok=True)
+    p = subprocess.run(["yosys-abc", "-c", f"read miter.aig; print_stats; {SEQ_PROVE}; write_cex -n cex.txt"],
+                       cwd=run, capture_output=True, text=True)
+    (run / "abc.log").write_text(p.stdout + p.stderr)
+    if re.search(r"^Property proved\.", p.stdout, re.M):
+        return "proved", f"proved {SEQ_CLAIM}: {seen}; netlist {a.netlist}", fields
+    m = re.search(r"was asserted in frame (\d+)", p.stdout)
+    if m:
+        n = int(m.group(1)) + 1
+        raise NotEqual(f"counter-example in {n} steps",
+                       f"not equal: ABC found an input sequence of {n} steps after which the outputs differ (its "
+                       f"values per step in {cex}); {seen}; netlist {a.netlist}", **fields)
+    if re.search(r"undecided", p.stdout, re.I):
+        raise NotEqual("undecided", f"ABC {SEQ_PROVE} could not decide within its limits: {seen}; netlist {a.netlist}",
+                       **fields)
+    raise CannotRun(f"yosys-abc gave no verdict on the sequential miter of {a.netlist} (see {run / 'abc.log'})")
 
 
 def main():

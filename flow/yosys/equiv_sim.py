@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Simulation of a gate netlist against its RTL (combinational blocks).
+"""Simulation of a gate netlist against its RTL (combinational and sequential blocks).
 
 Yosys reads the RTL and lists the top's ports; a generated Icarus testbench drives input vectors into
 the RTL (renamed <top>__gold) and the netlist built from the cell models (lib/guardcell.v) and compares
@@ -7,7 +7,12 @@ every output bit. Up to `exhaustive_max_inputs` input bits (tests/cases/equiv.to
 above that a fixed count of vectors from a fixed seed (the file's [random], or --seed / --vectors), written
 to <run>/vectors.hex and read by the testbench: vector 0 all zeros, 1 all ones, k >= 2 from SHA-256 of
 "<seed>:<k>:<j>" (equiv.toml says how), so the same seed gives the same vectors anywhere. A sample, not a
-proof: flow/yosys/equiv_formal.py proves any width. Writes a JSON report:
+proof: flow/yosys/equiv_formal.py proves any width.
+A sequential RTL (flip-flops after Yosys's proc) is always run in random mode, the vectors applied in order as one
+sequence: each vector's inputs other than the clocks (the ports that reach a flip-flop's clock) first, the clocks
+5 ns later, the outputs compared (4-valued, !==) after each half. Vectors 0 and 1 (all inputs 0, then all 1) take
+every asynchronous reset of either sense through its active level and are not compared (both sides start
+unknown); every half step from vector 2 on is. Writes a JSON report:
 {"step": "equiv", "pass": bool, "figure": vectors compared, "mismatches": n, "mode": "exhaustive" |
 "random", "seed", "count", "vectors_sha256" (random mode), "detail": ...}.
 Exit 0 pass, 1 gate failed, 2 could not run.
@@ -60,9 +65,11 @@ def random_vectors(seed, count, nbits):
 
 
 def ports_of(rtl, top, run):
+    """(inputs, outputs, clock inputs) of the RTL's top: [(name, width)], and the input names that reach the clock
+    of a flip-flop (after proc and flatten; empty for a combinational RTL)."""
     js = run / "rtl_ports.json"
     cmd = ["yosys", "-q", "-p",
-           f"read_verilog -sv {' '.join(str(r) for r in rtl)}; hierarchy -top {top}; write_json {js}"]
+           f"read_verilog -sv {' '.join(str(r) for r in rtl)}; hierarchy -top {top}; proc; flatten; write_json {js}"]
     p = subprocess.run(cmd, env={**os.environ, "TMPDIR": "/tmp"}, capture_output=True, text=True)
     if p.returncode != 0:
         die(f"equiv_sim: yosys could not read the RTL: {p.stderr.strip()}")
@@ -70,7 +77,29 @@ def ports_of(rtl, top, run):
     ins, outs = [], []
     for name, p in mod["ports"].items():
         (ins if p["direction"] == "input" else outs).append((name, len(p["bits"])))
-    return ins, outs
+    bits = {b: n for n, p in mod["ports"].items() if p["direction"] == "input" for b in p["bits"]}
+    clocks, state = set(), []
+    for c in mod["cells"].values():
+        t = c["type"]
+        if "dff" in t or "dlatch" in t or t.startswith("$mem") or t in ("$sr", "$ff"):
+            state.append(t)
+            for b in c["connections"].get("CLK", []):
+                if b in bits:
+                    clocks.add(bits[b])
+                else:
+                    die(f"equiv_sim: a flip-flop of {top} ({t}) is clocked by an internal net: not supported")
+    if state and not clocks:
+        die(f"equiv_sim: {top} holds state ({', '.join(sorted(set(state)))}) without a clock input: not supported")
+    return ins, outs, sorted(clocks)
+
+
+def _slices(ins):
+    """(name, width, lowest bit) of each input in the concatenation {first, ..., last} (the last is bit 0)."""
+    out, off = [], sum(w for _, w in ins)
+    for n, w in ins:
+        off -= w
+        out.append((n, w, off))
+    return out
 
 
 def loops_of(netlist, models, top, run):
@@ -105,7 +134,8 @@ def main():
         need(t)
     run = Path(a.run)
     run.mkdir(parents=True, exist_ok=True)
-    ins, outs = ports_of(a.rtl, a.top, run)
+    ins, outs, clocks = ports_of(a.rtl, a.top, run)
+    sequential = bool(clocks)
     if loops_of(a.netlist, a.models, a.top, run):
         rep = {"cell": a.top, "step": "equiv", "pass": False, "figure": 0, "mismatches": None,
                "detail": f"{a.netlist} has a combinational loop (see {run / 'loops.log'}): not simulated"}
@@ -114,7 +144,7 @@ def main():
         print(f"equiv_sim: {rep['detail']}")
         return 1
     nin = sum(w for _, w in ins)
-    exhaustive = nin <= max_bits
+    exhaustive = nin <= max_bits and not sequential
     total = 1 << nin if exhaustive else count
     if not exhaustive:
         vec_file = run / "vectors.hex"
@@ -148,14 +178,24 @@ def main():
         lines += [f"  reg [{nin - 1}:0] vec [0:{count - 1}];",
                   f"  initial $readmemh(\"{vec_file}\", vec);"]
         apply = f"{cat} = vec[i];"
+    compare = (f"if ({gout} !== {dout}) begin bad = bad + 1; if (bad <= {SHOWN}) "
+               f"$display(\"MISMATCH vector %0d inputs %h gold %b netlist %b\", i, {cat}, {gout}, {dout}); end")
+    if sequential:
+        # the clocks keep their old value in the first half step, take the vector's in the second
+        keep = "{" + ", ".join(f"{n}" if n in clocks else f"v[{off}+:{w}]" for n, w, off in _slices(ins)) + "}"
+        lines += [f"  reg [{nin - 1}:0] v;"]
+        step = [f"      v = vec[i]; {cat} = {keep}; #5;",
+                f"      if (i >= 2) {compare}",
+                f"      {cat} = v; #5;",
+                f"      if (i >= 2) {compare}"]
+    else:
+        step = [f"      {apply} #10;", f"      {compare}"]
     lines += [
         "  integer i, bad, done;",
         "  initial begin",
         "    bad = 0; done = 0; #1;",     # after $readmemh's initial block
         f"    for (i = 0; i < {total}; i = i + 1) begin",
-        f"      {apply} #10;",
-        f"      if ({gout} !== {dout}) begin bad = bad + 1; if (bad <= {SHOWN}) "
-        f"$display(\"MISMATCH vector %0d inputs %h gold %b netlist %b\", i, {cat}, {gout}, {dout}); end",
+        *step,
         "      done = done + 1;",
         "    end",
         "    $display(\"RESULT vectors %0d mismatches %0d\", done, bad);",
@@ -186,6 +226,10 @@ def main():
     if exhaustive:
         how = f"{vectors} of {total} vectors (exhaustive)"
         mode = {"mode": "exhaustive", "seed": None, "count": total}
+    elif sequential:
+        how = (f"{vectors} of {total} random vectors as one sequence (seed {seed}, {nin} input bits, clocks "
+               f"{', '.join(clocks)} in the second half of each; compared after each half from vector 2 on)")
+        mode = {"mode": "sequence", "seed": seed, "count": count, "vectors_sha256": vec_sha, "clocks": clocks}
     else:
         how = f"{vectors} of {total} random vectors (seed {seed}, {nin} input bits)"
         mode = {"mode": "random", "seed": seed, "count": count, "vectors_sha256": vec_sha}

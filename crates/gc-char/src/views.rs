@@ -667,6 +667,8 @@ pub fn write_seq_module(o: &mut String, c: &CellInfo, ff: &FfIntent, t: &SeqTimi
         writeln!(o, "    // verilator lint_on UNUSEDSIGNAL").unwrap();
     }
     writeln!(o, "    wire pwrgood = (VPWR === 1'b1 && VGND === 1'b0);").unwrap();
+    writeln!(o, "`elsif YOSYS").unwrap();
+    writeln!(o, "    // the process Yosys reads below needs no power-good without power pins").unwrap();
     writeln!(o, "`else").unwrap();
     writeln!(o, "    wire pwrgood = 1'b1;").unwrap();
     writeln!(o, "`endif").unwrap();
@@ -698,10 +700,17 @@ pub fn write_seq_module(o: &mut String, c: &CellInfo, ff: &FfIntent, t: &SeqTimi
     writeln!(o, "    wire not_cleared = ~clear;").unwrap();
     writeln!(o, "    // verilator lint_on UNUSEDSIGNAL").unwrap();
     writeln!(o, "`endif").unwrap();
-    for (out, inv, _, _) in &t.clk_paths {
-        let val = if *inv { format!("~{st}") } else { st.clone() };
+    // power-aware: x unless VPWR is 1 and VGND is 0, as the logic cells; the plain build is the bare state
+    let vals: Vec<(&String, String)> = t.clk_paths.iter().map(|(out, inv, _, _)| (out, if *inv { format!("~{st}") } else { st.clone() })).collect();
+    writeln!(o, "`ifdef USE_POWER_PINS").unwrap();
+    for (out, val) in &vals {
         writeln!(o, "    assign {out} = pwrgood ? {val} : 1'bx;").unwrap();
     }
+    writeln!(o, "`else").unwrap();
+    for (out, val) in &vals {
+        writeln!(o, "    assign {out} = {val};").unwrap();
+    }
+    writeln!(o, "`endif").unwrap();
     let ce = if clk_rising { "posedge" } else { "negedge" };
     writeln!(o, "    // verilator lint_off SPECIFYIGN").unwrap();
     writeln!(o, "    specify").unwrap();
@@ -1147,7 +1156,7 @@ use = ["timing-hold"]
             "$width(negedge RESET_B, 0.27, 0, notifier);",
             "    wire clear = ~(RESET_B);\n",
             "guardcell__udp_dff_p_r state (IQ, next_state, clk_rise, clear, notifier, pwrgood);",
-            "    assign Q = pwrgood ? IQ : 1'bx;",
+            "`ifdef USE_POWER_PINS\n    assign Q = pwrgood ? IQ : 1'bx;\n`else\n    assign Q = IQ;\n`endif",
             "    always @(posedge clk_rise or posedge clear)",
         ] {
             assert!(m.contains(want), "{want} not in:\n{m}");
