@@ -39,6 +39,7 @@ import liberty  # noqa: E402
 import session  # noqa: E402
 
 FIX = ROOT / "tests" / "fixtures"
+FIX_INTENT = FIX / "dfrtp_1.cell.toml"      # the fixture flip-flop's intent (a copy, see its header)
 CLEAR_INVERTED = ROOT / "tests" / "cases" / "seq_clear_inverted.patch"
 ICARUS_NO_CHECKS = "Timing checks are not supported"
 
@@ -56,9 +57,12 @@ def verilog_corner():
 
 def models():
     """(id, model file, intent, Liberty) of the fixture and of every sequential cell."""
-    with open(FIX / "dfrtp_1.cell.toml", "rb") as f:
+    with open(FIX_INTENT, "rb") as f:
         fix = tomllib.load(f)
-    out = [pytest.param(FIX / "guardcell_seq_model.v", fix, FIX / "guardcell__tt_025C_3v30_ff.lib", id="fixture")]
+    # the fixture's id starts with its intent's folder name (the fixture file's stem), so that the CI stages put it
+    # with that cell
+    fid = f"{FIX_INTENT.name.split('.')[0]}_fixture"
+    out = [pytest.param(FIX / "guardcell_seq_model.v", fix, FIX / "guardcell__tt_025C_3v30_ff.lib", id=fid)]
     lib = ROOT / "lib" / f"{load_spec()['library']['name']}__{verilog_corner()}.lib"
     for c in session.cell_intents().values():
         if c.get("kind") == "sequential":
@@ -281,7 +285,7 @@ def test_every_sequential_cell_is_modelled():
     for c in session.cell_intents().values():
         if c.get("kind") == "sequential":
             assert re.search(rf"^module\s+{c['name']}\b", text, re.M), f"no module {c['name']} in lib/guardcell.v"
-    assert any(p.id == "fixture" for p in MODELS)
+    assert any(p.id.endswith("_fixture") for p in MODELS)
 
 
 def liberty_fails(model, intent, lib_path):
@@ -398,3 +402,15 @@ def test_model_without_module_fails(model, intent, lib, tmp_path):
     bad.write_text(re.sub(rf"^module\s+{intent['name']}\b.*?^endmodule", "", model.read_text(), flags=re.S | re.M))
     with pytest.raises(AssertionError, match="no module"):
         run_checks(bad, intent, False, tmp_path)
+
+
+def test_unmet_row_while_no_simulator_runs_the_checks(tmp_path):
+    """While Icarus ignores the timing checks (the stand-in above), tests/unmet.toml lists it."""
+    from conftest import unmet_rows
+    need("iverilog")
+    model = MODELS[0].values[0]
+    p = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(tmp_path / "m.vvp"), str(model)],
+                       capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    if ICARUS_NO_CHECKS in p.stdout + p.stderr:
+        assert "verilog.seq.timing_checks" in unmet_rows()

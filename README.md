@@ -59,17 +59,26 @@ block): every folder under `blocks/` with a `config.toml` is built and tested; h
 
 Synthesis: Yosys maps the block with `abc -liberty` to the Liberty of the spec's synthesis corner (its timing
 corner of the tt process at the lowest temperature: `lib/guardcell__tt_025C_3v30.lib`), with `-dont_use` on every
-cell that is not a logic cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); before abc a techmap written from
-the Liberty maps every XOR and XNOR gate onto the two-output CPL cell, which abc cannot use; see
-`flow/yosys/synth.tcl` and docs/blocks.md. Yosys's ABC refuses a Liberty with fewer than three logic cell classes,
-and the flow then stops, naming the file. The mapped netlist may hold logic cells only; the mapped and the routed
-netlists are both proved equal to the RTL (Yosys miter, ABC `iprove`) and simulated against it (every vector up to
-16 input bits, else a fixed-seed count). Signal pins are met1 pads at site centres (one met2 track apart), each with room for a
+cell that is neither a logic nor a sequential cell (tap and fill: `kind` in `cells/<cell>/cell.toml`); before abc a
+techmap written from the Liberty maps every XOR and XNOR gate onto the two-output CPL cell, which abc cannot use, and
+`dfflibmap` maps every flip-flop onto the Liberty's flip-flop cells (an enable, a synchronous reset, a set or the
+falling edge legalised with logic around the library's flip-flop; a design with a kind it cannot build, or a Liberty
+without a flip-flop cell, stops naming the kind); see `flow/yosys/synth.tcl` and docs/blocks.md. Yosys's ABC refuses a Liberty with fewer than three logic cell classes,
+and the flow then stops, naming the file. The mapped netlist may hold logic and sequential cells only; the mapped and
+the routed netlists are both proved equal to the RTL (Yosys miter, ABC `iprove`; a sequential one with `clk2fflogic`
+and ABC `pdr` from the reset state) and simulated against it (every vector up to 16 input bits, else a fixed-seed
+count; a sequential one as one fixed-seed sequence). Signal pins are met1 pads at site centres (one met2 track apart), each with room for a
 via1: the static cells' on met1 track 5, cplxor2_1's on the met1 of its routing plan (A track 1, X 5, Y 8, B 9); the
 tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
 
-Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). Defined
+Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). A sequential cell
+(kind `sequential`) is a UDP flip-flop built from the intent's `[ff]` table (rising edge, clear, a notifier that drives
+the state to x on a timing violation, the state lost without power), with CLK -> Q and clear -> Q paths and
+`$setuphold`, `$recrem` and `$width` checks whose values are those of its group in the tt_025C_3v30 Liberty (the
+table entry nearest the specify point; a negative limit written as 0); under `YOSYS` (defined by Yosys's
+read_verilog, which reads no UDP) the same state is a process. Icarus runs no timing check ("Timing checks are not
+supported"); tests/test_verilog_seq.py stands in for it. Defined
 `USE_POWER_PINS` adds the power pins as inputs (VPWR VGND VPB VNB; the tap cell VPWR VGND) and drives every output
 to x unless VPWR is 1 and VGND is 0, as the kit's models do; it lints clean with
 `verilator --lint-only -Wall -Wno-DECLFILENAME` (one file holds every module).

@@ -29,7 +29,9 @@ grow inside its own folder; a change to anything written here changes this file 
 | blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
 | docs/blocks.md | how blocks are built and judged, and how to add one | source |
 | flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | source |
-| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | source |
+| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count; a sequential RTL as one fixed-seed sequence) and a proof (Yosys miter, ABC iprove; sequential: initial values = reset values, clk2fflogic, ABC pdr, the claim in the report) | source |
+| flow/yosys/synth.tcl | a block's synthesis: dfflibmap onto the Liberty's flip-flop cells (stops naming a flip-flop kind the library cannot give), the XOR techmap, abc -liberty; reads synth_cfg.tcl (`blockflow.py synth`: syn(liberty), syn(dont_use), syn(logic_cells), syn(seq_cells), syn(techmap)) | source |
+| tests/fixtures/guardcell__tt_025C_3v30_ff.lib, dfrtp_1.cell.toml, guardcell_seq_model.v | test fixtures until the characterised flip-flop is in lib/: the tt Liberty plus a made-up guardcell__dfrtp_1 group, a copy of its intent, and gc-char's Verilog model of the two (the Rust test sequential_fixture_model keeps it equal to the writer's output) | fixtures |
 | flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | source |
 | docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
@@ -75,7 +77,11 @@ Devices are instantiated as subcircuits: `XMN0 Y A n0 VNB sky130_fd_pr__nfet_g5v
 (W and L in um). The library CDL (lib/guardcell.cdl, written by gc-char from the schematics) writes the same
 devices as M-cards with the bare model names of KLayout's sky130hd LVS deck: `MMN0 Y A n0 VNB nfet_g5v0d10v5
 w=0.75 l=0.5`. The Verilog models (lib/guardcell.v) have the power pins as inputs under `USE_POWER_PINS`, and
-an output is x unless VPWR is 1 and VGND is 0. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
+an output is x unless VPWR is 1 and VGND is 0. A sequential cell's model (gc-char views.rs) is built from its
+intent's `[ff]` table (read from cells/<cell>/cell.toml; Liberty ff-group syntax: clocked_on a pin or its negation,
+next_state, clear a pin or its negation; no preset) around one UDP `<library>__udp_dff_p_r` (Q, D, CLK, R, NOTIFIER,
+PG); its specify values are read back from the cell's group in the Liberty text gc-char writes for the Verilog
+corner (the ff group must say what the intent says), so the model states what the Liberty says. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
 fill_1 has VPWR, VGND, VPB, VNB and no devices.
 
 Internal nodes (`rail_nodes` of cell.toml, optional): `rail_nodes = { nx = "!B" }` names internal nets of the

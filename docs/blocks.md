@@ -33,7 +33,7 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 
 | step | tool and script | result |
 |---|---|---|
-| synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic cells only), `synth_stat.txt` |
+| synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic and sequential cells only), `synth_stat.txt` |
 | netlist = RTL | Icarus, `flow/yosys/equiv_sim.py`; Yosys + ABC, `flow/yosys/equiv_formal.py` | `equiv_syn`, `equiv_routed`, `equiv_formal_syn`, `equiv_formal_routed` |
 | place and route | OpenROAD, `flow/openroad/pnr.tcl` (Liberty, SDC, wire RC; timing-driven routing) | `<top>.def`, `.odb`, `.routed.v`, `.routed_pg.v`, `.routed_sim.v`; `route` |
 | extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing corner names |
@@ -47,8 +47,8 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 
 `blockflow.py synth` writes `synth_cfg.tcl`: the Liberty of the spec's synthesis corner (the timing corner of the
 tt process at the lowest temperature, the corner of the Verilog delays: `guardcell__tt_025C_3v30.lib`), the cells
-marked `-dont_use` (every cell whose `kind` in `cells/<cell>/cell.toml` is not `logic`: tap and fill) and the logic
-cells the netlist may hold. Yosys's ABC refuses a Liberty with fewer than three logic cell classes ("Library with
+marked `-dont_use` (every cell whose `kind` in `cells/<cell>/cell.toml` is neither `logic` nor `sequential`: tap and
+fill), and the logic cells (`syn(logic_cells)`) and sequential cells (`syn(seq_cells)`) the netlist may hold. Yosys's ABC refuses a Liberty with fewer than three logic cell classes ("Library with
 only 2 cell classes cannot be used", no file named), so `blockflow.py synth` counts the classes first (cells of one
 output function, not dont_use, grouped by truth table) and stops with the Liberty's path when there are fewer.
 
@@ -61,10 +61,26 @@ outputs), and abc maps the remaining bit and the AND tree to nand2_1, nor2_1, in
 the first deliverable, which `required_cells` makes a test. The CPL outputs' small max_capacitance (5 to 8 fF) is
 checked by STA at every corner; each Y drives one gate input here.
 
+Flip-flops are mapped before abc: `dfflibmap -liberty` onto the Liberty's cells with an `ff` group
+(`guardcell__dfrtp_1`: rising edge, active-low asynchronous clear to 0), and abc maps the logic around them. Yosys
+legalises what it can build from that flip-flop and logic (`dfflibmap` runs `dfflegalize`): an enable becomes a
+multiplexer in front of it, a synchronous reset logic in front of it, a flip-flop without reset gets its clear tied
+off, an asynchronous set inverters around it, a falling clock edge or an active-high reset an inverter; each of
+these is proved equal to its RTL in `tests/test_synth_seq.py` (`tests/cases/synth_seq_kinds.v`). Before
+`dfflibmap` the script lists the design's flip-flop kinds (`stat`) and the library's (`dfflibmap -info`) and stops
+with the kind named when the Liberty has no usable flip-flop cell ("synth.tcl: <top> holds flip-flops (rising-edge
+flip-flop with asynchronous active-low reset to 0 ($_DFF_PN0_)) but the Liberty <file> has no flip-flop cell
+dfflibmap can use"), or when the design holds a kind Yosys cannot build from the library's (asynchronous set and
+reset together, asynchronous load, latches). The case `tests/cases/synth_seq.v` (a wake timer's 4-bit counter with
+enable and 2-bit state machine) maps its 6 flip-flops onto `guardcell__dfrtp_1`; until the characterised flip-flop is
+in lib/, its test reads the fixture Liberty `tests/fixtures/guardcell__tt_025C_3v30_ff.lib` (made-up values), the
+blocks always lib/.
+
 abc runs Yosys's default script with the mapper `amap` instead of `&nf`, which crashes ("ABC failed with status
 B", a segmentation fault) on a library without a buffer cell. `amap` takes no delay target: the paths are a small
 part of the clock period (spec `[block.sdc]`), and STA after routing judges the timing. The script then asserts
-that no Yosys-internal cell (`$_...`, a flip-flop included) and no cell other than the logic cells is left. Yosys
+that no Yosys-internal cell (`$_...`, a flip-flop included) and no cell other than the logic and sequential cells is
+left. Yosys
 caches the Liberty as SCL under `TMPDIR`, keyed on the file's path, and takes a cache file written in the same
 second as the Liberty for current, so each run gets a fresh, short `TMPDIR` (yosys-abc hangs with a long one where
 TERM is unset).
@@ -80,8 +96,19 @@ the RTL:
   models, writes it as AIGER, and ABC's `iprove` proves it (effort bounded by counts). The proof refuses to be
   vacuous: a cell without a model, a blackbox model, an undriven model output, ports that differ from the RTL's,
   an undriven or doubly driven net or a combinational loop stop or fail it.
+A sequential block is checked the same two ways. The simulation applies the fixed-seed vectors as one sequence
+(each vector's clock inputs, the ports that reach a flip-flop's clock, half a step after its other inputs; outputs
+compared after each half step from vector 2 on, vectors 0 and 1 taking every asynchronous reset through its active
+level). A random sequence rarely reaches deep states (the wake timer case's counter at 15 needs 15 clock edges
+without a reset): the proof is the full check. The proof gives every flip-flop with an asynchronous reset its
+reset value as initial value (the others 0), turns every flip-flop, clock and reset into logic on one global step
+(`clk2fflogic`) and runs ABC's `pdr` (IC3, limits by counts). It proves: for every sequence of input values, one
+per step, clock and reset inputs included, from that initial state, the outputs are equal at every step (the
+report's `claim`). It does not prove equality from other initial states, nor anything about timing. The flip-flop's
+model is read in its `YOSYS` branch (a process; Yosys reads no UDP).
 A netlist with one gate changed, two inputs of a gate swapped or an output inverted must fail the proof
-(`tests/test_equiv.py`); a routed netlist with one input moved must fail the simulation
+(`tests/test_equiv.py`), a sequential netlist with two flip-flops' D inputs exchanged or the flip-flop model's clear
+inverted must fail it (`tests/test_synth_seq.py`); a routed netlist with one input moved must fail the simulation
 (`tests/test_block_gates.py`).
 
 ### Place and route with the timer
