@@ -83,7 +83,7 @@ def test_verilog_module_and_pins(short):
     assert power, f"{c['name']}: no USE_POWER_PINS declarations"
     for p in c["power_pins"]:
         assert re.search(rf"\binput\s+{p}\s*;", power.group(1)), (c["name"], p)
-    assert ("specify" in body) == (c["kind"] == "logic"), c["name"]
+    assert ("specify" in body) == (c["kind"] in ("logic", "sequential")), c["name"]
 
 
 def test_cdl_models_are_the_klayout_decks():

@@ -181,34 +181,38 @@ def bench(intent, sp, power):
     edge(90, f"{clk} = 1'b1;")
     chk(94, "capture_after_release")             # Q 1
     at(95, f"{clk} = 1'b0;")
-    # setup violation: D falls half the falling-D setup limit before the edge
-    at(100 - su_f / 2, f"{d} = 1'b0;")
+    # setup violation: D moves to dv half the setup limit of that D edge before the clock edge (the edge with the
+    # larger limit; both written as 0 leave no setup window to violate)
+    dv, su = (0, su_f) if su_f >= su_r else (1, su_r)
+    assert su > 0, f"{intent['name']}: both setup limits are 0: no setup window to violate"
+    at(96, f"{d} = 1'b{1 - dv};")
+    at(100 - su / 2, f"{d} = 1'b{dv};")
     at(100, f"{clk} = 1'b1;")
     chk(103, "setup_violation")                  # Q x
     at(105, f"{clk} = 1'b0;")
     edge(120, f"{clk} = 1'b1;")
-    chk(123, "capture_after_violation")          # Q 0 (D = 0)
+    chk(123, "capture_after_violation")          # Q dv
     at(125, f"{clk} = 1'b0;")
-    at(130 - 2 * max(su_r, 0.5), f"{d} = 1'b1;")
+    at(130 - 2 * max(su_r, su_f, 0.5), f"{d} = 1'b{1 - dv};")
     edge(130, f"{clk} = 1'b1;")
-    chk(133, "setup_met")                        # Q 1
+    chk(133, "setup_met")                        # Q !dv
     at(135, f"{clk} = 1'b0;")
     want = {"reset_from_x": ("0", None), "capture_1": ("1", rise), "hold_clock_low": ("1", None),
             "capture_0": ("0", fall), "capture_1_again": ("1", rise), "hold_clock_high": ("1", None),
             "falling_edge_no_capture": ("1", None), "clear": ("0", sp["clear"]), "clear_holds": ("0", None),
             "capture_after_release": ("1", rise), "setup_violation": ("x", None),
-            "capture_after_violation": ("0", None), "setup_met": ("1", rise)}
+            "capture_after_violation": (str(dv), None), "setup_met": (str(1 - dv), fall if dv else rise)}
     if power:
         at(140, "VPWR = 1'b0;")
         chk(142, "vpwr_off")                     # x
         at(145, "VPWR = 1'b1;")
         chk(147, "state_lost")                   # x: the state is gone
         at(150, f"{clk} = 1'b1;")
-        chk(153, "capture_after_power")          # Q 1 (D = 1)
+        chk(153, "capture_after_power")          # Q !dv (D = !dv)
         at(155, f"{clk} = 1'b0;")
         at(160, "VGND = 1'bz;")
         chk(162, "vgnd_floating")                # x
-        want.update({"vpwr_off": ("x", None), "state_lost": ("x", None), "capture_after_power": ("1", None),
+        want.update({"vpwr_off": ("x", None), "state_lost": ("x", None), "capture_after_power": (str(1 - dv), None),
                      "vgnd_floating": ("x", None)})
     at(170, '$display("VIOLATIONS %0d", violations); $finish;')
     t.append("    initial begin")
@@ -414,3 +418,22 @@ def test_unmet_row_while_no_simulator_runs_the_checks(tmp_path):
     assert p.returncode == 0, p.stdout + p.stderr
     if ICARUS_NO_CHECKS in p.stdout + p.stderr:
         assert "verilog.seq.timing_checks" in unmet_rows()
+
+
+@pytest.mark.parametrize("rise, fall", [(0.4, 0.17), (0.17, 0.4)], ids=["rise_larger", "fall_larger"])
+def test_violation_on_either_setup_edge(tmp_path, rise, fall):
+    """The bench violates the D edge with the larger setup limit, whichever that is (copies of the fixture model
+    with the two limits in both orders); with both limits 0 it fails, never passes without a violation."""
+    model, intent, _ = MODELS[0].values
+    text = model.read_text()
+    pat = r"(\$setuphold\([^,]*, {edge} \w+, )[0-9.]+(,)"
+    text = re.sub(pat.format(edge="posedge"), rf"\g<1>{rise}\g<2>", text, count=1)
+    text = re.sub(pat.format(edge="negedge"), rf"\g<1>{fall}\g<2>", text, count=1)
+    copy = tmp_path / "limits.v"
+    copy.write_text(text)
+    sp = specify(copy, intent["name"])
+    assert [v[0] for _, v in sorted(sp["setuphold"].items())] == [fall, rise]
+    assert not run_checks(copy, intent, False, tmp_path)
+    copy.write_text(re.sub(pat.format(edge="(?:pos|neg)edge"), r"\g<1>0\g<2>", text))
+    with pytest.raises(AssertionError, match="no setup window"):
+        run_checks(copy, intent, False, tmp_path)
