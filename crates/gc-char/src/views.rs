@@ -118,6 +118,18 @@ fn vexpr(e: &Expr) -> String {
 }
 
 pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
+    write_verilog_with(spec, cells, &|c: &CellResult| -> Res<(FfIntent, String, String)> {
+        let corner = verilog_corner(spec)?;
+        let (text, src) = seq_liberty(spec, &corner, c)?;
+        Ok((FfIntent::load(&c.cell)?, text, src))
+    })
+}
+
+/// write_verilog with the source of each sequential cell's [ff] intent, its Liberty text at the Verilog corner and
+/// that text's name for messages given (the tests give fixtures).
+type SeqSource<'a> = &'a dyn Fn(&CellResult) -> Res<(FfIntent, String, String)>;
+
+fn write_verilog_with(spec: &Spec, cells: &[CellResult], seq_source: SeqSource) -> Res<String> {
     let corner = verilog_corner(spec)?;
     let (i, j, s) = specify_point(spec, cells, &corner)?;
     let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
@@ -141,8 +153,7 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
                 writeln!(o).unwrap();
                 udp_written = true;
             }
-            let ff = FfIntent::load(&c.cell)?;
-            let (text, src) = seq_liberty(spec, &corner, c)?;
+            let (ff, text, src) = seq_source(c)?;
             let t = seq_timing(&text, &src, &c.cell, &ff, s, loads[j] * crate::spec::drive_of(&c.name))?;
             writeln!(o, "`celldefine").unwrap();
             write_seq_module(&mut o, &c.cell, &ff, &t, &udp, &pgs)?;
@@ -1238,6 +1249,40 @@ use = ["timing-hold"]
         c.cell.kind = "sequential".into();
         let e = write_verilog(&spec, &[inv(), c]).unwrap_err();
         assert!(e.contains("cells/nosuchff_1/cell.toml"), "{e}");
+    }
+
+
+    #[test]
+    fn sequential_cells_in_the_whole_file() {
+        // the whole file with two sequential cells among the logic cells: the UDP once, before the first of them;
+        // each flop's module with its values; the logic cells' modules as before
+        let spec = Spec::from_text(SPEC).unwrap();
+        let (info, t) = fixture_intent();
+        let lib = fixture_lib();
+        let seq = |name: &str| {
+            let mut c = inv();
+            c.cell = info.clone();
+            c.cell.name = name.into();
+            c
+        };
+        let lib2 = lib.replace("cell (\"guardcell__dfrtp_1\")", "cell (\"guardcell__dfrtp_2\")");
+        let src = |c: &CellResult| -> Res<(FfIntent, String, String)> {
+            let text = if c.name.ends_with("_2") { lib2.clone() } else { lib.clone() };
+            Ok((FfIntent::from_table(&t, "fx.toml", &c.inputs)?, text, "fx.lib".into()))
+        };
+        let v = write_verilog_with(&spec, &[inv(), seq("guardcell__dfrtp_1"), xor(), seq("guardcell__dfrtp_2")], &src).unwrap();
+        assert_eq!(v.matches("primitive lib__udp_dff_p_r (").count(), 1, "{v}");
+        assert!(v.find("primitive lib__udp_dff_p_r").unwrap() < v.find("module guardcell__dfrtp_1").unwrap());
+        assert!(v.find("module lib__inv_1").unwrap() < v.find("primitive lib__udp_dff_p_r").unwrap());
+        assert_eq!(v.matches("lib__udp_dff_p_r state (IQ, next_state, clk_rise, clear, notifier, pwrgood);").count(), 2);
+        // the specify transition of this spec's chain is 0.2 ns: CLK transition 0.2 (index_1[2]); load 0.01 pF x drive
+        // (0.5 + 0.1 s + 3 l, 0.45 + 0.08 s + 2.5 l): 0.01 pF for the _1 cell, 0.02 pF for the _2 cell
+        assert_eq!(v.matches("(posedge CLK => (Q +: D)) = (0.55, 0.491);").count(), 1, "{v}");
+        assert_eq!(v.matches("(posedge CLK => (Q +: D)) = (0.58, 0.516);").count(), 1, "{v}");
+        assert!(v.find("= (0.55, 0.491)").unwrap() < v.find("module guardcell__dfrtp_2").unwrap());
+        assert!(v.contains("(A => Y) = (0.25, 0.13);") && v.contains("if (!B) (A => X) = (0.25, 0.13); // positive_unate"));
+        assert_eq!(v.matches("`celldefine").count(), 4);
+        assert_eq!(v.matches("endmodule\n`endcelldefine").count(), 4);
     }
 
 }
