@@ -21,8 +21,9 @@ simulated in Icarus with -gspecify, plain and with USE_POWER_PINS. The pins come
   at the point the model names, a negative limit written as 0;
 - Verilator lints the module clean (-Wall -Wno-DECLFILENAME), plain, with USE_POWER_PINS and with YOSYS (the process
   that Yosys reads instead of the UDP);
+- the two bodies: the UDP and the process under YOSYS give the same Q over a fixed-seed sequence of pin changes;
 - must-fail: a copy with the clear's sense inverted (tests/cases/seq_clear_inverted.patch), a copy with the CLK -> Q
-  rise and fall swapped, and a copy without its module.
+  rise and fall swapped, a copy without its module, a copy whose UDP captures 0 for 1.
 """
 import pathlib
 import re
@@ -437,3 +438,58 @@ def test_violation_on_either_setup_edge(tmp_path, rise, fall):
     copy.write_text(re.sub(pat.format(edge="(?:pos|neg)edge"), r"\g<1>0\g<2>", text))
     with pytest.raises(AssertionError, match="no setup window"):
         run_checks(copy, intent, False, tmp_path)
+
+
+# ----------------------------------------------------------------------------------------------- the two bodies
+def bodies_tb(model, intent, tmp_path, steps=2000, seed=1):
+    """A bench that drives the UDP body and the YOSYS body (the process that synthesis and the proofs read) of one
+    model with the same fixed-seed sequence of 0/1 changes of the clock, data and clear pins, one pin per step
+    (no two edges at once), and counts the steps after which their Q differ (4-valued)."""
+    import random
+    clk, d, clr, act = pins(intent)
+    out = intent["outputs"][0]
+    text = model.read_text()
+    proc = re.sub(r"`(ifdef|ifndef|elsif) YOSYS\b", r"`\1 GC_PROC", text)
+    proc = re.sub(rf"\bmodule\s+{intent['name']}\b", f"module {intent['name']}__proc", proc)
+    proc = re.sub(r"^\s*`timescale.*$", "", proc, flags=re.M)
+    both = tmp_path / "both.v"
+    both.write_text(text + "\n`define GC_PROC\n" + proc + "\n`undef GC_PROC\n")
+    rnd = random.Random(seed)
+    lines = ["`timescale 1ns / 1ps", "module tb;", f"    reg {clk}, {d}, {clr};", "    wire q_udp, q_proc;",
+             f"    {intent['name']} a (.{out}(q_udp), .{clk}({clk}), .{d}({d}), .{clr}({clr}));",
+             f"    {intent['name']}__proc b (.{out}(q_proc), .{clk}({clk}), .{d}({d}), .{clr}({clr}));",
+             "    integer bad; initial begin bad = 0;",
+             f"        {clk} = 1'b0; {d} = 1'b0; {clr} = 1'b{act}; #1;",
+             f"        {clr} = 1'b{1 - act}; #1;"]
+    for _ in range(steps):
+        pin = rnd.choice([clk, clk, d, clr])
+        lines.append(f"        {pin} = ~{pin}; #1; if (q_udp !== q_proc) bad = bad + 1;")
+    lines += ['        $display("BODIES %0d", bad); $finish;', "    end", "endmodule", ""]
+    tb = tmp_path / "tb_bodies.v"
+    tb.write_text("\n".join(lines))
+    sim = tmp_path / "bodies.vvp"
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(tb), str(both)], capture_output=True, text=True)
+    assert p.returncode == 0, p.stdout + p.stderr
+    p = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
+    m = re.search(r"BODIES (\d+)", p.stdout)
+    assert m, p.stdout + p.stderr
+    return int(m.group(1))
+
+
+@pytest.mark.parametrize("model, intent, lib", MODELS)
+def test_udp_and_process_agree(model, intent, lib, tmp_path):
+    """The UDP (simulators) and the process under YOSYS (synthesis, the proofs) give the same Q over a fixed-seed
+    sequence of 2000 single-pin changes after a clear."""
+    need("iverilog")
+    assert bodies_tb(model, intent, tmp_path) == 0
+
+
+def test_udp_and_process_disagree_on_a_damaged_udp(tmp_path):
+    """Must-fail: a copy whose UDP captures 0 where it should capture 1 differs from its process."""
+    model, intent, _ = MODELS[0].values
+    text = model.read_text()
+    row = re.search(r"^(\s*1\s+r\s+0\s+\?\s+1\s+:\s+\?\s+:\s+)1;", text, re.M)
+    assert row, "no capture-1 row in the UDP"
+    bad = tmp_path / "udp_bad.v"
+    bad.write_text(text[:row.start()] + row.group(1) + "0;" + text[row.end():])
+    assert bodies_tb(bad, intent, tmp_path) > 0
