@@ -1089,17 +1089,16 @@ use = ["timing-hold"]
     fn fixture_intent() -> (CellInfo, toml::Table) {
         let t: toml::Table = std::fs::read_to_string(fixtures().join("dfrtp_1.cell.toml")).unwrap().parse().unwrap();
         let l = |k: &str| -> Vec<String> { t[k].as_array().unwrap().iter().map(|v| v.as_str().unwrap().to_string()).collect() };
-        let c = CellInfo {
-            name: t["name"].as_str().unwrap().into(),
-            short: "dfrtp_1".into(),
-            kind: t["kind"].as_str().unwrap().into(),
-            width_sites: 32,
-            inputs: l("inputs"),
-            outputs: l("outputs"),
-            functions: vec![t["function"].as_str().unwrap().into()],
-            power_pins: l("power_pins"),
-            schematic: "x.spice".into(),
-        };
+        // from the inverter's intent with every field the writer reads replaced (so a field added to CellInfo
+        // does not touch this test)
+        let mut c = inv().cell;
+        c.name = t["name"].as_str().unwrap().into();
+        c.short = "dfrtp_1".into();
+        c.kind = t["kind"].as_str().unwrap().into();
+        c.inputs = l("inputs");
+        c.outputs = l("outputs");
+        c.functions = vec![t["function"].as_str().unwrap().into()];
+        c.power_pins = l("power_pins");
         (c, t)
     }
 
