@@ -310,9 +310,21 @@ def liberty_fails(model, intent, lib_path):
                 return t
         raise AssertionError(f"{lib_path}: {intent['name']} pin {p}: no {ttype} timing group of {related}")
 
+    def index(g):
+        """(index_1, index_2) of a table: its own, else its template's (read here: the library also holds
+        one-dimensional templates)."""
+        own = g.complex("index_1"), g.complex("index_2")
+        if all(own):
+            return liberty.floats(own[0]), liberty.floats(own[1])
+        for kind in ("lu_table_template", "power_lut_template"):
+            for tg in lib.groups(kind):
+                if tg.name() == g.name() and tg.complex("index_1") and tg.complex("index_2"):
+                    return liberty.floats(tg.complex("index_1")), liberty.floats(tg.complex("index_2"))
+        raise AssertionError(f"{lib_path}: table {g.kind} ({g.name()}): no two-dimensional index")
+
     def near(t, table, x1, x2):
         g = t.group(table)
-        i1, i2 = liberty.table_index(lib, g)
+        i1, i2 = index(g)
         a = min(range(len(i1)), key=lambda k: abs(i1[k] - x1))
         b = min(range(len(i2)), key=lambda k: abs(i2[k] - x2))
         return g.table()[a][b]
@@ -449,9 +461,11 @@ def bodies_tb(model, intent, tmp_path, steps=2000, seed=1):
     clk, d, clr, act = pins(intent)
     out = intent["outputs"][0]
     text = model.read_text()
-    proc = re.sub(r"`(ifdef|ifndef|elsif) YOSYS\b", r"`\1 GC_PROC", text)
+    # a copy of the cell's module alone (the file may hold every cell), renamed, its YOSYS branches taken
+    proc = re.search(rf"^module\s+{re.escape(intent['name'])}\b.*?^endmodule", text, re.S | re.M)
+    assert proc, f"no module {intent['name']} in {model}"
+    proc = re.sub(r"`(ifdef|ifndef|elsif) YOSYS\b", r"`\1 GC_PROC", proc.group(0))
     proc = re.sub(rf"\bmodule\s+{intent['name']}\b", f"module {intent['name']}__proc", proc)
-    proc = re.sub(r"^\s*`timescale.*$", "", proc, flags=re.M)
     both = tmp_path / "both.v"
     both.write_text(text + "\n`define GC_PROC\n" + proc + "\n`undef GC_PROC\n")
     rnd = random.Random(seed)
