@@ -125,10 +125,11 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
     })
 }
 
-/// write_verilog with the source of each sequential cell's [ff] intent, its Liberty text at the Verilog corner and
-/// that text's name for messages given (the tests give fixtures).
+/// Where a sequential cell's [ff] intent, its Liberty text at the Verilog corner and that text's name (for messages)
+/// come from.
 type SeqSource<'a> = &'a dyn Fn(&CellResult) -> Res<(FfIntent, String, String)>;
 
+/// write_verilog with the sequential cells' source given (the tests give fixtures).
 fn write_verilog_with(spec: &Spec, cells: &[CellResult], seq_source: SeqSource) -> Res<String> {
     let corner = verilog_corner(spec)?;
     let (i, j, s) = specify_point(spec, cells, &corner)?;
