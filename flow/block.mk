@@ -72,8 +72,9 @@ endif
 define blk_rules
 BLK_DEPS_$(1) := $(BLOCKS_DIR)/$(1)/config.toml flow/openroad/blockflow.py $(GUARDCELL_RULES) $(SPEC)
 
-# --- synthesis: abc -liberty maps to the Liberty of the spec's synthesis corner (blockflow.py synth_corner); the
-# cells that are not logic cells (cells/*/cell.toml kind) are dont_use; a techmap that blockflow.py writes from the
+# --- synthesis: dfflibmap maps flip-flops onto the Liberty's flip-flop cells, abc -liberty the logic onto its logic
+# cells, both from the Liberty of the spec's synthesis corner (blockflow.py synth_corner); the cells that are neither
+# logic nor sequential cells (cells/*/cell.toml kind) are dont_use; a techmap that blockflow.py writes from the
 # Liberty maps Yosys's XOR and XNOR gates onto a two-output XOR cell (abc cannot use a cell with two outputs). blockflow stops
 # (exit 2) when that Liberty offers abc fewer than three logic cell classes, naming the file.
 $(2)/synth_cfg.tcl: $$(BLK_DEPS_$(1)) $(wildcard cells/*/cell.toml) $(BLK_TIMING_LIBS)
