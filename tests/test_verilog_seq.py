@@ -23,7 +23,8 @@ simulated in Icarus with -gspecify, plain and with USE_POWER_PINS. The pins come
   that Yosys reads instead of the UDP);
 - the two bodies: the UDP and the process under YOSYS give the same Q over a fixed-seed sequence of pin changes;
 - must-fail: a copy with the clear's sense inverted (tests/cases/seq_clear_inverted.patch), a copy with the CLK -> Q
-  rise and fall swapped, a copy without its module, a copy whose UDP captures 0 for 1.
+  rise and fall swapped, copies with one limit or delay 1 ps off the Liberty, a copy without its module, a copy
+  whose UDP captures 0 for 1.
 """
 import pathlib
 import re
@@ -334,7 +335,10 @@ def liberty_fails(model, intent, lib_path):
     want[f"({clk} => {out}) rise"] = (sp["paths"][("posedge", clk, out)][0], near(ck, "cell_rise", s, load))
     want[f"({clk} => {out}) fall"] = (sp["paths"][("posedge", clk, out)][1], near(ck, "cell_fall", s, load))
     ce = "negedge" if act == 0 else "posedge"
-    want[f"({clr} => {out}) fall"] = (sp["paths"][(ce, clr, out)][1], near(tg(out, clr, "clear"), "cell_fall", s, load))
+    cf = near(tg(out, clr, "clear"), "cell_fall", s, load)
+    want[f"({clr} => {out}) fall"] = (sp["paths"][(ce, clr, out)][1], cf)
+    # the clear moves Q one way only: the model repeats that delay in the other entry
+    want[f"({clr} => {out}) other entry"] = (sp["paths"][(ce, clr, out)][0], cf)
     for de, table in (("posedge", "rise_constraint"), ("negedge", "fall_constraint")):
         su, h = sp["setuphold"][(de, d)]
         want[f"setup {de} {d}"] = (su, max(0.0, near(tg(d, clk, "setup_rising"), table, s, s)))
@@ -507,3 +511,31 @@ def test_udp_and_process_disagree_on_a_damaged_udp(tmp_path):
     bad = tmp_path / "udp_bad.v"
     bad.write_text(text[:row.start()] + row.group(1) + "0;" + text[row.end():])
     assert bodies_tb(bad, intent, tmp_path) > 0
+
+
+@pytest.mark.parametrize("what, pattern", [
+    ("setup", r"(\$setuphold\([^,]*, posedge \w+, )([0-9.]+)"),
+    ("removal", r"(\$recrem\([^,]*,[^,]*, [0-9.]+, )([0-9.]+)"),
+    ("width_clk_low", r"(\$width\(negedge [^,]*, )([0-9.]+)"),
+    ("clear_other", r"(\((?:neg|pos)edge \w+ => \(\w+ [-+]: \w+\)\) = \()([0-9.]+)"),
+    ("clear_fall", r"(\((?:neg|pos)edge \w+ => \(\w+ [-+]: \w+\)\) = \([0-9.]+, )([0-9.]+)"),
+    ("clk_rise", r"(\(posedge \w+ => \(\w+ \+: [^)]*\)\) = \()([0-9.]+)"),
+])
+@pytest.mark.parametrize("model, intent, lib", MODELS)
+def test_value_one_ps_off_fails(model, intent, lib, tmp_path, what, pattern):
+    """Must-fail, just past the comparison's limit: a copy with one check limit or path delay 1 ps larger."""
+    clk, d, clr, _ = pins(intent)
+    out = intent["outputs"][0]
+    name = {"setup": f"setup posedge {d}", "removal": "removal", "width_clk_low": f"width {clk} low",
+            "clear_other": f"({clr} => {out}) other entry", "clear_fall": f"({clr} => {out}) fall",
+            "clk_rise": f"({clk} => {out}) rise"}[what]
+    text = model.read_text()
+    body = body_of(model, intent["name"])
+    m = re.search(pattern, body) if what != "clear_other" and what != "clear_fall" else \
+        [x for x in re.finditer(pattern, body) if f" {clr} =>" in x.group(0)][0]
+    assert m, f"{what}: not in the model"
+    new_body = body[:m.start(2)] + f"{float(m.group(2)) + 0.001:.6g}" + body[m.end(2):]
+    bad = tmp_path / "off.v"
+    bad.write_text(text.replace(body, new_body, 1))
+    fails = liberty_fails(bad, intent, lib)
+    assert any(f.startswith(name + ":") for f in fails), fails
