@@ -31,6 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tests"))
 sys.path.insert(0, str(ROOT / "flow"))
 import stage_table  # noqa: E402
+import libcorners  # noqa: E402  (the Liberty corners)
 import stages  # noqa: E402
 
 MISSION = ROOT / "tests" / "cases" / "mission.toml"
@@ -100,7 +101,7 @@ def project(time_dir, cores=2):
             raise BudgetError(f"tests/cases/mission.toml: cell {c} (cells/{c}) is not in the mission's list")
         kinds_now[c] = m["cells"][c]["kind"]
     recs, mods, test_cells = measure(time_dir)
-    lib_corners = sorted(k for k, v in sp["corners"].items() if {"timing", "leakage"} & set(v["use"]))
+    lib_corners = sorted(libcorners.liberty_corners(sp))
     n_corners = len(sp["corners"])
     corner_factor = n_corners / len(lib_corners)
     # the measured run: its span and CPU

@@ -4,7 +4,7 @@
 # lib/), so a build never hides a stale page. tests/test_datasheets.py requires the committed pages to equal a
 # regeneration.
 
-DATASHEET_DEPS := flow/datasheet.py flow/signoff.py tests/bench/liberty.py tech/rules.toml $(SPEC) \
+DATASHEET_DEPS := flow/datasheet.py flow/libcorners.py flow/signoff.py tests/bench/liberty.py tech/rules.toml $(SPEC) \
                   $(wildcard lib/*.lib) lib/guardcell.lef lib/guardcell_site.lef $(wildcard cells/*/cell.toml) \
                   $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(PREFIX)$(c).gds)
 

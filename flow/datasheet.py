@@ -4,7 +4,7 @@
 
   cells/<cell>/cell.toml                     kind, pins, function (the intent)
   lib/guardcell.lef                          SIZE, SITE and pins (direction, use, layer) of each MACRO
-  lib/guardcell__<corner>.lib                every Liberty corner of the spec (corners used for timing or leakage):
+  lib/guardcell__<corner>.lib                every Liberty corner of the spec (used for timing, leakage or timing-hold):
                                              area; per arc delay, transition and internal energy at the middle
                                              point of its table; pin capacitance; max_capacitance; leakage per
                                              input state
@@ -36,6 +36,7 @@ LIB = ROOT / "lib"
 sys.path.insert(0, str(ROOT / "flow"))
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
 import liberty as L  # noqa: E402  (the project's Liberty reader, shared with the bench)
+import libcorners  # noqa: E402  (the Liberty corners)
 import signoff  # noqa: E402  (spec path, kit, cell intent)
 
 # the picture: drawing layers of tech/rules.toml shown (implants, hvi and marker layers cover the whole cell and
@@ -80,9 +81,9 @@ def spec_value(spec, *keys):
 
 
 def liberty_corners(spec):
-    """The corners a Liberty is written for (gc-char's rule: used for timing or leakage), in spec order."""
-    corners = spec_value(spec, "corners")
-    return [k for k, v in corners.items() if {"timing", "leakage"} & set(v.get("use", []))]
+    """The corners a Liberty is written for (flow/libcorners.py, gc-char's rule), in spec order."""
+    spec_value(spec, "corners")
+    return libcorners.liberty_corners(spec)
 
 
 def cell_folders():

@@ -54,6 +54,9 @@ def listed(r, step, name, unmet):
         # <chain>_<corner>, the corner's name being three words (tt_025C_3v30)
         chain, *corner = name.rsplit("_", 3)
         return f"chains.{chain}.{'_'.join(corner)}" in unmet
+    if step == "resim":
+        # build/reports/resim/<cell>_<corner>.json: the row bench.<cell>.<corner> (tests/test_liberty_bench.py)
+        return f"bench.{r.get('cell')}.{r.get('corner')}" in unmet
     return False
 
 
@@ -90,7 +93,7 @@ def main():
             rows.setdefault(f"blockspice_{r.get('corner')}", {})[block] = entry(r, r.get("listed", False))
         elif step == "resim":
             # build/reports/resim/<cell>_<corner>.json: one row per corner, the cell's column
-            rows.setdefault(f"resim_{r.get('corner')}", {})[r.get("cell", name)] = entry(r)
+            rows.setdefault(f"resim_{r.get('corner')}", {})[r.get("cell", name)] = entry(r, r.get("listed", False))
         elif step == "converge":
             rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
         elif step == "block":

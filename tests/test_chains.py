@@ -36,8 +36,12 @@ def report(name, corner):
 # ---------------------------------------------------------------------------------------------------- the data
 def test_the_issue_chains_are_in_the_data():
     """inv_1 -> CPL -> inv_1 (both outputs), CPL X -> CPL A, the CPL driving 0.5 fF and 50 fF on X and Y, at
-    tt_025C_3v30 and ss_125C_3v00."""
-    assert {"tt_025C_3v30", "ss_125C_3v00"} <= set(DATA["bench"]["corners"])
+    issue 6's corners (the spec's corners used for timing and post-extraction function: tt_025C_3v30 and
+    ss_125C_3v00) and at every hold corner (use timing-hold), whose Liberty the blocks' hold STA reads."""
+    uses = {k: set(v["use"]) for k, v in SPEC["corners"].items()}
+    issue = {k for k, u in uses.items() if {"timing", "post-extraction-function"} <= u}
+    hold = {k for k, u in uses.items() if "timing-hold" in u}
+    assert issue and hold and issue | hold <= set(DATA["bench"]["corners"]), DATA["bench"]["corners"]
 
     def cells_of(c):
         return [i["cell"] for i in c["_insts"]]

@@ -39,11 +39,15 @@ def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
     assume = ci_budget._toml(ci_budget.ASSUME)["kind"]["sequential"]["factor_over_costliest_logic_cell"]
     for order in (LOGIC, list(reversed(LOGIC))):
         costs = {c: 10.0 * (k + 1) for k, c in enumerate(order)}
-        b = ci_budget.project(_records(tmp_path / str(order[0]), costs))
-        top = max(costs, key=costs.get)
+        # the planted record books half the test CPU (5 s) to LOGIC[0]: small beside the spread of the cells' costs,
+        # so the costliest cell is the last of `order` whatever the corner factor (1 when every spec corner has a
+        # Liberty)
+        b = ci_budget.project(_records(tmp_path / str(order[0]), costs, pytest_cpu=10.0))
         corner = b["measured"]["spec_corners"] / len(b["measured"]["liberty_corners"])
-        tests = 50.0 if top == LOGIC[0] else 0.0  # the planted record books half the test CPU to LOGIC[0]
-        assert b["kind_cost_s"]["sequential"] == pytest.approx((costs[top] * corner + tests) * assume)
+        tests = {c: 5.0 if c == LOGIC[0] else 0.0 for c in costs}
+        top = max(costs, key=lambda c: costs[c] * corner + tests[c])
+        assert top == order[-1]
+        assert b["kind_cost_s"]["sequential"] == pytest.approx((costs[top] * corner + tests[top]) * assume)
         assert top in b["kind_notes"]["sequential"]
 
 

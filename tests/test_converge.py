@@ -18,6 +18,7 @@ from conftest import BUILD, LOGIC, ROOT, SPEC_PATH, unmet_rows
 
 sys.path.insert(0, str(ROOT / "flow"))
 import converge  # noqa: E402
+import libcorners  # noqa: E402  (the Liberty corners)
 
 POLICY = ROOT / "tech" / "char.toml"
 GC_CHAR = ROOT / "target" / "release" / "gc-char"
@@ -59,7 +60,7 @@ def _spec():
 
 
 SPEC = _spec()
-CORNERS = sorted(k for k, v in SPEC["corners"].items() if {"timing", "leakage"} & set(v["use"]))
+CORNERS = sorted(libcorners.liberty_corners(SPEC))   # every Liberty corner, the hold corner included
 LIM, FINER = converge.limits(POLICY)
 SAMPLE = [[0, 0], [0, 6], [6, 0], [6, 6], [3, 3]]
 

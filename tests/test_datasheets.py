@@ -17,8 +17,9 @@ DOCS = ROOT / "docs" / "datasheets"
 
 
 def liberty_corners():
-    """The corners with a Liberty (used for timing or leakage), in the spec's order."""
-    return [k for k, v in load_spec()["corners"].items() if {"timing", "leakage"} & set(v["use"])]
+    """The corners with a Liberty (flow/libcorners.py: used for timing, leakage or timing-hold), in the
+    spec's order."""
+    return datasheet.libcorners.liberty_corners(load_spec())
 
 
 def lib_path(corner, lib_dir=ROOT / "lib"):

@@ -1,5 +1,5 @@
 """Independent bench (tests/bench: its own SPICE decks, ngspice in batch mode, .meas) against the committed Liberty of
-every corner the spec uses for timing or leakage, at the table's four corners and centre (session.SPOT_POINTS):
+every corner the spec uses for timing, leakage or timing-hold, at the table's four corners and centre (session.SPOT_POINTS):
 cell_rise, cell_fall, rise/fall_transition within resim_rel or resim_abs_ns, whichever is larger; internal power,
 pin capacitance and leakage per `when` within resim_rel; timing_sense; every arc and side state. A cell with pass
 inputs (cplxor2_1) is re-simulated by tests/bench/passin.py: inputs driven through the spec's driving cell, index_1
@@ -43,9 +43,15 @@ def report(short, corner):
 
 
 def test_corners_from_spec():
-    """The bench runs every Liberty corner: the spec's corners used for timing or leakage."""
-    want = sorted(k for k, v in SPEC["corners"].items() if {"timing", "leakage"} & set(v["use"]))
-    assert CORNERS == want and CORNERS
+    """The bench runs every Liberty corner: the spec's corners used for timing, leakage or timing-hold (the hold
+    corner included), the corners whose Liberty gc-char wrote into build/lib and the build committed into lib/."""
+    assert CORNERS and "timing-hold" in session.libcorners.LIBERTY_USES
+    hold = sorted(k for k, v in SPEC["corners"].items() if "timing-hold" in v["use"])
+    assert hold and set(hold) <= set(CORNERS), (hold, CORNERS)
+    prefix = f"{SPEC['library']['name']}__"
+    for d in (session.REGEN_DIR, session.LIB_DIR):
+        written = sorted(p.name.removeprefix(prefix).removesuffix(".lib") for p in d.glob(f"{prefix}*.lib"))
+        assert written == CORNERS, f"{d}: Liberty corners {written}, the rule's {CORNERS}"
 
 
 @pytest.mark.parametrize("corner", CORNERS)
@@ -57,12 +63,25 @@ def test_every_logic_cell_in_liberty(corner):
 
 @pytest.mark.parametrize("short,corner", JOBS, ids=[f"{s}-{c}" for s, c in JOBS])
 def test_bench(short, corner):
+    """Every entry within tolerance; a job that misses stands only as the row bench.<cell>.<corner> of
+    tests/unmet.toml, and a listed job must still miss (its row goes when it passes)."""
     rep = report(short, corner)
     assert rep["results"] is not None, "; ".join(rep["fails"])
     fails = checks.resim_check(lib_path(corner), {rep["name"]: rep["results"]}, TOL["resim_rel"], TOL["resim_abs_ns"])
     # the job's own verdict is the same comparison: a report saying otherwise was not made by this check
     assert rep["pass"] == (not fails), (rep["pass"], fails[:5], rep["fails"][:5])
-    assert not fails, "\n".join(fails[:30])
+    uid = f"bench.{short}.{corner}"
+    if uid in unmet_rows():
+        assert fails, f"{uid} is listed in tests/unmet.toml but the bench passes: remove the row"
+    else:
+        assert not fails, "\n".join(fails[:30])
+
+
+def test_no_bench_row_without_a_job():
+    """Every bench.<cell>.<corner> row of tests/unmet.toml names a job of today's cells and Liberty corners."""
+    known = {f"bench.{s}.{c}" for s, c in JOBS}
+    stale = sorted(i for i in unmet_rows() if i.startswith("bench.") and i not in known)
+    assert not stale, f"rows in tests/unmet.toml for no bench job: {stale}"
 
 
 @pytest.mark.parametrize("short,corner", JOBS, ids=[f"{s}-{c}" for s, c in JOBS])

@@ -43,7 +43,7 @@ def check_file(path):
 
 
 def test_committed_files_exist():
-    corners = [k for k, v in SPEC["corners"].items() if {"timing", "leakage"} & set(v["use"])]
+    corners = session.liberty_corners()
     assert sorted(p.name for p in COMMITTED) == sorted(session.lib_name(c) for c in corners)
 
 

@@ -11,7 +11,7 @@ import checks  # noqa: E402
 import session  # noqa: E402
 
 SPEC = session.spec()
-LIB_CORNERS = sorted(k for k, v in SPEC["corners"].items() if {"timing", "leakage"} & set(v["use"]))
+LIB_CORNERS = session.liberty_corners()   # used for timing, leakage or timing-hold (flow/libcorners.py)
 LIBNAME = SPEC["library"]["name"]
 
 

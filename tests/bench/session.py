@@ -6,12 +6,15 @@ import hashlib
 import json
 import os
 import pathlib
+import sys
 import tomllib
 
 import checks
 import liberty as L
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "flow"))
+import libcorners  # noqa: E402  (the one rule of the Liberty corners)
 SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
 LIB_DIR = ROOT / "lib"
 REGEN_DIR = ROOT / "build" / "lib"
@@ -54,9 +57,9 @@ def lib_name(corner):
 
 
 def liberty_corners():
-    """Every corner the library has a Liberty for (the spec's corners used for timing or leakage): the bench runs
-    each of them."""
-    return sorted(k for k, v in spec()["corners"].items() if {"timing", "leakage"} & set(v["use"]))
+    """Every corner the library has a Liberty for (flow/libcorners.py: the spec's corners used for
+    timing, leakage or timing-hold): the bench runs each of them."""
+    return sorted(libcorners.liberty_corners(spec()))
 
 
 def timing_corner():

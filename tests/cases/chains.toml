@@ -15,7 +15,10 @@
 #             state must let the input toggle every output (checked); each is one ngspice transient
 
 [bench]
-corners = ["tt_025C_3v30", "ss_125C_3v00"]   # spec corners (issue 6: tt_025C_3v30 and ss_125C_3v00)
+corners = ["tt_025C_3v30", "ss_125C_3v00", "ff_n40C_3v60"]
+                                             # spec corners: issue 6's tt_025C_3v30 and ss_125C_3v00, and the hold
+                                             # corner, whose Liberty gives the blocks' hold STA its min delays: the
+                                             # chains prove that Liberty in a path at the fast end as well
 tolerance_rel = 0.10                         # issue 6: STA within 10 % of ngspice, per edge
 driver_input_transition = "table_min"        # at the driving cell's input, both tools: OpenSTA's
                                              # set_driving_cell -input_transition_rise/fall, ngspice's linear ramp

@@ -124,12 +124,12 @@ impl Spec {
         Ok(out)
     }
 
-    /// The corners a Liberty is written for: those used for "timing" or "leakage".
+    /// The corners a Liberty is written for: those used for "timing", "leakage" or "timing-hold".
     pub fn lib_corners(&self) -> Res<Vec<Corner>> {
         Ok(self
             .corners()?
             .into_iter()
-            .filter(|c| c.uses.iter().any(|u| u == "timing" || u == "leakage"))
+            .filter(|c| c.uses.iter().any(|u| u == "timing" || u == "leakage" || u == "timing-hold"))
             .collect())
     }
 }

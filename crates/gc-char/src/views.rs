@@ -387,7 +387,9 @@ use = ["timing-hold"]
     fn liberty_and_verilog_from_results() {
         let spec = Spec::from_text(SPEC).unwrap();
         let corners = spec.lib_corners().unwrap();
-        assert_eq!(corners.len(), 1, "the timing-hold corner is not a Liberty corner");
+        let names: Vec<&str> = corners.iter().map(|c| c.name.as_str()).collect();
+        assert_eq!(names, ["ff_x", "tt_x"], "the timing-hold corner is a Liberty corner");
+        let corners: Vec<_> = corners.into_iter().filter(|c| c.name == "tt_x").collect();
         let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();
         for want in [
             "library (\"lib__tt_x\")",
@@ -451,7 +453,7 @@ use = ["timing-hold"]
     #[test]
     fn two_outputs_and_state_dependent_arcs() {
         let spec = Spec::from_text(SPEC).unwrap();
-        let corners = spec.lib_corners().unwrap();
+        let corners: Vec<_> = spec.lib_corners().unwrap().into_iter().filter(|c| c.name == "tt_x").collect();
         let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), xor()]).unwrap();
         for want in [
             "function : \"A^B\";",

@@ -30,7 +30,7 @@ point `RUSTUP_HOME` and `CARGO_HOME` there. The sign-off values are read from `.
 |---|---|---|
 | LEF (cells, Magic-written) | `lib/guardcell.lef` | `build/lef/` |
 | SITE LEF | `lib/guardcell_site.lef` | |
-| Liberty per corner | `lib/guardcell__tt_025C_3v30.lib`, `__tt_125C_3v30.lib`, `__ss_125C_3v00.lib` | `build/lib/` |
+| Liberty per corner (every spec corner used for timing, leakage or timing-hold) | `lib/guardcell__tt_025C_3v30.lib`, `__tt_125C_3v30.lib`, `__ss_125C_3v00.lib`, `__ff_n40C_3v60.lib` (hold) | `build/lib/` |
 | Verilog models with specify (power-aware under `USE_POWER_PINS`) | `lib/guardcell.v` | `build/lib/` |
 | CDL schematics (M-cards, bare model names; Netgen and KLayout LVS) | `lib/guardcell.cdl` | `build/lib/` |
 | GDS and Magic .mag (Rust core) | never committed | `build/cells/<cell>/` |
@@ -44,8 +44,8 @@ The tests compare the committed LEF and Liberty with the regenerated ones; refre
 
 Datasheets: [docs/datasheets/](docs/datasheets/README.md) has one page per cell, written by `flow/datasheet.py` from
 the committed views (never retyped): function and pins, size in sites and um2, a picture of the layout, and at
-tt_025C_3v30, ss_125C_3v00 and tt_125C_3v30 the delay and transition at the middle table point per arc, pin
-capacitance, energy per transition and leakage per input state.
+every Liberty corner (tt_025C_3v30, ss_125C_3v00, tt_125C_3v30 and the hold corner ff_n40C_3v60) the delay and
+transition at the middle table point per arc, pin capacitance, energy per transition and leakage per input state.
 
 ## Using the cells in a block
 
@@ -55,7 +55,9 @@ distance in `tech/rules.toml` (`[tap]`); fill gaps with `guardcell__fill_1`; con
 `blocks/eq4` and `blocks/eq16` (the first deliverable: every logic cell in one block) are complete examples (Yosys,
 OpenROAD with the Liberty and SDC, OpenRCX, OpenSTA, Magic/KLayout DRC, Netgen LVS, STA against ngspice on the extracted
 block): every folder under `blocks/` with a `config.toml` is built and tested; how to add one is in
-[docs/blocks.md](docs/blocks.md).
+[docs/blocks.md](docs/blocks.md). OpenSTA judges setup at the spec's timing corners and hold at its hold corner
+(ff_n40C_3v60: the ff Liberty, the min RC, the hold uncertainty and the early derate) on the clocked paths; a block
+without a sequential cell (eq4, eq16) has none, and its report says "no clocked path: hold not judged".
 
 Synthesis: Yosys maps the block with `abc -liberty` to the Liberty of the spec's synthesis corner (its timing
 corner of the tt process at the lowest temperature: `lib/guardcell__tt_025C_3v30.lib`), with `-dont_use` on every

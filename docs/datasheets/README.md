@@ -1,6 +1,6 @@
 # guardcell datasheets
 
-One page per cell folder (cells/*/cell.toml). Written by `flow/datasheet.py` (`make datasheets`) from the committed views in lib/ (LEF, Liberty at `tt_025C_3v30`, `ss_125C_3v00`, `tt_125C_3v30`) and the cells' GDS (pictures). Do not edit; `python3 flow/datasheet.py check` compares them with a regeneration.
+One page per cell folder (cells/*/cell.toml). Written by `flow/datasheet.py` (`make datasheets`) from the committed views in lib/ (LEF, Liberty at `tt_025C_3v30`, `ss_125C_3v00`, `tt_125C_3v30`, `ff_n40C_3v60`) and the cells' GDS (pictures). Do not edit; `python3 flow/datasheet.py check` compares them with a regeneration.
 
 | cell | kind | function | sites | area (um2) |
 |---|---|---|---|---|
