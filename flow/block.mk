@@ -1,5 +1,6 @@
 # Every routed block: each folder blocks/<block>/ with a config.toml (found by folder, never by name) goes
-# Yosys -> OpenROAD (floorplan, taps, PDN, timing-driven placement and routing) -> OpenRCX -> OpenSTA -> merged GDS
+# Yosys -> OpenROAD (floorplan, taps, PDN, timing-driven placement and routing) -> OpenRCX -> OpenSTA (setup at the
+# timing corners, hold at the hold corners) -> merged GDS
 # -> block DRC (Magic, kit mr deck, FEOL copy of sky130A.lydrc, rule-table check) and Magic/Netgen LVS.
 # Everything of a block lands in build/blocks/<block>/ (files named after its top module); each gate writes
 # build/reports/block/<block>_<check>.json. A failing gate still writes its report and marks its step done (exit 1);
@@ -31,9 +32,13 @@ BLK_DRC_CHECKS := drc_magic drc_mr drc_lydrc drc_table
 # "corner rc rule-file" for every timing corner of the spec (read, never retyped)
 BLK_CORNER_LINES := $(shell GUARDCELL_SPEC=$(SPEC) $(PYTHON) flow/openroad/blockflow.py corners 2>/dev/null | tr ' ' ':')
 BLK_CORNERS  := $(foreach l,$(BLK_CORNER_LINES),$(word 1,$(subst :, ,$(l))))
-BLK_RCS      := $(sort $(foreach l,$(BLK_CORNER_LINES),$(word 2,$(subst :, ,$(l)))))
-blk_rc_of     = $(word 2,$(subst :, ,$(filter $(1):%,$(BLK_CORNER_LINES))))
-blk_rules_of  = $(firstword $(foreach l,$(BLK_CORNER_LINES),$(if $(filter $(1),$(word 2,$(subst :, ,$(l)))),$(word 3,$(subst :, ,$(l))))))
+# the same for every hold corner (use "timing-hold"): hold STA on its Liberty and the SPEF of its rc
+BLK_HOLD_LINES := $(shell GUARDCELL_SPEC=$(SPEC) $(PYTHON) flow/openroad/blockflow.py corners --hold 2>/dev/null | tr ' ' ':')
+BLK_HOLD_CORNERS := $(foreach l,$(BLK_HOLD_LINES),$(word 1,$(subst :, ,$(l))))
+BLK_ALL_LINES := $(BLK_CORNER_LINES) $(BLK_HOLD_LINES)
+BLK_RCS      := $(sort $(foreach l,$(BLK_ALL_LINES),$(word 2,$(subst :, ,$(l)))))
+blk_rc_of     = $(word 2,$(subst :, ,$(firstword $(filter $(1):%,$(BLK_ALL_LINES)))))
+blk_rules_of  = $(firstword $(foreach l,$(BLK_ALL_LINES),$(if $(filter $(1),$(word 2,$(subst :, ,$(l)))),$(word 3,$(subst :, ,$(l))))))
 BLK_TIMING_LIBS := $(foreach c,$(BLK_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib)
 # "corner liberty corner liberty ...": what OpenROAD reads for timing-driven placement and routing
 BLK_LIB_DICT := $(foreach c,$(BLK_CORNERS),$(c) $(BLOCK_LIB)/$(PREFIX)$(c).lib)
@@ -134,8 +139,8 @@ $(2)/equiv_formal_routed.done: $(2)/pnr.done $(BLOCK_LIB)/guardcell.v flow/yosys
 	  --netlist $(2)/$(3).routed_sim.v --models $(BLOCK_LIB)/guardcell.v --run $(2)/equiv_formal_routed \
 	  --report $(BLK_REP)/$(1)_equiv_formal_routed.json)
 
-# --- STA at every timing corner
-$(2)/sta.done: $(foreach c,$(BLK_CORNERS),$(2)/sta_$(c).done)
+# --- STA at every timing corner (setup) and every hold corner (hold)
+$(2)/sta.done: $(foreach c,$(BLK_CORNERS),$(2)/sta_$(c).done) $(foreach c,$(BLK_HOLD_CORNERS),$(2)/hold_$(c).done)
 	$$(call blk_run,$(BLOCKFLOW) stasum --block $(1) --reports-dir $(BLK_REP))
 
 # --- merged GDS
@@ -177,13 +182,13 @@ BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/equiv_formal_syn.done $(2)/route.done 
                  $(2)/equiv_formal_routed.done $(2)/sta.done $(2)/lvs.done \
                  $(foreach s,$(BLK_DRC_CHECKS),$(2)/$(s).done) $(2)/blockspice.done
 BLK_REPORTS_$(1) := $(foreach r,equiv_syn equiv_formal_syn route equiv_routed equiv_formal_routed \
-                      $(foreach c,$(BLK_CORNERS),sta_$(c)) sta lvs \
+                      $(foreach c,$(BLK_CORNERS),sta_$(c)) $(foreach c,$(BLK_HOLD_CORNERS),hold_$(c)) sta lvs \
                       $(BLK_DRC_CHECKS),$(BLK_REP)/$(1)_$(r).json)
 block-$(1): $$(BLK_DONE_$(1))
 	@echo "block $(1): done (reports in $(BLK_REP))"
 endef
 
-# OpenRCX: one SPEF per rc corner that a timing corner names (spec [corners.*].rc, rule file from spec [rc])
+# OpenRCX: one SPEF per rc corner that a timing or hold corner names (spec [corners.*].rc, rule file from spec [rc])
 # $(1) block, $(2) build folder, $(3) top, $(4) rc
 define blk_rcx_rule
 $(2)/$(3).$(4).spef: $(2)/pnr.done flow/openroad/rcx.tcl
@@ -203,10 +208,26 @@ $(2)/sta_$(4).done: $(2)/$(3).$(call blk_rc_of,$(4)).spef $(2)/$(3).sdc $(BLOCK_
 	  --report $(BLK_REP)/$(1)_sta_$(4).json)
 endef
 
+# OpenSTA hold at one hold corner (flow/openroad/hold.tcl): the corner's Liberty, the SPEF of its rc, the block SDC
+# (hold uncertainty, -early derate); blockflow.py hold judges the clocked paths' hold slack, or reports
+# "no clocked path: hold not judged" when the netlist holds no instance of a sequential Liberty cell.
+# $(1) block, $(2) build folder, $(3) top, $(4) corner
+define blk_hold_rule
+$(2)/hold_$(4).done: $(2)/$(3).$(call blk_rc_of,$(4)).spef $(2)/$(3).sdc $(BLOCK_LIB)/$(PREFIX)$(4).lib \
+                     flow/openroad/hold.tcl $(2)/pnr.done
+	( cd $(2) && LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
+	  SPEF=$(3).$(call blk_rc_of,$(4)).spef SDC=$(3).sdc CORNER=$(4) RC=$(call blk_rc_of,$(4)) \
+	  FIGURES=hold_$(4).json REPORT=hold_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/hold.tcl > hold_$(4).log 2>&1 ) \
+	  || { tail -20 $(2)/hold_$(4).log; exit 2; }
+	$$(call blk_run,$(BLOCKFLOW) hold --block $(1) --figures $(2)/hold_$(4).json --netlist $(2)/$(3).routed.v \
+	  --liberty $(BLOCK_LIB)/$(PREFIX)$(4).lib --report $(BLK_REP)/$(1)_hold_$(4).json)
+endef
+
 $(foreach b,$(BLOCKS),\
   $(eval $(call blk_rules,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b))))\
   $(foreach r,$(BLK_RCS),$(eval $(call blk_rcx_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(r))))\
-  $(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c)))))
+  $(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c))))\
+  $(foreach c,$(BLK_HOLD_CORNERS),$(eval $(call blk_hold_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c)))))
 
 block: $(foreach b,$(BLOCKS),block-$(b))
 

@@ -37,6 +37,7 @@ RULES = [
     (r"^build/run/converge/", "convergence check"),
     (r"^build/blocks/([^/]+)/(drc_[a-z]+)\.done$", r"block \1 \2"),
     (r"^build/blocks/([^/]+)/sta_[^/]+\.done$", r"block \1 sta (per corner)"),
+    (r"^build/blocks/([^/]+)/hold_[^/]+\.done$", r"block \1 hold (per corner)"),
     (r"^build/blocks/([^/]+)/[^/]+\.spef$", r"block \1 rcx"),
     (r"^build/blocks/([^/]+)/(synth_cfg\.tcl|[^/]+\.syn\.v)$", r"block \1 synthesis"),
     (r"^build/blocks/([^/]+)/(cfg\.tcl|[^/]+\.sdc|[^/]+\.tlef|stream\.lyt)$", r"block \1 set-up files"),

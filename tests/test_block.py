@@ -227,8 +227,8 @@ def test_sta_corner(block, corner):
 
 @pytest.mark.parametrize("block", BLOCKS)
 def test_sta_gate_corners_present(block):
-    for c in ("ss_125C_3v00", "tt_025C_3v30"):
-        assert c in TIMING
+    assert TIMING == sorted(blockflow.timing_corners(SPEC))
+    for c in TIMING:
         assert rep(block, f"sta_{c}")["pass"]
 
 

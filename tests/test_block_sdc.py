@@ -1,10 +1,13 @@
-"""Every block's SDC, derates, limits and corner-RC pairs, as actually used by the block run, against the spec.
+"""Every block's SDC, derates, limits and corner-RC pairs, as actually used by the block run, against the spec: the
+setup STA at the timing corners (use "timing") and the hold STA at the hold corners (use "timing-hold": that corner's
+Liberty, the SPEF of its rc, the SDC's hold uncertainty and -early derate).
 
 Values are parsed back from the files the run used (build/blocks/<block>/<top>.sdc, the SPEFs' sidecars, the STA
 figures) and compared with ../shared/spec/signoff.toml; nothing here retypes a spec number."""
 import copy
 import json
 import re
+import subprocess
 import sys
 
 import pytest
@@ -17,6 +20,7 @@ import blockflow  # noqa: E402
 SPEC = load_spec()
 BLOCKS = blockflow.blocks()
 TIMING = {c: v["rc"] for c, v in SPEC["corners"].items() if "timing" in v.get("use", [])}
+HOLD = {c: v["rc"] for c, v in SPEC["corners"].items() if "timing-hold" in v.get("use", [])}
 
 
 def sdc(block):
@@ -36,11 +40,38 @@ def test_sdc_value_equals_spec(block, key):
 
 
 @pytest.mark.parametrize("block", BLOCKS)
-def test_sdc_virtual_clock(block):
-    assert sdc(block)["clock_name"] == "vclk"
+def test_sdc_clock(block):
+    """A combinational block times its paths against the virtual clock vclk; a sequential one ([block]
+    combinational = false) has its clock on the port that clock_port names."""
     blk, top = block_run(block)
     text = (blk / f"{top}.sdc").read_text()
-    assert not re.search(r"create_clock.*get_ports", text), "a combinational block uses a virtual clock"
+    cfg = blockflow.load_block(block).get("block", {})
+    if cfg.get("combinational", True):
+        assert sdc(block)["clock_name"] == "vclk"
+        assert not re.search(r"create_clock.*get_ports", text), "a combinational block uses a virtual clock"
+    else:
+        port = cfg["clock_port"]
+        assert sdc(block)["clock_name"] == port
+        assert re.search(rf"^create_clock -name {port} .*\[get_ports {port}\]$", text, re.M), text
+
+
+def test_sdc_of_a_sequential_block():
+    """[block] combinational = false: the real clock on the clock port, input delay and driving cell on the other
+    inputs, the spec's setup and hold uncertainty on that clock; without clock_port the generator stops."""
+    text = blockflow.sdc_text(SPEC, {"block": {"combinational": False, "clock_port": "clk"}})
+    got = blockflow.parse_sdc(text)
+    assert got["clock_name"] == "clk" and got["clock_period_ns"] == SPEC["block"]["sdc"]["clock_period_ns"]
+    assert "[get_ports clk]" in text.split("create_clock", 1)[1].splitlines()[0]
+    for k in ("clock_uncertainty_setup_ns", "clock_uncertainty_hold_ns", "input_delay_ns"):
+        assert got[k] == SPEC["block"]["sdc"][k], k
+    assert re.search(r"^set_clock_uncertainty -hold \S+ \[get_clocks clk\]$", text, re.M)
+    assert re.search(r"^set_input_delay \S+ -clock clk \[all_inputs -no_clocks\]$", text, re.M)
+    assert re.search(r"^set_driving_cell .* \[all_inputs -no_clocks\]$", text, re.M)
+    for bad in ({"combinational": False}, {"combinational": False, "clock_port": "clk x"}):
+        p = subprocess.run([sys.executable, "-c", "import sys; sys.path.insert(0, sys.argv[1]); import blockflow; "
+                            f"blockflow.sdc_text(blockflow.load_spec(), {{'block': {bad!r}}})",
+                            str(ROOT / "flow" / "openroad")], capture_output=True, text=True)
+        assert p.returncode == 2 and "clock_port" in p.stderr, p.stderr
 
 
 @pytest.mark.parametrize("block", BLOCKS)
@@ -72,9 +103,15 @@ def test_sdc_generator_follows_the_spec():
 def test_timing_corners_are_the_spec_corners(block):
     blk, _ = block_run(block)
     figs = {p.stem.removeprefix("sta_"): json.loads(p.read_text()) for p in blk.glob("sta_*.json")}
-    assert set(figs) == set(TIMING), f"STA ran at {sorted(figs)}, spec timing corners {sorted(TIMING)}"
-    for must in ("ss_125C_3v00", "tt_025C_3v30"):
-        assert must in figs
+    assert TIMING and set(figs) == set(TIMING), f"STA ran at {sorted(figs)}, spec timing corners {sorted(TIMING)}"
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+def test_hold_corners_are_the_spec_corners(block):
+    blk, _ = block_run(block)
+    figs = {p.stem.removeprefix("hold_") for p in blk.glob("hold_*.json")}
+    assert HOLD and figs == set(HOLD), f"hold STA ran at {sorted(figs)}, spec hold corners {sorted(HOLD)}"
+    assert set(HOLD) == set(blockflow.hold_corners(SPEC))
 
 
 @pytest.mark.parametrize("block", BLOCKS)
@@ -96,6 +133,29 @@ def test_corner_rc_pair_used(block, corner):
     assert "Error" not in log, log[-2000:]
 
 
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("corner", sorted(HOLD))
+def test_hold_corner_rc_pair_used(block, corner):
+    """Hold STA at a hold corner read that corner's Liberty (only it), the SPEF of the spec's rc corner (extracted
+    with the spec's rule file) and the generated SDC, whose hold uncertainty and -early derate are the spec's."""
+    blk, top = block_run(block)
+    fig = json.loads((blk / f"hold_{corner}.json").read_text())
+    rc = SPEC["corners"][corner]["rc"]
+    assert fig["check"] == "hold" and fig["corner"] == corner and fig["rc"] == rc
+    assert fig["liberty"] == [f"{SPEC['library']['cell_prefix']}{corner}.lib"]
+    assert fig["spef"] == f"{top}.{rc}.spef"
+    assert fig["sdc"] == f"{top}.sdc"
+    used = json.loads((blk / f"{top}.{rc}.spef.json").read_text())
+    assert used["rc"] == rc
+    assert used["rules"].endswith("/" + SPEC["rc"][rc]), f"{used['rules']} is not spec [rc].{rc}"
+    got = sdc(block)
+    assert got["clock_uncertainty_hold_ns"] == SPEC["block"]["sdc"]["clock_uncertainty_hold_ns"]
+    assert got["derate"]["early"] == {"cell_delay": SPEC["block"]["derate"]["early"],
+                                      "net_delay": SPEC["block"]["derate"]["early"]}
+    log = (blk / f"hold_{corner}.log").read_text()
+    assert "Error" not in log, log[-2000:]
+
+
 def _total_cap(spef):
     return sum(float(m.group(1)) for m in re.finditer(r"^\*D_NET\s+\S+\s+(\S+)", spef.read_text(), re.M))
 
@@ -103,9 +163,9 @@ def _total_cap(spef):
 @pytest.mark.parametrize("block", BLOCKS)
 def test_rc_corners_differ(block):
     """The rc corners really used different rule files: max extracts more capacitance than nom, and
-    nom more than min (for the rc corners the timing corners name)."""
+    nom more than min (for the rc corners the timing and hold corners name)."""
     blk, top = block_run(block)
-    rcs = sorted(set(TIMING.values()))
+    rcs = sorted(set(TIMING.values()) | set(HOLD.values()))
     caps = {rc: _total_cap(blk / f"{top}.{rc}.spef") for rc in rcs}
     assert all(c > 0 for c in caps.values()), caps
     order = [rc for rc in ("min", "nom", "max") if rc in caps]

@@ -20,6 +20,7 @@ import stage_table  # noqa: E402
     ("build/blocks/eq16/pnr.done", "block eq16 pnr"),
     ("build/blocks/eq16/drc_mr.done", "block eq16 drc_mr"),
     ("build/blocks/eq16/sta_tt_025C_3v30.done", "block eq16 sta (per corner)"),
+    ("build/blocks/eq16/hold_ff_n40C_3v60.done", "block eq16 hold (per corner)"),
     ("build/something/new.done", "build/something/new.done"),
 ])
 def test_stage_names(target, stage):

@@ -26,7 +26,8 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | source |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | source |
-| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, combinational (false: clock_port names the clock input), optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| flow/openroad/hold.tcl, tests/cases/block_hold.toml, tests/cases/hold_fixture.lib, hold_pipe.v | the blocks' hold STA at the hold corners (registers found by the Liberty's ff/latch groups) and its planted case: two registers of a fixture Liberty (not a library cell) whose hold slack follows from the fixture's tables and the spec | source |
 | docs/blocks.md | how blocks are built and judged, and how to add one | source |
 | flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | source |
 | flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | source |
@@ -117,7 +118,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
-| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner> (setup, per timing corner), hold_<corner> (per hold corner: spec use "timing-hold"; {"pass", "hold_judged", "figure" (worst hold slack of the clocked paths, or "no clocked path: hold not judged"), "sequential_instances", "figures" (flow/openroad/hold.tcl's build/blocks/<block>/hold_<corner>.json), "detail"}), sta (figure {"setup": {corner: slack}, "hold": {corner: figure}}), drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
 | build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); run folders build/run/blockspice/ |
 | build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 

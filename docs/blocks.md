@@ -24,7 +24,11 @@ it runs anything: a `config.toml` without `[block] top` or `rtl`, an `rtl` entry
 that no listed file defines, or one defined in two of them stops with the config file, the key and the files named
 (`tests/test_block_gates.py`, a case each).
 
-Combinational blocks only so far: the SDC uses the virtual clock `vclk` (spec `[block.sdc]`).
+Combinational blocks (`[block] combinational = true`) get an SDC on the virtual clock `vclk` (spec `[block.sdc]`).
+A sequential block says `combinational = false` and names its clock input, `clock_port = "clk"`: its SDC puts the
+real clock on that port (the spec's period and uncertainties) and the input delay and driving cell on the other
+inputs. Synthesis still maps combinational logic only (flow/yosys/synth.tcl); the hold STA below is ready for
+registers (tests/test_block_hold.py runs it on a planted register pipe).
 
 ## The flow (flow/block.mk)
 
@@ -36,8 +40,8 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 | synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic cells only), `synth_stat.txt` |
 | netlist = RTL | Icarus, `flow/yosys/equiv_sim.py`; Yosys + ABC, `flow/yosys/equiv_formal.py` | `equiv_syn`, `equiv_routed`, `equiv_formal_syn`, `equiv_formal_routed` |
 | place and route | OpenROAD, `flow/openroad/pnr.tcl` (Liberty, SDC, wire RC; timing-driven routing) | `<top>.def`, `.odb`, `.routed.v`, `.routed_pg.v`, `.routed_sim.v`; `route` |
-| extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing corner names |
-| timing | OpenSTA, `flow/openroad/sta.tcl` with `<top>.sdc` | `sta_<corner>` per timing corner, `sta` (worst slack per corner) |
+| extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing or hold corner names |
+| timing | OpenSTA, `flow/openroad/sta.tcl` with `<top>.sdc` (setup); `flow/openroad/hold.tcl` (hold) | `sta_<corner>` per timing corner, `hold_<corner>` per hold corner, `sta` (worst setup slack per timing corner, hold verdict per hold corner) |
 | merged GDS | KLayout, `$FLOW_HOME/util/def2stream.py` with a run-time `.lyt` (`flow/openroad/stream.py`) | `<top>.gds` |
 | DRC | Magic drc(full), kit mr deck, FEOL copy of sky130A.lydrc, rule-table check | `drc_*` |
 | LVS | Magic extraction read after `flow/netgen/kit_fets.spice`, Netgen (`flow/netgen/lvs_block.tcl`) vs `<top>.routed_pg.v` + `lib/guardcell.cdl` | `lvs` |
@@ -114,8 +118,9 @@ driving cell); the test then requires the placer's timing-driven iterations in t
   (virtual clock `vclk`, period, setup and hold uncertainty, input and output delays, driving cell and
   pin, load, max transition, max capacitance, max fanout) and `[block.derate]` (`set_timing_derate`
   -late / -early on cell and net delays). The timing corners are the spec corners whose `use` lists
-  "timing". Each one reads `lib/guardcell__<corner>.lib` and the SPEF of its `rc` corner, which is
-  extracted with the rule file that `[rc]` names under `$PDK_ROOT/sky130A/libs.tech/openlane`.
+  "timing", the hold corners those whose `use` lists "timing-hold". Each one reads `lib/guardcell__<corner>.lib`
+  and the SPEF of its `rc` corner, which is extracted with the rule file that `[rc]` names under
+  `$PDK_ROOT/sky130A/libs.tech/openlane`.
 - **Block choices** (`config.toml`): core utilisation and aspect ratio, core margin, the I/O pin layers
   (met3 horizontal, met2 vertical), the routing layers (met1 to met3), the router seed, and the power
   straps. There are two met2 straps: VGND over the left column of row-end tap cells and VPWR over the
@@ -131,6 +136,20 @@ unconstrained design fails), plus zero max-transition, max-capacitance and max-f
 corner. `tests/cases/block_slack.toml` holds cases that must fail (just past the limit) and cases that must pass
 (on the limit, just inside). DRC: zero from each checker. LVS: Netgen's final result says the circuits match
 uniquely, with no property errors.
+
+Hold: at every hold corner of the spec (`use` lists "timing-hold": ff_n40C_3v60, rc min) `flow/openroad/hold.tcl`
+reads that corner's Liberty, the SPEF of its rc corner and the same `<top>.sdc` (OpenSTA's min paths take the SDC's
+hold uncertainty and its -early derate). A clocked path starts at a register's clock pin or ends at a register's data
+pin; the registers are the instances whose Liberty cell has an ff or latch group (`all_registers`), never found by
+name, and `blockflow.py hold` counts them again from the routed netlist and the Liberty (`sequential_instances`).
+The gate (`check_hold`): with clocked paths, the worst hold slack over them is a finite number >= 0
+(`check_hold_slack`); no register and no clocked path: the report says `no clocked path: hold not judged`
+(`"hold_judged": false`; eq4 and eq16 today); registers without a clocked path, or OpenSTA's register count unequal
+to the netlist's, fail; max transition, capacitance and fanout hold at the hold corner too.
+`tests/cases/block_hold.toml` holds the gate's cases; `tests/test_block_hold.py` also runs hold.tcl and the gate on
+a planted pipe (`tests/cases/hold_pipe.v`: two registers of the fixture Liberty `tests/cases/hold_fixture.lib`, not a
+library cell): its slack equals the sum of the fixture's scalar delays times the early derate less the hold constraint
+and the hold uncertainty, and with the constraint moved 1 ps past the limit it fails, 1 ps inside it passes.
 
 ### STA against SPICE
 
