@@ -20,9 +20,12 @@ $(GC_CELLS_BIN): $(LAYOUT_SRC)
 	source flow/env.sh && cargo build --release --locked -q -p gc-cells
 	@touch $@
 
+# the stamp takes the time the run started, so that it is never newer than the views the run writes (a view newer
+# than the stamp is up to date; with the stamp newer, make would take every view, and all that reads it, as remade)
 $(LAYOUT_STAMP): $(GC_CELLS_BIN) tech/rules.toml $(CELL_SRC)
+	mkdir -p $(dir $@) && touch $@.start
 	$(GC_CELLS_BIN) --tech tech/rules.toml --cells-dir cells --out $(BUILD)
-	@touch $@
+	@mv $@.start $@
 
 # every view file is made by the generator run
 define layout_cell_rules
