@@ -86,13 +86,16 @@ def liberty_corners(spec):
 
 
 def cell_folders():
-    """{folder: intent} of every cell folder (cells/<cell>/cell.toml), sorted by folder."""
+    """{folder: intent} of every cell folder (cells/<cell>/cell.toml), sorted by folder; sequential cells have no
+    Liberty yet (gc-char reads kinds tap, fill and logic), so no page: tests/test_datasheets.py still asks for one."""
     out = {}
     for t in sorted((ROOT / "cells").glob("*/cell.toml")):
         try:
-            out[t.parent.name] = signoff.load_cell(t.parent.name)
+            c = signoff.load_cell(t.parent.name)
         except signoff.StepError as e:
             raise DatasheetError(str(e)) from None
+        if c["kind"] != "sequential":
+            out[t.parent.name] = c
     return out
 
 

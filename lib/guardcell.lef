@@ -235,6 +235,185 @@ MACRO guardcell__cplxor2_1
   END
 END guardcell__cplxor2_1
 
+MACRO guardcell__dfrtp_1
+  CLASS CORE ;
+  FOREIGN guardcell__dfrtp_1 ;
+  ORIGIN 0.000 0.000 ;
+  SIZE 11.520 BY 4.070 ;
+  SYMMETRY X Y ;
+  SITE guardcell_site ;
+  PIN CLK
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.125000 ;
+    PORT
+      LAYER met1 ;
+        RECT 1.520 2.150 1.840 2.165 ;
+        RECT 1.420 2.105 1.840 2.150 ;
+        RECT 0.715 1.965 2.965 2.105 ;
+        RECT 1.420 1.920 1.840 1.965 ;
+        RECT 1.520 1.905 1.840 1.920 ;
+    END
+  END CLK
+  PIN D
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNADIFFAREA 0.463750 ;
+    PORT
+      LAYER met1 ;
+        RECT 2.480 1.780 2.800 1.795 ;
+        RECT 2.360 1.735 2.800 1.780 ;
+        RECT 3.690 1.735 3.980 1.780 ;
+        RECT 2.360 1.595 3.980 1.735 ;
+        RECT 2.360 1.550 2.800 1.595 ;
+        RECT 3.690 1.550 3.980 1.595 ;
+        RECT 2.480 1.535 2.800 1.550 ;
+    END
+  END D
+  PIN RESET_B
+    DIRECTION INPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 1.585000 ;
+    PORT
+      LAYER met1 ;
+        RECT 6.800 0.670 7.120 0.685 ;
+        RECT 6.510 0.625 7.120 0.670 ;
+        RECT 8.985 0.625 9.275 0.670 ;
+        RECT 6.510 0.485 9.275 0.625 ;
+        RECT 6.510 0.440 7.120 0.485 ;
+        RECT 8.985 0.440 9.275 0.485 ;
+        RECT 6.800 0.425 7.120 0.440 ;
+    END
+  END RESET_B
+  PIN VGND
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 -0.240 11.520 0.240 ;
+    END
+  END VGND
+  PIN VNB
+    DIRECTION INOUT ;
+    USE GROUND ;
+    PORT
+      LAYER pwell ;
+        RECT 0.000 0.000 11.520 1.715 ;
+    END
+  END VNB
+  PIN VPB
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER nwell ;
+        RECT 0.000 1.715 11.520 4.070 ;
+    END
+  END VPB
+  PIN VPWR
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 0.000 3.830 11.520 4.310 ;
+    END
+  END VPWR
+  PIN Q
+    DIRECTION OUTPUT ;
+    USE SIGNAL ;
+    ANTENNAGATEAREA 0.420000 ;
+    ANTENNADIFFAREA 0.596250 ;
+    PORT
+      LAYER met1 ;
+        RECT 7.335 0.995 7.625 1.040 ;
+        RECT 8.240 0.995 8.560 1.055 ;
+        RECT 10.980 0.995 11.270 1.040 ;
+        RECT 7.335 0.855 11.270 0.995 ;
+        RECT 7.335 0.810 7.625 0.855 ;
+        RECT 8.240 0.795 8.560 0.855 ;
+        RECT 10.980 0.810 11.270 0.855 ;
+    END
+  END Q
+  OBS
+      LAYER li1 ;
+        RECT 0.000 3.985 11.520 4.155 ;
+        RECT 0.310 0.515 0.480 3.640 ;
+        RECT 0.700 1.395 0.870 3.230 ;
+        RECT 1.090 2.290 1.260 3.985 ;
+        RECT 1.480 1.395 1.650 2.120 ;
+        RECT 1.090 0.085 1.260 1.185 ;
+        RECT 1.870 0.515 2.040 3.640 ;
+        RECT 2.420 2.290 2.590 3.640 ;
+        RECT 2.420 0.515 2.590 1.750 ;
+        RECT 2.810 1.395 2.980 3.230 ;
+        RECT 3.200 2.290 3.370 3.640 ;
+        RECT 3.750 1.580 3.920 3.730 ;
+        RECT 4.140 1.395 4.310 3.600 ;
+        RECT 3.475 0.515 3.645 1.380 ;
+        RECT 4.555 1.210 4.725 3.630 ;
+        RECT 6.160 3.300 6.330 3.985 ;
+        RECT 4.965 1.395 5.135 2.490 ;
+        RECT 5.745 1.395 5.915 3.230 ;
+        RECT 6.985 2.690 7.155 3.630 ;
+        RECT 5.355 0.085 5.525 0.845 ;
+        RECT 6.570 0.470 6.740 1.725 ;
+        RECT 7.395 0.840 7.565 1.725 ;
+        RECT 7.810 0.515 7.980 2.860 ;
+        RECT 8.220 1.395 8.390 3.600 ;
+        RECT 8.635 3.300 8.805 3.985 ;
+        RECT 9.435 2.320 9.605 3.730 ;
+        RECT 10.240 2.720 10.410 3.985 ;
+        RECT 8.635 0.515 8.805 2.120 ;
+        RECT 9.045 0.470 9.215 1.725 ;
+        RECT 9.825 1.210 9.995 1.725 ;
+        RECT 10.650 1.395 10.820 2.860 ;
+        RECT 10.240 0.085 10.410 1.185 ;
+        RECT 11.040 0.515 11.210 3.640 ;
+        RECT 0.000 -0.085 11.520 0.085 ;
+      LAYER met1 ;
+        RECT 0.250 3.585 0.540 3.630 ;
+        RECT 4.080 3.585 4.370 3.630 ;
+        RECT 8.160 3.585 8.450 3.630 ;
+        RECT 0.250 3.445 8.450 3.585 ;
+        RECT 0.250 3.400 0.540 3.445 ;
+        RECT 4.080 3.400 4.370 3.445 ;
+        RECT 8.160 3.400 8.450 3.445 ;
+        RECT 0.640 3.215 0.930 3.260 ;
+        RECT 1.810 3.215 2.100 3.260 ;
+        RECT 2.750 3.215 3.040 3.260 ;
+        RECT 5.685 3.215 5.975 3.260 ;
+        RECT 0.640 3.075 5.975 3.215 ;
+        RECT 0.640 3.030 0.930 3.075 ;
+        RECT 1.810 3.030 2.100 3.075 ;
+        RECT 2.750 3.030 3.040 3.075 ;
+        RECT 5.685 3.030 5.975 3.075 ;
+        RECT 3.140 2.845 3.430 2.890 ;
+        RECT 6.925 2.845 7.215 2.890 ;
+        RECT 7.750 2.845 8.040 2.890 ;
+        RECT 10.590 2.845 10.880 2.890 ;
+        RECT 3.140 2.705 10.880 2.845 ;
+        RECT 3.140 2.660 3.430 2.705 ;
+        RECT 6.925 2.660 7.215 2.705 ;
+        RECT 7.750 2.660 8.040 2.705 ;
+        RECT 10.590 2.660 10.880 2.705 ;
+        RECT 2.360 2.475 2.650 2.520 ;
+        RECT 4.905 2.475 5.195 2.520 ;
+        RECT 9.375 2.475 9.665 2.520 ;
+        RECT 2.360 2.335 9.665 2.475 ;
+        RECT 2.360 2.290 2.650 2.335 ;
+        RECT 4.905 2.290 5.195 2.335 ;
+        RECT 8.650 2.180 8.790 2.335 ;
+        RECT 9.375 2.290 9.665 2.335 ;
+        RECT 8.605 1.890 8.835 2.180 ;
+        RECT 3.415 1.365 3.705 1.410 ;
+        RECT 4.495 1.365 4.785 1.410 ;
+        RECT 9.765 1.365 10.055 1.410 ;
+        RECT 3.415 1.225 10.055 1.365 ;
+        RECT 3.415 1.180 3.705 1.225 ;
+        RECT 4.495 1.180 4.785 1.225 ;
+        RECT 9.765 1.180 10.055 1.225 ;
+  END
+END guardcell__dfrtp_1
+
 MACRO guardcell__fill_1
   CLASS CORE SPACER ;
   FOREIGN guardcell__fill_1 ;

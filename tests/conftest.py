@@ -21,6 +21,8 @@ import session  # noqa: E402  (the one reader of the cells' intent, cells/<cell>
 INTENTS = {c["short"]: c for c in session.cell_intents().values()}
 CELLS = list(INTENTS)
 LOGIC = [c for c, i in INTENTS.items() if i.get("kind") == "logic"]
+# the cells crates/gc-cells draws from a [layout] plan: logic and sequential (the layout sign-off steps run on them)
+DRAWN = [c for c, i in INTENTS.items() if i.get("kind") in ("logic", "sequential")]
 
 
 def block_run(block):

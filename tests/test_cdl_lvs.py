@@ -1,12 +1,12 @@
-"""lib/guardcell.cdl read by both LVS tools, for every logic cell (found by folder: cells/*/cell.toml kind = "logic";
-a logic cell without a layout or a report fails here):
+"""lib/guardcell.cdl read by both LVS tools, for every drawn cell (found by folder: cells/*/cell.toml kind = "logic"
+or "sequential"; a drawn cell without a layout, a report or a .SUBCKT in the CDL fails here):
 - KLayout with OpenROAD-flow-scripts' sky130hd deck ($FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs, unchanged)
   matches the cell's GDS against lib/guardcell.cdl and the regenerated build/lib/guardcell.cdl (report
   build/reports/lvs_klayout/<cell>.json, flow/klayout/lvs_kl.py, `make lvs-klayout`);
 - Netgen matches the cell's Magic extraction against lib/guardcell.cdl as the block LVS reads it
   (flow/netgen/lvs_block.tcl; report build/reports/lvscdl/<cell>.json, `signoff.py lvscdl`, `make lvs`).
 
-Must-fail, per logic cell, on damaged copies of lib/guardcell.cdl run through the same scripts (the undamaged CDL
+Must-fail, per drawn cell, on damaged copies of lib/guardcell.cdl run through the same scripts (the undamaged CDL
 through them is the build's own run: its reports are read):
 - one device's W just past the tool's limit: KLayout compares exactly (the deck sets no tolerance for the
   g5v0d10v5 devices), so one grid step (0.005 um) wider; Netgen allows the kit's relative W tolerance (read from
@@ -32,18 +32,18 @@ import session  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 INTENTS = {c["short"]: c for c in session.cell_intents().values()}
-LOGIC = sorted(s for s, c in INTENTS.items() if c.get("kind") == "logic")
+DRAWN = sorted(s for s, c in INTENTS.items() if c.get("kind") in ("logic", "sequential"))
 CDL = ROOT / "lib" / "guardcell.cdl"
 GRID_UM = 0.005
 
 
 def gds(cell):
     p = BUILD / "cells" / cell / f"guardcell__{cell}.gds"
-    assert p.is_file(), f"logic cell {cell} has no layout {p.relative_to(ROOT)} (run `make cells`)"
+    assert p.is_file(), f"{INTENTS[cell]['kind']} cell {cell} has no layout {p.relative_to(ROOT)} (run `make cells`)"
     return p
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_klayout_lvs_matches(cell):
     gds(cell)
     p = BUILD / "reports" / "lvs_klayout" / f"{cell}.json"
@@ -106,7 +106,7 @@ def run_damaged(cell, case, text, tmp_path):
 
 
 @pytest.mark.parametrize("case", ["wider", "swapped"])
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_klayout_lvs_catches_damaged_cdl(cell, case, tmp_path):
     gds(cell)
     c = INTENTS[cell]
@@ -124,7 +124,7 @@ def build_report(step, cell):
     return json.loads(p.read_text())
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_klayout_lvs_passes_undamaged_copy(cell):
     """The same path with the undamaged CDL passes (the must-fail cases fail for their damage): the build's own run
     of lvs_kl.py on lib/guardcell.cdl, read from its report (an unchanged copy is the same run)."""
@@ -147,7 +147,7 @@ def kit_w_tolerance():
     return float(m.group(1))
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_netgen_reads_cdl(cell):
     gds(cell)
     p = BUILD / "reports" / "lvscdl" / f"{cell}.json"
@@ -169,7 +169,7 @@ def run_netgen_damaged(cell, case, text, tmp_path):
 
 
 @pytest.mark.parametrize("case", ["wider", "swapped", "none"])
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_netgen_cdl_catches_damage(cell, case, tmp_path):
     gds(cell)
     c = INTENTS[cell]

@@ -8,14 +8,15 @@ import tomllib
 
 import pytest
 
-from conftest import INTENTS, LOGIC, ROOT
+from conftest import DRAWN, INTENTS, ROOT
 
 GC_CELLS = ROOT / "target" / "release" / "gc-cells"
 CASES = sorted(p.name for p in (ROOT / "tests" / "cases").glob("desc_*.toml"))
 
 
-def test_every_logic_cell_has_a_plan():
-    for c in LOGIC:
+def test_every_drawn_cell_has_a_plan():
+    assert DRAWN, "no logic or sequential cell under cells/"
+    for c in DRAWN:
         lay = INTENTS[c].get("layout")
         assert lay and {"n", "p"} <= set(lay) <= {"n", "p", "route", "cuts"}, \
             f"cells/{c}/cell.toml: no [layout] with n and p rows (and optionally route, cuts)"
@@ -60,7 +61,7 @@ SIZINGS = {
 
 
 @pytest.mark.parametrize("sizing", sorted(SIZINGS))
-@pytest.mark.parametrize("cell", [c for c in LOGIC if "route" in INTENTS[c]["layout"]])
+@pytest.mark.parametrize("cell", [c for c in DRAWN if "route" in INTENTS[c]["layout"]])
 def test_routed_plan_survives_sizing(cell, sizing, tmp_path):
     """A cell with a routing plan stands on the row template of the widest devices, so its plan still draws when
     the schematic's widths change within the row's limits."""

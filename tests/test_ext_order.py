@@ -6,13 +6,13 @@ import sys
 
 import pytest
 
-from conftest import BUILD, LOGIC, ROOT
+from conftest import BUILD, DRAWN, ROOT
 
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_build_netlists_are_canonical(cell):
     name = signoff.load_cell(cell)["name"]
     for rc in signoff.rc_corners(signoff.load_spec()):

@@ -10,7 +10,7 @@ import sys
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
 
-CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE"}
+CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE", "sequential": "CORE"}
 
 
 @pytest.mark.parametrize("cell", CELLS)

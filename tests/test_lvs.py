@@ -5,7 +5,7 @@ import sys
 
 import pytest
 
-from conftest import CELLS, LOGIC, ROOT, report
+from conftest import CELLS, DRAWN, ROOT, report
 
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
@@ -74,7 +74,7 @@ def test_nokit_stops_signoff(tmp_path):
     assert (lef.read_bytes() if lef.exists() else None) == before
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_lvs_cell_between_taps(cell):
     """The cell between two tap cells (build/arrays/<cell>/taps.mag) against the arrangement's schematic: the taps
     tie the cell's VPB to VPWR and its VNB to VGND."""

@@ -2,7 +2,7 @@
 layer (labels included), and the two extract to netlists Netgen matches."""
 import pytest
 
-from conftest import CELLS, LOGIC, report
+from conftest import CELLS, DRAWN, report
 
 
 @pytest.mark.parametrize("cell", CELLS)
@@ -13,7 +13,7 @@ def test_views_equal(cell):
     assert r["figure"]["netgen"] in ("Circuits match uniquely.", "Ports match (no devices)")
 
 
-@pytest.mark.parametrize("cell", LOGIC)
+@pytest.mark.parametrize("cell", DRAWN)
 def test_arrangement_views_equal(cell):
     """The same for the cell between taps and the abutment array (.mag use/transform vs GDS references)."""
     r = report("viewsarr", cell)

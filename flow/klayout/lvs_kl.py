@@ -17,6 +17,7 @@ import argparse
 import json
 import os
 import pathlib
+import re
 import shutil
 import subprocess
 import sys
@@ -66,6 +67,9 @@ def run_one(deck, gds, top, cdl, run):
     """One KLayout run of the deck; returns (ok, figure, problems)."""
     if shutil.which("klayout") is None:
         raise CannotRun("tool 'klayout' not on PATH")
+    # a CDL without the cell is a failed gate (as signoff.py lvscdl judges it), not a run that could not start
+    if not re.search(rf"^\.SUBCKT\s+{re.escape(top)}\s", cdl.read_text(errors="replace"), re.M | re.I):
+        return False, {"result": "FAIL", "deck": "no subckt", "devices": 0, "pins": 0}, [f"no .SUBCKT {top} in {cdl}"]
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)

@@ -16,9 +16,9 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | source |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
-| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
+| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic and sequential cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
-| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
+| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic or sequential cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
 | cells/<cell>/<cell>.spice | schematic (never derived from layout) | source |
 | cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | source |
 | docs/cpl_sizing.md | the sizing report of cplxor2_1: fits, equations against simulation per edge, the refinement and why it moved (the path its sizing.toml names) | generated, committed |
@@ -45,9 +45,15 @@ grow inside its own folder; a change to anything written here changes this file 
 
 Names: `guardcell__<folder>`: `guardcell__tap_2` (tap cell, N = width in sites), `guardcell__fill_1`,
 `guardcell__inv_1`, `guardcell__nand2_1`, `guardcell__nor2_1`, `guardcell__aoi21_1`, `guardcell__cplxor2_1` (two
-outputs X = A^B, Y = !(A^B); `function` a table with one function per output). Every build step, test and
-report finds the cells by folder (cells/<cell>/cell.toml; logic cells have `kind = "logic"`), never by a list of
-names. A new static cell is a folder with cell.toml (intent and `[layout]`) and its schematic; no Rust.
+outputs X = A^B, Y = !(A^B); `function` a table with one function per output), `guardcell__dfrtp_1` (the D
+flip-flop with active-low reset, `kind = "sequential"`, its state in an `[ff]` table as Liberty's ff group writes
+it). Every build step, test and report finds the cells by folder (cells/<cell>/cell.toml; logic cells have
+`kind = "logic"`, flip-flops `kind = "sequential"`), never by a list of names. The cells gc-cells draws from a
+plan, logic and sequential, are the drawn cells (Makefile `DRAWN`, tests/conftest.py `DRAWN`): the steps that need
+only the layout (the DRC arrangements, LVS and lvstaps, lvscdl and lvs_klayout, ext, LEF and lefcheck, views and
+viewsarr, notacopy) run on them; extsim, characterisation, the bench, twins and datasheets run on logic cells
+(Makefile `LOGIC`; `CHAR_CELLS` leaves sequential cells out of gc-char, which reads kinds tap, fill and logic). A
+new static cell is a folder with cell.toml (intent and `[layout]`) and its schematic; no Rust.
 
 Drawing plan (`[layout]` of cell.toml): `n` and `p` list, left to right, the diffusion terminals (net names of the
 schematic) and the gates between them (input names), e.g. nand2_1 `n = "VGND A n0 B Y"`, `p = "VPWR A Y B VPWR"`;
@@ -60,8 +66,10 @@ in li1 itself (docs/row.md, "Static cells"). Optional keys of `[layout]`:
 - `cuts = { "n s0" = 1 }`: at most that many contact cuts on the terminal of slot k (`s0` = left row end) of the
   n or p row, those nearest the row's rail kept;
 - `[layout.route]`: net = list of segments, `li1 <col> <level> <level>`, `met1 t<k> <col> <col>`,
-  `met1 <col> t<k> t<k>`, on the columns `s<k>` (slot contact columns) and `g<k>` (gate poly contacts) and the
-  levels `n`, `p`, `gate`, `t<k>` (met1 tracks); with it any net may drive gates (an internal node too), a net
+  `met1 <col> t<k> t<k>`, on the columns `s<k>` (slot contact columns; where a row breaks its diffusion at slot
+  k, `s<k>l` and `s<k>r` are the contact columns of the left and right pieces and `s<k>` the other row's
+  centred contact) and `g<k>` (gate poly contacts) and the levels `n`, `p`, `gate`, `t<k>` (met1 tracks); with it
+  any net may drive gates (an internal node too), a net
   may drive several gate columns, inputs may be diffusion terminals (pass devices) and device widths may differ
   along a row; every gate gets a poly contact and the plan joins it (docs/row.md, "Planned routing").
 It stops with `<file>: <entry>: <what>` for an unknown net, a gate with no device, a device with no gate, rows
@@ -90,7 +98,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/cells/<cell>/<name>.gds, .mag | the Rust views of one cell (name = guardcell__<cell>) |
 | build/arrays/<cell>/taps.{gds,mag} | the cell between two tap cells (top cell `<name>_taps`) |
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap (a tap and the second cell again before the mirrored one where three cells would exceed the tap pitch), with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
-| build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every logic cell of the library beside the partner taps at every offset; checked by the four DRC steps like taps/array |
+| build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every drawn cell of the library (logic and sequential) beside the partner taps at every offset; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
 | build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}} |
 | build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (flow/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
@@ -110,8 +118,8 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/converge/<cell>.json | the convergence check (flow/converge.py): per corner, arc and table the worst deviation over its allowed difference, the finer run's time points over the policy's; run folders build/run/converge/{finer,policy}/<cell>/ |
 | build/reports/time/ | the stage table's records: make/<target>.json (one per recipe: wall, CPU, exit code), pytest/<worker>-<pid>.json (per test module), stages.json (each CI stage's make and pytest seconds), cores |
 | build/run/char/<cell>/models_<process>.spice | the trimmed model file gc-char loads (crates/gc-char/src/models.rs): the corner's section of the kit's combined sky130.lib.spice reduced to its parameter files, models_global and the nfet/pfet g5v0d10v5 subcircuits; `gc-char models --process P --out DIR` writes the same file |
-| build/reports/lvscdl/<cell>.json | Netgen: a logic cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
-| build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
+| build/reports/lvscdl/<cell>.json | Netgen: a drawn cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
+| build/reports/lvs_klayout/<cell>.json | KLayout: a drawn cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
 | build/reports/resim/<cell>_<corner>.json | the independent bench (tests/bench, `make bench`, flow/bench.mk; one make job per logic cell and Liberty corner, tests/bench/resim.py): the committed lib/guardcell__<corner>.lib re-simulated at the table's four corners and centre (tests/bench/session.py SPOT_POINTS) for every arc and side state, every input's capacitance and every leakage state; {"cell", "name", "corner", "pass", "figure" (worst \|Liberty - bench\| / tolerance), "fails", "detail", "liberty", "liberty_sha256" (the Liberty simulated), "netlist", "points", "tolerance", "seconds" (the bench's wall time), "transients", "results" (the measurements: arcs [{pin, output, when, points [{at, cell_rise, ...}]}], caps [{pin, at, rise, fall}], leak [{state, when, nW}], sides, ...)}, or {"pass": false, "error"} when the bench could not run; the tests (tests/test_liberty_bench.py, tests/test_liberty_cases.py) and the char report read these and never simulate them again (a missing, unreadable or stale report fails, named) |
 | build/run/bench/<cell>_<corner>/, build/run/resim/<cell>_<corner>.done | the bench job's run folder (decks and ngspice output; emptied when the job starts) and its stamp (the job ran; its report says pass or fail) |
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |

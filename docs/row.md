@@ -160,7 +160,9 @@ A cell that li1 alone cannot wire (gates on internal nets, one net on several ga
 cross) carries an explicit routing plan in named coordinates, drawn and checked by generic code:
 
 - Places: `s<k>` is the contact column of slot k (0 = the left row end), `g<k>` the column of gate k's poly
-  contact (1 = the leftmost gate). Every gate gets a poly contact, all in one row between the diffusion
+  contact (1 = the leftmost gate). Where a row breaks its diffusion at slot k, `s<k>l` and `s<k>r` are the contact
+  columns of the left and the right piece (the same x on both rows: 0.055 um inside each end of the 0.83 um slot)
+  and `s<k>` is the centred contact of the row that does not break there (none when both break). Every gate gets a poly contact, all in one row between the diffusion
   rows (licon.14 above the widest n device; one NPC band over them all), centred on its gate; its li1 pad
   (li.5 above and below) joins its net only through the plan. Levels on a column: `n`, `p` (the slot's
   contact), `gate` (the poly contact), `t<k>` (met1 track k of `row.pins.tracks`, 1 to 9).
@@ -176,7 +178,8 @@ cross) carries an explicit routing plan in named coordinates, drawn and checked 
   mcon on a poly contact, a piece of li1 or met1 below li.6 / m1.6, a terminal (contact, poly contact) not
   joined to the rest of its net, a net with several terminals and no route.
 - Pins: a met1 pad of the row's pin size on a horizontal met1 run of its net, at a site centre (a met2
-  track x), clear of every other net's met1 by m1.2, one pin per site; no mcon (the run carries it).
+  track x), clear of every other net's met1 by m1.2 and of its own net's met1 that it does not touch (an mcon
+  pad beside the run would leave a notch narrower than m1.2), one pin per site; no mcon (the run carries it).
   Magic's LEF then gives the whole met1 of the net as the pin. The generator picks, for each pin in pin
   order, the site nearest the middle of the run that fits.
 
@@ -185,6 +188,36 @@ cplxor2_1 (10 sites; its plan and why in cells/cplxor2_1/cell.toml): nx, A and B
 between them, passing over A's column; Y leaves s4 on track 2 and s2 on track 8 and climbs in met1 at g5,
 right of X's run; A's two gates meet below the rows on track 1 (and s3 on track 3), B's above them on
 track 9. Pins: A on track 1, X on 5, Y on 8, B on 9.
+
+## Sequential cells
+
+A flip-flop (`kind = "sequential"`) is drawn like a logic cell with a routing plan: the same rows, columns,
+contacts and planned routing; its LEF class is CORE. dfrtp_1 (the D flip-flop with active-low reset, 24 devices;
+its plan and why in cells/dfrtp_1/cell.toml, the column pairs in its schematic's header):
+
+- Columns: twelve gates, each one gate net for both rows. Every gate net drives as many nfets as pfets (cn 3, cp 2,
+  RESET_B 2, CLK, m, mb, Q and s one each), so twelve columns hold the 24 devices. Left to right (gate: nfet /
+  pfet): cn MN1/MP1, CLK MN0/MP0, cn MN2/MP7 (TG1's nfet under TG2's pfet), cp MN5/MP2, mb MN6/MP6, cn MN8/MP5,
+  RESET_B MN10/MP10, Q MN9/MP9, cp MN7/MP8, RESET_B MN4/MP4, m MN3/MP3, s MN11/MP11. Four series stacks are
+  written in another order than the schematic's first draft (same devices and widths) so that their inner nodes
+  stay shared diffusion.
+- Breaks: the n row is two diffusions and the p row three. The n row needs two paths (cn, cp, D and Q end one
+  nfet each: four odd nodes), the p row three (mb and s join three pfets: six odd nodes); the n row's break
+  shares slot 2 with one of the p row's, so two slots break, the fewest any plan can have.
+- Routing: every net has one met1 track to itself (RESET_B t1, Q t2, m t3, D t4, CLK t5, mb t6, s t7, cn t8,
+  cp t9); cp, cn and Q join their n and p contacts in li1 up their own slot columns (s0, s2l, s12), every other
+  contact and gate climbs in li1 to its track (mb's n contact at s9 stops at t5 and joins t6 in met1, so the
+  plan also draws with the widest pfets). Pins: CLK on t5, D on t4, RESET_B on t1, Q on t2, at site centres.
+- Width: 24 sites (11.52 x 4.07 um = 46.89 um2; the kit's dfrtp_1 is 32 sites, 62.5 um2). Its columns need
+  10.98 um plus 0.15 um at each side, 23.5 sites (gc-cells with `width_sites = 23` stops saying so): twelve gates
+  of 0.5, two row ends of 0.265, two breaks of 0.83, three slots of 0.28 and six of 0.325 (neighbouring widths
+  differ). No plan of these devices needs less than 10.71 um (every slot 0.28 but the two breaks).
+- Tap policy: 24 sites is wider than the 22-site gap between tap cells that `[tap] max_pitch_um` leaves (24 sites
+  between tap centres), and no plan of these devices fits 22 sites (10.56 um, less than 10.71 + 2 x 0.15 um).
+  Between two tap cells the middle of the flop is 0.395 + 5.76 = 6.155 um from the nearest tap contact: the table
+  check's latch-up rules (6 um) fail on the taps, array and stagger arrangements of dfrtp_1, and on the stagger
+  of every other cell, where the flop stands in the partner row rm1 with no row below it (`make drc`,
+  build/reports/drc_table/<cell>.json); Magic, the mr deck and lydrc pass every arrangement.
 
 ## Which checker covers which rule
 
