@@ -5,8 +5,9 @@ copies of its GDS (flow/klayout/damage_lvs.py edits a copy; Magic reads the GDS 
 - its first two inputs' labels swapped in the layout (`swapab --pins`) -> LVS fails on its Final result;
 - one device's W in the schematic one grid step past the relative W tolerance of the kit's Netgen setup -> LVS fails
   on its property errors (Netgen's Final result still says the circuits match);
-- its first two ports swapped on the schematic's devices (the .subckt line stays) -> LVS fails.
-The undamaged GDS through the same path passes. The extracted-function (sequence) check of sequential cells is not
+- its first two ports swapped on the schematic's devices (the .subckt line stays) -> LVS fails;
+- its first input's pin moved 1 um down in its Magic-written LEF (off the pin's metal) -> the LEF check fails.
+The undamaged GDS through the same path passes (the undamaged LEF: the build's lefcheck report). The extracted-function (sequence) check of sequential cells is not
 run here."""
 import json
 import math
@@ -130,3 +131,22 @@ def test_damaged_schematic_fails_lvs(cell, case, tmp_path):
     assert not ok, f"{cell}: schematic with {what} passed: {fig}"
     if case == "wider":
         assert "property errors" in fig and "Circuits match uniquely" in fig, (what, fig, detail)
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_moved_lef_pin_fails(cell):
+    top = INTENTS[cell]["name"]
+    pin = INTENTS[cell]["inputs"][0]
+    good = BUILD / "lef" / f"{top}.lef"
+    assert good.exists(), "run `make lef`"
+    r = json.loads((BUILD / "reports" / "lefcheck" / f"{cell}.json").read_text())
+    assert r["pass"], r["detail"]
+    bad = DMG / f"seq_lef_{cell}_{pin}" / f"{top}.lef"
+    bad.parent.mkdir(parents=True, exist_ok=True)
+    p = sh(PY, "flow/klayout/lef_check.py", "--lef", good, "--move-pin", pin, "0", "-1.0", "--damaged", bad)
+    assert p.returncode == 0, p.stderr
+    rep = bad.parent / "reports"
+    p = sh(PY, "flow/signoff.py", "lefcheck", cell, "--lef", bad, "--tag", f"damage_seq_{pin}", "--reports", rep)
+    assert p.returncode == 1, p.stdout + p.stderr
+    r = json.loads((rep / "lefcheck" / f"damage_seq_{pin}.json").read_text())
+    assert not r["pass"] and pin in r["detail"], r["detail"]
