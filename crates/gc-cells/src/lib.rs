@@ -522,11 +522,11 @@ fn sites_of(gen: &Gen, c: &Cell) -> i64 {
 /// cell beside a tap cell on both sides, unmirrored and mirrored, repeating every p0 = tap + cell
 /// sites (for the tap and fill cells the cell beside the taps is the fill cell). Rows rm1 (below
 /// r0, sharing its VGND) and r1 (above r0, sharing its VPWR and r2's VGND) are partner rows: tap
-/// cells every p1 sites (p1 coprime to p0, room for the widest logic cell), and after each tap one
-/// logic cell of the library, fill in between. Partner unit j holds logic cell number j / p0 (each
-/// logic cell for p0 units in a row), plain right after its tap for even j, mirrored right before
-/// the next tap for odd j. As p1 and p0 are coprime, any p0 consecutive partner units put their
-/// taps at every site offset from the taps of r0/r2, so every logic cell of the library lands at
+/// cells every p1 sites (p1 coprime to p0, room for the widest drawn cell), and after each tap one
+/// drawn cell (logic or sequential) of the library, fill in between. Partner unit j holds drawn cell
+/// number j / p0 (each drawn cell for p0 units in a row), plain right after its tap for even j,
+/// mirrored right before the next tap for odd j. As p1 and p0 are coprime, any p0 consecutive partner
+/// units put their taps at every site offset from the taps of r0/r2, so every drawn cell of the library lands at
 /// every offset: every cell sits beside a tap and diagonally across both rails from a tap and from
 /// the other cells, in every relative position. Fixed pattern, no randomness. Every row starts and
 /// ends with a tap.

@@ -317,4 +317,4 @@ apart than `[tap] max_pitch_um` (three cells wider than 7 sites each), a tap goe
 cell and that cell is repeated after it, so that the row still abuts the cell with itself and with its
 mirror (cplxor2_1: tap, cell, cell, tap, cell, mirrored cell, tap). For the tap cell the rows are tap,
 fill, tap, mirrored tap, mirrored fill, tap. All four DRC checks run on both arrangements of every
-cell, and on the staggered arrangement (docs/architecture.md), which holds every logic cell.
+cell, and on the staggered arrangement (docs/architecture.md), which holds every drawn cell (logic and sequential).
