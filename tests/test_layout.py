@@ -22,11 +22,85 @@ SPEC = load_spec()
 def test_drc_zero(step, cell):
     r = report(step, cell)
     assert r["cell"] == cell and r["step"] == step
+    problems = drc_problems(step, cell, r, listed_latchup(step, cell))
+    assert not problems, "\n".join(problems)
+
+
+def drc_problems(step, cell, r, listed):
+    """What fails in one DRC report: every arrangement checked and zero errors, except that an arrangement holding a
+    listed wide cell (tests/unmet.toml) may count latch-up errors and nothing else."""
+    out = []
     for lay in ("taps", "array", "stagger"):
-        assert lay in r["detail"], f"{step} {cell}: {lay} arrangement not checked"
+        if lay not in r["detail"]:
+            out.append(f"{step} {cell}: {lay} arrangement not checked")
+            continue
         d = r["detail"][lay]
-        assert d["errors"] == 0, f"{step} {cell} {lay}: {d['errors']} errors: {d['rules']}"
-    assert r["figure"] == 0 and r["pass"] is True
+        if sum(d["rules"].values()) != d["errors"]:
+            out.append(f"{step} {cell} {lay}: rule counts do not add up to {d['errors']}: {d['rules']}")
+        other = {k: v for k, v in d["rules"].items() if not (listed.get(lay) and k.startswith(LATCHUP_RULES))}
+        if other:
+            out.append(f"{step} {cell} {lay}: {sum(other.values())} errors: {other}")
+    if not any(listed.values()) and not (r["figure"] == 0 and r["pass"] is True):
+        out.append(f"{step} {cell}: figure {r['figure']}, pass {r['pass']}")
+    return out
+
+
+def test_drc_judge_planted():
+    """The judge on planted reports: a latch-up error passes only where listed; any other rule beside it fails."""
+    lu = "latchup_ntap (LU.3)"
+    def rep(stagger_rules):
+        det = {lay: {"errors": 0, "rules": {}} for lay in ("taps", "array")}
+        det["stagger"] = {"errors": sum(stagger_rules.values()), "rules": stagger_rules}
+        n = sum(stagger_rules.values())
+        return {"detail": det, "figure": n, "pass": n == 0}
+    listed = {"taps": False, "array": False, "stagger": True}
+    assert drc_problems("drc_table", "x", rep({lu: 3}), listed) == []
+    assert drc_problems("drc_table", "x", rep({lu: 3}), {}) != []
+    assert drc_problems("drc_table", "x", rep({lu: 3, "m1.2 (spacing)": 1}), listed) != []
+    assert drc_problems("drc_table", "x", rep({"m1.2 (spacing)": 1}), listed) != []
+    bad = rep({lu: 3}); bad["detail"]["stagger"]["errors"] = 4
+    assert drc_problems("drc_table", "x", bad, listed) != []
+    assert drc_problems("drc_table", "x", rep({}), {}) == []
+
+
+# The latch-up distance rules of the rule-table check; a miss of them around a cell wider than the gap the tap policy
+# leaves between tap cells is listed in tests/unmet.toml as `layout.<cell>.latchup` (<cell> a sequential cell folder)
+LATCHUP_RULES = ("latchup_ptap", "latchup_ntap")
+
+
+def wide_cells_listed():
+    """The drawn cells whose latch-up miss tests/unmet.toml lists, each wider than the tap gap."""
+    from conftest import unmet_rows
+    gap = round(RULES["tap"]["max_pitch_um"] / RULES["row"]["site"]["width"]) - RULES["tap"]["width_sites"]
+    out = []
+    for c in CELLS:
+        if f"layout.{c}.latchup" in unmet_rows():
+            assert INTENTS[c]["width_sites"] > gap, \
+                f"tests/unmet.toml: layout.{c}.latchup, but {c} ({INTENTS[c]['width_sites']} sites) fits the tap gap ({gap})"
+            out.append(c)
+    return out
+
+
+def listed_latchup(step, cell):
+    """{arrangement: listed?}: the table check's arrangements that hold a listed wide cell (its own taps and array;
+    every cell's stagger holds every drawn cell of the library)."""
+    if step != "drc_table":
+        return {}
+    wide = wide_cells_listed()
+    return {"taps": cell in wide, "array": cell in wide, "stagger": bool(wide)}
+
+
+def test_latchup_listing_not_stale():
+    """A listed latch-up miss must still be measured: the row goes once no table report counts a latch-up error."""
+    wide = wide_cells_listed()
+    if not wide:
+        return
+    n = 0
+    for c in CELLS:
+        for d in report("drc_table", c)["detail"].values():
+            if isinstance(d, dict) and "rules" in d:
+                n += sum(v for k, v in d["rules"].items() if k.startswith(LATCHUP_RULES))
+    assert n > 0, f"tests/unmet.toml lists latch-up misses of {wide}, but no drc_table report counts one: remove the rows"
 
 
 @pytest.mark.parametrize("cell", CELLS)
