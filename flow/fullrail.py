@@ -284,3 +284,107 @@ def cut_gates(text, top, net, new):
             raise ValueError(f"{d['name']}: gate not on the first line")
         raw[d["first"]] = " ".join(t[:2] + [new] + t[3:])
     return "\n".join(raw) + "\n"
+
+
+# ----------------------------------------------------------------------------------------------------------------
+# sequential cells: the [ff] table of cell.toml (Liberty's ff group) and the state it gives
+def names_in(expr):
+    """The identifiers a Liberty function string names."""
+    return [m.group("id") for m in _TOK.finditer(expr) if m.group("id")]
+
+
+def ff_intent(ff, inputs, where):
+    """The [ff] table (state = ["IQ", "IQN"], clocked_on, next_state, clear; Liberty's ff group): each entry parsed
+    and each role's pin found: {"state", "clocked_on", "next_state", "clear" (functions of the inputs; clear None
+    when absent), "clock", "data", "reset" (the pin each names), "clock_on", "data_on", "reset_on" (the pin level
+    that makes clocked_on, next_state, clear true)}. ValueError naming where and the key for anything else (a
+    preset, a role naming no pin or two pins, a constant role)."""
+    if not isinstance(ff, dict):
+        raise ValueError(f"{where}: [ff]: a table with state, clocked_on, next_state (and clear) is missing")
+    for key in ("state", "clocked_on", "next_state"):
+        if key not in ff:
+            raise ValueError(f"{where}: [ff]: missing key '{key}'")
+    unknown = set(ff) - {"state", "clocked_on", "next_state", "clear"}
+    if unknown:
+        raise ValueError(f"{where}: [ff]: unsupported key(s) {sorted(unknown)} (state, clocked_on, next_state, clear)")
+    st = ff["state"]
+    if not (isinstance(st, list) and len(st) == 2 and all(isinstance(s, str) and s for s in st)
+            and st[0] != st[1] and not set(st) & set(inputs)):
+        raise ValueError(f"{where}: [ff] state: two names, not pins (\"IQ\", \"IQN\"), got {st!r}")
+    out = {"state": list(st)}
+    for key, role in (("clocked_on", "clock"), ("next_state", "data"), ("clear", "reset")):
+        expr = ff.get(key)
+        if expr is None:
+            out[key], out[role], out[role + "_on"] = None, None, None
+            continue
+        if not isinstance(expr, str):
+            raise ValueError(f"{where}: [ff] {key}: a Liberty function string, got {expr!r}")
+        try:
+            fn = compile_function(expr, inputs)
+        except (ValueError, IndexError) as e:
+            raise ValueError(f"{where}: [ff] {key}: {e}") from None
+        pins = sorted(set(names_in(expr)))
+        if len(pins) != 1:
+            raise ValueError(f"{where}: [ff] {key} = \"{expr}\": one input pin, got {pins}")
+        on = [lvl for lvl in (0, 1) if fn({pins[0]: lvl})]
+        if len(on) != 1:
+            raise ValueError(f"{where}: [ff] {key} = \"{expr}\" is constant")
+        out[key], out[role], out[role + "_on"] = fn, pins[0], on[0]
+    if len({out["clock"], out["data"], out["reset"]} - {None}) != len([r for r in ("clock", "data", "reset")
+                                                                         if out[r]]):
+        raise ValueError(f"{where}: [ff]: clocked_on, next_state and clear name the same pin")
+    return out
+
+
+def ff_next(f, before, after, iq):
+    """The state after the inputs go from `before` to `after` ({pin: 0/1}): 0 while clear is true; next_state on the
+    rising edge of clocked_on; else held."""
+    if f["clear"] is not None and f["clear"](after):
+        return False
+    if f["clocked_on"](after) and not f["clocked_on"](before):
+        return bool(f["next_state"](before))
+    return iq
+
+
+# The check's sequence, in the roles of the [ff] table (clock: clocked_on true/false; data: next_state true/false;
+# reset: clear true/false), one role changing per step; "hold" marks a window long enough for a node that only a
+# capacitance keeps (no feedback) to lose its value. From clear true, clock off, data off.
+FF_STEPS = [
+    ("data", 1, ""), ("clock", 1, "clock edge during reset"), ("clock", 0, ""),
+    ("reset", 0, "reset release, clock idle"), ("clock", 1, "capture 1 after release"),
+    ("data", 0, "data moves, clock high"), ("hold", None, "retain 1, clock high"),
+    ("clock", 0, ""), ("hold", None, "retain 1, clock idle, data 0"),
+    ("clock", 1, "capture 0"), ("clock", 0, ""), ("clock", 1, "capture 0 again"),
+    ("data", 1, "data moves, clock high"), ("hold", None, "retain 0, clock high"),
+    ("clock", 0, ""), ("hold", None, "retain 0, clock idle, data 1"),
+    ("clock", 1, "capture 1"), ("clock", 0, ""), ("clock", 1, "capture 1 again"),
+    ("reset", 1, "reset while clocked (clock high)"), ("reset", 0, "reset release, clock high"),
+    ("clock", 0, ""), ("clock", 1, "capture 1 after release"), ("clock", 0, ""),
+    ("reset", 1, "reset while idle (clock low)"), ("data", 0, ""), ("reset", 0, "reset release, clock idle"),
+    ("clock", 1, "capture 0 after release"), ("data", 1, ""), ("clock", 0, ""), ("clock", 1, "capture 1"),
+    ("clock", 0, ""),
+]
+
+
+def ff_sequence(f, inputs, steps=FF_STEPS):
+    """The input states of the sequence ({pin: level}, one per window), whether each window is a hold window, its
+    label, and the state IQ the [ff] table gives at its end (ff_next from the first, clear-true state, whose IQ is
+    0). Pins the table does not name stay at 0."""
+    if f["reset"] is None:
+        raise ValueError("the sequence needs a clear (the [ff] table has none)")
+    lvl = {"clock": lambda on: f["clock_on"] if on else 1 - f["clock_on"],
+           "data": lambda on: f["data_on"] if on else 1 - f["data_on"],
+           "reset": lambda on: f["reset_on"] if on else 1 - f["reset_on"]}
+    cur = {p: 0 for p in inputs}
+    cur.update({f["clock"]: lvl["clock"](0), f["data"]: lvl["data"](0), f["reset"]: lvl["reset"](1)})
+    iq = False
+    out = [{"inputs": dict(cur), "hold": False, "label": "reset, clock idle", "iq": iq}]
+    plain = {"clock": ("clock falls", "clock rises"), "data": ("data 0", "data 1"), "reset": ("reset release", "reset")}
+    for role, on, label in steps:
+        label = label or plain[role][on]
+        before = dict(cur)
+        if role != "hold":
+            cur[f[role]] = lvl[role](on)
+        iq = ff_next(f, before, cur, iq)
+        out.append({"inputs": dict(cur), "hold": role == "hold", "label": label, "iq": iq})
+    return out

@@ -12,6 +12,10 @@ SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
 SO_STEPS   := lvs ext extsim lef lefcheck views
 LVS_CELLS  := $(CELLS)
 EXT_CELLS  := $(LOGIC)
+# sequential cells (kind = "sequential" in cells/<cell>/cell.toml; CELLS is already cut to the STAGE): extracted and
+# checked by the sequence of their [ff] table (signoff.py extsim)
+SEQ_CELLS  := $(filter $(CELLS),$(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' \
+                $(wildcard cells/*/cell.toml) /dev/null)))
 LEF_CELLS  := $(CELLS)
 VIEW_CELLS := $(CELLS)
 # the extracted-function check drives every input through the spec's driving cell ([block.sdc] driving_cell): its
@@ -74,8 +78,8 @@ $(BUILD)/lef/guardcell.lef: $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done)
 LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvscdl/$(c).done)
-EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
-EXTSIM_DONE  := $(foreach c,$(EXT_CELLS),$(BUILD)/run/extsim/$(c).done)
+EXT_DONE     := $(foreach c,$(EXT_CELLS) $(SEQ_CELLS),$(BUILD)/run/ext/$(c).done)
+EXTSIM_DONE  := $(foreach c,$(EXT_CELLS) $(SEQ_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
 LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
 VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done) \
@@ -90,9 +94,9 @@ lvs: $(LVS_DONE)
 	$(PYTHON) flow/signoff.py gate lvstaps $(EXT_CELLS)
 	$(PYTHON) flow/signoff.py gate lvscdl $(EXT_CELLS)
 ext: $(EXT_DONE)
-	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
+	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS) $(SEQ_CELLS)
 extsim: $(EXTSIM_DONE)
-	$(PYTHON) flow/signoff.py gate extsim $(EXT_CELLS)
+	$(PYTHON) flow/signoff.py gate extsim $(EXT_CELLS) $(SEQ_CELLS)
 lef: $(LEF_DONE)
 	$(PYTHON) flow/signoff.py gate lef $(LEF_CELLS)
 lefcheck: $(LEFCHECK_DONE)
@@ -109,6 +113,22 @@ signoff: lvs ext extsim lef lefcheck views lvs-klayout
 .PHONY: rail-damage
 rail-damage: $(EXT_DONE) flow/rail_damage.py tests/cases/rail_damage.toml $(SO_COMMON)
 	$(PYTHON) flow/rail_damage.py
+
+# must-fail cases of the sequential extracted-function check (flow/extsim_damage.py): each patch under
+# tests/cases/extsim_damage/<cell>/ applied to a copy of the cell's schematic must fail it, the unpatched copy pass,
+# a garbled and a missing netlist stop it -> build/reports/damage/extsim_<cell>_<case>.json
+EXTDMG_DONE := $(foreach c,$(SEQ_CELLS),$(BUILD)/run/extsim_damage/$(c).done)
+define extdmg_rule
+$(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice flow/extsim_damage.py \
+                                      $(wildcard tests/cases/extsim_damage/$(1)/*.patch) \
+                                      $(EXT_DRIVER:%=$(BUILD)/run/ext/%.done) $(SO_COMMON)
+	@mkdir -p $$(dir $$@)
+	@$(PYTHON) flow/extsim_damage.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
+endef
+$(foreach c,$(SEQ_CELLS),$(eval $(call extdmg_rule,$(c))))
+.PHONY: extsim-damage
+extsim-damage: $(EXTDMG_DONE)
+library: $(EXTDMG_DONE)
 
 # lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones
 lef-update: $(BUILD)/lef/guardcell.lef

@@ -21,6 +21,7 @@ run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","f
 Exit status 0 = the gate passed, 1 = it failed (report written), 2 = the step could not run (message on stderr).
 """
 import argparse
+import itertools
 import json
 import os
 import pathlib
@@ -536,6 +537,19 @@ def extsim_netlist(path, top):
     return net, ports
 
 
+def extsim_driver(spec, cv, d):
+    """The spec's driving cell for one corner's run folder d: its extraction copied as driver.spice under its own
+    name (the checked cell may be the driving cell itself), with the levels that give each wanted input bit."""
+    _, dcell, dinput, dlevel = driving_cell(spec)
+    dnet, _ = extsim_netlist(BUILD / "ext" / cv["rc"] / f"{dcell['name']}.spice", dcell["name"])
+    dsub = f"{dcell['name']}__driver"
+    dtext = re.sub(rf"^(\.subckt\s+){re.escape(dcell['name'])}\b", rf"\g<1>{dsub}", dnet.read_text(),
+                   flags=re.M | re.I)
+    (d / "driver.spice").write_text(dtext)
+    return {"cell": dcell["name"], "pin": spec["block"]["sdc"]["driving_pin"], "input": dinput, "level": dlevel,
+            "subckt": dsub, "ports": subckt_ports(dtext, dsub), "netlist": d / "driver.spice"}
+
+
 def step_extsim(cell, netlist=None, tag=None):
     """Every input state (DC) and the end of every ordered transition between two states (transient), each input
     through the spec's driving cell: every output of c["functions"] and every node of c["rail_nodes"] within
@@ -547,6 +561,8 @@ def step_extsim(cell, netlist=None, tag=None):
     c = load_cell(cell)
     top = c["name"]
     name = tag or cell
+    if c["kind"] == "sequential":
+        return step_extsim_seq(cell, c, spec, k, netlist, name)
     if c["kind"] != "logic":
         raise StepError(f"{cell} is a {c['kind']} cell: no function to check")
     lib = k / "libs.tech" / "combined" / "sky130.lib.spice"
@@ -577,14 +593,7 @@ def step_extsim(cell, netlist=None, tag=None):
         d.mkdir()
         net, ports = extsim_netlist(netlist or BUILD / "ext" / cv["rc"] / f"{top}.spice", top)
         nets_used.add(label(net))
-        dnet, _ = extsim_netlist(BUILD / "ext" / cv["rc"] / f"{dcell['name']}.spice", dcell["name"])
-        # the driver under its own name: the checked cell may be the driving cell itself
-        dsub = f"{dcell['name']}__driver"
-        dtext = re.sub(rf"^(\.subckt\s+){re.escape(dcell['name'])}\b", rf"\g<1>{dsub}", dnet.read_text(),
-                       flags=re.M | re.I)
-        (d / "driver.spice").write_text(dtext)
-        drv = {"cell": dcell["name"], "pin": spec["block"]["sdc"]["driving_pin"], "input": dinput, "level": dlevel,
-               "subckt": dsub, "ports": subckt_ports(dtext, dsub), "netlist": d / "driver.spice"}
+        drv = extsim_driver(spec, cv, d)
         # the probes: every output, and every declared node found in this netlist
         probes = [(o, f"v(out_{o})", "output", fns[o]) for o in c["outputs"]]
         pc = per_corner.setdefault(corner, {o: 0.0 for o in c["outputs"]})
@@ -650,6 +659,179 @@ def step_extsim(cell, netlist=None, tag=None):
     figure = {"worst_deviation_frac": float(f"{worst:.3g}"),
               "per_corner": {corner: {s: (None if v is None else float(f"{v:.3g}")) for s, v in pc.items()}
                              for corner, pc in per_corner.items()}}
+    return write_report("extsim", name, cell, not fails, figure, detail)
+
+
+# the extracted-function check of a sequential cell ([ff] of cell.toml): a sequence of input states
+EXTSIM_HOLD_NS = 1000000.0 # a hold window (the clock stopped): long enough for a node kept by no feedback to drift
+EXTSIM_SEQ_TMAX_NS = 500.0  # the transient's largest step (the hold windows are long; every edge is a breakpoint)
+
+
+def seq_intent(cell, c):
+    """The [ff] table of a sequential cell's intent (fullrail.ff_intent) and the function of each output of the
+    inputs and the state (function = "IQ"); StepError naming the file and key."""
+    where = f"cells/{cell}/cell.toml"
+    try:
+        f = fullrail.ff_intent(c.get("ff"), c["inputs"], where)
+    except ValueError as e:
+        raise StepError(str(e)) from None
+    fn = c.get("function")
+    outs = c["outputs"]
+    if isinstance(fn, str) and len(outs) == 1:
+        fn = {outs[0]: fn}
+    if not isinstance(fn, dict) or sorted(fn) != sorted(outs):
+        raise StepError(f"{where}: function: one Liberty string per output {outs} (of the inputs and the state "
+                        f"{f['state']}), got {c.get('function')!r}")
+    fns = {}
+    for o in outs:
+        try:
+            fns[o] = fullrail.compile_function(fn[o], c["inputs"] + f["state"])
+        except (ValueError, IndexError) as e:
+            raise StepError(f"{where}: function: output {o}: {e}") from None
+    return f, fns
+
+
+def extsim_seq_deck(top, netlist, ports, c, corner, cv, lib, drv, windows, dc_states, probes, load_pf):
+    """One ngspice deck: every input through its own driving cell; the operating point of every dc state (the
+    clear true: the state is defined), then one transient through `windows` [(input levels, length ns)] that
+    samples every probe 10 ps before the end of each window."""
+    vdd = cv["vdd_v"]
+    ins, outs = c["inputs"], c["outputs"]
+    conn = " ".join(("vdd" if p in ("VPWR", "VPB") else "0" if p in ("VGND", "VNB") else
+                     ("in_" + p if p in ins else "out_" + p if p in outs else "nc_" + p)) for p in ports)
+    src = lambda bit: vdd if drv["level"][bit] else 0.0  # noqa: E731  (driver input level for a wanted input bit)
+    lines = [f"* extracted function check (sequence): {top} at {corner}, every input through {drv['cell']} "
+             f"({drv['pin']})", "* generated by flow/signoff.py (one deck per cell and corner)",
+             f".lib {lib} {cv['process']}", f".include {netlist}", f".include {drv['netlist']}",
+             f".temp {cv['temperature_c']}", f".option temp={cv['temperature_c']} tnom=27", f"Vdd vdd 0 {vdd}"]
+    ends, t = [], 0.0
+    for _, length in windows:
+        t += length
+        ends.append(t)
+    for p in ins:
+        pts = [f"0n {src(windows[0][0][p])}"]
+        for k in range(1, len(windows)):
+            t0 = ends[k - 1]
+            if windows[k][0][p] != windows[k - 1][0][p]:
+                pts += [f"{t0}n {src(windows[k - 1][0][p])}", f"{t0 + EXTSIM_EDGE_NS}n {src(windows[k][0][p])}"]
+        pts.append(f"{ends[-1]}n {src(windows[-1][0][p])}")
+        lines.append(f"Vsrc_{p} src_{p} 0 DC {src(windows[0][0][p])} PWL({' '.join(pts)})")
+        dconn = " ".join("vdd" if q in ("VPWR", "VPB") else "0" if q in ("VGND", "VNB") else
+                         f"src_{p}" if q == drv["input"] else f"in_{p}" if q == drv["pin"] else f"nc_drv_{p}_{q}"
+                         for q in drv["ports"])
+        lines.append(f"Xdrv_{p} {dconn} {drv['subckt']}")
+    lines.append(f"Xdut {conn} {top}")
+    for o in outs:
+        lines.append(f"Cl_{o} out_{o} 0 {load_pf}p")
+    lines += [".control", "set num_threads=1", "set noaskquit"]
+    vecs = " ".join(expr for _, expr in probes)
+    for k, st in enumerate(dc_states):
+        for p in ins:
+            lines.append(f"alter Vsrc_{p} dc = {src(st[p])}")
+        lines.append("op")
+        lines.append(f"print {vecs} > dc_{k}.txt")
+        lines.append("destroy all")
+    for p in ins:  # the transient starts from the first window's levels
+        lines.append(f"alter Vsrc_{p} dc = {src(windows[0][0][p])}")
+    lines.append(f"tran 0.01n {ends[-1]}n 0 {EXTSIM_SEQ_TMAX_NS}n")
+    for k, e in enumerate(ends):
+        for j, (_, expr) in enumerate(probes):
+            lines.append(f"meas tran w{k}_{j} find {expr} at={e - 0.01}n")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def step_extsim_seq(cell, c, spec, k, netlist, name):
+    """A sequential cell: the input sequence of fullrail.ff_sequence (capture 0 and 1, reset while clocked and while
+    idle, reset release and capture after it, a clock edge during reset, the state held with the clock stopped
+    high and low for EXTSIM_HOLD_NS), each input through the spec's driving cell; at the end of every window every
+    output within full_rail_fraction x VDD of the rail that the [ff] table's state gives; and the operating point
+    of every input state with the clear true (the state is defined there). At every post-extraction-function
+    corner; --netlist checks that netlist instead of build/ext/<rc>/<name>.spice."""
+    top = c["name"]
+    f, fns = seq_intent(cell, c)
+    lib = k / "libs.tech" / "combined" / "sky130.lib.spice"
+    if not lib.exists():
+        raise StepError(f"nokit: no {lib}")
+    ins = c["inputs"]
+    frac = spec["characterisation"]["full_rail_fraction"]
+    try:
+        seq = fullrail.ff_sequence(f, ins)
+    except ValueError as e:
+        raise StepError(f"cells/{cell}/cell.toml: [ff]: {e}") from None
+    windows = [(w["inputs"], EXTSIM_HOLD_NS if w["hold"] else EXTSIM_SETTLE_NS) for w in seq]
+    others = [p for p in ins if p != f["reset"]]
+    dc_states = [dict(zip(others, bits), **{f["reset"]: f["reset_on"]})
+                 for bits in itertools.product((0, 1), repeat=len(others))]
+    st_env = lambda inp, iq: dict(inp, **{f["state"][0]: iq, f["state"][1]: not iq})  # noqa: E731
+    load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
+    corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
+    run = run_dir("extsim", name)
+    results, fails, nets_used, per_corner, worst = [], [], set(), {}, 0.0
+    label = lambda p: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)  # noqa: E731
+    bits = lambda inp: "".join(str(inp[p]) for p in ins)  # noqa: E731
+    for corner in corners:
+        cv = spec["corners"][corner]
+        vdd = cv["vdd_v"]
+        d = run / corner
+        d.mkdir()
+        net, ports = extsim_netlist(netlist or BUILD / "ext" / cv["rc"] / f"{top}.spice", top)
+        nets_used.add(label(net))
+        drv = extsim_driver(spec, cv, d)
+        probes = [(o, f"v(out_{o})") for o in c["outputs"]]
+        deck = extsim_seq_deck(top, net, ports, c, corner, cv, lib, drv, windows, dc_states, probes, load_pf)
+        (d / "func.spice").write_text(deck)
+        with open(d / "ngspice.log", "w") as fh:
+            p = subprocess.run(["ngspice", "-b", "func.spice"], cwd=d, stdin=subprocess.DEVNULL,
+                               stdout=fh, stderr=subprocess.STDOUT)
+        log = (d / "ngspice.log").read_text(errors="replace")
+        errs = [l for l in log.splitlines() if re.search(r"error|no convergence|singular matrix|failed", l, re.I)
+                and "warning" not in l.lower()]
+        if p.returncode != 0 or errs:
+            raise StepError(f"ngspice failed: cell {cell}, corner {corner}, deck {d / 'func.spice'}: "
+                            + "; ".join(errs[:5] or [f"exit {p.returncode}"]))
+        pc = per_corner.setdefault(corner, {o: 0.0 for o in c["outputs"]})
+        checks = []   # (kind, label, inputs, state, [value per probe])
+        for ks, st in enumerate(dc_states):
+            dc_file = d / f"dc_{ks}.txt"
+            if not dc_file.exists():
+                raise StepError(f"ngspice failed: cell {cell}, corner {corner}, state {bits(st)}: no operating point")
+            checks.append(("dc", "clear true", st, False, parse_prints(dc_file, len(probes))))
+        for kw, w in enumerate(seq):
+            vals = []
+            for j in range(len(probes)):
+                m = re.search(rf"^w{kw}_{j}\s*=\s*([-+0-9.eE]+)", log, re.M | re.I)
+                if not m:
+                    raise StepError(f"ngspice failed: cell {cell}, corner {corner}: measure w{kw}_{j} "
+                                    f"({probes[j][0]}, window {kw}) did not trigger")
+                vals.append(float(m.group(1)))
+            checks.append(("hold" if w["hold"] else "settle", w["label"] or f"window {kw}", w["inputs"], w["iq"], vals))
+        for kind, lab, inp, iq, vals in checks:
+            for (sig, _), v in zip(probes, vals):
+                want = bool(fns[sig](st_env(inp, iq)))
+                ok, dev = fullrail.check(v, vdd, want, frac)
+                results.append({"corner": corner, "kind": kind, "label": lab, "inputs": bits(inp), "iq": int(iq),
+                                "signal": sig, "expect": int(want), "v": v, "deviation": dev, "pass": ok})
+                pc[sig] = max(pc[sig], dev)
+                worst = max(worst, dev)
+                if not ok:
+                    fails.append(f"{corner} {'/'.join(ins)}={bits(inp)} ({lab}, {kind}) {sig} {v:.4f} V, expected "
+                                 f"{'VDD' if want else 'GND'} within {frac} x {vdd} V")
+    (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    n_hold = sum(w["hold"] for w in seq)
+    worst_txt = "; ".join(f"{cn}: " + ", ".join(f"{s} {v:.3g}" for s, v in pc.items())
+                          for cn, pc in per_corner.items())
+    detail = (f"sequence of {len(seq)} windows ({len(seq) - n_hold} of {EXTSIM_SETTLE_NS:g} ns, {n_hold} hold "
+              f"windows of {EXTSIM_HOLD_NS:g} ns) + {len(dc_states)} states dc with the clear true, x "
+              f"{len(c['outputs'])} output(s) {'/'.join(c['outputs'])} x {len(corners)} corners: {', '.join(corners)}; "
+              f"expected state from the [ff] table (clocked_on {f['clock']}, next_state {f['data']}, clear "
+              f"{f['reset']}); every input through {drv['cell']} ({drv['pin']}); {len(results)} checks; limit {frac} "
+              f"of VDD; worst per corner: {worst_txt}; netlists {', '.join(sorted(nets_used))}")
+    if fails:
+        detail += f"; FAIL ({len(fails)}): " + "; ".join(fails[:6])
+    figure = {"worst_deviation_frac": float(f"{worst:.3g}"),
+              "per_corner": {cn: {s: float(f"{v:.3g}") for s, v in pc.items()} for cn, pc in per_corner.items()},
+              "windows": len(seq), "hold_windows": n_hold, "checks": len(results)}
     return write_report("extsim", name, cell, not fails, figure, detail)
 
 

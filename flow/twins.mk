@@ -1,4 +1,5 @@
-# Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets). flow/twins.py extracts each twin's GDS with
+# Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets), and the sequential cells beside theirs in
+# the flop bench (CLK->Q, setup and the other constraints; its kit Liberty figures from kit-hvl's tables). flow/twins.py extracts each twin's GDS with
 # Magic through the same flow/magic/ext.tcl as ours (build/run/twin/kit/<cell>/), runs its own ngspice bench on both
 # (build/run/twin/), writes build/reports/twin/<cell>.json and regenerates the committed docs/twins.md. It is the one
 # step that extracts and simulates the kit's cells: the XOR comparison below and the tests read its extractions and
@@ -7,10 +8,12 @@
 
 KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
 export GUARDCELL_KIT_HVL := $(KIT_HVL)
-# our extracted netlists and Magic LEFs (the width in sites) of every logic cell; a cell not drawn is reported missing
+# our extracted netlists and Magic LEFs (the width in sites) of every logic and sequential cell; a cell not drawn is
+# reported missing
 TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
               $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
-              $(foreach c,$(LOGIC),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done)
+              $(foreach c,$(LOGIC) $(SEQ_CELLS),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
+              $(wildcard $(KIT_HVL)/hvl_tt.csv $(KIT_HVL)/hvl_flop_constraints.csv)
 
 .PHONY: twins twins-sizing
 twins: $(BUILD)/run/twin.done

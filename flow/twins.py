@@ -96,9 +96,10 @@ def load_twins(path=TWINS):
         for key in ("kit", "targets"):
             if key not in tw:
                 raise TwinError(f"{path}: [twin.{cell}] has no '{key}'")
-        bad = set(tw["targets"]) - set(TARGETS)
+        bad = set(tw["targets"]) - set(TARGETS) - set(FLOP_TARGETS)
         if bad:
-            raise TwinError(f"{path}: [twin.{cell}] targets: unknown {sorted(bad)} (known: {', '.join(TARGETS)})")
+            raise TwinError(f"{path}: [twin.{cell}] targets: unknown {sorted(bad)} (known: "
+                            f"{', '.join(TARGETS + FLOP_TARGETS[1:])})")
         if not isinstance(tw.get("pins", {}), dict):
             raise TwinError(f"{path}: [twin.{cell}] pins must be a table (our pin = kit pin)")
         kits = twin_kits(tw)
@@ -726,6 +727,544 @@ def measure_all(dut_by_corner, spec, b, run, title, leakage=True, sequence=False
 
 
 # ----------------------------------------------------------------------------------------------------------------
+# the flop bench (sequential cells, kind = "sequential", and their kit twins): CLK->Q and the constraints by the one
+# criterion of the shared definitions (docs/twins.md states it), with decks and searches of its own (not gc-char's)
+FLOP_TARGETS = ("sites", "clk_q", "setup_clk_q")
+FLOP_SEARCHES = ("setup", "hold", "recovery", "removal", "mpw_high", "mpw_low", "mpw_reset_low")
+
+
+def trimmed_models(process):
+    """The corner's section (.lib <process>) of the kit's combined model library cut to what the bench's devices
+    need: the section's .param lines, its parameter files and models_global included, and the two thick-oxide FET
+    subcircuits copied from continuous/models_fet.spice (the other model files of the section define other devices
+    only). Loads in a fraction of the full library's time; written to build/run/twin/models/<process>.spice."""
+    lib = models()
+    text = lib.read_text().splitlines()
+    try:
+        a = next(i for i, l in enumerate(text) if l.split()[:2] == [".lib", process])
+        b = next(i for i in range(a + 1, len(text)) if text[i].split()[:1] == [".endl"])
+    except StopIteration:
+        raise TwinError(f"nokit: no section .lib {process} in {lib}") from None
+    out = [f"* section .lib {process} of {lib}, cut by flow/twins.py to the thick-oxide FETs (run-time copy)"]
+    fets = None
+    for l in text[a + 1:b]:
+        w = l.split()
+        if not w or w[0].startswith("*"):
+            continue
+        if w[0].lower() in (".param", ".option"):
+            out.append(l)
+        elif w[0].lower() == ".include":
+            inc = (lib.parent / w[1].strip('"')).resolve()
+            if inc.name.startswith("parameters_") or inc.name == "models_global.spice":
+                out.append(f'.include "{inc}"')
+            elif inc.name == "models_fet.spice":
+                fets = inc
+    if fets is None or not fets.is_file():
+        raise TwinError(f"nokit: section .lib {process} of {lib} includes no continuous/models_fet.spice")
+    src = fets.read_text().splitlines()
+    for dev in HV:
+        try:
+            s = next(i for i, l in enumerate(src) if l.split()[:2] == [".subckt", dev])
+            e = next(i for i in range(s + 1, len(src)) if src[i].split()[:1] == [".ends"])
+        except StopIteration:
+            raise TwinError(f"nokit: no .subckt {dev} in {fets}") from None
+        out += src[s:e + 1]
+    d = RUNS / "models"
+    d.mkdir(parents=True, exist_ok=True)
+    p = d / f"{process}.spice"
+    body = "\n".join(out) + "\n"
+    if not p.is_file() or p.read_text() != body:
+        tmp = p.with_suffix(f".{os.getpid()}.tmp")
+        tmp.write_text(body)
+        tmp.replace(p)
+    return p
+
+
+def seq_cells():
+    """Folder name -> intent of every sequential cell (cells/*/cell.toml with kind = sequential)."""
+    out = {}
+    for d in sorted((ROOT / "cells").iterdir()):
+        if (d / "cell.toml").is_file():
+            c = signoff.load_cell(d.name)
+            if c["kind"] == "sequential":
+                out[d.name] = c
+    return out
+
+
+def flop_roles(cell, c):
+    """The [ff] table's pins and levels (fullrail.ff_intent): the bench needs a clock, a data pin and a clear."""
+    try:
+        f = fullrail.ff_intent(c.get("ff"), c["inputs"], f"cells/{cell}/cell.toml")
+    except ValueError as e:
+        raise TwinError(str(e)) from None
+    if not f["reset"] or len(c["outputs"]) != 1:
+        raise TwinError(f"cells/{cell}/cell.toml: the flop bench needs a clear in [ff] and one output")
+    return f
+
+
+def flop_conditions(spec, t):
+    """The flop bench's edges and load from twins.toml [flop] and the spec: the CLK (and D, RESET_B) 20-80 %
+    transition = the spec's input_transition_ns value nearest clk_transition_near_ns; the pulses of the pulse-width
+    searches at the middle of the constraint template (the first, middle and last input_transition_ns: the middle
+    one); the load = the middle of output_load_pf_drive1."""
+    fl = t.get("flop")
+    if not isinstance(fl, dict):
+        raise TwinError(f"{rel(TWINS)}: no [flop] table")
+    for key in ("clk_transition_near_ns", "margin_ns", "high_ns", "window_ns", "tstep_ps", "slower", "rail_frac",
+                "resolution_ps", "max_transients", "searches"):
+        if key not in fl:
+            raise TwinError(f"{rel(TWINS)}: [flop] has no '{key}'")
+    bad = set(fl["searches"]) - set(FLOP_SEARCHES)
+    if bad:
+        raise TwinError(f"{rel(TWINS)}: [flop] searches: unknown {sorted(bad)} (known: {', '.join(FLOP_SEARCHES)})")
+    tr = spec["liberty"]["tables"]["input_transition_ns"]
+    loads = spec["liberty"]["tables"]["output_load_pf_drive1"]
+    near = min(tr, key=lambda x: (abs(x - fl["clk_transition_near_ns"]), x))
+    return dict(fl, transition_ns=near, pulse_transition_ns=tr[len(tr) // 2], load_pf=loads[len(loads) // 2])
+
+
+def pwl(points, vdd):
+    """PWL text of [(t ns, level 0/1)] points (times must not decrease)."""
+    return "PWL(" + " ".join(f"{t:.6f}n {vdd if v else 0.0}" for t, v in points) + ")"
+
+
+def edges(start, events, tr):
+    """A pin's waveform: [(50 % time, new level)] events after `start` level, each a linear ramp whose 20-80 % time
+    is tr (0-100 % = tr / 0.6) centred on its 50 % time; a pulse narrower than a full ramp is a triangle that still
+    crosses 50 % at both of its times. Returns [(t, level fraction)]."""
+    full = tr / 0.6
+    pts, lvl = [(0.0, start)], start
+    ev = list(events)
+    if any(b[0] < a[0] for a, b in zip(ev, ev[1:])):
+        raise TwinError(f"flop bench: events out of order {ev}")
+    k = 0
+    while k < len(ev):
+        t, v = ev[k]
+        if v == lvl:
+            k += 1
+            continue
+        a, b = t - full / 2, t + full / 2
+        if k + 1 < len(ev) and ev[k + 1][1] == lvl and ev[k + 1][0] - t < full:
+            # a pulse narrower than a full ramp: a triangle through both 50 % times
+            t2 = ev[k + 1][0]
+            top = (t2 - t + full) / (2 * full)
+            pts += [(a, lvl), ((a + t2 + full / 2) / 2, lvl + (v - lvl) * top), (t2 + full / 2, lvl)]
+            k += 2
+            continue
+        pts += [(a, lvl), (b, v)]
+        lvl = v
+        k += 1
+    return pts
+
+
+def flop_scenario(kind, x, f, fc, v=1, clk_level=0):
+    """Input waveforms of one trial: {pin: [(t, level fraction)]}, the related edge's 50 % time, the expected final
+    value of Q, and how Q is judged ("switch": reaches the final value after the related edge; "stay": never leaves
+    it). x is the searched separation (ns; positive = constrained edge before the related edge for setup and
+    recovery, after it for hold and removal; the pulse width for the pulse searches). v: the captured value (1 =
+    Q rises). Level fractions are of the pin's own sense: the [ff] roles' on-levels map them to pin levels."""
+    m, hi, tr = fc["margin_ns"], fc["high_ns"], fc["transition_ns"]
+    t1 = 1.0 + m             # first clock edge: captures !v (Q starts at !v)
+    t2 = t1 + hi + m + m     # the related edge
+    clk = [(t1, 1), (t1 + hi, 0), (t2, 1), (t2 + hi, 0)]
+    data = [(t1 + hi + m / 2, v)]
+    reset = [(0.5, 0)]       # clear true from the start, released before the first edge
+    d0, clk0, r0 = 1 - v, 0, 1
+    judge, ref_pin, ptr = "switch", "clock", tr
+    if kind in ("clk_q", "setup"):
+        data = [(t2 - x, v)]
+    elif kind == "hold":
+        data = [(t1 + hi + m / 2, v), (t2 + x, 1 - v)]
+    elif kind in ("recovery", "removal"):
+        # Q = 0 under the clear, D = 1; the clear released x before (recovery) / after (removal) the edge
+        d0, data, clk = 1, [], [(t2, 1), (t2 + hi, 0)]
+        reset = [(t2 - x if kind == "recovery" else t2 + x, 0)]
+        r0 = 1
+        v = 1 if kind == "recovery" else 0
+        judge = "switch" if kind == "recovery" else "stay"
+    elif kind == "mpw_high":
+        ptr = fc["pulse_transition_ns"]
+        clk = [(t1, 1), (t1 + hi, 0), (t2, 1), (t2 + x, 0)]
+    elif kind == "mpw_low":
+        # the clock high from the first edge; D = v while it is high; the low pulse x before the related edge
+        ptr = fc["pulse_transition_ns"]
+        clk = [(t1, 1), (t2 - x, 0), (t2, 1), (t2 + hi, 0)]
+        data = [(t1 + hi / 2, v)]
+    elif kind == "mpw_reset_low":
+        # Q = 1 (captured at the first edge), the clock at clk_level, D = 1; a clear pulse of width x at t2
+        ptr = fc["pulse_transition_ns"]
+        d0, data, v = 1, [], 0
+        clk = [(t1, 1), (t1 + hi, 0)] + ([(t2 - m, 1)] if clk_level else [])
+        reset = [(0.5, 0), (t2, 1), (t2 + x, 0)]
+        ref_pin = "reset"
+    else:
+        raise TwinError(f"flop bench: unknown trial {kind}")
+    waves = {"clock": edges(clk0, clk, ptr if kind in ("mpw_high", "mpw_low") else tr),
+             "data": edges(d0, data, tr),
+             "reset": edges(r0, reset, ptr if kind == "mpw_reset_low" else tr)}
+    t_ref = t2
+    return waves, t_ref, v, judge, ref_pin, t2 + hi + fc["window_ns"]
+
+
+def flop_deck(dut, f, cv, fc, models_path, waves, tend, load_pf, data):
+    """One transient of one DUT copy: ideal linear ramps on CLK, D and RESET_B (levels through the [ff] roles),
+    the load on Q, v(q) written to `data`."""
+    vdd = cv["vdd_v"]
+    pins = {"clock": f["clock"], "data": f["data"], "reset": f["reset"]}
+    on = {"clock": f["clock_on"], "data": f["data_on"], "reset": f["reset_on"]}
+    lines = [f"* flop bench: {dut.subckt} at {cv['process']} {cv['temperature_c']} C {vdd} V (flow/twins.py)",
+             f'.include "{models_path}"', f'.include "{dut.net}"', f".temp {cv['temperature_c']}",
+             f"VP vp 0 {vdd}", f"VB vb 0 {vdd}"]
+    nodes = {}
+    for role, pts in waves.items():
+        # a role's level fraction 1 = the level that makes its [ff] expression true
+        lv = [(t, y if on[role] else 1 - y) for t, y in pts]
+        node = f"i_{pins[role].lower()}"
+        nodes[pins[role]] = node
+        lines.append(f"V_{pins[role]} {node} 0 PWL(" + " ".join(f"{t:.6f}n {y * vdd:.6f}" for t, y in lv) + ")")
+    q = dut.outputs[0]
+    nodes[q] = "q"
+    lines += [f"XDUT {conn(dut.ports, dut.mapping(nodes, 'vp', 'vb'), dut.net)} {dut.subckt}",
+              f"CL q 0 {load_pf}p", ".control", "set num_threads=1", "set noaskquit", "option numdgt=8",
+              f"tran {fc['tstep_ps']}p {tend:.6f}n 0 {fc['tstep_ps']}p", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {data} v(q)", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def flop_trial(dut, f, cv, fc, models_path, run, name, kind, x, v=1, clk_level=0):
+    """One trial: {"x", "delay_ns" (related 50 % to Q's last 50 % crossing toward the final value, None when Q does
+    not get there), "final_v", "max_dev" (largest distance of Q from the expected value after it first reached
+    it within rail_frac, or, for "stay", from the start of the related edge), "reached"}."""
+    waves, t_ref, want, judge, _, tend = flop_scenario(kind, x, f, fc, v, clk_level)
+    vdd = cv["vdd_v"]
+    run.mkdir(parents=True, exist_ok=True)
+    data = f"{name}.txt"
+    (run / data).unlink(missing_ok=True)
+    run_ngspice(run, name, flop_deck(dut, f, cv, fc, models_path, waves, tend, fc["load_pf"], data), [])
+    if not (run / data).is_file():
+        raise TwinError(f"ngspice on {run / (name + '.sp')}: no waveform {data}")
+    t, V = read_wrdata(run / data, ["v(q)"])
+    t = [s * 1e9 for s in t]
+    y = V["v(q)"]
+    target = vdd if want else 0.0
+    band = fc["rail_frac"] * vdd
+    final = at(t, y, tend - 0.01)
+    res = {"x": x, "final_v": final, "delay_ns": None, "max_dev": None}
+    t_from = t_ref - fc["transition_ns"] / 0.6    # the related edge starts
+    if judge == "stay":
+        i0 = bisect.bisect_left(t, t_from)
+        res["max_dev"] = max(abs(s - target) for s in y[i0:])
+        res["pass"] = res["max_dev"] <= band
+        return res
+    sgn = 1 if want else -1
+    c50 = [c for c, s in crossings(t, y, vdd / 2, t_from, tend) if s == sgn]
+    inside = [k for k in range(bisect.bisect_left(t, t_from), len(t)) if abs(y[k] - target) <= band]
+    if c50 and inside:
+        res["delay_ns"] = c50[-1] - t_ref
+        res["max_dev"] = max(abs(s - target) for s in y[inside[0]:])
+    res["reached"] = bool(inside)
+    res["pass"] = None   # judged against the reference by the search
+    return res
+
+
+def flop_search(dut, f, cv, fc, models_path, run, kind, v=1, clk_level=0):
+    """SEQ.md's criterion with this bench: the reference trial at ample margin (x = margin_ns; for the pulses a
+    pulse of margin_ns), then the closest x at which Q still does what it does at ample margin: reaches the same
+    value, its 50 % crossing no more than `slower` x the reference delay after the related edge (for hold and the
+    pulses also staying within rail_frac x VDD of it to the window's end), or never leaves its rail by more than
+    rail_frac x VDD (removal). Bisection between the reference (pass) and a failing bound (both simulated first;
+    a bound that does not fail is an error naming the cell, corner, search and point), at most max_transients
+    trials, to resolution_ps; the figure is the passing bound. Returns {"value_ns", "reference_delay_ns",
+    "trials"}."""
+    tag = f"{kind}{'' if kind in ('recovery', 'removal') else ('_q1' if v else '_q0')}" + \
+          (f"_clk{clk_level}" if kind == "mpw_reset_low" else "")
+    m = fc["margin_ns"]
+    fail_x = {"setup": -m / 2, "hold": -m / 2, "recovery": -m / 2, "removal": -m / 2,
+              "mpw_high": 0.0, "mpw_low": 0.0, "mpw_reset_low": 0.0}[kind]
+    trials = []
+
+    def trial(x):
+        if len(trials) >= fc["max_transients"]:
+            raise TwinError(f"{dut.subckt} {cv['process']} {cv['temperature_c']} C: {tag}: more than "
+                            f"{fc['max_transients']} transients")
+        r = flop_trial(dut, f, cv, fc, models_path, run, f"{tag}_{len(trials)}", kind, x, v, clk_level)
+        trials.append(r)
+        return r
+
+    ref = trial(m)
+    stay = kind == "removal"
+    if not stay and ref["delay_ns"] is None:
+        raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: Q does not switch at ample margin (x = {m} ns)")
+    if stay and ref["max_dev"] > fc["rail_frac"] * cv["vdd_v"]:
+        raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: Q leaves its rail at ample margin (x = {m} ns)")
+    lim = None if stay else ref["delay_ns"] * fc["slower"]
+    band = fc["rail_frac"] * cv["vdd_v"]
+    want = cv["vdd_v"] if flop_scenario(kind, m, f, fc, v, clk_level)[2] else 0.0
+    keep = kind in ("hold", "mpw_high", "mpw_low", "mpw_reset_low")
+
+    def ok(r):
+        if stay:
+            return r["pass"]
+        if r["delay_ns"] is None or r["delay_ns"] > lim or abs(r["final_v"] - want) > band:
+            return False
+        return not keep or r["max_dev"] <= fc["rail_frac"] * cv["vdd_v"]
+
+    if not ok(ref):
+        raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: the reference trial does not pass its own rule")
+    lo = trial(fail_x)
+    if ok(lo):
+        raise TwinError(f"{dut.subckt} at {cv['process']} {cv['temperature_c']} C: {tag}: no failing bound: "
+                        f"x = {fail_x} ns still passes (cannot bracket)")
+    good, bad = m, fail_x
+    while abs(good - bad) > fc["resolution_ps"] / 1000.0:
+        mid = (good + bad) / 2
+        if ok(trial(mid)):
+            good = mid
+        else:
+            bad = mid
+    return {"value_ns": good, "failing_ns": bad, "reference_delay_ns": None if stay else ref["delay_ns"],
+            "trials": len(trials)}
+
+
+def flop_figures(s):
+    """The figures of one corner from its searches (flop_search results by name): CLK->Q = the setup reference
+    (Q rising when D rose before the edge); setup and hold named by the constrained pin's edge (hold: D returns
+    after the edge, so D falls when Q rises); a pulse width = the larger of its two searches."""
+    o = {"clk_q_rise_ns": s["setup_q_rise"]["reference_delay_ns"],
+         "clk_q_fall_ns": s["setup_q_fall"]["reference_delay_ns"],
+         "setup_rise_ns": s["setup_q_rise"]["value_ns"], "setup_fall_ns": s["setup_q_fall"]["value_ns"]}
+    o["setup_clk_q_rise_ns"] = o["setup_rise_ns"] + o["clk_q_rise_ns"]
+    o["setup_clk_q_fall_ns"] = o["setup_fall_ns"] + o["clk_q_fall_ns"]
+    if "hold_q_rise" in s:
+        o["hold_rise_ns"], o["hold_fall_ns"] = s["hold_q_fall"]["value_ns"], s["hold_q_rise"]["value_ns"]
+    for k in ("recovery", "removal"):
+        if k in s:
+            o[f"{k}_ns"] = s[k]["value_ns"]
+    for k, parts in (("mpw_high", ("mpw_high_q_rise", "mpw_high_q_fall")),
+                     ("mpw_low", ("mpw_low_q_rise", "mpw_low_q_fall")),
+                     ("mpw_reset_low", ("mpw_reset_low_clk_low", "mpw_reset_low_clk_high"))):
+        if all(p in s for p in parts):
+            o[f"{k}_ns"] = max(s[p]["value_ns"] for p in parts)
+    o["transients"] = sum(r["trials"] for r in s.values())
+    return o
+
+
+def measure_flop(dut, f, spec, t, run, title):
+    """{corner: {"clk_q_rise_ns", "clk_q_fall_ns", searches...}} at the bench's corners: CLK->Q = the setup
+    reference (D settled margin_ns before the edge) for Q rising and falling; each search of [flop] searches."""
+    fc = flop_conditions(spec, t)
+    out = {}
+    jobs = []
+    for cname in t["bench"]["corners"]:
+        cv = corner(spec, cname)
+        mp = trimmed_models(cv["process"])
+        d = run / cname
+        for kind in fc["searches"] + ["setup"] * ("setup" not in fc["searches"]):
+            variants = [{}] if kind in ("recovery", "removal") else \
+                [{"clk_level": 0}, {"clk_level": 1}] if kind == "mpw_reset_low" else [{"v": 1}, {"v": 0}]
+            for var in variants:
+                jobs.append((cname, kind, var, cv, mp, d))
+    with ThreadPoolExecutor(max_workers=int(t["bench"]["jobs"])) as ex:
+        res = list(ex.map(lambda j: (j, flop_search(dut, f, j[3], fc, j[4], j[5], j[1], **j[2])), jobs))
+    for (cname, kind, var, _, _, _), r in res:
+        o = out.setdefault(cname, {"searches": {}})
+        key = kind + ("" if not var else ("_q_rise" if var["v"] else "_q_fall") if "v" in var else
+                      ("_clk_high" if var["clk_level"] else "_clk_low"))
+        o["searches"][key] = r
+    for cname, o in out.items():
+        o.update(flop_figures(o["searches"]))
+    return {"timing": out, "conditions": {k: fc[k] for k in ("transition_ns", "pulse_transition_ns", "load_pf")}}
+
+
+FLOP_FIGURES = [  # (key in a corner's figures, what, target it belongs to or None)
+    ("clk_q_rise_ns", "CLK->Q, Q rising (ns)", "clk_q"), ("clk_q_fall_ns", "CLK->Q, Q falling (ns)", "clk_q"),
+    ("setup_rise_ns", "setup, D rising (ns)", None), ("setup_fall_ns", "setup, D falling (ns)", None),
+    ("setup_clk_q_rise_ns", "setup + CLK->Q, D / Q rising (ns)", "setup_clk_q"),
+    ("setup_clk_q_fall_ns", "setup + CLK->Q, D / Q falling (ns)", "setup_clk_q"),
+    ("hold_rise_ns", "hold, D rising (ns)", None), ("hold_fall_ns", "hold, D falling (ns)", None),
+    ("recovery_ns", "recovery, RESET_B rising (ns)", None), ("removal_ns", "removal, RESET_B rising (ns)", None),
+    ("mpw_high_ns", "min pulse width CLK high (ns)", None), ("mpw_low_ns", "min pulse width CLK low (ns)", None),
+    ("mpw_reset_low_ns", "min pulse width RESET_B low (ns)", None)]
+
+
+def judge_flop(cell, ours, kit, targets, b):
+    """One row per target figure of a flop: sites; per corner CLK->Q (Q rising, falling) and setup + CLK->Q (rising,
+    falling): met = ours <= the kit's in the same bench."""
+    rows = []
+    if "sites" in targets:
+        rows.append({"id": f"twin.{cell}.sites", "what": "width in sites", "ours": ours["sites"],
+                     "kit": kit["sites"], "met": ours["sites"] <= kit["sites"]})
+    for cname in b["corners"]:
+        for key, what, tg in FLOP_FIGURES:
+            if tg not in targets:
+                continue
+            o, k = ours["timing"][cname].get(key), kit["timing"][cname].get(key)
+            if o is None or k is None:
+                raise TwinError(f"{cell}: target {tg}: {key} not measured at {cname}")
+            rows.append({"id": f"twin.{cell}.{key.removesuffix('_ns')}.{cname}", "what": f"{what} at {cname}",
+                         "ours": o, "kit": k, "met": o <= k})
+    return rows
+
+
+def flop_dut(net, subckt, c):
+    return Dut(net, subckt, {"name": subckt, "inputs": c["inputs"], "outputs": c["outputs"],
+                             "functions": {o: c["function"] if isinstance(c["function"], str) else c["function"][o]
+                                           for o in c["outputs"]}})
+
+
+def run_flop_cell(cell, c, spec, t):
+    """A sequential cell beside its kit twin in the flop bench: build/reports/twin/<cell>.json."""
+    b = t["bench"]
+    tw = (t.get("twin") or {}).get(cell)
+    fc = flop_conditions(spec, t)
+    rep = {"cell": cell, "step": "twin", "name": c["name"], "kind": "sequential", "conditions": bench_conditions(t),
+           "flop": t["flop"], "flop_conditions": {k: fc[k] for k in ("transition_ns", "pulse_transition_ns",
+                                                                       "load_pf")}}
+    if tw is None:
+        rep.update({"status": "no twin", "pass": False, "figure": "no twin",
+                    "detail": f"no [twin.{cell}] in {TWINS.relative_to(ROOT)}", "targets": []})
+        return rep
+    if len(twin_kits(tw)) != 1:
+        raise TwinError(f"{rel(TWINS)}: [twin.{cell}] a flop's twin is one kit cell")
+    bad = set(tw["targets"]) - set(FLOP_TARGETS)
+    if bad:
+        raise TwinError(f"{rel(TWINS)}: [twin.{cell}] targets: {sorted(bad)} are not flop targets ({FLOP_TARGETS})")
+    f = flop_roles(cell, c)
+    kc = tw["kit"]
+    knet = kit_netlist(kc)
+    kit = measure_flop(flop_dut(knet, kc, c), f, spec, t, RUNS / "kit" / kc / "flop", kc)
+    kit.update({"sites": kit_sites(kc, spec["library"]["site_width_um"]), "devices": check_hv(knet),
+                "netlist": rel(knet), "source": (knet.parent / "source").read_text()})
+    rep.update({"twin": kc, "kit": kit, "targets_named": tw["targets"]})
+    nets = {cn: our_netlist(c, corner(spec, cn)["rc"]) for cn in b["corners"]}
+    missing = sorted({rel(BUILD / "ext" / corner(spec, cn)["rc"] / f"{c['name']}.spice")
+                      for cn, n in nets.items() if n is None})
+    if missing:
+        sch = signoff.schematic(cell)
+        fig = measure_flop(flop_dut(sch, c["name"], c), f, spec, t, RUNS / cell / "schematic", c["name"])
+        fig["sites"], fig["sites_from"] = our_sites(c, spec["library"]["site_width_um"])
+        fig["devices"], fig["netlist"] = len(fullrail.devices(sch.read_text(), c["name"])), rel(sch)
+        rep.update({"status": "missing", "pass": False, "figure": "missing", "ours_schematic": fig,
+                    "detail": "no extracted netlist " + ", ".join(missing) + " (the cell is not drawn or not "
+                              "extracted: `make library`)",
+                    "targets": [{"id": f"twin.{cell}.extracted", "what": "extracted netlist", "ours": None,
+                                 "kit": kit["netlist"], "met": False}] if tw["targets"] else []})
+        return rep
+    timing = {}
+    for cn, n in nets.items():
+        check_hv(n)
+        timing.update(measure_flop(flop_dut(n, c["name"], c), f, spec, dict(t, bench=dict(b, corners=[cn])),
+                                   RUNS / cell, c["name"])["timing"])
+    ours = {"timing": timing, "netlists": {cn: rel(n) for cn, n in nets.items()},
+            "devices": check_hv(nets[b["corners"][0]])}
+    ours["sites"], ours["sites_from"] = our_sites(c, spec["library"]["site_width_um"])
+    rows = judge_flop(cell, ours, kit, tw["targets"], b)
+    ok = all(r["met"] for r in rows)
+    rep.update({"status": "measured", "pass": ok, "ours": ours, "targets": rows,
+                "figure": {r["id"].split(".", 2)[2]: r["met"] for r in rows} or "compared only",
+                "detail": ("every target met" if ok else "not met: " + ", ".join(r["id"] for r in rows if not r["met"]))
+                          if rows else "compared only (no targets named)"})
+    return rep
+
+
+def kit_liberty_flop(kit_cell):
+    """The kit's own Liberty figures of a flop as kit-hvl's tables give them (hvl_tt.csv: CLK->Q at its table point
+    nearest 0.1 ns / 0.01 pF; hvl_flop_constraints.csv: the constraints), for docs/twins.md; {} when not listed."""
+    import csv
+    k = kit_hvl()
+    name = short(kit_cell)
+    out = {}
+    p = k / "hvl_tt.csv"
+    if p.is_file():
+        for r in csv.DictReader(p.open()):
+            if r["hvl_cell"] == name and r["corner"] == "tt_025C_3v30":
+                out.update({"clk_q_rise_ns": float(r["cell_rise"]), "clk_q_fall_ns": float(r["cell_fall"]),
+                            "at": f"{r['idx_tran_ns']} ns, {r['idx_load_pF']} pF"})
+    p = k / "hvl_flop_constraints.csv"
+    if p.is_file():
+        for r in csv.DictReader(p.open()):
+            if r["cell"] != name or r["corner"] != "tt_025C_3v30":
+                continue
+            rc = float(r["rise_constraint_ns"]) if r["rise_constraint_ns"] else None
+            fc = float(r["fall_constraint_ns"]) if r["fall_constraint_ns"] else None
+            tt = r["timing_type"]
+            if tt == "setup_rising":
+                out.update({"setup_rise_ns": rc, "setup_fall_ns": fc})
+            elif tt == "hold_rising":
+                out.update({"hold_rise_ns": rc, "hold_fall_ns": fc})
+            elif tt == "recovery_rising":
+                out["recovery_ns"] = rc
+            elif tt == "removal_rising":
+                out["removal_ns"] = rc
+            elif tt.startswith("min_pulse_width"):
+                out.update({"mpw_high_ns": rc, "mpw_low_ns": fc})
+    return out
+
+
+def flop_doc(reps, spec, t):
+    """docs/twins.md: the flip-flops beside their kit twins."""
+    b = t["bench"]
+    fc = flop_conditions(spec, t)
+    L = ["## Flip-flops", "",
+         f"Flop bench (sequential cells and their kit twins, both extracted): ideal linear ramps on CLK, D and "
+         f"RESET_B, {fc['transition_ns']} ns 20-80 % (the spec's input_transition_ns value nearest "
+         f"{fc['clk_transition_near_ns']} ns), {fc['load_pf']} pF on Q (the middle of output_load_pf_drive1), "
+         f"{fc['tstep_ps']:g} ps step. CLK->Q: CLK 50 % to Q 50 %, D settled {fc['margin_ns']} ns before the edge. "
+         f"Constraints by the one criterion of the shared definitions: the closest the constrained edge may come "
+         f"to the related one (50 % to 50 %; positive = before the clock for setup and recovery, after it for hold "
+         f"and removal) while Q still reaches what it reaches at {fc['margin_ns']} ns margin, its 50 % crossing no "
+         f"more than {fc['slower']} x the ample-margin delay after the related edge (hold and the pulse widths: and "
+         f"staying within {fc['rail_frac']:g} x VDD of it to the trial's end; removal: Q never more than "
+         f"{fc['rail_frac']:g} x VDD from 0). Rise/fall = the constrained pin (D, RESET_B) rising/falling. Pulse "
+         f"widths: both edges {fc['pulse_transition_ns']} ns (the middle of the constraint template), 50 % to 50 %; "
+         f"the larger over Q rising and falling (CLK), over CLK low and high (RESET_B). Bisection between the "
+         f"reference and a failing bound (both simulated), to {fc['resolution_ps']:g} ps; the figure is the "
+         f"passing bound. Models: each corner's section of the kit's library cut to the two thick-oxide FETs.",
+         ""]
+    for r in reps:
+        if r.get("status") not in ("measured", "missing"):
+            L += [f"{r['cell']}: {r.get('status')}: {r.get('detail', '')}", ""]
+            continue
+        k = r["kit"]
+        ours = r.get("ours") or r.get("ours_schematic")
+        sch = not r.get("ours")
+        met = {x["id"]: x for x in r.get("targets", [])}
+        named = set(r.get("targets_named", []))
+        head = "ours" + (" (schematic: not judged)" if sch else "")
+        L += [f"{r['cell']} vs {r['twin']}" + (f" ({r['detail']})" if sch else "") + ":", "",
+              f"| figure | {head} | kit | target | met |", "|---|---|---|---|---|"]
+
+        def row(what, o, kv, tid, tg, nd=3):
+            if tg in named and tid in met:
+                m = "yes" if met[tid]["met"] else "NO"
+            elif tg in named:
+                m = "(schematic: not judged)"
+            else:
+                m = ""
+            L.append(f"| {what} | {fnum(o, nd)} | {fnum(kv, nd)} | {'<= kit' if tg in named else ''} | {m} |")
+
+        row("width (sites)", ours["sites"], k["sites"], f"twin.{r['cell']}.sites", "sites", 0)
+        row("devices", ours["devices"], k["devices"], None, None, 0)
+        for cn in b["corners"]:
+            for key, what, tg in FLOP_FIGURES:
+                row(f"{what} {cn}", ours["timing"][cn].get(key), k["timing"][cn].get(key),
+                    f"twin.{r['cell']}.{key.removesuffix('_ns')}.{cn}", tg)
+        L += ["", f"Transients per corner: " + ", ".join(
+            f"{cn} ours {ours['timing'][cn]['transients']}, kit {k['timing'][cn]['transients']}" for cn in b["corners"]),
+              ""]
+        lib = kit_liberty_flop(r["twin"])
+        if lib:
+            L += [f"The kit's own Liberty (tt_025C_3v30; CLK->Q at {lib.get('at', '?')}, constraints at its table "
+                  f"point 0.072 / 0.072 ns; its criterion is its own) beside this bench's figures of the kit:", "",
+                  "| figure | this bench | kit Liberty |", "|---|---|---|"]
+            for key, what, _ in FLOP_FIGURES:
+                if key in lib:
+                    L.append(f"| {what} | {fnum(k['timing']['tt_025C_3v30'].get(key))} | {fnum(lib[key])} |")
+            L.append("")
+    return L
+
+
+# ----------------------------------------------------------------------------------------------------------------
 # judging
 FIGURE = {"delay": ("worst_delay_ns", "worst path delay at {} (ns)"),
           "transition": ("worst_transition_ns", "worst output transition 20-80 % at {} (ns)"),
@@ -927,12 +1466,17 @@ def run_cell(cell, c, spec, t, cache):
 
 
 def run(cells_named, spec, t):
-    cells = logic_cells()
-    unknown = [x for x in cells_named if x not in cells]
+    cells, flops = logic_cells(), seq_cells()
+    unknown = [x for x in cells_named if x not in cells and x not in flops]
     if unknown:
-        raise TwinError(f"not a logic cell under cells/: {', '.join(unknown)}")
-    todo = cells_named or list(cells)
+        raise TwinError(f"not a logic or sequential cell under cells/: {', '.join(unknown)}")
+    todo = [x for x in cells_named if x in cells] if cells_named else list(cells)
     REPORTS.mkdir(parents=True, exist_ok=True)
+    # the flip-flops in the flop bench (its searches run `jobs` at a time)
+    for cell in ([x for x in cells_named if x in flops] if cells_named else list(flops)):
+        rep = run_flop_cell(cell, flops[cell], spec, t)
+        (REPORTS / f"{cell}.json").write_text(json.dumps(rep, indent=1) + "\n")
+        print(f"twin {cell}: {rep['status']}, {'PASS' if rep['pass'] else 'FAIL'} ({rep['detail']})")
     cache = {}
     # the kit twins first (shared by cells), then our cells, two ngspice at a time (one thread each)
     with ThreadPoolExecutor(max_workers=int(t["bench"]["jobs"])) as ex:
@@ -1051,6 +1595,10 @@ def write_doc(spec, t, path=DOC):
     for r in reps:
         if r.get("kits") or r.get("bench"):
             L += pair_detail(r, b)
+    freps = [json.loads((REPORTS / f"{cell}.json").read_text()) if (REPORTS / f"{cell}.json").is_file() else
+             {"cell": cell, "status": "no report", "pass": False} for cell in seq_cells()]
+    if freps:
+        L += flop_doc(freps, spec, t)
     L += ["## Leakage per input state (nW)", ""]
     for r in reps:
         ours = r.get("ours") or r.get("ours_schematic")

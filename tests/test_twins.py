@@ -18,6 +18,7 @@ import twins  # noqa: E402
 
 TWINS = twins.load_twins()
 LOGIC_CELLS = list(twins.logic_cells())
+FLOPS = list(twins.seq_cells())
 
 
 def twin_report(cell):
@@ -31,10 +32,11 @@ def unmet_ids():
 
 
 def test_every_logic_cell_has_a_twin():
-    missing = [c for c in LOGIC_CELLS if c not in (TWINS.get("twin") or {})]
+    missing = [c for c in LOGIC_CELLS + FLOPS if c not in (TWINS.get("twin") or {})]
     assert not missing, f"tests/cases/twins.toml: no [twin.<cell>] for {missing}"
     for cell, tw in TWINS["twin"].items():
-        assert cell in LOGIC_CELLS, f"tests/cases/twins.toml: [twin.{cell}] names no logic cell under cells/"
+        assert cell in LOGIC_CELLS + FLOPS, (f"tests/cases/twins.toml: [twin.{cell}] names no logic or sequential "
+                                             "cell under cells/")
         for k in twins.twin_kits(tw):
             assert (twins.kit_hvl() / "gds" / f"{k}.gds").is_file(), f"[twin.{cell}]: no kit GDS for {k}"
 
@@ -52,7 +54,7 @@ def listing_problems(cell, r, ids):
     return msg
 
 
-@pytest.mark.parametrize("cell", LOGIC_CELLS)
+@pytest.mark.parametrize("cell", LOGIC_CELLS + FLOPS)
 def test_targets_met_or_listed(cell):
     """Each target not met (a missing extraction counts: nothing was measured) has a row in tests/unmet.toml with
     its id; a row of this cell whose target is now met is stale and must go."""
@@ -421,3 +423,212 @@ def test_kit_extraction_refuses_a_stale_one(tmp_path, monkeypatch):
         twins.kit_extraction(k)
     (d / "source").write_text(twins.kit_source_key(twins.kit_hvl() / "gds" / f"{k}.gds"))
     assert twins.kit_extraction(k) == d / f"{k}.rc.spice"
+
+
+# ---------------------------------------------------------------------------------------------- the flop bench
+def test_flop_cells_exist():
+    assert FLOPS, "no cells/<cell>/cell.toml with kind = \"sequential\" (the flop bench has nothing to measure)"
+
+
+@pytest.mark.parametrize("cell", FLOPS)
+def test_flop_report(cell, spec):
+    """A flop's report: measured (or, until it is drawn, missing with its schematic shown, never judged) beside its
+    kit twin on Magic extractions under the current [bench] and [flop] tables; every figure at both corners; the
+    targets judged ours <= kit; the edges at the spec's table value nearest clk_transition_near_ns."""
+    r = twin_report(cell)
+    tw = TWINS["twin"][cell]
+    assert r["kind"] == "sequential" and r["twin"] == tw["kit"]
+    assert r["conditions"] == twins.bench_conditions(TWINS) and r["flop"] == TWINS["flop"], "stale: `make twins`"
+    fc = twins.flop_conditions(spec, TWINS)
+    assert r["flop_conditions"]["transition_ns"] in spec["liberty"]["tables"]["input_transition_ns"]
+    assert r["flop_conditions"] == {k: fc[k] for k in ("transition_ns", "pulse_transition_ns", "load_pf")}
+    kit = r["kit"]
+    assert kit["netlist"].startswith("build/run/twin/kit/") and twins.check_hv(ROOT / kit["netlist"]) == kit["devices"]
+    assert kit["sites"] == twins.kit_sites(tw["kit"], spec["library"]["site_width_um"])
+    ours = r.get("ours") or r["ours_schematic"]
+    for side in (kit, ours):
+        for cn in TWINS["bench"]["corners"]:
+            f = side["timing"][cn]
+            assert all(f.get(k) is not None for k, _, _ in twins.FLOP_FIGURES), (cn, f)
+            assert f["setup_clk_q_rise_ns"] == pytest.approx(f["setup_rise_ns"] + f["clk_q_rise_ns"])
+    if r["status"] == "missing":
+        assert [t["id"] for t in r["targets"]] == [f"twin.{cell}.extracted"]
+        return
+    assert r["status"] == "measured", r["detail"]
+    for cn, net in r["ours"]["netlists"].items():
+        assert net == f"build/ext/{spec['corners'][cn]['rc']}/{signoff.load_cell(cell)['name']}.spice"
+    ids = [t["id"] for t in r["targets"]]
+    assert ids == [f"twin.{cell}.sites"] + [f"twin.{cell}.{k}.{cn}" for cn in TWINS["bench"]["corners"]
+                                            for k in ("clk_q_rise", "clk_q_fall", "setup_clk_q_rise",
+                                                      "setup_clk_q_fall")]
+    for t in r["targets"]:
+        assert t["met"] == (t["ours"] <= t["kit"]), t
+
+
+def flop_fig(v):
+    return {k: v for k, _, _ in twins.FLOP_FIGURES}
+
+
+def test_flop_judge_at_the_limit():
+    """Equal to the kit is met; a hair worse is not (sites, CLK->Q, setup + CLK->Q; each corner, each edge)."""
+    b = TWINS["bench"]
+    kit = {"sites": 32, "timing": {cn: flop_fig(0.5) for cn in b["corners"]}}
+    rows = twins.judge_flop("x", kit, kit, list(twins.FLOP_TARGETS), b)
+    assert len(rows) == 1 + 4 * len(b["corners"]) and all(t["met"] for t in rows)
+    worse = {"sites": 33, "timing": {cn: flop_fig(0.5 + 1e-9) for cn in b["corners"]}}
+    assert not any(t["met"] for t in twins.judge_flop("x", worse, kit, list(twins.FLOP_TARGETS), b))
+    # one figure worse at one corner: that row alone
+    one = {"sites": 32, "timing": {cn: flop_fig(0.5) for cn in b["corners"]}}
+    one["timing"][b["corners"][-1]]["setup_clk_q_fall_ns"] = 0.6
+    bad = [t["id"] for t in twins.judge_flop("x", one, kit, list(twins.FLOP_TARGETS), b) if not t["met"]]
+    assert bad == [f"twin.x.setup_clk_q_fall.{b['corners'][-1]}"]
+
+
+def searches(**v):
+    base = {k: {"value_ns": 0.1, "reference_delay_ns": 0.5, "trials": 1} for k in (
+        "setup_q_rise", "setup_q_fall", "hold_q_rise", "hold_q_fall", "recovery", "removal", "mpw_high_q_rise",
+        "mpw_high_q_fall", "mpw_low_q_rise", "mpw_low_q_fall", "mpw_reset_low_clk_low", "mpw_reset_low_clk_high")}
+    for k, x in v.items():
+        base[k] = dict(base[k], **x)
+    return base
+
+
+@pytest.mark.parametrize("a, b", [(0.2, 0.3), (0.3, 0.2)])
+def test_flop_figures_take_the_larger_pulse(a, b):
+    """A pulse width is the larger of its two searches, whichever order they come in; CLK->Q and setup keep their
+    edges; hold is named by D's edge (D falls after the clock when Q rises)."""
+    s = searches(mpw_high_q_rise={"value_ns": a}, mpw_high_q_fall={"value_ns": b},
+                 mpw_low_q_rise={"value_ns": b}, mpw_low_q_fall={"value_ns": a},
+                 mpw_reset_low_clk_low={"value_ns": a}, mpw_reset_low_clk_high={"value_ns": b},
+                 setup_q_rise={"value_ns": 0.05, "reference_delay_ns": 0.6},
+                 setup_q_fall={"value_ns": 0.07, "reference_delay_ns": 0.7},
+                 hold_q_rise={"value_ns": -0.02}, hold_q_fall={"value_ns": -0.04})
+    f = twins.flop_figures(s)
+    assert f["mpw_high_ns"] == f["mpw_low_ns"] == f["mpw_reset_low_ns"] == 0.3
+    assert (f["clk_q_rise_ns"], f["clk_q_fall_ns"]) == (0.6, 0.7)
+    assert (f["setup_rise_ns"], f["setup_fall_ns"]) == (0.05, 0.07)
+    assert f["setup_clk_q_rise_ns"] == pytest.approx(0.65) and f["setup_clk_q_fall_ns"] == pytest.approx(0.77)
+    assert (f["hold_rise_ns"], f["hold_fall_ns"]) == (-0.04, -0.02)
+
+
+def test_flop_conditions_from_the_spec(spec):
+    """The edge is the spec's input_transition_ns value nearest clk_transition_near_ns; the pulses' edges the middle
+    of the spec's list; the load the middle of output_load_pf_drive1."""
+    tr = spec["liberty"]["tables"]["input_transition_ns"]
+    fc = twins.flop_conditions(spec, TWINS)
+    near = TWINS["flop"]["clk_transition_near_ns"]
+    assert fc["transition_ns"] in tr and all(abs(fc["transition_ns"] - near) <= abs(x - near) for x in tr)
+    assert fc["pulse_transition_ns"] == tr[len(tr) // 2]
+    loads = spec["liberty"]["tables"]["output_load_pf_drive1"]
+    assert fc["load_pf"] == loads[len(loads) // 2]
+    t = dict(TWINS, flop=dict(TWINS["flop"], searches=["setup", "skew"]))
+    with pytest.raises(twins.TwinError, match="searches: unknown \\['skew'\\]"):
+        twins.flop_conditions(spec, t)
+    t = dict(TWINS, flop={k: v for k, v in TWINS["flop"].items() if k != "slower"})
+    with pytest.raises(twins.TwinError, match="no 'slower'"):
+        twins.flop_conditions(spec, t)
+
+
+class FakeTrials:
+    """flop_trial stand-in: Q switches with delay `ref` for x >= edge, 20 % later for x in [soft, edge), not at all
+    below soft."""
+
+    def __init__(self, edge, soft=None, never_fails=False):
+        self.edge, self.soft, self.never, self.calls = edge, soft if soft is not None else edge, never_fails, []
+
+    def __call__(self, dut, f, cv, fc, mp, run, name, kind, x, v=1, clk_level=0):
+        self.calls.append(x)
+        ok = self.never or x >= self.soft
+        d = 0.5 if (self.never or x >= self.edge) else 0.6 if ok else None
+        return {"x": x, "delay_ns": d, "final_v": cv["vdd_v"] if ok else 0.0, "max_dev": 0.0 if ok else None,
+                "reached": ok, "pass": None}
+
+
+@pytest.mark.parametrize("edge", [0.1234, -0.0421])
+def test_flop_search_finds_the_passing_bound(edge, spec, monkeypatch):
+    """Bisection: the reference and the failing bound simulated first, then to resolution_ps; the figure is the
+    passing bound (within the resolution above the true edge, never below it); a delay 20 % over the reference
+    fails (the 1.1 x rule)."""
+    fc = twins.flop_conditions(spec, TWINS)
+    cv = spec["corners"]["tt_025C_3v30"]
+    fake = FakeTrials(edge, soft=edge - 0.05)
+    monkeypatch.setattr(twins, "flop_trial", fake)
+    r = twins.flop_search(None, None, cv, fc, None, None, "setup")
+    assert fake.calls[:2] == [fc["margin_ns"], -fc["margin_ns"] / 2]
+    assert edge <= r["value_ns"] <= edge + fc["resolution_ps"] / 1000 and r["failing_ns"] < edge
+    assert r["trials"] == len(fake.calls) <= fc["max_transients"] and r["reference_delay_ns"] == 0.5
+
+
+def test_flop_search_cannot_bracket(spec, monkeypatch):
+    """A failing bound that passes is an error naming the search and the point; so is a search past max_transients."""
+    fc = twins.flop_conditions(spec, TWINS)
+    cv = spec["corners"]["ss_125C_3v00"]
+    monkeypatch.setattr(twins, "flop_trial", FakeTrials(0.0, never_fails=True))
+    dut = type("D", (), {"subckt": "flop_x"})()
+    with pytest.raises(twins.TwinError, match=r"flop_x .*setup_q1: no failing bound: x = -0\.75 ns still passes"):
+        twins.flop_search(dut, None, cv, fc, None, None, "setup")
+    monkeypatch.setattr(twins, "flop_trial", FakeTrials(0.1))
+    with pytest.raises(twins.TwinError, match="more than 5 transients"):
+        twins.flop_search(dut, None, cv, dict(fc, max_transients=5), None, None, "setup")
+
+
+@pytest.fixture(scope="module")
+def kit_flop():
+    cell = FLOPS[0]
+    r = twin_report(cell)
+    return cell, r["twin"], r["kit"]
+
+
+def test_flop_bench_beside_the_kit_liberty(kit_flop):
+    """The bench's figures of the kit's flop beside the kit's own Liberty (kit-hvl's tables, tt_025C_3v30): CLK->Q
+    within 8 % with the same slower edge; setup, hold, recovery and removal within 0.06 ns (another criterion and
+    table point: a factor of 2, a sign or a unit is far outside it)."""
+    _, kc, kit = kit_flop
+    lib = twins.kit_liberty_flop(kc)
+    f = kit["timing"]["tt_025C_3v30"]
+    for k in ("clk_q_rise_ns", "clk_q_fall_ns"):
+        assert abs(f[k] / lib[k] - 1) <= 0.08, (k, f[k], lib[k])
+    assert (f["clk_q_fall_ns"] > f["clk_q_rise_ns"]) == (lib["clk_q_fall_ns"] > lib["clk_q_rise_ns"])
+    for k in ("setup_rise_ns", "setup_fall_ns", "hold_rise_ns", "hold_fall_ns", "recovery_ns", "removal_ns"):
+        assert abs(f[k] - lib[k]) <= 0.06, (k, f[k], lib[k])
+
+
+def test_flop_bench_catches_a_slower_dut(kit_flop, spec, tmp_path):
+    """Must-fail: the kit's own extracted flop with 20 fF more on Q inside the cell is judged slower (CLK->Q) than
+    the kit's figures in the report, both edges, at tt_025C_3v30; the undamaged copy reproduces the report."""
+    cell, kc, kit = kit_flop
+    c = signoff.load_cell(cell)
+    f = twins.flop_roles(cell, c)
+    fc = twins.flop_conditions(spec, TWINS)
+    cv = spec["corners"]["tt_025C_3v30"]
+    mp = twins.trimmed_models(cv["process"])
+    got = {}
+    for kind in ("none", "load_x3"):
+        net = damaged(ROOT / kit["netlist"], tmp_path / f"{kc}_{kind}.spice", kind, pin="Q")
+        dut = twins.flop_dut(net, kc, c)
+        got[kind] = {e: twins.flop_trial(dut, f, cv, fc, mp, tmp_path / kind, f"q{v}", "setup", fc["margin_ns"], v)
+                     ["delay_ns"] for e, v in (("rise", 1), ("fall", 0))}
+    for e in ("rise", "fall"):
+        assert got["none"][e] == pytest.approx(kit["timing"]["tt_025C_3v30"][f"clk_q_{e}_ns"], rel=1e-6)
+    ours = {"sites": kit["sites"], "timing": {"tt_025C_3v30": dict(kit["timing"]["tt_025C_3v30"],
+                                                                   clk_q_rise_ns=got["load_x3"]["rise"],
+                                                                   clk_q_fall_ns=got["load_x3"]["fall"])}}
+    rows = twins.judge_flop(cell, ours, kit, ["clk_q"], dict(TWINS["bench"], corners=["tt_025C_3v30"]))
+    assert len(rows) == 2 and not any(t["met"] for t in rows), rows
+
+
+def test_trimmed_models_match_the_library(kit_flop, spec, tmp_path):
+    """The flop bench's cut model file gives the kit library's CLK->Q (one trial each, tt and ss) within 0.1 %."""
+    cell, kc, kit = kit_flop
+    c = signoff.load_cell(cell)
+    f = twins.flop_roles(cell, c)
+    fc = twins.flop_conditions(spec, TWINS)
+    dut = twins.flop_dut(ROOT / kit["netlist"], kc, c)
+    for cn in ("tt_025C_3v30", "ss_125C_3v00"):
+        cv = spec["corners"][cn]
+        full = tmp_path / f"full_{cn}.spice"
+        full.write_text(f'.lib "{twins.models()}" {cv["process"]}\n')
+        a = twins.flop_trial(dut, f, cv, fc, twins.trimmed_models(cv["process"]), tmp_path / cn, "cut", "setup",
+                             fc["margin_ns"])
+        b = twins.flop_trial(dut, f, cv, fc, full, tmp_path / cn, "full", "setup", fc["margin_ns"])
+        assert a["delay_ns"] == pytest.approx(b["delay_ns"], rel=1e-3), (cn, a, b)

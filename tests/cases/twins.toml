@@ -56,6 +56,12 @@ delay = { factor = 0.95, of = "sky130_fd_sc_hvl__xor2_1" }
 transition = { factor = 1.25, of = "sky130_fd_sc_hvl__xor2_1" }
 energy = { factor = 1.0, of = "sum" }
 
+# The flip-flop beside the kit's dfrtp_1 in the flop bench ([flop] below): no more sites than the kit's; CLK->Q and
+# setup + CLK->Q (D / Q rising and falling) no worse than the kit's, at both corners of [bench].
+[twin.dfrtp_1]
+kit = "sky130_fd_sc_hvl__dfrtp_1"
+targets = ["sites", "clk_q", "setup_clk_q"]
+
 # The kit's figures as the issue states them (extracted with Magic, same bench): the bench must reproduce them
 # (tests/test_twins.py, within reference_rel).
 [reference]
@@ -79,3 +85,19 @@ transition_ns = { tt_025C_3v30 = 0.29 }
 [sizing]
 cells = ["nor2_1", "aoi21_1"]
 pfet_w_um = [1.5, 1.6, 1.69]
+
+# The flop bench (sequential cells, kind = "sequential"; flow/twins.py, docs/twins.md): ideal linear ramps on CLK, D
+# and RESET_B, the load on Q; CLK->Q and the constraints by the one criterion of the shared definitions (Q reaches
+# what it reaches with ample margin, its 50 % crossing no more than `slower` x the ample-margin delay after the
+# related edge; rail_frac of VDD for staying), searched by bisection.
+[flop]
+clk_transition_near_ns = 0.07   # the 20-80 % edge: the spec's input_transition_ns value nearest this
+margin_ns = 1.5                 # ample margin (the reference trial), and the spacing of the trial's other edges
+high_ns = 2.0                   # the clock's high time
+window_ns = 2.0                 # after the clock falls, to the end of a trial
+tstep_ps = 10.0                 # transient step and its ceiling (CLK->Q within 0.1 ps of a 2 ps step)
+slower = 1.1                    # the criterion: the delay at most 1.1 x the ample-margin delay
+rail_frac = 0.1                 # the criterion: within 10 % of VDD of the rail
+resolution_ps = 1.0
+max_transients = 24             # per search: the reference, the failing bound and the bisection
+searches = ["setup", "hold", "recovery", "removal", "mpw_high", "mpw_low", "mpw_reset_low"]

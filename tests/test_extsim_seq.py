@@ -1,0 +1,153 @@
+"""Post-extraction function check of the sequential cells (kind = "sequential"): the sequence of input states that
+the [ff] table of cell.toml gives (capture 0 and 1, reset while clocked and while idle, release and capture after it,
+the state held with the clock stopped), inputs through the spec's driving cell, Q within full_rail_fraction of the
+rail the table's state gives, at every post-extraction-function corner; its must-fail cases (flow/extsim_damage.py,
+`make extsim-damage`: patches that remove the slave's feedback or the reset device from a copy of the schematic, a
+garbled and a missing netlist); the [ff] reader and the expected state on their own."""
+import itertools
+import sys
+
+import pytest
+
+from conftest import INTENTS, ROOT, report
+
+sys.path.insert(0, str(ROOT / "flow"))
+import extsim_damage  # noqa: E402
+import fullrail  # noqa: E402
+import signoff  # noqa: E402
+
+SEQ = [c for c, i in INTENTS.items() if i.get("kind") == "sequential"]
+
+
+def test_sequential_cells_exist():
+    """The mission's flop is a folder with kind = "sequential" (the parametrised checks below run on it)."""
+    assert SEQ, "no cells/<cell>/cell.toml with kind = \"sequential\""
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_extracted_function_sequential(cell, spec):
+    r = report("extsim", cell)
+    assert r["pass"], r["detail"]
+    c = signoff.load_cell(cell)
+    f, _ = signoff.seq_intent(cell, c)
+    seq = fullrail.ff_sequence(f, c["inputs"])
+    corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
+    frac = spec["characterisation"]["full_rail_fraction"]
+    fig = r["figure"]
+    assert sorted(fig["per_corner"]) == sorted(corners)
+    assert all(set(pc) == set(c["outputs"]) and max(pc.values()) <= frac for pc in fig["per_corner"].values()), fig
+    n_dc = 2 ** (len(c["inputs"]) - 1)
+    assert fig["windows"] == len(seq) and fig["hold_windows"] == sum(w["hold"] for w in seq) > 0
+    assert fig["checks"] == (len(seq) + n_dc) * len(c["outputs"]) * len(corners), fig
+    assert f"through {spec['block']['sdc']['driving_cell']}" in r["detail"]
+    # the netlist judged is the extraction, not the schematic
+    assert f"build/ext/" in r["detail"] and f"cells/{cell}/" not in r["detail"].split("netlists", 1)[1]
+
+
+def test_sequence_covers_the_cases():
+    """The sequence (in the [ff] roles) holds every case the check is for, each with the state the table gives."""
+    f = fullrail.ff_intent({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"},
+                           ["CLK", "D", "RESET_B"], "x")
+    seq = fullrail.ff_sequence(f, ["CLK", "D", "RESET_B"])
+    by = {}
+    for prev, w in zip(seq, seq[1:]):
+        by.setdefault(w["label"], []).append((prev, w))
+    rise = lambda p, w: p["inputs"]["CLK"] == 0 and w["inputs"]["CLK"] == 1  # noqa: E731
+    # capture 1 from Q = 0 and capture 0 from Q = 1 (the value changes), and captures that keep it
+    assert any(rise(p, w) and not p["iq"] and w["iq"] and w["inputs"]["RESET_B"] for p, w in zip(seq, seq[1:]))
+    assert any(rise(p, w) and p["iq"] and not w["iq"] and w["inputs"]["RESET_B"] for p, w in zip(seq, seq[1:]))
+    # reset while clocked (CLK high) and while idle (CLK low), each from Q = 1
+    for clk in (0, 1):
+        assert any(p["iq"] and p["inputs"]["RESET_B"] and not w["inputs"]["RESET_B"] and w["inputs"]["CLK"] == clk
+                   and not w["iq"] for p, w in zip(seq, seq[1:])), clk
+    # a clock edge during reset keeps Q = 0 with D = 1
+    assert any(rise(p, w) and not w["inputs"]["RESET_B"] and w["inputs"]["D"] and not w["iq"]
+               for p, w in zip(seq, seq[1:]))
+    # release with the clock low and high, each followed (the next rising edge) by a capture of 1
+    for clk in (0, 1):
+        k = next(k for k in range(1, len(seq)) if not seq[k - 1]["inputs"]["RESET_B"] and seq[k]["inputs"]["RESET_B"]
+                 and seq[k]["inputs"]["CLK"] == clk)
+        nxt = next(j for j in range(k + 1, len(seq)) if rise(seq[j - 1], seq[j]))
+        assert seq[nxt]["iq"] == bool(seq[nxt]["inputs"]["D"]) and not seq[k]["iq"], (clk, k, nxt)
+    # the state held with the clock stopped high and low, at 0 and 1, D opposite to it
+    holds = {(w["inputs"]["CLK"], w["iq"], w["inputs"]["D"]) for w in seq if w["hold"]}
+    assert holds >= {(1, True, 0), (0, True, 0), (1, False, 1), (0, False, 1)}, holds
+    # one input changes per window
+    for p, w in zip(seq, seq[1:]):
+        assert sum(p["inputs"][x] != w["inputs"][x] for x in p["inputs"]) <= 1
+
+
+def test_expected_state_follows_the_table():
+    """The expected state comes from the [ff] table: the same roles with every pin's sense inverted (clock on its
+    falling edge, data inverted, clear active high) give the inverted pin levels and the same states."""
+    plain = fullrail.ff_intent({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D",
+                                "clear": "!RESET_B"}, ["CLK", "D", "RESET_B"], "x")
+    inv = fullrail.ff_intent({"state": ["S", "SN"], "clocked_on": "!CK", "next_state": "!DN", "clear": "R"},
+                             ["CK", "DN", "R"], "x")
+    a, b = fullrail.ff_sequence(plain, ["CLK", "D", "RESET_B"]), fullrail.ff_sequence(inv, ["CK", "DN", "R"])
+    assert [w["iq"] for w in a] == [w["iq"] for w in b]
+    for x, y in zip(a, b):
+        assert [1 - v for v in x["inputs"].values()] == list(y["inputs"].values())
+    # ff_next on its own: clear first, then the rising edge of clocked_on, else hold
+    for clk0, clk1, d, r, iq in itertools.product((0, 1), (0, 1), (0, 1), (0, 1), (False, True)):
+        before, after = {"CLK": clk0, "D": d, "RESET_B": r}, {"CLK": clk1, "D": d, "RESET_B": r}
+        want = False if not r else bool(d) if (clk1 and not clk0) else iq
+        assert fullrail.ff_next(plain, before, after, iq) == want
+
+
+@pytest.mark.parametrize("ff, needle", [
+    ({"clocked_on": "CLK", "next_state": "D", "clear": "!RESET_B"}, "missing key 'state'"),
+    ({"state": ["IQ", "IQN"], "next_state": "D"}, "missing key 'clocked_on'"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D", "preset": "!SET_B"}, "unsupported key"),
+    ({"state": ["IQ"], "clocked_on": "CLK", "next_state": "D"}, "state"),
+    ({"state": ["IQ", "D"], "clocked_on": "CLK", "next_state": "D"}, "state"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK&D", "next_state": "D"}, "one input pin"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "X"}, "next_state"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK|!CLK", "next_state": "D"}, "constant"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "CLK"}, "same pin"),
+    ({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": 1}, "next_state"),
+])
+def test_ff_table_refused(ff, needle):
+    with pytest.raises(ValueError) as e:
+        fullrail.ff_intent(ff, ["CLK", "D", "RESET_B"], "cells/x/cell.toml")
+    assert needle in str(e.value) and "cells/x/cell.toml" in str(e.value), str(e.value)
+
+
+def test_sequence_needs_a_clear():
+    f = fullrail.ff_intent({"state": ["IQ", "IQN"], "clocked_on": "CLK", "next_state": "D"}, ["CLK", "D"], "x")
+    with pytest.raises(ValueError, match="clear"):
+        fullrail.ff_sequence(f, ["CLK", "D"])
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_damage_cases_caught(cell):
+    """Each patch (a deliberate test bug on a copy of the schematic) fails the check in the windows it names; the
+    unpatched copy passes; a garbled and a missing netlist stop the check (exit 2, no report, nothing judged)."""
+    cases = list(extsim_damage.patches(cell)) + ["schematic", "garbled", "missing"]
+    assert {"no_slave_feedback", "no_reset_device"} <= set(cases)
+    for case in cases:
+        r = report("damage", f"extsim_{cell}_{case}")
+        assert r["pass"], f"{case}: {r['want']}: exit {r['exit']}: {r['detail']}"
+        assert r["exit"] == (0 if case == "schematic" else 2 if case in ("garbled", "missing") else 1), r
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_patches_say_they_are_test_bugs(cell):
+    for case, (p, expect) in extsim_damage.patches(cell).items():
+        first = p.read_text().splitlines()[0]
+        assert first.startswith("# DELIBERATE TEST BUG"), (p, first)
+        assert expect, p
+
+
+@pytest.mark.parametrize("cell", SEQ)
+def test_missing_netlist_stops(cell, tmp_path):
+    """A netlist that does not exist: the step cannot run (exit 2), it writes no report."""
+    rc = signoff.main(["extsim", cell, "--netlist", str(tmp_path / "none.spice"), "--tag", "t_missing",
+                       "--reports", str(tmp_path)])
+    assert rc == 2 and not (tmp_path / "extsim" / "t_missing.json").exists()
+
+
+def test_garble_cuts_the_netlist():
+    text = ".subckt x A Y\nX1 a b c d m\nX2 a b c d m\nX3 a b c d m\nX4 a b c d m\n.ends x\n"
+    g = extsim_damage.garble(text, "x")
+    assert ".ends" not in g and g.count("\nX") == 2

@@ -33,9 +33,10 @@ grow inside its own folder; a change to anything written here changes this file 
 | flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | source |
 | docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
-| docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; `make twins` rewrites it | generated, committed |
+| docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; the flip-flops beside theirs in the flop bench (sites, devices, CLK->Q, setup, hold, recovery, removal, minimum pulse widths); `make twins` rewrites it | generated, committed |
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
-| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the issue's kit figures | source |
+| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the issue's kit figures | source |
+| flow/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and the seed paper's Table I (a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
 | tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | source |
 | tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
@@ -92,13 +93,15 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap (a tap and the second cell again before the mirrored one where three cells would exceed the tap pitch), with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
 | build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every logic cell of the library beside the partner taps at every offset; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
-| build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}} |
+| build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}}. A sequential cell (kind = "sequential", its `[ff]` table: state, clocked_on, next_state, clear as Liberty's ff group): the input sequence of flow/fullrail.py `ff_sequence` (one input changing per window: capture 0 and 1, a clock edge during reset, reset while clocked and while idle, release with the clock low and high and the capture after it, the state held with the clock stopped high and low for 1 ms each), each output at the end of every window within full_rail_fraction of the rail that the table's state gives (ff_next), and the operating point of every input state with the clear true; figure also {windows, hold_windows, checks} |
+| build/damage/extsim_<cell>_<case>/, build/reports/damage/extsim_<cell>_<case>.json, build/reports/damage/extsim/ | a sequential cell's must-fail cases (flow/extsim_damage.py): {cell, case, pass (= came out as required), want, exit, detail}; the check's own reports of the copies in build/reports/damage/extsim/ |
 | build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (flow/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
 | build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours; `twins.py run` is its one writer and the only simulator of the extracted kit cells (a `source` stamp names the GDS and ext.tcl it came from): flow/xor_compare.py, `twins.py measure --kit` and `twins.py sizing` read it and the twin reports (`kit_extraction`, `reported_kit`), refusing a missing or stale one |
-| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met |
+| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met. A sequential cell: kind = "sequential", flop (twins.toml's [flop]), flop_conditions {transition_ns, pulse_transition_ns, load_pf}, kit and ours (or ours_schematic until drawn: never judged) {sites, devices, netlist(s), timing: {corner: {clk_q_rise_ns, clk_q_fall_ns, setup_*, setup_clk_q_*, hold_*, recovery_ns, removal_ns, mpw_high_ns, mpw_low_ns, mpw_reset_low_ns, transients, searches: {search: {value_ns, failing_ns, reference_delay_ns, trials}}}}}; targets twin.<cell>.sites, twin.<cell>.{clk_q,setup_clk_q}_{rise,fall}.<corner> |
+| build/run/twin/models/<process>.spice | the flop bench's model file: the corner's section of the kit's combined library cut to the two thick-oxide FETs (flow/twins.py `trimmed_models`, its own reader; tests/test_twins.py compares it with the full library) |
 | build/run/twin/compare/xor_compare.json | the comparison's figures (flow/xor_compare.py), from which docs/xor_compare.md is written |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
