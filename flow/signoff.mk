@@ -1,7 +1,8 @@
-# Per-cell sign-off: LVS (the cell; for logic cells also the cell between two taps), extraction with parasitics,
-# extracted-function check, LEF, LEF check, view equivalence (the cell; for logic cells also its two arrangements),
-# and for logic cells the library CDL (lib/guardcell.cdl) checked by both LVS tools: Netgen against the Magic
-# extraction as a block's LVS reads it (lvscdl), KLayout with OpenROAD-flow-scripts' sky130hd deck (lvs_klayout).
+# Per-cell sign-off: LVS (the cell; for drawn cells, logic and sequential, also the cell between two taps),
+# extraction with parasitics, extracted-function check (logic and sequential cells), LEF, LEF check, view equivalence
+# (the cell; for drawn cells also its two arrangements), and for drawn cells the library CDL (lib/guardcell.cdl)
+# checked by both LVS tools: Netgen against the Magic extraction as a block's LVS reads it (lvscdl), KLayout with
+# OpenROAD-flow-scripts' sky130hd deck (lvs_klayout).
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -11,11 +12,10 @@ CELL_DIR    = $(BUILD)/cells/$(1)/$(PREFIX)$(1)
 SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
 SO_STEPS   := lvs ext extsim lef lefcheck views
 LVS_CELLS  := $(CELLS)
-EXT_CELLS  := $(LOGIC)
-# sequential cells (kind = "sequential" in cells/<cell>/cell.toml; CELLS is already cut to the STAGE): extracted and
-# checked by the sequence of their [ff] table (signoff.py extsim)
-SEQ_CELLS  := $(filter $(CELLS),$(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' \
-                $(wildcard cells/*/cell.toml) /dev/null)))
+EXT_CELLS  := $(DRAWN)
+# the extracted-function check: logic cells (their functions) and sequential cells (SEQUENTIAL, kind = "sequential":
+# the input sequence of their [ff] table)
+EXTSIM_CELLS := $(LOGIC) $(SEQUENTIAL)
 LEF_CELLS  := $(CELLS)
 VIEW_CELLS := $(CELLS)
 # the extracted-function check drives every input through the spec's driving cell ([block.sdc] driving_cell): its
@@ -62,7 +62,7 @@ $(foreach c,$(CELLS),$(eval $(call so_cell_rules,$(c))))
 
 # KLayout LVS (flow/klayout/lvs_kl.py): the cell's GDS against lib/guardcell.cdl and the regenerated
 # build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs -> build/reports/lvs_klayout/<cell>.json
-LVSKL_CELLS := $(LOGIC)
+LVSKL_CELLS := $(DRAWN)
 define lvskl_rule
 $(BUILD)/run/lvs_klayout/$(1).done: $(call CELL_DIR,$(1)).gds lib/guardcell.cdl $(CHAR_LIB) cells/$(1)/cell.toml flow/signoff.py \
                                     flow/klayout/lvs_kl.py
@@ -78,8 +78,8 @@ $(BUILD)/lef/guardcell.lef: $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done)
 LVS_DONE     := $(foreach c,$(LVS_CELLS),$(BUILD)/run/lvs/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvstaps/$(c).done) \
                 $(foreach c,$(EXT_CELLS),$(BUILD)/run/lvscdl/$(c).done)
-EXT_DONE     := $(foreach c,$(EXT_CELLS) $(SEQ_CELLS),$(BUILD)/run/ext/$(c).done)
-EXTSIM_DONE  := $(foreach c,$(EXT_CELLS) $(SEQ_CELLS),$(BUILD)/run/extsim/$(c).done)
+EXT_DONE     := $(foreach c,$(EXT_CELLS),$(BUILD)/run/ext/$(c).done)
+EXTSIM_DONE  := $(foreach c,$(EXTSIM_CELLS),$(BUILD)/run/extsim/$(c).done)
 LEF_DONE     := $(foreach c,$(LEF_CELLS),$(BUILD)/run/lef/$(c).done) $(BUILD)/lef/guardcell.lef
 LEFCHECK_DONE:= $(foreach c,$(LEF_CELLS),$(BUILD)/run/lefcheck/$(c).done)
 VIEWS_DONE   := $(foreach c,$(VIEW_CELLS),$(BUILD)/run/views/$(c).done) \
@@ -94,9 +94,9 @@ lvs: $(LVS_DONE)
 	$(PYTHON) flow/signoff.py gate lvstaps $(EXT_CELLS)
 	$(PYTHON) flow/signoff.py gate lvscdl $(EXT_CELLS)
 ext: $(EXT_DONE)
-	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS) $(SEQ_CELLS)
+	$(PYTHON) flow/signoff.py gate ext $(EXT_CELLS)
 extsim: $(EXTSIM_DONE)
-	$(PYTHON) flow/signoff.py gate extsim $(EXT_CELLS) $(SEQ_CELLS)
+	$(PYTHON) flow/signoff.py gate extsim $(EXTSIM_CELLS)
 lef: $(LEF_DONE)
 	$(PYTHON) flow/signoff.py gate lef $(LEF_CELLS)
 lefcheck: $(LEFCHECK_DONE)
@@ -117,7 +117,7 @@ rail-damage: $(EXT_DONE) flow/rail_damage.py tests/cases/rail_damage.toml $(SO_C
 # must-fail cases of the sequential extracted-function check (flow/extsim_damage.py): each patch under
 # tests/cases/extsim_damage/<cell>/ applied to a copy of the cell's schematic must fail it, the unpatched copy pass,
 # a garbled and a missing netlist stop it -> build/reports/damage/extsim_<cell>_<case>.json
-EXTDMG_DONE := $(foreach c,$(SEQ_CELLS),$(BUILD)/run/extsim_damage/$(c).done)
+EXTDMG_DONE := $(foreach c,$(SEQUENTIAL),$(BUILD)/run/extsim_damage/$(c).done)
 define extdmg_rule
 $(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice flow/extsim_damage.py \
                                       $(wildcard tests/cases/extsim_damage/$(1)/*.patch) \
@@ -125,7 +125,7 @@ $(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$
 	@mkdir -p $$(dir $$@)
 	@$(PYTHON) flow/extsim_damage.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
 endef
-$(foreach c,$(SEQ_CELLS),$(eval $(call extdmg_rule,$(c))))
+$(foreach c,$(SEQUENTIAL),$(eval $(call extdmg_rule,$(c))))
 .PHONY: extsim-damage
 extsim-damage: $(EXTDMG_DONE)
 library: $(EXTDMG_DONE)

@@ -12,7 +12,7 @@ export GUARDCELL_KIT_HVL := $(KIT_HVL)
 # reported missing
 TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
               $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
-              $(foreach c,$(LOGIC) $(SEQ_CELLS),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
+              $(foreach c,$(LOGIC) $(SEQUENTIAL),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
               $(wildcard $(KIT_HVL)/hvl_tt.csv $(KIT_HVL)/hvl_flop_constraints.csv)
 
 .PHONY: twins twins-sizing
