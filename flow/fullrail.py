@@ -336,6 +336,35 @@ def ff_intent(ff, inputs, where):
     return out
 
 
+def evaluate_seq(checks, signals, fns, state, inputs, vdd, fraction):
+    """The gate on one corner's samples of a sequential cell. checks: [(kind "dc" | "settle" | "hold", label,
+    {pin: level}, IQ, [value per signal])]; fns: signal -> function of the inputs and the state names (state[0] = IQ,
+    state[1] = its complement). Every signal is held to the same limit. Returns (results, failures)."""
+    bits = lambda inp: "".join(str(inp[p]) for p in inputs)  # noqa: E731
+    results, fails = [], []
+    for kind, label, inp, iq, vals in checks:
+        if len(vals) != len(signals):
+            raise ValueError(f"{len(vals)} values for {len(signals)} signals in window '{label}'")
+        env = dict(inp, **{state[0]: bool(iq), state[1]: not iq})
+        for sig, v in zip(signals, vals):
+            want = bool(fns[sig](env))
+            ok, dev = check(v, vdd, want, fraction)
+            results.append({"kind": kind, "label": label, "inputs": bits(inp), "iq": int(bool(iq)), "signal": sig,
+                            "expect": int(want), "v": v, "deviation": dev, "pass": ok})
+            if not ok:
+                fails.append(f"{'/'.join(inputs)}={bits(inp)} ({label}, {kind}) {sig} {v:.4f} V, expected "
+                             f"{'VDD' if want else 'GND'} within {fraction} x {vdd} V")
+    return results, fails
+
+
+def worst_by_signal(results, signals):
+    """The largest deviation of each signal over the results of evaluate / evaluate_seq."""
+    worst = {s: 0.0 for s in signals}
+    for r in results:
+        worst[r["signal"]] = max(worst[r["signal"]], r["deviation"])
+    return worst
+
+
 def ff_next(f, before, after, iq):
     """The state after the inputs go from `before` to `after` ({pin: 0/1}): 0 while clear is true; next_state on the
     rising edge of clocked_on; else held."""

@@ -767,7 +767,6 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
     others = [p for p in ins if p != f["reset"]]
     dc_states = [dict(zip(others, bits), **{f["reset"]: f["reset_on"]})
                  for bits in itertools.product((0, 1), repeat=len(others))]
-    st_env = lambda inp, iq: dict(inp, **{f["state"][0]: iq, f["state"][1]: not iq})  # noqa: E731
     load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
     corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
     run = run_dir("extsim", name)
@@ -810,17 +809,13 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
                                     f"({probes[j][0]}, window {kw}) did not trigger")
                 vals.append(float(m.group(1)))
             checks.append(("hold" if w["hold"] else "settle", w["label"] or f"window {kw}", w["inputs"], w["iq"], vals))
-        for kind, lab, inp, iq, vals in checks:
-            for (sig, _), v in zip(probes, vals):
-                want = bool(fns[sig](st_env(inp, iq)))
-                ok, dev = fullrail.check(v, vdd, want, frac)
-                results.append({"corner": corner, "kind": kind, "label": lab, "inputs": bits(inp), "iq": int(iq),
-                                "signal": sig, "expect": int(want), "v": v, "deviation": dev, "pass": ok})
-                pc[sig] = max(pc[sig], dev)
-                worst = max(worst, dev)
-                if not ok:
-                    fails.append(f"{corner} {'/'.join(ins)}={bits(inp)} ({lab}, {kind}) {sig} {v:.4f} V, expected "
-                                 f"{'VDD' if want else 'GND'} within {frac} x {vdd} V")
+        res, bad = fullrail.evaluate_seq(checks, [p[0] for p in probes], fns, f["state"], ins, vdd, frac)
+        for r in res:
+            r["corner"] = corner
+        pc.update(fullrail.worst_by_signal(res, c["outputs"]))
+        worst = max([worst] + list(pc.values()))
+        results += res
+        fails += [f"{corner} {b}" for b in bad]
     (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     n_hold = sum(w["hold"] for w in seq)
     worst_txt = "; ".join(f"{cn}: " + ", ".join(f"{s} {v:.3g}" for s, v in pc.items())

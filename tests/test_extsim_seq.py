@@ -151,3 +151,35 @@ def test_garble_cuts_the_netlist():
     text = ".subckt x A Y\nX1 a b c d m\nX2 a b c d m\nX3 a b c d m\nX4 a b c d m\n.ends x\n"
     g = extsim_damage.garble(text, "x")
     assert ".ends" not in g and g.count("\nX") == 2
+
+
+def seq_fns():
+    return {"Q": fullrail.compile_function("IQ", ["CLK", "D", "RESET_B", "IQ", "IQN"])}
+
+
+@pytest.mark.parametrize("times, pass_", [(0.99, True), (1.01, False)])
+@pytest.mark.parametrize("iq", [False, True])
+def test_sequence_gate_edges(times, pass_, iq, spec):
+    """Q `times` x full_rail_fraction of VDD from the rail the state gives: 0.99 passes, 1.01 fails, on each rail, in
+    a settle, a hold and a dc check; Q on the other rail (the wrong state) fails."""
+    frac = spec["characterisation"]["full_rail_fraction"]
+    vdd = 3.3
+    away = times * frac * vdd
+    v = vdd - away if iq else away
+    inp = {"CLK": 0, "D": 1, "RESET_B": 1}
+    checks = [(k, "w", inp, iq, [v]) for k in ("settle", "hold", "dc")]
+    res, fails = fullrail.evaluate_seq(checks, ["Q"], seq_fns(), ["IQ", "IQN"], ["CLK", "D", "RESET_B"], vdd, frac)
+    assert [r["pass"] for r in res] == [pass_] * 3 and len(fails) == (0 if pass_ else 3)
+    wrong = [("settle", "w", inp, iq, [0.0 if iq else vdd])]
+    _, fails = fullrail.evaluate_seq(wrong, ["Q"], seq_fns(), ["IQ", "IQN"], ["CLK", "D", "RESET_B"], vdd, frac)
+    assert len(fails) == 1 and ("expected VDD" if iq else "expected GND") in fails[0]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sequence_worst_is_the_largest(order):
+    """The reported worst deviation is the largest of unequal ones, whichever comes first."""
+    vals = [0.002 * 3.3, 0.004 * 3.3][::1 if order else -1]
+    inp = {"CLK": 1, "D": 0, "RESET_B": 1}
+    checks = [("settle", f"w{k}", inp, False, [v]) for k, v in enumerate(vals)]
+    res, _ = fullrail.evaluate_seq(checks, ["Q"], seq_fns(), ["IQ", "IQN"], ["CLK", "D", "RESET_B"], 3.3, 0.01)
+    assert fullrail.worst_by_signal(res, ["Q"])["Q"] == pytest.approx(0.004)
