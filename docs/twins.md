@@ -82,6 +82,60 @@ reported beside it.
 
 The pair's energy is the sum of its cells, each measured with its own drivers: it counts the drivers' own share (bare drivers) once per kit cell, ours once.
 
+## Flip-flops
+
+Flop bench (sequential cells and their kit twins, both extracted): ideal linear ramps on CLK, D and RESET_B, 0.08 ns 20-80 % (the spec's input_transition_ns value nearest 0.07 ns), 0.01 pF on Q (the middle of output_load_pf_drive1), 10 ps step. CLK->Q: CLK 50 % to Q 50 %, D settled 1.5 ns before the edge. Constraints by the one criterion of the shared definitions: the closest the constrained edge may come to the related one (50 % to 50 %; positive = before the clock for setup and recovery, after it for hold and removal) while Q still reaches what it reaches at 1.5 ns margin, its 50 % crossing no more than 1.1 x the ample-margin delay after the related edge (hold and the pulse widths: and staying within 0.1 x VDD of it to the trial's end; removal: Q never more than 0.1 x VDD from 0). Rise/fall = the constrained pin (D, RESET_B) rising/falling. Pulse widths: both edges 0.4 ns (the middle of the constraint template), 50 % to 50 %; the larger over Q rising and falling (CLK), over CLK low and high (RESET_B). Bisection between the reference and a failing bound (both simulated), to 1 ps; the figure is the passing bound. Models: each corner's section of the kit's library cut to the two thick-oxide FETs.
+
+dfrtp_1 vs sky130_fd_sc_hvl__dfrtp_1:
+
+| figure | ours | kit | target | met |
+|---|---|---|---|---|
+| width (sites) | 24 | 32 | <= kit | yes |
+| devices | 24 | 32 |  |  |
+| CLK->Q, Q rising (ns) tt_025C_3v30 | 0.546 | 0.635 | <= kit | yes |
+| CLK->Q, Q falling (ns) tt_025C_3v30 | 0.526 | 0.684 | <= kit | yes |
+| setup, D rising (ns) tt_025C_3v30 | -0.042 | 0.250 |  |  |
+| setup, D falling (ns) tt_025C_3v30 | 0.047 | 0.241 |  |  |
+| setup + CLK->Q, D / Q rising (ns) tt_025C_3v30 | 0.504 | 0.885 | <= kit | yes |
+| setup + CLK->Q, D / Q falling (ns) tt_025C_3v30 | 0.573 | 0.925 | <= kit | yes |
+| hold, D rising (ns) tt_025C_3v30 | 0.123 | -0.145 |  |  |
+| hold, D falling (ns) tt_025C_3v30 | 0.021 | -0.069 |  |  |
+| recovery, RESET_B rising (ns) tt_025C_3v30 | -0.119 | 0.276 |  |  |
+| removal, RESET_B rising (ns) tt_025C_3v30 | 0.216 | -0.214 |  |  |
+| min pulse width CLK high (ns) tt_025C_3v30 | 0.367 | 0.429 |  |  |
+| min pulse width CLK low (ns) tt_025C_3v30 | 0.410 | 0.598 |  |  |
+| min pulse width RESET_B low (ns) tt_025C_3v30 | 0.399 | 0.593 |  |  |
+| CLK->Q, Q rising (ns) ss_125C_3v00 | 0.792 | 0.942 | <= kit | yes |
+| CLK->Q, Q falling (ns) ss_125C_3v00 | 0.766 | 1.014 | <= kit | yes |
+| setup, D rising (ns) ss_125C_3v00 | -0.038 | 0.437 |  |  |
+| setup, D falling (ns) ss_125C_3v00 | 0.084 | 0.378 |  |  |
+| setup + CLK->Q, D / Q rising (ns) ss_125C_3v00 | 0.754 | 1.379 | <= kit | yes |
+| setup + CLK->Q, D / Q falling (ns) ss_125C_3v00 | 0.850 | 1.392 | <= kit | yes |
+| hold, D rising (ns) ss_125C_3v00 | 0.172 | -0.239 |  |  |
+| hold, D falling (ns) ss_125C_3v00 | 0.033 | -0.096 |  |  |
+| recovery, RESET_B rising (ns) ss_125C_3v00 | -0.150 | 0.487 |  |  |
+| removal, RESET_B rising (ns) ss_125C_3v00 | 0.318 | -0.375 |  |  |
+| min pulse width CLK high (ns) ss_125C_3v00 | 0.514 | 0.605 |  |  |
+| min pulse width CLK low (ns) ss_125C_3v00 | 0.500 | 0.806 |  |  |
+| min pulse width RESET_B low (ns) ss_125C_3v00 | 0.494 | 0.732 |  |  |
+
+Transients per corner: tt_025C_3v30 ours 162, kit 162, ss_125C_3v00 ours 162, kit 162
+
+The kit's own Liberty (tt_025C_3v30; CLK->Q at 0.072 ns, 0.01016 pF, constraints at its table point 0.072 / 0.072 ns; its criterion is its own) beside this bench's figures of the kit:
+
+| figure | this bench | kit Liberty |
+|---|---|---|
+| CLK->Q, Q rising (ns) | 0.635 | 0.606 |
+| CLK->Q, Q falling (ns) | 0.684 | 0.653 |
+| setup, D rising (ns) | 0.250 | 0.206 |
+| setup, D falling (ns) | 0.241 | 0.234 |
+| hold, D rising (ns) | -0.145 | -0.131 |
+| hold, D falling (ns) | -0.069 | -0.087 |
+| recovery, RESET_B rising (ns) | 0.276 | 0.230 |
+| removal, RESET_B rising (ns) | -0.214 | -0.195 |
+| min pulse width CLK high (ns) | 0.429 | 0.315 |
+| min pulse width CLK low (ns) | 0.598 | 0.442 |
+
 ## Leakage per input state (nW)
 
 aoi21_1 vs sky130_fd_sc_hvl__a21oi_1 (state = A1 A2 B1):
