@@ -84,8 +84,17 @@ Beside the kit: `docs/twins.md` (written by `make twins`, part of `make library`
 its 3.3 V kit twin, both extracted with Magic and simulated in one bench: width, worst path delay and energy at
 tt_025C_3v30 and ss_125C_3v00, leakage per input state at 25 and 125 C. A cell with pass inputs (cplxor2_1) is
 measured with a driver on every input through all twelve transitions between its input states, beside a pair of
-kit cells (xor2_1 + xnor2_1). `docs/xor_compare.md` (`make xor-compare`) sets the XOR/XNOR beside those, the 1.8 V
+kit cells (xor2_1 + xnor2_1). The flip-flop guardcell__dfrtp_1 is set beside the kit's dfrtp_1 in a flop bench of its
+own (both extracted): width, devices, CLK->Q, setup, setup + CLK->Q, hold, recovery, removal and the minimum pulse
+widths, each constraint searched by the one criterion of the sequential cells (the 50 % crossing of Q no more than
+1.1 x its ample-margin delay). `docs/xor_compare.md` (`make xor-compare`) sets the XOR/XNOR beside those, the 1.8 V
 sky130_fd_sc_hd pair and the seed paper's Table I.
+
+Extracted function of the flip-flop: `make extsim` drives its extraction through the sequence of input states that
+its `[ff]` table gives (capture 0 and 1, reset while clocked and while idle, release and capture after it, the state
+held 1 ms with the clock stopped high and low), every input through the spec's driving cell, and holds Q to its rail
+at tt_025C_3v30 and ss_125C_3v00; copies of its schematic without the slave's feedback or without the reset device
+must fail it (`make extsim-damage`, tests/test_extsim_seq.py).
 
 Independent bench: `make bench` (part of `make library`) re-simulates the committed Liberty of every corner with
 its own decks and ngspice (tests/bench), one job per logic cell and corner, at the table's four corners and centre:
