@@ -632,3 +632,38 @@ def test_trimmed_models_match_the_library(kit_flop, spec, tmp_path):
                              fc["margin_ns"])
         b = twins.flop_trial(dut, f, cv, fc, full, tmp_path / cn, "full", "setup", fc["margin_ns"])
         assert a["delay_ns"] == pytest.approx(b["delay_ns"], rel=1e-3), (cn, a, b)
+
+
+def role_crossings(pts, ta, tb):
+    """50 % crossings [(t, +1 rising / -1 falling)] of a role's waveform (level fractions, linear between points)."""
+    t, v = [p[0] for p in pts], [p[1] for p in pts]
+    return twins.crossings(t, v, 0.5, ta, tb)
+
+
+@pytest.mark.parametrize("x", [0.3, 0.05, -0.2])
+def test_flop_scenarios_put_the_edges_where_the_search_says(x, spec):
+    """Each trial's constrained edge sits at x from the related edge (50 % to 50 %) on the side and in the sense
+    the name says: setup/hold by D (hold's D returns after the edge, so Q rising = D falling), recovery/removal by
+    the clear's release, the pulses 50 % to 50 % wide (a pulse narrower than a ramp still crosses at both times)."""
+    fc = twins.flop_conditions(spec, TWINS)
+    f = None
+    for v in (1, 0):
+        w, t2, want, judge, _, tend = twins.flop_scenario("setup", x, f, fc, v)
+        assert role_crossings(w["clock"], t2 - 0.2, t2 + 0.2) == [(pytest.approx(t2), 1)] and want == v
+        assert role_crossings(w["data"], t2 - 2, tend)[-1] == (pytest.approx(t2 - x), 1 if v else -1)
+        w, t2, want, judge, _, _ = twins.flop_scenario("hold", abs(x), f, fc, v)
+        assert role_crossings(w["data"], t2, t2 + 1)[-1] == (pytest.approx(t2 + abs(x)), -1 if v else 1)
+        w, t2, want, judge, _, _ = twins.flop_scenario("mpw_high", abs(x), f, fc, v)
+        assert role_crossings(w["clock"], t2 - 0.5, t2 + 1) == [(pytest.approx(t2), 1),
+                                                                (pytest.approx(t2 + abs(x)), -1)]
+        w, t2, want, judge, _, _ = twins.flop_scenario("mpw_low", abs(x), f, fc, v)
+        assert role_crossings(w["clock"], t2 - 1, t2 + 0.5) == [(pytest.approx(t2 - abs(x)), -1),
+                                                                (pytest.approx(t2), 1)]
+    for kind, at_ in (("recovery", -x), ("removal", x)):
+        w, t2, want, judge, _, _ = twins.flop_scenario(kind, x, f, fc)
+        assert role_crossings(w["reset"], 0.0, 100.0) == [(pytest.approx(t2 + at_), -1)]   # the clear goes false
+        assert (want, judge) == ((1, "switch") if kind == "recovery" else (0, "stay"))
+    for lvl in (0, 1):
+        w, t2, want, judge, ref_pin, _ = twins.flop_scenario("mpw_reset_low", abs(x), f, fc, clk_level=lvl)
+        assert role_crossings(w["reset"], t2 - 0.5, t2 + 1) == [(pytest.approx(t2), 1), (pytest.approx(t2 + abs(x)), -1)]
+        assert ref_pin == "reset" and want == 0 and w["clock"][-1][1] == lvl
