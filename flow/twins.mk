@@ -8,18 +8,26 @@
 
 KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
 export GUARDCELL_KIT_HVL := $(KIT_HVL)
-# our extracted netlists and Magic LEFs (the width in sites) of every logic and sequential cell; a cell not drawn is
-# reported missing
+# our extracted netlists and Magic LEFs (the width in sites) of every logic cell; a cell not drawn is reported missing
 TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
               $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
-              $(foreach c,$(LOGIC) $(SEQUENTIAL),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
-              $(wildcard $(KIT_HVL)/hvl_tt.csv $(KIT_HVL)/hvl_flop_constraints.csv)
+              $(foreach c,$(LOGIC),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done)
+# the sequential cells in the flop bench: a step of their own (their CI stage comes after the logic cells'), with
+# their extractions and LEFs and kit-hvl's tables of the kit's own Liberty figures; none without a sequential cell
+TWIN_FLOP_DONE := $(if $(SEQUENTIAL),$(BUILD)/run/twin_flop.done)
+TWIN_FLOP_DEPS := $(filter-out $(BUILD)/run/ext/% $(BUILD)/run/lef/%,$(TWIN_DEPS)) \
+                  $(foreach c,$(SEQUENTIAL),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
+                  $(wildcard $(KIT_HVL)/hvl_tt.csv $(KIT_HVL)/hvl_flop_constraints.csv)
 
 .PHONY: twins twins-sizing
-twins: $(BUILD)/run/twin.done
+twins: $(BUILD)/run/twin.done $(TWIN_FLOP_DONE)
 $(BUILD)/run/twin.done: $(TWIN_DEPS)
 	@mkdir -p $(dir $@)
-	$(PYTHON) flow/twins.py run
+	$(PYTHON) flow/twins.py run $(LOGIC)
+	touch $@
+$(BUILD)/run/twin_flop.done: $(TWIN_FLOP_DEPS)
+	@mkdir -p $(dir $@)
+	$(PYTHON) flow/twins.py run $(SEQUENTIAL)
 	touch $@
 
 twins-sizing: $(BUILD)/run/twin.done
