@@ -1,8 +1,8 @@
 # Per-cell sign-off: LVS (the cell; for drawn cells, logic and sequential, also the cell between two taps),
-# extraction with parasitics, extracted-function check (logic cells), LEF, LEF check, view equivalence (the cell; for
-# drawn cells also its two arrangements), and for drawn cells the library CDL (lib/guardcell.cdl) checked by both LVS
-# tools: Netgen against the Magic extraction as a block's LVS reads it (lvscdl), KLayout with OpenROAD-flow-scripts'
-# sky130hd deck (lvs_klayout).
+# extraction with parasitics, extracted-function check (logic and sequential cells), LEF, LEF check, view equivalence
+# (the cell; for drawn cells also its two arrangements), and for drawn cells the library CDL (lib/guardcell.cdl)
+# checked by both LVS tools: Netgen against the Magic extraction as a block's LVS reads it (lvscdl), KLayout with
+# OpenROAD-flow-scripts' sky130hd deck (lvs_klayout).
 # Each step and cell runs in build/run/<step>/<cell>/ and writes build/reports/<step>/<cell>.json; the stamp
 # build/run/<step>/<cell>.done records that the step ran (a failing gate still writes its report; the tests and the
 # `lvs`, `ext`, ... targets below fail on it). `make -j2 lvs` runs the cells in parallel.
@@ -13,7 +13,9 @@ SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
 SO_STEPS   := lvs ext extsim lef lefcheck views
 LVS_CELLS  := $(CELLS)
 EXT_CELLS  := $(DRAWN)
-EXTSIM_CELLS := $(LOGIC)
+# the extracted-function check: logic cells (their functions) and sequential cells (SEQUENTIAL, kind = "sequential":
+# the input sequence of their [ff] table)
+EXTSIM_CELLS := $(LOGIC) $(SEQUENTIAL)
 LEF_CELLS  := $(CELLS)
 VIEW_CELLS := $(CELLS)
 # the extracted-function check drives every input through the spec's driving cell ([block.sdc] driving_cell): its
@@ -111,6 +113,22 @@ signoff: lvs ext extsim lef lefcheck views lvs-klayout
 .PHONY: rail-damage
 rail-damage: $(EXT_DONE) flow/rail_damage.py tests/cases/rail_damage.toml $(SO_COMMON)
 	$(PYTHON) flow/rail_damage.py
+
+# must-fail cases of the sequential extracted-function check (flow/extsim_damage.py): each patch under
+# tests/cases/extsim_damage/<cell>/ applied to a copy of the cell's schematic must fail it, the unpatched copy pass,
+# a garbled and a missing netlist stop it -> build/reports/damage/extsim_<cell>_<case>.json
+EXTDMG_DONE := $(foreach c,$(SEQUENTIAL),$(BUILD)/run/extsim_damage/$(c).done)
+define extdmg_rule
+$(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice flow/extsim_damage.py \
+                                      $(wildcard tests/cases/extsim_damage/$(1)/*.patch) \
+                                      $(EXT_DRIVER:%=$(BUILD)/run/ext/%.done) $(SO_COMMON)
+	@mkdir -p $$(dir $$@)
+	@$(PYTHON) flow/extsim_damage.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
+endef
+$(foreach c,$(SEQUENTIAL),$(eval $(call extdmg_rule,$(c))))
+.PHONY: extsim-damage
+extsim-damage: $(EXTDMG_DONE)
+library: $(EXTDMG_DONE)
 
 # lib/guardcell.lef and lib/guardcell_site.lef are committed: refresh them from the regenerated ones
 lef-update: $(BUILD)/lef/guardcell.lef

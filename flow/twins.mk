@@ -1,4 +1,5 @@
-# Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets). flow/twins.py extracts each twin's GDS with
+# Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets), and the sequential cells beside theirs in
+# the flop bench (CLK->Q, setup and the other constraints; its kit Liberty figures from kit-hvl's tables). flow/twins.py extracts each twin's GDS with
 # Magic through the same flow/magic/ext.tcl as ours (build/run/twin/kit/<cell>/), runs its own ngspice bench on both
 # (build/run/twin/), writes build/reports/twin/<cell>.json and regenerates the committed docs/twins.md. It is the one
 # step that extracts and simulates the kit's cells: the XOR comparison below and the tests read its extractions and
@@ -11,12 +12,22 @@ export GUARDCELL_KIT_HVL := $(KIT_HVL)
 TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
               $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
               $(foreach c,$(LOGIC),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done)
+# the sequential cells in the flop bench: a step of their own (their CI stage comes after the logic cells'), with
+# their extractions and LEFs and kit-hvl's tables of the kit's own Liberty figures; none without a sequential cell
+TWIN_FLOP_DONE := $(if $(SEQUENTIAL),$(BUILD)/run/twin_flop.done)
+TWIN_FLOP_DEPS := $(filter-out $(BUILD)/run/ext/% $(BUILD)/run/lef/%,$(TWIN_DEPS)) \
+                  $(foreach c,$(SEQUENTIAL),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done) \
+                  $(wildcard $(KIT_HVL)/hvl_tt.csv $(KIT_HVL)/hvl_flop_constraints.csv)
 
 .PHONY: twins twins-sizing
-twins: $(BUILD)/run/twin.done
+twins: $(BUILD)/run/twin.done $(TWIN_FLOP_DONE)
 $(BUILD)/run/twin.done: $(TWIN_DEPS)
 	@mkdir -p $(dir $@)
-	$(PYTHON) flow/twins.py run
+	$(PYTHON) flow/twins.py run $(LOGIC)
+	touch $@
+$(BUILD)/run/twin_flop.done: $(TWIN_FLOP_DEPS)
+	@mkdir -p $(dir $@)
+	$(PYTHON) flow/twins.py run $(SEQUENTIAL)
 	touch $@
 
 twins-sizing: $(BUILD)/run/twin.done
