@@ -22,7 +22,8 @@ BLOCKS = blockflow.blocks()
 TIMING = sorted(c for c, v in SPEC["corners"].items() if "timing" in v.get("use", []))
 LIB = pathlib.Path(os.environ.get("BLOCK_LIB", ROOT / "lib"))   # the views the block was built from
 LOGIC_CELLS = {n for n, c in session.cell_intents().items() if c.get("kind") == "logic"}   # cells/ by kind
-NOT_LOGIC = sorted(n for n, c in session.cell_intents().items() if c.get("kind") != "logic")
+# cells abc must not use: neither logic nor sequential (tap, fill: dfflibmap maps the sequential ones)
+NOT_LOGIC = sorted(n for n, c in session.cell_intents().items() if c.get("kind") not in ("logic", "sequential"))
 DRC_CHECKS = ["drc_magic", "drc_mr", "drc_lydrc", "drc_table"]   # the cells' checkers (flow/klayout/drc_run.py)
 
 

@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from conftest import BUILD, INTENTS, ROOT
+from conftest import BUILD, INTENTS, ROOT, SPEC_PATH
 
 sys.path.insert(0, str(ROOT / "flow"))
 import ci_budget  # noqa: E402
@@ -34,9 +34,16 @@ def _records(tmp_path, costs, pytest_cpu=100.0):
     return d
 
 
-def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path):
-    """The sequential kind (no built cell) is the costliest logic cell's cost times its factor, whichever order."""
+def test_costliest_cell_prices_the_sequential_kind_either_way(tmp_path, monkeypatch):
+    """A kind with no built cell (here the sequential kind, in a cells folder holding every built cell but the sequential ones) is the
+    costliest logic cell's cost times its factor, whichever order."""
     assume = ci_budget._toml(ci_budget.ASSUME)["kind"]["sequential"]["factor_over_costliest_logic_cell"]
+    root = tmp_path / "root"
+    for c in (c for c, i in INTENTS.items() if i.get("kind") != "sequential"):
+        (root / "cells" / c).mkdir(parents=True)
+        (root / "cells" / c / "cell.toml").write_text("")
+    monkeypatch.setattr(ci_budget, "ROOT", root)
+    monkeypatch.setenv("GUARDCELL_SPEC", str(SPEC_PATH))
     for order in (LOGIC, list(reversed(LOGIC))):
         costs = {c: 10.0 * (k + 1) for k, c in enumerate(order)}
         # the planted record books half the test CPU (5 s) to LOGIC[0]: small beside the spread of the cells' costs,
@@ -57,7 +64,9 @@ def test_corner_factor_and_missing_cells(tmp_path):
     m = b["measured"]
     assert m["spec_corners"] >= len(m["liberty_corners"])
     assert b["cells"][LOGIC[0]]["at_all_corners_s"] == pytest.approx(30.0 * m["spec_corners"] / len(m["liberty_corners"]))
-    assert "dfrtp_1" in b["missing_cells"] and "inv_1" not in b["missing_cells"]
+    unbuilt = [c for c in ci_budget._toml(ci_budget.MISSION)["cells"] if not (ROOT / "cells" / c).is_dir()]
+    assert unbuilt, "every cell of the mission is built: this case needs another unbuilt cell"
+    assert set(b["missing_cells"]) == set(unbuilt) and "inv_1" not in b["missing_cells"]
     assert b["projected_cpu_s"] > b["now_at_all_corners_s"]
 
 

@@ -1,5 +1,7 @@
 # Assumptions of the CI budget's projection (flow/ci_budget.py) for kinds of cell that have no built cell to measure.
-# Each: the factor over the costliest built logic cell's measured cost, and why.
+# Each: the factor over the costliest built logic cell's measured cost, and why. A kind with a built cell is priced
+# by its own records instead (the sequential kind by guardcell__dfrtp_1's since it is built; the row stays for a
+# cells folder without it, as tests/test_ci_budget.py plants).
 
 [kind.sequential]
 factor_over_costliest_logic_cell = 4.0
