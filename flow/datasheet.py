@@ -87,16 +87,13 @@ def liberty_corners(spec):
 
 
 def cell_folders():
-    """{folder: intent} of every cell folder (cells/<cell>/cell.toml), sorted by folder; sequential cells have no
-    Liberty yet (gc-char reads kinds tap, fill and logic), so no page: tests/test_datasheets.py still asks for one."""
+    """{folder: intent} of every cell folder (cells/<cell>/cell.toml), sorted by folder."""
     out = {}
     for t in sorted((ROOT / "cells").glob("*/cell.toml")):
         try:
-            c = signoff.load_cell(t.parent.name)
+            out[t.parent.name] = signoff.load_cell(t.parent.name)
         except signoff.StepError as e:
             raise DatasheetError(str(e)) from None
-        if c["kind"] != "sequential":
-            out[t.parent.name] = c
     return out
 
 
@@ -212,8 +209,104 @@ def middle(path, lib, table, where):
 # ------------------------------------------------------------------------------------------------------------
 # the page of one cell
 def function_text(intent):
+    ff = intent.get("ff")
+    if ff:
+        # a sequential cell: the state of its [ff] table and the output's function of it
+        return (f"{intent['outputs'][0]} = {intent['function']}; {ff['state'][0]} <= {ff['next_state']} on "
+                f"{ff['clocked_on']} rising, {ff['state'][0]} = 0 while {ff['clear']}")
     fns = intent.get("functions", {})
     return ", ".join(f"{o} = {f}" for o, f in fns.items())
+
+
+# a sequential cell's timing groups (Liberty timing_type) and what the page calls them
+SEQ_ARCS = (("rising_edge", "{rp} rise -> {out}"), ("clear", "{rp} fall -> {out} (clear)"))
+SEQ_CONSTRAINTS = (("setup_rising", "setup"), ("hold_rising", "hold"), ("recovery_rising", "recovery"),
+                   ("removal_rising", "removal"))
+
+
+def seq_timing(intent, libs, units):
+    """A sequential cell's timing: its output arcs (delay, transition and, where the Liberty has one, energy at the
+    middle point), the constraints at the middle of their tables and the minimum pulse widths, every corner."""
+    name, corners = intent["name"], list(libs)
+    corner_list = " / ".join(f"`{c}`" for c in corners)
+    first_path, first_lib = libs[corners[0]]
+    out = ["## Timing and energy at the middle table point", "",
+           f"Each entry: {corner_list}. The Liberty's {thresholds(first_path, first_lib)}; energy = internal_power "
+           "(the Liberty header says what it counts).", "",
+           f"| arc | point | delay ({units['time_unit']}) | transition ({units['time_unit']}) | energy ({units['energy']}) |",
+           "|---|---|---|---|---|"]
+    for o in intent["outputs"]:
+        for ttype, label in SEQ_ARCS:
+            rows, point = {}, None
+            for c in corners:
+                path, lib = libs[c]
+                pin = liberty_cell(path, lib, name).group("pin", o)
+                ts = [t for t in (pin.groups("timing") if pin else []) if t.attr("timing_type") == ttype]
+                if len(ts) != 1:
+                    raise DatasheetError(f"{rel(path)}: cell {name} pin {o}: {len(ts)} timing groups of type {ttype}")
+                t, rp = ts[0], ts[0].attr("related_pin")
+                where = f"cell {name} pin {o} timing {rp} ({ttype})"
+                ip = L.internal_power(pin, rp)
+                for edge in ("rise", "fall"):
+                    if t.group(f"cell_{edge}") is None:
+                        continue
+                    d, p1, p2 = middle(path, lib, t.group(f"cell_{edge}"), f"{where} cell_{edge}")
+                    tr, _, _ = middle(path, lib, t.group(f"{edge}_transition"), f"{where} {edge}_transition")
+                    e = (middle(path, lib, ip.group(f"{edge}_power"), f"{where} internal_power {edge}_power")[0]
+                         if ip is not None and ip.group(f"{edge}_power") is not None else None)
+                    point = point or (p1[0], p2[0])
+                    rows.setdefault((label.format(rp=rp, out=o), edge), []).append((d, tr, e))
+            for (arc, edge), vals in rows.items():
+                if len(vals) != len(corners):
+                    raise DatasheetError(f"cell {name}: arc {arc} {edge} not in every corner's Liberty")
+                en = slash(num(v[2]) for v in vals) if all(v[2] is not None for v in vals) else "-"
+                out.append(f"| {arc} {edge} | ({point[0]:g}, {point[1]:g}) | {slash(num(v[0]) for v in vals)} | "
+                           f"{slash(num(v[1]) for v in vals)} | {en} |")
+    out += ["", f"## Constraints ({units['time_unit']})", "",
+            "At the middle of each table (related pin transition, constrained pin transition); the Liberty header "
+            f"states the criterion. Each entry: {corner_list}.", "",
+            "| pin | constraint | related | point | rise_constraint | fall_constraint |", "|---|---|---|---|---|---|"]
+    for p in intent["inputs"]:
+        for ttype, label in SEQ_CONSTRAINTS:
+            vals, point, rp = {"rise": [], "fall": []}, None, None
+            for c in corners:
+                path, lib = libs[c]
+                pin = liberty_cell(path, lib, name).group("pin", p)
+                ts = [t for t in (pin.groups("timing") if pin else []) if t.attr("timing_type") == ttype]
+                if not ts:
+                    break
+                if len(ts) != 1:
+                    raise DatasheetError(f"{rel(path)}: cell {name} pin {p}: {len(ts)} timing groups of type {ttype}")
+                rp = ts[0].attr("related_pin")
+                for edge in ("rise", "fall"):
+                    g = ts[0].group(f"{edge}_constraint")
+                    if g is not None:
+                        v, p1, p2 = middle(path, lib, g, f"cell {name} pin {p} {ttype} {edge}_constraint")
+                        vals[edge].append(v)
+                        point = point or (p1[0], p2[0])
+            if rp is None:
+                continue
+            cols = [slash(num(v) for v in vals[e]) if len(vals[e]) == len(corners) else "-" for e in ("rise", "fall")]
+            out.append(f"| {p} | {label} | {rp} | ({point[0]:g}, {point[1]:g}) | {cols[0]} | {cols[1]} |")
+    widths = []
+    for p in intent["inputs"]:
+        for key in ("min_pulse_width_high", "min_pulse_width_low"):
+            vals = []
+            for c in corners:
+                path, lib = libs[c]
+                pin = liberty_cell(path, lib, name).group("pin", p)
+                v = pin.attr(key) if pin is not None else None
+                if v is not None:
+                    vals.append(float(v))
+            if vals:
+                if len(vals) != len(corners):
+                    raise DatasheetError(f"cell {name} pin {p}: {key} not in every corner's Liberty")
+                widths.append(f"| {p} | {key} | {slash(num(v) for v in vals)} |")
+    if widths:
+        out += ["", f"Minimum pulse widths ({units['time_unit']}; each entry {corner_list}):", "",
+                "| pin | attribute | value |", "|---|---|---|"] + widths
+    out.append("")
+    return out
 
 
 def input_states(inputs):
@@ -317,7 +410,10 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
     out.append("")
 
     corner_list = " / ".join(f"`{c}`" for c in corners)
-    if intent["outputs"]:
+    if intent["outputs"] and intent["kind"] == "sequential":
+        out += seq_timing(intent, libs, units)
+        points = set()
+    if intent["outputs"] and intent["kind"] != "sequential":
         rows = arc_rows(intent, libs)
         points = {pt for r in rows.values() for pt in r["points"]}
         out += ["## Timing and energy at the middle table point", ""]
@@ -349,7 +445,9 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
         if over:
             out += ["", f"The middle load is above the max_capacitance of {', '.join(over)} (below) at some corner: "
                         f"the entries are the table's, outside the load STA allows."]
-        out += ["", f"## Pin capacitance and output limit ({units['cap']})", "",
+        out.append("")
+    if intent["outputs"]:
+        out += [f"## Pin capacitance and output limit ({units['cap']})", "",
                 "| pin | figure | " + " | ".join(f"`{c}`" for c in corners) + " |",
                 "|---|---|" + "---|" * len(corners)]
         for p in intent["inputs"]:
@@ -374,6 +472,9 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
     else:
         out += ["No signal pins: no timing, energy or pin capacitance.", ""]
 
+    if intent["kind"] == "sequential":
+        out += seq_leakage(intent, libs, cells, units)
+        return "\n".join(out)
     # leakage: one row per input state (its `when` group found by evaluating it), the outputs' values beside
     out += [f"## Leakage ({units['leakage_power_unit']})", "",
             "| " + " | ".join(intent["inputs"] + intent["outputs"]) + (" | " if intent["inputs"] else "| ") +
@@ -397,6 +498,35 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
     out.append(f"| {lead} | " + " | ".join(num(v) for v in vals) + " |")
     out.append("")
     return "\n".join(out)
+
+
+def seq_leakage(intent, libs, cells, units):
+    """A sequential cell's leakage: one row per state of its inputs and its state variable (every combination the
+    cell can hold: with the clear true the state is 0), each row's `when` group found by evaluating it."""
+    name, corners = intent["name"], list(libs)
+    state = intent["ff"]["state"][0]
+    var = intent["inputs"] + [state]
+    out = [f"## Leakage ({units['leakage_power_unit']})", "",
+           "| " + " | ".join(var + intent["outputs"]) + " | " + " | ".join(f"`{c}`" for c in corners) + " |",
+           "|" + "---|" * (len(var) + len(intent["outputs"]) + len(corners))]
+    for st in input_states(var):
+        if st[state] and L.eval_bool(intent["ff"]["clear"], st):
+            continue  # the clear holds the state at 0
+        vals = []
+        for c in corners:
+            hits = [g for g in cells[c].groups("leakage_power") if g.attr("when") is not None
+                    and L.eval_bool(g.attr("when"), st)]
+            if len(hits) != 1:
+                raise DatasheetError(f"{rel(libs[c][0])}: cell {name}: {len(hits)} leakage_power groups for "
+                                     f"the state {' '.join(f'{k}={v}' for k, v in st.items())} (expected 1)")
+            vals.append(attr_float(libs[c][0], hits[0], "value", f"cell {name} leakage_power {hits[0].attr('when')}"))
+        outs = [str(int(L.eval_bool(intent["function"], st))) for _ in intent["outputs"]]
+        out.append("| " + " | ".join([str(v) for v in st.values()] + outs + [num(v) for v in vals]) + " |")
+    vals = [attr_float(libs[c][0], cells[c], "cell_leakage_power", f"cell {name}") for c in corners]
+    out.append("| " + " | ".join(["cell_leakage_power"] + [""] * (len(var) + len(intent["outputs"]) - 1)) + " | " +
+               " | ".join(num(v) for v in vals) + " |")
+    out.append("")
+    return out
 
 
 def index_page(lib_name, folders, pages_info, libs):
