@@ -412,3 +412,223 @@ def maxcap_pin_check(lib, pin_group, where, ceiling, max_tr):
         fails.append(f"{where}: max_capacitance {mc:g}, expected {want:g} (ceiling {ceiling:g}, transition reaches "
                      f"{max_tr:g} ns at {'no load in the table' if c is None else f'{c:g} pF'})")
     return fails
+
+
+# ----------------------------------------------------------------------------------------- sequential cells
+# (tests/bench/seq.py measures; these compare. Tables are indexed by the positions the bench recorded.)
+SEQ_ARC_TABLES = {"rising_edge": ("cell_rise", "cell_fall", "rise_transition", "fall_transition"),
+                  "clear": ("cell_fall", "fall_transition")}
+SEQ_SENSE = {"rising_edge": "non_unate", "clear": "positive_unate"}
+
+
+def _entry(tab, at):
+    """A table entry at positions `at` ([i] of a 1-D table's one row, [i, j] of a 2-D one)."""
+    return tab[0][at[0]] if len(at) == 1 else tab[at[0]][at[1]]
+
+
+def _timing_by_type(pg, related, ttype):
+    gs = [t for t in pg.groups("timing") if t.attr("related_pin") == related and t.attr("timing_type") == ttype]
+    return gs[0] if len(gs) == 1 else None
+
+
+def seq_check(lib_path, name, r, rel, abs_ns, con_abs_ns):
+    """Compare a sequential cell of a Liberty with the sequential bench's measurements r (seq.SeqBench.run):
+    CLK->Q and RESET_B->Q tables (rel or abs_ns) and timing_sense, Q's internal power and the CLK pin's (rel), the
+    constraint tables, min_pulse_width_* (rel or con_abs_ns), pin capacitance, leakage per `when` (the inputs and
+    the state) and cell_leakage_power (rel); every table index the bench used equals the Liberty's; every timing
+    and internal_power group and every constraint table of the Liberty's cell must be one the bench simulated."""
+    lib = L.read(lib_path)
+    cg = lib.group("cell", name)
+    if cg is None:
+        return [f"{name} is not in {lib_path}"]
+    fails = []
+    out = r["output"]
+    og = cg.group("pin", out)
+    if og is None:
+        return [f"{name}: no output pin {out}"]
+    # the storage the bench simulated (the cell's intent, recorded in r["ff"]): a Liberty stating another one
+    # describes another cell than the figures below
+    ff = cg.group("ff")
+    want = r.get("ff", {})
+    got = {k: ff.attr(k) for k in ("clocked_on", "next_state", "clear")} if ff is not None else None
+    if ff is None or ff.args != want.get("state") or got != {k: want.get(k) for k in got}:
+        fails.append(f"{name}: ff {None if ff is None else ff.args} {got}, the bench simulated {want}")
+    if og.attr("function") != (want.get("state") or [None])[0]:
+        fails.append(f"{name} pin {out}: function {og.attr('function')!r}, the bench simulated the state "
+                     f"{(want.get('state') or [None])[0]!r}")
+    if len(og.groups("internal_power")) != len({a["related"] for a in r["arcs"] if a["type"] == "rising_edge"}):
+        fails.append(f"{name} pin {out}: {len(og.groups('internal_power'))} internal_power groups, the bench "
+                     f"simulated one per clock")
+
+    def index_ok(t, want, what):
+        i1, i2 = L.table_index(lib, t)
+        got = [i1] if len(want) == 1 else [i1, i2]
+        if [[round(x, 12) for x in v] for v in got] != [[round(x, 12) for x in v] for v in want]:
+            fails.append(f"{what}: index {got}, the bench simulated {want}")
+            return False
+        return True
+
+    # the output's arcs and Q's internal power
+    nldm = [r["index"][0], r["index"][1]]
+    done = set()
+    for a in r["arcs"]:
+        arc = f"{name} {a['related']}->{out} {a['type']}"
+        tg = _timing_by_type(og, a["related"], a["type"])
+        if tg is None:
+            fails.append(f"{arc}: not one timing group")
+            continue
+        done.add((out, a["related"], a["type"]))
+        if tg.attr("timing_sense") != SEQ_SENSE[a["type"]]:
+            fails.append(f"{arc}: timing_sense {tg.attr('timing_sense')}, the bench's Q edges make it "
+                         f"{SEQ_SENSE[a['type']]}")
+        tabs = [(k, tg, abs_ns) for k in SEQ_ARC_TABLES[a["type"]]]
+        if a["type"] == "rising_edge":
+            ip = L.internal_power(og, a["related"])
+            if ip is None:
+                fails.append(f"{arc}: no internal_power group")
+            else:
+                tabs += [(k, ip, 0.0) for k in POWER_TABLES]
+        for kind, g, ab in tabs:
+            t = g.group(kind)
+            if t is None:
+                fails.append(f"{arc}: no {kind}")
+                continue
+            if not index_ok(t, nldm, f"{arc} {kind}"):
+                continue
+            v = _entry(t.table(), a["at"])
+            if not within(a[kind], v, rel, ab):
+                i, j = a["at"]
+                fails.append(f"{arc} {kind}[{i}][{j}]: Liberty {v:g} vs bench {a[kind]:g} "
+                             f"(tol {tolerance(a[kind], rel, ab):g})")
+    # constraints
+    cidx = [r["constraint_index"], r["constraint_index"]]
+    ctabs = set()
+    for c in r["constraints"]:
+        what = f"{name} {c['pin']} {c['type']} {c['table']}"
+        pg = cg.group("pin", c["pin"])
+        tg = _timing_by_type(pg, c["related"], c["type"]) if pg is not None else None
+        t = tg.group(c["table"]) if tg is not None else None
+        if t is None:
+            fails.append(f"{what}: not in the Liberty")
+            continue
+        done.add((c["pin"], c["related"], c["type"]))
+        ctabs.add((c["pin"], c["type"], c["table"]))
+        if not index_ok(t, cidx, what):
+            continue
+        v = _entry(t.table(), c["at"])
+        if not within(c["value"], v, rel, con_abs_ns):
+            i, j = c["at"]
+            fails.append(f"{what}[{i}][{j}]: Liberty {v:g} vs bench {c['value']:g} "
+                         f"(tol {tolerance(c['value'], rel, con_abs_ns):g})")
+    for m in r["mpw"]:
+        pg = cg.group("pin", m["pin"])
+        v = _num(pg.attr(m["attr"])) if pg is not None else None
+        if v is None:
+            fails.append(f"{name} {m['pin']} {m['attr']}: not in the Liberty")
+        elif not within(m["value"], v, rel, con_abs_ns):
+            fails.append(f"{name} {m['pin']} {m['attr']}: Liberty {v:g} vs bench {m['value']:g} (the largest over "
+                         f"{sorted(m['states'])}; tol {tolerance(m['value'], rel, con_abs_ns):g})")
+    # the CLK pin's internal power (Q steady), each `when`
+    ppins = set()
+    for p in r["clk_power"]:
+        what = f"{name} pin {p['pin']} internal_power when {p['when']!r}"
+        pg = cg.group("pin", p["pin"])
+        g = next((x for x in (pg.groups("internal_power") if pg is not None else []) if x.attr("when") == p["when"]),
+                 None)
+        if g is None:
+            fails.append(f"{what}: not in the Liberty")
+            continue
+        ppins.add((p["pin"], p["when"]))
+        want = [p["index"][0]] if p["index"][1] is None else p["index"]
+        for kind in POWER_TABLES:
+            t = g.group(kind)
+            if t is None:
+                fails.append(f"{what}: no {kind}")
+                continue
+            if not index_ok(t, want, f"{what} {kind}"):
+                continue
+            v = _entry(t.table(), p["at"])
+            if not within(p[kind], v, rel):
+                fails.append(f"{what} {kind}{p['at']}: Liberty {v:g} vs bench {p[kind]:g} "
+                             f"(tol {tolerance(p[kind], rel):g})")
+    # every group of the Liberty's cell is one the bench simulated
+    for pg in cg.groups("pin"):
+        for tg in pg.groups("timing"):
+            k = (pg.name(), tg.attr("related_pin"), tg.attr("timing_type"))
+            if k not in done:
+                fails.append(f"{name} pin {k[0]} timing {k[1]} {k[2]}: a timing group the bench did not simulate")
+                continue
+            for t in tg.groups():
+                if k[2] in SEQ_ARC_TABLES and t.kind not in SEQ_ARC_TABLES[k[2]]:
+                    fails.append(f"{name} {k[1]}->{k[0]} {k[2]}: {t.kind}, a table the bench did not simulate")
+                if k[2] not in SEQ_ARC_TABLES and (pg.name(), k[2], t.kind) not in ctabs:
+                    fails.append(f"{name} pin {k[0]} {k[2]} {t.kind}: a table the bench did not simulate")
+        for g in pg.groups("internal_power"):
+            if pg.name() == out:
+                if g.attr("related_pin") not in [a["related"] for a in r["arcs"] if a["type"] == "rising_edge"]:
+                    fails.append(f"{name} pin {out} internal_power related {g.attr('related_pin')}: not simulated")
+            elif (pg.name(), g.attr("when")) not in ppins:
+                fails.append(f"{name} pin {pg.name()} internal_power when {g.attr('when')!r}: not simulated")
+    # capacitance at the bench's point
+    for pin, (cr, cf) in r["caps"].items():
+        pg = cg.group("pin", pin)
+        if pg is None:
+            fails.append(f"{name}: no pin {pin}")
+            continue
+        for k, ref in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
+            v = _num(pg.attr(k))
+            if v is None or not within(ref, v, rel):
+                fails.append(f"{name} pin {pin} {k}: Liberty {pg.attr(k)} vs bench {ref:g} "
+                             f"(at {r['cap_at'][0]} ns, {r['cap_at'][1]} pF)")
+    ins = [p.name() for p in cg.groups("pin") if p.attr("direction") == "input"]
+    if sorted(ins) != sorted(r["caps"]):
+        fails.append(f"{name}: input pins {ins}, the bench measured {sorted(r['caps'])}")
+    # leakage per state: the `when` of each group names exactly one of the bench's states
+    states = [x["state"] for x in r["leak"]]
+    seen = []
+    for lg in cg.groups("leakage_power"):
+        w = lg.attr("when")
+        try:
+            hit = [k for k, st in enumerate(states) if L.eval_bool(w, st)]
+        except (KeyError, ValueError, IndexError, TypeError):
+            hit = []
+        if len(hit) != 1:
+            fails.append(f"{name} leakage when {w!r}: matches {len(hit)} of the bench's states, not one")
+            continue
+        seen.append(hit[0])
+        v, ref = _num(lg.attr("value")), r["leak"][hit[0]]["nW"]
+        if v is None or not within(ref, v, rel):
+            fails.append(f"{name} leakage when {w!r}: Liberty {lg.attr('value')} nW vs bench {ref:g} nW")
+    if sorted(seen) != list(range(len(states))):
+        fails.append(f"{name}: leakage states not named once by a `when`: "
+                     f"{[states[k] for k in range(len(states)) if seen.count(k) != 1]}")
+    mean = statistics.fmean(x["nW"] for x in r["leak"])
+    v = _num(cg.attr("cell_leakage_power"))
+    if v is None or not within(mean, v, rel):
+        fails.append(f"{name} cell_leakage_power: Liberty {cg.attr('cell_leakage_power')} vs bench mean {mean:g}")
+    return fails
+
+
+def seq_worst_ratio(lib_path, name, r, rel, abs_ns, con_abs_ns):
+    """The largest |Liberty - bench| / tolerance over the constraint tables, pulse widths and the output's timing
+    tables the bench measured (inf where the Liberty lacks one)."""
+    cg = L.read(lib_path).group("cell", name)
+    if cg is None:
+        return float("inf")
+    w = 0.0
+    og = cg.group("pin", r["output"])
+    items = [(_timing_by_type(og, a["related"], a["type"]), k, a["at"], a[k], abs_ns)
+             for a in r["arcs"] for k in SEQ_ARC_TABLES[a["type"]]]
+    items += [(_timing_by_type(cg.group("pin", c["pin"]), c["related"], c["type"]) if cg.group("pin", c["pin"])
+               else None, c["table"], c["at"], c["value"], con_abs_ns) for c in r["constraints"]]
+    for g, k, at, ref, ab in items:
+        t = g.group(k) if g is not None else None
+        if t is None:
+            return float("inf")
+        w = max(w, abs(_entry(t.table(), at) - ref) / tolerance(ref, rel, ab))
+    for m in r["mpw"]:
+        v = _num(cg.group("pin", m["pin"]).attr(m["attr"])) if cg.group("pin", m["pin"]) else None
+        if v is None:
+            return float("inf")
+        w = max(w, abs(v - m["value"]) / tolerance(m["value"], rel, con_abs_ns))
+    return w

@@ -95,3 +95,88 @@ def r_index(lib, cg):
         for t in o.groups("timing"):
             return L.table_index(lib, t.group("cell_rise"))
     raise KeyError(f"{cg.name()}: no timing group")
+
+
+# ------------------------------------------------------------------------------------------------ sequential cells
+def _seq_group(cg, case, ttype=None):
+    """The case's timing group (pin, related if named, timing_type) or, for type = internal_power, Q's
+    internal_power group of `related`."""
+    pg = cg.group("pin", case["pin"])
+    ttype = ttype or case["type"]
+    if ttype == "internal_power":
+        g = L.internal_power(pg, case["related"])
+    else:
+        gs = [t for t in pg.groups("timing") if t.attr("timing_type") == ttype
+              and ("related" not in case or t.attr("related_pin") == case["related"])]
+        g = gs[0] if len(gs) == 1 else None
+    if g is None:
+        raise KeyError(f"{case['id']}: no {ttype} group on pin {case['pin']}")
+    return g
+
+
+def _swap(a, b):
+    ta, tb = a.table(), b.table()
+    a.set_table(tb)
+    b.set_table(ta)
+
+
+def seq_damage(case, lib_path, name, r, other_lib_path=None):
+    """The Liberty at lib_path with a sequential case of tests/cases/seq_bench.toml applied to cell `name` (a
+    liberty.Group); r = the bench's measurements of that corner (the cases that write the bench's own figures)."""
+    lib = L.read(lib_path)
+    cg = L.cell(lib, name)
+    op = case["op"]
+    if op == "swap_timing_type":
+        a, b = (_seq_group(cg, case, t) for t in case["types"])
+        a.set_attr("timing_type", case["types"][1])
+        b.set_attr("timing_type", case["types"][0])
+    elif op == "swap_tables":
+        g = _seq_group(cg, case)
+        _swap(*(g.group(k) for k in case["tables"]))
+    elif op == "copy_table":
+        src = _seq_group(cg, case, case["from_type"]).group(case["table"])
+        _seq_group(cg, case).group(case["table"]).set_table(src.table())
+    elif op == "other_corner":
+        other = L.cell(L.read(other_lib_path), name)
+        og = _seq_group(other, case)
+        g = _seq_group(cg, case)
+        for k in case["tables"]:
+            g.group(k).set_table(og.group(k).table())
+    elif op == "scale_table":
+        t = _seq_group(cg, case).group(case["table"])
+        t.set_table([[x * case["factor"] for x in row] for row in t.table()])
+    elif op == "scale_attr":
+        pg = cg.group("pin", case["pin"])
+        pg.set_attr(case["attr"], L.fmt(float(pg.attr(case["attr"])) * case["factor"]))
+    elif op == "mpw_least":
+        m, = [m for m in r["mpw"] if (m["pin"], m["attr"]) == (case["pin"], case["attr"])]
+        cg.group("pin", case["pin"]).set_attr(case["attr"], L.fmt(min(s["value"] for s in m["states"].values())))
+    elif op == "clear_best":
+        trials = r["clear_side"]["trials"]
+        best = min(trials.values())
+        related = next(a["related"] for a in r["arcs"] if a["type"] == "clear")
+        t = _seq_group(cg, {"id": case["id"], "pin": r["output"], "related": related, "type": "clear"}).group(
+            "cell_fall")
+        rows = t.table()
+        rows[len(rows) // 2][len(rows[0]) // 2] = best
+        t.set_table(rows)
+    elif op == "set_ff":
+        cg.group("ff").set_attr(case["attr"], case["value"])
+    elif op == "swap_power":
+        g = cg.group("pin", case["pin"]).groups("internal_power")[0]
+        _swap(g.group("rise_power"), g.group("fall_power"))
+    elif op == "swap_when":
+        groups = cg.groups("leakage_power")
+        hit = []
+        for st in case["states"]:
+            gs = [g for g in groups if L.eval_bool(g.attr("when"), st)]
+            if len(gs) != 1:
+                raise KeyError(f"{case['id']}: {len(gs)} leakage groups of state {st}")
+            hit.append(gs[0])
+        a, b = hit
+        va, vb = a.attr("value"), b.attr("value")
+        a.set_attr("value", vb)
+        b.set_attr("value", va)
+    else:
+        raise ValueError(op)
+    return lib

@@ -201,7 +201,8 @@ def templates(lib):
     out = {}
     for kind in ("lu_table_template", "power_lut_template"):
         for t in lib.groups(kind):
-            out[t.name()] = (floats(t.complex("index_1")), floats(t.complex("index_2")))
+            # a 1-D template (a clock pin's power by its transition) has no index_2
+            out[t.name()] = (floats(t.complex("index_1")), floats(t.complex("index_2") or []))
     return out
 
 

@@ -188,12 +188,64 @@ def main():
             worst = f"{rep['figure']:.3f}" if isinstance(rep.get("figure"), float) else "-"
             lines.append(f"| {short} | {c} | {'FAIL' if fails else 'PASS'} | {worst} | {rep.get('netlist') or '-'} | "
                          f"{rep.get('seconds', 0.0):.1f} | {'; '.join(fails[:3]) or '-'} |")
+    # 6. sequential cells: the bench's own figures beside the Liberty's, from the build's reports
+    seq_rows = []
+    rel, abs_ns, con_abs = session.seq_tolerance() if session.sequential_cells() else (None, None, None)
+    for short, name in session.sequential_cells():
+        for c in session.liberty_corners():
+            rep = session.read_seq_report(short, c)
+            r = rep["results"]
+            fails = rep["fails"] if r is None else checks.seq_check(
+                session.LIB_DIR / session.lib_name(c), name, r, rel, abs_ns, con_abs)
+            lines.append(f"| {short} | {c} | {'FAIL' if fails else 'PASS'} | "
+                         f"{rep['figure'] if isinstance(rep.get('figure'), float) else '-'} | {rep.get('netlist') or '-'} | "
+                         f"{rep.get('seconds', 0.0):.1f} ({rep.get('transients') or 0} transients) | "
+                         f"{'; '.join(fails[:3]) or '-'} |")
+            if r is not None:
+                seq_rows.append((short, c, seq_figures(session.LIB_DIR / session.lib_name(c), name, r)))
+    if seq_rows:
+        lines += ["", "## sequential cells: bench / Liberty at the tables' centre (ns)", "",
+                  "constraints at (related, constrained transition) = (0.4, 0.4) ns, Q load 0.01 pF; pulse widths "
+                  "with 0.4 ns edges; CLK->Q and RESET_B->Q at (0.4 ns, 0.01 pF).", "",
+                  "| cell | corner | " + " | ".join(k for k, _, _ in seq_rows[0][2]) + " |",
+                  "|---|---|" + "---|" * len(seq_rows[0][2])]
+        for short, c, figs in seq_rows:
+            lines.append(f"| {short} | {c} | " + " | ".join(
+                f"{b:.4f} / {'-' if lv is None else f'{lv:.4f}'}" for _, b, lv in figs) + " |")
     text = "\n".join(lines) + "\n"
     (REP / "char").mkdir(parents=True, exist_ok=True)
     (REP / "char" / "summary.md").write_text(text)
     (REP / "char" / "summary.json").write_text(json.dumps(summary, indent=1, default=str) + "\n")
     print(text)
     return 0
+
+
+def seq_figures(lib_path, name, r):
+    """[(figure, bench, Liberty or None)] of a sequential cell at the tables' centre: CLK->Q rise and fall,
+    RESET_B->Q, setup and hold (rise, fall), recovery, removal and the pulse widths."""
+    cg = L.read(lib_path).group("cell", name)
+    out = []
+
+    def lib_table(pin, related, ttype, table, at):
+        pg = cg.group("pin", pin) if cg is not None else None
+        t = checks._timing_by_type(pg, related, ttype) if pg is not None else None
+        t = t.group(table) if t is not None else None
+        return checks._entry(t.table(), at) if t is not None else None
+
+    for a in r["arcs"]:
+        if tuple(a["at"]) == (3, 3):
+            for k in checks.SEQ_ARC_TABLES[a["type"]][:2 if a["type"] == "rising_edge" else 1]:
+                out.append((f"{a['related']}->Q {k}", a[k], lib_table(r["output"], a["related"], a["type"], k, a["at"])))
+    for c in r["constraints"]:
+        if tuple(c["at"]) == (1, 1):
+            out.append((f"{c['type'].split('_')[0]} {c['table'].split('_')[0]}", c["value"],
+                        lib_table(c["pin"], c["related"], c["type"], c["table"], c["at"])))
+    for m in r["mpw"]:
+        pg = cg.group("pin", m["pin"]) if cg is not None else None
+        v = pg.attr(m["attr"]) if pg is not None else None
+        out.append((f"{m['pin']} {m['attr'].replace('min_pulse_width', 'mpw')}", m["value"],
+                    float(v) if v is not None else None))
+    return out
 
 
 def _bilinear(i1, i2, t, x, y):

@@ -49,6 +49,24 @@ def logic_cells():
     return [(c["short"], n) for n, c in cell_intents().items() if c.get("kind") == "logic"]
 
 
+def sequential_cells():
+    """(short, name) of every sequential cell (cells/<cell>/cell.toml kind = sequential): tests/bench/seq.py."""
+    return [(c["short"], n) for n, c in cell_intents().items() if c.get("kind") == "sequential"]
+
+
+# the sequential bench's tolerance of constraints and pulse widths that the spec does not hold (with its resim_rel)
+SEQ_CASES = ROOT / "tests" / "cases" / "seq_bench.toml"
+
+
+def seq_tolerance():
+    """(rel, abs ns of delays and transitions, abs ns of constraints and pulse widths): the spec's resim_rel and
+    resim_abs_ns, and constraint_abs_ns of tests/cases/seq_bench.toml."""
+    tol = spec()["tolerances"]
+    with open(SEQ_CASES, "rb") as f:
+        c = tomllib.load(f)
+    return tol["resim_rel"], tol["resim_abs_ns"], float(c["constraint_abs_ns"])
+
+
 def lib_name(corner):
     return f"{spec()['library']['name']}__{corner}.lib"
 
@@ -182,3 +200,40 @@ def results(corner, _points=None):
     (the tests name it)."""
     in_lib = {g.name() for g in L.read(LIB_DIR / lib_name(corner)).groups("cell")}
     return {name: read_report(short, corner)["results"] for short, name in logic_cells() if name in in_lib}
+
+
+# ------------------------------------------------------------------------------------------------ sequential reports
+def read_seq_report(short, corner, report_dir=None, lib_dir=None):
+    """The sequential bench's report of one cell at one corner (tests/bench/resim.py), "results" None for a cell the
+    Liberty does not hold. ReportError, naming the file, when it is missing or unreadable, says the bench could not
+    run, was made from another Liberty than lib_dir's (default lib/) or lacks a point, constraint, pulse width, pin
+    or leakage state of the bench's fixed set (seq.py)."""
+    import seq
+    p = report_path(short, corner, report_dir)
+    where = p.relative_to(ROOT) if p.is_relative_to(ROOT) else p
+    if not p.is_file():
+        raise ReportError(f"no bench report {where}: the build's bench job for {short} at {corner} did not run "
+                          f"(make -C {ROOT} {ROOT / 'build' / 'run' / 'resim' / f'{short}_{corner}.done'})")
+    try:
+        rep = json.loads(p.read_text())
+        if rep.get("error"):
+            raise ReportError(f"{where}: the bench could not run: {rep['error']}")
+        for k in ("cell", "name", "corner", "kind", "pass", "fails", "liberty_sha256", "results"):
+            if k not in rep:
+                raise ReportError(f"{where}: no '{k}'")
+        if (rep["cell"], rep["corner"], rep["kind"]) != (short, corner, "sequential"):
+            raise ReportError(f"{where}: a report of {rep['kind']} cell {rep['cell']} at {rep['corner']}")
+        lib = pathlib.Path(lib_dir or LIB_DIR) / lib_name(corner)
+        if rep["liberty_sha256"] != sha256(lib):
+            raise ReportError(f"{where}: made from another {lib.name} than {lib} (the bench job is older than the "
+                              f"Liberty: run make again)")
+        r = rep["results"]
+        if r is not None:
+            seq.complete(r)
+    except ReportError:
+        raise
+    except seq.Incomplete as e:
+        raise ReportError(f"{where}: {e}")
+    except (OSError, ValueError, KeyError, TypeError, IndexError, AttributeError) as e:
+        raise ReportError(f"{where}: unreadable bench report: {e!r}")
+    return rep

@@ -92,6 +92,12 @@ its own decks and ngspice (tests/bench), one job per logic cell and corner, at t
 every arc and side state, pin capacitance and leakage state within the spec's `resim_rel` / `resim_abs_ns`. Each
 job writes `build/reports/resim/<cell>_<corner>.json`; the tests judge those reports.
 `python3 tests/bench/check.py --cell <cell> [--lib-dir DIR] [--all-points]` runs it on one Liberty folder (default lib/).
+A sequential cell (kind = "sequential") gets the same job from tests/bench/seq.py: its own decks and bisection
+searches re-find setup and hold (rise, fall), recovery, removal and the minimum pulse widths at the constraint
+tables' corners and centre (within resim_rel or tests/cases/seq_bench.toml's 5 ps), CLK->Q and RESET_B->Q at the
+NLDM tables' corners and centre, Q's and the CLK pin's internal power, pin capacitance and the 12 leakage states;
+the report holds its transients and seconds (`python3 tests/bench/resim.py run dfrtp_1 <corner>`); a sequential
+cell folder whose cell the Liberty lacks fails (tests/test_liberty_seq.py).
 
 Chains: `make chains` times short chains of cells (tests/cases/chains.toml: inv_1 -> nand2_1 -> inv_1, nor2_1
 driving 0.5 fF and 50 fF, ..., and the CPL XOR's chains) twice, with OpenSTA on the Liberty and with ngspice on the
