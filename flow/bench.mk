@@ -37,7 +37,7 @@ $(foreach c,$(LOGIC),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_rule,$(c),
 # as well, tests/bench/seq.py through resim.py (its own decks and bisection searches of the constraints; the report
 # also holds the job's transients and seconds). Its netlist: the extracted one of the corner's rc (the cell's
 # extraction stamp), else the schematic.
-SEQUENTIAL    := $(filter $(CELLS),$(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' \
+BENCH_SEQ     := $(filter $(CELLS),$(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' \
                    $(wildcard cells/*/cell.toml) /dev/null)))
 BENCH_SEQ_PY  := $(BENCH_PY) tests/bench/seq.py tests/cases/seq_bench.toml
 define bench_seq_rule
@@ -47,11 +47,11 @@ $(call bench_done,$(1),$(2)): lib/$(PREFIX)$(2).lib $(BENCH_SEQ_PY) cells/$(1)/c
 	source flow/env.sh && $(PYTHON) tests/bench/resim.py run $(1) $(2); rc=$$$$?
 	if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
 endef
-$(foreach c,$(SEQUENTIAL),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_seq_rule,$(c),$(k)))))
-BENCH_DONE    += $(foreach c,$(SEQUENTIAL),$(foreach k,$(BENCH_CORNERS),$(call bench_done,$(c),$(k))))
+$(foreach c,$(BENCH_SEQ),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_seq_rule,$(c),$(k)))))
+BENCH_DONE    += $(foreach c,$(BENCH_SEQ),$(foreach k,$(BENCH_CORNERS),$(call bench_done,$(c),$(k))))
 
 .PHONY: bench
 bench: $(BENCH_DONE)
-	$(PYTHON) tests/bench/resim.py gate $(LOGIC) $(SEQUENTIAL)
+	$(PYTHON) tests/bench/resim.py gate $(LOGIC) $(BENCH_SEQ)
 
 library: $(BENCH_DONE)
