@@ -5,7 +5,7 @@ the Liberty holds for a flip-flop with asynchronous clear (the Liberty format an
 the shared definitions for sequential cells; nothing here is the characteriser's code):
 
   - Constraints (setup and hold of the data pin, rise and fall; recovery and removal of the clear pin's release) at
-    the constraint tables' corners and centre (CONSTRAINT_POINTS; index_1 = related pin transition, index_2 =
+    the constraint tables' corners and centre (spots(3, 3); index_1 = related pin transition, index_2 =
     constrained pin transition, both the first, middle and last of the spec's input_transition_ns), Q loaded with the
     middle of output_load_pf_drive1. The one criterion: Q reaches the value it reaches with ample margin, its 50 %
     crossing no more than CRIT_DELAY (10 %) of the ample-margin delay later, and stays within CRIT_RAIL (10 % of VDD)
@@ -32,8 +32,9 @@ the shared definitions for sequential cells; nothing here is the characteriser's
     a DC solution that an operating point can be told to pick, so each state is set by a transient (clock edge or
     clear) and held LEAK_HOLD_S with every input at its DC level; the figure is the currents at the end, by
     Kirchhoff's current law from the 0 V returns as bench.py (-sum(V*I) over VPWR, VPB and the inputs).
-Every transient is counted (results["transients"]); one run takes about 600 (`python3 tests/bench/resim.py run`
-prints the count and seconds)."""
+Every transient is counted (results["transients"]): 536 per cell and corner plus ngspice's retries (36 searches of 14:
+30 constraint entries and 6 pulse-width states; CLK->Q at 5 points, the clear arc's 4 side states at the centre and 4
+more points, the CLK power in 2 states at 3 transitions, D's capacitance, 12 leakage states), about 100 s on one core (`python3 tests/bench/resim.py run <cell> <corner>` prints the count and seconds)."""
 import itertools
 import math
 import pathlib
@@ -62,8 +63,12 @@ SETTLE_NS = 2.0
 T_INIT_NS = 0.2
 T_QUIET_NS = 2.6
 INIT_HIGH_NS = 1.8           # the setting pulse's high time (its clock falls at T_INIT + this)
-LEAK_HOLD_S = 1e-3           # a leakage state is held this long at DC before its currents are read
-# the step ceiling of the bench's transients (ngspice's truncation-error control sets the step below it)
+# a leakage state is held this long at DC before its currents are read: at ff_n40C_3v60 the latches' inner nodes
+# settle over milliseconds (leakage of ~1e-13 A on fF nodes); held 1 ms, the CLK = 1 states with RESET_B = 0 were
+# 10-14 % off `op`; held 1 s (and 100 s) every such state matched `op` to the printed 1e-5 nW
+LEAK_HOLD_S = 1.0
+# the step ceiling of the bench's transients (ngspice's truncation-error control sets the step below it): at 10 ps
+# fifteen searches at tt_025C_3v30 (schematic) came within 0.6 ps of a 2.5 ps ceiling's, at 25 ps up to 3 ps off
 TMAX_S = 10e-12
 RETRY_TMAX = (0.97, 0.93)    # the step ceiling's factors of the retries of a transient that ngspice aborted
 
@@ -612,7 +617,7 @@ class SeqBench:
         c.append("alter cload = 1e-15")
         # Gear integration for this run: the trapezoidal rule's capacitor currents ring at the long steps of a DC
         # hold (read at the end they were off by 1e4 nW); with Gear the RESET_B = 0 states (a DC solution that
-        # an operating point finds) matched `op` within 0.2 %
+        # an operating point finds) matched `op` within 0.2 % at tt_025C_3v30
         self.pipe.cmd(["option method=gear"], [])
         try:
             v = self.run_tran(c, tend * 1.001, tend / 200, m)
