@@ -1,8 +1,8 @@
 """The independent bench of sequential cells (tests/bench/seq.py: its own decks and bisection, the one constraint
 criterion) against the committed Liberty of every Liberty corner: setup and hold (rise, fall), recovery, removal and
 the minimum pulse widths within resim_rel or tests/cases/seq_bench.toml constraint_abs_ns; CLK->Q and RESET_B->Q
-within resim_rel or resim_abs_ns; Q's and the CLK pin's internal power, pin capacitance and the 12 leakage states
-within resim_rel. The build runs the bench (flow/bench.mk, one job per sequential cell and corner) and writes
+within resim_rel or resim_abs_ns; the internal power of Q, the CLK pin and the D pin, pin capacitance and the 12
+leakage states within resim_rel. The build runs the bench (flow/bench.mk, one job per sequential cell and corner) and writes
 build/reports/resim/<cell>_<corner>.json; these tests judge those reports with checks.seq_check and never simulate.
 A sequential cell folder whose cell the Liberty lacks fails, naming both. The must-fail cases of
 tests/cases/seq_bench.toml damage a copy of the committed Liberty; the unchanged judge must catch each."""
@@ -133,7 +133,7 @@ def test_every_seq_entry_is_checked(short, corner, tmp_path):
             for k in checks.POWER_TABLES:
                 bump(ip.group(k), a["at"], a[k], 0.0)
                 want.append(f"{a['related']}->{r['output']} {a['type']} {k}[{a['at'][0]}][{a['at'][1]}]")
-    for p in r["clk_power"]:
+    for p in r["pin_power"]:
         g = next(x for x in cg.group("pin", p["pin"]).groups("internal_power") if x.attr("when") == p["when"])
         for k in checks.POWER_TABLES:
             bump(g.group(k), p["at"], p[k], 0.0)
@@ -278,7 +278,7 @@ def synthetic_report(tmp_path):
          "inputs": ["CLK", "D", "RESET_B"], "index": [idx1, idx2], "constraint_index": [0.03, 0.4, 1.6],
          "cap_at": [0.4, 0.01], "clear_side": {"chosen": "!CLK&!D", "trials": {"!CLK&!D": 0.3}}, "transients": 538,
          "arcs": arcs, "constraints": cons, "mpw": mpw,
-         "clk_power": [{"pin": "CLK", "when": "D&IQ&RESET_B", "at": [0], "index": [idx1, None], "rise_power": 0.1,
+         "pin_power": [{"pin": "CLK", "when": "D&IQ&RESET_B", "at": [0], "index": [idx1, None], "rise_power": 0.1,
                         "fall_power": 0.1}],
          "caps": {"CLK": [0.004, 0.004], "D": [0.006, 0.006], "RESET_B": [0.005, 0.005]}, "leak": leak}
     rep = {"step": "resim", "kind": "sequential", "cell": "seqcell", "name": "guardcell__seqcell", "corner": corner,
@@ -297,7 +297,7 @@ def test_synthetic_seq_report_reads(tmp_path):
 
 @pytest.mark.parametrize("what", ["missing", "not_json", "could_not_run", "other_liberty", "constraint_point_missing",
                                   "arc_point_missing", "mpw_missing", "leak_state_missing", "cap_missing",
-                                  "no_results_key", "logic_report", "no_ff", "clk_power_missing"])
+                                  "no_results_key", "logic_report", "no_ff", "pin_power_missing"])
 def test_bad_seq_report_fails(what, tmp_path):
     """A report the tests cannot stand on stops them, naming the file: never a pass or a skip."""
     short, corner, rep, libdir = synthetic_report(tmp_path)
@@ -327,8 +327,8 @@ def test_bad_seq_report_fails(what, tmp_path):
             rep["kind"] = "logic"
         elif what == "no_ff":
             del res["ff"]
-        elif what == "clk_power_missing":
-            res["clk_power"] = []
+        elif what == "pin_power_missing":
+            res["pin_power"] = []
         p.write_text(json.dumps(rep))
     with pytest.raises(session.ReportError, match=p.name):
         session.read_seq_report(short, corner, tmp_path, libdir)

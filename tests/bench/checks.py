@@ -530,7 +530,7 @@ def seq_check(lib_path, name, r, rel, abs_ns, con_abs_ns):
                          f"{sorted(m['states'])}; tol {tolerance(m['value'], rel, con_abs_ns):g})")
     # the CLK pin's internal power (Q steady), each `when`
     ppins = set()
-    for p in r["clk_power"]:
+    for p in r["pin_power"]:
         what = f"{name} pin {p['pin']} internal_power when {p['when']!r}"
         pg = cg.group("pin", p["pin"])
         g = next((x for x in (pg.groups("internal_power") if pg is not None else []) if x.attr("when") == p["when"]),

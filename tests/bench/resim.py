@@ -106,7 +106,7 @@ def measure_seq(short, corner, lib_dir=None, workdir=None, netlist_kind=None):
     worst = checks.seq_worst_ratio(lib, name, r, rel, abs_ns, con_abs)
     rep.update({"pass": not fails, "figure": round(worst, 3), "fails": fails,
                 "detail": (f"worst |Liberty - bench| / tolerance {worst:.3f} over {len(r['constraints'])} constraint "
-                           f"entries, {len(r['mpw'])} pulse widths, {len(r['arcs'])} arc points, the CLK power, every "
+                           f"entries, {len(r['mpw'])} pulse widths, {len(r['arcs'])} arc points, the CLK and D pin power, every "
                            f"input's capacitance and {len(r['leak'])} leakage states ({r['netlist']} netlist, "
                            f"{r['transients']} transients); " + ("; ".join(fails[:5]) if fails else
                                                                  "all within tolerance")),

@@ -23,18 +23,19 @@ the shared definitions for sequential cells; nothing here is the characteriser's
     the side state (CLK, D) with the largest delay at the middle point, every state simulated there (the Liberty's
     side-input rule). Internal energy as the Liberty header defines it (bench.py): energy from VPWR and VPB over the
     hold time W from the start of the CLK edge, minus C_load*VDD^2/2 where Q switches; the CLK pin's own
-    internal_power groups (Q steady, each `when` of the Liberty) the same without a Q edge, at their table's corners
-    and centre.
-  - Pin capacitance: input charge over an edge / VDD at (0.4 ns, 0.01 pF) with the pin's arc sensitised: CLK from the
-    CLK->Q runs (the larger over the Q-rise and Q-fall capture), D with the master transparent (CLK = 0), RESET_B
-    from the clear arc's run in its chosen side state (assert = fall, release = rise).
+    internal_power groups (Q steady, each `when` of the Liberty) and the data pin's (its edges with the clock low, D
+    rising with IQ = 0 and falling with IQ = 1) the same without a Q edge, at their 1-D tables' ends and middle.
+  - Pin capacitance: input charge over an edge / VDD at (0.4 ns, 0.01 pF), the largest over the pin's edges in the
+    runs there: CLK's Q-switching captures and its Q-steady pulses, D's edges with the clock low, RESET_B's assert and
+    release in each of the clear arc's side states.
   - Leakage per state: the 12 states (CLK, D, RESET_B) x IQ (IQ = 0 only while RESET_B = 0). A latch's state is not
     a DC solution that an operating point can be told to pick, so each state is set by a transient (clock edge or
     clear) and held LEAK_HOLD_S with every input at its DC level; the figure is the currents at the end, by
     Kirchhoff's current law from the 0 V returns as bench.py (-sum(V*I) over VPWR, VPB and the inputs).
-Every transient is counted (results["transients"]): 536 per cell and corner plus ngspice's retries (36 searches of 14:
+Every transient is counted (results["transients"]): 538 per cell and corner plus ngspice's retries (36 searches of 14:
 30 constraint entries and 6 pulse-width states; CLK->Q at 5 points, the clear arc's 4 side states at the centre and 4
-more points, the CLK power in 2 states at 3 transitions, D's capacitance, 12 leakage states), about 100 s on one core (`python3 tests/bench/resim.py run <cell> <corner>` prints the count and seconds)."""
+more points, the CLK power in 2 states and the D pin's at 3 transitions each, 12 leakage states), 80-90 s on one
+core (`python3 tests/bench/resim.py run <cell> <corner>` prints the count and seconds)."""
 import itertools
 import math
 import pathlib
@@ -564,6 +565,7 @@ class SeqBench:
         clk.edge(fs + f / 2, slew)
         tend = fs + W
         m = (self.energy_meas("er", ts, ts + W) + self.energy_meas("ef", fs, fs + W)
+             + self.charge_meas("qr", self.clk, ts, ts + W) + self.charge_meas("qf", self.clk, fs, fs + W)
              + [f"meas tran y0 find v(nq) at={ts}", f"meas tran y1 find v(nq) at={fs}", f"meas tran y2 find v(nq) at={tend}",
                 f"meas tran ymax max v(nq) from={ts} to={tend}", f"meas tran ymin min v(nq) from={ts} to={tend}"])
         v = self.tran(w, load, tend, m)
@@ -571,22 +573,33 @@ class SeqBench:
         if v["ymax"] - v["ymin"] > CRIT_RAIL * self.vdd:
             raise B.BenchError(f"{self.name} {self.corner}: Q moved by {v['ymax'] - v['ymin']:.3g} V in the Q-steady "
                                f"state {state}")
-        return {"rise_power": self.energy(v, "er") * 1e12, "fall_power": self.energy(v, "ef") * 1e12}
+        return {"rise_power": self.energy(v, "er") * 1e12, "fall_power": self.energy(v, "ef") * 1e12,
+                "q_rise": -v["qr_c"] / self.vdd * 1e12, "q_fall": v["qf_c"] / self.vdd * 1e12}
 
-    def d_cap(self, slew, load):
-        """D's charge per edge / VDD with the master transparent (CLK = 0), RESET_B = 1."""
+    def data_edges(self, slew, load):
+        """The data pin's edges with the clock low (the master transparent, Q steady, RESET_B = 1): D rises with
+        IQ = 0, a clock pulse captures it, D falls with IQ = 1; each D edge's energy over its hold W (no Q edge) and
+        its charge / VDD."""
         V = self.vdd
         W = self.window(slew, load)
-        w = self.init_waves(0)
-        d = w[self.d]
         f = self.full(slew)
+        w = self.init_waves(0)
+        clk, d = w[self.clk], w[self.d]
         ts = self.settled(load)
         d.edge(ts + f / 2, slew)
-        fs = ts + W
+        clk.edge(ts + W + f / 2, slew)
+        clk.edge(ts + 2 * W + f / 2, slew)
+        fs = ts + 3 * W
         d.edge(fs + f / 2, slew)
         tend = fs + W
-        v = self.tran(w, load, tend, self.charge_meas("qr", self.d, ts, ts + W) + self.charge_meas("qf", self.d, fs, tend))
-        return -v["qr_c"] / V * 1e12, v["qf_c"] / V * 1e12
+        m = (self.energy_meas("er", ts, ts + W) + self.energy_meas("ef", fs, tend)
+             + self.charge_meas("qr", self.d, ts, ts + W) + self.charge_meas("qf", self.d, fs, tend)
+             + [f"meas tran y0 find v(nq) at={ts + W}", f"meas tran y1 find v(nq) at={fs}",
+                f"meas tran y2 find v(nq) at={tend}"])
+        v = self.tran(w, load, tend, m)
+        self.check_levels(v, (0, 1, 1), f"D edges at ({slew}, {load})")
+        return {"rise_power": self.energy(v, "er") * 1e12, "fall_power": self.energy(v, "ef") * 1e12,
+                "q_rise": -v["qr_c"] / V * 1e12, "q_fall": v["qf_c"] / V * 1e12}
 
     # ------------------------------------------------------------------------------------------ leakage
     def leak_states(self):
@@ -631,26 +644,30 @@ class SeqBench:
         return p * 1e9
 
     # ------------------------------------------------------------------------------------------ the whole cell
-    def clk_power_groups(self):
-        """(when, index_1, index_2 or None) of the Liberty's CLK internal_power groups; the two Q-steady states with
-        the clear off at the spec's index_1 where the Liberty has none (a Liberty without the cell)."""
+    def pin_power_groups(self):
+        """(pin, when, index_1, index_2 or None) of the Liberty's internal_power groups of the clock pin (each `when`:
+        a Q-steady state) and of the data pin (no `when`: its edges with the clock low); where the Liberty has no such
+        group (a Liberty without the cell), the two Q-steady clock states with the clear off and the data pin, at the
+        spec's index_1. Groups of other kinds are left to the judge (a group the bench did not simulate)."""
         cg = self.lib.group("cell", self.name)
-        pg = cg.group("pin", self.clk) if cg is not None else None
         out = []
-        for g in (pg.groups("internal_power") if pg is not None else []):
-            t = g.group("rise_power") or g.group("fall_power")
-            if t is None or g.attr("when") is None:
-                continue
-            i1, i2 = L.table_index(self.lib, t)
-            tmpl = next((x for x in self.lib.groups("power_lut_template") if x.name() == t.name()), None)
-            if tmpl is not None and "capacitance" in str(tmpl.attr("variable_1")):
-                raise B.BenchError(f"{self.lib_path}: CLK internal_power template {t.name()}: variable_1 is the load, "
-                                   f"the bench reads index_1 as the CLK transition")
-            out.append((g.attr("when"), i1, i2 if i2 else None))
-        if not out:
+        for pin in (self.clk, self.d):
+            pg = cg.group("pin", pin) if cg is not None else None
+            for g in (pg.groups("internal_power") if pg is not None else []):
+                t = g.group("rise_power") or g.group("fall_power")
+                if t is None or (g.attr("when") is None) != (pin == self.d):
+                    continue
+                i1, i2 = L.table_index(self.lib, t)
+                tmpl = next((x for x in self.lib.groups("power_lut_template") if x.name() == t.name()), None)
+                if tmpl is not None and "capacitance" in str(tmpl.attr("variable_1")):
+                    raise B.BenchError(f"{self.lib_path}: {pin} internal_power template {t.name()}: variable_1 is the "
+                                       f"load, the bench reads index_1 as the pin's transition")
+                out.append((pin, g.attr("when"), i1, i2 if i2 else None))
+        if cg is None or not cg.group("pin", self.clk):
             for v in (0, 1):
                 w = "&".join([(self.d if v else "!" + self.d), (self.iq if v else "!" + self.iq), self.rst])
-                out.append((w, self.idx1, None))
+                out.append((self.clk, w, self.idx1, None))
+            out.append((self.d, None, self.idx1, None))
         return out
 
     def run(self):
@@ -685,30 +702,39 @@ class SeqBench:
                                                                                           self.idx2[mid[1]]))
         pick, _ = largest({k: v[1]["cell_fall"] for k, v in trials.items()})
         side = trials[pick][0]
-        caps_rst = None
         for (i, j) in npts:
             m = trials[pick][1] if (i, j) == mid else self.clear(side, self.idx1[i], self.idx2[j])
             arcs.append(dict(related=self.rst, type="clear", at=[i, j], cell_fall=m["cell_fall"],
                              fall_transition=m["fall_transition"]))
-            if (i, j) == mid:
-                caps_rst = (m["q_rise"], m["q_fall"])
         res["arcs"] = arcs
         res["clear_side"] = {"chosen": pick, "trials": {k: v[1]["cell_fall"] for k, v in trials.items()}}
-        # the CLK pin's internal power with Q steady
+        # the clock pin's internal power with Q steady (per state) and the data pin's with the clock low
         power = []
-        for when, i1, i2 in self.clk_power_groups():
-            st = self.when_state(when)
+        cap_at = (self.idx1[mid[0]], self.idx2[mid[1]])
+        runs = {}
+
+        def pin_run(pin, st, slew, load):
+            key = (pin, tuple(sorted(st.items())) if st else None, slew, load)
+            if key not in runs:
+                runs[key] = self.clk_steady(st, slew, load) if pin == self.clk else self.data_edges(slew, load)
+            return runs[key]
+        for pin, when, i1, i2 in self.pin_power_groups():
+            st = self.when_state(when) if pin == self.clk else None
             for i in spots1(len(i1)):
                 for j in (spots1(len(i2)) if i2 else [None]):
-                    load = i2[j] if i2 else self.idx2[mid[1]]
-                    e = self.clk_steady(st, i1[i], load)
-                    power.append({"pin": self.clk, "when": when, "at": [i] if j is None else [i, j],
-                                  "index": [i1, i2], **e})
-        res["clk_power"] = power
-        # capacitance
-        dc = self.d_cap(self.idx1[mid[0]], self.idx2[mid[1]])
-        res["caps"] = {self.clk: list(caps_clk), self.d: list(dc), self.rst: list(caps_rst)}
-        res["cap_at"] = [self.idx1[mid[0]], self.idx2[mid[1]]]
+                    e = pin_run(pin, st, i1[i], i2[j] if i2 else cap_at[1])
+                    power.append({"pin": pin, "when": when, "at": [i] if j is None else [i, j], "index": [i1, i2],
+                                  "rise_power": e["rise_power"], "fall_power": e["fall_power"]})
+        res["pin_power"] = power
+        # capacitance: the largest charge per edge / VDD over the pin's edges in the runs at the capacitance point
+        # (the clock's Q-switching and Q-steady edges, the clear's side states, the data pin's edges)
+        for st in [self.when_state(w) for p, w, _, _ in self.pin_power_groups() if p == self.clk]:
+            e = pin_run(self.clk, st, *cap_at)
+            caps_clk = (max(caps_clk[0], e["q_rise"]), max(caps_clk[1], e["q_fall"]))
+        dc = pin_run(self.d, None, *cap_at)
+        caps_rst = (max(v[1]["q_rise"] for v in trials.values()), max(v[1]["q_fall"] for v in trials.values()))
+        res["caps"] = {self.clk: list(caps_clk), self.d: [dc["q_rise"], dc["q_fall"]], self.rst: list(caps_rst)}
+        res["cap_at"] = list(cap_at)
         # constraints
         cons = []
         cpts = spots(3, 3)
@@ -775,8 +801,8 @@ def complete(r):
             float(c["value"])
     if sorted((m["pin"], m["attr"]) for m in r["mpw"]) != sorted((p, a) for p, a, _ in MPWS):
         raise Incomplete(f"pulse widths {[(m['pin'], m['attr']) for m in r['mpw']]}")
-    if not r["clk_power"]:
-        raise Incomplete("no CLK internal power")
+    if not r["pin_power"]:
+        raise Incomplete("no pin internal power")
     if sorted(r["caps"]) != sorted(r["inputs"]):
         raise Incomplete(f"capacitance of {sorted(r['caps'])}, inputs {r['inputs']}")
     if len(r["leak"]) != 12 or len({tuple(sorted(x["state"].items())) for x in r["leak"]}) != 12:

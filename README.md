@@ -95,7 +95,8 @@ job writes `build/reports/resim/<cell>_<corner>.json`; the tests judge those rep
 A sequential cell (kind = "sequential") gets the same job from tests/bench/seq.py: its own decks and bisection
 searches re-find setup and hold (rise, fall), recovery, removal and the minimum pulse widths at the constraint
 tables' corners and centre (within resim_rel or tests/cases/seq_bench.toml's 5 ps), CLK->Q and RESET_B->Q at the
-NLDM tables' corners and centre, Q's and the CLK pin's internal power, pin capacitance and the 12 leakage states;
+NLDM tables' corners and centre, the internal power of Q, the CLK pin (Q steady) and the D pin, pin capacitance and the
+12 leakage states;
 the report holds its transients and seconds (`python3 tests/bench/resim.py run dfrtp_1 <corner>`); a sequential
 cell folder whose cell the Liberty lacks fails (tests/test_liberty_seq.py).
 

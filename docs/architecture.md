@@ -113,7 +113,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/lvscdl/<cell>.json | Netgen: a logic cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
 | build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
 | build/reports/resim/<cell>_<corner>.json | the independent bench (tests/bench, `make bench`, flow/bench.mk; one make job per logic cell and Liberty corner, tests/bench/resim.py): the committed lib/guardcell__<corner>.lib re-simulated at the table's four corners and centre (tests/bench/session.py SPOT_POINTS) for every arc and side state, every input's capacitance and every leakage state; {"cell", "name", "corner", "pass", "figure" (worst \|Liberty - bench\| / tolerance), "fails", "detail", "liberty", "liberty_sha256" (the Liberty simulated), "netlist", "points", "tolerance", "seconds" (the bench's wall time), "transients", "results" (the measurements: arcs [{pin, output, when, points [{at, cell_rise, ...}]}], caps [{pin, at, rise, fall}], leak [{state, when, nW}], sides, ...)}, or {"pass": false, "error"} when the bench could not run; the tests (tests/test_liberty_bench.py, tests/test_liberty_cases.py) and the char report read these and never simulate them again (a missing, unreadable or stale report fails, named) |
-| build/reports/resim/<cell>_<corner>.json of a sequential cell | the sequential bench (tests/bench/seq.py, one make job per cell with kind = "sequential" and Liberty corner, flow/bench.mk): its own decks and bisection searches (the one constraint criterion of the sequential cells' shared definitions); {"kind": "sequential", "cell", "name", "corner", "pass", "figure", "fails", "detail", "liberty", "liberty_sha256", "netlist", "points" {"nldm", "constraint"}, "tolerance" {rel, abs_ns, constraint_abs_ns}, "seconds", "transients", "results" (null when the Liberty lacks the cell: the report fails, naming it): {arcs [{related, type rising_edge / clear, at, cell_rise, ...}], constraints [{pin, related, type, table, at, value, fail_bound, reference_ns, transients}], mpw [{pin, attr, value, state, states}], clk_power [{pin, when, at, index, rise_power, fall_power}], caps {pin: [rise, fall]}, cap_at, leak [{state {CLK, D, RESET_B, IQ}, nW}], clear_side, index, constraint_index, transients, retries, seconds}}; judged by tests/bench/checks.py seq_check in tests/test_liberty_seq.py (tolerances: the spec's resim_rel / resim_abs_ns, tests/cases/seq_bench.toml constraint_abs_ns; must-fail cases there) |
+| build/reports/resim/<cell>_<corner>.json of a sequential cell | the sequential bench (tests/bench/seq.py, one make job per cell with kind = "sequential" and Liberty corner, flow/bench.mk): its own decks and bisection searches (the one constraint criterion of the sequential cells' shared definitions); {"kind": "sequential", "cell", "name", "corner", "pass", "figure", "fails", "detail", "liberty", "liberty_sha256", "netlist", "points" {"nldm", "constraint"}, "tolerance" {rel, abs_ns, constraint_abs_ns}, "seconds", "transients", "results" (null when the Liberty lacks the cell: the report fails, naming it): {arcs [{related, type rising_edge / clear, at, cell_rise, ...}], constraints [{pin, related, type, table, at, value, fail_bound, reference_ns, transients}], mpw [{pin, attr, value, state, states}], pin_power [{pin, when, at, index, rise_power, fall_power}] (the clock pin per Q-steady state, the data pin), caps {pin: [rise, fall]}, cap_at, leak [{state {CLK, D, RESET_B, IQ}, nW}], clear_side, index, constraint_index, transients, retries, seconds}}; judged by tests/bench/checks.py seq_check in tests/test_liberty_seq.py (tolerances: the spec's resim_rel / resim_abs_ns, tests/cases/seq_bench.toml constraint_abs_ns; must-fail cases there) |
 | build/run/bench/<cell>_<corner>/, build/run/resim/<cell>_<corner>.done | the bench job's run folder (decks and ngspice output; emptied when the job starts) and its stamp (the job ran; its report says pass or fail) |
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
