@@ -140,6 +140,14 @@ attr = "min_pulse_width_high"
 names = "min_pulse_width_high"
 
 [[damage]]
+id = "mpw_clk_low_least"
+what = "CLK min_pulse_width_low written as the least over the new D = 0 and 1 instead of the largest"
+op = "mpw_least"
+pin = "CLK"
+attr = "min_pulse_width_low"
+names = "min_pulse_width_low"
+
+[[damage]]
 id = "mpw_reset_least"
 what = "RESET_B min_pulse_width_low written as the least over CLK = 0 and 1 instead of the largest"
 op = "mpw_least"
