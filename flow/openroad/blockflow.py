@@ -13,22 +13,26 @@ Subcommands (all write files; see flow/block.mk):
   sdc        the block SDC from [block.sdc] and [block.derate]
   list       every block (folder under blocks/ with a config.toml; env GUARDCELL_BLOCKS points elsewhere)
   info       one block's top module and RTL files, checked against each other (make reads it per block)
-  corners    the timing corners, their rc corner and its OpenRCX rule file, one "corner rc file" a line
+  corners    the timing corners (--hold: the hold corners), their rc corner and its OpenRCX rule file, one
+             "corner rc file" a line
   synth      Yosys variables (synth_cfg.tcl) for flow/yosys/synth.tcl: the synthesis corner's Liberty, dont_use
-             cells and logic cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes; and the
+             cells, logic and sequential cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes; and the
              techmap (--map) of $_XOR_/$_XNOR_ onto the Liberty's multi-output XOR cell
   route      check the routed DEF (rows filled, taps, violations) -> JSON report
   sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
+  hold       judge one hold corner's STA figures (flow/openroad/hold.tcl) -> JSON report: the hold slack of the
+             clocked paths, or "no clocked path: hold not judged" when the netlist holds no sequential cell
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
              against the routed netlist and lib/guardcell.cdl -> JSON report
   drc        one of the cells' DRC checkers (flow/klayout/drc_run.py) on the merged GDS -> JSON report
-  stasum     one report with the worst setup slack per timing corner
+  stasum     one report with the worst setup slack per timing corner and the hold verdict per hold corner
   gate       summary of the block's reports; exit 1 if any failed or is missing
   layers     the metal layers the block's own shapes use (routing range, pins, straps), bottom to top
 
 Exit status 0 = pass, 1 = the gate failed (report written), 2 = the step could not run.
 
-The gate functions (check_slack, check_sta, check_route) are the ones the tests call on tests/cases.
+The gate functions (check_slack, check_sta, check_hold_slack, check_hold, check_route) are the ones the tests call
+on tests/cases.
 """
 import argparse
 import json
@@ -177,6 +181,18 @@ def timing_corners(spec):
             out[name] = get(c, "rc", f"spec [corners.{name}]", str)
     if not out:
         die("blockflow: spec: no corner with use 'timing'")
+    return out
+
+
+def hold_corners(spec):
+    """{corner: rc} for every spec corner whose use lists "timing-hold" (the hold STA: its Liberty, the SPEF of its
+    rc, the SDC's hold uncertainty and -early derate)."""
+    out = {}
+    for name, c in get(spec, "corners", "spec", dict).items():
+        if "timing-hold" in c.get("use", []):
+            out[name] = get(c, "rc", f"spec [corners.{name}]", str)
+    if not out:
+        die("blockflow: spec: no corner with use 'timing-hold'")
     return out
 
 
@@ -429,21 +445,23 @@ def xor_techmap(lib_path, dont_use):
 
 
 def synth_config(spec, lib_dir, cells_dir=None):
-    """What synth.tcl needs: the synthesis corner's Liberty, the cells abc must not use (every cell whose
-    cell.toml kind is not "logic": tap, fill) and the logic cells the mapped netlist may hold. Stops when the
-    Liberty offers abc fewer than ABC_MIN_CLASSES logic classes (Yosys's own message names no file)."""
+    """What synth.tcl needs: the synthesis corner's Liberty, the cells abc and dfflibmap must not use (every cell
+    whose cell.toml kind is neither "logic" nor "sequential": tap, fill), the logic cells and the sequential cells
+    the mapped netlist may hold. Stops when the Liberty offers abc fewer than ABC_MIN_CLASSES logic classes (Yosys's
+    own message names no file)."""
     kinds = cell_kinds(cells_dir)
     corner = synth_corner(spec)
     lib = Path(lib_dir).resolve() / f"{get(spec, 'library.name', 'spec', str)}__{corner}.lib"
-    dont_use = sorted(n for n, k in kinds.items() if k != "logic")
+    dont_use = sorted(n for n, k in kinds.items() if k not in ("logic", "sequential"))
     logic = sorted(n for n, k in kinds.items() if k == "logic")
+    seq = sorted(n for n, k in kinds.items() if k == "sequential")
     classes = logic_classes(lib, set(dont_use))
     if len(classes) < ABC_MIN_CLASSES:
         cells = sorted(n for ns in classes.values() for n in ns)
         die(f"blockflow: Liberty {lib} (synthesis corner {corner}) offers abc -liberty {len(classes)} logic cell "
             f"class(es) {cells}, dont_use {dont_use} apart; Yosys's abc needs at least {ABC_MIN_CLASSES}")
     techmap, xor_cells = xor_techmap(lib, set(dont_use))
-    return {"corner": corner, "liberty": str(lib), "dont_use": dont_use, "logic_cells": logic,
+    return {"corner": corner, "liberty": str(lib), "dont_use": dont_use, "logic_cells": logic, "seq_cells": seq,
             "classes": len(classes), "techmap": techmap, "xor_cells": xor_cells}
 
 
@@ -452,23 +470,31 @@ def sdc_text(spec, block_cfg):
     s = get(spec, "block.sdc", "spec", dict)
     d = get(spec, "block.derate", "spec", dict)
     f = lambda k: repr(float(get(s, k, "spec [block.sdc]", NUM)))
-    comb = block_cfg.get("block", {}).get("combinational", True)
-    clk = "vclk"
+    blk = block_cfg.get("block", {})
+    comb = blk.get("combinational", True)
     lines = [
         "# Generated by flow/openroad/blockflow.py from the spec's [block.sdc] and [block.derate]. Do not edit.",
         "set_units -time ns -capacitance pF",
     ]
     if comb:
+        # a combinational block: the virtual clock times its input-to-output paths
+        clk, inputs = "vclk", "[all_inputs]"
         lines.append(f"create_clock -name {clk} -period {f('clock_period_ns')}")
     else:
-        die("blockflow: sequential blocks need a clock port in the block config (not in this issue)")
+        # a sequential block: the real clock on the port that [block] clock_port names; the other inputs are data
+        clk = blk.get("clock_port")
+        if not isinstance(clk, str) or not re.fullmatch(r"[A-Za-z_]\w*", clk):
+            die(f"blockflow: block config: [block] combinational = false needs clock_port = \"<input port>\" "
+                f"(got {clk!r})")
+        inputs = "[all_inputs -no_clocks]"
+        lines.append(f"create_clock -name {clk} -period {f('clock_period_ns')} [get_ports {clk}]")
     lines += [
         f"set_clock_uncertainty -setup {f('clock_uncertainty_setup_ns')} [get_clocks {clk}]",
         f"set_clock_uncertainty -hold {f('clock_uncertainty_hold_ns')} [get_clocks {clk}]",
-        f"set_input_delay {f('input_delay_ns')} -clock {clk} [all_inputs]",
+        f"set_input_delay {f('input_delay_ns')} -clock {clk} {inputs}",
         f"set_output_delay {f('output_delay_ns')} -clock {clk} [all_outputs]",
         f"set_driving_cell -lib_cell {get(s, 'driving_cell', 'spec [block.sdc]', str)}"
-        f" -pin {get(s, 'driving_pin', 'spec [block.sdc]', str)} [all_inputs]",
+        f" -pin {get(s, 'driving_pin', 'spec [block.sdc]', str)} {inputs}",
         f"set_load {f('output_load_pf')} [all_outputs]",
         f"set_max_transition {f('max_transition_ns')} [current_design]",
         f"set_max_capacitance {f('max_capacitance_pf')} [current_design]",
@@ -552,6 +578,81 @@ def check_sta(fig):
     if not isinstance(n, int) or n <= 0:
         fails.append(f"{corner}: constrained endpoints = {n}")
     return (not fails), ("; ".join(fails) if fails else detail)
+
+
+def check_hold_slack(slack_ns, corner="?"):
+    """The hold-slack gate on the clocked paths: pass iff the worst hold slack is a finite number >= 0 (a missing
+    figure, NaN or OpenSTA's +-1e30 fails)."""
+    if slack_ns is None:
+        return False, f"{corner}: no worst hold slack reported"
+    try:
+        s = float(slack_ns)
+    except (TypeError, ValueError):
+        return False, f"{corner}: worst hold slack '{slack_ns}' is not a number"
+    if math.isnan(s) or abs(s) >= INF_SLACK:
+        return False, f"{corner}: worst hold slack {s} (nothing constrained or no path)"
+    if s < 0:
+        return False, f"{corner}: hold slack {s:.6f} ns < 0"
+    return True, f"{corner}: hold slack {s:.6f} ns >= 0"
+
+
+NOT_JUDGED = "no clocked path: hold not judged"
+
+
+def check_hold(fig, seq_instances):
+    """Judge one hold corner's figures (dict from flow/openroad/hold.tcl) against the netlist's count of sequential
+    instances (cells with an ff or latch group in the Liberty, counted here apart from OpenSTA).
+
+    (pass, judged, detail). No register and no clocked path: pass, not judged (NOT_JUDGED in the detail). Registers
+    with no clocked path (an unclocked register), OpenSTA's register count unequal to the netlist's, a missing or
+    garbled figure, a hold slack < 0 or a limit violated at this corner: fail."""
+    corner = fig.get("corner", "?") if isinstance(fig, dict) else "?"
+    if not isinstance(fig, dict):
+        return False, False, f"{corner}: no hold figures"
+    fails = []
+    for k in ("registers", "clocked_endpoints", "max_slew_violations", "max_capacitance_violations",
+              "max_fanout_violations"):
+        v = fig.get(k)
+        if not isinstance(v, int) or isinstance(v, bool) or v < 0:
+            fails.append(f"{corner}: {k} = {v!r} (not a count)")
+    if not isinstance(seq_instances, int) or seq_instances < 0:
+        fails.append(f"{corner}: sequential instances of the netlist = {seq_instances!r} (not a count)")
+    if fails:
+        return False, False, "; ".join(fails)
+    for k in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations"):
+        if fig[k] != 0:
+            fails.append(f"{corner}: {k} = {fig[k]}")
+    regs, ends = fig["registers"], fig["clocked_endpoints"]
+    if regs != seq_instances:
+        fails.append(f"{corner}: OpenSTA found {regs} registers, the netlist holds {seq_instances} instances of "
+                     f"sequential Liberty cells")
+    if regs == 0 and ends == 0:
+        return (not fails), False, "; ".join(fails) if fails else f"{corner}: {NOT_JUDGED}"
+    if ends == 0:
+        fails.append(f"{corner}: {regs} registers but no clocked path (a register without a clock)")
+        return False, False, "; ".join(fails)
+    ok, detail = check_hold_slack(fig.get("worst_hold_slack_ns"), corner)
+    if not ok:
+        fails.append(detail)
+    return (not fails), True, ("; ".join(fails) if fails else f"{detail} over {ends} clocked endpoints "
+                                                               f"({fig.get('worst_hold_endpoint')})")
+
+
+_INSTANCE = re.compile(r"^\s*(\\\S+|[A-Za-z_][\w$]*)\s+(\\\S+|[A-Za-z_][\w$\[\]]*)\s*\(", re.M)
+_NOT_CELLS = {"module", "input", "output", "inout", "wire", "assign", "reg", "endmodule", "supply0", "supply1"}
+
+
+def sequential_instances(netlist, liberties):
+    """How many instances of the structural Verilog netlist are of a sequential Liberty cell (read_liberty's
+    "sequential": an ff, latch or statetable group), over every Liberty file given; never by name."""
+    seq = set()
+    for lib in liberties:
+        seq |= {c for c, v in read_liberty(lib).items() if v["sequential"]}
+    p = Path(netlist)
+    if not p.is_file():
+        die(f"blockflow: netlist {p} not found")
+    text = re.sub(r"//.*", "", re.sub(r"/\*.*?\*/", " ", p.read_text(errors="replace"), flags=re.S))
+    return sum(1 for m in _INSTANCE.finditer(text) if m.group(1) not in _NOT_CELLS and m.group(1) in seq)
 
 
 # ----------------------------------------------------------------------------------------------- DEF
@@ -693,7 +794,7 @@ def cmd_synth(a):
     lines = ["# Generated by flow/openroad/blockflow.py (spec, cells/*/cell.toml, the Liberty). Do not edit.",
              f"# {c['classes']} logic cell classes in the Liberty of corner {c['corner']}",
              f"# XOR gates onto multi-output cells: {c['xor_cells'] or 'none'}"]
-    lines += [f"set syn({k}) {tcl_quote(c[k])}" for k in ("corner", "liberty", "dont_use", "logic_cells")]
+    lines += [f"set syn({k}) {tcl_quote(c[k])}" for k in ("corner", "liberty", "dont_use", "logic_cells", "seq_cells")]
     lines.append(f"set syn(techmap) {tcl_quote(str(Path(a.map).resolve()) if c['xor_cells'] else '')}")
     Path(a.out).write_text("\n".join(lines) + "\n")
 
@@ -710,7 +811,7 @@ def cmd_list(a):
 
 def cmd_corners(a):
     spec = load_spec()
-    for c, rc in timing_corners(spec).items():
+    for c, rc in (hold_corners(spec) if a.hold else timing_corners(spec)).items():
         print(f"{c} {rc} {rc_rule_file(spec, rc)}")
 
 
@@ -740,6 +841,26 @@ def cmd_sta(a):
                             "figure": fig.get("worst_slack_max_ns"), "corner": fig.get("corner"),
                             "rc": fig.get("rc"), "figures": fig, "detail": detail})
     print(f"sta {fig.get('corner')}: {'pass' if ok else 'FAIL'} {detail}")
+    return 0 if ok else 1
+
+
+def cmd_hold(a):
+    """Judge one hold corner's STA figures (flow/openroad/hold.tcl) with the netlist's sequential instances."""
+    p = Path(a.figures)
+    if not p.is_file():
+        die(f"blockflow hold: no figures {p}: hold.tcl did not write them")
+    try:
+        fig = json.loads(p.read_text())
+    except json.JSONDecodeError as e:
+        die(f"blockflow hold: {p} is not JSON: {e}")
+    seq = sequential_instances(a.netlist, a.liberty)
+    ok, judged, detail = check_hold(fig, seq)
+    write_report(a.report, {"cell": a.block, "step": f"block_hold_{fig.get('corner')}", "pass": ok,
+                            "hold_judged": judged,
+                            "figure": fig.get("worst_hold_slack_ns") if judged else NOT_JUDGED,
+                            "corner": fig.get("corner"), "rc": fig.get("rc"), "sequential_instances": seq,
+                            "figures": fig, "detail": detail})
+    print(f"hold {fig.get('corner')}: {'pass' if ok else 'FAIL'} {detail}")
     return 0 if ok else 1
 
 
@@ -817,25 +938,29 @@ def cmd_drc(a):
 
 
 def cmd_stasum(a):
-    """One report with the worst setup slack of every timing corner (the per-corner reports hold the rest)."""
+    """One report with the worst setup slack of every timing corner and the hold verdict of every hold corner (the
+    per-corner reports hold the rest): figure {"setup": {corner: slack}, "hold": {corner: slack or NOT_JUDGED}}."""
     spec = load_spec()
-    corners = timing_corners(spec)
-    fig, fails = {}, []
-    for c in corners:
-        p = Path(a.reports_dir) / f"{a.block}_sta_{c}.json"
-        if not p.exists():
-            fails.append(f"{c}: no report")
-            continue
-        r = json.loads(p.read_text())
-        fig[c] = r.get("figure")
-        if not r.get("pass"):
-            fails.append(r.get("detail", c))
+    setup, hold = timing_corners(spec), hold_corners(spec)
+    fig, fails = {"setup": {}, "hold": {}}, []
+    for kind, corners in (("setup", setup), ("hold", hold)):
+        for c in corners:
+            p = Path(a.reports_dir) / f"{a.block}_{'sta' if kind == 'setup' else 'hold'}_{c}.json"
+            if not p.exists():
+                fails.append(f"{c}: no {kind} report")
+                continue
+            r = json.loads(p.read_text())
+            fig[kind][c] = r.get("figure")
+            if not r.get("pass"):
+                fails.append(r.get("detail", c))
     ok = not fails
     write_report(Path(a.reports_dir) / f"{a.block}_sta.json",
                  {"cell": a.block, "step": "block_sta", "pass": ok, "figure": fig,
-                  "detail": "; ".join(fails) if fails else "worst setup slack >= 0 and no limit violated at "
-                                                             + ", ".join(corners)})
-    print(f"block sta: {'pass' if ok else 'FAIL'} worst setup slack per corner (ns) {fig}")
+                  "detail": "; ".join(fails) if fails else
+                  "worst setup slack >= 0 and no limit violated at " + ", ".join(setup) + "; hold at "
+                  + ", ".join(f"{c}: {fig['hold'][c] if isinstance(fig['hold'][c], str) else 'slack >= 0'}"
+                              for c in hold)})
+    print(f"block sta: {'pass' if ok else 'FAIL'} worst slack per corner (ns) {fig}")
     return 0 if ok else 1
 
 
@@ -858,7 +983,8 @@ def main(argv=None):
     sub = ap.add_subparsers(dest="cmd", required=True)
     p = sub.add_parser("tcl"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
     p = sub.add_parser("sdc"); p.add_argument("--block", required=True); p.add_argument("--out", required=True)
-    sub.add_parser("corners")
+    p = sub.add_parser("corners")
+    p.add_argument("--hold", action="store_true", help="the hold corners (use timing-hold) instead of the timing ones")
     p = sub.add_parser("synth"); p.add_argument("--lib-dir", required=True); p.add_argument("--out", required=True)
     p.add_argument("--map", required=True, help="the XOR techmap (Verilog) to write")
     p = sub.add_parser("info"); p.add_argument("--block", required=True)
@@ -869,6 +995,10 @@ def main(argv=None):
     p.add_argument("--report", required=True)
     p = sub.add_parser("sta")
     p.add_argument("--block", required=True); p.add_argument("--figures", required=True)
+    p.add_argument("--report", required=True)
+    p = sub.add_parser("hold")
+    p.add_argument("--block", required=True); p.add_argument("--figures", required=True)
+    p.add_argument("--netlist", required=True); p.add_argument("--liberty", nargs="+", required=True)
     p.add_argument("--report", required=True)
     p = sub.add_parser("lvs")
     p.add_argument("--block", required=True); p.add_argument("--top", required=True)
@@ -884,7 +1014,7 @@ def main(argv=None):
     p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
     a = ap.parse_args(argv)
     return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "synth": cmd_synth, "route": cmd_route,
-            "sta": cmd_sta,
+            "sta": cmd_sta, "hold": cmd_hold,
             "lvs": cmd_lvs, "gate": cmd_gate, "info": cmd_info, "list": cmd_list, "layers": cmd_layers, "stasum": cmd_stasum, "drc": cmd_drc}[a.cmd](a) or 0
 
 

@@ -269,6 +269,11 @@ impl<'a> Gen<'a> {
         self.cells.values().filter(|d| d.kind == k).map(|d| d.short.clone()).collect()
     }
 
+    /// Folder names of the cells drawn from a plan (logic and sequential).
+    pub fn drawn(&self) -> Vec<String> {
+        self.cells.values().filter(|d| d.kind.drawn()).map(|d| d.short.clone()).collect()
+    }
+
     fn desc(&self, short: &str) -> Result<&CellDesc, String> {
         self.cells
             .get(short)
@@ -298,7 +303,7 @@ impl<'a> Gen<'a> {
         c.rect("pwell", pwell);
         c.rect("hvi", Rect::new(-g.hvi_side, -g.hvi_bot, w + g.hvi_side, g.h + g.hvi_top));
         match kind {
-            Kind::Logic | Kind::Fill => {
+            Kind::Logic | Kind::Sequential | Kind::Fill => {
                 c.rect("nsdm", Rect::new(0, 0, w, g.imp_y));
                 c.rect("psdm", Rect::new(0, g.imp_y, w, g.h));
                 c.rect("hvntm", Rect::new(-g.hvntm_ext, g.hvntm_bot, w + g.hvntm_ext, g.hvntm_top));
@@ -311,7 +316,7 @@ impl<'a> Gen<'a> {
             }
         }
         let lef_class = match kind {
-            Kind::Logic => "CORE",
+            Kind::Logic | Kind::Sequential => "CORE",
             Kind::Fill => "CORE SPACER",
             Kind::Tap => "CORE WELLTAP",
         };
@@ -409,7 +414,7 @@ impl<'a> Gen<'a> {
         match d.kind {
             Kind::Tap => Ok(self.tap()),
             Kind::Fill => self.fill(d),
-            Kind::Logic => self.static_cell(d),
+            Kind::Logic | Kind::Sequential => self.static_cell(d),
         }
     }
 }
@@ -517,25 +522,25 @@ fn sites_of(gen: &Gen, c: &Cell) -> i64 {
 /// cell beside a tap cell on both sides, unmirrored and mirrored, repeating every p0 = tap + cell
 /// sites (for the tap and fill cells the cell beside the taps is the fill cell). Rows rm1 (below
 /// r0, sharing its VGND) and r1 (above r0, sharing its VPWR and r2's VGND) are partner rows: tap
-/// cells every p1 sites (p1 coprime to p0, room for the widest logic cell), and after each tap one
-/// logic cell of the library, fill in between. Partner unit j holds logic cell number j / p0 (each
-/// logic cell for p0 units in a row), plain right after its tap for even j, mirrored right before
-/// the next tap for odd j. As p1 and p0 are coprime, any p0 consecutive partner units put their
-/// taps at every site offset from the taps of r0/r2, so every logic cell of the library lands at
+/// cells every p1 sites (p1 coprime to p0, room for the widest drawn cell), and after each tap one
+/// drawn cell (logic or sequential) of the library, fill in between. Partner unit j holds drawn cell
+/// number j / p0 (each drawn cell for p0 units in a row), plain right after its tap for even j,
+/// mirrored right before the next tap for odd j. As p1 and p0 are coprime, any p0 consecutive partner
+/// units put their taps at every site offset from the taps of r0/r2, so every drawn cell of the library lands at
 /// every offset: every cell sits beside a tap and diagonally across both rails from a tap and from
 /// the other cells, in every relative position. Fixed pattern, no randomness. Every row starts and
 /// ends with a tap.
 pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
     let tap = gen.tap();
     let fill = gen.fill_cell()?;
-    let logic: Vec<Cell> = gen.of_kind(Kind::Logic).iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
+    let logic: Vec<Cell> = gen.drawn().iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
     if logic.is_empty() {
-        return Err("stagger: the library has no logic cell".into());
+        return Err("stagger: the library has no logic or sequential cell".into());
     }
     let cell = gen.cell(short)?;
     let name = cell.name.clone();
     let h = gen.g.h;
-    let is_logic = gen.desc(short)?.kind == Kind::Logic;
+    let is_logic = gen.desc(short)?.kind.drawn();
     let x: &Cell = if is_logic { &cell } else { &fill };
     let tap_s = sites_of(gen, &tap);
     let p0 = tap_s + sites_of(gen, x);

@@ -16,9 +16,9 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | source |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
-| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
+| crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic and sequential cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
-| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
+| cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic or sequential cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
 | cells/<cell>/<cell>.spice | schematic (never derived from layout) | source |
 | cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | source |
 | docs/cpl_sizing.md | the sizing report of cplxor2_1: fits, equations against simulation per edge, the refinement and why it moved (the path its sizing.toml names) | generated, committed |
@@ -26,16 +26,20 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | source |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | source |
-| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, combinational (false: clock_port names the clock input), optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| flow/openroad/hold.tcl, tests/cases/block_hold.toml, tests/cases/hold_fixture.lib, hold_pipe.v | the blocks' hold STA at the hold corners (registers found by the Liberty's ff/latch groups) and its planted case: two registers of a fixture Liberty (not a library cell) whose hold slack follows from the fixture's tables and the spec | source |
 | docs/blocks.md | how blocks are built and judged, and how to add one | source |
 | flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | source |
-| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | source |
+| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count; a sequential RTL as one fixed-seed sequence) and a proof (Yosys miter, ABC iprove; sequential: initial values = reset values, clk2fflogic, ABC pdr, the claim in the report) | source |
+| flow/yosys/synth.tcl | a block's synthesis: dfflibmap onto the Liberty's flip-flop cells (stops naming a flip-flop kind the library cannot give), the XOR techmap, abc -liberty; reads synth_cfg.tcl (`blockflow.py synth`: syn(liberty), syn(dont_use), syn(logic_cells), syn(seq_cells), syn(techmap)) | source |
+| tests/fixtures/guardcell__tt_025C_3v30_ff.lib, dfrtp_1.cell.toml, guardcell_seq_model.v | test fixtures until the characterised flip-flop is in lib/: the tt Liberty plus a made-up guardcell__dfrtp_1 group, a copy of its intent, and gc-char's Verilog model of the two (the Rust test sequential_fixture_model keeps it equal to the writer's output) | fixtures |
 | flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | source |
 | docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
-| docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; `make twins` rewrites it | generated, committed |
+| docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; the flip-flops beside theirs in the flop bench (sites, devices, CLK->Q, setup, hold, recovery, removal, minimum pulse widths); `make twins` rewrites it | generated, committed |
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
-| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the issue's kit figures | source |
+| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the issue's kit figures | source |
+| flow/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and the seed paper's Table I (a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
 | tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | source |
 | tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
@@ -45,9 +49,15 @@ grow inside its own folder; a change to anything written here changes this file 
 
 Names: `guardcell__<folder>`: `guardcell__tap_2` (tap cell, N = width in sites), `guardcell__fill_1`,
 `guardcell__inv_1`, `guardcell__nand2_1`, `guardcell__nor2_1`, `guardcell__aoi21_1`, `guardcell__cplxor2_1` (two
-outputs X = A^B, Y = !(A^B); `function` a table with one function per output). Every build step, test and
-report finds the cells by folder (cells/<cell>/cell.toml; logic cells have `kind = "logic"`), never by a list of
-names. A new static cell is a folder with cell.toml (intent and `[layout]`) and its schematic; no Rust.
+outputs X = A^B, Y = !(A^B); `function` a table with one function per output), `guardcell__dfrtp_1` (the D
+flip-flop with active-low reset, `kind = "sequential"`, its state in an `[ff]` table as Liberty's ff group writes
+it). Every build step, test and report finds the cells by folder (cells/<cell>/cell.toml; logic cells have
+`kind = "logic"`, flip-flops `kind = "sequential"`), never by a list of names. The cells gc-cells draws from a
+plan, logic and sequential, are the drawn cells (Makefile `DRAWN`, tests/conftest.py `DRAWN`): the steps that need
+only the layout (the DRC arrangements, LVS and lvstaps, lvscdl and lvs_klayout, ext, LEF and lefcheck, views and
+viewsarr, notacopy) run on them; extsim, characterisation, the bench, twins and datasheets run on logic cells
+(Makefile `LOGIC`; `CHAR_CELLS` leaves sequential cells out of gc-char, which reads kinds tap, fill and logic). A
+new static cell is a folder with cell.toml (intent and `[layout]`) and its schematic; no Rust.
 
 Drawing plan (`[layout]` of cell.toml): `n` and `p` list, left to right, the diffusion terminals (net names of the
 schematic) and the gates between them (input names), e.g. nand2_1 `n = "VGND A n0 B Y"`, `p = "VPWR A Y B VPWR"`;
@@ -60,8 +70,10 @@ in li1 itself (docs/row.md, "Static cells"). Optional keys of `[layout]`:
 - `cuts = { "n s0" = 1 }`: at most that many contact cuts on the terminal of slot k (`s0` = left row end) of the
   n or p row, those nearest the row's rail kept;
 - `[layout.route]`: net = list of segments, `li1 <col> <level> <level>`, `met1 t<k> <col> <col>`,
-  `met1 <col> t<k> t<k>`, on the columns `s<k>` (slot contact columns) and `g<k>` (gate poly contacts) and the
-  levels `n`, `p`, `gate`, `t<k>` (met1 tracks); with it any net may drive gates (an internal node too), a net
+  `met1 <col> t<k> t<k>`, on the columns `s<k>` (slot contact columns; where a row breaks its diffusion at slot
+  k, `s<k>l` and `s<k>r` are the contact columns of the left and right pieces and `s<k>` the other row's
+  centred contact) and `g<k>` (gate poly contacts) and the levels `n`, `p`, `gate`, `t<k>` (met1 tracks); with it
+  any net may drive gates (an internal node too), a net
   may drive several gate columns, inputs may be diffusion terminals (pass devices) and device widths may differ
   along a row; every gate gets a poly contact and the plan joins it (docs/row.md, "Planned routing").
 It stops with `<file>: <entry>: <what>` for an unknown net, a gate with no device, a device with no gate, rows
@@ -75,7 +87,11 @@ Devices are instantiated as subcircuits: `XMN0 Y A n0 VNB sky130_fd_pr__nfet_g5v
 (W and L in um). The library CDL (lib/guardcell.cdl, written by gc-char from the schematics) writes the same
 devices as M-cards with the bare model names of KLayout's sky130hd LVS deck: `MMN0 Y A n0 VNB nfet_g5v0d10v5
 w=0.75 l=0.5`. The Verilog models (lib/guardcell.v) have the power pins as inputs under `USE_POWER_PINS`, and
-an output is x unless VPWR is 1 and VGND is 0. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
+an output is x unless VPWR is 1 and VGND is 0. A sequential cell's model (gc-char views.rs) is built from its
+intent's `[ff]` table (read from cells/<cell>/cell.toml; Liberty ff-group syntax: clocked_on a pin or its negation,
+next_state, clear a pin or its negation; no preset) around one UDP `<library>__udp_dff_p_r` (Q, D, CLK, R, NOTIFIER,
+PG); its specify values are read back from the cell's group in the Liberty text gc-char writes for the Verilog
+corner (the ff group must say what the intent says), so the model states what the Liberty says. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
 fill_1 has VPWR, VGND, VPB, VNB and no devices.
 
 Internal nodes (`rail_nodes` of cell.toml, optional): `rail_nodes = { nx = "!B" }` names internal nets of the
@@ -90,15 +106,17 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/cells/<cell>/<name>.gds, .mag | the Rust views of one cell (name = guardcell__<cell>) |
 | build/arrays/<cell>/taps.{gds,mag} | the cell between two tap cells (top cell `<name>_taps`) |
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap (a tap and the second cell again before the mirrored one where three cells would exceed the tap pitch), with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
-| build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every logic cell of the library beside the partner taps at every offset; checked by the four DRC steps like taps/array |
+| build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every drawn cell of the library (logic and sequential) beside the partner taps at every offset; checked by the four DRC steps like taps/array |
 | build/damage/<case>/ | damaged copies for the must-fail gates |
-| build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}} |
+| build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}}. A sequential cell (kind = "sequential", its `[ff]` table: state, clocked_on, next_state, clear as Liberty's ff group): the input sequence of flow/fullrail.py `ff_sequence` (one input changing per window: capture 0 and 1, a clock edge during reset, reset while clocked and while idle, release with the clock low and high and the capture after it, the state held with the clock stopped high and low for 1 ms each), each output at the end of every window within full_rail_fraction of the rail that the table's state gives (ff_next), and the operating point of every input state with the clear true; figure also {windows, hold_windows, checks} |
+| build/damage/extsim_<cell>_<case>/, build/reports/damage/extsim_<cell>_<case>.json, build/reports/damage/extsim/ | a sequential cell's must-fail cases (flow/extsim_damage.py): {cell, case, pass (= came out as required), want, exit, detail}; the check's own reports of the copies in build/reports/damage/extsim/ |
 | build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (flow/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
 | build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours; `twins.py run` is its one writer and the only simulator of the extracted kit cells (a `source` stamp names the GDS and ext.tcl it came from): flow/xor_compare.py, `twins.py measure --kit` and `twins.py sizing` read it and the twin reports (`kit_extraction`, `reported_kit`), refusing a missing or stale one |
-| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met |
+| build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met. A sequential cell: kind = "sequential", flop (twins.toml's [flop]), flop_conditions {transition_ns, pulse_transition_ns, load_pf}, kit and ours (or ours_schematic until drawn: never judged) {sites, devices, netlist(s), timing: {corner: {clk_q_rise_ns, clk_q_fall_ns, setup_*, setup_clk_q_*, hold_*, recovery_ns, removal_ns, mpw_high_ns, mpw_low_ns, mpw_reset_low_ns, transients, searches: {search: {value_ns, failing_ns, reference_delay_ns, trials}}}}}; targets twin.<cell>.sites, twin.<cell>.{clk_q,setup_clk_q}_{rise,fall}.<corner> |
+| build/run/twin/models/<process>.spice | the flop bench's model file: the corner's section of the kit's combined library cut to the two thick-oxide FETs (flow/twins.py `trimmed_models`, its own reader; tests/test_twins.py compares it with the full library) |
 | build/run/twin/compare/xor_compare.json | the comparison's figures (flow/xor_compare.py), from which docs/xor_compare.md is written |
 | build/lef/<name>.lef | Magic-written LEF per cell (lib/guardcell.lef is their concatenation, committed) |
 | build/lef/guardcell.lef, guardcell_site.lef | the regenerated library LEF and SITE LEF (`make lef-update` copies them to lib/) |
@@ -110,15 +128,15 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/converge/<cell>.json | the convergence check (flow/converge.py): per corner, arc and table the worst deviation over its allowed difference, the finer run's time points over the policy's; run folders build/run/converge/{finer,policy}/<cell>/ |
 | build/reports/time/ | the stage table's records: make/<target>.json (one per recipe: wall, CPU, exit code), pytest/<worker>-<pid>.json (per test module), stages.json (each CI stage's make and pytest seconds), cores |
 | build/run/char/<cell>/models_<process>.spice | the trimmed model file gc-char loads (crates/gc-char/src/models.rs): the corner's section of the kit's combined sky130.lib.spice reduced to its parameter files, models_global and the nfet/pfet g5v0d10v5 subcircuits; `gc-char models --process P --out DIR` writes the same file |
-| build/reports/lvscdl/<cell>.json | Netgen: a logic cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
-| build/reports/lvs_klayout/<cell>.json | KLayout: a logic cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
+| build/reports/lvscdl/<cell>.json | Netgen: a drawn cell's Magic extraction against lib/guardcell.cdl, read as the block LVS reads it (flow/netgen/lvs_block.tcl after flow/netgen/kit_fets.spice) |
+| build/reports/lvs_klayout/<cell>.json | KLayout: a drawn cell's GDS against lib/guardcell.cdl and build/lib/guardcell.cdl with $FLOW_HOME/platforms/sky130hd/lvs/sky130hd.lylvs (run-time copy, unchanged; flow/klayout/lvs_kl.py) |
 | build/reports/resim/<cell>_<corner>.json | the independent bench (tests/bench, `make bench`, flow/bench.mk; one make job per logic cell and Liberty corner, tests/bench/resim.py): the committed lib/guardcell__<corner>.lib re-simulated at the table's four corners and centre (tests/bench/session.py SPOT_POINTS) for every arc and side state, every input's capacitance and every leakage state; {"cell", "name", "corner", "pass", "figure" (worst \|Liberty - bench\| / tolerance), "fails", "detail", "liberty", "liberty_sha256" (the Liberty simulated), "netlist", "points", "tolerance", "seconds" (the bench's wall time), "transients", "results" (the measurements: arcs [{pin, output, when, points [{at, cell_rise, ...}]}], caps [{pin, at, rise, fall}], leak [{state, when, nW}], sides, ...)}, or {"pass": false, "error"} when the bench could not run; the tests (tests/test_liberty_bench.py, tests/test_liberty_cases.py) and the char report read these and never simulate them again (a missing, unreadable or stale report fails, named) |
 | build/reports/resim/<cell>_<corner>.json of a sequential cell | the sequential bench (tests/bench/seq.py, one make job per cell with kind = "sequential" and Liberty corner, flow/bench.mk): its own decks and bisection searches (the one constraint criterion of the sequential cells' shared definitions); {"kind": "sequential", "cell", "name", "corner", "pass", "figure", "fails", "detail", "liberty", "liberty_sha256", "netlist", "points" {"nldm", "constraint"}, "tolerance" {rel, abs_ns, constraint_abs_ns}, "seconds", "transients", "results" (null when the Liberty lacks the cell: the report fails, naming it): {arcs [{related, type rising_edge / clear, at, cell_rise, ...}], constraints [{pin, related, type, table, at, value, fail_bound, reference_ns, transients}], mpw [{pin, attr, value, state, states}], pin_power [{pin, when, at, index, rise_power, fall_power}] (the clock pin per Q-steady state, the data pin), caps {pin: [rise, fall]}, cap_at, leak [{state {CLK, D, RESET_B, IQ}, nW}], clear_side, index, constraint_index, transients, retries, seconds}}; judged by tests/bench/checks.py seq_check in tests/test_liberty_seq.py (tolerances: the spec's resim_rel / resim_abs_ns, tests/cases/seq_bench.toml constraint_abs_ns; must-fail cases there) |
 | build/run/bench/<cell>_<corner>/, build/run/resim/<cell>_<corner>.done | the bench job's run folder (decks and ngspice output; emptied when the job starts) and its stamp (the job ran; its report says pass or fail) |
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
-| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner> (setup, per timing corner), hold_<corner> (per hold corner: spec use "timing-hold"; {"pass", "hold_judged", "figure" (worst hold slack of the clocked paths, or "no clocked path: hold not judged"), "sequential_instances", "figures" (flow/openroad/hold.tcl's build/blocks/<block>/hold_<corner>.json), "detail"}), sta (figure {"setup": {corner: slack}, "hold": {corner: figure}}), drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
 | build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); run folders build/run/blockspice/ |
 | build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 
