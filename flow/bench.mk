@@ -37,8 +37,7 @@ $(foreach c,$(LOGIC),$(foreach k,$(BENCH_CORNERS),$(eval $(call bench_rule,$(c),
 # as well, tests/bench/seq.py through resim.py (its own decks and bisection searches of the constraints; the report
 # also holds the job's transients and seconds). Its netlist: the extracted one of the corner's rc (the cell's
 # extraction stamp), else the schematic.
-BENCH_SEQ     := $(filter $(CELLS),$(patsubst cells/%/cell.toml,%,$(shell grep -l '^kind *= *"sequential"' \
-                   $(wildcard cells/*/cell.toml) /dev/null)))
+BENCH_SEQ     := $(SEQUENTIAL)
 BENCH_SEQ_PY  := $(BENCH_PY) tests/bench/seq.py tests/cases/seq_bench.toml
 define bench_seq_rule
 $(call bench_done,$(1),$(2)): lib/$(PREFIX)$(2).lib $(BENCH_SEQ_PY) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice \
