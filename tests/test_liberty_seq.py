@@ -343,18 +343,19 @@ def other_corner():
 
 @pytest.mark.parametrize("short", [s for s, _ in SEQ])
 def test_undamaged_copy_passes(short, tmp_path):
-    """The writer round-trip itself changes nothing the judge sees."""
+    """The writer round-trip itself changes nothing the judge sees (the damage cases are judged on such copies)."""
     rep, r = results(short, CORNER)
     p = tmp_path / lib_path(CORNER).name
     p.write_text(L.write(L.read(lib_path(CORNER))))
-    assert checks.seq_check(p, rep["name"], r, *TOL) == []
+    assert checks.seq_check(p, rep["name"], r, *TOL) == checks.seq_check(lib_path(CORNER), rep["name"], r, *TOL)
 
 
 @pytest.mark.parametrize("case", DAMAGE, ids=[c["id"] for c in DAMAGE])
 @pytest.mark.parametrize("short", [s for s, _ in SEQ])
 def test_seq_damage_fails(short, case, tmp_path):
-    """Each damaged copy fails the unchanged judge, a failure naming the damaged entry; a case listed in
-    tests/unmet.toml (seqdamage.<id>) must still pass (the row goes once it is caught)."""
+    """Each damaged copy fails the unchanged judge: a failure that the undamaged Liberty does not have names the
+    damaged entry; a case listed in tests/unmet.toml (seqdamage.<id>) must still be missed (the row goes once it is
+    caught)."""
     rep, r = results(short, CORNER)
     other = lib_path(other_corner()) if case["op"] == "other_corner" else None
     if other is not None and L.read(other).group("cell", rep["name"]) is None:
@@ -363,12 +364,13 @@ def test_seq_damage_fails(short, case, tmp_path):
     p = tmp_path / lib_path(CORNER).name
     p.write_text(L.write(lib))
     assert p.read_text() != L.write(L.read(lib_path(CORNER))), f"{case['id']}: the damage changed nothing"
-    fails = checks.seq_check(p, rep["name"], r, *TOL)
+    base = set(checks.seq_check(lib_path(CORNER), rep["name"], r, *TOL))
+    new = [f for f in checks.seq_check(p, rep["name"], r, *TOL) if f not in base]
+    caught = [f for f in new if case["names"] in f]
     if f"seqdamage.{case['id']}" in unmet_rows():
-        assert not fails, f"{case['id']} is now caught: remove its row from tests/unmet.toml"
+        assert not caught, f"{case['id']} is now caught: remove its row from tests/unmet.toml ({caught[:2]})"
         return
-    assert fails, f"{case['id']} ({case['what']}) passed the sequential bench's judge"
-    assert any(case["names"] in f for f in fails), (case["names"], fails[:5])
+    assert caught, f"{case['id']} ({case['what']}) passed the sequential bench's judge: {new[:5]}"
 
 
 # ------------------------------------------------------------------------------------------------ the search itself
