@@ -615,9 +615,8 @@ class SeqBench:
         """nW of one state: set by a transient, held LEAK_HOLD_S at DC, currents at the end (KCL, bench.py)."""
         iq = st[self.iq]
         if st[self.rst]:
+            # with CLK high D changes after the capturing edge: the master is closed, Q keeps iq
             w = self.init_waves(iq, d_after=st[self.d], clk_stays_high=bool(st[self.clk]))
-            if st[self.clk] and st[self.d] != iq:
-                pass    # D changes after the capturing edge with CLK high: the master is closed, Q keeps iq
         else:
             clk = self.wave(0)
             if st[self.clk]:
