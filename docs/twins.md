@@ -93,11 +93,11 @@ dfrtp_1 vs sky130_fd_sc_hvl__dfrtp_1:
 | width (sites) | 24 | 32 | <= kit | yes |
 | devices | 24 | 32 |  |  |
 | CLK->Q, Q rising (ns) tt_025C_3v30 | 0.546 | 0.635 | <= kit | yes |
-| CLK->Q, Q falling (ns) tt_025C_3v30 | 0.526 | 0.684 | <= kit | yes |
+| CLK->Q, Q falling (ns) tt_025C_3v30 | 0.527 | 0.684 | <= kit | yes |
 | setup, D rising (ns) tt_025C_3v30 | -0.042 | 0.250 |  |  |
 | setup, D falling (ns) tt_025C_3v30 | 0.047 | 0.241 |  |  |
 | setup + CLK->Q, D / Q rising (ns) tt_025C_3v30 | 0.504 | 0.885 | <= kit | yes |
-| setup + CLK->Q, D / Q falling (ns) tt_025C_3v30 | 0.573 | 0.925 | <= kit | yes |
+| setup + CLK->Q, D / Q falling (ns) tt_025C_3v30 | 0.574 | 0.925 | <= kit | yes |
 | hold, D rising (ns) tt_025C_3v30 | 0.123 | -0.145 |  |  |
 | hold, D falling (ns) tt_025C_3v30 | 0.021 | -0.069 |  |  |
 | recovery, RESET_B rising (ns) tt_025C_3v30 | -0.119 | 0.276 |  |  |
@@ -106,11 +106,11 @@ dfrtp_1 vs sky130_fd_sc_hvl__dfrtp_1:
 | min pulse width CLK low (ns) tt_025C_3v30 | 0.410 | 0.598 |  |  |
 | min pulse width RESET_B low (ns) tt_025C_3v30 | 0.399 | 0.593 |  |  |
 | CLK->Q, Q rising (ns) ss_125C_3v00 | 0.792 | 0.942 | <= kit | yes |
-| CLK->Q, Q falling (ns) ss_125C_3v00 | 0.766 | 1.014 | <= kit | yes |
+| CLK->Q, Q falling (ns) ss_125C_3v00 | 0.767 | 1.014 | <= kit | yes |
 | setup, D rising (ns) ss_125C_3v00 | -0.038 | 0.437 |  |  |
 | setup, D falling (ns) ss_125C_3v00 | 0.084 | 0.378 |  |  |
 | setup + CLK->Q, D / Q rising (ns) ss_125C_3v00 | 0.754 | 1.379 | <= kit | yes |
-| setup + CLK->Q, D / Q falling (ns) ss_125C_3v00 | 0.850 | 1.392 | <= kit | yes |
+| setup + CLK->Q, D / Q falling (ns) ss_125C_3v00 | 0.851 | 1.392 | <= kit | yes |
 | hold, D rising (ns) ss_125C_3v00 | 0.172 | -0.239 |  |  |
 | hold, D falling (ns) ss_125C_3v00 | 0.033 | -0.096 |  |  |
 | recovery, RESET_B rising (ns) ss_125C_3v00 | -0.150 | 0.487 |  |  |
