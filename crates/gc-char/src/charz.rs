@@ -48,6 +48,7 @@ use crate::ngspice::Session;
 use crate::pass::{self, Driver};
 use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap, SideTrial};
 use crate::steps::StepPolicy;
+use crate::seqchar::SeqAt;
 use crate::sim::{get, leakage, Ctx, EdgeMeas, Load, Run, CAP_POINT};
 use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
 use crate::wave::Th;
@@ -179,8 +180,12 @@ pub fn characterise(
         step_scale: steps.scale,
         sample: sample.iter().map(|&(i, j)| [i, j]).collect(),
     };
-    if cell.kind != "logic" {
+    if cell.kind != "logic" && cell.kind != "sequential" {
         return no_devices(cell, corners, res);
+    }
+    let seq = cell.kind == "sequential";
+    if seq && (!sample.is_empty() || driver_netlist.is_some()) {
+        return Err(format!("{}: --sample and --driver serve logic cells only (a sequential cell has no table sample and ideal input sources)", cell.name));
     }
     let slews = spec.f64_list("liberty.tables.input_transition_ns")?;
     let loads1 = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
@@ -188,9 +193,11 @@ pub fn characterise(
     let loads: Vec<f64> = loads1.iter().map(|l| l * drive).collect();
     let full_rail = spec.f64("characterisation.full_rail_fraction")?;
     let threads = spec.f64("characterisation.ngspice_threads")?;
-    let outs = output_arcs(cell)?;
-    // pass inputs (from the schematic): every input through a copy of the spec's driving cell (pass.rs)
-    res.pass_inputs = pass::pass_inputs(cell)?;
+    // a sequential cell's arcs come from its [ff] table (seqchar.rs)
+    let outs = if seq { Vec::new() } else { output_arcs(cell)? };
+    // pass inputs (from the schematic): every input through a copy of the spec's driving cell (pass.rs); a sequential
+    // cell's inputs are ideal sources (its D reaches a transmission gate: the Liberty header says so)
+    res.pass_inputs = if seq { Vec::new() } else { pass::pass_inputs(cell)? };
     let driver = if res.pass_inputs.is_empty() { None } else { Some(Driver::load(spec, repo)?) };
     if let Some(d) = &driver {
         res.driver = d.info.name.clone();
@@ -213,7 +220,7 @@ pub fn characterise(
     };
     let mut ng = Session::new()?;
     ng.cmd(&format!("set num_threads={}", threads as i64))?;
-    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, steps: steps.clone(), points: 0, hint: (Vec::new(), Vec::new()) };
+    let mut ctx = Ctx { ng: &mut ng, th: Th::load(spec)?, full_rail, runs: 0, steps: steps.clone(), points: 0, hint: (Vec::new(), Vec::new()), seq_hint: None };
     // group corners by process and netlist: models are loaded once per process
     let mut order: Vec<Corner> = corners.to_vec();
     order.sort_by(|a, b| (a.process.clone(), a.name.clone()).cmp(&(b.process.clone(), b.name.clone())));
@@ -300,6 +307,10 @@ impl Plan<'_> {
             driver_netlist: if self.driver.is_some() { rel(self.repo, &su.dnet) } else { String::new() },
             ..Default::default()
         };
+        if self.cell.kind == "sequential" {
+            self.seq_corner(ctx, loader, &su, corner, &mut cr)?;
+            return Ok(self.finish(ctx, cr, corner, tc, cpu0, runs0, points0, solve0, su.load_s));
+        }
         let mut cap_jobs: Vec<CapJob> = Vec::new();
         for (oi, (out, f, arcs)) in self.outs.iter().enumerate() {
             for (ai, arc) in arcs.iter().enumerate() {
@@ -323,20 +334,51 @@ impl Plan<'_> {
             }
             self.leakage_states(ctx, &su.circs, corner, &mut cr)?;
         }
+        Ok(self.finish(ctx, cr, corner, tc, cpu0, runs0, points0, solve0, su.load_s))
+    }
+
+    /// A sequential cell's corner (seqchar.rs): CLK->Q and clear tables, pin capacitance and power, constraints, pulse
+    /// widths, then leakage, which leaves copies of the circuit in the session: the next corner loads its deck again.
+    fn seq_corner(&self, ctx: &mut Ctx, loader: &mut Loader, su: &Setup, corner: &Corner, cr: &mut CornerResult) -> Res<()> {
+        let mut sq = SeqAt::new(self.spec, self.cell, corner, ctx.th.clone()).map_err(|e| self.err(corner, "sequential cell", e))?;
+        let (arcs, pins, mut seq) = sq.measure(ctx)?;
+        cr.arcs = arcs;
+        cr.pins = pins;
+        let ml = models_line(self.spec, &corner.process, self.models, &loader.run).map_err(|e| self.err(corner, "models", e))?;
+        let base = deck(self.spec, self.cell, &su.netlist, corner, &ml, None, self.steps).map_err(|e| self.err(corner, "deck", e))?;
+        loader.loaded = None;
+        let (leak, method) = sq.leakage(ctx, &base, &su.netlist)?;
+        cr.leakage = leak;
+        seq.leakage_method = method;
+        cr.seq = Some(seq);
+        Ok(())
+    }
+
+    /// The corner's times and counts for the report.
+    #[allow(clippy::too_many_arguments)]
+    fn finish(&self, ctx: &mut Ctx, mut cr: CornerResult, corner: &Corner, tc: Instant, cpu0: Option<f64>, runs0: usize, points0: usize, solve0: f64, load_s: f64) -> CornerResult {
         cr.seconds = tc.elapsed().as_secs_f64();
         cr.cpu_seconds = match (cpu0, process_cpu_seconds()) {
             (Some(a), Some(b)) => Some(b - a),
             _ => None,
         };
         cr.solve_seconds = ctx.ng.solve_seconds - solve0;
-        cr.load_seconds = su.load_s;
+        cr.load_seconds = load_s;
         cr.transient_runs = ctx.runs - runs0;
         cr.time_points = ctx.points - points0;
         println!(
-            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, {} time points, netlist {})",
-            self.cell.name, corner.name, cr.seconds, cr.solve_seconds, cr.load_seconds, cr.transient_runs, cr.time_points, cr.netlist
+            "gc-char: {} {} {:.1} s (solve {:.1} s, load {:.2} s, {} transients, {} time points, cpu {} s, netlist {})",
+            self.cell.name,
+            corner.name,
+            cr.seconds,
+            cr.solve_seconds,
+            cr.load_seconds,
+            cr.transient_runs,
+            cr.time_points,
+            cr.cpu_seconds.map(|c| format!("{c:.1}")).unwrap_or_else(|| "-".into()),
+            cr.netlist
         );
-        Ok(cr)
+        cr
     }
 
     /// The corner's netlists in the session (loaded again only when process or netlists change), its temperature
@@ -600,6 +642,7 @@ impl<'x> ArcAt<'x> {
             rise_power: table(n1, n2),
             fall_power: table(n1, n2),
             drive: None,
+            timing_type: String::new(),
         }
     }
 }

@@ -29,6 +29,8 @@ const MODULES: &[(&str, Layer)] = &[
     ("results", Layer::Measure),
     ("maxcap", Layer::Measure),
     ("charz", Layer::Measure),
+    ("search", Layer::Measure),
+    ("seqchar", Layer::Measure),
     ("sizing", Layer::Size),
     ("rcexpr", Layer::Size),
     ("liberty", Layer::Writer),

@@ -39,7 +39,7 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     let loads1 = spec.f64_list("liberty.tables.output_load_pf_drive1")?;
     let vdd = corner.vdd_v;
     writeln!(o, "/* {libname}: guardcell standard cells (SKY130, 3.3 V thick-oxide devices) at {}.", corner.name).unwrap();
-    writeln!(o, "   Written by gc-char from ngspice runs on the {} netlists; do not edit.", cells.iter().find(|c| c.kind == "logic").map(|c| c.netlist_kind.as_str()).unwrap_or("-")).unwrap();
+    writeln!(o, "   Written by gc-char from ngspice runs on the {} netlists; do not edit.", cells.iter().find(|c| simulated(c)).map(|c| c.netlist_kind.as_str()).unwrap_or("-")).unwrap();
     writeln!(o, "   Process corner {} (SPICE models section \"{}\"), {} C, {} V.", corner.name, corner.process, num(corner.temperature_c), num(vdd)).unwrap();
     writeln!(o, "   Delays at the input/output thresholds below; transitions between the slew thresholds;").unwrap();
     writeln!(o, "   index_1 = input transition (linear ramp, lower-to-upper slew threshold time), index_2 = output load.").unwrap();
@@ -49,7 +49,7 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   node of a series stack drifts on below threshold after the output settles, so the energy is defined for this W.").unwrap();
     let mid = (slews.len() / 2, loads1.len() / 2);
     // the transients' time-step policy (tech/char.toml), one for every logic cell of the library
-    let mut pols: Vec<&str> = cells.iter().filter(|c| c.kind == "logic").map(|c| c.step_policy.as_str()).collect();
+    let mut pols: Vec<&str> = cells.iter().filter(|c| simulated(c)).map(|c| c.step_policy.as_str()).collect();
     pols.sort();
     pols.dedup();
     match pols.as_slice() {
@@ -70,7 +70,8 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "   pin's slowest rise/fall_transition over its arcs and input transitions <= max_transition reaches").unwrap();
     writeln!(o, "   max_transition: linear interpolation in load between the table's two loads around the crossing,").unwrap();
     // the pass-input paragraph only when a cell has pass inputs: without one the header stays as it was
-    let ph = pass_header(spec, corner, cells, &slews)?;
+    let mut ph = pass_header(spec, corner, cells, &slews)?;
+    ph.extend(seq_header(corner, cells)?);
     if ph.is_empty() {
         writeln!(o, "   rounded down to the printed digits; no table entry within it exceeds max_transition. */").unwrap();
     } else {
@@ -123,7 +124,7 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
     writeln!(o, "{i}default_output_pin_cap : 0;").unwrap();
     writeln!(o, "{i}default_leakage_power_density : 0;").unwrap();
     // one template per drive (index_2 scales with drive)
-    let mut drives: Vec<f64> = cells.iter().filter(|c| c.kind == "logic").map(|c| drive_of(&c.name)).collect();
+    let mut drives: Vec<f64> = cells.iter().filter(|c| simulated(c)).map(|c| drive_of(&c.name)).collect();
     drives.sort_by(|a, b| a.partial_cmp(b).unwrap());
     drives.dedup();
     for d in &drives {
@@ -141,11 +142,99 @@ pub fn write_liberty(spec: &Spec, corner: &Corner, cells: &[CellResult]) -> Res<
         writeln!(o, "{i}{i}index_2 (\"{}\");", list(&loads)).unwrap();
         writeln!(o, "{i}}}").unwrap();
     }
+    if cells.iter().any(|c| c.kind == "sequential") {
+        let ci = constraint_index(&slews);
+        writeln!(o, "{i}lu_table_template (\"{CONSTRAINT_TEMPLATE}\") {{").unwrap();
+        writeln!(o, "{i}{i}variable_1 : \"related_pin_transition\";").unwrap();
+        writeln!(o, "{i}{i}variable_2 : \"constrained_pin_transition\";").unwrap();
+        writeln!(o, "{i}{i}index_1 (\"{}\");", list(&ci)).unwrap();
+        writeln!(o, "{i}{i}index_2 (\"{}\");", list(&ci)).unwrap();
+        writeln!(o, "{i}}}").unwrap();
+        writeln!(o, "{i}power_lut_template (\"{PIN_POWER_TEMPLATE}\") {{").unwrap();
+        writeln!(o, "{i}{i}variable_1 : \"input_transition_time\";").unwrap();
+        writeln!(o, "{i}{i}index_1 (\"{}\");", list(&slews)).unwrap();
+        writeln!(o, "{i}}}").unwrap();
+    }
     for c in cells {
         write_cell(&mut o, spec, corner, c, &slews, &loads1)?;
     }
     writeln!(o, "}}").unwrap();
     Ok(o)
+}
+
+/// A cell with simulated results: logic and sequential (tap and fill have no devices).
+fn simulated(c: &CellResult) -> bool {
+    c.kind == "logic" || c.kind == "sequential"
+}
+
+/// The constraint tables' template and the input pins' one-dimensional power template.
+pub const CONSTRAINT_TEMPLATE: &str = "guardcell_constraint_3x3";
+pub const PIN_POWER_TEMPLATE: &str = "guardcell_pin_power";
+
+/// The constraint index: the first, middle and last of the spec's input transitions.
+pub fn constraint_index(slews: &[f64]) -> Vec<f64> {
+    if slews.is_empty() {
+        return Vec::new();
+    }
+    vec![slews[0], slews[slews.len() / 2], slews[slews.len() - 1]]
+}
+
+/// The header paragraph on sequential cells (seqchar.rs), only when the library has one: the conditions, the one
+/// constraint criterion, the load for constraints, the pulse-width transition and how the leakage states are set.
+fn seq_header(corner: &Corner, cells: &[CellResult]) -> Res<Vec<String>> {
+    let sc: Vec<&CellResult> = cells.iter().filter(|c| c.kind == "sequential").collect();
+    let Some(first) = sc.first() else { return Ok(Vec::new()) };
+    let r = first.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", first.name, corner.name))?;
+    let q = r.seq.as_ref().ok_or_else(|| format!("{}: corner {} holds no sequential results (seq)", first.name, corner.name))?;
+    let names: Vec<&str> = sc.iter().map(|c| c.name.as_str()).collect();
+    let text = format!(
+        "Sequential cells ({names}): every input an ideal linear ramp (no driver in front, a D pin at a transmission gate \
+         included). Every transient starts from the operating point with the clear asserted and reaches the state before \
+         each measured edge by a preceding sequence of edges in the same transient. rising_edge (CLK->Q) and clear tables: \
+         index_1 = the related pin's transition, index_2 = load, every state held W as above; the clear arc in the clock \
+         level with the larger delay at the middle index point. Q's internal_power related to the clock: the energy of the \
+         clock edge that switches Q (over W, minus C_load*VDD^2/2); the clock pin's internal_power with Q steady (when: D \
+         equal to the state) and the data pin's (clock low), over the pin's transition ({PIN_POWER_TEMPLATE}); pin \
+         capacitance: the largest edge charge / VDD. Constraints ({CONSTRAINT_TEMPLATE}: index_1 = the clock's \
+         transition, index_2 = the constrained pin's) and minimum pulse widths, with {load} pF on the output: the closest \
+         the two edges may come (between 50 % crossings; positive = constrained edge before the clock edge for setup and \
+         recovery, after it for hold and removal) while the output still does what it does with ample margin (the edges W \
+         apart, W at that load): Q reaches the same value, its 50 % crossing at most {late} % of the ample-margin CLK->Q \
+         (clear->Q) later, and stays within {rail} % of VDD of it to the end of the window; where Q does not switch \
+         (removal) it never leaves its rail by more. Bisection between a passing and a failing bound, both simulated first, \
+         at most {limit} transients per search, to {res} ps; the value is the passing bound (a search that cannot bracket \
+         stops the characterisation). min_pulse_width_high/low: both edges of the pulse at {pulse} ns transition, width \
+         between the 50 % crossings, the largest over the captured value (clock) and over the clock level (clear). Leakage \
+         states of the sequential cells: {method}.",
+        names = names.join(", "),
+        load = num(q.constraint_load_pf),
+        late = num(100.0 * q.late_fraction),
+        rail = num(100.0 * q.rail_fraction),
+        limit = q.search_limit,
+        res = num(q.resolution_ns * 1e3),
+        pulse = num(q.pulse_transition_ns),
+        method = q.leakage_method,
+    );
+    Ok(wrap(&text, 116))
+}
+
+/// Words into lines of at most `width` characters (a header paragraph).
+fn wrap(text: &str, width: usize) -> Vec<String> {
+    let mut out: Vec<String> = Vec::new();
+    let mut line = String::new();
+    for w in text.split_whitespace() {
+        if !line.is_empty() && line.len() + 1 + w.len() > width {
+            out.push(std::mem::take(&mut line));
+        }
+        if !line.is_empty() {
+            line.push(' ');
+        }
+        line.push_str(w);
+    }
+    if !line.is_empty() {
+        out.push(line);
+    }
+    out
 }
 
 /// The header paragraph on pass inputs (pass.rs), only when a cell of the library has them: the method, and the
@@ -257,6 +346,9 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
         writeln!(o, "{iii}voltage_name : \"VNB\";").unwrap();
         writeln!(o, "{ii}}}").unwrap();
     }
+    if c.kind == "sequential" {
+        return write_seq_body(o, spec, corner, c, slews, loads1);
+    }
     if c.kind != "logic" {
         writeln!(o, "{ii}cell_leakage_power : 0;").unwrap();
         writeln!(o, "{i}}}").unwrap();
@@ -364,6 +456,146 @@ fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slew
             }
             writeln!(o, "{iii}}}").unwrap();
         }
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    writeln!(o, "{i}}}").unwrap();
+    Ok(())
+}
+
+/// A sequential cell after its pg pins: leakage per state, the ff group, the input pins with their
+/// capacitance, pulse widths, internal power and constraint timing groups, the output with its rising_edge and clear
+/// arcs and internal power. A sequential cell without [ff] or without its sequential results is an error.
+fn write_seq_body(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slews: &[f64], loads1: &[f64]) -> Res<()> {
+    let (i, ii, iii, i4, i5) = ("    ", "        ", "            ", "                ", "                    ");
+    let ff = c.cell.ff.as_ref().ok_or_else(|| format!("cells/{}/cell.toml: key ff: a sequential cell needs the table [ff] (the Liberty ff group)", c.short))?;
+    let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
+    let q = r.seq.as_ref().ok_or_else(|| format!("{}: corner {} holds no sequential results (seq)", c.name, corner.name))?;
+    if r.leakage.is_empty() || r.arcs.is_empty() {
+        return Err(format!("{}: corner {} has no arcs or no leakage results", c.name, corner.name));
+    }
+    let ci = constraint_index(slews);
+    if q.constraint_index.len() != ci.len() || q.constraint_index.iter().zip(&ci).any(|(a, b)| (a - b).abs() > 1e-12) {
+        return Err(format!("{}: corner {}: constraints measured at {:?} ns, the spec's index is {ci:?}", c.name, corner.name, q.constraint_index));
+    }
+    let maxtr = spec.f64("liberty.limits.default_max_transition_ns")?;
+    let tmpl = num(drive_of(&c.name));
+    writeln!(o, "{ii}/* characterised from {} */", r.netlist).unwrap();
+    let mean = r.leakage.iter().map(|l| l.value_nw).sum::<f64>() / r.leakage.len() as f64;
+    writeln!(o, "{ii}cell_leakage_power : {};", num(mean)).unwrap();
+    for l in &r.leakage {
+        writeln!(o, "{ii}leakage_power () {{").unwrap();
+        writeln!(o, "{iii}when : \"{}\";", l.when).unwrap();
+        writeln!(o, "{iii}value : {};", num(l.value_nw)).unwrap();
+        writeln!(o, "{iii}related_pg_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    writeln!(o, "{ii}ff (\"{}\", \"{}\") {{", ff.state[0], ff.state[1]).unwrap();
+    writeln!(o, "{iii}clocked_on : \"{}\";", ff.clocked_on).unwrap();
+    writeln!(o, "{iii}next_state : \"{}\";", ff.next_state).unwrap();
+    writeln!(o, "{iii}clear : \"{}\";", ff.clear).unwrap();
+    writeln!(o, "{ii}}}").unwrap();
+    let power = |o: &mut String, p: &crate::results::PinPower| {
+        writeln!(o, "{iii}internal_power () {{").unwrap();
+        if !p.when.is_empty() {
+            writeln!(o, "{i4}when : \"{}\";", p.when).unwrap();
+        }
+        writeln!(o, "{i4}related_pg_pin : \"VPWR\";").unwrap();
+        for (nm, v) in [("rise_power", &p.rise_power), ("fall_power", &p.fall_power)] {
+            writeln!(o, "{i4}{nm} (\"{PIN_POWER_TEMPLATE}\") {{").unwrap();
+            writeln!(o, "{i5}values (\"{}\");", list(v)).unwrap();
+            writeln!(o, "{i4}}}").unwrap();
+        }
+        writeln!(o, "{iii}}}").unwrap();
+    };
+    for p in &c.inputs {
+        let pc = r.pins.iter().find(|x| &x.pin == p).ok_or_else(|| format!("{}: no capacitance for pin {p}", c.name))?;
+        writeln!(o, "{ii}pin (\"{p}\") {{").unwrap();
+        writeln!(o, "{iii}direction : \"input\";").unwrap();
+        if *p == ff.clocked_on {
+            writeln!(o, "{iii}clock : true;").unwrap();
+        }
+        writeln!(o, "{iii}capacitance : {};", num(0.5 * (pc.rise_capacitance + pc.fall_capacitance))).unwrap();
+        writeln!(o, "{iii}rise_capacitance : {};", num(pc.rise_capacitance)).unwrap();
+        writeln!(o, "{iii}fall_capacitance : {};", num(pc.fall_capacitance)).unwrap();
+        writeln!(o, "{iii}max_transition : {};", num(maxtr)).unwrap();
+        writeln!(o, "{iii}related_power_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{iii}related_ground_pin : \"VGND\";").unwrap();
+        for w in q.pulse_widths.iter().filter(|w| &w.pin == p) {
+            let whens: Vec<String> = w.trials.iter().map(|t| format!("{} {}", t.when, num(t.value_ns))).collect();
+            writeln!(o, "{iii}/* largest of: {} */", whens.join(", ")).unwrap();
+            writeln!(o, "{iii}min_pulse_width_{} : {};", w.level, num(w.value_ns)).unwrap();
+        }
+        for pp in q.clock_power.iter().chain(&q.data_power).filter(|x| &x.pin == p) {
+            power(o, pp);
+        }
+        for g in q.constraints.iter().filter(|g| &g.pin == p) {
+            writeln!(o, "{iii}timing () {{").unwrap();
+            writeln!(o, "{i4}related_pin : \"{}\";", g.related_pin).unwrap();
+            writeln!(o, "{i4}timing_type : \"{}\";", g.timing_type).unwrap();
+            for (nm, t) in [("rise_constraint", &g.rise_constraint), ("fall_constraint", &g.fall_constraint)] {
+                if let Some(t) = t {
+                    writeln!(o, "{i4}{nm} (\"{CONSTRAINT_TEMPLATE}\") {{").unwrap();
+                    writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+                    writeln!(o, "{i4}}}").unwrap();
+                }
+            }
+            writeln!(o, "{iii}}}").unwrap();
+        }
+        writeln!(o, "{ii}}}").unwrap();
+    }
+    for out in &c.outputs {
+        let maxcap = output_max_capacitance(spec, &c.name, out, &r.arcs, slews, loads1)
+            .map_err(|e| format!("{} corner {} pin {out}: max_capacitance: {e}", c.name, corner.name))?;
+        writeln!(o, "{ii}pin (\"{out}\") {{").unwrap();
+        writeln!(o, "{iii}direction : \"output\";").unwrap();
+        writeln!(o, "{iii}function : \"{}\";", c.function_of(out)?).unwrap();
+        writeln!(o, "{iii}max_capacitance : {};", num(maxcap)).unwrap();
+        writeln!(o, "{iii}max_transition : {};", num(maxtr)).unwrap();
+        writeln!(o, "{iii}related_power_pin : \"VPWR\";").unwrap();
+        writeln!(o, "{iii}related_ground_pin : \"VGND\";").unwrap();
+        let edge = r
+            .arcs
+            .iter()
+            .find(|a| &a.output == out && a.timing_type == "rising_edge")
+            .ok_or_else(|| format!("{}: corner {}: no rising_edge arc to {out}", c.name, corner.name))?;
+        let clear = r
+            .arcs
+            .iter()
+            .find(|a| &a.output == out && a.timing_type == "clear")
+            .ok_or_else(|| format!("{}: corner {}: no clear arc to {out}", c.name, corner.name))?;
+        writeln!(o, "{iii}internal_power () {{").unwrap();
+        writeln!(o, "{i4}related_pin : \"{}\";", edge.pin).unwrap();
+        writeln!(o, "{i4}related_pg_pin : \"VPWR\";").unwrap();
+        for (nm, t) in [("rise_power", &edge.rise_power), ("fall_power", &edge.fall_power)] {
+            writeln!(o, "{i4}{nm} (\"power_template_{tmpl}\") {{").unwrap();
+            writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+            writeln!(o, "{i4}}}").unwrap();
+        }
+        writeln!(o, "{iii}}}").unwrap();
+        writeln!(o, "{iii}timing () {{").unwrap();
+        writeln!(o, "{i4}related_pin : \"{}\";", edge.pin).unwrap();
+        writeln!(o, "{i4}timing_sense : \"{}\";", edge.sense).unwrap();
+        writeln!(o, "{i4}timing_type : \"rising_edge\";").unwrap();
+        for (nm, t) in [("cell_rise", &edge.cell_rise), ("rise_transition", &edge.rise_transition), ("cell_fall", &edge.cell_fall), ("fall_transition", &edge.fall_transition)] {
+            writeln!(o, "{i4}{nm} (\"delay_template_{tmpl}\") {{").unwrap();
+            writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+            writeln!(o, "{i4}}}").unwrap();
+        }
+        writeln!(o, "{iii}}}").unwrap();
+        writeln!(o, "{iii}timing () {{").unwrap();
+        writeln!(o, "{i4}related_pin : \"{}\";", clear.pin).unwrap();
+        if !clear.side_trials.is_empty() {
+            let t: Vec<String> = clear.side_trials.iter().map(|s| format!("{} {}", s.when, num(s.cell_fall))).collect();
+            writeln!(o, "{i4}/* measured with {} (the larger delay at the middle point: {}) */", clear.side_when_fall, t.join(", ")).unwrap();
+        }
+        writeln!(o, "{i4}timing_sense : \"{}\";", clear.sense).unwrap();
+        writeln!(o, "{i4}timing_type : \"clear\";").unwrap();
+        for (nm, t) in [("cell_fall", &clear.cell_fall), ("fall_transition", &clear.fall_transition)] {
+            writeln!(o, "{i4}{nm} (\"delay_template_{tmpl}\") {{").unwrap();
+            writeln!(o, "{i5}{}", values(t, i5)).unwrap();
+            writeln!(o, "{i4}}}").unwrap();
+        }
+        writeln!(o, "{iii}}}").unwrap();
         writeln!(o, "{ii}}}").unwrap();
     }
     writeln!(o, "{i}}}").unwrap();

@@ -20,7 +20,7 @@
 // Layers: a module uses its own layer and those below it (layers.rs checks every file):
 //   base: spec, logic, printed
 //   netlist reading: netlist
-//   measurement: ngspice, models, steps, wave, pass, deck, sim, results, maxcap, charz
+//   measurement: ngspice, models, steps, wave, pass, deck, sim, results, maxcap, charz, search, seqchar
 //   `gc-char size` beside the measurement: sizing, rcexpr
 //   writers: liberty, views
 mod charz;
@@ -37,6 +37,8 @@ mod pass;
 mod printed;
 mod rcexpr;
 mod results;
+mod search;
+mod seqchar;
 mod sim;
 mod sizing;
 mod spec;
@@ -73,7 +75,7 @@ fn cell_report(args: &[String], r: &Res<results::CellResult>) {
     let dir = repo.join("build/reports/char");
     let _ = std::fs::create_dir_all(&dir);
     let rep = match r {
-        Ok(c) if c.kind == "logic" => {
+        Ok(c) if c.kind == "logic" || c.kind == "sequential" => {
             let ratio = if c.solve_seconds > 0.0 { c.seconds / c.solve_seconds } else { f64::INFINITY };
             serde_json::json!({
                 "cell": short, "step": "char", "pass": true,
@@ -166,7 +168,7 @@ fn run_cell(args: &[String]) -> Res<results::CellResult> {
         }
         corners.retain(|c| only.contains(&c.name));
     }
-    if info.kind == "logic" {
+    if info.kind == "logic" || info.kind == "sequential" {
         models::kit_lib()?;
     }
     if let Some(d) = &driver {
@@ -284,7 +286,7 @@ fn run_merge(args: &[String]) -> Res<()> {
     write(format!("{lib}.v"), views::write_verilog(&spec, &results)?)?;
     write(format!("{lib}.cdl"), views::write_cdl(&infos)?)?;
     for r in &results {
-        if r.kind == "logic" {
+        if r.kind == "logic" || r.kind == "sequential" {
             let per: Vec<String> = r.corners.iter().map(|(c, x)| format!("{c} {:.1} s", x.seconds)).collect();
             println!("gc-char: time {} {:.1} s, solve {:.1} s ({})", r.name, r.seconds, r.solve_seconds, per.join(", "));
         }

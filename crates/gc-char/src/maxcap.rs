@@ -66,6 +66,7 @@ mod tests {
             side_trials: vec![],
             when: String::new(),
             drive: None,
+            timing_type: String::new(),
             cell_rise: z.clone(),
             cell_fall: z.clone(),
             rise_transition: rise,

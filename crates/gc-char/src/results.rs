@@ -33,6 +33,9 @@ pub struct ArcResult {
     /// a cell with pass inputs: the driver ramps the search found per row (pass.rs)
     #[serde(default, skip_serializing_if = "Option::is_none")]
     pub drive: Option<DriveInfo>,
+    /// the Liberty timing_type of a sequential cell's arc (rising_edge, clear); "" = combinational
+    #[serde(default, skip_serializing_if = "String::is_empty")]
+    pub timing_type: String,
 }
 
 #[derive(Serialize, Deserialize, Clone, Debug)]
@@ -84,6 +87,91 @@ pub struct CornerResult {
     /// inputs' pin capacitance was measured
     #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
     pub pin_cap_loads: BTreeMap<String, f64>,
+    /// a sequential cell: constraints, pulse widths and pin power (seqchar.rs); its CLK->Q and clear arcs are in `arcs`
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub seq: Option<SeqResult>,
+}
+
+/// What a sequential cell adds at one corner (seqchar.rs: the one constraint criterion and the Liberty groups).
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct SeqResult {
+    /// the load on the output for constraints and pulse widths, pF
+    pub constraint_load_pf: f64,
+    /// index_1 (related pin) and index_2 (constrained pin) transitions of the constraint tables, ns
+    pub constraint_index: Vec<f64>,
+    /// both edges of a pulse-width pulse, ns
+    pub pulse_transition_ns: f64,
+    /// the late margin of the criterion (0.1: the 50 % crossing at most 10 % of the ample-margin delay later) and the
+    /// rail band (0.1: within 10 % of VDD)
+    pub late_fraction: f64,
+    pub rail_fraction: f64,
+    /// the search's resolution (ns) and its most transients per search
+    pub resolution_ns: f64,
+    pub search_limit: usize,
+    pub constraints: Vec<ConstraintTable>,
+    pub pulse_widths: Vec<PulseWidth>,
+    /// the clock pin's internal energy per edge with the output steady, per state (pJ, over index_1)
+    pub clock_power: Vec<PinPower>,
+    /// the data pin's internal energy per edge (pJ, over index_1), clock low
+    pub data_power: Vec<PinPower>,
+    /// the clock level in which the clear arc was measured, and its delay in each candidate (side_trials of the arc)
+    pub clear_clock_level: String,
+    /// transients of every constraint and pulse-width search at this corner
+    pub search_runs: usize,
+    /// how each leakage state was set (the Liberty header says it)
+    pub leakage_method: String,
+}
+
+/// One timing group of a constrained pin: setup_rising, hold_rising, recovery_rising, removal_rising.
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct ConstraintTable {
+    pub pin: String,
+    pub related_pin: String,
+    pub timing_type: String,
+    /// [related transition][constrained transition], ns; None where the Liberty has no such table (recovery and removal of an active-low clear: rise only)
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub rise_constraint: Option<Vec<Vec<f64>>>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub fall_constraint: Option<Vec<Vec<f64>>>,
+    /// the ample-margin delay of every point (ns; 0 where Q does not switch: removal), rise then fall as above
+    #[serde(default)]
+    pub reference_ns: Vec<Vec<Vec<f64>>>,
+    /// transients of this group's searches and their time points
+    pub runs: usize,
+    #[serde(default)]
+    pub time_points: usize,
+}
+
+/// A minimum pulse width of one pin and level: the largest over the candidates (the output's edge or the clock
+/// level), each candidate's own value kept.
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct PulseWidth {
+    pub pin: String,
+    /// "high" or "low"
+    pub level: String,
+    pub value_ns: f64,
+    pub trials: Vec<SideValue>,
+    /// transients of its searches and their time points
+    #[serde(default)]
+    pub runs: usize,
+    #[serde(default)]
+    pub time_points: usize,
+}
+
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct SideValue {
+    pub when: String,
+    pub value_ns: f64,
+}
+
+/// An input pin's internal energy per edge over index_1 (the pin's transition), in one state (`when`, "" = any).
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
+pub struct PinPower {
+    pub pin: String,
+    #[serde(default)]
+    pub when: String,
+    pub rise_power: Vec<f64>,
+    pub fall_power: Vec<f64>,
 }
 
 /// One cell's characterisation: its intent (cells/<cell>/cell.toml) and the results per corner.

@@ -45,6 +45,9 @@ pub(crate) struct Ctx<'a> {
     /// the last (driver ramp, pin transition) the ramp search found for a rising and a falling pin: the first
     /// guess of the next arc's search
     pub(crate) hint: (Points, Points),
+    /// a sequential cell: the previous corner's results and its CLK->Q rise delay at the tables' middle point (s), the
+    /// first guesses of this corner's constraint searches (seqchar.rs)
+    pub(crate) seq_hint: Option<(crate::results::SeqResult, f64)>,
 }
 
 /// (rising-input edge, falling-input edge) of one transient.
@@ -101,7 +104,7 @@ impl<'a> Ctx<'a> {
 
     /// One transient of the step policy (its first step from the full `ramp`, its largest from the hold `window`) to
     /// `tend`, counted; its time points, or an error when it stopped short of `tend`.
-    fn transient(&mut self, ramp: f64, window: f64, tend: f64) -> Res<Vec<f64>> {
+    pub(crate) fn transient(&mut self, ramp: f64, window: f64, tend: f64) -> Res<Vec<f64>> {
         self.ng.cmd("destroy all")?;
         let tran = self.steps.tran(ramp, window, tend);
         self.ng.tran(&tran, self.steps.max_points)?;

@@ -149,6 +149,77 @@ pub struct CellInfo {
     pub functions: Vec<String>,
     pub power_pins: Vec<String>,
     pub schematic: PathBuf,
+    /// a sequential cell's state table (cell.toml [ff], the Liberty ff group); None for every other kind
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub ff: Option<FfInfo>,
+}
+
+/// A flip-flop's state table as Liberty's ff group writes it (cells/<cell>/cell.toml [ff]): the two state names, the clock whose rising edge captures, the input captured, the clear
+/// condition. What the characteriser supports: clocked_on an input (rising edge), next_state an input, clear one
+/// input or its negation ("!RESET_B": active low); no preset.
+#[derive(serde::Serialize, serde::Deserialize, Clone, Debug, PartialEq)]
+pub struct FfInfo {
+    pub state: Vec<String>,
+    pub clocked_on: String,
+    pub next_state: String,
+    pub clear: String,
+}
+
+impl FfInfo {
+    /// [ff] of a cell.toml: every key present and a string (state a list of two), each naming inputs as the
+    /// characteriser supports them; errors name the file and the key.
+    pub fn parse(t: Option<&toml::Value>, inputs: &[String], path: &Path) -> Res<FfInfo> {
+        let f = path.display();
+        let t = t.and_then(|v| v.as_table()).ok_or_else(|| format!("{f}: key ff: a sequential cell needs the table [ff] (state, clocked_on, next_state, clear)"))?;
+        for k in t.keys() {
+            if !["state", "clocked_on", "next_state", "clear"].contains(&k.as_str()) {
+                return Err(format!("{f}: key ff.{k}: not supported (known: state, clocked_on, next_state, clear)"));
+            }
+        }
+        let s = |k: &str| -> Res<String> {
+            t.get(k).and_then(|v| v.as_str()).map(|s| s.trim().to_string()).ok_or_else(|| format!("{f}: key ff.{k} missing or not a string"))
+        };
+        let state: Vec<String> = t
+            .get("state")
+            .and_then(|v| v.as_array())
+            .map(|a| a.iter().filter_map(|v| v.as_str().map(|s| s.to_string())).collect())
+            .unwrap_or_default();
+        if state.len() != 2 || state[0] == state[1] || state.iter().any(|x| x.is_empty() || inputs.contains(x)) {
+            return Err(format!("{f}: key ff.state must be a list of two distinct names that are not inputs, e.g. [\"IQ\", \"IQN\"]"));
+        }
+        let pin = |k: &str, v: &str| -> Res<()> {
+            if inputs.iter().any(|i| i == v) {
+                Ok(())
+            } else {
+                Err(format!("{f}: key ff.{k} = {v:?}: expected one input of {inputs:?} (the characteriser supports a rising-edge clock and one data input)"))
+            }
+        };
+        let clocked_on = s("clocked_on")?;
+        pin("clocked_on", &clocked_on)?;
+        let next_state = s("next_state")?;
+        pin("next_state", &next_state)?;
+        let clear = s("clear")?;
+        pin("clear", clear.strip_prefix('!').unwrap_or(&clear).trim())?;
+        let ff = FfInfo { state, clocked_on, next_state, clear };
+        let pins = [&ff.clocked_on, &ff.next_state, &ff.clear_pin().to_string()].map(|x| x.to_string());
+        if pins[0] == pins[1] || pins[0] == pins[2] || pins[1] == pins[2] {
+            return Err(format!("{f}: key ff: clocked_on, next_state and clear must name three different inputs"));
+        }
+        if inputs.iter().any(|i| !pins.contains(i)) {
+            return Err(format!("{f}: key ff: every input must be the clock, the data or the clear input ({inputs:?})"));
+        }
+        Ok(ff)
+    }
+
+    /// The clear input's name ("RESET_B" of "!RESET_B").
+    pub fn clear_pin(&self) -> &str {
+        self.clear.strip_prefix('!').unwrap_or(&self.clear).trim()
+    }
+
+    /// Is the flop cleared while its clear input is low ("!RESET_B")?
+    pub fn clear_active_low(&self) -> bool {
+        self.clear.starts_with('!')
+    }
 }
 
 impl CellInfo {
@@ -180,8 +251,8 @@ impl CellInfo {
         };
         let name = s("name")?;
         let kind = s("kind")?;
-        if !["tap", "fill", "logic"].contains(&kind.as_str()) {
-            return Err(format!("{}: key kind = {kind:?}: expected tap, fill or logic", path.display()));
+        if !["tap", "fill", "logic", "sequential"].contains(&kind.as_str()) {
+            return Err(format!("{}: key kind = {kind:?}: expected tap, fill, logic or sequential", path.display()));
         }
         let width_sites = t
             .get("width_sites")
@@ -190,10 +261,22 @@ impl CellInfo {
             as u32;
         let outputs = l("outputs")?;
         let inputs = l("inputs")?;
-        let functions = if kind == "logic" {
-            output_functions(t.get("function"), &outputs, &inputs).map_err(|e| format!("{}: function: {e}", path.display()))?
-        } else {
-            Vec::new()
+        let ff = if kind == "sequential" { Some(FfInfo::parse(t.get("ff"), &inputs, &path)?) } else { None };
+        let functions = match &ff {
+            _ if kind == "logic" => output_functions(t.get("function"), &outputs, &inputs).map_err(|e| format!("{}: function: {e}", path.display()))?,
+            Some(ff) => {
+                // a sequential output is its state (Liberty's function "IQ"): the only form the characteriser measures
+                let fs = output_functions(t.get("function"), &outputs, &ff.state).map_err(|e| format!("{}: function: {e}", path.display()))?;
+                if outputs.len() != 1 || fs[0].trim() != ff.state[0] {
+                    return Err(format!(
+                        "{}: function: a sequential cell has one output whose function is the state {:?} (the characteriser supports no other)",
+                        path.display(),
+                        ff.state[0]
+                    ));
+                }
+                fs
+            }
+            None => Vec::new(),
         };
         Ok(CellInfo {
             short: short.to_string(),
@@ -205,6 +288,7 @@ impl CellInfo {
             outputs,
             functions,
             power_pins: l("power_pins")?,
+            ff,
         })
     }
 }
@@ -256,7 +340,7 @@ pub fn output_functions(v: Option<&toml::Value>, outputs: &[String], inputs: &[S
 }
 
 impl CellInfo {
-    /// The function of output `out` (a logic cell).
+    /// The function of output `out` (a logic or sequential cell).
     pub fn function_of(&self, out: &str) -> Res<&str> {
         self.outputs
             .iter()
@@ -293,6 +377,61 @@ pub fn repo_root() -> Res<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn ff_of(body: &str) -> Res<FfInfo> {
+        let t: toml::Table = body.parse().unwrap();
+        let inputs: Vec<String> = ["CLK", "D", "RESET_B"].iter().map(|s| s.to_string()).collect();
+        FfInfo::parse(t.get("ff"), &inputs, Path::new("cells/x/cell.toml"))
+    }
+
+    #[test]
+    fn ff_tables_and_their_errors() {
+        let good = "[ff]\nstate = [\"IQ\", \"IQN\"]\nclocked_on = \"CLK\"\nnext_state = \"D\"\nclear = \"!RESET_B\"\n";
+        let f = ff_of(good).unwrap();
+        assert_eq!((f.clear_pin(), f.clear_active_low()), ("RESET_B", true));
+        let high = ff_of(&good.replace("\"!RESET_B\"", "\"RESET_B\"")).unwrap();
+        assert!(!high.clear_active_low());
+        for (body, key) in [
+            ("name = 1\n", "key ff:"),
+            (&good.replace("clocked_on = \"CLK\"\n", "") as &str, "key ff.clocked_on"),
+            (&good.replace("\"CLK\"\nnext", "\"CK\"\nnext"), "key ff.clocked_on"),
+            (&good.replace("next_state = \"D\"", "next_state = 1"), "key ff.next_state"),
+            (&good.replace("\"!RESET_B\"", "\"!R\""), "key ff.clear"),
+            (&good.replace("[\"IQ\", \"IQN\"]", "[\"IQ\"]"), "key ff.state"),
+            (&good.replace("[\"IQ\", \"IQN\"]", "[\"IQ\", \"D\"]"), "key ff.state"),
+            (&format!("{good}preset = \"!SET_B\"\n"), "key ff.preset"),
+            (&good.replace("next_state = \"D\"", "next_state = \"CLK\""), "key ff:"),
+        ] {
+            let e = ff_of(body).unwrap_err();
+            assert!(e.contains("cells/x/cell.toml") && e.contains(key), "{body}: {e}");
+        }
+    }
+
+    #[test]
+    fn a_sequential_intent_loads_with_its_state_as_function() {
+        let d = std::env::temp_dir().join(format!("gc-seq-intent-{}", std::process::id()));
+        let c = d.join("cells/dfx_1");
+        std::fs::create_dir_all(&c).unwrap();
+        let body = "name = \"lib__dfx_1\"\nkind = \"sequential\"\nwidth_sites = 32\ninputs = [\"CLK\", \"D\", \"RESET_B\"]\n\
+                    outputs = [\"Q\"]\nfunction = \"IQ\"\npower_pins = [\"VPWR\", \"VGND\"]\n\
+                    [ff]\nstate = [\"IQ\", \"IQN\"]\nclocked_on = \"CLK\"\nnext_state = \"D\"\nclear = \"!RESET_B\"\n";
+        std::fs::write(c.join("cell.toml"), body).unwrap();
+        let i = CellInfo::load(&d, "dfx_1").unwrap();
+        assert_eq!((i.kind.as_str(), i.functions.clone(), i.ff.as_ref().unwrap().clocked_on.as_str()), ("sequential", vec!["IQ".to_string()], "CLK"));
+        for (bad, key) in [
+            (body.replace("function = \"IQ\"", "function = \"D\""), "function"),
+            (body.replace("function = \"IQ\"", "function = \"IQN\""), "function"),
+            (body.split("[ff]").next().unwrap().to_string(), "key ff"),
+            (body.replace("kind = \"sequential\"", "kind = \"latch\""), "key kind"),
+        ] {
+            std::fs::write(c.join("cell.toml"), &bad).unwrap();
+            let e = CellInfo::load(&d, "dfx_1").unwrap_err();
+            assert!(e.contains("cells/dfx_1/cell.toml") && e.contains(key), "{e}");
+        }
+        // a logic cell keeps no ff table
+        std::fs::write(c.join("cell.toml"), body.replace("kind = \"sequential\"", "kind = \"logic\"").replace("\"IQ\"\npower", "\"D\"\npower")).unwrap();
+        assert!(CellInfo::load(&d, "dfx_1").unwrap().ff.is_none());
+    }
 
     #[test]
     fn drive_from_name() {

@@ -123,6 +123,10 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
     writeln!(o, "// nearest the one a chain of [block.sdc] driving_cell settles to at that load ({} ns).", num(s)).unwrap();
     writeln!(o, "`timescale 1ns / 1ps").unwrap();
     for c in cells {
+        if c.kind == "sequential" {
+            write_sequential_model(&mut o, spec, c, &corner)?;
+            continue;
+        }
         let pins: Vec<String> = c.outputs.iter().chain(c.inputs.iter()).cloned().collect();
         let pgs = power_pins(&c.cell)?;
         writeln!(o).unwrap();
@@ -205,6 +209,13 @@ pub fn write_verilog(spec: &Spec, cells: &[CellResult]) -> Res<String> {
         writeln!(o, "`endcelldefine").unwrap();
     }
     Ok(o)
+}
+
+/// The Verilog model of a sequential cell (kind "sequential", its [ff] table and results): the one place it is written.
+/// It writes nothing so far: guardcell.v holds no module for such a cell, and the merge goes on.
+fn write_sequential_model(o: &mut String, spec: &Spec, c: &CellResult, corner: &Corner) -> Res<()> {
+    let _ = (o, spec, c, corner);
+    Ok(())
 }
 
 /// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power). Devices are written as CDL
@@ -342,6 +353,7 @@ use = ["timing-hold"]
                     side_trials: Vec::new(),
                     when: String::new(),
                     drive: None,
+                    timing_type: String::new(),
                     cell_rise: t(|i, j| 0.1 * (i + j) as f64 + 0.05),
                     cell_fall: t(|i, j| 0.05 * (i + j) as f64 + 0.03),
                     // transition = 0.2 everywhere: the chain settles at 0.2 ns -> index_1[1]
@@ -367,6 +379,7 @@ use = ["timing-hold"]
                 functions: vec!["!A".into()],
                 power_pins: vec!["VPWR".into(), "VGND".into(), "VPB".into(), "VNB".into()],
                 schematic: "inv_1.spice".into(),
+                ff: None,
             },
             netlist_kind: "schematic".into(),
             pass_inputs: Vec::new(),
@@ -484,6 +497,147 @@ use = ["timing-hold"]
         ] {
             assert!(v.contains(want), "{want} not in:\n{v}");
         }
+    }
+
+    /// A flip-flop's results as seqchar.rs writes them.
+    fn dff() -> CellResult {
+        use crate::results::{ConstraintTable, PinPower, PulseWidth, SeqResult, SideTrial, SideValue};
+        use crate::spec::FfInfo;
+        let mut c = inv();
+        c.cell.name = "lib__dfrtp_1".into();
+        c.cell.short = "dfrtp_1".into();
+        c.cell.kind = "sequential".into();
+        c.cell.inputs = vec!["CLK".into(), "D".into(), "RESET_B".into()];
+        c.cell.outputs = vec!["Q".into()];
+        c.cell.functions = vec!["IQ".into()];
+        c.cell.ff = Some(FfInfo { state: vec!["IQ".into(), "IQN".into()], clocked_on: "CLK".into(), next_state: "D".into(), clear: "!RESET_B".into() });
+        let r = c.corners.get_mut("tt_x").unwrap();
+        let mut e = r.arcs[0].clone();
+        e.pin = "CLK".into();
+        e.output = "Q".into();
+        e.sense = "non_unate".into();
+        e.timing_type = "rising_edge".into();
+        let mut k = e.clone();
+        k.pin = "RESET_B".into();
+        k.sense = "positive_unate".into();
+        k.timing_type = "clear".into();
+        k.side_when_fall = "!CLK".into();
+        k.side_trials = vec![SideTrial { when: "!CLK".into(), cell_rise: 0.0, cell_fall: 0.4 }, SideTrial { when: "CLK".into(), cell_rise: 0.0, cell_fall: 0.3 }];
+        r.arcs = vec![e, k];
+        r.pins = ["CLK", "D", "RESET_B"].iter().map(|p| PinCap { pin: p.to_string(), rise_capacitance: 0.003, fall_capacitance: 0.004 }).collect();
+        r.leakage = (0..12).map(|s| Leak { when: format!("state{s}"), value_nw: 0.5 }).collect();
+        let t3 = |x: f64| Some(vec![vec![x; 3]; 3]);
+        let g = |pin: &str, tt: &str, rise: Option<Vec<Vec<f64>>>, fall: Option<Vec<Vec<f64>>>| ConstraintTable {
+            pin: pin.into(),
+            related_pin: "CLK".into(),
+            timing_type: tt.into(),
+            rise_constraint: rise,
+            fall_constraint: fall,
+            ..Default::default()
+        };
+        let pp = |pin: &str, when: &str| PinPower { pin: pin.into(), when: when.into(), rise_power: vec![0.01; 4], fall_power: vec![0.02; 4] };
+        let pw = |pin: &str, level: &str, a: f64, b: f64| PulseWidth {
+            pin: pin.into(),
+            level: level.into(),
+            value_ns: a.max(b),
+            trials: vec![SideValue { when: "x".into(), value_ns: a }, SideValue { when: "y".into(), value_ns: b }],
+            ..Default::default()
+        };
+        r.seq = Some(SeqResult {
+            constraint_load_pf: 0.01,
+            constraint_index: vec![0.1, 0.3, 0.4],
+            pulse_transition_ns: 0.3,
+            late_fraction: 0.1,
+            rail_fraction: 0.1,
+            resolution_ns: 0.001,
+            search_limit: 28,
+            constraints: vec![
+                g("D", "setup_rising", t3(0.11), t3(0.12)),
+                g("D", "hold_rising", t3(-0.05), t3(0.03)),
+                g("RESET_B", "recovery_rising", t3(0.2), None),
+                g("RESET_B", "removal_rising", t3(0.3), None),
+            ],
+            pulse_widths: vec![pw("CLK", "high", 0.25, 0.29), pw("CLK", "low", 0.34, 0.31), pw("RESET_B", "low", 0.43, 0.38)],
+            clock_power: vec![pp("CLK", "!D&!IQ&RESET_B"), pp("CLK", "D&IQ&RESET_B")],
+            data_power: vec![pp("D", "")],
+            clear_clock_level: "!CLK".into(),
+            search_runs: 500,
+            leakage_method: "a method".into(),
+        });
+        c
+    }
+
+    #[test]
+    fn a_flip_flop_in_the_liberty() {
+        let spec = Spec::from_text(SPEC).unwrap();
+        let corners = spec.lib_corners().unwrap();
+        let lib = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), dff()]).unwrap();
+        let cell = &lib[lib.find("cell (\"lib__dfrtp_1\")").unwrap()..];
+        for want in [
+            "ff (\"IQ\", \"IQN\") {\n            clocked_on : \"CLK\";\n            next_state : \"D\";\n            clear : \"!RESET_B\";\n        }",
+            "pin (\"CLK\") {\n            direction : \"input\";\n            clock : true;",
+            "min_pulse_width_high : 0.29;",
+            "min_pulse_width_low : 0.34;",
+            "min_pulse_width_low : 0.43;",
+            "when : \"!D&!IQ&RESET_B\";",
+            "timing_type : \"setup_rising\";\n                rise_constraint (\"guardcell_constraint_3x3\")",
+            "timing_type : \"hold_rising\";",
+            "timing_type : \"recovery_rising\";",
+            "timing_type : \"removal_rising\";",
+            "timing_sense : \"non_unate\";\n                timing_type : \"rising_edge\";",
+            "timing_sense : \"positive_unate\";\n                timing_type : \"clear\";\n                cell_fall",
+            "function : \"IQ\";",
+            "related_pin : \"CLK\";\n                related_pg_pin : \"VPWR\";\n                rise_power (\"power_template_1\")",
+        ] {
+            assert!(cell.contains(want), "{want} not in:\n{cell}");
+        }
+        for want in [
+            "lu_table_template (\"guardcell_constraint_3x3\") {\n        variable_1 : \"related_pin_transition\";\n        variable_2 : \"constrained_pin_transition\";\n        index_1 (\"0.1, 0.3, 0.4\");",
+            "power_lut_template (\"guardcell_pin_power\")",
+        ] {
+            assert!(lib.contains(want), "{want} not in the Liberty");
+        }
+        // the header paragraph, its line breaks aside
+        let flat = lib.split_whitespace().collect::<Vec<_>>().join(" ");
+        for want in [
+            "Sequential cells (lib__dfrtp_1)",
+            "with 0.01 pF on the output",
+            "at most 10 % of the ample-margin CLK->Q",
+            "within 10 % of VDD",
+            "at most 28 transients per search, to 1 ps",
+            "both edges of the pulse at 0.3 ns transition",
+            "Leakage states of the sequential cells: a method. */",
+        ] {
+            assert!(flat.contains(want), "{want} not in the Liberty header");
+        }
+        assert!(lib.lines().all(|l| l.len() <= 124), "a header line is too long");
+        // recovery and removal carry a rise_constraint only; the clear arc no rise tables
+        let rec = &cell[cell.find("recovery_rising").unwrap()..cell.find("removal_rising").unwrap()];
+        assert!(rec.contains("rise_constraint") && !rec.contains("fall_constraint"), "{rec}");
+        let clr = &cell[cell.find("timing_type : \"clear\"").unwrap()..];
+        assert!(!clr.contains("cell_rise") && !clr.contains("rise_transition"), "{clr}");
+        assert_eq!(lib.matches('{').count(), lib.matches('}').count());
+        assert_eq!(cell.matches("leakage_power () {").count(), 12);
+        // without a sequential cell none of it
+        let plain = crate::liberty::write_liberty(&spec, &corners[0], &[inv()]).unwrap();
+        assert!(!plain.contains("guardcell_constraint_3x3") && !plain.contains("Sequential cells"));
+        // a sequential cell without [ff]: the error names the file and the key
+        let mut bad = dff();
+        bad.cell.ff = None;
+        let e = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), bad]).unwrap_err();
+        assert!(e.contains("cells/dfrtp_1/cell.toml") && e.contains("key ff"), "{e}");
+        // results without the sequential part
+        let mut bad = dff();
+        bad.corners.get_mut("tt_x").unwrap().seq = None;
+        let e = crate::liberty::write_liberty(&spec, &corners[0], &[inv(), bad]).unwrap_err();
+        assert!(e.contains("lib__dfrtp_1") && e.contains("no sequential results"), "{e}");
+        // constraints measured at another index than the spec's
+        let mut bad = dff();
+        bad.corners.get_mut("tt_x").unwrap().seq.as_mut().unwrap().constraint_index = vec![0.1, 0.2, 0.4];
+        assert!(crate::liberty::write_liberty(&spec, &corners[0], &[inv(), bad]).unwrap_err().contains("the spec's index"));
+        // the merge's other views go on: the Verilog writer passes a sequential cell to its hook, the CDL takes it
+        let v = write_verilog(&spec, &[inv(), dff()]).unwrap();
+        assert!(v.contains("module lib__inv_1") && !v.contains("module lib__dfrtp_1"), "{v}");
     }
 
     #[test]

@@ -17,7 +17,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | source |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
 | crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
-| crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
+| crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; a sequential cell's runs in `seqchar.rs` with the constraint search (the one criterion, stated in its module doc and the Liberty header) in `search.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
 | cells/<cell>/cell.toml | intent: kind, function, pins, width in sites; for a logic cell its drawing plan `[layout]` (n and p rows; optionally `cuts` and a routing plan `[layout.route]`) | source |
 | cells/<cell>/<cell>.spice | schematic (never derived from layout) | source |
 | cells/<cell>/sizing.toml | a pass-transistor cell's RC delay equations (one per output and input state), internal nodes' logic, width limits, targets as ratios to a kit cell; `gc-char size <cell>` fits R and C per um, sizes from the equations, refines by simulation (`--apply` writes the widths into the schematic; `make sizing`, `make sizing-check`) | source |
@@ -105,7 +105,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/run/size/<cell>/ | `gc-char size`: trimmed models and the last bench deck per corner and netlist |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
-| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner; per corner also `transient_runs`, `time_points` and `cpu_seconds`; the policy file and scale (`steps`, `step_scale`) |
+| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner; per corner also `transient_runs`, `time_points` and `cpu_seconds`; the policy file and scale (`steps`, `step_scale`); a sequential cell (kind "sequential", its [ff] table in the intent copied as `ff`) adds per corner `seq`: `constraints` [{pin, related_pin, timing_type, rise_constraint, fall_constraint (3x3, ns, [related][constrained transition]), reference_ns (the ample-margin delays), runs, time_points}], `pulse_widths` [{pin, level, value_ns (the largest of its trials), trials [{when, value_ns}], runs, time_points}], `clock_power` / `data_power` [{pin, when, rise_power, fall_power} over index_1, pJ], `constraint_load_pf`, `constraint_index`, `pulse_transition_ns`, `late_fraction`, `rail_fraction`, `resolution_ns`, `search_limit`, `search_runs`, `clear_clock_level`, `leakage_method`; its `arcs` are the rising_edge and clear arcs (`timing_type`) |
 | build/converge/finer/<name>.json, build/converge/policy/<name>.json | gc-char's runs of the tables' corners and centre (`--sample`) at 4x finer steps and at the policy's own; `gc-char merge` refuses them |
 | build/reports/converge/<cell>.json | the convergence check (flow/converge.py): per corner, arc and table the worst deviation over its allowed difference, the finer run's time points over the policy's; run folders build/run/converge/{finer,policy}/<cell>/ |
 | build/reports/time/ | the stage table's records: make/<target>.json (one per recipe: wall, CPU, exit code), pytest/<worker>-<pid>.json (per test module), stages.json (each CI stage's make and pytest seconds), cores |
