@@ -183,6 +183,11 @@ pub fn constraint_index(slews: &[f64]) -> Vec<f64> {
 /// constraint criterion, the load for constraints, the pulse-width transition and how the leakage states are set.
 fn seq_header(corner: &Corner, cells: &[CellResult]) -> Res<Vec<String>> {
     let sc: Vec<&CellResult> = cells.iter().filter(|c| c.kind == "sequential").collect();
+    for c in &sc {
+        if c.cell.ff.is_none() {
+            return Err(format!("cells/{}/cell.toml: key ff: a sequential cell needs the table [ff] (the Liberty ff group)", c.short));
+        }
+    }
     let Some(first) = sc.first() else { return Ok(Vec::new()) };
     let r = first.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", first.name, corner.name))?;
     let q = r.seq.as_ref().ok_or_else(|| format!("{}: corner {} holds no sequential results (seq)", first.name, corner.name))?;

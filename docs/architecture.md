@@ -26,10 +26,13 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/cpl_resize.md | every trial of cplxor2_1's extracted refinement and the best, which the schematic holds (`python3 flow/resize.py doc cplxor2_1`; tests/test_resize.py) | generated, committed |
 | flow/magic, flow/klayout, flow/netgen, flow/openroad, flow/yosys | tool scripts in the tools' own languages | source |
 | flow/*.mk | Make fragments included by the top Makefile, one per area | source |
-| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| blocks/<block>/ | a routed block: config.toml ([block] top, rtl, combinational (false: clock_port names the clock input), optional required_cells; floorplan, pins, route, PDN), its RTL and README; every folder is built and tested (docs/blocks.md): eq4, eq16 | source |
+| flow/openroad/hold.tcl, tests/cases/block_hold.toml, tests/cases/hold_fixture.lib, hold_pipe.v | the blocks' hold STA at the hold corners (registers found by the Liberty's ff/latch groups) and its planted case: two registers of a fixture Liberty (not a library cell) whose hold slack follows from the fixture's tables and the spec | source |
 | docs/blocks.md | how blocks are built and judged, and how to add one | source |
 | flow/blockspice.py, flow/openroad/blockspice_sta.tcl, tests/cases/block_spice.toml | STA against ngspice on Magic's flat extraction of a routed block: worst path per output and end edge, sensitising vector, gates and bench settings | source |
-| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count) and a proof (Yosys miter, ABC iprove) | source |
+| flow/yosys/equiv_sim.py, flow/yosys/equiv_formal.py, tests/cases/equiv.toml | a netlist against its RTL: Icarus simulation (every vector up to 16 input bits, else a fixed-seed count; a sequential RTL as one fixed-seed sequence) and a proof (Yosys miter, ABC iprove; sequential: initial values = reset values, clk2fflogic, ABC pdr, the claim in the report) | source |
+| flow/yosys/synth.tcl | a block's synthesis: dfflibmap onto the Liberty's flip-flop cells (stops naming a flip-flop kind the library cannot give), the XOR techmap, abc -liberty; reads synth_cfg.tcl (`blockflow.py synth`: syn(liberty), syn(dont_use), syn(logic_cells), syn(seq_cells), syn(techmap)) | source |
+| tests/fixtures/guardcell__tt_025C_3v30_ff.lib, dfrtp_1.cell.toml, guardcell_seq_model.v | test fixtures until the characterised flip-flop is in lib/: the tt Liberty plus a made-up guardcell__dfrtp_1 group, a copy of its intent, and gc-char's Verilog model of the two (the Rust test sequential_fixture_model keeps it equal to the writer's output) | fixtures |
 | flow/datasheet.py, flow/datasheet.mk | the one-page datasheets from the committed views and the GDS | source |
 | docs/datasheets/ | one page per cell (`<cell>.md`, `<cell>.png`) and an index; `make datasheets` writes build/datasheets/, `make datasheets-update` copies them here | generated, committed |
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
@@ -75,7 +78,11 @@ Devices are instantiated as subcircuits: `XMN0 Y A n0 VNB sky130_fd_pr__nfet_g5v
 (W and L in um). The library CDL (lib/guardcell.cdl, written by gc-char from the schematics) writes the same
 devices as M-cards with the bare model names of KLayout's sky130hd LVS deck: `MMN0 Y A n0 VNB nfet_g5v0d10v5
 w=0.75 l=0.5`. The Verilog models (lib/guardcell.v) have the power pins as inputs under `USE_POWER_PINS`, and
-an output is x unless VPWR is 1 and VGND is 0. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
+an output is x unless VPWR is 1 and VGND is 0. A sequential cell's model (gc-char views.rs) is built from its
+intent's `[ff]` table (read from cells/<cell>/cell.toml; Liberty ff-group syntax: clocked_on a pin or its negation,
+next_state, clear a pin or its negation; no preset) around one UDP `<library>__udp_dff_p_r` (Q, D, CLK, R, NOTIFIER,
+PG); its specify values are read back from the cell's group in the Liberty text gc-char writes for the Verilog
+corner (the ff group must say what the intent says), so the model states what the Liberty says. The tap cell ties its n-tap to VPWR and its p-tap to VGND and has pins VPWR, VGND only.
 fill_1 has VPWR, VGND, VPB, VNB and no devices.
 
 Internal nodes (`rail_nodes` of cell.toml, optional): `rail_nodes = { nx = "!B" }` names internal nets of the
@@ -117,7 +124,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
-| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner>, sta, drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner> (setup, per timing corner), hold_<corner> (per hold corner: spec use "timing-hold"; {"pass", "hold_judged", "figure" (worst hold slack of the clocked paths, or "no clocked path: hold not judged"), "sequential_instances", "figures" (flow/openroad/hold.tcl's build/blocks/<block>/hold_<corner>.json), "detail"}), sta (figure {"setup": {corner: slack}, "hold": {corner: figure}}), drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
 | build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); run folders build/run/blockspice/ |
 | build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 

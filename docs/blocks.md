@@ -24,7 +24,11 @@ it runs anything: a `config.toml` without `[block] top` or `rtl`, an `rtl` entry
 that no listed file defines, or one defined in two of them stops with the config file, the key and the files named
 (`tests/test_block_gates.py`, a case each).
 
-Combinational blocks only so far: the SDC uses the virtual clock `vclk` (spec `[block.sdc]`).
+Combinational blocks (`[block] combinational = true`) get an SDC on the virtual clock `vclk` (spec `[block.sdc]`).
+A sequential block says `combinational = false` and names its clock input, `clock_port = "clk"`: its SDC puts the
+real clock on that port (the spec's period and uncertainties) and the input delay and driving cell on the other
+inputs. Synthesis still maps combinational logic only (flow/yosys/synth.tcl); the hold STA below is ready for
+registers (tests/test_block_hold.py runs it on a planted register pipe).
 
 ## The flow (flow/block.mk)
 
@@ -33,11 +37,11 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 
 | step | tool and script | result |
 |---|---|---|
-| synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic cells only), `synth_stat.txt` |
+| synthesis | Yosys, `flow/yosys/synth.tcl` with `synth_cfg.tcl` and `synth_map.v` (`blockflow.py synth`) | `<top>.syn.v` (logic and sequential cells only), `synth_stat.txt` |
 | netlist = RTL | Icarus, `flow/yosys/equiv_sim.py`; Yosys + ABC, `flow/yosys/equiv_formal.py` | `equiv_syn`, `equiv_routed`, `equiv_formal_syn`, `equiv_formal_routed` |
 | place and route | OpenROAD, `flow/openroad/pnr.tcl` (Liberty, SDC, wire RC; timing-driven routing) | `<top>.def`, `.odb`, `.routed.v`, `.routed_pg.v`, `.routed_sim.v`; `route` |
-| extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing corner names |
-| timing | OpenSTA, `flow/openroad/sta.tcl` with `<top>.sdc` | `sta_<corner>` per timing corner, `sta` (worst slack per corner) |
+| extraction | OpenRCX, `flow/openroad/rcx.tcl` | `<top>.<rc>.spef`, one per rc corner a timing or hold corner names |
+| timing | OpenSTA, `flow/openroad/sta.tcl` with `<top>.sdc` (setup); `flow/openroad/hold.tcl` (hold) | `sta_<corner>` per timing corner, `hold_<corner>` per hold corner, `sta` (worst setup slack per timing corner, hold verdict per hold corner) |
 | merged GDS | KLayout, `$FLOW_HOME/util/def2stream.py` with a run-time `.lyt` (`flow/openroad/stream.py`) | `<top>.gds` |
 | DRC | Magic drc(full), kit mr deck, FEOL copy of sky130A.lydrc, rule-table check | `drc_*` |
 | LVS | Magic extraction read after `flow/netgen/kit_fets.spice`, Netgen (`flow/netgen/lvs_block.tcl`) vs `<top>.routed_pg.v` + `lib/guardcell.cdl` | `lvs` |
@@ -47,8 +51,8 @@ Everything of a block lands in `build/blocks/<block>/`, its files named after th
 
 `blockflow.py synth` writes `synth_cfg.tcl`: the Liberty of the spec's synthesis corner (the timing corner of the
 tt process at the lowest temperature, the corner of the Verilog delays: `guardcell__tt_025C_3v30.lib`), the cells
-marked `-dont_use` (every cell whose `kind` in `cells/<cell>/cell.toml` is not `logic`: tap and fill) and the logic
-cells the netlist may hold. Yosys's ABC refuses a Liberty with fewer than three logic cell classes ("Library with
+marked `-dont_use` (every cell whose `kind` in `cells/<cell>/cell.toml` is neither `logic` nor `sequential`: tap and
+fill), and the logic cells (`syn(logic_cells)`) and sequential cells (`syn(seq_cells)`) the netlist may hold. Yosys's ABC refuses a Liberty with fewer than three logic cell classes ("Library with
 only 2 cell classes cannot be used", no file named), so `blockflow.py synth` counts the classes first (cells of one
 output function, not dont_use, grouped by truth table) and stops with the Liberty's path when there are fewer.
 
@@ -61,10 +65,26 @@ outputs), and abc maps the remaining bit and the AND tree to nand2_1, nor2_1, in
 the first deliverable, which `required_cells` makes a test. The CPL outputs' small max_capacitance (5 to 8 fF) is
 checked by STA at every corner; each Y drives one gate input here.
 
+Flip-flops are mapped before abc: `dfflibmap -liberty` onto the Liberty's cells with an `ff` group
+(`guardcell__dfrtp_1`: rising edge, active-low asynchronous clear to 0), and abc maps the logic around them. Yosys
+legalises what it can build from that flip-flop and logic (`dfflibmap` runs `dfflegalize`): an enable becomes a
+multiplexer in front of it, a synchronous reset logic in front of it, a flip-flop without reset gets its clear tied
+off, an asynchronous set inverters around it, a falling clock edge or an active-high reset an inverter; each of
+these is proved equal to its RTL in `tests/test_synth_seq.py` (`tests/cases/synth_seq_kinds.v`). Before
+`dfflibmap` the script lists the design's flip-flop kinds (`stat`) and the library's (`dfflibmap -info`) and stops
+with the kind named when the Liberty has no usable flip-flop cell ("synth.tcl: <top> holds flip-flops (rising-edge
+flip-flop with asynchronous active-low reset to 0 ($_DFF_PN0_)) but the Liberty <file> has no flip-flop cell
+dfflibmap can use"), or when the design holds a kind Yosys cannot build from the library's (asynchronous set and
+reset together, asynchronous load, latches). The case `tests/cases/synth_seq.v` (a wake timer's 4-bit counter with
+enable and 2-bit state machine) maps its 6 flip-flops onto `guardcell__dfrtp_1`; until the characterised flip-flop is
+in lib/, its test reads the fixture Liberty `tests/fixtures/guardcell__tt_025C_3v30_ff.lib` (made-up values), the
+blocks always lib/.
+
 abc runs Yosys's default script with the mapper `amap` instead of `&nf`, which crashes ("ABC failed with status
 B", a segmentation fault) on a library without a buffer cell. `amap` takes no delay target: the paths are a small
 part of the clock period (spec `[block.sdc]`), and STA after routing judges the timing. The script then asserts
-that no Yosys-internal cell (`$_...`, a flip-flop included) and no cell other than the logic cells is left. Yosys
+that no Yosys-internal cell (`$_...`, a flip-flop included) and no cell other than the logic and sequential cells is
+left. Yosys
 caches the Liberty as SCL under `TMPDIR`, keyed on the file's path, and takes a cache file written in the same
 second as the Liberty for current, so each run gets a fresh, short `TMPDIR` (yosys-abc hangs with a long one where
 TERM is unset).
@@ -80,8 +100,19 @@ the RTL:
   models, writes it as AIGER, and ABC's `iprove` proves it (effort bounded by counts). The proof refuses to be
   vacuous: a cell without a model, a blackbox model, an undriven model output, ports that differ from the RTL's,
   an undriven or doubly driven net or a combinational loop stop or fail it.
+A sequential block is checked the same two ways. The simulation applies the fixed-seed vectors as one sequence
+(each vector's clock inputs, the ports that reach a flip-flop's clock, half a step after its other inputs; outputs
+compared after each half step from vector 2 on, vectors 0 and 1 taking every asynchronous reset through its active
+level). A random sequence rarely reaches deep states (the wake timer case's counter at 15 needs 15 clock edges
+without a reset): the proof is the full check. The proof gives every flip-flop with an asynchronous reset its
+reset value as initial value (the others 0), turns every flip-flop, clock and reset into logic on one global step
+(`clk2fflogic`) and runs ABC's `pdr` (IC3, limits by counts). It proves: for every sequence of input values, one
+per step, clock and reset inputs included, from that initial state, the outputs are equal at every step (the
+report's `claim`). It does not prove equality from other initial states, nor anything about timing. The flip-flop's
+model is read in its `YOSYS` branch (a process; Yosys reads no UDP).
 A netlist with one gate changed, two inputs of a gate swapped or an output inverted must fail the proof
-(`tests/test_equiv.py`); a routed netlist with one input moved must fail the simulation
+(`tests/test_equiv.py`), a sequential netlist with two flip-flops' D inputs exchanged or the flip-flop model's clear
+inverted must fail it (`tests/test_synth_seq.py`); a routed netlist with one input moved must fail the simulation
 (`tests/test_block_gates.py`).
 
 ### Place and route with the timer
@@ -114,8 +145,9 @@ driving cell); the test then requires the placer's timing-driven iterations in t
   (virtual clock `vclk`, period, setup and hold uncertainty, input and output delays, driving cell and
   pin, load, max transition, max capacitance, max fanout) and `[block.derate]` (`set_timing_derate`
   -late / -early on cell and net delays). The timing corners are the spec corners whose `use` lists
-  "timing". Each one reads `lib/guardcell__<corner>.lib` and the SPEF of its `rc` corner, which is
-  extracted with the rule file that `[rc]` names under `$PDK_ROOT/sky130A/libs.tech/openlane`.
+  "timing", the hold corners those whose `use` lists "timing-hold". Each one reads `lib/guardcell__<corner>.lib`
+  and the SPEF of its `rc` corner, which is extracted with the rule file that `[rc]` names under
+  `$PDK_ROOT/sky130A/libs.tech/openlane`.
 - **Block choices** (`config.toml`): core utilisation and aspect ratio, core margin, the I/O pin layers
   (met3 horizontal, met2 vertical), the routing layers (met1 to met3), the router seed, and the power
   straps. There are two met2 straps: VGND over the left column of row-end tap cells and VPWR over the
@@ -131,6 +163,20 @@ unconstrained design fails), plus zero max-transition, max-capacitance and max-f
 corner. `tests/cases/block_slack.toml` holds cases that must fail (just past the limit) and cases that must pass
 (on the limit, just inside). DRC: zero from each checker. LVS: Netgen's final result says the circuits match
 uniquely, with no property errors.
+
+Hold: at every hold corner of the spec (`use` lists "timing-hold": ff_n40C_3v60, rc min) `flow/openroad/hold.tcl`
+reads that corner's Liberty, the SPEF of its rc corner and the same `<top>.sdc` (OpenSTA's min paths take the SDC's
+hold uncertainty and its -early derate). A clocked path starts at a register's clock pin or ends at a register's data
+pin; the registers are the instances whose Liberty cell has an ff or latch group (`all_registers`), never found by
+name, and `blockflow.py hold` counts them again from the routed netlist and the Liberty (`sequential_instances`).
+The gate (`check_hold`): with clocked paths, the worst hold slack over them is a finite number >= 0
+(`check_hold_slack`); no register and no clocked path: the report says `no clocked path: hold not judged`
+(`"hold_judged": false`; eq4 and eq16 today); registers without a clocked path, or OpenSTA's register count unequal
+to the netlist's, fail; max transition, capacitance and fanout hold at the hold corner too.
+`tests/cases/block_hold.toml` holds the gate's cases; `tests/test_block_hold.py` also runs hold.tcl and the gate on
+a planted pipe (`tests/cases/hold_pipe.v`: two registers of the fixture Liberty `tests/cases/hold_fixture.lib`, not a
+library cell): its slack equals the sum of the fixture's scalar delays times the early derate less the hold constraint
+and the hold uncertainty, and with the constraint moved 1 ps past the limit it fails, 1 ps inside it passes.
 
 ### STA against SPICE
 
