@@ -12,8 +12,9 @@ CHAR_NETLIST ?= extracted
 GC_CHAR      := $(CARGO_BIN)/gc-char
 CHAR_DIR     := $(BUILD)/char
 CHAR_SRC     := $(wildcard crates/gc-char/src/*.rs) crates/gc-char/Cargo.toml crates/gc-char/build.rs
-# gc-char reads kinds tap, fill and logic: sequential cells are not characterised here (yet)
-CHAR_CELLS   := $(filter-out $(SEQUENTIAL),$(CELLS))
+# every cell is characterised and merged: tap and fill (no devices), logic cells, sequential cells
+# (crates/gc-char/src/seqchar.rs; their results judged from build/char by tests/test_char_seq.py)
+CHAR_CELLS   := $(CELLS)
 CHAR_STAMPS  := $(foreach c,$(CHAR_CELLS),$(CHAR_DIR)/$(PREFIX)$(c).json)
 CHAR_LIB     := $(BUILD)/lib/.done
 
@@ -21,13 +22,13 @@ $(GC_CHAR): $(CHAR_SRC) Cargo.lock
 	source flow/env.sh && cargo build --release --locked -q -p gc-char
 	touch $@
 
-# the extracted netlists come from the `ext` step (flow/signoff.mk) for logic cells
+# the extracted netlists come from the `ext` step (flow/signoff.mk) for the drawn cells (logic and sequential)
 cell_netlist = $(if $(filter extracted,$(CHAR_NETLIST)),$(BUILD)/run/ext/$(1).done,cells/$(1)/$(PREFIX)$(1).spice)
 # a cell with pass inputs is characterised through copies of the spec's driving cell ([block.sdc] driving_cell) with
 # the same kind of netlist (crates/gc-char/src/pass.rs): a logic cell's characterisation depends on that one's too
 CHAR_DRIVER := $(patsubst $(PREFIX)%,%,$(shell $(PYTHON) -c 'import sys, tomllib; \
                  print(tomllib.load(open(sys.argv[1], "rb"))["block"]["sdc"]["driving_cell"])' $(SPEC) 2>/dev/null))
-char_netlist = $(if $(filter $(1),$(LOGIC)),$(call cell_netlist,$(1)) $(if $(filter $(CHAR_DRIVER),$(LOGIC)),$(call cell_netlist,$(CHAR_DRIVER))))
+char_netlist = $(if $(filter $(1),$(DRAWN)),$(call cell_netlist,$(1)) $(if $(filter $(CHAR_DRIVER),$(LOGIC)),$(call cell_netlist,$(CHAR_DRIVER))))
 
 define char_cell_rule
 $(CHAR_DIR)/$(PREFIX)$(1).json: $(GC_CHAR) cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice $(call char_netlist,$(1)) $(SPEC)

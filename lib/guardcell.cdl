@@ -26,6 +26,34 @@ MM9 Y B A VNB nfet_g5v0d10v5 w=0.42 l=0.5
 MM10 Y A B VNB nfet_g5v0d10v5 w=0.42 l=0.5
 .ENDS
 
+.SUBCKT guardcell__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
+*.PININFO CLK:I D:I RESET_B:I VGND:B VNB:B VPB:B VPWR:B Q:O
+MMN0 cn CLK VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP0 cn CLK VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
+MMN1 cp cn VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP1 cp cn VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
+MMN2 m cn D VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP2 m cp D VPB pfet_g5v0d10v5 w=1.0 l=0.5
+MMN3 n3 m VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMN4 mb RESET_B n3 VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP3 mb m VPWR VPB pfet_g5v0d10v5 w=1.0 l=0.5
+MMP4 mb RESET_B VPWR VPB pfet_g5v0d10v5 w=1.0 l=0.5
+MMN5 m cp n5 VNB nfet_g5v0d10v5 w=0.42 l=0.5
+MMN6 n5 mb VGND VNB nfet_g5v0d10v5 w=0.42 l=0.5
+MMP5 p5 cn VPWR VPB pfet_g5v0d10v5 w=0.42 l=0.5
+MMP6 m mb p5 VPB pfet_g5v0d10v5 w=0.42 l=0.5
+MMN7 s cp mb VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP7 s cn mb VPB pfet_g5v0d10v5 w=1.5 l=0.5
+MMN8 n9 cn VGND VNB nfet_g5v0d10v5 w=0.42 l=0.5
+MMN9 s Q n8 VNB nfet_g5v0d10v5 w=0.42 l=0.5
+MMN10 n8 RESET_B n9 VNB nfet_g5v0d10v5 w=0.42 l=0.5
+MMP8 p8 cp VPWR VPB pfet_g5v0d10v5 w=0.42 l=0.5
+MMP9 s Q p8 VPB pfet_g5v0d10v5 w=0.42 l=0.5
+MMP10 s RESET_B VPWR VPB pfet_g5v0d10v5 w=1.0 l=0.5
+MMN11 Q s VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5
+MMP11 Q s VPWR VPB pfet_g5v0d10v5 w=1.5 l=0.5
+.ENDS
+
 .SUBCKT guardcell__fill_1 VGND VNB VPB VPWR
 *.PININFO VGND:B VNB:B VPB:B VPWR:B
 .ENDS

@@ -80,6 +80,106 @@ module guardcell__cplxor2_1 (
 endmodule
 `endcelldefine
 
+`ifndef YOSYS
+// guardcell__udp_dff_p_r: the state of a rising-edge D flip-flop with an active-high clear to 0 (R), a notifier (any change:
+// a timing check saw a violation, the state goes to x) and power-good PG (0: the state is lost, x).
+// verilator lint_off BLKSEQ
+primitive guardcell__udp_dff_p_r (Q, D, CLK, R, NOTIFIER, PG);
+    output Q;
+    reg Q;
+    input D, CLK, R, NOTIFIER, PG;
+    table
+    //  D    CLK   R     NOTIFIER  PG    : Q : Q+
+        ?    ?     ?     ?         0     : ? : x;  // no power
+        ?    ?     1     ?         1     : ? : 0;  // clear
+        0    r     ?     ?         1     : ? : 0;  // capture 0 (a clear or not: 0)
+        1    r     0     ?         1     : ? : 1;  // capture 1
+        0    (x1)  ?     ?         1     : 0 : 0;  // an uncertain rising edge that changes nothing
+        1    (x1)  0     ?         1     : 1 : 1;
+        0    (0x)  ?     ?         1     : 0 : 0;
+        1    (0x)  0     ?         1     : 1 : 1;
+        ?    (?0)  0     ?         1     : ? : -;  // falling clock: hold
+        ?    (1x)  0     ?         1     : ? : -;
+        *    b     0     ?         1     : ? : -;  // data changes, clock steady: hold
+        ?    b     (?0)  ?         1     : ? : -;  // clear released: hold
+        ?    b     (?x)  ?         1     : 0 : 0;  // an uncertain clear while the state is 0
+        *    b     x     ?         1     : 0 : 0;
+        ?    ?     ?     *         1     : ? : x;  // timing violation
+        ?    ?     ?     ?         (?1)  : ? : -;  // power back: the state stays as it was (x)
+    endtable
+endprimitive
+// verilator lint_on BLKSEQ
+`endif
+
+`celldefine
+// guardcell__dfrtp_1: ff (IQ, IQN) clocked_on CLK, next_state D, clear !RESET_B (cells/dfrtp_1/cell.toml [ff]);
+// specify values from its Liberty group: paths at CLK transition 0.08 ns and load 0.01 pF, constraints at related and constrained transition 0.03 ns (each the table entry nearest the specify transition 0.120048 ns and the load 0.01 pF).
+module guardcell__dfrtp_1 (
+    Q, CLK, D, RESET_B
+`ifdef USE_POWER_PINS
+    , VPWR, VGND, VPB, VNB
+`endif
+);
+    output Q;
+    input CLK;
+    input D;
+    input RESET_B;
+`ifdef USE_POWER_PINS
+    input VPWR;
+    input VGND;
+    // verilator lint_off UNUSEDSIGNAL
+    input VPB;
+    input VNB;
+    // verilator lint_on UNUSEDSIGNAL
+    wire pwrgood = (VPWR === 1'b1 && VGND === 1'b0);
+`elsif YOSYS
+    // the process Yosys reads below needs no power-good without power pins
+`else
+    wire pwrgood = 1'b1;
+`endif
+    wire clk_rise = CLK;
+    wire next_state = D;
+    wire clear = ~(RESET_B);
+`ifdef YOSYS
+    // Yosys reads no UDP: the same state as a process
+    reg IQ;
+    always @(posedge clk_rise or posedge clear)
+        if (clear) IQ <= 1'b0;
+        else IQ <= next_state;
+`else
+    wire IQ;
+    // toggled by the timing checks on a violation (a simulator that runs them): the state goes to x
+    // verilator lint_off UNDRIVEN
+    reg notifier;
+    // verilator lint_on UNDRIVEN
+    guardcell__udp_dff_p_r state (IQ, next_state, clk_rise, clear, notifier, pwrgood);
+    // the checks of the clock and the data hold only while the clear is inactive
+    // verilator lint_off UNUSEDSIGNAL
+    wire not_cleared = ~clear;
+    // verilator lint_on UNUSEDSIGNAL
+`endif
+`ifdef USE_POWER_PINS
+    assign Q = pwrgood ? IQ : 1'bx;
+`else
+    assign Q = IQ;
+`endif
+    // verilator lint_off SPECIFYIGN
+    specify
+        (posedge CLK => (Q +: D)) = (0.545951, 0.526439); // rising_edge cell_rise, cell_fall
+        (negedge RESET_B => (Q +: RESET_B)) = (0.297797, 0.297797); // clear cell_fall (the only edge)
+`ifndef YOSYS
+        $setuphold(posedge CLK &&& not_cleared, posedge D, 0, 0.117003, notifier); // setup, hold rise_constraint -0.0356833, 0.117003
+        $setuphold(posedge CLK &&& not_cleared, negedge D, 0.0495644, 0.0212277, notifier); // setup, hold fall_constraint 0.0495644, 0.0212277
+        $recrem(posedge RESET_B, posedge CLK, 0, 0.211286, notifier); // recovery, removal -0.112943, 0.211286
+        $width(posedge CLK &&& not_cleared, 0.366526, 0, notifier); // min_pulse_width_high
+        $width(negedge CLK &&& not_cleared, 0.410794, 0, notifier); // min_pulse_width_low
+        $width(negedge RESET_B, 0.399316, 0, notifier); // RESET_B min_pulse_width_low
+`endif
+    endspecify
+    // verilator lint_on SPECIFYIGN
+endmodule
+`endcelldefine
+
 `celldefine
 module guardcell__fill_1 (
 `ifdef USE_POWER_PINS

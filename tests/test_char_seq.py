@@ -78,7 +78,7 @@ def judge(r, corners, slews, loads):
                 t = clear[0].get(k)
                 if not _table(t, n1, n2) or min(min(x) for x in t) <= 0:
                     out.append(f"{w} {clr}->Q {k}: not a {n1}x{n2} table of positive numbers")
-        for p in INPUTS_OF(r):
+        for p in inputs_of(r):
             pc = [x for x in c.get("pins", []) if x.get("pin") == p]
             if len(pc) != 1 or not all(_finite(pc[0].get(k)) and pc[0][k] > 0 for k in ("rise_capacitance", "fall_capacitance")):
                 out.append(f"{w} pin {p}: no positive capacitance")
@@ -136,7 +136,7 @@ def judge(r, corners, slews, loads):
     return out
 
 
-def INPUTS_OF(r):
+def inputs_of(r):
     return r.get("inputs", [])
 
 

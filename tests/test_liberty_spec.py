@@ -38,6 +38,55 @@ def arc_sense(function, inputs, pin, when):
     return {(True, False): "positive_unate", (False, True): "negative_unate"}.get((up, down), "non_unate")
 
 
+def sequential_problems(cg, c):
+    """What a sequential cell's Liberty group lacks (crates/gc-char/src/liberty.rs): the ff group of its [ff] table,
+    the clock pin with clock : true and both minimum pulse widths, setup_rising and hold_rising on the data pin (rise
+    and fall), recovery_rising and removal_rising on the clear pin with the clear's minimum pulse width, the output with
+    the intent's function, its rising_edge (non_unate) and clear arcs and its internal power related to the clock, and
+    12 leakage states."""
+    ff = c["ff"]
+    clk, d, clr = ff["clocked_on"], ff["next_state"], ff["clear"].lstrip("!")
+    low = ff["clear"].startswith("!")
+    out = []
+    g = cg.groups("ff")
+    if len(g) != 1 or g[0].args != ff["state"] or [g[0].attr(k) for k in ("clocked_on", "next_state", "clear")] != \
+            [ff["clocked_on"], ff["next_state"], ff["clear"]]:
+        out.append("ff group")
+    pc, pd, pr = (cg.group("pin", p) for p in (clk, d, clr))
+    if pc is None or pc.attr("clock") != "true" or pc.attr("min_pulse_width_high") is None or pc.attr("min_pulse_width_low") is None:
+        out.append(f"pin {clk}: clock, min_pulse_width_high/low")
+
+    def types(pg, related):
+        return {t.attr("timing_type"): t for t in (pg.groups("timing") if pg else []) if t.attr("related_pin") == related}
+
+    td = types(pd, clk)
+    for tt in ("setup_rising", "hold_rising"):
+        if tt not in td or td[tt].group("rise_constraint") is None or td[tt].group("fall_constraint") is None:
+            out.append(f"pin {d}: {tt} rise and fall_constraint")
+    tr = types(pr, clk)
+    edge = "rise_constraint" if low else "fall_constraint"
+    for tt in ("recovery_rising", "removal_rising"):
+        if tt not in tr or tr[tt].group(edge) is None:
+            out.append(f"pin {clr}: {tt} {edge}")
+    if pr is None or pr.attr(f"min_pulse_width_{'low' if low else 'high'}") is None:
+        out.append(f"pin {clr}: min_pulse_width")
+    for o in c["outputs"]:
+        q = cg.group("pin", o)
+        tq = {t.attr("timing_type"): t for t in (q.groups("timing") if q else [])}
+        if q is None or q.attr("function") != c["function"] or set(tq) != {"rising_edge", "clear"}:
+            out.append(f"pin {o}: function, rising_edge and clear arcs")
+            continue
+        if tq["rising_edge"].attr("related_pin") != clk or tq["rising_edge"].attr("timing_sense") != "non_unate":
+            out.append(f"pin {o}: rising_edge from {clk}, non_unate")
+        if tq["clear"].attr("related_pin") != clr or tq["clear"].attr("timing_sense") != ("positive_unate" if low else "negative_unate"):
+            out.append(f"pin {o}: clear from {clr}")
+        if not any(p.attr("related_pin") == clk for p in q.groups("internal_power")):
+            out.append(f"pin {o}: internal_power related to {clk}")
+    if len(cg.groups("leakage_power")) != 12:
+        out.append(f"{len(cg.groups('leakage_power'))} leakage states, 12 expected")
+    return out
+
+
 @pytest.mark.parametrize("corner", LIB_CORNERS)
 def test_liberty_cells_complete(corner):
     """Every cell; every output with its timing groups (one per input, or, for a non-unate output, one per input and
@@ -48,6 +97,9 @@ def test_liberty_cells_complete(corner):
     assert sorted(names) == sorted(session.cell_intents()), names
     for name, c in session.cell_intents().items():
         cg = L.cell(lib, name)
+        if c["kind"] == "sequential":
+            assert not sequential_problems(cg, c), (name, sequential_problems(cg, c))
+            continue
         if c["kind"] != "logic":
             assert cg.attr("is_physical_only") == "true" and cg.attr("dont_use") == "true"
             assert not cg.groups("pin") and not cg.groups("leakage_power")
@@ -75,3 +127,42 @@ def test_liberty_cells_complete(corner):
             for p in y.groups("internal_power"):
                 for k in checks.POWER_TABLES:
                     assert p.group(k) is not None, (name, k)
+
+
+SEQ_CELLS = {n: c for n, c in session.cell_intents().items() if c.get("kind") == "sequential"}
+
+
+def _seq_text():
+    """The committed timing corner's Liberty text and a sequential cell's (name, intent)."""
+    assert SEQ_CELLS, "no sequential cell folder"
+    name, c = next(iter(SEQ_CELLS.items()))
+    return (session.LIB_DIR / session.lib_name(session.timing_corner())).read_text(), name, c
+
+
+def _seq_group(text, name):
+    return L.cell(L.parse(text), name)
+
+
+def test_sequential_group_passes_as_written():
+    text, name, c = _seq_text()
+    assert sequential_problems(_seq_group(text, name), c) == []
+
+
+@pytest.mark.parametrize("damage,want", [
+    (lambda t: t.replace('clocked_on : "CLK";', 'clocked_on : "D";', 1), "ff group"),
+    (lambda t: t.replace("clock : true;", "", 1), "clock"),
+    (lambda t: t.replace("min_pulse_width_high", "min_pulse_width_hi", 1), "min_pulse_width_high/low"),
+    (lambda t: t.replace('timing_type : "hold_rising";', 'timing_type : "hold_falling";', 1), "hold_rising"),
+    (lambda t: t.replace('timing_type : "removal_rising";', 'timing_type : "removal_falling";', 1), "removal_rising"),
+    (lambda t: t.replace('timing_sense : "non_unate";', 'timing_sense : "positive_unate";', 1), "rising_edge from"),
+    (lambda t: t.replace('timing_type : "clear";\n                cell_fall', 'timing_type : "preset";\n                cell_fall', 1),
+     "rising_edge and clear arcs"),
+    (lambda t: t.replace("leakage_power () {", "leakage_powr () {", 1), "11 leakage states"),
+])
+def test_damaged_sequential_group_fails(damage, want):
+    text, name, c = _seq_text()
+    k = text.index(f'cell ("{name}")')
+    bad = text[:k] + damage(text[k:])
+    assert bad != text, "the damage did not apply"
+    probs = sequential_problems(_seq_group(bad, name), c)
+    assert any(want in p for p in probs), probs
