@@ -1144,6 +1144,132 @@ mod tests {
         assert!(pin_cap("D", 1, &[run(vec![(1, true, 1e-15)])], 1.0).is_err(), "no falling edge");
     }
 
+    const SPEC: &str = "[liberty.tables]\ninput_transition_ns = [0.03, 0.08, 0.2, 0.4, 0.75, 1.2, 1.6]\n\
+                        output_load_pf_drive1 = [0.0005, 0.002, 0.005, 0.01, 0.02, 0.05, 0.1]\n\
+                        [characterisation]\nfull_rail_fraction = 0.01\n";
+
+    fn flop() -> CellInfo {
+        CellInfo {
+            short: "dfx_1".into(),
+            name: "lib__dfx_1".into(),
+            kind: "sequential".into(),
+            width_sites: 24,
+            inputs: vec!["CLK".into(), "D".into(), "RESET_B".into()],
+            outputs: vec!["Q".into()],
+            functions: vec!["IQ".into()],
+            power_pins: vec!["VPWR".into(), "VGND".into()],
+            schematic: "x.spice".into(),
+            ff: Some(crate::spec::FfInfo { state: vec!["IQ".into(), "IQN".into()], clocked_on: "CLK".into(), next_state: "D".into(), clear: "!RESET_B".into() }),
+        }
+    }
+
+    fn corner() -> Corner {
+        Corner { name: "tt_x".into(), process: "tt".into(), temperature_c: 25.0, vdd_v: 3.3, rc: "nom".into(), uses: vec!["timing".into()] }
+    }
+
+    /// A behavioural rising-edge D flop with an active-low clear: Q after each edge of a stimulus (edges in time order).
+    fn behave(st: &Stim, r: &Roles) -> Vec<(f64, usize, bool, bool)> {
+        let mut ev: Vec<(f64, usize)> = st.edges.iter().enumerate().flat_map(|(p, e)| e.iter().map(move |x| (x.0, p))).collect();
+        ev.sort_by(|a, b| a.0.partial_cmp(&b.0).unwrap());
+        let mut lv = st.init.clone();
+        let mut q = false;
+        let mut out = Vec::new();
+        for (t, p) in ev {
+            lv[p] = !lv[p];
+            let cleared = lv[r.clr] == r.clr_level(true);
+            if cleared {
+                q = false;
+            } else if p == r.clk && lv[p] {
+                q = lv[r.d];
+            }
+            out.push((t, p, lv[p], q));
+        }
+        out
+    }
+
+    #[test]
+    fn the_clk_q_sequence_takes_the_flop_where_each_event_says() {
+        let (spec, cell, c) = (Spec::from_text(SPEC).unwrap(), flop(), corner());
+        let th = th();
+        let sq = SeqAt::new(&spec, &cell, &c, th.clone()).unwrap();
+        for steady in [false, true] {
+            for high in [false, true] {
+                let (init, evs) = sq.nldm_events(steady, high);
+                let mut st = Stim::new(init);
+                for (k, (pin, _, _)) in evs.iter().enumerate() {
+                    st.edges[*pin].push((1e-9 * (k + 1) as f64, 0.1e-9));
+                }
+                let b = behave(&st, &sq.roles);
+                for (k, (pin, mark, q_after)) in evs.iter().enumerate() {
+                    let (_, p, level, q) = b[k];
+                    assert_eq!((p, q), (*pin, *q_after), "steady {steady} high {high}: event {k} {mark:?}");
+                    let clk_level = b.iter().take(k + 1).filter(|x| x.1 == sq.roles.clk).last().map(|x| x.2).unwrap_or(false);
+                    match mark {
+                        Mark::ClkQ => assert!(p == sq.roles.clk && level, "a clock rise switches Q"),
+                        Mark::Clear => assert!(p == sq.roles.clr && !level && clk_level == high, "the clear in the chosen clock level"),
+                        Mark::Steady(sx) => {
+                            let d = b.iter().take(k + 1).filter(|x| x.1 == sq.roles.d).last().map(|x| x.2).unwrap_or(false);
+                            assert!(p == sq.roles.clk && d == q && q == (*sx == 1), "a steady clock edge has D = IQ of its state");
+                        }
+                        Mark::DEdge => assert!(p == sq.roles.d && !clk_level, "D moves with the clock low"),
+                        Mark::Plain => {}
+                    }
+                }
+                // a rise and a fall of Q by the clock, and the clear, each measured once
+                assert_eq!(evs.iter().filter(|e| e.1 == Mark::ClkQ).count(), 2);
+                assert_eq!(evs.iter().filter(|e| e.1 == Mark::Clear).count(), 1);
+                assert_eq!(evs.iter().filter(|e| matches!(e.1, Mark::Steady(_))).count(), if steady { 4 } else { 2 });
+            }
+        }
+    }
+
+    #[test]
+    fn constraint_runs_place_the_edges_as_defined() {
+        let (spec, cell, c) = (Spec::from_text(SPEC).unwrap(), flop(), corner());
+        let sq = SeqAt::new(&spec, &cell, &c, th()).unwrap();
+        let r = sq.roles.clone();
+        let last = |st: &Stim, p: usize| st.edges[p].last().unwrap().0;
+        let first_after = |st: &Stim, p: usize, t: f64| st.edges[p].iter().map(|e| e.0).find(|x| *x >= t - 1e-15).unwrap();
+        for t in [0.15e-9, -0.07e-9] {
+            for v in [false, true] {
+                // setup: D reaches v t before the clock edge; Q must switch to v from !v
+                let s = sq.scenario(Case::Setup(v), t, 0.4, 1.6);
+                assert!((s.t_rel - last(&s.st, r.d) - t).abs() < 1e-18 && s.st.level(r.d) == v && s.expect == Expect::Switch(v));
+                let b = behave(&s.st, &r);
+                let before = b.iter().filter(|x| x.0 < s.t_rel.min(s.t_rel - t)).last().unwrap().3;
+                assert_eq!(before, !v, "Q starts at !v");
+                // hold: D is v through the edge and leaves it t after
+                let h = sq.scenario(Case::Hold(v), t, 0.4, 1.6);
+                assert!((last(&h.st, r.d) - h.t_rel - t).abs() < 1e-18 && h.st.level(r.d) == !v && h.expect == Expect::Switch(v));
+                let b = behave(&h.st, &r);
+                assert_eq!(b.iter().filter(|x| x.0 < h.t_rel.min(h.t_rel + t)).last().unwrap().3, !v);
+            }
+            // recovery: released t before the clock edge; removal: t after; D = 1, Q cleared before
+            let rc = sq.scenario(Case::Recovery, t, 0.4, 0.03);
+            assert!((rc.t_rel - last(&rc.st, r.clr) - t).abs() < 1e-18 && rc.expect == Expect::Switch(true) && rc.st.init[r.d]);
+            let rm = sq.scenario(Case::Removal, t, 0.4, 0.03);
+            assert!((last(&rm.st, r.clr) - rm.t_rel - t).abs() < 1e-18 && rm.expect == Expect::Stay(false));
+            assert_eq!(rm.st.level(r.clr), r.clr_level(false), "released at the end");
+        }
+        // pulses: width between the 50 % crossings, the judged edge and the output's target
+        for v in [false, true] {
+            let p = sq.scenario(Case::ClkHigh(v), 0.3e-9, 0.4, 0.4);
+            assert!((last(&p.st, r.clk) - p.t_rel - 0.3e-9).abs() < 1e-18 && !p.st.level(r.clk) && p.expect == Expect::Switch(v));
+            let p = sq.scenario(Case::ClkLow(v), 0.3e-9, 0.4, 0.4);
+            assert!((p.t_rel - first_after(&p.st, r.clk, p.t_obs) - 0.3e-9).abs() < 1e-18 && p.st.level(r.clk) && p.expect == Expect::Switch(v));
+            let b = behave(&p.st, &r);
+            assert_eq!(b.last().unwrap().3, v, "the rising edge after the low phase captures v");
+        }
+        for high in [false, true] {
+            let p = sq.scenario(Case::ClearPulse(high), 0.3e-9, 0.4, 0.4);
+            assert!((last(&p.st, r.clr) - p.t_rel - 0.3e-9).abs() < 1e-18 && p.expect == Expect::Switch(false));
+            assert_eq!(p.st.level(r.clk), high, "the clock level during the clear pulse");
+            assert!(behave(&p.st, &r).iter().any(|x| x.1 == r.clk && x.3), "Q = 1 before the pulse");
+        }
+        // the ample margin is the point's hold W: 1.6 ns ramps (2.667 ns) + 2 ns + 150 ns/pF x 0.01 pF
+        assert!((sq.ample(Case::Setup(true), 0.4, 1.6) - (1.6e-9 / 0.6 + 3.5e-9)).abs() < 1e-15);
+    }
+
     #[test]
     fn internal_nets_of_a_subcircuit() {
         let d = std::env::temp_dir().join(format!("gc-seq-nets-{}", std::process::id()));
