@@ -6,6 +6,7 @@ One page per cell folder (cells/*/cell.toml). Written by `flow/datasheet.py` (`m
 |---|---|---|---|---|
 | [guardcell__aoi21_1](aoi21_1.md) | logic | `Y = !((A1&A2)\|B1)` | 7 | 13.7 |
 | [guardcell__cplxor2_1](cplxor2_1.md) | logic | `X = A^B, Y = !(A^B)` | 10 | 19.5 |
+| [guardcell__dfrtp_1](dfrtp_1.md) | sequential | `Q = IQ; IQ <= D on CLK rising, IQ = 0 while !RESET_B` | 24 | 46.9 |
 | [guardcell__fill_1](fill_1.md) | fill |  | 1 | 1.95 |
 | [guardcell__inv_1](inv_1.md) | logic | `Y = !A` | 3 | 5.86 |
 | [guardcell__nand2_1](nand2_1.md) | logic | `Y = !(A&B)` | 5 | 9.77 |
