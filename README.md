@@ -7,7 +7,8 @@ and Netgen LVS, is characterised from its extracted netlist, abuts, and routes i
 
 Cells today: `guardcell__tap_2` (well taps, 2 sites), `guardcell__fill_1`, `guardcell__inv_1` (3 sites),
 `guardcell__nand2_1` (5), `guardcell__nor2_1` (5), `guardcell__aoi21_1` (Y = !((A1&A2)|B1), 7), `guardcell__cplxor2_1`
-(the CPL XOR/XNOR: X = A^B, Y = !(A^B), 10). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
+(the CPL XOR/XNOR: X = A^B, Y = !(A^B), 10), `guardcell__dfrtp_1` (a rising-edge D flip-flop with asynchronous active-low
+reset, 24: [docs/sequential.md](docs/sequential.md)). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
 template, rails, pin tracks, well/implant edges and tap policy are in [docs/row.md](docs/row.md) and
 `tech/rules.toml`.
 

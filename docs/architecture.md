@@ -15,6 +15,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | flow/ci_budget.py, tests/cases/ci_budget.toml | the projected CI time of the mission's whole list on 2 cores (CI prints it; `make ci-budget` writes docs/ci_budget.md) and the assumptions for kinds with no built cell | source |
 | docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
 | docs/row.md | the row template and tap policy in words (values are in tech/rules.toml) | source |
+| docs/sequential.md | the sequential cells: topology, the one constraint criterion, their views and checks | source |
 | crates/gc-geom | rule-table loader, geometry core (rects, polygons, cells, instances), GDS (gds21) and Magic .mag writers | Rust |
 | crates/gc-cells | the tap and fill generators, the static CMOS generator that draws every logic and sequential cell from its description (`desc.rs` reads and checks it, `stdcell.rs` draws it, `route.rs` draws and checks a planned routing), test arrangements; binary `gc-cells` | Rust |
 | crates/gc-char | characteriser (libngspice), Liberty / Verilog / CDL writers; binary `gc-char`; a cell with pass inputs (an input net at a device source/drain of its schematic) is characterised through copies of the spec's driving cell (`pass.rs`, docs/cpl.md). Layers, each using only its own and those below: netlist reading (`netlist.rs`), measurement (`charz.rs` orders the runs, `sim.rs` makes one, `deck.rs`, `wave.rs`, `pass.rs`, `maxcap.rs`, `results.rs`, `ngspice.rs`, `models.rs`; a sequential cell's runs in `seqchar.rs` with the constraint search (the one criterion, stated in its module doc and the Liberty header) in `search.rs`; `gc-char size` in `sizing.rs` beside it), writers on top (`liberty.rs`, `views.rs`); `layers.rs` tests it | Rust |
