@@ -165,15 +165,15 @@ module guardcell__dfrtp_1 (
 `endif
     // verilator lint_off SPECIFYIGN
     specify
-        (posedge CLK => (Q +: D)) = (0.545951, 0.526439); // rising_edge cell_rise, cell_fall
-        (negedge RESET_B => (Q +: RESET_B)) = (0.297797, 0.297797); // clear cell_fall (the only edge)
+        (posedge CLK => (Q +: D)) = (0.545904, 0.526641); // rising_edge cell_rise, cell_fall
+        (negedge RESET_B => (Q +: RESET_B)) = (0.297893, 0.297893); // clear cell_fall (the only edge)
 `ifndef YOSYS
-        $setuphold(posedge CLK &&& not_cleared, posedge D, 0, 0.117003, notifier); // setup, hold rise_constraint -0.0356833, 0.117003
-        $setuphold(posedge CLK &&& not_cleared, negedge D, 0.0495644, 0.0212277, notifier); // setup, hold fall_constraint 0.0495644, 0.0212277
-        $recrem(posedge RESET_B, posedge CLK, 0, 0.211286, notifier); // recovery, removal -0.112943, 0.211286
-        $width(posedge CLK &&& not_cleared, 0.366526, 0, notifier); // min_pulse_width_high
-        $width(negedge CLK &&& not_cleared, 0.410794, 0, notifier); // min_pulse_width_low
-        $width(negedge RESET_B, 0.399316, 0, notifier); // RESET_B min_pulse_width_low
+        $setuphold(posedge CLK &&& not_cleared, posedge D, 0, 0.117, notifier); // setup, hold rise_constraint -0.0356815, 0.117
+        $setuphold(posedge CLK &&& not_cleared, negedge D, 0.0495643, 0.0212268, notifier); // setup, hold fall_constraint 0.0495643, 0.0212268
+        $recrem(posedge RESET_B, posedge CLK, 0, 0.211282, notifier); // recovery, removal -0.11294, 0.211282
+        $width(posedge CLK &&& not_cleared, 0.366516, 0, notifier); // min_pulse_width_high
+        $width(negedge CLK &&& not_cleared, 0.41078, 0, notifier); // min_pulse_width_low
+        $width(negedge RESET_B, 0.399303, 0, notifier); // RESET_B min_pulse_width_low
 `endif
     endspecify
     // verilator lint_on SPECIFYIGN

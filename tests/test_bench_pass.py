@@ -86,9 +86,12 @@ def test_arc_structure_damage(what):
 
 
 def test_unate_cells_keep_one_group_per_pin():
-    """The committed Liberty's static cells: one group without `when` per input, as before."""
+    """The committed Liberty's static cells: one group without `when` per input, as before (a sequential cell, an
+    `ff` group, has its own structure: tests/test_liberty_spec.py)."""
     lib = L.read(session.LIB_DIR / session.lib_name(session.timing_corner()))
     for cg in lib.groups("cell"):
+        if cg.groups("ff"):
+            continue
         for o in [p for p in cg.groups("pin") if p.attr("direction") == "output"]:
             ins = [p.name() for p in cg.groups("pin") if p.attr("direction") == "input"]
             assert checks.arc_structure(o, ins, f"{cg.name()}.{o.name()}") == []

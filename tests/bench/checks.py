@@ -260,6 +260,8 @@ def verilog_check(v_path, lib_path):
         if cg is None:
             fails.append(f"{name}: not in {lib_path}")
             continue
+        if cg.groups("ff"):
+            continue  # a sequential cell's edge paths and timing checks: tests/test_verilog_seq.py compares them
         arcs = [(a, y, r, f, cond.strip()) for cond, a, y, r, f in _ARC.findall(body)]
         outs = [p for p in cg.groups("pin") if p.attr("direction") == "output"]
         want = {(t.attr("related_pin"), o.name(), t.attr("sdf_cond") or "") for o in outs for t in o.groups("timing")}

@@ -25,9 +25,9 @@ Each entry: `tt_025C_3v30` / `ss_125C_3v00` / `tt_125C_3v30` / `ff_n40C_3v60`. T
 
 | arc | point | delay (ns) | transition (ns) | energy (pJ) |
 |---|---|---|---|---|
-| CLK rise -> Q rise | (0.4, 0.01) | 0.621 / 0.883 / 0.718 / 0.462 | 0.196 / 0.287 / 0.238 / 0.143 | 0.258 / 0.210 / 0.269 / 0.322 |
-| CLK rise -> Q fall | (0.4, 0.01) | 0.599 / 0.854 / 0.694 / 0.449 | 0.177 / 0.265 / 0.219 / 0.131 | 0.147 / 0.118 / 0.156 / 0.190 |
-| RESET_B fall -> Q (clear) fall | (0.4, 0.01) | 0.396 / 0.524 / 0.433 / 0.315 | 0.149 / 0.215 / 0.182 / 0.114 | - |
+| CLK rise -> Q rise | (0.4, 0.01) | 0.621 / 0.883 / 0.717 / 0.462 | 0.196 / 0.287 / 0.238 / 0.143 | 0.258 / 0.210 / 0.269 / 0.322 |
+| CLK rise -> Q fall | (0.4, 0.01) | 0.599 / 0.855 / 0.694 / 0.449 | 0.177 / 0.265 / 0.219 / 0.131 | 0.147 / 0.118 / 0.156 / 0.190 |
+| RESET_B fall -> Q (clear) fall | (0.4, 0.01) | 0.396 / 0.525 / 0.434 / 0.315 | 0.149 / 0.215 / 0.182 / 0.114 | - |
 
 ## Constraints (ns)
 
@@ -35,16 +35,16 @@ At the middle of each table (related pin transition, constrained pin transition)
 
 | pin | constraint | related | point | rise_constraint | fall_constraint |
 |---|---|---|---|---|---|
-| D | setup | CLK | (0.4, 0.4) | -0.0276 / -0.0428 / -0.0329 / -0.0195 | 0.115 / 0.122 / 0.110 / 0.108 |
-| D | hold | CLK | (0.4, 0.4) | 0.172 / 0.227 / 0.208 / 0.147 | -0.0270 / 0.00281 / 0.0128 / -0.0320 |
-| RESET_B | recovery | CLK | (0.4, 0.4) | -0.124 / -0.172 / -0.129 / -0.0855 | - |
-| RESET_B | removal | CLK | (0.4, 0.4) | 0.232 / 0.346 / 0.271 / 0.164 | - |
+| D | setup | CLK | (0.4, 0.4) | -0.0271 / -0.0429 / -0.0324 / -0.0185 | 0.115 / 0.123 / 0.110 / 0.108 |
+| D | hold | CLK | (0.4, 0.4) | 0.172 / 0.227 / 0.208 / 0.147 | -0.0267 / 0.00182 / 0.0126 / -0.0320 |
+| RESET_B | recovery | CLK | (0.4, 0.4) | -0.125 / -0.173 / -0.129 / -0.0865 | - |
+| RESET_B | removal | CLK | (0.4, 0.4) | 0.233 / 0.347 / 0.271 / 0.164 | - |
 
 Minimum pulse widths (ns; each entry `tt_025C_3v30` / `ss_125C_3v00` / `tt_125C_3v30` / `ff_n40C_3v60`):
 
 | pin | attribute | value |
 |---|---|---|
-| CLK | min_pulse_width_high | 0.367 / 0.514 / 0.427 / 0.281 |
+| CLK | min_pulse_width_high | 0.367 / 0.514 / 0.426 / 0.281 |
 | CLK | min_pulse_width_low | 0.411 / 0.500 / 0.432 / 0.347 |
 | RESET_B | min_pulse_width_low | 0.399 / 0.495 / 0.410 / 0.332 |
 
@@ -52,14 +52,14 @@ Minimum pulse widths (ns; each entry `tt_025C_3v30` / `ss_125C_3v00` / `tt_125C_
 
 | pin | figure | `tt_025C_3v30` | `ss_125C_3v00` | `tt_125C_3v30` | `ff_n40C_3v60` |
 |---|---|---|---|---|---|
-| CLK | capacitance | 0.00508 | 0.00501 | 0.00514 | 0.00518 |
-| CLK | fall_capacitance | 0.00508 | 0.00501 | 0.00514 | 0.00517 |
+| CLK | capacitance | 0.00508 | 0.00501 | 0.00514 | 0.00517 |
+| CLK | fall_capacitance | 0.00507 | 0.00501 | 0.00514 | 0.00517 |
 | D | capacitance | 0.0110 | 0.0111 | 0.0112 | 0.0110 |
 | D | rise_capacitance | 0.0110 | 0.0111 | 0.0112 | 0.0109 |
 | D | fall_capacitance | 0.0111 | 0.0112 | 0.0113 | 0.0110 |
 | RESET_B | capacitance | 0.00666 | 0.00659 | 0.00674 | 0.00677 |
 | RESET_B | rise_capacitance | 0.00604 | 0.00599 | 0.00610 | 0.00612 |
-| RESET_B | fall_capacitance | 0.00729 | 0.00720 | 0.00738 | 0.00742 |
+| RESET_B | fall_capacitance | 0.00728 | 0.00719 | 0.00737 | 0.00741 |
 | Q | max_capacitance | 0.100 | 0.100 | 0.100 | 0.100 |
 
 ## Leakage (nW)
