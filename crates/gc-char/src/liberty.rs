@@ -209,7 +209,8 @@ fn seq_header(corner: &Corner, cells: &[CellResult]) -> Res<Vec<String>> {
          (removal) it never leaves its rail by more. Bisection between a passing and a failing bound, both simulated first, \
          at most {limit} transients per search, to {res} ps; the value is the passing bound (a search that cannot bracket \
          stops the characterisation). min_pulse_width_high/low: both edges of the pulse at {pulse} ns transition, width \
-         between the 50 % crossings, the largest over the captured value (clock) and over the clock level (clear). Leakage \
+         between the 50 % crossings (a pulse narrower than its ramps is a triangle: its edges keep their slope and \
+         crossings), the largest over the captured value (clock) and over the clock level (clear). Leakage \
          states of the sequential cells: {method}.",
         names = names.join(", "),
         load = num(q.constraint_load_pf),
