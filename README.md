@@ -74,6 +74,18 @@ via1: the static cells' on met1 track 5, cplxor2_1's on the met1 of its routing 
 tap cell has only VPWR and VGND and ties the N-well to VPWR and
 the substrate to VGND.
 
+Liberty of a sequential cell (`kind = "sequential"` with its `[ff]` table; crates/gc-char/src/seqchar.rs, `make
+char`): the ff group, rising_edge (CLK -> Q, non_unate) and clear NLDM tables, setup_rising and hold_rising of the data
+pin and recovery_rising and removal_rising of the clear (3 x 3 over the first, middle and last input transition, 0.01 pF
+on Q), min_pulse_width_high/low of the clock and the clear's, the clock pin's internal power with Q steady per state,
+Q's internal power related to the clock, and 12 leakage states (the released ones held by `.nodeset` from a state
+sequence). One criterion for every constraint: the closest the two edges may come while Q still reaches the value it
+reaches with ample margin, its 50 % crossing at most 10 % of the ample-margin delay later, and stays (removal: Q never
+leaves its rail by more than 10 % of VDD); bisection between simulated bounds to 1 ps, at most 28 transients per
+search (the Liberty header states it all). `gc-char cell dfrtp_1` took 795 CPU s for the 4 corners on the extracted
+netlists (474 to 640 transients per corner, build/char/guardcell__dfrtp_1.json); tests/test_char_seq.py judges that
+file and holds the CPU to 900 s for 4 corners.
+
 Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). A sequential cell
 (kind `sequential`) is a UDP flip-flop built from the intent's `[ff]` table (rising edge, clear, a notifier that drives
 the state to x on a timing violation, the state lost without power), with CLK -> Q and clear -> Q paths and
