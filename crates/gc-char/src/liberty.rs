@@ -196,8 +196,8 @@ fn seq_header(corner: &Corner, cells: &[CellResult]) -> Res<Vec<String>> {
         "Sequential cells ({names}): every input an ideal linear ramp (no driver in front, a D pin at a transmission gate \
          included). Every transient starts from the operating point with the clear asserted and reaches the state before \
          each measured edge by a preceding sequence of edges in the same transient. rising_edge (CLK->Q) and clear tables: \
-         index_1 = the related pin's transition, index_2 = load, every state held W as above; the clear arc in the clock \
-         level with the larger delay at the middle index point. Q's internal_power related to the clock: the energy of the \
+         index_1 = the related pin's transition, index_2 = load, every state held W as above; the clear arc in the side \
+         state (clock and data levels) with the largest delay at the middle index point. Q's internal_power related to the clock: the energy of the \
          clock edge that switches Q (over W, minus C_load*VDD^2/2); the clock pin's internal_power with Q steady (when: D \
          equal to the state) and the data pin's (clock low), over the pin's transition ({PIN_POWER_TEMPLATE}); pin \
          capacitance: the largest edge charge / VDD. Constraints ({CONSTRAINT_TEMPLATE}: index_1 = the clock's \
@@ -592,7 +592,7 @@ fn write_seq_body(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, 
         writeln!(o, "{i4}related_pin : \"{}\";", clear.pin).unwrap();
         if !clear.side_trials.is_empty() {
             let t: Vec<String> = clear.side_trials.iter().map(|s| format!("{} {}", s.when, num(s.cell_fall))).collect();
-            writeln!(o, "{i4}/* measured with {} (the larger delay at the middle point: {}) */", clear.side_when_fall, t.join(", ")).unwrap();
+            writeln!(o, "{i4}/* measured with {} (the largest delay at the middle point: {}) */", clear.side_when_fall, t.join(", ")).unwrap();
         }
         writeln!(o, "{i4}timing_sense : \"{}\";", clear.sense).unwrap();
         writeln!(o, "{i4}timing_type : \"clear\";").unwrap();

@@ -114,7 +114,8 @@ pub struct SeqResult {
     pub clock_power: Vec<PinPower>,
     /// the data pin's internal energy per edge (pJ, over index_1), clock low
     pub data_power: Vec<PinPower>,
-    /// the clock level in which the clear arc was measured, and its delay in each candidate (side_trials of the arc)
+    /// the side state (clock and data levels, a `when`) in which the clear arc was measured; its delay in each
+    /// candidate is in side_trials of the arc
     pub clear_clock_level: String,
     /// transients of every constraint and pulse-width search at this corner
     pub search_runs: usize,

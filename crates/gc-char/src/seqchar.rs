@@ -9,12 +9,12 @@
 //!   inputs alone determine) and is brought to the state before each measured edge by a preceding sequence of edges
 //!   in the same transient, each followed by a hold;
 //! - CLK->Q (rising_edge) and clear->Q: one transient per (index_1, index_2) point takes the flop through release,
-//!   D up, CLK up (Q rises), CLK down, D down, CLK up (Q falls), CLK down, D up, CLK up (Q rises again) and the clear
-//!   (Q falls), every input edge at index_1 and every state held W = full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF *
+//!   D up, CLK up (Q rises), CLK down, D down, CLK up (Q falls), CLK down, D up, CLK up (Q rises again), the clear
+//!   (Q falls) and its release, every input edge at index_1 and every state held W = full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF *
 //!   load, as for logic cells; delay and transition as for logic cells; Q's internal energy of the clock edge that
-//!   switches it = energy from VPWR over that edge's hold minus C_load * VDD^2 / 2. The clear arc is measured with the
-//!   clock low and with it high at the middle point, and the table comes from the clock level with the larger delay
-//!   there (side_trials of the arc);
+//!   switches it = energy from VPWR over that edge's hold minus C_load * VDD^2 / 2. The clear arc is measured in each side state
+//!   of the clock and data levels (D falls while the clock is high, then the clock falls, as the state asks) at the
+//!   middle point, and the table comes from the state with the largest delay there (side_trials of the arc);
 //! - at the column CAP_POINT.1 the sequence adds a clock pulse with D = IQ in each state (the clock pin's internal
 //!   energy with Q steady, per state) and gives the data pin's energy (D edges with the clock low);
 //! - pin capacitance: charge drawn from the pin's source over each of its edges / VDD, the largest over its edges in
@@ -261,6 +261,26 @@ fn judge_wave(t: &[f64], q: &[f64], vdd: f64, th: &Th, expect: Expect, t_rel: f6
     }
 }
 
+/// The side state of the clear arc: the clock's and the data input's levels when the clear is asserted (Q = 1).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub(crate) struct ClearSide {
+    pub clk_high: bool,
+    pub d_high: bool,
+}
+
+impl ClearSide {
+    const ALL: [ClearSide; 4] = [
+        ClearSide { clk_high: false, d_high: false },
+        ClearSide { clk_high: false, d_high: true },
+        ClearSide { clk_high: true, d_high: false },
+        ClearSide { clk_high: true, d_high: true },
+    ];
+    /// The state as a Liberty `when` of the clock and data pins.
+    fn when(&self, clk: &str, d: &str) -> String {
+        format!("{}{clk}&{}{d}", if self.clk_high { "" } else { "!" }, if self.d_high { "" } else { "!" })
+    }
+}
+
 /// One output edge of a CLK->Q / clear run: delay, transition, internal energy (s, s, J).
 #[derive(Clone, Copy, Default)]
 struct EdgeM {
@@ -438,7 +458,7 @@ impl<'a> SeqAt<'a> {
     }
 
     /// The events of the CLK->Q / clear sequence (module doc): initial levels and (pin, mark, Q after the event).
-    fn nldm_events(&self, steady: bool, clear_clk_high: bool) -> (Vec<bool>, Vec<(usize, Mark, bool)>) {
+    fn nldm_events(&self, steady: bool, side: ClearSide) -> (Vec<bool>, Vec<(usize, Mark, bool)>) {
         let r = &self.roles;
         let mut init = vec![false; self.cell.inputs.len()];
         init[r.clr] = r.clr_level(true);
@@ -461,16 +481,22 @@ impl<'a> SeqAt<'a> {
             ev.push((r.clk, Mark::Plain, true));
             ev.push((r.clk, Mark::Steady(1), true));
         }
-        if !clear_clk_high {
+        // the clear's side state: D falls while the clock is high (no capture), then the clock falls if asked
+        if !side.d_high {
+            ev.push((r.d, Mark::Plain, true));
+        }
+        if !side.clk_high {
             ev.push((r.clk, Mark::Plain, true));
         }
         ev.push((r.clr, Mark::Clear, false));
+        // and its release in the same side state: the clear pin's capacitance is the largest over its edges
+        ev.push((r.clr, Mark::Plain, false));
         (init, ev)
     }
 
     /// One CLK->Q / clear transient at slew `s` (ns) and load `c` (pF).
-    fn nldm_run(&self, ctx: &mut Ctx, s: f64, c: f64, steady: bool, clear_clk_high: bool) -> Res<NldmRun> {
-        let (init, evs) = self.nldm_events(steady, clear_clk_high);
+    fn nldm_run(&self, ctx: &mut Ctx, s: f64, c: f64, steady: bool, side: ClearSide) -> Res<NldmRun> {
+        let (init, evs) = self.nldm_events(steady, side);
         let w = self.hold(self.full_max(s), c);
         let t0 = 0.1e-9;
         let mut st = Stim::new(init);
@@ -552,23 +578,28 @@ impl<'a> SeqAt<'a> {
         let r = self.roles.clone();
         let (clk, clr, d) = (self.name(r.clk).to_string(), self.name(r.clr).to_string(), self.name(r.d).to_string());
         let pt_err = |s: f64, c: f64, e: String| self.err(&format!("arc {clk}->{} point slew {s} ns load {c} pF", r.out), e);
-        // the clear arc's clock level: the larger delay at the middle point
+        // the clear arc's side state (clock and data levels): the largest delay at the middle point
         let steady_mid = mid.1 == CAP_POINT.1;
         let (sm, cm) = (self.slews[mid.0], self.loads[mid.1]);
-        let lo = self.nldm_run(ctx, sm, cm, steady_mid, false).map_err(|e| pt_err(sm, cm, format!("clock low during the clear: {e}")))?;
-        let hi = self.nldm_run(ctx, sm, cm, steady_mid, true).map_err(|e| pt_err(sm, cm, format!("clock high during the clear: {e}")))?;
-        let pick_high = worst(&[lo.clear.delay, hi.clear.delay]) == Some(1);
-        let trials = vec![
-            SideTrial { when: format!("!{clk}"), cell_rise: 0.0, cell_fall: lo.clear.delay * 1e9 },
-            SideTrial { when: clk.clone(), cell_rise: 0.0, cell_fall: hi.clear.delay * 1e9 },
-        ];
-        let level = if pick_high { clk.clone() } else { format!("!{clk}") };
+        let mut cands: Vec<(ClearSide, NldmRun)> = Vec::new();
+        for side in ClearSide::ALL {
+            let when = side.when(&clk, &d);
+            let run = self.nldm_run(ctx, sm, cm, steady_mid, side).map_err(|e| pt_err(sm, cm, format!("clear when {when}: {e}")))?;
+            cands.push((side, run));
+        }
+        let k = worst(&cands.iter().map(|(_, r)| r.clear.delay).collect::<Vec<_>>()).ok_or("no clear side state")?;
+        let trials = cands
+            .iter()
+            .map(|(side, run)| SideTrial { when: side.when(&clk, &d), cell_rise: 0.0, cell_fall: run.clear.delay * 1e9 })
+            .collect::<Vec<_>>();
+        let pick = cands[k].0;
+        let level = pick.when(&clk, &d);
         let mut cap_runs: Vec<NldmRun> = Vec::new();
-        let (picked, other) = if pick_high { (hi, lo) } else { (lo, hi) };
+        let picked = cands.remove(k).1;
         let mut mid_run = Some(picked);
-        // the middle point's other candidate counts for the pin capacitance when it is CAP_POINT
+        // the middle point's other candidates count for the pin capacitance when it is CAP_POINT
         if mid == CAP_POINT {
-            cap_runs.push(other);
+            cap_runs.extend(cands.into_iter().map(|(_, r)| r));
         }
         let z = || vec![vec![0.0; n2]; n1];
         let mut a = ArcResult {
@@ -603,7 +634,7 @@ impl<'a> SeqAt<'a> {
                 let run = if (i, j) == mid {
                     mid_run.take().ok_or("the middle point's run is gone")?
                 } else {
-                    self.nldm_run(ctx, s, c, j == CAP_POINT.1, pick_high).map_err(|e| pt_err(s, c, e))?
+                    self.nldm_run(ctx, s, c, j == CAP_POINT.1, pick).map_err(|e| pt_err(s, c, e))?
                 };
                 a.cell_rise[i][j] = run.rise.delay * 1e9;
                 a.rise_transition[i][j] = run.rise.tr * 1e9;
@@ -1193,8 +1224,9 @@ mod tests {
         let th = th();
         let sq = SeqAt::new(&spec, &cell, &c, th.clone()).unwrap();
         for steady in [false, true] {
-            for high in [false, true] {
-                let (init, evs) = sq.nldm_events(steady, high);
+            for side in ClearSide::ALL {
+                let high = side.clk_high;
+                let (init, evs) = sq.nldm_events(steady, side);
                 let mut st = Stim::new(init);
                 for (k, (pin, _, _)) in evs.iter().enumerate() {
                     st.edges[*pin].push((1e-9 * (k + 1) as f64, 0.1e-9));
