@@ -484,12 +484,7 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
         for st in input_states(intent["inputs"]):
             vals = []
             for c in corners:
-                hits = [g for g in cells[c].groups("leakage_power") if g.attr("when") is not None
-                        and L.eval_bool(g.attr("when"), st)]
-                if len(hits) != 1:
-                    raise DatasheetError(f"{rel(libs[c][0])}: cell {name}: {len(hits)} leakage_power groups for "
-                                         f"the state {' '.join(f'{k}={v}' for k, v in st.items())} (expected 1)")
-                vals.append(attr_float(libs[c][0], hits[0], "value", f"cell {name} leakage_power {hits[0].attr('when')}"))
+                vals.append(state_leakage(libs[c][0], cells[c], name, st))
             outs = [str(int(L.eval_bool(intent["functions"][o], st))) for o in intent["outputs"]]
             out.append("| " + " | ".join([str(v) for v in st.values()] + outs + [num(v) for v in vals]) + " |")
     vals = [attr_float(libs[c][0], cells[c], "cell_leakage_power", f"cell {name}") for c in corners]
@@ -498,6 +493,15 @@ def cell_page(folder, intent, lef_path, macro, site, site_width, libs, units):
     out.append(f"| {lead} | " + " | ".join(num(v) for v in vals) + " |")
     out.append("")
     return "\n".join(out)
+
+
+def state_leakage(path, cell, name, st):
+    """The value of the one leakage_power group whose `when` holds in the state st ({pin or state variable: 0/1})."""
+    hits = [g for g in cell.groups("leakage_power") if g.attr("when") is not None and L.eval_bool(g.attr("when"), st)]
+    if len(hits) != 1:
+        raise DatasheetError(f"{rel(path)}: cell {name}: {len(hits)} leakage_power groups for "
+                             f"the state {' '.join(f'{k}={v}' for k, v in st.items())} (expected 1)")
+    return attr_float(path, hits[0], "value", f"cell {name} leakage_power {hits[0].attr('when')}")
 
 
 def seq_leakage(intent, libs, cells, units):
@@ -514,12 +518,7 @@ def seq_leakage(intent, libs, cells, units):
             continue  # the clear holds the state at 0
         vals = []
         for c in corners:
-            hits = [g for g in cells[c].groups("leakage_power") if g.attr("when") is not None
-                    and L.eval_bool(g.attr("when"), st)]
-            if len(hits) != 1:
-                raise DatasheetError(f"{rel(libs[c][0])}: cell {name}: {len(hits)} leakage_power groups for "
-                                     f"the state {' '.join(f'{k}={v}' for k, v in st.items())} (expected 1)")
-            vals.append(attr_float(libs[c][0], hits[0], "value", f"cell {name} leakage_power {hits[0].attr('when')}"))
+            vals.append(state_leakage(libs[c][0], cells[c], name, st))
         outs = [str(int(L.eval_bool(intent["function"], st))) for _ in intent["outputs"]]
         out.append("| " + " | ".join([str(v) for v in st.values()] + outs + [num(v) for v in vals]) + " |")
     vals = [attr_float(libs[c][0], cells[c], "cell_leakage_power", f"cell {name}") for c in corners]
