@@ -166,7 +166,7 @@ module guardcell__dfrtp_1 (
     // verilator lint_off SPECIFYIGN
     specify
         (posedge CLK => (Q +: D)) = (0.545904, 0.526641); // rising_edge cell_rise, cell_fall
-        (negedge RESET_B => (Q +: RESET_B)) = (0.297893, 0.297893); // clear cell_fall (the only edge)
+        (negedge RESET_B => (Q +: RESET_B)) = (0.311135, 0.311135); // clear cell_fall (the only edge)
 `ifndef YOSYS
         $setuphold(posedge CLK &&& not_cleared, posedge D, 0, 0.117, notifier); // setup, hold rise_constraint -0.0356815, 0.117
         $setuphold(posedge CLK &&& not_cleared, negedge D, 0.0495643, 0.0212268, notifier); // setup, hold fall_constraint 0.0495643, 0.0212268

@@ -79,7 +79,8 @@ def test_bench(short, corner):
 
 def test_no_bench_row_without_a_job():
     """Every bench.<cell>.<corner> row of tests/unmet.toml names a job of today's cells and Liberty corners."""
-    known = {f"bench.{s}.{c}" for s, c in JOBS}
+    seq_jobs = [(short, c) for short, _ in session.sequential_cells() for c in CORNERS]
+    known = {f"bench.{s}.{c}" for s, c in JOBS + seq_jobs}
     stale = sorted(i for i in unmet_rows() if i.startswith("bench.") and i not in known)
     assert not stale, f"rows in tests/unmet.toml for no bench job: {stale}"
 

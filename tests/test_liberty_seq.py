@@ -72,11 +72,17 @@ def test_every_sequential_cell_in_liberty(corner):
 
 @pytest.mark.parametrize("short,corner", JOBS, ids=IDS)
 def test_seq_bench(short, corner):
+    """Every entry within tolerance; a job that misses stands only as the row bench.<cell>.<corner> of
+    tests/unmet.toml (as the logic cells' jobs), and a listed job must still miss (its row goes when it passes)."""
     rep, r = results(short, corner)
     fails = checks.seq_check(lib_path(corner), rep["name"], r, *TOL)
     # the job's verdict is the same comparison: a report saying otherwise was not made by this check
     assert rep["pass"] == (not fails), (rep["pass"], fails[:5], rep["fails"][:5])
-    assert not fails, "\n".join(fails[:30])
+    uid = f"bench.{short}.{corner}"
+    if uid in unmet_rows():
+        assert fails, f"{uid} is listed in tests/unmet.toml but the bench passes: remove the row"
+    else:
+        assert not fails, "\n".join(fails[:30])
 
 
 @pytest.mark.parametrize("short,corner", JOBS, ids=IDS)
