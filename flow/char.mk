@@ -53,7 +53,7 @@ ifeq ($(strip $(BENCH_DONE)),)
 endif
 CHAR_REPORT := $(BUILD)/reports/char/summary.md
 $(CHAR_REPORT): $(CHAR_LIB) $(BENCH_DONE) $(wildcard lib/*.lib) $(wildcard tests/bench/*.py)
-	source flow/env.sh && $(PYTHON) tests/bench/report.py > /dev/null
+	source flow/env.sh && $(PYTHON) tests/bench/report.py --cells $(LOGIC) $(SEQUENTIAL) > /dev/null
 char-report: $(CHAR_REPORT)
 
 # the committed views lib/guardcell__<corner>.lib, lib/guardcell.v, lib/guardcell.cdl from build/lib

@@ -71,6 +71,19 @@ def kit_csv():
     return rows
 
 
+def report_cells():
+    """The cell folders of this build (`--cells a b ...`, as make passes its stage's cells), or None: every folder."""
+    if "--cells" not in sys.argv:
+        return None
+    return set(sys.argv[sys.argv.index("--cells") + 1:])
+
+
+def logic_cells():
+    """The logic cells of this build (report_cells)."""
+    built = report_cells()
+    return [(short, name) for short, name in session.logic_cells() if built is None or short in built]
+
+
 def main():
     spec = session.spec()
     tol = spec["tolerances"]
@@ -100,7 +113,7 @@ def main():
     site = spec["library"]["site_width_um"]
     lines += ["", "## width in sites beside sky130_fd_sc_hvl", "", "| cell | guardcell | hvl |", "|---|---|---|"]
     import tomllib
-    for short, name in session.logic_cells():
+    for short, name in logic_cells():
         with open(ROOT / "cells" / short / "cell.toml", "rb") as f:
             w = tomllib.load(f)["width_sites"]
         k = kc.get((short, "tt_025C_3v30"))
@@ -117,7 +130,7 @@ def main():
               "|---|---|---|---|---|---|---|"]
     figures = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
     summary = {"point": POINT, "cells": {}}
-    for short, name in session.logic_cells():
+    for short, name in logic_cells():
         cg = L.cell(lib, name)
         # the report point is off the table grid, so the build's bench never ran it; the leakage states it did
         # (every input named in pins: no leakage run here)
@@ -179,7 +192,7 @@ def main():
     lines += ["", "## independent bench vs lib/ (every Liberty corner, the table's corners and centre)", "",
               "| cell | corner | result | worst / tolerance | netlist | bench s | failing entries |",
               "|---|---|---|---|---|---|---|"]
-    for short, name in session.logic_cells():
+    for short, name in logic_cells():
         for c in session.liberty_corners():
             rep = session.read_report(short, c)
             r = rep["results"]
@@ -188,10 +201,13 @@ def main():
             worst = f"{rep['figure']:.3f}" if isinstance(rep.get("figure"), float) else "-"
             lines.append(f"| {short} | {c} | {'FAIL' if fails else 'PASS'} | {worst} | {rep.get('netlist') or '-'} | "
                          f"{rep.get('seconds', 0.0):.1f} | {'; '.join(fails[:3]) or '-'} |")
-    # 6. sequential cells: the bench's own figures beside the Liberty's, from the build's reports
+    # 6. sequential cells: the bench's own figures beside the Liberty's, from the build's reports (those of this
+    # build: `--cells` names the cells make built, a CI stage's, GC_REPORT_CELLS; every sequential cell without it)
     seq_rows = []
-    rel, abs_ns, con_abs = session.seq_tolerance() if session.sequential_cells() else (None, None, None)
-    for short, name in session.sequential_cells():
+    built = report_cells()
+    seq = [(short, name) for short, name in session.sequential_cells() if built is None or short in built]
+    rel, abs_ns, con_abs = session.seq_tolerance() if seq else (None, None, None)
+    for short, name in seq:
         for c in session.liberty_corners():
             rep = session.read_seq_report(short, c)
             r = rep["results"]
