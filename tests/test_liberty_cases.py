@@ -35,10 +35,19 @@ def damage(case, workdir):
     return D.damage(case, session.LIB_DIR / LIBFILE, SPEC["characterisation"]["leakage_gmin"], workdir)
 
 
-def run_gate(gate, path):
+def only_cell(lib, name):
+    """The library with one cell group kept (a CI stage regenerates its own cells only: flow/stages.py)."""
+    lib.items = [it for it in lib.items if not (it[0] == "group" and it[1].kind == "cell" and it[1].name() != name)]
+    return lib
+
+
+def run_gate(gate, path, cell=None):
     if gate == "regen":
         regen = session.REGEN_DIR / LIBFILE
         assert regen.is_file(), f"no regenerated build/lib/{LIBFILE}: run `make char` first"
+        if cell is not None:
+            return checks.regen_check(only_cell(L.read(path), cell), only_cell(L.read(regen), cell),
+                                      TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
         return checks.regen_check(path, regen, TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
     if gate == "resim":
         return checks.resim_check(path, session.results(CORNER, True), TOL["resim_rel"], TOL["resim_abs_ns"])
@@ -105,7 +114,7 @@ def test_numeric_gate_edges(edge, tmp_path):
             t.set_table(rr)
             p = tmp_path / f"{side}_{k}.lib"
             p.write_text(L.write(lib))
-            fails = run_gate(edge["gate"], p)
+            fails = run_gate(edge["gate"], p, edge["cell"])
             if must_pass:
                 assert not fails, f"{edge['gate']} {pt} ref {r} value {rr[pt[0]][pt[1]]} (k={k}, side={side}) failed: {fails}"
             else:
