@@ -35,18 +35,13 @@ def damage(case, workdir):
     return D.damage(case, session.LIB_DIR / LIBFILE, SPEC["characterisation"]["leakage_gmin"], workdir)
 
 
-def only_cell(lib, name):
-    """The library with one cell group kept (a CI stage regenerates its own cells only: flow/stages.py)."""
-    lib.items = [it for it in lib.items if not (it[0] == "group" and it[1].kind == "cell" and it[1].name() != name)]
-    return lib
-
-
 def run_gate(gate, path, cell=None):
     if gate == "regen":
         regen = session.REGEN_DIR / LIBFILE
         assert regen.is_file(), f"no regenerated build/lib/{LIBFILE}: run `make char` first"
         if cell is not None:
-            return checks.regen_check(only_cell(L.read(path), cell), only_cell(L.read(regen), cell),
+            # the cell's own group: a CI stage regenerates its own cells only (flow/stages.py)
+            return checks.regen_check(L.cell(L.read(path), cell), L.cell(L.read(regen), cell),
                                       TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
         return checks.regen_check(path, regen, TOL["liberty_regen_rel"], TOL["liberty_regen_abs_ns"])
     if gate == "resim":
