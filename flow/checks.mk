@@ -6,9 +6,12 @@ KIT_GDS   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/gds/sky130_fd_sc_hd.gd
              $(wildcard $(KIT_HVL)/gds/*.gds)
 CELL_GDS  := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(PREFIX)$(c).gds)
 
+# the stamp names the set of cells it checked, so that a build of more cells (a later CI stage) checks again
+NOTACOPY_DONE := $(BUILD)/reports/notacopy/.done-$(firstword $(shell echo $(CELLS) | md5sum))
+
 .PHONY: notacopy
-notacopy: $(BUILD)/reports/notacopy/.done
-$(BUILD)/reports/notacopy/.done: $(CELL_GDS) flow/klayout/notacopy.py
+notacopy: $(NOTACOPY_DONE)
+$(NOTACOPY_DONE): $(CELL_GDS) flow/klayout/notacopy.py
 	$(PYTHON) flow/klayout/notacopy.py --ours $(CELL_GDS) --kit $(KIT_GDS) --reports $(BUILD)/reports/notacopy
 	touch $@
 
