@@ -7,6 +7,8 @@ import sys
 
 import pytest
 
+import lef_damage
+
 from conftest import BUILD, CELLS, LOGIC, ROOT, report
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
@@ -27,9 +29,7 @@ def test_moved_pin_fails(cell, pin):
     bad = BUILD / "damage" / f"lef_{cell}_{pin}" / f"{top}.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)
     # one um down: off the pin's shape (a pin is never taller than the row's signal area)
-    p = subprocess.run([PY, "flow/klayout/lef_check.py", "--lef", str(good), "--move-pin", pin, "0", "-1.0",
-                        "--damaged", str(bad)], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode == 0, p.stderr
+    bad.write_text(lef_damage.move_pin(good.read_text(), pin, 0.0, -1.0))
     rep = bad.parent / "reports"
     p = subprocess.run([PY, "flow/signoff.py", "lefcheck", cell, "--lef", str(bad), "--tag", f"damage_{pin}",
                         "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)

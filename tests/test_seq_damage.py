@@ -19,6 +19,8 @@ import sys
 
 import pytest
 
+import lef_damage
+
 from conftest import BUILD, INTENTS, ROOT
 
 sys.path.insert(0, str(ROOT / "flow"))
@@ -143,8 +145,7 @@ def test_moved_lef_pin_fails(cell):
     assert r["pass"], r["detail"]
     bad = DMG / f"seq_lef_{cell}_{pin}" / f"{top}.lef"
     bad.parent.mkdir(parents=True, exist_ok=True)
-    p = sh(PY, "flow/klayout/lef_check.py", "--lef", good, "--move-pin", pin, "0", "-1.0", "--damaged", bad)
-    assert p.returncode == 0, p.stderr
+    bad.write_text(lef_damage.move_pin(good.read_text(), pin, 0.0, -1.0))
     rep = bad.parent / "reports"
     p = sh(PY, "flow/signoff.py", "lefcheck", cell, "--lef", bad, "--tag", f"damage_seq_{pin}", "--reports", rep)
     assert p.returncode == 1, p.stdout + p.stderr

@@ -2,7 +2,6 @@
 is on the row's pin layer (a supply pin may also name the well it biases: VPB/VNB, a tap cell's VPWR/VGND).
 
     lef_check.py --lef X.lef --gds X.gds --cell NAME [--rules tech/rules.toml] --out result.json
-    lef_check.py --move-pin PIN DX DY --lef good.lef --damaged out.lef     (the damaged copy for the must-fail gate)
 
 "On metal of the same net": the RECT is covered by the layer's drawn shapes, and the net of those shapes (KLayout
 connectivity through the kit's contact stack) carries a label whose string is the pin name, and no other pin's label.
@@ -190,19 +189,6 @@ def check(lef, gds, cell, rules):
     return {"pass": not problems, "rects": n, "problems": problems, "pin_layer": pin_layer}
 
 
-def move_pin(text, pin, dx, dy):
-    """Copy of a LEF with every RECT of one PIN moved by (dx, dy) um."""
-    def fix(blk):
-        def mv(m):
-            x1, y1, x2, y2 = (float(v) for v in m.group(1).split())
-            return f"RECT {x1 + dx:.3f} {y1 + dy:.3f} {x2 + dx:.3f} {y2 + dy:.3f} ;"
-        return re.sub(r"RECT\s+([-\d.\s]+?)\s*;", mv, blk.group(0))
-    out, k = re.subn(rf"^\s*PIN\s+{re.escape(pin)}\b.*?^\s*END\s+{re.escape(pin)}\b", fix, text, flags=re.M | re.S)
-    if k != 1:
-        raise SystemExit(f"lef_check: pin {pin} not found once in the LEF")
-    return out
-
-
 def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--lef", required=True)
@@ -210,13 +196,7 @@ def main():
     ap.add_argument("--cell")
     ap.add_argument("--rules")
     ap.add_argument("--out")
-    ap.add_argument("--move-pin", nargs=3, metavar=("PIN", "DX", "DY"))
-    ap.add_argument("--damaged")
     a = ap.parse_args()
-    if a.move_pin:
-        pin, dx, dy = a.move_pin[0], float(a.move_pin[1]), float(a.move_pin[2])
-        pathlib.Path(a.damaged).write_text(move_pin(pathlib.Path(a.lef).read_text(), pin, dx, dy))
-        return 0
     res = check(a.lef, a.gds, a.cell, a.rules)
     pathlib.Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
     print(f"lef_check {a.cell}: {'PASS' if res['pass'] else 'FAIL'} ({res['rects']} pin rects)")

@@ -81,7 +81,7 @@ energy_pj = { tt_025C_3v30 = 0.194 }
 delay_ns = { tt_025C_3v30 = 0.443 }
 transition_ns = { tt_025C_3v30 = 0.29 }
 
-# Sizing hint for the lead (`twins.py sizing`): our schematics with every pfet at each W, against the twin.
+# Sizing hint (`twins.py sizing`): our schematics with every pfet at each W, against the twin.
 [sizing]
 cells = ["nor2_1", "aoi21_1"]
 pfet_w_um = [1.5, 1.6, 1.69]

@@ -1550,7 +1550,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
         b.window_ns
     );
     s += &format!(
-        "- Netlists: the schematic with w and l only (no junction area, as the lead's schematic figures) and the kit's \
+        "- Netlists: the schematic with w and l only (no junction area: the schematic-mode figures) and the kit's \
          {} CDL read the same way; the spec's trimmed models at {}; transient step {} ps; one ngspice thread per run.\n\n",
         sz.kit,
         ctx.corners.iter().map(|c| c.name.as_str()).collect::<Vec<_>>().join(" and "),

@@ -7,7 +7,7 @@ Written by `gc-char size cplxor2_1` (crates/gc-char/src/sizing.rs, rcexpr.rs) fr
 - Every input A, B through its own driver inverter (nfet W 0.75 / pfet W 1.5 um, L 0.5 um, its own supply); the driver's input is a linear ramp, 0.1 ns between 20 and 80 % of VDD; 10 fF on every output (tests/cases/twins.toml, [bench]).
 - Delay: the driver's input 50 % to the output 50 %; transition: the output's 20-80 % (the spec's thresholds). The last crossing in the window counts (a glitch that crosses back counts against the cell).
 - Edges: the 12 between the input states (A B); one bench copy per pair of states, there and back, each state held 4 ns (the search simulates the single-input edges only). A change of both inputs switches no output: its row gives the largest excursion from the held level instead.
-- Netlists: the schematic with w and l only (no junction area, as the lead's schematic figures) and the kit's sky130_fd_sc_hvl__xor2_1 CDL read the same way; the spec's trimmed models at tt_025C_3v30 and ss_125C_3v00; transient step 2 ps; one ngspice thread per run.
+- Netlists: the schematic with w and l only (no junction area: the schematic-mode figures) and the kit's sky130_fd_sc_hvl__xor2_1 CDL read the same way; the spec's trimmed models at tt_025C_3v30 and ss_125C_3v00; transient step 2 ps; one ngspice thread per run.
 
 ## Fitted resistance and capacitance per um of width
 
