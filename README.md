@@ -22,7 +22,9 @@ make -j$(nproc) test        # the same build if not done yet, then every test
 On a bare Debian machine install `make` and `git` first (`.ci/run` does). Both need the kit (`PDK_ROOT` with `sky130A` under it; without it every flow stops with a message containing
 `nokit`) and the EDA tools of the machine image on PATH: magic, netgen, klayout, ngspice (with libngspice),
 openroad, sta, yosys, iverilog. Rust comes from the user's home (`~/.rustup`, `~/.cargo`); with an empty `HOME` the scripts
-point `RUSTUP_HOME` and `CARGO_HOME` there. The sign-off values are read from `../shared/spec/signoff.toml`
+point `RUSTUP_HOME` and `CARGO_HOME` there. `PDK_ROOT`, `PYTHON_EXE` (unset: `python3` on PATH) and `FLOW_HOME`
+(OpenROAD-flow-scripts' `flow/`, read by the blocks' stream-out and KLayout LVS, which stop naming it when it is unset)
+come from the environment only; `.ci/run` stops with `nokit` before any build when the kit is missing. The sign-off values are read from `../shared/spec/signoff.toml`
 (override with `GUARDCELL_SPEC`).
 
 ## Where each view lands
