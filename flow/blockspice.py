@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""STA against SPICE on the extracted routed block, per path, edge and corner (issue 7, part 3).
+"""STA against SPICE on the extracted routed block, per path, edge and corner (tests/cases/block_spice.toml).
 
     blockspice.py run --block B [--corner C]... [--lib-dir D] [--ext-dir D]   one block -> build/reports/blockspice/
     blockspice.py unmet                                   rows for tests/unmet.toml, one per missed gate of a report

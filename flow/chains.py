@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Chains of extracted cells: OpenSTA on the library's Liberty against ngspice on the extracted netlists, per edge
-(issue 6, part 3: prove the pass-input Liberty in a path).
+(the pass-input Liberty proved in a path).
 
     chains.py run [CHAIN ...] [--corner C]... [--lib-dir D]   the chains of tests/cases/chains.toml (or those named)
                                                              at the [bench] corners -> build/reports/chains/

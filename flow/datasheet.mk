@@ -1,4 +1,4 @@
-# One-page datasheets (issue 7 part 4): flow/datasheet.py writes every cell's page, picture and the index from the
+# One-page datasheets (docs/datasheets/): flow/datasheet.py writes every cell's page, picture and the index from the
 # committed views (lib/*.lib, lib/guardcell.lef, cells/*/cell.toml) and the built GDS (the pictures) into
 # build/datasheets/; `make datasheets-update` copies them into the committed docs/datasheets/ (as lib-update does for
 # lib/), so a build never hides a stale page. tests/test_datasheets.py requires the committed pages to equal a

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""One-page datasheets (issue 7 part 4): docs/datasheets/<cell>.md and <cell>.png for every cell folder
+"""One-page datasheets: docs/datasheets/<cell>.md and <cell>.png for every cell folder
 (cells/*/cell.toml) and the index docs/datasheets/README.md, written from the views, never retyped:
 
   cells/<cell>/cell.toml                     kind, pins, function (the intent)

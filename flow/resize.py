@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
-"""Width refinement of a cell on its EXTRACTED netlist (issue 6: cplxor2_1). `gc-char size` refines on schematic
-netlists; the issue's targets are judged by flow/twins.py on the Magic-extracted layout, where the wiring and the
-junctions add to every node. Each trial here draws the cell with the trial's widths, extracts it and measures it
-in the twin bench, exactly as the sign-off does; nothing in cells/ is touched.
+"""Width refinement of a cell on its EXTRACTED netlist (cplxor2_1). `gc-char size` refines on schematic netlists; the
+sizing targets (tests/cases/twins.toml) are judged by flow/twins.py on the Magic-extracted layout, where the wiring
+and the junctions add to every node. Each trial here draws the cell with the trial's widths, extracts it and measures
+it in the twin bench, exactly as the sign-off does; nothing in cells/ is touched.
 
     resize.py try CELL [DEV=W ...]       one trial: the schematic's widths with these changed
     resize.py search CELL                fixed-count coordinate search from the schematic's widths
@@ -11,7 +11,7 @@ in the twin bench, exactly as the sign-off does; nothing in cells/ is touched.
 One trial (build/resize/<cell>/<tag>/): a copy of cells/ whose schematic has the trial's widths; gc-cells draws the
 cell from it; `signoff.py ext --layout` extracts it (Magic, the same ext.tcl) into build/run/ext/resize_<tag>/;
 `twins.py measure` runs the sequence bench at every bench corner. The targets are the limits of the committed twin
-report (build/reports/twin/<cell>.json, `make twins`): the kit's extracted figures times the issue's factors.
+report (build/reports/twin/<cell>.json, `make twins`): the kit's extracted figures times twins.toml's factors.
 Cost: the 16-norm (a smooth maximum) of every target's ratio ours / limit (delay, transition, energy at every
 corner), as `gc-char size` uses on the schematic. Every trial is appended to build/resize/<cell>/trials.jsonl
 (a trial already there is not run again: the search restarts where it stopped).
@@ -296,12 +296,13 @@ def write_doc(cell, conf):
     out = [f"# guardcell__{cell}: widths refined on the extracted netlist", "",
            f"Written by `python3 flow/resize.py doc {cell}` from the trial log of `python3 flow/resize.py search "
            f"{cell}` (flow/resize.py, settings tests/cases/resize.toml [resize.{cell}]); do not edit. "
-           "`gc-char size` (docs/cpl_sizing.md) refines on schematic netlists; the issue's targets are judged on "
+           "`gc-char size` (docs/cpl_sizing.md) refines on schematic netlists; the sizing targets "
+           "(tests/cases/twins.toml) are judged on "
            "the extracted layout, so each trial here draws the cell with its widths (gc-cells), extracts it with "
            "Magic (`signoff.py ext --layout`, the sign-off's ext.tcl) and measures it in flow/twins.py's sequence "
            "bench (`twins.py measure`; docs/twins.md defines it): every figure below comes from twins.py's bench "
            "on an extracted netlist.", "",
-           "Limits (the kit's extracted figures times the issue's factors, from the twin report "
+           "Limits (the kit's extracted figures times the factors of tests/cases/twins.toml, from the twin report "
            f"build/reports/twin/{cell}.json): " + ", ".join(f"{tg} {cn} {l:.3f}" for (tg, cn), l in sorted(lim.items()))
            + ". Cost: the " + f"{p}-norm of every ratio figure / limit (a smooth maximum, never below the largest "
            "ratio); the column 'largest' gives the plain maximum, <= 1 when every limit is met.", "",

@@ -288,7 +288,7 @@ def deviceless_lvs(run, src, top, net, sch, netgen_detail):
 # step: lvstaps (the cell between two tap cells: the taps tie the cell's N-well to VPWR and its p-well to VGND)
 def taps_schematic(cell, run):
     """Schematic of the `taps` arrangement, written from its definition (tap_2, the cell, tap_2) and the cells'
-    hand schematics: the cell's VPB is VPWR and its VNB is VGND (the tap cells tie them); its signal pins are
+    source schematics: the cell's VPB is VPWR and its VNB is VGND (the tap cells tie them); its signal pins are
     unconnected nets. The tap cells have no devices, so they add nothing else."""
     c = load_cell(cell)
     top = c["name"]

@@ -1,9 +1,9 @@
-# Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets), and the sequential cells beside theirs in
-# the flop bench (CLK->Q, setup and the other constraints; its kit Liberty figures from kit-hvl's tables). flow/twins.py extracts each twin's GDS with
-# Magic through the same flow/magic/ext.tcl as ours (build/run/twin/kit/<cell>/), runs its own ngspice bench on both
-# (build/run/twin/), writes build/reports/twin/<cell>.json and regenerates the committed docs/twins.md. It is the one
-# step that extracts and simulates the kit's cells: the XOR comparison below and the tests read its extractions and
-# reports.
+# Our logic cells beside the kit's 3.3 V twins (the sizing targets of tests/cases/twins.toml), and the sequential
+# cells beside theirs in the flop bench (CLK->Q, setup and the other constraints; its kit Liberty figures from
+# kit-hvl's tables). flow/twins.py extracts each twin's GDS with Magic through the same flow/magic/ext.tcl as ours
+# (build/run/twin/kit/<cell>/), runs its own ngspice bench on both (build/run/twin/), writes
+# build/reports/twin/<cell>.json and regenerates the committed docs/twins.md. It is the one step that extracts and
+# simulates the kit's cells: the XOR comparison below and the tests read its extractions and reports.
 # tests/test_twins.py judges the reports against tests/unmet.toml. `make twins-sizing`: the schematic sizing hint.
 
 KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
@@ -35,9 +35,10 @@ twins-sizing: $(BUILD)/run/twin.done
 
 library: twins
 
-# The XOR/XNOR comparison report (issue 6 part 5): our XOR/XNOR cells beside the kit's 3.3 V pair (extracted and
-# CDL), sky130_fd_sc_hd at 1.8 V and the seed paper's Table I -> docs/xor_compare.md (committed; a comparison, never
-# a gate). Our extracted netlists are used where they exist; until a cell is drawn its schematic stands in.
+# The XOR/XNOR comparison report (docs/xor_compare.md): our XOR/XNOR cells beside the kit's 3.3 V pair (extracted and
+# CDL), sky130_fd_sc_hd at 1.8 V and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic
+# Styles (section III) -> docs/xor_compare.md (committed; a comparison, never a gate). Our extracted netlists are used
+# where they exist; until a cell is drawn its schematic stands in.
 COMPARE_DEPS := flow/xor_compare.py tests/cases/xor_compare.toml $(TWIN_DEPS) $(wildcard $(KIT_HVL)/cdl/*.cdl)
 
 .PHONY: xor-compare

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
-"""Twin bench (issue 5 sizing targets): our logic cells beside the kit's 3.3 V twins, both extracted with Magic,
-in a bench of its own (not gc-char's code): decks written here, run with the ngspice CLI, measured by .meas.
+"""Twin bench (the sizing targets of tests/cases/twins.toml): our logic cells beside the kit's 3.3 V twins, both
+extracted with Magic, in a bench of its own (not gc-char's code): decks written here, run with the ngspice CLI,
+measured by .meas.
 
     twins.py run [cell ...]     every logic cell of cells/*/cell.toml (or those named): build/reports/twin/<cell>.json,
                                 then docs/twins.md from every report
@@ -10,8 +11,8 @@ in a bench of its own (not gc-char's code): decks written here, run with the ngs
     twins.py sizing             the sizing hint: schematic variants of the pfet W vs the kit's twin (extracted and
                                 schematic) -> build/run/twin/sizing/sizing.{json,md}
 
-The twin map, the bench's conditions and the issue's kit figures are data: tests/cases/twins.toml.
-Definitions (docs/twins.md repeats them; they reproduce the issue's kit figures, see reproduce()):
+The twin map, the bench's conditions and the kit's reference figures are data: tests/cases/twins.toml.
+Definitions (docs/twins.md repeats them; they reproduce the kit's reference figures, see reproduce()):
   driver    an inverter of the kit's g5v0d10v5 devices (W from twins.toml, L 0.5) on its own supply, in front of the
             pin under test; its input is a linear ramp 0 -> VDD -> 0 whose 20-80 % time is ramp_ns
   side pins ideal DC at a level that lets the pin under test toggle the output; every such state is simulated
@@ -1309,7 +1310,8 @@ def judge(cell, ours, kit, targets, b, limits=None):
 
 
 def reproduce(kit_cell, kit_fig, t):
-    """The kit's figures against the issue's (twins.toml [reference.<kit cell>]): {figure: (measured, issue, rel)}."""
+    """The kit's figures against its reference figures (twins.toml [reference.<kit cell>]):
+    {figure: (measured, reference, rel)}."""
     ref = reference_cells(t).get(kit_cell)
     if not ref:
         return {}
@@ -1330,7 +1332,7 @@ def reproduce(kit_cell, kit_fig, t):
 
 
 def reference_cells(t):
-    """{kit cell: the issue's figures} from twins.toml [reference.<kit cell>]."""
+    """{kit cell: its reference figures} from twins.toml [reference.<kit cell>]."""
     return {k: v for k, v in (t.get("reference") or {}).items() if isinstance(v, dict)}
 
 
@@ -1526,8 +1528,8 @@ def write_doc(spec, t, path=DOC):
          "",
          "Written by `flow/twins.py` (`make twins`); do not edit. Both sides are Magic extractions with parasitic",
          "capacitance (ours: build/ext/<rc>/, the kit's GDS through the same `flow/magic/ext.tcl`), simulated in one",
-         "bench with the ngspice CLI. Targets (issue 5) in tests/cases/twins.toml; a target not met has a row in",
-         "tests/unmet.toml (tests/test_twins.py checks both ways).",
+         "bench with the ngspice CLI. Targets in tests/cases/twins.toml ([twin.<cell>] targets and limits); a target",
+         "not met has a row in tests/unmet.toml (tests/test_twins.py checks both ways).",
          "",
          "Bench: an inverter of the kit's devices (N %s / P %s, L %s um) drives the pin under test; its input is a"
          % (b["driver_wn_um"], b["driver_wp_um"], b["driver_l_um"]),
@@ -1555,11 +1557,12 @@ def write_doc(spec, t, path=DOC):
               "drivers' supplies together; the n-well (VPB) and a bare driver set (the drivers' own share) are",
               "reported beside it.",
               ""]
-    # the bench against the issue's kit figures
+    # the bench against the kit's reference figures (twins.toml [reference])
     refs = reference_cells(t)
     kit_figs = {k: f for r in reps for k, f in report_kits(r).items()}
     if refs:
-        L += ["## The kit's figures: this bench vs the issue", "", "| kit cell | figure | this bench | issue | diff |",
+        L += ["## The kit's figures: this bench vs its reference figures (tests/cases/twins.toml [reference])", "",
+              "| kit cell | figure | this bench | reference | diff |",
               "|---|---|---|---|---|"]
         for kc in refs:
             if kc not in kit_figs:

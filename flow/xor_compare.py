@@ -1,8 +1,10 @@
 #!/usr/bin/env python3
-"""The XOR/XNOR comparison report (issue 6 part 5): our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1
+"""The XOR/XNOR comparison report (docs/xor_compare.md): our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1
 (extracted, and their CDL at schematic level), sky130_fd_sc_hd xor2_1 + xnor2_1 at 1.8 V (its netlists and models
-under $PDK_ROOT, its own inv_1 as driver; its Liberty figures beside) and the seed paper's Table I with its ranking
-beside ours. A comparison, never a pass mark (the targets are judged by flow/twins.py and tests/test_twins.py).
+under $PDK_ROOT, its own inv_1 as driver; its Liberty figures beside) and Table I of the paper that
+tests/cases/xor_compare.toml [paper] names by title (Performance Analysis of XOR and XNOR Gates Using Different Logic
+Styles, section III) with its ranking beside ours. A comparison, never a pass mark (the targets are judged by
+flow/twins.py and tests/test_twins.py).
 
     xor_compare.py run     simulate every row -> build/run/twin/compare/xor_compare.json, then docs/xor_compare.md
     xor_compare.py doc     docs/xor_compare.md from that JSON
@@ -500,7 +502,7 @@ def write_doc(res, conf, path=DOC):
     L = ["# The CPL XOR/XNOR beside the kit's cells and the seed paper",
          "",
          "Written by `flow/xor_compare.py` (`make xor-compare`); do not edit. A comparison, never a pass mark: the",
-         "targets of issue 6 are judged in docs/twins.md (tests/cases/twins.toml, tests/test_twins.py).",
+         "sizing targets are judged in docs/twins.md (tests/cases/twins.toml, tests/test_twins.py).",
          "",
          "One bench for every row: flow/twins.py's sequence bench. Every input has its own driver (3.3 V rows: an",
          "inverter of the kit's g5v0d10v5 devices, N %s / P %s, L %s um; 1.8 V rows: the hd library's own %s),"

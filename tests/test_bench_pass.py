@@ -1,11 +1,12 @@
 """The pass-input bench (tests/bench/passin.py) on its own, independent of any characterised Liberty: pass inputs
-found from schematics; the arc structure of a multi-output, non-unate cell (checks.arc_structure) on the hand-made
-fixture tests/cases/liberty_pass_fixture.lib; and one bench run of cplxor2_1's schematic at the fixture's
-conditions (the bench's fixed points session.SPOT_POINTS, the capacitance point and the damage cases' points; the
-build's bench jobs never run the fixture or the schematic, so this test simulates them itself): the fixture
-filled with the bench's own figures passes the resim gate, every cplxor2_1 case of tests/cases/liberty_damage.toml
-applied to it fails that gate, and an entry just past the tolerance on either side fails while one just inside
-passes. The same damage cases run against the committed Liberty in tests/test_liberty_cases.py."""
+found from schematics; the arc structure of a multi-output, non-unate cell (checks.arc_structure) on the fixture
+tests/cases/liberty_pass_fixture.lib (written as source, not characterised); and one bench run of cplxor2_1's
+schematic at the fixture's conditions (the bench's fixed points session.SPOT_POINTS, the capacitance point and
+the damage cases' points; the build's bench jobs never run the fixture or the schematic, so this test simulates
+them itself): the fixture filled with the bench's own figures passes the resim gate, every cplxor2_1 case of
+tests/cases/liberty_damage.toml applied to it fails that gate, and an entry just past the tolerance on either side
+fails while one just inside passes. The same damage cases run against the committed Liberty in
+tests/test_liberty_cases.py."""
 import pathlib
 import statistics
 import sys

@@ -38,9 +38,9 @@ def report(block, corner):
 
 
 # ---------------------------------------------------------------------------------------------------- the data
-def test_the_issue_corners_and_limits():
-    """The issue's corners (tt_025C_3v30, ss_125C_3v00) come from the spec's uses; 5 % is the issue's figure; the
-    derate is the spec's."""
+def test_the_bench_corners_and_limits():
+    """The corners (tt_025C_3v30, ss_125C_3v00) come from the spec's uses; 5 % is block_spice.toml's tolerance_rel;
+    the derate is the spec's."""
     assert CORNERS == ["tt_025C_3v30", "ss_125C_3v00"]
     assert TOL == 0.05
     assert BLOCKS, "no block under blocks/"

@@ -1,8 +1,8 @@
-"""Chains of extracted cells (issue 6, part 3): OpenSTA on the Liberty against ngspice on the extracted netlists,
-per edge, within tolerance_rel (flow/chains.py, `make chains`). Every chain of tests/cases/chains.toml has a report
-at each corner; one past the limit, or not timed because a cell has no Liberty cell or extracted netlist yet, has
-its row in tests/unmet.toml (never a silent pass) and no row outlives its miss; the gate fails just past its limit
-on each side; OpenSTA takes an XOR's sense from the held side input."""
+"""Chains of extracted cells (the pass-input Liberty proved in a path): OpenSTA on the Liberty against ngspice on the
+extracted netlists, per edge, within tolerance_rel (flow/chains.py, `make chains`). Every chain of
+tests/cases/chains.toml has a report at each corner; one past the limit, or not timed because a cell has no Liberty
+cell or extracted netlist yet, has its row in tests/unmet.toml (never a silent pass) and no row outlives its miss; the
+gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input."""
 import json
 import math
 import shutil
@@ -34,14 +34,14 @@ def report(name, corner):
 
 
 # ---------------------------------------------------------------------------------------------------- the data
-def test_the_issue_chains_are_in_the_data():
+def test_the_required_chains_are_in_the_data():
     """inv_1 -> CPL -> inv_1 (both outputs), CPL X -> CPL A, the CPL driving 0.5 fF and 50 fF on X and Y, at
-    issue 6's corners (the spec's corners used for timing and post-extraction function: tt_025C_3v30 and
-    ss_125C_3v00) and at every hold corner (use timing-hold), whose Liberty the blocks' hold STA reads."""
+    the spec's corners used for timing and post-extraction function (tt_025C_3v30 and ss_125C_3v00) and at every
+    hold corner (use timing-hold), whose Liberty the blocks' hold STA reads."""
     uses = {k: set(v["use"]) for k, v in SPEC["corners"].items()}
-    issue = {k for k, u in uses.items() if {"timing", "post-extraction-function"} <= u}
+    timing = {k for k, u in uses.items() if {"timing", "post-extraction-function"} <= u}
     hold = {k for k, u in uses.items() if "timing-hold" in u}
-    assert issue and hold and issue | hold <= set(DATA["bench"]["corners"]), DATA["bench"]["corners"]
+    assert timing and hold and timing | hold <= set(DATA["bench"]["corners"]), DATA["bench"]["corners"]
 
     def cells_of(c):
         return [i["cell"] for i in c["_insts"]]
@@ -140,7 +140,7 @@ def test_scaled_sta_figures(factor, ok):
     report's judging, x 1.09 or x 0.91 passes."""
     reps = measured()
     assert reps, f"no measured report under {chains.REPORTS.relative_to(ROOT)}: run `make chains`"
-    assert TOL == 0.10, "the factors are the issue's, for its 10 %"
+    assert TOL == 0.10, "the factors are set for chains.toml's tolerance_rel of 10 %"
     for r in reps:
         for row in r["rows"]:
             one = [dict(row, sta_ns=row["spice_ns"] * factor)]

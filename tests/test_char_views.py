@@ -1,4 +1,4 @@
-"""lib/guardcell.cdl holds every cell's hand schematic (cells/<cell>/<name>.spice): same ports in the same order,
+"""lib/guardcell.cdl holds every cell's source schematic (cells/<cell>/<name>.spice): same ports in the same order,
 the same devices (as CDL M-cards with the bare model names: XMN0 .. sky130_fd_pr__nfet_g5v0d10v5 is
 MMN0 .. nfet_g5v0d10v5), *.PININFO directions from cell.toml. lib/guardcell.v has one module per cell with its pins
 (power pins are inputs under USE_POWER_PINS)."""

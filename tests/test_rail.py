@@ -97,7 +97,7 @@ def test_unlabelled_node_checked_in_simulation(cell, tmp_path):
 
 @pytest.mark.parametrize("cell", FEEDBACK)
 def test_schematic_passes_full_rail(cell, spec):
-    """The hand schematic through the same step (inputs through the driving cell): every output and node full rail
+    """The source schematic through the same step (inputs through the driving cell): every output and node full rail
     at every post-extraction-function corner; the margins are in build/reports/damage/rail_<cell>_schematic_*.json."""
     r = rail_damage.undamaged(cell, "schematic")
     assert r["pass"], r["detail"]

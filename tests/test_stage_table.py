@@ -1,4 +1,4 @@
-"""The stage table (tests/stage_table.py) from the build's time records: every stage the issue names has records,
+"""The stage table (tests/stage_table.py) from the build's time records: every stage of the table has records,
 sums and order are right whichever record comes first, and a garbled record stops it naming the file."""
 import json
 import subprocess
@@ -54,7 +54,7 @@ def test_garbled_record_stops(tmp_path, monkeypatch):
 
 
 def test_build_wrote_every_stage():
-    """The build's records hold every stage of the table (the issue's list), so the table CI prints is whole."""
+    """The build's records hold every stage of the table (the list `want` below), so the table CI prints is whole."""
     recs = sorted((BUILD / "reports" / "time" / "make").glob("*.json"))
     assert recs, "no records under build/reports/time/make: the build did not run through the Makefile"
     names = {stage_table.stage_of(json.loads(p.read_text())["target"]) for p in recs}

@@ -47,7 +47,7 @@ def lib_dir(tmp_path, text):
 
 
 def cell_block(text, name):
-    """(start, end) of a cell group in a Liberty text we wrote (braces balanced)."""
+    """(start, end) of a cell group in a Liberty text of tests/cases (braces balanced)."""
     i = text.index(f'cell ("{name}")')
     depth, k = 0, text.index("{", i)
     while True:

@@ -1,6 +1,6 @@
-"""Our logic cells beside the kit's 3.3 V twins (issue 5 sizing targets; issue 6: cplxor2_1 beside the kit's xor2_1 +
-xnor2_1 pair), both extracted with Magic, in flow/twins.py's bench: every target not met has its row in
-tests/unmet.toml and no row outlives its target; the bench reproduces the issue's kit figures; and it catches a DUT
+"""Our logic cells beside the kit's 3.3 V twins (the sizing targets of tests/cases/twins.toml; cplxor2_1 beside the
+kit's xor2_1 + xnor2_1 pair), both extracted with Magic, in flow/twins.py's bench: every target not met has its row in
+tests/unmet.toml and no row outlives its target; the bench reproduces the kit's reference figures; and it catches a DUT
 slower than the kit (device W halved, and W 2 % narrower: just past), in the sequence bench too (a load inside the
 cell; the factor limits just past on each side). The kit side is extracted and measured once, by `twins.py run`:
 the tests take its figures from the reports, and its readers refuse a missing or stale copy."""
@@ -91,8 +91,8 @@ def test_judged_on_extracted_netlists(cell, spec):
 
 
 @pytest.mark.parametrize("kit_cell", sorted(twins.reference_cells(TWINS)))
-def test_bench_reproduces_the_issue_kit_figures(kit_cell):
-    """The bench's definitions give the issue's kit figures within reference_rel."""
+def test_bench_reproduces_the_kit_reference_figures(kit_cell):
+    """The bench's definitions give the kit's reference figures (twins.toml [reference]) within reference_rel."""
     tol = TWINS["reference"]["reference_rel"]
     reps = [twin_report(c) for c in LOGIC_CELLS]
     kit = next((twins.report_kits(r)[kit_cell] for r in reps if kit_cell in twins.report_kits(r)), None)
@@ -101,7 +101,7 @@ def test_bench_reproduces_the_issue_kit_figures(kit_cell):
         if rel is None:
             assert m == v, (fig, m, v)
         else:
-            assert abs(rel) <= tol, f"{kit_cell} {fig}: bench {m:.4f}, issue {v} ({rel * 100:+.1f} %)"
+            assert abs(rel) <= tol, f"{kit_cell} {fig}: bench {m:.4f}, reference {v} ({rel * 100:+.1f} %)"
 
 
 def test_judge_at_the_limit():

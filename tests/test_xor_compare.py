@@ -1,6 +1,6 @@
-"""The XOR/XNOR comparison report (issue 6 part 5, flow/xor_compare.py): the committed docs/xor_compare.md is the one
-the last run's figures give; the paper's Table I is quoted as printed; the hd Liberty reader agrees with the figures
-read from that Liberty elsewhere (../shared/kit-hvl/hd_xor.csv); our XOR/XNOR cells are found by function; bad
+"""The XOR/XNOR comparison report (docs/xor_compare.md, flow/xor_compare.py): the committed docs/xor_compare.md is the
+one the last run's figures give; the paper's Table I is quoted as printed; the hd Liberty reader agrees with the
+figures read from that Liberty elsewhere (../shared/kit-hvl/hd_xor.csv); our XOR/XNOR cells are found by function; bad
 conditions stop with the file and key named. A comparison, never a pass mark: no figure here is judged."""
 import csv
 import json
@@ -68,7 +68,7 @@ def test_extracted_rows_are_the_twin_reports():
 
 
 def paper_table():
-    """Table I rows as printed in the seed paper: circuit -> the five numbers after its name."""
+    """Table I rows as printed in the paper ([paper] title, section III): circuit -> the five numbers after its name."""
     text = xor_compare.paper_path(CONF).read_text()
     start = text.index("TABLE I.")
     rows = {}

@@ -1,6 +1,7 @@
 * guardcell__cplxor2_1: X = A^B, Y = !(A^B). CPL cross-coupled XOR/XNOR, 10 transistors, after the seed paper
-* (Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, section II.A, Fig. 5;
-* its reference [15]). The schematic is written as source (the LVS reference), never derived from the layout.
+* (Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, section II.A, Fig. 5, where it credits
+* the cell to High-Speed Hybrid-Logic Full Adder Using High-Performance 10-T XOR-XNOR Cell). The schematic is
+* written as source (the LVS reference), never derived from the layout.
 * Pin order: inputs, VGND VNB VPB VPWR, outputs. Internal node nx is the paper's "node X" (named nx because
 * SPICE names are case-blind and X is the XOR output).
 *

@@ -59,7 +59,8 @@ def models_lib():
 
 
 def netlist(cell_name, short, rc="nom"):
-    """The extracted netlist of the corner's RC (build/ext/<rc>) if present, else the hand schematic."""
+    """The extracted netlist of the corner's RC (build/ext/<rc>) if present, else the schematic
+    (cells/<cell>/<name>.spice, written as source)."""
     ext = BUILD / "ext" / rc / f"{cell_name}.spice"
     if ext.is_file():
         return ext, "extracted"
@@ -270,7 +271,7 @@ def resim_cell(lib_path, cell_name, short, points="all", workdir=None, gmin=None
                                   fall_power, sense}
       caps[pin] = (rise, fall); leak[state-tuple] = nW; states listed in `inputs` order;
       sides[pin] = {"rise": when, "fall": when, "trials": {when: (cell_rise, cell_fall) at the middle point}}.
-    netlist_kind "schematic" simulates the hand schematic even where an extracted netlist exists (None: as
+    netlist_kind "schematic" simulates the source schematic even where an extracted netlist exists (None: as
     netlist()). other_load: a pass-input cell's load on the outputs other than the arc's (passin.PassBench).
     A cell with pass inputs (an input net at a device's source or drain in its schematic) goes to
     passin.resim_pass_cell (its pins driven through the spec's driving cell, tables keyed by the pin transition)."""

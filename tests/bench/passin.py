@@ -102,7 +102,7 @@ def cell_intent(short):
 
 
 def cell_pass_inputs(cell_name, short):
-    """Pass inputs of a cell, from its hand schematic (never from its name)."""
+    """Pass inputs of a cell, from its source schematic (never from its name)."""
     c = cell_intent(short)
     return pass_inputs(ROOT / "cells" / short / f"{cell_name}.spice", cell_name, c["inputs"])
 

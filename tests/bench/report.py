@@ -4,11 +4,11 @@
 
   $PYTHON_EXE tests/bench/report.py     (after `make char` and the bench jobs; writes build/reports/char/summary.md)
 
-The comparison point 0.1 ns / 0.01 pF is the issue's report point. The kit's figures are (a) read from
-../shared/kit-hvl/hvl_tt.csv (its Liberty, whose index_1 is scaled by slew_derate_from_library 0.75, so its
-"0.1 ns" is a 0.075 ns 20-80 % ramp) and (b) simulated here with this bench, the same models and the same
-definitions as ours, from the kit's CDL translated at run time into build/run/report/ (schematic only, no
-layout parasitics): (b) is the fair comparison."""
+The comparison point 0.1 ns / 0.01 pF (POINT) is the one point this report compares at. The kit's figures are (a) read
+from ../shared/kit-hvl/hvl_tt.csv (its Liberty, whose index_1 is scaled by slew_derate_from_library 0.75, so its
+"0.1 ns" is a 0.075 ns 20-80 % ramp) and (b) simulated here with this bench, the same models and the same definitions as
+ours, from the kit's CDL translated at run time into build/run/report/ (schematic only, no layout parasitics): (b) is
+the fair comparison."""
 import csv
 import json
 import os
@@ -25,7 +25,7 @@ import session  # noqa: E402
 
 ROOT = session.ROOT
 KIT = pathlib.Path(os.environ.get("GUARDCELL_KIT_HVL", ROOT.parent / "shared" / "kit-hvl"))
-POINT = (0.1, 0.01)            # ns, pF: the issue's report point
+POINT = (0.1, 0.01)            # ns, pF: the report's comparison point
 RUN = ROOT / "build" / "run" / "report"
 REP = ROOT / "build" / "reports"
 

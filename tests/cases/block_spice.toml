@@ -1,12 +1,12 @@
-# STA against SPICE on the extracted routed block (issue 7, part 3; flow/blockspice.py, tests/test_block_spice.py).
+# STA against SPICE on the extracted routed block (flow/blockspice.py, tests/test_block_spice.py).
 # Every block (a folder under blocks/ with config.toml), every corner the bench names: OpenSTA's worst path to each
 # output per end edge, a vector that sensitises it, the same path in ngspice on Magic's flat extraction of the
 # block's merged GDS. The derate is the spec's ([block.derate] late); the corners and every bench value are here.
 
 [bench]
 corner_use = ["timing", "post-extraction-function"]  # the spec corners whose use lists all of these: tt_025C_3v30
-                                             # and ss_125C_3v00, the corners the issue names
-tolerance_rel = 0.05                         # issue 7: STA without the derate within 5 % of SPICE, per path, edge
+                                             # and ss_125C_3v00, the blocks' sign-off corners
+tolerance_rel = 0.05                         # the gate: STA without the derate within 5 % of SPICE, per path, edge
                                              # and corner
 driver_input_transition = "table_min"        # at the driving cell's input, both tools (as tests/cases/chains.toml):
                                              # OpenSTA's set_driving_cell -input_transition_rise/fall after the block

@@ -1,4 +1,4 @@
-# Chains of extracted cells for flow/chains.py (issue 6, part 3: prove the pass-input Liberty in a path).
+# Chains of extracted cells for flow/chains.py: the pass-input Liberty proved in a path.
 # Each chain is timed twice at each corner of [bench]: OpenSTA on the library's Liberty (structural Verilog of the
 # chain, the blocks' driving cell on its input, set_load on its outputs, the side nets held by set_case_analysis)
 # and ngspice on the cells' extracted netlists (build/ext/<rc>/) with the same driving cell, side levels and loads.
@@ -16,10 +16,11 @@
 
 [bench]
 corners = ["tt_025C_3v30", "ss_125C_3v00", "ff_n40C_3v60"]
-                                             # spec corners: issue 6's tt_025C_3v30 and ss_125C_3v00, and the hold
-                                             # corner, whose Liberty gives the blocks' hold STA its min delays: the
-                                             # chains prove that Liberty in a path at the fast end as well
-tolerance_rel = 0.10                         # issue 6: STA within 10 % of ngspice, per edge
+                                             # spec corners: the timing and post-extraction ones (tt_025C_3v30,
+                                             # ss_125C_3v00), and the hold corner, whose Liberty gives the
+                                             # blocks' hold STA its min delays: the chains prove that Liberty
+                                             # in a path at the fast end as well
+tolerance_rel = 0.10                         # the gate: STA within 10 % of ngspice, per edge
 driver_input_transition = "table_min"        # at the driving cell's input, both tools: OpenSTA's
                                              # set_driving_cell -input_transition_rise/fall, ngspice's linear ramp
                                              # (that time between the slew thresholds). "table_min" = the spec's

@@ -1,5 +1,5 @@
-# Twin map and bench conditions of flow/twins.py (issue 5: sizing targets against the kit's 3.3 V cells; issue 6:
-# the CPL XOR/XNOR beside the kit's xor2_1 + xnor2_1 pair).
+# Twin map and bench conditions of flow/twins.py: the sizing targets against the kit's 3.3 V cells, the CPL XOR/XNOR
+# beside the kit's xor2_1 + xnor2_1 pair, and the flip-flop beside the kit's dfrtp_1 ([flop]).
 # [twin.<cell folder>]: kit = the kit cell that is its twin (GDS ../shared/kit-hvl/gds/<kit>.gds, extracted with
 # Magic like ours), or a list of kit cells (a pair: outputs = { our output = the kit cell that gives it });
 # pins = our pin -> the kit's pin where the names differ; targets = the figures that must be no worse than the
@@ -18,8 +18,8 @@ driver_wn_um = 0.75                                  # driver inverter in front 
 driver_wp_um = 1.5
 driver_l_um = 0.5
 ramp_ns = 0.1                                        # driver input edge between ramp_lo_pct and ramp_hi_pct
-ramp_lo_pct = 20.0                                   # (20-80 %: the definition that reproduces the issue's
-ramp_hi_pct = 80.0                                   #  kit figures, see [reference]; 0-100 % reads ~3.5 % low)
+ramp_lo_pct = 20.0                                   # (20-80 %: the definition that reproduces the kit's
+ramp_hi_pct = 80.0                                   #  reference figures, [reference]; 0-100 % reads ~3.5 % low)
 load_ff = 10.0                                       # on the DUT output
 window_ns = 4.0                                      # per input edge: the output settles well within it
 tstep_ps = 2.0                                       # transient step and its ceiling
@@ -27,7 +27,7 @@ jobs = 2                                             # ngspice runs at a time (o
 
 [twin.inv_1]
 kit = "sky130_fd_sc_hvl__inv_1"
-targets = []                                         # signed off before issue 5: compared only
+targets = []                                         # signed off before the sizing targets: compared only
 
 [twin.nand2_1]
 kit = "sky130_fd_sc_hvl__nand2_1"
@@ -42,9 +42,9 @@ kit = "sky130_fd_sc_hvl__a21oi_1"
 pins = {}                                            # A1 A2 B1 Y on both sides
 targets = ["sites", "delay", "energy"]
 
-# Issue 6, part 1: both outputs in <= 11 sites (the kit's xor2_1 alone); worst path <= 0.95 x the kit's xor2_1 at
-# both corners; worst output transition <= 1.25 x the kit's xor2_1; energy per input cycle (VPWR and the input
-# drivers) <= the kit's xor2_1 + xnor2_1 pair.
+# The CPL cell's sizing targets: both outputs in <= 11 sites (the kit's xor2_1 alone); worst path <= 0.95 x the
+# kit's xor2_1 at both corners; worst output transition <= 1.25 x the kit's xor2_1; energy per input cycle (VPWR and
+# the input drivers) <= the kit's xor2_1 + xnor2_1 pair.
 [twin.cplxor2_1]
 kit = ["sky130_fd_sc_hvl__xor2_1", "sky130_fd_sc_hvl__xnor2_1"]
 outputs = { X = "sky130_fd_sc_hvl__xor2_1", Y = "sky130_fd_sc_hvl__xnor2_1" }
@@ -62,8 +62,8 @@ energy = { factor = 1.0, of = "sum" }
 kit = "sky130_fd_sc_hvl__dfrtp_1"
 targets = ["sites", "clk_q", "setup_clk_q"]
 
-# The kit's figures as the issue states them (extracted with Magic, same bench): the bench must reproduce them
-# (tests/test_twins.py, within reference_rel).
+# The kit's reference figures (extracted with Magic, same bench), held here as the targets' yardstick: the bench
+# must reproduce them (tests/test_twins.py, within reference_rel).
 [reference]
 reference_rel = 0.03
 
@@ -76,7 +76,7 @@ slow_edge = "rise"
 delay_ns = { tt_025C_3v30 = 0.344, ss_125C_3v00 = 0.485 }
 energy_pj = { tt_025C_3v30 = 0.194 }
 
-# issue 6: the kit's xor2_1 extracted, in the sequence bench (drivers on both inputs, twelve transitions)
+# the CPL cell's twin: the kit's xor2_1 extracted, in the sequence bench (drivers on both inputs, twelve transitions)
 [reference.sky130_fd_sc_hvl__xor2_1]
 delay_ns = { tt_025C_3v30 = 0.443 }
 transition_ns = { tt_025C_3v30 = 0.29 }

@@ -1,4 +1,4 @@
-# Conditions and quoted figures of the XOR/XNOR comparison report (issue 6 part 5): docs/xor_compare.md, written by
+# Conditions and quoted figures of the XOR/XNOR comparison report docs/xor_compare.md, written by
 # flow/xor_compare.py (`make xor-compare`). A comparison, never a pass mark: the targets are in twins.toml.
 # Our rows: every logic cell whose outputs give A^B and !(A^B) of its two inputs (found from cells/*/cell.toml), in
 # flow/twins.py's sequence bench, beside its kit twin pair of twins.toml (extracted, and its CDL at schematic level).

@@ -358,7 +358,8 @@ mod tests {
 
     #[test]
     fn precedence_series_parallel_product() {
-        // paper eq. 3 shape: (RM8 || (RM1 + RM3))*Cnx + (RM1 || (RM8 + RM3) || RM2)*CX
+        // the shape of eq. 3 of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles, II.A:
+        // (RM8 || (RM1 + RM3))*Cnx + (RM1 || (RM8 + RM3) || RM2)*CX
         let e = parse("(RM8 || (RM1 + RM3))*Cnx + (RM1 || (RM8 + RM3) || RM2)*CX").unwrap();
         assert_eq!(kind(&e).unwrap(), Kind::T);
         // nx rises: 10 || (20 + 30) = 500/60; X falls: 2 || (1 + 3) || 6 = 1/(1/2 + 1/4 + 1/6)

@@ -761,10 +761,10 @@ pub fn write_seq_module(o: &mut String, c: &CellInfo, ff: &FfIntent, t: &SeqTimi
     Ok(())
 }
 
-/// CDL: each cell's hand schematic with *.PININFO (I input, O output, B power). Devices are written as CDL
-/// M-cards with the bare model name (`MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5`): KLayout's sky130hd LVS
-/// deck names its extracted MOS classes so and reads no X-card as a device. Netgen reads them as MOSFETs that
-/// the kit's setup equates with Magic's sky130_fd_pr__ devices once flow/netgen/kit_fets.spice is read first.
+/// CDL: each cell's schematic (written as source, cells/<cell>/) with *.PININFO (I input, O output, B power). Devices
+/// are written as CDL M-cards with the bare model name (`MMN0 Y A VGND VNB nfet_g5v0d10v5 w=0.75 l=0.5`): KLayout's
+/// sky130hd LVS deck names its extracted MOS classes so and reads no X-card as a device. Netgen reads them as MOSFETs
+/// that the kit's setup equates with Magic's sky130_fd_pr__ devices once flow/netgen/kit_fets.spice is read first.
 pub fn write_cdl(infos: &[CellInfo]) -> Res<String> {
     let mut o = String::new();
     writeln!(o, "* guardcell: the cells' schematics (cells/<cell>/, written as source) as CDL, written by gc-char from cells/<cell>/; do not edit.").unwrap();

@@ -1,4 +1,4 @@
-//! Writers on small hand-made cells: polygons are closed in GDS and decomposed into Magic rects;
+//! Writers on small cells built in the test: polygons are closed in GDS and decomposed into Magic rects;
 //! instances carry their mirror in both formats; contact types follow the drawn layers.
 
 use std::collections::BTreeMap;

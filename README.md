@@ -114,7 +114,8 @@ kit cells (xor2_1 + xnor2_1). The flip-flop guardcell__dfrtp_1 is set beside the
 own (both extracted): width, devices, CLK->Q, setup, setup + CLK->Q, hold, recovery, removal and the minimum pulse
 widths, each constraint searched by the one criterion of the sequential cells (the 50 % crossing of Q no more than
 1.1 x its ample-margin delay). `docs/xor_compare.md` (`make xor-compare`) sets the XOR/XNOR beside those, the 1.8 V
-sky130_fd_sc_hd pair and the seed paper's Table I.
+sky130_fd_sc_hd pair and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles
+(section III).
 
 Extracted function of the flip-flop: `make extsim` drives its extraction through the sequence of input states that
 its `[ff]` table gives (capture 0 and 1, reset while clocked and while idle, release and capture after it, the state
@@ -152,9 +153,9 @@ devices' sources, so the output charge comes through the input drivers.
   sense), internal energy from VPWR and through the pins, pin capacitance with every output at its
   max_capacitance: [docs/cpl.md](docs/cpl.md), repeated in the Liberty header. The outputs' max_capacitance is small
   (about 5 to 7.5 fF: a pass output follows its input's slow edges), so drive a large load through an inverter.
-- Sizing from the paper's RC equations, refined by simulation: [docs/cpl_sizing.md](docs/cpl_sizing.md)
+- Sizing from the paper's RC equations (section II.A, eqs. 1-4), refined by simulation: [docs/cpl_sizing.md](docs/cpl_sizing.md)
   (`make sizing`, `make sizing-check`); beside the kit's 3.3 V xor2_1 + xnor2_1, the 1.8 V hd pair and the paper's
-  Table I: [docs/xor_compare.md](docs/xor_compare.md) and docs/twins.md.
+  Table I (section III): [docs/xor_compare.md](docs/xor_compare.md) and docs/twins.md.
 - Full rail: the extracted-function step checks X, Y and the internal node nx (`rail_nodes` in cell.toml) after all
   twelve input transitions with the driving cell in front, at tt_025C_3v30 and ss_125C_3v00; the cell without its
   feedback devices (M5, M6) and the cell with nx cut must fail it (`make rail-damage`, tests/test_rail.py).

@@ -39,11 +39,11 @@ grow inside its own folder; a change to anything written here changes this file 
 | lib/ | committed views: guardcell.lef (cells), guardcell_site.lef (SITE), guardcell__<corner>.lib, guardcell.v, guardcell.cdl | generated, committed |
 | docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; the flip-flops beside theirs in the flop bench (sites, devices, CLK->Q, setup, hold, recovery, removal, minimum pulse widths); `make twins` rewrites it | generated, committed |
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
-| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the issue's kit figures | source |
+| tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the kit's reference figures ([reference]) | source |
 | flow/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
-| docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and the seed paper's Table I (a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
-| tests/cases/xor_compare.toml | the comparison's hd conditions and the paper's Table I as printed | source |
-| tests/ | pytest suite (`tests/test_*.py`), tests/cases (inputs we write), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
+| docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles (section III; a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
+| tests/cases/xor_compare.toml | the comparison's hd conditions and that paper's Table I (section III) as printed | source |
+| tests/ | pytest suite (`tests/test_*.py`), tests/cases (the project's own inputs), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
 | build/ | every generated file and run folder (git-ignored) | make |
 
 ## Cells

@@ -57,9 +57,10 @@ tables of the corner (one transient per arc and side state, a few per corner); t
 per corner, and the merge stops if they differ from the `max_capacitance` it writes. An input of such a cell that
 is only a gate takes it at `CAP_POINT` as before.
 
-(Until issue 6's chains step the loads were the largest load index, 0.1 pF, on the arc's output: A and B read
-0.107-0.112 pF against outputs whose `max_capacitance` is 5 to 7.5 fF, and OpenSTA charged every driver of a CPL input
-for 0.1 pF the cell can never legally drive, 2 to 9 times slower than ngspice on every chain of `make chains`.)
+(Until the chains step (`make chains`, tests/cases/chains.toml) the loads were the largest load index, 0.1 pF, on the
+arc's output: A and B read 0.107-0.112 pF against outputs whose `max_capacitance` is 5 to 7.5 fF, and OpenSTA charged
+every driver of a CPL input for 0.1 pF the cell can never legally drive, 2 to 9 times slower than ngspice on every
+chain of `make chains`.)
 
 **Leakage.** Per input state as for every cell (-sum(V*I) over VPWR and the input sources, by Kirchhoff's law from
 the 0 V return currents), with ideal DC inputs and no drivers: the input pins' currents are part of it. One
