@@ -8,9 +8,10 @@ and Netgen LVS, is characterised from its extracted netlist, abuts, and routes i
 Cells today: `guardcell__tap_2` (well taps, 2 sites), `guardcell__fill_1`, `guardcell__inv_1` (3 sites),
 `guardcell__nand2_1` (5), `guardcell__nor2_1` (5), `guardcell__aoi21_1` (Y = !((A1&A2)|B1), 7), `guardcell__cplxor2_1`
 (the CPL XOR/XNOR: X = A^B, Y = !(A^B), 10), `guardcell__dfrtp_1` (a rising-edge D flip-flop with asynchronous active-low
-reset, 24: [docs/sequential.md](docs/sequential.md)). Row: SITE `guardcell_site` 0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks); the row
-template, rails, pin tracks, well/implant edges and tap policy are in [docs/row.md](docs/row.md) and
-`tech/rules.toml`.
+reset, 24: [docs/sequential.md](docs/sequential.md)); widths in sites are `width_sites` of cells/<cell>/cell.toml,
+which `make library` draws and lib/guardcell.lef holds (`make lef-update`). Row: SITE `guardcell_site`
+0.48 x 4.07 um, met1 pitch 0.37 um (11 tracks; the spec's [library]); the row template, rails, pin tracks,
+well/implant edges and tap policy are in [docs/row.md](docs/row.md) and `tech/rules.toml`.
 
 ## Two commands on a fresh machine
 
@@ -152,7 +153,9 @@ devices' sources, so the output charge comes through the input drivers.
   indexed by the transition at the pin, one timing group per input and side state (`when`, `sdf_cond`, the state's
   sense), internal energy from VPWR and through the pins, pin capacitance with every output at its
   max_capacitance: [docs/cpl.md](docs/cpl.md), repeated in the Liberty header. The outputs' max_capacitance is small
-  (about 5 to 7.5 fF: a pass output follows its input's slow edges), so drive a large load through an inverter.
+  (5.2 to 8.6 fF: X 5.2 fF at ss_125C_3v00 up to Y 8.6 fF at ff_n40C_3v60 in lib/guardcell__<corner>.lib, from
+  `make char` and `make lib-update`; a pass output follows its input's slow edges), so drive a large load through
+  an inverter.
 - Sizing from the paper's RC equations (section II.A, eqs. 1-4), refined by simulation: [docs/cpl_sizing.md](docs/cpl_sizing.md)
   (`make sizing`, `make sizing-check`); beside the kit's 3.3 V xor2_1 + xnor2_1, the 1.8 V hd pair and the paper's
   Table I (section III): [docs/xor_compare.md](docs/xor_compare.md) and docs/twins.md.

@@ -57,28 +57,29 @@ only 2 cell classes cannot be used", no file named), so `blockflow.py synth` cou
 output function, not dont_use, grouped by truth table) and stops with the Liberty's path when there are fewer.
 
 abc maps to cells with one output only, so it never uses the CPL XOR/XNOR (`cplxor2_1`, outputs X = A^B and
-Y = !(A^B)). `blockflow.py synth` therefore also writes `synth_map.v`, a Yosys techmap from the Liberty: every
-usable cell with two inputs and more than one output, one of whose outputs has the truth table of `$_XOR_` or
-`$_XNOR_`, becomes the rule for that gate (the smallest such cell; none, no rule). `flow/yosys/synth.tcl` runs
-`synth -flatten`, then the techmap, then `abc -liberty` for the rest. On eq16 that gives 15 cplxor2_1 (their Y
-outputs), and abc maps the remaining bit and the AND tree to nand2_1, nor2_1, inv_1 and aoi21_1: every logic cell of
-the first deliverable, which `required_cells` makes a test. The CPL outputs' small max_capacitance (5 to 8 fF) is
-checked by STA at every corner; each Y drives one gate input here.
+Y = !(A^B)). `blockflow.py synth` therefore also writes `synth_map.v`, a Yosys techmap from the Liberty: every usable
+cell with two inputs and more than one output, one of whose outputs has the truth table of `$_XOR_` or `$_XNOR_`, becomes
+the rule for that gate (the smallest such cell; none, no rule). `flow/yosys/synth.tcl` runs `synth -flatten`, then the
+techmap, then `abc -liberty` for the rest. On eq16 that gives 15 cplxor2_1 (their Y outputs; `make block-eq16`,
+build/blocks/eq16/synth_stat.txt), and abc maps the remaining bit and the AND tree to nand2_1, nor2_1, inv_1 and
+aoi21_1: every logic cell of the first deliverable, which `required_cells` makes a test. The CPL outputs' small
+max_capacitance (5.2 to 8.6 fF in lib/guardcell__<corner>.lib, `make lib-update`) is checked by STA at every corner;
+each Y drives one gate input here.
 
 Flip-flops are mapped before abc: `dfflibmap -liberty` onto the Liberty's cells with an `ff` group
 (`guardcell__dfrtp_1`: rising edge, active-low asynchronous clear to 0), and abc maps the logic around them. Yosys
 legalises what it can build from that flip-flop and logic (`dfflibmap` runs `dfflegalize`): an enable becomes a
 multiplexer in front of it, a synchronous reset logic in front of it, a flip-flop without reset gets its clear tied
-off, an asynchronous set inverters around it, a falling clock edge or an active-high reset an inverter; each of
-these is proved equal to its RTL in `tests/test_synth_seq.py` (`tests/cases/synth_seq_kinds.v`). Before
-`dfflibmap` the script lists the design's flip-flop kinds (`stat`) and the library's (`dfflibmap -info`) and stops
-with the kind named when the Liberty has no usable flip-flop cell ("synth.tcl: <top> holds flip-flops (rising-edge
-flip-flop with asynchronous active-low reset to 0 ($_DFF_PN0_)) but the Liberty <file> has no flip-flop cell
-dfflibmap can use"), or when the design holds a kind Yosys cannot build from the library's (asynchronous set and
-reset together, asynchronous load, latches). The case `tests/cases/synth_seq.v` (a wake timer's 4-bit counter with
-enable and 2-bit state machine) maps its 6 flip-flops onto `guardcell__dfrtp_1`; until the characterised flip-flop is
-in lib/, its test reads the fixture Liberty `tests/fixtures/guardcell__tt_025C_3v30_ff.lib` (made-up values), the
-blocks always lib/.
+off, an asynchronous set inverters around it, a falling clock edge or an active-high reset an inverter; each of these
+is proved equal to its RTL in `tests/test_synth_seq.py` (`tests/cases/synth_seq_kinds.v`). Before `dfflibmap` the
+script lists the design's flip-flop kinds (`stat`) and the library's (`dfflibmap -info`) and stops with the kind named
+when the Liberty has no usable flip-flop cell ("synth.tcl: <top> holds flip-flops (rising-edge flip-flop with
+asynchronous active-low reset to 0 ($_DFF_PN0_)) but the Liberty <file> has no flip-flop cell dfflibmap can use"), or
+when the design holds a kind Yosys cannot build from the library's (asynchronous set and reset together, asynchronous
+load, latches). The case `tests/cases/synth_seq.v` (a wake timer's 4-bit counter with enable and 2-bit state machine)
+maps its 6 flip-flops onto `guardcell__dfrtp_1` (tests/test_synth_seq.py); until the characterised flip-flop is in
+lib/, its test reads the fixture Liberty `tests/fixtures/guardcell__tt_025C_3v30_ff.lib` (made-up values), the blocks
+always lib/.
 
 abc runs Yosys's default script with the mapper `amap` instead of `&nf`, which crashes ("ABC failed with status
 B", a segmentation fault) on a library without a buffer cell. `amap` takes no delay target: the paths are a small
@@ -127,9 +128,10 @@ nets.
 Global placement is not timing-driven yet, and `tests/unmet.toml` says so (`block.placement.timing_driven`):
 OpenROAD's `global_placement -timing_driven` runs a virtual `repair_design`, which stops with RSZ-0022 on a library
 without a buffer cell (a test runs it on the first block and expects exactly that), and beside `-skip_io` the mode is
-dropped without a word (measured on eq16: the same placement with and without it). `pnr.tcl` asks for it, with the
-placed I/O pins, as soon as the Liberty has a buffer cell (the spec already names `guardcell__buf_2` as the coming
-driving cell); the test then requires the placer's timing-driven iterations in the log and the row to go.
+dropped without a word (seen once on eq16: the same placement with and without it; no make target or test repeats that
+comparison). `pnr.tcl` asks for it, with the placed I/O pins, as soon as the Liberty has a buffer cell (the spec
+already names `guardcell__buf_2` as the coming driving cell); the test then requires the placer's timing-driven
+iterations in the log and the row to go.
 
 ### Where the numbers come from
 
@@ -180,16 +182,16 @@ and the hold uncertainty, and with the constraint moved 1 ps past the limit it f
 
 ### STA against SPICE
 
-`flow/blockspice.py` (its docstring has the whole method) takes OpenSTA's worst path to every output per end edge
-at the bench's corners (tt_025C_3v30 and ss_125C_3v00: the spec corners used for timing and for the
-post-extraction function), finds side-input levels that sensitise it (a depth-first justification on the routed
-netlist with the cells' Liberty functions, bounded by a count), extracts the merged GDS with Magic (flattened,
-capacitance to substrate and coupling; no resistance: the SPEF's largest R x C on a path net is below 1 ps) and
-simulates the path in ngspice with every input driven through the SDC's driving cell and the SDC's output load.
-Both sides start the path where OpenSTA does (the driving cell's delay at the net's load minus its delay at zero
-load: an unloaded twin of the driver on the same source marks the start), and both drive the driving cell with the
-spec's smallest input transition (a step is no edge ngspice can match). Gates per path, edge and corner: STA with
-the spec's derate >= SPICE, and STA without it within 5 % of SPICE (`tests/cases/block_spice.toml`). Must-fail
-(tests/test_block_spice.py): copies of the rows with the STA figures set to SPICE x 1.06 and x 0.94 fail the unchanged
-judge (x 1.04 and x 0.96 pass as controls). A miss is a row of
-`tests/unmet.toml`.
+`flow/blockspice.py` (its docstring has the whole method) takes OpenSTA's worst path to every output per end edge at
+the bench's corners (tt_025C_3v30 and ss_125C_3v00: the spec corners used for timing and for the post-extraction
+function), finds side-input levels that sensitise it (a depth-first justification on the routed netlist with the
+cells' Liberty functions, bounded by a count), extracts the merged GDS with Magic (flattened, capacitance to substrate
+and coupling; no resistance: the SPEF's largest R x C on a path net is below 1 ps, `spef_max_net_rc_ns` of
+build/reports/blockspice/<block>_<corner>.json from `make block-<block>`) and simulates the path in ngspice with every
+input driven through the SDC's driving cell and the SDC's output load. Both sides start the path where OpenSTA does
+(the driving cell's delay at the net's load minus its delay at zero load: an unloaded twin of the driver on the same
+source marks the start), and both drive the driving cell with the spec's smallest input transition (a step is no edge
+ngspice can match). Gates per path, edge and corner: STA with the spec's derate >= SPICE, and STA without it within
+5 % of SPICE (`tests/cases/block_spice.toml`). Must-fail (tests/test_block_spice.py): copies of the rows with the STA
+figures set to SPICE x 1.06 and x 0.94 fail the unchanged judge (x 1.04 and x 0.96 pass as controls). A miss is a row
+of `tests/unmet.toml`.

@@ -58,25 +58,26 @@ per corner, and the merge stops if they differ from the `max_capacitance` it wri
 is only a gate takes it at `CAP_POINT` as before.
 
 (Until the chains step (`make chains`, tests/cases/chains.toml) the loads were the largest load index, 0.1 pF, on the
-arc's output: A and B read 0.107-0.112 pF against outputs whose `max_capacitance` is 5 to 7.5 fF, and OpenSTA charged
-every driver of a CPL input for 0.1 pF the cell can never legally drive, 2 to 9 times slower than ngspice on every
-chain of `make chains`.)
+arc's output. In the Liberty (`make lib-update`) and the `make chains` reports of that time, A and B read
+0.107-0.112 pF against outputs whose `max_capacitance` is a few fF (5.2 to 8.6 fF in today's
+lib/guardcell__<corner>.lib), and OpenSTA charged every driver of a CPL input for 0.1 pF the cell can never legally
+drive, 2 to 9 times slower than ngspice on every chain; neither figure is regenerated since.)
 
 **Leakage.** Per input state as for every cell (-sum(V*I) over VPWR and the input sources, by Kirchhoff's law from
 the 0 V return currents), with ideal DC inputs and no drivers: the input pins' currents are part of it. One
 leakage_power per state (four for A, B).
 
-**One session.** The cell is characterised in one ngspice session for every Liberty corner: per process the models
-and netlists are loaded once, as two circuits (the driven one for the transients, the one with ideal sources for
+**One session.** The cell is characterised in one ngspice session for every Liberty corner: per process the models and
+netlists are loaded once, as two circuits (the driven one for the transients, the one with ideal sources for
 leakage); every point is an `alter` of the sources and loads. The report (`build/reports/char/cplxor2_1.json`) gives
-the time per cell; `gc-char merge` prints it per corner: about 390 to 420 transients and 77 to 98 s per corner on
-one core (extracted netlists; the pin-capacitance runs at the outputs' max_capacitance are 8 of them), 249 to 258 s
-for the three Liberty corners. Most of it goes into the rows whose
-pin transition is slow, because the driver's gain makes its input ramp 15 to 20 times the pin transition it gives
-(about 27 ns for 1.6 ns) and every transient holds that ramp twice, and into the floor rows, whose fast pin edges
-set a fine time step over the long holds at the large loads. The time step of a driven run follows its pin
-transition as an ideal-source run follows its input ramp (full ramp / 50, at most 10 ps); a row whose ramps and
-time step equal the row before (both edges at the floor) reuses its runs.
+the time per cell; `gc-char merge` prints it per corner: about 390 to 420 transients and 77 to 98 s per corner on one
+core (extracted netlists; the pin-capacitance runs at the outputs' max_capacitance are 8 of them), 249 to 258 s for
+the three Liberty corners. Most of it goes into the rows whose pin transition is slow, because the driver's gain
+makes its input ramp 15 to 20 times the pin transition it gives (about 27 ns for 1.6 ns: the ramps the search found,
+`drive` in gc-char's results under build/char/, `make char`) and every transient holds that ramp twice, and into the
+floor rows, whose fast pin edges set a fine time step over the long holds at the large loads. The time step of a
+driven run follows its pin transition as an ideal-source run follows its input ramp (full ramp / 50, at most 10 ps);
+a row whose ramps and time step equal the row before (both edges at the floor) reuses its runs.
 
 **Failures.** An ngspice failure, or a driver that cannot take the pin across its slew thresholds or reach an
 index_1 transition within the search's runs, stops the cell with a message naming the cell, corner, arc, pin and

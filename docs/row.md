@@ -208,10 +208,11 @@ its plan and why in cells/dfrtp_1/cell.toml, the column pairs in its schematic's
   cp t9); cp, cn and Q join their n and p contacts in li1 up their own slot columns (s0, s2l, s12), every other
   contact and gate climbs in li1 to its track (mb's n contact at s9 stops at t5 and joins t6 in met1, so the
   plan also draws with the widest pfets). Pins: CLK on t5, D on t4, RESET_B on t1, Q on t2, at site centres.
-- Width: 24 sites (11.52 x 4.07 um = 46.89 um2; the kit's dfrtp_1 is 32 sites, 62.5 um2). Its columns need
-  10.98 um plus 0.15 um at each side, 23.5 sites (gc-cells with `width_sites = 23` stops saying so): twelve gates
-  of 0.5, two row ends of 0.265, two breaks of 0.83, three slots of 0.28 and six of 0.325 (neighbouring widths
-  differ). No plan of these devices needs less than 10.71 um (every slot 0.28 but the two breaks).
+- Width: 24 sites (11.52 x 4.07 um = 46.89 um2; the kit's dfrtp_1 is 32 sites, 62.5 um2: docs/twins.md,
+  `make twins`). Its columns need 10.98 um plus 0.15 um at each side, 23.5 sites (gc-cells with
+  `width_sites = 23` stops saying so): twelve gates of 0.5, two row ends of 0.265, two breaks of 0.83, three slots
+  of 0.28 and six of 0.325 (neighbouring widths differ). No plan of these devices needs less than 10.71 um (every
+  slot 0.28 but the two breaks).
 - Tap policy: 24 sites is wider than the 22-site gap between tap cells that `[tap] max_pitch_um` leaves (24 sites
   between tap centres), and no plan of these devices fits 22 sites (10.56 um, less than 10.71 + 2 x 0.15 um).
   Between two tap cells the middle of the flop is 0.395 + 5.76 = 6.155 um from the nearest tap contact: the table
