@@ -1,8 +1,8 @@
 # guardcell__cplxor2_1: widths refined on the extracted netlist
 
-Written by `python3 flow/resize.py doc cplxor2_1` from the trial log of `python3 flow/resize.py search cplxor2_1` (flow/resize.py, settings tests/cases/resize.toml [resize.cplxor2_1]); do not edit. `gc-char size` (docs/cpl_sizing.md) refines on schematic netlists; the issue's targets are judged on the extracted layout, so each trial here draws the cell with its widths (gc-cells), extracts it with Magic (`signoff.py ext --layout`, the sign-off's ext.tcl) and measures it in flow/twins.py's sequence bench (`twins.py measure`; docs/twins.md defines it): every figure below comes from twins.py's bench on an extracted netlist.
+Written by `python3 flow/resize.py doc cplxor2_1` from the trial log of `python3 flow/resize.py search cplxor2_1` (flow/resize.py, settings tests/cases/resize.toml [resize.cplxor2_1]); do not edit. `gc-char size` (docs/cpl_sizing.md) refines on schematic netlists; the sizing targets (tests/cases/twins.toml) are judged on the extracted layout, so each trial here draws the cell with its widths (gc-cells), extracts it with Magic (`signoff.py ext --layout`, the sign-off's ext.tcl) and measures it in flow/twins.py's sequence bench (`twins.py measure`; docs/twins.md defines it): every figure below comes from twins.py's bench on an extracted netlist.
 
-Limits (the kit's extracted figures times the issue's factors, from the twin report build/reports/twin/cplxor2_1.json): delay ss_125C_3v00 0.586, delay tt_025C_3v30 0.421, energy ss_125C_3v00 1.089, energy tt_025C_3v30 1.314, transition ss_125C_3v00 0.525, transition tt_025C_3v30 0.366. Cost: the 16-norm of every ratio figure / limit (a smooth maximum, never below the largest ratio); the column 'largest' gives the plain maximum, <= 1 when every limit is met.
+Limits (the kit's extracted figures times the factors of tests/cases/twins.toml, from the twin report build/reports/twin/cplxor2_1.json): delay ss_125C_3v00 0.586, delay tt_025C_3v30 0.421, energy ss_125C_3v00 1.089, energy tt_025C_3v30 1.314, transition ss_125C_3v00 0.525, transition tt_025C_3v30 0.366. Cost: the 16-norm of every ratio figure / limit (a smooth maximum, never below the largest ratio); the column 'largest' gives the plain maximum, <= 1 when every limit is met.
 
 Search: coordinate steps 0.16, 0.08, 0.04 um over M8 M7 M6 M1 M2 M3 M4 M5 M9 M10 (in that order), each device at +step and -step, the better kept if it lowers the cost; at most 40 trials; widths within cells/cplxor2_1/sizing.toml [limits] on its grid. A trial that did not draw, extract or measure is listed with its error.
 

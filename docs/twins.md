@@ -2,8 +2,8 @@
 
 Written by `flow/twins.py` (`make twins`); do not edit. Both sides are Magic extractions with parasitic
 capacitance (ours: build/ext/<rc>/, the kit's GDS through the same `flow/magic/ext.tcl`), simulated in one
-bench with the ngspice CLI. Targets (issue 5) in tests/cases/twins.toml; a target not met has a row in
-tests/unmet.toml (tests/test_twins.py checks both ways).
+bench with the ngspice CLI. Targets in tests/cases/twins.toml ([twin.<cell>] targets and limits); a target
+not met has a row in tests/unmet.toml (tests/test_twins.py checks both ways).
 
 Bench: an inverter of the kit's devices (N 0.75 / P 1.5, L 0.5 um) drives the pin under test; its input is a
 linear ramp of 0.1 ns 20-80 %; the other pins are ideal DC at every state that lets the pin toggle the
@@ -22,9 +22,9 @@ cycle of input states (Gray cycle, the larger of its two directions) from the DU
 drivers' supplies together; the n-well (VPB) and a bare driver set (the drivers' own share) are
 reported beside it.
 
-## The kit's figures: this bench vs the issue
+## The kit's figures: this bench vs its reference figures (tests/cases/twins.toml [reference])
 
-| kit cell | figure | this bench | issue | diff |
+| kit cell | figure | this bench | reference | diff |
 |---|---|---|---|---|
 | sky130_fd_sc_hvl__nor2_1 | delay.tt_025C_3v30 | 0.303 | 0.305 | -0.6 % |
 | sky130_fd_sc_hvl__nor2_1 | delay.ss_125C_3v00 | 0.426 | 0.430 | -0.9 % |

@@ -1,7 +1,7 @@
 # The CPL XOR/XNOR beside the kit's cells and the seed paper
 
 Written by `flow/xor_compare.py` (`make xor-compare`); do not edit. A comparison, never a pass mark: the
-targets of issue 6 are judged in docs/twins.md (tests/cases/twins.toml, tests/test_twins.py).
+sizing targets are judged in docs/twins.md (tests/cases/twins.toml, tests/test_twins.py).
 
 One bench for every row: flow/twins.py's sequence bench. Every input has its own driver (3.3 V rows: an
 inverter of the kit's g5v0d10v5 devices, N 0.75 / P 1.5, L 0.5 um; 1.8 V rows: the hd library's own sky130_fd_sc_hd__inv_1),
