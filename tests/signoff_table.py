@@ -40,8 +40,35 @@ def unmet_ids():
         return set()
 
 
-def listed(r, step, name, unmet):
+# The latch-up distance rules of the rule-table check (as tests/test_layout.py): around a drawn cell wider than the gap
+# the tap policy leaves between tap cells, their errors are listed as layout.<cell>.latchup
+LATCHUP_RULES = ("latchup_ptap", "latchup_ntap")
+
+
+def drc_table_listed(r, name, unmet, cells):
+    """A failing drc_table report whose every error is a latch-up error that a layout.<cell>.latchup row lists, judged
+    as tests/test_layout.py does: the listed cell's own taps and array, and every cell's stagger (it holds every
+    drawn cell), may count latch-up errors and nothing else."""
+    wide = [c for c in cells if f"layout.{c}.latchup" in unmet]
+    det = r.get("detail")
+    if not wide or not isinstance(det, dict):
+        return False
+    n = 0
+    for lay, may in (("taps", name in wide), ("array", name in wide), ("stagger", True)):
+        d = det.get(lay)
+        if not isinstance(d, dict) or not isinstance(d.get("rules"), dict) or \
+                not all(isinstance(v, int) for v in d["rules"].values()) or sum(d["rules"].values()) != d.get("errors"):
+            return False
+        if any(v and not (may and k.startswith(LATCHUP_RULES)) for k, v in d["rules"].items()):
+            return False
+        n += d["errors"]
+    return n > 0
+
+
+def listed(r, step, name, unmet, cells=None):
     """A failing report whose every miss has its row in tests/unmet.toml."""
+    if step == "drc_table":
+        return drc_table_listed(r, name, unmet, CELLS if cells is None else cells)
     if step == "twin":
         missed = [t["id"] for t in r.get("targets", []) if not t.get("met", True)]
         return bool(missed) and all(i in unmet for i in missed)
