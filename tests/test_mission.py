@@ -80,8 +80,8 @@ def items(path=MISSION, spec_path=SPEC):
         rule = _conditions(b["rule"], f"[built.{s}] rule", path)
         if "from_spec" in sec:
             if set(sec) != {"from_spec"}:
-                raise MissionError(f"{path}: [{s}] takes its items from the spec: key {sorted(set(sec) - {'from_spec'})[0]!r} "
-                                   "does not belong there")
+                extra = sorted(set(sec) - {"from_spec"})[0]
+                raise MissionError(f"{path}: [{s}] takes its items from the spec: key {extra!r} does not belong there")
             spec = spec if spec is not None else _load(spec_path)
             entries = spec.get(sec["from_spec"])
             if not isinstance(entries, dict) or not entries:
@@ -228,7 +228,8 @@ def missing_rows(since, root=ROOT, mission=MISSION, unmet=UNMET, spec=SPEC):
         out.append("\n".join(["[[unmet]]", f"id = {_q(rid)}", f"kind = {_q(NOT_BUILT)}",
                               f"what = {_q(what + ': not built')}", f"figure = {_q(NOT_BUILT)}",
                               f"target = {_q('built: ' + '; '.join(missing))}",
-                              f"gate = {_q('tests/test_mission.py (tests/cases/mission.toml)')}", f"since = {_q(since)}"]))
+                              f"gate = {_q('tests/test_mission.py (tests/cases/mission.toml)')}",
+                              f"since = {_q(since)}"]))
     return out
 
 
@@ -280,7 +281,10 @@ rule = [{ exists = "cells/{name}/cell.toml" }]
 
 [built.corners]
 id = "m.corner.{name}"
-rule = [{ exists = "lib/x__{name}.lib", uses = ["liberty"] }, { exists = "ext/{name}", uses = ["post-extraction-function"] }]
+rule = [
+    { exists = "lib/x__{name}.lib", uses = ["liberty"] },
+    { exists = "ext/{name}", uses = ["post-extraction-function"] },
+]
 
 [built.faults]
 id = "m.fault.{name}"

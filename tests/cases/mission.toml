@@ -81,10 +81,17 @@ wake = { group = "release", what = "the wake counter that uses every cell" }
 [corners]
 from_spec = "corners"                                      # the items: the spec's [corners] tables
 
-[faults]
-aoi21_1_a1b1_swap = { what = "aoi21_1 with A1 and B1 swapped in the layout: LVS fails", built = [{ test = "tests/test_lvs_damage.py::test_aoi21_a1_b1_swapped_fails_lvs_final_result" }] }
-cplxor2_1_nx_cut = { what = "cplxor2_1 with its internal node nx cut in the layout: LVS fails", built = [{ test = "tests/test_cpl_damage.py::test_planted_fault_fails_lvs[nxcut]" }] }
-cplxor2_1_m4_contact = { what = "cplxor2_1 without the single contact on M4's VGND source: LVS fails", built = [{ test = "tests/test_cpl_damage.py::test_planted_fault_fails_lvs[m4contact]" }] }
+[faults.aoi21_1_a1b1_swap]
+what = "aoi21_1 with A1 and B1 swapped in the layout: LVS fails"
+built = [{ test = "tests/test_lvs_damage.py::test_aoi21_a1_b1_swapped_fails_lvs_final_result" }]
+
+[faults.cplxor2_1_nx_cut]
+what = "cplxor2_1 with its internal node nx cut in the layout: LVS fails"
+built = [{ test = "tests/test_cpl_damage.py::test_planted_fault_fails_lvs[nxcut]" }]
+
+[faults.cplxor2_1_m4_contact]
+what = "cplxor2_1 without the single contact on M4's VGND source: LVS fails"
+built = [{ test = "tests/test_cpl_damage.py::test_planted_fault_fails_lvs[m4contact]" }]
 
 [xor_rows.cpl]
 what = "CPL cross coupled (the paper's Fig. 5): cplxor2_1"
