@@ -405,7 +405,7 @@ def test_wrong_kind_and_stale_rows_fail(tmp_path):
     ('g = { what = "planted", built = [{ test = "tests/test_x.py::test_plain" }] }', 'g = "x"',
      r"mission.toml: \[faults\] g: not a table"),
     ('id = "m.cell.{name}"', 'id = "m.cell"', r"mission.toml: \[built.cells\] must hold exactly id"),
-    (', { exists = "ext/{name}", uses = ["post-extraction-function"] }', "",
+    ('    { exists = "ext/{name}", uses = ["post-extraction-function"] },\n', "",
      r"mission.toml: \[built.corners\] rule: no condition for use 'post-extraction-function' of c1"),
     ('from_spec = "corners"', 'from_spec = "nocorners"', r"mission.toml: \[corners\] from_spec = 'nocorners'"),
     ("[built.rows]", '[built.extra]\nid = "x.{name}"\nrule = []\n\n[built.rows]',
