@@ -131,9 +131,12 @@ def main():
             rows.setdefault(check, {})[block] = entry(r)
         else:
             rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
+    if not rows and not damage and not chains:
+        print("sign-off table: no gate report under build/reports (the build did not run)")
+        return 1
     blocks.sort()
     cols = CELLS + blocks
-    cw = max(len(k) for k in rows) + 1
+    cw = max((len(k) for k in rows), default=len("check")) + 1
     print("sign-off table: result and figure per check ('.' = not a check of that cell or block)")
     print("check".ljust(cw) + "".join(c.ljust(W + 1) for c in cols))
     # the cells' checks first, then those of the blocks only

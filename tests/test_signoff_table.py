@@ -76,3 +76,13 @@ def test_table_prints_listed_and_unlisted(tmp_path, monkeypatch, capsys):
     line = next(ln for ln in out.splitlines() if ln.startswith("drc_table"))
     assert line.split()[1:] == ["unmet", "5", "FAIL", "6"], line
     assert "2 failing entries, 1 of them with their row in tests/unmet.toml" in out
+
+
+def test_no_gate_report_is_said(tmp_path, monkeypatch, capsys):
+    """A build folder holding only time records (no gate report) is said, never printed as an empty table."""
+    d = tmp_path / "build" / "reports" / "time"
+    d.mkdir(parents=True)
+    (d / "stages.json").write_text("[]")
+    monkeypatch.setattr(signoff_table, "ROOT", tmp_path)
+    assert signoff_table.main() == 1
+    assert "no gate report" in capsys.readouterr().out
