@@ -58,11 +58,18 @@ include $(wildcard flow/*.mk)
 
 library: setup
 
-# the tests in the mission's order (flow/stages.py): per stage its build, then its tests, the pytest workers one per
-# core (pytest-xdist, each test module on one worker); a failing stage stops the later ones
+# the tests in the mission's order (flow/stages.py): stage 1 starts with the Rust tests (rust-test), then per stage
+# its build and its tests, the pytest workers one per core (pytest-xdist, each test module on one worker); a failing
+# stage stops the later ones
 test: setup
 	rm -rf $(BUILD)/reports/time/pytest
 	$(PYTHON) flow/stages.py run --jobs $(NPROC) --pytest-args -n $(NPROC) --dist loadfile
+
+# the tests of every crate of the workspace; the release profile, the one setup builds: only the test targets compile
+CARGO_JOBS ?= $(NPROC)
+.PHONY: rust-test
+rust-test: setup
+	source flow/env.sh && cargo test --workspace --release --locked --no-fail-fast -q -j$(CARGO_JOBS)
 
 # docs/ci_budget.md from the time records of a run (CI_BUDGET_TIME: its build/reports/time; CI_BUDGET_RUN: how the
 # doc names that run)

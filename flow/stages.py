@@ -1,8 +1,9 @@
 """CI in the mission's order (tests/cases/mission.toml [stages]): stage 1, the first deliverable's cells, the tap and
 the routed block that uses them; stage 2, sequential cells; stage 3, every other cell and block. Each stage builds
 what it holds and everything of the stages before (`make library STAGE=N`), then runs the tests of its cells and
-blocks (`pytest --stage N`, tests/conftest.py); the library-wide tests run with the last stage that holds a cell. A
-stage that fails stops the later ones and names itself.
+blocks (`pytest --stage N`, tests/conftest.py); the library-wide tests run with the last stage that holds a cell.
+Stage 1 starts with the tests of every Rust crate (`make rust-test`: cargo test --workspace). A stage that fails stops
+the later ones and names itself.
 
 A cell's stage is its mission group's; a cell the mission does not list is in the last stage; tap and fill cells go
 with the earliest block (every block places them). A block's stage is its mission group's, else the latest stage of
@@ -124,14 +125,25 @@ def run(jobs, pytest_args):
         own_b = sorted(b for b, s in bs.items() if s == n)
         print(f"\n== CI stage {n} ({', '.join(groups)}): cells {' '.join(own_c) or '-'}; blocks {' '.join(own_b) or '-'} ==",
               flush=True)
-        if not own_c and not own_b:
-            print(f"stage {n}: no cell or block of {', '.join(groups)} is built yet: nothing to build or test "
-                  "(tests/unmet.toml lists what is missing)", flush=True)
-            times.append({"stage": n, "groups": groups, "cells": [], "blocks": [], "make_s": 0.0, "pytest_s": 0.0})
-            continue
         t0 = time.time()
         # its own job count, never the calling make's jobserver
         env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+        if n == 1:
+            # the Rust crates' own tests first: a failing one fails CI before any cell is built
+            rc = subprocess.call(["make", "rust-test", f"CARGO_JOBS={jobs}"], cwd=ROOT, env=env)
+            if rc != 0:
+                times.append({"stage": n, "groups": groups, "cells": own_c, "blocks": own_b,
+                              "make_s": time.time() - t0, "pytest_s": 0.0})
+                _write(times)
+                print(f"ci: stage {n} ({', '.join(groups)}) failed: make rust-test (cargo test --workspace) exited {rc}",
+                      flush=True)
+                return 1
+        if not own_c and not own_b:
+            print(f"stage {n}: no cell or block of {', '.join(groups)} is built yet: nothing to build or test "
+                  "(tests/unmet.toml lists what is missing)", flush=True)
+            times.append({"stage": n, "groups": groups, "cells": [], "blocks": [], "make_s": time.time() - t0,
+                          "pytest_s": 0.0})
+            continue
         rc = subprocess.call(["make", f"-j{jobs}", "library", f"STAGE={n}"], cwd=ROOT, env=env)
         t1 = time.time()
         rec = {"stage": n, "groups": groups, "cells": own_c, "blocks": own_b, "make_s": t1 - t0, "pytest_s": 0.0}

@@ -1,7 +1,7 @@
 """`gc-char size`: widths of a pass-transistor cell from RC equations (crates/gc-char/src/sizing.rs, rcexpr.rs).
 
 Every cell with a cells/<cell>/sizing.toml is covered (found by folder). The expression evaluator has its Rust unit
-tests (tests/test_char_rust.py runs them); here:
+tests (`make rust-test`, the first step of CI stage 1, runs them); here:
 - the R and C fit against a direct simulation written here (own deck, ngspice CLI): the 1 um device at a load
   outside the fit's two loads, the R-per-um model at the ends of each device's width range, the capacitances of a
   wider device;

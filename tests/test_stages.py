@@ -74,10 +74,10 @@ def test_stages_split_the_suite():
     assert any("eq16" in t for t in parts[0]) and not any("eq16" in t for t in parts[2])
 
 
-def _fake_tools(tmp_path, make_rc, pytest_rc):
+def _fake_tools(tmp_path, make_rc, pytest_rc, rust_rc=0):
     b = tmp_path / "bin"
     b.mkdir()
-    (b / "make").write_text(f"#!/bin/sh\necho fake make \"$@\"\nexit {make_rc}\n")
+    (b / "make").write_text(f"#!/bin/sh\necho fake make \"$@\"\n[ \"$1\" = rust-test ] && exit {rust_rc}\nexit {make_rc}\n")
     (b / "python").write_text(f"#!/bin/sh\necho fake pytest \"$@\"\nexit {pytest_rc}\n")
     for f in b.iterdir():
         f.chmod(0o755)
@@ -104,3 +104,25 @@ def test_passing_stages_run_in_order(tmp_path):
     out = r.stdout
     assert out.index("CI stage 1") < out.index("CI stage 2") < out.index("CI stage 3")
     assert "fake make -j1 library STAGE=1" in out and "--stage=1" in out
+    # the Rust tests run once, first in stage 1
+    assert out.count("fake make rust-test") == 1
+    assert out.index("CI stage 1") < out.index("fake make rust-test CARGO_JOBS=1") < out.index("library STAGE=1")
+
+
+def test_failing_rust_tests_stop_stage_one(tmp_path):
+    env = _fake_tools(tmp_path, 0, 0, rust_rc=101)
+    r = subprocess.run([sys.executable, str(ROOT / "flow" / "stages.py"), "run", "--jobs", "1"],
+                       capture_output=True, text=True, cwd=ROOT, env=env)
+    assert r.returncode == 1
+    assert "ci: stage 1 (first) failed: make rust-test (cargo test --workspace) exited 101" in r.stdout
+    assert "library STAGE=1" not in r.stdout and "fake pytest" not in r.stdout and "CI stage 2" not in r.stdout
+
+
+def test_rust_tests_cover_the_workspace():
+    """make rust-test runs the tests of the whole workspace, and the workspace holds every crate folder."""
+    text = (ROOT / "Makefile").read_text()
+    rule = text[text.index("\nrust-test:"):].split("\n\n")[0]
+    assert "cargo test --workspace" in rule and "--locked" in rule, rule
+    with open(ROOT / "Cargo.toml", "rb") as f:
+        members = tomllib.load(f)["workspace"]["members"]
+    assert sorted(members) == sorted(f"crates/{d.name}" for d in (ROOT / "crates").iterdir() if (d / "Cargo.toml").is_file())

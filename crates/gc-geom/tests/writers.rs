@@ -37,7 +37,6 @@ fn l_shaped_polygon() {
 
 #[test]
 fn contact_types_from_layers() {
-    let t = tech();
     let mut c = Cell::new("contacts");
     c.rect("hvi", Rect::new(0, 0, 2000, 2000));
     c.rect("nsdm", Rect::new(0, 0, 2000, 2000));
