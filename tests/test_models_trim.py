@@ -51,6 +51,7 @@ ctn tn 0 10f ic={v}
 xpt tp gp vdd vdd {p} w={W_P} l={L_UM}
 ctp tp 0 10f ic=0
 .control
+set num_threads=1
 set numdgt=12
 op
 print i(vdn) i(vdp)
