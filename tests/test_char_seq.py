@@ -1,24 +1,37 @@
 """Sequential cells' characterisation, judged from gc-char's results (build/char/<name>.json, written by `gc-char cell`;
 crates/gc-char/src/seqchar.rs), no simulation here: at every Liberty corner the rising_edge and clear arcs with full
 tables, the four constraint groups with their 3x3 tables, the minimum pulse widths (each the largest of its
-candidates), the clock and data pins' power, the pin capacitances, the 12 leakage states, the run counts, and the CPU
-time within the budget (or a row of tests/unmet.toml). A small result made here, and damaged copies of it (each past one
-limit), must pass and fail as planted."""
+candidates), the clock and data pins' power, the pin capacitances, the 12 leakage states, and the cost by count
+(count_problems): every constraint group and pulse width within the transients its searches may take (gc-char's fixed
+per-search limit, crates/gc-char/src/search.rs LIMIT), and every transient of the corner accounted for, so the total
+is within the sum of those limits. The wall and CPU seconds are reported (tests/stage_table.py, flow/ci_budget.py) and
+decide nothing. A small result made here, and damaged copies of it (each past one limit), must pass and fail as
+planted."""
 
 import copy
 import json
 import math
+import re
 
 import pytest
 
-from conftest import BUILD, INTENTS, unmet_rows
+from conftest import BUILD, INTENTS, ROOT
 import session
 
 SEQ = [c for c, i in INTENTS.items() if i.get("kind") == "sequential"]
 
-# the flop's characterisation CPU budget: about 15 min for 4 Liberty corners (CI ends within 60 min on 2 cores)
-CPU_BUDGET_S_PER_CORNER = 900.0 / 4
 BOUND_NS = 10.0  # no constraint or pulse width of a standard cell comes near this
+
+
+def search_limit():
+    """gc-char's most transients per search (its ample-margin run included), from its one definition."""
+    src = ROOT / "crates" / "gc-char" / "src" / "search.rs"
+    m = re.search(r"^pub const LIMIT: usize = (\d+);", src.read_text(), re.M)
+    assert m, f"{src.relative_to(ROOT)}: no `pub const LIMIT: usize = N;`"
+    return int(m.group(1))
+
+
+SEARCH_LIMIT = search_limit()
 
 
 def _finite(x):
@@ -58,6 +71,7 @@ def judge(r, corners, slews, loads):
             out.append(f"{cn}: no results")
             continue
         w = f"{cn}:"
+        # the cost figures are reported (the stage table); only the counts decide (count_problems)
         for k in ("transient_runs", "time_points", "cpu_seconds", "seconds"):
             if not (_finite(c.get(k)) and c[k] > 0):
                 out.append(f"{w} {k} = {c.get(k)!r}, not a positive number")
@@ -126,24 +140,68 @@ def judge(r, corners, slews, loads):
             p = cp.get(wh)
             if p is None or not all(len(p[k]) == n1 and all(_finite(x) for x in p[k]) for k in ("rise_power", "fall_power")):
                 out.append(f"{w} clock pin power when {wh}: missing or not {n1} numbers")
-        runs = sum(g.get("runs", 0) for g in s.get("constraints", [])) + sum(p.get("runs", 0) for p in s.get("pulse_widths", []))
-        if s.get("search_runs") != runs:
-            out.append(f"{w} search_runs {s.get('search_runs')} is not the sum of the groups' and pulses' runs {runs}")
-        # each search is limited: per table point at most search_limit, plus one reference per row or candidate
-        limit = s.get("search_limit", 0) * (len(ci) ** 2 * 6 + 6) + len(ci) * 6 + 6
-        if not (0 < runs <= limit):
-            out.append(f"{w} {runs} search transients, not within (0, {limit}]")
+    return out
+
+
+def _count(x):
+    return isinstance(x, int) and not isinstance(x, bool) and x >= 0
+
+
+def count_problems(c, n1, n2):
+    """The cost of one corner by count, against gc-char's fixed limits (seqchar.rs, search.rs):
+    - a constraint table: one ample-margin reference per row (n), then one search per point (n x n), each at least 1
+      and at most SEARCH_LIMIT transients; a group holds one or two tables;
+    - a pulse width: per candidate one reference and one search (at least 1, at most SEARCH_LIMIT);
+    - the corner's other transients: one per CLK->Q / clear table point (n1 x n2), the middle point's run being one
+      of the clear's side-state runs (one per side state at that point, side_trials of the clear arc), and one
+      leakage sequence: transient_runs = those + search_runs, so the total is within those + the sum of the limits."""
+    s = c.get("seq") or {}
+    out = []
+    if s.get("search_limit") != SEARCH_LIMIT:
+        out.append(f"search_limit {s.get('search_limit')!r} is not gc-char's fixed limit {SEARCH_LIMIT} per search")
+    n = len(s.get("constraint_index", []))
+    lim = SEARCH_LIMIT
+    total_max, runs = 0, 0
+    for g in s.get("constraints", []):
+        what = f"{g.get('timing_type')} of {g.get('pin')}"
+        tables = sum(1 for e in ("rise", "fall") if g.get(f"{e}_constraint") is not None)
+        lo, hi = tables * (n + n * n), tables * (n + n * n * lim)
+        r = g.get("runs")
+        if not _count(r) or not (0 < lo <= r <= hi):
+            out.append(f"{what}: {r!r} transients, not within [{lo}, {hi}] ({tables} tables of {n} references and "
+                       f"{n * n} searches of at most {lim})")
+        else:
+            runs += r
+        total_max += hi
+    for p in s.get("pulse_widths", []):
+        what = f"min_pulse_width_{p.get('level')} of {p.get('pin')}"
+        k = len(p.get("trials", []))
+        lo, hi = 2 * k, k * (1 + lim)
+        r = p.get("runs")
+        if not _count(r) or not (0 < lo <= r <= hi):
+            out.append(f"{what}: {r!r} transients, not within [{lo}, {hi}] ({k} candidates: a reference and a search "
+                       f"of at most {lim} each)")
+        else:
+            runs += r
+        total_max += hi
+    sr = s.get("search_runs")
+    if not _count(sr) or sr != runs:
+        out.append(f"search_runs {sr!r} is not the sum of the groups' and pulses' transients {runs}")
+    clear = [a for a in c.get("arcs", []) if a.get("timing_type") == "clear"]
+    sides = len(clear[0].get("side_trials", [])) if len(clear) == 1 else 0
+    if sides < 1:
+        out.append("the clear arc has no side-state runs (side_trials)")
+    fixed = n1 * n2 - 1 + sides + 1
+    tr = c.get("transient_runs")
+    if not _count(tr) or not _count(sr) or tr != fixed + sr:
+        out.append(f"transient_runs {tr!r} is not the table points' and side states' {fixed} + search_runs {sr!r}")
+    elif tr > fixed + total_max:
+        out.append(f"transient_runs {tr} past the sum of the limits {fixed + total_max}")
     return out
 
 
 def inputs_of(r):
     return r.get("inputs", [])
-
-
-def cpu_over_budget(r, corners):
-    """(total CPU s, budget s) of a cell's characterisation over the Liberty corners."""
-    total = sum(r["corners"][c]["cpu_seconds"] for c in corners if c in r.get("corners", {}))
-    return total, CPU_BUDGET_S_PER_CORNER * len(corners)
 
 
 def _spec_tables():
@@ -169,11 +227,15 @@ def test_sequential_results_complete(cell):
 
 
 @pytest.mark.parametrize("cell", SEQ)
-def test_sequential_cpu_within_budget(cell):
-    total, budget = cpu_over_budget(char_result(cell), session.liberty_corners())
-    if total > budget:
-        assert f"char_time_seq_{cell}" in unmet_rows(), \
-            f"{cell}: characterisation CPU {total:.0f} s > {budget:.0f} s and no tests/unmet.toml row char_time_seq_{cell}"
+def test_sequential_cost_within_count_limits(cell):
+    """The cost of the characterisation at every Liberty corner, by count (count_problems), never by seconds."""
+    slews, loads = _spec_tables()
+    r = char_result(cell)
+    probs = []
+    for cn in session.liberty_corners():
+        c = r.get("corners", {}).get(cn)
+        probs += [f"{cn}: no results"] if c is None else [f"{cn}: {m}" for m in count_problems(c, len(slews), len(loads))]
+    assert not probs, "\n".join(probs)
 
 
 # ---- planted cases: a small result made here, then damaged copies ----
@@ -199,12 +261,15 @@ def made():
     p = lambda pin, lvl, a, b: {"pin": pin, "level": lvl, "value_ns": max(a, b), "runs": 10,  # noqa: E731
                                 "trials": [{"when": "x", "value_ns": a}, {"when": "y", "value_ns": b}]}
     corner = {
-        "transient_runs": 500, "time_points": 900000, "cpu_seconds": 200.0, "seconds": 201.0,
-        "arcs": [arc("CLK", "rising_edge", "non_unate"), arc("RESET_B", "clear", "positive_unate")],
+        # 3 x 2 table points + 4 side states - 1 (the middle point is one of them) + 1 leakage sequence + the searches
+        "transient_runs": 3 * 2 + 4 - 1 + 1 + 4 * 30 + 3 * 10, "time_points": 900000, "cpu_seconds": 200.0, "seconds": 201.0,
+        "arcs": [arc("CLK", "rising_edge", "non_unate"),
+                 dict(arc("RESET_B", "clear", "positive_unate"),
+                      side_trials=[{"when": w, "cell_rise": 0.0, "cell_fall": 0.5} for w in ("CLK&D", "CLK&!D", "!CLK&D", "!CLK&!D")])],
         "pins": [{"pin": x, "rise_capacitance": 0.004, "fall_capacitance": 0.004} for x in ("CLK", "D", "RESET_B")],
         "leakage": leak,
         "seq": {
-            "constraint_index": [0.03, 0.4, 1.6], "search_limit": 28,
+            "constraint_index": [0.03, 0.4, 1.6], "search_limit": SEARCH_LIMIT,
             "constraints": [g("D", "setup_rising", True), g("D", "hold_rising", True), g("RESET_B", "recovery_rising", False),
                             g("RESET_B", "removal_rising", False)],
             "pulse_widths": [p("CLK", "high", 0.25, 0.29), p("CLK", "low", 0.34, 0.31), p("RESET_B", "low", 0.43, 0.38)],
@@ -260,7 +325,6 @@ def _pw(c, i):
      "out of (0"),
     ("no clock power of a state", lambda c, r: c["seq"]["clock_power"].pop(0), "clock pin power when !D&!IQ&RESET_B"),
     ("clock power short", lambda c, r: c["seq"]["clock_power"][1]["rise_power"].pop(), "clock pin power when D&IQ&RESET_B"),
-    ("run count off", lambda c, r: c["seq"].update(search_runs=149), "search_runs"),
     ("no ff table", lambda c, r: r.pop("ff"), "ff table"),
 ])
 def test_damaged_result_fails(name, fn, want):
@@ -278,13 +342,73 @@ def test_pulse_width_is_the_largest_trial_in_either_order(trials):
     assert pulse_problems(dict(p, value_ns=min(a, b))), "min for max passes"
 
 
-def test_cpu_budget_just_past_fails():
-    r = made()
-    total, budget = cpu_over_budget(r, CORNERS)
-    assert total == 400.0 and budget == 2 * CPU_BUDGET_S_PER_CORNER
-    r["corners"]["ss_x"]["cpu_seconds"] = budget - 200.0 + 0.1
-    total, budget = cpu_over_budget(r, CORNERS)
-    assert total > budget
-    r["corners"]["ss_x"]["cpu_seconds"] = budget - 200.0
-    total, budget = cpu_over_budget(r, CORNERS)
-    assert total <= budget
+# ---- the cost by count: a made corner, then each count just past its limit ----
+
+def _counts(fn):
+    c = made()["corners"]["ss_x"]
+    fn(c)
+    return count_problems(c, len(SLEWS), len(LOADS))
+
+
+def _more(c, n):
+    """n more search transients in the totals (search_runs, transient_runs): only the group or pulse is off."""
+    c["seq"]["search_runs"] += n
+    c["transient_runs"] += n
+
+
+def _set_group(c, k, runs):
+    _more(c, runs - c["seq"]["constraints"][k]["runs"])
+    c["seq"]["constraints"][k]["runs"] = runs
+
+
+def _set_pulse(c, k, runs):
+    _more(c, runs - c["seq"]["pulse_widths"][k]["runs"])
+    c["seq"]["pulse_widths"][k]["runs"] = runs
+
+
+N, LIM = 3, SEARCH_LIMIT
+
+
+def test_made_counts_pass():
+    assert count_problems(made()["corners"]["ss_x"], len(SLEWS), len(LOADS)) == []
+    # at each limit exactly: still within
+    for k, tables in ((0, 2), (2, 1)):
+        assert _counts(lambda c: _set_group(c, k, tables * (N + N * N * LIM))) == []
+        assert _counts(lambda c: _set_group(c, k, tables * (N + N * N))) == []
+    assert _counts(lambda c: _set_pulse(c, 0, 2 * (1 + LIM))) == []
+    assert _counts(lambda c: _set_pulse(c, 0, 2 * 2)) == []
+
+
+def test_search_limit_is_gc_chars():
+    assert SEARCH_LIMIT == 28
+
+
+@pytest.mark.parametrize("name,fn,want", [
+    ("two-table group one past its limit", lambda c: _set_group(c, 0, 2 * (N + N * N * LIM) + 1), "setup_rising of D"),
+    ("one-table group one past its limit", lambda c: _set_group(c, 2, N + N * N * LIM + 1), "recovery_rising of RESET_B"),
+    ("group one short of a run per search", lambda c: _set_group(c, 1, 2 * (N + N * N) - 1), "hold_rising of D"),
+    ("pulse one past its limit", lambda c: _set_pulse(c, 1, 2 * (1 + LIM) + 1), "min_pulse_width_low of CLK"),
+    ("pulse one short", lambda c: _set_pulse(c, 2, 2 * 2 - 1), "min_pulse_width_low of RESET_B"),
+    ("a transient not accounted for", lambda c: c.update(transient_runs=c["transient_runs"] + 1), "transient_runs"),
+    ("a transient missing", lambda c: c.update(transient_runs=c["transient_runs"] - 1), "transient_runs"),
+    ("search_runs off the sum", lambda c: c["seq"].update(search_runs=c["seq"]["search_runs"] - 1), "search_runs"),
+    ("a looser limit claimed", lambda c: c["seq"].update(search_limit=SEARCH_LIMIT + 1), "search_limit"),
+    ("no limit", lambda c: c["seq"].pop("search_limit"), "search_limit"),
+    ("no group runs", lambda c: c["seq"]["constraints"][3].pop("runs"), "removal_rising of RESET_B: None"),
+    ("garbled pulse runs", lambda c: c["seq"]["pulse_widths"][0].update(runs="10"), "min_pulse_width_high of CLK: '10'"),
+    ("fractional transients", lambda c: c.update(transient_runs=c["transient_runs"] + 0.5), "transient_runs"),
+    ("no transient count", lambda c: c.pop("transient_runs"), "transient_runs None"),
+    ("no side states", lambda c: c["arcs"][1].pop("side_trials"), "side_trials"),
+    ("no seq", lambda c: c.pop("seq"), "search_limit"),
+])
+def test_count_past_limit_fails(name, fn, want):
+    probs = _counts(fn)
+    assert any(want in p for p in probs), f"{name}: {probs}"
+
+
+def test_seconds_decide_nothing():
+    """A corner that took a day of CPU passes on its counts; the same counts one past a limit fail at any speed."""
+    fast = _counts(lambda c: c.update(cpu_seconds=0.01, seconds=0.01))
+    slow = _counts(lambda c: c.update(cpu_seconds=86400.0, seconds=86400.0))
+    assert fast == slow == []
+    assert _counts(lambda c: [c.update(cpu_seconds=0.01), _set_pulse(c, 1, 2 * (1 + LIM) + 1)])
