@@ -380,6 +380,8 @@ def test_made_counts_pass():
 
 
 def test_search_limit_is_gc_chars():
+    """The limit read from gc-char's source is the one the Liberty header and the README state: raising it loosens
+    every count above, a change this test must see."""
     assert SEARCH_LIMIT == 28
 
 
