@@ -195,7 +195,7 @@ def count_problems(c, n1, n2):
     tr = c.get("transient_runs")
     if not _count(tr) or not _count(sr) or tr != fixed + sr:
         out.append(f"transient_runs {tr!r} is not the table points' and side states' {fixed} + search_runs {sr!r}")
-    elif tr > fixed + total_max:
+    if _count(tr) and tr > fixed + total_max:
         out.append(f"transient_runs {tr} past the sum of the limits {fixed + total_max}")
     return out
 
@@ -393,6 +393,9 @@ def test_search_limit_is_gc_chars():
     ("pulse one short", lambda c: _set_pulse(c, 2, 2 * 2 - 1), "min_pulse_width_low of RESET_B"),
     ("a transient not accounted for", lambda c: c.update(transient_runs=c["transient_runs"] + 1), "transient_runs"),
     ("a transient missing", lambda c: c.update(transient_runs=c["transient_runs"] - 1), "transient_runs"),
+    ("the total past the sum of the limits", lambda c: c.update(transient_runs=10 + 2 * 2 * (N + N * N * LIM)
+                                                                 + 2 * (N + N * N * LIM) + 3 * 2 * (1 + LIM) + 1),
+     "past the sum of the limits"),
     ("search_runs off the sum", lambda c: c["seq"].update(search_runs=c["seq"]["search_runs"] - 1), "search_runs"),
     ("a looser limit claimed", lambda c: c["seq"].update(search_limit=SEARCH_LIMIT + 1), "search_limit"),
     ("no limit", lambda c: c["seq"].pop("search_limit"), "search_limit"),
