@@ -41,6 +41,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
 | tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the kit's reference figures ([reference]) | source |
 | flow/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
+| tests/patches/<bug>.patch, tests/test_planted_bugs.py, tests/cases/planted_full_rail.toml | planted bugs in the project's own code (deliberate test bugs, their first lines say so and what they break): the Liberty writer with cell_rise and cell_fall swapped, the extracted-function check of a logic cell with the full-rail limit read as 10 %. The test applies each with `patch -p1` to a copy of the tree under build/run/planted/ and runs the unchanged check on the copy before and after: the independent bench passes the unpatched copy's Liberty and fails the patched one on those two tables; the planted netlist (the smallest logic cell's extraction with a resistor from each output to VGND) fails the unpatched extsim step and passes the patched one | source |
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles (section III; a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
 | tests/cases/xor_compare.toml | the comparison's hd conditions and that paper's Table I (section III) as printed | source |
 | tests/ | pytest suite (`tests/test_*.py`), tests/cases (the project's own inputs), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
