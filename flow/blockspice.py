@@ -789,7 +789,7 @@ def unmet_rows(reports, since):
                                       ("tolerance", "ratio", f"|STA / SPICE - 1| <= {r['tolerance_rel']}")):
                 if x[f"{gate}_ok"]:
                     continue
-                out.append({"id": unmet_id(r["block"], r["corner"], x, gate),
+                out.append({"id": unmet_id(r["block"], r["corner"], x, gate), "kind": "figure",
                             "what": f"block {r['block']} at {r['corner']}: worst path to {x['end']} {x['edge']} "
                                     f"({x['start']} {x['start_edge']}, {(len(x['pins']) - 2) // 2} cells): "
                                     f"OpenSTA {'with' if gate == 'derate' else 'without'} the derate / ngspice on "

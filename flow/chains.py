@@ -654,7 +654,7 @@ def unmet_rows(reports, tol, since):
     for r in reports:
         if r["pass"]:
             continue
-        row = {"id": f"chains.{r['chain']}.{r['corner']}"}
+        row = {"id": f"chains.{r['chain']}.{r['corner']}", "kind": "figure"}
         if r["status"] != "measured":
             row.update(what=f"{r['what']} at {r['corner']}: not timed, {r['detail']}", figure="missing")
         else:

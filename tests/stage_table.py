@@ -19,6 +19,7 @@ TIME = ROOT / "build" / "reports" / "time"
 RULES = [
     (r"^build/\.setup$", "setup (tools, kit, Rust build, pytest)"),
     (r"^target/release/(gc-[a-z]+)$", r"rust build \1"),
+    (r"^rust-test$", "rust tests (cargo test --workspace)"),
     (r"^build/cells/\.done$", "layout (gc-cells: cells, arrays)"),
     (r"^build/run/(drc_[a-z]+)/[^/]+\.done$", r"cell \1"),
     (r"^build/run/(lvs|lvstaps|lvscdl|lvs_klayout)/[^/]+\.done$", r"cell \1"),

@@ -88,7 +88,8 @@ reaches with ample margin, its 50 % crossing at most 10 % of the ample-margin de
 leaves its rail by more than 10 % of VDD); bisection between simulated bounds to 1 ps, at most 28 transients per
 search (the Liberty header states it all). `gc-char cell dfrtp_1` took 795 CPU s for the 4 corners on the extracted
 netlists (474 to 640 transients per corner, build/char/guardcell__dfrtp_1.json); tests/test_char_seq.py judges that
-file and holds the CPU to 900 s for 4 corners.
+file: every search within its fixed count (28 transients) and every transient of a corner accounted for (no
+verdict on seconds; the time is printed by the stage table).
 
 Verilog: `lib/guardcell.v` models each cell's function with specify delays (Icarus `-gspecify`). A sequential cell
 (kind `sequential`) is a UDP flip-flop built from the intent's `[ff]` table (rising edge, clear, a notifier that drives
@@ -187,7 +188,7 @@ See [docs/architecture.md](docs/architecture.md).
 `make test` runs in the mission's order (`flow/stages.py`, `tests/cases/mission.toml`): stage 1, the first
 deliverable's cells, the tap and the routed block that uses them (eq16); stage 2, sequential cells; stage 3, every
 other cell and block (eq4 today) and the library-wide tests. Each stage builds what it holds (`make library STAGE=N`)
-and runs its tests (`pytest --stage N`, the workers one per core with pytest-xdist, each test module on one worker);
+and runs its tests (`pytest --stage N`; stage 1 first runs every crate's Rust tests, `make rust-test`, the workers one per core with pytest-xdist, each test module on one worker);
 a stage that fails stops the later ones and CI names it. A stage that holds nothing yet says so.
 
 Every make recipe runs through `flow/shell/bash` (make's SHELL), which records its wall and CPU seconds in
@@ -205,7 +206,11 @@ the delays and transitions within 0.5 % and the energies within 1 % (near-zero e
 `flow/converge.py` states), the reference holding at least 4x the time points: `build/reports/converge/<cell>.json`,
 tests/test_converge.py (with a coarse policy that must miss).
 
-## Unmet figures
+## What is not met
 
-`tests/unmet.toml` is the one list of figures not yet met; CI prints it, and no release is tagged while it holds
+`tests/unmet.toml` is the one list of what is not met: every figure missed (kind "figure"), every must-fail case not
+caught ("not caught"), every step not done ("not done"), and every item of the mission's list not built yet ("not
+built": cells, blocks, corners, planted faults, rows of the XOR comparison; `tests/cases/mission.toml` says how each
+counts as built, and tests/test_mission.py fails on an item neither built nor listed, or listed while built). CI
+prints it; it is empty only when every item is built and every figure met, and no release is tagged while it holds
 a row.

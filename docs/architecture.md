@@ -10,7 +10,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | source |
 | tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | source |
 | flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | source |
-| flow/stages.py, tests/cases/mission.toml | CI in the mission's order: the mission's list of cells and blocks with their group and kind, the stages; `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | source |
+| flow/stages.py, tests/cases/mission.toml, tests/test_mission.py | CI in the mission's order: the mission's list (cells and blocks with their group and kind; the spec's corners, the planted faults, the rows of the XOR comparison), each item with how it counts as built, held to tests/unmet.toml by tests/test_mission.py; the stages (stage 1 starts with `make rust-test`, every crate's Rust tests); `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | source |
 | tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | source |
 | flow/ci_budget.py, tests/cases/ci_budget.toml | the projected CI time of the mission's whole list on 2 cores (CI prints it; `make ci-budget` writes docs/ci_budget.md) and the assumptions for kinds with no built cell | source |
 | docs/ci_budget.md | the CI budget of one measured run (`make ci-budget`) | generated, committed |
