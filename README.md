@@ -20,7 +20,7 @@ make -j$(nproc) library     # set-up (tools and kit check, Rust build, pytest) a
 make -j$(nproc) test        # the same build if not done yet, then every test
 ```
 
-On a bare Debian machine install `make` and `git` first (`.ci/run` does). Both need the kit (`PDK_ROOT` with `sky130A` under it; without it every flow stops with a message containing
+On a bare Debian machine install `make`, `git` and `patch` first (`.ci/run` does; the tests apply patch files to copies). Both need the kit (`PDK_ROOT` with `sky130A` under it; without it every flow stops with a message containing
 `nokit`) and the EDA tools of the machine image on PATH: magic, netgen, klayout, ngspice (with libngspice),
 openroad, sta, yosys, iverilog. Rust comes from the user's home (`~/.rustup`, `~/.cargo`); with an empty `HOME` the scripts
 point `RUSTUP_HOME` and `CARGO_HOME` there. `PDK_ROOT`, `PYTHON_EXE` (unset: `python3` on PATH) and `FLOW_HOME`
