@@ -28,7 +28,8 @@
 # corners from the spec by this use and writes no committed file per corner, so the gate's existence is the
 # condition (it fails on a corner it did not check).
 # An XOR row is built when its cells exist and the committed report holds their measured rows (and, for a circuit
-# of the seed paper's table, the ranking line that names our cell instead of "comes with the release").
+# of the table of "Performance Analysis of XOR and XNOR Gates Using Different Logic Styles" (section III; "the XOR
+# paper" below), the ranking line that names our cell instead of "comes with the release").
 
 [stages]
 1 = ["first"]
@@ -94,7 +95,7 @@ what = "cplxor2_1 without the single contact on M4's VGND source: LVS fails"
 built = [{ test = "tests/test_cpl_damage.py::test_planted_fault_fails_lvs[m4contact]" }]
 
 [xor_rows.cpl]
-what = "CPL cross coupled (the paper's Fig. 5): cplxor2_1"
+what = "CPL cross coupled (section II.A, Fig. 5 of the XOR paper): cplxor2_1"
 built = [
     { exists = "cells/cplxor2_1/cell.toml" },
     { file = "docs/xor_compare.md", line_starts = "| ours cplxor2_1 | extracted |" },
@@ -102,7 +103,7 @@ built = [
 ]
 
 [xor_rows.static12t]
-what = "static CMOS 12T (the paper's Fig. 1): xor2_1 and xnor2_1"
+what = "static CMOS 12T (section II, Fig. 1 of the XOR paper): xor2_1 and xnor2_1"
 built = [
     { exists = "cells/xor2_1/cell.toml" },
     { exists = "cells/xnor2_1/cell.toml" },
@@ -111,7 +112,7 @@ built = [
 ]
 
 [xor_rows.ptl_circuit2]
-what = "PTL circuit2 (the paper's Fig. 8), 12 transistors: ptlxor2_1"
+what = "PTL circuit2 (section II.C, Fig. 8 of the XOR paper), 12 transistors: ptlxor2_1"
 built = [
     { exists = "cells/ptlxor2_1/cell.toml" },
     { file = "docs/xor_compare.md", line_starts = "| ours ptlxor2_1 | extracted |" },
