@@ -1,5 +1,5 @@
-"""The full-rail check of the extracted-function step, a Liberty function evaluator, and the netlist helpers the
-step and its must-fail cases share.
+"""The full-rail check of the extracted-function step, a Liberty function evaluator, and the netlist readers the step
+shares with the tests (the must-fail netlist edits are tests/damage/rail_damage.py's).
 
 check(v, vdd, want, fraction): a signal (an output or a node the cell declares in `rail_nodes`) that should be at the
 rail `want` (True = VDD, False = GND) passes when it settles within fraction x VDD of that rail. Shared by
@@ -256,34 +256,6 @@ def find_net(text, top, node, sch_devices, sch_ports):
         return None, (f"no net of the netlist is '{node}' at every terminal the schematic gives it "
                       f"(candidates {sorted(cands or [])})")
     return next(iter(cands)), "by its device terminals"
-
-
-# ----------------------------------------------------------------------------------------------------------------
-# edits for the must-fail cases (run-time copies under build/damage, never the sources)
-def drop_devices(text, top, names):
-    """The netlist without the named devices (their continuation lines too)."""
-    names = {n.lower() for n in names}
-    raw = text.splitlines()
-    drop = set()
-    for d in devices(text, top):
-        if d["name"].lower() in names:
-            drop |= set(range(d["first"], d["last"] + 1))
-    return "\n".join(l for i, l in enumerate(raw) if i not in drop) + "\n"
-
-
-def cut_gates(text, top, net, new):
-    """The netlist with `net` cut from the gates it drives: every device whose gate is `net` gets gate `new` (the
-    node X cut in the layout between its diffusion and the feedback poly; the gate side keeps no driver)."""
-    raw = text.splitlines()
-    for d in devices(text, top):
-        if d["g"] != net:
-            continue
-        line = raw[d["first"]]
-        t = line.split()
-        if t[2] != net:
-            raise ValueError(f"{d['name']}: gate not on the first line")
-        raw[d["first"]] = " ".join(t[:2] + [new] + t[3:])
-    return "\n".join(raw) + "\n"
 
 
 # ----------------------------------------------------------------------------------------------------------------

@@ -2,7 +2,8 @@
 #   make cells        build/cells/<cell>/guardcell__<cell>.{gds,mag}, build/arrays/<cell>/{taps,array,stagger}.{gds,mag}
 #   make drc          the four DRC steps on every cell (per-cell stamps build/run/<step>/<cell>.done, reports
 #                     build/reports/<step>/<cell>.json); fails if any report fails. `make -j2 drc` runs cells in parallel.
-#   make drc-damage   the must-fail damaged copies (build/damage/<case>/, build/reports/damage/<case>.json)
+#   make drc-damage   the must-fail damaged copies, made by tests/damage/damage_drc.py and checked by the unchanged
+#                     steps (build/damage/<case>/, build/reports/damage/<case>.json)
 # A failing gate still writes its report and marks its stamp done (exit 1); a step that cannot run (exit 2) stops.
 
 GC_CELLS_BIN := $(CARGO_BIN)/gc-cells
@@ -53,8 +54,8 @@ drc: $(DRC_DONE)
 	  print("drc: %d reports, %d failed %s" % (len(sys.argv)-1, len(bad), " ".join(bad))); sys.exit(1 if bad else 0)' \
 	  $(foreach s,$(DRC_STEPS),$(foreach c,$(CELLS),$(BUILD)/reports/$(s)/$(c).json))
 
-drc-damage: $(LAYOUT_STAMP) flow/klayout/damage_drc.py flow/klayout/drc_run.py
-	$(PYTHON) flow/klayout/damage_drc.py --build $(BUILD)
+drc-damage: $(LAYOUT_STAMP) tests/damage/damage_drc.py flow/klayout/drc_run.py
+	$(PYTHON) tests/damage/damage_drc.py --build $(BUILD)
 
 # `make library` runs every step (the tests judge the reports); `make drc` fails on a failed report
 library: $(DRC_DONE)

@@ -108,22 +108,23 @@ lvs-klayout: $(LVSKL_DONE)
 	$(PYTHON) flow/signoff.py gate lvs_klayout $(LVSKL_CELLS)
 signoff: lvs ext extsim lef lefcheck views lvs-klayout
 
-# must-fail cases of the full-rail gate (tests/cases/rail_damage.toml; cells with feedback devices, found by their
-# schematics) -> build/reports/damage/rail_<cell>_<source>_<case>.json; fails when a case was not caught
+# must-fail cases of the full-rail gate (tests/damage/rail_damage.py edits copies, tests/cases/rail_damage.toml; cells
+# with feedback devices, found by their schematics) -> build/reports/damage/rail_<cell>_<source>_<case>.json; fails
+# when a case was not caught
 .PHONY: rail-damage
-rail-damage: $(EXT_DONE) flow/rail_damage.py tests/cases/rail_damage.toml $(SO_COMMON)
-	$(PYTHON) flow/rail_damage.py
+rail-damage: $(EXT_DONE) tests/damage/rail_damage.py tests/cases/rail_damage.toml $(SO_COMMON)
+	$(PYTHON) tests/damage/rail_damage.py
 
-# must-fail cases of the sequential extracted-function check (flow/extsim_damage.py): each patch under
+# must-fail cases of the sequential extracted-function check (tests/damage/extsim_damage.py): each patch under
 # tests/cases/extsim_damage/<cell>/ applied to a copy of the cell's schematic must fail it, the unpatched copy pass,
 # a garbled and a missing netlist stop it -> build/reports/damage/extsim_<cell>_<case>.json
 EXTDMG_DONE := $(foreach c,$(SEQUENTIAL),$(BUILD)/run/extsim_damage/$(c).done)
 define extdmg_rule
-$(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice flow/extsim_damage.py \
-                                      $(wildcard tests/cases/extsim_damage/$(1)/*.patch) \
+$(BUILD)/run/extsim_damage/$(1).done: cells/$(1)/cell.toml cells/$(1)/$(PREFIX)$(1).spice \
+                                      tests/damage/extsim_damage.py $(wildcard tests/cases/extsim_damage/$(1)/*.patch) \
                                       $(EXT_DRIVER:%=$(BUILD)/run/ext/%.done) $(SO_COMMON)
 	@mkdir -p $$(dir $$@)
-	@$(PYTHON) flow/extsim_damage.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
+	@$(PYTHON) tests/damage/extsim_damage.py $(1); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
 endef
 $(foreach c,$(SEQUENTIAL),$(eval $(call extdmg_rule,$(c))))
 .PHONY: extsim-damage

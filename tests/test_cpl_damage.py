@@ -1,5 +1,5 @@
 """The planted faults of guardcell__cplxor2_1 (the CPL XOR/XNOR), on damaged copies of its GDS made by
-flow/klayout/damage_lvs.py (Magic reads the GDS for extraction, as for nand2_1 in test_lvs_damage.py):
+tests/damage/damage_lvs.py (Magic reads the GDS for extraction, as for nand2_1 in test_lvs_damage.py):
 - node X cut: the gate column driven by the internal node nx (the paper's node X) loses the mcon joining its poly
   contact to nx's met1 (`opengate`): Netgen's Final result is not a match (and KLayout's deck when the library CDL
   holds the cell); the damaged extracted netlist is written to build/run/ext/damage_cpl_nxcut/ for the
@@ -48,7 +48,7 @@ def damaged(case):
         return GOOD
     args = CASES[case]()
     out = DMG / f"lvs_cpl_{case}" / f"{TOP}.gds"
-    p = sh(PY, "flow/klayout/damage_lvs.py", args[0], GOOD, TOP, out, "--rules", "tech/rules.toml", *args[1:])
+    p = sh(PY, "tests/damage/damage_lvs.py", args[0], GOOD, TOP, out, "--rules", "tech/rules.toml", *args[1:])
     assert p.returncode == 0, p.stdout + p.stderr
     return out
 

@@ -1,9 +1,9 @@
 """Post-extraction function check of the sequential cells (kind = "sequential"): the sequence of input states that
 the [ff] table of cell.toml gives (capture 0 and 1, reset while clocked and while idle, release and capture after it,
 the state held with the clock stopped), inputs through the spec's driving cell, Q within full_rail_fraction of the
-rail the table's state gives, at every post-extraction-function corner; its must-fail cases (flow/extsim_damage.py,
-`make extsim-damage`: patches that remove the slave's feedback or the reset device from a copy of the schematic, a
-garbled and a missing netlist); the [ff] reader and the expected state on their own."""
+rail the table's state gives, at every post-extraction-function corner; its must-fail cases
+(tests/damage/extsim_damage.py, `make extsim-damage`: patches that remove the slave's feedback or the reset device from
+a copy of the schematic, a garbled and a missing netlist); the [ff] reader and the expected state on their own."""
 import itertools
 import sys
 
@@ -12,7 +12,8 @@ import pytest
 from conftest import INTENTS, ROOT, report
 
 sys.path.insert(0, str(ROOT / "flow"))
-import extsim_damage  # noqa: E402
+sys.path.insert(0, str(ROOT / "tests" / "damage"))
+import extsim_damage  # noqa: E402  (the must-fail copies)
 import fullrail  # noqa: E402
 import signoff  # noqa: E402
 

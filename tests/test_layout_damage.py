@@ -1,4 +1,4 @@
-"""DRC gates that must fail: damaged copies of good layouts (flow/klayout/damage_drc.py) are built
+"""DRC gates that must fail: damaged copies of good layouts (tests/damage/damage_drc.py) are built
 here and each named gate must report a non-zero count of its rule, while the undamaged copy made
 the same way passes the same gates:
 
@@ -28,7 +28,7 @@ EXPECT = {
 
 @pytest.fixture(scope="module")
 def damage_reports():
-    p = subprocess.run([sys.executable, str(ROOT / "flow" / "klayout" / "damage_drc.py"), "--build", str(BUILD)],
+    p = subprocess.run([sys.executable, str(ROOT / "tests" / "damage" / "damage_drc.py"), "--build", str(BUILD)],
                        capture_output=True, text=True)
     assert p.returncode in (0, 1), f"damage_drc.py could not run:\n{p.stdout}\n{p.stderr}"
     out = {}

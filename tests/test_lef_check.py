@@ -7,9 +7,10 @@ import sys
 
 import pytest
 
-import lef_damage
-
 from conftest import BUILD, CELLS, LOGIC, ROOT, report
+
+sys.path.insert(0, str(ROOT / "tests" / "damage"))
+import lef_damage  # noqa: E402  (the moved-pin LEF copy)
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
 

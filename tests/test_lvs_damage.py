@@ -1,4 +1,4 @@
-"""Gates that must fail, on damaged copies of nand2_1's GDS (flow/klayout/damage_lvs.py edits a copy; Magic reads the
+"""Gates that must fail, on damaged copies of nand2_1's GDS (tests/damage/damage_lvs.py edits a copy; Magic reads the
 GDS for extraction):
 - the only contact of the output's n-diffusion removed -> LVS fails;
 - the inner node of the series n-stack cut -> LVS fails AND the extracted function check fails;
@@ -32,7 +32,7 @@ def damaged(case):
     """The damaged copy build/damage/lvs_<case>/<TOP>.gds (rebuilt each run from the good GDS)."""
     assert GOOD.exists(), f"no {GOOD.relative_to(ROOT)}: run `make cells`"
     out = DMG / f"lvs_{case}" / f"{TOP}.gds"
-    p = sh(PY, "flow/klayout/damage_lvs.py", case, GOOD, TOP, out, "--rules", "tech/rules.toml")
+    p = sh(PY, "tests/damage/damage_lvs.py", case, GOOD, TOP, out, "--rules", "tech/rules.toml")
     assert p.returncode == 0, p.stdout + p.stderr
     return out
 
@@ -138,7 +138,7 @@ def test_aoi21_a1_b1_swapped_fails_lvs_final_result():
     good = BUILD / "cells" / cell / f"{top}.gds"
     assert good.exists(), f"no {good.relative_to(ROOT)}: run `make cells`"
     out = DMG / "lvs_swap_a1b1" / f"{top}.gds"
-    p = sh(PY, "flow/klayout/damage_lvs.py", "swapab", good, top, out, "--rules", "tech/rules.toml", "--pins", "A1,B1")
+    p = sh(PY, "tests/damage/damage_lvs.py", "swapab", good, top, out, "--rules", "tech/rules.toml", "--pins", "A1,B1")
     assert p.returncode == 0, p.stdout + p.stderr
     rep = DMG / "lvs_swap_a1b1" / "reports"
     results = {}

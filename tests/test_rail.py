@@ -1,8 +1,8 @@
 """Full rail on cells with internal nodes and feedback devices (the CPL XOR/XNOR): the extracted-function gate
 (signoff.py extsim) holds every output and every node the cell declares in `rail_nodes` within full_rail_fraction of
 its rail, in every input state and after every ordered transition, each input through the spec's driving cell.
-Must fail (tests/cases/rail_damage.toml, flow/rail_damage.py): the same cell without its feedback devices, and with the
-node that gates them cut, from the schematic and from the extracted netlist; the undamaged netlists pass."""
+Must fail (tests/cases/rail_damage.toml, tests/damage/rail_damage.py): the same cell without its feedback devices, and
+with the node that gates them cut, from the schematic and from the extracted netlist; the undamaged netlists pass."""
 import json
 import re
 import subprocess
@@ -14,8 +14,9 @@ import pytest
 from conftest import BUILD, LOGIC, ROOT
 
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tests" / "damage"))
 import fullrail  # noqa: E402
-import rail_damage  # noqa: E402
+import rail_damage  # noqa: E402  (the must-fail netlist copies)
 import signoff  # noqa: E402
 
 FEEDBACK = rail_damage.feedback_cells()
@@ -71,7 +72,7 @@ def test_node_found_by_its_terminals_when_unlabelled(cell):
         anon = re.sub(rf"(?<=\s){re.escape(node)}(?=\s|$)", "a_1234_567#", text, flags=re.M)
         assert node not in fullrail.nets(anon, c["name"])
         assert fullrail.find_net(anon, c["name"], node, devs, ports) == ("a_1234_567#", "by its device terminals")
-        cut = fullrail.cut_gates(anon, c["name"], "a_1234_567#", "a_99_99#")
+        cut = rail_damage.cut_gates(anon, c["name"], "a_1234_567#", "a_99_99#")
         assert fullrail.find_net(cut, c["name"], node, devs, ports)[0] is None
 
 

@@ -1,5 +1,5 @@
 """Gates that must fail, on every sequential cell (found by folder: cells/*/cell.toml kind = "sequential"), on damaged
-copies of its GDS (flow/klayout/damage_lvs.py edits a copy; Magic reads the GDS for extraction) and of its schematic:
+copies of its GDS (tests/damage/damage_lvs.py edits a copy; Magic reads the GDS for extraction) and of its schematic:
 - the contacts of its output's n-diffusion removed (`nocontact --net <output>`) -> LVS fails;
 - every inner node of its series n-stacks cut (`cutstack`) -> LVS fails;
 - its first two inputs' labels swapped in the layout (`swapab --pins`) -> LVS fails on its Final result;
@@ -19,11 +19,11 @@ import sys
 
 import pytest
 
-import lef_damage
-
 from conftest import BUILD, INTENTS, ROOT
 
 sys.path.insert(0, str(ROOT / "flow"))
+sys.path.insert(0, str(ROOT / "tests" / "damage"))
+import lef_damage  # noqa: E402  (the moved-pin LEF copy)
 import signoff  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
@@ -77,7 +77,7 @@ def test_good_gds_passes_lvs(cell):
 def test_damaged_layout_fails_lvs(cell, case):
     top = INTENTS[cell]["name"]
     out = DMG / f"seq_{cell}_{case}" / f"{top}.gds"
-    p = sh(PY, "flow/klayout/damage_lvs.py", case, good_gds(cell), top, out, "--rules", "tech/rules.toml",
+    p = sh(PY, "tests/damage/damage_lvs.py", case, good_gds(cell), top, out, "--rules", "tech/rules.toml",
            *damage_args(cell, case))
     assert p.returncode == 0, p.stdout + p.stderr
     r, final = lvs(cell, case, out)

@@ -10,7 +10,8 @@ Each run happens in build/run/<step>/<cell>/ (kit files copied there at run time
 build/reports/<step>/<cell>.json: {"cell", "step", "pass", "figure": error count, "detail"}.
 Exit 0: pass; 1: errors found (report written); 2: could not run (no kit -> "nokit", no tool).
 
-The module also serves damage_drc.py: check(step, layout, top, run_dir) -> (total, {rule: n}).
+check(step, layout, top, run_dir) -> (total, {rule: n}) runs one checker on any layout: the must-fail cases
+(tests/damage/damage_drc.py) run it unchanged on their damaged copies.
 """
 import argparse
 import json

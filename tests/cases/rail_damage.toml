@@ -1,7 +1,8 @@
 # Must-fail cases of the full-rail gate (flow/signoff.py extsim), for every logic cell with feedback devices: devices
-# whose gate is an internal net of the cell's schematic (cplxor2_1: M5 and M6, gated by nx). flow/rail_damage.py
-# derives each damaged netlist at run time from each source (the source schematic; the Magic extraction build/ext) and
-# runs the same check on it and on the undamaged source: the damaged one must fail, the undamaged one pass.
+# whose gate is an internal net of the cell's schematic (cplxor2_1: M5 and M6, gated by nx).
+# tests/damage/rail_damage.py derives each damaged netlist at run time from each source (the source schematic; the
+# Magic extraction build/ext) and runs the same check on it and on the undamaged source: the damaged one must fail,
+# the undamaged one pass.
 sources = ["schematic", "extracted"]
 
 [[case]]

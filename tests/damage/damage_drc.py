@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""DRC gates that must fail: damaged copies of good layouts, each checked by the gate named.
+"""DRC gates that must fail: damaged copies of good layouts, each checked by the gate named (tests only: the
+checkers in flow/klayout/drc_run.py run unchanged on the copies).
 
-usage: damage_drc.py [--build build] [--tech tech/rules.toml] [--case NAME ...]
+usage: tests/damage/damage_drc.py [--build build] [--tech tech/rules.toml] [--case NAME ...]   (`make drc-damage`)
 
 Each case copies build/arrays/<cell>/taps.gds (the cell between two tap cells), edits the leaf
 cell with KLayout, writes build/damage/<case>/<case>.gds and runs the named checkers on it in
@@ -33,8 +34,8 @@ import klayout.db as db
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 REPO = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, HERE)
-import drc_run  # noqa: E402
+sys.path.insert(0, os.path.join(REPO, "flow", "klayout"))
+import drc_run  # noqa: E402  (the DRC gate: check(step, layout, top, run_dir))
 
 PREFIX = "guardcell__"
 SHRINK_NM = 5

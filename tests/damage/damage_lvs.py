@@ -1,6 +1,8 @@
-"""Damaged copies of a cell's GDS for the must-fail LVS / extracted-simulation gates (KLayout Python).
+"""Damaged copies of a cell's GDS for the must-fail LVS / extracted-simulation gates (KLayout Python; tests only:
+the unchanged gates check the copy, `flow/signoff.py lvs|ext --layout <copy>`, `flow/klayout/lvs_kl.py --gds <copy>`).
 
-    damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml] [--pins A,B] [--net Y] [--gate K]
+    tests/damage/damage_lvs.py CASE good.gds CELL damaged.gds [--rules tech/rules.toml] [--pins A,B] [--net Y]
+                               [--gate K]
 
 CASE
   nocontact  remove the contact(s) (licon) of a net's n-diffusion: the li1 of net Y, or of --net (found from its

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Must-fail cases of the extracted-function check of a sequential cell (signoff.py extsim, kind = "sequential").
+"""Must-fail cases of the extracted-function check of a sequential cell (signoff.py extsim, kind = "sequential"; tests
+only: the patches apply to copies, the check runs unchanged on them through `signoff.py extsim --netlist <copy>`).
 
-    extsim_damage.py <cell>
+    tests/damage/extsim_damage.py <cell>      (`make extsim-damage`)
 
 For the cell (found by folder), in build/damage/extsim_<cell>_<case>/:
   - every patch tests/cases/extsim_damage/<cell>/<case>.patch (a deliberate test bug; its header line `# expect:
@@ -22,7 +23,7 @@ import shutil
 import subprocess
 import sys
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "extsim_damage"
 REPORTS = BUILD / "reports" / "damage"

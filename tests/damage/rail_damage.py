@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Must-fail cases of the full-rail gate (signoff.py extsim) on cells with feedback devices.
+"""Must-fail cases of the full-rail gate (signoff.py extsim) on cells with feedback devices (tests only: the netlist
+edits are here, the gate runs unchanged on the copies through `signoff.py extsim --netlist <copy>`).
 
-    rail_damage.py [--cell CELL ...] [--case NAME ...] [--source schematic|extracted ...]
-    rail_damage.py --given NETLIST --cell CELL --name NAME     a damaged netlist made elsewhere (the layout copy with
-                                                               node X cut, through Magic): it must fail the same gate
+    tests/damage/rail_damage.py [--cell CELL ...] [--case NAME ...] [--source schematic|extracted ...]
+    tests/damage/rail_damage.py --given NETLIST --cell CELL --name NAME
+                                a damaged netlist made elsewhere (the layout copy with node X cut, through Magic): it
+                                must fail the same gate
 
 The cases are tests/cases/rail_damage.toml. A cell has feedback devices when a device of its schematic is gated by an
 internal net (cplxor2_1: M5 and M6, gated by nx); cells are found by folder. For each cell, source (the schematic, or
@@ -22,11 +24,11 @@ import subprocess
 import sys
 import tomllib
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
+ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
 CASES = ROOT / "tests" / "cases" / "rail_damage.toml"
 sys.path.insert(0, str(ROOT / "flow"))
-import fullrail  # noqa: E402
+import fullrail  # noqa: E402  (the gate's netlist readers)
 import signoff  # noqa: E402
 
 PY = os.environ.get("PYTHON_EXE", sys.executable)
@@ -80,6 +82,33 @@ def source_netlist(cell, source):
     return p
 
 
+# the netlist edits (run-time copies under build/damage, never the sources)
+def drop_devices(text, top, names):
+    """The netlist without the named devices (their continuation lines too)."""
+    names = {n.lower() for n in names}
+    raw = text.splitlines()
+    drop = set()
+    for d in fullrail.devices(text, top):
+        if d["name"].lower() in names:
+            drop |= set(range(d["first"], d["last"] + 1))
+    return "\n".join(l for i, l in enumerate(raw) if i not in drop) + "\n"
+
+
+def cut_gates(text, top, net, new):
+    """The netlist with `net` cut from the gates it drives: every device whose gate is `net` gets gate `new` (the
+    node X cut in the layout between its diffusion and the feedback poly; the gate side keeps no driver)."""
+    raw = text.splitlines()
+    for d in fullrail.devices(text, top):
+        if d["g"] != net:
+            continue
+        line = raw[d["first"]]
+        t = line.split()
+        if t[2] != net:
+            raise ValueError(f"{d['name']}: gate not on the first line")
+        raw[d["first"]] = " ".join(t[:2] + [new] + t[3:])
+    return "\n".join(raw) + "\n"
+
+
 def gating_nets(text, top, sch_devs, sch_ports, fb):
     """Schematic gating net -> its net in `text` (found as the extracted-function check finds a node)."""
     out = {}
@@ -97,13 +126,13 @@ def drop_feedback(text, top, sch_devs, sch_ports, fb):
     if len(gone) != len(fb):
         raise signoff.StepError(f"{len(gone)} devices gated by {sorted(nets.values())} in the netlist, "
                                 f"{len(fb)} in the schematic")
-    return fullrail.drop_devices(text, top, gone), f"removed {', '.join(gone)} (gated by {', '.join(nets.values())})"
+    return drop_devices(text, top, gone), f"removed {', '.join(gone)} (gated by {', '.join(nets.values())})"
 
 
 def cut_feedback_gates(text, top, sch_devs, sch_ports, fb):
     nets = gating_nets(text, top, sch_devs, sch_ports, fb)
     for g, n in nets.items():
-        text = fullrail.cut_gates(text, top, n, f"{g}_cut")
+        text = cut_gates(text, top, n, f"{g}_cut")
     return text, "; ".join(f"gates on {n} moved to the new net {g}_cut" for g, n in nets.items())
 
 

@@ -40,10 +40,11 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/twins.md | our logic cells beside the kit's 3.3 V twins (both extracted, one bench): widths, worst delay, energy, leakage; the flip-flops beside theirs in the flop bench (sites, devices, CLK->Q, setup, hold, recovery, removal, minimum pulse widths); `make twins` rewrites it | generated, committed |
 | tests/cases/chains.toml | chains of cells timed by OpenSTA (Liberty) and ngspice (extracted netlists) per edge: the chains (CPL ones included), corners, tolerance, bench conditions (flow/chains.py) | source |
 | tests/cases/twins.toml | twin map (which kit cell, or pair of kit cells, is whose twin; which targets, with factor limits), the twin bench's conditions, the flop bench's conditions ([flop]: edge, margins, the criterion's 1.1 x and 10 %, resolution, searches), the kit's reference figures ([reference]) | source |
-| flow/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
+| tests/damage/extsim_damage.py, tests/cases/extsim_damage/<cell>/<case>.patch | must-fail cases of a sequential cell's extracted-function check: patches (deliberate test bugs, a `# expect: <window label>` header line) applied with `patch` to a copy of the schematic must fail it; the unpatched copy passes; a garbled and a missing netlist stop it (`make extsim-damage`) | source |
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles (section III; a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
 | tests/cases/xor_compare.toml | the comparison's hd conditions and that paper's Table I (section III) as printed | source |
-| tests/ | pytest suite (`tests/test_*.py`), tests/cases (the project's own inputs), tests/fixtures (files from elsewhere), tests/unmet.toml | source |
+| tests/ | pytest suite (`tests/test_*.py`), tests/cases (the project's own inputs), tests/fixtures (files from elsewhere), tests/damage (the must-fail copies), tests/unmet.toml | source |
+| tests/damage/ | the must-fail cases' damaged copies, made in tests and checked by the unchanged gates (a copy reaches a gate through the gate's own input and report paths, such as `signoff.py --layout`, `--netlist`, `--lef`, `--reports`, `lvs_kl.py --gds`; no script or binary under flow/ or crates/ has a switch that damages its input or scales its verdict): damage_drc.py (DRC: a spacing, a gate length, an nwell edge past the rule, a row past the tap pitch; `make drc-damage`, tests/test_layout_damage.py), damage_lvs.py (GDS copies for LVS and the extracted function: a contact removed, a gate opened, a stack cut, two labels swapped; tests/test_lvs_damage.py, test_cpl_damage.py, test_seq_damage.py), rail_damage.py (netlist copies without the feedback devices or with their gating node cut, tests/cases/rail_damage.toml; `make rail-damage`, tests/test_rail.py), extsim_damage.py (the patches of tests/cases/extsim_damage/ on copies of a sequential cell's schematic; `make extsim-damage`, tests/test_extsim_seq.py), lef_damage.py (a LEF copy with a pin moved off its metal; tests/test_lef_check.py, test_seq_damage.py) | source |
 | build/ | every generated file and run folder (git-ignored) | make |
 
 ## Cells
@@ -108,10 +109,10 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/arrays/<cell>/taps.{gds,mag} | the cell between two tap cells (top cell `<name>_taps`) |
 | build/arrays/<cell>/array.{gds,mag} | abutment array: cell beside itself and its mirror, two rows flipped to share a rail, taps at both ends (top cell `<name>_array`); rows: tap, cell, cell, mirrored cell, tap (a tap and the second cell again before the mirrored one where three cells would exceed the tap pitch), with a flipped row above (sharing VPWR) and one below (sharing VGND); for tap_2: tap, fill, tap, mirrored tap, mirrored fill, tap |
 | build/arrays/<cell>/stagger.{gds,mag} | staggered arrangement (top `<name>_stagger`): four rows flipped to share VGND and VPWR whose tap cells do not line up; the cell (fill_1 for tap_2) beside taps on both sides in rows r0/r2, partner rows rm1/r1 with taps at every site offset from them and every drawn cell of the library (logic and sequential) beside the partner taps at every offset; checked by the four DRC steps like taps/array |
-| build/damage/<case>/ | damaged copies for the must-fail gates |
+| build/damage/<case>/ | damaged copies for the must-fail gates (made by tests/damage/) |
 | build/reports/extsim/<cell>.json | the extracted-function gate (`signoff.py extsim [--netlist X]`): every input through the spec's driving cell, every input state (DC) and the end of every ordered transition between states (transient), every output and `rail_nodes` node within full_rail_fraction of its rail; figure {worst_deviation_frac, per_corner: {corner: {signal: worst deviation / VDD}}}. A sequential cell (kind = "sequential", its `[ff]` table: state, clocked_on, next_state, clear as Liberty's ff group): the input sequence of flow/fullrail.py `ff_sequence` (one input changing per window: capture 0 and 1, a clock edge during reset, reset while clocked and while idle, release with the clock low and high and the capture after it, the state held with the clock stopped high and low for 1 ms each), each output at the end of every window within full_rail_fraction of the rail that the table's state gives (ff_next), and the operating point of every input state with the clear true; figure also {windows, hold_windows, checks} |
-| build/damage/extsim_<cell>_<case>/, build/reports/damage/extsim_<cell>_<case>.json, build/reports/damage/extsim/ | a sequential cell's must-fail cases (flow/extsim_damage.py): {cell, case, pass (= came out as required), want, exit, detail}; the check's own reports of the copies in build/reports/damage/extsim/ |
-| build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (flow/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
+| build/damage/extsim_<cell>_<case>/, build/reports/damage/extsim_<cell>_<case>.json, build/reports/damage/extsim/ | a sequential cell's must-fail cases (tests/damage/extsim_damage.py): {cell, case, pass (= came out as required), want, exit, detail}; the check's own reports of the copies in build/reports/damage/extsim/ |
+| build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (tests/damage/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
