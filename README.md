@@ -86,8 +86,8 @@ Q's internal power related to the clock, and 12 leakage states (the released one
 sequence). One criterion for every constraint: the closest the two edges may come while Q still reaches the value it
 reaches with ample margin, its 50 % crossing at most 10 % of the ample-margin delay later, and stays (removal: Q never
 leaves its rail by more than 10 % of VDD); bisection between simulated bounds to 1 ps, at most 28 transients per
-search (the Liberty header states it all). `gc-char cell dfrtp_1` took 795 CPU s for the 4 corners on the extracted
-netlists (474 to 640 transients per corner, build/char/guardcell__dfrtp_1.json); tests/test_char_seq.py judges that
+search (the Liberty header states it all). `gc-char cell dfrtp_1` took 889 CPU s for the 4 corners on the extracted
+netlists in the clean-clone CI run at 491fb4a (478 to 644 transients per corner, build/char/guardcell__dfrtp_1.json; `python3 tests/stage_table.py`); tests/test_char_seq.py judges that
 file: every search within its fixed count (28 transients) and every transient of a corner accounted for (no
 verdict on seconds; the time is printed by the stage table).
 

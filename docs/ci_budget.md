@@ -1,39 +1,39 @@
 # CI budget
 
-Written by `make ci-budget` (flow/ci_budget.py) from the time records of bash .ci/run on a clean clone of main at dbe5797, empty HOME, CI=true, pinned to 2 cores (taskset -c 6,7): 1004 passed, exit 0, ci: wall time 1612 s. The model is in the script's docstring; the assumptions for kinds with no built cell are in tests/cases/ci_budget.toml.
+Written by `make ci-budget` (flow/ci_budget.py) from the time records of bash .ci/run on a clean clone of main at 491fb4a, empty HOME, CI=true, 8 cores (taskset -c 0-7): 1537 passed, exit 0, ci: wall time 1603 s. The model is in the script's docstring; the assumptions for kinds with no built cell are in tests/cases/ci_budget.toml.
 
 ## Measured
 
-- make recipes: 2334 CPU s (187 records), pytest: 814 CPU s
-- wall 1537 s on 2 cores: 2.05 cores busy on average
-- Liberty corners measured: ss_125C_3v00, tt_025C_3v30, tt_125C_3v30; the spec has 4 corners
+- make recipes: 4081 CPU s (220 records), pytest: 647 CPU s
+- wall 1602 s on 8 cores: 2.95 cores busy on average
+- Liberty corners measured: ff_n40C_3v60, ss_125C_3v00, tt_025C_3v30, tt_125C_3v30; the spec has 4 corners
 
 | cell | kind | its make recipes, CPU s | at every spec corner | its tests, CPU s |
 |---|---|---|---|---|
-| aoi21_1 | static | 190.6 | 218.4 | 25.3 |
-| cplxor2_1 | pass-input | 732.9 | 948.8 | 334.3 |
-| fill_1 | no-logic | 39.2 | 39.2 | 0.2 |
-| inv_1 | static | 87.4 | 95.2 | 9.5 |
-| nand2_1 | static | 104.5 | 116.5 | 8.9 |
-| nor2_1 | static | 110.7 | 122.6 | 8.0 |
-| tap_2 | no-logic | 38.4 | 38.4 | 0.2 |
+| aoi21_1 | static | 210.2 | 210.2 | 16.7 |
+| cplxor2_1 | pass-input | 826.6 | 826.6 | 242.0 |
+| dfrtp_1 | sequential | 1533.8 | 1533.8 | 12.5 |
+| fill_1 | no-logic | 37.3 | 37.3 | 0.3 |
+| inv_1 | static | 96.7 | 96.7 | 64.6 |
+| nand2_1 | static | 118.3 | 118.3 | 6.6 |
+| nor2_1 | static | 115.9 | 115.9 | 5.9 |
+| tap_2 | no-logic | 37.6 | 37.6 | 0.2 |
 
-Shared: make recipes that name no cell 1030 CPU s (2902 with the whole list: independent bench (char report), twins grow with the logic cells, 5 now, 29 then); tests that name no cell 427 CPU s.
+Shared: make recipes that name no cell 1105 CPU s (2286 with the whole list: independent bench (char report), twins grow with the logic cells, 6 now, 29 then); tests that name no cell 298 CPU s.
 
 ## Cost per cell by kind (CPU s, every spec corner, its tests included)
 
 | kind | CPU s | from |
 |---|---|---|
-| no-logic | 39 | mean of fill_1, tap_2 |
-| pass-input | 1283 | mean of cplxor2_1 |
-| sequential | 5132 | 4.0 x cplxor2_1 (1283 s): a flip-flop's characterisation holds, per corner, two NLDM arcs (CLK->Q, RESET_B->Q: about 150 transients, as aoi21_1) and six 2-D constraint tables (setup, hold, recovery, removal; 7 x 7 points at about 12 bisection transients each: about 3500 transients), against about 420 for cplxor2_1; its layout, LVS and bench steps cost as a logic cell's. Taken as 4 times cplxor2_1's whole cost until the flip-flop's own records replace this line. |
-| static | 151 | mean of aoi21_1, inv_1, nand2_1, nor2_1 |
+| no-logic | 38 | mean of fill_1, tap_2 |
+| pass-input | 1069 | mean of cplxor2_1 |
+| sequential | 1546 | mean of dfrtp_1 |
+| static | 159 | mean of aoi21_1, inv_1, nand2_1, nor2_1 |
 
 ## The mission's list not built yet
 
 | cell | kind |
 |---|---|
-| dfrtp_1 | sequential |
 | inv_2 | static |
 | inv_4 | static |
 | buf_2 | static |
@@ -63,10 +63,10 @@ Shared: make recipes that name no cell 1030 CPU s (2902 with the whole list: ind
 | aoi21_1_lc | static |
 | cplxor2_1_lc | pass-input |
 
-Blocks not built: wake (each the mean measured block's cost, 104 CPU s).
+Blocks not built: wake (each the mean measured block's cost, 77 CPU s).
 
 ## Projection
 
-- today's work at every spec corner: 3423 CPU s
-- the cells not built: +11067 CPU s; the blocks: +104 CPU s
-- the whole library: 16466 CPU s, on 2 cores (or as many as the run kept busy, if fewer): **8233 s (137.2 min)**
+- today's work at every spec corner: 4728 CPU s
+- the cells not built: +5658 CPU s; the blocks: +77 CPU s
+- the whole library: 11644 CPU s, on 2 cores (or as many as the run kept busy, if fewer): **5822 s (97.0 min)**
