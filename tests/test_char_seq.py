@@ -147,6 +147,14 @@ def _count(x):
     return isinstance(x, int) and not isinstance(x, bool) and x >= 0
 
 
+def _runs_within(out, what, r, lo, hi, why):
+    """The transients r of one search group if within [lo, hi] (a count), else 0 with the problem added to out."""
+    if _count(r) and 0 < lo <= r <= hi:
+        return r
+    out.append(f"{what}: {r!r} transients, not within [{lo}, {hi}] ({why})")
+    return 0
+
+
 def count_problems(c, n1, n2):
     """The cost of one corner by count, against gc-char's fixed limits (seqchar.rs, search.rs):
     - a constraint table: one ample-margin reference per row (n), then one search per point (n x n), each at least 1
@@ -165,25 +173,15 @@ def count_problems(c, n1, n2):
     for g in s.get("constraints", []):
         what = f"{g.get('timing_type')} of {g.get('pin')}"
         tables = sum(1 for e in ("rise", "fall") if g.get(f"{e}_constraint") is not None)
-        lo, hi = tables * (n + n * n), tables * (n + n * n * lim)
-        r = g.get("runs")
-        if not _count(r) or not (0 < lo <= r <= hi):
-            out.append(f"{what}: {r!r} transients, not within [{lo}, {hi}] ({tables} tables of {n} references and "
-                       f"{n * n} searches of at most {lim})")
-        else:
-            runs += r
-        total_max += hi
+        runs += _runs_within(out, what, g.get("runs"), tables * (n + n * n), tables * (n + n * n * lim),
+                             f"{tables} tables of {n} references and {n * n} searches of at most {lim}")
+        total_max += tables * (n + n * n * lim)
     for p in s.get("pulse_widths", []):
         what = f"min_pulse_width_{p.get('level')} of {p.get('pin')}"
         k = len(p.get("trials", []))
-        lo, hi = 2 * k, k * (1 + lim)
-        r = p.get("runs")
-        if not _count(r) or not (0 < lo <= r <= hi):
-            out.append(f"{what}: {r!r} transients, not within [{lo}, {hi}] ({k} candidates: a reference and a search "
-                       f"of at most {lim} each)")
-        else:
-            runs += r
-        total_max += hi
+        runs += _runs_within(out, what, p.get("runs"), 2 * k, k * (1 + lim),
+                             f"{k} candidates: a reference and a search of at most {lim} each")
+        total_max += k * (1 + lim)
     sr = s.get("search_runs")
     if not _count(sr) or sr != runs:
         out.append(f"search_runs {sr!r} is not the sum of the groups' and pulses' transients {runs}")

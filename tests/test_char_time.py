@@ -3,10 +3,9 @@ build/reports/char/<cell>.json, its report): the models and netlists are loaded 
 session is reused, not loaded again per corner or arc.
 
 - gc-char runs a cell's corners in one ngspice session in the order (process, corner name) and loads models and
-  netlists only where a corner's process or netlists differ from the corner before (crates/gc-char/src/charz.rs): the
-  count of loads must be the count of those changes, at those corners. The result holds no count of loads: a
-  corner's load time is 0 where it reused the loaded circuit (crates/gc-char/src/results.rs), so a load is a corner
-  with a positive load time; the time itself decides nothing.
+  netlists only where a corner's process or netlists differ from the corner before (crates/gc-char/src/charz.rs):
+  each corner's `loads` (the loads its set-up made, crates/gc-char/src/results.rs) must be 1 exactly at those
+  changes and 0 elsewhere; the load time is reported and decides nothing.
 - the models loaded are the trimmed file (models = "trimmed").
 - the report carries the total and ngspice's solve time (figure "total/solve s"): reported, never a verdict.
 One ngspice session per cell holds by construction: one `gc-char cell` process per cell (flow/char.mk), and
@@ -45,11 +44,11 @@ def load_problems(r, processes):
         if key != prev:
             want.append(c)
         prev = key
-        ls = v.get("load_seconds")
-        if not (_num(ls) and ls >= 0):
-            out.append(f"{c}: load_seconds {ls!r}, not a number >= 0")
-        elif ls > 0:
-            got.append(c)
+        n = v.get("loads")
+        if not (isinstance(n, int) and not isinstance(n, bool) and n >= 0):
+            out.append(f"{c}: loads {n!r}, not a count")
+        else:
+            got += [c] * n
     if not out and got != want:
         out.append(f"{len(got)} loads (at {', '.join(got) or 'no corner'}), {len(want)} expected: one where the process or "
                    f"netlists change ({', '.join(want)})")
@@ -96,9 +95,11 @@ PROC = {"ff_x": "ff", "ss_x": "ss", "tt_a": "tt", "tt_b": "tt"}
 
 
 def made():
-    c = lambda net, load: {"netlist": net, "load_seconds": load, "transient_runs": 98}  # noqa: E731
-    return {"models": "trimmed", "corners": {"ff_x": c("build/ext/min/x.spice", 0.09), "ss_x": c("build/ext/max/x.spice", 0.06),
-                                             "tt_a": c("build/ext/nom/x.spice", 0.16), "tt_b": c("build/ext/nom/x.spice", 0.0)}}
+    c = lambda net, n, load: {"netlist": net, "loads": n, "load_seconds": load, "transient_runs": 98}  # noqa: E731
+    return {"models": "trimmed", "corners": {"ff_x": c("build/ext/min/x.spice", 1, 0.09),
+                                             "ss_x": c("build/ext/max/x.spice", 1, 0.06),
+                                             "tt_a": c("build/ext/nom/x.spice", 1, 0.16),
+                                             "tt_b": c("build/ext/nom/x.spice", 0, 0.0)}}
 
 
 def made_report():
@@ -111,23 +112,24 @@ def test_made_passes():
     assert report_problems(made_report()) == []
     # a corner with its own netlist loads again; a driven cell's driver netlist counts as its netlists
     r = made()
-    r["corners"]["tt_b"].update(netlist="build/ext/max/x.spice", load_seconds=0.05)
+    r["corners"]["tt_b"].update(netlist="build/ext/max/x.spice", loads=1)
     assert load_problems(r, PROC) == []
     r = made()
-    r["corners"]["tt_b"].update(driver_netlist="build/ext/nom/drv.spice", load_seconds=0.05)
+    r["corners"]["tt_b"].update(driver_netlist="build/ext/nom/drv.spice", loads=1)
     assert load_problems(r, PROC) == []
 
 
 @pytest.mark.parametrize("name,fn,want", [
-    ("a load at a corner that reuses the circuit", lambda r: r["corners"]["tt_b"].update(load_seconds=0.05),
-     "4 loads"),
-    ("a load missing where the netlist changes", lambda r: r["corners"]["ss_x"].update(load_seconds=0.0), "2 loads"),
+    ("a load at a corner that reuses the circuit", lambda r: r["corners"]["tt_b"].update(loads=1), "4 loads"),
+    ("two loads at one corner", lambda r: r["corners"]["tt_a"].update(loads=2), "4 loads"),
+    ("a load missing where the netlist changes", lambda r: r["corners"]["ss_x"].update(loads=0), "2 loads"),
     ("a load missing where the driver netlist changes",
      lambda r: r["corners"]["tt_b"].update(driver_netlist="build/ext/nom/drv.spice"), "3 loads"),
     ("the whole kit's models", lambda r: r.update(models="full"), "models 'full'"),
-    ("no load time", lambda r: r["corners"]["tt_a"].pop("load_seconds"), "tt_a: load_seconds None"),
-    ("garbled load time", lambda r: r["corners"]["ff_x"].update(load_seconds="0.09"), "ff_x: load_seconds '0.09'"),
-    ("negative load time", lambda r: r["corners"]["ff_x"].update(load_seconds=-1.0), "ff_x: load_seconds -1.0"),
+    ("no load count", lambda r: r["corners"]["tt_a"].pop("loads"), "tt_a: loads None"),
+    ("garbled load count", lambda r: r["corners"]["ff_x"].update(loads="1"), "ff_x: loads '1'"),
+    ("load time for a count", lambda r: r["corners"]["ff_x"].update(loads=0.09), "ff_x: loads 0.09"),
+    ("negative load count", lambda r: r["corners"]["ff_x"].update(loads=-1), "ff_x: loads -1"),
     ("a corner missing", lambda r: r["corners"].pop("ss_x"), "not the Liberty corners"),
     ("no netlist", lambda r: r["corners"]["tt_a"].pop("netlist"), "tt_a: no netlist"),
 ])
@@ -155,7 +157,7 @@ def test_damaged_report_fails(name, fn, want):
 def test_seconds_decide_nothing():
     """Any load, solve and total time passes on the same counts; a slow total/solve ratio is only printed."""
     r = made()
-    for c in ("ff_x", "ss_x", "tt_a"):
+    for c in ("ff_x", "ss_x", "tt_a", "tt_b"):
         r["corners"][c]["load_seconds"] = 1e6
     assert load_problems(r, PROC) == []
     rep = made_report()

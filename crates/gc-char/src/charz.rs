@@ -299,12 +299,14 @@ impl Plan<'_> {
         let runs0 = ctx.runs;
         let points0 = ctx.points;
         let solve0 = ctx.ng.solve_seconds;
+        let loads0 = loader.n_loads;
         let su = self.set_up(ctx, loader, corner, models_name)?;
         let vdd = corner.vdd_v;
         ctx.hint = (Vec::new(), Vec::new());
         let mut cr = CornerResult {
             netlist: rel(self.repo, &su.netlist),
             driver_netlist: if self.driver.is_some() { rel(self.repo, &su.dnet) } else { String::new() },
+            loads: loader.n_loads - loads0,
             ..Default::default()
         };
         if self.cell.kind == "sequential" {

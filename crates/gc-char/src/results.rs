@@ -79,6 +79,10 @@ pub struct CornerResult {
     /// wall time of loading the models and the netlist (0 when the corner reuses the previous load), s
     #[serde(default)]
     pub load_seconds: f64,
+    /// how many times this corner's set-up loaded the models and netlists into the session (1 where the process or
+    /// the netlists differ from the corner before, else 0: the loaded circuit is reused)
+    #[serde(default)]
+    pub loads: usize,
     pub transient_runs: usize,
     /// time points of every transient of this corner (ngspice's accepted steps; the cost per transient)
     #[serde(default)]
