@@ -126,7 +126,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/run/<step>/<cell>.done | stamp: the sign-off step ran for the cell (its report says pass or fail) |
 | build/run/size/<cell>/ | `gc-char size`: trimmed models and the last bench deck per corner and netlist |
 | build/lib/ | regenerated Liberty, Verilog, CDL (compared with lib/ by the tests) |
-| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner; per corner also `transient_runs`, `time_points` and `cpu_seconds`; the policy file and scale (`steps`, `step_scale`); a sequential cell (kind "sequential", its [ff] table in the intent copied as `ff`) adds per corner `seq`: `constraints` [{pin, related_pin, timing_type, rise_constraint, fall_constraint (3x3, ns, [related][constrained transition]), reference_ns (the ample-margin delays), runs, time_points}], `pulse_widths` [{pin, level, value_ns (the largest of its trials), trials [{when, value_ns}], runs, time_points}], `clock_power` / `data_power` [{pin, when, rise_power, fall_power} over index_1, pJ], `constraint_load_pf`, `constraint_index`, `pulse_transition_ns`, `late_fraction`, `rail_fraction`, `resolution_ns`, `search_limit`, `search_runs`, `clear_clock_level`, `leakage_method`; its `arcs` are the rising_edge and clear arcs (`timing_type`) |
+| build/char/<name>.json | gc-char's per-cell results (every Liberty corner), merged into build/lib by `gc-char merge`; with the total characterisation time (`seconds`), ngspice's solve time (`solve_seconds`: wall time inside `tran`/`op`) and the model load time (`load_seconds`), per cell and per corner; per corner also `loads` (the models-and-netlists loads its set-up made: 1 where the process or netlists change, else 0), `transient_runs`, `time_points` and `cpu_seconds`; the policy file and scale (`steps`, `step_scale`); a sequential cell (kind "sequential", its [ff] table in the intent copied as `ff`) adds per corner `seq`: `constraints` [{pin, related_pin, timing_type, rise_constraint, fall_constraint (3x3, ns, [related][constrained transition]), reference_ns (the ample-margin delays), runs, time_points}], `pulse_widths` [{pin, level, value_ns (the largest of its trials), trials [{when, value_ns}], runs, time_points}], `clock_power` / `data_power` [{pin, when, rise_power, fall_power} over index_1, pJ], `constraint_load_pf`, `constraint_index`, `pulse_transition_ns`, `late_fraction`, `rail_fraction`, `resolution_ns`, `search_limit`, `search_runs`, `clear_clock_level`, `leakage_method`; its `arcs` are the rising_edge and clear arcs (`timing_type`) |
 | build/converge/finer/<name>.json, build/converge/policy/<name>.json | gc-char's runs of the tables' corners and centre (`--sample`) at 4x finer steps and at the policy's own; `gc-char merge` refuses them |
 | build/reports/converge/<cell>.json | the convergence check (flow/converge.py): per corner, arc and table the worst deviation over its allowed difference, the finer run's time points over the policy's; run folders build/run/converge/{finer,policy}/<cell>/ |
 | build/reports/time/ | the stage table's records: make/<target>.json (one per recipe: wall, CPU, exit code), pytest/<worker>-<pid>.json (per test module), stages.json (each CI stage's make and pytest seconds), cores |
