@@ -58,6 +58,7 @@ BUILD = ROOT / "build"
 sys.path.insert(0, str(ROOT / "flow"))
 import fullrail  # noqa: E402  (Liberty function evaluator)
 import signoff  # noqa: E402  (spec, kit, cell intent, Magic extraction: the same code path as our cells)
+from worst import greatest, least  # noqa: E402  (every worst-of below: fails on no values, None or NaN)
 
 TWINS = ROOT / "tests" / "cases" / "twins.toml"
 REPORTS = BUILD / "reports" / "twin"
@@ -454,10 +455,17 @@ def measure_timing(dut, spec, b, run, title):
                          "energy_pj": -vals[f"q{k}p"] * vdd * 1e12,
                          "energy_vpb_pj": -vals[f"q{k}b"] * vdd * 1e12,
                          "energy_driver_pj": -vals[f"q{k}d"] * vdd * 1e12})
-        d, r, e = max(((r[f"{e}_ns"], r, e) for r in rows for e in ("rise", "fall")), key=lambda x: x[0])
-        out[cname] = {"worst_delay_ns": d, "worst_edge": e, "worst_pin": r["pin"], "worst_side": r["side"],
-                      "energy_pj": max(r["energy_pj"] for r in rows), "cases": rows}
+        out[cname] = dict(timing_worst(rows), cases=rows)
     return out
+
+
+def timing_worst(rows):
+    """The side-pins-at-DC bench's figures from its cases: the worst path delay (the largest over pins, side states
+    and both output edges, with where it sits) and the energy (the largest over pins and side states)."""
+    d, r, e = greatest(((r[f"{e}_ns"], r, e) for r in rows for e in ("rise", "fall")), key=lambda x: x[0],
+                       what="twin bench: worst delay")
+    return {"worst_delay_ns": d, "worst_edge": e, "worst_pin": r["pin"], "worst_side": r["side"],
+            "energy_pj": greatest((r["energy_pj"] for r in rows), what="twin bench: energy")}
 
 
 def measure_leakage(dut, spec, b, gmin, run):
@@ -644,7 +652,12 @@ def measure_sequence(duts, spec, b, run, title):
                 ta, tb = t0 + (k - 1) * w, t0 + k * w
                 t_in = ta + full / 2                      # the switching drivers' input 50 % (linear ramp)
                 moved = [p for p, x, y in zip(pins, s0, s1) if x != y]
-                t_pin = max(c for p in moved for c, _ in crossings(t, V[f"v(d_{p})"], vdd / 2, ta, tb)[-1:])
+                last = {p: crossings(t, V[f"v(d_{p})"], vdd / 2, ta, tb)[-1:] for p in moved}
+                if not all(last.values()):
+                    raise TwinError(f"{title} {cname}: pin(s) {' '.join(p.upper() for p, c in last.items() if not c)} "
+                                    f"do not cross VDD/2 in {state_str(s0)} -> {state_str(s1)}")
+                # the DUT pins' own 50 % crossing: the later of the pins that move
+                t_pin = greatest((c[0][0] for c in last.values()), what="twin bench: DUT pin crossing")
                 q = {"vpwr": -integral(t, V[f"vp{j}#branch"], ta, tb), "vpb": -integral(t, V[f"vb{j}#branch"], ta, tb),
                      "drivers": -sum(integral(t, V[f"vd_{p}#branch"], ta, tb) for p in pins),
                      "bare_drivers": -sum(integral(t, V[f"vs_{p}#branch"], ta, tb) for p in pins)}
@@ -657,7 +670,7 @@ def measure_sequence(duts, spec, b, run, title):
                     if c_early:
                         pin_tr.append(c_late[-1][0] - c_early[-1][0])
                 win = {"from": state_str(s0), "to": state_str(s1), "pins": " ".join(p.upper() for p in moved),
-                       "pin_transition_ns": max(pin_tr, default=None),
+                       "pin_transition_ns": greatest(pin_tr, what="twin bench: pin transition") if pin_tr else None,
                        "energy_pj": {k2: v * vdd * 1e3 for k2, v in q.items()}, "outputs": {}}   # A*ns*V = 1e3 pJ
                 for o in dut.outputs:
                     y = V[f"v(o{j}_{o.lower()})"]
@@ -667,8 +680,9 @@ def measure_sequence(duts, spec, b, run, title):
                         raise TwinError(f"{title} {cname}: output {o} at {end:.3f} V at the end of {state_str(s0)} -> "
                                         f"{state_str(s1)}, not at its rail (window_ns too short?)")
                     if was == now:
-                        peak = max(abs(x - (vdd if now else 0.0))
-                                   for x in y[bisect.bisect_left(t, ta):bisect.bisect_left(t, tb)])
+                        peak = greatest((abs(x - (vdd if now else 0.0))
+                                         for x in y[bisect.bisect_left(t, ta):bisect.bisect_left(t, tb)]),
+                                        what=f"twin bench: glitch of {o} in {state_str(s0)} -> {state_str(s1)}")
                         win["outputs"][o] = {"glitch_v": peak}
                         continue
                     edge, sgn = ("rise", 1) if now else ("fall", -1)
@@ -683,9 +697,6 @@ def measure_sequence(duts, spec, b, run, title):
                     win["outputs"][o] = {"edge": edge, "delay_ns": c50[-1] - t_in, "pin_delay_ns": c50[-1] - t_pin,
                                          "transition_ns": c_late[-1] - c_early[-1]}
                 wins.append(win)
-            arcs = [(r["outputs"][o], r, o) for r in wins for o in r["outputs"] if "delay_ns" in r["outputs"][o]]
-            dw, rw, ow = max(arcs, key=lambda a: a[0]["delay_ns"])
-            tw_, rt, ot = max(arcs, key=lambda a: a[0]["transition_ns"])
             by = {(r["from"], r["to"]): r for r in wins}
             cyc = {}
             for dname, cycle in gray_cycles(len(dut.inputs)).items():
@@ -693,19 +704,29 @@ def measure_sequence(duts, spec, b, run, title):
                      for k2 in ("vpwr", "vpb", "drivers", "bare_drivers")}
                 cyc[dname] = {"states": " ".join(state_str(a) for a, _ in cycle) + " " + state_str(cycle[0][0]),
                               **{f"{k2}_pj": v for k2, v in e.items()}, "energy_pj": e["vpwr"] + e["drivers"]}
-            worst_cyc = max(cyc.values(), key=lambda x: x["energy_pj"])
-            outs[j][cname] = {
-                "worst_delay_ns": dw["delay_ns"], "worst_edge": dw["edge"], "worst_pin": rw["pins"],
-                "worst_side": f"{rw['from']}->{rw['to']}", "worst_output": ow,
-                "worst_transition_ns": tw_["transition_ns"], "worst_transition_at": f"{ot} {tw_['edge']} "
-                                                                                  f"{rt['from']}->{rt['to']}",
-                "energy_pj": worst_cyc["energy_pj"], "energy_counts": "VPWR + input drivers, one Gray cycle",
-                "energy_vpwr_pj": worst_cyc["vpwr_pj"], "energy_driver_pj": worst_cyc["drivers_pj"],
-                "energy_vpb_pj": worst_cyc["vpb_pj"], "energy_bare_drivers_pj": worst_cyc["bare_drivers_pj"],
-                "cycles": cyc, "glitch_v": max([r["outputs"][o]["glitch_v"] for r in wins for o in r["outputs"]
-                                                if "glitch_v" in r["outputs"][o]], default=0.0),
-                "windows": wins}
+            outs[j][cname] = sequence_worst(wins, cyc)
     return outs
+
+
+def sequence_worst(wins, cyc):
+    """The sequence bench's figures of one DUT at one corner from its windows and Gray cycles: the worst delay and
+    the worst transition (the largest over every output that switches, with where each sits), the energy of the
+    cycle direction that draws more, and the largest glitch (None when no window keeps an output)."""
+    arcs = [(r["outputs"][o], r, o) for r in wins for o in r["outputs"] if "delay_ns" in r["outputs"][o]]
+    dw, rw, ow = greatest(arcs, key=lambda a: a[0]["delay_ns"], what="sequence bench: worst delay")
+    tw_, rt, ot = greatest(arcs, key=lambda a: a[0]["transition_ns"], what="sequence bench: worst transition")
+    worst_cyc = greatest(cyc.values(), key=lambda x: x["energy_pj"], what="sequence bench: cycle energy")
+    glitches = [r["outputs"][o]["glitch_v"] for r in wins for o in r["outputs"] if "glitch_v" in r["outputs"][o]]
+    return {
+        "worst_delay_ns": dw["delay_ns"], "worst_edge": dw["edge"], "worst_pin": rw["pins"],
+        "worst_side": f"{rw['from']}->{rw['to']}", "worst_output": ow,
+        "worst_transition_ns": tw_["transition_ns"], "worst_transition_at": f"{ot} {tw_['edge']} "
+                                                                          f"{rt['from']}->{rt['to']}",
+        "energy_pj": worst_cyc["energy_pj"], "energy_counts": "VPWR + input drivers, one Gray cycle",
+        "energy_vpwr_pj": worst_cyc["vpwr_pj"], "energy_driver_pj": worst_cyc["drivers_pj"],
+        "energy_vpb_pj": worst_cyc["vpb_pj"], "energy_bare_drivers_pj": worst_cyc["bare_drivers_pj"],
+        "cycles": cyc, "glitch_v": greatest(glitches, what="sequence bench: glitch") if glitches else None,
+        "windows": wins}
 
 
 def measure_all(dut_by_corner, spec, b, run, title, leakage=True, sequence=False):
@@ -820,7 +841,8 @@ def flop_conditions(spec, t):
         raise TwinError(f"{rel(TWINS)}: [flop] searches: unknown {sorted(bad)} (known: {', '.join(FLOP_SEARCHES)})")
     tr = spec["liberty"]["tables"]["input_transition_ns"]
     loads = spec["liberty"]["tables"]["output_load_pf_drive1"]
-    near = min(tr, key=lambda x: (abs(x - fl["clk_transition_near_ns"]), x))
+    near = least(tr, key=lambda x: (abs(x - fl["clk_transition_near_ns"]), x),
+                 what=f"{signoff.spec_path()}: [liberty.tables] input_transition_ns")
     return dict(fl, transition_ns=near, pulse_transition_ns=tr[len(tr) // 2], load_pf=loads[len(loads) // 2])
 
 
@@ -945,8 +967,13 @@ def flop_trial(dut, f, cv, fc, models_path, run, name, kind, x, v=1, clk_level=0
     if not (run / data).is_file():
         raise TwinError(f"ngspice on {run / (name + '.sp')}: no waveform {data}")
     t, V = read_wrdata(run / data, ["v(q)"])
-    t = [s * 1e9 for s in t]
-    y = V["v(q)"]
+    return trial_result([s * 1e9 for s in t], V["v(q)"], x, t_ref, want, judge, vdd, fc, tend, name)
+
+
+def trial_result(t, y, x, t_ref, want, judge, vdd, fc, tend, name):
+    """flop_trial's figures from Q's waveform (t in ns, y in V): the delay, the final value and the largest distance
+    of Q from the expected value (for "stay" from the start of the related edge, judged against rail_frac x VDD
+    here; for "switch" after Q first got within rail_frac x VDD of it, judged by the search)."""
     target = vdd if want else 0.0
     band = fc["rail_frac"] * vdd
     final = at(t, y, tend - 0.01)
@@ -954,7 +981,7 @@ def flop_trial(dut, f, cv, fc, models_path, run, name, kind, x, v=1, clk_level=0
     t_from = t_ref - fc["transition_ns"] / 0.6    # the related edge starts
     if judge == "stay":
         i0 = bisect.bisect_left(t, t_from)
-        res["max_dev"] = max(abs(s - target) for s in y[i0:])
+        res["max_dev"] = greatest((abs(s - target) for s in y[i0:]), what=f"{name}: Q after the related edge")
         res["pass"] = res["max_dev"] <= band
         return res
     sgn = 1 if want else -1
@@ -962,7 +989,7 @@ def flop_trial(dut, f, cv, fc, models_path, run, name, kind, x, v=1, clk_level=0
     inside = [k for k in range(bisect.bisect_left(t, t_from), len(t)) if abs(y[k] - target) <= band]
     if c50 and inside:
         res["delay_ns"] = c50[-1] - t_ref
-        res["max_dev"] = max(abs(s - target) for s in y[inside[0]:])
+        res["max_dev"] = greatest((abs(s - target) for s in y[inside[0]:]), what=f"{name}: Q after it settled")
     res["reached"] = bool(inside)
     res["pass"] = None   # judged against the reference by the search
     return res
@@ -1045,7 +1072,7 @@ def flop_figures(s):
                      ("mpw_low", ("mpw_low_q_rise", "mpw_low_q_fall")),
                      ("mpw_reset_low", ("mpw_reset_low_clk_low", "mpw_reset_low_clk_high"))):
         if all(p in s for p in parts):
-            o[f"{k}_ns"] = max(s[p]["value_ns"] for p in parts)
+            o[f"{k}_ns"] = greatest((s[p]["value_ns"] for p in parts), what=f"flop bench: {k}")
     o["transients"] = sum(r["trials"] for r in s.values())
     return o
 

@@ -15,6 +15,7 @@ from conftest import BUILD, ROOT, unmet_rows
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
 import twins  # noqa: E402
+import worst  # noqa: E402
 
 TWINS = twins.load_twins()
 LOGIC_CELLS = list(twins.logic_cells())
@@ -667,3 +668,187 @@ def test_flop_scenarios_put_the_edges_where_the_search_says(x, spec):
         w, t2, want, judge, ref_pin, _ = twins.flop_scenario("mpw_reset_low", abs(x), f, fc, clk_level=lvl)
         assert role_crossings(w["reset"], t2 - 0.5, t2 + 1) == [(pytest.approx(t2), 1), (pytest.approx(t2 + abs(x)), -1)]
         assert ref_pin == "reset" and want == 0 and w["clock"][-1][1] == lvl
+
+
+# ---------------------------------------------------------------------------------------------- worst-of, one of many
+# The bench's worst figures are taken by flow/worst.py (greatest / least) in small pure functions: each is tried on
+# unequal inputs in both orders, so a swap of min and max (or of first and last) fails here without a simulation.
+def case_row(pin, rise, fall, energy):
+    return {"pin": pin, "side": {}, "rise_ns": rise, "fall_ns": fall, "energy_pj": energy}
+
+
+def test_timing_worst_both_orders():
+    """The side-pins-at-DC bench: the worst delay is the largest over pins and both edges (with its pin and edge), the
+    energy the largest over the cases, whichever order the cases come in."""
+    rows = [case_row("A", 0.30, 0.50, 0.20), case_row("B", 0.40, 0.10, 0.70)]
+    for seq in (rows, rows[::-1]):
+        w = twins.timing_worst(seq)
+        assert (w["worst_delay_ns"], w["worst_pin"], w["worst_edge"], w["energy_pj"]) == (0.50, "A", "fall", 0.70)
+
+
+def test_timing_worst_fails_closed():
+    with pytest.raises(worst.WorstError, match="worst delay"):
+        twins.timing_worst([])
+    with pytest.raises(worst.WorstError, match="energy"):
+        twins.timing_worst([case_row("A", 0.3, 0.5, float("nan"))])
+
+
+def seq_window(frm, to, delay, transition, glitch=None):
+    outs = {"X": {"edge": "rise", "delay_ns": delay, "pin_delay_ns": delay - 0.05, "transition_ns": transition}}
+    if glitch is not None:
+        outs["Y"] = {"glitch_v": glitch}
+    return {"from": frm, "to": to, "pins": "A", "outputs": outs}
+
+
+def seq_cycles(fwd, rev):
+    return {d: {"energy_pj": e, "vpwr_pj": e / 2, "drivers_pj": e / 2, "vpb_pj": 0.0, "bare_drivers_pj": 0.1}
+            for d, e in (("fwd", fwd), ("rev", rev))}
+
+
+def test_sequence_worst_both_orders():
+    """The sequence bench: the worst delay and the worst transition are the largest over the windows (each with the
+    window it sits in), the energy that of the cycle direction that draws more, the glitch the largest; in both
+    orders of the windows and of the cycle directions."""
+    wins = [seq_window("00", "10", 0.20, 0.35, glitch=0.05), seq_window("10", "11", 0.45, 0.15, glitch=0.30)]
+    for w_seq in (wins, wins[::-1]):
+        for cyc in (seq_cycles(0.6, 0.9), seq_cycles(0.9, 0.6)):
+            f = twins.sequence_worst(w_seq, cyc)
+            assert (f["worst_delay_ns"], f["worst_side"]) == (0.45, "10->11")
+            assert (f["worst_transition_ns"], f["worst_transition_at"]) == (0.35, "X rise 00->10")
+            assert f["energy_pj"] == 0.9 and f["energy_vpwr_pj"] == 0.45
+            assert f["glitch_v"] == 0.30
+
+
+def test_sequence_worst_fails_closed():
+    """No switching output is no worst delay (an error naming it); no kept output is no glitch figure (None, never a
+    zero)."""
+    with pytest.raises(worst.WorstError, match="worst delay"):
+        twins.sequence_worst([{"from": "00", "to": "11", "pins": "A B", "outputs": {"X": {"glitch_v": 0.1}}}],
+                             seq_cycles(0.6, 0.9))
+    assert twins.sequence_worst([seq_window("00", "10", 0.2, 0.3)], seq_cycles(0.6, 0.9))["glitch_v"] is None
+
+
+@pytest.mark.parametrize("tr", [[0.05, 0.5, 1.0], [1.0, 0.5, 0.05]])
+def test_flop_edge_nearest_both_orders(tr, spec):
+    """The flop bench's edge is the spec's input_transition_ns value nearest clk_transition_near_ns (0.1 ns): 0.05,
+    not the farthest (1.0), in either order of the list; a tie takes the smaller value."""
+    sp = dict(spec, liberty=dict(spec["liberty"], tables=dict(spec["liberty"]["tables"], input_transition_ns=tr)))
+    fl = dict(TWINS["flop"], clk_transition_near_ns=0.1)
+    assert twins.flop_conditions(sp, dict(TWINS, flop=fl))["transition_ns"] == 0.05
+    tie = dict(sp, liberty=dict(sp["liberty"], tables=dict(sp["liberty"]["tables"],
+                                                           input_transition_ns=[0.75, 0.25][::1 if tr[0] < 1 else -1])))
+    fl = dict(fl, clk_transition_near_ns=0.5)
+    assert twins.flop_conditions(tie, dict(TWINS, flop=fl))["transition_ns"] == 0.25
+
+
+def stay_trace(devs, vdd):
+    """Q's waveform for a "stay" trial that should stay at 0: flat before the related edge, then one sample per
+    deviation (fractions of VDD) 0.1 ns apart."""
+    t = [0.0, 1.0] + [2.0 + 0.1 * k for k in range(len(devs))] + [10.0]
+    return t, [0.0, 0.0] + [d * vdd for d in devs] + [0.0]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+@pytest.mark.parametrize("times, ok", [(1.01, False), (0.99, True)])
+def test_flop_stay_trial_one_sample_past_the_band(order, times, ok, spec):
+    """A "stay" trial (removal): the largest distance of Q from its rail over the samples after the related edge,
+    whichever comes first; one sample rail_frac x VDD x 1.01 away among samples well inside fails it, 0.99 passes
+    (twins.toml [flop] rail_frac)."""
+    fc = twins.flop_conditions(spec, TWINS)
+    vdd = spec["corners"]["tt_025C_3v30"]["vdd_v"]
+    devs = [0.2 * fc["rail_frac"], times * fc["rail_frac"], 0.5 * fc["rail_frac"]][::order]
+    t, y = stay_trace(devs, vdd)
+    r = twins.trial_result(t, y, 0.1, 2.0 + fc["transition_ns"] / 0.6, 0, "stay", vdd, fc, 10.0, "x")
+    assert r["max_dev"] == pytest.approx(times * fc["rail_frac"] * vdd) and r["pass"] is ok, r
+
+
+def test_flop_switch_trial_largest_deviation_after_settling(spec):
+    """A "switch" trial: max_dev is the largest distance of Q from the value it reached, after it first got within
+    rail_frac x VDD of it, in either order of a later bump and a smaller one."""
+    fc = twins.flop_conditions(spec, TWINS)
+    vdd = 3.3
+    band = fc["rail_frac"] * vdd
+    for bumps in ([0.3 * band, 0.8 * band], [0.8 * band, 0.3 * band]):
+        t = [0.0, 4.0, 5.0, 5.5, 6.0, 6.5, 20.0]
+        y = [0.0, 0.0, vdd, vdd - bumps[0], vdd, vdd - bumps[1], vdd]
+        r = twins.trial_result(t, y, 0.1, 4.4, 1, "switch", vdd, fc, 20.0, "x")
+        assert r["max_dev"] == pytest.approx(0.8 * band) and r["reached"] and r["delay_ns"] is not None, r
+
+
+# one target past its limit at one corner, the rest just inside: that row alone is not met. The twins' verdict has
+# one side (ours <= factor x the kit figure it names, tests/cases/twins.toml) and one, relative, term: no absolute
+# term to try apart.
+EPS = 1e-6
+
+
+def synth_kits(tw, b):
+    """Figures of the twin's kit cell(s), a different value per kit, corner and figure (only their ratios matter)."""
+    return {k: {"sites": 9 + 2 * i, "timing": {cn: {"worst_delay_ns": 0.30 + 0.05 * i + 0.1 * j,
+                                                     "worst_transition_ns": 0.25 + 0.03 * i + 0.07 * j,
+                                                     "energy_pj": 0.17 + 0.4 * i + 0.02 * j}
+                                                for j, cn in enumerate(b["corners"])}}
+            for i, k in enumerate(twins.twin_kits(tw))}
+
+
+def ours_at(tw, kits, b, past=None, side=-EPS):
+    """Our figures just inside every limit of the entry (factor x the kit figure it names); the one (target, corner)
+    `past` at (1 + side) x its limit; sites: the limit itself (inside) or one more (past)."""
+    def lim(tg, get):
+        f, of = twins.limit_of(tw, tg)
+        return f * (sum(get(k) for k in kits.values()) if of == "sum" else get(kits[of]))
+    sites = int(lim("sites", lambda k: k["sites"]))
+    timing = {}
+    for cn in b["corners"]:
+        timing[cn] = {}
+        for tg, (key, _) in twins.FIGURE.items():
+            v = lim(tg, lambda k, cn=cn, key=key: k["timing"][cn][key])
+            timing[cn][key] = v * (1 + (side if past == (tg, cn) else -EPS))
+    return {"sites": sites + (1 if past == ("sites", None) and side > 0 else 0), "timing": timing}
+
+
+def judged(cell, tw, kits, b, ours):
+    pair = len(kits) > 1
+    kit = kits if pair else next(iter(kits.values()))
+    limits = {tg: twins.limit_of(tw, tg) for tg in tw.get("limits", {})}
+    return twins.judge(cell, ours, kit, tw["targets"], b, limits)
+
+
+JUDGED = [c for c, tw in TWINS["twin"].items() if c in LOGIC_CELLS and tw["targets"]]
+PLANTS = [(c, tg, cn) for c in JUDGED for tg in TWINS["twin"][c]["targets"]
+          for cn in ([None] if tg == "sites" else TWINS["bench"]["corners"])]
+
+
+@pytest.mark.parametrize("cell, target, corner", PLANTS)
+@pytest.mark.parametrize("side", [EPS, -EPS])
+def test_judge_one_item_past_its_limit(cell, target, corner, side):
+    """Each target of each judged twin entry at each corner: just past its limit (1 + 1e-6, sites one more) while
+    every other row sits just inside: that row alone is not met; just inside (1 - 1e-6): every row met."""
+    b = TWINS["bench"]
+    tw = TWINS["twin"][cell]
+    kits = synth_kits(tw, b)
+    rows = judged(cell, tw, kits, b, ours_at(tw, kits, b, (target, corner), side))
+    n_timing = len([t for t in tw["targets"] if t != "sites"])
+    assert len(rows) == ("sites" in tw["targets"]) + n_timing * len(b["corners"])
+    bad = [r["id"] for r in rows if not r["met"]]
+    want = f"twin.{cell}.{target}" + ("" if corner is None else f".{corner}")
+    assert bad == ([want] if side > 0 else []), [(r["id"], r["ours"], r.get("limit", r["kit"])) for r in rows]
+
+
+FLOP_PLANTS = [(key, cn) for key, _, tg in twins.FLOP_FIGURES if tg for cn in TWINS["bench"]["corners"]]
+
+
+@pytest.mark.parametrize("key, corner", FLOP_PLANTS + [("sites", None)])
+@pytest.mark.parametrize("side", [EPS, -EPS])
+def test_judge_flop_one_item_past_its_limit(key, corner, side):
+    """The flop's targets (ours <= the kit's): one figure at one corner just past the kit's (1 + 1e-6; sites one
+    more) while the others sit just inside: that row alone; just inside: none."""
+    b = TWINS["bench"]
+    kit = {"sites": 32, "timing": {cn: {k: 0.4 + 0.01 * i + 0.1 * j for i, (k, _, _) in enumerate(twins.FLOP_FIGURES)}
+                                   for j, cn in enumerate(b["corners"])}}
+    ours = {"sites": kit["sites"] + (1 if key == "sites" and side > 0 else 0),
+            "timing": {cn: {k: v * (1 + (side if (k, cn) == (key, corner) else -EPS)) for k, v in f.items()}
+                       for cn, f in kit["timing"].items()}}
+    rows = twins.judge_flop("x", ours, kit, list(twins.FLOP_TARGETS), b)
+    bad = [r["id"] for r in rows if not r["met"]]
+    want = "twin.x.sites" if key == "sites" else f"twin.x.{key.removesuffix('_ns')}.{corner}"
+    assert bad == ([want] if side > 0 else []), bad
