@@ -330,11 +330,11 @@ def evaluate_seq(checks, signals, fns, state, inputs, vdd, fraction):
 
 
 def worst_by_signal(results, signals):
-    """The largest deviation of each signal over the results of evaluate / evaluate_seq."""
-    worst = {s: 0.0 for s in signals}
-    for r in results:
-        worst[r["signal"]] = max(worst[r["signal"]], r["deviation"])
-    return worst
+    """The largest deviation of each signal over the results of evaluate / evaluate_seq (worst.WorstError for a
+    signal with no result: nothing measured is never a zero)."""
+    from worst import greatest
+    return {s: greatest((r["deviation"] for r in results if r["signal"] == s), what=f"deviation of {s}")
+            for s in signals}
 
 
 def ff_next(f, before, after, iq):

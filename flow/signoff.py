@@ -554,6 +554,46 @@ def extsim_driver(spec, cv, d):
             "subckt": dsub, "ports": subckt_ports(dtext, dsub), "netlist": d / "driver.spice"}
 
 
+def extsim_verdict(by_corner, signals, missing=None):
+    """The extracted-function check's verdict over its corners. by_corner: {corner: (results, failures)} of
+    fullrail.evaluate / evaluate_seq; signals: every signal probed (outputs, then declared nodes); missing: {corner:
+    {signal: why}} for a node not found in that corner's netlist (a failure, and no figure). Returns (pass, results
+    tagged with their corner, {corner: {signal: its largest deviation, None when missing}}, the largest deviation
+    over every corner and signal, failures). A signal with no result at a corner where it is not missing has no
+    worst (StepError): nothing measured is never a zero."""
+    from worst import WorstError, greatest  # the one worst-of (tests/test_extsim.py: both orders)
+    if not by_corner:
+        raise StepError(f"extsim: no corner checked (no corner of {spec_path()} has use post-extraction-function)")
+    missing = missing or {}
+    results, fails, per_corner = [], [], {}
+    try:
+        for corner, (res, bad) in by_corner.items():
+            gone = missing.get(corner, {})
+            fails += [f"{corner} node {n} not in the netlist: {why}" for n, why in gone.items()]
+            for r in res:
+                r["corner"] = corner
+            per_corner[corner] = {s: None if s in gone else
+                                  greatest((r["deviation"] for r in res if r["signal"] == s),
+                                           what=f"extsim {corner}: deviation of {s}") for s in signals}
+            results += res
+            fails += [f"{corner} {b}" for b in bad]
+        worst = greatest((v for pc in per_corner.values() for v in pc.values() if v is not None),
+                         what="extsim: worst deviation")
+    except WorstError as e:
+        raise StepError(str(e)) from None
+    return not fails, results, per_corner, worst, fails
+
+
+def extsim_load_pf(spec):
+    """The load on every output of the extracted-function check: the largest of the spec's output_load_pf_drive1."""
+    from worst import WorstError, greatest
+    try:
+        return greatest(spec["liberty"]["tables"]["output_load_pf_drive1"],
+                        what=f"{spec_path()}: [liberty.tables] output_load_pf_drive1")
+    except WorstError as e:
+        raise StepError(str(e)) from None
+
+
 def step_extsim(cell, netlist=None, tag=None):
     """Every input state (DC) and the end of every ordered transition between two states (transient), each input
     through the spec's driving cell: every output of c["functions"] and every node of c["rail_nodes"] within
@@ -585,10 +625,9 @@ def step_extsim(cell, netlist=None, tag=None):
         if n not in fullrail.nets(sch_text, top):
             raise StepError(f"cells/{cell}/cell.toml: rail_nodes.{n}: no net {n} in {schematic(cell).name}")
     _, dcell, dinput, dlevel = driving_cell(spec)
-    load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
+    load_pf = extsim_load_pf(spec)
     run = run_dir("extsim", name)
-    results, fails, nets_used, found = [], [], set(), {}
-    per_corner, worst = {}, 0.0
+    nets_used, found, by_corner, missing = set(), {}, {}, {}
     corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
     label = lambda p: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)  # noqa: E731
     for corner in corners:
@@ -600,7 +639,6 @@ def step_extsim(cell, netlist=None, tag=None):
         drv = extsim_driver(spec, cv, d)
         # the probes: every output, and every declared node found in this netlist
         probes = [(o, f"v(out_{o})", "output", fns[o]) for o in c["outputs"]]
-        pc = per_corner.setdefault(corner, {o: 0.0 for o in c["outputs"]})
         text = net.read_text()
         for n in nodes:
             try:
@@ -609,10 +647,8 @@ def step_extsim(cell, netlist=None, tag=None):
                 raise StepError(f"{net}: {e}")
             found[n] = f"{n} = {got} in the netlist ({how})" if got else f"{n}: {how}"
             if got is None:
-                fails.append(f"{corner} node {n} not in the netlist: {how}")
-                pc[n] = None
+                missing.setdefault(corner, {})[n] = how
                 continue
-            pc[n] = 0.0
             probes.append((n, f"v(xdut.{got})", "node", nfns[n]))
         deck = extsim_deck(top, net, ports, c, corner, cv, lib, drv, states, seq,
                            [(p[0], p[1]) for p in probes], EXTSIM_SETTLE_NS, load_pf)
@@ -642,15 +678,10 @@ def step_extsim(cell, netlist=None, tag=None):
                                     f"({probes[j][0]}, window {kw}) did not trigger")
                 vals.append(float(m.group(1)))
             samples.append(("settle", states[s], states[seq[kw - 1]] if kw else None, vals))
-        res, bad = fullrail.evaluate(samples, [(p[0], p[2], p[3]) for p in probes], ins, vdd, frac)
-        for r in res:
-            r["corner"] = corner
-            pc[r["signal"]] = max(pc[r["signal"]], r["deviation"])
-            worst = max(worst, r["deviation"])
-        results += res
-        fails += [f"{corner} {b}" for b in bad]
-    (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+        by_corner[corner] = fullrail.evaluate(samples, [(p[0], p[2], p[3]) for p in probes], ins, vdd, frac)
     signals = c["outputs"] + list(nodes)
+    ok, results, per_corner, worst, fails = extsim_verdict(by_corner, signals, missing)
+    (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     worst_txt = "; ".join(f"{corner}: " + ", ".join(f"{s} {'missing' if v is None else f'{v:.3g}'}"
                                                     for s, v in pc.items()) for corner, pc in per_corner.items())
     detail = (f"{len(results)} checks ({len(states)} states dc + {len(seq) - 1} transitions and the initial state "
@@ -663,7 +694,7 @@ def step_extsim(cell, netlist=None, tag=None):
     figure = {"worst_deviation_frac": float(f"{worst:.3g}"),
               "per_corner": {corner: {s: (None if v is None else float(f"{v:.3g}")) for s, v in pc.items()}
                              for corner, pc in per_corner.items()}}
-    return write_report("extsim", name, cell, not fails, figure, detail)
+    return write_report("extsim", name, cell, ok, figure, detail)
 
 
 # the extracted-function check of a sequential cell ([ff] of cell.toml): a sequence of input states
@@ -767,10 +798,10 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
     others = [p for p in ins if p != f["reset"]]
     dc_states = [dict(zip(others, bits), **{f["reset"]: f["reset_on"]})
                  for bits in itertools.product((0, 1), repeat=len(others))]
-    load_pf = max(spec["liberty"]["tables"]["output_load_pf_drive1"])
+    load_pf = extsim_load_pf(spec)
     corners = [n for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])]
     run = run_dir("extsim", name)
-    results, fails, nets_used, per_corner, worst = [], [], set(), {}, 0.0
+    nets_used, by_corner = set(), {}
     label = lambda p: str(p.relative_to(ROOT)) if p.is_relative_to(ROOT) else str(p)  # noqa: E731
     bits = lambda inp: "".join(str(inp[p]) for p in ins)  # noqa: E731
     for corner in corners:
@@ -793,7 +824,6 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
         if p.returncode != 0 or errs:
             raise StepError(f"ngspice failed: cell {cell}, corner {corner}, deck {d / 'func.spice'}: "
                             + "; ".join(errs[:5] or [f"exit {p.returncode}"]))
-        pc = per_corner.setdefault(corner, {o: 0.0 for o in c["outputs"]})
         checks = []   # (kind, label, inputs, state, [value per probe])
         for ks, st in enumerate(dc_states):
             dc_file = d / f"dc_{ks}.txt"
@@ -809,13 +839,8 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
                                     f"({probes[j][0]}, window {kw}) did not trigger")
                 vals.append(float(m.group(1)))
             checks.append(("hold" if w["hold"] else "settle", w["label"] or f"window {kw}", w["inputs"], w["iq"], vals))
-        res, bad = fullrail.evaluate_seq(checks, [p[0] for p in probes], fns, f["state"], ins, vdd, frac)
-        for r in res:
-            r["corner"] = corner
-        pc.update(fullrail.worst_by_signal(res, c["outputs"]))
-        worst = max([worst] + list(pc.values()))
-        results += res
-        fails += [f"{corner} {b}" for b in bad]
+        by_corner[corner] = fullrail.evaluate_seq(checks, [p[0] for p in probes], fns, f["state"], ins, vdd, frac)
+    ok, results, per_corner, worst, fails = extsim_verdict(by_corner, c["outputs"])
     (run / "results.json").write_text(json.dumps(results, indent=1) + "\n")
     n_hold = sum(w["hold"] for w in seq)
     worst_txt = "; ".join(f"{cn}: " + ", ".join(f"{s} {v:.3g}" for s, v in pc.items())
@@ -831,7 +856,7 @@ def step_extsim_seq(cell, c, spec, k, netlist, name):
     figure = {"worst_deviation_frac": float(f"{worst:.3g}"),
               "per_corner": {cn: {s: float(f"{v:.3g}") for s, v in pc.items()} for cn, pc in per_corner.items()},
               "windows": len(seq), "hold_windows": n_hold, "checks": len(results)}
-    return write_report("extsim", name, cell, not fails, figure, detail)
+    return write_report("extsim", name, cell, ok, figure, detail)
 
 
 # ----------------------------------------------------------------------------------------------------------------

@@ -122,3 +122,114 @@ def test_extracted_netlist_check_rejects(case, needle):
     text = (ROOT / "tests" / "cases" / case).read_text()
     problems = signoff.check_ext_netlist(text, signoff.load_cell("inv_1"))
     assert any(needle in p for p in problems), problems
+
+
+# ---------------------------------------------------------------------------------------------- worst-of, one of many
+def result(signal, dev):
+    return {"signal": signal, "deviation": dev}
+
+
+def test_extsim_worst_both_orders():
+    """The check's figures (signoff.extsim_verdict): per corner and signal the largest deviation, and the largest
+    over every corner and signal, whichever order the results and the corners come in."""
+    a = [result("Y", 0.002), result("Y", 0.007), result("nx", 0.001)]
+    b = [result("Y", 0.004), result("nx", 0.006), result("nx", 0.0005)]
+    for ra, rb in ((a, b), (a[::-1], b[::-1])):
+        for by in ({"c1": (ra, []), "c2": (rb, [])}, {"c2": (rb, []), "c1": (ra, [])}):
+            ok, res, pc, worst, fails = signoff.extsim_verdict({k: (list(map(dict, r)), f) for k, (r, f) in by.items()},
+                                                                ["Y", "nx"])
+            assert ok and not fails and len(res) == 6
+            assert pc["c1"] == {"Y": 0.007, "nx": 0.001} and pc["c2"] == {"Y": 0.004, "nx": 0.006}
+            assert worst == 0.007
+
+
+def test_extsim_load_is_the_largest(spec):
+    """The load on every output: the largest of the spec's output_load_pf_drive1, in either order of the list."""
+    loads = spec["liberty"]["tables"]["output_load_pf_drive1"]
+    for seq in (sorted(loads), sorted(loads, reverse=True)):
+        sp = dict(spec, liberty=dict(spec["liberty"], tables=dict(spec["liberty"]["tables"],
+                                                                  output_load_pf_drive1=seq)))
+        assert signoff.extsim_load_pf(sp) == max(loads) > min(loads)
+    with pytest.raises(signoff.StepError, match="output_load_pf_drive1"):
+        signoff.extsim_load_pf(dict(spec, liberty=dict(spec["liberty"], tables={"output_load_pf_drive1": []})))
+
+
+def test_extsim_verdict_fails_closed():
+    """A signal with no result (not missing) has no worst: the check stops naming it; no corner at all stops it; a
+    node missing from a corner's netlist fails the check there with no figure (None), and the worst is over the
+    rest."""
+    with pytest.raises(signoff.StepError, match="deviation of nx"):
+        signoff.extsim_verdict({"c1": ([result("Y", 0.002)], [])}, ["Y", "nx"])
+    with pytest.raises(signoff.StepError, match="no corner checked"):
+        signoff.extsim_verdict({}, ["Y"])
+    ok, _, pc, worst, fails = signoff.extsim_verdict({"c1": ([result("Y", 0.002), result("nx", 0.001)], []),
+                                                      "c2": ([result("Y", 0.003)], [])},
+                                                     ["Y", "nx"], {"c2": {"nx": "no such net"}})
+    assert not ok and pc == {"c1": {"Y": 0.002, "nx": 0.001}, "c2": {"Y": 0.003, "nx": None}} and worst == 0.003
+    assert fails == ["c2 node nx not in the netlist: no such net"]
+
+
+def post_ext_corners(spec):
+    return {n: v for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])}
+
+
+# (rail, side): the band around each rail has two sides, VDD from below and above (overshoot), GND from above and
+# below (undershoot)
+SIDES = [("VDD", -1), ("VDD", 1), ("GND", 1), ("GND", -1)]
+PLANTS = [(cell, sig, kind) for cell in LOGIC
+          for sig in list(signoff.load_cell(cell)["outputs"]) + list(signoff.load_cell(cell).get("rail_nodes", {}))
+          for kind in ("dc", "settle")]
+
+
+def logic_samples(c, vdd, frac, plant=None):
+    """Samples of the step's shape for every input state (dc) and every ordered transition (settle), every signal
+    0.99 x frac x VDD from its rail on alternating sides; plant = (signal, kind, rail, side, times): the last sample
+    of that kind where the signal should be at that rail put `times` x frac x VDD from it on that side."""
+    ins = c["inputs"]
+    states = [tuple((n >> (len(ins) - 1 - i)) & 1 for i in range(len(ins))) for n in range(2 ** len(ins))]
+    seq = fullrail.transition_sequence(len(states))
+    fns = {o: fullrail.compile_function(f, ins) for o, f in c["functions"].items()}
+    fns.update({n: fullrail.compile_function(f, ins) for n, f in c.get("rail_nodes", {}).items()})
+    sigs = list(fns)
+    rows = [("dc", st, None) for st in states] + [("settle", states[s], states[seq[k - 1]] if k else None)
+                                                    for k, s in enumerate(seq)]
+    at = lambda want, d: (vdd if want else 0.0) + d * frac * vdd  # noqa: E731
+    samples, where = [], None
+    for k, (kind, st, prev) in enumerate(rows):
+        env = dict(zip(ins, st))
+        samples.append([kind, st, prev, [at(fns[s](env), 0.99 * (-1) ** (k + j) * (-1 if fns[s](env) else 1))
+                                         for j, s in enumerate(sigs)]])
+    if plant:
+        sig, kind, rail, side, times = plant
+        j = sigs.index(sig)
+        k = max(k for k, r in enumerate(rows) if r[0] == kind and bool(fns[sig](dict(zip(ins, r[1])))) == (rail == "VDD"))
+        samples[k][3][j] = at(rail == "VDD", side * times)
+        where = rows[k]
+    probes = [(s, "output" if s in c["outputs"] else "node", fns[s]) for s in sigs]
+    return [tuple(x) for x in samples], probes, sigs, where
+
+
+@pytest.mark.parametrize("cell, signal, kind", PLANTS)
+@pytest.mark.parametrize("rail, side", SIDES)
+@pytest.mark.parametrize("times", [1.01, 0.99])
+def test_one_signal_past_the_rail_band(cell, signal, kind, rail, side, times, spec):
+    """At each post-extraction-function corner of the spec, one sample of one signal (an output or a declared node)
+    `times` x full_rail_fraction x VDD from its rail, on each side of each rail, while every other sample of every
+    signal at every corner sits 0.99 x the fraction away: 1.01 fails the check at that corner and signal alone (and
+    is its worst), 0.99 passes. One term (a fraction of VDD): no absolute term to try apart."""
+    frac = spec["characterisation"]["full_rail_fraction"]
+    c = signoff.load_cell(cell)
+    corners = post_ext_corners(spec)
+    for hit in corners:
+        by, sigs = {}, None
+        for cn, cv in corners.items():
+            plant = (signal, kind, rail, side, times) if cn == hit else None
+            samples, probes, sigs, _ = logic_samples(c, cv["vdd_v"], frac, plant)
+            by[cn] = fullrail.evaluate(samples, probes, c["inputs"], cv["vdd_v"], frac)
+        ok, _, pc, worst, fails = signoff.extsim_verdict(by, sigs)
+        if times > 1:
+            assert not ok and len(fails) == 1 and fails[0].startswith(f"{hit} ") and f" {signal} {kind}" in fails[0]
+            assert worst == pytest.approx(times * frac) == pc[hit][signal]
+            assert all(v <= frac for cn, p in pc.items() for s, v in p.items() if (cn, s) != (hit, signal)), pc
+        else:
+            assert ok and not fails and worst == pytest.approx(0.99 * frac), (fails, pc)

@@ -184,3 +184,87 @@ def test_sequence_worst_is_the_largest(order):
     checks = [("settle", f"w{k}", inp, False, [v]) for k, v in enumerate(vals)]
     res, _ = fullrail.evaluate_seq(checks, ["Q"], seq_fns(), ["IQ", "IQN"], ["CLK", "D", "RESET_B"], 3.3, 0.01)
     assert fullrail.worst_by_signal(res, ["Q"])["Q"] == pytest.approx(0.004)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_sequence_verdict_worst_both_orders(order):
+    """The step's figures (signoff.extsim_verdict, as step_extsim_seq takes them): per corner the largest deviation of
+    Q, and the largest over the corners, in both orders of the checks and of the corners; a swap of min and max
+    fails here."""
+    inp = {"CLK": 1, "D": 0, "RESET_B": 1}
+    by = {}
+    for cn, devs in (("c1", [0.002, 0.004]), ("c2", [0.006, 0.001])):
+        checks = [("settle", f"w{k}", inp, False, [d * 3.3]) for k, d in enumerate(devs[::1 if order else -1])]
+        by[cn] = fullrail.evaluate_seq(checks, ["Q"], seq_fns(), ["IQ", "IQN"], ["CLK", "D", "RESET_B"], 3.3, 0.01)
+    for items in (list(by.items()), list(by.items())[::-1]):
+        ok, res, pc, worst, fails = signoff.extsim_verdict(dict(items), ["Q"])
+        assert ok and pc["c1"]["Q"] == pytest.approx(0.004) and pc["c2"]["Q"] == pytest.approx(0.006)
+        assert worst == pytest.approx(0.006) and {r["corner"] for r in res} == {"c1", "c2"}
+
+
+def test_worst_by_signal_fails_closed():
+    """A signal with no result has no worst deviation (never a zero)."""
+    with pytest.raises(ValueError, match="deviation of QN"):
+        fullrail.worst_by_signal([{"signal": "Q", "deviation": 0.001}], ["Q", "QN"])
+
+
+SEQ_SIDES = [(True, -1), (True, 1), (False, 1), (False, -1)]   # (Q at VDD, side): below/above VDD, above/below GND
+
+
+def seq_checks(cell, vdd, frac, plant=None):
+    """The step's checks of a sequential cell (its [ff] sequence and the dc states with the clear true), Q at the
+    state's rail 0.99 x frac x VDD away on alternating sides; plant = (kind, at VDD, side, times): the last check of
+    that kind whose Q should be at that rail put `times` x frac x VDD from it on that side."""
+    c = signoff.load_cell(cell)
+    f, fns = signoff.seq_intent(cell, c)
+    ins = c["inputs"]
+    others = [p for p in ins if p != f["reset"]]
+    checks = [("dc", "clear true", dict(zip(others, b), **{f["reset"]: f["reset_on"]}), False)
+              for b in itertools.product((0, 1), repeat=len(others))]
+    checks += [("hold" if w["hold"] else "settle", w["label"] or f"window {k}", w["inputs"], w["iq"])
+               for k, w in enumerate(fullrail.ff_sequence(f, ins))]
+    want = [[bool(fns[o](dict(inp, **{f["state"][0]: bool(iq), f["state"][1]: not iq}))) for o in c["outputs"]]
+            for _, _, inp, iq in checks]
+    at = lambda w, d: (vdd if w else 0.0) + d * frac * vdd  # noqa: E731
+    vals = [[at(w, 0.99 * (-1) ** (k + j) * (-1 if w else 1)) for j, w in enumerate(ws)] for k, ws in enumerate(want)]
+    if plant:
+        kind, high, side, times = plant
+        k = max(k for k, ch in enumerate(checks) if ch[0] == kind and want[k][0] == high)
+        vals[k][0] = at(high, side * times)
+    return [(*ch, v) for ch, v in zip(checks, vals)], c, f, fns
+
+
+def seq_plants():
+    """(cell, kind, at VDD, side) for every kind of check and rail the first output is at in some check of that kind
+    (the dc states hold the clear true: Q is at GND there only)."""
+    out = []
+    for cell in SEQ:
+        base, c, f, fns = seq_checks(cell, 3.3, 0.01)
+        at = {(ch[0], bool(fns[c["outputs"][0]](dict(ch[2], **{f["state"][0]: bool(ch[3]), f["state"][1]: not ch[3]}))))
+              for ch in base}
+        out += [(cell, kind, high, side) for kind in ("dc", "settle", "hold") for high, side in SEQ_SIDES
+                if (kind, high) in at]
+    return out
+
+
+@pytest.mark.parametrize("cell, kind, high, side", seq_plants())
+@pytest.mark.parametrize("times", [1.01, 0.99])
+def test_one_check_past_the_rail_band(cell, kind, high, side, times, spec):
+    """At each post-extraction-function corner of the spec, one check of the first output (a dc state, a settle or a
+    hold window) `times` x full_rail_fraction x VDD from the rail its state gives, on each side of each rail it can
+    be at, while every other check at every corner sits 0.99 x the fraction away: 1.01 fails the check at that corner
+    alone (and is its worst), 0.99 passes."""
+    frac = spec["characterisation"]["full_rail_fraction"]
+    corners = {n: v for n, v in spec["corners"].items() if "post-extraction-function" in v.get("use", [])}
+    _, c, f, fns = seq_checks(cell, 3.3, frac)
+    for hit in corners:
+        by = {}
+        for cn, cv in corners.items():
+            checks, _, _, _ = seq_checks(cell, cv["vdd_v"], frac, (kind, high, side, times) if cn == hit else None)
+            by[cn] = fullrail.evaluate_seq(checks, c["outputs"], fns, f["state"], c["inputs"], cv["vdd_v"], frac)
+        ok, _, pc, worst, fails = signoff.extsim_verdict(by, c["outputs"])
+        if times > 1:
+            assert not ok and len(fails) == 1 and fails[0].startswith(f"{hit} ") and f", {kind})" in fails[0], fails
+            assert worst == pytest.approx(times * frac) == pc[hit][c["outputs"][0]]
+        else:
+            assert ok and not fails and worst == pytest.approx(0.99 * frac), fails
