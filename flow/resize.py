@@ -34,6 +34,8 @@ from concurrent.futures import ThreadPoolExecutor
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
+sys.path.insert(0, str(ROOT / "flow"))
+from worst import WorstError, greatest, least  # noqa: E402  (the one worst-of: tests/test_resize.py, both orders)
 CONF = ROOT / "tests" / "cases" / "resize.toml"
 GC_CELLS = ROOT / "target" / "release" / "gc-cells"
 PY = sys.executable
@@ -169,6 +171,17 @@ def ratios(res, lim):
     return {f"{tg}.{cn}": res["timing"][cn][FIG[tg]] / l for (tg, cn), l in lim.items()}
 
 
+def largest_ratio(res, lim):
+    """The largest ratio figure / limit of a trial (<= 1 when every limit is met)."""
+    return greatest(ratios(res, lim).values(), what=f"trial {res.get('n', '?')}: ratio to its limit")
+
+
+def best_trial(trials):
+    """The trial of least cost (the first of equal ones); an error trial costs inf, so it is never the best while
+    another trial measured."""
+    return least(trials, key=lambda r: r["cost"], what="trials: cost")
+
+
 def cost(res, lim, p):
     if "error" in res:
         return float("inf")
@@ -245,7 +258,7 @@ def search(cell, conf):
                     return best, best_r
                 count += new
                 res = evaluate(cell, log, cands, f"{d} step {step:g}", lim, p)
-                r = min(res, key=lambda x: x["cost"])
+                r = best_trial(res)
                 if r["cost"] < best_r["cost"]:
                     best, best_r, moved = dict(r["widths"]), r, True
                     print(f"resize: keep {widths_key(best)} cost {best_r['cost']:.4f}", flush=True)
@@ -276,7 +289,7 @@ def main(argv=None):
             return 0
         write_doc(a.cell, conf)
         return 0
-    except ResizeError as e:
+    except (ResizeError, WorstError) as e:
         print(f"resize {a.cmd}: {e}", file=sys.stderr)
         return 2
 
@@ -291,7 +304,7 @@ def write_doc(cell, conf):
         raise ResizeError(f"doc: no trials in {log.path.relative_to(ROOT)}")
     start = rows[0]
     ok = [r for r in rows if "error" not in r]
-    best = min(ok, key=lambda r: r["cost"])
+    best = best_trial(ok)
     corners = list(start["timing"])
     out = [f"# guardcell__{cell}: widths refined on the extracted netlist", "",
            f"Written by `python3 flow/resize.py doc {cell}` from the trial log of `python3 flow/resize.py search "
@@ -328,7 +341,7 @@ def write_doc(cell, conf):
                       f"{tm['energy_pj']:.3f}"]
         mark = " **best**" if r is best else ""
         out.append(f"| {r['n']} | {r['note']}{mark} | {ch} | " + " | ".join(cells) +
-                   f" | {r['cost']:.4f} | {max(ratios(r, lim).values()):.3f} |")
+                   f" | {r['cost']:.4f} | {largest_ratio(r, lim):.3f} |")
     out += ["", "The schematic's widths when the search ran (trial 1; the refined widths of docs/cpl_sizing.md), "
             f"and the best trial ({best['n']}), which the schematic holds when it is applied "
             "(tests/test_resize.py):", "",

@@ -84,3 +84,26 @@ def test_best_figures_are_the_twin_reports(cell):
     k = next(iter(fig))
     for s in (0.001, -0.001):
         assert figures_agree({**fig, k: round(fig[k] + s, 3)}, report)
+
+
+def trial_row(n, cost, delay, energy):
+    return {"n": n, "cost": cost, "widths": {"M1": 1.0 + n}, "timing": {"tt": {"worst_delay_ns": delay,
+                                                                               "energy_pj": energy}}}
+
+
+def test_best_trial_both_orders():
+    """The best trial is the one of least cost, in either order of the trials; an error trial (cost inf) is never
+    the best while another measured; no trial at all is no best (an error, never a default)."""
+    a, b = trial_row(1, 1.08, 0.4, 0.6), trial_row(2, 0.97, 0.5, 0.5)
+    err = {"n": 3, "cost": float("inf"), "widths": {"M1": 9.0}, "error": "did not extract"}
+    for seq in ([a, b, err], [err, b, a]):
+        assert resize.best_trial(seq)["n"] == 2
+    with pytest.raises(resize.WorstError):
+        resize.best_trial([])
+
+
+def test_largest_ratio_both_orders():
+    """The record's column 'largest': the greatest ratio figure / limit over the limits, in either order."""
+    r = trial_row(1, 1.0, 0.45, 0.40)
+    for lim in ({("delay", "tt"): 0.5, ("energy", "tt"): 0.25}, {("energy", "tt"): 0.25, ("delay", "tt"): 0.5}):
+        assert resize.largest_ratio(r, lim) == pytest.approx(1.6)
