@@ -31,6 +31,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import fullrail  # noqa: E402
 import signoff  # noqa: E402
 import twins  # noqa: E402
+from worst import greatest, least  # noqa: E402  (every worst-of here; tests/test_xor_compare.py: both orders)
 
 CONF = ROOT / "tests" / "cases" / "xor_compare.toml"
 RUN = twins.RUNS / "compare"
@@ -148,14 +149,13 @@ def per_output(fig):
     """Worst delay and transition per output at each corner, from the sequence bench's windows."""
     out = {}
     for cn, f in fig["timing"].items():
-        o = {}
+        arcs = {}
         for w in f["windows"]:
             for name, x in w["outputs"].items():
                 if "delay_ns" in x:
-                    cur = o.setdefault(name, {"delay_ns": 0.0, "transition_ns": 0.0, "pin_delay_ns": 0.0})
-                    for k in cur:
-                        cur[k] = max(cur[k], x[k])
-        out[cn] = o
+                    arcs.setdefault(name, []).append(x)
+        out[cn] = {name: {k: greatest((x[k] for x in xs), what=f"{cn} {name}: {k}")
+                          for k in ("delay_ns", "transition_ns", "pin_delay_ns")} for name, xs in arcs.items()}
     return out
 
 
@@ -182,11 +182,19 @@ def shared(duts, spec, b, run, title):
     out = {}
     for cn in b["corners"]:
         figs = twins.measure_sequence(duts, spec, dict(b, corners=[cn]), run, title)
-        dirs = figs[0][cn]["cycles"]
-        tot = {d: sum(f[cn]["cycles"][d]["vpwr_pj"] for f in figs) + dirs[d]["drivers_pj"] for d in dirs}
-        out[cn] = {"energy_pj": max(tot.values()), "worst_delay_ns": max(f[cn]["worst_delay_ns"] for f in figs),
-                   "worst_transition_ns": max(f[cn]["worst_transition_ns"] for f in figs)}
+        out[cn] = shared_figures([f[cn] for f in figs])
     return out
+
+
+def shared_figures(figs):
+    """A pair's figures at one corner from its cells measured on one driver set: the energy of the Gray cycle
+    direction that draws more (each cell's VPWR, the drivers once), the worst delay and transition over its cells."""
+    dirs = figs[0]["cycles"]
+    tot = {d: sum(f["cycles"][d]["vpwr_pj"] for f in figs) + dirs[d]["drivers_pj"] for d in dirs}
+    return {"energy_pj": greatest(tot.values(), what="shared drivers: cycle energy"),
+            "worst_delay_ns": greatest((f["worst_delay_ns"] for f in figs), what="shared drivers: worst delay"),
+            "worst_transition_ns": greatest((f["worst_transition_ns"] for f in figs),
+                                            what="shared drivers: worst transition")}
 
 
 def combine(figs, b):
@@ -194,8 +202,9 @@ def combine(figs, b):
     out = {"timing": {}, "leakage_nw": {}, "outputs": {}}
     for cn in b["corners"]:
         ts = [f["timing"][cn] for f in figs]
-        out["timing"][cn] = {"worst_delay_ns": max(t["worst_delay_ns"] for t in ts),
-                             "worst_transition_ns": max(t["worst_transition_ns"] for t in ts),
+        out["timing"][cn] = {"worst_delay_ns": greatest((t["worst_delay_ns"] for t in ts), what="pair: worst delay"),
+                             "worst_transition_ns": greatest((t["worst_transition_ns"] for t in ts),
+                                                             what="pair: worst transition"),
                              "energy_pj": sum(t["energy_pj"] for t in ts),
                              "energy_bare_drivers_pj": sum(t["energy_bare_drivers_pj"] for t in ts)}
         out["outputs"][cn] = {o: v for f in figs for o, v in f["outputs"][cn].items()}
@@ -289,24 +298,33 @@ def liberty_figures(path, name, pin_tr_ns, load_pf):
             terms = sub["attrs"]["when"].split("&")
             st = "".join("0" if t.startswith("!") else "1" for t in sorted(terms, key=lambda t: t.lstrip("!")))
             leak[st] = float(sub["attrs"]["value"])
-    worst = {"delay": (0.0, ""), "transition": (0.0, ""), "power": (None, "")}
+    arcs = []
     for kind, args, pin in g["groups"]:
         if kind != "pin" or pin["attrs"].get("direction") != "output":
             continue
         for k2, _, sub in pin["groups"]:
             rel = sub["attrs"].get("related_pin", "")
             for k3, _, tab in sub["groups"]:
-                v = table_at(tab, pin_tr_ns, load_pf)
                 at_ = f"{rel}->{args[0]} {k3}" + (f" when {sub['attrs']['when']}" if "when" in sub["attrs"] else "")
-                key = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
-                       "fall_transition": "transition", "rise_power": "power", "fall_power": "power"}.get(k3)
-                if key and (worst[key][0] is None or v > worst[key][0]):
-                    worst[key] = (v, at_)
+                if k3 in LIB_KEYS:
+                    arcs.append((k3, table_at(tab, pin_tr_ns, load_pf), at_))
+    worst = arc_worst(arcs, f"{path}: cell {name}")
     return {"area_um2": float(g["attrs"]["area"]), "leakage_nw": leak,
             "worst_delay_ns": worst["delay"][0], "worst_delay_at": worst["delay"][1],
             "transition_ns": worst["transition"][0], "transition_at": worst["transition"][1],
             "internal_pj": worst["power"][0], "internal_at": worst["power"][1],
             "at": {"pin_transition_ns": pin_tr_ns, "load_pf": load_pf}}
+
+
+LIB_KEYS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
+            "fall_transition": "transition", "rise_power": "power", "fall_power": "power"}
+
+
+def arc_worst(arcs, where):
+    """{figure: (value, where)}: the largest delay, transition and internal energy over a cell's arcs [(table kind,
+    value, where)]; a figure with no arc stops the comparison (no zero stands in)."""
+    return {key: greatest(((v, at_) for k3, v, at_ in arcs if LIB_KEYS[k3] == key), key=lambda x: x[0],
+                          what=f"{where}: {key} tables") for key in ("delay", "transition", "power")}
 
 
 def liberty_file(conf, corner):
@@ -406,7 +424,7 @@ def run(conf):
     for o, k in hd["cells"].items():
         # its Liberty at the bench's own pin transition (the hd inv_1's edge, largest over the windows) and load
         win = [w for cn in hd["corners"] for w in figs[f"{k}:hd"]["windows"][cn]]
-        tr = max(w["pin_transition_ns"] for w in win if w["pin_transition_ns"] is not None)
+        tr = largest_pin_transition(win, f"{k} in the hd bench")
         hd_meta[k] = {"transistors": devices(hnet, k), "outputs": [o],
                       "liberty": {cn: liberty_figures(liberty_file(conf, cn), k, tr, b["load_ff"] * 1e-3)
                                   for cn in hd["liberty_corners"]}}
@@ -432,6 +450,27 @@ def f3(x, nd=3):
 
 def g3(x):
     return "-" if x is None else f"{x:.3g}"
+
+
+def largest_pin_transition(windows, where):
+    """The bench's own pin transition at which the hd Liberty is read: the largest over the windows that have one."""
+    return greatest((w["pin_transition_ns"] for w in windows if w["pin_transition_ns"] is not None),
+                    what=f"{where}: pin transition")
+
+
+def largest_pin_delay(outputs, where):
+    """The bench's pin delay of a cell: the largest over its outputs (per_output's figures)."""
+    return greatest((v["pin_delay_ns"] for v in outputs.values()), what=f"{where}: pin delay")
+
+
+def ratio_span(values, where):
+    """(least, greatest) of a list of ratios."""
+    return least(values, what=where), greatest(values, what=where)
+
+
+def paper_worst_delay(row):
+    """A row of the paper's Table I: the larger of its XOR and XNOR delays (its PDP uses the larger)."""
+    return greatest((row["delay_xor_ps"], row["delay_xnor_ps"]), what=f"{row.get('circuit', '?')}: delays")
 
 
 def rank(values):
@@ -596,7 +635,7 @@ def write_doc(res, conf, path=DOC):
     for k, h in res["hd"].items():
         f = res["figures"][f"{k}:hd"]
         t = f["timing"][chd[0]]
-        pin = max(v["pin_delay_ns"] for v in f["outputs"][chd[0]].values())
+        pin = largest_pin_delay(f["outputs"][chd[0]], k)
         lib = h["liberty"][lc0]
         L.append(f"| {k} | {f3(t['worst_delay_ns'])} | {f3(pin)} | {f3(lib['worst_delay_ns'])} | "
                  f"{lib['worst_delay_at']} | {f3(t['worst_transition_ns'])} | {f3(lib['transition_ns'])} | "
@@ -607,13 +646,14 @@ def write_doc(res, conf, path=DOC):
             bl = res["figures"][f"{k}:hd"]["leakage_nw"][lcn]
             ratios.setdefault(lcn, []).extend(h["liberty"][lcn]["leakage_nw"][st] / bl[st] for st in bl if bl[st] > 0)
     L += ["", "Leakage: per state, the Liberty's is %s the bench's at the same corner (the bench with"
-          % " and ".join(f"{min(v):.2g}x-{max(v):.2g}x at {cn}" for cn, v in ratios.items()),
+          % " and ".join("%.2gx-%.2gx at %s" % (*ratio_span(v, f"{cn} leakage ratios"), cn)
+                         for cn, v in ratios.items()),
           "the models under $PDK_ROOT; the Liberty from the kit's own characterisation). The tables above compare",
           "bench with bench: the same method for every row.", ""]
     # ---- the paper
     pap = conf["paper"]
     prow = pap["row"]
-    worst = [max(r["delay_xor_ps"], r["delay_xnor_ps"]) for r in prow]
+    worst = [paper_worst_delay(r) for r in prow]
     rk_d, rk_p, rk_pdp = rank(worst), rank([r["power_nw"] for r in prow]), rank([r["pdp_aj"] for r in prow])
     L += ["## The seed paper's Table I and its ranking beside ours", "",
           f"{pap['title']}, {pap['section']} ({pap['conditions']}), as printed; rank 1 = best of its four.",

@@ -157,3 +157,68 @@ def test_extracted_rows_when_drawn(tmp_path):
     text = out.read_text()
     assert "not drawn yet" not in text and "Ours is not drawn yet" not in text
     assert "(extracted level; the kit pair at the same level)" in text
+
+
+# ---------------------------------------------------------------------------------------------- worst-of, both orders
+def arc(delay, transition, pin_delay):
+    return {"edge": "rise", "delay_ns": delay, "transition_ns": transition, "pin_delay_ns": pin_delay}
+
+
+def test_per_output_both_orders():
+    """Worst delay, transition and pin delay per output: the largest over the windows, in either order (a kept
+    output's glitch window is no arc)."""
+    wins = [{"outputs": {"X": arc(0.3, 0.5, 0.2), "Y": {"glitch_v": 0.1}}},
+            {"outputs": {"X": arc(0.4, 0.2, 0.1), "Y": arc(0.1, 0.1, 0.05)}}]
+    for w in (wins, wins[::-1]):
+        o = xor_compare.per_output({"timing": {"tt": {"windows": w}}})["tt"]
+        assert o["X"] == {"delay_ns": 0.4, "transition_ns": 0.5, "pin_delay_ns": 0.2} and o["Y"]["delay_ns"] == 0.1
+
+
+def cyc_fig(delay, transition, fwd, rev):
+    return {"worst_delay_ns": delay, "worst_transition_ns": transition, "energy_pj": fwd + rev,
+            "energy_bare_drivers_pj": 0.1,
+            "cycles": {"fwd": {"vpwr_pj": fwd, "drivers_pj": 0.2}, "rev": {"vpwr_pj": rev, "drivers_pj": 0.3}}}
+
+
+def test_pair_figures_both_orders():
+    """A pair on one driver set (shared_figures) and a pair as one row (combine): the worst delay and transition are
+    the larger of its cells', the shared energy that of the cycle direction that draws more; in both orders."""
+    a, b = cyc_fig(0.30, 0.50, 0.6, 0.1), cyc_fig(0.45, 0.20, 0.2, 0.1)
+    for figs in ([a, b], [b, a]):
+        f = xor_compare.shared_figures(figs)
+        assert (f["worst_delay_ns"], f["worst_transition_ns"]) == (0.45, 0.50)
+        assert f["energy_pj"] == pytest.approx(0.8 + 0.2)          # fwd: 0.6 + 0.2 + drivers once 0.2
+        bench = {"corners": ["tt"], "leakage_corners": []}
+        c = xor_compare.combine([{"timing": {"tt": x}, "outputs": {"tt": {}}, "leakage_nw": {}} for x in figs], bench)
+        assert (c["timing"]["tt"]["worst_delay_ns"], c["timing"]["tt"]["worst_transition_ns"]) == (0.45, 0.50)
+
+
+def test_arc_worst_both_orders():
+    """The hd Liberty read at the bench's point: the largest delay, transition and internal energy over the arcs,
+    each with its arc, in either order; a cell with no table of a kind stops the comparison."""
+    arcs = [("cell_rise", 0.12, "A->X cell_rise"), ("cell_fall", 0.20, "A->X cell_fall"),
+            ("rise_transition", 0.09, "A->X rise_transition"), ("fall_transition", 0.05, "A->X fall_transition"),
+            ("rise_power", 0.004, "A->X rise_power"), ("fall_power", 0.007, "A->X fall_power")]
+    for seq in (arcs, arcs[::-1]):
+        w = xor_compare.arc_worst(seq, "x")
+        assert w == {"delay": (0.20, "A->X cell_fall"), "transition": (0.09, "A->X rise_transition"),
+                     "power": (0.007, "A->X fall_power")}
+    with pytest.raises(ValueError, match="power tables"):
+        xor_compare.arc_worst(arcs[:4], "x")
+
+
+def test_doc_worst_ofs_both_orders():
+    """The doc's own: the hd pin transition (largest over the windows), its pin delay (largest over its outputs), the
+    leakage ratio span (least, greatest) and the paper's worst delay (the larger of XOR and XNOR), in both orders."""
+    win = [{"pin_transition_ns": 0.08}, {"pin_transition_ns": None}, {"pin_transition_ns": 0.11}]
+    for w in (win, win[::-1]):
+        assert xor_compare.largest_pin_transition(w, "x") == 0.11
+    for v in ([0.5, 2.0, 1.1], [1.1, 2.0, 0.5]):
+        assert xor_compare.ratio_span(v, "x") == (0.5, 2.0)
+    outs = {"X": {"pin_delay_ns": 0.2}, "Y": {"pin_delay_ns": 0.3}}
+    assert xor_compare.largest_pin_delay(outs, "x") == xor_compare.largest_pin_delay(dict(reversed(outs.items())),
+                                                                                     "x") == 0.3
+    assert xor_compare.paper_worst_delay({"delay_xor_ps": 30, "delay_xnor_ps": 40}) == 40
+    assert xor_compare.paper_worst_delay({"delay_xor_ps": 40, "delay_xnor_ps": 30}) == 40
+    with pytest.raises(ValueError):
+        xor_compare.largest_pin_transition([{"pin_transition_ns": None}], "x")
