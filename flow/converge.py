@@ -24,6 +24,8 @@ import sys
 import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "flow"))
+from worst import WorstError, greatest  # noqa: E402  (every worst-of here; tests/test_converge.py: both orders)
 PREFIX = "guardcell__"
 KINDS = {"cell_rise": "delay", "cell_fall": "delay", "rise_transition": "transition",
          "fall_transition": "transition", "rise_power": "energy", "fall_power": "energy"}
@@ -112,7 +114,7 @@ def compare(coarse, fine, lim, spec=None, drive=1.0):
                 if ca.get(k) != fa.get(k):
                     misses.append(f"{corner} {arc}: output {edge} side state {ca.get(k)!r} here, {fa.get(k)!r} finer")
             for table, kind in KINDS.items():
-                worst, worst_rel = None, None
+                pts = []
                 for (i, j) in sample:
                     try:
                         c, f = ca[table][i][j], fa[table][i][j]
@@ -125,14 +127,12 @@ def compare(coarse, fine, lim, spec=None, drive=1.0):
                         floor = lim[kind] * 0.5 * loads[j] * vdd * vdd  # pF * V^2 = pJ, the tables' unit
                     else:
                         floor = lim[kind] * t_per_rel
-                    allowed = max(lim[kind] * abs(f), floor)
+                    allowed = greatest((lim[kind] * abs(f), floor), what=f"{corner} {arc} {table}: allowed")
                     # judged: the deviation over what is allowed (1 = at the limit); rel: the pure relative one
-                    judged, rel = abs(c - f) / allowed, abs(c - f) / abs(f)
-                    if worst is None or judged > worst[0]:
-                        worst = (judged, (i, j), c, f, rel, allowed)
-                    if worst_rel is None or rel > worst_rel:
-                        worst_rel = rel
-                judged, pt, c, f, rel, allowed = worst
+                    pts.append((abs(c - f) / allowed, (i, j), c, f, abs(c - f) / abs(f), allowed))
+                judged, pt, c, f, rel, allowed = greatest(pts, key=lambda x: x[0],
+                                                          what=f"{corner} {arc} {table}: deviation")
+                worst_rel = greatest((x[4] for x in pts), what=f"{corner} {arc} {table}: relative deviation")
                 ok = judged <= 1.0
                 rows.append({"corner": corner, "arc": arc, "table": table, "kind": kind, "worst_over_limit": judged,
                              "worst_rel": worst_rel, "point": list(pt), "value": c, "finer": f, "allowed": allowed,
@@ -145,11 +145,15 @@ def compare(coarse, fine, lim, spec=None, drive=1.0):
 
 def worst_by_kind(rows):
     """{kind: the row with the largest deviation} (the report's figure)."""
-    out = {}
-    for r in rows:
-        if r["kind"] not in out or r["worst_over_limit"] > out[r["kind"]]["worst_over_limit"]:
-            out[r["kind"]] = r
-    return out
+    kinds = dict.fromkeys(r["kind"] for r in rows)
+    return {k: greatest((r for r in rows if r["kind"] == k), key=lambda r: r["worst_over_limit"],
+                        what=f"converge {k}: worst row") for k in kinds}
+
+
+def worst_rel_pct(rows, kinds):
+    """{kind: the largest pure relative deviation over its rows, in %} (reported beside the figure)."""
+    return {k: round(greatest((r["worst_rel"] for r in rows if r["kind"] == k), what=f"converge {k}: relative")
+                     * 100, 4) for k in kinds}
 
 
 def check(cell, coarse_p, fine_p, policy, report, sample_p=None):
@@ -179,7 +183,7 @@ def check(cell, coarse_p, fine_p, policy, report, sample_p=None):
                               f"sample, fewer than {finer:g}: it is not {finer:g}x finer")
     rep = {"cell": cell, "step": "converge", "pass": not misses,
            "figure": {k: round(v["worst_over_limit"], 4) for k, v in sorted(w.items())},
-           "worst_rel_pct": {k: round(max(r["worst_rel"] for r in rows if r["kind"] == k) * 100, 4) for k in w},
+           "worst_rel_pct": worst_rel_pct(rows, w),
            "detail": (f"{len(rows)} tables at the corners and centre vs {finer:g}x finer steps; figure: worst deviation "
                       "over its allowed difference by kind (1 = at the limit); "
                       + ("; ".join(misses[:10]) if misses else "every table within its limit")),
@@ -207,7 +211,7 @@ def main(argv=None):
     fine = a.fine or ROOT / "build" / "converge" / f"{name}.json"
     try:
         rep = check(a.cell, coarse, fine, a.policy, a.report, a.coarse_sample)
-    except ConvergeError as e:
+    except (ConvergeError, WorstError) as e:
         print(f"converge {a.cell}: cannot judge: {e}", file=sys.stderr)
         if a.report:
             pathlib.Path(a.report).parent.mkdir(parents=True, exist_ok=True)

@@ -225,3 +225,22 @@ def test_coarse_policy_misses(tmp_path):
     rep = converge.check("inv_1", tmp_path / "policy" / "guardcell__inv_1.json",
                          tmp_path / "finer" / "guardcell__inv_1.json", coarse_policy, tmp_path / "r.json")
     assert not rep["pass"], f"the coarse policy converged: {rep['figure']}"
+
+
+def test_worst_relative_either_order():
+    """The pure relative deviation beside the figure: per table the largest over its points, per kind the largest
+    over its rows, whichever comes first (converge.worst_rel_pct)."""
+    for order in (0, 1):
+        coarse, fine = _pair()
+        c = CORNERS[0]
+        a, b = 0.2 * 1.001, 0.2 * 1.004
+        if order:
+            a, b = b, a
+        coarse["corners"][c]["arcs"][0]["cell_rise"][0][0] = a
+        coarse["corners"][c]["arcs"][1]["cell_fall"][6][6] = b
+        coarse["corners"][c]["arcs"][1]["cell_fall"][0][6] = 0.2 * 1.002
+        rows, _ = _judge(coarse, fine)
+        rows = rows if order == 0 else list(reversed(rows))
+        assert converge.worst_rel_pct(rows, ["delay", "energy"]) == {"delay": pytest.approx(0.4), "energy": 0.0}
+        row = next(r for r in rows if r["corner"] == c and r["arc"] == "B->Y" and r["table"] == "cell_fall")
+        assert row["worst_rel"] == pytest.approx(0.004 if order == 0 else 0.002)
