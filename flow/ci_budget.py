@@ -33,6 +33,7 @@ sys.path.insert(0, str(ROOT / "flow"))
 import stage_table  # noqa: E402
 import libcorners  # noqa: E402  (the Liberty corners)
 import stages  # noqa: E402
+from worst import WorstError, greatest, least  # noqa: E402  (every worst-of here; tests/test_ci_budget.py)
 
 MISSION = ROOT / "tests" / "cases" / "mission.toml"
 ASSUME = ROOT / "tests" / "cases" / "ci_budget.toml"
@@ -105,7 +106,7 @@ def project(time_dir, cores=2):
     n_corners = len(sp["corners"])
     corner_factor = n_corners / len(lib_corners)
     # the measured run: its span and CPU
-    span = max(r["end"] for r in recs) - min(r["start"] for r in recs)
+    span = run_span(recs)
     stage_recs = [r for r in recs if r["target"] not in ("test", "library")]
     cpu_make = sum(r["cpu"] for r in stage_recs)
     cpu_pytest = sum(mods.values())
@@ -136,7 +137,7 @@ def project(time_dir, cores=2):
     logic_costs = {c: scaled[c] + tests_of[c] for c, k in kinds_now.items() if k in ("static", "pass-input")}
     for k, a in assume.get("kind", {}).items():
         if k not in kind_cost:
-            ref = max(logic_costs, key=logic_costs.get)
+            ref = greatest(logic_costs, key=logic_costs.get, what="the costliest logic cell")
             kind_cost[k] = logic_costs[ref] * float(a["factor_over_costliest_logic_cell"])
             why = " ".join(str(a["why"]).split())  # one line: the doc's table and CI's print
             notes[k] = f"{a['factor_over_costliest_logic_cell']} x {ref} ({logic_costs[ref]:.0f} s): {why}"
@@ -155,7 +156,7 @@ def project(time_dir, cores=2):
     total = now_scaled + (shared_after - shared) + add_cells + add_blocks
     busy = (cpu_make + cpu_pytest) / span_total(time_dir, recs)
     use = busy / measured_cores(time_dir)
-    wall = total / min(cores, busy)
+    wall = total / least((cores, busy), what="the cores a run keeps busy")
     return {
         "measured": {"records": len(recs), "make_cpu_s": cpu_make, "pytest_cpu_s": cpu_pytest, "shared_make_cpu_s": shared,
                      "make_span_s": span, "wall_s": span_total(time_dir, recs), "cores": measured_cores(time_dir),
@@ -186,7 +187,16 @@ def span_total(time_dir, recs):
     st = _stages(time_dir)
     if st:
         return sum(s["make_s"] + s["pytest_s"] for s in st)
-    return max(r["end"] for r in recs) - min(r["start"] for r in recs)
+    return run_span(recs)
+
+
+def run_span(recs):
+    """From the first record's start to the last one's end (s)."""
+    try:
+        return (greatest((r["end"] for r in recs), what="make records: end")
+                - least((r["start"] for r in recs), what="make records: start"))
+    except WorstError as e:
+        raise BudgetError(str(e)) from None
 
 
 def measured_cores(time_dir):
@@ -265,7 +275,7 @@ def main(argv=None):
     run = a.run or f"the run whose records are in {td}"
     try:
         b = project(td, a.cores)
-    except BudgetError as e:
+    except (BudgetError, WorstError) as e:
         print(f"ci_budget: {e}", file=sys.stderr)
         return 2
     if a.cmd == "print":

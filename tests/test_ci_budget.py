@@ -99,3 +99,13 @@ def test_wall_uses_the_target_cores_or_the_busy_ones(tmp_path):
         assert (busy > 2) == more_than_two
         assert b["measured"]["busy_cores"] == pytest.approx(busy)
         assert b["projected_wall_s"] == pytest.approx(b["projected_cpu_s"] / min(2.0, busy))
+
+
+def test_run_span_either_order():
+    """The measured run's span: the last end less the first start, whichever order the records come in; no record
+    is no span (an error, never a zero)."""
+    recs = [{"start": 10.0, "end": 50.0}, {"start": 5.0, "end": 20.0}, {"start": 30.0, "end": 45.0}]
+    for seq in (recs, recs[::-1]):
+        assert ci_budget.run_span(seq) == 45.0
+    with pytest.raises(ci_budget.BudgetError):
+        ci_budget.run_span([])
