@@ -13,6 +13,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 TIME = ROOT / "build" / "reports" / "time"
+sys.path.insert(0, str(ROOT / "flow"))
+from worst import WorstError, greatest, least  # noqa: E402  (the span's ends; tests/test_stage_table.py)
 
 # make target (relative to the repo) -> stage name; the first rule that matches; a target no rule knows is its own
 # stage (shown, never dropped)
@@ -83,9 +85,11 @@ def make_rows(recs):
         s["n"] += 1
         s["wall"] += r["wall"]
         s["cpu"] += r["cpu"]
-        s["start"] = min(s["start"], r["start"])
+        s["start"] = least((s["start"], r["start"]), what=f"{r['target']}: start")
     rows = sorted(st.items(), key=lambda kv: kv[1]["start"])
-    span = (min(r["start"] for r in recs), max(r["end"] for r in recs)) if recs else (0.0, 0.0)
+    # no record: no span (render says there are none and prints none)
+    span = (least((r["start"] for r in recs), what="make records: start"),
+            greatest((r["end"] for r in recs), what="make records: end")) if recs else None
     return [(k, v["n"], v["wall"], v["cpu"]) for k, v in rows], span
 
 
@@ -175,7 +179,7 @@ def main(argv=None):
     a = ap.parse_args(argv)
     try:
         t = collect()
-    except TableError as e:
+    except (TableError, WorstError) as e:
         print(f"stage table: {e}", file=sys.stderr)
         return 2
     print(render(t))

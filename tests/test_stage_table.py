@@ -38,6 +38,13 @@ def test_sums_and_order_either_way():
         rows, span = stage_table.make_rows(rs)
         assert rows[0][0].startswith("layout") and rows[1] == ("cell lvs", 2, 5.0, 4.0)
         assert span == (5.0, 14.0)
+    # the stage's own first start, whichever of its records comes first
+    late_first = [_rec("build/run/lvs/a.done", 12.0, 1.0, 1.0), _rec("build/run/lvs/b.done", 9.0, 1.0, 1.0),
+                  _rec("build/cells/.done", 10.0, 1.0, 1.0)]
+    for rs in (late_first, list(reversed(late_first))):
+        rows, span = stage_table.make_rows(rs)
+        assert rows[0][0] == "cell lvs" and span == (9.0, 13.0)
+    assert stage_table.make_rows([]) == ([], None)
 
 
 def test_garbled_record_stops(tmp_path, monkeypatch):
