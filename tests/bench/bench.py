@@ -26,12 +26,15 @@ import pathlib
 import re
 import shutil
 import subprocess
+import sys
 import itertools
 
 import liberty as L
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 BUILD = ROOT / "build"
+sys.path.insert(0, str(ROOT / "flow"))
+from worst import least  # noqa: E402  (tests/test_bench_worst.py: both orders)
 
 # The hold time of each input state, W = full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load: the
 # internal-energy window of the Liberty header (its definition, see the docstring), long enough for the
@@ -43,6 +46,11 @@ _WINDOW_RE = re.compile(r"W = full ramp \+ ([0-9.eE+-]+) ns \+ ([0-9.eE+-]+) ns/
 
 class BenchError(Exception):
     pass
+
+
+def rail_distance(v, vdd):
+    """Distance of v from the nearer rail (V): an output settled at a rail is within 1 % of VDD of it."""
+    return least((abs(v), abs(v - vdd)), what="distance from the rails")
 
 
 def models_lib():
@@ -245,7 +253,7 @@ def _edges(vals, tag, f1, load, vdd, what):
     tol = 0.01 * vdd
     # settled at the rails before each edge?
     for yv in (y0, y1, y2):
-        if min(abs(yv), abs(yv - vdd)) > tol:
+        if rail_distance(yv, vdd) > tol:
             raise BenchError(f"bench {what}: output not settled ({yv} V) at the end of a hold")
     sense = "negative_unate" if (y0 > vdd / 2 and y1 < vdd / 2) else (
         "positive_unate" if (y0 < vdd / 2 and y1 > vdd / 2) else "non_unate")

@@ -2,10 +2,15 @@
 bench) and Verilog specify vs Liberty. Each returns a list of failure strings (empty = pass); the tests and
 the damage / edge cases call these same functions."""
 import itertools
+import pathlib
 import re
 import statistics
+import sys
 
 import liberty as L
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "flow"))
+from worst import greatest, least  # noqa: E402  (every worst-of here; tests/test_bench_worst.py: both orders)
 
 TIME_TABLES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
 POWER_TABLES = ("rise_power", "fall_power")
@@ -13,7 +18,7 @@ POWER_TABLES = ("rise_power", "fall_power")
 
 def tolerance(ref, rel, abs_=0.0):
     """The allowed difference: rel of the reference or abs_, whichever is larger."""
-    return max(rel * abs(ref), abs_)
+    return greatest((rel * abs(ref), abs_), what="tolerance")
 
 
 def within(ref, val, rel, abs_=0.0):
@@ -162,7 +167,7 @@ def worst_ratio(lib_path, name, r, tol):
     """The largest |Liberty - bench| / tolerance over the table entries the bench measured (inf for an arc the
     Liberty lacks); tol = the spec's [tolerances]."""
     cg = L.cell(L.read(lib_path), name)
-    w = 0.0
+    ratios = []
     for key, pts in r["arcs"].items():
         og = cg.group("pin", key[1])
         when = key[2] if len(key) > 2 else None
@@ -173,8 +178,8 @@ def worst_ratio(lib_path, name, r, tol):
                            [(k, ip, 0.0) for k in POWER_TABLES]:
             tab = g.group(kind).table()
             for (i, j), m in pts.items():
-                w = max(w, abs(tab[i][j] - m[kind]) / tolerance(m[kind], tol["resim_rel"], ab))
-    return w
+                ratios.append(abs(tab[i][j] - m[kind]) / tolerance(m[kind], tol["resim_rel"], ab))
+    return greatest(ratios, what=f"{name}: |Liberty - bench| / tolerance (no table entry measured)")
 
 
 def sensitising(function, inputs, pin):
@@ -292,7 +297,7 @@ def spec_check(lib_path, spec, corner, cells):
     c = spec["corners"][corner]
 
     def eq(what, got, want):
-        ok = (got is not None) and (abs(float(got) - float(want)) <= 1e-9 * max(1.0, abs(float(want)))
+        ok = (got is not None) and (abs(float(got) - float(want)) <= 1e-9 * greatest((1.0, abs(float(want))), what=what)
                                     if _num(got) is not None and _num(want) is not None else str(got) == str(want))
         if not ok:
             fails.append(f"{lib_path}: {what} = {got!r}, spec {want!r}")
@@ -373,7 +378,7 @@ def transition_crossing(lib, pin_group, max_tr):
     """The smallest load at which any rise/fall_transition row (input transition <= max_tr) of the pin's arcs
     reaches max_tr, linear in load between the two table loads around it; None if no row reaches it;
     0.0 if a row is there already at its smallest load."""
-    best = None
+    loads = []
     for t in pin_group.groups("timing"):
         for k in ("rise_transition", "fall_transition"):
             tab = t.group(k)
@@ -383,10 +388,10 @@ def transition_crossing(lib, pin_group, max_tr):
                     continue
                 for j, v in enumerate(row):
                     if v >= max_tr:
-                        c = 0.0 if j == 0 else i2[j - 1] + (max_tr - row[j - 1]) / (v - row[j - 1]) * (i2[j] - i2[j - 1])
-                        best = c if best is None else min(best, c)
+                        loads.append(0.0 if j == 0 else
+                                     i2[j - 1] + (max_tr - row[j - 1]) / (v - row[j - 1]) * (i2[j] - i2[j - 1]))
                         break
-    return best
+    return least(loads, what="transition crossing") if loads else None
 
 
 def maxcap_pin_check(lib, pin_group, where, ceiling, max_tr):
@@ -409,7 +414,7 @@ def maxcap_pin_check(lib, pin_group, where, ceiling, max_tr):
                         fails.append(f"{where} {t.attr('related_pin')} {k}[{a}][{b}] = {v:g} ns at {slew:g} ns, "
                                      f"{load:g} pF (within max_capacitance {mc:g}) exceeds max_transition {max_tr:g}")
     c = transition_crossing(lib, pin_group, max_tr)
-    want = ceiling if c is None else min(ceiling, c)
+    want = ceiling if c is None else least((ceiling, c), what=f"{where}: max_capacitance")
     if not (want * (1 - MAXCAP_REL) <= mc <= want * (1 + 1e-9)):
         fails.append(f"{where}: max_capacitance {mc:g}, expected {want:g} (ceiling {ceiling:g}, transition reaches "
                      f"{max_tr:g} ns at {'no load in the table' if c is None else f'{c:g} pF'})")
@@ -617,7 +622,7 @@ def seq_worst_ratio(lib_path, name, r, rel, abs_ns, con_abs_ns):
     cg = L.read(lib_path).group("cell", name)
     if cg is None:
         return float("inf")
-    w = 0.0
+    ratios = []
     og = cg.group("pin", r["output"])
     items = [(_timing_by_type(og, a["related"], a["type"]), k, a["at"], a[k], abs_ns)
              for a in r["arcs"] for k in SEQ_ARC_TABLES[a["type"]]]
@@ -627,10 +632,10 @@ def seq_worst_ratio(lib_path, name, r, rel, abs_ns, con_abs_ns):
         t = g.group(k) if g is not None else None
         if t is None:
             return float("inf")
-        w = max(w, abs(_entry(t.table(), at) - ref) / tolerance(ref, rel, ab))
+        ratios.append(abs(_entry(t.table(), at) - ref) / tolerance(ref, rel, ab))
     for m in r["mpw"]:
         v = _num(cg.group("pin", m["pin"]).attr(m["attr"])) if cg.group("pin", m["pin"]) else None
         if v is None:
             return float("inf")
-        w = max(w, abs(v - m["value"]) / tolerance(m["value"], rel, con_abs_ns))
-    return w
+        ratios.append(abs(v - m["value"]) / tolerance(m["value"], rel, con_abs_ns))
+    return greatest(ratios, what=f"{name}: |Liberty - bench| / tolerance (no entry measured)")

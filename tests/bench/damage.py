@@ -2,11 +2,15 @@
 of entry the way a wrong characteriser would. Used by tests/test_liberty_cases.py (the committed Liberty) and
 tests/test_bench_pass.py (the pass-input fixture)."""
 import pathlib
+import sys
 
 import bench
 import checks
 import liberty as L
 import passin
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "flow"))
+from worst import greatest, least  # noqa: E402  (every worst-of here; damaged copies)
 
 
 def arc_group(lib, case, kind):
@@ -83,7 +87,7 @@ def damage(case, lib_path, gmin, workdir, netlist_kind=None):
         for k, v in (("rise_capacitance", cr), ("fall_capacitance", cf), ("capacitance", 0.5 * (cr + cf))):
             pg.set_attr(k, L.fmt(v))
     elif op == "leak_min":
-        cg.set_attr("cell_leakage_power", L.fmt(min(float(g.attr("value")) for g in cg.groups("leakage_power"))))
+        cg.set_attr("cell_leakage_power", L.fmt(least((float(g.attr("value")) for g in cg.groups("leakage_power")), what="leakage")))
     else:
         raise ValueError(op)
     return lib
@@ -150,10 +154,10 @@ def seq_damage(case, lib_path, name, r, other_lib_path=None):
         pg.set_attr(case["attr"], L.fmt(float(pg.attr(case["attr"])) * case["factor"]))
     elif op == "mpw_least":
         m, = [m for m in r["mpw"] if (m["pin"], m["attr"]) == (case["pin"], case["attr"])]
-        cg.group("pin", case["pin"]).set_attr(case["attr"], L.fmt(min(s["value"] for s in m["states"].values())))
+        cg.group("pin", case["pin"]).set_attr(case["attr"], L.fmt(least((s["value"] for s in m["states"].values()), what="pulse width")))
     elif op == "clear_best":
         trials = r["clear_side"]["trials"]
-        best = min(trials.values())
+        best = least(trials.values(), what="clear side states")
         related = next(a["related"] for a in r["arcs"] if a["type"] == "clear")
         t = _seq_group(cg, {"id": case["id"], "pin": r["output"], "related": related, "type": "clear"}).group(
             "cell_fall")

@@ -32,10 +32,14 @@ import os
 import pathlib
 import re
 import subprocess
+import sys
 import tomllib
 
 import bench as B
 import liberty as L
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "flow"))
+from worst import greatest, least  # noqa: E402  (every worst-of here; tests/test_bench_worst.py: both orders)
 
 ROOT = B.ROOT
 BUILD = B.BUILD
@@ -133,6 +137,11 @@ def driver(kind, rc):
 
 
 # ------------------------------------------------------------------------------------------------ ngspice session
+def larger_pair(a, b, what):
+    """Entry by entry the larger of two (rise, fall) figures; a is None before the first one."""
+    return list(b) if a is None else [greatest((x, y), what=what) for x, y in zip(a, b)]
+
+
 class Pipe:
     """One ngspice process in pipe mode: the deck is loaded once, commands are sent and answered in turn. A
     transcript goes to `log`."""
@@ -359,7 +368,8 @@ class PassBench:
         """The pin transition a row runs at: index_1, or the driver's floor where that is slower (per edge: the
         faster of the two sets the step ceiling)."""
         f = self.floors[key]
-        return min(max(T, f[0]), max(T, f[1]))
+        return least((greatest((T, f[0]), what="rise floor"), greatest((T, f[1]), what="fall floor")),
+                     what="row transition")
 
     # -- the ramp search
     def search(self, pin, side, out, rows):
@@ -478,7 +488,7 @@ class PassBench:
         y0, y1, y2 = v[f"{tag}_y0"], v[f"{tag}_y1"], v[f"{tag}_y2"]
         vdd = self.vdd
         for yv in (y0, y1, y2):
-            if min(abs(yv), abs(yv - vdd)) > 0.01 * vdd:
+            if B.rail_distance(yv, vdd) > 0.01 * vdd:
                 raise B.BenchError(f"{self.name} {self.corner} {tag}: output not settled ({yv} V) at the end of a hold")
         sense = "negative_unate" if (y0 > vdd / 2 and y1 < vdd / 2) else (
             "positive_unate" if (y0 < vdd / 2 and y1 > vdd / 2) else "non_unate")
@@ -591,14 +601,11 @@ class PassBench:
                     res["arcs"][key][pt]["pin_fall_transition" if p["fall"][1] else "pin_rise_transition"] = e_f * 1e9
                 if pin in cap_at and pt == cap_at[pin]:
                     for r in run.values():
-                        q = qmax.setdefault(pin, [None, None])
-                        for e in (0, 1):
-                            q[e] = r["q"][e] if q[e] is None else max(q[e], r["q"][e])
+                        qmax[pin] = larger_pair(qmax.get(pin), r["q"], f"{pin}: charge per edge")
             for sw, (s, f1) in states.items():
                 k2 = (pin, sw, o)
                 if k2 in self.floors:
-                    fl = res["floors"].setdefault(pin, [0.0, 0.0])
-                    res["floors"][pin] = [max(fl[0], self.floors[k2][0]), max(fl[1], self.floors[k2][1])]
+                    res["floors"][pin] = larger_pair(res["floors"].get(pin), self.floors[k2], f"{pin}: floor")
                     res["ramps"][k2] = dict(self.ramps[k2])
         for pin, q in qmax.items():
             res["caps"][pin] = {cap_at[pin]: tuple(q)}

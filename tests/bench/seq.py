@@ -45,6 +45,7 @@ import time
 import bench as B
 import liberty as L
 import passin
+from worst import greatest  # noqa: E402  (on the path passin sets; tests/test_bench_worst.py)
 
 ROOT = B.ROOT
 BUILD = B.BUILD
@@ -101,11 +102,7 @@ def spots1(n):
 
 def largest(values):
     """(key, value) of the largest value of a {key: value} dict; the first in order on a tie."""
-    best = None
-    for k, v in values.items():
-        if best is None or v > best[1]:
-            best = (k, v)
-    return best
+    return greatest(values.items(), key=lambda kv: kv[1], what="largest")
 
 
 def sequential_intent(short):
@@ -692,7 +689,8 @@ class SeqBench:
             m = self.clk_q(self.idx1[i], self.idx2[j])
             arcs.append(dict(related=self.clk, type="rising_edge", at=[i, j], **m))
             if (i, j) == mid:
-                caps_clk = (max(m["q_clk_rise"]), max(m["q_clk_fall"]))
+                caps_clk = (greatest(m["q_clk_rise"], what="CLK charge, rise"),
+                            greatest(m["q_clk_fall"], what="CLK charge, fall"))
         # RESET_B->Q: every side state at the middle point, the largest delay chosen
         trials = {}
         for c, d in itertools.product([0, 1], [0, 1]):
@@ -729,9 +727,10 @@ class SeqBench:
         # (the clock's Q-switching and Q-steady edges, the clear's side states, the data pin's edges)
         for st in [self.when_state(w) for p, w, _, _ in self.pin_power_groups() if p == self.clk]:
             e = pin_run(self.clk, st, *cap_at)
-            caps_clk = (max(caps_clk[0], e["q_rise"]), max(caps_clk[1], e["q_fall"]))
+            caps_clk = tuple(passin.larger_pair(caps_clk, (e["q_rise"], e["q_fall"]), "CLK charge"))
         dc = pin_run(self.d, None, *cap_at)
-        caps_rst = (max(v[1]["q_rise"] for v in trials.values()), max(v[1]["q_fall"] for v in trials.values()))
+        caps_rst = (greatest((v[1]["q_rise"] for v in trials.values()), what="clear charge, rise"),
+                    greatest((v[1]["q_fall"] for v in trials.values()), what="clear charge, fall"))
         res["caps"] = {self.clk: list(caps_clk), self.d: [dc["q_rise"], dc["q_fall"]], self.rst: list(caps_rst)}
         res["cap_at"] = list(cap_at)
         # constraints

@@ -15,6 +15,7 @@ import liberty as L
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "flow"))
 import libcorners  # noqa: E402  (the one rule of the Liberty corners)
+from worst import least  # noqa: E402  (tests/test_bench_worst.py: both orders)
 SPEC_PATH = pathlib.Path(os.environ.get("GUARDCELL_SPEC", ROOT.parent / "shared" / "spec" / "signoff.toml"))
 LIB_DIR = ROOT / "lib"
 REGEN_DIR = ROOT / "build" / "lib"
@@ -84,7 +85,7 @@ def timing_corner():
     """The tt process corner at the lowest temperature (the char report's corner)."""
     cs = [(v["temperature_c"], k) for k, v in spec()["corners"].items()
           if v["process"] == "tt" and ({"timing", "leakage"} & set(v["use"]))]
-    return min(cs)[1]
+    return least(cs, what="tt corners for timing or leakage")[1]
 
 
 def leakage_corners():
