@@ -852,3 +852,25 @@ def test_judge_flop_one_item_past_its_limit(key, corner, side):
     bad = [r["id"] for r in rows if not r["met"]]
     want = "twin.x.sites" if key == "sites" else f"twin.x.{key.removesuffix('_ns')}.{corner}"
     assert bad == ([want] if side > 0 else []), bad
+
+
+def test_sequence_bench_stops_on_a_pin_without_crossing(spec, tmp_path, monkeypatch):
+    """Fail closed: a waveform where a DUT pin that should move never crosses VDD/2 (its driver dead) stops the
+    sequence bench naming the pin and the transition; it is never measured from the other pins' crossings. The
+    transient is a stand-in file (no simulation): every vector flat at 0 V."""
+    c = signoff.load_cell("cplxor2_1")
+    net = tmp_path / "x.spice"
+    net.write_text(".subckt x " + " ".join(c["inputs"] + ["VGND", "VNB", "VPB", "VPWR"] + c["outputs"]) + "\n.ends\n")
+    dut = twins.Dut(net, "x", c)
+
+    def flat(run, name, text, tags):
+        line = next(l for l in text.splitlines() if l.startswith("wrdata "))
+        vecs = line.split()[2:]
+        tend = float(re.search(r"^tran \S+ ([\d.]+)n", text, re.M).group(1))
+        rows = [f"{t * 1e-9:.6e} " + " ".join("0" for _ in vecs) for t in (0.0, tend / 2, tend)]
+        (run / line.split()[1]).write_text("time " + " ".join(vecs) + "\n" + "\n".join(rows) + "\n")
+        return {}
+    monkeypatch.setattr(twins, "run_ngspice", flat)
+    b = dict(TWINS["bench"], corners=TWINS["bench"]["corners"][:1])
+    with pytest.raises(twins.TwinError, match=r"pin\(s\) [AB]+ do not cross VDD/2 in 00 -> "):
+        twins.measure_sequence([dut], spec, b, tmp_path / "run", "x")
