@@ -1358,6 +1358,18 @@ def reproduce(kit_cell, kit_fig, t):
     return out
 
 
+def reproduce_misses(kit_cell, got, tol):
+    """The figures of reproduce() (kit_cell's) off their reference by more than tol (reference_rel) either way, and
+    a slower edge that is not the reference's: one line each; [] when the bench reproduces every one."""
+    out = []
+    for fig, (m, v, rel) in got.items():
+        if rel is None and m != v:
+            out.append(f"{kit_cell} {fig}: bench {m}, reference {v}")
+        elif rel is not None and abs(rel) > tol:
+            out.append(f"{kit_cell} {fig}: bench {m:.4f}, reference {v} ({rel * 100:+.1f} %)")
+    return out
+
+
 def reference_cells(t):
     """{kit cell: its reference figures} from twins.toml [reference.<kit cell>]."""
     return {k: v for k, v in (t.get("reference") or {}).items() if isinstance(v, dict)}

@@ -98,11 +98,10 @@ def test_bench_reproduces_the_kit_reference_figures(kit_cell):
     reps = [twin_report(c) for c in LOGIC_CELLS]
     kit = next((twins.report_kits(r)[kit_cell] for r in reps if kit_cell in twins.report_kits(r)), None)
     assert kit, f"no logic cell has {kit_cell} as twin"
-    for fig, (m, v, rel) in twins.reproduce(kit_cell, kit, TWINS).items():
-        if rel is None:
-            assert m == v, (fig, m, v)
-        else:
-            assert abs(rel) <= tol, f"{kit_cell} {fig}: bench {m:.4f}, reference {v} ({rel * 100:+.1f} %)"
+    got = twins.reproduce(kit_cell, kit, TWINS)
+    assert got, f"{kit_cell}: no reference figure compared"
+    misses = twins.reproduce_misses(kit_cell, got, tol)
+    assert not misses, "\n".join(misses)
 
 
 def test_judge_at_the_limit():
@@ -874,3 +873,46 @@ def test_sequence_bench_stops_on_a_pin_without_crossing(spec, tmp_path, monkeypa
     b = dict(TWINS["bench"], corners=TWINS["bench"]["corners"][:1])
     with pytest.raises(twins.TwinError, match=r"pin\(s\) [AB]+ do not cross VDD/2 in 00 -> "):
         twins.measure_sequence([dut], spec, b, tmp_path / "run", "x")
+
+
+# the reproduction of the kit's reference figures (twins.toml [reference], within reference_rel either way): one
+# figure of one kit cell just past on one side, every other just inside on alternating sides
+REF_FIGS = {"delay_ns": "worst_delay_ns", "transition_ns": "worst_transition_ns", "energy_pj": "energy_pj"}
+REF_PLANTS = [(kc, fig, cn) for kc, ref in twins.reference_cells(TWINS).items() for fig in REF_FIGS
+              for cn in (ref.get(fig) or {})]
+
+
+def kit_at_reference(kc, plant=None, times=1.01, side=1):
+    """Figures of kit cell kc at its reference values moved by 0.99 x reference_rel, sides alternating; plant = (figure,
+    corner): that one moved `times` x reference_rel on `side`. Every bench corner has every figure (the ones with no
+    reference at 1.0) and the reference's slower edge."""
+    tol = TWINS["reference"]["reference_rel"]
+    ref = twins.reference_cells(TWINS)[kc]
+    timing = {cn: {k: 1.0 for k in REF_FIGS.values()} | {"worst_edge": ref.get("slow_edge", "rise")}
+              for cn in TWINS["bench"]["corners"]}
+    k = 0
+    for fig, key in REF_FIGS.items():
+        for cn, v in (ref.get(fig) or {}).items():
+            d = times * side if plant == (fig, cn) else 0.99 * (-1) ** k
+            timing[cn][key] = v * (1 + d * tol)
+            k += 1
+    return {"timing": timing}
+
+
+@pytest.mark.parametrize("kit_cell, fig, corner", REF_PLANTS)
+@pytest.mark.parametrize("side", [1, -1])
+@pytest.mark.parametrize("times", [1.01, 0.99])
+def test_reproduction_one_figure_past(kit_cell, fig, corner, side, times):
+    """One reference figure of one kit cell at one corner 1.01 x reference_rel off (above, and below), the rest 0.99
+    x inside: that figure alone is reported; 0.99 x: none. A slower edge other than the reference's is a miss."""
+    got = twins.reproduce(kit_cell, kit_at_reference(kit_cell, (fig, corner), times, side), TWINS)
+    misses = twins.reproduce_misses(kit_cell, got, TWINS["reference"]["reference_rel"])
+    want = f"{fig.split('_')[0]}.{corner}"
+    assert [m.split(":")[0] for m in misses] == ([f"{kit_cell} {want}"] if times > 1 else []), misses
+    ref = twins.reference_cells(TWINS)[kit_cell]
+    if "slow_edge" in ref:
+        other = kit_at_reference(kit_cell)
+        other["timing"][TWINS["bench"]["corners"][-1]]["worst_edge"] = "fall" if ref["slow_edge"] == "rise" else "rise"
+        misses = twins.reproduce_misses(kit_cell, twins.reproduce(kit_cell, other, TWINS), 1.0)
+        assert misses == [f"{kit_cell} slow_edge.{TWINS['bench']['corners'][-1]}: bench "
+                          f"{other['timing'][TWINS['bench']['corners'][-1]]['worst_edge']}, reference {ref['slow_edge']}"]
