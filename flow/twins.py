@@ -1025,17 +1025,10 @@ def flop_search(dut, f, cv, fc, models_path, run, kind, v=1, clk_level=0):
         raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: Q does not switch at ample margin (x = {m} ns)")
     if stay and ref["max_dev"] > fc["rail_frac"] * cv["vdd_v"]:
         raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: Q leaves its rail at ample margin (x = {m} ns)")
-    lim = None if stay else ref["delay_ns"] * fc["slower"]
-    band = fc["rail_frac"] * cv["vdd_v"]
     want = cv["vdd_v"] if flop_scenario(kind, m, f, fc, v, clk_level)[2] else 0.0
-    keep = kind in ("hold", "mpw_high", "mpw_low", "mpw_reset_low")
 
     def ok(r):
-        if stay:
-            return r["pass"]
-        if r["delay_ns"] is None or r["delay_ns"] > lim or abs(r["final_v"] - want) > band:
-            return False
-        return not keep or r["max_dev"] <= fc["rail_frac"] * cv["vdd_v"]
+        return trial_ok(r, kind, ref, want, fc, cv["vdd_v"])
 
     if not ok(ref):
         raise TwinError(f"{dut.subckt} {cv['process']}: {tag}: the reference trial does not pass its own rule")
@@ -1052,6 +1045,19 @@ def flop_search(dut, f, cv, fc, models_path, run, kind, v=1, clk_level=0):
             bad = mid
     return {"value_ns": good, "failing_ns": bad, "reference_delay_ns": None if stay else ref["delay_ns"],
             "trials": len(trials)}
+
+
+def trial_ok(r, kind, ref, want, fc, vdd):
+    """Whether a trial does what the reference trial (ample margin) does, the search's criterion: removal: Q never
+    left its rail by more than rail_frac x VDD (trial_result's verdict); else Q switched, its delay no more than
+    `slower` x the reference's (a relative term), its final value within rail_frac x VDD of `want` (an absolute
+    term), and for hold and the pulses Q stayed within rail_frac x VDD once it got there (absolute)."""
+    if kind == "removal":
+        return r["pass"]
+    band = fc["rail_frac"] * vdd
+    if r["delay_ns"] is None or r["delay_ns"] > ref["delay_ns"] * fc["slower"] or abs(r["final_v"] - want) > band:
+        return False
+    return kind not in ("hold", "mpw_high", "mpw_low", "mpw_reset_low") or r["max_dev"] <= band
 
 
 def flop_figures(s):

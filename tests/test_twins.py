@@ -916,3 +916,37 @@ def test_reproduction_one_figure_past(kit_cell, fig, corner, side, times):
         misses = twins.reproduce_misses(kit_cell, twins.reproduce(kit_cell, other, TWINS), 1.0)
         assert misses == [f"{kit_cell} slow_edge.{TWINS['bench']['corners'][-1]}: bench "
                           f"{other['timing'][TWINS['bench']['corners'][-1]]['worst_edge']}, reference {ref['slow_edge']}"]
+
+
+# the flop search's criterion on one trial (trial_ok), each term apart: the delay against slower x the reference's
+# (relative), the final value and the stay-put distance against rail_frac x VDD (absolute), just past and just inside
+@pytest.mark.parametrize("kind", ["setup", "hold", "recovery", "mpw_high", "mpw_low", "mpw_reset_low"])
+@pytest.mark.parametrize("term", ["delay", "final_v", "max_dev"])
+@pytest.mark.parametrize("times", [1.01, 0.99])
+def test_flop_trial_criterion_each_term(kind, term, times, spec):
+    fc = twins.flop_conditions(spec, TWINS)
+    vdd = spec["corners"]["tt_025C_3v30"]["vdd_v"]
+    band = fc["rail_frac"] * vdd
+    ref = {"delay_ns": 0.5}
+    r = {"delay_ns": 0.5 * fc["slower"] * 0.99, "final_v": vdd - 0.99 * band, "max_dev": 0.99 * band}
+    if term == "delay":
+        r["delay_ns"] = 0.5 * fc["slower"] * times
+    elif term == "final_v":
+        r["final_v"] = vdd - times * band
+    else:
+        r["max_dev"] = times * band
+    keeps = kind in ("hold", "mpw_high", "mpw_low", "mpw_reset_low")
+    want = times < 1 or (term == "max_dev" and not keeps)   # setup and recovery do not judge the stay-put distance
+    assert twins.trial_ok(r, kind, ref, vdd, fc, vdd) is want, (kind, term, times, r)
+    # Q that never switched fails whatever the rest
+    assert twins.trial_ok(dict(r, delay_ns=None), kind, ref, vdd, fc, vdd) is False
+
+
+@pytest.mark.parametrize("times", [1.01, 0.99])
+def test_flop_trial_criterion_removal(times, spec):
+    """Removal (Q must stay at 0): trial_result's verdict on the largest distance from the rail, against rail_frac."""
+    fc = twins.flop_conditions(spec, TWINS)
+    vdd = 3.3
+    t, y = stay_trace([0.1 * fc["rail_frac"], times * fc["rail_frac"]], vdd)
+    r = twins.trial_result(t, y, 0.1, 2.0 + fc["transition_ns"] / 0.6, 0, "stay", vdd, fc, 10.0, "x")
+    assert twins.trial_ok(r, "removal", None, 0.0, fc, vdd) is (times < 1)
