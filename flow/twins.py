@@ -1628,15 +1628,24 @@ def write_doc(spec, t, path=DOC):
             continue
         o, k = r["ours"], r["kit"]
         named = set(r["targets_named"])
+        # the report's own verdict rows (judge), never judged again here
+        verdict = {t["id"]: t["met"] for t in r["targets"]}
+
+        def met_of(tid, tgt):
+            if tgt not in named:
+                return "(not a target)"
+            if tid not in verdict:
+                raise TwinError(f"{REPORTS / (r['cell'] + '.json')}: target {tgt} named but no row {tid}")
+            return "yes" if verdict[tid] else "NO"
         L.append(f"| {r['cell']} | {r['twin']} | width (sites) | {o['sites']} | {k['sites']} | "
-                 f"{('yes' if o['sites'] <= k['sites'] else 'NO') if 'sites' in named else '(not a target)'} |")
+                 f"{met_of('twin.' + r['cell'] + '.sites', 'sites')} |")
         for cn in b["corners"]:
             ot, kt = o["timing"][cn], k["timing"][cn]
             for key, what, nd in (("worst_delay_ns", "worst delay (ns)", 3), ("energy_pj", "energy (pJ)", 3)):
                 tgt = "delay" if key.startswith("worst") else "energy"
                 extra = (f" {ot['worst_pin']} {ot['worst_edge']} / {kt['worst_pin']} {kt['worst_edge']}"
                          if tgt == "delay" else "")
-                met = ("yes" if ot[key] <= kt[key] else "NO") if tgt in named else "(not a target)"
+                met = met_of(f"twin.{r['cell']}.{tgt}.{cn}", tgt)
                 L.append(f"| {r['cell']} | {r['twin']} | {what} {cn}{extra} | {fnum(ot[key], nd)} | "
                          f"{fnum(kt[key], nd)} | {met} |")
     L.append("")

@@ -950,3 +950,28 @@ def test_flop_trial_criterion_removal(times, spec):
     t, y = stay_trace([0.1 * fc["rail_frac"], times * fc["rail_frac"]], vdd)
     r = twins.trial_result(t, y, 0.1, 2.0 + fc["transition_ns"] / 0.6, 0, "stay", vdd, fc, 10.0, "x")
     assert twins.trial_ok(r, "removal", None, 0.0, fc, vdd) is (times < 1)
+
+
+def test_doc_shows_the_reports_verdict(spec, tmp_path, monkeypatch):
+    """docs/twins.md shows each target's verdict as the report's row gives it (judge, with its limit), never a verdict
+    of its own: a row turned to not met reads NO although ours is below the kit's figure; a named target without its
+    row stops the doc naming it."""
+    import shutil
+    for p in (BUILD / "reports" / "twin").glob("*.json"):
+        shutil.copy(p, tmp_path / p.name)
+    monkeypatch.setattr(twins, "REPORTS", tmp_path)
+    r = json.loads((tmp_path / "nor2_1.json").read_text())
+    cn = TWINS["bench"]["corners"][0]
+    tid = f"twin.nor2_1.delay.{cn}"
+    row = next(t for t in r["targets"] if t["id"] == tid)
+    assert row["met"] and row["ours"] <= row["kit"], row
+    row["met"] = False
+    (tmp_path / "nor2_1.json").write_text(json.dumps(r))
+    twins.write_doc(spec, TWINS, tmp_path / "twins.md")
+    line = next(l for l in (tmp_path / "twins.md").read_text().splitlines()
+                if l.startswith(f"| nor2_1 | {r['twin']} | worst delay (ns) {cn} "))
+    assert line.endswith("| NO |"), line
+    r["targets"] = [t for t in r["targets"] if t["id"] != tid]
+    (tmp_path / "nor2_1.json").write_text(json.dumps(r))
+    with pytest.raises(twins.TwinError, match=re.escape(f"no row {tid}")):
+        twins.write_doc(spec, TWINS, tmp_path / "twins.md")
