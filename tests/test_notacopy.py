@@ -12,7 +12,7 @@ import tomllib
 import klayout.db as db
 import pytest
 
-from conftest import CELLS, ROOT, report
+from conftest import BUILD, CELLS, ROOT, report
 
 sys.path.insert(0, str(ROOT / "flow" / "klayout"))
 sys.path.insert(0, str(ROOT / "tests" / "damage"))
@@ -51,6 +51,18 @@ def test_no_cell_equals_a_kit_cell(cell):
     f = r["figure"]
     assert f["kit_cells_compared"] >= 1 and f["overlays"] >= 1, f"{cell}: compared with no kit cell"
     assert f["least_xor_rel"] >= f["min_xor_rel"] == MIN_REL, r["detail"]
+
+
+def test_one_copy_among_our_cells(tmp_path):
+    """One item of many: our built inv_1 and nor2_1 beside a renamed kit nand2_1 in one run. The copy fails the run
+    and its report; the others are still compared and pass in the same run."""
+    ours = [BUILD / "cells" / c / f"guardcell__{c}.gds" for c in ("inv_1", "nor2_1")]
+    assert all(p.exists() for p in ours), "build the cells first (make notacopy)"
+    bad = kit_renamed.renamed(*kit_files("sky130_fd_sc_hvl__nand2_1"), "guardcell__nand2_1", tmp_path / "n.gds")
+    p = run_check([ours[0], bad, ours[1]], tmp_path)
+    assert p.returncode == 1, p.stdout + p.stderr
+    got = {c: rep_of(tmp_path, c)["pass"] for c in ("inv_1", "nand2_1", "nor2_1")}
+    assert got == {"inv_1": True, "nand2_1": False, "nor2_1": True}, got
 
 
 # -- must-fail copies -------------------------------------------------------------------------------------------------
@@ -187,10 +199,10 @@ def test_missing_kit_is_nokit(tmp_path, gone):
 
 
 GARBLE = {
-    "size_garbled": ("SIZE  1.440000 BY  4.070000 ;", "SIZE  1.440000 4.070000 ;", "MACRO sky130_fd_sc_hvl__inv_1: SIZE"),
+    "size_garbled": ("SIZE  1.440000 BY  4.070000 ;", "SIZE  1.440000 4.070000 ;", f"MACRO {INV}: SIZE garbled"),
     "size_missing": ("SIZE  1.440000 BY  4.070000 ;", "", "MACRO sky130_fd_sc_hvl__inv_1: no SIZE"),
     "origin_missing": ("ORIGIN  0.000000  0.000000 ;", "", "MACRO sky130_fd_sc_hvl__inv_1: no ORIGIN"),
-    "origin_garbled": ("ORIGIN  0.000000  0.000000 ;", "ORIGIN  0.0x0  0.000000 ;", "MACRO sky130_fd_sc_hvl__inv_1: ORIGIN"),
+    "origin_garbled": ("ORIGIN  0.000000  0.000000 ;", "ORIGIN  0.0x0  0.000000 ;", f"MACRO {INV}: ORIGIN garbled"),
     "size_twice": ("SIZE  1.440000 BY  4.070000 ;", "SIZE 1.44 BY 4.07 ;\n  SIZE 1.44 BY 4.07 ;",
                    "MACRO sky130_fd_sc_hvl__inv_1: SIZE given 2 times"),
     "no_end": ("END sky130_fd_sc_hvl__inv_1", "", "MACRO sky130_fd_sc_hvl__inv_1"),

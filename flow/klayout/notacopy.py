@@ -1,33 +1,36 @@
 """Not-a-copy check: no guardcell cell is a kit cell copied, renamed, padded, cropped or traced.
 
-The kit's cells are the MACROs of the kit's LEF files (--kit-lef; ../shared/kit-hvl/lef and the 1.8 V libraries'
-LEFs under $PDK_ROOT): each is sized by its SIZE and placed by its ORIGIN (box lower-left at -ORIGIN), and its GDS
-cell of the same name (--kit-gds) is taken in that box. The LEF is read strictly: a file that is missing or
-unreadable, a MACRO without exactly one well-formed ORIGIN and SIZE line, a MACRO without its END, a MACRO with no
-GDS cell and a kit GDS file that holds no MACRO's cell each stop the check naming the file and the key. A cell of ours is
-sized by its prBoundary (no prBoundary stops the check).
+The kit's cells are the MACROs of the kit's LEF files (--kit-lef: ../shared/kit-hvl/lef, the kit's 3.3 V library
+with its tech LEF, and the 1.8 V libraries' LEFs under $PDK_ROOT): each is sized by its SIZE and placed by its
+ORIGIN (box lower-left at -ORIGIN), and its GDS cell of the same name (--kit-gds) is taken in that box. The LEF is
+read strictly: a file that is missing or unreadable, a MACRO without exactly one well-formed ORIGIN and SIZE, a
+MACRO without its END, a MACRO with no GDS cell and a kit GDS file that holds no MACRO's cell each stop the check
+naming the file and the key. A cell of ours is sized by its prBoundary (none stops the check).
 
 What each cell of ours is compared with (at least one kit cell, or it fails):
-  same size     every kit cell whose LEF width and height equal our boundary's (to the nm), overlaid box on box;
-  same function the kit cells of the same function: the twin of the cell's folder in the twin map (--twins,
-                tests/cases/twins.toml: [twin.<folder>] kit = a kit cell or a list) and the kit cell of the same
-                name (sky130_fd_sc_hvl__fill_1 for fill_1). Of a different width, the narrower of the two is slid
-                over the wider at every site offset where it fits (the site: the kit macro's SITE, from the kit's
-                tech LEF) and at the right edge, and the XOR is taken over the box they share, so that a kit cell
-                copied and padded with sites, or cropped, lines up with its own shapes at one offset: our inv_1 and
-                the kit's inv_1 (same size); our dfrtp_1 at 24 sites slid inside the kit's at 32; our cplxor2_1 at
-                10 sites inside the kit's xor2_1 and xnor2_1 at 11. A counterpart of another row height is not
-                overlaid (the report lists it).
-  no counterpart a cell with no kit cell of its function (tap_2; the kit library here has no tap cell) is compared
-                with the kit cells of its size (tap_2 with the kit's fill_2 at 2 sites); one with neither fails.
-Only counterparts are slid: a kit cell that is rails alone (fill_1) would line up with any empty site of any
-cell. The 1.8 V libraries' cells (2.72 um rows) are kit cells too, compared where one has our size (a renamed
-copy of one); none has our row height, so none is slid.
-Each overlay takes the kit cell in its four mirror orientations in its own box and XORs, inside the box the two
-cells share, the layers of tech/notacopy.toml (their GDS numbers from tech/rules.toml). The figure is the summed
-XOR area over that box's area; the least of it over every overlay (flow/worst.py `least`) is judged: below
-tech/notacopy.toml's min_xor_rel the cell is a copy and fails. Writes one JSON report per cell of ours: the kit
-cells and overlays compared, the least XOR area and fraction and where it was found.
+  same size      every kit cell whose LEF width and height equal our boundary's (to the nm), box on box;
+  same function  its counterparts: the twin of its folder in the twin map (--twins, tests/cases/twins.toml:
+                 [twin.<folder>] kit = a kit cell or a list) and the kit cell of the same name (the kit's fill_1 for
+                 fill_1). Of another width, the narrower of the two is slid over the wider at every site offset
+                 where it fits (the site: the kit macro's SITE in the kit's tech LEF) and at the right edge, and the
+                 XOR is taken over the box the two share: our dfrtp_1 at 24 sites inside the kit's at 32 (9 offsets),
+                 our cplxor2_1 at 10 sites inside the kit's xor2_1 and xnor2_1 at 11 (2 offsets each). A
+                 counterpart of another row height is not overlaid (the report lists it);
+  same height    every other kit cell of our row height, slid the same way where the narrower of the two holds a
+                 device (poly over diff): a kit cell copied and padded with sites, under any name, lines up with its
+                 own shapes at one offset. A narrower cell with no device is the row's rails and taps alone and
+                 would line up with any empty site (the kit's fill_1 over a cell of ours, our tap_2 inside a kit
+                 cell), so it is compared box on box only.
+So tap_2, which has no counterpart in our row height (the kit's 3.3 V library here has no tap cell; the 1.8 V tap_2
+is 2.72 um tall), is compared with the kit's fill_2 (same size); fill_1 with the kit's fill_1; a cell with no kit cell of its size and none of its function or row fails. The
+1.8 V libraries' cells (2.72 um rows) are compared where one has our size (a renamed copy of one); none has our row
+height, so none is slid.
+
+Each overlay takes the kit cell in its four mirror orientations in its own box and XORs, inside the shared box, the
+layers of tech/notacopy.toml (their GDS numbers from tech/rules.toml). The figure is the XOR area summed over the
+layers, over that box's area (so it may pass 1); its least over every overlay (flow/worst.py `least`) is judged: below tech/notacopy.toml's min_xor_rel
+the cell is a copy and fails. One JSON report per cell of ours: the kit cells and overlays compared, the least XOR
+area and fraction, and the kit cell, orientation and offset where it was found.
 
 Exit status: 0 every cell passes, 1 a cell failed (a copy, or compared with no kit cell), 2 the check could not run
 (garbled input), 3 nokit (a kit GDS or LEF path missing or empty).
