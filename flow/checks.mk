@@ -13,6 +13,8 @@ CELL_GDS  := $(foreach c,$(CELLS),$(BUILD)/cells/$(c)/$(PREFIX)$(c).gds)
 NOTACOPY_DEPS := flow/klayout/notacopy.py flow/worst.py tech/notacopy.toml tech/rules.toml tests/cases/twins.toml \
                  $(wildcard $(KIT_HVL)/gds/*.gds $(KIT_HVL)/lef/*.lef $(KIT_HVL)/lef/*.tlef)
 
+# exit 0 (pass) and 1 (a cell failed, its report written: the tests judge it) mark the check done; 2 (could not
+# run) and 3 (nokit) stop make. With .ONESHELL the recipe is one script: the exit is tested, not left to the last line.
 # the stamp names the set of cells it checked, so that a build of more cells (a later CI stage) checks again
 NOTACOPY_DONE := $(BUILD)/reports/notacopy/.done-$(firstword $(shell echo $(CELLS) | md5sum))
 
@@ -20,7 +22,7 @@ NOTACOPY_DONE := $(BUILD)/reports/notacopy/.done-$(firstword $(shell echo $(CELL
 notacopy: $(NOTACOPY_DONE)
 $(NOTACOPY_DONE): $(CELL_GDS) $(NOTACOPY_DEPS)
 	$(PYTHON) flow/klayout/notacopy.py --ours $(CELL_GDS) --kit-gds $(KIT_GDS) --kit-lef $(KIT_LEF) \
-	  --twins tests/cases/twins.toml --reports $(BUILD)/reports/notacopy
-	touch $@
+	  --twins tests/cases/twins.toml --reports $(BUILD)/reports/notacopy; rc=$$?
+	if [ $$rc -ge 2 ]; then exit $$rc; fi; touch $@
 
 library: notacopy

@@ -184,7 +184,7 @@ def test_no_prboundary_cannot_run(tmp_path):
 
 @pytest.mark.parametrize("gone", ["gds", "lef", "gds_empty", "lef_empty"])
 def test_missing_kit_is_nokit(tmp_path, gone):
-    """A missing or empty kit GDS or LEF folder stops the check: nokit, exit 3, no report."""
+    """A missing or empty kit GDS or LEF folder stops the check: nokit, exit 3, no report left standing."""
     kit = tmp_path / "kit"
     shutil.copytree(KIT_HVL / "gds", kit / "gds")
     shutil.copytree(KIT_HVL / "lef", kit / "lef")
@@ -193,6 +193,8 @@ def test_missing_kit_is_nokit(tmp_path, gone):
     if gone.endswith("empty"):
         (kit / part).mkdir()
     bad = kit_renamed.renamed(*kit_files(INV), "guardcell__inv_1", tmp_path / "c.gds")
+    (tmp_path / "rep").mkdir()
+    (tmp_path / "rep" / "inv_1.json").write_text('{"pass": true}')  # a stale report must not stand
     p = run_check(bad, tmp_path, kit / "gds", kit / "lef")
     assert p.returncode == 3 and "nokit" in p.stderr, p.stdout + p.stderr
     assert not (tmp_path / "rep" / "inv_1.json").exists()

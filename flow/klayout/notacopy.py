@@ -30,7 +30,8 @@ Each overlay takes the kit cell in its four mirror orientations in its own box a
 layers of tech/notacopy.toml (their GDS numbers from tech/rules.toml). The figure is the XOR area summed over the
 layers, over that box's area (so it may pass 1); its least over every overlay (flow/worst.py `least`) is judged: below tech/notacopy.toml's min_xor_rel
 the cell is a copy and fails. One JSON report per cell of ours: the kit cells and overlays compared, the least XOR
-area and fraction, and the kit cell, orientation and offset where it was found.
+area and fraction, and the kit cell, orientation and offset where it was found (offset: the kit box's left edge
+from ours, um; negative where ours lies inside the kit cell).
 
 Exit status: 0 every cell passes, 1 a cell failed (a copy, or compared with no kit cell), 2 the check could not run
 (garbled input), 3 nokit (a kit GDS or LEF path missing or empty).
@@ -364,25 +365,27 @@ def judge(cell, overlays, min_rel, partners=(), other_height=()):
 
 
 def run(a):
-    _files(a.kit_gds, {".gds", ".gds2", ".gdsii"}, "GDS")  # nokit before anything else
-    _files(a.kit_lef, {".lef", ".tlef"}, "LEF")
-    layers, boundary, min_rel = load_data(a.data, a.rules)
     outdir = pathlib.Path(a.reports)
-    ours = []
+    ours, unreadable = [], []
     for o in a.ours:
         layout = db.Layout()
         try:
             layout.read(o)
         except RuntimeError as e:
-            raise CheckError(f"{o}: GDS of ours unreadable: {e}") from e
-        tops = [c for c in layout.top_cells() if not a.only or c.name in a.only or
-                c.name.split(PREFIX)[-1] in a.only]
-        ours += [(o, layout, c) for c in tops]
+            unreadable.append(f"{o}: {e}")
+            continue
+        ours += [(o, layout, c) for c in layout.top_cells() if not a.only or c.name in a.only or
+                 c.name.split(PREFIX)[-1] in a.only]
+    outdir.mkdir(parents=True, exist_ok=True)
+    for _, _, c in ours:  # a report from an earlier run never stands for this one, whatever stops this one
+        (outdir / f"{c.name.split(PREFIX)[-1]}.json").unlink(missing_ok=True)
+    _files(a.kit_gds, {".gds", ".gds2", ".gdsii"}, "GDS")  # nokit before anything else is judged
+    _files(a.kit_lef, {".lef", ".tlef"}, "LEF")
+    if unreadable:
+        raise CheckError("GDS of ours unreadable: " + "; ".join(unreadable))
     if not ours:
         raise CheckError("no cell of ours to check")
-    outdir.mkdir(parents=True, exist_ok=True)
-    for _, _, c in ours:  # a report from an earlier run never stands for this one
-        (outdir / f"{c.name.split(PREFIX)[-1]}.json").unlink(missing_ok=True)
+    layers, boundary, min_rel = load_data(a.data, a.rules)
     kit = load_kit(a.kit_gds, a.kit_lef)
     twins = load_twins(a.twins, kit)
     failed = 0
