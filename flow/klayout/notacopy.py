@@ -21,17 +21,17 @@ What each cell of ours is compared with (at least one kit cell, or it fails):
                  own shapes at one offset. A narrower cell with no device is the row's rails and taps alone and
                  would line up with any empty site (the kit's fill_1 over a cell of ours, our tap_2 inside a kit
                  cell), so it is compared box on box only.
-So tap_2, which has no counterpart in our row height (the kit's 3.3 V library here has no tap cell; the 1.8 V tap_2
-is 2.72 um tall), is compared with the kit's fill_2 (same size); fill_1 with the kit's fill_1; a cell with no kit cell of its size and none of its function or row fails. The
-1.8 V libraries' cells (2.72 um rows) are compared where one has our size (a renamed copy of one); none has our row
-height, so none is slid.
+So tap_2, which has no counterpart in our row height (the kit's 3.3 V library here has no tap cell; the 1.8 V
+tap_2 is 2.72 um tall), is compared with the kit's fill_2 (same size); fill_1 with the kit's fill_1; a cell with no
+kit cell of its size, function or row fails. The 1.8 V libraries' cells (2.72 um rows) are compared where one has
+our size (a renamed copy of one); none has our row height, so none is slid.
 
 Each overlay takes the kit cell in its four mirror orientations in its own box and XORs, inside the shared box, the
 layers of tech/notacopy.toml (their GDS numbers from tech/rules.toml). The figure is the XOR area summed over the
-layers, over that box's area (so it may pass 1); its least over every overlay (flow/worst.py `least`) is judged: below tech/notacopy.toml's min_xor_rel
-the cell is a copy and fails. One JSON report per cell of ours: the kit cells and overlays compared, the least XOR
-area and fraction, and the kit cell, orientation and offset where it was found (offset: the kit box's left edge
-from ours, um; negative where ours lies inside the kit cell).
+layers, over that box's area (so it may pass 1); its least over every overlay (flow/worst.py `least`) is judged:
+below tech/notacopy.toml's min_xor_rel the cell is a copy and fails. One JSON report per cell of ours: the kit
+cells and overlays compared, the least XOR area and fraction, and the kit cell, orientation and offset where it was
+found (offset: the kit box's left edge from ours, um; negative where ours lies inside the kit cell).
 
 Exit status: 0 every cell passes, 1 a cell failed (a copy, or compared with no kit cell), 2 the check could not run
 (garbled input), 3 nokit (a kit GDS or LEF path missing or empty).
