@@ -209,16 +209,19 @@ GARBLE = {
                    "MACRO sky130_fd_sc_hvl__inv_1: SIZE given 2 times"),
     "no_end": ("END sky130_fd_sc_hvl__inv_1", "", "MACRO sky130_fd_sc_hvl__inv_1"),
     "lef_removed": (None, None, "sky130_fd_sc_hvl__inv_1.gds"),
+    # the tech LEF: the site a cell is slid by
+    "tlef_removed": (None, None, "SITE 'unithv' not defined", "sky130_fd_sc_hvl.tlef"),
+    "tlef_site_garbled": ("SIZE 0.48 BY 4.07 ;", "SIZE 0.48 4.07 ;", "SITE unithv: SIZE", "sky130_fd_sc_hvl.tlef"),
 }
 
 
 @pytest.mark.parametrize("case", list(GARBLE))
 def test_garbled_lef_cannot_run(tmp_path, case):
     """A garbled or missing kit LEF stops the check (exit 2) naming the file and the key; no report is left."""
-    old, new, named = GARBLE[case]
+    old, new, named, *file = GARBLE[case]
     lef = tmp_path / "lef"
     shutil.copytree(KIT_HVL / "lef", lef)
-    f = lef / f"{INV}.lef"
+    f = lef / (file[0] if file else f"{INV}.lef")
     if old is None:
         f.unlink()
     else:
@@ -231,7 +234,7 @@ def test_garbled_lef_cannot_run(tmp_path, case):
     (tmp_path / "rep" / "nor2_1.json").write_text('{"pass": true}')  # a stale report must not stand
     p = run_check(good, tmp_path, kit_lef=lef)
     assert p.returncode == 2, p.stdout + p.stderr
-    assert named in p.stderr and (old is None or str(f) in p.stderr), p.stderr
+    assert named in p.stderr and (old is None or str(f) in p.stderr), p.stderr  # the key, and the file garbled
     assert not (tmp_path / "rep" / "nor2_1.json").exists()
 
 
