@@ -47,8 +47,13 @@ Per corner, for every output port and end edge (rise, fall):
           driver_input_transition, "table_min" = the spec's smallest input_transition index), for the reason
           flow/chains.py gives: a step is no edge ngspice can match.
   gate    per path, edge and corner (judge): STA with the spec's derate >= SPICE, and |STA without it / SPICE - 1|
-          <= [bench] tolerance_rel. Its must-fail cases are in tests/test_block_spice.py: copies of a report's rows
-          with damaged STA figures, judged by this unchanged judge.
+          <= [bench] tolerance_rel. A row without a figure fails both, with a detail naming it. The report's
+          worst_ratio is the STA/SPICE farthest from 1, min_derated_ratio the least derated one (flow/worst.py; a row
+          without a figure first: None). The step passes when every bench corner has a measured report whose every
+          row passes (summary). OpenSTA figures with an output, edge or number missing, a waveform missing or
+          unreadable, or a crash stop the step (exit 2), never a pass. Its must-fail cases are in
+          tests/test_block_spice.py: copies of a report's rows with damaged STA figures, and synthetic rows with one
+          path edge just past a gate, judged by this unchanged judge.
 
 Report: build/reports/blockspice/<block>_<corner>.json {"cell": block, "step": "blockspice", "corner", "status":
 "measured", "pass", "figure": {"worst_ratio", "min_derated_ratio", "paths", "misses"}, "rows": per path and end edge:
@@ -80,6 +85,7 @@ import blockflow  # noqa: E402  (blocks, block_info, Liberty reader, SDC parser)
 import chains  # noqa: E402  (driving cell, models, ngspice runner, crossings)
 import fullrail  # noqa: E402  (Liberty function compiler, full-rail check)
 import signoff  # noqa: E402  (spec, kit, Magic extraction)
+import worst  # noqa: E402  (the one worst-of)
 
 BENCH = ROOT / "tests" / "cases" / "block_spice.toml"
 REPORTS = BUILD / "reports" / "blockspice"
@@ -423,12 +429,58 @@ def run_sta(files, run, sp, tr, outputs):
     if p.returncode != 0 or errs or not fig.is_file():
         raise BlockSpiceError(f"sta on {files['info']['block']}: exit {p.returncode}; "
                               f"{'; '.join(errs[:3]) or 'no figures'} (log {rel(run / 'sta.log')})")
-    return json.loads(fig.read_text())
+    return read_sta_figures(fig, outputs)
+
+
+def _number(v):
+    return isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)
+
+
+def read_sta_figures(path, outputs):
+    """OpenSTA's figures (blockspice_sta.tcl's FIGURES), checked: the driver input transition, and one entry per
+    output and end edge with "path"; a path has its arrivals (derated, plain, under the SDC as read), its report
+    and its pins, each with pin, edge and arrivals. A missing or unreadable file, a missing or repeated entry, a
+    missing key or a figure that is no number stops the step (BlockSpiceError naming the file and the entry)."""
+    path = pathlib.Path(path)
+    where = f"OpenSTA figures {rel(path)}"
+    if not path.is_file():
+        raise BlockSpiceError(f"{where}: no such file")
+    try:
+        fig = json.loads(path.read_text())
+        paths = fig["paths"]
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise BlockSpiceError(f"{where}: unreadable ({type(e).__name__}: {e})") from None
+    if not _number(fig.get("driver_input_transition_ns")) or not isinstance(paths, list):
+        raise BlockSpiceError(f"{where}: no driver_input_transition_ns or no list of paths")
+    want = [(o, e) for o in outputs for e in ("rise", "fall")]
+    seen = set()
+    for p in paths:
+        k = (p.get("output"), p.get("edge")) if isinstance(p, dict) else None
+        if k not in want or k in seen:
+            raise BlockSpiceError(f"{where}: entry {k} is {'repeated' if k in seen else 'no output and end edge'}")
+        seen.add(k)
+        if not isinstance(p.get("path"), bool):
+            raise BlockSpiceError(f"{where}: {k[0]} {k[1]}: no 'path' true or false")
+        if not p["path"]:
+            continue
+        for key in ("arrival_derated_ns", "arrival_ns", "arrival_sdc_as_read_derated_ns"):
+            if not _number(p.get(key)):
+                raise BlockSpiceError(f"{where}: {k[0]} {k[1]}: '{key}' is missing or no number ({p.get(key)!r})")
+        if not isinstance(p.get("report"), str) or not isinstance(p.get("pins"), list) or len(p["pins"]) < 2:
+            raise BlockSpiceError(f"{where}: {k[0]} {k[1]}: no report or no pins")
+        for q in p["pins"]:
+            if not (isinstance(q, dict) and isinstance(q.get("pin"), str) and q.get("edge") in ("rise", "fall")
+                    and _number(q.get("arrival_ns")) and _number(q.get("arrival_derated_ns"))):
+                raise BlockSpiceError(f"{where}: {k[0]} {k[1]}: pin entry {q!r} without pin, edge and arrivals")
+    lost = [k for k in want if k not in seen]
+    if lost:
+        raise BlockSpiceError(f"{where}: no entry for {lost}")
+    return fig
 
 
 def spef_rc(spef_path, nets):
     """{net: (total R ohm, total C pF)} of the SPEF's *D_NET sections for the named nets (R x C bounds the wire's
-    own delay)."""
+    own delay). A *RES line or a total capacitance that is no number stops the step."""
     text = pathlib.Path(spef_path).read_text()
     names = dict(re.findall(r"^\*(\d+)\s+(\S+)$", text.split("*PORTS")[0].split("*D_NET")[0], re.M))
     out = {}
@@ -439,9 +491,19 @@ def spef_rc(spef_path, nets):
         if net not in nets:
             continue
         res = m.group(3).split("*RES")[1] if "*RES" in m.group(3) else ""
-        r = sum(float(l.split()[3]) for l in res.strip().splitlines() if len(l.split()) >= 4)
-        out[net] = (r, float(m.group(2)))
+        try:
+            r = sum(float(l.split()[3]) for l in res.strip().splitlines() if len(l.split()) >= 4)
+            out[net] = (r, float(m.group(2)))
+        except ValueError as e:
+            raise BlockSpiceError(f"{rel(spef_path)}: *D_NET {net}: unreadable ({e})") from None
     return out
+
+
+def max_net_rc(spef, nets):
+    """The largest R x C (ns) over a path's nets of spef_rc's table (ohm x pF = ps); None when no path net is in the
+    SPEF (recorded, not judged)."""
+    rcs = [spef[n][0] * spef[n][1] * 1e-3 for n in nets if n in spef]
+    return worst.greatest(rcs, what="largest net R x C of a path") if rcs else None
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -550,25 +612,28 @@ def spice_delay(path, corner, sp, cols, times, levels, netlist):
     th = sp["liberty"]["thresholds"]
     vdd = sp["corners"][corner]["vdd_v"]
     frac = sp["characterisation"]["full_rail_fraction"]
-    t = cols["time"]
-    t1, tend = (x * 1e-9 for x in times)
     start, sedge = path["nets"][0]
+    where = f"path {start} {sedge} -> {path['end']} {path['edge']} at {corner}"
+    t = chains.vector(cols, "time", where)
+    t1, tend = (x * 1e-9 for x in times)
     v0, v1 = levels
     for tq, lv in ((t1, v0), (tend, v1)):
         for n in [start] + netlist["outputs"]:
-            v = chains.at(t, cols[f"v({node(n)})"], tq * (1 - 1e-6))
+            v = chains.at(t, chains.vector(cols, f"v({node(n)})", where), tq * (1 - 1e-6))
             good, _ = fullrail.check(v, vdd, bool(lv[n]), frac)
             if not good:
                 raise BlockSpiceError(f"path to {path['end']} {path['edge']} at {corner}: net {n} is {v:.4f} V at "
                                       f"{tq * 1e9:.3f} ns, not within {frac} x VDD of its rail (window_ns too short?)")
     pct = th[f"input_threshold_pct_{sedge}"] / 100 * vdd
-    c0 = [c for c, e in chains.crossings(t, cols["v(drv0)"], pct) if t1 <= c and e == sedge]
-    ci = [c for c, e in chains.crossings(t, cols[f"v({node(start)})"], pct) if t1 <= c and e == sedge]
+    c0 = [c for c, e in chains.crossings(t, chains.vector(cols, "v(drv0)", where), pct) if t1 <= c and e == sedge]
+    ci = [c for c, e in chains.crossings(t, chains.vector(cols, f"v({node(start)})", where), pct)
+          if t1 <= c and e == sedge]
     if not c0 or not ci:
         raise BlockSpiceError(f"path to {path['end']} at {corner}: the driving cell's output does not {sedge}")
     oe = path["edge"]
     lvl = th[f"output_threshold_pct_{oe}"] / 100 * vdd
-    cx = [(c, e) for c, e in chains.crossings(t, cols[f"v({node(path['end'])})"], lvl) if t1 <= c]
+    cx = [(c, e) for c, e in chains.crossings(t, chains.vector(cols, f"v({node(path['end'])})", where), lvl)
+          if t1 <= c]
     if not cx or cx[-1][1] != oe:
         raise BlockSpiceError(f"path to {path['end']} at {corner}: the output does not {oe} after the start input's "
                               f"{sedge}")
@@ -600,16 +665,82 @@ def judge(sta_derated_ns, sta_ns, spice_ns, tol):
             "ratio": r}
 
 
+def missing_figure(row):
+    """What a row without both ratios lacks, for its detail (None when it has both)."""
+    def bad(x):
+        return not isinstance(x, (int, float)) or isinstance(x, bool) or not math.isfinite(x)
+
+    q = row.get("spice_ns")
+    if bad(q):
+        return "no SPICE figure (the path edge could not be simulated)"
+    if q <= 0:
+        return f"SPICE delay {q} ns is not positive"
+    lost = [k for k in ("sta_derated_ns", "sta_ns") if bad(row.get(k))]
+    return f"no OpenSTA figure {', '.join(lost)}" if lost else None
+
+
+def deviation(row):
+    """How far a judged row's STA/SPICE is from 1; a row without it is farther than any (math.inf)."""
+    return math.inf if row["ratio"] is None else abs(row["ratio"] - 1)
+
+
+def derated_or_least(row):
+    """A judged row's derated ratio; a row without it is below any (-math.inf)."""
+    return -math.inf if row["derated_ratio"] is None else row["derated_ratio"]
+
+
 def judge_rows(rows, tol):
-    """Judge every row in place; (pass, figure)."""
+    """Judge every row in place; (pass, figure): worst_ratio = STA/SPICE of the row farthest from 1 and
+    min_derated_ratio = the least derated STA/SPICE (flow/worst.py greatest and least), None when the row it comes
+    from has no figure (a row without one is taken first: it fails). No rows stops the step."""
+    rows = list(rows)
     for r in rows:
         r.update(judge(r.get("sta_derated_ns"), r.get("sta_ns"), r.get("spice_ns"), tol))
-    ratios = [r["ratio"] for r in rows if r["ratio"] is not None]
-    dr = [r["derated_ratio"] for r in rows if r["derated_ratio"] is not None]
-    worst = max(ratios, key=lambda x: abs(x - 1)) if ratios else None
-    ok = bool(rows) and all(r["pass"] for r in rows)
-    return ok, {"worst_ratio": worst, "min_derated_ratio": min(dr) if dr else None, "paths": len(rows),
+        if (r["ratio"] is None or r["derated_ratio"] is None) and not r.get("detail"):
+            r["detail"] = missing_figure(r)
+    try:
+        far = worst.greatest(rows, key=deviation, what="blockspice: STA/SPICE per path edge")
+        low = worst.least(rows, key=derated_or_least, what="blockspice: derated STA/SPICE per path edge")
+    except worst.WorstError as e:
+        raise BlockSpiceError(str(e)) from None
+    ok = all(r["pass"] for r in rows)
+    return ok, {"worst_ratio": far["ratio"], "min_derated_ratio": low["derated_ratio"], "paths": len(rows),
                 "misses": sum(not r["pass"] for r in rows)}
+
+
+def summary(reports, pairs, tol):
+    """The gate over every block and corner: (pass, problems). Each (block, corner) of pairs needs one measured
+    report whose rows, judged again here, all pass both gates; a pair without a report, a report not measured or
+    without rows, or a row past a gate is a problem naming the block, the corner, the path edge and the gate."""
+    problems = []
+    by = {}
+    for r in reports:
+        by.setdefault((r.get("block"), r.get("corner")), []).append(r)
+    for b, c in pairs:
+        got = by.get((b, c), [])
+        if len(got) != 1:
+            problems.append(f"block {b} at {c}: {'no report' if not got else f'{len(got)} reports'}")
+            continue
+        r = got[0]
+        if r.get("status") != "measured":
+            problems.append(f"block {b} at {c}: {r.get('status')}: {r.get('detail')}")
+            continue
+        rows = [dict(x) for x in r.get("rows") or []]
+        if not rows:
+            problems.append(f"block {b} at {c}: no path edge in the report")
+            continue
+        try:
+            judge_rows(rows, tol)
+            for x in rows:
+                for g in GATES:
+                    if not x[f"{g}_ok"]:
+                        problems.append(f"block {b} at {c}: path {x['start']} -> {x['end']} {x['edge']}: {GATES[g]} "
+                                        f"fails (STA/SPICE {chains.fmt(x['ratio'], 4)}, derated "
+                                        f"{chains.fmt(x['derated_ratio'], 4)})"
+                                        + (f" ({x['detail']})" if x.get("detail") else ""))
+        except (KeyError, TypeError, AttributeError) as e:
+            problems.append(f"block {b} at {c}: unreadable rows ({type(e).__name__}: {e})")
+    return not problems, problems
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -726,7 +857,7 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
                 jobs[(c, p["k"])] = (ex.submit(timed_deck, text, d["run"] / f"path{p['k']}", times[1]), times)
         results = {k: (*f.result(), times) for k, (f, times) in jobs.items()}
     t_spice = time.monotonic() - t0
-    failed = 0
+    reports = []
     for c, d in per.items():
         rows = []
         spef = spef_rc(files[c]["spef"], {n for p in d["paths"] for n, _ in p["nets"]})
@@ -735,7 +866,6 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
             spice_ns, spice_drv, ncross = spice_delay(p, c, sp, cols, times, p["levels"], netlist)
             s = p["sta"]
             first = s["pins"][0]
-            rcs = [spef[n][0] * spef[n][1] * 1e-3 for n, _ in p["nets"] if n in spef]   # ohm x pF = ps, in ns
             rows.append({
                 "start": p["start"], "start_edge": p["nets"][0][1], "end": p["end"], "edge": p["edge"],
                 "pins": [f"{x['pin']} {x['edge']}" for x in s["pins"]],
@@ -744,7 +874,7 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
                 "sta_sdc_as_read_derated_ns": s["arrival_sdc_as_read_derated_ns"] - in_delay,
                 "sta_driver_ns": first["arrival_ns"] - in_delay,
                 "spice_ns": spice_ns, "spice_driver_ns": spice_drv, "spice_output_crossings": ncross,
-                "spef_max_net_rc_ns": max(rcs) if rcs else None,
+                "spef_max_net_rc_ns": max_net_rc(spef, [n for n, _ in p["nets"]]),
                 "sta_report": rel(d["run"] / s["report"]), "spice_run": rel(d["run"] / f"path{p['k']}")})
         ok, fig = judge_rows(rows, tol)
         clock_c = dict(clock, **d["clock"], spice_runs_s=[results[(c, p["k"])][1] for p in d["paths"]],
@@ -763,11 +893,14 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
                "run": rel(d["run"]), "sta_figures": rel(d["run"] / "sta.json"), "seconds": clock_c,
                "rows": rows}
         write_json(report_path(block, c), rep)
-        failed += not ok
+        reports.append(rep)
         print(f"blockspice {block} {c}: {'PASS' if ok else 'FAIL'}; " + "; ".join(
-            f"{x['start']} {x['start_edge']} -> {x['end']} {x['edge']}: STA/SPICE {x['ratio']:.3f}, derated "
-            f"{x['derated_ratio']:.3f}" for x in rows))
-    return 1 if failed else 0
+            f"{x['start']} {x['start_edge']} -> {x['end']} {x['edge']}: STA/SPICE {chains.fmt(x['ratio'], 3)}, "
+            f"derated {chains.fmt(x['derated_ratio'], 3)}" for x in rows))
+    ok, problems = summary(reports, [(block, c) for c in cs], tol)
+    for x in problems:
+        print(f"blockspice: {x}", file=sys.stderr)
+    return 0 if ok else 1
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -794,8 +927,9 @@ def unmet_rows(reports, since):
                                     f"({x['start']} {x['start_edge']}, {(len(x['pins']) - 2) // 2} cells): "
                                     f"OpenSTA {'with' if gate == 'derate' else 'without'} the derate / ngspice on "
                                     f"Magic's flat C extraction of the routed GDS (the driving cell's share: STA "
-                                    f"{x['sta_driver_ns']:.3f} ns, ngspice {x['spice_driver_ns']:.3f} ns)",
-                            "figure": None if x[key] is None else round(x[key], 3),
+                                    f"{chains.fmt(x.get('sta_driver_ns'), 3)} ns, ngspice "
+                                    f"{chains.fmt(x.get('spice_driver_ns'), 3)} ns)",
+                            "figure": (x.get("detail") or "missing") if x[key] is None else round(x[key], 3),
                             "target": target, "gate": "tests/test_block_spice.py (flow/blockspice.py)",
                             "since": since})
     return out
@@ -807,8 +941,9 @@ def table(reports):
     for r in reports:
         for x in r["rows"]:
             lines.append(f"| {r['block']} | {r['corner']} | {x['start']} {x['start_edge']} -> {x['end']} {x['edge']} | "
-                         f"{x['sta_derated_ns']:.4f} | {x['sta_ns']:.4f} | {x['spice_ns']:.4f} | "
-                         f"{x['derated_ratio']:.3f} | {x['ratio']:.3f} | {'pass' if x['pass'] else 'FAIL'} |")
+                         f"{chains.fmt(x['sta_derated_ns'])} | {chains.fmt(x['sta_ns'])} | {chains.fmt(x['spice_ns'])} | "
+                         f"{chains.fmt(x['derated_ratio'], 3)} | {chains.fmt(x['ratio'], 3)} | "
+                         f"{'pass' if x['pass'] else 'FAIL'} |")
     return "\n".join(lines) + "\n"
 
 
@@ -846,6 +981,9 @@ def main(argv=None):
             return 0
     except (BlockSpiceError, chains.ChainError) as e:
         print(f"blockspice {a.cmd}: {e}", file=sys.stderr)
+        return 2
+    except Exception as e:   # a crash is no gate result: never exit 1 (make takes 1 as "judged, failed")
+        print(f"blockspice {a.cmd}: crashed: {type(e).__name__}: {e}", file=sys.stderr)
         return 2
     return 2
 

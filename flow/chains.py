@@ -32,12 +32,16 @@ How each side is timed (one chain, one corner, one side state, both input edges,
   gate    per edge: |STA / ngspice - 1| <= tolerance_rel (spec [tolerances] chain_sta_rel if the spec has it,
           else [bench] tolerance_rel of the chains file). Also recorded, not judged: the driving cell's share
           (STA: arrival at the first load pin; ngspice: input net crossing minus twin crossing), the chain from
-          its input net, and the output slews.
+          its input net, and the output slews. An edge either side did not give fails with a detail naming the
+          side; the worst edge is the ratio farthest from 1, one without a ratio first (judge_rows, flow/worst.py);
+          the step passes when every chain has a measured report at every corner and every edge passes (summary).
 
 Report per chain and corner: build/reports/chains/<chain>_<corner>.json {"chain", "corner", "step": "chains",
-"status": "measured" | "missing", "pass", "figure": {"worst_ratio", "edges", "misses"}, "detail", "rows", ...}.
-A chain whose cell has no Liberty cell or no extracted netlist at a corner is reported "missing" (pass false) with
-the file named, and the run ends with exit status 2 after every other chain ran.
+"status": "measured" | "missing" | "error", "pass", "figure": {"worst_ratio", "edges", "misses"}, "detail", "rows",
+...}. A chain whose cell has no Liberty cell or no extracted netlist at a corner is reported "missing" (pass false)
+with the file named; one whose OpenSTA figures or ngspice waveform are missing or unreadable, or whose output does
+not move, is reported "error" with the reason; either way the run ends with exit status 2 after every other chain
+ran.
 Run folders: build/run/chains/<chain>_<corner>/ (netlist, SDC, STA figures, one ngspice deck and waveform per state).
 Exit status: 0 = every report passed, 1 = a gate failed (reports written), 2 = could not run (message on stderr).
 """
@@ -59,6 +63,7 @@ BUILD = ROOT / "build"
 sys.path.insert(0, str(ROOT / "flow"))
 import fullrail  # noqa: E402  (Liberty function evaluator)
 import signoff  # noqa: E402  (spec, kit, cell intent, subckt ports)
+import worst  # noqa: E402  (the one worst-of)
 
 CHAINS = ROOT / "tests" / "cases" / "chains.toml"
 REPORTS = BUILD / "reports" / "chains"
@@ -239,7 +244,11 @@ def driver_transition(sp, t, path=CHAINS):
     spec's smallest input_transition_ns index)."""
     v = t["bench"]["driver_input_transition"]
     if v == "table_min":
-        return float(min(sp["liberty"]["tables"]["input_transition_ns"]))
+        try:
+            return float(worst.least(sp["liberty"]["tables"]["input_transition_ns"],
+                                     what=f"{signoff.spec_path()} [liberty.tables] input_transition_ns"))
+        except (KeyError, TypeError, worst.WorstError) as e:
+            raise ChainError(f"{signoff.spec_path()}: no smallest [liberty.tables] input_transition_ns ({e})") from None
     if isinstance(v, (int, float)) and not isinstance(v, bool) and v > 0:
         return float(v)
     raise ChainError(f"{path}: [bench] driver_input_transition = {v!r}: a transition in ns (> 0) or \"table_min\"")
@@ -396,7 +405,62 @@ def run_sta(ch, corner, lib, run, sp, drv, tr):
     if p.returncode != 0 or errs or not fig.is_file():
         raise ChainError(f"sta on chain {ch['name']} at {corner}: exit {p.returncode}; "
                          f"{'; '.join(errs[:3]) or 'no figures'} (log {rel(run / 'sta.log')})")
-    return json.loads(fig.read_text())["rows"]
+    return read_sta_figures(fig, ch)
+
+
+STA_ROW_KEYS = {"output_edge": str, "arrival_ns": float, "load_pin": str, "load_pin_arrival_ns": float,
+                "load_pin_slew_ns": float, "output_slew_ns": float, "pins": list}
+
+
+def row_key(r):
+    return json.dumps(r["state"], sort_keys=True), r["input_edge"], r["output"]
+
+
+def expected_keys(ch):
+    """(state, input edge, output) of every edge the chain is timed on, in the reports' order."""
+    return [row_key({"state": st, "input_edge": e, "output": o})
+            for st in ch["states"] for e in ("rise", "fall") for o in ch["loads"]]
+
+
+def read_sta_figures(path, ch):
+    """OpenSTA's figures (chains_sta.tcl's FIGURES): one row per state, input edge and output, each with "path"
+    and, for a path, every figure as a finite number. A missing or unreadable file, a missing, repeated or unknown
+    row, a missing key or a figure that is no number stops the step (ChainError naming the file and the row)."""
+    path = pathlib.Path(path)
+    where = f"OpenSTA figures {rel(path)} of chain {ch['name']}"
+    if not path.is_file():
+        raise ChainError(f"{where}: no such file")
+    try:
+        rows = json.loads(path.read_text())["rows"]
+    except (json.JSONDecodeError, KeyError, TypeError) as e:
+        raise ChainError(f"{where}: unreadable ({type(e).__name__}: {e})") from None
+    if not isinstance(rows, list):
+        raise ChainError(f"{where}: 'rows' is no list")
+    want, seen = set(expected_keys(ch)), set()
+    for r in rows:
+        try:
+            k = row_key(r)
+        except (KeyError, TypeError):
+            raise ChainError(f"{where}: a row without state, input_edge and output: {r!r}") from None
+        if k not in want or k in seen:
+            raise ChainError(f"{where}: row {k} is {'repeated' if k in seen else 'no edge of the chain'}")
+        seen.add(k)
+        if not isinstance(r.get("path"), bool):
+            raise ChainError(f"{where}: row {k}: no 'path' true or false")
+        if not r["path"]:
+            continue
+        for key, typ in STA_ROW_KEYS.items():
+            v = r.get(key)
+            ok = (isinstance(v, (int, float)) and not isinstance(v, bool) and math.isfinite(v)) if typ is float \
+                else isinstance(v, typ)
+            if not ok:
+                raise ChainError(f"{where}: row {k}: '{key}' is missing or not a {typ.__name__} ({v!r})")
+        if r["output_edge"] not in ("rise", "fall") or not r["pins"]:
+            raise ChainError(f"{where}: row {k}: output_edge {r['output_edge']!r} or pins {r['pins']!r} unreadable")
+    lost = [k for k in expected_keys(ch) if k not in seen]
+    if lost:
+        raise ChainError(f"{where}: no row for {lost}")
+    return rows
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -486,12 +550,39 @@ def run_deck(text, d, deck, tend_ns):
     if p.returncode != 0 or errs or not wave.is_file():
         raise ChainError(f"ngspice on {rel(d / deck)}: exit {p.returncode}; "
                          f"{'; '.join(errs[:4]) or 'no waveform'} (log {rel(d / 'ngspice.log')})")
+    return read_wave(wave, tend_ns)
+
+
+def read_wave(wave, tend_ns):
+    """wrdata's table (wr_vecnames, wr_singlescale): {vector name, lower case: values}. No file, no header, a line
+    that is not one number per column, a missing time column or a transient that stops before tend_ns is a
+    ChainError naming the file (and the line)."""
+    wave = pathlib.Path(wave)
+    if not wave.is_file():
+        raise ChainError(f"no waveform {rel(wave)}")
     rows = [l.split() for l in wave.read_text().splitlines() if l.strip()]
-    head, data = rows[0], [[float(x) for x in r] for r in rows[1:]]
+    if not rows:
+        raise ChainError(f"{rel(wave)}: empty (no vector names)")
+    head, data = rows[0], []
+    for n, r in enumerate(rows[1:], 2):
+        try:
+            x = [float(v) for v in r]
+        except ValueError:
+            x = []
+        if len(x) != len(head) or not all(math.isfinite(v) for v in x):
+            raise ChainError(f"{rel(wave)}: line {n} is not {len(head)} numbers: {' '.join(r)[:80]!r}")
+        data.append(x)
     cols = {h.lower(): [r[j] for r in data] for j, h in enumerate(head)}
     if "time" not in cols or not data or abs(cols["time"][-1] - tend_ns * 1e-9) > 1e-3 * tend_ns * 1e-9:
-        raise ChainError(f"ngspice on {rel(d / deck)}: the transient did not reach {tend_ns} ns")
+        raise ChainError(f"{rel(wave)}: the transient did not reach {tend_ns} ns")
     return cols
+
+
+def vector(cols, name, where):
+    """One vector of a waveform table; a vector the deck should have written and did not stops the step."""
+    if name not in cols:
+        raise ChainError(f"{where}: no vector {name} in the waveform")
+    return cols[name]
 
 
 def crossings(t, y, level):
@@ -520,15 +611,16 @@ def spice_edges(ch, corner, k, cols, times, sp):
     th = sp["liberty"]["thresholds"]
     vdd = sp["corners"][corner]["vdd_v"]
     frac = sp["characterisation"]["full_rail_fraction"]
-    t = cols["time"]
+    where = f"chain {ch['name']} at {corner}, state {ch['states'][k]}"
+    t = vector(cols, "time", where)
     t1, t2, tend = (x * 1e-9 for x in times)
     lo, hi = ch["_levels"][k]
     inp = node(ch["input"])
-    sig = {"in": cols[f"v({inp})"], "drv0": cols["v(drv0)"]}
+    sig = {"in": vector(cols, f"v({inp})", where), "drv0": vector(cols, "v(drv0)", where)}
     # settled: the chain input and every output at their rails just before each edge and at the end
     for tq, lv in ((t1, lo), (t2, hi), (tend, lo)):
         for net in [ch["input"]] + list(ch["loads"]):
-            v = at(t, cols[f"v({node(net)})"], tq * (1 - 1e-6))
+            v = at(t, vector(cols, f"v({node(net)})", where), tq * (1 - 1e-6))
             ok, dev = fullrail.check(v, vdd, bool(lv[net]), frac)
             if not ok:
                 raise ChainError(f"chain {ch['name']} at {corner}, state {ch['states'][k]}: net {net} is {v:.4f} V at "
@@ -544,7 +636,7 @@ def spice_edges(ch, corner, k, cols, times, sp):
         t0, tin = c0[0], ci[-1]
         for net in ch["loads"]:
             oe = ch["_edges"][k][net] if edge == "rise" else ("fall" if ch["_edges"][k][net] == "rise" else "rise")
-            y = cols[f"v({node(net)})"]
+            y = vector(cols, f"v({node(net)})", where)
             lvl = th[f"output_threshold_pct_{oe}"] / 100 * vdd
             cx = [(c, e) for c, e in crossings(t, y, lvl) if ta <= c < tb]
             if not cx or cx[-1][1] != oe:
@@ -578,24 +670,96 @@ def judge(sta_ns, spice_ns, tol):
     return abs(r - 1) <= tol, r
 
 
+def deviation(row):
+    """How far a judged row's ratio is from 1; a row without a ratio is farther than any (math.inf)."""
+    return math.inf if row["ratio"] is None else abs(row["ratio"] - 1)
+
+
+def missing_figure(row):
+    """What a row without a ratio lacks, for its detail."""
+    sta, spice = row.get("sta_ns"), row.get("spice_ns")
+
+    def bad(x):
+        return not isinstance(x, (int, float)) or isinstance(x, bool) or not math.isfinite(x)
+
+    if bad(spice):
+        return "no ngspice figure (the edge could not be simulated)"
+    if spice <= 0:
+        return f"ngspice delay {spice} ns is not positive"
+    return "no OpenSTA figure" if bad(sta) else None
+
+
 def judge_rows(rows, tol):
-    """Judge every row in place; (pass, worst row) with worst = the ratio farthest from 1 (a missing one first)."""
-    worst = None
+    """Judge every row in place; (pass, worst row): worst = the row whose ratio is farthest from 1, a row without a
+    ratio before any (flow/worst.py greatest). No rows stops the step: there is no worst of nothing."""
+    rows = list(rows)
     for r in rows:
         r["pass"], r["ratio"] = judge(r.get("sta_ns"), r.get("spice_ns"), tol)
-        dev = math.inf if r["ratio"] is None else abs(r["ratio"] - 1)
-        if worst is None or dev > worst[0]:
-            worst = (dev, r)
-    return all(r["pass"] for r in rows) and bool(rows), (worst[1] if worst else None)
+        if r["ratio"] is None and not r.get("detail"):
+            r["detail"] = missing_figure(r)
+    try:
+        w = worst.greatest(rows, key=deviation, what="chains: STA/ngspice per edge")
+    except worst.WorstError as e:
+        raise ChainError(str(e)) from None
+    return all(r["pass"] for r in rows), w
+
+
+def summary(reports, pairs, tol, keys=None):
+    """The gate over every chain and corner: (pass, problems). Each (chain, corner) of pairs needs one measured
+    report whose rows, judged again here, all pass; a pair without a report, a report not measured, without rows,
+    with a row that does not say its edge, a row past the limit, or (keys: {chain: expected_keys}) an edge missing or
+    twice is a problem naming the chain, the corner and the edge."""
+    problems = []
+    by = {}
+    for r in reports:
+        by.setdefault((r.get("chain"), r.get("corner")), []).append(r)
+    for name, cn in pairs:
+        got = by.get((name, cn), [])
+        if len(got) != 1:
+            problems.append(f"chain {name} at {cn}: {'no report' if not got else f'{len(got)} reports'}")
+            continue
+        r = got[0]
+        if r.get("status") != "measured":
+            problems.append(f"chain {name} at {cn}: {r.get('status')}: {r.get('detail')}")
+            continue
+        rows = [dict(x) for x in r.get("rows") or []]
+        if not rows:
+            problems.append(f"chain {name} at {cn}: no edge in the report")
+            continue
+        try:
+            got = [row_key(x) for x in rows]
+            want = keys.get(name) if keys else None
+            if want is not None and sorted(got) != sorted(want):
+                lost, odd, twice = set(want) - set(got), set(got) - set(want), len(got) - len(set(got))
+                problems.append(f"chain {name} at {cn}: " + "; ".join(
+                    x for x in (lost and f"edges {sorted(lost)} missing", odd and f"edges {sorted(odd)} unknown",
+                                twice and f"{twice} twice") if x))
+            judge_rows(rows, tol)
+            for x in rows:
+                if not x["pass"]:
+                    problems.append(f"chain {name} at {cn}: {state_str(x['state'])} input {x['input_edge']} -> "
+                                    f"{x['output']}: STA/ngspice {fmt(x['ratio'], 4)} past {tol}"
+                                    + (f" ({x['detail']})" if x.get("detail") else ""))
+        except (KeyError, TypeError, AttributeError) as e:
+            problems.append(f"chain {name} at {cn}: unreadable rows ({type(e).__name__}: {e})")
+    return not problems, problems
 
 
 def merge(ch, corner, sta_rows, spice_rows):
-    """One row per (state, input edge, output) with both sides' figures."""
-    key = lambda r: (json.dumps(r["state"], sort_keys=True), r["input_edge"], r["output"])
-    sta = {key(r): r for r in sta_rows}
+    """One row per (state, input edge, output) the chain has, with both sides' figures; an edge one side did not
+    give has None for that side's figure (the row fails) and a detail naming it."""
+    sta = {row_key(r): r for r in sta_rows}
+    spice = {row_key(r): r for r in spice_rows}
     rows = []
-    for s in spice_rows:
-        a = sta.get(key(s))
+    for k in expected_keys(ch):
+        s = spice.get(k)
+        if s is None:
+            st, edge, out = k
+            rows.append({"state": json.loads(st), "input_edge": edge, "output": out, "output_edge": None,
+                         "spice_ns": None, "sta_ns": None,
+                         "detail": "no ngspice figure (the edge could not be simulated)"})
+            continue
+        a = sta.get(k)
         row = {"state": s["state"], "input_edge": s["input_edge"], "output": s["output"],
                "output_edge": s["output_edge"],
                "spice_ns": s["path_ns"], "spice_driver_ns": s["driver_ns"], "spice_from_input_ns": s["from_input_ns"],
@@ -649,11 +813,14 @@ def all_reports():
 
 def unmet_rows(reports, tol, since):
     """A row for tests/unmet.toml per failed report: the worst edge named and its ratio as figure, or "missing"
-    with the missing view named."""
+    with the missing view named. A report of a chain that could not be measured is no miss to list: it stops here."""
     out = []
     for r in reports:
         if r["pass"]:
             continue
+        if r["status"] not in ("measured", "missing"):
+            raise ChainError(f"chain {r['chain']} at {r['corner']}: {r['status']}: {r['detail']} (fix the run; no row "
+                             f"for tests/unmet.toml)")
         row = {"id": f"chains.{r['chain']}.{r['corner']}", "kind": "figure"}
         if r["status"] != "measured":
             row.update(what=f"{r['what']} at {r['corner']}: not timed, {r['detail']}", figure="missing")
@@ -662,7 +829,7 @@ def unmet_rows(reports, tol, since):
             row.update(what=f"{r['what']}: OpenSTA path delay / ngspice at {r['corner']}, worst edge: "
                             f"{state_str(w['state'])}, input {w['input_edge']}, {w['output']} {w['output_edge']} "
                             f"({r['figure']['misses']} of {r['figure']['edges']} edges past the limit)",
-                       figure="no STA path" if w["ratio"] is None else round(w["ratio"], 3))
+                       figure=(w.get("detail") or "no STA path") if w["ratio"] is None else round(w["ratio"], 3))
         row.update(target=f"|STA/ngspice - 1| <= {tol} per edge", gate="tests/test_chains.py (flow/chains.py)",
                    since=since)
         out.append(row)
@@ -722,36 +889,55 @@ def run(names=None, corners=None, lib_dir=None, ext_dir=None, chains_file=CHAINS
                 mf = mfiles[sp["corners"][cn]["process"]]
                 futs[(ch["name"], cn, k)] = ex.submit(run_spice, ch, cn, k, nets, mf, r, sp, drv, b, tr)
         for key, f in futs.items():
-            results[key] = f.result()
-    failed = 0
+            e = f.exception()
+            results[key] = f.result() if e is None or not isinstance(e, ChainError) else e
+    errors = []
     for ch, cn, lib, nets, r in jobs:
-        spice_rows = []
-        for k in range(len(ch["states"])):
-            cols, times = results[(ch["name"], cn, k)]
-            spice_rows += spice_edges(ch, cn, k, cols, times, sp)
-        rows = merge(ch, cn, results[(ch["name"], cn, "sta")], spice_rows)
-        ok, worst = judge_rows(rows, tol)
+        # a chain and corner that could not be measured is reported as such; the others still are
+        try:
+            spice_rows = []
+            for k in range(len(ch["states"])):
+                got = results[(ch["name"], cn, k)]
+                if isinstance(got, ChainError):
+                    raise got
+                cols, times = got
+                spice_rows += spice_edges(ch, cn, k, cols, times, sp)
+            sta_rows = results[(ch["name"], cn, "sta")]
+            if isinstance(sta_rows, ChainError):
+                raise sta_rows
+            rows = merge(ch, cn, sta_rows, spice_rows)
+            ok, wrow = judge_rows(rows, tol)
+        except ChainError as e:
+            print(f"chains {ch['name']} {cn}: could not run: {e}", file=sys.stderr)
+            errors.append(str(e))
+            reports.append(write_report({"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"],
+                                         "status": "error", "pass": False, "figure": None,
+                                         "detail": f"could not run: {e}", "run": rel(r)}))
+            continue
         misses = sum(not x["pass"] for x in rows)
         rep = {"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"], "status": "measured",
-               "pass": ok, "figure": {"worst_ratio": worst["ratio"], "edges": len(rows), "misses": misses},
+               "pass": ok, "figure": {"worst_ratio": wrow["ratio"], "edges": len(rows), "misses": misses},
                "detail": (f"{len(rows)} edges ({len(ch['states'])} side states x rise/fall x {len(ch['loads'])} "
                           f"outputs), |STA/ngspice - 1| <= {tol} ({tol_src}); "
                           + ("every edge within" if ok else f"{misses} past the limit")),
-               "tolerance_rel": tol, "worst": worst, "liberty": rel(lib),
+               "tolerance_rel": tol, "worst": wrow, "liberty": rel(lib),
                "netlists": {s: rel(n[0]) for s, n in sorted(nets.items())},
                "driving_cell": f"{sp['block']['sdc']['driving_cell']} pin {sp['block']['sdc']['driving_pin']}",
                "driver_input_transition_ns": tr, "run": rel(r), "rows": rows}
         write_report(rep)
         reports.append(rep)
-        failed += not ok
         print(f"chains {ch['name']} {cn}: {'PASS' if ok else 'FAIL'} worst STA/ngspice "
-              f"{fmt(worst['ratio'], 3)} ({misses}/{len(rows)} edges past {tol})")
+              f"{fmt(wrow['ratio'], 3)} ({misses}/{len(rows)} edges past {tol})")
     (REPORTS / "table.md").write_text(table(all_reports()))
-    if missing:
-        print(f"chains: {len(missing)} chain/corner pair(s) could not run: a view is missing (reports say which)",
-              file=sys.stderr)
+    ok, problems = summary(reports, [(ch["name"], cn) for ch in chains for cn in corners], tol,
+                           {ch["name"]: expected_keys(ch) for ch in chains})
+    for x in problems:
+        print(f"chains: {x}", file=sys.stderr)
+    if missing or errors:
+        print(f"chains: {len(missing)} chain/corner pair(s) with a view missing, {len(errors)} that could not be "
+              f"measured (reports say which)", file=sys.stderr)
         return 2
-    return 1 if failed else 0
+    return 0 if ok else 1
 
 
 def signoff_kit():
@@ -792,6 +978,9 @@ def main(argv=None):
             return 0
     except ChainError as e:
         print(f"chains {a.cmd}: {e}", file=sys.stderr)
+        return 2
+    except Exception as e:   # a crash is no gate result: never exit 1 (make takes 1 as "judged, failed")
+        print(f"chains {a.cmd}: crashed: {type(e).__name__}: {e}", file=sys.stderr)
         return 2
     return 2
 

@@ -326,3 +326,325 @@ def test_spice_deck_is_the_block(block, corner):
         assert sorted(loads) == sorted((blockspice.node(o), repr(SPEC["block"]["sdc"]["output_load_pf"]))
                                        for o in net["outputs"])
         assert "set num_threads=1" in deck
+
+
+# ---------------------------------------------------------------------------------------------------- worst-of
+# Synthetic rows straight into the verdict (no STA, no SPICE): several outputs, both end edges, at every corner of
+# the bench; the limits are the bench's tolerance_rel and the spec's late derate, the step a small one beyond.
+STEP = TOL * 1e-3
+OUTS = ["y0", "y1", "y2", "y3"]
+
+
+def synth_rows(plain=None, derated=None):
+    """One row per output and end edge; SPICE delays spread over 0.3 .. 1.2 ns, STA without the derate at the
+    given ratio (default: spread inside the tolerance), the derated one at the plain one x the spec's derate unless
+    given."""
+    keys = [(o, e) for o in OUTS for e in ("rise", "fall")]
+    n = len(keys)
+    plain = plain or [1 + TOL * 0.5 * math.sin(k + 1) for k in range(n)]
+    derated = derated or [None] * n
+    out = []
+    for k, (o, e) in enumerate(keys):
+        q = 0.3 + 0.9 * k / (n - 1)
+        d = derated[k] if derated[k] is not None else plain[k] * DERATE
+        out.append({"start": "a", "start_edge": "rise", "end": o, "edge": e, "spice_ns": q,
+                    "sta_ns": None if plain[k] == "none" else q * plain[k],
+                    "sta_derated_ns": None if d == "none" else q * d})
+    return out
+
+
+def test_synthetic_rows_pass():
+    """The control: every synthetic row on both gates (the spec's derate lifts each plain ratio above 1)."""
+    rows = synth_rows()
+    ok, fig = blockspice.judge_rows(rows, TOL)
+    assert ok and fig["misses"] == 0 and fig["paths"] == len(OUTS) * 2, fig
+
+
+@pytest.mark.parametrize("ratios, want", [
+    ((1 + 0.8 * TOL, 1 - 1.5 * TOL), 1 - 1.5 * TOL),
+    ((1 + 1.5 * TOL, 1 - 0.8 * TOL), 1 + 1.5 * TOL),
+    ((1 + 0.2 * TOL, 1 + 0.7 * TOL), 1 + 0.7 * TOL),
+    ((1 - 0.2 * TOL, 1 - 0.7 * TOL), 1 - 0.7 * TOL),
+])
+def test_worst_ratio_both_orders(ratios, want):
+    """figure worst_ratio: STA/SPICE farthest from 1 (flow/worst.py greatest), the rows given in both orders."""
+    for seq in (list(ratios), list(ratios)[::-1]):
+        rows = synth_rows(plain=seq + [1.0] * (len(OUTS) * 2 - 2))
+        assert math.isclose(blockspice.judge_rows(rows, TOL)[1]["worst_ratio"], want, rel_tol=1e-12), seq
+
+
+@pytest.mark.parametrize("pair", [(1.02, 1.10), (0.97, 1.01), (1.3, 1.2)])
+def test_min_derated_ratio_both_orders(pair):
+    """figure min_derated_ratio: the least derated STA/SPICE (flow/worst.py least), both orders."""
+    for seq in (list(pair), list(pair)[::-1]):
+        rows = synth_rows(derated=seq + [max(pair) + 0.5] * (len(OUTS) * 2 - 2))
+        assert math.isclose(blockspice.judge_rows(rows, TOL)[1]["min_derated_ratio"], min(pair), rel_tol=1e-12), seq
+
+
+def test_row_without_a_figure_is_the_worst():
+    """A row without SPICE (not simulated) or without an STA figure is taken first by both worst-ofs: the figures
+    say None (missing), the row fails with a detail naming what it lacks."""
+    for k in (0, len(OUTS) * 2 - 1):
+        for lose, named in (("spice_ns", "no SPICE figure"), ("sta_ns", "no OpenSTA figure sta_ns"),
+                            ("sta_derated_ns", "no OpenSTA figure sta_derated_ns")):
+            rows = synth_rows()
+            rows[k][lose] = None
+            ok, fig = blockspice.judge_rows(rows, TOL)
+            assert not ok and fig["misses"] == 1 and named in rows[k]["detail"], (k, lose, rows[k])
+            if lose != "sta_derated_ns":
+                assert fig["worst_ratio"] is None
+            if lose != "sta_ns":
+                assert fig["min_derated_ratio"] is None
+
+
+def test_no_rows_no_worst():
+    with pytest.raises(blockspice.BlockSpiceError, match="no values"):
+        blockspice.judge_rows([], TOL)
+
+
+@pytest.mark.parametrize("rc", [(100.0, 0.002, 400.0, 0.01), (400.0, 0.01, 100.0, 0.002)])
+def test_max_net_rc_both_orders(rc):
+    """spef_max_net_rc_ns: the largest R x C over the path's nets (flow/worst.py greatest), both orders; a net the
+    SPEF lacks is left out, none found gives None (recorded, not judged)."""
+    spef = {"n1": rc[:2], "n2": rc[2:]}
+    assert math.isclose(blockspice.max_net_rc(spef, ["n1", "n2", "n3"]), 400.0 * 0.01 * 1e-3)
+    assert blockspice.max_net_rc(spef, ["n3"]) is None
+
+
+# ---------------------------------------------------------------------------------------------------- one of many
+# The verdict's terms, each alone: the derate term (STA x the spec's derate / SPICE >= 1: one side only, below
+# fails) and the tolerance term (|STA / SPICE - 1| <= tolerance_rel: above and below). No absolute term. One path
+# edge of many is planted just past (or, as the control, just inside) one term while its other term holds.
+PLANT = [
+    # what, plain ratio, derated ratio, gate that fails (None: the control passes)
+    ("tolerance: STA slow, just past", 1 + TOL + STEP, (1 + TOL + STEP) * DERATE, "tolerance"),
+    ("tolerance: STA fast, just past", 1 - TOL - STEP, 1 + STEP, "tolerance"),
+    ("tolerance: STA slow, just inside", 1 + TOL - STEP, (1 + TOL - STEP) * DERATE, None),
+    ("tolerance: STA fast, just inside", 1 - TOL + STEP, 1 + STEP, None),
+    ("derate: derated STA just below SPICE", 1.0, 1 - STEP, "derate"),
+    ("derate: derated STA just above SPICE", 1.0, 1 + STEP, None),
+]
+
+
+@pytest.mark.parametrize("what, plain, derated, gate", PLANT, ids=[p[0] for p in PLANT])
+@pytest.mark.parametrize("where", ["first", "middle", "last"])
+def test_one_path_edge_of_many(what, plain, derated, gate, where):
+    n = len(OUTS) * 2
+    k = {"first": 0, "middle": n // 2, "last": n - 1}[where]
+    rows = synth_rows()
+    base = [r["sta_ns"] / r["spice_ns"] for r in rows]
+    p, d = list(base), [None] * n
+    p[k], d[k] = plain, derated
+    rows = synth_rows(plain=p, derated=d)
+    ok, fig = blockspice.judge_rows(rows, TOL)
+    assert ok is (gate is None), (what, where, fig)
+    for j, r in enumerate(rows):
+        failed = {g for g in blockspice.GATES if not r[f"{g}_ok"]}
+        assert failed == ({gate} if j == k and gate else set()), (what, where, j, r)
+    if gate == "tolerance":
+        assert math.isclose(fig["worst_ratio"], plain, rel_tol=1e-12)
+    if gate == "derate":
+        assert math.isclose(fig["min_derated_ratio"], derated, rel_tol=1e-12)
+
+
+@pytest.mark.parametrize("what, plain, derated, gate", PLANT, ids=[p[0] for p in PLANT])
+def test_one_corner_of_many(what, plain, derated, gate):
+    """Reports of every block at every bench corner, all passing but one path edge of one block at one corner:
+    summary fails naming that block, corner, path edge and gate alone (just past), or passes (just inside)."""
+    blocks = BLOCKS + ["other"]
+    pairs = [(b, c) for b in blocks for c in CORNERS]
+    victim = (blocks[0], CORNERS[-1])
+    reports = []
+    for b, c in pairs:
+        rows = synth_rows()
+        if (b, c) == victim:
+            p = [r["sta_ns"] / r["spice_ns"] for r in rows]
+            d = [None] * len(rows)
+            p[3], d[3] = plain, derated
+            rows = synth_rows(plain=p, derated=d)
+        reports.append({"block": b, "corner": c, "status": "measured", "rows": rows})
+    ok, problems = blockspice.summary(reports, pairs, TOL)
+    assert ok is (gate is None), (what, problems)
+    if gate:
+        r = reports[pairs.index(victim)]["rows"][3]
+        assert len(problems) == 1, problems
+        assert problems[0].startswith(f"block {victim[0]} at {victim[1]}: path a -> {r['end']} {r['edge']}: "
+                                      f"{blockspice.GATES[gate]} fails"), problems
+
+
+# ---------------------------------------------------------------------------------------------------- fail closed
+@pytest.mark.parametrize("damage, named", [
+    ("drop", "no report"),
+    ("twice", "2 reports"),
+    ("not measured", "error: could not run"),
+    ("no rows", "no path edge in the report"),
+    ("garbled rows", "unreadable rows"),
+    ("no spice", "no SPICE figure"),
+])
+def test_summary_fails_closed(damage, named):
+    """A corner without its report, a report twice or not measured, without rows, with rows that cannot be read or
+    a path edge that could not be simulated: the gate fails naming the block and corner."""
+    pairs = [(b, c) for b in BLOCKS for c in CORNERS]
+    reports = [{"block": b, "corner": c, "status": "measured", "rows": synth_rows()} for b, c in pairs]
+    assert blockspice.summary(reports, pairs, TOL) == (True, [])
+    b, c = pairs[-1]
+    k = len(reports) - 1
+    if damage == "drop":
+        del reports[k]
+    elif damage == "twice":
+        reports.append(copy.deepcopy(reports[k]))
+    elif damage == "not measured":
+        reports[k] = {"block": b, "corner": c, "status": "error", "detail": "could not run: x"}
+    elif damage == "no rows":
+        reports[k]["rows"] = []
+    elif damage == "garbled rows":
+        reports[k]["rows"][2]["spice_ns"] = 0.0
+        del reports[k]["rows"][2]["end"]
+    elif damage == "no spice":
+        reports[k]["rows"][0]["spice_ns"] = None
+    ok, problems = blockspice.summary(reports, pairs, TOL)
+    assert not ok and any(p.startswith(f"block {b} at {c}: ") and named in p for p in problems), problems
+
+
+def sta_figures(outputs):
+    """OpenSTA's figures as blockspice_sta.tcl writes them."""
+    paths = []
+    for o in outputs:
+        for e in ("rise", "fall"):
+            paths.append({"output": o, "edge": e, "path": True, "arrival_derated_ns": 1.05, "arrival_ns": 1.0,
+                          "arrival_sdc_as_read_derated_ns": 1.04, "report": "path1_derated.rpt",
+                          "pins": [{"pin": "a", "edge": "rise", "arrival_derated_ns": 0.1, "arrival_ns": 0.1,
+                                    "slew_ns": 0.05},
+                                   {"pin": o, "edge": e, "arrival_derated_ns": 1.05, "arrival_ns": 1.0,
+                                    "slew_ns": 0.2}]})
+    return {"liberty": "x.lib", "spef": "x.spef", "sdc": "x.sdc", "driver_input_transition_ns": 0.03, "paths": paths}
+
+
+@pytest.mark.parametrize("damage, named", [
+    (None, None),
+    ("no file", "no such file"),
+    ("not json", "unreadable"),
+    ("no paths", "unreadable"),
+    ("no transition", "no driver_input_transition_ns"),
+    ("entry lost", "no entry for [('y1', 'fall')]"),
+    ("entry twice", "is repeated"),
+    ("unknown output", "no output and end edge"),
+    ("no path key", "no 'path'"),
+    ("no arrival", "'arrival_ns' is missing"),
+    ("arrival text", "'arrival_derated_ns' is missing or no number"),
+    ("no pins", "no report or no pins"),
+    ("pin without edge", "pin entry"),
+])
+def test_sta_figures_fail_closed(damage, named, tmp_path):
+    """OpenSTA's figures missing, unreadable, without one output's end edge or with a figure missing or garbled:
+    the step stops naming the file and what is missing; the undamaged figures read (the control)."""
+    outs = ["y0", "y1"]
+    fig = sta_figures(outs)
+    p = tmp_path / "sta.json"
+    text = None
+    if damage == "not json":
+        text = json.dumps(fig)[:-30]
+    elif damage == "no paths":
+        del fig["paths"]
+    elif damage == "no transition":
+        del fig["driver_input_transition_ns"]
+    elif damage == "entry lost":
+        del fig["paths"][3]
+    elif damage == "entry twice":
+        fig["paths"].append(copy.deepcopy(fig["paths"][0]))
+    elif damage == "unknown output":
+        fig["paths"][1]["output"] = "zz"
+    elif damage == "no path key":
+        del fig["paths"][2]["path"]
+    elif damage == "no arrival":
+        del fig["paths"][2]["arrival_ns"]
+    elif damage == "arrival text":
+        fig["paths"][2]["arrival_derated_ns"] = "1.05"
+    elif damage == "no pins":
+        fig["paths"][0]["pins"] = []
+    elif damage == "pin without edge":
+        del fig["paths"][0]["pins"][1]["edge"]
+    p.write_text(text if text is not None else json.dumps(fig))
+    if damage == "no file":
+        p.unlink()
+    if damage is None:
+        assert blockspice.read_sta_figures(p, outs) == fig
+        return
+    with pytest.raises(blockspice.BlockSpiceError, match=rf"OpenSTA figures .*sta.json: .*{re.escape(named)}"):
+        blockspice.read_sta_figures(p, outs)
+
+
+def test_garbled_spef_stops(tmp_path):
+    """A *RES line whose value is no number stops the step naming the SPEF and the net (never a partial R)."""
+    good = ("*SPEF \"IEEE 1481-1998\"\n*NAME_MAP\n*1 n1\n*PORTS\n*D_NET *1 0.002\n*CONN\n*RES\n1 *1:1 *1:2 120.5\n"
+            "*END\n")
+    p = tmp_path / "t.spef"
+    p.write_text(good)
+    assert blockspice.spef_rc(p, {"n1"}) == {"n1": (120.5, 0.002)}
+    p.write_text(good.replace("120.5", "12O.5"))
+    with pytest.raises(blockspice.BlockSpiceError, match=r"t.spef: \*D_NET n1: unreadable"):
+        blockspice.spef_rc(p, {"n1"})
+
+
+def spice_case(stuck=False, drop=None):
+    """A path a rise -> y fall at a bench corner and its waveform: drv0, then a, then y (falling) as linear ramps,
+    sampled every 5 ps; y stuck at its starting rail if asked, one vector left out if asked."""
+    c = CORNERS[0]
+    vdd = SPEC["corners"][c]["vdd_v"]
+    net = {"inputs": ["a"], "outputs": ["y"], "alias": {}}
+    path = {"nets": [("a", "rise"), ("y", "fall")], "end": "y", "edge": "fall"}
+    t1, tend = 0.2, 2.0
+    t = [j * 0.005 for j in range(int(tend / 0.005) + 1)]
+
+    def ramp(d, up):
+        return [vdd * (min(max((x - t1 - d) / 0.05, 0.0), 1.0) if up else 1 - min(max((x - t1 - d) / 0.05, 0.0), 1.0))
+                for x in t]
+
+    cols = {"time": [x * 1e-9 for x in t], "v(drv0)": ramp(0.01, True), f"v({blockspice.node('a')})": ramp(0.02, True),
+            f"v({blockspice.node('y')})": [vdd] * len(t) if stuck else ramp(0.3, False)}
+    if drop:
+        del cols[drop]
+    return path, c, cols, (t1, tend), ({"a": 0, "y": 1}, {"a": 1, "y": 0}), net
+
+
+@pytest.mark.parametrize("damage", [None, "output stuck", "output vector lost", "no drv0"])
+def test_spice_measure_missing_stops(damage):
+    """The path's output does not move, or a vector the deck writes is not in the waveform: the step stops naming
+    the path and the net; the undamaged waveform gives the delay (the control)."""
+    path, c, cols, times, levels, net = spice_case(stuck=damage == "output stuck",
+                                                    drop={"output vector lost": f"v({blockspice.node('y')})",
+                                                          "no drv0": "v(drv0)"}.get(damage))
+    if damage is None:
+        d, drv, n = blockspice.spice_delay(path, c, SPEC, cols, times, levels, net)
+        assert math.isclose(d, 0.29, rel_tol=1e-6) and math.isclose(drv, 0.01, rel_tol=1e-6) and n == 1
+        return
+    err = (blockspice.BlockSpiceError, blockspice.chains.ChainError)
+    named = {"output stuck": "net y is", "output vector lost": f"no vector v({blockspice.node('y')})",
+             "no drv0": "no vector v(drv0)"}[damage]
+    with pytest.raises(err, match=re.escape(named)):
+        blockspice.spice_delay(path, c, SPEC, cols, times, levels, net)
+
+
+def test_a_crash_is_no_gate_result(monkeypatch, capsys):
+    """An exception the step did not expect exits 2 (could not run), never 1 (the Makefile's "judged, failed")."""
+    def boom(*a, **k):
+        raise TypeError("unsupported format string passed to NoneType.__format__")
+    monkeypatch.setattr(blockspice, "run", boom)
+    assert blockspice.main(["run", "--block", "x"]) == 2
+    assert "crashed: TypeError" in capsys.readouterr().err
+
+
+def test_table_and_unmet_with_a_missing_figure():
+    """A row without a figure is printed as '-' in the table and as its detail in the unmet row (valid TOML), not a
+    crash."""
+    rows = synth_rows()
+    for x in rows:
+        x.update(pins=["a rise", f"u1/A rise", f"u1/Y {x['edge']}", f"{x['end']} {x['edge']}"], sta_driver_ns=0.05,
+                 spice_driver_ns=0.05)
+    rows[1].update(spice_ns=None, spice_driver_ns=None)
+    blockspice.judge_rows(rows, TOL)
+    r = {"block": "b", "cell": "b", "corner": CORNERS[0], "rows": rows, "derate_late": DERATE, "tolerance_rel": TOL}
+    assert "| - |" in blockspice.table([r])
+    out = blockspice.unmet_rows([r], "2026-01-01")
+    assert {x["figure"] for x in out} == {"no SPICE figure (the path edge could not be simulated)"}
+    assert len(out) == 2

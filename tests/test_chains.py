@@ -5,6 +5,7 @@ cell or extracted netlist yet, has its row in tests/unmet.toml (never a silent p
 gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input."""
 import json
 import math
+import re
 import shutil
 import sys
 import tomllib
@@ -134,14 +135,16 @@ def measured():
     return [r for r in reps if r.get("status") == "measured"]
 
 
-@pytest.mark.parametrize("factor, ok", [(1.11, False), (0.89, False), (1.09, True), (0.91, True)])
-def test_scaled_sta_figures(factor, ok):
-    """Must-fail on the measured reports: every edge's STA figure replaced by ngspice x 1.11 or x 0.89 fails the
-    report's judging, x 1.09 or x 0.91 passes."""
+@pytest.mark.parametrize("side", [1, -1], ids=["slow", "fast"])
+@pytest.mark.parametrize("times, ok", [(1.1, False), (0.9, True)], ids=["past", "inside"])
+def test_scaled_sta_figures(side, times, ok):
+    """Must-fail on the measured reports: every edge's STA figure replaced by ngspice x (1 +/- 1.1 x tolerance_rel)
+    fails the report's judging, x (1 +/- 0.9 x tolerance_rel) passes (with 10 %: 1.11, 0.89; 1.09, 0.91)."""
     reps = measured()
     assert reps, f"no measured report under {chains.REPORTS.relative_to(ROOT)}: run `make chains`"
-    assert TOL == 0.10, "the factors are set for chains.toml's tolerance_rel of 10 %"
+    factor = 1 + side * times * TOL
     for r in reps:
+        assert r["tolerance_rel"] == TOL
         for row in r["rows"]:
             one = [dict(row, sta_ns=row["spice_ns"] * factor)]
             assert chains.judge_rows(one, r["tolerance_rel"])[0] is ok, (r["chain"], r["corner"], row)
@@ -303,3 +306,371 @@ def test_slower_netlist_fails_the_gate(private_reports):
     for cn in DATA["bench"]["corners"]:
         r = json.loads((chains.REPORTS / f"inv_nand2_inv_{cn}.json").read_text())
         assert r["status"] == "measured" and r["pass"] is False and r["figure"]["worst_ratio"] < 1 - TOL, r["figure"]
+
+
+# ---------------------------------------------------------------------------------------------------- worst-of
+# Synthetic rows straight into the verdict (no STA, no ngspice): a chain of the data with several side states and
+# outputs, and one row per edge it is timed on.
+MANY = "cplxor2_cplxor2"
+STEP = TOL * 1e-3            # "just past" / "just inside": this far beyond or short of the limit, in ratio
+
+
+def rows_of(name, ratios=None):
+    """One row per (state, input edge, output) of the chain, ngspice delays spread over 0.3 .. 1.2 ns, STA at the
+    given ratio per row (default: spread inside the tolerance, none on its edge)."""
+    keys = chains.expected_keys(chain(name))
+    n = len(keys)
+    if ratios is None:
+        ratios = [1 + TOL * 0.5 * math.sin(k + 1) for k in range(n)]
+    out = []
+    for k, (st, edge, o) in enumerate(keys):
+        spice = 0.3 + 0.9 * k / max(n - 1, 1)
+        out.append({"state": json.loads(st), "input_edge": edge, "output": o, "output_edge": "rise",
+                    "spice_ns": spice, "sta_ns": None if ratios[k] is None else spice * ratios[k]})
+    return out
+
+
+def with_ratios(ratios):
+    return [{"state": {}, "input_edge": "rise", "output": f"y{k}", "output_edge": "rise", "spice_ns": 0.5,
+             "sta_ns": None if r is None else 0.5 * r} for k, r in enumerate(ratios)]
+
+
+@pytest.mark.parametrize("ratios, want", [
+    ((1 + 0.8 * TOL, 1 - 1.5 * TOL), 1 - 1.5 * TOL),     # the worst is the lower ratio here ...
+    ((1 + 1.5 * TOL, 1 - 0.8 * TOL), 1 + 1.5 * TOL),     # ... and the higher one here: farthest from 1 either way
+    ((1 + 0.2 * TOL, 1 + 0.7 * TOL), 1 + 0.7 * TOL),
+    ((1 - 0.2 * TOL, 1 - 0.7 * TOL), 1 - 0.7 * TOL),
+])
+def test_worst_row_both_orders(ratios, want):
+    """judge_rows' worst row (flow/worst.py greatest of |ratio - 1|) on unequal rows given in both orders: a least
+    taken for a greatest, or the ratio's max or min taken for its distance from 1, fails one of these."""
+    for seq in (ratios, ratios[::-1]):
+        ok, w = chains.judge_rows(with_ratios(seq), TOL)
+        assert math.isclose(w["ratio"], want, rel_tol=1e-12), (seq, w)
+
+
+def test_worst_row_without_a_ratio_first():
+    """A row without a ratio (no OpenSTA path) is the worst whatever the others; its detail names what it lacks."""
+    for seq in ([None, 1 + 5 * TOL], [1 + 5 * TOL, None]):
+        ok, w = chains.judge_rows(with_ratios(seq), TOL)
+        assert not ok and w["ratio"] is None and w["detail"] == "no OpenSTA figure", w
+
+
+def test_no_rows_no_worst():
+    with pytest.raises(chains.ChainError, match="no values"):
+        chains.judge_rows([], TOL)
+
+
+@pytest.mark.parametrize("table", [[0.2, 0.03, 1.6], [1.6, 0.03, 0.2], [0.03, 0.2], [0.2, 0.03]])
+def test_driver_transition_is_the_least_index(table):
+    """"table_min": the least of the spec's input_transition_ns, whatever its order (flow/worst.py least)."""
+    sp = {"liberty": {"tables": {"input_transition_ns": table}}}
+    assert chains.driver_transition(sp, {"bench": {"driver_input_transition": "table_min"}}) == 0.03
+
+
+def test_driver_transition_without_a_table_stops():
+    for tables in ({"input_transition_ns": []}, {}):
+        with pytest.raises(chains.ChainError, match="input_transition_ns"):
+            chains.driver_transition({"liberty": {"tables": tables}},
+                                     {"bench": {"driver_input_transition": "table_min"}})
+
+
+# ---------------------------------------------------------------------------------------------------- one of many
+# The verdict has one term, relative: |STA/ngspice - 1| <= tolerance_rel (no absolute floor). One row of many just
+# past it on each side fails the chain and is its worst row; the same row just inside passes (the control).
+PLANT = [(1 + TOL + STEP, False, "STA slow, just past"), (1 - TOL - STEP, False, "STA fast, just past"),
+         (1 + TOL - STEP, True, "STA slow, just inside"), (1 - TOL + STEP, True, "STA fast, just inside")]
+
+
+@pytest.mark.parametrize("ratio, ok, what", PLANT, ids=[p[2] for p in PLANT])
+@pytest.mark.parametrize("where", ["first", "middle", "last"])
+def test_one_edge_of_many(ratio, ok, what, where):
+    base = rows_of(MANY)
+    assert len(base) >= 8 and chains.judge_rows([dict(r) for r in base], TOL)[0], "the unplanted rows pass"
+    k = {"first": 0, "middle": len(base) // 2, "last": len(base) - 1}[where]
+    rows = rows_of(MANY)
+    rows[k]["sta_ns"] = rows[k]["spice_ns"] * ratio
+    got, w = chains.judge_rows(rows, TOL)
+    assert got is ok, (what, where)
+    assert [r["pass"] for r in rows] == [ok if j == k else True for j in range(len(rows))]
+    if not ok:
+        assert w is rows[k], (what, w)
+
+
+@pytest.mark.parametrize("ratio, ok, what", PLANT, ids=[p[2] for p in PLANT])
+def test_one_corner_of_many(ratio, ok, what):
+    """Reports of every chain at every corner of the data, all passing but one edge of one chain at one corner:
+    summary fails naming that chain, corner and edge alone (just past), or passes (just inside)."""
+    corners = DATA["bench"]["corners"]
+    victim = (MANY, corners[len(corners) // 2])
+    reports = []
+    for name, cn in PAIRS:
+        rows = rows_of(name)
+        if (name, cn) == victim:
+            rows[-1]["sta_ns"] = rows[-1]["spice_ns"] * ratio
+        reports.append({"chain": name, "corner": cn, "status": "measured", "rows": rows})
+    got, problems = chains.summary(reports, PAIRS, TOL, KEYS)
+    assert got is ok, (what, problems)
+    if not ok:
+        r = reports[PAIRS.index(victim)]["rows"][-1]
+        assert len(problems) == 1 and problems[0].startswith(f"chain {victim[0]} at {victim[1]}: "), problems
+        assert f"input {r['input_edge']} -> {r['output']}" in problems[0], problems
+
+
+# ---------------------------------------------------------------------------------------------------- fail closed
+def all_pass_reports():
+    return [{"chain": n, "corner": c, "status": "measured", "rows": rows_of(n)} for n, c in PAIRS]
+
+
+KEYS = {c["name"]: chains.expected_keys(c) for c in DATA["chain"]}
+
+
+def test_summary_control():
+    assert chains.summary(all_pass_reports(), PAIRS, TOL, KEYS) == (True, [])
+
+
+@pytest.mark.parametrize("damage, named", [
+    ("drop", "no report"),
+    ("twice", "2 reports"),
+    ("missing", "missing: no cell"),
+    ("error", "error: could not run"),
+    ("no rows", "no edge in the report"),
+    ("garbled rows", "unreadable rows"),
+    ("edge lost", "missing"),
+    ("edge twice", "1 twice"),
+    ("no spice", "no ngspice figure"),
+])
+def test_summary_fails_closed(damage, named):
+    """A corner without its report, a report twice, not measured, without rows, with rows that cannot be read or an
+    edge that could not be simulated: the gate fails naming the chain and corner."""
+    reports = all_pass_reports()
+    name, cn = PAIRS[-1]
+    k = len(reports) - 1
+    if damage == "drop":
+        del reports[k]
+    elif damage == "twice":
+        reports.append(dict(reports[k]))
+    elif damage in ("missing", "error"):
+        reports[k] = {"chain": name, "corner": cn, "status": damage, "pass": False,
+                      "detail": "no cell guardcell__x in the Liberty" if damage == "missing" else "could not run: x"}
+    elif damage == "no rows":
+        reports[k]["rows"] = []
+    elif damage == "garbled rows":
+        del reports[k]["rows"][0]["input_edge"]
+    elif damage == "edge lost":
+        del reports[k]["rows"][1]
+    elif damage == "edge twice":
+        reports[k]["rows"].append(dict(reports[k]["rows"][0]))
+    elif damage == "no spice":
+        reports[k]["rows"][0]["spice_ns"] = None
+    ok, problems = chains.summary(reports, PAIRS, TOL, KEYS)
+    assert not ok and any(p.startswith(f"chain {name} at {cn}: ") and named in p for p in problems), problems
+
+
+def sta_rows_of(name):
+    """OpenSTA's figures as chains_sta.tcl writes them, for every edge of the chain."""
+    out = []
+    for st, edge, o in chains.expected_keys(chain(name)):
+        out.append({"state": json.loads(st), "input_edge": edge, "output": o, "path": True, "output_edge": "rise",
+                    "arrival_ns": 0.5, "load_pin": "u1/A", "load_pin_arrival_ns": 0.05, "load_pin_slew_ns": 0.04,
+                    "output_slew_ns": 0.2, "pins": ["a", "u1/A", "u1/Y", o]})
+    return out
+
+
+def spice_rows_of(name):
+    return [{"state": r["state"], "input_edge": r["input_edge"], "output": r["output"], "output_edge": "rise",
+             "path_ns": 0.5, "driver_ns": 0.05, "from_input_ns": 0.45, "output_slew_ns": 0.2, "output_crossings": 1}
+            for r in sta_rows_of(name)]
+
+
+def write_figures(tmp_path, rows, text=None):
+    p = tmp_path / "sta.json"
+    p.write_text(text if text is not None else json.dumps({"liberty": "x.lib", "rows": rows}))
+    return p
+
+
+def test_sta_figures_control(tmp_path):
+    rows = chains.read_sta_figures(write_figures(tmp_path, sta_rows_of(MANY)), chain(MANY))
+    merged = chains.merge(chain(MANY), "c", rows, spice_rows_of(MANY))
+    assert len(merged) == len(chains.expected_keys(chain(MANY)))
+    assert chains.judge_rows(merged, TOL)[0]
+
+
+@pytest.mark.parametrize("damage, named", [
+    ("no file", "no such file"),
+    ("not json", "unreadable"),
+    ("no rows key", "unreadable"),
+    ("row dropped", "no row for"),
+    ("row twice", "repeated"),
+    ("unknown row", "no edge of the chain"),
+    ("no path key", "no 'path'"),
+    ("no arrival", "'arrival_ns' is missing"),
+    ("arrival not a number", "'arrival_ns' is missing or not a float"),
+    ("no pins", "'pins' is missing"),
+])
+def test_sta_figures_fail_closed(damage, named, tmp_path):
+    """OpenSTA's figures missing, unreadable, without one edge's row or with a row's figure missing or garbled:
+    the step stops naming the file and what is missing (never a row judged on a default)."""
+    rows = sta_rows_of(MANY)
+    text = None
+    if damage == "not json":
+        text = json.dumps({"rows": rows})[:-40]
+    elif damage == "no rows key":
+        text = json.dumps({"liberty": "x.lib"})
+    elif damage == "row dropped":
+        del rows[5]
+    elif damage == "row twice":
+        rows.append(dict(rows[0]))
+    elif damage == "unknown row":
+        rows[3]["output"] = "zz"
+    elif damage == "no path key":
+        del rows[2]["path"]
+    elif damage == "no arrival":
+        del rows[4]["arrival_ns"]
+    elif damage == "arrival not a number":
+        rows[4]["arrival_ns"] = "INF"
+    elif damage == "no pins":
+        del rows[1]["pins"]
+    p = write_figures(tmp_path, rows, text)
+    if damage == "no file":
+        p.unlink()
+    with pytest.raises(chains.ChainError, match=rf"OpenSTA figures .*sta.json of chain {MANY}: .*{re.escape(named)}"):
+        chains.read_sta_figures(p, chain(MANY))
+
+
+@pytest.mark.parametrize("side", ["sta path false", "sta row lost", "spice row lost"])
+def test_merge_edge_missing_on_one_side_fails(side):
+    """An edge OpenSTA found no path for, or one either side did not give: that row fails, its detail names the
+    side, and it is the chain's worst row; the others pass."""
+    ch = chain(MANY)
+    sta, spice = sta_rows_of(MANY), spice_rows_of(MANY)
+    k = 6
+    if side == "sta path false":
+        sta[k] = {key: sta[k][key] for key in ("state", "input_edge", "output")} | {"path": False}
+    elif side == "sta row lost":
+        del sta[k]
+    else:
+        del spice[k]
+    rows = chains.merge(ch, "c", sta, spice)
+    assert len(rows) == len(chains.expected_keys(ch))
+    ok, w = chains.judge_rows(rows, TOL)
+    assert not ok and w is rows[k] and w["ratio"] is None
+    assert [r["pass"] for r in rows].count(False) == 1
+    assert ("ngspice" if side == "spice row lost" else "OpenSTA") in w["detail"], w["detail"]
+
+
+def write_wave(path, head, rows):
+    path.write_text(" ".join(head) + "\n" + "\n".join(" ".join(str(x) for x in r) for r in rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("damage, named", [
+    ("no file", "no waveform"),
+    ("empty", "empty"),
+    ("garbled line", "line 3 is not 2 numbers"),
+    ("short line", "line 4 is not 2 numbers"),
+    ("nan", "line 2 is not 2 numbers"),
+    ("short transient", "did not reach 2.0 ns"),
+    ("no time", "did not reach"),
+])
+def test_waveform_fails_closed(damage, named, tmp_path):
+    """ngspice's table missing, empty, with a line that is not one number per vector, or stopping before the end:
+    the step stops naming the file (never a delay read from part of a waveform)."""
+    head = ["time", "v(y)"]
+    rows = [[k * 1e-10, 0.0] for k in range(21)]
+    if damage == "garbled line":
+        rows[1][1] = "1.2.3"
+    elif damage == "short line":
+        rows[2] = [rows[2][0]]
+    elif damage == "nan":
+        rows[0][1] = "nan"
+    elif damage == "short transient":
+        rows = rows[:10]
+    elif damage == "no time":
+        head = ["t", "v(y)"]
+    p = write_wave(tmp_path / "wave.txt", head, rows)
+    if damage == "no file":
+        p.unlink()
+    elif damage == "empty":
+        p.write_text("\n")
+    assert chains.read_wave(write_wave(tmp_path / "ok.txt", ["time", "v(y)"], [[k * 1e-10, 0.0] for k in range(21)]),
+                            2.0)["v(y)"] == [0.0] * 21
+    with pytest.raises(chains.ChainError, match=re.escape(named)):
+        chains.read_wave(p, 2.0)
+
+
+def synthetic_wave(ch, corner, k, times, stuck=None, drop=None):
+    """A waveform table as the deck writes it for state k: every net a linear ramp between its rails after each
+    input edge (drv0 first, then the chain input, then the outputs later), sampled every 5 ps; the output named by
+    stuck never moves, the vector named by drop is not there."""
+    vdd = SPEC["corners"][corner]["vdd_v"]
+    t1, t2, tend = times
+    lo, hi = ch["_levels"][k]
+    nets = {"v(drv0)": (0, 1, 0.01), f"v({chains.node(ch['input'])})": (0, 1, 0.02)}
+    for o in ch["loads"]:
+        nets[f"v({chains.node(o)})"] = (lo[o], lo[o] if o == stuck else hi[o], 0.2)
+    ramp = 0.05
+    step = 0.005
+    t = [j * step for j in range(int(round(tend / step)) + 1)]
+
+    def wave(a, b, d):
+        out = []
+        for x in t:
+            if x < t1 + d:
+                f = 0.0
+            elif x < t1 + d + ramp:
+                f = (x - t1 - d) / ramp
+            elif x < t2 + d:
+                f = 1.0
+            elif x < t2 + d + ramp:
+                f = 1 - (x - t2 - d) / ramp
+            else:
+                f = 0.0
+            out.append(vdd * (a + (b - a) * f))
+        return out
+
+    cols = {"time": [x * 1e-9 for x in t]}
+    for name, (a, b, d) in nets.items():
+        cols[name] = wave(a, b, d)
+    if drop:
+        del cols[drop]
+    return cols
+
+
+@pytest.mark.parametrize("damage", [None, "output stuck", "output vector lost", "input vector lost", "no drv0"])
+def test_spice_edge_not_measured_stops(damage):
+    """An output that does not move, or a vector the deck writes that is not in the waveform: the step stops naming
+    the chain, the corner and the net (never an edge left out of the judging); the undamaged waveform gives every
+    edge of the state (the control)."""
+    ch = chain(MANY)
+    cn = DATA["bench"]["corners"][0]
+    w = DATA["bench"]["window_ns"]
+    times = (0.2, 0.2 + w, 0.2 + 2 * w)
+    out = list(ch["loads"])[-1]
+    cols = synthetic_wave(ch, cn, 1, times, stuck=out if damage == "output stuck" else None,
+                          drop={"output vector lost": f"v({chains.node(out)})",
+                                "input vector lost": f"v({chains.node(ch['input'])})",
+                                "no drv0": "v(drv0)"}.get(damage))
+    if damage is None:
+        rows = chains.spice_edges(ch, cn, 1, cols, times, SPEC)
+        assert len(rows) == 2 * len(ch["loads"]) and all(math.isclose(r["path_ns"], 0.19, rel_tol=1e-6) for r in rows)
+        return
+    named = {"output stuck": f"net {out} ", "output vector lost": f"no vector v({chains.node(out)})",
+             "input vector lost": f"no vector v({chains.node(ch['input'])})", "no drv0": "no vector v(drv0)"}[damage]
+    with pytest.raises(chains.ChainError, match=rf"chain {MANY} at {cn}.*{re.escape(named)}"):
+        chains.spice_edges(ch, cn, 1, cols, times, SPEC)
+
+
+def test_a_crash_is_no_gate_result(monkeypatch, capsys):
+    """An exception the step did not expect exits 2 (could not run), never 1 (the Makefile's "judged, failed")."""
+    def boom(*a, **k):
+        raise KeyError("arrival_ns")
+    monkeypatch.setattr(chains, "run", boom)
+    assert chains.main(["run"]) == 2
+    assert "crashed: KeyError" in capsys.readouterr().err
+
+
+def test_unmet_refuses_a_run_that_could_not_measure():
+    r = {"chain": MANY, "corner": "c", "status": "error", "pass": False, "detail": "could not run: x", "what": "w"}
+    with pytest.raises(chains.ChainError, match="no row for tests/unmet.toml"):
+        chains.unmet_rows([r], TOL, "2026-01-01")
