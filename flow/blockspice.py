@@ -634,10 +634,11 @@ def spice_delay(path, corner, sp, cols, times, levels, netlist):
     lvl = th[f"output_threshold_pct_{oe}"] / 100 * vdd
     cx = [(c, e) for c, e in chains.crossings(t, chains.vector(cols, f"v({node(path['end'])})", where), lvl)
           if t1 <= c]
-    if not cx or cx[-1][1] != oe:
+    if not cx or chains.last_crossing(cx)[1] != oe:
         raise BlockSpiceError(f"path to {path['end']} at {corner}: the output does not {oe} after the start input's "
                               f"{sedge}")
-    return (cx[-1][0] - c0[0]) * 1e9, (ci[-1] - c0[0]) * 1e9, len(cx)
+    t0 = chains.first_crossing(c0)
+    return ((chains.last_crossing(cx)[0] - t0) * 1e9, (chains.last_crossing(ci) - t0) * 1e9, len(cx))
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -941,7 +942,8 @@ def table(reports):
     for r in reports:
         for x in r["rows"]:
             lines.append(f"| {r['block']} | {r['corner']} | {x['start']} {x['start_edge']} -> {x['end']} {x['edge']} | "
-                         f"{chains.fmt(x['sta_derated_ns'])} | {chains.fmt(x['sta_ns'])} | {chains.fmt(x['spice_ns'])} | "
+                         f"{chains.fmt(x['sta_derated_ns'])} | {chains.fmt(x['sta_ns'])} | "
+                         f"{chains.fmt(x['spice_ns'])} | "
                          f"{chains.fmt(x['derated_ratio'], 3)} | {chains.fmt(x['ratio'], 3)} | "
                          f"{'pass' if x['pass'] else 'FAIL'} |")
     return "\n".join(lines) + "\n"

@@ -598,6 +598,16 @@ def crossings(t, y, level):
     return out
 
 
+def first_crossing(cx, what="first crossing"):
+    """The earliest of crossings (a time, or (time, edge)): where a path starts (flow/worst.py least)."""
+    return worst.least(cx, key=lambda c: c if isinstance(c, (int, float)) else c[0], what=what)
+
+
+def last_crossing(cx, what="last crossing"):
+    """The latest of crossings (a time, or (time, edge)): where a net has settled (flow/worst.py greatest)."""
+    return worst.greatest(cx, key=lambda c: c if isinstance(c, (int, float)) else c[0], what=what)
+
+
 def at(t, y, tq):
     for j in range(1, len(t)):
         if t[j] >= tq:
@@ -633,22 +643,22 @@ def spice_edges(ch, corner, k, cols, times, sp):
         if not c0 or not ci:
             raise ChainError(f"chain {ch['name']} at {corner}: the driving cell's output does not {edge} after "
                              f"{ta * 1e9:.3f} ns")
-        t0, tin = c0[0], ci[-1]
+        t0, tin = first_crossing(c0), last_crossing(ci)
         for net in ch["loads"]:
             oe = ch["_edges"][k][net] if edge == "rise" else ("fall" if ch["_edges"][k][net] == "rise" else "rise")
             y = vector(cols, f"v({node(net)})", where)
             lvl = th[f"output_threshold_pct_{oe}"] / 100 * vdd
             cx = [(c, e) for c, e in crossings(t, y, lvl) if ta <= c < tb]
-            if not cx or cx[-1][1] != oe:
+            if not cx or last_crossing(cx)[1] != oe:
                 raise ChainError(f"chain {ch['name']} at {corner}, state {ch['states'][k]}: output {net} does not "
                                  f"{oe} after the input's {edge} ({rel(RUNS)})")
-            tout = cx[-1][0]
+            tout = last_crossing(cx)[0]
             sl = th[f"slew_lower_threshold_pct_{oe}"] / 100 * vdd
             su = th[f"slew_upper_threshold_pct_{oe}"] / 100 * vdd
             first, second = (sl, su) if oe == "rise" else (su, sl)
             a = [c for c, e in crossings(t, y, first) if ta <= c <= tout and e == oe]
             z = [c for c, e in crossings(t, y, second) if tout <= c < tb and e == oe]
-            slew = (z[0] - a[-1]) * 1e9 if a and z else None
+            slew = (first_crossing(z) - last_crossing(a)) * 1e9 if a and z else None
             out.append({"state": dict(ch["states"][k]), "input_edge": edge, "output": net, "output_edge": oe,
                         "path_ns": (tout - t0) * 1e9, "driver_ns": (tin - t0) * 1e9,
                         "from_input_ns": (tout - tin) * 1e9,

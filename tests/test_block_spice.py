@@ -2,8 +2,11 @@
 under blocks/) and every corner of tests/cases/block_spice.toml: the report exists and was measured, each path edge
 meets both gates (STA with the spec's derate >= SPICE; STA without it within tolerance_rel of SPICE) or its miss is
 a row of tests/unmet.toml (which must still be a miss); the judge fails just past each limit; damaged copies of the
-rows with the STA figures scaled to SPICE x 1.06 and x 0.94 fail it; the vector sensitises the path (re-simulated here with blockflow's own Liberty
-evaluator); the STA figures are the run's own."""
+rows with the STA figures scaled to SPICE x 1.06 and x 0.94 fail it; the vector sensitises the path (re-simulated
+here with blockflow's own Liberty evaluator); the STA figures are the run's own. On synthetic rows: the worst-ofs
+on unequal rows in both orders, one path edge of many (and one corner of many) just past each gate on each side
+(and just inside, the control), and the step failing closed on missing or garbled STA figures, SPEF, waveforms,
+rows and corners."""
 import copy
 import json
 import math
@@ -86,8 +89,11 @@ def measured():
 
 
 # must-fail: a copy of the measured rows with every STA figure set to SPICE x factor (the derated one x the spec's
-# late derate on top), judged by the unchanged gate: the gates each factor must fail (none: a control that passes)
-SCALED = ((1.06, {"tolerance"}), (0.94, {"derate", "tolerance"}), (1.04, set()), (0.96, set()))
+# late derate on top), judged by the unchanged gate: the gates each factor must fail (none: a control that passes).
+# The factors stand 1.2 x tolerance_rel past the limit and 0.8 x inside it (with 5 %: 1.06, 0.94; 1.04, 0.96); the
+# derate gate fails where the factor x the spec's derate is below 1 (0.94 x 1.05 = 0.987).
+SCALED = tuple((f, ({"tolerance"} if abs(f - 1) > TOL else set()) | ({"derate"} if f * DERATE < 1 else set()))
+               for f in (1 + 1.2 * TOL, 1 - 1.2 * TOL, 1 + 0.8 * TOL, 1 - 0.8 * TOL))
 
 
 def scaled_copy(rows, factor):
@@ -99,12 +105,12 @@ def scaled_copy(rows, factor):
     return out
 
 
-@pytest.mark.parametrize("factor, fails", SCALED, ids=[f"x{f}" for f, _ in SCALED])
+@pytest.mark.parametrize("factor, fails", SCALED, ids=[f"x{f:.3f}" for f, _ in SCALED])
 @pytest.mark.parametrize("block, corner", PAIRS, ids=IDS)
 def test_scaled_sta_figures_fail(block, corner, factor, fails):
     """STA = SPICE x 1.06 fails the tolerance gate on every path edge, x 0.94 fails both (the derated figure x the
     spec's derate: 0.987 < 1); x 1.04 and x 0.96 pass: blockspice.judge_rows on a damaged copy of the report's rows."""
-    assert TOL == 0.05, "the factors stand just past and just inside the bench's 5 %"
+    assert {f: g for f, g in SCALED if g} and any(not g for _, g in SCALED), SCALED
     rows = scaled_copy(report(block, corner)["rows"], factor)
     ok, fig = blockspice.judge_rows(rows, TOL)
     assert rows and ok == (not fails), (factor, fig)

@@ -2,7 +2,10 @@
 extracted netlists, per edge, within tolerance_rel (flow/chains.py, `make chains`). Every chain of
 tests/cases/chains.toml has a report at each corner; one past the limit, or not timed because a cell has no Liberty
 cell or extracted netlist yet, has its row in tests/unmet.toml (never a silent pass) and no row outlives its miss; the
-gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input."""
+gate fails just past its limit on each side; OpenSTA takes an XOR's sense from the held side input. On synthetic
+rows: the worst row on unequal rows in both orders, one edge of many (and one corner of many) just past the limit on
+each side (and just inside, the control), and the step failing closed on missing or garbled OpenSTA figures,
+waveforms, edges and corners."""
 import json
 import math
 import re
@@ -674,3 +677,15 @@ def test_unmet_refuses_a_run_that_could_not_measure():
     r = {"chain": MANY, "corner": "c", "status": "error", "pass": False, "detail": "could not run: x", "what": "w"}
     with pytest.raises(chains.ChainError, match="no row for tests/unmet.toml"):
         chains.unmet_rows([r], TOL, "2026-01-01")
+
+
+@pytest.mark.parametrize("cx", [[0.1, 0.4, 0.25], [(0.1, "rise"), (0.4, "fall"), (0.25, "rise")]])
+def test_first_and_last_crossing_both_orders(cx):
+    """Where a path starts (the twin's first crossing) and where an output has settled (its last crossing): the
+    least and the greatest time (flow/worst.py), whatever the order the crossings come in; none stops the step."""
+    for seq in (cx, cx[::-1]):
+        first, last = chains.first_crossing(seq), chains.last_crossing(seq)
+        assert (first if isinstance(first, float) else first[0]) == 0.1
+        assert (last if isinstance(last, float) else last[0]) == 0.4
+    with pytest.raises(ValueError, match="no values"):
+        chains.last_crossing([])
