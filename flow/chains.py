@@ -879,8 +879,9 @@ def run(names=None, corners=None, lib_dir=None, ext_dir=None, chains_file=CHAINS
             except ChainMissing as e:
                 print(f"chains: {e}", file=sys.stderr)
                 missing.append(str(e))
-                reports.append(write_report({"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"],
-                                             "status": "missing", "pass": False, "figure": None, "detail": str(e)}))
+                reports.append({"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"],
+                                "status": "missing", "pass": False, "figure": None, "detail": str(e)})
+                write_report(reports[-1])
                 continue
             proc = sp["corners"][cn]["process"]
             if proc not in mfiles:
@@ -920,9 +921,10 @@ def run(names=None, corners=None, lib_dir=None, ext_dir=None, chains_file=CHAINS
         except ChainError as e:
             print(f"chains {ch['name']} {cn}: could not run: {e}", file=sys.stderr)
             errors.append(str(e))
-            reports.append(write_report({"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"],
-                                         "status": "error", "pass": False, "figure": None,
-                                         "detail": f"could not run: {e}", "run": rel(r)}))
+            reports.append({"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"],
+                            "status": "error", "pass": False, "figure": None, "detail": f"could not run: {e}",
+                            "run": rel(r)})
+            write_report(reports[-1])
             continue
         misses = sum(not x["pass"] for x in rows)
         rep = {"chain": ch["name"], "corner": cn, "step": "chains", "what": ch["what"], "status": "measured",
