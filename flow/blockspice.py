@@ -899,8 +899,10 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
             f"{x['start']} {x['start_edge']} -> {x['end']} {x['edge']}: STA/SPICE {chains.fmt(x['ratio'], 3)}, "
             f"derated {chains.fmt(x['derated_ratio'], 3)}" for x in rows))
     ok, problems = summary(reports, [(block, c) for c in cs], tol)
-    for x in problems:
+    for x in problems[:20]:
         print(f"blockspice: {x}", file=sys.stderr)
+    if len(problems) > 20:
+        print(f"blockspice: ... and {len(problems) - 20} more (the reports hold every one)", file=sys.stderr)
     return 0 if ok else 1
 
 

@@ -17,8 +17,10 @@ CHAINS_DONE    := $(BUILD)/run/chains.done
 chains: $(CHAINS_DONE)
 	@$(PYTHON) flow/chains.py table
 
-# pass (0) and a failed gate (1) both mark the step done; 2 = could not run (a view missing, a tool failed)
-$(CHAINS_DONE): flow/chains.py flow/openroad/chains_sta.tcl flow/signoff.py flow/fullrail.py $(CHAINS_FILE) $(SPEC) \
+# pass (0) and a failed gate (1) both mark the step done; 2 = could not run (a view missing, OpenSTA figures or a
+# waveform missing or unreadable, a tool failed, a crash)
+$(CHAINS_DONE): flow/chains.py flow/openroad/chains_sta.tcl flow/signoff.py flow/fullrail.py flow/worst.py $(CHAINS_FILE) \
+                $(SPEC) \
                 $(CARGO_BIN)/gc-char $(CHAINS_LIB_DEP) $(wildcard cells/*/cell.toml) \
                 $(foreach c,$(CHAINS_CELLS),$(BUILD)/run/ext/$(c).done)
 	@mkdir -p $(dir $@)

@@ -943,8 +943,10 @@ def run(names=None, corners=None, lib_dir=None, ext_dir=None, chains_file=CHAINS
     (REPORTS / "table.md").write_text(table(all_reports()))
     ok, problems = summary(reports, [(ch["name"], cn) for ch in chains for cn in corners], tol,
                            {ch["name"]: expected_keys(ch) for ch in chains})
-    for x in problems:
+    for x in problems[:20]:
         print(f"chains: {x}", file=sys.stderr)
+    if len(problems) > 20:
+        print(f"chains: ... and {len(problems) - 20} more (the reports hold every one)", file=sys.stderr)
     if missing or errors:
         print(f"chains: {len(missing)} chain/corner pair(s) with a view missing, {len(errors)} that could not be "
               f"measured (reports say which)", file=sys.stderr)
