@@ -689,3 +689,40 @@ def test_first_and_last_crossing_both_orders(cx):
         assert (last if isinstance(last, float) else last[0]) == 0.4
     with pytest.raises(ValueError, match="no values"):
         chains.last_crossing([])
+
+
+def test_one_chain_not_measured_the_others_reported(private_reports, monkeypatch):
+    """run() with OpenSTA and ngspice stood in by synthetic figures (no tool runs): one chain's OpenSTA figures
+    garbled. That chain is reported "error" naming the file, the other is measured and passes, and the step exits 2
+    (could not run), never 0 or 1."""
+    tmp = private_reports
+    parts = (CASES / "chains.toml").read_text().split("\n[[chain]]\n")
+    keep = [b for b in parts[1:] if b.startswith(('name = "inv_nand2_inv"', 'name = "nand2_nand2"'))]
+    assert len(keep) == 2
+    two = tmp / "two.toml"
+    two.write_text(parts[0] + "".join("\n[[chain]]\n" + b for b in keep))
+    cn = DATA["bench"]["corners"][0]
+    w = DATA["bench"]["window_ns"]
+    times = (0.2, 0.2 + w, 0.2 + 2 * w)
+
+    def fake_sta(ch, corner, lib, run, sp, drv, tr):
+        rows = []
+        for st, edge, o in chains.expected_keys(ch):
+            k = ch["states"].index(json.loads(st))
+            oe = ch["_edges"][k][o] if edge == "rise" else {"rise": "fall", "fall": "rise"}[ch["_edges"][k][o]]
+            rows.append({"state": json.loads(st), "input_edge": edge, "output": o, "path": True, "output_edge": oe,
+                         "arrival_ns": 0.19, "load_pin": "u1/A", "load_pin_arrival_ns": 0.01,
+                         "load_pin_slew_ns": 0.04, "output_slew_ns": 0.04, "pins": [ch["input"], "u1/A", o]})
+        text = json.dumps({"rows": rows})
+        (run / "sta.json").write_text(text[:-20] if ch["name"] == "nand2_nand2" else text)
+        return chains.read_sta_figures(run / "sta.json", ch)
+
+    monkeypatch.setattr(chains, "models", lambda run, proc: tmp / "models.spice")
+    monkeypatch.setattr(chains, "run_sta", fake_sta)
+    monkeypatch.setattr(chains, "run_spice", lambda ch, corner, k, *a: (synthetic_wave(ch, corner, k, times), times))
+    assert chains.run(corners=[cn], chains_file=two) == 2
+    bad = json.loads((chains.REPORTS / f"nand2_nand2_{cn}.json").read_text())
+    good = json.loads((chains.REPORTS / f"inv_nand2_inv_{cn}.json").read_text())
+    assert bad["status"] == "error" and bad["pass"] is False, bad
+    assert "OpenSTA figures" in bad["detail"] and "sta.json of chain nand2_nand2: unreadable" in bad["detail"]
+    assert good["status"] == "measured" and good["pass"] is True, good["figure"]
