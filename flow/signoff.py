@@ -4,9 +4,12 @@
 Each step runs one cell in its own run folder build/run/<step>/<cell>/ (kit files a tool needs are copied there at
 run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","figure","detail"}.
 
-    signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
+    signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/,
+                       [--netlist N] [--schematic S]             and the .subckt port order against the cell's; N: an
+                                                                  extraction already made, S: a schematic copy
     signoff.py lvstaps <cell> [--layout X]                       the cell between two taps vs the arrangement's schematic
-    signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl
+    signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl,
+                       [--netlist N]                             and the .SUBCKT port order against the cell's
     signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
     signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input state and transition, inputs
                                                                   through the driving cell; outputs and rail_nodes full rail
@@ -216,6 +219,40 @@ def netgen(run, a, a_cell, b, b_cell, out_name="lvs.out"):
     return judge_netgen(out.read_text(errors="replace") + (run / (out_name + ".log")).read_text(errors="replace"))
 
 
+def netgen_setup():
+    """The kit's Netgen setup (the file each LVS run copies), for readers of its tolerances."""
+    k, pdk = kit()
+    p = k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl"
+    if not p.is_file():
+        raise StepError(f"nokit: no Netgen setup {p}")
+    return p
+
+
+def netgen_tolerances(text, model):
+    """{property: relative tolerance} that a Netgen setup gives the device class `model` (`property ... tolerance
+    {w 0.01} {l 0.01}` in the foreach over the `set devices {}` list that appends it). Every tolerance line of that
+    block must read the same; a model in no block, a block without tolerance or an unreadable one stops (StepError)."""
+    found = []
+    # each list, up to the close of the foreach that sets its properties (the first '}' in column 1)
+    for block in re.split(r"^set\s+devices\s+\{\}\s*$", text, flags=re.M)[1:]:
+        block = re.split(r"^\}", block, maxsplit=1, flags=re.M)[0]
+        if not re.search(rf"^\s*lappend\s+devices\s+{re.escape(model)}\s*$", block, re.M):
+            continue
+        for line in re.findall(r"^\s*property\s.*\btolerance\b(.*)$", block, re.M):
+            pairs = re.findall(r"\{\s*(\w+)\s+(\S+?)\s*\}", line)
+            if not pairs or re.sub(r"\{[^}]*\}", "", line).strip():
+                raise StepError(f"Netgen setup: unreadable tolerance line for {model}: '{line.strip()}'")
+            try:
+                found.append({k.lower(): float(v) for k, v in pairs})
+            except ValueError:
+                raise StepError(f"Netgen setup: unreadable tolerance line for {model}: '{line.strip()}'")
+    if not found:
+        raise StepError(f"Netgen setup: no tolerance for device class {model}")
+    if any(f != found[0] for f in found):
+        raise StepError(f"Netgen setup: the tolerances of {model} differ between its lines: {found}")
+    return found[0]
+
+
 def judge_netgen(text):
     """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere."""
     finals = []
@@ -237,7 +274,10 @@ def judge_netgen(text):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: lvs
-def step_lvs(cell, layout_path=None, tag=None):
+def step_lvs(cell, layout_path=None, tag=None, netlist=None, sch_path=None):
+    """Netgen: the layout's extraction against the schematic, and the schematic's .subckt port order against the
+    cell's reference order (port_order). With `netlist` an extraction already made (the build's, of the same layout)
+    is compared instead of extracting again; with `sch_path` a copy of the schematic stands for cells/<cell>/."""
     kit()
     c = load_cell(cell)
     name = tag or cell
@@ -246,12 +286,63 @@ def step_lvs(cell, layout_path=None, tag=None):
     if not src.exists():
         raise StepError(f"no layout {src}")
     top = c["name"]
-    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
-    sch = schematic(cell)
+    if netlist:
+        net = pathlib.Path(netlist).resolve()
+        if not net.is_file():
+            raise StepError(f"no extracted netlist {net}")
+    else:
+        net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    sch = pathlib.Path(sch_path).resolve() if sch_path else schematic(cell)
+    if not sch.is_file():
+        raise StepError(f"no schematic {sch}")
+    label = sch.relative_to(ROOT) if ROOT in sch.parents else sch
     ok, fig, detail = netgen(run, net, top, sch, top)
     if not devices(sch.read_text()):
         ok, fig, detail = deviceless_lvs(run, src, top, net, sch, detail)
-    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {src.name} vs cells/{cell}/{top}.spice)")
+    ok, fig, detail = held_port_order(ok, fig, detail, sch.read_text(), c, f"the .subckt line of {label}",
+                                      net.read_text(), f"the layout's extraction {net.name}")
+    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {net.name if netlist else src.name} vs {label})")
+
+
+def port_order(c):
+    """The reference port order of a cell's .subckt (schematic, CDL, Magic's extraction): its inputs as its intent
+    lists them, then the power pins it has in the kit's order (VGND VNB VPB VPWR), then its outputs as its intent
+    lists them; the layout generator numbers its ports so, and Magic writes them in that order from the .mag and from
+    the GDS. A positional instance, a CDL netlist or a model bound by position relies on it; Netgen and KLayout pair
+    pins by name and would not notice two ports swapped."""
+    power = [p for p in ("VGND", "VNB", "VPB", "VPWR") if p in c["power_pins"]]
+    extra = sorted(set(c["power_pins"]) - set(power))
+    return list(c["inputs"]) + power + extra + list(c["outputs"])
+
+
+def port_order_problems(got, want, where):
+    """[] when `got` (a .subckt port list) is `want` in its order; else messages naming the ports out of place."""
+    if got is None:
+        return [f"no .subckt line in {where}"]
+    if got == want:
+        return []
+    if sorted(got) != sorted(want):
+        missing, extra = sorted(set(want) - set(got)), sorted(set(got) - set(want))
+        dup = sorted({p for p in got if got.count(p) > 1})
+        return [f"ports on {where} differ from the cell's: missing {missing}, extra {extra}, repeated {dup}"]
+    moved = [k for k, (a, b) in enumerate(zip(got, want)) if a != b]
+    if len(moved) == 2 and got[moved[0]] == want[moved[1]] and got[moved[1]] == want[moved[0]]:
+        a, b = want[moved[0]], want[moved[1]]
+        return [f"ports {a} and {b} swapped on {where} (positions {moved[0] + 1} and {moved[1] + 1}: "
+                f"{' '.join(got)}; the cell's order: {' '.join(want)})"]
+    return [f"port order on {where} is {' '.join(got)}; the cell's order: {' '.join(want)} "
+            f"(out of place: {', '.join(got[k] for k in moved)})"]
+
+
+def held_port_order(ok, fig, detail, text, c, where, layout_text=None, layout_where=None):
+    """The LVS verdict (ok, figure, detail) with the .subckt port order of `text` (and of the layout's extraction,
+    when given) held to port_order(c)."""
+    problems = port_order_problems(subckt_ports(text, c["name"]), port_order(c), where)
+    if layout_text is not None:
+        problems += port_order_problems(subckt_ports(layout_text, c["name"]), port_order(c), layout_where)
+    if not problems:
+        return ok, fig, detail + "; port order " + " ".join(port_order(c))
+    return False, "Port order differs" if ok else f"{fig} + port order differs", detail + "; " + "; ".join(problems)
 
 
 def devices(text):
@@ -339,7 +430,9 @@ def netgen_cdl(run, net, top, cdl, verilog=""):
     return judge_netgen(out.read_text(errors="replace") + (run / "netgen.log").read_text(errors="replace"))
 
 
-def step_lvscdl(cell, cdl=None, tag=None):
+def step_lvscdl(cell, cdl=None, tag=None, netlist=None):
+    """Netgen: the layout's extraction against the cell's .SUBCKT in the CDL, and that .SUBCKT's port order against
+    port_order. With `netlist` an extraction already made (the build's, of the same layout) is compared."""
     kit()
     c = load_cell(cell)
     name = tag or cell
@@ -350,10 +443,18 @@ def step_lvscdl(cell, cdl=None, tag=None):
         raise StepError(f"no CDL {cdl}")
     if not re.search(rf"^\.subckt\s+{re.escape(top)}\s", cdl.read_text(), re.M | re.I):
         return write_report("lvscdl", name, cell, False, "no subckt", f"no .SUBCKT {top} in {cdl}")
-    src = layout(cell, "mag")
-    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    if netlist:
+        net = pathlib.Path(netlist).resolve()
+        if not net.is_file():
+            raise StepError(f"no extracted netlist {net}")
+        src = net
+    else:
+        src = layout(cell, "mag")
+        net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
     ok, fig, detail = netgen_cdl(run, net, top, cdl)
     label = cdl.relative_to(ROOT) if ROOT in cdl.parents else cdl
+    ok, fig, detail = held_port_order(ok, fig, detail, cdl.read_text(), c, f"the .SUBCKT line of {label}",
+                                      net.read_text(), f"the layout's extraction {net.name}")
     return write_report("lvscdl", name, cell, ok, fig, detail + f" (layout {src.name} vs {label})")
 
 
@@ -1069,6 +1170,7 @@ def main(argv=None):
     ap.add_argument("--layout")
     ap.add_argument("--netlist")
     ap.add_argument("--cdl")
+    ap.add_argument("--schematic", help="lvs: a copy of the schematic in place of cells/<cell>/ (damaged copies)")
     ap.add_argument("--lef")
     ap.add_argument("--gds")
     ap.add_argument("--mag")
@@ -1088,11 +1190,11 @@ def main(argv=None):
             ap.error(f"{a.step} takes one cell")
         cell = a.cells[0]
         if a.step == "lvs":
-            return step_lvs(cell, a.layout, a.tag)
+            return step_lvs(cell, a.layout, a.tag, a.netlist, a.schematic)
         if a.step == "lvstaps":
             return step_lvstaps(cell, a.layout, a.tag)
         if a.step == "lvscdl":
-            return step_lvscdl(cell, a.cdl, a.tag)
+            return step_lvscdl(cell, a.cdl, a.tag, a.netlist)
         if a.step == "ext":
             return step_ext(cell, a.layout, a.tag)
         if a.step == "extsim":

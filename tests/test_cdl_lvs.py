@@ -8,12 +8,13 @@ or "sequential"; a drawn cell without a layout, a report or a .SUBCKT in the CDL
 
 Must-fail, per drawn cell, on damaged copies of lib/guardcell.cdl run through the same scripts (the undamaged CDL
 through them is the build's own run: its reports are read):
-- one device's W just past the tool's limit: KLayout compares exactly (the deck sets no tolerance for the
-  g5v0d10v5 devices), so one grid step (0.005 um) wider; Netgen allows the kit's relative W tolerance (read from
-  its sky130A_setup.tcl), so the first grid step past it;
+- one device's W just past the tool's limit, for Netgen: the kit's relative W tolerance (read from its
+  sky130A_setup.tcl), the first grid step past it (KLayout's W and L edges, both ways: tests/test_lvs_sizes_kl.py);
 - two pins swapped on the cell's devices: its first two inputs, or its input and output when it has one input
   (KLayout's gate pairs every pin with its namesake: the deck alone takes the inputs of *NAND2_1 and *NOR2_1 as
   interchangeable and an inverter's A and Y as a renaming).
+The Netgen runs compare the build's extraction of the cell (build/run/lvs/<cell>/, --netlist): no extraction per case.
+Two ports swapped on the .SUBCKT line: tests/test_lvs_ports.py.
 """
 import json
 import math
@@ -105,14 +106,14 @@ def run_damaged(cell, case, text, tmp_path):
     return r
 
 
-@pytest.mark.parametrize("case", ["wider", "swapped"])
+@pytest.mark.parametrize("case", ["swapped"])
 @pytest.mark.parametrize("cell", DRAWN)
 def test_klayout_lvs_catches_damaged_cdl(cell, case, tmp_path):
     gds(cell)
     c = INTENTS[cell]
     text = CDL.read_text()
     body = subckt_span(text, c["name"])
-    new, what = wider(body) if case == "wider" else swapped(body, c)
+    new, what = swapped(body, c)
     assert new != body
     r = run_damaged(cell, case, text.replace(body, new), tmp_path)
     assert not r["pass"], f"{cell}: CDL with {what} passed KLayout LVS: {r['detail']}"
@@ -135,16 +136,13 @@ def test_klayout_lvs_passes_undamaged_copy(cell):
 
 
 # ---------------------------------------------------------------------------------------------------- Netgen
-def kit_w_tolerance():
-    """The relative W tolerance the kit's Netgen setup gives its MOSFETs (the (MOS) transistors section)."""
-    setup = pathlib.Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "sky130A") / "libs.tech" / "netgen" / \
-        f"{os.environ.get('PDK', 'sky130A')}_setup.tcl"
-    assert setup.is_file(), f"nokit: no {setup}"
-    text = setup.read_text()
-    sec = text[text.index("(MOS) transistors"):]
-    m = re.search(r"tolerance\s+\{w\s+([0-9.]+)\}", sec)
-    assert m, f"{setup}: no W tolerance in its MOS section"
-    return float(m.group(1))
+def kit_w_tolerance(body):
+    """The relative W tolerance the kit's Netgen setup gives the first device of a .SUBCKT body (its class as Magic
+    extracts it: the kit's sky130_fd_pr__ name), read by signoff.netgen_tolerances."""
+    sys.path.insert(0, str(ROOT / "flow"))
+    import signoff
+    model = next(l.split()[5] for l in body.splitlines() if l[:1] in "Mm")
+    return signoff.netgen_tolerances(signoff.netgen_setup().read_text(), "sky130_fd_pr__" + model)["w"]
 
 
 @pytest.mark.parametrize("cell", DRAWN)
@@ -162,8 +160,10 @@ def run_netgen_damaged(cell, case, text, tmp_path):
     cdl.write_text(text)
     rep = tmp_path / "reports"
     tag = f"damage_{cell}_{case}"
+    net = BUILD / "run" / "lvs" / cell / f"{INTENTS[cell]['name']}.lvs.spice"
+    assert net.is_file(), f"no {net.relative_to(ROOT)}: the build's lvs step of {cell} did not run"
     p = subprocess.run([PY, str(ROOT / "flow" / "signoff.py"), "lvscdl", cell, "--cdl", str(cdl), "--tag", tag,
-                        "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)
+                        "--reports", str(rep), "--netlist", str(net)], cwd=ROOT, capture_output=True, text=True)
     assert p.returncode in (0, 1), f"signoff.py lvscdl could not run: {p.stdout}{p.stderr}"
     return json.loads((rep / "lvscdl" / f"{tag}.json").read_text())
 
@@ -180,6 +180,6 @@ def test_netgen_cdl_catches_damage(cell, case, tmp_path):
         r = build_report("lvscdl", cell)
         assert r["pass"] and r["figure"] == "Circuits match uniquely.", r["detail"]
         return
-    new, what = wider(body, kit_w_tolerance()) if case == "wider" else swapped(body, c)
+    new, what = wider(body, kit_w_tolerance(body)) if case == "wider" else swapped(body, c)
     r = run_netgen_damaged(cell, case, text.replace(body, new), tmp_path)
     assert not r["pass"], f"{cell}: CDL with {what} passed Netgen: {r['detail']}"

@@ -44,6 +44,8 @@ def test_schematic_pin_order():
         ports = signoff.subckt_ports(text, c["name"])
         power = [p for p in ("VGND", "VNB", "VPB", "VPWR") if p in c["power_pins"]]
         assert ports == sorted(c["inputs"]) + power + c["outputs"], (cell, ports)
+        # the order the LVS steps hold (signoff.port_order) is this one
+        assert ports == signoff.port_order(c), (cell, ports)
 
 
 def test_schematic_devices(spec):

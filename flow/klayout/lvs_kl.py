@@ -10,7 +10,10 @@ Writes build/reports/lvs_klayout/<name>.json (name = T or the cell): pass when, 
   - the deck prints "Congratulations! Netlists match." (it exits 0 either way), and
   - its cross-reference (lvs_report.lvsdb) matches the cell's circuit, every device and every pin, each layout
     pin paired with the schematic pin of the same name: the deck declares the inputs of *NAND2_1, *NOR2_1, ...
-    interchangeable, so a swap of A and B would pass on its verdict alone.
+    interchangeable, so a swap of A and B would pass on its verdict alone;
+  - the schematic circuit the deck read has its pins in the cell's order (signoff.port_order): KLayout pairs pins by
+    name, so two ports swapped on the CDL's .SUBCKT line would pass the compare.
+The deck's own tolerances (deck_tolerances) are what its compare allows on a device's W and L.
 Exit 0: pass; 1: gate failed (report written); 2: could not run (no deck -> "nokit", no layout, no tool).
 """
 import argparse
@@ -24,7 +27,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "flow"))
-from signoff import StepError, load_cell  # noqa: E402  (the one reader of cells/<cell>/cell.toml for the steps)
+from signoff import StepError, load_cell, port_order, port_order_problems  # noqa: E402  (cell.toml, its port order)
 BUILD = ROOT / "build"
 PREFIX = "guardcell__"
 STEP = "lvs_klayout"
@@ -42,6 +45,45 @@ def deck_path():
     if not home or not p.is_file():
         raise CannotRun(f"nokit: no KLayout sky130hd LVS deck {p} (set FLOW_HOME to OpenROAD-flow-scripts' flow/)")
     return p
+
+
+UNITS_UM = {"nm": 1e-3, "um": 1.0, "": 1.0}
+
+
+def deck_tolerances(text, device_class):
+    """{"W": (absolute um, relative), "L": ...} that an LVS deck's `tolerance(class, param, :absolute => a,
+    :relative => r)` lines give `device_class`; a parameter without a line is (0.0, 0.0): the deck sets none and
+    KLayout's own compare of that parameter applies. A tolerance line that does not read stops (CannotRun)."""
+    import html
+    out = {"W": (0.0, 0.0), "L": (0.0, 0.0)}
+    num = r"([0-9.eE+-]+?)(?:\.(nm|um))?"
+    for line in html.unescape(text).splitlines():
+        t = line.strip()
+        if not t.startswith("tolerance("):
+            continue
+        m = re.fullmatch(r'tolerance\(\s*"([^"]+)"\s*,\s*"([^"]+)"((?:\s*,\s*:(?:absolute|relative)\s*=>\s*'
+                         r'[0-9.eE+-]+(?:\.(?:nm|um))?)*)\s*\)', t)
+        if not m:
+            raise CannotRun(f"LVS deck: unreadable tolerance line '{t}'")
+        if m.group(1) != device_class:
+            continue
+        vals = {"absolute": 0.0, "relative": 0.0}
+        for k, v, u in re.findall(rf":(absolute|relative)\s*=>\s*{num}(?=\s*(?:,|$))", m.group(3)):
+            vals[k] = float(v) * (UNITS_UM[u or ""] if k == "absolute" else 1.0)
+        out[m.group(2).upper()] = (vals["absolute"], vals["relative"])
+    return out
+
+
+def schematic_pins(lvsdb, top):
+    """The pins of circuit `top` in the schematic netlist the deck read (lvs_report.lvsdb), in their order."""
+    import klayout.db as kdb
+    lvs = kdb.LayoutVsSchematic()
+    lvs.read(str(lvsdb))
+    ref = lvs.reference
+    for c in ref.each_circuit():
+        if c.name.lower() == top.lower():
+            return [p.name() for p in sorted(c.each_pin(), key=lambda p: p.id())]
+    return None
 
 
 def xref(lvsdb, top):
@@ -63,8 +105,8 @@ def xref(lvsdb, top):
     return "no circuit", [], []
 
 
-def run_one(deck, gds, top, cdl, run):
-    """One KLayout run of the deck; returns (ok, figure, problems)."""
+def run_one(deck, gds, top, cdl, run, order):
+    """One KLayout run of the deck; returns (ok, figure, problems). `order`: the cell's port order."""
     if shutil.which("klayout") is None:
         raise CannotRun("tool 'klayout' not on PATH")
     # a CDL without the cell is a failed gate (as signoff.py lvscdl judges it), not a run that could not start
@@ -101,6 +143,9 @@ def run_one(deck, gds, top, cdl, run):
     bad_pin = [f"{a}->{b}" for a, b, s in pins if s != "Match" or a is None or b is None or a != b]
     if bad_pin:
         problems.append("pins not paired with their namesakes: " + ", ".join(bad_pin))
+    got = schematic_pins(lvsdb, top)
+    problems += port_order_problems([p.upper() for p in got] if got is not None else None,
+                                    [p.upper() for p in order], f"the .SUBCKT line of {cdl.name} as KLayout read it")
     fig = {"result": verdict if not problems else "FAIL", "deck": verdict, "devices": len(devs), "pins": len(pins)}
     return not problems, fig, problems
 
@@ -120,12 +165,13 @@ def check(cell, gds=None, cdls=None, tag=None, reports=None):
     name = tag or cell
     oks, figs, details = [], {}, []
     for k, cdl in enumerate(cdls):
-        ok, fig, problems = run_one(deck, gds, top, cdl, BUILD / "run" / STEP / name / str(k))
+        ok, fig, problems = run_one(deck, gds, top, cdl, BUILD / "run" / STEP / name / str(k), port_order(c))
         label = str(cdl.relative_to(ROOT)) if ROOT in cdl.parents else str(cdl)
         oks.append(ok)
         figs[label] = fig
         details.append(f"{label}: " + ("; ".join(problems) if problems else
-                                       f"match ({fig['devices']} devices, {fig['pins']} pins by name)"))
+                                       f"match ({fig['devices']} devices, {fig['pins']} pins by name, "
+                                       f"port order {' '.join(port_order(c))})"))
     ok = all(oks)
     first = next(iter(figs.values()))
     figure = {"result": "match" if ok else "FAIL", "devices": first["devices"], "cdl": figs}

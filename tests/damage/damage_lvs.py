@@ -15,9 +15,20 @@ CASE
   swapab     swap two input labels, A and B or those --pins names (texts on every layer): the pins now name
              each other's gate (aoi21_1: --pins A1,B1, the mission's planted fault).
 Prints one line with what it changed; exits 1 when the geometry it looks for is not there.
+
+Damaged copies of a netlist (a cell's schematic or the library CDL; the geometry is not touched, so no extraction
+runs again and no layout grid applies):
+
+    tests/damage/damage_lvs.py size  good.spice CELL damaged.spice --prop w|l --factor F [--device NAME]
+    tests/damage/damage_lvs.py ports good.spice CELL damaged.spice --pins A,B
+
+  size   one device of CELL's .subckt (--device, else the first with no parallel twin: Netgen adds the W of
+         parallel devices, so a twin would hide part of the move) gets its w or l times F.
+  ports  two ports of CELL swap places on its .subckt line only (the devices keep their nets).
 """
 import argparse
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -163,7 +174,102 @@ def swapab(c, pins=("A", "B")):
     return f"swapped {n} {a}/{b} labels"
 
 
+# ---------------------------------------------------------------------------------------------- netlist copies
+def subckt_span(lines, cell):
+    """(index of the .subckt line, index of its .ends) of CELL in a netlist's lines (no continuation lines)."""
+    start = next((k for k, l in enumerate(lines) if re.match(rf"\.subckt\s+{re.escape(cell)}(\s|$)", l, re.I)), None)
+    if start is None:
+        raise SystemExit(f"damage_lvs: no .subckt {cell}")
+    end = next((k for k in range(start + 1, len(lines)) if re.match(r"\.ends\b", lines[k], re.I)), None)
+    if end is None:
+        raise SystemExit(f"damage_lvs: .subckt {cell} has no .ends")
+    if any(l.startswith("+") for l in lines[start:end]):
+        raise SystemExit(f"damage_lvs: .subckt {cell} has continuation lines (not read here)")
+    return start, end
+
+
+def mosfets(lines, start, end):
+    """{line index: (name, drain, gate, source, bulk, model, {prop: value text})} of the MOSFETs (X or M cards)."""
+    out = {}
+    for k in range(start + 1, end):
+        w = lines[k].split()
+        if not w or w[0][:1].upper() not in "XM":
+            continue
+        props = dict(t.split("=", 1) for t in w[6:] if "=" in t)
+        out[k] = (w[0], *w[1:6], {p.lower(): v for p, v in props.items()})
+    return out
+
+
+def parallel(a, b):
+    """Netgen's parallel merge: same gate, bulk, model and L, drain and source the same pair in either order."""
+    return (a[2] == b[2] and a[4] == b[4] and a[5] == b[5] and a[6].get("l") == b[6].get("l")
+            and {a[1], a[3]} == {b[1], b[3]})
+
+
+def size(text, cell, prop, factor, device=None):
+    lines = text.splitlines()
+    start, end = subckt_span(lines, cell)
+    devs = mosfets(lines, start, end)
+    if device:
+        pick = [k for k, d in devs.items() if d[0] == device]
+        if not pick:
+            raise SystemExit(f"damage_lvs size: no device {device} in {cell}")
+        if any(parallel(devs[pick[0]], d) for k, d in devs.items() if k != pick[0]):
+            raise SystemExit(f"damage_lvs size: {device} has a parallel twin (Netgen adds their W)")
+    else:
+        pick = [k for k, d in devs.items() if not any(parallel(d, e) for j, e in devs.items() if j != k)]
+        if not pick:
+            raise SystemExit(f"damage_lvs size: every device of {cell} has a parallel twin")
+    k = pick[0]
+    m = re.search(rf"(?<=\s){prop}=([0-9.eE+-]+)(?=\s|$)", lines[k], re.I)
+    if not m:
+        raise SystemExit(f"damage_lvs size: {devs[k][0]} has no numeric {prop}=")
+    old = float(m.group(1))
+    new = old * factor
+    lines[k] = lines[k][:m.start(1)] + f"{new:.9g}" + lines[k][m.end(1):]
+    msg = f"{devs[k][0]} {prop} {m.group(1)} -> {new:.9g} (x {factor:.9g})"
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else ""), msg, devs[k]
+
+
+def swap_ports(text, cell, a, b):
+    lines = text.splitlines()
+    start, _ = subckt_span(lines, cell)
+    w = lines[start].split()
+    if a not in w[2:] or b not in w[2:] or a == b:
+        raise SystemExit(f"damage_lvs ports: {a} and {b} are not two ports of {cell} ({' '.join(w[2:])})")
+    lines[start] = " ".join(w[:2] + [{a: b, b: a}.get(t, t) for t in w[2:]])
+    return "\n".join(lines) + ("\n" if text.endswith("\n") else ""), f"{a} <-> {b} on the .subckt line of {cell}"
+
+
+def netlist_main(argv):
+    ap = argparse.ArgumentParser()
+    ap.add_argument("case", choices=["size", "ports"])
+    ap.add_argument("good")
+    ap.add_argument("cell")
+    ap.add_argument("out")
+    ap.add_argument("--prop", choices=["w", "l"])
+    ap.add_argument("--factor", type=float)
+    ap.add_argument("--device")
+    ap.add_argument("--pins")
+    a = ap.parse_args(argv)
+    text = pathlib.Path(a.good).read_text()
+    if a.case == "size":
+        if a.prop is None or a.factor is None:
+            ap.error("size needs --prop and --factor")
+        new, msg, _ = size(text, a.cell, a.prop, a.factor, a.device)
+    else:
+        if not a.pins or len(a.pins.split(",")) != 2:
+            ap.error("ports needs --pins A,B")
+        new, msg = swap_ports(text, a.cell, *a.pins.split(","))
+    pathlib.Path(a.out).parent.mkdir(parents=True, exist_ok=True)
+    pathlib.Path(a.out).write_text(new)
+    print(f"damage_lvs {a.case} {a.cell}: {msg} -> {a.out}")
+    return 0
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] in ("size", "ports"):
+        return netlist_main(sys.argv[1:])
     ap = argparse.ArgumentParser()
     ap.add_argument("case", choices=["nocontact", "cutstack", "swapab", "opengate"])
     ap.add_argument("good")
