@@ -1,5 +1,7 @@
 """LVS gate: Magic extraction of each Rust cell vs the schematic in cells/<cell>/ (written as source), judged by Netgen's
-Final result (match uniquely) and the absence of property errors; and the judge itself on Netgen outputs."""
+Final result (match uniquely), the absence of property errors and the port order of both .subckt lines (the cell's,
+signoff.port_order); and the judge itself on Netgen outputs. Must-fail cases: tests/test_lvs_damage.py (layout),
+tests/test_lvs_sizes.py and test_lvs_sizes_kl.py (W and L), tests/test_lvs_ports.py (port order)."""
 import pathlib
 import sys
 
@@ -24,6 +26,7 @@ def test_lvs_matches(cell):
         # ports (each its own net, none missing) and finds no device and no conductor off the port nets
         assert r["figure"] == "Ports match (no devices)", r["figure"]
     assert "Property errors" not in r["detail"]
+    assert "port order " + " ".join(signoff.port_order(signoff.load_cell(cell))) in r["detail"], r["detail"]
 
 
 @pytest.mark.parametrize("case,ok", [("netgen_match.out", True),

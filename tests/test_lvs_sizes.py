@@ -9,9 +9,11 @@
 The damaged copies are copies of the cell's schematic or of the CDL (tests/damage/damage_lvs.py size: the first
 device with no parallel twin; the CDL names the kit's devices without their sky130_fd_pr__ prefix, which the kit's
 setup equates, so the tolerance is looked up under the kit's name); the layout side is the build's own LVS
-extraction of the cell (build/run/lvs/<cell>/), passed with --netlist, so no extraction runs per case. "Just past" and "just inside" are a tenth of the tolerance beyond and
-short of it: Netgen takes the relative difference against one of the two values, so the edge itself (W 0.75 against
-0.7575 passes, against 0.757575 fails, on inv_1) is not a case either side could rely on.
+extraction of the cell (build/run/lvs/<cell>/), passed with --netlist, so no extraction runs per case.
+"Just past" and "just inside" are a tenth of the tolerance beyond and short of it: Netgen takes the relative
+difference against one of the two values, not their mean, so the edge itself is uneven (inv_1's MN0, W 0.75 in the
+layout, through `signoff.py lvs`: the schematic at 0.7575 and 0.7426 passes, at 0.757575 and 0.7425 fails) and no
+case sits on it.
 """
 import json
 import os
