@@ -301,7 +301,8 @@ def step_lvs(cell, layout_path=None, tag=None, netlist=None, sch_path=None):
         ok, fig, detail = deviceless_lvs(run, src, top, net, sch, detail)
     ok, fig, detail = held_port_order(ok, fig, detail, sch.read_text(), c, f"the .subckt line of {label}",
                                       net.read_text(), f"the layout's extraction {net.name}")
-    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {net.name if netlist else src.name} vs {label})")
+    lay = net.name if netlist else src.name
+    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {lay} vs {label})")
 
 
 def port_order(c):
