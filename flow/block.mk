@@ -5,7 +5,9 @@
 # Everything of a block lands in build/blocks/<block>/ (files named after its top module); each gate writes
 # build/reports/block/<block>_<check>.json. A failing gate still writes its report and marks its step done (exit 1);
 # a step that cannot run (exit 2) stops.
-# `make block` runs every block, `make block-<block>` one; `make block-gate` fails when any block report failed.
+# `make block` runs every block, `make block-<block>` one; each ends with blockflow.py gate over the block's reports,
+# which fails the target when a report is missing or failed without its row in tests/unmet.toml (`make block-gate`
+# is `make block`).
 #
 # Inputs may be pointed elsewhere (development stand-ins): BLOCK_LIB (Liberty, Verilog models, CDL, LEFs),
 # GUARDCELL_RULES (rule table), BLOCK_CELL_GDS (the cells' GDS), BLOCKS_DIR (the folder of block folders).
@@ -17,6 +19,8 @@ ifneq ($(STAGE),)
   BLOCKS     := $(filter $(shell $(PYTHON) flow/stages.py blocks --upto $(STAGE)),$(BLOCKS))
 endif
 BLK_REP      := $(BUILD)/reports/block
+# where flow/blockspice.py writes its reports (read here by the blocks' verdict only)
+BLK_BS_REP   := $(BUILD)/reports/blockspice
 BLOCK_LIB    ?= $(TOP)/lib
 GUARDCELL_RULES ?= $(TOP)/tech/rules.toml
 export GUARDCELL_RULES
@@ -185,8 +189,10 @@ BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/equiv_formal_syn.done $(2)/route.done 
 BLK_REPORTS_$(1) := $(foreach r,equiv_syn equiv_formal_syn route equiv_routed equiv_formal_routed \
                       $(foreach c,$(BLK_CORNERS),sta_$(c)) $(foreach c,$(BLK_HOLD_CORNERS),hold_$(c)) sta lvs \
                       $(BLK_DRC_CHECKS),$(BLK_REP)/$(1)_$(r).json)
+# every report of the block: its gates' and blockspice's per bench corner
+BLK_ALL_REPORTS_$(1) := $$(BLK_REPORTS_$(1)) $(foreach c,$(BLK_BS_CORNERS),$(BLK_BS_REP)/$(1)_$(c).json)
 block-$(1): $$(BLK_DONE_$(1))
-	@echo "block $(1): done (reports in $(BLK_REP))"
+	$(BLOCKFLOW) gate --title "block $(1)" $$(BLK_ALL_REPORTS_$(1)) && echo "block $(1): done (reports in $(BLK_REP))"
 endef
 
 # OpenRCX: one SPEF per rc corner that a timing or hold corner names (spec [corners.*].rc, rule file from spec [rc])
@@ -197,30 +203,35 @@ $(2)/$(3).$(4).spef: $(2)/pnr.done flow/openroad/rcx.tcl
 	  $(OPENROAD) $(TOP)/flow/openroad/rcx.tcl > rcx_$(4).log 2>&1 ) || { tail -20 $(2)/rcx_$(4).log; exit 2; }
 endef
 
-# OpenSTA at one timing corner: $(1) block, $(2) build folder, $(3) top, $(4) corner
+# OpenSTA at one timing corner: $(1) block, $(2) build folder, $(3) top, $(4) corner. OpenSTA's exit status and log
+# go to blockflow.py sta with the figures: an OpenSTA error (a garbled SDC, a missing SPEF) or warning fails the gate
+# (report written, step done), never stops make; last run's figures are removed first so they are never read again.
 define blk_sta_rule
 $(2)/sta_$(4).done: $(2)/$(3).$(call blk_rc_of,$(4)).spef $(2)/$(3).sdc $(BLOCK_LIB)/$(PREFIX)$(4).lib \
-                    flow/openroad/sta.tcl $(2)/pnr.done
-	( cd $(2) && LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
+                    flow/openroad/sta.tcl flow/openroad/annotation.tcl flow/openroad/blockflow.py $(2)/pnr.done
+	( cd $(2) && rm -f sta_$(4).json sta_$(4).rpt sta_$(4).rpt.annotation sta_$(4).exit && \
+	  LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
 	  SPEF=$(3).$(call blk_rc_of,$(4)).spef SDC=$(3).sdc CORNER=$(4) RC=$(call blk_rc_of,$(4)) \
-	  FIGURES=sta_$(4).json REPORT=sta_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/sta.tcl > sta_$(4).log 2>&1 ) \
-	  || { tail -20 $(2)/sta_$(4).log; exit 2; }
-	$$(call blk_run,$(BLOCKFLOW) sta --block $(1) --figures $(2)/sta_$(4).json \
-	  --report $(BLK_REP)/$(1)_sta_$(4).json)
+	  FIGURES=sta_$(4).json REPORT=sta_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/sta.tcl > sta_$(4).log 2>&1; \
+	  echo $$$$? > sta_$(4).exit ) || exit 2
+	$$(call blk_run,$(BLOCKFLOW) sta --block $(1) --corner $(4) --figures $(2)/sta_$(4).json --log $(2)/sta_$(4).log \
+	  --sta-exit "$$$$(cat $(2)/sta_$(4).exit)" --report $(BLK_REP)/$(1)_sta_$(4).json)
 endef
 
 # OpenSTA hold at one hold corner (flow/openroad/hold.tcl): the corner's Liberty, the SPEF of its rc, the block SDC
-# (hold uncertainty, -early derate); blockflow.py hold judges the clocked paths' hold slack, or reports
-# "no clocked path: hold not judged" when the netlist holds no instance of a sequential Liberty cell.
-# $(1) block, $(2) build folder, $(3) top, $(4) corner
+# (hold uncertainty, -early derate); blockflow.py hold judges the run (exit status and log as for sta) and the clocked
+# paths' hold slack, or reports "no clocked path: hold not judged" when the netlist holds no instance of a sequential
+# Liberty cell. $(1) block, $(2) build folder, $(3) top, $(4) corner
 define blk_hold_rule
 $(2)/hold_$(4).done: $(2)/$(3).$(call blk_rc_of,$(4)).spef $(2)/$(3).sdc $(BLOCK_LIB)/$(PREFIX)$(4).lib \
-                     flow/openroad/hold.tcl $(2)/pnr.done
-	( cd $(2) && LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
+                     flow/openroad/hold.tcl flow/openroad/annotation.tcl flow/openroad/blockflow.py $(2)/pnr.done
+	( cd $(2) && rm -f hold_$(4).json hold_$(4).rpt hold_$(4).rpt.annotation hold_$(4).exit && \
+	  LIBERTY=$(BLOCK_LIB)/$(PREFIX)$(4).lib NETLIST=$(3).routed.v TOP=$(3) \
 	  SPEF=$(3).$(call blk_rc_of,$(4)).spef SDC=$(3).sdc CORNER=$(4) RC=$(call blk_rc_of,$(4)) \
-	  FIGURES=hold_$(4).json REPORT=hold_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/hold.tcl > hold_$(4).log 2>&1 ) \
-	  || { tail -20 $(2)/hold_$(4).log; exit 2; }
-	$$(call blk_run,$(BLOCKFLOW) hold --block $(1) --figures $(2)/hold_$(4).json --netlist $(2)/$(3).routed.v \
+	  FIGURES=hold_$(4).json REPORT=hold_$(4).rpt sta -no_init -exit $(TOP)/flow/openroad/hold.tcl > hold_$(4).log 2>&1; \
+	  echo $$$$? > hold_$(4).exit ) || exit 2
+	$$(call blk_run,$(BLOCKFLOW) hold --block $(1) --corner $(4) --figures $(2)/hold_$(4).json --log $(2)/hold_$(4).log \
+	  --sta-exit "$$$$(cat $(2)/hold_$(4).exit)" --netlist $(2)/$(3).routed.v \
 	  --liberty $(BLOCK_LIB)/$(PREFIX)$(4).lib --report $(BLK_REP)/$(1)_hold_$(4).json)
 endef
 
@@ -230,10 +241,13 @@ $(foreach b,$(BLOCKS),\
   $(foreach c,$(BLK_CORNERS),$(eval $(call blk_sta_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c))))\
   $(foreach c,$(BLK_HOLD_CORNERS),$(eval $(call blk_hold_rule,$(b),$(BUILD)/blocks/$(b),$(BLK_TOP_$(b)),$(c)))))
 
-block: $(foreach b,$(BLOCKS),block-$(b))
+# Every block's gates run first (a failed gate marks its step done), then one verdict over every block's reports: one
+# block's failed gate never stops another block's gates, and `make block` (so `make library`, so CI) fails when a gate
+# failed without its row in tests/unmet.toml (blockflow.py gate: tests/signoff_table.py listed, the table's rule).
+block: $(foreach b,$(BLOCKS),$(BLK_DONE_$(b)))
+	$(BLOCKFLOW) gate --title "block" $(foreach b,$(BLOCKS),$(BLK_ALL_REPORTS_$(b))) && echo "block: $(BLOCKS) done"
 
 block-gate: block
-	$(BLOCKFLOW) gate $(foreach b,$(BLOCKS),$(BLK_REPORTS_$(b)))
 
 # `make library` runs the blocks once lib/ holds the cells' views (the tests judge the blocks' reports).
 ifneq ($(wildcard $(BLOCK_LIB)/guardcell.lef),)

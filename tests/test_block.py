@@ -224,6 +224,9 @@ def test_sta_corner(block, corner):
     assert f["worst_slack_max_ns"] >= 0
     for k in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations"):
         assert f[k] == 0, k
+    a = f["annotation"]
+    assert a["nets"] > 0 and a["annotated"] == a["nets"], f"SPEF annotation {a}"
+    assert len(f["setup_endpoint_slacks_ns"]) == f["constrained_endpoints"] > 0
 
 
 @pytest.mark.parametrize("block", BLOCKS)

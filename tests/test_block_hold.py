@@ -8,6 +8,8 @@
   spec's SDC of a sequential block and the hold corner's Liberty of lib/ (the driving cell). Its hold slack equals
   the one computed here from the fixture's scalar tables, the spec's -early derate and hold uncertainty; moved 1 ps
   past the limit it fails, 1 ps inside it passes (on the fall and on the rise side, the netlist in both orders);
+- the planted pipe with its SPEF missing or one net dropped from it: the hold gate fails naming the file or the net
+  (the SPEF annotation count is judged at the hold corner as at the timing corners);
 - every real block's hold report: today's blocks hold no sequential cell, so the report says
   "no clocked path: hold not judged", and that agrees with the netlist read here.
 """
@@ -162,14 +164,17 @@ def pipe_spef(netlist_text, lib_path):
     return "\n".join(out)
 
 
-def run_planted(tmp_path, lib_text, netlist_text=None, sdc_text=None, tag="run"):
-    """hold.tcl and `blockflow.py hold` on the planted pipe: (figures, report, exit status of the judge)."""
+def run_planted(tmp_path, lib_text, netlist_text=None, sdc_text=None, tag="run", spef_text=None, judged_ok=True):
+    """hold.tcl and `blockflow.py hold` on the planted pipe: (figures, report, exit status of the judge). spef_text
+    replaces the planted SPEF (a damaged copy; False: no SPEF file); judged_ok=False lets the run itself stop or
+    warn."""
     run = tmp_path / tag
     run.mkdir()
     (run / "fixture.lib").write_text(lib_text)
     net = netlist_text or (CASES_DIR / "hold_pipe.v").read_text()
     (run / "hold_pipe.v").write_text(net)
-    (run / "hold_pipe.spef").write_text(pipe_spef(net, run / "fixture.lib"))
+    if spef_text is not False:
+        (run / "hold_pipe.spef").write_text(spef_text if spef_text is not None else pipe_spef(net, run / "fixture.lib"))
     cfg = {"block": {"combinational": False, "clock_port": "clk"}}
     (run / "hold_pipe.sdc").write_text(sdc_text or blockflow.sdc_text(SPEC, cfg))
     corner = next(iter(HOLD))
@@ -181,22 +186,28 @@ def run_planted(tmp_path, lib_text, netlist_text=None, sdc_text=None, tag="run")
                REPORT="hold.rpt")
     p = subprocess.run(["sta", "-no_init", "-exit", str(HOLD_TCL)], cwd=run, env=env, capture_output=True,
                        text=True, timeout=120)
-    assert p.returncode == 0 and (run / "hold.json").is_file(), (p.stdout + p.stderr)[-2000:]
-    assert "Error" not in p.stdout + p.stderr, (p.stdout + p.stderr)[-2000:]
-    rpt = (run / "hold.rpt").read_text()
-    assert "Found 0 unannotated drivers." in rpt and "Found 0 partially unannotated drivers." in rpt, rpt[-1500:]
+    (run / "hold.log").write_text(p.stdout + p.stderr)
+    if judged_ok:
+        assert p.returncode == 0 and (run / "hold.json").is_file(), (p.stdout + p.stderr)[-2000:]
+        assert "Error" not in p.stdout + p.stderr, (p.stdout + p.stderr)[-2000:]
     rep = run / "report.json"
-    j = subprocess.run([PYTHON, str(BLOCKFLOW), "hold", "--block", "hold_pipe", "--figures", str(run / "hold.json"),
+    j = subprocess.run([PYTHON, str(BLOCKFLOW), "hold", "--block", "hold_pipe", "--corner", corner,
+                        "--figures", str(run / "hold.json"), "--log", str(run / "hold.log"),
+                        "--sta-exit", str(p.returncode),
                         "--netlist", str(run / "hold_pipe.v"), "--liberty", *map(str, libs), "--report", str(rep)],
                        capture_output=True, text=True, timeout=120)
     assert j.returncode in (0, 1), j.stderr
-    return json.loads((run / "hold.json").read_text()), json.loads(rep.read_text()), j.returncode, run
+    fig = json.loads((run / "hold.json").read_text()) if (run / "hold.json").is_file() else None
+    return fig, json.loads(rep.read_text()), j.returncode, run
 
 
 def test_planted_hold_equals_hand_sum(tmp_path):
     """The fixture as written: two registers found (by their ff group), three clocked endpoints (r1/D from the input,
     r2/D from r1, q from r2), and the worst hold slack, at r2/D, equal to the sum from the fixture and the spec."""
     fig, rep, rc, run = run_planted(tmp_path, FIX_LIB)
+    ann = (run / "hold.rpt.annotation").read_text()
+    assert "Found 0 unannotated drivers." in ann and "Found 0 partially unannotated drivers." in ann, ann
+    assert fig["annotation"]["nets"] > 0 and fig["annotation"]["annotated"] == fig["annotation"]["nets"], fig
     want = expected_hold(FIX_LIB)
     assert fig["registers"] == 2 and fig["register_cells"] == [REG] and fig["clocked_endpoints"] == 3, fig
     assert fig["worst_hold_endpoint"] == "r2/D", fig
@@ -270,17 +281,43 @@ def test_planted_register_renamed_still_found(tmp_path):
     assert rc == 0 and rep["hold_judged"]
 
 
-def test_hold_judge_without_figures_cannot_run(tmp_path):
-    """No figures file, or a garbled one: blockflow.py hold stops with exit 2 naming the file (never a pass)."""
+def test_hold_judge_without_figures_fails(tmp_path):
+    """No figures file, or a garbled one: blockflow.py hold fails the gate (exit 1, a report that did not pass,
+    naming the file), never a pass."""
+    log = tmp_path / "hold.log"
+    log.write_text("hold x: 2 registers\n")
     for name, text in (("missing.json", None), ("garbled.json", "{\"corner\": \"x\", \"registers\": ")):
         f = tmp_path / name
         if text is not None:
             f.write_text(text)
-        p = subprocess.run([PYTHON, str(BLOCKFLOW), "hold", "--block", "x", "--figures", str(f), "--netlist",
-                            str(CASES_DIR / "hold_pipe.v"), "--liberty", str(CASES_DIR / "hold_fixture.lib"),
-                            "--report", str(tmp_path / "r.json")], capture_output=True, text=True, timeout=60)
-        assert p.returncode == 2 and str(f) in p.stderr, p.stderr
-        assert not (tmp_path / "r.json").exists()
+        rep = tmp_path / f"r_{name}"
+        p = subprocess.run([PYTHON, str(BLOCKFLOW), "hold", "--block", "x", "--corner", "x", "--figures", str(f),
+                            "--log", str(log), "--sta-exit", "0", "--netlist", str(CASES_DIR / "hold_pipe.v"),
+                            "--liberty", str(CASES_DIR / "hold_fixture.lib"), "--report", str(rep)],
+                           capture_output=True, text=True, timeout=60)
+        assert p.returncode == 1, p.stdout + p.stderr
+        r = json.loads(rep.read_text())
+        assert r["pass"] is False and str(f) in r["detail"], r
+
+
+def test_planted_partial_spef_fails(tmp_path):
+    """The planted pipe with one net dropped from its SPEF: the hold gate fails naming the net, though its hold slack
+    is met (the SPEF annotation count is judged at the hold corner too)."""
+    net = (CASES_DIR / "hold_pipe.v").read_text()
+    (tmp_path / "fixture.lib").write_text(FIX_LIB)
+    spef = pipe_spef(net, tmp_path / "fixture.lib")
+    m = re.search(r"^\*D_NET (\S+) .*?^\*END\n", spef, re.M | re.S)
+    fig, rep, rc, _ = run_planted(tmp_path, FIX_LIB, spef_text=spef[:m.start()] + spef[m.end():])
+    assert fig["worst_hold_slack_ns"] >= 0, fig
+    assert rc == 1 and not rep["pass"], rep
+    assert m.group(1) in rep["detail"] and "not annotated by the SPEF" in rep["detail"], rep["detail"]
+
+
+def test_planted_missing_spef_fails(tmp_path):
+    """The planted pipe without its SPEF file: OpenSTA stops; the hold gate fails naming the file."""
+    fig, rep, rc, run = run_planted(tmp_path, FIX_LIB, spef_text=False, judged_ok=False)
+    assert fig is None and rc == 1 and not rep["pass"], rep
+    assert "hold_pipe.spef" in rep["detail"] and "OpenSTA exited" in rep["detail"], rep["detail"]
 
 
 def test_sequential_count_reads_the_liberty():
@@ -331,3 +368,10 @@ def test_block_sta_summary_holds_hold(block):
     assert set(r["figure"]["hold"]) == set(HOLD)
     for c in HOLD:
         assert r["figure"]["hold"][c] == block_hold_report(block, c)["figure"]
+    setup = r["figure"]["setup"]
+    assert r["figure"]["worst_setup"]["slack_ns"] == min(setup.values())
+    judged = [s for s in r["figure"]["hold"].values() if s != blockflow.NOT_JUDGED]
+    if not judged:
+        assert r["figure"]["worst_hold"] == blockflow.NOT_JUDGED
+    else:
+        assert r["figure"]["worst_hold"]["slack_ns"] == min(judged)

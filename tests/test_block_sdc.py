@@ -179,3 +179,57 @@ def test_limits_in_sdc_equal_spec(block):
     lim = SPEC["block"]["sdc"]
     for k in ("max_transition_ns", "max_capacitance_pf", "max_fanout"):
         assert got[k] == lim[k]
+
+
+# ----------------------------------------------------------------------------------------------- the reader fails closed
+def _sdc():
+    return blockflow.sdc_text(SPEC, {"block": {"combinational": True}})
+
+
+GARBLED = {
+    "an unknown command": lambda t: t + "set_frobnicate 1\n",
+    "a known command with an unknown option": lambda t: t.replace("set_load ", "set_load -pin_load ", 1),
+    "a value that is not a number": lambda t: re.sub(r"^set_max_transition \S+", "set_max_transition 1.6ns", t,
+                                                     flags=re.M),
+    "a value missing": lambda t: re.sub(r"^set_max_fanout \S+ ", "set_max_fanout ", t, flags=re.M),
+    "trailing words": lambda t: t.replace("[current_design]\n", "[current_design] extra\n", 1),
+    "a comment after a command (a Tcl error)": lambda t: t.replace("[all_outputs]\n", "[all_outputs] # load\n", 1),
+    "two commands on one line": lambda t: t.replace("\nset_max_fanout", "; set_max_fanout", 1),
+    "a value set twice": lambda t: t + [l for l in t.splitlines() if l.startswith("set_load")][0] + "\n",
+    "a derate set twice": lambda t: t + [l for l in t.splitlines() if l.startswith("set_timing_derate")][0] + "\n",
+    "a second clock": lambda t: t.replace("[get_clocks vclk]", "[get_clocks other]", 1),
+    "a line cut short": lambda t: t.replace("set_input_delay", "set_input_del", 1),
+}
+
+
+@pytest.mark.parametrize("kind", GARBLED)
+def test_parse_sdc_refuses_garbled(kind):
+    """Every line of a block SDC is one parse_sdc knows, whole: an unknown or garbled line raises SdcError naming its
+    line number, never an SDC read with the line left out."""
+    good = _sdc()
+    blockflow.parse_sdc(good)
+    bad = GARBLED[kind](good)
+    assert bad != good, kind
+    with pytest.raises(blockflow.SdcError, match=r"line \d+|twice|clock"):
+        blockflow.parse_sdc(bad, "x.sdc")
+
+
+def test_parse_sdc_reads_comments_and_blank_lines():
+    """Whole-line comments and blank lines are Tcl's own and read as nothing."""
+    good = _sdc()
+    assert blockflow.parse_sdc("# a comment\n\n" + good.replace("\n", "\n\n")) == blockflow.parse_sdc(good)
+
+
+@pytest.mark.parametrize("block", BLOCKS)
+@pytest.mark.parametrize("cut", ["set_load", "set_max_capacitance", "set_timing_derate -early -net_delay"])
+def test_sdc_line_removed_is_missed(block, cut):
+    """The block SDC with one line removed: the value is missing where the spec test looks for it (a removed line
+    fails there, it is never read as a default)."""
+    blk, top = block_run(block)
+    text = (blk / f"{top}.sdc").read_text()
+    got = blockflow.parse_sdc("".join(l for l in text.splitlines(keepends=True) if not l.startswith(cut)))
+    want = {"set_load": "output_load_pf", "set_max_capacitance": "max_capacitance_pf"}
+    if cut in want:
+        assert want[cut] not in got
+    else:
+        assert "net_delay" not in got["derate"]["early"]

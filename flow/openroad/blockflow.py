@@ -19,20 +19,23 @@ Subcommands (all write files; see flow/block.mk):
              cells, logic and sequential cells (by cells/*/cell.toml kind); stops if abc would see < 3 logic classes; and the
              techmap (--map) of $_XOR_/$_XNOR_ onto the Liberty's multi-output XOR cell
   route      check the routed DEF (rows filled, taps, violations) -> JSON report
-  sta        judge one corner's STA figures -> JSON report (the slack and limit gates)
-  hold       judge one hold corner's STA figures (flow/openroad/hold.tcl) -> JSON report: the hold slack of the
+  sta        judge one corner's OpenSTA run (its exit status, log and figures) -> JSON report (the slack, limit and
+             SPEF annotation gates; a run that stopped or warned fails)
+  hold       judge one hold corner's OpenSTA run (flow/openroad/hold.tcl) -> JSON report: the hold slack of the
              clocked paths, or "no clocked path: hold not judged" when the netlist holds no sequential cell
   lvs        Magic extraction of the merged GDS (flow/magic/ext.tcl) + Netgen (flow/netgen/lvs_block.tcl)
              against the routed netlist and lib/guardcell.cdl -> JSON report
   drc        one of the cells' DRC checkers (flow/klayout/drc_run.py) on the merged GDS -> JSON report
-  stasum     one report with the worst setup slack per timing corner and the hold verdict per hold corner
-  gate       summary of the block's reports; exit 1 if any failed or is missing
+  stasum     one report with the worst setup slack per timing corner and the hold verdict per hold corner, every
+             corner judged again from its figures (sta_summary)
+  gate       the verdict over reports (a block's make target): exit 1 if one is missing, or failed without its row in
+             tests/unmet.toml
   layers     the metal layers the block's own shapes use (routing range, pins, straps), bottom to top
 
 Exit status 0 = pass, 1 = the gate failed (report written), 2 = the step could not run.
 
-The gate functions (check_slack, check_sta, check_hold_slack, check_hold, check_route) are the ones the tests call
-on tests/cases.
+The gate functions (check_slack, check_sta, check_annotation, check_hold_slack, check_hold, check_route,
+sta_summary, gate_verdict, parse_sdc) are the ones the tests call on tests/cases and planted figures.
 """
 import argparse
 import json
@@ -45,6 +48,13 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 INF_SLACK = 1e20          # OpenSTA reports +-1e30 when nothing is constrained
+# sta.tcl and hold.tcl write slacks with 6 decimals: OpenSTA's worst and the least endpoint slack agree to one unit
+# of the last decimal
+SLACK_ABS_NS = 1.5e-6
+NAMES_SHOWN = 10          # nets or lines named in a detail before "and N more"
+
+sys.path.insert(0, str(ROOT / "flow"))
+import worst  # noqa: E402  (flow/worst.py: every worst, least or greatest value judged or reported)
 
 
 # ----------------------------------------------------------------------------------------------- inputs
@@ -507,40 +517,77 @@ def sdc_text(spec, block_cfg):
     return "\n".join(lines) + "\n"
 
 
-def parse_sdc(text):
-    """Values of a block SDC, parsed back from the file (the test compares them with the spec)."""
+class SdcError(ValueError):
+    """A line of a block SDC that parse_sdc does not know, or a value it cannot read."""
+
+
+# Every line sdc_text writes, anchored at both ends: parse_sdc reads these and nothing else.
+_NUM = r"([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)"
+_CLK = r"[A-Za-z_]\w*"
+SDC_LINES = {
+    "units": rf"set_units -time ns -capacitance pF",
+    "clock": rf"create_clock -name ({_CLK}) -period {_NUM}(?: \[get_ports ({_CLK})\])?",
+    "clock_uncertainty_setup_ns": rf"set_clock_uncertainty -setup {_NUM} \[get_clocks ({_CLK})\]",
+    "clock_uncertainty_hold_ns": rf"set_clock_uncertainty -hold {_NUM} \[get_clocks ({_CLK})\]",
+    "input_delay_ns": rf"set_input_delay {_NUM} -clock ({_CLK}) \[all_inputs(?: -no_clocks)?\]",
+    "output_delay_ns": rf"set_output_delay {_NUM} -clock ({_CLK}) \[all_outputs\]",
+    "driving": rf"set_driving_cell -lib_cell (\S+) -pin (\S+) \[all_inputs(?: -no_clocks)?\]",
+    "output_load_pf": rf"set_load {_NUM} \[all_outputs\]",
+    "max_transition_ns": rf"set_max_transition {_NUM} \[current_design\]",
+    "max_capacitance_pf": rf"set_max_capacitance {_NUM} \[current_design\]",
+    "max_fanout": r"set_max_fanout (\d+) \[current_design\]",
+    "derate": rf"set_timing_derate -(late|early) -(cell_delay|net_delay) {_NUM}",
+}
+
+
+def parse_sdc(text, src="SDC"):
+    """Values of a block SDC, parsed back from the file (the tests compare them with the spec). Every line that is
+    not blank or a comment must be one of the lines sdc_text writes (SDC_LINES, whole line); an unknown or garbled
+    line, a value set twice, or a clock named by one line and another clock by the next raises SdcError naming the
+    line."""
     out = {"derate": {}}
-    pat = {
-        "clock_period_ns": r"create_clock\s+-name\s+(\S+)\s+-period\s+(\S+)",
-        "clock_uncertainty_setup_ns": r"set_clock_uncertainty\s+-setup\s+(\S+)",
-        "clock_uncertainty_hold_ns": r"set_clock_uncertainty\s+-hold\s+(\S+)",
-        "input_delay_ns": r"set_input_delay\s+(\S+)\s+-clock",
-        "output_delay_ns": r"set_output_delay\s+(\S+)\s+-clock",
-        "output_load_pf": r"set_load\s+(\S+)",
-        "max_transition_ns": r"set_max_transition\s+(\S+)",
-        "max_capacitance_pf": r"set_max_capacitance\s+(\S+)",
-        "max_fanout": r"set_max_fanout\s+(\S+)",
-    }
-    for line in text.splitlines():
-        line = line.split("#", 1)[0].strip()
-        if not line:
+    clocks = set()
+    for no, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if not line or line.startswith("#"):      # Tcl: a comment only where a command starts
             continue
-        for key, rx in pat.items():
-            m = re.match(rx, line)
+        for kind, rx in SDC_LINES.items():
+            m = re.fullmatch(rx, line)
             if m:
-                if key == "clock_period_ns":
-                    out["clock_name"] = m.group(1)
-                    out[key] = float(m.group(2))
-                elif key == "max_fanout":
-                    out[key] = int(float(m.group(1)))
-                else:
-                    out[key] = float(m.group(1))
-        m = re.match(r"set_driving_cell\s+-lib_cell\s+(\S+)\s+-pin\s+(\S+)", line)
-        if m:
-            out["driving_cell"], out["driving_pin"] = m.group(1), m.group(2)
-        m = re.match(r"set_timing_derate\s+-(late|early)\s+-(cell_delay|net_delay)\s+(\S+)\s*$", line)
-        if m:
-            out["derate"].setdefault(m.group(1), {})[m.group(2)] = float(m.group(3))
+                break
+        else:
+            raise SdcError(f"{src} line {no}: not a line of the block SDC: {raw.strip()!r}")
+
+        def put(key, value):
+            if key in out:
+                raise SdcError(f"{src} line {no}: {key} set twice: {raw.strip()!r}")
+            out[key] = value
+        if kind == "units":
+            put("units", line)
+        elif kind == "clock":
+            put("clock_name", m.group(1))
+            put("clock_period_ns", float(m.group(2)))
+            if m.group(3) is not None and m.group(3) != m.group(1):
+                raise SdcError(f"{src} line {no}: clock {m.group(1)} on port {m.group(3)}: {raw.strip()!r}")
+            clocks.add(m.group(1))
+        elif kind == "driving":
+            put("driving_cell", m.group(1))
+            put("driving_pin", m.group(2))
+        elif kind == "derate":
+            d = out["derate"].setdefault(m.group(1), {})
+            if m.group(2) in d:
+                raise SdcError(f"{src} line {no}: derate -{m.group(1)} -{m.group(2)} set twice")
+            d[m.group(2)] = float(m.group(3))
+        elif kind == "max_fanout":
+            put(kind, int(m.group(1)))
+        else:
+            put(kind, float(m.group(1)))
+            if m.lastindex and m.lastindex > 1:
+                clocks.add(m.group(2))
+    if len(clocks) > 1:
+        raise SdcError(f"{src}: more than one clock named: {sorted(clocks)}")
+    if clocks and out.get("clock_name") not in clocks:
+        raise SdcError(f"{src}: clock {sorted(clocks)} used but never created")
     return out
 
 
@@ -564,20 +611,138 @@ def check_slack(slack_ns, corner="?"):
     return True, f"{corner}: setup slack {s:.6f} ns >= 0"
 
 
+def _names(xs):
+    xs = list(xs)
+    return ", ".join(map(str, xs[:NAMES_SHOWN])) + (f" and {len(xs) - NAMES_SHOWN} more" if len(xs) > NAMES_SHOWN
+                                                    else "")
+
+
+def _count(v):
+    return isinstance(v, int) and not isinstance(v, bool) and v >= 0
+
+
+def check_annotation(ann, corner="?"):
+    """The SPEF annotation gate (figures "annotation" of flow/openroad/annotation.tcl): every net with a wire of
+    the netlist is annotated. (pass, detail). Fails on no count, no net counted, a net unannotated or partially
+    annotated (named, with their count), a line of OpenSTA's annotation report not understood, or counts that do not
+    add up."""
+    if not isinstance(ann, dict):
+        return False, f"{corner}: no SPEF annotation count in the figures"
+    fails = []
+    n, a = ann.get("nets"), ann.get("annotated")
+    lists = {}
+    for k in ("unannotated_nets", "partially_annotated_nets", "drivers_without_wire", "report_unread"):
+        v = ann.get(k)
+        if not isinstance(v, list) or not all(isinstance(x, str) for x in v):
+            fails.append(f"{corner}: annotation {k} = {v!r} (not a list of names)")
+        lists[k] = v if isinstance(v, list) else []
+    if not _count(n) or not _count(a):
+        fails.append(f"{corner}: annotation counts nets = {n!r}, annotated = {a!r} (not counts)")
+    if fails:
+        return False, "; ".join(fails)
+    if n == 0:
+        return False, f"{corner}: no net with a wire counted (nothing to annotate: the netlist was not read)"
+    if lists["report_unread"]:
+        fails.append(f"{corner}: OpenSTA's annotation report not understood: {_names(lists['report_unread'])}")
+    un, part = lists["unannotated_nets"], lists["partially_annotated_nets"]
+    if a != n or un or part:
+        what = []
+        if un:
+            what.append(f"{len(un)} without parasitics ({_names(un)})")
+        if part:
+            what.append(f"{len(part)} partially annotated ({_names(part)})")
+        fails.append(f"{corner}: {n - a} of {n} nets not annotated by the SPEF: " + ("; ".join(what) or "unnamed"))
+    if a + len(un) + len(part) != n:
+        fails.append(f"{corner}: annotation counts do not add up: {a} annotated + {len(un)} + {len(part)} != {n} nets")
+    return (not fails), ("; ".join(fails) if fails else f"{corner}: {a} of {n} nets annotated by the SPEF")
+
+
+def endpoint_worst(slacks, what):
+    """(endpoint, slack) of the least slack of {endpoint: slack} (flow/worst.py least): the worst setup or hold
+    slack. Raises worst.WorstError on no endpoint or a missing slack."""
+    if not isinstance(slacks, dict):
+        raise worst.WorstError(f"{what}: no endpoint slacks ({slacks!r})")
+    for pin, s in slacks.items():
+        if not isinstance(s, (int, float)) or isinstance(s, bool):
+            raise worst.WorstError(f"{what}: slack of {pin} is {s!r}, not a number")
+    return worst.least(slacks.items(), key=lambda kv: float(kv[1]), what=what)
+
+
+def check_endpoint_slacks(slacks, figure, n_ends, key, corner="?"):
+    """OpenSTA's worst slack (figure) against the least of the endpoint slacks (flow/worst.py), and their count
+    against n_ends. (pass, detail, (endpoint, slack) or None)."""
+    try:
+        pin, s = endpoint_worst(slacks, f"{corner}: {key}")
+    except worst.WorstError as e:
+        return False, str(e), None
+    if isinstance(n_ends, int) and len(slacks) != n_ends:
+        return False, f"{corner}: {len(slacks)} endpoint slacks for {n_ends} endpoints", (pin, s)
+    try:
+        f = float(figure)
+    except (TypeError, ValueError):
+        return False, f"{corner}: {key} {figure!r} is not a number", (pin, s)
+    if not abs(f - s) <= SLACK_ABS_NS:
+        return False, (f"{corner}: {key} {f} is not the least endpoint slack {s} ({pin}): OpenSTA's worst and the "
+                       f"endpoints disagree"), (pin, s)
+    return True, f"{corner}: {key} {f} at {pin}", (pin, s)
+
+
 def check_sta(fig):
-    """Judge one corner's STA figures (dict from flow/openroad/sta.tcl): slack gate plus limit counts."""
+    """Judge one corner's STA figures (dict from flow/openroad/sta.tcl): slack gate, the worst slack against the least
+    endpoint slack, limit counts and the SPEF annotation count."""
+    if not isinstance(fig, dict):
+        return False, "no STA figures"
     corner = fig.get("corner", "?")
     ok, detail = check_slack(fig.get("worst_slack_max_ns"), corner)
     fails = [] if ok else [detail]
     for k in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations",
               "setup_endpoint_violations"):
         v = fig.get(k)
-        if not isinstance(v, int) or v != 0:
+        if not _count(v) or v != 0:
             fails.append(f"{corner}: {k} = {v}")
     n = fig.get("constrained_endpoints")
-    if not isinstance(n, int) or n <= 0:
+    if not _count(n) or n <= 0:
         fails.append(f"{corner}: constrained endpoints = {n}")
-    return (not fails), ("; ".join(fails) if fails else detail)
+    else:
+        e_ok, e_detail, _ = check_endpoint_slacks(fig.get("setup_endpoint_slacks_ns"), fig.get("worst_slack_max_ns"),
+                                                  n, "worst setup slack", corner)
+        if not e_ok:
+            fails.append(e_detail)
+    a_ok, a_detail = check_annotation(fig.get("annotation"), corner)
+    if not a_ok:
+        fails.append(a_detail)
+    return (not fails), ("; ".join(fails) if fails else f"{detail}; {a_detail}")
+
+
+def read_sta_run(figures, log, exit_status, what="sta", corner=None):
+    """The figures an OpenSTA run wrote and what stops them from counting: (figures or None, [reasons]). A non-zero
+    exit, a line of the log starting Error or Warning (a garbled SDC or SPEF line OpenSTA skipped), a missing log, or
+    missing or garbled figures, or figures of another corner is a reason; the gate fails on any (never a pass, never
+    a stop)."""
+    why = []
+    if exit_status != 0:
+        why.append(f"{what}: OpenSTA exited {exit_status}")
+    lp = Path(log)
+    if not lp.is_file():
+        why.append(f"{what}: no OpenSTA log {lp}")
+    else:
+        bad = [l.strip() for l in lp.read_text(errors="replace").splitlines() if re.match(r"\s*(Error|Warning)\b", l)]
+        if bad:
+            why.append(f"{what}: {len(bad)} error or warning lines in {lp.name}: {_names(bad)}")
+    fp, fig = Path(figures), None
+    if not fp.is_file():
+        why.append(f"{what}: no figures {fp} (OpenSTA stopped before writing them)")
+    else:
+        try:
+            fig = json.loads(fp.read_text())
+        except json.JSONDecodeError as e:
+            why.append(f"{what}: figures {fp} are not JSON: {e}")
+        if fig is not None and not isinstance(fig, dict):
+            why.append(f"{what}: figures {fp} are not a JSON object")
+            fig = None
+    if fig is not None and corner is not None and fig.get("corner") != corner:
+        why.append(f"{what}: figures {fp} are of corner {fig.get('corner')!r}, not {corner}")
+    return fig, why
 
 
 def check_hold_slack(slack_ns, corner="?"):
@@ -605,7 +770,8 @@ def check_hold(fig, seq_instances):
 
     (pass, judged, detail). No register and no clocked path: pass, not judged (NOT_JUDGED in the detail). Registers
     with no clocked path (an unclocked register), OpenSTA's register count unequal to the netlist's, a missing or
-    garbled figure, a hold slack < 0 or a limit violated at this corner: fail."""
+    garbled figure, a hold slack < 0, OpenSTA's worst hold slack unequal to the least of the clocked endpoints' (taken
+    by flow/worst.py), a limit violated at this corner or a net the SPEF leaves unannotated: fail."""
     corner = fig.get("corner", "?") if isinstance(fig, dict) else "?"
     if not isinstance(fig, dict):
         return False, False, f"{corner}: no hold figures"
@@ -613,15 +779,18 @@ def check_hold(fig, seq_instances):
     for k in ("registers", "clocked_endpoints", "max_slew_violations", "max_capacitance_violations",
               "max_fanout_violations"):
         v = fig.get(k)
-        if not isinstance(v, int) or isinstance(v, bool) or v < 0:
+        if not _count(v):
             fails.append(f"{corner}: {k} = {v!r} (not a count)")
-    if not isinstance(seq_instances, int) or seq_instances < 0:
+    if not _count(seq_instances):
         fails.append(f"{corner}: sequential instances of the netlist = {seq_instances!r} (not a count)")
     if fails:
         return False, False, "; ".join(fails)
     for k in ("max_slew_violations", "max_capacitance_violations", "max_fanout_violations"):
         if fig[k] != 0:
             fails.append(f"{corner}: {k} = {fig[k]}")
+    a_ok, a_detail = check_annotation(fig.get("annotation"), corner)
+    if not a_ok:
+        fails.append(a_detail)
     regs, ends = fig["registers"], fig["clocked_endpoints"]
     if regs != seq_instances:
         fails.append(f"{corner}: OpenSTA found {regs} registers, the netlist holds {seq_instances} instances of "
@@ -634,6 +803,13 @@ def check_hold(fig, seq_instances):
     ok, detail = check_hold_slack(fig.get("worst_hold_slack_ns"), corner)
     if not ok:
         fails.append(detail)
+    e_ok, e_detail, least = check_endpoint_slacks(fig.get("clocked_endpoint_slacks_ns"), fig.get("worst_hold_slack_ns"),
+                                                  ends, "worst hold slack", corner)
+    if not e_ok:
+        fails.append(e_detail)
+    elif least[0] != fig.get("worst_hold_endpoint"):
+        fails.append(f"{corner}: worst hold endpoint {fig.get('worst_hold_endpoint')!r} is not the least endpoint "
+                     f"{least[0]!r}")
     return (not fails), True, ("; ".join(fails) if fails else f"{detail} over {ends} clocked endpoints "
                                                                f"({fig.get('worst_hold_endpoint')})")
 
@@ -835,32 +1011,34 @@ def cmd_route(a):
 
 
 def cmd_sta(a):
-    fig = json.loads(Path(a.figures).read_text())
-    ok, detail = check_sta(fig)
-    write_report(a.report, {"cell": a.block, "step": f"block_sta_{fig.get('corner')}", "pass": ok,
-                            "figure": fig.get("worst_slack_max_ns"), "corner": fig.get("corner"),
+    """Judge one timing corner's OpenSTA run (flow/openroad/sta.tcl): its exit status and log, then its figures."""
+    fig, why = read_sta_run(a.figures, a.log, a.sta_exit, "sta", a.corner)
+    ok, detail = check_sta(fig) if fig is not None else (False, "")
+    if why:
+        ok, detail = False, "; ".join(why + ([detail] if detail else []))
+    fig = fig or {}
+    write_report(a.report, {"cell": a.block, "step": f"block_sta_{fig.get('corner', a.corner)}", "pass": ok,
+                            "figure": fig.get("worst_slack_max_ns"), "corner": fig.get("corner", a.corner),
                             "rc": fig.get("rc"), "figures": fig, "detail": detail})
-    print(f"sta {fig.get('corner')}: {'pass' if ok else 'FAIL'} {detail}")
+    print(f"sta {fig.get('corner', a.corner)}: {'pass' if ok else 'FAIL'} {detail}")
     return 0 if ok else 1
 
 
 def cmd_hold(a):
-    """Judge one hold corner's STA figures (flow/openroad/hold.tcl) with the netlist's sequential instances."""
-    p = Path(a.figures)
-    if not p.is_file():
-        die(f"blockflow hold: no figures {p}: hold.tcl did not write them")
-    try:
-        fig = json.loads(p.read_text())
-    except json.JSONDecodeError as e:
-        die(f"blockflow hold: {p} is not JSON: {e}")
+    """Judge one hold corner's OpenSTA run (flow/openroad/hold.tcl): its exit status and log, then its figures with
+    the netlist's sequential instances."""
+    fig, why = read_sta_run(a.figures, a.log, a.sta_exit, "hold", a.corner)
     seq = sequential_instances(a.netlist, a.liberty)
-    ok, judged, detail = check_hold(fig, seq)
-    write_report(a.report, {"cell": a.block, "step": f"block_hold_{fig.get('corner')}", "pass": ok,
+    ok, judged, detail = check_hold(fig, seq) if fig is not None else (False, False, "")
+    if why:
+        ok, detail = False, "; ".join(why + ([detail] if detail else []))
+    fig = fig or {}
+    write_report(a.report, {"cell": a.block, "step": f"block_hold_{fig.get('corner', a.corner)}", "pass": ok,
                             "hold_judged": judged,
-                            "figure": fig.get("worst_hold_slack_ns") if judged else NOT_JUDGED,
-                            "corner": fig.get("corner"), "rc": fig.get("rc"), "sequential_instances": seq,
+                            "figure": fig.get("worst_hold_slack_ns") if judged else NOT_JUDGED if ok else None,
+                            "corner": fig.get("corner", a.corner), "rc": fig.get("rc"), "sequential_instances": seq,
                             "figures": fig, "detail": detail})
-    print(f"hold {fig.get('corner')}: {'pass' if ok else 'FAIL'} {detail}")
+    print(f"hold {fig.get('corner', a.corner)}: {'pass' if ok else 'FAIL'} {detail}")
     return 0 if ok else 1
 
 
@@ -937,45 +1115,118 @@ def cmd_drc(a):
     return 0 if ok else 1
 
 
+def sta_summary(setup, hold):
+    """The multi-corner STA verdict: setup {corner: its sta report or None}, hold {corner: its hold report or None}
+    (every timing and hold corner of the spec). Each corner is judged again from its figures (check_sta,
+    check_hold), and a report that did not pass fails too (its OpenSTA log or exit). The worst setup slack over the
+    corners and the worst hold slack over the judged hold corners are taken by flow/worst.py.
+    (pass, figure, [fails])."""
+    fig = {"setup": {}, "hold": {}, "worst_setup": None, "worst_hold": None}
+    fails = []
+    for kind, reps in (("setup", setup), ("hold", hold)):
+        if not reps:
+            fails.append(f"no {kind} corner")
+        for c, r in reps.items():
+            if not isinstance(r, dict):
+                fails.append(f"{c}: no {kind} report")
+                fig[kind][c] = None
+                continue
+            figs = r.get("figures")
+            if kind == "setup":
+                ok, detail = check_sta(figs)
+                fig[kind][c] = figs.get("worst_slack_max_ns") if isinstance(figs, dict) else None
+            else:
+                ok, judged, detail = check_hold(figs, r.get("sequential_instances"))
+                fig[kind][c] = (figs.get("worst_hold_slack_ns") if judged else NOT_JUDGED) \
+                    if isinstance(figs, dict) else None
+            if not ok:
+                fails.append(detail)
+            elif r.get("pass") is not True:
+                fails.append(f"{c}: {kind} report did not pass: {r.get('detail')}")
+    try:
+        c, s = worst.least(fig["setup"].items(), key=lambda kv: kv[1], what="worst setup slack over the corners")
+        fig["worst_setup"] = {"corner": c, "slack_ns": s}
+    except worst.WorstError as e:
+        fails.append(str(e))
+    judged = {c: s for c, s in fig["hold"].items() if s != NOT_JUDGED}
+    if not judged and fig["hold"]:
+        fig["worst_hold"] = NOT_JUDGED
+    else:
+        try:
+            c, s = worst.least(judged.items(), key=lambda kv: kv[1], what="worst hold slack over the hold corners")
+            fig["worst_hold"] = {"corner": c, "slack_ns": s}
+        except worst.WorstError as e:
+            fails.append(str(e))
+    return (not fails), fig, fails
+
+
 def cmd_stasum(a):
     """One report with the worst setup slack of every timing corner and the hold verdict of every hold corner (the
-    per-corner reports hold the rest): figure {"setup": {corner: slack}, "hold": {corner: slack or NOT_JUDGED}}."""
+    per-corner reports hold the rest), judged again by sta_summary: figure {"setup": {corner: slack}, "hold":
+    {corner: slack or NOT_JUDGED}, "worst_setup": {corner, slack_ns}, "worst_hold": {corner, slack_ns} or
+    NOT_JUDGED}."""
     spec = load_spec()
-    setup, hold = timing_corners(spec), hold_corners(spec)
-    fig, fails = {"setup": {}, "hold": {}}, []
-    for kind, corners in (("setup", setup), ("hold", hold)):
+    reps = {}
+    for kind, corners in (("setup", timing_corners(spec)), ("hold", hold_corners(spec))):
+        reps[kind] = {}
         for c in corners:
             p = Path(a.reports_dir) / f"{a.block}_{'sta' if kind == 'setup' else 'hold'}_{c}.json"
-            if not p.exists():
-                fails.append(f"{c}: no {kind} report")
-                continue
-            r = json.loads(p.read_text())
-            fig[kind][c] = r.get("figure")
-            if not r.get("pass"):
-                fails.append(r.get("detail", c))
-    ok = not fails
+            try:
+                reps[kind][c] = json.loads(p.read_text()) if p.exists() else None
+            except json.JSONDecodeError:
+                reps[kind][c] = None
+    ok, fig, fails = sta_summary(reps["setup"], reps["hold"])
+    ws, wh = fig["worst_setup"], fig["worst_hold"]
     write_report(Path(a.reports_dir) / f"{a.block}_sta.json",
                  {"cell": a.block, "step": "block_sta", "pass": ok, "figure": fig,
                   "detail": "; ".join(fails) if fails else
-                  "worst setup slack >= 0 and no limit violated at " + ", ".join(setup) + "; hold at "
-                  + ", ".join(f"{c}: {fig['hold'][c] if isinstance(fig['hold'][c], str) else 'slack >= 0'}"
-                              for c in hold)})
+                  f"worst setup slack {ws['slack_ns']} ns at {ws['corner']}, no limit violated and every net annotated "
+                  f"at {', '.join(fig['setup'])}; hold: "
+                  + (wh if isinstance(wh, str) else f"worst {wh['slack_ns']} ns at {wh['corner']}")})
     print(f"block sta: {'pass' if ok else 'FAIL'} worst slack per corner (ns) {fig}")
     return 0 if ok else 1
 
 
-def cmd_gate(a):
-    bad = 0
-    for p in a.reports:
+def gate_verdict(reports, unmet=None):
+    """The verdict of a block's make target over its reports ({path: report dict, or None when missing or
+    unreadable}): a report that passed is ok; one that failed is "unmet" when every miss of it has its row in
+    tests/unmet.toml (tests/signoff_table.py listed: the rule the sign-off table shows), else it fails; a missing or
+    unreadable report fails. (pass, [(path, "ok" | "unmet" | "FAIL" | "MISSING", report)])."""
+    sys.path.insert(0, str(ROOT / "tests"))
+    import signoff_table
+    if unmet is None:
+        unmet = signoff_table.unmet_ids()
+    rows = []
+    for p, r in reports.items():
         p = Path(p)
-        if not p.exists():
-            print(f"block gate: NO REPORT {p}")
-            bad += 1
-            continue
-        r = json.loads(p.read_text())
-        print(f"block gate {p.stem}: {'PASS' if r.get('pass') else 'FAIL'} figure={r.get('figure')}")
-        bad += not r.get("pass")
-    return 1 if bad else 0
+        if not isinstance(r, dict) or not isinstance(r.get("pass"), bool):
+            rows.append((p, "MISSING", r))
+        elif r["pass"]:
+            rows.append((p, "ok", r))
+        elif signoff_table.listed(r, p.parent.name, p.stem, unmet):
+            rows.append((p, "unmet", r))
+        else:
+            rows.append((p, "FAIL", r))
+    return all(s in ("ok", "unmet") for _, s, _ in rows), rows
+
+
+def cmd_gate(a):
+    """Every report given, one line each; exit 1 when one failed that tests/unmet.toml does not list, or is missing."""
+    reps = {}
+    for p in a.reports:
+        try:
+            reps[p] = json.loads(Path(p).read_text())
+        except (OSError, json.JSONDecodeError):
+            reps[p] = None
+    ok, rows = gate_verdict(reps)
+    for p, s, r in rows:
+        fig = r.get("figure") if isinstance(r, dict) else None
+        print(f"{a.title} {p.parent.name}/{p.stem}: {s} figure={str(fig)[:100]}"
+              + (f" ({str(r.get('detail'))[:160]})" if s == "FAIL" else ""))
+    n = {s: sum(x == s for _, x, _ in rows) for s in ("ok", "unmet", "FAIL", "MISSING")}
+    print(f"{a.title}: {'pass' if ok else 'FAILED'}: {n['ok']} passed, {n['unmet']} failed with their row in "
+          f"tests/unmet.toml, {n['FAIL']} failed, {n['MISSING']} missing")
+    return 0 if ok else 1
 
 
 def main(argv=None):
@@ -993,19 +1244,21 @@ def main(argv=None):
     p.add_argument("--block", required=True); p.add_argument("--def", dest="def_", required=True)
     p.add_argument("--lef", nargs="+", required=True); p.add_argument("--drt", required=True)
     p.add_argument("--report", required=True)
-    p = sub.add_parser("sta")
-    p.add_argument("--block", required=True); p.add_argument("--figures", required=True)
-    p.add_argument("--report", required=True)
-    p = sub.add_parser("hold")
-    p.add_argument("--block", required=True); p.add_argument("--figures", required=True)
+    for name in ("sta", "hold"):
+        p = sub.add_parser(name)
+        p.add_argument("--block", required=True); p.add_argument("--corner", required=True)
+        p.add_argument("--figures", required=True)
+        p.add_argument("--log", required=True, help="OpenSTA's log of the run")
+        p.add_argument("--sta-exit", type=int, required=True, help="OpenSTA's exit status")
+        p.add_argument("--report", required=True)
     p.add_argument("--netlist", required=True); p.add_argument("--liberty", nargs="+", required=True)
-    p.add_argument("--report", required=True)
     p = sub.add_parser("lvs")
     p.add_argument("--block", required=True); p.add_argument("--top", required=True)
     p.add_argument("--gds", required=True); p.add_argument("--verilog", required=True)
     p.add_argument("--cdl", required=True); p.add_argument("--run", required=True)
     p.add_argument("--report", required=True)
     p = sub.add_parser("gate"); p.add_argument("reports", nargs="+")
+    p.add_argument("--title", default="block gate", help="how each printed line starts")
     p = sub.add_parser("drc")
     p.add_argument("--block", required=True); p.add_argument("--top", required=True)
     p.add_argument("--step", required=True); p.add_argument("--gds", required=True)
@@ -1013,9 +1266,17 @@ def main(argv=None):
     p = sub.add_parser("stasum"); p.add_argument("--block", required=True); p.add_argument("--reports-dir", required=True)
     p = sub.add_parser("layers"); p.add_argument("--block", required=True); p.add_argument("--tech-lef", required=True)
     a = ap.parse_args(argv)
-    return {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "synth": cmd_synth, "route": cmd_route,
-            "sta": cmd_sta, "hold": cmd_hold,
-            "lvs": cmd_lvs, "gate": cmd_gate, "info": cmd_info, "list": cmd_list, "layers": cmd_layers, "stasum": cmd_stasum, "drc": cmd_drc}[a.cmd](a) or 0
+    cmd = {"tcl": cmd_tcl, "sdc": cmd_sdc, "corners": cmd_corners, "synth": cmd_synth, "route": cmd_route,
+           "sta": cmd_sta, "hold": cmd_hold, "lvs": cmd_lvs, "gate": cmd_gate, "info": cmd_info, "list": cmd_list,
+           "layers": cmd_layers, "stasum": cmd_stasum, "drc": cmd_drc}[a.cmd]
+    try:
+        return cmd(a) or 0
+    except Exception:
+        # a crash is never a gate's pass nor its failure (exit 1 marks a step done): the step could not run
+        import traceback
+        traceback.print_exc()
+        print(f"blockflow {a.cmd}: crashed (exit 2)", file=sys.stderr)
+        return 2
 
 
 if __name__ == "__main__":

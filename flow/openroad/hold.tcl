@@ -9,6 +9,9 @@
 # over the clocked paths is the figure blockflow.py judges; with no clocked path the report says
 # "no clocked path: hold not judged" (a combinational block's input-to-output paths against the virtual clock
 # have no hold requirement of their own).
+# An error stops the script with a non-zero exit before FIGURES is written; a warning is left in the log:
+# blockflow.py hold fails the gate on either (flow/block.mk passes it the log and the exit status).
+source [file join [file dirname [info script]] annotation.tcl]
 foreach lib $::env(LIBERTY) { read_liberty $lib }
 read_verilog $::env(NETLIST)
 link_design $::env(TOP)
@@ -53,7 +56,8 @@ if {[dict size $ends] > 0} {
 }
 report_checks -path_delay min -digits 4 >> $rpt
 report_check_types -max_slew -max_capacitance -max_fanout -violators -digits 4 >> $rpt
-report_parasitic_annotation -report_unannotated >> $rpt
+# SPEF annotation: OpenSTA's report (beside the text report) and the count over every net of the netlist
+set annot [gc_annotation_json $rpt.annotation]
 
 set nslew [sta::max_slew_violation_count]
 set ncap [sta::max_capacitance_violation_count]
@@ -71,8 +75,13 @@ if {$worst eq ""} {
 } else {
   puts $f "  \"worst_hold_slack_ns\": [format %.6f $worst], \"worst_hold_endpoint\": \"$worst_pin\","
 }
+# every clocked endpoint's hold slack: blockflow.py takes their least (flow/worst.py) and checks the figure above
+set slacks [list]
+dict for {pin s} $ends { lappend slacks "[gc_json_str $pin]: [format %.6f $s]" }
+puts $f "  \"clocked_endpoint_slacks_ns\": {[join $slacks {, }]},"
 puts $f "  \"worst_slack_min_all_ns\": [format %.6f [worst_slack -min]],"
-puts $f "  \"max_slew_violations\": $nslew, \"max_capacitance_violations\": $ncap, \"max_fanout_violations\": $nfan"
+puts $f "  \"max_slew_violations\": $nslew, \"max_capacitance_violations\": $ncap, \"max_fanout_violations\": $nfan,"
+puts $f "  \"annotation\": $annot"
 puts $f "}"
 close $f
 puts "hold $::env(CORNER): [llength $regs] registers, [dict size $ends] clocked endpoints,\
