@@ -1,6 +1,11 @@
-"""The blocks' gates must fail: the slack >= 0 gate on tests/cases/block_slack.toml, the route, equivalence, LVS and
+"""The blocks' gates must fail: the slack >= 0 gate and the STA figures gate (limits, the worst slack against the
+least endpoint slack, the SPEF annotation count) on tests/cases/block_slack.toml, the route, equivalence, LVS and
 DRC checks on damaged copies of every real block run (build/blocks/<block>/), and a broken block folder (its
-config.toml, top module and RTL files disagreeing) stops blockflow.py and make, naming the file and key."""
+config.toml, top module and RTL files disagreeing) stops blockflow.py and make, naming the file and key.
+Also: the multi-corner STA summary on planted per-corner figures (one corner just past a limit, or inside it, for
+each term); the block targets' verdict (a gate failure fails `make block-<block>` and `make block`, a miss that
+tests/unmet.toml lists does not); and OpenSTA itself on copies of the first block's files with the SPEF missing or
+partial and the SDC garbled."""
 import copy
 import json
 import os

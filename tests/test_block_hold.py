@@ -320,6 +320,14 @@ def test_planted_missing_spef_fails(tmp_path):
     assert "hold_pipe.spef" in rep["detail"] and "OpenSTA exited" in rep["detail"], rep["detail"]
 
 
+def test_planted_garbled_sdc_fails(tmp_path):
+    """The planted pipe's SDC with an unknown command: OpenSTA stops at it; the hold gate fails naming it."""
+    sdc = "set_frobnicate 1\n" + blockflow.sdc_text(SPEC, {"block": {"combinational": False, "clock_port": "clk"}})
+    fig, rep, rc, _ = run_planted(tmp_path, FIX_LIB, sdc_text=sdc, judged_ok=False)
+    assert rc == 1 and not rep["pass"], rep
+    assert "set_frobnicate" in rep["detail"], rep["detail"]
+
+
 def test_sequential_count_reads_the_liberty():
     """blockflow's count of sequential instances: two in the planted pipe with the fixture, none without it (the
     netlist's cells are then unknown, not sequential)."""

@@ -73,7 +73,7 @@ puts $f "  \"clocked_endpoints\": [dict size $ends],"
 if {$worst eq ""} {
   puts $f "  \"worst_hold_slack_ns\": null, \"worst_hold_endpoint\": null,"
 } else {
-  puts $f "  \"worst_hold_slack_ns\": [format %.6f $worst], \"worst_hold_endpoint\": \"$worst_pin\","
+  puts $f "  \"worst_hold_slack_ns\": [format %.6f $worst], \"worst_hold_endpoint\": [gc_json_str $worst_pin],"
 }
 # every clocked endpoint's hold slack: blockflow.py takes their least (flow/worst.py) and checks the figure above
 set slacks [list]
