@@ -81,6 +81,10 @@ def listed(r, step, name, unmet, cells=None):
         # <chain>_<corner>, the corner's name being three words (tt_025C_3v30)
         chain, *corner = name.rsplit("_", 3)
         return f"chains.{chain}.{'_'.join(corner)}" in unmet
+    if step == "block":
+        # build/reports/block/<block>_<check>.json: the row block.<block>.<check> (flow/openroad/blockflow.py gate)
+        block = r.get("cell") or name.split("_", 1)[0]
+        return f"block.{block}.{name.removeprefix(block + '_')}" in unmet
     if step == "resim":
         # build/reports/resim/<cell>_<corner>.json: the row bench.<cell>.<corner> (tests/test_liberty_bench.py)
         return f"bench.{r.get('cell')}.{r.get('corner')}" in unmet
@@ -128,7 +132,7 @@ def main():
             block = r.get("cell") or name.split("_", 1)[0]
             check = name.removeprefix(f"{block}_")
             blocks += [block] if block not in blocks else []
-            rows.setdefault(check, {})[block] = entry(r)
+            rows.setdefault(check, {})[block] = entry(r, r.get("listed", False))
         else:
             rows.setdefault(step, {})[name] = entry(r, r.get("listed", False))
     if not rows and not damage and not chains:

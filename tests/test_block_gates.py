@@ -469,6 +469,18 @@ def test_gate_verdict_listed_miss_keeps_the_target_green(tmp_path):
     assert [s for _, s, _ in rows] == ["ok", "ok", "unmet"]
 
 
+def test_gate_verdict_listed_block_gate(tmp_path):
+    """A block gate's failed report whose row block.<block>.<check> tests/unmet.toml holds is "unmet" (the sign-off
+    table's rule, tests/signoff_table.py listed); the same failure without the row, or a row of another check, fails."""
+    reps = _verdict_reports(tmp_path)
+    sta = tmp_path / "block" / "b1_sta_c1.json"
+    reps[sta] = {"cell": "b1", "pass": False, "figure": 1.0, "detail": "c1: max_capacitance_violations = 11"}
+    listed = {"blockspice.b1.c1.eq.rise.tolerance"}
+    assert blockflow.gate_verdict(reps, unmet=listed | {"block.b1.sta_c1"})[0]
+    assert not blockflow.gate_verdict(reps, unmet=listed)[0]
+    assert not blockflow.gate_verdict(reps, unmet=listed | {"block.b1.sta_c2", "block.b2.sta_c1"})[0]
+
+
 @pytest.mark.parametrize("damage", ["a gate report failed (11 max capacitance violations)",
                                     "a blockspice miss without its row", "a report missing", "a report garbled"])
 def test_gate_verdict_fails(tmp_path, damage):

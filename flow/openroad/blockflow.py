@@ -1190,8 +1190,9 @@ def cmd_stasum(a):
 def gate_verdict(reports, unmet=None):
     """The verdict of a block's make target over its reports ({path: report dict, or None when missing or
     unreadable}): a report that passed is ok; one that failed is "unmet" when every miss of it has its row in
-    tests/unmet.toml (tests/signoff_table.py listed: the rule the sign-off table shows), else it fails; a missing or
-    unreadable report fails. (pass, [(path, "ok" | "unmet" | "FAIL" | "MISSING", report)])."""
+    tests/unmet.toml (tests/signoff_table.py listed: the rule the sign-off table shows; a block gate's row is
+    block.<block>.<check>, blockspice's one per path edge and gate), else it fails; a missing or unreadable report
+    fails. (pass, [(path, "ok" | "unmet" | "FAIL" | "MISSING", report)])."""
     sys.path.insert(0, str(ROOT / "tests"))
     import signoff_table
     if unmet is None:
