@@ -134,6 +134,20 @@ def test_route_check_catches_missing_row_end_tap(tmp_path, block):
     assert not ok and any("row end" in f for f in fails), fails
 
 
+def test_largest_tap_gap_both_orders():
+    """The largest tap gap (flow/worst.py greatest) is the same whichever end of the row holds it; one pair of taps
+    just past the policy distance fails the row while the other pairs pass, on either side of the row."""
+    lim = 20.0
+    for centres in ([0.0, 1.0, 5.0], [0.0, 4.0, 5.0]):
+        assert blockflow.largest_tap_gap(centres) == 4.0
+    assert blockflow.largest_tap_gap([3.0]) is None and not blockflow.tap_gaps_ok([3.0], lim)[0]
+    for first, second in ((lim - 5.0, lim + 0.01), (lim + 0.01, lim - 5.0)):
+        ok, g = blockflow.tap_gaps_ok([0.0, first, first + second], lim)
+        assert not ok and g == pytest.approx(lim + 0.01)
+    for first, second in ((lim - 5.0, lim), (lim, lim - 5.0)):
+        assert blockflow.tap_gaps_ok([0.0, first, first + second], lim)[0]
+
+
 @pytest.mark.parametrize("block", BLOCKS)
 def test_route_check_catches_violations(block):
     d, lef, rt, fill = _route_inputs(block)

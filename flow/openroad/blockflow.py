@@ -865,6 +865,19 @@ def parse_def(path):
     return {"dbu": dbu, "rows": rows, "comps": comps}
 
 
+def largest_tap_gap(centres):
+    """The largest distance between neighbouring tap centres of a row (flow/worst.py greatest), None with fewer than
+    two taps."""
+    gaps = [b - a for a, b in zip(centres, centres[1:])]
+    return worst.greatest(gaps, what="largest tap gap") if gaps else None
+
+
+def tap_gaps_ok(centres, limit):
+    """(pass, largest gap): at least two taps and no neighbouring pair further apart than limit (um)."""
+    g = largest_tap_gap(centres)
+    return g is not None and g <= limit + 1e-9, g
+
+
 def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
     """Rows completely filled (no gap, no overlap), taps at both row ends and no further apart than the
     policy distance, every instance placed, zero detailed-route violations. Returns (pass, figure, fails)."""
@@ -880,7 +893,7 @@ def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
             fails.append(f"instance {c['name']} not placed")
         if c["master"] not in sizes:
             fails.append(f"instance {c['name']}: master {c['master']} not in the LEF")
-    max_gap_um, n_tap, n_fill, gaps = 0.0, 0, 0, 0
+    row_gaps_um, n_tap, n_fill, gaps = [], 0, 0, 0
     for r in d["rows"]:
         if r["site"] != rt["site"]:
             fails.append(f"row {r['name']} on site {r['site']}, want {rt['site']}")
@@ -904,15 +917,18 @@ def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
         if rt["tap_at_row_ends"] and (not inrow or inrow[0]["master"] != tap or inrow[-1]["master"] != tap):
             fails.append(f"row {r['name']}: no tap cell at a row end")
         centres = [(c["x"] + sizes[tap][0] * dbu / 2) / dbu for c in taps]
-        for a, b in zip(centres, centres[1:]):
-            max_gap_um = max(max_gap_um, b - a)
-        if len(centres) < 2 or max(b - a for a, b in zip(centres, centres[1:])) > rt["tap_max_distance"] + 1e-9:
+        ok, g = tap_gaps_ok(centres, rt["tap_max_distance"])
+        if g is not None:
+            row_gaps_um.append(g)
+        if not ok:
             fails.append(f"row {r['name']}: tap cells further apart than {rt['tap_max_distance']} um "
                          f"(centres {[round(c, 3) for c in centres]})")
     if not isinstance(drt_violations, int) or drt_violations != 0:
         fails.append(f"detailed route violations = {drt_violations}")
+    max_gap_um = worst.greatest(row_gaps_um, what="largest tap gap of the block") if row_gaps_um else None
     fig = {"drt_violations": drt_violations, "rows": len(d["rows"]), "instances": len(d["comps"]),
-           "taps": n_tap, "fills": n_fill, "row_gaps": gaps, "max_tap_distance_um": round(max_gap_um, 4),
+           "taps": n_tap, "fills": n_fill, "row_gaps": gaps,
+           "max_tap_distance_um": None if max_gap_um is None else round(max_gap_um, 4),
            "tap_max_distance_um": rt["tap_max_distance"]}
     return (not fails), fig, fails
 
