@@ -180,7 +180,7 @@ $(2)/lvs.done: $(2)/$(3).gds $(2)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netge
 $(2)/blockspice.done: $(2)/$(3).gds $(2)/pnr.done $(2)/$(3).sdc $(foreach r,$(BLK_BS_RCS),$(2)/$(3).$(r).spef) \
     $(foreach c,$(BLK_BS_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib) $(BUILD)/run/ext/$(BLK_BS_DRIVER).done \
     $(CARGO_BIN)/gc-char flow/blockspice.py flow/openroad/blockspice_sta.tcl flow/magic/ext.tcl flow/chains.py \
-    flow/signoff.py flow/fullrail.py flow/openroad/blockflow.py tests/cases/block_spice.toml $(SPEC)
+    flow/signoff.py flow/fullrail.py flow/worst.py flow/openroad/blockflow.py tests/cases/block_spice.toml $(SPEC)
 	$$(call blk_run,$(PYTHON) flow/blockspice.py run --block $(1) --lib-dir $(BLOCK_LIB))
 
 BLK_DONE_$(1) := $(2)/equiv_syn.done $(2)/equiv_formal_syn.done $(2)/route.done $(2)/equiv_routed.done \

@@ -755,6 +755,14 @@ def report_path(block, corner):
     return REPORTS / f"{block}_{corner}.json"
 
 
+def read_sdc(path):
+    """The block SDC as blockflow's strict reader gives it; a missing or garbled file stops the step (exit 2)."""
+    try:
+        return blockflow.parse_sdc(pathlib.Path(path).read_text())
+    except (OSError, blockflow.SdcError) as e:
+        raise BlockSpiceError(f"{rel(path)}: {e}") from None
+
+
 def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
     sp = spec()
     t = load_bench(bench_file, sp)
@@ -799,7 +807,7 @@ def run(block, corner_names=None, lib_dir=None, ext_dir=None, bench_file=BENCH):
     if not netlist["outputs"]:
         raise BlockSpiceError(f"{rel(files[cs[0]]['netlist'])}: no output port")
     # the SDC the STA side reads must say what the SPICE side takes from the spec
-    sdc = blockflow.parse_sdc(files[cs[0]]["sdc"].read_text())
+    sdc = read_sdc(files[cs[0]]["sdc"])
     in_delay = float(sp["block"]["sdc"]["input_delay_ns"])
     for key in ("input_delay_ns", "output_load_pf", "driving_cell", "driving_pin"):
         if sdc.get(key) != sp["block"]["sdc"][key]:

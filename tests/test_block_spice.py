@@ -654,3 +654,18 @@ def test_table_and_unmet_with_a_missing_figure():
     out = blockspice.unmet_rows([r], "2026-01-01")
     assert {x["figure"] for x in out} == {"no SPICE figure (the path edge could not be simulated)"}
     assert len(out) == 2
+
+
+@pytest.mark.parametrize("case", ["missing", "unknown_line"])
+def test_garbled_sdc_stops_the_step(tmp_path, case):
+    """The SPICE side reads the block SDC through blockflow's strict reader: a missing file or a line the generator
+    never writes stops the step (BlockSpiceError, exit 2) naming the file, never a crash read as a judged fail."""
+    good = sorted((ROOT / "build" / "blocks").glob("*/*.sdc"))
+    assert good, "no block SDC in build/blocks: run `make block`"
+    sdc = tmp_path / "b.sdc"
+    if case == "unknown_line":
+        sdc.write_text(good[0].read_text() + "set_false_path -from [all_inputs]\n")
+    with pytest.raises(blockspice.BlockSpiceError, match="b.sdc"):
+        blockspice.read_sdc(sdc)
+    # control: the block's own SDC reads
+    assert blockspice.read_sdc(good[0])["input_delay_ns"] is not None
