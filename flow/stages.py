@@ -144,7 +144,9 @@ def run(jobs, pytest_args):
             times.append({"stage": n, "groups": groups, "cells": [], "blocks": [], "make_s": time.time() - t0,
                           "pytest_s": 0.0})
             continue
-        rc = subprocess.call(["make", f"-j{jobs}", "library", f"STAGE={n}"], cwd=ROOT, env=env)
+        # -k: a step that cannot run in one cell or block never stops the other cells' and blocks' gates from
+        # running and being reported; make still exits non-zero and the stage fails
+        rc = subprocess.call(["make", "-k", f"-j{jobs}", "library", f"STAGE={n}"], cwd=ROOT, env=env)
         t1 = time.time()
         rec = {"stage": n, "groups": groups, "cells": own_c, "blocks": own_b, "make_s": t1 - t0, "pytest_s": 0.0}
         times.append(rec)

@@ -103,7 +103,7 @@ def test_passing_stages_run_in_order(tmp_path):
     assert r.returncode == 0, r.stdout
     out = r.stdout
     assert out.index("CI stage 1") < out.index("CI stage 2") < out.index("CI stage 3")
-    assert "fake make -j1 library STAGE=1" in out and "--stage=1" in out
+    assert "fake make -k -j1 library STAGE=1" in out and "--stage=1" in out
     # the Rust tests run once, first in stage 1
     assert out.count("fake make rust-test") == 1
     assert out.index("CI stage 1") < out.index("fake make rust-test CARGO_JOBS=1") < out.index("library STAGE=1")
