@@ -44,7 +44,7 @@ $(BUILD)/run/$(1)/%.done: $(DRC_COMMON) $(2)
 	@mkdir -p $$(dir $$@)
 	@$(DRC_RUN) $(1) $$* --build $(BUILD); rc=$$$$?; if [ $$$$rc -ge 2 ]; then exit $$$$rc; fi; touch $$@
 endef
-$(eval $(call drc_step_rules,drc_magic,flow/magic/drc.tcl))
+$(eval $(call drc_step_rules,drc_magic,flow/magic/drc.tcl flow/magic/common.tcl))
 $(eval $(call drc_step_rules,drc_mr,))
 $(eval $(call drc_step_rules,drc_lydrc,))
 $(eval $(call drc_step_rules,drc_table,flow/klayout/rule_table_drc.py tech/rules.toml))

@@ -217,12 +217,13 @@ def netgen(run, a, a_cell, b, b_cell, out_name="lvs.out"):
 
 
 def judge_netgen(text):
-    """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere."""
+    """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere. Output without a
+    Final result line (Netgen stopped, or compared nothing) fails."""
     finals = []
     lines = text.splitlines()
     for i, line in enumerate(lines):
         if line.startswith("Final result"):
-            rest = line.split(":", 1)[1].strip()
+            rest = line.partition(":")[2].strip()
             if not rest and i + 1 < len(lines):
                 rest = lines[i + 1].strip()
             finals.append(rest)
@@ -423,10 +424,20 @@ def subckt_ports(text, top):
 
 
 def check_ext_netlist(text, c):
+    """Problems of a parasitic extraction of cell c: its .subckt with every pin of the intent, closed by .ends; kit
+    HV devices as X cards with w and l; for a drawn cell (logic, sequential) at least one device and one parasitic
+    capacitor (a netlist without them is an extraction that lost the layout, or no rc extraction)."""
     problems = []
     ports = subckt_ports(text, c["name"])
     if ports is None:
         return [f"no .subckt {c['name']} in the extracted netlist"]
+    if not re.search(r"^\.ends\b", text, re.M | re.I):
+        problems.append(f"no .ends after .subckt {c['name']} (netlist cut short?)")
+    if c.get("kind") in DRAWN_KINDS:
+        if not re.search(r"^[Xx]\S*\s.*\bsky130_fd_pr__", text, re.M):
+            problems.append("no device in the extracted netlist")
+        if not re.search(r"^C\d+\s", text, re.M):
+            problems.append("no parasitic capacitor in the extracted netlist")
     for p in c["power_pins"] + c["inputs"] + c["outputs"]:
         if p not in ports:
             problems.append(f"port {p} missing from .subckt line ({' '.join(ports)})")
@@ -523,11 +534,27 @@ def extsim_deck(top, netlist, ports, c, corner, cv, lib, drv, states, seq, probe
 
 
 def parse_prints(path, n):
-    """The n values of one `print a b ... > file` after an operating point, in order."""
-    txt = pathlib.Path(path).read_text()
-    vals = [float(m.group(1)) for m in re.finditer(r"=\s*([-+0-9.eE]+)", txt)]
+    """The n values of one `print a b ... > file` after an operating point, in order: one line `<name> = <number>`
+    each. Any other line, a value that is not a finite number, or another count of lines is a StepError."""
+    import math
+    p = pathlib.Path(path)
+    if not p.is_file():
+        raise StepError(f"no ngspice print output {path}")
+    txt = p.read_text(errors="replace")
+    vals = []
+    for k, line in enumerate(txt.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            v = float(m.group(2)) if m else None
+        except ValueError:
+            v = None
+        if v is None or not math.isfinite(v):
+            raise StepError(f"{path} line {k}: not `<name> = <number>`: {line.strip()[:120]}")
+        vals.append(v)
     if len(vals) != n:
-        raise StepError(f"expected {n} values in {path}, got: {txt.strip()[:200]}")
+        raise StepError(f"expected {n} values in {path}, got {len(vals)}: {txt.strip()[:200]}")
     return vals
 
 
@@ -849,8 +876,11 @@ def step_lef(cell):
     run = run_dir("lef", cell)
     tmp = run / f"{top}.lef"
     code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": tmp}, "magic_lef.log")
-    if code != 0 or not tmp.exists():
-        raise StepError(f"Magic lef write of {top} failed (exit {code}); log {run / 'magic_lef.log'}")
+    said = [ln for ln in text.splitlines() if ln.startswith(("lef.tcl:", "Error parsing"))]
+    # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
+    if code != 0 or not tmp.exists() or any(ln.startswith("Error parsing") for ln in said):
+        raise StepError(f"Magic lef write of {top} failed (exit {code}{': ' + said[-1] if said else ''}); "
+                        f"log {run / 'magic_lef.log'}")
     out = BUILD / "lef" / f"{top}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(tmp, out)
@@ -864,6 +894,10 @@ def lef_pins(text):
 
 
 def check_lef_macro(text, c):
+    """Problems of one cell's LEF against its intent c: the MACRO of c["name"], its CLASS, SITE and SYMMETRY, exactly
+    the intent's pins, each with the DIRECTION and USE the intent gives it. A LEF without that MACRO is one problem."""
+    if not re.search(rf"^\s*MACRO\s+{re.escape(c['name'])}\s*$", text, re.M):
+        return [f"no MACRO {c['name']}"]
     problems = []
     want_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE", "sequential": "CORE"}[c["kind"]]
     m = re.search(r"^\s*CLASS\s+([^;]+);", text, re.M)
@@ -875,9 +909,12 @@ def check_lef_macro(text, c):
     if not m or m.group(1).split() != ["X", "Y"]:
         problems.append(f"SYMMETRY {m.group(1).strip() if m else None}, expected X Y")
     pins = set(lef_pins(text))
-    for p in c["inputs"] + c["outputs"] + c["power_pins"]:
+    want = c["inputs"] + c["outputs"] + c["power_pins"]
+    for p in want:
         if p not in pins:
             problems.append(f"pin {p} missing")
+    for p in sorted(pins - set(want)):
+        problems.append(f"pin {p} is not a pin of the cell ({' '.join(want)})")
     for blk in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
         pin, body = blk.group(1), blk.group(2)
         if "DIRECTION" not in body:
@@ -961,14 +998,32 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
     run = run_dir("lefcheck", name)
     py = os.environ.get("PYTHON_EXE", sys.executable)
     out = run / "lefcheck.json"
+    # every pin of the cell's intent must be in the LEF, beside every LEF pin being on its metal
+    pins = c["inputs"] + c["outputs"] + c["power_pins"]
     p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "lef_check.py"), "--lef", str(lef), "--gds", str(gds),
-                        "--cell", top, "--rules", str(ROOT / "tech" / "rules.toml"), "--out", str(out)],
+                        "--cell", top, "--rules", str(ROOT / "tech" / "rules.toml"), "--out", str(out),
+                        "--pins", ",".join(pins)],
                        cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if not out.exists():
+    if not out.exists() or p.returncode not in (0, 1):
         raise StepError(f"lef_check.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
-    r = json.loads(out.read_text())
+    r = lef_check_result(out)
     return write_report("lefcheck", name, cell, r["pass"], {"pin_rects": r["rects"], "bad": len(r["problems"])},
                         "; ".join(r["problems"][:8]) or f"{r['rects']} pin rects on metal of their net")
+
+
+def lef_check_result(path):
+    """flow/klayout/lef_check.py's result: {"pass": bool, "rects": n, "problems": [...]}, or StepError. A pass that
+    checked no pin rectangle, or that lists problems, is no pass."""
+    try:
+        r = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise StepError(f"lef_check.py result {path} unreadable: {e}") from None
+    if not isinstance(r, dict) or not isinstance(r.get("pass"), bool) or not isinstance(r.get("rects"), int) \
+            or not isinstance(r.get("problems"), list):
+        raise StepError(f"lef_check.py result {path}: expected pass, rects and problems, got {str(r)[:200]}")
+    if r["pass"] and (r["problems"] or r["rects"] < 1):
+        raise StepError(f"lef_check.py result {path}: pass with {r['rects']} pin rects and problems {r['problems'][:3]}")
+    return r
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -981,15 +1036,18 @@ def views_pair(run, mag, gds, top):
         sub = run / log.replace(".log", "")
         sub.mkdir()
         code, text = magic(sub, "gds_write.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, log)
-        if code != 0 or not out.exists():
-            raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}); log {sub / log}")
+        said = [ln for ln in text.splitlines() if ln.startswith(("gds_write.tcl:", "Error parsing"))]
+        # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
+        if code != 0 or not out.exists() or any(ln.startswith("Error parsing") for ln in said):
+            raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}"
+                            f"{': ' + said[-1] if said else ''}); log {sub / log}")
     py = os.environ.get("PYTHON_EXE", sys.executable)
     xo = run / "xor.json"
     p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "xor_views.py"), str(out_m), str(out_g), top, str(xo)],
                        cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if not xo.exists():
+    if not xo.exists() or p.returncode != 0:
         raise StepError(f"xor_views.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
-    xr = json.loads(xo.read_text())
+    xr = views_xor_result(xo)
     nets = []
     for src, tagname in ((mag, "mag"), (gds, "gds")):
         sub = run / f"ext_{tagname}"
@@ -1008,6 +1066,24 @@ def views_pair(run, mag, gds, top):
     fig = {"xor_shapes": xr["xor_shapes"], "netgen": fig_n, "layers": xr["layers"]}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
     return ok, fig, detail
+
+
+def views_xor_result(path):
+    """flow/klayout/xor_views.py's result, or StepError: a file without its keys is no result; a pass that compared
+    no layer or no shape on a side is no pass."""
+    try:
+        xr = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise StepError(f"xor_views.py result {path} unreadable: {e}") from None
+    keys = {"pass": bool, "xor_shapes": int, "layers": int, "shapes": list, "detail": str}
+    bad = [k for k, t in keys.items() if not isinstance(xr, dict) or not isinstance(xr.get(k), t)]
+    if bad:
+        raise StepError(f"xor_views.py result {path}: no {', '.join(bad)} in {str(xr)[:200]}")
+    if xr["pass"] and (xr["xor_shapes"] or xr["layers"] < 1 or not all(isinstance(n, int) and n > 0 for n in xr["shapes"])
+                       or len(xr["shapes"]) != 2):
+        raise StepError(f"xor_views.py result {path}: pass, but {xr['xor_shapes']} XOR shapes, {xr['layers']} layers, "
+                        f"shapes {xr['shapes']}")
+    return xr
 
 
 def step_views(cell, mag=None, gds=None, tag=None):

@@ -9,6 +9,7 @@ from conftest import BUILD, CELLS, ROOT, report
 import sys
 sys.path.insert(0, str(ROOT / "flow"))
 import signoff  # noqa: E402
+import view_regen  # noqa: E402  (the regeneration compare of the text views)
 
 CLASS = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE", "sequential": "CORE"}
 
@@ -20,11 +21,16 @@ def test_cell_lef_written(cell):
 
 
 @pytest.mark.parametrize("name", ["guardcell.lef", "guardcell_site.lef"])
-def test_committed_lef_equals_regenerated(name):
+def test_committed_lef_equals_regenerated(name, spec):
+    """Byte for byte, and both files whole: one MACRO per cell (the site LEF: the spec's SITE), END LIBRARY
+    (tests/view_regen.py; its removed and garbled inputs fail in tests/test_fail_closed.py)."""
     committed, regen = ROOT / "lib" / name, BUILD / "lef" / name
-    assert regen.exists(), f"no {regen.relative_to(ROOT)}: run `make lef`"
-    assert committed.exists(), f"no committed lib/{name}: run `make lef-update`"
-    assert committed.read_bytes() == regen.read_bytes(), f"lib/{name} differs from the regenerated one"
+    if name == "guardcell_site.lef":
+        kind, names = "site", [spec["library"]["site"]]
+    else:
+        kind, names = "lef", [signoff.load_cell(c)["name"] for c in CELLS]
+    problems = view_regen.view_problems(committed, regen, kind, names)
+    assert not problems, "\n".join(problems) + "\n(run `make lef`, then `make lef-update`)"
 
 
 def macros(text):

@@ -9,6 +9,7 @@ import pytest
 sys.path.insert(0, str(pathlib.Path(__file__).parent / "bench"))
 import checks  # noqa: E402
 import session  # noqa: E402
+import view_regen  # noqa: E402  (the regeneration compare of the text views)
 
 SPEC = session.spec()
 LIB_CORNERS = session.liberty_corners()   # used for timing, leakage or timing-hold (flow/libcorners.py)
@@ -33,8 +34,10 @@ def test_liberty_regenerates(corner):
 
 @pytest.mark.parametrize("view", [f"{LIBNAME}.v", f"{LIBNAME}.cdl"])
 def test_views_regenerate(view):
-    committed = (session.LIB_DIR / view).read_text()
-    assert committed == regenerated(view).read_text(), f"lib/{view} differs from build/lib/{view} (run `make lib-update`)"
+    """Byte for byte, and both files whole with one unit per cell (tests/view_regen.py)."""
+    names = [c["name"] for c in session.cell_intents().values()]
+    problems = view_regen.view_problems(session.LIB_DIR / view, session.REGEN_DIR / view, view.rsplit(".", 1)[1], names)
+    assert not problems, "\n".join(problems) + "\n(run `make char`, then `make lib-update`)"
 
 
 def test_verilog_delays_equal_liberty():

@@ -8,7 +8,8 @@ usage: drc_run.py <step> <cell> [--build build] [--tech tech/rules.toml]
         drc_table  the rule-table check (flow/klayout/rule_table_drc.py) on the .gds
 Each run happens in build/run/<step>/<cell>/ (kit files copied there at run time) and writes
 build/reports/<step>/<cell>.json: {"cell", "step", "pass", "figure": error count, "detail"}.
-Exit 0: pass; 1: errors found (report written); 2: could not run (no kit -> "nokit", no tool).
+Exit 0: pass; 1: errors found (report written); 2: could not run (no kit -> "nokit", no tool, no layout or top cell,
+an empty top cell, a checker's report that is unreadable, cut short or has a line it cannot parse, a crash).
 
 check(step, layout, top, run_dir) -> (total, {rule: n}) runs one checker on any layout: the must-fail cases
 (tests/damage/damage_drc.py) run it unchanged on their damaged copies.
@@ -47,17 +48,91 @@ def tool(name):
     return p
 
 
-def lyrdb_counts(path):
+def lyrdb_counts(path, top=None):
+    """({category: items}, number of categories) of a KLayout report database. Fails closed (CannotRun): a file
+    KLayout cannot read, a report of another top cell, items that the categories (and their sub-categories) do not
+    account for."""
     import klayout.rdb as rdb
     db = rdb.ReportDatabase("")
-    db.load(path)
+    try:
+        db.load(path)
+    except Exception as e:  # klayout raises RuntimeError on a garbled file
+        raise CannotRun("%s: cannot read the report database (%s)" % (path, str(e).splitlines()[0] if str(e) else e))
+    if top is not None and db.top_cell_name != top:
+        raise CannotRun("%s: report of top cell %r, not %r" % (path, db.top_cell_name, top))
     counts, ncat = {}, 0
-    for cat in db.each_category():
+
+    def walk(cat, name):
+        nonlocal ncat
         ncat += 1
+        subs = list(cat.each_sub_category())
         n = cat.num_items()
-        if n:
-            counts[cat.name()] = counts.get(cat.name(), 0) + n
+        if subs:
+            # a category with sub-categories: its items are theirs
+            for s in subs:
+                walk(s, name + "." + s.name())
+        elif n:
+            counts[name] = counts.get(name, 0) + n
+
+    for cat in db.each_category():
+        walk(cat, cat.name())
+    if sum(counts.values()) != db.num_items():
+        raise CannotRun("%s: %d items, but its categories hold %d" % (path, db.num_items(), sum(counts.values())))
     return counts, ncat
+
+
+def gds_top_check(layout, top):
+    """A GDS input must hold its top cell with shapes under it: a checker given a layout without them would look at
+    nothing and count no error."""
+    import klayout.db as kdb
+    ly = kdb.Layout()
+    try:
+        ly.read(layout)
+    except Exception as e:
+        raise CannotRun("%s: cannot read the layout (%s)" % (layout, str(e).splitlines()[0] if str(e) else e))
+    cell = ly.cell(top)
+    if cell is None:
+        raise CannotRun("%s: no cell %s" % (layout, top))
+    if cell.bbox().empty():
+        raise CannotRun("%s: top cell %s is empty" % (layout, top))
+
+
+def parse_magic_report(text, where):
+    """(figure, {rule: boxes}) of a flow/magic/drc.tcl report. Fails closed (CannotRun): a line that is none of
+    "total <n>", "<n>\t<rule>", "count <m>", "end"; no total, count or end line (a report cut short); rule counts
+    that do not add up to the total; a count that is zero while the total is not, or the other way round."""
+    rules, total, count, end = {}, None, None, False
+    for k, line in enumerate(text.splitlines(), 1):
+        bad = "%s line %d: cannot parse %r" % (where, k, line)
+        if end:
+            raise CannotRun("%s line %d: text after the end line: %r" % (where, k, line))
+        if line == "end":
+            end = True
+        elif line.startswith("total ") or line.startswith("count "):
+            key, _, v = line.partition(" ")
+            if not v.isdigit():
+                raise CannotRun(bad)
+            if (total if key == "total" else count) is not None:
+                raise CannotRun("%s line %d: a second %s line" % (where, k, key))
+            if key == "total":
+                total = int(v)
+            else:
+                count = int(v)
+        elif "\t" in line and total is not None and count is None:
+            n, rule = line.split("\t", 1)
+            if not n.isdigit() or int(n) == 0 or not rule.strip():
+                raise CannotRun(bad)
+            rules[rule] = rules.get(rule, 0) + int(n)
+        else:
+            raise CannotRun(bad)
+    for what, v in (("total", total), ("count", count), ("end", end or None)):
+        if v is None:
+            raise CannotRun("%s: no %s line (report cut short?)" % (where, what))
+    if sum(rules.values()) != total:
+        raise CannotRun("%s: rule lines add up to %d, the total line says %d" % (where, sum(rules.values()), total))
+    if (count == 0) != (total == 0):
+        raise CannotRun("%s: Magic's error count %d and the rules' %d error boxes disagree" % (where, count, total))
+    return max(total, count), rules
 
 
 def run_magic(layout, top, run_dir):
@@ -69,21 +144,17 @@ def run_magic(layout, top, run_dir):
     env = dict(os.environ, GC_INPUT=os.path.abspath(layout), GC_TOP=top, GC_REPORT=rep)
     log = os.path.join(run_dir, os.path.basename(layout) + ".magic.log")
     with open(log, "w") as f:
-        subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", rc, os.path.join(REPO, "flow", "magic", "drc.tcl")],
-                       cwd=run_dir, env=env, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
-    text = open(log).read()
-    if 'DRC style is now "drc(full)"' not in text or not os.path.exists(rep):
-        raise CannotRun("magic DRC did not run on %s (see %s)" % (layout, log))
-    rules, total = {}, 0
-    for line in open(rep):
-        line = line.rstrip("\n")
-        if line.startswith("total "):
-            total = int(line.split()[1])
-        elif "\t" in line:
-            n, rule = line.split("\t", 1)
-            rules[rule] = rules.get(rule, 0) + int(n)
-    figure = max(total, sum(rules.values()))
-    return figure, rules
+        p = subprocess.run([tool("magic"), "-dnull", "-noconsole", "-rcfile", rc,
+                            os.path.join(REPO, "flow", "magic", "drc.tcl")],
+                           cwd=run_dir, env=env, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+    text = open(log, errors="replace").read()
+    said = [l for l in text.splitlines() if l.startswith(("drc.tcl: ", "Error parsing"))]
+    # a Tcl error in the script leaves Magic reading its (empty) input and exiting 0: the log is read too
+    if p.returncode != 0 or 'DRC style is now "drc(full)"' not in text or not os.path.exists(rep) \
+            or any(l.startswith("Error parsing") for l in said):
+        raise CannotRun("magic DRC did not run on %s (exit %d%s; see %s)"
+                        % (layout, p.returncode, (": " + said[-1]) if said else "", log))
+    return parse_magic_report(open(rep, errors="replace").read(), rep)
 
 
 def run_klayout_deck(deck, layout, top, run_dir, extra):
@@ -97,7 +168,7 @@ def run_klayout_deck(deck, layout, top, run_dir, extra):
         p = subprocess.run(cmd, cwd=run_dir, stdout=f, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     if p.returncode != 0 or not os.path.exists(rep):
         raise CannotRun("klayout %s failed on %s (see %s)" % (os.path.basename(deck), layout, log))
-    counts, ncat = lyrdb_counts(rep)
+    counts, ncat = lyrdb_counts(rep, top)
     if ncat < 50:
         raise CannotRun("klayout %s checked almost nothing (%d rule categories) on %s" % (deck, ncat, layout))
     return sum(counts.values()), counts
@@ -121,6 +192,10 @@ def feol_lydrc(run_dir):
 def check(step, layout, top, run_dir, tech=None):
     """Run one checker on one layout (.mag for drc_magic unless a .gds is given)."""
     os.makedirs(run_dir, exist_ok=True)
+    if not os.path.isfile(layout):
+        raise CannotRun("%s missing" % layout)
+    if layout.endswith(".gds"):
+        gds_top_check(layout, top)
     if step == "drc_magic":
         return run_magic(layout, top, run_dir)
     if step == "drc_mr":
@@ -135,7 +210,10 @@ def check(step, layout, top, run_dir, tech=None):
         kit_file("magic", "sky130A.magicrc")  # same kit check as the other steps
         sys.path.insert(0, HERE)
         import rule_table_drc
-        res = rule_table_drc.run(tech or os.path.join(REPO, "tech", "rules.toml"), layout, top)
+        try:
+            res = rule_table_drc.run(tech or os.path.join(REPO, "tech", "rules.toml"), layout, top)
+        except rule_table_drc.TableError as e:
+            raise CannotRun("rule table check: %s" % e)
         with open(os.path.join(run_dir, os.path.basename(layout) + ".table.json"), "w") as f:
             json.dump(res, f, indent=1, sort_keys=True)
         counts = {"%s (%s)" % (k, v["kit"]): v["count"] for k, v in res.items() if v["count"]}
@@ -165,6 +243,9 @@ def main():
             figure += n
     except CannotRun as e:
         print("drc_run %s %s: %s" % (a.step, a.cell, e), file=sys.stderr)
+        sys.exit(2)
+    except Exception as e:  # a crash is a run that could not be judged, never a result
+        print("drc_run %s %s: crashed: %s: %s" % (a.step, a.cell, type(e).__name__, e), file=sys.stderr)
         sys.exit(2)
     rep = {"cell": a.cell, "step": a.step, "pass": figure == 0, "figure": figure, "detail": detail}
     out = os.path.join(build, "reports", a.step, a.cell + ".json")

@@ -5,6 +5,8 @@ is on the row's pin layer (a supply pin may also name the well it biases: VPB/VN
 
 "On metal of the same net": the RECT is covered by the layer's drawn shapes, and the net of those shapes (KLayout
 connectivity through the kit's contact stack) carries a label whose string is the pin name, and no other pin's label.
+Fails closed (exit 1, message on stderr, no result): no MACRO of the cell, a MACRO without PIN, a RECT it cannot read,
+no cell in the GDS. --pins A,B,... (the cell's pins from its intent) adds a problem for each one the LEF lacks.
 """
 import argparse
 import json
@@ -75,10 +77,19 @@ def parse_lef(text, cell):
                 nums = [x for x in tok[i + 1:i + 7] if x != ";"]
                 if nums and nums[0] == "MASK":
                     nums = nums[2:]
-                rects.append((layer, tuple(float(x) for x in nums[:4])))
+                try:
+                    rect = tuple(float(x) for x in nums[:4])
+                except ValueError:
+                    rect = ()
+                if len(rect) != 4 or layer is None:
+                    raise SystemExit(f"lef_check: MACRO {cell} PIN {name}: cannot read RECT {' '.join(tok[i + 1:i + 6])}"
+                                     + ("" if layer else " (no LAYER before it)"))
+                rects.append((layer, rect))
             elif t == "POLYGON":
                 rects.append((layer, "polygon"))
         pins[name] = rects
+    if not pins:
+        raise SystemExit(f"lef_check: MACRO {cell} has no PIN")
     return pins
 
 
@@ -125,7 +136,7 @@ def connectivity(ly, top, lmap):
     return l2n, {"met1": met1, "li1": li1, "nwell": nwell, "pwell": pwell, "poly": poly}
 
 
-def check(lef, gds, cell, rules):
+def check(lef, gds, cell, rules, want_pins=None):
     lmap, pin_layer = layer_map(rules)
     lmap.setdefault("licon1", {"drawing": (66, 44)})
     lmap.setdefault("mcon", {"drawing": (67, 44)})
@@ -142,6 +153,9 @@ def check(lef, gds, cell, rules):
     pins = parse_lef(text, cell)
     l2n, cond = connectivity(ly, top, lmap)
     problems, n = [], 0
+    for p in want_pins or []:
+        if p not in pins:
+            problems.append(f"pin {p} of the cell is not in the LEF (its pins: {' '.join(sorted(pins))})")
     for pin, rects in sorted(pins.items()):
         if not rects:
             problems.append(f"pin {pin} has no PORT geometry")
@@ -196,8 +210,9 @@ def main():
     ap.add_argument("--cell")
     ap.add_argument("--rules")
     ap.add_argument("--out")
+    ap.add_argument("--pins", help="comma-separated pins the LEF must hold (the cell's intent)")
     a = ap.parse_args()
-    res = check(a.lef, a.gds, a.cell, a.rules)
+    res = check(a.lef, a.gds, a.cell, a.rules, [p for p in (a.pins or "").split(",") if p])
     pathlib.Path(a.out).write_text(json.dumps(res, indent=1) + "\n")
     print(f"lef_check {a.cell}: {'PASS' if res['pass'] else 'FAIL'} ({res['rects']} pin rects)")
     for p in res["problems"]:

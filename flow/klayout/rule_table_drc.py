@@ -7,7 +7,9 @@ the FEOL copy of sky130A.lydrc) covers is still checked.
 
 usage: rule_table_drc.py --tech tech/rules.toml --gds x.gds [--top CELL] [--json out.json]
 Prints one line per rule ("<count> <rule id> (<kit name>)") and "total <n>"; exit 0 when the
-check ran (the count is the result), 2 on bad input.
+check ran (the count is the result), 2 on bad input. Bad input fails closed (TableError, naming what is missing): a
+table without layers or rules, a rule without its keys or with an unknown layer or check, a layout KLayout cannot
+read, no top cell, an empty top cell, a layout holding none of the table's layers.
 """
 import argparse
 import json
@@ -21,9 +23,12 @@ except ImportError:  # pragma: no cover
 import klayout.db as db
 
 
+class TableError(Exception):
+    """The check could not run on this table and layout (never a count of 0)."""
+
+
 def die(msg):
-    print("rule_table_drc: error: " + msg, file=sys.stderr)
-    sys.exit(2)
+    raise TableError(msg)
 
 
 class Checker:
@@ -66,6 +71,8 @@ class Checker:
         toks = e.replace("&", " & ").replace("|", " | ").replace("-", " - ").split()
         if not toks:
             raise ValueError("empty expression")
+        if len(toks) == 1:  # a name that is neither a layer nor a derived layer (never an expression of itself)
+            raise KeyError(toks[0])
         acc = self.layer(toks[0]).dup()
         i = 1
         while i < len(toks):
@@ -165,10 +172,19 @@ class Checker:
 
 
 def run(tech_path, gds, top_name=None):
-    with open(tech_path, "rb") as f:
-        tech = tomllib.load(f)
+    try:
+        with open(tech_path, "rb") as f:
+            tech = tomllib.load(f)
+    except (OSError, tomllib.TOMLDecodeError) as e:
+        die("%s: cannot read the rule table (%s)" % (tech_path, e))
+    for key in ("layers", "rules"):
+        if not isinstance(tech.get(key), dict) or not tech[key]:
+            die("%s: no [%s] table" % (tech_path, key))
     ly = db.Layout()
-    ly.read(gds)
+    try:
+        ly.read(gds)
+    except Exception as e:  # klayout raises RuntimeError on a missing or garbled file
+        die("%s: cannot read the layout (%s)" % (gds, str(e).splitlines()[0] if str(e) else e))
     if top_name:
         top = ly.cell(top_name)
         if top is None:
@@ -178,16 +194,32 @@ def run(tech_path, gds, top_name=None):
         if len(tops) != 1:
             die("%s: %d top cells; give --top" % (gds, len(tops)))
         top = tops[0]
+    if top.bbox().empty():
+        die("%s: top cell %s is empty" % (gds, top.name))
+    drawn = [n for n, spec in tech["layers"].items() if isinstance(spec, dict) and "gds" in spec
+             and ly.find_layer(spec["gds"][0], spec["gds"][1]) is not None
+             and not top.bbox_per_layer(ly.find_layer(spec["gds"][0], spec["gds"][1])).empty()]
+    if not drawn:
+        die("%s: none of the table's layers (%s) has a shape under %s" % (gds, tech_path, top.name))
     ch = Checker(tech, ly, top)
     results = {}
     for rid, r in sorted(tech["rules"].items()):
+        for key in ("kind", "kit"):
+            if key not in r:
+                die("%s: rules.%s: no '%s'" % (tech_path, rid, key))
         fn = getattr(ch, r["kind"], None)
-        if fn is None:
+        if fn is None or r["kind"].startswith("_") or r["kind"] in ("um", "base", "layer", "expr"):
             die("%s: rules.%s.kind: no check for kind %r" % (tech_path, rid, r["kind"]))
         try:
-            results[rid] = {"kit": r["kit"], "count": int(fn(r))}
+            n = fn(r)
         except KeyError as e:
-            die("%s: rules.%s: unknown layer %s" % (tech_path, rid, e))
+            what = e.args[0] if e.args else e
+            if what in ("a", "b", "value"):
+                die("%s: rules.%s: no '%s'" % (tech_path, rid, what))
+            die("%s: rules.%s: unknown layer %s" % (tech_path, rid, what))
+        if not isinstance(n, int) or n < 0:
+            die("%s: rules.%s: the check gave %r, not a count" % (tech_path, rid, n))
+        results[rid] = {"kit": r["kit"], "count": n}
     return results
 
 
@@ -198,7 +230,11 @@ def main():
     ap.add_argument("--top")
     ap.add_argument("--json")
     a = ap.parse_args()
-    res = run(a.tech, a.gds, a.top)
+    try:
+        res = run(a.tech, a.gds, a.top)
+    except TableError as e:
+        print("rule_table_drc: error: %s" % e, file=sys.stderr)
+        sys.exit(2)
     total = sum(v["count"] for v in res.values())
     for rid, v in res.items():
         if v["count"]:

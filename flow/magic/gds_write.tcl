@@ -11,5 +11,5 @@ gc_load [file normalize $::env(GC_SRC)] $top
 expand
 gds write $out
 if {![file exists $out]} { gc_fail "gds write produced no $out" }
-puts "gds_write.tcl: $top from [file tail $src] written to $out"
+puts "gds_write.tcl: $top from [file tail $::env(GC_SRC)] written to $out"
 quit -noprompt

@@ -689,6 +689,23 @@ def parse_def(path):
     return {"dbu": dbu, "rows": rows, "comps": comps}
 
 
+def _worst():
+    """flow/worst.py, the one way a worst, least or greatest value is taken."""
+    flow = str(Path(__file__).resolve().parents[1])
+    if flow not in sys.path:
+        sys.path.insert(0, flow)
+    import worst
+    return worst
+
+
+def largest_tap_gap(centres, what="tap gap"):
+    """The largest distance between neighbouring tap-cell centres of one row (um, in any order), taken by flow/worst.py;
+    None for fewer than two taps (no gap: the row fails on its taps, never passes on a gap of 0)."""
+    xs = sorted(centres)
+    gaps = [b - a for a, b in zip(xs, xs[1:])]
+    return _worst().greatest(gaps, what=what) if gaps else None
+
+
 def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
     """Rows completely filled (no gap, no overlap), taps at both row ends and no further apart than the
     policy distance, every instance placed, zero detailed-route violations. Returns (pass, figure, fails)."""
@@ -704,7 +721,7 @@ def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
             fails.append(f"instance {c['name']} not placed")
         if c["master"] not in sizes:
             fails.append(f"instance {c['name']}: master {c['master']} not in the LEF")
-    max_gap_um, n_tap, n_fill, gaps = 0.0, 0, 0, 0
+    row_gaps, n_tap, n_fill, gaps = [], 0, 0, 0
     for r in d["rows"]:
         if r["site"] != rt["site"]:
             fails.append(f"row {r['name']} on site {r['site']}, want {rt['site']}")
@@ -728,15 +745,19 @@ def check_route(def_path, lef_paths, rt, fill_cell, drt_violations):
         if rt["tap_at_row_ends"] and (not inrow or inrow[0]["master"] != tap or inrow[-1]["master"] != tap):
             fails.append(f"row {r['name']}: no tap cell at a row end")
         centres = [(c["x"] + sizes[tap][0] * dbu / 2) / dbu for c in taps]
-        for a, b in zip(centres, centres[1:]):
-            max_gap_um = max(max_gap_um, b - a)
-        if len(centres) < 2 or max(b - a for a, b in zip(centres, centres[1:])) > rt["tap_max_distance"] + 1e-9:
+        gap = largest_tap_gap(centres, f"row {r['name']}: tap gap")
+        if gap is not None:
+            row_gaps.append(gap)
+        if gap is None or gap > rt["tap_max_distance"] + 1e-9:
             fails.append(f"row {r['name']}: tap cells further apart than {rt['tap_max_distance']} um "
                          f"(centres {[round(c, 3) for c in centres]})")
     if not isinstance(drt_violations, int) or drt_violations != 0:
         fails.append(f"detailed route violations = {drt_violations}")
+    # the largest over the rows' largest gaps (None when no row has two taps: that row has failed above)
+    max_gap_um = _worst().greatest(row_gaps, what="largest tap gap over the rows") if row_gaps else None
     fig = {"drt_violations": drt_violations, "rows": len(d["rows"]), "instances": len(d["comps"]),
-           "taps": n_tap, "fills": n_fill, "row_gaps": gaps, "max_tap_distance_um": round(max_gap_um, 4),
+           "taps": n_tap, "fills": n_fill, "row_gaps": gaps,
+           "max_tap_distance_um": None if max_gap_um is None else round(max_gap_um, 4),
            "tap_max_distance_um": rt["tap_max_distance"]}
     return (not fails), fig, fails
 
