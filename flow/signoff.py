@@ -1124,7 +1124,11 @@ def step_viewsarr(cell):
 
 # ----------------------------------------------------------------------------------------------------------------
 def gate(step, names):
-    """Summarise the reports of one step; exit 1 when any cell failed or has no report."""
+    """Summarise the reports of one step; exit 1 when any cell failed or has no report, a report is unreadable or
+    has no pass verdict, or no cell was named (a gate over nothing)."""
+    if not names:
+        print(f"{step}: no cells named: nothing judged")
+        return 1
     bad = 0
     for n in names:
         p = REPORTS / step / f"{n}.json"
@@ -1132,9 +1136,15 @@ def gate(step, names):
             print(f"{step} {n}: NO REPORT")
             bad += 1
             continue
-        r = json.loads(p.read_text())
-        print(f"{step} {n}: {'PASS' if r['pass'] else 'FAIL'} figure={r['figure']}")
-        bad += not r["pass"]
+        try:
+            r = json.loads(p.read_text())
+            ok = r["pass"]
+        except (ValueError, KeyError, TypeError) as e:
+            print(f"{step} {n}: UNREADABLE REPORT {p} ({type(e).__name__}: {e})")
+            bad += 1
+            continue
+        print(f"{step} {n}: {'PASS' if ok is True else 'FAIL'} figure={r.get('figure')}")
+        bad += ok is not True
     return 1 if bad else 0
 
 

@@ -622,3 +622,20 @@ def test_largest_tap_gap_both_orders():
     assert blockflow.largest_tap_gap([7.0]) is None and blockflow.largest_tap_gap([]) is None
     with pytest.raises(worst.WorstError):
         blockflow.largest_tap_gap([0.0, float("nan"), 3.0])
+
+
+# ------------------------------------------------------------------------------------------------ step summary
+def test_gate_summary_fails_closed(tmp_path, monkeypatch, capsys):
+    """signoff.py gate: no cell named, a missing report, a garbled report, a report without its verdict fail; two
+    passing reports pass (the control)."""
+    monkeypatch.setattr(signoff, "REPORTS", tmp_path)
+    (tmp_path / "views").mkdir()
+    for n, text in (("a", '{"pass": true, "figure": 0}'), ("b", '{"pass": true, "figure": 0}'), ("g", "{garbled"),
+                    ("v", '{"figure": 0}'), ("s", '{"pass": "yes", "figure": 0}')):
+        (tmp_path / "views" / f"{n}.json").write_text(text)
+    assert signoff.gate("views", ["a", "b"]) == 0
+    assert signoff.gate("views", []) == 1
+    for n, named in (("missing", "NO REPORT"), ("g", "UNREADABLE REPORT"), ("v", "UNREADABLE REPORT"), ("s", "FAIL")):
+        capsys.readouterr()
+        assert signoff.gate("views", ["a", n]) == 1, n
+        assert named in capsys.readouterr().out, n
