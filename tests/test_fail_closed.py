@@ -451,6 +451,10 @@ def test_magic_load_subcell_missing(tmp_path):
                                                       "GC_OUT": run / "o.gds"}, "log")
     assert code == 1 and "gds_write.tcl: cell sub of" in text and "no .mag file" in text, text[-500:]
     assert not (run / "o.gds").exists()
+    # the extraction behind the LVS, ext and views steps stops the same way
+    with pytest.raises(signoff.StepError, match="exit 1"):
+        signoff.extract(run, tmp_path / "top.mag", "top", "lvs", run / "top.spice", "ext.log")
+    assert "ext.tcl: cell sub of" in (run / "ext.log").read_text()
 
 
 # ------------------------------------------------------------------------------------------------ Netgen verdict
