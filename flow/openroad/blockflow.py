@@ -865,11 +865,12 @@ def parse_def(path):
     return {"dbu": dbu, "rows": rows, "comps": comps}
 
 
-def largest_tap_gap(centres):
-    """The largest distance between neighbouring tap centres of a row (flow/worst.py greatest), None with fewer than
-    two taps."""
-    gaps = [b - a for a, b in zip(centres, centres[1:])]
-    return worst.greatest(gaps, what="largest tap gap") if gaps else None
+def largest_tap_gap(centres, what="largest tap gap"):
+    """The largest distance between neighbouring tap-cell centres of one row (um, in any order), taken by flow/worst.py;
+    None for fewer than two taps (no gap: the row fails on its taps, never passes on a gap of 0)."""
+    xs = sorted(centres)
+    gaps = [b - a for a, b in zip(xs, xs[1:])]
+    return worst.greatest(gaps, what=what) if gaps else None
 
 
 def tap_gaps_ok(centres, limit):
