@@ -85,15 +85,10 @@ def test_damaged_layout_fails_lvs(cell, case):
     assert final and "Circuits match uniquely" not in final[-1], final
 
 
-def kit_w_tolerance():
-    """The relative W tolerance the kit's Netgen setup gives its MOSFETs (its (MOS) transistors section)."""
-    pdk = os.environ.get("PDK", "sky130A")
-    setup = pathlib.Path(os.environ.get("PDK_ROOT", "")) / pdk / "libs.tech" / "netgen" / f"{pdk}_setup.tcl"
-    assert setup.is_file(), f"nokit: no {setup}"
-    text = setup.read_text()
-    m = re.search(r"tolerance\s+\{w\s+([0-9.]+)\}", text[text.index("(MOS) transistors"):])
-    assert m, f"{setup}: no W tolerance in its MOS section"
-    return float(m.group(1))
+def kit_w_tolerance(model):
+    """The relative W tolerance the kit's Netgen setup gives the device class `model` (read by the LVS step's own
+    reader, signoff.netgen_tolerances)."""
+    return signoff.netgen_tolerances(signoff.netgen_setup().read_text(), model)["w"]
 
 
 def damaged_schematic(cell, case, tmp_path):
@@ -103,7 +98,7 @@ def damaged_schematic(cell, case, tmp_path):
     k = next(n for n, l in enumerate(lines) if l[:1] in "Xx")
     if case == "wider":
         w = float(re.search(r"\bw=([0-9.]+)", lines[k]).group(1))
-        new = round(w + (math.floor(kit_w_tolerance() * w / GRID_UM + 1e-9) + 1) * GRID_UM, 6)
+        new = round(w + (math.floor(kit_w_tolerance(lines[k].split()[5]) * w / GRID_UM + 1e-9) + 1) * GRID_UM, 6)
         lines[k] = re.sub(r"\bw=[0-9.]+", f"w={new:g}", lines[k])
         what = f"{lines[k].split()[0]} w={w:g} -> {new:g}"
     else:
