@@ -52,6 +52,7 @@ use crate::seqchar::SeqAt;
 use crate::sim::{get, leakage, Ctx, EdgeMeas, Load, Run, CAP_POINT};
 use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
 use crate::wave::Th;
+use crate::worst;
 
 /// Which model file the deck loads: the section of the kit's library trimmed to the cells' two
 /// devices (models.rs; the default), or the kit's whole library (`--models full`, for comparison).
@@ -322,7 +323,7 @@ impl Plan<'_> {
                     None => self.static_arc(ctx, &a)?,
                 };
                 match cap {
-                    ArcCap::Now(cap) => merge_cap(&mut cr.pins, cap),
+                    ArcCap::Now(cap) => merge_cap(&mut cr.pins, cap)?,
                     ArcCap::Later(states) => cap_jobs.push(CapJob { out: oi, arc: ai, states }),
                 }
                 cr.arcs.push(ar);
@@ -557,7 +558,7 @@ impl Plan<'_> {
                         cell.name, corner.name, arc.pin, arc.pin, drv.info.name, ramp.0, ramp.1
                     )
                 })?;
-                merge_cap(&mut cr.pins, pin_cap(&arc.pin, &run.0, &run.1, vdd));
+                merge_cap(&mut cr.pins, pin_cap(&arc.pin, &run.0, &run.1, vdd))?;
             }
         }
         cr.pin_cap_loads = caps;
@@ -653,22 +654,25 @@ impl<'x> ArcAt<'x> {
 /// gets one table per edge, so the slowest state is the safe one. `run_mid` runs one state there. Every state's
 /// delays go into `side_trials` for the Liberty comment. (0, 0) when the arc has one state (no run).
 fn pick_sides(a: &ArcAt, ar: &mut ArcResult, mut run_mid: impl FnMut(&[bool]) -> Res<Run>) -> Res<(usize, usize)> {
-    let (mut pick_r, mut pick_f) = (0usize, 0usize);
-    if a.arc.sides.len() > 1 {
-        let (mut worst_r, mut worst_f) = (f64::NEG_INFINITY, f64::NEG_INFINITY);
-        for (k, side) in a.arc.sides.iter().enumerate() {
-            let (er, ef) = run_mid(side)?;
-            let (o_rise, o_fall) = if a.rises(side)? { (&er, &ef) } else { (&ef, &er) };
-            ar.side_trials.push(SideTrial { when: a.state(side), cell_rise: o_rise.delay * 1e9, cell_fall: o_fall.delay * 1e9 });
-            if o_rise.delay > worst_r {
-                (worst_r, pick_r) = (o_rise.delay, k);
-            }
-            if o_fall.delay > worst_f {
-                (worst_f, pick_f) = (o_fall.delay, k);
-            }
-        }
+    if a.arc.sides.len() <= 1 {
+        return Ok((0, 0));
     }
-    Ok((pick_r, pick_f))
+    let mut delays = Vec::new();
+    for side in &a.arc.sides {
+        let (er, ef) = run_mid(side)?;
+        let (o_rise, o_fall) = if a.rises(side)? { (&er, &ef) } else { (&ef, &er) };
+        ar.side_trials.push(SideTrial { when: a.state(side), cell_rise: o_rise.delay * 1e9, cell_fall: o_fall.delay * 1e9 });
+        delays.push((o_rise.delay, o_fall.delay));
+    }
+    slowest_sides(&delays).map_err(|e| format!("gc-char: cell {} corner {} arc {}: {e}", a.cell.name, a.corner.name, a.name))
+}
+
+/// Per output edge the state with the largest delay (rise, fall) of `delays` (one pair per state), the first on a
+/// tie: the slow state is the safe one for STA.
+fn slowest_sides(delays: &[(f64, f64)]) -> Res<(usize, usize)> {
+    let r = worst::greatest_by(0..delays.len(), |k| delays[*k].0, "the side state of the output rise")?;
+    let f = worst::greatest_by(0..delays.len(), |k| delays[*k].1, "the side state of the output fall")?;
+    Ok((r, f))
 }
 
 /// Table point (i, j): the output rise from the run of the state picked for it (`run_r`), the fall from `run_f`;
@@ -700,15 +704,22 @@ fn pin_cap(pin: &str, in_rise: &EdgeMeas, in_fall: &EdgeMeas, vdd: f64) -> PinCa
     }
 }
 
-/// A pin's capacitance: the largest over its arcs (outputs and side states).
-fn merge_cap(pins: &mut Vec<PinCap>, cap: PinCap) {
+/// A pin's capacitance: the largest over its arcs (outputs and side states), rise and fall apart.
+fn merge_cap(pins: &mut Vec<PinCap>, cap: PinCap) -> Res<()> {
     match pins.iter_mut().find(|p| p.pin == cap.pin) {
         Some(p) => {
-            p.rise_capacitance = p.rise_capacitance.max(cap.rise_capacitance);
-            p.fall_capacitance = p.fall_capacitance.max(cap.fall_capacitance);
+            let what = |e: &str| format!("pin {} {e}_capacitance over its arcs", cap.pin);
+            p.rise_capacitance = worst::greatest(&[p.rise_capacitance, cap.rise_capacitance], &what("rise"))?;
+            p.fall_capacitance = worst::greatest(&[p.fall_capacitance, cap.fall_capacitance], &what("fall"))?;
         }
-        None => pins.push(cap),
+        None => {
+            if cap.rise_capacitance.is_nan() || cap.fall_capacitance.is_nan() {
+                return Err(format!("pin {} capacitance is NaN", cap.pin));
+            }
+            pins.push(cap)
+        }
     }
+    Ok(())
 }
 
 /// The other inputs' state as a Liberty expression ("!A1&A2"), "" for a one-input cell.
@@ -746,3 +757,38 @@ fn process_cpu_seconds() -> Option<f64> {
     Some((u + s) / tck)
 }
 
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn the_slowest_side_state_per_edge_in_both_orders() {
+        // state 0 slower on rise, state 1 slower on fall; then the states swapped
+        assert_eq!(slowest_sides(&[(2e-10, 1e-10), (1e-10, 3e-10)]).unwrap(), (0, 1));
+        assert_eq!(slowest_sides(&[(1e-10, 3e-10), (2e-10, 1e-10)]).unwrap(), (1, 0));
+        assert_eq!(slowest_sides(&[(1e-10, 1e-10), (1e-10, 1e-10)]).unwrap(), (0, 0), "the first on a tie");
+        assert!(slowest_sides(&[]).is_err());
+        let e = slowest_sides(&[(1e-10, 1e-10), (f64::NAN, 1e-10)]).unwrap_err();
+        assert!(e.contains("rise") && e.contains("NaN"), "{e}");
+    }
+
+    fn cap(pin: &str, r: f64, f: f64) -> PinCap {
+        PinCap { pin: pin.into(), rise_capacitance: r, fall_capacitance: f }
+    }
+
+    #[test]
+    fn merge_cap_keeps_the_largest_in_both_orders() {
+        for (a, b) in [(cap("A", 0.002, 0.005), cap("A", 0.004, 0.003)), (cap("A", 0.004, 0.003), cap("A", 0.002, 0.005))] {
+            let mut pins = vec![cap("B", 0.001, 0.001)];
+            merge_cap(&mut pins, a).unwrap();
+            merge_cap(&mut pins, b).unwrap();
+            assert_eq!(pins.len(), 2);
+            assert_eq!((pins[1].rise_capacitance, pins[1].fall_capacitance), (0.004, 0.005));
+            assert_eq!((pins[0].rise_capacitance, pins[0].fall_capacitance), (0.001, 0.001), "another pin untouched");
+        }
+        let mut pins = vec![cap("A", 0.002, 0.002)];
+        assert!(merge_cap(&mut pins, cap("A", f64::NAN, 0.001)).is_err());
+        assert!(merge_cap(&mut Vec::new(), cap("A", 0.001, f64::NAN)).is_err());
+    }
+}

@@ -18,6 +18,7 @@ const MODULES: &[(&str, Layer)] = &[
     ("spec", Layer::Base),
     ("logic", Layer::Base),
     ("printed", Layer::Base),
+    ("worst", Layer::Base),
     ("netlist", Layer::Netlist),
     ("ngspice", Layer::Measure),
     ("models", Layer::Measure),

@@ -5,9 +5,10 @@ use std::fmt::Write;
 use crate::maxcap::output_max_capacitance;
 use crate::pass::{RAMP_MIN, SEARCH_RUNS, SEARCH_TOL};
 use crate::printed::num;
-use crate::results::CellResult;
+use crate::results::{ArcResult, CellResult};
 use crate::sim::{CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
 use crate::spec::{drive_of, Corner, Res, Spec};
+use crate::worst;
 
 fn list(v: &[f64]) -> String {
     v.iter().map(|x| num(*x)).collect::<Vec<_>>().join(", ")
@@ -283,18 +284,23 @@ fn pass_header(spec: &Spec, corner: &Corner, cells: &[CellResult], slews: &[f64]
         let r = c.corners.get(&corner.name).ok_or_else(|| format!("{}: no results for corner {}", c.name, corner.name))?;
         let mut parts = Vec::new();
         for p in &c.pass_inputs {
-            let (mut fr, mut ff) = (0.0f64, 0.0f64);
-            for a in r.arcs.iter().filter(|a| &a.pin == p) {
-                if let Some(d) = &a.drive {
-                    fr = fr.max(d.floor_rise);
-                    ff = ff.max(d.floor_fall);
-                }
-            }
+            let (fr, ff) = driver_floor(&r.arcs, p).map_err(|e| format!("{} at {}: {e}", c.name, corner.name))?;
             parts.push(format!("{p} rise {} fall {} ns", num(fr), num(ff)));
         }
         lines.push(format!("  {}: {}.", c.name, parts.join(", ")));
     }
     Ok(lines)
+}
+
+/// The driver floor of pass input `pin` (rise, fall; ns): the largest over the pin's driven arcs. Err when no arc of the
+/// pin was driven (no floor to print).
+fn driver_floor(arcs: &[ArcResult], pin: &str) -> Res<(f64, f64)> {
+    let d: Vec<_> = arcs.iter().filter(|a| a.pin == pin).filter_map(|a| a.drive.as_ref()).collect();
+    let what = |e: &str| format!("pass input {pin}: the driver floor ({e}) over its driven arcs");
+    Ok((
+        worst::greatest_by(d.iter(), |x| x.floor_rise, &what("rise"))?.floor_rise,
+        worst::greatest_by(d.iter(), |x| x.floor_fall, &what("fall"))?.floor_fall,
+    ))
 }
 
 fn write_cell(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, slews: &[f64], loads1: &[f64]) -> Res<()> {
@@ -610,7 +616,30 @@ fn write_seq_body(o: &mut String, spec: &Spec, corner: &Corner, c: &CellResult, 
 
 #[cfg(test)]
 mod tests {
-    use super::sdf_cond;
+    use super::{driver_floor, sdf_cond};
+    use crate::pass::DriveInfo;
+    use crate::results::ArcResult;
+
+    fn arc(pin: &str, floor: Option<(f64, f64)>) -> ArcResult {
+        ArcResult {
+            pin: pin.into(),
+            drive: floor.map(|(r, f)| DriveInfo { floor_rise: r, floor_fall: f, ..Default::default() }),
+            ..Default::default()
+        }
+    }
+
+    #[test]
+    fn the_driver_floor_is_the_largest_over_the_pins_arcs_in_both_orders() {
+        let (a, b) = (arc("A", Some((0.07, 0.02))), arc("A", Some((0.03, 0.05))));
+        let other = arc("B", Some((0.9, 0.9)));
+        for arcs in [vec![a.clone(), other.clone(), b.clone()], vec![b.clone(), other.clone(), a.clone()]] {
+            assert_eq!(driver_floor(&arcs, "A").unwrap(), (0.07, 0.05));
+        }
+        // a pin with no driven arc has no floor to print
+        let e = driver_floor(&[arc("A", None), other], "A").unwrap_err();
+        assert!(e.contains("pass input A") && e.contains("no values"), "{e}");
+        assert!(driver_floor(&[arc("A", Some((f64::NAN, 0.1)))], "A").is_err());
+    }
 
     #[test]
     fn sdf_conditions() {

@@ -18,7 +18,7 @@
 //! Exit status: 0 ok, 1 error (a message names cell, corner, arc and point), 2 usage.
 
 // Layers: a module uses its own layer and those below it (layers.rs checks every file):
-//   base: spec, logic, printed
+//   base: spec, logic, printed, worst
 //   netlist reading: netlist
 //   measurement: ngspice, models, steps, wave, pass, deck, sim, results, maxcap, charz, search, seqchar
 //   `gc-char size` beside the measurement: sizing, rcexpr
@@ -45,6 +45,7 @@ mod spec;
 mod steps;
 mod views;
 mod wave;
+mod worst;
 
 use std::path::PathBuf;
 use std::process::ExitCode;

@@ -4,6 +4,7 @@
 use crate::printed::{floor6, num};
 use crate::results::ArcResult;
 use crate::spec::{drive_of, Res, Spec};
+use crate::worst;
 
 /// max_capacitance of one output pin at one corner: the spec's ceiling, lowered to the load at which the
 /// pin's slowest transition reaches `max_tr`. Over every arc to the pin, both rise_transition and
@@ -14,7 +15,7 @@ use crate::spec::{drive_of, Res, Spec};
 /// Err when a row reaches `max_tr` at its smallest load (the table holds no load the pin can drive).
 pub fn max_capacitance(arcs: &[&ArcResult], slews: &[f64], loads: &[f64], max_tr: f64, ceiling: f64) -> Result<f64, String> {
     let printed = |x: f64| num(x).parse::<f64>().unwrap_or(x);
-    let mut lim = ceiling;
+    let mut crossings = vec![ceiling];
     for a in arcs {
         for (nm, t) in [("rise_transition", &a.rise_transition), ("fall_transition", &a.fall_transition)] {
             for (i, row) in t.iter().enumerate() {
@@ -30,10 +31,11 @@ pub fn max_capacitance(arcs: &[&ArcResult], slews: &[f64], loads: &[f64], max_tr
                     ));
                 }
                 let c = loads[j - 1] + (max_tr - v[j - 1]) / (v[j] - v[j - 1]) * (loads[j] - loads[j - 1]);
-                lim = lim.min(c);
+                crossings.push(c);
             }
         }
     }
+    let lim = worst::least(&crossings, "max_capacitance: the smallest crossing of max_transition")?;
     Ok(if lim < ceiling { floor6(lim) } else { ceiling })
 }
 
@@ -96,5 +98,21 @@ mod tests {
         assert_eq!(num(max_capacitance(&[&a], &slews, &loads, 0.3, 0.3).unwrap()), "0.05");
         let e = max_capacitance(&[&a], &[0.01, 0.02], &loads, 0.05, 0.3).unwrap_err();
         assert!(e.contains("smallest load"), "{e}");
+    }
+
+    #[test]
+    fn max_capacitance_is_the_smallest_crossing_over_arcs_in_both_orders() {
+        let slews = [0.1, 1.0];
+        let loads = [0.0, 0.1, 0.2];
+        // arc a crosses 1.0 ns at 0.15 pF (fall, slow row), arc b at 0.125 pF (rise, slow row)
+        let a = arc(vec![vec![0.1, 0.3, 0.5]; 2], vec![vec![0.1, 0.5, 0.9], vec![0.2, 0.8, 1.2]]);
+        let b = arc(vec![vec![0.1, 0.3, 0.5], vec![0.2, 0.6, 2.2]], vec![vec![0.1, 0.3, 0.5]; 2]);
+        for arcs in [[&a, &b], [&b, &a]] {
+            let c = max_capacitance(&arcs, &slews, &loads, 1.0, 0.3).unwrap();
+            assert!((c - 0.125).abs() < 1e-12, "{c}");
+        }
+        // NaN in a table: no limit is taken from it
+        let n = arc(vec![vec![0.1, 0.3, 0.5], vec![0.2, f64::NAN, 1.2]], vec![vec![0.1, 0.3, 0.5]; 2]);
+        assert!(max_capacitance(&[&a, &n], &slews, &loads, 1.0, 0.3).unwrap_err().contains("NaN"));
     }
 }

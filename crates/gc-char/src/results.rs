@@ -8,7 +8,7 @@ use serde::{Deserialize, Serialize};
 use crate::pass::DriveInfo;
 use crate::spec::CellInfo;
 
-#[derive(Serialize, Deserialize, Clone, Debug)]
+#[derive(Serialize, Deserialize, Clone, Debug, Default)]
 pub struct ArcResult {
     pub pin: String,
     pub output: String,

@@ -108,17 +108,6 @@ pub fn search(
     Ok(Found { value: hi, runs })
 }
 
-/// The index of the largest value, the first on a tie (the worst candidate of a constraint or an arc's side state).
-pub fn worst(v: &[f64]) -> Option<usize> {
-    let mut best: Option<usize> = None;
-    for (k, x) in v.iter().enumerate() {
-        if best.is_none_or(|b| *x > v[b]) {
-            best = Some(k);
-        }
-    }
-    best
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -192,13 +181,4 @@ mod tests {
         assert!(search(2e-9, true, -2e-9, None, PS, 12, step(0.1e-9, &mut n)).is_err());
     }
 
-    #[test]
-    fn worst_is_the_largest_in_either_order() {
-        assert_eq!(worst(&[0.2, 0.5]), Some(1));
-        assert_eq!(worst(&[0.5, 0.2]), Some(0));
-        assert_eq!(worst(&[-0.3, -0.1]), Some(1));
-        assert_eq!(worst(&[-0.1, -0.3]), Some(0));
-        assert_eq!(worst(&[0.4, 0.4]), Some(0), "the first on a tie");
-        assert_eq!(worst(&[]), None);
-    }
 }

@@ -43,7 +43,8 @@ use crate::deck::{node_in, node_out, src_in};
 use crate::logic::when_string;
 use crate::netlist::{card, ports_of, spice_lines, subckt_start};
 use crate::results::{ArcResult, ConstraintTable, Leak, PinCap, PinPower, PulseWidth, SeqResult, SideTrial, SideValue};
-use crate::search::{self, worst, LIMIT, RESOLUTION};
+use crate::search::{self, LIMIT, RESOLUTION};
+use crate::worst;
 use crate::sim::{leakage, Ctx, CAP_POINT, WINDOW_BASE_NS, WINDOW_NS_PER_PF};
 use crate::spec::{drive_of, CellInfo, Corner, Res, Spec};
 use crate::wave::{at, crossing, integ, output_edge, Th};
@@ -587,7 +588,7 @@ impl<'a> SeqAt<'a> {
             let run = self.nldm_run(ctx, sm, cm, steady_mid, side).map_err(|e| pt_err(sm, cm, format!("clear when {when}: {e}")))?;
             cands.push((side, run));
         }
-        let k = worst(&cands.iter().map(|(_, r)| r.clear.delay).collect::<Vec<_>>()).ok_or("no clear side state")?;
+        let k = slowest_clear(&cands.iter().map(|(_, r)| r.clear.delay).collect::<Vec<_>>()).map_err(|e| self.err("clear arc", e))?;
         let trials = cands
             .iter()
             .map(|(side, run)| SideTrial { when: side.when(&clk, &d), cell_rise: 0.0, cell_fall: run.clear.delay * 1e9 })
@@ -887,9 +888,8 @@ impl<'a> SeqAt<'a> {
             trials.push(SideValue { when: when.clone(), value_ns: x * 1e9 });
             guess = (x, GUESS_STEP);
         }
-        let vals: Vec<f64> = trials.iter().map(|t| t.value_ns).collect();
-        let k = worst(&vals).ok_or("no pulse-width candidate")?;
-        Ok(PulseWidth { pin: pin.into(), level: level.into(), value_ns: vals[k], trials, runs: self.search_runs - r0, time_points: ctx.points - p0 })
+        let value_ns = widest_pulse(&trials).map_err(|e| self.err(&format!("min_pulse_width_{level} of {pin}"), e))?;
+        Ok(PulseWidth { pin: pin.into(), level: level.into(), value_ns, trials, runs: self.search_runs - r0, time_points: ctx.points - p0 })
     }
 
     /// Leakage in every state (module doc: 12 for a D flop with clear): `base` is the deck charz.rs loaded, `netlist` the cell's netlist.
@@ -1012,11 +1012,22 @@ fn next_guess(v: &[Vec<f64>], i: usize, k: usize) -> Option<f64> {
 fn pin_cap(pin: &str, k: usize, runs: &[NldmRun], vdd: f64) -> Res<PinCap> {
     let rise: Vec<f64> = runs.iter().flat_map(|r| r.charges.iter().filter(|c| c.0 == k && c.1).map(|c| c.2)).collect();
     let fall: Vec<f64> = runs.iter().flat_map(|r| r.charges.iter().filter(|c| c.0 == k && !c.1).map(|c| -c.2)).collect();
-    let (ir, jf) = (worst(&rise), worst(&fall));
-    match (ir, jf) {
-        (Some(a), Some(b)) => Ok(PinCap { pin: pin.into(), rise_capacitance: rise[a] / vdd * 1e12, fall_capacitance: fall[b] / vdd * 1e12 }),
-        _ => Err(format!("pin {pin}: no rising or no falling edge at CAP_POINT {CAP_POINT:?}")),
+    if rise.is_empty() || fall.is_empty() {
+        return Err(format!("pin {pin}: no rising or no falling edge at CAP_POINT {CAP_POINT:?}"));
     }
+    let r = worst::greatest(&rise, &format!("pin {pin}: the rising edges' charge"))?;
+    let f = worst::greatest(&fall, &format!("pin {pin}: the falling edges' charge"))?;
+    Ok(PinCap { pin: pin.into(), rise_capacitance: r / vdd * 1e12, fall_capacitance: f / vdd * 1e12 })
+}
+
+/// The clear arc's side state: the candidate with the largest delay at the middle point, the first on a tie.
+fn slowest_clear(delays: &[f64]) -> Res<usize> {
+    worst::greatest_at(delays, "the clear arc's side state (largest delay)")
+}
+
+/// A minimum pulse width: the largest over the candidates' values, ns.
+fn widest_pulse(trials: &[SideValue]) -> Res<f64> {
+    Ok(worst::greatest_by(trials, |t| t.value_ns, "the pulse-width candidates")?.value_ns)
 }
 
 /// The nets inside `.subckt name` other than its ports (the nodes the leakage states seed).
@@ -1154,6 +1165,19 @@ mod tests {
             d_energy: [0.0; 2],
             charges,
         }
+    }
+
+    #[test]
+    fn the_clear_side_state_and_the_pulse_width_are_the_largest_in_both_orders() {
+        assert_eq!(slowest_clear(&[0.3e-9, 0.4e-9]).unwrap(), 1);
+        assert_eq!(slowest_clear(&[0.4e-9, 0.3e-9]).unwrap(), 0);
+        assert!(slowest_clear(&[]).is_err());
+        assert!(slowest_clear(&[0.3e-9, f64::NAN]).is_err());
+        let sv = |w: &str, v: f64| SideValue { when: w.into(), value_ns: v };
+        assert_eq!(widest_pulse(&[sv("a", 0.2), sv("b", 0.5)]).unwrap(), 0.5);
+        assert_eq!(widest_pulse(&[sv("b", 0.5), sv("a", 0.2)]).unwrap(), 0.5);
+        assert!(widest_pulse(&[]).is_err());
+        assert!(widest_pulse(&[sv("a", f64::NAN)]).is_err());
     }
 
     #[test]
