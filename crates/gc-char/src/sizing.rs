@@ -43,6 +43,7 @@ use crate::ngspice::Session;
 use crate::rcexpr::{self, Expr, Kind};
 use crate::spec::{self, Corner, Res, Spec};
 use crate::wave;
+use crate::worst;
 
 // ------------------------------------------------------------------------------------------------------------
 // inputs
@@ -614,22 +615,14 @@ pub struct BenchRes {
 }
 
 impl BenchRes {
-    /// (worst delay, its edge text), (worst transition, its edge text), ns
-    pub fn worst(&self) -> ((f64, String), (f64, String)) {
-        let mut d = (0.0, String::new());
-        let mut t = (0.0, String::new());
-        for e in &self.edges {
-            for o in e.outs.iter().filter(|o| o.switched) {
-                let what = format!("{}->{} {} {}", e.from, e.to, o.out, if o.rising { "rise" } else { "fall" });
-                if o.delay_ns > d.0 {
-                    d = (o.delay_ns, what.clone());
-                }
-                if o.transition_ns > t.0 {
-                    t = (o.transition_ns, what);
-                }
-            }
-        }
-        (d, t)
+    /// (worst delay, its edge text), (worst transition, its edge text) over the switched outputs, ns; the first
+    /// edge on a tie. Err when no output switched.
+    pub fn worst(&self) -> Res<((f64, String), (f64, String))> {
+        let outs: Vec<(&Edge, &OutEdge)> = self.edges.iter().flat_map(|e| e.outs.iter().filter(|o| o.switched).map(move |o| (e, o))).collect();
+        let what = |e: &Edge, o: &OutEdge| format!("{}->{} {} {}", e.from, e.to, o.out, if o.rising { "rise" } else { "fall" });
+        let (de, d) = worst::greatest_by(outs.iter(), |x| x.1.delay_ns, &format!("{}: the worst delay", self.corner))?;
+        let (te, t) = worst::greatest_by(outs.iter(), |x| x.1.transition_ns, &format!("{}: the worst transition", self.corner))?;
+        Ok(((d.delay_ns, what(de, d)), (t.transition_ns, what(te, t))))
     }
 }
 
@@ -940,7 +933,8 @@ fn measure_bench(ctx: &Ctx, ng: &mut Session, c: &Corner, net: &Net, bd: &BenchD
                     }
                 }
                 if hb == ha {
-                    let dev = (0..t.len()).filter(|&k| t[k] >= ta && t[k] <= tb).map(|k| (o[x][k] - rail).abs()).fold(0.0, f64::max);
+                    let exc: Vec<f64> = (0..t.len()).filter(|&k| t[k] >= ta && t[k] <= tb).map(|k| (o[x][k] - rail).abs()).collect();
+                    let dev = worst::greatest(&exc, &format!("{} {label}: output {name}'s excursion from its held level", c.name))?;
                     outs.push(OutEdge { out: name.clone(), switched: false, rising: ha, delay_ns: 0.0, transition_ns: 0.0, glitch_v: dev });
                     continue;
                 }
@@ -1122,7 +1116,7 @@ fn eq_cost(ctx: &Ctx, fits: &[Fit], targets: &[Target], widths: &[f64], p: Optio
     Ok(match p {
         // a smooth stand-in for the maximum (a p-norm) so that a coordinate search does not stall on a kink
         Some(p) => terms.iter().map(|x| x.powf(p)).sum::<f64>().powf(1.0 / p),
-        None => terms.iter().cloned().fold(0.0, f64::max),
+        None => worst::greatest(&terms, "the equations' worst delay ratio")?,
     })
 }
 
@@ -1209,29 +1203,29 @@ pub struct Target {
 }
 
 /// The figures the search weighs: per corner, worst delay / delay target and worst transition / transition target.
-fn ratios(res: &[BenchRes], targets: &[Target]) -> Vec<f64> {
+fn ratios(res: &[BenchRes], targets: &[Target]) -> Res<Vec<f64>> {
     let mut v = Vec::new();
     for (r, t) in res.iter().zip(targets) {
-        let ((wd, _), (wt, _)) = r.worst();
+        let ((wd, _), (wt, _)) = r.worst()?;
         v.push(wd / t.delay_ns);
         v.push(wt / t.transition_ns);
     }
-    v
+    Ok(v)
 }
 
 /// The sizing's figure of merit: the largest ratio (the factor by which the worse-missed target is missed; <= 1:
-/// every target met). Delay first: equal maxima go to the lower worst delay ratio.
-fn merit(res: &[BenchRes], targets: &[Target]) -> (f64, f64) {
-    let r = ratios(res, targets);
-    let d = r.iter().step_by(2).cloned().fold(0.0, f64::max);
-    (r.iter().cloned().fold(0.0, f64::max), d)
+/// every target met), and the largest delay ratio beside it.
+fn merit(res: &[BenchRes], targets: &[Target]) -> Res<(f64, f64)> {
+    let r = ratios(res, targets)?;
+    let delays: Vec<f64> = r.iter().step_by(2).cloned().collect();
+    Ok((worst::greatest(&r, "the sizing's largest ratio")?, worst::greatest(&delays, "the sizing's largest delay ratio")?))
 }
 
 /// The search's cost: a smooth maximum (p-norm) of the ratios, so that a move that lowers one of two equal worst
 /// ratios still counts (a coordinate search on the plain maximum stalls there).
-fn sim_cost(ctx: &Ctx, res: &[BenchRes], targets: &[Target]) -> f64 {
+fn sim_cost(ctx: &Ctx, res: &[BenchRes], targets: &[Target]) -> Res<f64> {
     let p = ctx.sz.search_p;
-    ratios(res, targets).iter().map(|x| x.powf(p)).sum::<f64>().powf(1.0 / p)
+    Ok(ratios(res, targets)?.iter().map(|x| x.powf(p)).sum::<f64>().powf(1.0 / p))
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
@@ -1260,6 +1254,11 @@ pub struct Search {
 /// The coordinate search on simulation: for each step of sizing.toml (largest first) at most `passes` passes over
 /// the devices in schematic order; for each device both +step and -step are simulated (single-input edges) and the better one is taken if it lowers the cost. A candidate whose bench fails (an output not
 /// at its rail, a wrong level) is rejected. Deterministic: no random choice anywhere.
+/// The best of the trials that lower the cost: the least cost, the first on a tie.
+fn best_trial<T>(trials: Vec<(f64, Vec<f64>, T)>) -> Res<(f64, Vec<f64>, T)> {
+    worst::least_by(trials, |t| t.0, "the search's best trial")
+}
+
 fn search(ctx: &Ctx, start: &[f64], targets: &[Target]) -> Res<Search> {
     let win = ctx.bench.window_ns;
     let mut cache: HashMap<Vec<i64>, Option<Vec<BenchRes>>> = HashMap::new();
@@ -1291,7 +1290,7 @@ fn search(ctx: &Ctx, start: &[f64], targets: &[Target]) -> Res<Search> {
     let r0 = cache[&key(start)].clone().ok_or_else(|| format!("the search's start {} does not pass the bench: {}", widths_text(ctx, start), rejected.join("; ")))?;
     let mut w = start.to_vec();
     let mut cur = r0;
-    let mut cost = sim_cost(ctx, &cur, targets);
+    let mut cost = sim_cost(ctx, &cur, targets)?;
     let cost_start = cost;
     let mut moves = Vec::new();
     for &st in &ctx.sz.search_steps {
@@ -1307,15 +1306,17 @@ fn search(ctx: &Ctx, start: &[f64], targets: &[Target]) -> Res<Search> {
                     }
                 }
                 eval(cands.clone(), &mut cache, &mut rejected)?;
-                let mut best: Option<(f64, Vec<f64>, Vec<BenchRes>)> = None;
+                // the candidates that lower the cost; the best of them (the first on a tie)
+                let mut better: Vec<(f64, Vec<f64>, Vec<BenchRes>)> = Vec::new();
                 for c in cands {
                     if let Some(r) = cache[&key(&c)].clone() {
-                        let v = sim_cost(ctx, &r, targets);
-                        if v < cost - 1e-9 && best.as_ref().map_or(true, |b| v < b.0) {
-                            best = Some((v, c, r));
+                        let v = sim_cost(ctx, &r, targets)?;
+                        if v < cost - 1e-9 {
+                            better.push((v, c, r));
                         }
                     }
                 }
+                let best = if better.is_empty() { None } else { Some(best_trial(better)?) };
                 if let Some((v, c, r)) = best {
                     moves.push(Move {
                         device: ctx.sch.devices[k].name.clone(),
@@ -1324,8 +1325,8 @@ fn search(ctx: &Ctx, start: &[f64], targets: &[Target]) -> Res<Search> {
                         step: st,
                         cost_before: cost,
                         cost_after: v,
-                        before: cur.iter().map(|x| x.worst()).collect(),
-                        after: r.iter().map(|x| x.worst()).collect(),
+                        before: cur.iter().map(|x| x.worst()).collect::<Res<_>>()?,
+                        after: r.iter().map(|x| x.worst()).collect::<Res<_>>()?,
                     });
                     eprintln!("gc-char size: {} {} -> {} cost {:.4} -> {:.4}", ctx.sch.devices[k].name, fmt_w(w[k]), fmt_w(c[k]), cost, v);
                     w = c;
@@ -1454,21 +1455,18 @@ fn input_load(ctx: &Ctx, w: &[f64]) -> Vec<(String, f64, f64)> {
 }
 
 /// The largest driver share (driver input 50 % to pin 50 %) and pin transition over the single-input edges.
-fn driver_share(r: &BenchRes) -> (f64, f64) {
-    let mut d = 0.0f64;
-    let mut t = 0.0f64;
-    for e in r.edges.iter().filter(|e| e.pins.len() == 1) {
-        d = d.max(e.pins[0].delay_ns);
-        t = t.max(e.pins[0].transition_ns);
-    }
-    (d, t)
+fn driver_share(r: &BenchRes) -> Res<(f64, f64)> {
+    let pins: Vec<&PinEdge> = r.edges.iter().filter(|e| e.pins.len() == 1).map(|e| &e.pins[0]).collect();
+    let d = worst::greatest_by(pins.iter(), |p| p.delay_ns, &format!("{}: the largest driver share", r.corner))?;
+    let t = worst::greatest_by(pins.iter(), |p| p.transition_ns, &format!("{}: the largest pin transition", r.corner))?;
+    Ok((d.delay_ns, t.transition_ns))
 }
 
-fn summary_rows(ctx: &Ctx, res: &[BenchRes], targets: &[Target]) -> (String, bool) {
+fn summary_rows(ctx: &Ctx, res: &[BenchRes], targets: &[Target]) -> Res<(String, bool)> {
     let mut s = "| corner | worst delay (edge) | target | met | worst transition (edge) | target | met |\n|---|---|---:|---|---|---:|---|\n".to_string();
     let mut all = true;
     for (r, t) in res.iter().zip(targets) {
-        let ((d, de), (tr, te)) = r.worst();
+        let ((d, de), (tr, te)) = r.worst()?;
         let (md, mt) = (d <= t.delay_ns, tr <= t.transition_ns);
         all &= md && mt;
         let yes = |ok: bool, x: f64| format!("{} ({x:.3} x)", if ok { "yes" } else { "**no**" });
@@ -1484,7 +1482,7 @@ fn summary_rows(ctx: &Ctx, res: &[BenchRes], targets: &[Target]) -> (String, boo
         );
     }
     let _ = ctx;
-    (s, all)
+    Ok((s, all))
 }
 
 /// The search and what the report says beside it: the refined widths' full bench, the schematic's widths when the
@@ -1675,7 +1673,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
     for (r, d) in run.eq_res.iter().zip(&eqd) {
         s += &format!("{}:\n\n{}\n", r.corner, edge_table(ctx, r, d));
     }
-    let (sum, _) = summary_rows(ctx, &run.eq_res, &run.targets);
+    let (sum, _) = summary_rows(ctx, &run.eq_res, &run.targets)?;
     s += &sum;
     s += "\n";
 
@@ -1699,8 +1697,8 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                 se.rejected.len(),
                 secs
             );
-            let (m0, d0) = merit(&run.eq_res, &run.targets);
-            let (m1, d1) = merit(ref_res, &run.targets);
+            let (m0, d0) = merit(&run.eq_res, &run.targets)?;
+            let (m1, d1) = merit(ref_res, &run.targets)?;
             s += &format!(
                 "Cost {:.4} at the equation widths, {:.4} refined; largest ratio {:.3} -> {:.3} (worst delay ratio {:.3} -> {:.3}).\n\n",
                 se.cost_start, se.cost, m0, m1, d0, d1
@@ -1755,7 +1753,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                     if on.is_empty() { "-".into() } else { on.join(", ") },
                     mv.len(),
                     if named.is_empty() { "-".into() } else { named.join(" ") },
-                    bought(ctx, &mv, &run.targets)
+                    bought(ctx, &mv, &run.targets)?
                 );
             }
             // why: the terms the equations miss, in numbers
@@ -1782,10 +1780,10 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                     .join("; ")
             );
             for (a, b) in run.eq_res.iter().zip(ref_res) {
-                let (da, ta) = driver_share(a);
-                let (db, tb) = driver_share(b);
-                let ((wa, _), _) = a.worst();
-                let ((wb, _), _) = b.worst();
+                let (da, ta) = driver_share(a)?;
+                let (db, tb) = driver_share(b)?;
+                let ((wa, _), _) = a.worst()?;
+                let ((wb, _), _) = b.worst()?;
                 s += &format!(
                     "  At {}: the driver's share of the path (driver input 50 % to pin 50 %) is up to {} ns of the {} ns \
                      worst delay at the equation widths, {} ns of {} ns refined; the pins' 20-80 % transitions up to \
@@ -1805,7 +1803,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                 for e in &r.edges {
                     for o in e.outs.iter().filter(|o| o.switched) {
                         if let Some(q) = eq_for(ctx, d, &o.out, &e.to) {
-                            let share = e.pins.iter().map(|p| p.delay_ns).fold(0.0, f64::max);
+                            let share = worst::greatest_by(e.pins.iter(), |p| p.delay_ns, &format!("{} {}->{}: the driver share", r.corner, e.from, e.to))?.delay_ns;
                             worst_ratio.push(((o.delay_ns - share) / q, format!("{} {}->{} {}", r.corner, e.from, e.to, o.out)));
                         }
                     }
@@ -1837,9 +1835,9 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                   the twin bench on extracted netlists judges.\n";
             s += "- The moves above show which figure each step bought: a move is taken only if it lowers the cost, and \
                   the table gives each corner's worst delay and transition (with the edge that sets them) before and after.\n\n";
-            let (osum, _) = summary_rows(ctx, old_res, &run.targets);
+            let (osum, _) = summary_rows(ctx, old_res, &run.targets)?;
             s += &format!("The schematic's widths when the search ran: {}.\n\n{osum}\n", widths_row(ctx, old_widths));
-            let (sum, _) = summary_rows(ctx, ref_res, &run.targets);
+            let (sum, _) = summary_rows(ctx, ref_res, &run.targets)?;
             s += &format!("Refined widths: {}.\n\n{sum}\n", widths_row(ctx, &se.widths));
         }
     }
@@ -1854,7 +1852,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
         let d = eq_delays(ctx, f, &w)?;
         s += &format!("{}:\n\n{}\n", r.corner, edge_table(ctx, r, &d));
     }
-    let (sum, all) = summary_rows(ctx, &run.sch_res, &run.targets);
+    let (sum, all) = summary_rows(ctx, &run.sch_res, &run.targets)?;
     s += &sum;
     s += &format!(
         "\n{}\n",
@@ -1868,9 +1866,9 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
 }
 
 /// What a device's moves bought: the ratio (corner, delay or transition) with the largest total decrease.
-fn bought(ctx: &Ctx, mv: &[&Move], targets: &[Target]) -> String {
+fn bought(ctx: &Ctx, mv: &[&Move], targets: &[Target]) -> Res<String> {
     if mv.is_empty() {
-        return "-".into();
+        return Ok("-".into());
     }
     let mut gain: Vec<(f64, String, f64, f64)> = Vec::new();
     for (c, t) in targets.iter().enumerate() {
@@ -1890,11 +1888,10 @@ fn bought(ctx: &Ctx, mv: &[&Move], targets: &[Target]) -> String {
             gain.push((total, format!("{} {kind} ({edge})", t.corner), first, last));
         }
     }
-    gain.sort_by(|a, b| b.0.partial_cmp(&a.0).unwrap());
     let _ = ctx;
-    match gain.first() {
-        Some((g, what, a, b)) if *g > 0.0 => format!("{what}: {a:.3} -> {b:.3} x target over its moves"),
-        _ => "the cost only (no single ratio fell)".into(),
+    match worst::greatest_by(gain.iter(), |g| g.0, "the ratio a device's moves bought")? {
+        (g, what, a, b) if *g > 0.0 => Ok(format!("{what}: {a:.3} -> {b:.3} x target over its moves")),
+        _ => Ok("the cost only (no single ratio fell)".into()),
     }
 }
 
@@ -2007,8 +2004,8 @@ pub fn run(args: &[String]) -> Res<()> {
     let targets: Vec<Target> = kit
         .iter()
         .map(|r| {
-            let ((d, de), (t, te)) = r.worst();
-            Target {
+            let ((d, de), (t, te)) = r.worst()?;
+            Ok(Target {
                 corner: r.corner.clone(),
                 kit_delay_ns: d,
                 kit_delay_edge: de,
@@ -2016,9 +2013,9 @@ pub fn run(args: &[String]) -> Res<()> {
                 kit_transition_edge: te,
                 delay_ns: ctx.sz.delay_ratio * d,
                 transition_ns: ctx.sz.transition_ratio * t,
-            }
+            })
         })
-        .collect();
+        .collect::<Res<_>>()?;
     let eqw = eq_widths(&ctx, &fits, &targets)?;
     eprintln!("gc-char size: equation widths {}", widths_text(&ctx, &eqw));
     let schw = ctx.sch.widths();
@@ -2069,6 +2066,58 @@ pub fn run(args: &[String]) -> Res<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn out(o: &str, switched: bool, d: f64, t: f64) -> OutEdge {
+        OutEdge { out: o.into(), switched, rising: true, delay_ns: d, transition_ns: t, glitch_v: 0.0 }
+    }
+
+    fn edge(to: &str, share: f64, outs: Vec<OutEdge>) -> Edge {
+        Edge { from: "00".into(), to: to.into(), pins: vec![PinEdge { pin: "A".into(), delay_ns: share, transition_ns: 2.0 * share }], outs }
+    }
+
+    fn bench(edges: Vec<Edge>) -> BenchRes {
+        BenchRes { corner: "tt".into(), edges }
+    }
+
+    fn target(d: f64, t: f64) -> Target {
+        Target { corner: "tt".into(), kit_delay_ns: d, kit_delay_edge: String::new(), kit_transition_ns: t, kit_transition_edge: String::new(), delay_ns: d, transition_ns: t }
+    }
+
+    #[test]
+    fn bench_worst_is_the_largest_switched_edge_in_both_orders() {
+        // edge 10: delay 0.5, transition 0.2; edge 01: delay 0.3, transition 0.4; a non-switching output counts never
+        let (a, b) = (edge("10", 0.05, vec![out("Y", true, 0.5, 0.2)]), edge("01", 0.07, vec![out("Y", true, 0.3, 0.4), out("Z", false, 9.0, 9.0)]));
+        for r in [bench(vec![a.clone(), b.clone()]), bench(vec![b.clone(), a.clone()])] {
+            let ((d, de), (t, te)) = r.worst().unwrap();
+            assert_eq!((d, t), (0.5, 0.4));
+            assert!(de.starts_with("00->10") && te.starts_with("00->01"), "{de} / {te}");
+            assert_eq!(driver_share(&r).unwrap(), (0.07, 0.14), "the largest driver share and pin transition");
+        }
+        assert!(bench(vec![]).worst().is_err(), "no switched edge: no worst");
+        assert!(bench(vec![edge("10", 0.05, vec![out("Y", false, 0.0, 0.0)])]).worst().is_err());
+        assert!(bench(vec![edge("10", 0.05, vec![out("Y", true, f64::NAN, 0.1)])]).worst().is_err());
+        assert!(driver_share(&bench(vec![])).is_err());
+    }
+
+    #[test]
+    fn merit_is_the_largest_ratio_in_both_orders() {
+        // corner 1: delay ratio 0.5 / 1.0, transition ratio 0.4 / 0.2 = 2; corner 2: delay 3.0 / 2.0 = 1.5, transition 0.1
+        let r1 = bench(vec![edge("10", 0.0, vec![out("Y", true, 0.5, 0.4)])]);
+        let r2 = bench(vec![edge("10", 0.0, vec![out("Y", true, 3.0, 0.1)])]);
+        let (t1, t2) = (target(1.0, 0.2), target(2.0, 1.0));
+        assert_eq!(merit(&[r1.clone(), r2.clone()], &[t1.clone(), t2.clone()]).unwrap(), (2.0, 1.5));
+        assert_eq!(merit(&[r2, r1], &[t2, t1]).unwrap(), (2.0, 1.5));
+        assert!(merit(&[], &[]).is_err(), "no corner: no merit");
+    }
+
+    #[test]
+    fn the_best_trial_is_the_least_cost_in_both_orders() {
+        let (a, b) = ((0.9, vec![1.0], "a"), (0.7, vec![2.0], "b"));
+        assert_eq!(best_trial(vec![a.clone(), b.clone()]).unwrap().2, "b");
+        assert_eq!(best_trial(vec![b.clone(), a.clone()]).unwrap().2, "b");
+        assert_eq!(best_trial(vec![(0.7, vec![1.0], "x"), (0.7, vec![2.0], "y")]).unwrap().2, "x", "the first on a tie");
+        assert!(best_trial::<&str>(vec![]).is_err());
+    }
 
     #[test]
     fn twelve_edges_from_six_pairs() {

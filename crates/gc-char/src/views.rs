@@ -10,23 +10,23 @@ use crate::netlist::{body_lines, card, subckt_ports};
 use crate::printed::num;
 use crate::results::{ArcResult, CellResult};
 use crate::spec::{CellInfo, Corner, Res, Spec};
+use crate::worst;
 
 /// The corner whose Liberty gives the Verilog delays: the Liberty corner of the "tt" process at the
 /// lowest temperature (tt_025C_3v30 in the current spec).
 pub fn verilog_corner(spec: &Spec) -> Res<Corner> {
-    let mut c: Vec<Corner> = spec.lib_corners()?.into_iter().filter(|c| c.process == "tt").collect();
-    c.sort_by(|a, b| a.temperature_c.partial_cmp(&b.temperature_c).unwrap());
-    c.into_iter().next().ok_or_else(|| "spec: no tt corner for the Verilog delays".into())
+    coolest_tt(spec.lib_corners()?)
 }
 
-fn nearest(idx: &[f64], x: f64) -> usize {
-    let mut best = 0;
-    for (k, v) in idx.iter().enumerate() {
-        if (v - x).abs() < (idx[best] - x).abs() {
-            best = k;
-        }
-    }
-    best
+/// The "tt" corner at the lowest temperature, the first on a tie.
+fn coolest_tt(corners: Vec<Corner>) -> Res<Corner> {
+    let c: Vec<Corner> = corners.into_iter().filter(|c| c.process == "tt").collect();
+    worst::least_by(c, |c| c.temperature_c, "spec: the tt corner for the Verilog delays (lowest temperature)")
+}
+
+/// The index of the entry of `idx` nearest `x` (the first on a tie).
+fn nearest(idx: &[f64], x: f64) -> Res<usize> {
+    worst::least_by(0..idx.len(), |k| (idx[*k] - x).abs(), &format!("the index entry nearest {x}"))
 }
 
 /// Bilinear interpolation in a table (clamped to the index range).
@@ -58,7 +58,7 @@ pub fn specify_point(spec: &Spec, cells: &[CellResult], corner: &Corner) -> Res<
     let load = spec.f64("block.sdc.output_load_pf")?;
     let drv = spec.str("block.sdc.driving_cell")?;
     let pin = spec.str("block.sdc.driving_pin")?;
-    let j = nearest(&loads, load);
+    let j = nearest(&loads, load)?;
     let c = cells
         .iter()
         .find(|c| c.name == drv)
@@ -75,7 +75,7 @@ pub fn specify_point(spec: &Spec, cells: &[CellResult], corner: &Corner) -> Res<
             * (bilinear(&slews, &loads, &a.rise_transition, s, load)
                 + bilinear(&slews, &loads, &a.fall_transition, s, load));
     }
-    Ok((nearest(&slews, s), j, s))
+    Ok((nearest(&slews, s)?, j, s))
 }
 
 /// The Liberty text of one sequential cell at the Verilog corner, as the merge writes it (liberty::write_liberty):
@@ -497,7 +497,7 @@ fn table_near(lib: &LibGroup, t: &LibGroup, x1: f64, x2: f64, what: &str) -> Res
     if rows.len() != i1.len() || rows.iter().any(|r| r.len() != i2.len()) {
         return Err(format!("{what}: values are not {} x {} (index_1 x index_2)", i1.len(), i2.len()));
     }
-    let (a, b) = (nearest(&i1, x1), nearest(&i2, x2));
+    let (a, b) = (nearest(&i1, x1)?, nearest(&i2, x2)?);
     Ok((rows[a][b], i1[a], i2[b]))
 }
 
@@ -824,6 +824,25 @@ pub fn cdl_device(line: &str, path: &Path) -> Res<String> {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn the_verilog_corner_is_the_coolest_tt_in_both_orders() {
+        let c = |n: &str, p: &str, t: f64| Corner { name: n.into(), process: p.into(), temperature_c: t, vdd_v: 3.3, rc: "nom".into(), uses: vec!["timing".into()] };
+        let (cool, hot, ff) = (c("tt_cool", "tt", 25.0), c("tt_hot", "tt", 125.0), c("ff_cold", "ff", -40.0));
+        assert_eq!(coolest_tt(vec![cool.clone(), hot.clone(), ff.clone()]).unwrap().name, "tt_cool");
+        assert_eq!(coolest_tt(vec![ff.clone(), hot.clone(), cool.clone()]).unwrap().name, "tt_cool");
+        assert!(coolest_tt(vec![ff]).unwrap_err().contains("tt corner"));
+    }
+
+    #[test]
+    fn nearest_is_the_least_distance_in_both_orders() {
+        assert_eq!(nearest(&[0.01, 0.05], 0.03 - 1e-6).unwrap(), 0);
+        assert_eq!(nearest(&[0.05, 0.01], 0.03 - 1e-6).unwrap(), 1);
+        assert_eq!(nearest(&[0.01, 0.02, 0.05], 0.04).unwrap(), 2);
+        assert_eq!(nearest(&[0.05, 0.02, 0.01], 0.04).unwrap(), 0);
+        assert!(nearest(&[], 0.04).is_err());
+        assert!(nearest(&[0.01, f64::NAN], 0.04).is_err());
+    }
     use crate::results::{ArcResult, CellResult, CornerResult, Leak, PinCap};
     use std::collections::BTreeMap;
 

@@ -4,7 +4,7 @@
 //!
 //!   greatest_by(items, key, what) / least_by(items, key, what)   the item whose key is greatest / least
 //!   greatest(values, what) / least(values, what)                 the greatest / least value
-//!   greatest_at(values, what) / least_at(values, what)           its index
+//!   greatest_at(values, what)                                   the greatest value's index
 //!
 //! Fails closed: no values or a NaN key is an Err naming `what`; there is no worst of nothing, and a value that could
 //! not be measured is never taken as the best or the worst. The first of equal values is kept (a fixed order).
@@ -61,10 +61,6 @@ pub fn greatest_at(values: &[f64], what: &str) -> Res<usize> {
     greatest_by(0..values.len(), |k| values[*k], what)
 }
 
-pub fn least_at(values: &[f64], what: &str) -> Res<usize> {
-    least_by(0..values.len(), |k| values[*k], what)
-}
-
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -77,8 +73,6 @@ mod tests {
         }
         assert_eq!(greatest_at(&[0.2, 0.5, 0.1], "t").unwrap(), 1);
         assert_eq!(greatest_at(&[0.5, 0.2, 0.1], "t").unwrap(), 0);
-        assert_eq!(least_at(&[0.2, 0.5, 0.1], "t").unwrap(), 2);
-        assert_eq!(least_at(&[0.1, 0.5, 0.2], "t").unwrap(), 0);
         assert_eq!(worst_by([1.0, 3.0, 2.0], |x| *x, Sense::Max, "t").unwrap(), 3.0);
         assert_eq!(worst_by([1.0, 3.0, 2.0], |x| *x, Sense::Min, "t").unwrap(), 1.0);
     }
@@ -89,7 +83,6 @@ mod tests {
         assert_eq!(greatest_by(v, |x| x.0, "t").unwrap().1, "a");
         assert_eq!(least_by(v, |x| x.0, "t").unwrap().1, "c");
         assert_eq!(greatest_at(&[0.4, 0.4], "t").unwrap(), 0);
-        assert_eq!(least_at(&[0.4, 0.4], "t").unwrap(), 0);
     }
 
     #[test]
@@ -104,13 +97,11 @@ mod tests {
         assert!(e.contains("pin A capacitance") && e.contains("no values"), "{e}");
         assert!(least(&[], "x").is_err());
         assert!(greatest_at(&[], "x").is_err());
-        assert!(least_at(&[], "x").is_err());
         for v in [vec![f64::NAN, 1.0], vec![1.0, f64::NAN], vec![f64::NAN]] {
             let e = greatest(&v, "side state").unwrap_err();
             assert!(e.contains("side state") && e.contains("NaN"), "{e}");
             assert!(least(&v, "x").is_err());
             assert!(greatest_at(&v, "x").is_err());
-            assert!(least_at(&v, "x").is_err());
         }
     }
 }
