@@ -12,6 +12,7 @@ use crate::pass::{self, DriveInfo, Driver, EdgeSearch};
 use crate::spec::{CellInfo, Res};
 use crate::steps::StepPolicy;
 use crate::wave::{crossing, integ, output_edge, settled, Th};
+use crate::worst;
 
 /// The table point (index_1 position, index_2 position) at which pin capacitance is measured.
 pub const CAP_POINT: (usize, usize) = (3, 3);
@@ -91,13 +92,13 @@ impl<'a> Ctx<'a> {
                 Ok((*c, *c))
             }
             Load::Each(m) => {
-                let mut big = 0.0f64;
+                let mut each = Vec::new();
                 for o in &cell.outputs {
                     let c = *m.get(o).ok_or_else(|| format!("no load for output {o}"))?;
                     self.ng.cmd(&format!("alter cl_{} = {:e}", o.to_ascii_lowercase(), c * 1e-12))?;
-                    big = big.max(c);
+                    each.push(c);
                 }
-                Ok((m[out], big))
+                Ok((m[out], worst::greatest(&each, "the largest output load (the hold window)")?))
             }
         }
     }
@@ -124,7 +125,7 @@ impl<'a> Ctx<'a> {
         let th = &self.th;
         let full_r = slew / (th.hi_rise - th.lo_rise);
         let full_f = slew / (th.hi_fall - th.lo_fall);
-        let full = full_r.max(full_f);
+        let full = worst::greatest(&[full_r, full_f], "the input's full ramp (the hold window)")?;
         // output levels for input low / high (side inputs at the sensitising state)
         let (y_lo_in, y_hi_in) = pass::levels(f, &cell.inputs, arc.pin_index, side)?;
         let window = full + (WINDOW_BASE_NS + WINDOW_NS_PER_PF * load_pf) * 1e-9;
@@ -187,7 +188,7 @@ impl<'a> Ctx<'a> {
         let t1 = 0.1e-9;
         let t2 = t1 + w_rise;
         let tend = t2 + w_fall;
-        let window = w_rise.max(w_fall);
+        let window = worst::greatest(&[w_rise, w_fall], "the pin's hold window")?;
         let lv = |b: bool| if b { vdd } else { 0.0 };
         for (k, i) in cell.inputs.iter().enumerate() {
             let pwl = if k == arc.pin_index {
@@ -271,7 +272,7 @@ impl<'a> Ctx<'a> {
         info.floor_rise = fl.0.pin_tr * 1e9;
         info.floor_fall = fl.1.pin_tr * 1e9;
         info.search_runs = 1;
-        let floor_min = fl.0.pin_tr.min(fl.1.pin_tr);
+        let floor_min = worst::least(&[fl.0.pin_tr, fl.1.pin_tr], "the driver floor (the faster edge)")?;
         // first guesses: this arc's previous row, else the last point any arc found at this corner
         let (mut own_r, mut own_f): (Points, Points) = (Vec::new(), Vec::new());
         let mut ramps = vec![(0.0, 0.0); slews.len()];
