@@ -80,9 +80,9 @@ pub struct Row {
 }
 
 impl Row {
-    /// The widest device of the row (um).
-    pub fn w_max(&self) -> f64 {
-        self.w_um.iter().cloned().fold(0.0, f64::max)
+    /// The widest device of the row (um); Err for a row with no device.
+    pub fn w_max(&self) -> Result<f64, String> {
+        Ok(gc_geom::worst::greatest(&self.w_um, "the row's widest device")?)
     }
     /// Do all devices of the row have one width?
     pub fn one_width(&self) -> bool {
@@ -627,5 +627,19 @@ pub fn parse_seg(s: &str, ng: usize) -> Result<Seg, String> {
             Ok(Seg::Met1V(c, a, b))
         }
         _ => Err(usage.into()),
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::Row;
+
+    #[test]
+    fn w_max_is_the_widest_device_in_both_orders() {
+        let row = |w: Vec<f64>| Row { slots: Vec::new(), w_um: w };
+        assert_eq!(row(vec![0.42, 0.75]).w_max().unwrap(), 0.75);
+        assert_eq!(row(vec![0.75, 0.42]).w_max().unwrap(), 0.75);
+        assert!(row(vec![]).w_max().is_err(), "a row with no device has no widest");
+        assert!(row(vec![0.42, f64::NAN]).w_max().is_err());
     }
 }

@@ -9,7 +9,7 @@
 use std::collections::BTreeMap;
 use std::path::Path;
 
-use gc_geom::{Cell, Library, PinDir, PinUse, Rect, Tech, Transform};
+use gc_geom::{worst, Cell, Library, PinDir, PinUse, Rect, Tech, Transform};
 
 pub mod desc;
 pub mod route;
@@ -78,7 +78,7 @@ impl Geo {
     /// The row's numbers with the widest devices the row template allows (what the tap cell's
     /// latch-up bound must cover).
     pub fn new(t: &Tech) -> Result<Geo, String> {
-        let nd_bot = Self::nd_bottom(t);
+        let nd_bot = Self::nd_bottom(t)?;
         let wn = t.nm(t.row.nwell_y) - t.r("nwell_space_ndiff_hv") - nd_bot;
         let pd_bot = t.nm(t.row.nwell_y) + t.r("nwell_encl_pdiff_hv");
         let (_, h) = t.site_nm();
@@ -92,21 +92,17 @@ impl Geo {
     /// Magic regenerates (n-diffusion grown by hvntm.3, bridged and closed at hvntm.2, p-taps
     /// grown by hvntm.6a cut out) never merges across the rail. Merged blobs of diagonal
     /// neighbours were bridged over the tap cell's p-tap block, whose cut left a neck < hvntm.1.
-    fn nd_bottom(t: &Tech) -> i64 {
+    /// The n-diffusion's bottom: the largest of the bounds the rules set on it (the binding rule), on grid.
+    fn nd_bottom(t: &Tech) -> Result<i64, String> {
         let grid = t.nm(t.meta.grid_um);
         let hvi_bot = t.nm(t.row.hvi_bottom_ext);
-        ceil_grid(
-            *[
-                t.r("hvi_encl_difftap") - hvi_bot,
-                t.r("diff_space_hv") / 2,
-                t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
-                (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
-            ]
-            .iter()
-            .max()
-            .unwrap(),
-            grid,
-        )
+        let bounds = [
+            t.r("hvi_encl_difftap") - hvi_bot,
+            t.r("diff_space_hv") / 2,
+            t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
+            (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
+        ];
+        Ok(ceil_grid(worst::greatest(&bounds, "the n-diffusion bottom's binding rule")?, grid))
     }
 
     /// The row's numbers for one cell's device widths (nm): n-row and p-row widths.
@@ -121,7 +117,7 @@ impl Geo {
         let endcap = t.r("poly_endcap");
         let hvi_bot = t.nm(row.hvi_bottom_ext);
         let hvntm_encl = t.r("hvntm_encl_ndiff");
-        let nd_bot = Self::nd_bottom(t);
+        let nd_bot = Self::nd_bottom(t)?;
         let nd_top = nd_bot + wn;
         let nw_y = t.nm(row.nwell_y);
         let ck = |ok: bool, what: &str| -> Result<(), String> {
@@ -353,7 +349,7 @@ impl<'a> Gen<'a> {
         c.pin(name, pl, r, idx, dir, PinUse::Signal);
     }
 
-    pub fn tap(&self) -> Cell {
+    pub fn tap(&self) -> Result<Cell, String> {
         let g = &self.g;
         let t = self.t;
         let sites = t.tap.width_sites;
@@ -387,13 +383,13 @@ impl<'a> Gen<'a> {
         let lu_dy = t.nm(t.tap.lu_dy_um);
         let dy_p = g.nd_top - pcuts.last().unwrap().1;
         let dy_n = (ncuts[0].0 + shift) - g.pd_bot;
-        assert!(dy_p <= lu_dy && dy_n <= lu_dy, "tap.lu_dy_um {} < diffusion-to-contact offset {} / {}", lu_dy, dy_p, dy_n);
+        lu_offset_within(dy_p, dy_n, lu_dy)?;
         self.power_pins(&mut c, 1, false);
         // the wells the taps tie are part of the rails' ports (Magic's LEF lists them): back them
         // with pin shapes and labels too, as the logic cells' VNB/VPB are
         c.pin("VGND", "pwell", Rect::new(0, 0, w, g.nw_y), 1, PinDir::Inout, PinUse::Ground);
         c.pin("VPWR", "nwell", Rect::new(0, g.nw_y, w, g.h), 2, PinDir::Inout, PinUse::Power);
-        c
+        Ok(c)
     }
 
     pub fn fill(&self, d: &CellDesc) -> Result<Cell, String> {
@@ -412,7 +408,7 @@ impl<'a> Gen<'a> {
     pub fn cell(&self, short: &str) -> Result<Cell, String> {
         let d = self.desc(short)?;
         match d.kind {
-            Kind::Tap => Ok(self.tap()),
+            Kind::Tap => self.tap(),
             Kind::Fill => self.fill(d),
             Kind::Logic | Kind::Sequential => self.static_cell(d),
         }
@@ -460,7 +456,7 @@ fn tapped_row<'c>(gen: &Gen, tap: &'c Cell, cells: &[Slot<'c>]) -> Vec<Slot<'c>>
 /// ends, in three rows: row 0, row 1 flipped on top of it (sharing VPWR) and row -1 flipped
 /// below it (sharing VGND). For the tap cell: taps and fill.
 pub fn arrangements(gen: &Gen, short: &str) -> Result<(Library, Library), String> {
-    let tap = gen.tap();
+    let tap = gen.tap()?;
     let fill = gen.fill_cell()?;
     let cell = gen.cell(short)?;
     let name = cell.name.clone();
@@ -507,6 +503,16 @@ pub fn subcell_paths(lib: &Library) -> BTreeMap<String, String> {
         .collect()
 }
 
+/// The tap cell's latch-up check: the larger of its vertical diffusion-to-contact offsets (p-tap to n-diffusion,
+/// n-tap to p-diffusion, nm) is within the tap policy's bound `lu_dy` (nm).
+fn lu_offset_within(dy_p: i64, dy_n: i64, lu_dy: i64) -> Result<(), String> {
+    let worst = worst::greatest(&[dy_p, dy_n], "the tap's latch-up offset")?;
+    if worst > lu_dy {
+        return Err(format!("tap.lu_dy_um {lu_dy} nm < diffusion-to-contact offset {worst} nm (p {dy_p}, n {dy_n})"));
+    }
+    Ok(())
+}
+
 /// Greatest common divisor (site counts).
 fn gcd(a: i64, b: i64) -> i64 {
     if b == 0 { a } else { gcd(b, a % b) }
@@ -531,7 +537,7 @@ fn sites_of(gen: &Gen, c: &Cell) -> i64 {
 /// the other cells, in every relative position. Fixed pattern, no randomness. Every row starts and
 /// ends with a tap.
 pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
-    let tap = gen.tap();
+    let tap = gen.tap()?;
     let fill = gen.fill_cell()?;
     let logic: Vec<Cell> = gen.drawn().iter().map(|s| gen.cell(s)).collect::<Result<_, _>>()?;
     if logic.is_empty() {
@@ -544,7 +550,7 @@ pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
     let x: &Cell = if is_logic { &cell } else { &fill };
     let tap_s = sites_of(gen, &tap);
     let p0 = tap_s + sites_of(gen, x);
-    let widest = logic.iter().map(|c| sites_of(gen, c)).max().unwrap();
+    let widest = sites_of(gen, worst::greatest_by(logic.iter(), |c| sites_of(gen, c), "stagger: the widest drawn cell")?);
     let mut p1 = (p0 + 1).max(tap_s + widest);
     while gcd(p1, p0) != 1 {
         p1 += 1;
@@ -596,4 +602,38 @@ pub fn stagger(gen: &Gen, short: &str) -> Result<Library, String> {
         lib.add(c);
     }
     Ok(lib)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::{lu_offset_within, Geo};
+    use gc_geom::Tech;
+
+    #[test]
+    fn the_n_diffusion_bottom_meets_every_bound() {
+        // the binding rule is the largest bound: every bound holds at nd_bottom (the least would break the others)
+        let t = Tech::load(std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tech/rules.toml")).unwrap();
+        let nd = Geo::nd_bottom(&t).unwrap();
+        let hvi_bot = t.nm(t.row.hvi_bottom_ext);
+        let bounds = [
+            t.r("hvi_encl_difftap") - hvi_bot,
+            t.r("diff_space_hv") / 2,
+            t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
+            (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
+        ];
+        assert!(bounds.iter().any(|b| *b != bounds[0]), "the bounds differ, so the sense matters");
+        for b in bounds {
+            assert!(nd >= b, "nd_bottom {nd} below the bound {b}");
+        }
+    }
+
+    #[test]
+    fn the_tap_latch_up_offset_is_the_larger_in_both_orders() {
+        assert!(lu_offset_within(300, 500, 400).is_err());
+        assert!(lu_offset_within(500, 300, 400).is_err());
+        assert!(lu_offset_within(300, 400, 400).is_ok());
+        assert!(lu_offset_within(400, 300, 400).is_ok());
+        let e = lu_offset_within(100, 401, 400).unwrap_err();
+        assert!(e.contains("401"), "{e}");
+    }
 }

@@ -153,7 +153,7 @@ impl<'a> Gen<'a> {
         // a routing plan names tracks: its cell stands on the row template of the widest devices (poly contact row,
         // p-diffusion top, contact bands), so that a plan outlives a change of sizing; the diffusion and the
         // contacts follow the devices
-        let g = if plan.route.is_some() { self.g.clone() } else { Geo::with_widths(t, t.nm(plan.n.w_max()), t.nm(plan.p.w_max())).map_err(|e| ctx(e))? };
+        let g = if plan.route.is_some() { self.g.clone() } else { Geo::with_widths(t, t.nm(plan.n.w_max().map_err(|e| ctx(e))?), t.nm(plan.p.w_max().map_err(|e| ctx(e))?)).map_err(|e| ctx(e))? };
         let wn: Vec<i64> = plan.n.w_um.iter().map(|w| t.nm(*w)).collect();
         let wp: Vec<i64> = plan.p.w_um.iter().map(|w| t.nm(*w)).collect();
         let l = t.nm(plan.l_um);
