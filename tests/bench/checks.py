@@ -38,12 +38,26 @@ def regen_check(committed, regenerated, rel, abs_ns):
     return fails
 
 
+def _item_key(it):
+    """An entry's name for a message: attr / complex by name, a group by kind, args and related_pin or when."""
+    if it[0] != "group":
+        return it[1]
+    g = it[1]
+    tag = g.attr("related_pin") or g.attr("when") or ""
+    return f"{g.kind}({','.join(g.args)}{tag})"
+
+
 def _regen_group(a, b, where, rel, abs_ns, fails, time_ctx):
     if a.kind != b.kind or a.args != b.args:
         fails.append(f"{where}: group {a.kind}{a.args} vs regenerated {b.kind}{b.args}")
         return
     if len(a.items) != len(b.items):
-        fails.append(f"{where}: {len(a.items)} entries vs regenerated {len(b.items)}")
+        ka, kb = [_item_key(x) for x in a.items], [_item_key(y) for y in b.items]
+        gone = [k for k in ka if k not in kb] or [k for k in ka if ka.count(k) > kb.count(k)]
+        extra = [k for k in kb if k not in ka] or [k for k in kb if kb.count(k) > ka.count(k)]
+        names = (["missing in the regenerated: " + ", ".join(dict.fromkeys(gone))] if gone else []) + \
+                (["only in the regenerated: " + ", ".join(dict.fromkeys(extra))] if extra else [])
+        fails.append(f"{where}: {len(a.items)} entries vs regenerated {len(b.items)}" + (f" ({'; '.join(names)})" if names else ""))
         return
     for x, y in zip(a.items, b.items):
         if x[0] != y[0] or (x[0] != "group" and x[1] != y[1]):

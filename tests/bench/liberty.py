@@ -130,9 +130,15 @@ def parse(text):
                     g.items.append(("complex", name, args))
             else:
                 raise ValueError(f"liberty: unexpected token after {name}: {toks[i]}")
+        # the tokens ran out: only the file's top level may end here; a group left open is a cut file
+        if g.kind != "root":
+            raise ValueError(f"liberty: the file ends inside group {g.kind} ({', '.join(g.args)})")
 
     root = Group("root", [])
-    body(root)
+    try:
+        body(root)
+    except IndexError:
+        raise ValueError("liberty: the file ends inside an entry") from None
     libs = root.groups("library")
     if len(libs) != 1:
         raise ValueError("liberty: expected one library group")
