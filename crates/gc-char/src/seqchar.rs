@@ -111,8 +111,9 @@ impl Stim {
     fn level(&self, pin: usize) -> bool {
         self.init[pin] ^ (self.edges[pin].len() % 2 == 1)
     }
-    fn fastest(&self) -> f64 {
-        self.edges.iter().flatten().map(|e| e.1).fold(f64::INFINITY, f64::min)
+    /// The fastest full ramp of the stimulus (the transient's first step follows it); Err for a stimulus without edges.
+    fn fastest(&self) -> Res<f64> {
+        worst::least_by(self.edges.iter().flatten().map(|e| e.1), |r| *r, "the stimulus's fastest ramp")
     }
 }
 
@@ -372,8 +373,9 @@ impl<'a> SeqAt<'a> {
         slew_ns * 1e-9 / span
     }
 
-    fn full_max(&self, slew_ns: f64) -> f64 {
-        self.full(slew_ns, true).max(self.full(slew_ns, false))
+    /// The slower of the rising and falling full ramps at `slew_ns` (the hold W is taken from it).
+    fn full_max(&self, slew_ns: f64) -> Res<f64> {
+        worst::greatest(&[self.full(slew_ns, true), self.full(slew_ns, false)], "the slower full ramp")
     }
 
     /// The hold of each state: full ramp + WINDOW_BASE_NS + WINDOW_NS_PER_PF * load (s).
@@ -393,7 +395,7 @@ impl<'a> SeqAt<'a> {
             let p = pwl(st.init[k], &st.edges[k], self.vdd, &self.th, tend)?;
             ctx.ng.cmd(&format!("alter @{}[pwl] = {p}", src_in(i)))?;
         }
-        let t = ctx.transient(st.fastest(), window, tend)?;
+        let t = ctx.transient(st.fastest()?, window, tend)?;
         let q = ctx.ng.vec(&node_out(&self.roles.out))?;
         let (mut pw, mut vin, mut iin) = (Vec::new(), Vec::new(), Vec::new());
         if currents {
@@ -498,7 +500,7 @@ impl<'a> SeqAt<'a> {
     /// One CLK->Q / clear transient at slew `s` (ns) and load `c` (pF).
     fn nldm_run(&self, ctx: &mut Ctx, s: f64, c: f64, steady: bool, side: ClearSide) -> Res<NldmRun> {
         let (init, evs) = self.nldm_events(steady, side);
-        let w = self.hold(self.full_max(s), c);
+        let w = self.hold(self.full_max(s)?, c);
         let t0 = 0.1e-9;
         let mut st = Stim::new(init);
         let mut dirs = Vec::new();
@@ -679,9 +681,9 @@ impl<'a> SeqAt<'a> {
     }
 
     /// The transients of one constraint run at `t`.
-    fn scenario(&self, case: Case, t: f64, s_rel: f64, s_con: f64) -> Scn {
+    fn scenario(&self, case: Case, t: f64, s_rel: f64, s_con: f64) -> Res<Scn> {
         let r = &self.roles;
-        let fmax = self.full_max(s_rel).max(self.full_max(s_con));
+        let fmax = worst::greatest(&[self.full_max(s_rel)?, self.full_max(s_con)?], "the slower of the related and constrained ramps")?;
         let w = self.hold(fmax, self.cload);
         let mut init = vec![false; self.cell.inputs.len()];
         init[r.clr] = r.clr_level(true);
@@ -766,14 +768,14 @@ impl<'a> SeqAt<'a> {
                 (obs, expect, t_rel, tend) = (tr, Expect::Switch(false), tr, tr + t + w);
             }
         }
-        Scn { st, t_rel, t_obs: obs - fmax, tend, window: w, expect }
+        Ok(Scn { st, t_rel, t_obs: obs - fmax, tend, window: w, expect })
     }
 
     /// The ample-margin run of a constraint or pulse width (the criterion's reference, and a passing bound): the
     /// output's delay from the related edge, None where Q does not switch (removal). Err when it fails the criterion.
     fn reference(&self, ctx: &mut Ctx, case: Case, s_rel: f64, s_con: f64) -> Res<Option<f64>> {
-        let ample = self.ample(case, s_rel, s_con);
-        let sc = self.scenario(case, ample, s_rel, s_con);
+        let ample = self.ample(case, s_rel, s_con)?;
+        let sc = self.scenario(case, ample, s_rel, s_con)?;
         let wv = self.simulate(ctx, &sc.st, self.cload, sc.window, sc.tend, false).map_err(|e| format!("ample-margin run: {e}"))?;
         let (ok, d) = judge_wave(&wv.t, &wv.q, self.vdd, &self.th, sc.expect, sc.t_rel, sc.t_obs, sc.tend, None).map_err(|e| format!("ample-margin run: {e}"))?;
         if !ok {
@@ -783,18 +785,18 @@ impl<'a> SeqAt<'a> {
     }
 
     /// The ample margin of a case at its transitions: the hold W of the point (s).
-    fn ample(&self, case: Case, s_rel: f64, s_con: f64) -> f64 {
-        self.scenario(case, 0.0, s_rel, s_con).window
+    fn ample(&self, case: Case, s_rel: f64, s_con: f64) -> Res<f64> {
+        Ok(self.scenario(case, 0.0, s_rel, s_con)?.window)
     }
 
     /// The search of one point (search.rs) against the reference delay `d_ref`; `pass_known`: the ample margin of this
     /// very point was the reference run. Returns (the passing bound, transients).
     #[allow(clippy::too_many_arguments)]
     fn search_point(&mut self, ctx: &mut Ctx, case: Case, s_rel: f64, s_con: f64, d_ref: Option<f64>, pass_known: bool, guess: Option<(f64, f64)>) -> Res<(f64, usize)> {
-        let ample = self.ample(case, s_rel, s_con);
+        let ample = self.ample(case, s_rel, s_con)?;
         let fail = if case.pulse() { RESOLUTION } else { -ample };
         let found = search::search(ample, pass_known, fail, guess, RESOLUTION, LIMIT, |t| {
-            let sc = self.scenario(case, t, s_rel, s_con);
+            let sc = self.scenario(case, t, s_rel, s_con)?;
             let wv = self.simulate(ctx, &sc.st, self.cload, sc.window, sc.tend, false).map_err(|e| format!("run at {:.4} ns: {e}", t * 1e9))?;
             let (ok, _) = judge_wave(&wv.t, &wv.q, self.vdd, &self.th, sc.expect, sc.t_rel, sc.t_obs, sc.tend, d_ref).map_err(|e| format!("run at {:.4} ns: {e}", t * 1e9))?;
             Ok(ok)
@@ -928,15 +930,16 @@ impl<'a> SeqAt<'a> {
         // operating point of a copy of the circuit
         let nets = cell_nets(netlist, &self.cell.name)?;
         let s = self.cidx[1];
-        let w = self.hold(self.full_max(s), self.cload);
+        let fm = self.full_max(s)?;
+        let w = self.hold(fm, self.cload);
         let mut init = vec![false; n];
         init[r.clr] = r.clr_level(true);
         let mut st = Stim::new(init);
         let seq = [r.clr, r.d, r.clk, r.d, r.clk, r.d, r.d, r.clk, r.d];
         for (k, &p) in seq.iter().enumerate() {
-            self.edge(&mut st, p, 0.1e-9 + self.full_max(s) + k as f64 * w, s);
+            self.edge(&mut st, p, 0.1e-9 + fm + k as f64 * w, s);
         }
-        let tend = 0.1e-9 + self.full_max(s) + seq.len() as f64 * w;
+        let tend = 0.1e-9 + fm + seq.len() as f64 * w;
         let wv = self.simulate(ctx, &st, self.cload, w, tend, false).map_err(|e| self.err("leakage state sequence", e))?;
         let mut vecs = Vec::new();
         for nn in &nets {
@@ -1280,6 +1283,26 @@ mod tests {
     }
 
     #[test]
+    fn the_hold_takes_the_slower_ramp_and_the_step_the_fastest_in_both_orders() {
+        let (spec, cell, c) = (Spec::from_text(SPEC).unwrap(), flop(), corner());
+        // a rise span of 0.6 (20-80 %) and a fall span of 0.3 (35-65 %): the falling full ramp is the slower, then the
+        // spans swapped
+        for (rise, fall, slower) in [((0.2, 0.8), (0.35, 0.65), 0.4e-9 / 0.3), ((0.35, 0.65), (0.2, 0.8), 0.4e-9 / 0.3)] {
+            let t = Th { lo_rise: rise.0, hi_rise: rise.1, lo_fall: fall.0, hi_fall: fall.1, ..th() };
+            let sq = SeqAt::new(&spec, &cell, &c, t).unwrap();
+            assert!((sq.full_max(0.4).unwrap() - slower).abs() < 1e-18);
+        }
+        let mut st = Stim::new(vec![false, false]);
+        st.edges[0] = vec![(1e-9, 0.5e-9), (2e-9, 0.2e-9)];
+        st.edges[1] = vec![(1.5e-9, 0.3e-9)];
+        assert_eq!(st.fastest().unwrap(), 0.2e-9);
+        st.edges.reverse();
+        st.edges[1].reverse();
+        assert_eq!(st.fastest().unwrap(), 0.2e-9);
+        assert!(Stim::new(vec![false]).fastest().is_err(), "a stimulus without edges has no first step");
+    }
+
+    #[test]
     fn constraint_runs_place_the_edges_as_defined() {
         let (spec, cell, c) = (Spec::from_text(SPEC).unwrap(), flop(), corner());
         let sq = SeqAt::new(&spec, &cell, &c, th()).unwrap();
@@ -1289,41 +1312,41 @@ mod tests {
         for t in [0.15e-9, -0.07e-9] {
             for v in [false, true] {
                 // setup: D reaches v t before the clock edge; Q must switch to v from !v
-                let s = sq.scenario(Case::Setup(v), t, 0.4, 1.6);
+                let s = sq.scenario(Case::Setup(v), t, 0.4, 1.6).unwrap();
                 assert!((s.t_rel - last(&s.st, r.d) - t).abs() < 1e-18 && s.st.level(r.d) == v && s.expect == Expect::Switch(v));
                 let b = behave(&s.st, &r);
                 let before = b.iter().filter(|x| x.0 < s.t_rel.min(s.t_rel - t)).last().unwrap().3;
                 assert_eq!(before, !v, "Q starts at !v");
                 // hold: D is v through the edge and leaves it t after
-                let h = sq.scenario(Case::Hold(v), t, 0.4, 1.6);
+                let h = sq.scenario(Case::Hold(v), t, 0.4, 1.6).unwrap();
                 assert!((last(&h.st, r.d) - h.t_rel - t).abs() < 1e-18 && h.st.level(r.d) == !v && h.expect == Expect::Switch(v));
                 let b = behave(&h.st, &r);
                 assert_eq!(b.iter().filter(|x| x.0 < h.t_rel.min(h.t_rel + t)).last().unwrap().3, !v);
             }
             // recovery: released t before the clock edge; removal: t after; D = 1, Q cleared before
-            let rc = sq.scenario(Case::Recovery, t, 0.4, 0.03);
+            let rc = sq.scenario(Case::Recovery, t, 0.4, 0.03).unwrap();
             assert!((rc.t_rel - last(&rc.st, r.clr) - t).abs() < 1e-18 && rc.expect == Expect::Switch(true) && rc.st.init[r.d]);
-            let rm = sq.scenario(Case::Removal, t, 0.4, 0.03);
+            let rm = sq.scenario(Case::Removal, t, 0.4, 0.03).unwrap();
             assert!((last(&rm.st, r.clr) - rm.t_rel - t).abs() < 1e-18 && rm.expect == Expect::Stay(false));
             assert_eq!(rm.st.level(r.clr), r.clr_level(false), "released at the end");
         }
         // pulses: width between the 50 % crossings, the judged edge and the output's target
         for v in [false, true] {
-            let p = sq.scenario(Case::ClkHigh(v), 0.3e-9, 0.4, 0.4);
+            let p = sq.scenario(Case::ClkHigh(v), 0.3e-9, 0.4, 0.4).unwrap();
             assert!((last(&p.st, r.clk) - p.t_rel - 0.3e-9).abs() < 1e-18 && !p.st.level(r.clk) && p.expect == Expect::Switch(v));
-            let p = sq.scenario(Case::ClkLow(v), 0.3e-9, 0.4, 0.4);
+            let p = sq.scenario(Case::ClkLow(v), 0.3e-9, 0.4, 0.4).unwrap();
             assert!((p.t_rel - first_after(&p.st, r.clk, p.t_obs) - 0.3e-9).abs() < 1e-18 && p.st.level(r.clk) && p.expect == Expect::Switch(v));
             let b = behave(&p.st, &r);
             assert_eq!(b.last().unwrap().3, v, "the rising edge after the low phase captures v");
         }
         for high in [false, true] {
-            let p = sq.scenario(Case::ClearPulse(high), 0.3e-9, 0.4, 0.4);
+            let p = sq.scenario(Case::ClearPulse(high), 0.3e-9, 0.4, 0.4).unwrap();
             assert!((last(&p.st, r.clr) - p.t_rel - 0.3e-9).abs() < 1e-18 && p.expect == Expect::Switch(false));
             assert_eq!(p.st.level(r.clk), high, "the clock level during the clear pulse");
             assert!(behave(&p.st, &r).iter().any(|x| x.1 == r.clk && x.3), "Q = 1 before the pulse");
         }
         // the ample margin is the point's hold W: 1.6 ns ramps (2.667 ns) + 2 ns + 150 ns/pF x 0.01 pF
-        assert!((sq.ample(Case::Setup(true), 0.4, 1.6) - (1.6e-9 / 0.6 + 3.5e-9)).abs() < 1e-15);
+        assert!((sq.ample(Case::Setup(true), 0.4, 1.6).unwrap() - (1.6e-9 / 0.6 + 3.5e-9)).abs() < 1e-15);
     }
 
     #[test]

@@ -1809,7 +1809,7 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
                     }
                 }
             }
-            worst_ratio.sort_by(|a, b| b.0.partial_cmp(&a.0).unwrap());
+            let worst_ratio = furthest_first(worst_ratio)?;
             let gated: Vec<String> = ctx
                 .intent
                 .inputs
@@ -1863,6 +1863,16 @@ fn report(ctx: &Ctx, run: &Run) -> Res<String> {
         }
     );
     Ok(s)
+}
+
+/// The edges in order of their ratio, the largest first (the first of equal ones first); Err on a NaN ratio.
+fn furthest_first(mut v: Vec<(f64, String)>) -> Res<Vec<(f64, String)>> {
+    if let Some(x) = v.iter().find(|x| x.0.is_nan()) {
+        return Err(format!("the equations' ratio at {} is NaN", x.1));
+    }
+    // a ranking for the report (its head is what worst::greatest_by takes); stable, so equal ones keep their order
+    v.sort_by(|a, b| b.0.total_cmp(&a.0));
+    Ok(v)
 }
 
 /// What a device's moves bought: the ratio (corner, delay or transition) with the largest total decrease.
@@ -2108,6 +2118,18 @@ mod tests {
         assert_eq!(merit(&[r1.clone(), r2.clone()], &[t1.clone(), t2.clone()]).unwrap(), (2.0, 1.5));
         assert_eq!(merit(&[r2, r1], &[t2, t1]).unwrap(), (2.0, 1.5));
         assert!(merit(&[], &[]).is_err(), "no corner: no merit");
+    }
+
+    #[test]
+    fn the_edges_furthest_off_come_first_in_both_orders() {
+        let (a, b, c) = ((1.2, "a".to_string()), (3.4, "b".to_string()), (2.0, "c".to_string()));
+        for v in [vec![a.clone(), b.clone(), c.clone()], vec![c.clone(), b.clone(), a.clone()]] {
+            let r: Vec<String> = furthest_first(v).unwrap().into_iter().map(|x| x.1).collect();
+            assert_eq!(r, ["b", "c", "a"]);
+        }
+        let tie: Vec<String> = furthest_first(vec![(1.0, "x".into()), (1.0, "y".into())]).unwrap().into_iter().map(|x| x.1).collect();
+        assert_eq!(tie, ["x", "y"], "the first of equal ones first (a stable sort)");
+        assert!(furthest_first(vec![a, (f64::NAN, "n".into())]).is_err());
     }
 
     #[test]
