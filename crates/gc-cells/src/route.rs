@@ -20,7 +20,7 @@
 
 use std::collections::BTreeMap;
 
-use gc_geom::{Cell, PinDir, PinUse, Rect};
+use gc_geom::{worst, Cell, PinDir, PinUse, Rect};
 
 use crate::desc::{CellDesc, ColRef, Level, Plan, Seg, Slot, GROUND, POWER};
 use crate::stdcell::{Col, Frame, Side};
@@ -46,7 +46,7 @@ struct Sh {
 fn gap_sq(a: &Rect, b: &Rect) -> i64 {
     let dx = (b.x0 - a.x1).max(a.x0 - b.x1).max(0);
     let dy = (b.y0 - a.y1).max(a.y0 - b.y1).max(0);
-    dx.max(dy)
+    worst::greater(dx, dy)
 }
 
 /// Do two rects share more than a point (overlap, or touch along an edge)?
@@ -524,5 +524,21 @@ impl<'a> Gen<'a> {
             k += 1;
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::gap_sq;
+    use gc_geom::Rect;
+
+    #[test]
+    fn the_square_gap_is_the_larger_axis_gap_in_both_orders() {
+        // 300 apart in x, 100 in y; then the axes swapped
+        let (a, b) = (Rect::new(0, 0, 100, 100), Rect::new(400, 200, 500, 300));
+        assert_eq!((gap_sq(&a, &b), gap_sq(&b, &a)), (300, 300));
+        let (c, d) = (Rect::new(0, 0, 100, 100), Rect::new(200, 400, 300, 500));
+        assert_eq!((gap_sq(&c, &d), gap_sq(&d, &c)), (300, 300));
+        assert_eq!(gap_sq(&a, &Rect::new(50, 50, 150, 150)), 0, "overlapping");
     }
 }

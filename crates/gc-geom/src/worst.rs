@@ -4,6 +4,8 @@
 //!
 //!   greatest_by(items, key, what) / least_by(items, key, what)   the item whose key is greatest / least
 //!   greatest(values, what) / least(values, what)                 the greatest / least value
+//!   greater(a, b) / lesser(a, b)                                 of two totally ordered values (no NaN, never
+//!                                                                empty: these cannot fail)
 //!
 //! Fails closed: no values, or a key that is not comparable with itself (a float NaN), is a [`WorstError`] naming
 //! `what`. The first of equal values is kept (a fixed order).
@@ -61,6 +63,16 @@ pub fn least<K: PartialOrd + Copy>(values: &[K], what: &str) -> Result<K, WorstE
     least_by(values.iter().copied(), |x| *x, what)
 }
 
+/// The greater of two totally ordered values, the first on a tie.
+pub fn greater<K: Ord>(a: K, b: K) -> K {
+    if b > a { b } else { a }
+}
+
+/// The lesser of two totally ordered values, the first on a tie.
+pub fn lesser<K: Ord>(a: K, b: K) -> K {
+    if b < a { b } else { a }
+}
+
 #[cfg(test)]
 mod tests {
     use super::*;
@@ -75,6 +87,8 @@ mod tests {
         assert_eq!(greatest(&[0.5, 0.2], "t").unwrap(), 0.5);
         assert_eq!(least(&[-0.1, -0.3], "t").unwrap(), -0.3);
         assert_eq!(least(&[-0.3, -0.1], "t").unwrap(), -0.3);
+        assert_eq!((greater(3, 7), greater(7, 3), lesser(3, 7), lesser(7, 3)), (7, 7, 3, 3));
+        assert_eq!((greater(-3, -7), greater(-7, -3), lesser(-3, -7), lesser(-7, -3)), (-3, -3, -7, -7));
     }
 
     #[test]
@@ -82,6 +96,22 @@ mod tests {
         let v = [(4, "a"), (4, "b"), (1, "c"), (1, "d")];
         assert_eq!(greatest_by(v, |x| x.0, "t").unwrap().1, "a");
         assert_eq!(least_by(v, |x| x.0, "t").unwrap().1, "c");
+        assert_eq!(greater(Tie(4, "a"), Tie(4, "b")).1, "a");
+        assert_eq!(lesser(Tie(4, "a"), Tie(4, "b")).1, "a");
+    }
+
+    /// Ordered by the number only.
+    #[derive(Debug, PartialEq, Eq)]
+    struct Tie(i64, &'static str);
+    impl PartialOrd for Tie {
+        fn partial_cmp(&self, o: &Self) -> Option<std::cmp::Ordering> {
+            Some(self.cmp(o))
+        }
+    }
+    impl Ord for Tie {
+        fn cmp(&self, o: &Self) -> std::cmp::Ordering {
+            self.0.cmp(&o.0)
+        }
     }
 
     #[test]
