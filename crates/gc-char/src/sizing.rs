@@ -688,7 +688,7 @@ fn fit_deck(ctx: &Ctx, c: &Corner) -> Res<(Vec<String>, f64)> {
         format!(".temp {}", c.temperature_c),
         format!("vdd vdd 0 {vdd}"),
     ];
-    let mut slowest = 0.0f64;
+    let mut loads = Vec::new();
     for (k, m) in ctx.sz.limits.keys().enumerate() {
         let n = ctx.is_nfet(m);
         let l = model_l(ctx, m)?;
@@ -699,7 +699,7 @@ fn fit_deck(ctx: &Ctx, c: &Corner) -> Res<(Vec<String>, f64)> {
                 d.push(format!("vs{tag} s{tag} 0 pwl(0 {v0} {t0:e} {v0} {:e} {v1})", t0 + step));
                 d.push(format!("xr{tag} n{tag} {on} s{tag} {body} {m} w={} l={}", sz.fit_w, l));
                 d.push(format!("c{tag} n{tag} 0 {cl}f"));
-                slowest = slowest.max(*cl);
+                loads.push(*cl);
             }
         }
         // gate: channel ends and body at the body rail, the gate swung between the rails
@@ -712,7 +712,7 @@ fn fit_deck(ctx: &Ctx, c: &Corner) -> Res<(Vec<String>, f64)> {
         d.push(format!("xd{k} d{k} {off} {off} {body} {m} w={} l={}", sz.fit_w, l));
     }
     d.push(".end".into());
-    Ok((d, slowest))
+    Ok((d, worst::greatest(&loads, "the fit's largest load")?))
 }
 
 fn model_l(ctx: &Ctx, m: &str) -> Res<f64> {
@@ -1171,15 +1171,12 @@ fn eq_widths(ctx: &Ctx, fits: &[Fit], targets: &[Target]) -> Res<Vec<f64>> {
         steps.push(ctx.snap_step(s));
         s /= 2.0;
     }
-    let mut best: Option<(Vec<f64>, f64)> = None;
+    let mut ends: Vec<(Vec<f64>, f64)> = Vec::new();
     for start in [at(0.0), at(0.5), at(1.0)] {
         let (w1, _) = compass(ctx, &start, &steps, 200, &mut |w| eq_cost(ctx, fits, targets, w, Some(16.0)))?;
-        let (w2, v) = compass(ctx, &w1, &steps, 200, &mut |w| eq_cost(ctx, fits, targets, w, None))?;
-        if best.as_ref().map_or(true, |b| v < b.1 - 1e-12) {
-            best = Some((w2, v));
-        }
+        ends.push(compass(ctx, &w1, &steps, 200, &mut |w| eq_cost(ctx, fits, targets, w, None))?);
     }
-    Ok(best.unwrap().0)
+    Ok(best_end(ends)?.0)
 }
 
 impl Ctx {
@@ -1254,6 +1251,12 @@ pub struct Search {
 /// The coordinate search on simulation: for each step of sizing.toml (largest first) at most `passes` passes over
 /// the devices in schematic order; for each device both +step and -step are simulated (single-input edges) and the better one is taken if it lowers the cost. A candidate whose bench fails (an output not
 /// at its rail, a wrong level) is rejected. Deterministic: no random choice anywhere.
+/// The best end point of the equation searches: the least cost, an earlier one kept unless a later one is lower by
+/// more than 1e-12 (end points whose costs differ by rounding).
+fn best_end(ends: Vec<(Vec<f64>, f64)>) -> Res<(Vec<f64>, f64)> {
+    worst::least_by_margin(ends, |e| e.1, 1e-12, "the equation searches' best end point")
+}
+
 /// The best of the trials that lower the cost: the least cost, the first on a tie.
 fn best_trial<T>(trials: Vec<(f64, Vec<f64>, T)>) -> Res<(f64, Vec<f64>, T)> {
     worst::least_by(trials, |t| t.0, "the search's best trial")
@@ -2130,6 +2133,15 @@ mod tests {
         let tie: Vec<String> = furthest_first(vec![(1.0, "x".into()), (1.0, "y".into())]).unwrap().into_iter().map(|x| x.1).collect();
         assert_eq!(tie, ["x", "y"], "the first of equal ones first (a stable sort)");
         assert!(furthest_first(vec![a, (f64::NAN, "n".into())]).is_err());
+    }
+
+    #[test]
+    fn the_best_end_point_is_the_least_cost_in_both_orders() {
+        let (a, b) = ((vec![1.0], 0.9), (vec![2.0], 0.7));
+        assert_eq!(best_end(vec![a.clone(), b.clone()]).unwrap().0, [2.0]);
+        assert_eq!(best_end(vec![b.clone(), a.clone()]).unwrap().0, [2.0]);
+        assert_eq!(best_end(vec![(vec![1.0], 0.7), (vec![3.0], 0.7 - 1e-13)]).unwrap().0, [1.0], "within 1e-12: the first");
+        assert!(best_end(vec![]).is_err());
     }
 
     #[test]

@@ -5,6 +5,8 @@
 //!   greatest_by(items, key, what) / least_by(items, key, what)   the item whose key is greatest / least
 //!   greatest(values, what) / least(values, what)                 the greatest / least value
 //!   greatest_at(values, what)                                   the greatest value's index
+//!   least_by_margin(items, key, margin, what)                   the least, a later one taken only when lower by
+//!                                                                more than margin (a search's end points)
 //!
 //! Fails closed: no values or a NaN key is an Err naming `what`; there is no worst of nothing, and a value that could
 //! not be measured is never taken as the best or the worst. The first of equal values is kept (a fixed order).
@@ -21,6 +23,15 @@ pub enum Sense {
 
 /// The item whose key is the worst in `sense`, the first of equal ones.
 pub fn worst_by<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, sense: Sense, what: &str) -> Res<T> {
+    worst_by_margin(items, key, sense, 0.0, what)
+}
+
+/// As worst_by, with a tie band: a later item replaces the one held only when it is worse by more than `margin` (a
+/// search's end points whose costs differ by rounding keep the first).
+pub fn worst_by_margin<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, sense: Sense, margin: f64, what: &str) -> Res<T> {
+    if margin.is_nan() || margin < 0.0 {
+        return Err(format!("{what}: the tie band {margin} is not a non-negative number"));
+    }
     let mut best: Option<(f64, T)> = None;
     for (n, it) in items.into_iter().enumerate() {
         let k = key(&it);
@@ -30,8 +41,8 @@ pub fn worst_by<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, 
         let take = match &best {
             None => true,
             Some((b, _)) => match sense {
-                Sense::Max => k > *b,
-                Sense::Min => k < *b,
+                Sense::Max => k > *b + margin,
+                Sense::Min => k < *b - margin,
             },
         };
         if take {
@@ -47,6 +58,11 @@ pub fn greatest_by<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f6
 
 pub fn least_by<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, what: &str) -> Res<T> {
     worst_by(items, key, Sense::Min, what)
+}
+
+/// The least, the first kept unless a later one is lower by more than `margin`.
+pub fn least_by_margin<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, margin: f64, what: &str) -> Res<T> {
+    worst_by_margin(items, key, Sense::Min, margin, what)
 }
 
 pub fn greatest(values: &[f64], what: &str) -> Res<f64> {
@@ -83,6 +99,21 @@ mod tests {
         assert_eq!(greatest_by(v, |x| x.0, "t").unwrap().1, "a");
         assert_eq!(least_by(v, |x| x.0, "t").unwrap().1, "c");
         assert_eq!(greatest_at(&[0.4, 0.4], "t").unwrap(), 0);
+    }
+
+    #[test]
+    fn the_margin_keeps_the_first_within_it_in_both_orders() {
+        let v = [(1.0, "a"), (1.0 - 1e-13, "b"), (0.5, "c")];
+        assert_eq!(least_by_margin(v, |x| x.0, 1e-12, "t").unwrap().1, "c");
+        assert_eq!(least_by_margin([v[2], v[1], v[0]], |x| x.0, 1e-12, "t").unwrap().1, "c");
+        assert_eq!(least_by_margin([v[0], v[1]], |x| x.0, 1e-12, "t").unwrap().1, "a", "within the band: the first");
+        assert_eq!(least_by_margin([v[1], v[0]], |x| x.0, 1e-12, "t").unwrap().1, "b", "within the band: the first");
+        assert_eq!(least_by_margin([v[0], v[1]], |x| x.0, 0.0, "t").unwrap().1, "b", "no band: the least");
+        assert!(least_by_margin([v[0]], |x| x.0, -1.0, "t").is_err());
+        assert!(least_by_margin(Vec::<(f64, &str)>::new(), |x| x.0, 1e-12, "t").is_err());
+        assert!(least_by_margin([(f64::NAN, "n")], |x| x.0, 1e-12, "t").is_err());
+        assert_eq!(worst_by_margin([(1.0, "a"), (2.0, "b")], |x| x.0, Sense::Max, 0.5, "t").unwrap().1, "b");
+        assert_eq!(worst_by_margin([(2.0, "b"), (1.0, "a")], |x| x.0, Sense::Max, 0.5, "t").unwrap().1, "b");
     }
 
     #[test]
