@@ -9,6 +9,8 @@ grow inside its own folder; a change to anything written here changes this file 
 |---|---|---|
 | tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | source |
 | tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | source |
+| tech/notacopy.toml | the not-a-copy check's layers (names of tech/rules.toml) and `min_xor_rel`, the XOR fraction of the shared box below which a cell of ours counts as a kit cell's copy, with its reason (flow/klayout/notacopy.py) | source |
+| flow/worst.py, crates/gc-char/src/worst.rs, crates/gc-geom/src/worst.rs | the one way a worst, least or greatest value that is judged, reported or written is taken (Python; gc-char; gc-geom and gc-cells): no values, None or NaN is an error naming what, the first of equal values is kept; each is tested on unequal inputs in both orders (tests/test_worst.py, `cargo test --workspace`), and each call site whose sense matters has its own both-orders test | source |
 | flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | source |
 | flow/stages.py, tests/cases/mission.toml, tests/test_mission.py | CI in the mission's order: the mission's list (cells and blocks with their group and kind; the spec's corners, the planted faults, the rows of the XOR comparison), each item with how it counts as built, held to tests/unmet.toml by tests/test_mission.py; the stages (stage 1 starts with `make rust-test`, every crate's Rust tests); `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | source |
 | tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | source |
@@ -45,7 +47,8 @@ grow inside its own folder; a change to anything written here changes this file 
 | docs/xor_compare.md | our XOR/XNOR cells beside the kit's 3.3 V xor2_1 + xnor2_1, sky130_fd_sc_hd at 1.8 V and Table I of Performance Analysis of XOR and XNOR Gates Using Different Logic Styles (section III; a comparison, never a gate); `make xor-compare` (flow/xor_compare.py) rewrites it | generated, committed |
 | tests/cases/xor_compare.toml | the comparison's hd conditions and that paper's Table I (section III) as printed | source |
 | tests/ | pytest suite (`tests/test_*.py`), tests/cases (the project's own inputs), tests/fixtures (files from elsewhere), tests/damage (the must-fail copies), tests/unmet.toml | source |
-| tests/damage/ | the must-fail cases' damaged copies, made in tests and checked by the unchanged gates (a copy reaches a gate through the gate's own input and report paths, such as `signoff.py --layout`, `--netlist`, `--lef`, `--reports`, `lvs_kl.py --gds`; no script or binary under flow/ or crates/ has a switch that damages its input or scales its verdict): damage_drc.py (DRC: a spacing, a gate length, an nwell edge past the rule, a row past the tap pitch; `make drc-damage`, tests/test_layout_damage.py), damage_lvs.py (GDS copies for LVS and the extracted function: a contact removed, a gate opened, a stack cut, two labels swapped; tests/test_lvs_damage.py, test_cpl_damage.py, test_seq_damage.py), rail_damage.py (netlist copies without the feedback devices or with their gating node cut, tests/cases/rail_damage.toml; `make rail-damage`, tests/test_rail.py), extsim_damage.py (the patches of tests/cases/extsim_damage/ on copies of a sequential cell's schematic; `make extsim-damage`, tests/test_extsim_seq.py), lef_damage.py (a LEF copy with a pin moved off its metal; tests/test_lef_check.py, test_seq_damage.py) | source |
+| tests/damage/ | the must-fail cases' damaged copies, made in tests and checked by the unchanged gates (a copy reaches a gate through the gate's own input and report paths, such as `signoff.py --layout`, `--netlist`, `--lef`, `--reports`, `lvs_kl.py --gds`; no script or binary under flow/ or crates/ has a switch that damages its input or scales its verdict): damage_drc.py (DRC: a spacing, a gate length, an nwell edge past the rule, a row past the tap pitch; `make drc-damage`, tests/test_layout_damage.py), damage_lvs.py (GDS copies for LVS and the extracted function: a contact removed, a gate opened, a stack cut, two labels swapped; tests/test_lvs_damage.py, test_cpl_damage.py, test_seq_damage.py), rail_damage.py (netlist copies without the feedback devices or with their gating node cut, tests/cases/rail_damage.toml; `make rail-damage`, tests/test_rail.py), extsim_damage.py (the patches of tests/cases/extsim_damage/ on copies of a sequential cell's schematic; `make extsim-damage`, tests/test_extsim_seq.py), lef_damage.py (a LEF copy with a pin moved off its metal; tests/test_lef_check.py, test_seq_damage.py), kit_renamed.py (a kit cell's GDS with a prBoundary from its LEF, renamed to a guardcell name, optionally mirrored, padded or with one shape moved; tests/test_notacopy.py). damage_lvs.py also makes netlist copies: one device's W or L times a factor (`size`), two ports swapped on the `.subckt` line (`ports`); tests/test_lvs_sizes.py, test_lvs_sizes_kl.py, test_lvs_ports.py | source |
+| tests/test_fail_closed.py, tests/view_regen.py | each cell-level gate given a removed or garbled input (a GDS without its top cell, a report line it cannot read, a LEF MACRO without PIN, two empty layouts, Netgen output without its Final result, ...) must stop or fail naming what is missing; view_regen.py is the one compare of a regenerated view (LEF, SITE LEF, .v, .cdl) with the committed one | source |
 | build/ | every generated file and run folder (git-ignored) | make |
 
 ## Cells
@@ -116,6 +119,9 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/damage/rail_<cell>_<source>_<case>/, build/reports/damage/rail_*.json | the full-rail gate's must-fail cases (tests/damage/rail_damage.py, tests/cases/rail_damage.toml; `make rail-damage`): feedback devices removed, the node gating them cut, from the schematic and from the extracted netlist |
 | build/run/<step>/<cell>/ | one run folder per worker and step |
 | build/reports/<step>/<cell>.json | machine-readable result of each gate: {"cell","step","pass":bool,"figure":...,"detail":...} |
+| build/reports/drc_magic/<cell>.json and its run's report | flow/magic/drc.tcl writes `total <n>` (the error boxes), one `<boxes>\t<rule>` line per rule, `count <m>` (Magic's own count) and `end`; flow/klayout/drc_run.py stops (exit 2) on a line it cannot read, a missing total, count or end line, or rule lines that do not add up. Every cell of the loaded hierarchy must come from a whole .mag file (flow/magic/common.tcl `gc_load`): a missing top or subcell stops, never loads as an empty cell |
+| build/reports/lvs/<cell>.json, lvscdl, lvs_klayout | besides the connectivity and the kit setup's W and L tolerance (read from the Netgen setup at run time; KLayout's deck sets none for the g5v0d10v5 devices), LVS holds the port order: the `.subckt` line of the schematic, of lib/guardcell.cdl and of Magic's extraction in the cell's order (`signoff.port_order`: the inputs as the intent lists them, VGND VNB VPB VPWR, the outputs); a swap fails as "Port order differs", naming the ports |
+| build/reports/notacopy/<cell>.json | flow/klayout/notacopy.py (`make notacopy`): the kit's cells sized from their LEF (SIZE, ORIGIN); each cell of ours against the kit cells of its size, its function (its twin in tests/cases/twins.toml and the kit cell of its name, slid at every site offset when widths differ) and, where it holds a device, every kit cell of its height; {pass, kit_cells, counterparts, figure {kit_cells_compared, overlays, same_size_kit_cells, least_xor_um2, least_xor_rel, min_xor_rel}, least {kit, how, orientation, offset_um, box_um2}, detail}; a cell compared with no kit cell fails |
 | build/ext/<corner-rc>/<name>.spice | Magic-extracted netlist with parasitic caps, for characterisation (one Magic extraction, written under every rc name of the spec's corners) |
 | build/run/twin/kit/<kit cell>/ | the kit twin's GDS extracted with Magic by flow/twins.py through flow/magic/ext.tcl (rc), as ours; `twins.py run` is its one writer and the only simulator of the extracted kit cells (a `source` stamp names the GDS and ext.tcl it came from): flow/xor_compare.py, `twins.py measure --kit` and `twins.py sizing` read it and the twin reports (`kit_extraction`, `reported_kit`), refusing a missing or stale one |
 | build/reports/twin/<cell>.json | our logic cell beside its kit twin (flow/twins.py): status measured / missing / no twin, targets [{id, what, ours, kit, met}] (with factor, of, limit where twins.toml sets a limit), both sides' figures (a pair: kits {kit cell: figures}; a cell with pass inputs: bench = sequence); pass = every named target met. A sequential cell: kind = "sequential", flop (twins.toml's [flop]), flop_conditions {transition_ns, pulse_transition_ns, load_pf}, kit and ours (or ours_schematic until drawn: never judged) {sites, devices, netlist(s), timing: {corner: {clk_q_rise_ns, clk_q_fall_ns, setup_*, setup_clk_q_*, hold_*, recovery_ns, removal_ns, mpw_high_ns, mpw_low_ns, mpw_reset_low_ns, transients, searches: {search: {value_ns, failing_ns, reference_delay_ns, trials}}}}}; targets twin.<cell>.sites, twin.<cell>.{clk_q,setup_clk_q}_{rise,fall}.<corner> |
@@ -139,7 +145,7 @@ their terminals). A net that is no pin and gates a device (a feedback node, cplx
 | build/reports/chains/<chain>_<corner>.json, table.md | one chain at one corner (flow/chains.py, `make chains`): status measured / missing (a cell without Liberty cell or extracted netlist, named), per edge (side state, input rise/fall, output) OpenSTA's and ngspice's path delay and their ratio, pass = every edge within tolerance; table.md: every edge of every report |
 | build/run/chains/<chain>_<corner>/ | the chain's Verilog, SDC, OpenSTA figures (flow/openroad/chains_sta.tcl) and one ngspice deck and waveform per side state |
 | build/blocks/<block>/ | a block's run (`make block`, `make block-<block>`, flow/block.mk), files named after its top module |
-| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner> (setup, per timing corner), hold_<corner> (per hold corner: spec use "timing-hold"; {"pass", "hold_judged", "figure" (worst hold slack of the clocked paths, or "no clocked path: hold not judged"), "sequential_instances", "figures" (flow/openroad/hold.tcl's build/blocks/<block>/hold_<corner>.json), "detail"}), sta (figure {"setup": {corner: slack}, "hold": {corner: figure}}), drc_magic, drc_mr, drc_lydrc, drc_table, lvs |
+| build/reports/block/<block>_<check>.json | a block's gates: equiv_syn, equiv_routed, equiv_formal_syn, equiv_formal_routed, route, sta_<corner> (setup, per timing corner), hold_<corner> (per hold corner: spec use "timing-hold"; {"pass", "hold_judged", "figure" (worst hold slack of the clocked paths, or "no clocked path: hold not judged"), "sequential_instances", "figures" (flow/openroad/hold.tcl's build/blocks/<block>/hold_<corner>.json), "detail"}), sta (figure {"setup": {corner: slack}, "hold": {corner: figure}, "worst_setup": {corner, slack_ns}, "worst_hold"}), drc_magic, drc_mr, drc_lydrc, drc_table, lvs. The sta_/hold_ figures hold the per-endpoint slacks (`setup_endpoint_slacks_ns`, `clocked_endpoint_slacks_ns`; the worst is taken from them with flow/worst.py and must equal OpenSTA's) and `annotation` {nets, annotated, unannotated_nets, partially_annotated_nets, drivers_without_wire, report_unread} (flow/openroad/annotation.tcl): every net with a wire must be annotated by the SPEF, an OpenSTA error or warning fails the gate, and the SDC is read back by a reader that refuses a line the generator never writes. `make block` and `make block-<block>` end with `blockflow.py gate` over every gate report: a failed report without its row `block.<block>.<check>` in tests/unmet.toml, or a missing one, fails the target after every block's gates have run |
 | build/reports/blockspice/<block>_<corner>.json | STA against SPICE per worst path and end edge (flow/blockspice.py); run folders build/run/blockspice/ |
 | build/datasheets/ | the regenerated datasheets (compared with docs/datasheets/) |
 
