@@ -166,6 +166,20 @@ corner. `tests/cases/block_slack.toml` holds cases that must fail (just past the
 (on the limit, just inside). DRC: zero from each checker. LVS: Netgen's final result says the circuits match
 uniquely, with no property errors.
 
+The STA gates fail closed: OpenSTA's exit status and every Error or Warning line of its log fail the corner; every net
+with a wire (two or more pins, one a driver) must be annotated by the SPEF (`flow/openroad/annotation.tcl` reads
+OpenSTA's own unannotated report back and counts; a missing or partial SPEF fails naming the nets); the worst setup
+and hold slack are taken again from the per-endpoint slacks with flow/worst.py and must equal OpenSTA's; the SDC is
+read back by a reader that refuses any line the generator never writes (`blockflow.parse_sdc`, SdcError with the line
+number). The multi-corner summary judges every corner again from its figures; `tests/cases/block_slack.toml` and
+`tests/cases/block_hold.toml` plant one corner just past each term's limit while the others pass.
+
+`make block-<block>` and `make block` end with `blockflow.py gate`: every gate report of every block is printed, and a
+failed report is a listed miss only with its row `block.<block>.<check>` (or, for the STA against SPICE, its
+blockspice row) in tests/unmet.toml, the rule tests/signoff_table.py shows; otherwise, or with a report missing, the
+target fails. A gate that judged and failed marks its step done, so one block's failure never stops the other blocks'
+gates; CI's `make -k` keeps a step that cannot run in one block from stopping the others.
+
 Hold: at every hold corner of the spec (`use` lists "timing-hold": ff_n40C_3v60, rc min) `flow/openroad/hold.tcl`
 reads that corner's Liberty, the SPEF of its rc corner and the same `<top>.sdc` (OpenSTA's min paths take the SDC's
 hold uncertainty and its -early derate). A clocked path starts at a register's clock pin or ends at a register's data
