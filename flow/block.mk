@@ -163,14 +163,14 @@ $(2)/$(3).gds: $(2)/pnr.done $(2)/stream.lyt $(BLOCK_CELL_GDS) flow/openroad/str
 	  --layers $$$$($(BLOCKFLOW) layers --block $(1) --tech-lef $(2)/sky130_fd_sc_hd__nom.tlef)
 
 # --- DRC: the cells' four checkers (flow/klayout/drc_run.py, flow/magic/drc.tcl), each in its own run folder
-$(2)/drc_%.done: $(2)/$(3).gds flow/klayout/drc_run.py flow/magic/drc.tcl flow/klayout/rule_table_drc.py \
+$(2)/drc_%.done: $(2)/$(3).gds flow/klayout/drc_run.py flow/magic/drc.tcl flow/magic/common.tcl flow/klayout/rule_table_drc.py \
                  $(GUARDCELL_RULES)
 	$$(call blk_run,$(BLOCKFLOW) drc --block $(1) --top $(3) --step drc_$$* --gds $$< \
 	  --run $(2)/drc_$$* --report $(BLK_REP)/$(1)_drc_$$*.json)
 
 # --- LVS: Magic extraction read after flow/netgen/kit_fets.spice, Netgen against the routed netlist + CDL
 $(2)/lvs.done: $(2)/$(3).gds $(2)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netgen/lvs_block.tcl \
-               flow/netgen/kit_fets.spice flow/magic/ext.tcl
+               flow/netgen/kit_fets.spice flow/magic/ext.tcl flow/magic/common.tcl
 	$$(call blk_run,$(BLOCKFLOW) lvs --block $(1) --top $(3) --gds $(2)/$(3).gds \
 	  --verilog $(2)/$(3).routed_pg.v --cdl $(BLOCK_LIB)/guardcell.cdl --run $(2)/lvs \
 	  --report $(BLK_REP)/$(1)_lvs.json)
@@ -179,7 +179,7 @@ $(2)/lvs.done: $(2)/$(3).gds $(2)/pnr.done $(BLOCK_LIB)/guardcell.cdl flow/netge
 # (build/reports/blockspice/<block>_<corner>.json; its must-fail copies in build/reports/damage/)
 $(2)/blockspice.done: $(2)/$(3).gds $(2)/pnr.done $(2)/$(3).sdc $(foreach r,$(BLK_BS_RCS),$(2)/$(3).$(r).spef) \
     $(foreach c,$(BLK_BS_CORNERS),$(BLOCK_LIB)/$(PREFIX)$(c).lib) $(BUILD)/run/ext/$(BLK_BS_DRIVER).done \
-    $(CARGO_BIN)/gc-char flow/blockspice.py flow/openroad/blockspice_sta.tcl flow/magic/ext.tcl flow/chains.py \
+    $(CARGO_BIN)/gc-char flow/blockspice.py flow/openroad/blockspice_sta.tcl flow/magic/ext.tcl flow/magic/common.tcl flow/chains.py \
     flow/signoff.py flow/fullrail.py flow/worst.py flow/openroad/blockflow.py tests/cases/block_spice.toml $(SPEC)
 	$$(call blk_run,$(PYTHON) flow/blockspice.py run --block $(1) --lib-dir $(BLOCK_LIB))
 

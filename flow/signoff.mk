@@ -9,7 +9,7 @@
 
 SIGNOFF    := $(PYTHON) flow/signoff.py
 CELL_DIR    = $(BUILD)/cells/$(1)/$(PREFIX)$(1)
-SO_COMMON  := flow/signoff.py flow/fullrail.py $(SPEC)
+SO_COMMON  := flow/signoff.py flow/fullrail.py flow/magic/common.tcl $(SPEC)
 SO_STEPS   := lvs ext extsim lef lefcheck views
 LVS_CELLS  := $(CELLS)
 EXT_CELLS  := $(DRAWN)

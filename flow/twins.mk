@@ -9,7 +9,7 @@
 KIT_HVL    ?= $(abspath $(TOP)/../shared/kit-hvl)
 export GUARDCELL_KIT_HVL := $(KIT_HVL)
 # our extracted netlists and Magic LEFs (the width in sites) of every logic cell; a cell not drawn is reported missing
-TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl tests/cases/twins.toml $(SPEC) \
+TWIN_DEPS  := flow/twins.py flow/signoff.py flow/fullrail.py flow/magic/ext.tcl flow/magic/common.tcl tests/cases/twins.toml $(SPEC) \
               $(wildcard cells/*/cell.toml cells/*/*.spice) $(wildcard $(KIT_HVL)/gds/*.gds) \
               $(foreach c,$(LOGIC),$(BUILD)/run/ext/$(c).done $(BUILD)/run/lef/$(c).done)
 # the sequential cells in the flop bench: a step of their own (their CI stage comes after the logic cells'), with
