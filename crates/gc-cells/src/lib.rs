@@ -92,17 +92,21 @@ impl Geo {
     /// Magic regenerates (n-diffusion grown by hvntm.3, bridged and closed at hvntm.2, p-taps
     /// grown by hvntm.6a cut out) never merges across the rail. Merged blobs of diagonal
     /// neighbours were bridged over the tap cell's p-tap block, whose cut left a neck < hvntm.1.
-    /// The n-diffusion's bottom: the largest of the bounds the rules set on it (the binding rule), on grid.
-    fn nd_bottom(t: &Tech) -> Result<i64, String> {
-        let grid = t.nm(t.meta.grid_um);
+    /// The bounds the rules set on the n-diffusion's bottom (nm above the row's bottom).
+    fn nd_bounds(t: &Tech) -> [i64; 4] {
         let hvi_bot = t.nm(t.row.hvi_bottom_ext);
-        let bounds = [
+        [
             t.r("hvi_encl_difftap") - hvi_bot,
             t.r("diff_space_hv") / 2,
             t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
             (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
-        ];
-        Ok(ceil_grid(worst::greatest(&bounds, "the n-diffusion bottom's binding rule")?, grid))
+        ]
+    }
+
+    /// The n-diffusion's bottom: the largest of the bounds the rules set on it (the binding rule), on grid.
+    fn nd_bottom(t: &Tech) -> Result<i64, String> {
+        let grid = t.nm(t.meta.grid_um);
+        Ok(ceil_grid(worst::greatest(&Self::nd_bounds(t), "the n-diffusion bottom's binding rule")?, grid))
     }
 
     /// The row's numbers for one cell's device widths (nm): n-row and p-row widths.
@@ -614,13 +618,7 @@ mod tests {
         // the binding rule is the largest bound: every bound holds at nd_bottom (the least would break the others)
         let t = Tech::load(std::path::PathBuf::from(env!("CARGO_MANIFEST_DIR")).join("../../tech/rules.toml")).unwrap();
         let nd = Geo::nd_bottom(&t).unwrap();
-        let hvi_bot = t.nm(t.row.hvi_bottom_ext);
-        let bounds = [
-            t.r("hvi_encl_difftap") - hvi_bot,
-            t.r("diff_space_hv") / 2,
-            t.r("poly_endcap") + (t.r("poly_space") + 1) / 2,
-            (t.r("hvntm_space") + 2 * t.r("hvntm_encl_ndiff") + 1) / 2,
-        ];
+        let bounds = Geo::nd_bounds(&t);
         assert!(bounds.iter().any(|b| *b != bounds[0]), "the bounds differ, so the sense matters");
         for b in bounds {
             assert!(nd >= b, "nd_bottom {nd} below the bound {b}");
