@@ -147,3 +147,19 @@ def pytest_collection_modifyitems(config, items):
     if drop:
         config.hook.pytest_deselected(items=drop)
     items[:] = keep
+
+
+def lvs_kl_copy(cell, text, tag, tmp_path):
+    """KLayout LVS (flow/klayout/lvs_kl.py, unchanged) of a drawn cell against a CDL copy holding `text`; its report
+    (a tool that could not run fails here, never reads as a verdict)."""
+    import subprocess
+    cdl = tmp_path / f"{tag}.cdl"
+    cdl.write_text(text)
+    rep = tmp_path / "reports"
+    p = subprocess.run([os.environ.get("PYTHON_EXE", sys.executable), str(ROOT / "flow" / "klayout" / "lvs_kl.py"),
+                        cell, "--cdl", str(cdl), "--tag", tag, "--reports", str(rep)],
+                       cwd=ROOT, capture_output=True, text=True)
+    assert p.returncode in (0, 1), f"lvs_kl.py could not run: {p.stdout}{p.stderr}"
+    r = json.loads((rep / "lvs_klayout" / f"{tag}.json").read_text())
+    assert r["pass"] == (p.returncode == 0)
+    return r

@@ -26,6 +26,8 @@ import sys
 
 import pytest
 
+from conftest import lvs_kl_copy
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 sys.path.insert(0, str(ROOT / "tests" / "bench"))
@@ -94,16 +96,7 @@ def swapped(body, c):
 
 
 def run_damaged(cell, case, text, tmp_path):
-    cdl = tmp_path / f"{case}.cdl"
-    cdl.write_text(text)
-    rep = tmp_path / "reports"
-    tag = f"damage_{cell}_{case}"
-    p = subprocess.run([PY, str(ROOT / "flow" / "klayout" / "lvs_kl.py"), cell, "--cdl", str(cdl), "--tag", tag,
-                        "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode in (0, 1), f"lvs_kl.py could not run: {p.stdout}{p.stderr}"
-    r = json.loads((rep / "lvs_klayout" / f"{tag}.json").read_text())
-    assert r["pass"] == (p.returncode == 0)
-    return r
+    return lvs_kl_copy(cell, text, f"damage_{cell}_{case}", tmp_path)
 
 
 @pytest.mark.parametrize("case", ["swapped"])

@@ -18,7 +18,7 @@ import tomllib
 
 import pytest
 
-from conftest import BUILD, DRAWN, INTENTS, ROOT
+from conftest import BUILD, DRAWN, INTENTS, ROOT, lvs_kl_copy
 
 sys.path.insert(0, str(ROOT / "flow" / "klayout"))
 sys.path.insert(0, str(ROOT / "tests" / "damage"))
@@ -48,15 +48,7 @@ def moves(value, model, prop):
 
 
 def run_kl(cell, text, tag, tmp_path):
-    cdl = tmp_path / f"{tag}.cdl"
-    cdl.write_text(text)
-    rep = tmp_path / "reports"
-    p = subprocess.run([PY, str(ROOT / "flow" / "klayout" / "lvs_kl.py"), cell, "--cdl", str(cdl), "--tag", tag,
-                        "--reports", str(rep)], cwd=ROOT, capture_output=True, text=True)
-    assert p.returncode in (0, 1), f"lvs_kl.py could not run: {p.stdout}{p.stderr}"
-    r = json.loads((rep / "lvs_klayout" / f"{tag}.json").read_text())
-    assert r["pass"] == (p.returncode == 0)
-    return r
+    return lvs_kl_copy(cell, text, tag, tmp_path)
 
 
 CASES = [(prop, side, where) for prop in ("w", "l") for side in ("wider", "narrower") for where in ("past", "inside")]
