@@ -198,7 +198,8 @@ def magic(run, script, env_extra, log):
 
 def extract(run, src, top, mode, out, log):
     code, text = magic(run, "ext.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_MODE": mode, "GC_OUT": out}, log)
-    if code != 0 or not pathlib.Path(out).exists():
+    # Magic exits 0 after a Tcl error in its script: a netlist written before one is no extraction to trust
+    if code != 0 or not pathlib.Path(out).exists() or any(ln.startswith("Error parsing") for ln in text.splitlines()):
         tail = "\n".join(text.splitlines()[-15:])
         raise StepError(f"Magic extraction ({mode}) of {top} from {src} failed (exit {code}); log {run / log}:\n{tail}")
     return pathlib.Path(out)

@@ -457,6 +457,23 @@ def test_magic_load_subcell_missing(tmp_path):
     assert "ext.tcl: cell sub of" in (run / "ext.log").read_text()
 
 
+def test_extraction_after_a_tcl_error_stops(tmp_path, monkeypatch):
+    """Magic exits 0 after a Tcl error in its script: a netlist it wrote with "Error parsing" in the log is no
+    extraction (StepError), the same log without it is (control)."""
+    run = tmp_path / "run"
+    run.mkdir()
+    out = run / "top.spice"
+    out.write_text(".subckt top A\n.ends\n")
+    for log, ok in (("ext.tcl: extracted top\nError parsing \"set x $src\": no such variable\n", False),
+                    ("ext.tcl: extracted top\n", True)):
+        monkeypatch.setattr(signoff, "magic", lambda *a, _t=log: (0, _t))
+        if ok:
+            assert signoff.extract(run, tmp_path / "top.mag", "top", "lvs", out, "ext.log") == out
+        else:
+            with pytest.raises(signoff.StepError, match="Magic extraction"):
+                signoff.extract(run, tmp_path / "top.mag", "top", "lvs", out, "ext.log")
+
+
 # ------------------------------------------------------------------------------------------------ Netgen verdict
 MATCH = "Circuit 1 contains 2 devices, Circuit 2 contains 2 devices.\nFinal result: Circuits match uniquely.\n"
 
