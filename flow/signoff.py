@@ -4,9 +4,12 @@
 Each step runs one cell in its own run folder build/run/<step>/<cell>/ (kit files a tool needs are copied there at
 run time) and writes build/reports/<step>/<cell>.json = {"cell","step","pass","figure","detail"}.
 
-    signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/
+    signoff.py lvs     <cell> [--layout X.gds|X.mag] [--tag T]   Magic extraction + Netgen against cells/<cell>/,
+                       [--netlist N] [--schematic S]             and the .subckt port order against the cell's; N: an
+                                                                  extraction already made, S: a schematic copy
     signoff.py lvstaps <cell> [--layout X]                       the cell between two taps vs the arrangement's schematic
-    signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl
+    signoff.py lvscdl  <cell> [--cdl X.cdl] [--tag T]             Magic extraction + Netgen against lib/guardcell.cdl,
+                       [--netlist N]                             and the .SUBCKT port order against the cell's
     signoff.py ext     <cell> [--layout X] [--tag T]              Magic extraction with parasitic capacitance
     signoff.py extsim  <cell> [--netlist X.spice] [--tag T]      ngspice: every input state and transition, inputs
                                                                   through the driving cell; outputs and rail_nodes full rail
@@ -195,7 +198,8 @@ def magic(run, script, env_extra, log):
 
 def extract(run, src, top, mode, out, log):
     code, text = magic(run, "ext.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_MODE": mode, "GC_OUT": out}, log)
-    if code != 0 or not pathlib.Path(out).exists():
+    # Magic exits 0 after a Tcl error in its script: a netlist written before one is no extraction to trust
+    if code != 0 or not pathlib.Path(out).exists() or any(ln.startswith("Error parsing") for ln in text.splitlines()):
         tail = "\n".join(text.splitlines()[-15:])
         raise StepError(f"Magic extraction ({mode}) of {top} from {src} failed (exit {code}); log {run / log}:\n{tail}")
     return pathlib.Path(out)
@@ -216,13 +220,48 @@ def netgen(run, a, a_cell, b, b_cell, out_name="lvs.out"):
     return judge_netgen(out.read_text(errors="replace") + (run / (out_name + ".log")).read_text(errors="replace"))
 
 
+def netgen_setup():
+    """The kit's Netgen setup (the file each LVS run copies), for readers of its tolerances."""
+    k, pdk = kit()
+    p = k / "libs.tech" / "netgen" / f"{pdk}_setup.tcl"
+    if not p.is_file():
+        raise StepError(f"nokit: no Netgen setup {p}")
+    return p
+
+
+def netgen_tolerances(text, model):
+    """{property: relative tolerance} that a Netgen setup gives the device class `model` (`property ... tolerance
+    {w 0.01} {l 0.01}` in the foreach over the `set devices {}` list that appends it). Every tolerance line of that
+    block must read the same; a model in no block, a block without tolerance or an unreadable one stops (StepError)."""
+    found = []
+    # each list, up to the close of the foreach that sets its properties (the first '}' in column 1)
+    for block in re.split(r"^set\s+devices\s+\{\}\s*$", text, flags=re.M)[1:]:
+        block = re.split(r"^\}", block, maxsplit=1, flags=re.M)[0]
+        if not re.search(rf"^\s*lappend\s+devices\s+{re.escape(model)}\s*$", block, re.M):
+            continue
+        for line in re.findall(r"^\s*property\s.*\btolerance\b(.*)$", block, re.M):
+            pairs = re.findall(r"\{\s*(\w+)\s+(\S+?)\s*\}", line)
+            if not pairs or re.sub(r"\{[^}]*\}", "", line).strip():
+                raise StepError(f"Netgen setup: unreadable tolerance line for {model}: '{line.strip()}'")
+            try:
+                found.append({k.lower(): float(v) for k, v in pairs})
+            except ValueError:
+                raise StepError(f"Netgen setup: unreadable tolerance line for {model}: '{line.strip()}'")
+    if not found:
+        raise StepError(f"Netgen setup: no tolerance for device class {model}")
+    if any(f != found[0] for f in found):
+        raise StepError(f"Netgen setup: the tolerances of {model} differ between its lines: {found}")
+    return found[0]
+
+
 def judge_netgen(text):
-    """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere."""
+    """Pass = the Final result says the circuits match uniquely AND no 'Property errors' anywhere. Output without a
+    Final result line (Netgen stopped, or compared nothing) fails."""
     finals = []
     lines = text.splitlines()
     for i, line in enumerate(lines):
         if line.startswith("Final result"):
-            rest = line.split(":", 1)[1].strip()
+            rest = line.partition(":")[2].strip()
             if not rest and i + 1 < len(lines):
                 rest = lines[i + 1].strip()
             finals.append(rest)
@@ -237,7 +276,10 @@ def judge_netgen(text):
 
 # ----------------------------------------------------------------------------------------------------------------
 # step: lvs
-def step_lvs(cell, layout_path=None, tag=None):
+def step_lvs(cell, layout_path=None, tag=None, netlist=None, sch_path=None):
+    """Netgen: the layout's extraction against the schematic, and the schematic's .subckt port order against the
+    cell's reference order (port_order). With `netlist` an extraction already made (the build's, of the same layout)
+    is compared instead of extracting again; with `sch_path` a copy of the schematic stands for cells/<cell>/."""
     kit()
     c = load_cell(cell)
     name = tag or cell
@@ -246,12 +288,64 @@ def step_lvs(cell, layout_path=None, tag=None):
     if not src.exists():
         raise StepError(f"no layout {src}")
     top = c["name"]
-    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
-    sch = schematic(cell)
+    if netlist:
+        net = pathlib.Path(netlist).resolve()
+        if not net.is_file():
+            raise StepError(f"no extracted netlist {net}")
+    else:
+        net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    sch = pathlib.Path(sch_path).resolve() if sch_path else schematic(cell)
+    if not sch.is_file():
+        raise StepError(f"no schematic {sch}")
+    label = sch.relative_to(ROOT) if ROOT in sch.parents else sch
     ok, fig, detail = netgen(run, net, top, sch, top)
     if not devices(sch.read_text()):
         ok, fig, detail = deviceless_lvs(run, src, top, net, sch, detail)
-    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {src.name} vs cells/{cell}/{top}.spice)")
+    ok, fig, detail = held_port_order(ok, fig, detail, sch.read_text(), c, f"the .subckt line of {label}",
+                                      net.read_text(), f"the layout's extraction {net.name}")
+    lay = net.name if netlist else src.name
+    return write_report("lvs", name, cell, ok, fig, detail + f" (layout {lay} vs {label})")
+
+
+def port_order(c):
+    """The reference port order of a cell's .subckt (schematic, CDL, Magic's extraction): its inputs as its intent
+    lists them, then the power pins it has in the kit's order (VGND VNB VPB VPWR), then its outputs as its intent
+    lists them; the layout generator numbers its ports so, and Magic writes them in that order from the .mag and from
+    the GDS. A positional instance, a CDL netlist or a model bound by position relies on it; Netgen and KLayout pair
+    pins by name and would not notice two ports swapped."""
+    power = [p for p in ("VGND", "VNB", "VPB", "VPWR") if p in c["power_pins"]]
+    extra = sorted(set(c["power_pins"]) - set(power))
+    return list(c["inputs"]) + power + extra + list(c["outputs"])
+
+
+def port_order_problems(got, want, where):
+    """[] when `got` (a .subckt port list) is `want` in its order; else messages naming the ports out of place."""
+    if got is None:
+        return [f"no .subckt line in {where}"]
+    if got == want:
+        return []
+    if sorted(got) != sorted(want):
+        missing, extra = sorted(set(want) - set(got)), sorted(set(got) - set(want))
+        dup = sorted({p for p in got if got.count(p) > 1})
+        return [f"ports on {where} differ from the cell's: missing {missing}, extra {extra}, repeated {dup}"]
+    moved = [k for k, (a, b) in enumerate(zip(got, want)) if a != b]
+    if len(moved) == 2 and got[moved[0]] == want[moved[1]] and got[moved[1]] == want[moved[0]]:
+        a, b = want[moved[0]], want[moved[1]]
+        return [f"ports {a} and {b} swapped on {where} (positions {moved[0] + 1} and {moved[1] + 1}: "
+                f"{' '.join(got)}; the cell's order: {' '.join(want)})"]
+    return [f"port order on {where} is {' '.join(got)}; the cell's order: {' '.join(want)} "
+            f"(out of place: {', '.join(got[k] for k in moved)})"]
+
+
+def held_port_order(ok, fig, detail, text, c, where, layout_text=None, layout_where=None):
+    """The LVS verdict (ok, figure, detail) with the .subckt port order of `text` (and of the layout's extraction,
+    when given) held to port_order(c)."""
+    problems = port_order_problems(subckt_ports(text, c["name"]), port_order(c), where)
+    if layout_text is not None:
+        problems += port_order_problems(subckt_ports(layout_text, c["name"]), port_order(c), layout_where)
+    if not problems:
+        return ok, fig, detail + "; port order " + " ".join(port_order(c))
+    return False, "Port order differs" if ok else f"{fig} + port order differs", detail + "; " + "; ".join(problems)
 
 
 def devices(text):
@@ -339,7 +433,9 @@ def netgen_cdl(run, net, top, cdl, verilog=""):
     return judge_netgen(out.read_text(errors="replace") + (run / "netgen.log").read_text(errors="replace"))
 
 
-def step_lvscdl(cell, cdl=None, tag=None):
+def step_lvscdl(cell, cdl=None, tag=None, netlist=None):
+    """Netgen: the layout's extraction against the cell's .SUBCKT in the CDL, and that .SUBCKT's port order against
+    port_order. With `netlist` an extraction already made (the build's, of the same layout) is compared."""
     kit()
     c = load_cell(cell)
     name = tag or cell
@@ -350,10 +446,18 @@ def step_lvscdl(cell, cdl=None, tag=None):
         raise StepError(f"no CDL {cdl}")
     if not re.search(rf"^\.subckt\s+{re.escape(top)}\s", cdl.read_text(), re.M | re.I):
         return write_report("lvscdl", name, cell, False, "no subckt", f"no .SUBCKT {top} in {cdl}")
-    src = layout(cell, "mag")
-    net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    if netlist:
+        net = pathlib.Path(netlist).resolve()
+        if not net.is_file():
+            raise StepError(f"no extracted netlist {net}")
+        src = net
+    else:
+        src = layout(cell, "mag")
+        net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
     ok, fig, detail = netgen_cdl(run, net, top, cdl)
     label = cdl.relative_to(ROOT) if ROOT in cdl.parents else cdl
+    ok, fig, detail = held_port_order(ok, fig, detail, cdl.read_text(), c, f"the .SUBCKT line of {label}",
+                                      net.read_text(), f"the layout's extraction {net.name}")
     return write_report("lvscdl", name, cell, ok, fig, detail + f" (layout {src.name} vs {label})")
 
 
@@ -423,10 +527,20 @@ def subckt_ports(text, top):
 
 
 def check_ext_netlist(text, c):
+    """Problems of a parasitic extraction of cell c: its .subckt with every pin of the intent, closed by .ends; kit
+    HV devices as X cards with w and l; for a drawn cell (logic, sequential) at least one device and one parasitic
+    capacitor (a netlist without them is an extraction that lost the layout, or no rc extraction)."""
     problems = []
     ports = subckt_ports(text, c["name"])
     if ports is None:
         return [f"no .subckt {c['name']} in the extracted netlist"]
+    if not re.search(r"^\.ends\b", text, re.M | re.I):
+        problems.append(f"no .ends after .subckt {c['name']} (netlist cut short?)")
+    if c.get("kind") in DRAWN_KINDS:
+        if not re.search(r"^[Xx]\S*\s.*\bsky130_fd_pr__", text, re.M):
+            problems.append("no device in the extracted netlist")
+        if not re.search(r"^C\d+\s", text, re.M):
+            problems.append("no parasitic capacitor in the extracted netlist")
     for p in c["power_pins"] + c["inputs"] + c["outputs"]:
         if p not in ports:
             problems.append(f"port {p} missing from .subckt line ({' '.join(ports)})")
@@ -523,11 +637,27 @@ def extsim_deck(top, netlist, ports, c, corner, cv, lib, drv, states, seq, probe
 
 
 def parse_prints(path, n):
-    """The n values of one `print a b ... > file` after an operating point, in order."""
-    txt = pathlib.Path(path).read_text()
-    vals = [float(m.group(1)) for m in re.finditer(r"=\s*([-+0-9.eE]+)", txt)]
+    """The n values of one `print a b ... > file` after an operating point, in order: one line `<name> = <number>`
+    each. Any other line, a value that is not a finite number, or another count of lines is a StepError."""
+    import math
+    p = pathlib.Path(path)
+    if not p.is_file():
+        raise StepError(f"no ngspice print output {path}")
+    txt = p.read_text(errors="replace")
+    vals = []
+    for k, line in enumerate(txt.splitlines(), 1):
+        if not line.strip():
+            continue
+        m = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        try:
+            v = float(m.group(2)) if m else None
+        except ValueError:
+            v = None
+        if v is None or not math.isfinite(v):
+            raise StepError(f"{path} line {k}: not `<name> = <number>`: {line.strip()[:120]}")
+        vals.append(v)
     if len(vals) != n:
-        raise StepError(f"expected {n} values in {path}, got: {txt.strip()[:200]}")
+        raise StepError(f"expected {n} values in {path}, got {len(vals)}: {txt.strip()[:200]}")
     return vals
 
 
@@ -874,8 +1004,11 @@ def step_lef(cell):
     run = run_dir("lef", cell)
     tmp = run / f"{top}.lef"
     code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": tmp}, "magic_lef.log")
-    if code != 0 or not tmp.exists():
-        raise StepError(f"Magic lef write of {top} failed (exit {code}); log {run / 'magic_lef.log'}")
+    said = [ln for ln in text.splitlines() if ln.startswith(("lef.tcl:", "Error parsing"))]
+    # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
+    if code != 0 or not tmp.exists() or any(ln.startswith("Error parsing") for ln in said):
+        raise StepError(f"Magic lef write of {top} failed (exit {code}{': ' + said[-1] if said else ''}); "
+                        f"log {run / 'magic_lef.log'}")
     out = BUILD / "lef" / f"{top}.lef"
     out.parent.mkdir(parents=True, exist_ok=True)
     shutil.copy(tmp, out)
@@ -889,6 +1022,10 @@ def lef_pins(text):
 
 
 def check_lef_macro(text, c):
+    """Problems of one cell's LEF against its intent c: the MACRO of c["name"], its CLASS, SITE and SYMMETRY, exactly
+    the intent's pins, each with the DIRECTION and USE the intent gives it. A LEF without that MACRO is one problem."""
+    if not re.search(rf"^\s*MACRO\s+{re.escape(c['name'])}\s*$", text, re.M):
+        return [f"no MACRO {c['name']}"]
     problems = []
     want_class = {"tap": "CORE WELLTAP", "fill": "CORE SPACER", "logic": "CORE", "sequential": "CORE"}[c["kind"]]
     m = re.search(r"^\s*CLASS\s+([^;]+);", text, re.M)
@@ -900,9 +1037,12 @@ def check_lef_macro(text, c):
     if not m or m.group(1).split() != ["X", "Y"]:
         problems.append(f"SYMMETRY {m.group(1).strip() if m else None}, expected X Y")
     pins = set(lef_pins(text))
-    for p in c["inputs"] + c["outputs"] + c["power_pins"]:
+    want = c["inputs"] + c["outputs"] + c["power_pins"]
+    for p in want:
         if p not in pins:
             problems.append(f"pin {p} missing")
+    for p in sorted(pins - set(want)):
+        problems.append(f"pin {p} is not a pin of the cell ({' '.join(want)})")
     for blk in re.finditer(r"^\s*PIN\s+(\S+)(.*?)^\s*END\s+\1\b", text, re.M | re.S):
         pin, body = blk.group(1), blk.group(2)
         if "DIRECTION" not in body:
@@ -986,14 +1126,32 @@ def step_lefcheck(cell, lef=None, gds=None, tag=None):
     run = run_dir("lefcheck", name)
     py = os.environ.get("PYTHON_EXE", sys.executable)
     out = run / "lefcheck.json"
+    # every pin of the cell's intent must be in the LEF, beside every LEF pin being on its metal
+    pins = c["inputs"] + c["outputs"] + c["power_pins"]
     p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "lef_check.py"), "--lef", str(lef), "--gds", str(gds),
-                        "--cell", top, "--rules", str(ROOT / "tech" / "rules.toml"), "--out", str(out)],
+                        "--cell", top, "--rules", str(ROOT / "tech" / "rules.toml"), "--out", str(out),
+                        "--pins", ",".join(pins)],
                        cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if not out.exists():
+    if not out.exists() or p.returncode not in (0, 1):
         raise StepError(f"lef_check.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
-    r = json.loads(out.read_text())
+    r = lef_check_result(out)
     return write_report("lefcheck", name, cell, r["pass"], {"pin_rects": r["rects"], "bad": len(r["problems"])},
                         "; ".join(r["problems"][:8]) or f"{r['rects']} pin rects on metal of their net")
+
+
+def lef_check_result(path):
+    """flow/klayout/lef_check.py's result: {"pass": bool, "rects": n, "problems": [...]}, or StepError. A pass that
+    checked no pin rectangle, or that lists problems, is no pass."""
+    try:
+        r = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise StepError(f"lef_check.py result {path} unreadable: {e}") from None
+    if not isinstance(r, dict) or not isinstance(r.get("pass"), bool) or not isinstance(r.get("rects"), int) \
+            or not isinstance(r.get("problems"), list):
+        raise StepError(f"lef_check.py result {path}: expected pass, rects and problems, got {str(r)[:200]}")
+    if r["pass"] and (r["problems"] or r["rects"] < 1):
+        raise StepError(f"lef_check.py result {path}: pass with {r['rects']} pin rects and problems {r['problems'][:3]}")
+    return r
 
 
 # ----------------------------------------------------------------------------------------------------------------
@@ -1006,15 +1164,18 @@ def views_pair(run, mag, gds, top):
         sub = run / log.replace(".log", "")
         sub.mkdir()
         code, text = magic(sub, "gds_write.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, log)
-        if code != 0 or not out.exists():
-            raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}); log {sub / log}")
+        said = [ln for ln in text.splitlines() if ln.startswith(("gds_write.tcl:", "Error parsing"))]
+        # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
+        if code != 0 or not out.exists() or any(ln.startswith("Error parsing") for ln in said):
+            raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}"
+                            f"{': ' + said[-1] if said else ''}); log {sub / log}")
     py = os.environ.get("PYTHON_EXE", sys.executable)
     xo = run / "xor.json"
     p = subprocess.run([py, str(ROOT / "flow" / "klayout" / "xor_views.py"), str(out_m), str(out_g), top, str(xo)],
                        cwd=run, stdin=subprocess.DEVNULL, capture_output=True, text=True)
-    if not xo.exists():
+    if not xo.exists() or p.returncode != 0:
         raise StepError(f"xor_views.py failed (exit {p.returncode}): {p.stderr.strip()[-800:]}")
-    xr = json.loads(xo.read_text())
+    xr = views_xor_result(xo)
     nets = []
     for src, tagname in ((mag, "mag"), (gds, "gds")):
         sub = run / f"ext_{tagname}"
@@ -1033,6 +1194,24 @@ def views_pair(run, mag, gds, top):
     fig = {"xor_shapes": xr["xor_shapes"], "netgen": fig_n, "layers": xr["layers"]}
     detail = f"XOR of Magic's GDS from the .mag and from the GDS: {xr['detail']}; mag vs gds extraction: {det_n}"
     return ok, fig, detail
+
+
+def views_xor_result(path):
+    """flow/klayout/xor_views.py's result, or StepError: a file without its keys is no result; a pass that compared
+    no layer or no shape on a side is no pass."""
+    try:
+        xr = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as e:
+        raise StepError(f"xor_views.py result {path} unreadable: {e}") from None
+    keys = {"pass": bool, "xor_shapes": int, "layers": int, "shapes": list, "detail": str}
+    bad = [k for k, t in keys.items() if not isinstance(xr, dict) or not isinstance(xr.get(k), t)]
+    if bad:
+        raise StepError(f"xor_views.py result {path}: no {', '.join(bad)} in {str(xr)[:200]}")
+    if xr["pass"] and (xr["xor_shapes"] or xr["layers"] < 1 or not all(isinstance(n, int) and n > 0 for n in xr["shapes"])
+                       or len(xr["shapes"]) != 2):
+        raise StepError(f"xor_views.py result {path}: pass, but {xr['xor_shapes']} XOR shapes, {xr['layers']} layers, "
+                        f"shapes {xr['shapes']}")
+    return xr
 
 
 def step_views(cell, mag=None, gds=None, tag=None):
@@ -1073,7 +1252,11 @@ def step_viewsarr(cell):
 
 # ----------------------------------------------------------------------------------------------------------------
 def gate(step, names):
-    """Summarise the reports of one step; exit 1 when any cell failed or has no report."""
+    """Summarise the reports of one step; exit 1 when any cell failed or has no report, a report is unreadable or
+    has no pass verdict, or no cell was named (a gate over nothing)."""
+    if not names:
+        print(f"{step}: no cells named: nothing judged")
+        return 1
     bad = 0
     for n in names:
         p = REPORTS / step / f"{n}.json"
@@ -1081,9 +1264,15 @@ def gate(step, names):
             print(f"{step} {n}: NO REPORT")
             bad += 1
             continue
-        r = json.loads(p.read_text())
-        print(f"{step} {n}: {'PASS' if r['pass'] else 'FAIL'} figure={r['figure']}")
-        bad += not r["pass"]
+        try:
+            r = json.loads(p.read_text())
+            ok = r["pass"]
+        except (ValueError, KeyError, TypeError) as e:
+            print(f"{step} {n}: UNREADABLE REPORT {p} ({type(e).__name__}: {e})")
+            bad += 1
+            continue
+        print(f"{step} {n}: {'PASS' if ok is True else 'FAIL'} figure={r.get('figure')}")
+        bad += ok is not True
     return 1 if bad else 0
 
 
@@ -1094,6 +1283,7 @@ def main(argv=None):
     ap.add_argument("--layout")
     ap.add_argument("--netlist")
     ap.add_argument("--cdl")
+    ap.add_argument("--schematic", help="lvs: a copy of the schematic in place of cells/<cell>/ (damaged copies)")
     ap.add_argument("--lef")
     ap.add_argument("--gds")
     ap.add_argument("--mag")
@@ -1113,11 +1303,11 @@ def main(argv=None):
             ap.error(f"{a.step} takes one cell")
         cell = a.cells[0]
         if a.step == "lvs":
-            return step_lvs(cell, a.layout, a.tag)
+            return step_lvs(cell, a.layout, a.tag, a.netlist, a.schematic)
         if a.step == "lvstaps":
             return step_lvstaps(cell, a.layout, a.tag)
         if a.step == "lvscdl":
-            return step_lvscdl(cell, a.cdl, a.tag)
+            return step_lvscdl(cell, a.cdl, a.tag, a.netlist)
         if a.step == "ext":
             return step_ext(cell, a.layout, a.tag)
         if a.step == "extsim":
