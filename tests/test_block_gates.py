@@ -28,6 +28,13 @@ LIB = pathlib.Path(os.environ.get("BLOCK_LIB", ROOT / "lib"))   # the views the 
 CASES = tomllib.loads((ROOT / "tests" / "cases" / "block_slack.toml").read_text())
 
 
+def make(args, env=None):
+    """make in the repo as a user runs it: never the calling make's jobserver or level (CI runs the tests under
+    `make test`, where MAKELEVEL would make a nested make print its directory lines)."""
+    e = {k: v for k, v in (env or os.environ).items() if k not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
+    return subprocess.run(["make", "--no-print-directory", *args], cwd=ROOT, capture_output=True, text=True, env=e)
+
+
 @pytest.mark.parametrize("case", CASES["case"], ids=lambda c: c["what"])
 def test_slack_gate(case):
     ok, detail = blockflow.check_slack(case["slack_ns"], "case")
@@ -235,7 +242,7 @@ def test_block_flow_stops_without_kit(tmp_path):
     r = subprocess.run([sys.executable, str(ROOT / "flow" / "openroad" / "blockflow.py"), "corners"],
                        capture_output=True, text=True, env=env)
     assert r.returncode == 2 and "nokit" in r.stderr, r.stdout + r.stderr
-    r = subprocess.run(["make", "-s", "block"], cwd=ROOT, capture_output=True, text=True, env=env)
+    r = make(["-s", "block"], env=env)
     assert r.returncode != 0 and "nokit" in (r.stdout + r.stderr), r.stdout + r.stderr
 
 
@@ -296,7 +303,7 @@ def test_broken_block_folder_stops_make(tmp_path, kind):
     """make reads every block folder first: a broken one stops it before anything runs, with blockflow's message."""
     config, files, said = BROKEN[kind]
     block_folder(tmp_path, "bad", config, files)
-    r = subprocess.run(["make", "-n", "block", f"BLOCKS_DIR={tmp_path}"], cwd=ROOT, capture_output=True, text=True)
+    r = make(["-n", "block", f"BLOCKS_DIR={tmp_path}"])
     assert r.returncode != 0, r.stdout[-2000:]
     assert str(tmp_path / "bad" / "config.toml") in r.stderr and all(w in r.stderr for w in said), r.stderr
 
@@ -517,7 +524,7 @@ def test_gate_verdict_fails(tmp_path, damage):
 
 def _up_to_date(args):
     """make -n of the target with these variables: only the verdict would run (the block's build is up to date)."""
-    r = subprocess.run(["make", "-n", *args], cwd=ROOT, capture_output=True, text=True)
+    r = make(["-n", *args])
     lines = [l for l in r.stdout.splitlines() if l.strip()]
     assert r.returncode == 0 and lines and all("blockflow.py gate" in l for l in lines), \
         f"`make {' '.join(args)}` would run more than the verdict (run `make block` first): {lines[:5]}"
@@ -539,7 +546,7 @@ def test_make_block_target_fails_on_a_failed_gate(tmp_path):
     block = BLOCKS[0]
     rep, args = _report_copies(tmp_path)
     _up_to_date([f"block-{block}", *args])
-    r = subprocess.run(["make", "-s", f"block-{block}", *args], cwd=ROOT, capture_output=True, text=True)
+    r = make(["-s", f"block-{block}", *args])
     assert r.returncode == 0 and f"block {block}: done" in r.stdout, r.stdout[-3000:] + r.stderr[-2000:]
     corner = next(iter(blockflow.timing_corners(blockflow.load_spec())))
     p = rep / f"{block}_sta_{corner}.json"
@@ -549,7 +556,7 @@ def test_make_block_target_fails_on_a_failed_gate(tmp_path):
     assert d["pass"] is False
     p.write_text(json.dumps(d))
     for target in (f"block-{block}", "block"):
-        r = subprocess.run(["make", "-s", target, *args], cwd=ROOT, capture_output=True, text=True)
+        r = make(["-s", target, *args])
         out = r.stdout + r.stderr
         assert r.returncode != 0, out[-3000:]
         assert f"{block}_sta_{corner}: FAIL" in out and "max_capacitance_violations = 11" in out, out[-3000:]
