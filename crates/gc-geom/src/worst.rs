@@ -1,9 +1,14 @@
-//! The one way gc-geom and gc-cells take a worst, least or greatest value that is judged or that sets the drawn
-//! geometry (the binding rule of a row bound, a row's widest device, the widest cell of an arrangement, the tap
-//! cell's larger latch-up offset).
+//! The one way the crates take a worst, least or greatest value that is judged, reported, written or that sets the
+//! drawn geometry: gc-geom and gc-cells (the binding rule of a row bound, a row's widest device, the widest cell of an
+//! arrangement, the tap cell's larger latch-up offset) and gc-char through its adapter crates/gc-char/src/worst.rs
+//! (the Liberty's side state per output edge, pin capacitance, max_capacitance, the driver floor, the sizing's
+//! figures, the Verilog corner and point).
 //!
 //!   greatest_by(items, key, what) / least_by(items, key, what)   the item whose key is greatest / least
 //!   greatest(values, what) / least(values, what)                 the greatest / least value
+//!   greatest_at(values, what)                                    the greatest value's index
+//!   least_by_margin(items, key, margin, what)                    the least, a later one taken only when lower by
+//!                                                                more than margin (a search's end points)
 //!   greater(a, b) / lesser(a, b)                                 of two totally ordered values (no NaN, never
 //!                                                                empty: these cannot fail)
 //!
@@ -29,16 +34,18 @@ impl From<WorstError> for String {
     }
 }
 
-fn take<T, K: PartialOrd>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> K, max: bool, what: &str) -> Result<T, WorstError> {
+/// The one loop: a later item replaces the one held when `better(its key, the held key)`.
+fn take_if<T, K: PartialOrd>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> K, better: impl Fn(&K, &K) -> bool,
+                             what: &str) -> Result<T, WorstError> {
     let mut best: Option<(K, T)> = None;
     for (n, it) in items.into_iter().enumerate() {
         let k = key(&it);
         if k.partial_cmp(&k).is_none() {
-            return Err(WorstError(format!("{what}: value {n} is NaN")));
+            return Err(WorstError(format!("{what}: value {n} is NaN (no worst of a value that was not measured)")));
         }
         let better = match &best {
             None => true,
-            Some((b, _)) => if max { k > *b } else { k < *b },
+            Some((b, _)) => better(&k, b),
         };
         if better {
             best = Some((k, it));
@@ -48,11 +55,25 @@ fn take<T, K: PartialOrd>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -
 }
 
 pub fn greatest_by<T, K: PartialOrd>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> K, what: &str) -> Result<T, WorstError> {
-    take(items, key, true, what)
+    take_if(items, key, |k, b| k > b, what)
 }
 
 pub fn least_by<T, K: PartialOrd>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> K, what: &str) -> Result<T, WorstError> {
-    take(items, key, false, what)
+    take_if(items, key, |k, b| k < b, what)
+}
+
+/// The least, the first kept unless a later one is lower by more than `margin` (a search's end points whose costs
+/// differ by rounding keep the first).
+pub fn least_by_margin<T>(items: impl IntoIterator<Item = T>, key: impl Fn(&T) -> f64, margin: f64, what: &str) -> Result<T, WorstError> {
+    if margin.is_nan() || margin < 0.0 {
+        return Err(WorstError(format!("{what}: the tie band {margin} is not a non-negative number")));
+    }
+    take_if(items, key, |k, b| *k < *b - margin, what)
+}
+
+/// The index of the greatest value, the first of equal ones.
+pub fn greatest_at<K: PartialOrd + Copy>(values: &[K], what: &str) -> Result<usize, WorstError> {
+    greatest_by(0..values.len(), |i| values[*i], what)
 }
 
 pub fn greatest<K: PartialOrd + Copy>(values: &[K], what: &str) -> Result<K, WorstError> {
@@ -112,6 +133,34 @@ mod tests {
         fn cmp(&self, o: &Self) -> std::cmp::Ordering {
             self.0.cmp(&o.0)
         }
+    }
+
+    #[test]
+    fn the_greatest_index_in_both_orders() {
+        assert_eq!(greatest_at(&[0.2, 0.5, 0.1], "t").unwrap(), 1);
+        assert_eq!(greatest_at(&[0.5, 0.2, 0.1], "t").unwrap(), 0);
+        assert_eq!(greatest_at(&[0.4, 0.4], "t").unwrap(), 0, "the first of equal ones");
+        assert!(greatest_at::<f64>(&[], "x").is_err());
+        assert!(greatest_at(&[1.0, f64::NAN], "x").is_err());
+    }
+
+    #[test]
+    fn the_margin_keeps_the_first_within_it_in_both_orders() {
+        let v = [(1.0, "a"), (1.0 - 1e-13, "b"), (0.5, "c")];
+        assert_eq!(least_by_margin(v, |x| x.0, 1e-12, "t").unwrap().1, "c");
+        assert_eq!(least_by_margin([v[2], v[1], v[0]], |x| x.0, 1e-12, "t").unwrap().1, "c");
+        assert_eq!(least_by_margin([v[0], v[1]], |x| x.0, 1e-12, "t").unwrap().1, "a", "within the band: the first");
+        assert_eq!(least_by_margin([v[1], v[0]], |x| x.0, 1e-12, "t").unwrap().1, "b", "within the band: the first");
+        assert_eq!(least_by_margin([v[0], v[1]], |x| x.0, 0.0, "t").unwrap().1, "b", "no band: the least");
+        assert!(least_by_margin([v[0]], |x| x.0, -1.0, "t").is_err());
+        assert!(least_by_margin(Vec::<(f64, &str)>::new(), |x| x.0, 1e-12, "t").is_err());
+        assert!(least_by_margin([(f64::NAN, "n")], |x| x.0, 1e-12, "t").is_err());
+    }
+
+    #[test]
+    fn infinities_are_values() {
+        assert_eq!(greatest(&[1.0, f64::INFINITY], "t").unwrap(), f64::INFINITY);
+        assert_eq!(least(&[f64::NEG_INFINITY, 1.0], "t").unwrap(), f64::NEG_INFINITY);
     }
 
     #[test]

@@ -10,7 +10,7 @@ grow inside its own folder; a change to anything written here changes this file 
 | tech/rules.toml | the rule table: layers, kit rules with names and values, row template, tap policy | source |
 | tech/char.toml | the characteriser's time-step policy ([steps]: ngspice's error control and the largest step, crates/gc-char/src/steps.rs) and its convergence check ([converge]: 4x finer, the limits; flow/converge.py, flow/converge.mk) | source |
 | tech/notacopy.toml | the not-a-copy check's layers (names of tech/rules.toml) and `min_xor_rel`, the XOR fraction of the shared box below which a cell of ours counts as a kit cell's copy, with its reason (flow/klayout/notacopy.py) | source |
-| flow/worst.py, crates/gc-char/src/worst.rs, crates/gc-geom/src/worst.rs | the one way a worst, least or greatest value that is judged, reported or written is taken (Python; gc-char; gc-geom and gc-cells): no values, None or NaN is an error naming what, the first of equal values is kept; each is tested on unequal inputs in both orders (tests/test_worst.py, `cargo test --workspace`), and each call site whose sense matters has its own both-orders test | source |
+| flow/worst.py, crates/gc-geom/src/worst.rs | the one way a worst, least or greatest value that is judged, reported or written is taken (Python; the Rust crates: gc-geom and gc-cells directly, gc-char through crates/gc-char/src/worst.rs, which only gives the error as gc-char's String): no values, None or NaN is an error naming what, the first of equal values is kept; each is tested on unequal inputs in both orders (tests/test_worst.py, `cargo test --workspace`), and each call site whose sense matters has its own both-orders test | source |
 | flow/shell/bash | make's SHELL: runs each recipe with bash and records its wall and CPU seconds (build/reports/time/make/) | source |
 | flow/stages.py, tests/cases/mission.toml, tests/test_mission.py | CI in the mission's order: the mission's list (cells and blocks with their group and kind; the spec's corners, the planted faults, the rows of the XOR comparison), each item with how it counts as built, held to tests/unmet.toml by tests/test_mission.py; the stages (stage 1 starts with `make rust-test`, every crate's Rust tests); `make test` runs `flow/stages.py run` (per stage `make library STAGE=N`, then `pytest --stage N`) | source |
 | tests/stage_table.py | the stage table from build/reports/time and build/char (CI prints it) | source |
