@@ -714,22 +714,7 @@ def summary(reports, pairs, tol):
     report whose rows, judged again here, all pass both gates; a pair without a report, a report not measured or
     without rows, or a row past a gate is a problem naming the block, the corner, the path edge and the gate."""
     problems = []
-    by = {}
-    for r in reports:
-        by.setdefault((r.get("block"), r.get("corner")), []).append(r)
-    for b, c in pairs:
-        got = by.get((b, c), [])
-        if len(got) != 1:
-            problems.append(f"block {b} at {c}: {'no report' if not got else f'{len(got)} reports'}")
-            continue
-        r = got[0]
-        if r.get("status") != "measured":
-            problems.append(f"block {b} at {c}: {r.get('status')}: {r.get('detail')}")
-            continue
-        rows = [dict(x) for x in r.get("rows") or []]
-        if not rows:
-            problems.append(f"block {b} at {c}: no path edge in the report")
-            continue
+    for b, c, rows in chains.measured_rows(reports, pairs, "block", "path edge", problems):
         try:
             judge_rows(rows, tol)
             for x in rows:

@@ -714,28 +714,36 @@ def judge_rows(rows, tol):
     return all(r["pass"] for r in rows), w
 
 
+def measured_rows(reports, pairs, kind, item, problems):
+    """(name, corner, copies of its rows) for each (name, corner) of pairs with exactly one measured report that has
+    rows (reports name it under `kind`: "chain", "block"); any other pair is a problem appended to problems, naming
+    the kind, the name and the corner (no report, two reports, not measured, no `item` in the report)."""
+    by = {}
+    for r in reports:
+        by.setdefault((r.get(kind), r.get("corner")), []).append(r)
+    for name, cn in pairs:
+        got = by.get((name, cn), [])
+        if len(got) != 1:
+            problems.append(f"{kind} {name} at {cn}: {'no report' if not got else f'{len(got)} reports'}")
+            continue
+        r = got[0]
+        if r.get("status") != "measured":
+            problems.append(f"{kind} {name} at {cn}: {r.get('status')}: {r.get('detail')}")
+            continue
+        rows = [dict(x) for x in r.get("rows") or []]
+        if not rows:
+            problems.append(f"{kind} {name} at {cn}: no {item} in the report")
+            continue
+        yield name, cn, rows
+
+
 def summary(reports, pairs, tol, keys=None):
     """The gate over every chain and corner: (pass, problems). Each (chain, corner) of pairs needs one measured
     report whose rows, judged again here, all pass; a pair without a report, a report not measured, without rows,
     with a row that does not say its edge, a row past the limit, or (keys: {chain: expected_keys}) an edge missing or
     twice is a problem naming the chain, the corner and the edge."""
     problems = []
-    by = {}
-    for r in reports:
-        by.setdefault((r.get("chain"), r.get("corner")), []).append(r)
-    for name, cn in pairs:
-        got = by.get((name, cn), [])
-        if len(got) != 1:
-            problems.append(f"chain {name} at {cn}: {'no report' if not got else f'{len(got)} reports'}")
-            continue
-        r = got[0]
-        if r.get("status") != "measured":
-            problems.append(f"chain {name} at {cn}: {r.get('status')}: {r.get('detail')}")
-            continue
-        rows = [dict(x) for x in r.get("rows") or []]
-        if not rows:
-            problems.append(f"chain {name} at {cn}: no edge in the report")
-            continue
+    for name, cn, rows in measured_rows(reports, pairs, "chain", "edge", problems):
         try:
             got = [row_key(x) for x in rows]
             want = keys.get(name) if keys else None
