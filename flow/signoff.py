@@ -26,6 +26,7 @@ Exit status 0 = the gate passed, 1 = it failed (report written), 2 = the step co
 import argparse
 import itertools
 import json
+import math
 import os
 import pathlib
 import re
@@ -193,13 +194,15 @@ def magic(run, script, env_extra, log):
         p = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rc), str(ROOT / "flow" / "magic" / script)],
                            cwd=run, env=env, stdin=subprocess.DEVNULL, stdout=f, stderr=subprocess.STDOUT)
     text = (run / log).read_text(errors="replace")
+    # Magic exits 0 after a Tcl error in its script: such a run failed, whatever it wrote
+    if p.returncode == 0 and any(ln.startswith("Error parsing") for ln in text.splitlines()):
+        return 1, text
     return p.returncode, text
 
 
 def extract(run, src, top, mode, out, log):
     code, text = magic(run, "ext.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_MODE": mode, "GC_OUT": out}, log)
-    # Magic exits 0 after a Tcl error in its script: a netlist written before one is no extraction to trust
-    if code != 0 or not pathlib.Path(out).exists() or any(ln.startswith("Error parsing") for ln in text.splitlines()):
+    if code != 0 or not pathlib.Path(out).exists():
         tail = "\n".join(text.splitlines()[-15:])
         raise StepError(f"Magic extraction ({mode}) of {top} from {src} failed (exit {code}); log {run / log}:\n{tail}")
     return pathlib.Path(out)
@@ -288,12 +291,8 @@ def step_lvs(cell, layout_path=None, tag=None, netlist=None, sch_path=None):
     if not src.exists():
         raise StepError(f"no layout {src}")
     top = c["name"]
-    if netlist:
-        net = pathlib.Path(netlist).resolve()
-        if not net.is_file():
-            raise StepError(f"no extracted netlist {net}")
-    else:
-        net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
+    net = given_netlist(netlist) if netlist else extract(run, src, top, "lvs", run / f"{top}.lvs.spice",
+                                                         "magic_ext.log")
     sch = pathlib.Path(sch_path).resolve() if sch_path else schematic(cell)
     if not sch.is_file():
         raise StepError(f"no schematic {sch}")
@@ -305,6 +304,14 @@ def step_lvs(cell, layout_path=None, tag=None, netlist=None, sch_path=None):
                                       net.read_text(), f"the layout's extraction {net.name}")
     lay = net.name if netlist else src.name
     return write_report("lvs", name, cell, ok, fig, detail + f" (layout {lay} vs {label})")
+
+
+def given_netlist(netlist):
+    """An extraction already made (the build's, of the same layout), for the LVS steps' --netlist."""
+    net = pathlib.Path(netlist).resolve()
+    if not net.is_file():
+        raise StepError(f"no extracted netlist {net}")
+    return net
 
 
 def port_order(c):
@@ -447,10 +454,7 @@ def step_lvscdl(cell, cdl=None, tag=None, netlist=None):
     if not re.search(rf"^\.subckt\s+{re.escape(top)}\s", cdl.read_text(), re.M | re.I):
         return write_report("lvscdl", name, cell, False, "no subckt", f"no .SUBCKT {top} in {cdl}")
     if netlist:
-        net = pathlib.Path(netlist).resolve()
-        if not net.is_file():
-            raise StepError(f"no extracted netlist {net}")
-        src = net
+        src = net = given_netlist(netlist)
     else:
         src = layout(cell, "mag")
         net = extract(run, src, top, "lvs", run / f"{top}.lvs.spice", "magic_ext.log")
@@ -639,7 +643,6 @@ def extsim_deck(top, netlist, ports, c, corner, cv, lib, drv, states, seq, probe
 def parse_prints(path, n):
     """The n values of one `print a b ... > file` after an operating point, in order: one line `<name> = <number>`
     each. Any other line, a value that is not a finite number, or another count of lines is a StepError."""
-    import math
     p = pathlib.Path(path)
     if not p.is_file():
         raise StepError(f"no ngspice print output {path}")
@@ -1005,8 +1008,7 @@ def step_lef(cell):
     tmp = run / f"{top}.lef"
     code, text = magic(run, "lef.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": tmp}, "magic_lef.log")
     said = [ln for ln in text.splitlines() if ln.startswith(("lef.tcl:", "Error parsing"))]
-    # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
-    if code != 0 or not tmp.exists() or any(ln.startswith("Error parsing") for ln in said):
+    if code != 0 or not tmp.exists():
         raise StepError(f"Magic lef write of {top} failed (exit {code}{': ' + said[-1] if said else ''}); "
                         f"log {run / 'magic_lef.log'}")
     out = BUILD / "lef" / f"{top}.lef"
@@ -1165,8 +1167,7 @@ def views_pair(run, mag, gds, top):
         sub.mkdir()
         code, text = magic(sub, "gds_write.tcl", {"GC_SRC": src, "GC_TOP": top, "GC_OUT": out}, log)
         said = [ln for ln in text.splitlines() if ln.startswith(("gds_write.tcl:", "Error parsing"))]
-        # a Tcl error in the script leaves Magic reading its (empty) input: exit 0, so the log is read too
-        if code != 0 or not out.exists() or any(ln.startswith("Error parsing") for ln in said):
+        if code != 0 or not out.exists():
             raise StepError(f"Magic GDS write of {top} from {src.name} failed (exit {code}"
                             f"{': ' + said[-1] if said else ''}); log {sub / log}")
     py = os.environ.get("PYTHON_EXE", sys.executable)

@@ -457,21 +457,28 @@ def test_magic_load_subcell_missing(tmp_path):
     assert "ext.tcl: cell sub of" in (run / "ext.log").read_text()
 
 
-def test_extraction_after_a_tcl_error_stops(tmp_path, monkeypatch):
-    """Magic exits 0 after a Tcl error in its script: a netlist it wrote with "Error parsing" in the log is no
-    extraction (StepError), the same log without it is (control)."""
+def test_magic_run_with_a_tcl_error_fails(tmp_path, monkeypatch):
+    """Magic exits 0 after a Tcl error in its script: signoff.magic, the one runner of every Magic step (extraction,
+    LEF, views), takes "Error parsing" in its log as a failed run, so the extraction stops (StepError) although a
+    netlist was written; the same run without that line passes (control). A stand-in `magic` on PATH plays the run."""
+    bin_dir = tmp_path / "bin"
+    bin_dir.mkdir()
+    monkeypatch.setenv("PATH", f"{bin_dir}:{os.environ['PATH']}")
     run = tmp_path / "run"
     run.mkdir()
     out = run / "top.spice"
-    out.write_text(".subckt top A\n.ends\n")
-    for log, ok in (("ext.tcl: extracted top\nError parsing \"set x $src\": no such variable\n", False),
-                    ("ext.tcl: extracted top\n", True)):
-        monkeypatch.setattr(signoff, "magic", lambda *a, _t=log: (0, _t))
+    for said, ok in (('Error parsing "set x $src": no such variable', False), ("ext.tcl: extracted top", True)):
+        (bin_dir / "magic").write_text(f"#!/bin/sh\nprintf '.subckt top A\\n.ends\\n' > \"$GC_OUT\"\n"
+                                       f"echo '{said}'\nexit 0\n")
+        (bin_dir / "magic").chmod(0o755)
+        code, _ = signoff.magic(run, "ext.tcl", {"GC_OUT": out}, "probe.log")
+        assert code == (0 if ok else 1), said
         if ok:
             assert signoff.extract(run, tmp_path / "top.mag", "top", "lvs", out, "ext.log") == out
         else:
             with pytest.raises(signoff.StepError, match="Magic extraction"):
                 signoff.extract(run, tmp_path / "top.mag", "top", "lvs", out, "ext.log")
+        assert out.is_file(), "the stand-in wrote its netlist: only the log decides"
 
 
 # ------------------------------------------------------------------------------------------------ Netgen verdict
